@@ -5,10 +5,13 @@ PYTHON  ?= python3
 CORNER  ?= tt
 BUILD   := build
 
-RTL     := rtl/pd_capture.sv rtl/pi_filter.sv rtl/sigma_delta.sv \
-           rtl/fine_decoder.sv rtl/loop_core.sv
+CTRL_RTL := rtl/pd_capture.sv rtl/pi_filter.sv rtl/sigma_delta.sv \
+            rtl/fine_decoder.sv rtl/ctrl_regs.sv rtl/edge_count.sv \
+            rtl/band_search.sv rtl/divider_restart.sv rtl/lock_detect.sv \
+            rtl/qec_trim.sv rtl/sequencer.sv rtl/rhoquad_ctrl.sv
+RTL      := $(CTRL_RTL) rtl/loop_core.sv
 
-.PHONY: all check build lint synth test signoff loop cost clean
+.PHONY: all check build lint synth reset test signoff loop cost clean
 
 all: build
 
@@ -20,15 +23,24 @@ check: build test signoff
 # ------------------------------------------------------------------------------
 # Build from source
 # ------------------------------------------------------------------------------
-build: lint synth $(BUILD)/cosim/loop_cosim.vvp
+build: lint synth reset $(BUILD)/cosim/loop_cosim.vvp
 
 lint:
 	verilator --lint-only -Wall --top-module loop_core $(RTL)
+	verilator --lint-only -Wall --top-module rhoquad_ctrl $(CTRL_RTL)
 
 synth:
 	mkdir -p $(BUILD)
 	yosys -q -p "read_slang $(RTL); synth -top loop_core; tee -q -o $(BUILD)/synth.log stat"
 	@grep -Eq "^ +[0-9]+ +cells$$" $(BUILD)/synth.log || (echo "synthesis left no cells"; exit 1)
+	yosys -q -p "read_slang $(CTRL_RTL); synth -top rhoquad_ctrl; check -assert; tee -q -o $(BUILD)/synth_ctrl.log stat"
+	@grep -Eq "^ +[0-9]+ +cells$$" $(BUILD)/synth_ctrl.log || (echo "synthesis left no cells"; exit 1)
+	@! grep -q "LATCH" $(BUILD)/synth_ctrl.log || (echo "synthesis inferred a latch"; exit 1)
+
+reset:
+	mkdir -p $(BUILD)/reset
+	iverilog -g2012 -s reset_tb -o $(BUILD)/reset/reset_tb.vvp $(CTRL_RTL) tb/reset_tb.sv
+	vvp -n $(BUILD)/reset/reset_tb.vvp
 
 $(BUILD)/cosim/loop_cosim.vvp: $(RTL) benches/cosim/loop_cosim.sv benches/cosim/build.sh
 	bash benches/cosim/build.sh $(BUILD)/cosim 1 6 32

@@ -1,6 +1,8 @@
 // ==============================================================================
 // fine_decoder.sv     Row-column thermometer for the fine bank
 // ==============================================================================
+`timescale 1ns / 1ps
+
 // Cell row*8 + column sits on ring node column, so code c fills whole rows
 // below c/8 and then the first c mod 8 nodes of row c/8.
 

@@ -1,6 +1,8 @@
 // ==============================================================================
 // loop_core.sv        Fine-loop filter, modulator and decoder
 // ==============================================================================
+`timescale 1ns / 1ps
+
 // A decision sampled on the falling edge reaches fine_en on the next rising
 // edge, one reference cycle after the detector fired.
 
@@ -22,6 +24,9 @@ module loop_core #(
 
   logic             early;
   logic [WIDTH-1:0] level;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [WIDTH-1:0] integrator;
+  /* verilator lint_on UNUSEDSIGNAL */
   logic [6:0]       code_next;
 
   pd_capture capture (
@@ -35,11 +40,13 @@ module loop_core #(
     .clk          (clk),
     .rst_n        (rst_n),
     .early        (early),
+    .hold         (1'b0),
     .kp_sel       (kp_sel),
     .ki_sel       (ki_sel),
     .preset_load  (preset_load),
     .preset_value (preset_value),
-    .level        (level)
+    .level        (level),
+    .integrator   (integrator)
   );
 
   sigma_delta #(.FRAC_BITS(FRAC_BITS), .RESET_CODE(RESET_CODE)) modulator (

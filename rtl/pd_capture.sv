@@ -1,6 +1,8 @@
 // ==============================================================================
 // pd_capture.sv       Falling-edge capture of the phase detector
 // ==============================================================================
+`timescale 1ns / 1ps
+
 // pd_early settles only tens of picoseconds after ref_clk rises, so it is
 // sampled half a cycle later and the rising-edge logic reads this flop.
 

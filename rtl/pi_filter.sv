@@ -1,6 +1,8 @@
 // ==============================================================================
 // pi_filter.sv        Bang-bang proportional-integral filter
 // ==============================================================================
+`timescale 1ns / 1ps
+
 // Levels are unsigned fine codes with FRAC_BITS fractional bits. The integrator
 // and its sum with the proportional step both saturate at 0 and 64 cells.
 
@@ -12,11 +14,13 @@ module pi_filter #(
   input  logic             clk,
   input  logic             rst_n,
   input  logic             early,
+  input  logic             hold,
   input  logic [2:0]       kp_sel,
   input  logic [3:0]       ki_sel,
   input  logic             preset_load,
   input  logic [WIDTH-1:0] preset_value,
-  output logic [WIDTH-1:0] level
+  output logic [WIDTH-1:0] level,
+  output logic [WIDTH-1:0] integrator
 );
 
   // ---------------------------------------------------------------------------
@@ -27,7 +31,6 @@ module pi_filter #(
   localparam logic [WIDTH-1:0] RESET_LEVEL = WIDTH'(RESET_CODE) << FRAC_BITS;
   localparam logic [WIDTH-1:0] FULL    = WIDTH'(64) << FRAC_BITS;
 
-  logic [WIDTH-1:0]            integrator;
   logic [WIDTH-1:0]            integrator_next;
   logic [WIDTH-1:0]            kp_step;
   logic [WIDTH-1:0]            ki_step;
@@ -36,9 +39,9 @@ module pi_filter #(
   logic signed [SUM_WIDTH-1:0] level_sum;
 
   function automatic logic [WIDTH-1:0] saturate(input logic signed [SUM_WIDTH-1:0] value);
-    if (value < 0)                            return '0;
-    else if (value > $signed({2'b00, FULL}))  return FULL;
-    else                                      return WIDTH'(value);
+    if (value < 0)                            saturate = '0;
+    else if (value > $signed({2'b00, FULL}))  saturate = FULL;
+    else                                      saturate = WIDTH'(value);
   endfunction
 
   // ---------------------------------------------------------------------------
@@ -72,13 +75,15 @@ module pi_filter #(
 
     level_sum       = early ? $signed({2'b00, integrator_next}) + $signed({2'b00, kp_step})
                             : $signed({2'b00, integrator_next}) - $signed({2'b00, kp_step});
-    level           = preset_load ? preset_clamped : saturate(level_sum);
+    if (preset_load) level = preset_clamped;
+    else if (hold)   level = integrator;
+    else             level = saturate(level_sum);
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)           integrator <= RESET_LEVEL;
     else if (preset_load) integrator <= preset_clamped;
-    else                  integrator <= integrator_next;
+    else if (!hold)       integrator <= integrator_next;
   end
 
 endmodule

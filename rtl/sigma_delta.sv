@@ -1,6 +1,8 @@
 // ==============================================================================
 // sigma_delta.sv      First-order modulator to integer fine code
 // ==============================================================================
+`timescale 1ns / 1ps
+
 // The residue is fed back, so the mean code equals the mean level. A level of
 // at most 64.0 plus a residue below one LSB never floors above code 64.
 

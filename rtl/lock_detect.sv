@@ -1,0 +1,141 @@
+// ==============================================================================
+// lock_detect.sv      Lock and loss-of-lock detection
+// ==============================================================================
+`timescale 1ns / 1ps
+
+// A slip moves the 64-cycle count by half the ratio, six counts or more, so a
+// tolerance of two keeps one count of phase quantisation from passing for a
+// slip. A slip is confirmed when two windows in a row show it.
+
+module lock_detect #(
+  parameter int RUN_LIMIT      = 16,
+  parameter int BALANCE_LIMIT  = 16,
+  parameter int SLIP_TOLERANCE = 2,
+  parameter int RAIL_CYCLES    = 256
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        enable,
+  input  logic        rail_enable,
+  input  logic        early,
+  input  logic [6:0]  code,
+  input  logic        window,
+  input  logic        count_done,
+  input  logic [11:0] count_value,
+  input  logic [11:0] count_target,
+  output logic        count_start,
+  output logic        lock,
+  output logic        loss
+);
+
+  logic       waiting;
+  logic       last_early;
+  logic [4:0] run_length;
+  logic       run_fault;
+  logic [6:0] early_count;
+  logic [6:0] late_count;
+  logic       slipped;
+  logic [8:0] rail_timer;
+
+  logic       result;
+  logic       run_over;
+  logic       balanced;
+  logic       slip;
+  logic       at_rail;
+
+  // ---------------------------------------------------------------------------
+  // Window figures
+  // ---------------------------------------------------------------------------
+  always_comb begin
+    result   = count_done && !count_start;
+    run_over = run_length > 5'(RUN_LIMIT);
+    balanced = (early_count >= late_count) ? (early_count - late_count) <= 7'(BALANCE_LIMIT)
+                                           : (late_count - early_count) <= 7'(BALANCE_LIMIT);
+    slip     = (count_value > count_target + 12'(SLIP_TOLERANCE)) ||
+               (count_value + 12'(SLIP_TOLERANCE) < count_target);
+    at_rail  = (code == 7'd0) || (code == 7'd64);
+  end
+
+  // ---------------------------------------------------------------------------
+  // Decisions, runs and windows
+  // ---------------------------------------------------------------------------
+  // A run over the limit clears lock at once and leaves loss alone.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      waiting     <= 1'b0;
+      last_early  <= 1'b0;
+      run_length  <= '0;
+      run_fault   <= 1'b0;
+      early_count <= '0;
+      late_count  <= '0;
+      slipped     <= 1'b0;
+      count_start <= 1'b0;
+      lock        <= 1'b0;
+    end else begin
+      count_start <= 1'b0;
+
+      if (!enable) begin
+        waiting    <= 1'b0;
+        run_length <= '0;
+        run_fault  <= 1'b0;
+        slipped    <= 1'b0;
+        lock       <= 1'b0;
+      end else begin
+        last_early <= early;
+        if (run_length == '0 || early != last_early)
+          run_length <= 5'd1;
+        else if (run_length != '1)
+          run_length <= run_length + 5'd1;
+
+        if (run_over) begin
+          run_fault <= 1'b1;
+          lock      <= 1'b0;
+        end
+
+        if (window) begin
+          early_count <= early_count + 7'(early);
+          late_count  <= late_count + 7'(!early);
+        end
+
+        if (!waiting) begin
+          waiting     <= 1'b1;
+          count_start <= 1'b1;
+          early_count <= '0;
+          late_count  <= '0;
+        end else if (result) begin
+          lock        <= balanced && !run_fault && !run_over && !slip;
+          slipped     <= slip;
+          run_fault   <= 1'b0;
+          early_count <= '0;
+          late_count  <= '0;
+          count_start <= 1'b1;
+        end
+      end
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Loss of lock
+  // ---------------------------------------------------------------------------
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      rail_timer <= '0;
+      loss       <= 1'b0;
+    end else begin
+      loss <= 1'b0;
+
+      if (!rail_enable || !at_rail) begin
+        rail_timer <= '0;
+      end else if (rail_timer == 9'(RAIL_CYCLES - 1)) begin
+        rail_timer <= '0;
+        loss       <= 1'b1;
+      end else begin
+        rail_timer <= rail_timer + 9'd1;
+      end
+
+      if (enable && result && slip && slipped)
+        loss <= 1'b1;
+    end
+  end
+
+endmodule
