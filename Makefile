@@ -11,7 +11,7 @@ CTRL_RTL := rtl/pd_capture.sv rtl/pi_filter.sv rtl/sigma_delta.sv \
             rtl/qec_trim.sv rtl/sequencer.sv rtl/rhoquad_ctrl.sv
 RTL      := $(CTRL_RTL) rtl/loop_core.sv
 
-.PHONY: all check build lint synth reset test signoff loop cost clean
+.PHONY: all check build lint synth reset test signoff loop dividers cost clean
 
 all: build
 
@@ -65,6 +65,16 @@ signoff:
 loop:
 	$(PYTHON) benches/loop.py --corner $(CORNER) --dir $(BUILD)/loop/$(CORNER) \
 	    --plot doc/plots/lock_$(CORNER).png
+
+# ------------------------------------------------------------------------------
+# Divider and counter benches at one corner
+# ------------------------------------------------------------------------------
+dividers:
+	$(PYTHON) benches/sim.py benches/div2.sp --corner $(CORNER) --dir $(BUILD)/dividers/$(CORNER)/div2
+	$(PYTHON) benches/sim.py benches/div678.sp --corner $(CORNER) --dir $(BUILD)/dividers/$(CORNER)/div678
+	$(PYTHON) benches/sim.py benches/edge_counter.sp --corner $(CORNER) --dir $(BUILD)/dividers/$(CORNER)/edge_counter
+	$(PYTHON) benches/dividers/recovery.py --corner $(CORNER) --dir $(BUILD)/dividers/$(CORNER)/recovery
+	$(PYTHON) benches/dividers/restart.py --corner $(CORNER) --dir $(BUILD)/dividers/$(CORNER)/restart
 
 # ------------------------------------------------------------------------------
 # Device-step cost of BSIM-CMG in ngspice

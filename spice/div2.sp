@@ -11,16 +11,16 @@
 * pull-up, so the evaluate node stays high and state is held low, which is
 * q low, in either clock phase without a fight. Release during either phase
 * gives the first q rise on the next rising clk edge.
-Nhold_p      hold         restart  vdd          vdd  pmos_lvt l=20n nfin=3   $ 3-high stack, each leg widened
+Nhold_p      hold         restart  vdd          vdd  pmos_lvt l=20n nfin=3   $ 3-high stack, toggles at 8 GHz (div2 bench)
 Nsense_p     sense        state    hold         vdd  pmos_lvt l=20n nfin=3   $ same as Nhold_p
 Nload_p      latch        clk      sense        vdd  pmos_lvt l=20n nfin=3   $ same as Nhold_p
-Nsense_n     latch        state    vss          vss  nmos_lvt l=20n nfin=2   $ single device, 2 fins enough
+Nsense_n     latch        state    vss          vss  nmos_lvt l=20n nfin=2   $ single device against the stack
 Nrestart_n   latch        restart  vss          vss  nmos_lvt l=20n nfin=1   $ static hold, no speed needed
 
 * ------------------------------------------------------------------------------
 * Evaluate stage
 * ------------------------------------------------------------------------------
-Nprecharge   evaluate     clk      vdd          vdd  pmos_lvt l=20n nfin=2   $ recharges in half a 6.5 GHz cycle
+Nprecharge   evaluate     clk      vdd          vdd  pmos_lvt l=20n nfin=2   $ recharges within a half period at 8 GHz
 Neval_in     evaluate     latch    eval_mid     vss  nmos_lvt l=20n nfin=2   $ 2-high stack against the pmos
 Neval_clk    eval_mid     clk      vss          vss  nmos_lvt l=20n nfin=2   $ same as Neval_in
 
@@ -38,9 +38,9 @@ Nstate_hold  state        restart  vss          vss  nmos_lvt l=20n nfin=1   $ k
 * q_b is one inverter after the dynamic state node and q one more, so q lags
 * q_b by one gate delay.
 Nqb_p        q_b          state    vdd          vdd  pmos_lvt l=20n nfin=2   $ drives the q inverter and the port wire
-Nqb_n        q_b          state    vss          vss  nmos_lvt l=20n nfin=2   $ equal to the pmos, trip near vdd/2
+Nqb_n        q_b          state    vss          vss  nmos_lvt l=20n nfin=2   $ equal to the pmos
 Nq_p         q            q_b      vdd          vdd  pmos_lvt l=20n nfin=4   $ drives div678 and edge_counter clocks
-Nq_n         q            q_b      vss          vss  nmos_lvt l=20n nfin=4   $ equal to the pmos, trip near vdd/2
+Nq_n         q            q_b      vss          vss  nmos_lvt l=20n nfin=4   $ equal to the pmos
 
 * ------------------------------------------------------------------------------
 * Wire loads

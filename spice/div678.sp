@@ -9,9 +9,12 @@
 * ------------------------------------------------------------------------------
 * Four TSPC flip-flops form a Johnson counter. Each stage inverts, so the
 * counter bits alternate in polarity along the chain (stage1, stage2_b,
-* bit3, stage4_b). The first stage loads NOR(bit3, bit4) with each term
-* enabled by the mode, which gives 6 (bit3 alone), 7 (both) or 8 (bit4 alone).
-* sel1 sel0 = 11 also divides by 8.
+* bit3, stage4_b). The first stage loads the NOR of two terms, bit3 enabled
+* by the mode or by stage2_b, and bit4 enabled by the mode or by stage2. The
+* mode alone gives 6 (bit3), 7 (both) or 8 (bit4), and sel1 sel0 = 11 also
+* divides by 8. The stage2 enables act only in states outside the main cycle,
+* and steer each of them back into it. Without them divide by 6 and divide by
+* 8 each kept a second loop that only restart could clear.
 Nuse3_p      use3         sel1     vdd          vdd  pmos_lvt l=20n nfin=1   $ static, minimum size
 Nuse3_n      use3         sel1     vss          vss  nmos_lvt l=20n nfin=1   $ static, minimum size
 Nrestart_bp  restart_b    restart  vdd          vdd  pmos_lvt l=20n nfin=1   $ static, minimum size
@@ -24,18 +27,22 @@ Nrestart_bn  restart_b    restart  vss          vss  nmos_lvt l=20n nfin=1   $ s
 * a mode-gate input that falls while clk is high share the stack charge onto
 * latch1 and raise stage1 half a period early.
 Nterm3_p     gate1_mid    bit3     vdd          vdd  pmos_lvt l=20n nfin=2   $ pairs with Nuse3_gp
-Nuse3_gp     gate1_mid    use3     vdd          vdd  pmos_lvt l=20n nfin=2   $ same as Nterm3_p
+Nuse3_gp     use3_mid     use3     vdd          vdd  pmos_lvt l=20n nfin=2   $ same as Nterm3_p
+Nrecover3_p  gate1_mid    stage2_b use3_mid     vdd  pmos_lvt l=20n nfin=2   $ same as Nterm3_p
 Nterm4_p     gate1_low    bit4     gate1_mid    vdd  pmos_lvt l=20n nfin=2   $ the only path in divide by 7 and 8
 Nsel0_gp     sel_mid      sel0     gate1_mid    vdd  pmos_lvt l=20n nfin=1   $ static path in divide by 6 only
-Nsel1_gp     gate1_low    sel1     sel_mid      vdd  pmos_lvt l=20n nfin=1   $ same as Nsel0_gp
+Nsel1_gp     recover4_mid sel1     sel_mid      vdd  pmos_lvt l=20n nfin=1   $ same as Nsel0_gp
+Nrecover4_p  gate1_low    stage2   recover4_mid vdd  pmos_lvt l=20n nfin=1   $ same as Nsel0_gp
 Nload1_p     latch1       clk      gate1_low    vdd  pmos_lvt l=20n nfin=2   $ clocked device next to the latch node
-Nterm3_n     latch1       bit3     term3_mid    vss  nmos_lvt l=20n nfin=1   $ 2-high stack, single fin is enough
+Nterm3_n     latch1       bit3     term3_mid    vss  nmos_lvt l=20n nfin=1   $ 2-high stack, one fin holds 2 GHz (div678 bench)
 Nuse3_gn     term3_mid    use3     vss          vss  nmos_lvt l=20n nfin=1   $ same as Nterm3_n
+Nrecover3_n  term3_mid    stage2_b vss          vss  nmos_lvt l=20n nfin=1   $ same as Nterm3_n
 Nterm4_n     latch1       bit4     term4_mid    vss  nmos_lvt l=20n nfin=1   $ same as Nterm3_n
 Nsel0_gn     term4_mid    sel0     vss          vss  nmos_lvt l=20n nfin=1   $ same as Nterm3_n
 Nsel1_gn     term4_mid    sel1     vss          vss  nmos_lvt l=20n nfin=1   $ same as Nterm3_n
+Nrecover4_n  term4_mid    stage2   vss          vss  nmos_lvt l=20n nfin=1   $ same as Nterm3_n
 
-Nprech1      evaluate1    clk      vdd          vdd  pmos_lvt l=20n nfin=1   $ precharge, half a 3.3 GHz cycle
+Nprech1      evaluate1    clk      vdd          vdd  pmos_lvt l=20n nfin=1   $ precharge, ratio holds at 2 GHz (div678 bench)
 Neval1_in    evaluate1    latch1   eval1_mid    vss  nmos_lvt l=20n nfin=2   $ 2-high stack against the pmos
 Neval1_clk   eval1_mid    clk      vss          vss  nmos_lvt l=20n nfin=2   $ same as Neval1_in
 
@@ -62,6 +69,8 @@ Nout2_p      stage2_b     evaluate2 vdd         vdd  pmos_lvt l=20n nfin=1   $ l
 Nout2_n      stage2_b     evaluate2 out2_mid    vss  nmos_lvt l=20n nfin=2   $ 2-high stack, twice the pmos
 Nout2_clk    out2_mid     clk      vss          vss  nmos_lvt l=20n nfin=2   $ same as Nout2_n
 Nhold2       stage2_b     restart_b vdd         vdd  pmos_lvt l=20n nfin=1   $ agrees with a held stage1
+Nstage2_p    stage2       stage2_b vdd          vdd  pmos_lvt l=20n nfin=1   $ feeds the mode gate only
+Nstage2_n    stage2       stage2_b vss          vss  nmos_lvt l=20n nfin=1   $ feeds the mode gate only
 
 * ------------------------------------------------------------------------------
 * Stage 3
@@ -128,6 +137,9 @@ Cstage4_d    stage4_d     vss  {0.15f*wire*cfac}
 Cgate1_mid   gate1_mid    vss  {0.15f*wire*cfac}
 Cgate1_low   gate1_low    vss  {0.15f*wire*cfac}
 Csel_mid     sel_mid      vss  {0.15f*wire*cfac}
+Cuse3_mid    use3_mid     vss  {0.15f*wire*cfac}
+Crecover4    recover4_mid vss  {0.15f*wire*cfac}
+Cstage2      stage2       vss  {0.15f*wire*cfac}
 Cterm3_mid   term3_mid    vss  {0.15f*wire*cfac}
 Cterm4_mid   term4_mid    vss  {0.15f*wire*cfac}
 Ceval1_mid   eval1_mid    vss  {0.15f*wire*cfac}

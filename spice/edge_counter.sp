@@ -58,12 +58,20 @@ Ccount       count        vss  {0.5f*wire*cfac}
 * enable is latched while clk is high and the gate forces its output high
 * then, so the gated clock changes only with clk. A disabled counter rests
 * with its first clock high, the phase in which clear is fight-free.
+* A restart holds clk low for as long as the count is read, so the latch
+* keeps enable_b through a clocked feedback inverter in that phase.
 Nclk_bp      clk_b        clk      vdd          vdd  pmos_lvt l=20n nfin=1   $ latch clock only, minimum size
 Nclk_bn      clk_b        clk      vss          vss  nmos_lvt l=20n nfin=1   $ equal to the pmos
 Nlatch_p     latch_top    enable   vdd          vdd  pmos_lvt l=20n nfin=1   $ clocked inverter, minimum size
 Nlatch_pc    enable_b     clk_b    latch_top    vdd  pmos_lvt l=20n nfin=1   $ same as Nlatch_p
 Nlatch_nc    enable_b     clk      latch_bot    vss  nmos_lvt l=20n nfin=1   $ same as Nlatch_p
 Nlatch_n     latch_bot    enable   vss          vss  nmos_lvt l=20n nfin=1   $ same as Nlatch_p
+Nkeep_ip     enable_fb    enable_b vdd          vdd  pmos_lvt l=20n nfin=1   $ keeper inverter, minimum size
+Nkeep_in     enable_fb    enable_b vss          vss  nmos_lvt l=20n nfin=1   $ keeper inverter, minimum size
+Nkeep_p      keep_top     enable_fb vdd         vdd  pmos_lvt l=20n nfin=1   $ clocked keeper, on while clk is low
+Nkeep_pc     enable_b     clk      keep_top     vdd  pmos_lvt l=20n nfin=1   $ same as Nkeep_p
+Nkeep_nc     enable_b     clk_b    keep_bot     vss  nmos_lvt l=20n nfin=1   $ same as Nkeep_p
+Nkeep_n      keep_bot     enable_fb vss         vss  nmos_lvt l=20n nfin=1   $ same as Nkeep_p
 Ngate_pe     gate_top     enable_b vdd          vdd  pmos_lvt l=20n nfin=2   $ NOR pull-up, 2-high stack
 Ngate_pc     gated_b      clk      gate_top     vdd  pmos_lvt l=20n nfin=2   $ clocked device next to the output
 Ngate_nc     gated_b      clk      vss          vss  nmos_lvt l=20n nfin=1   $ single device, half the pmos
@@ -95,6 +103,9 @@ Clatch_top   latch_top    vss  {0.15f*wire*cfac}
 Clatch_bot   latch_bot    vss  {0.15f*wire*cfac}
 Cgate_top    gate_top     vss  {0.15f*wire*cfac}
 Cenable_b    enable_b     vss  {0.15f*wire*cfac}
+Cenable_fb   enable_fb    vss  {0.15f*wire*cfac}
+Ckeep_top    keep_top     vss  {0.15f*wire*cfac}
+Ckeep_bot    keep_bot     vss  {0.15f*wire*cfac}
 Cgated_b     gated_b      vss  {0.15f*wire*cfac}
 Cgated       gated        vss  {0.15f*wire*cfac}
 
