@@ -11,7 +11,7 @@ CTRL_RTL := rtl/pd_capture.sv rtl/pi_filter.sv rtl/sigma_delta.sv \
             rtl/qec_trim.sv rtl/sequencer.sv rtl/rhoquad_ctrl.sv
 RTL      := $(CTRL_RTL) rtl/loop_core.sv
 
-.PHONY: all check build lint synth reset test signoff loop dividers cost clean
+.PHONY: all check build lint synth reset test signoff loop fine dividers cost clean
 
 all: build
 
@@ -65,6 +65,13 @@ signoff:
 loop:
 	$(PYTHON) benches/loop.py --corner $(CORNER) --dir $(BUILD)/loop/$(CORNER) \
 	    --plot doc/plots/lock_$(CORNER).png
+
+# ------------------------------------------------------------------------------
+# Fine bank at one corner, with plot
+# ------------------------------------------------------------------------------
+fine:
+	$(PYTHON) benches/fine/fine.py --corner $(CORNER) --dir $(BUILD)/fine/$(CORNER) \
+	    --plot doc/plots/fine_$(CORNER).png
 
 # ------------------------------------------------------------------------------
 # Divider and counter benches at one corner

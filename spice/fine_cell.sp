@@ -5,7 +5,7 @@
 * shows only overlap capacitance. Both halves are therefore inversion-mode
 * varactors with their gates on the node, driven in antiphase. Non inverts over
 * the top of the swing when en is high and Noff does so when en is low, so the
-* node sees only the 40-fin difference as the step.
+* node sees only the difference of their fins as the step.
 *
 * The inverted state is held at vss, never at vdd, so supply ripple does not
 * reach the varactor charge.
@@ -15,7 +15,7 @@
 * ------------------------------------------------------------------------------
 * Varactors
 * ------------------------------------------------------------------------------
-Non   en_b node en_b vss nmos_lvt l=20n nfin=41   $ 40 fins net, 0.02 % a cell on a 310 fF node
+Non   en_b node en_b vss nmos_lvt l=20n nfin=76   $ 75 fins net, 0.0287 % mean step at ss_cold, 3.5 GHz
 Noff  en   node en   vss nmos_lvt l=20n nfin=1    $ one fin, keeps the static load small
 
 * ------------------------------------------------------------------------------

@@ -1,0 +1,398 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# fine.py             Fine-bank step bench on the DCO
+# ==============================================================================
+"""Fine bench: all 65 fine codes stepped on the DCO at one corner.
+
+Under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in
+$SIGNOFF_DIR; standalone it builds the same files with --corner.
+"""
+import argparse
+import math
+import os
+import pathlib
+import re
+import resource
+import sys
+
+import numpy as np
+
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+sys.path.insert(0, str(HERE.parent.parent))
+import corners  # noqa: E402
+import sim  # noqa: E402
+from measure import fine, segments, waves  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Bench settings
+# ------------------------------------------------------------------------------
+# At tt the 1.5 ns segments, measured over their last 1.0 ns, came within
+# 0.0011 % of 3 ns segments measured over 2.5 ns at every code, and every
+# step within 0.0016 %.
+TARGET        = 3.5e9
+CODES         = 65              # fine codes 0 to 64
+WARMUP        = 8.0e-9          # ring and buffer bias settle from the latched start
+SEGMENT       = 1.5e-9          # one fine code
+WINDOW        = 1.0e-9          # measured part, at the end of each segment
+SEARCH        = (3.0e-9, 2.0e-9, 1.5e-9)   # warm-up, segment and window, down to 2 GHz
+EDGE          = 20e-12          # control edges
+DRIVE         = "5k"            # two-fin latch output, 4.6 to 5.8 kohm at tt (fine_cv.sp)
+MAX_STEP      = 3e-12
+MEDIUM_MID    = 16
+MEDIUM_SPAN   = 3               # medium codes tried either side of the estimate
+MEDIUM_RATIO  = 0.008           # frequency step of one medium code, for the estimate only
+TRIM_MID      = 16
+COUNT_PCT     = 100.0 / 768     # one count of 128 reference cycles at divide by 12
+NODES         = ("p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3")
+BUFFERS       = {"p0": "clk_i", "p2": "clk_q", "n0": "clk_ib", "n2": "clk_qb",
+                 "p1": "dclk", "n1": "dummy1", "p3": "dummy2", "n3": "dummy3"}
+LADDER        = (("1e-14", 3e-12), ("1e-14", 2e-12), ("1e-18", 2e-12))
+
+
+# ------------------------------------------------------------------------------
+# Run folder
+# ------------------------------------------------------------------------------
+def setup(args):
+    if os.environ.get("SIGNOFF_DIR"):
+        rundir = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        name = os.environ["SIGNOFF_CORNER"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    else:
+        rundir = pathlib.Path(args.dir or sim.ROOT / "build" / "fine" / args.corner)
+        name = args.corner
+        chosen = corners.corner(name)
+        vdd = chosen["vdd"]
+        header = sim.header(chosen)
+        cells = sim.cells()
+    sim.prepare(rundir, header, cells)
+    return rundir, name, vdd
+
+
+# ------------------------------------------------------------------------------
+# Decoder and wiring
+# ------------------------------------------------------------------------------
+def decoder(code):
+    """fine_en as the row and column thermometer of the loop logic sets it."""
+    row, column = code // 8, code % 8
+    return [r < row or (r == row and k < column) for r in range(8) for k in range(8)]
+
+
+def dco_ports(text):
+    """Ports of the dco subcircuit, continuation lines joined."""
+    found = re.search(r"(?ims)^\.subckt\s+dco\s+(.*?)^(?!\+)", text)
+    if not found:
+        raise RuntimeError("spice/dco.sp holds no .subckt dco")
+    return found.group(1).replace("+", " ").split()
+
+
+def check_rotation(text):
+    """Cell k must load node k mod 8, in phase order."""
+    cells = dict(re.findall(r"(?im)^Xfine(\d+)\s+(\S+)", text))
+    if len(cells) != 64:
+        raise RuntimeError(f"spice/dco.sp holds {len(cells)} fine cells, expected 64")
+    wrong = [k for k in range(64) if cells.get(str(k), "").lower() != NODES[k % 8]]
+    if wrong:
+        raise RuntimeError(f"fine cells {wrong} do not load node k mod 8")
+
+
+def port_net(port):
+    if port == "vdd":
+        return "avdd"
+    if port == "vss":
+        return "0"
+    if re.fullmatch(r"(bias\d|m\d|en\d+|enb\d+|t\d|tb\d|[pn][0-3]|vring)", port):
+        return port
+    raise RuntimeError(f"dco port {port!r} has no net in the fine bench")
+
+
+def wrap(words, width=76):
+    lines, line = [], "+"
+    for word in words:
+        if len(line) + len(word) + 1 > width:
+            lines.append(line)
+            line = "+"
+        line += " " + word
+    lines.append(line)
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+def line_levels(settings, vdd):
+    """Level of every control line in each segment."""
+    levels = {}
+    for index, (bias, medium, code) in enumerate(settings):
+        bits = {f"bias{k}": (bias >> k) & 1 for k in range(4)}
+        bits.update({f"m{k}": (medium >> k) & 1 for k in range(5)})
+        for k, on in enumerate(decoder(code)):
+            bits[f"en{k}"] = int(on)
+            bits[f"enb{k}"] = int(not on)
+        for name, bit in bits.items():
+            levels.setdefault(name, []).append(vdd * bit)
+    return levels
+
+
+def drive(name, values, warmup, segment):
+    """A control line held, or stepped at the segment boundaries.
+
+    A held line is a plain level, because the source resistance on the few
+    fins of a bias switch gate stalled the time step at ff.
+    """
+    if all(value == values[0] for value in values):
+        return f"Vd_{name} {name} 0 {values[0]:g}\n"
+    points = [f"0 {values[0]:g}"]
+    for index in range(1, len(values)):
+        if values[index] != values[index - 1]:
+            start = warmup + (index - 1) * segment
+            points.append(f"{start:.4e} {values[index - 1]:g} "
+                          f"{start + EDGE:.4e} {values[index]:g}")
+    source = "pwl(" + " ".join(points) + ")"
+    return f"Vd_{name} drv_{name} 0 {source}\nRd_{name} drv_{name} {name} {DRIVE}\n"
+
+
+def windows(count, warmup, segment, window):
+    ends = [warmup + index * segment for index in range(count)]
+    return [(end - window, end) for end in ends]
+
+
+def deck(settings, vdd, dco_text, warmup, segment):
+    """The dco with its eight buffers and loads, stepped through settings."""
+    stop = warmup + (len(settings) - 1) * segment + 10e-12
+    parts = [f"* Fine bench, {len(settings)} code segments",
+             ".include header.spice", ".include cells.spice",
+             ".include $ROOT/spice/dco.sp", "", "Vdd avdd 0 {vdd}", ""]
+
+    # codes through the register and decoder outputs
+    parts.append("* controls")
+    for name, values in line_levels(settings, vdd).items():
+        parts.append(drive(name, values, warmup, segment))
+    trim = {f"t{k}": (TRIM_MID >> k) & 1 for k in range(5)}
+    trim.update({f"tb{k}": ((31 - TRIM_MID) >> k) & 1 for k in range(5)})
+    parts += [f"Vd_{name} {name} 0 {vdd * bit:g}" for name, bit in trim.items()]
+
+    # oscillator, buffers and loads as in rhoquad
+    ports = [port_net(port) for port in dco_ports(dco_text)]
+    parts += ["", "* oscillator", "Xdco", wrap(ports), "+ dco", "", "* buffers and loads"]
+    parts += [f"Xbuf_{node} {node} {out} avdd 0 clkbuf" for node, out in BUFFERS.items()]
+    parts += [f"Cspine_{out} {out} 0 {{25f*cfac}}" for out in ("clk_i", "clk_q", "clk_ib", "clk_qb")]
+    parts += [f"Cload_{out} {out} 0 {{0.5f*wire*cfac}}" for out in ("dummy1", "dummy2", "dummy3")]
+    parts.append("Cload_dclk dclk 0 {2f*cfac}")
+
+    # latched start, each p node equal to its n node
+    high = 0.45 * vdd / 0.7
+    start = {"p0": 0, "n0": 0, "p2": 0, "n2": 0, "p1": high, "n1": high, "p3": high, "n3": high}
+    parts += [""] + [f".ic v({node})={value:.3g}" for node, value in start.items()]
+
+    parts.append(f"""
+.options method=trap klu chgtol=1e-14
+.tran 1p {stop:.6e} 0 {MAX_STEP:.3e}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let half = v(vring)/2
+wrdata segments.txt v(p1) half
+.endc
+.end
+""")
+    return "\n".join(parts)
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+TRAN  = re.compile(r"(?m)^(\.tran \S+ \S+ 0) \S+$")
+CHARGE = re.compile(r"chgtol=\S+")
+
+
+def simulate(rundir, tag, settings, vdd, log, timing=(WARMUP, SEGMENT, WINDOW)):
+    """Run one stepped transient and return the frequency of each segment."""
+    folder = rundir / tag
+    folder.mkdir(parents=True, exist_ok=True)
+    for item in (".spiceinit", "header.spice", "cells.spice"):
+        (folder / item).write_text((rundir / item).read_text())
+
+    # the dco is read afresh for every run
+    dco_text = (sim.ROOT / "spice" / "dco.sp").read_text()
+    check_rotation(dco_text)
+    text = deck(settings, vdd, dco_text, *timing[:2])
+
+    # A stalled step is repeated with a smaller maximum step, and last with a
+    # tight charge tolerance, as in the loop bench.
+    for number, (charge, max_step) in enumerate(LADDER):
+        placed = sim.place_deck(CHARGE.sub(f"chgtol={charge}", TRAN.sub(
+            lambda found: f"{found.group(1)} {max_step:.3e}", text)), folder)
+        try:
+            sim.run_ngspice(placed, folder)
+            break
+        except RuntimeError as error:
+            if "timestep too small" not in str(error).lower() or number == len(LADDER) - 1:
+                raise
+            log(f"{tag}: time step stalled with chgtol={charge} and a "
+                f"{max_step * 1e12:.0f} ps maximum step, repeated")
+
+    data = waves.read_wrdata(folder / "segments.txt")
+    return segments.window_frequencies(data["time"], data["v(p1)"], data["half"],
+                                       windows(len(settings), *timing))
+
+
+def find_codes(rundir, vdd, log):
+    """Bias and medium codes nearest the target.
+
+    Bias codes are tried in separate runs, because a bias step inside one
+    transient left the ring up to 40 % slow for over a nanosecond at tt.
+    Medium codes settle within a segment, so they are stepped.
+    """
+    half = CODES // 2
+    cache = {}
+
+    def bias_frequency(bias):
+        if bias not in cache:
+            settings = [(bias, MEDIUM_MID, half)] * 2
+            try:
+                cache[bias] = simulate(rundir, f"bias{bias}", settings, vdd, log, SEARCH)[-1]
+            except ValueError as error:
+                # under 2 GHz a window holds too few edges, far below the target
+                if "rising edges" not in str(error):
+                    raise
+                cache[bias] = 0.0
+            log(f"bias {bias:2d}, medium {MEDIUM_MID}, fine {half}: {cache[bias] / 1e9:.4f} GHz")
+        return cache[bias]
+
+    # lowest bias code at or above the target, then the nearer of it and the one below
+    # A ring that stays below the target at bias 15 is still measured there,
+    # with the fastest medium codes, because the fine step is judged at every corner.
+    low, high = 0, 15
+    if bias_frequency(high) < TARGET:
+        log(f"bias 15 at medium {MEDIUM_MID} is below {TARGET / 1e9:g} GHz")
+        low = high
+    while low < high:
+        middle = (low + high) // 2
+        if bias_frequency(middle) >= TARGET:
+            high = middle
+        else:
+            low = middle + 1
+    bias = low
+    if bias > 0 and abs(math.log(max(bias_frequency(bias - 1), 1.0) / TARGET)) \
+            < abs(math.log(bias_frequency(bias) / TARGET)):
+        bias -= 1
+
+    # medium codes about the estimate, moved once if they miss the target
+    guess = MEDIUM_MID + round(math.log(cache[bias] / TARGET) / MEDIUM_RATIO)
+    for attempt in range(2):
+        low = min(max(guess - MEDIUM_SPAN, 0), 31 - 2 * MEDIUM_SPAN)
+        mediums = list(range(low, low + 2 * MEDIUM_SPAN + 1))
+        settings = [(bias, medium, half) for medium in mediums]
+        found = simulate(rundir, f"medium{attempt}", settings, vdd, log, SEARCH)
+        log(f"bias {bias}, fine {half}, medium codes: "
+            + " ".join(f"{m}:{value / 1e9:.4f}" for m, value in zip(mediums, found)) + " GHz")
+        if np.any(np.diff(found) >= 0):
+            raise RuntimeError("the medium bank does not slow the oscillator at every code")
+        inside = found[-1] <= TARGET <= found[0]
+        if inside or mediums[0] == 0 and TARGET > found[0] or mediums[-1] == 31 and TARGET < found[-1]:
+            break
+        ratio = math.log(found[0] / found[-1]) / (len(mediums) - 1)
+        guess = mediums[MEDIUM_SPAN] + round(math.log(found[MEDIUM_SPAN] / TARGET) / ratio)
+    else:
+        raise RuntimeError(f"no medium code near {TARGET / 1e9:g} GHz at bias {bias}")
+    index = int(np.argmin(np.abs(np.log(found / TARGET))))
+
+    # medium step from the chosen code, or into it at the end of the window
+    upper = min(index, len(mediums) - 2)
+    medium_step = 100.0 * (found[upper] - found[upper + 1]) / found[upper]
+    return bias, mediums[index], medium_step
+
+
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60.0
+
+
+def plot(path, name, frequencies, steps, bias, medium):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    codes = np.arange(len(frequencies))
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 5.5))
+    top.plot(codes, np.asarray(frequencies) / 1e9, ".-")
+    top.set_ylabel("frequency (GHz)")
+    top.set_title(f"Fine bank at {name}, bias {bias}, medium {medium} (transistors, schematic)")
+    bottom.bar(codes[:-1] + 0.5, steps, width=0.8)
+    bottom.axhline(0.05, color="red", linestyle="--", label="limit 0.05 %")
+    bottom.axhline(0.0, color="black", linewidth=0.8)
+    bottom.set_xlabel("fine code")
+    bottom.set_ylabel("step to next code (%)")
+    bottom.legend(loc="upper right")
+    for axis in (top, bottom):
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+
+
+def run(args):
+    rundir, name, vdd = setup(args)
+
+    def log(text):
+        print(f"# {text}", flush=True)
+
+    log(f"corner {name}, vdd {vdd} V")
+    bias, medium, medium_step = find_codes(rundir, vdd, log)
+    log(f"codes nearest {TARGET / 1e9:g} GHz: bias {bias}, medium {medium} "
+        f"(medium step {medium_step:.3f} %)")
+
+    # every fine code in one transient
+    settings = [(bias, medium, code) for code in range(CODES)]
+    timing = (WARMUP, args.segment * 1e-9, args.window * 1e-9)
+    frequencies = simulate(rundir, "fine_sweep", settings, vdd, log, timing)
+    fine.write_table(rundir / "fine.csv", bias, medium, frequencies)
+    figures = fine.statistics(np.arange(CODES), frequencies)
+    steps = fine.steps_pct(frequencies)
+    log("steps (%): " + " ".join(f"{value:.4f}" for value in steps))
+    log(f"largest step {figures['step_max_pct']:.4f} % from code {figures['step_max_code']}, "
+        f"smallest {figures['step_min_pct']:.4f} % from code {figures['step_min_code']}")
+    margin = fine.drift_margin_pct(figures["half_range_pct"], medium_step, COUNT_PCT)
+
+    if args.plot:
+        plot(args.plot, name, frequencies, steps, bias, medium)
+
+    results = {
+        "freq_ghz": frequencies[CODES // 2] / 1e9,
+        "bias_code": bias,
+        "medium_code": medium,
+        "step_max_pct": figures["step_max_pct"],
+        "step_min_pct": figures["step_min_pct"],
+        "step_mean_pct": figures["step_mean_pct"],
+        "fine_range_pct": figures["fine_range_pct"],
+        "half_range_pct": figures["half_range_pct"],
+        "medium_step_pct": medium_step,
+        "drift_margin_pct": margin,
+        "cpu_minutes": cpu_minutes(),
+    }
+    for key, value in results.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir")
+    parser.add_argument("--plot")
+    parser.add_argument("--segment", type=float, default=SEGMENT * 1e9,
+                        help="fine code segment in ns, for a settling check")
+    parser.add_argument("--window", type=float, default=WINDOW * 1e9,
+                        help="measured end of each segment in ns")
+    args = parser.parse_args(argv)
+    if args.plot and os.environ.get("SIGNOFF_DIR"):
+        parser.error("--plot is for standalone runs only")
+    return run(args)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
