@@ -1,0 +1,51 @@
+// ==============================================================================
+// model_params.sv     Corner parameter sets of the block models
+// ==============================================================================
+`timescale 1ns / 1fs
+
+module model_params;
+
+  string corner_name;
+  real   vdd_nominal;
+  real   temp_nominal;
+  real   rfac;
+  real   cfac;
+
+  real   bias_freq_hz [0:15];
+  real   medium_bit_frac [0:4];
+  real   fine_cell_frac;
+  real   trim_frac;
+  real   supply_dc_per_v;
+  real   supply_100mhz_per_v;
+  real   tempco_per_c;
+
+  real   restart_latency_ns [0:2];
+  int    div_high_cycles [0:2];
+
+  real   bbpd_offset_ps;
+  real   qec_deg_per_lsb;
+  real   qec_tau_ns;
+
+  // Set by load; blocks wait on it before their first evaluation.
+  event  loaded;
+
+  // String case items compare wrongly in Icarus, so the corner is picked by if.
+  task automatic load(input string corner);
+    if (corner == "tt") begin
+`include "params/tt.svh"
+    end else if (corner == "ss") begin
+`include "params/ss.svh"
+    end else if (corner == "ss_cold") begin
+`include "params/ss_cold.svh"
+    end else if (corner == "ff") begin
+`include "params/ff.svh"
+    end else if (corner == "ff_hot") begin
+`include "params/ff_hot.svh"
+    end else begin
+      $display("assert params unknown corner %s", corner);
+      $finish(1);
+    end
+    -> loaded;
+  endtask
+
+endmodule
