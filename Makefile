@@ -23,7 +23,7 @@ check: build test signoff
 # ------------------------------------------------------------------------------
 # Build from source
 # ------------------------------------------------------------------------------
-build: lint synth reset $(BUILD)/cosim/loop_cosim.vvp
+build: lint synth reset $(BUILD)/cosim/ctrl_cosim.vvp
 
 lint:
 	verilator --lint-only -Wall --top-module loop_core $(RTL)
@@ -42,8 +42,9 @@ reset:
 	iverilog -g2012 -s reset_tb -o $(BUILD)/reset/reset_tb.vvp $(CTRL_RTL) tb/reset_tb.sv
 	vvp -n $(BUILD)/reset/reset_tb.vvp
 
-$(BUILD)/cosim/loop_cosim.vvp: $(RTL) benches/cosim/loop_cosim.sv benches/cosim/build.sh
-	bash benches/cosim/build.sh $(BUILD)/cosim 1 6 32
+$(BUILD)/cosim/ctrl_cosim.vvp: $(CTRL_RTL) benches/loop/ctrl_cosim.sv
+	mkdir -p $(BUILD)/cosim
+	iverilog -g2012 -s ctrl_cosim -o $@ $(CTRL_RTL) benches/loop/ctrl_cosim.sv
 
 # ------------------------------------------------------------------------------
 # Tests of measurement code and logic
@@ -63,7 +64,7 @@ signoff:
 # Closed loop at one corner, with plot and table
 # ------------------------------------------------------------------------------
 loop:
-	$(PYTHON) benches/loop.py --corner $(CORNER) --dir $(BUILD)/loop/$(CORNER) \
+	$(PYTHON) benches/loop/loop.py --corner $(CORNER) --dir $(BUILD)/loop/$(CORNER) \
 	    --plot doc/plots/lock_$(CORNER).png
 
 # ------------------------------------------------------------------------------

@@ -100,3 +100,16 @@ def sign_errors(errors, decisions, threshold=2e-12):
     large = np.abs(errors) > threshold
     wrong = ((decisions == 1) & (errors > 0)) | ((decisions == 0) & (errors < 0))
     return int(np.count_nonzero(large & wrong))
+
+
+def frequency_error_lsb(frequency, target, step):
+    """Relative frequency error in fine steps, positive when fast.
+
+    step is the fine step as a fraction of the target frequency.
+    """
+    values = np.array([frequency, target, step], dtype=float)
+    if not np.all(np.isfinite(values)) or target <= 0 or frequency <= 0:
+        raise ValueError("frequency and target must be positive and finite")
+    if not step > 0:
+        raise ValueError("the fine step must be positive")
+    return float((frequency - target) / (target * step))

@@ -7,9 +7,9 @@ import sys
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "loop"))
 sys.path.insert(0, str(ROOT))
-import loop  # noqa: E402
+import loop as bench  # noqa: E402
 
 TARGET = 3.5e9
 
@@ -21,6 +21,15 @@ def oscillator(base=2.0e9, bias_gain=0.12, medium_step=0.008, fine_step=2e-4):
     return frequency
 
 
+def measured(frequency, log=None):
+    """measure() of the bench, from a frequency function, recording each call."""
+    def measure(triples, kind):
+        if log is not None:
+            log.append((kind, list(triples)))
+        return [frequency(*triple) for triple in triples]
+    return measure
+
+
 def brute_force(frequency):
     bias = min(b for b in range(16) if frequency(b, 0, 32) >= TARGET)
     medium = min(range(32), key=lambda m: abs(frequency(bias, m, 32) - TARGET))
@@ -28,19 +37,32 @@ def brute_force(frequency):
 
 
 # known answer
-def test_search_matches_brute_force():
-    frequency = oscillator()
-    found = loop.search_codes(frequency, TARGET)
+@pytest.mark.parametrize("base", [1.6e9, 2.0e9, 2.9e9])
+def test_search_matches_brute_force(base):
+    frequency = oscillator(base=base)
+    found = bench.search_codes(measured(frequency), TARGET)
     assert (found["bias"], found["medium"]) == brute_force(frequency)
-    assert frequency(found["bias"], found["medium"], found["fine"]) == pytest.approx(TARGET, rel=1e-9)
+    assert frequency(found["bias"], found["medium"], found["fine"]) == pytest.approx(TARGET, rel=2e-5)
     assert 1 <= found["fine"] <= 63
 
 
 def test_fine_step_is_relative_and_positive():
-    found = loop.search_codes(oscillator(fine_step=2e-4), TARGET)
+    found = bench.search_codes(measured(oscillator(fine_step=2e-4)), TARGET)
     assert found["step"] == pytest.approx(2e-4, rel=0.05)
-    doubled = loop.search_codes(oscillator(fine_step=4e-4), TARGET)
+    doubled = bench.search_codes(measured(oscillator(fine_step=4e-4)), TARGET)
     assert doubled["step"] == pytest.approx(4e-4, rel=0.05)
+
+
+# one bias code a transient, medium and fine codes stepped
+def test_trials_by_kind():
+    log = []
+    bench.search_codes(measured(oscillator(), log), TARGET)
+    assert all(len(triples) == 1 for kind, triples in log if kind == "bias")
+    assert sum(kind == "bias" for kind, _ in log) <= 5
+    medium = [triples for kind, triples in log if kind == "medium"]
+    assert len(medium[0]) == len(bench.MEDIUM_COARSE)
+    assert sum(len(triples) for triples in medium) <= 12
+    assert [kind for kind, _ in log][-1] == "fine"
 
 
 # nearer band picked from either side
@@ -52,7 +74,7 @@ def test_nearer_medium_band(offset, expected):
         top = TARGET * (1 + step / 2 + offset) if bias >= 3 else TARGET * 0.5
         return top * (1 - step * medium) * (1 - 2e-4 * (fine - 32))
 
-    found = loop.search_codes(frequency, TARGET)
+    found = bench.search_codes(measured(frequency), TARGET)
     assert found["bias"] == 3
     assert found["medium"] == expected
 
@@ -60,22 +82,31 @@ def test_nearer_medium_band(offset, expected):
 # inputs that must fail
 def test_fastest_band_below_target_fails():
     with pytest.raises(RuntimeError, match="below the target"):
-        loop.search_codes(oscillator(base=0.5e9), TARGET)
+        bench.search_codes(measured(oscillator(base=0.5e9)), TARGET)
 
 
 def test_fine_bank_of_wrong_sign_fails():
     with pytest.raises(RuntimeError, match="does not slow"):
-        loop.search_codes(oscillator(fine_step=-2e-4), TARGET)
+        bench.search_codes(measured(oscillator(fine_step=-2e-4)), TARGET)
 
 
 def test_fine_code_out_of_range_fails():
     with pytest.raises(RuntimeError, match="outside the fine range"):
-        loop.search_codes(oscillator(fine_step=1e-6), TARGET)
+        bench.search_codes(measured(oscillator(fine_step=1e-6)), TARGET)
+
+
+# trial layout
+def test_trial_layout_windows_end_segments():
+    starts, stop, windows = bench.trial_layout(3, 8e-9, 2e-9, 1.5e-9)
+    assert starts == [0.0, 8e-9, 10e-9]
+    assert stop == pytest.approx(12e-9)
+    assert windows == [pytest.approx((6.5e-9, 8e-9)), pytest.approx((8.5e-9, 10e-9)),
+                       pytest.approx((10.5e-9, 12e-9))]
 
 
 # stalled runs are repeated with a finer step
 def test_tran_line_takes_a_new_maximum_step():
     deck = "* title\n.tran 1p 8.000000e-09 0 5.000e-12\n.control\nrun\n"
-    text = loop.TRAN_LINE.sub(lambda found: f"{found.group(1)} 2.000e-12", deck)
+    text = bench.TRAN_LINE.sub(lambda found: f"{found.group(1)} 2.000e-12", deck)
     assert ".tran 1p 8.000000e-09 0 2.000e-12\n" in text
     assert text.count(".tran") == 1

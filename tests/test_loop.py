@@ -162,3 +162,93 @@ def test_sign_errors_convention():
 def test_sign_errors_bad_input(errors, decided):
     with pytest.raises(ValueError):
         loop.sign_errors(errors, decided)
+
+
+# frequency_error_lsb
+
+@pytest.mark.parametrize("frequency, expected", [(3.5e9 * (1 + 2.6e-4), 1.0),
+                                                 (3.5e9 * (1 - 5.2e-4), -2.0)])
+def test_frequency_error_lsb_sign_and_size(frequency, expected):
+    assert loop.frequency_error_lsb(frequency, 3.5e9, 2.6e-4) == pytest.approx(expected)
+
+
+def test_frequency_error_lsb_scales_with_step():
+    fast = 3.5e9 * (1 + 5.2e-4)
+    assert loop.frequency_error_lsb(fast, 3.5e9, 2.6e-4) == pytest.approx(2.0)
+    assert loop.frequency_error_lsb(fast, 3.5e9, 5.2e-4) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("frequency, target, step", [(3.5e9, 3.5e9, 0.0),
+                                                     (3.5e9, 3.5e9, -2.6e-4),
+                                                     (np.nan, 3.5e9, 2.6e-4),
+                                                     (3.5e9, 0.0, 2.6e-4),
+                                                     (-3.5e9, 3.5e9, 2.6e-4)])
+def test_frequency_error_lsb_bad_input(frequency, target, step):
+    with pytest.raises(ValueError):
+        loop.frequency_error_lsb(frequency, target, step)
+
+
+# register burst of the co-simulated rhoquad_ctrl
+
+CTRL_BENCH = """
+`timescale 1ns / 1ps
+module burst_tb;
+  logic rst_n = 0, burst = 0, ref_clk = 0, pd_early = 0;
+  logic [31:0] raw_high, raw_low, high, low;
+  logic [27:0] raw_controls, controls;
+  ctrl_cosim #(.MODE(2), .BIAS(5), .MEDIUM(13), .FINE(27), .FRACTION(1400), .TRIM(11),
+               .ACQUIRE(8), .RESET_CODE(30)) wrapper (
+    .inputs({rst_n, burst, ref_clk, pd_early, 1'b0, 1'b1, 12'd0}),
+    .cells_high(raw_high), .cells_low(raw_low), .controls(raw_controls));
+  // outputs leave exclusive-ORed with their presets
+  assign {high, low} = {raw_high, raw_low} ^ ((64'd1 << 30) - 64'd1);
+  assign controls = raw_controls ^ {8'd0, 4'b0101, 2'd2, 5'd11, 5'd13, 4'd5};
+  always #2 ref_clk = ~ref_clk;
+  initial begin
+    #11; $display("preset %0d %0d %0d %0d", controls[23], controls[3:0], $countones({high, low}),
+                  controls[16]);
+    $display("raw %0d %0d %0d", raw_controls, raw_high, raw_low);
+    #1.1 rst_n = 1;
+    #0.1 repeat (10) begin burst = 1; #0.05 burst = 0; #0.07; end
+    repeat (12) begin
+      @(posedge ref_clk); #0.01;
+      $display("cycle %0d %0d %0d %0d %0d %0d %0d %0d", controls[23], controls[27:24],
+               controls[3:0], controls[8:4], controls[13:9], controls[15:14], controls[16],
+               $countones({high, low}));
+      pd_early = ~pd_early;
+    end
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_ctrl_burst_hands_over_warm_start(tmp_path):
+    import subprocess
+    root = pathlib.Path(__file__).resolve().parents[1]
+    bench = tmp_path / "burst_tb.sv"
+    bench.write_text(CTRL_BENCH)
+    sources = sorted(str(path) for path in (root / "rtl").glob("*.sv"))
+    built = subprocess.run(["iverilog", "-g2012", "-s", "burst_tb", "-o", str(tmp_path / "tb.vvp"),
+                            str(bench), str(root / "benches" / "loop" / "ctrl_cosim.sv")] + sources,
+                           capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+    lines = subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], capture_output=True,
+                           text=True).stdout.splitlines()
+
+    # before the burst: preset cells, divider restart from the deck, all raw outputs low
+    assert "preset 0 5 30 1" in lines
+    assert "raw 0 0 0" in lines
+    cycles = [[int(field) for field in line.split()[1:]] for line in lines
+              if line.startswith("cycle")]
+    assert len(cycles) == 12
+
+    # first reference edge: acquire step, override codes, divider running
+    handover, step, bias, medium, trim, select, restart, cells = cycles[0]
+    assert (handover, step, bias, medium, trim, select, restart) == (1, 3, 5, 13, 11, 2, 0)
+    assert cells == 27
+
+    # acquire gains move the code by 4 cells a decision, tracking after 8 cycles
+    assert max(cycle[7] for cycle in cycles[:8]) - min(cycle[7] for cycle in cycles[:8]) >= 6
+    assert cycles[-1][1] == 4
+    assert all(cycle[6] == 0 for cycle in cycles)
