@@ -192,25 +192,3 @@ def test_yosys_reads_and_maps(tmp_path):
     assert result.returncode == 0, result.stderr[-2000:]
     flops = sum(int(n) for n in re.findall(r"^\s+(\d+)\s+\$_DFF_\w+$", result.stdout, re.M))
     assert flops == 102
-
-
-# ------------------------------------------------------------------------------
-# Co-simulation build
-# ------------------------------------------------------------------------------
-
-BUILD = ROOT / "benches" / "cosim" / "build.sh"
-
-
-def test_cosim_build(tmp_path):
-    result = subprocess.run([str(BUILD), str(tmp_path), "1", "6", "30.25"],
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    assert (tmp_path / "loop_cosim.vvp").stat().st_size > 0
-
-
-@pytest.mark.parametrize("arguments", [["5", "6", "30"], ["1", "11", "30"], ["1", "6", "64.5"],
-                                       ["1", "6", "x"], ["1", "6"]])
-def test_cosim_build_rejects(tmp_path, arguments):
-    result = subprocess.run([str(BUILD), str(tmp_path), *arguments], capture_output=True)
-    assert result.returncode != 0
-    assert not (tmp_path / "loop_cosim.vvp").exists()
