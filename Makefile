@@ -11,7 +11,7 @@ CTRL_RTL := rtl/pd_capture.sv rtl/pi_filter.sv rtl/sigma_delta.sv \
             rtl/qec_trim.sv rtl/sequencer.sv rtl/rhoquad_ctrl.sv
 RTL      := $(CTRL_RTL) rtl/loop_core.sv
 
-.PHONY: all check build lint synth reset test signoff loop fine dividers cost clean
+.PHONY: all check build lint synth reset test signoff loop tuning fine dco dividers cost clean
 
 all: build
 
@@ -66,6 +66,15 @@ signoff:
 loop:
 	$(PYTHON) benches/loop/loop.py --corner $(CORNER) --dir $(BUILD)/loop/$(CORNER) \
 	    --plot doc/plots/lock_$(CORNER).png
+
+# ------------------------------------------------------------------------------
+# Tuning range and DCO sensitivities at one corner
+# ------------------------------------------------------------------------------
+tuning:
+	$(PYTHON) benches/tuning/tuning.py --corner $(CORNER) --dir $(BUILD)/tuning/$(CORNER) --plot
+
+dco:
+	$(PYTHON) benches/dco/dco.py --corner $(CORNER) --dir $(BUILD)/dco/$(CORNER)
 
 # ------------------------------------------------------------------------------
 # Fine bank at one corner, with plot

@@ -17,7 +17,8 @@
 * ------------------------------------------------------------------------------
 * Ring supply
 * ------------------------------------------------------------------------------
-Xbias bias0 bias1 bias2 bias3 vring vdd vss bias_array
+Xref  vbias vdd vss bias_ref
+Xbias vbias bias0 bias1 bias2 bias3 vring vdd vss bias_array
 
 * ------------------------------------------------------------------------------
 * Ring

@@ -7,16 +7,14 @@
 * ------------------------------------------------------------------------------
 * Capacitors
 * ------------------------------------------------------------------------------
-* The step is near 0.8 % rather than 0.6 %, because the corners spread the
-* bands apart and the wider range keeps 3 to 4 GHz inside at ss and ff. It
-* must stay below 0.7 of the fine range. The top bit is trimmed below binary,
-* because its switch and wire take a smaller share of it than the lower bits'
-* do of theirs.
-Cbit0  node  plate0 {2.5f*cfac}
-Cbit1  node  plate1 {5f*cfac}
-Cbit2  node  plate2 {10f*cfac}
-Cbit3  node  plate3 {20f*cfac}
-Cbit4  node  plate4 {39.5f*cfac}
+* The LSB is above half of bit 1, because its switch and plate wire take a
+* larger share of it. In the tuning bench at ss_cold the steps ran 0.55 to
+* 0.87 %, the largest at the carry into bit 2, and the bank spans about 25 %.
+Cbit0  node  plate0 {1.85f*cfac}
+Cbit1  node  plate1 {3.23f*cfac}
+Cbit2  node  plate2 {6.46f*cfac}
+Cbit3  node  plate3 {12.9f*cfac}
+Cbit4  node  plate4 {25.5f*cfac}
 
 * ------------------------------------------------------------------------------
 * Bottom-plate switches

@@ -7,8 +7,8 @@
 * ------------------------------------------------------------------------------
 * Main inverters
 * ------------------------------------------------------------------------------
-Nmain_n_lo out_n in_p vss   vss   nmos_lvt l=20n nfin=364   $ top band at ss above 4 GHz with vring under 0.48 V
-Nmain_n_hi out_n in_p vring vring pmos_lvt l=20n nfin=455   $ 5:4 to the nmos, equal edges at low vring
+Nmain_n_lo out_n in_p vss   vss   nmos_lvt l=20n nfin=364   $ top band 4.25 GHz at ss_cold, vring 0.43 V
+Nmain_n_hi out_n in_p vring vring pmos_lvt l=20n nfin=455   $ 5:4 to the nmos
 Nmain_p_lo out_p in_n vss   vss   nmos_lvt l=20n nfin=364   $ matched to the out_n side
 Nmain_p_hi out_p in_n vring vring pmos_lvt l=20n nfin=455   $ matched to the out_n side
 
@@ -24,14 +24,8 @@ Nlatch_p_lo out_p out_n vss   vss   nmos_lvt l=20n nfin=364   $ 1:1 to the main 
 Nlatch_p_hi out_p out_n vring vring pmos_lvt l=20n nfin=455   $ 1:1 to the main pmos
 
 * ------------------------------------------------------------------------------
-* Node loads
+* Node wires
 * ------------------------------------------------------------------------------
-* The fixed load is the gate of an off pmos, not an ideal capacitor. Its
-* capacitance falls about 7 % at ss and rises 6 % at ff, where an ideal one
-* moves 20 % the other way, so it narrows the spread of the tuning range over
-* the corners.
-Nload_p    vss out_p vss vss pmos_lvt l=20n nfin=2650   $ 60 fF, flat 0.0226 fF a fin from 0 to 0.6 V
-Nload_n    vss out_n vss vss pmos_lvt l=20n nfin=2650   $ matched to out_p
 Cwire_p    out_p vss {0.5f*wire*cfac}
 Cwire_n    out_n vss {0.5f*wire*cfac}
 

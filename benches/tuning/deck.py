@@ -1,0 +1,233 @@
+# ==============================================================================
+# deck.py             Stepped-code decks of the DCO with its buffers
+# ==============================================================================
+import os
+import pathlib
+import resource
+import sys
+import time
+
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+sys.path.insert(0, str(HERE.parent.parent))
+import corners  # noqa: E402
+import sim  # noqa: E402
+from measure import segments, waves  # noqa: E402
+
+CODE_EDGE = 20e-12              # register output edges
+MAX_STEP  = 3e-12
+RETRIES   = ((MAX_STEP, ""), (MAX_STEP, "klu"), (2e-12, "chgtol=1e-18"))
+BUFFERS   = {"p0": "clk_i", "p2": "clk_q", "n0": "clk_ib", "n2": "clk_qb",
+             "p1": "dclk", "n1": "dummy1", "p3": "dummy2", "n3": "dummy3"}
+SPINES    = ("clk_i", "clk_q", "clk_ib", "clk_qb")
+DUMMIES   = ("dummy1", "dummy2", "dummy3")
+LATCHED   = {"p0": 0.0, "n0": 0.0, "p2": 0.0, "n2": 0.0,
+             "p1": 0.45, "n1": 0.45, "p3": 0.45, "n3": 0.45}
+
+
+# ------------------------------------------------------------------------------
+# Run folder
+# ------------------------------------------------------------------------------
+def setup(corner, folder):
+    """Header, cells and corner values, from signoff or built locally."""
+    if os.environ.get("SIGNOFF_DIR"):
+        rundir = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        name = os.environ["SIGNOFF_CORNER"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temp = float(os.environ.get("SIGNOFF_TEMP", corners.corner(name)["temp"]))
+        header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    else:
+        name = corner
+        chosen = corners.corner(name)
+        rundir = pathlib.Path(folder)
+        vdd = chosen["vdd"]
+        temp = chosen["temp"]
+        header = sim.header(chosen)
+        cells = sim.cells()
+    sim.prepare(rundir, header, cells)
+    return rundir, name, vdd, temp
+
+
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# ------------------------------------------------------------------------------
+# Code sources
+# ------------------------------------------------------------------------------
+def _bit(value, k):
+    return (int(value) >> k) & 1
+
+
+def _pwl(name, node, levels, starts, vdd):
+    """A register output that takes levels[i] from starts[i] on."""
+    points = [f"0 {levels[0] * vdd:g}"]
+    for level, previous, start in zip(levels[1:], levels, starts[1:]):
+        if level != previous:
+            points.append(f"{start:.6e} {previous * vdd:g}")
+            points.append(f"{start + CODE_EDGE:.6e} {level * vdd:g}")
+    return f"V{name} {node} 0 PWL({' '.join(points)})"
+
+
+def code_sources(schedule, vdd):
+    """Register outputs for a list of segments (bias, medium, fine, trim, length).
+
+    The fine code drives the cells in thermometer order, cell k on node k mod 8,
+    so cells below the code are on.
+    """
+    starts, total = [], 0.0
+    for segment in schedule:
+        starts.append(total)
+        total += segment["length"]
+    lines = ["* register outputs"]
+    for k in range(4):
+        lines.append(_pwl(f"bias{k}", f"bias{k}", [_bit(s["bias"], k) for s in schedule],
+                          starts, vdd))
+    for k in range(5):
+        lines.append(_pwl(f"m{k}", f"m{k}", [_bit(s["medium"], k) for s in schedule],
+                          starts, vdd))
+    for k in range(5):
+        trim = [_bit(s.get("trim", 16), k) for s in schedule]
+        lines.append(_pwl(f"t{k}", f"t{k}", trim, starts, vdd))
+        lines.append(_pwl(f"tb{k}", f"tb{k}", [1 - level for level in trim], starts, vdd))
+    for k in range(64):
+        on = [int(s["fine"] > k) for s in schedule]
+        lines.append(_pwl(f"en{k}", f"en{k}", on, starts, vdd))
+        lines.append(_pwl(f"enb{k}", f"enb{k}", [1 - level for level in on], starts, vdd))
+    return "\n".join(lines) + "\n", starts, total
+
+
+# ------------------------------------------------------------------------------
+# Oscillator with its buffers
+# ------------------------------------------------------------------------------
+def _wrap(words, width=76):
+    lines, line = [], "+"
+    for word in words:
+        if len(line) + len(word) + 1 > width:
+            lines.append(line)
+            line = "+"
+        line += " " + word
+    lines.append(line)
+    return "\n".join(lines)
+
+
+def dco_ports(supply="avdd"):
+    return ([f"bias{k}" for k in range(4)] + [f"m{k}" for k in range(5)]
+            + [f"en{k}" for k in range(64)] + [f"enb{k}" for k in range(64)]
+            + [f"t{k}" for k in range(5)] + [f"tb{k}" for k in range(5)]
+            + ["p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3", "vring", supply, "0"])
+
+
+def oscillator(supply="avdd"):
+    """The dco and its eight buffers with the loads that they drive in rhoquad."""
+    lines = ["* oscillator", "Xdco", _wrap(dco_ports(supply)), "+ dco", "",
+             "* buffers and their loads as in rhoquad"]
+    for node, out in BUFFERS.items():
+        lines.append(f"Xbuf_{node} {node} {out} {supply} 0 clkbuf")
+    for out in SPINES:
+        lines.append(f"Cspine_{out} {out} 0 {{25f*cfac}}")
+    for out in DUMMIES:
+        lines.append(f"Cload_{out} {out} 0 {{0.5f*wire*cfac}}")
+    # div2 clock input and the counter, as in the oscillator trials
+    lines.append("Cload_dclk dclk 0 {2f*cfac}")
+    return "\n".join(lines) + "\n"
+
+
+def latched_start(vdd):
+    high = LATCHED["p1"] * vdd / 0.7
+    text = [f".ic v({node})={0.0 if value == 0 else high:.4g}" for node, value in LATCHED.items()]
+    return "\n".join(text) + "\n"
+
+
+def kick_start():
+    """A 10 uA pulse into p0 and out of n0, to start the ring from its balanced point."""
+    return ("Ikick_p 0 p0 PULSE(0 10u 10p 10p 10p 30p 1)\n"
+            "Ikick_n n0 0 PULSE(0 10u 10p 10p 10p 30p 1)\n")
+
+
+def deck(title, schedule, vdd, table, supply_lines=None, extra="", max_step=MAX_STEP,
+         vectors="v(p1) v(vring)", start="balanced"):
+    """A transient that steps the codes of schedule.
+
+    A balanced start leaves every node at its operating point, so the buffers'
+    coupling capacitors begin near their running charge. A latched start holds
+    each p node equal to its n node.
+    """
+    sources, starts, total = code_sources(schedule, vdd)
+    supply = supply_lines or f"Vdd avdd 0 {vdd:g}\n"
+    if start == "latched":
+        begin = "* latched start\n" + latched_start(vdd)
+    else:
+        begin = "* balanced start\n" + kick_start()
+    text = (f"* {title}\n.include header.spice\n.include cells.spice\n"
+            f".include $ROOT/spice/dco.sp\n\n{supply}\n{sources}\n{oscillator()}\n"
+            f"{extra}\n{begin}\n"
+            f".options method=trap\n"
+            f".tran {max_step:.3e} {total:.6e} 0 {max_step:.3e}\n"
+            f".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
+            f"wrdata {table} {vectors}\n.endc\n.end\n")
+    return text, starts, total
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+def run(rundir, tag, text, header=None):
+    """One ngspice process in its own folder, with the wall time it took.
+
+    The default solver is used, because KLU stalled at the first time point
+    of some runs at bias_ref's sense node. A stalled run is repeated with KLU,
+    and last with a 2 ps maximum step and a tight charge tolerance.
+    """
+    folder = pathlib.Path(rundir) / tag
+    folder.mkdir(parents=True, exist_ok=True)
+    for item in (".spiceinit", "header.spice", "cells.spice"):
+        (folder / item).write_text((pathlib.Path(rundir) / item).read_text())
+    if header is not None:
+        (folder / "header.spice").write_text(header)
+    wall = time.time()
+    for number, (step, options) in enumerate(RETRIES):
+        attempt = text.replace(f"{MAX_STEP:.3e}", f"{step:.3e}")
+        attempt = attempt.replace(".options method=trap", f".options method=trap {options}")
+        placed = sim.place_deck(attempt, folder)
+        try:
+            sim.run_ngspice(placed, folder)
+            break
+        except RuntimeError as error:
+            if "Timestep too small" not in str(error) or number == len(RETRIES) - 1:
+                raise
+            print(f"# {tag}: time step stalled at a {step * 1e12:.0f} ps maximum step, "
+                  "repeated", flush=True)
+    return folder, time.time() - wall
+
+
+def frequencies(folder, table, starts, schedule, window=1.0e-9, settle=0.1e-9,
+                slow=None):
+    """Frequency of each segment on p1 at vring/2, over its last window.
+
+    A segment slower than three edges a window is measured over all but its
+    first settle instead. If that too holds fewer than three edges, the
+    segment reads slow when slow is given, and the call fails otherwise.
+    """
+    data = waves.read_wrdata(pathlib.Path(folder) / table)
+    level = data["v(vring)"] / 2
+    found = []
+    for start, segment in zip(starts, schedule):
+        stop = min(start + segment["length"], data["time"][-1])
+        span = (stop - min(window, segment["length"]), stop)
+        try:
+            value = segments.window_frequencies(data["time"], data["v(p1)"], level, [span])
+        except ValueError as error:
+            if "rising edges" not in str(error):
+                raise
+            span = (start + settle, stop)
+            try:
+                value = segments.window_frequencies(data["time"], data["v(p1)"], level, [span])
+            except ValueError as error:
+                if slow is None or "rising edges" not in str(error):
+                    raise
+                value = [slow]
+        found.append(float(value[0]))
+    return found

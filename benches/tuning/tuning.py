@@ -1,0 +1,201 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# tuning.py           DCO tuning range and band overlap at one corner
+# ==============================================================================
+"""Tuning bench: DCO range and band overlap over bias, medium and fine codes.
+
+Under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in
+$SIGNOFF_DIR; standalone it builds the same files with --corner and --dir.
+"""
+import argparse
+import concurrent.futures
+import csv
+import pathlib
+import sys
+
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent.parent))
+import deck  # noqa: E402
+from measure import tuning  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Bench settings
+# ------------------------------------------------------------------------------
+BIASES        = range(16)
+MEDIUMS       = range(32)
+BAND_LOW      = 3.0e9
+BAND_HIGH     = 4.0e9
+FIRST_SEGMENT = 3.0e-9          # balanced start, ring and buffers settle
+BIAS_SEGMENT  = 2.5e-9          # after a bias step vbias and vring settle
+CODE_SEGMENT  = 1.5e-9          # after a medium or fine step
+WINDOW        = 1.0e-9          # measured at the end of each segment
+SLOW_SEGMENT  = 2.5e-9          # slowest band of a bias code, near 2 GHz
+SLOW_SETTLE   = 0.4e-9          # below 3 GHz a 1 ns window may hold two edges
+PROCESSES     = 3
+
+
+# ------------------------------------------------------------------------------
+# Schedules
+# ------------------------------------------------------------------------------
+def _segment(bias, medium, fine, length):
+    return {"bias": bias, "medium": medium, "fine": fine, "length": length}
+
+
+def ends_schedule(biases):
+    """Each bias code at its fastest and slowest band."""
+    schedule = []
+    for bias in biases:
+        first = FIRST_SEGMENT if not schedule else BIAS_SEGMENT
+        schedule.append(_segment(bias, MEDIUMS[0], tuning.FINE_FAST, first))
+        schedule.append(_segment(bias, MEDIUMS[-1], tuning.FINE_SLOW, SLOW_SEGMENT))
+    return schedule
+
+
+def bands_schedule(biases, ends):
+    """Both fine ends of the medium codes near 3.0 to 4.0 GHz, for each bias code.
+
+    A band that the two ends of its bias code put wholly outside 2.9 to
+    4.1 GHz is left out, with one neighbour kept at each edge. A segment slower
+    than three edges a window is lengthened.
+    """
+    schedule, bands = [], {}
+    for bias in biases:
+        bands[bias] = tuning.near_band(ends, bias, MEDIUMS, BAND_LOW, BAND_HIGH)
+        for index, medium in enumerate(bands[bias]):
+            for fine in (tuning.FINE_FAST, tuning.FINE_SLOW):
+                if index == 0 and fine == tuning.FINE_FAST:
+                    length = FIRST_SEGMENT if not schedule else BIAS_SEGMENT
+                else:
+                    slow = tuning.estimate(ends, bias, medium + 3.0 * fine / 64, MEDIUMS)
+                    length = max(CODE_SEGMENT, SLOW_SETTLE + 3.3 / slow)
+                schedule.append(_segment(bias, medium, fine, length))
+    return schedule, bands
+
+
+def split(codes, parts, weight=None):
+    """Contiguous runs of codes, one a process, with the longest run shortest."""
+    codes = list(codes)
+    weight = weight or (lambda code: 1.0)
+    if len(codes) <= parts:
+        return [[code] for code in codes]
+    best = None
+    for first in range(1, len(codes) - 1):
+        for second in range(first + 1, len(codes)):
+            runs = [codes[:first], codes[first:second], codes[second:]]
+            longest = max(sum(weight(code) for code in run) for run in runs)
+            if best is None or longest < best[0]:
+                best = (longest, runs)
+    return best[1]
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+def measure(rundir, tag, schedule, vdd):
+    text, starts, _ = deck.deck(f"DCO tuning, {tag}", schedule, vdd, "wave.txt")
+    folder, _ = deck.run(rundir, tag, text)
+    found = deck.frequencies(folder, "wave.txt", starts, schedule, WINDOW, SLOW_SETTLE)
+    return [((s["bias"], s["medium"], s["fine"]), float(f)) for s, f in zip(schedule, found)]
+
+
+def run_all(rundir, vdd, jobs, processes=PROCESSES):
+    table = {}
+    with concurrent.futures.ThreadPoolExecutor(processes) as pool:
+        futures = [pool.submit(measure, rundir, tag, schedule, vdd) for tag, schedule in jobs]
+        for future in futures:
+            table.update(future.result())
+    return table
+
+
+# ------------------------------------------------------------------------------
+# Plot
+# ------------------------------------------------------------------------------
+def plot(table, biases, png, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(6.4, 4.2), dpi=100)
+    for bias in biases:
+        mediums = [m for m in MEDIUMS if (bias, m, tuning.FINE_SLOW) in table
+                   and (bias, m, tuning.FINE_FAST) in table]
+        fast = [table[(bias, m, tuning.FINE_FAST)] / 1e9 for m in mediums]
+        slow = [table[(bias, m, tuning.FINE_SLOW)] / 1e9 for m in mediums]
+        axis.fill_between(mediums, slow, fast, alpha=0.5, linewidth=0)
+        axis.text(mediums[-1] + 0.3, slow[-1], str(bias), fontsize=6, va="center")
+    axis.axhspan(BAND_LOW / 1e9, BAND_HIGH / 1e9, color="grey", alpha=0.12)
+    axis.set_xlabel("medium code")
+    axis.set_ylabel("frequency (GHz)")
+    axis.set_title(f"DCO tuning at {corner}, schematic, one band per bias code, "
+                   "fine 0 to 64", fontsize=9)
+    axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(png)
+    plt.close(figure)
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir")
+    parser.add_argument("--processes", type=int, default=PROCESSES,
+                        help="ngspice processes side by side")
+    parser.add_argument("--plot", action="store_true",
+                        help="write doc/plots/tuning_CORNER.png (standalone only)")
+    args = parser.parse_args(argv)
+
+    folder = args.dir or deck.sim.ROOT / "build" / "tuning" / args.corner
+    rundir, corner, vdd, _ = deck.setup(args.corner, folder)
+    cpu_start = deck.child_cpu_seconds()
+
+    # band ends of every bias code
+    ends = run_all(rundir, vdd, [(f"ends{k}", ends_schedule(part))
+                                 for k, part in enumerate(split(BIASES, PROCESSES))],
+                   args.processes)
+    chosen = tuning.touching(ends, BIASES, MEDIUMS, BAND_LOW, BAND_HIGH)
+    if not chosen:
+        raise SystemExit("no bias code reaches into 3.0 to 4.0 GHz")
+
+    # the bands of those codes near 3.0 to 4.0 GHz
+    jobs, measured = [], {}
+    length = {bias: sum(segment["length"] for segment in bands_schedule([bias], ends)[0])
+              for bias in chosen}
+    for number, part in enumerate(split(chosen, PROCESSES, length.get)):
+        schedule, bands = bands_schedule(part, ends)
+        jobs.append((f"bands{number}", schedule))
+        measured.update(bands)
+    table = dict(ends)
+    table.update(run_all(rundir, vdd, jobs, args.processes))
+    cpu = deck.child_cpu_seconds() - cpu_start
+
+    with open(rundir / "tuning.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["bias", "medium", "fine", "freq_hz"])
+        for (bias, medium, fine), freq in sorted(table.items()):
+            writer.writerow([bias, medium, fine, f"{freq:.6e}"])
+
+    cover = tuning.coverage(table, BAND_LOW, BAND_HIGH)
+    kind, bias, medium, worst = tuning.smallest_overlap(table, chosen, MEDIUMS, measured)
+    print(f"# bias codes reaching 3.0 to 4.0 GHz: {chosen[0]} to {chosen[-1]}, "
+          f"{sum(len(codes) for codes in measured.values())} medium codes measured")
+    print(f"# smallest overlap: {kind} step into bias {bias}, medium {medium}")
+    print(f"fmin_ghz = {cover['fmin'] / 1e9:.4f}")
+    print(f"fmax_ghz = {cover['fmax'] / 1e9:.4f}")
+    print(f"band_overlap_pct = {worst:.3f}")
+    print(f"margin_low_pct = {cover['margin_low_pct']:.2f}")
+    print(f"margin_high_pct = {cover['margin_high_pct']:.2f}")
+    print(f"cpu_minutes = {cpu / 60:.1f}")
+
+    if args.plot:
+        png = deck.sim.ROOT / "doc" / "plots" / f"tuning_{corner}.png"
+        plot(table, chosen, png, corner)
+        print(f"# plot: {png}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,94 @@
+* ==============================================================================
+* bias_ref.sp         Supply-referred gate bias for the ring legs
+* ==============================================================================
+
+.subckt bias_ref vbias vdd vss
+
+* ------------------------------------------------------------------------------
+* Threshold-referenced current
+* ------------------------------------------------------------------------------
+* The current is the gate-source voltage of Nvt over Rset, so it does not
+* follow vdd, and it falls with temperature as that voltage does.
+Nvt        sense    set    vss      vss  nmos_lvt l=20n nfin=16    $ weak inversion, set 0.26 V at tt
+Nfollow    diode    sense  set      vss  nmos_lvt l=20n nfin=32    $ holds the pmos saturated at sense
+Rset       set      vss    {14k*rfac}                              $ 18 uA at tt
+
+Nsrc_top   src_mid  diode  vdd      vdd  pmos_lvt l=20n nfin=32
+Nsrc_bot   sense    diode  src_mid  vdd  pmos_lvt l=20n nfin=256   $ 1:8 self-cascode, 0.1 % per 40 mV of vdd
+Ndio_top   dio_mid  diode  vdd      vdd  pmos_lvt l=20n nfin=32
+Ndio_bot   diode    diode  dio_mid  vdd  pmos_lvt l=20n nfin=256   $ matched to Nsrc
+
+* ------------------------------------------------------------------------------
+* Proportional current
+* ------------------------------------------------------------------------------
+* Nwide runs at an eighth of the density of Ndiode in weak inversion, so the
+* current through Rptat rises with absolute temperature.
+Ndiode     pdiode   pdiode vss      vss  nmos_lvt l=20n nfin=16
+Nwide      pgate    pdiode ptail    vss  nmos_lvt l=20n nfin=128   $ eight times Ndiode
+Rptat      ptail    vss    {7k*rfac}
+
+Npgate_top pg_mid   pgate  vdd      vdd  pmos_lvt l=20n nfin=32
+Npgate_bot pgate    pgate  pg_mid   vdd  pmos_lvt l=20n nfin=256
+Npsrc_top  ps_mid   pgate  vdd      vdd  pmos_lvt l=20n nfin=32
+Npsrc_bot  pdiode   pgate  ps_mid   vdd  pmos_lvt l=20n nfin=256
+
+* ------------------------------------------------------------------------------
+* Start-up
+* ------------------------------------------------------------------------------
+* With no current sense sits at vss, so the inverter turns Nkick on and it
+* pulls the pmos diode down until the loop holds itself.
+Nsense_p   kick     sense  vdd      vdd  pmos_lvt l=20n nfin=1
+Nsense_n   kick     sense  vss      vss  nmos_lvt l=20n nfin=2     $ kick under 25 mV when running
+Nkick      diode    kick   vss      vss  nmos_lvt l=20n nfin=1
+
+* A small copy of the first current always flows into Ndiode, so the
+* proportional loop has no zero-current state.
+Ninj_top   inj_mid  diode  vdd      vdd  pmos_lvt l=20n nfin=2
+Ninj_bot   pdiode   diode  inj_mid  vdd  pmos_lvt l=20n nfin=16
+
+* ------------------------------------------------------------------------------
+* Filters
+* ------------------------------------------------------------------------------
+* Poles at 0.2 to 0.5 MHz over the corners' rfac and cfac.
+Rfilter    set      quiet  {1meg*rfac}
+Cfilter    quiet    vss    {0.5p*cfac}
+Rpfilter   pdiode   pquiet {1meg*rfac}
+Cpfilter   pquiet   vss    {0.5p*cfac}
+
+* ------------------------------------------------------------------------------
+* Output diode
+* ------------------------------------------------------------------------------
+* The two sinks add the falling and the rising current in the ratio that holds
+* the leg current within 0.5 % from 0 to 100 C at tt. The pmos diode sets the
+* leg gates a fixed gate-source voltage below vdd, so supply ripple reaches the
+* legs only through their output resistance.
+Nout_bot   out_mid  quiet  vss      vss  nmos_lvt l=20n nfin=206   $ falling share
+Nout_top   vbias    sense  out_mid  vss  nmos_lvt l=20n nfin=64    $ cascode, sense is vdd-free
+Npout_bot  pout_mid pquiet vss      vss  nmos_lvt l=20n nfin=151   $ rising share
+Npout_top  vbias    sense  pout_mid vss  nmos_lvt l=20n nfin=64    $ cascode
+Nbias_top  bias_mid vbias  vdd      vdd  pmos_lvt l=20n nfin=96    $ leg unit 78 fins
+Nbias_bot  vbias    vbias  bias_mid vdd  pmos_lvt l=20n nfin=768   $ 1:8 like the legs
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+Cw_sense   sense    vss {0.15f*wire*cfac}
+Cw_set     set      vss {0.15f*wire*cfac}
+Cw_diode   diode    vss {0.15f*wire*cfac}
+Cw_src     src_mid  vss {0.15f*wire*cfac}
+Cw_dio     dio_mid  vss {0.15f*wire*cfac}
+Cw_kick    kick     vss {0.15f*wire*cfac}
+Cw_pdiode  pdiode   vss {0.15f*wire*cfac}
+Cw_pgate   pgate    vss {0.15f*wire*cfac}
+Cw_ptail   ptail    vss {0.15f*wire*cfac}
+Cw_pgmid   pg_mid   vss {0.15f*wire*cfac}
+Cw_psmid   ps_mid   vss {0.15f*wire*cfac}
+Cw_inj     inj_mid  vss {0.15f*wire*cfac}
+Cw_quiet   quiet    vss {0.15f*wire*cfac}
+Cw_pquiet  pquiet   vss {0.15f*wire*cfac}
+Cw_out     out_mid  vss {0.15f*wire*cfac}
+Cw_pout    pout_mid vss {0.15f*wire*cfac}
+Cw_bmid    bias_mid vss {0.15f*wire*cfac}
+Cw_vbias   vbias    vss {0.5f*wire*cfac}
+
+.ends bias_ref
