@@ -75,175 +75,258 @@ took 1 526 time points and 50 s instead of 9 236 and 218 s.
 
 The loop bench therefore runs each deck with the default tolerance and a 2 ps
 maximum step first, repeats a stalled run with a 1 ps step, and last with
-``chgtol=1e-18``. The settling run, whose only devices are the receiver and
-the detector, starts from ``chgtol=1e-18`` and a 5 ps step. Each repeat is
+``chgtol=1e-18``. Every co-simulated deck sets ``xtrtol=7`` in its
+.spiceinit, which keeps ngspice from forcing trtol to 1 beside the XSPICE
+instances. The tuning, fine and DCO decks use the default solver first,
+because KLU stalled at the first time point at bias_ref's sense node (tt,
+vdd 0.71 V), and retry with KLU and then with a 2 ps step and
+``chgtol=1e-18``. At ff every DCO run needed that last retry. Each repeat is
 printed in the bench's log.
+
 
 1.3 Cost of the benches
 -----------------------
 
-The following table gives the CPU time of each part of the loop bench as
-measured in the CI sign-off run of section 2 (three corners side by side on
-eight cores), and the projection for the whole loop on transistors and for the
-benches not built yet, from the figures above.
+Every sign-off bench prints its CPU time as ``cpu_minutes``, summed over its
+ngspice processes. The following table gives them from the CI run of this
+tree (``signoff run signoff/rhoquad.toml`` on eight cores, all five corners
+and both faults).
+
+@@CPU_TABLE@@
+
+The divider and counter benches of section 3 run outside CI
+(``make dividers``). They cost about 15 CPU-minutes a corner: div2 0.7 to 1.1,
+div678 1.3 to 2.1, edge_counter 3.9 to 5.5, the recovery run 3.5 to 4.0 and
+the restart run 3.1 to 4.0.
+
+2 Oscillator over five corners
+==============================
+
+2.1 Ring bias
+-------------
+
+bias_ref sets the leg current from two parts whose currents do not follow
+vdd, one falling and one rising with temperature, summed into a PMOS diode to
+vdd that gives vbias. Each part is filtered by an RC with its pole between
+0.2 and 0.5 MHz, and each has a start-up device. The legs of bias_array
+mirror that diode, so their gate-source voltage stays put as vdd moves. Every
+PMOS stack carries eight times the fins on its lower device, which brought
+the legs' supply dependence to 0.35 % per 10 mV. The base leg is 7 units and
+the switched legs are 1, 2, 4 and 8 units. The unit leg carries 201 uA at
+ss_cold to 297 uA at ff and ff_hot (``benches/bias_ref.sp``, schematic).
+
+The ring's own node load of 60 fF a node was removed, which let the top band
+reach 4.32 GHz at ss_cold. The trim dummies were kept at mid code, because
+cutting them needs the duty and quadrature benches.
+
+2.2 Tuning range
+----------------
+
+The tuning bench (``benches/tuning/tuning.py``, the ``tuning`` bench of
+sign-off and ``make tuning``) runs each bias code in its own transient from
+the operating point, steps the medium codes inside it at fine 0 and fine 64,
+and measures each segment on ring node p1 at vring/2. Medium codes whose
+band, estimated from its bias code's two ends, lies wholly outside 2.9 to
+4.1 GHz are skipped, with one neighbour kept at each edge. The band overlap
+is the smallest over adjacent medium bands of every bias code that touches
+3.0 to 4.0 GHz, and between the slowest band of each bias code and the
+fastest band of the next. The following table gives the figures of the CI
+run (schematic).
+
+@@TUNING_TABLE@@
+
+The medium step runs from 0.43 to 0.91 % across corners, against the 0.6 to
+0.8 % of the plan. The first bias step is 8.5 to 9.5 % and the span over the
+bias codes 2.07 to 2.2 times in frequency (3.14 times in current), from the
+tuning tables of ss_cold, ss and ff_hot. The tuning curves at the two
+extreme corners are ``doc/plots/tuning_ss_cold.png`` and
+``doc/plots/tuning_ff_hot.png``, made by the tuning bench with ``--plot``.
+
+2.3 Supply and temperature
+--------------------------
+
+The DCO bench (``benches/dco/dco.py``, the ``dco`` bench of sign-off) holds
+the codes nearest 3.5 GHz at medium 16 and fine 32, and measures the DC
+supply sensitivity from a 10 mV step, the sensitivity to a 100 MHz ripple on
+vdd from the instantaneous frequency on a ring node, and the temperature
+coefficient from runs either side of the corner's temperature. It also
+starts the ring from its latched state at bias 0 and bias 15. These are
+targets of the plan (at most 0.3 per volt at DC, 0.6 per volt at 100 MHz and
+0.03 % per degree), not rows of the specification. The following table gives
+the CI run's figures (schematic).
+
+@@DCO_TABLE@@
+
+The DC sensitivity at ss_cold and the temperature coefficient at ss miss the
+plan's targets. Both are listed in signoff/pending.
+
+2.4 Fine bank
+-------------
+
+The fine cell is sized against the node of the second revision, with 76
+fins on its moving half (75 net). At 41 fins the step read 0.0179 % at tt and
+the drift margin was negative. A trial at 59 fins on the final ring read a
+mean step of 0.0232 % at tt and 0.0224 % at ss_cold, with drift margins of
+0.30 and 0.21 %, so the cell stayed at 76 fins. The fine bench drives each
+control line through 5 kohm, the output resistance measured on a two-fin
+driver (``benches/fine_cv.sp``), while the tuning bench and the loop bench's
+trials drive them from ideal levels. With ideal drive the step reads about
+0.039 % near 3.5 GHz (tuning tables of ss_cold and ff_hot), because the node
+swing no longer moves the control line through the varactor channel. The
+fine bench
+(``benches/fine/fine.py``, the ``fine`` bench of sign-off and ``make fine``)
+finds the bias and medium codes nearest 3.5 GHz, steps all 65 fine codes
+inside one transient on the dco with its clock buffers, in the decoder's
+row and column order, and measures each 1.5 ns segment over its last 1.0 ns.
+At tt, 3 ns segments measured over 2.5 ns agreed with that within 0.0011 %
+at every code. The drift margin is the fine half range less half a medium
+step and one count (0.13 %), which must stay at least 0.3 %. The following
+table gives the CI run's figures (schematic).
+
+@@FINE_TABLE@@
+
+The fine step at the tt codes is plotted in ``doc/plots/fine_tt.png``, made
+by the fine bench with ``--plot``.
+
+3 Dividers and counter
+======================
+
+div678 now returns to its main cycle from every illegal state. Started from
+each of them by ``benches/dividers/recovery.py`` at all five corners, it
+rejoined within 4 cycles at divide-by-6 and 5 cycles at divide-by-7 and 8,
+the same at every corner.
+
+div2 and the edge counter were run at 8 GHz at the five corners, clocked
+through a clkbuf from a sine that stands in for ring node p1
+(``benches/div2.sp`` and ``benches/edge_counter.sp``). div2 held a period
+ratio of 1.996 to 1.999 and toggled at 10, 12 and 14 GHz at ff_hot in scratch
+runs. The counter counted 50 of 50 edges at every corner, and held its count
+through a 16 ns restart with its enable keeper (enable_b within 0.03 mV of
+vdd). The fastest band of the ring is 6.80 GHz at ff_hot (tuning bench), so
+8 GHz holds a margin of 18 %.
+
+The divider restart latency, from the div_restart crossing to the first div
+rising edge with the DCO at the ratio's frequency, was measured by
+``benches/dividers/restart.py`` over eight DCO phases at five corners. The
+following table gives its range in nanoseconds (schematic).
 
 .. list-table::
    :header-rows: 1
 
-   * - run
-     - deck
-     - devices
-     - simulated time
-     - CPU
-   * - oscillator trial, each of 11 to 12
-     - dco and eight clkbufs
-     - 317
-     - 6 ns
-     - about 1 min (measured)
-   * - settling run
-     - models with refrx, bbpd and the RTL
-     - 32
-     - 815 ns
-     - 5.6 to 5.9 min with ``chgtol=1e-18`` and a 5 ps step (measured)
-   * - transistor alignment
-     - rhoquad with the RTL
-     - 695
-     - 8 ns
-     - 3.0 to 3.1 min (measured)
-   * - transistor run, 10 cycles
-     - rhoquad with the RTL
-     - 695
-     - 55 to 60 ns
-     - 16.9 to 17.6 min (measured)
-   * - whole loop on transistors, 200 cycles
-     - rhoquad with the RTL
-     - 695
-     - 815 ns
-     - about 4.3 h (projected from the transistor run)
-   * - tuning, 16 bias by 32 medium codes at two fine ends
-     - dco and eight clkbufs
-     - 317
-     - 1 024 trials of 6 ns
-     - about 17 h (projected), so the tuning bench must sample codes
-   * - fine, 64 steps
-     - dco and eight clkbufs
-     - 317
-     - 65 trials of 6 ns
-     - about 65 min (projected)
+   * - corner
+     - x12 (3.0 GHz)
+     - x14 (3.5 GHz)
+     - x16 (4.0 GHz)
+     - landing, early and late
+   * - tt
+     - 2.047 to 2.429
+     - 1.760 to 2.087
+     - 1.546 to 1.832
+     - -0.454, +0.429
+   * - ss
+     - 2.068 to 2.449
+     - 1.778 to 2.107
+     - 1.567 to 1.851
+     - -0.433, +0.449
+   * - ss_cold
+     - 2.064 to 2.445
+     - 1.774 to 2.103
+     - 1.563 to 1.847
+     - -0.437, +0.445
+   * - ff
+     - 2.034 to 2.415
+     - 1.749 to 2.074
+     - 1.535 to 1.819
+     - -0.465, +0.415
+   * - ff_hot
+     - 2.037 to 2.418
+     - 1.752 to 2.077
+     - 1.537 to 1.822
+     - -0.463, +0.418
 
-The whole loop on transistors takes far more than 30 minutes at every corner,
-and more than the two hours that a CI run may take, so the loop bench runs the
-specification's two substitutes at every corner, typical included. Each figure
-that it prints names the run that made it. The whole loop at one corner stays
-possible outside CI, but it was not run.
+Released on the falling edge of ref_clk, 2 ns before the rising edge that div
+must meet, the first div edge lands within 0.5 ns of it at every ratio and
+corner. The logic's own delay from that edge to div_restart adds to the late
+side, and must stay under 51 ps at ss, 55 ps at ss_cold and 72 ps at tt. The
+flow does not bound it yet.
 
-2 Closed loop
+4 Loop logic and model
+======================
+
+rhoquad_ctrl holds the register block, the start-up sequencer, the PI filter
+with its first-order modulator, the fine decoder, the lock detector, the
+edge-count readout, the divider release and the quadrature trim. Its
+registers are given in doc/register_map.rst. It is lint-clean under
+``verilator -Wall`` and synthesises in Yosys to 394 flip-flops with no latch.
+
+One rule was added to the plan's sequence. After the band step and after the
+trim step, the acquire step hands over to the tracking gains only when the
+last 16 decisions hold no run longer than 4 and differ by at most 4, or after
+1024 further cycles. Without it a reacquire that started 0.27 ns off handed
+an unsettled integrator to the tracking gains, and cold starts at x12 and x16
+locked after about 17 us in the model instead of 7.3 us. A warm start runs
+exactly the length in its register.
+
+The block models in model/ are real-number SystemVerilog wrapped around the
+real rhoquad_ctrl. The DCO model integrates phase from its frequency and
+gives the divider edges and the count directly, so a 10 us case runs in
+seconds. Its parameters per corner are in model/params/, written by
+model/fit_params.py from the tuning, fine and DCO bench tables (@@FIT_SOURCE@@).
+
+The logic bench (``benches/logic/logic.py``, the ``logic`` bench of sign-off)
+runs 39 self-checking cases and the Icarus reset test. @@LOGIC_RESULT@@
+
+5 Closed loop
 =============
 
-2.1 Runs
+5.1 Runs
 --------
 
-The loop bench (``benches/loop.py``, the ``loop`` bench of sign-off and
-``make loop``) runs at each corner with the divide ratio of that corner (14 at
-tt, 16 at ss, 12 at ff) and the tracking gains Kp = 1/4 and Ki = 2^-6. It
-makes three kinds of run, each on the corner's header and netlist from
-sign-off.
+The loop bench (``benches/loop/loop.py``, the ``loop`` bench of sign-off and
+``make loop``) runs at each corner with its ratio (14 at tt, 16 at ss and
+ss_cold, 12 at ff and ff_hot). It makes four kinds of run, each on the
+corner's header and netlist from sign-off.
 
-1. Oscillator trials find the locked codes on transistors. Each trial holds
-   the codes on the dco with its eight clock buffers and their loads, starts
-   the ring from its latched state, and counts the divider tap over 3 ns after
-   3 ns. The search takes the lowest bias code whose fastest band reaches the
-   target, then the medium code nearest the target, then a fractional fine
-   code interpolated between codes 24 and 40. The slope between those two
-   codes is the fitted fine step.
-2. The settling run closes the loop for 200 reference cycles from a 20 ps
-   phase step, with the divider late. The receiver and the phase detector are
-   transistors and the loop logic is the real RTL through d_cosim. The
-   oscillator and the dividers are the behavioural models of
-   ``benches/behavioural/blocks.sp``, fitted to the trials (frequency at the
-   locked fine code, fine step). It gives ``hold_error_ps``, the largest phase
-   error at the detector inputs over the last 20 cycles.
-3. The transistor run is the whole rhoquad level on transistors with the
-   loop logic co-simulated, started from the locked codes with the reference
-   placed by a short alignment run so that the divider lags it by 20 ps. It
-   runs 10 reference cycles and gives ``count_errors``, ``sign_errors`` and
+1. Oscillator trials find the locked codes on the dco with its buffers. Each
+   bias code runs in its own 5 ns transient from the operating point in a
+   binary search, and the medium and fine codes are stepped inside one
+   transient. Every trial is measured on ring node p1 at vring/2.
+2. The level run holds the locked codes on the whole rhoquad level with the
+   logic in reset and measures the frequency on p1 over 14 ns. Its error
+   against the target, in fine steps, is ``preset_error_lsb``, and the fine
+   preset of the next runs is corrected by it.
+3. The settling run closes the loop from a 20 ps phase step with the
+   oscillator and the dividers as behavioural models fitted to the trials,
+   the receiver and the detector on transistors, and rhoquad_ctrl
+   co-simulated from the RTL. rhoquad_ctrl warm-starts from the corrected
+   codes without a divider restart, with a 32-cycle acquire and the tracking
+   gains Kp = 1/4 and Ki = 2^-6 after it. It gives ``hold_error_ps``.
+4. The transistor run is the whole rhoquad level on transistors with
+   rhoquad_ctrl co-simulated in the same warm start, for ten reference
+   cycles from the same 20 ps step. It gives ``count_errors``,
+   ``sign_errors``, the numbers of early and late decisions, and
    ``power_mw`` (analog supply only).
 
-2.2 Results
+5.2 Results
 -----------
 
-The following table gives the loop bench's results in the CI sign-off run of
-this tree (``signoff run signoff/rhoquad.toml``, three corners side by side on
-eight cores, 31 minutes in all).
+The following table gives the loop bench's results in the CI run of this
+tree.
 
-.. list-table::
-   :header-rows: 1
+@@LOOP_TABLE@@
 
-   * - item
-     - tt (divide by 14)
-     - ss (divide by 16)
-     - ff (divide by 12)
-   * - locked codes, bias, medium, fine (trials, transistors)
-     - 4, 5, 19.52
-     - 14, 2, 16.69
-     - 0, 24, 15.51
-   * - fine step at the target (trials, transistors)
-     - 0.0195 %
-     - 0.0220 %
-     - 0.0187 %
-   * - first phase error, settling run
-     - 21.5 ps
-     - 22.5 ps
-     - 20.3 ps
-   * - hold_error_ps, settling run (limit 20 ps)
-     - 2.49
-     - 2.78
-     - 2.35
-   * - phase errors, transistor run, cycles 1 to 10
-     - 11.5 to -43.0 ps
-     - 10.7 to -71.7 ps
-     - 11.3 to -30.9 ps
-   * - count_errors, transistor run
-     - 0
-     - 0
-     - 0
-   * - sign_errors, transistor run
-     - 0
-     - 0
-     - 0
-   * - power_mw, transistor run, analog supply only
-     - 3.20
-     - 4.42
-     - 2.81
-   * - CPU: settling run, transistor alignment, transistor run
-     - 5.8, 3.1, 17.6 min
-     - 5.6, 3.1, 16.9 min
-     - 5.9, 3.0, 17.2 min
+The transistor run stalls at a 2 ps step at some corners and is then
+repeated at 1 ps, so it no longer shares the maximum step of the level run.
+The cause is not found, and the item is listed in signoff/pending. The whole
+loop on transistors for about 30 cycles was not run.
 
-
-The transistor runs start about 11 ps from the reference instead of the 20 ps
-that the alignment aimed at, and drift by 4.7 (ff) to 9.5 ps (ss) a cycle. The
-fine code that the trials find runs the whole level 0.12 to 0.24 % fast. The
-cause has not been isolated. The trials measure 3 to 6 ns after start, and an
-early trial at tt showed the frequency still rising by 1 % over its first 7 ns,
-so the bias network may still be settling. The trial deck also leaves out the
-blocks behind the buffers. With Kp = 1/4 the loop cannot follow that drift in
-ten cycles, so the phase error walks through zero and on. Every decision has
-the right sign and every divider period holds exactly N oscillator cycles,
-which is what the transistor run must show, but a run that stays within a few
-picoseconds needs trials that match the whole level.
-
-The settling run at ss counted 4 decisions against errors of more than 2 ps
-in its limit cycle, near the detector's offset at that corner. That count is
-not a figure of the bench, because the settling run's detector sees modelled
-divider edges.
-
-3 Design failures
+6 Design failures
 =================
 
 Each failure below was met while the blocks were designed, with its cause and
 the fix that is in the tree. The runs named are block benches in benches/ at
-the corner given, or scratch copies of them where that is said.
+the corner given, or scratch copies of them where that is said. The first
+group is from the first cut, the second from the second revision.
 
 .. list-table::
    :header-rows: 1
@@ -271,19 +354,23 @@ the corner given, or scratch copies of them where that is said.
    * - bias_array
      - At bias code 12 the default solver left one leg gate above vdd in the
        operating point under the latched start, with a wrong frequency.
-     - KLU for the DCO decks.
+     - KLU for the DCO decks. In the second revision KLU stalled at the
+       first time point at bias_ref's sense node, so the tuning, fine and
+       DCO decks use the default solver first and retry with KLU.
    * - ring_stage, bias_array
      - Leg current moves 2.1 times between ss and ff, and ideal capacitors move
        20 % against it, so ff could not reach below 3.23 GHz.
-     - The fixed node load is the gate of an off pmos, which tracks the
-       devices, with a 0.8 % medium step and a base leg of 4.5 units.
+     - First fixed by a gate load on every node and a base leg of 4.5 units.
+       The second revision removed that load and moved to bias_ref with a
+       base leg of 7 units (section 2).
    * - ring_stage
      - At ss the legs ran out of headroom at vring 0.51 V and the top band
        stopped at 3.9 GHz.
      - Main inverters 1.4 times larger, which brings vring to 0.46 V.
    * - medium_bank
      - The step from code 15 to 16 was 0.95 %, above 0.7 of the fine range.
-     - LSB of 2.5 fF and a top bit of 39.5 fF.
+     - LSB of 2.5 fF and a top bit of 39.5 fF, rescaled in the second
+       revision (section 2).
    * - fine_cell
      - With a drain on vss the varactor was a live transistor and the step had
        the wrong sign (-0.017 %).
@@ -296,7 +383,8 @@ the corner given, or scratch copies of them where that is said.
    * - fine_cell
      - Sized for a 200 fF node, the cell stepped only 0.0105 % on the real
        node of about 310 fF.
-     - 41 fins on the moving half (0.0188 % at tt).
+     - 41 fins on the moving half (0.0188 % at tt), resized in the second
+       revision (section 2.4).
    * - trim_cell
      - A switch on the node side lost its gate drive at the top of the swing,
        and a 4-fin switch per 6 fF halved the rising-edge step and turned the
@@ -349,8 +437,9 @@ the corner given, or scratch copies of them where that is said.
    * - loop logic
      - The co-simulated outputs read zero cells until the logic's first edge,
        so the run started 6 ps away from its phase step.
-     - The reset code of the loop logic is a parameter, set to the preset in
-       the closed-loop bench.
+     - The reset code of the loop logic was a parameter. rhoquad_ctrl's
+       wrapper now sends each output exclusive-ORed with its preset (section
+       5).
    * - loop bench
      - d_cosim given an absolute path to its module connected nothing and
        said so only in a warning, so the fine cells never moved and the
@@ -376,3 +465,139 @@ the corner given, or scratch copies of them where that is said.
        operator, and a node named ``and`` breaks ``wrdata``.
      - ``gt`` and ``lt`` in tests, and no node or measure named after an
        operator.
+   * - bias_ref
+     - With an 8-fin follower the sense node rose to vdd, so the reference
+       current followed vdd.
+     - A 16-fin threshold device, a 32-fin follower and a larger PMOS diode.
+   * - bias_ref, bias_array
+     - The mirrored current still rose 2.3 % per 40 mV of vdd, from the
+       output resistance of the PMOS stacks.
+     - Eight times the fins on the lower device of every stack (0.87 % per
+       40 mV, legs 0.35 % per 10 mV).
+   * - bias_ref
+     - A reference whose current falls with temperature alone left the ring
+       at -0.094 % per degree at tt.
+     - A second part whose current rises with temperature, summed in the
+       ratio that holds the leg current within 0.5 % from 0 to 100 C
+       (-0.006 % per degree at tt, -0.044 % at ss).
+   * - bias_ref, bias_array
+     - The leg gates and vbias took 3 to 5 ns to settle after start, because
+       1-fin pass switches and a weak diode drove about 1.4 pF of gate.
+     - Pass switches of 8 fins a unit and four times the diode current
+       (settled within 1 ns).
+   * - bias_ref
+     - A transient from the zero-current state stalls at the sense node,
+       also with 20 fF added there.
+     - Start-up is shown by an operating point started from that state
+       (``benches/bias_ref.sp``). A transient start-up is listed as open.
+   * - bias_array, ring_stage
+     - With a flat reference current, ss at 100 C ran slower than ss_cold
+       and the top band at ss_cold stayed at 4.007 GHz once the node load
+       was gone.
+     - Legs 8 % larger, reference current 8 % higher, base leg of 7 units
+       (top band 4.32 GHz at ss_cold, 4.18 GHz at ss).
+   * - medium_bank
+     - With the node load gone the medium steps grew to 0.77 to 1.22 %.
+     - Capacitors scaled by 0.615 and the LSB raised against its switch
+       parasitics (0.43 to 0.91 % across corners).
+   * - fine_cell
+     - At 41 fins the step on the lighter node was 0.0179 % at tt and the
+       drift margin after the worst residual was negative. A trial at 59 fins
+       left 0.21 % of drift margin at ss_cold.
+     - 76 fins (section 2.4).
+   * - tuning, fine and loop benches
+     - Bias codes stepped inside one transient read non-monotonic
+       frequencies (bias 0 to 4 at tt: 2.48, 2.47, 2.38, 2.75 and
+       2.29 GHz), because a bias step disturbs the filtered leg gates.
+     - Bias codes are run one to a transient from the operating point, and
+       only medium and fine codes are stepped. The same disturbance in the
+       band search is listed as open (bias-settling).
+   * - tuning and fine benches
+     - Slow codes left fewer than three rising edges in a 1 ns window, and
+       the tuning bench crashed after about 58 CPU-minutes.
+     - Segment lengths adapt to the band ends measured at each bias code.
+   * - fine bench
+     - After a 3 ns warm-up the first step read 0.025 % against 0.018 % for
+       the rest, because the ring was still slowing by 0.017 % from 2 to
+       5 ns.
+     - An 8 ns warm-up.
+   * - fine_cv bench
+     - Probes that shared one pair of control lines read a negative step at
+       a 0.3 V swing.
+     - A driver pair for every probe, as each cell has in the dco.
+   * - div678
+     - Divide-by-6 kept a 010 to 101 loop and divide-by-8 an eight-state
+       loop that only restart cleared.
+     - The first stage enables bit3 by the mode or stage2_b and bit4 by the
+       mode or stage2. Every illegal state returns within 4, 5 and 5 cycles
+       at the three ratios and five corners.
+   * - dividers recovery bench
+     - Holding the state nodes of ten dividers with ``.ic`` made the
+       operating point fail at tt and ss_cold for divide-by-7, and a start
+       with no operating point lost states by charge sharing.
+     - The run starts with every node touching a state node set to its
+       clk-low level, which matched the operating-point results.
+   * - clkbuf in block decks
+     - The operating point failed at ss_cold when the self-biased input
+       started at the trip point (0.3325 V).
+     - The divider decks start xin and slice at 0.4 vdd.
+   * - benches/sim.py
+     - A figure named ``*_error`` voided a good run, because the runner
+       treats any line holding "error" as fatal.
+     - The counter figures are named ``count_miss``, ``hold_change`` and
+       ``rerun_change``.
+   * - rhoquad_ctrl
+     - ``medium`` is a reserved word of SystemVerilog, so Verilator, Icarus
+       and slang rejected the port.
+     - The top port is the escaped name ``\medium``, the submodules use
+       ``medium_code``.
+   * - rhoquad_ctrl
+     - The FINE register put the integer code in bits 15 to 9 (read 120.15
+       against a mean code of 19.52 in the logic bench).
+     - Integer in bits 6 to 0, upper fraction above it.
+   * - rhoquad_ctrl
+     - A 64-cycle reacquire after the trim step started 0.27 ns off and
+       handed an unsettled integrator to the tracking gains, so cold starts
+       at x12 and x16 locked after about 17 us in the model.
+     - After the band and trim steps the acquire step waits until the last
+       16 decisions hold no run over 4 and differ by at most 4, for at most
+       1024 further cycles (7.3 us at x12 and x16).
+   * - rhoquad_ctrl, models
+     - Icarus crashed on an automatic function with an initialised variable
+       and a ``return`` inside a ``case``, compared string case items
+       wrongly, returned 1 from ``$isunknown`` on a concatenation of known
+       ports, and refused to force a variable driven by a port.
+     - Plain assignments in functions, an if chain for the corner, each
+       code checked on its own, and the model's code nets declared as
+       wires.
+   * - models
+     - The slip monitor counted div edges between reference edges and
+       flagged a locked loop whose div edge sat within picoseconds of the
+       reference. The counter model took the reset's x-to-0 enable edge as
+       the end of a window.
+     - The monitor follows the divider phase against a count of reference
+       edges. A window closes only after a rising edge of the enable.
+   * - loop bench
+     - The first transistor run started at -126 ps instead of +20 ps,
+       because the level deck held its codes with sources while the loop
+       deck drove them through d_cosim, whose outputs default to a 1 ns
+       delay.
+     - The level run is the transistor deck with the logic held in reset,
+       and the d_cosim delay is 10 ps.
+   * - loop bench
+     - An 8-cycle warm-start acquire drove the integrator about 2 LSB off,
+       and the tracking Ki took over 100 cycles to unwind it (31.2 ps hold
+       error at tt).
+     - A 32-cycle acquire (hold error 2.5 to 3.5 ps at five corners).
+   * - loop bench
+     - With rhoquad_ctrl driving every control, d_cosim's outputs read low
+       at the operating point, so bias and medium were 0 and the dividers
+       out of restart, and the operating point failed at ss and ff.
+     - The wrapper sends each output exclusive-ORed with its preset, and
+       the deck inverts the high ones back.
+   * - loop bench
+     - The operating point of the whole level still failed at ff and tt,
+       with singular nodes at the counter's keeper and latch nodes.
+     - ``rshunt=1e11`` on every node of the loop decks. A shunt of 1e9
+       moved the ring frequency by up to 2 % in a DCO run, so the level
+       run and the trials share the same shunt.

@@ -31,30 +31,33 @@ where that part is not built yet.
      - fatal
      - Fractional Kp (1/8 to 4) and Ki (2^-2 to 2^-10) through a first-order
        sigma-delta modulator, one cycle of latency.
-     - RTL unit bench (``tests/test_rtl.py``) for the modulator's mean code.
-       The model's bandwidth rows are not built yet (model bench).
+     - RTL unit bench (``tests/test_rtl.py``) and the logic bench case
+       modulator_mean for the modulator's mean code. The model's bandwidth rows
+       are not built yet (model bench).
    * - 2
      - After the band search the residual of up to 31 LSB takes 18 to 86 us to
        pull in, and a code-window lock flag fires while the loop slips.
      - fatal
      - Search ends on the nearer band, divider restart on a reference edge,
        acquisition gains, lock from decision balance, run length and edge count.
-     - Not built yet (sequencer and lock detector, logic bench, model lock time).
+     - Logic bench cases cold_x12, cold_x14 and cold_x16 from three start
+       phases, search_residual, one_step_residual and slipping_loop. The
+       model bench's lock_time row is not built yet.
    * - 3
      - A 10-bit counter overflows at divide-by-16 (1024 edges in 128 cycles).
      - fatal
      - 12-bit edge counter.
-     - ``benches/edge_counter.sp`` counts 100 edges at 3.3 GHz on the 12-bit
-       transistor counter. A count past 1023 has not been simulated, and the
-       logic bench case at divide-by-16 is not built yet.
+     - Logic bench cases count_1024_x16 and cal_fail_slow_x16 (model).
+       ``benches/edge_counter.sp`` counts 50 edges at 8 GHz on the transistor
+       counter. A transistor count past 1023 has not been simulated.
    * - 4
      - A 2.4 to 5.0 GHz typical range loses 3.0 GHz at ff and 4.0 GHz at ss once
        cfac and the model cards move.
      - fatal
      - Typical coverage near 2.0 to 6.5 GHz, re-derived from the ss and ff
        curves.
-     - ``benches/dco_tune.sp`` at three corners. The tuning bench is not built
-       yet.
+     - ``tuning`` bench rows range_low, range_high and band_overlap at five
+       corners.
    * - 5
      - Buffers on vdd slice ring nodes that swing about vring/2, so duty falls to
        18 to 46 % and the divider tap may not toggle.
@@ -85,14 +88,15 @@ where that part is not built yet.
        14 degrees of temperature after lock.
      - serious
      - Loss of lock restarts the band search and is reported.
-     - Not built yet (lock detector, model run with a temperature ramp).
+     - Logic bench cases temperature_ramp and drift_beyond_fine (model).
    * - 9
      - A cross-coupled pair at 3:1 (and 2:1 at ss) latches the ring.
      - serious
      - Cross-coupled pair at most 1.5:1, start-up from a latched state at every
        corner, one retry with the bias code toggled.
-     - ``benches/dco_tune.sp`` started from the latched state at three corners.
-       The retry is not built yet (sequencer).
+     - The ``dco`` bench starts the ring from its latched state at the lowest
+       and highest bias codes at five corners (latched_starts). Logic bench
+       cases dead_ring and ring_starts_on_retry.
    * - 10
      - A one-sided trim detunes the loop by about 1.2 % and is weak.
      - serious
@@ -112,9 +116,8 @@ where that part is not built yet.
        percent of a bias step is unreachable.
      - serious
      - Medium held at its fastest code during the bias search.
-     - The closed-loop bench's code search follows the rule
-       (``tests/test_band_search.py``). The sequencer and its logic bench case
-       are not built yet.
+     - Logic bench cases top_of_bias_step, count_rounding_tt,
+       count_rounding_ss and count_margin_tt.
    * - 13
      - pd_early and the counter outputs change tens of picoseconds after
        ref_clk rises, racing the logic's capture.
@@ -142,13 +145,15 @@ Each is kept below with the state of the part it concerns.
      - Freeze the loop during trim trials, recheck the medium code and
        reacquire before lock is declared, and add frequency against trim code
        to the model.
-     - Not built yet (trim logic, model). Listed in signoff/pending.
+     - Trim logic built with the loop frozen during trials and a reacquire
+       after them. Logic bench case trim_locked (model, which moves the
+       frequency with the trim code).
    * - 2
      - A 1 mV supply step runs 350 equal decisions, and a 64-decision rule
        restarts the band search although the loop would recover.
      - A run of equal decisions clears only the lock flag. The band search
        restarts only on a confirmed slip or a fine code held at a rail.
-     - Not built yet (lock detector). Listed in signoff/pending.
+     - Lock detector built. Logic bench cases long_run and supply_step.
    * - 3
      - A weak cross-coupled pair (0.3) holds the ring latched, and no bench
        starts it from that state.
@@ -165,7 +170,9 @@ Each is kept below with the state of the part it concerns.
        so every medium code misses and cal_fail is set.
      - Accept a bias code only if its count exceeds the target by two, and keep
        the bias step below the medium range by that margin.
-     - Not built yet (sequencer). Listed in signoff/pending.
+     - Band search built with the margin. Logic bench cases count_rounding_tt,
+       count_rounding_ss and count_margin_tt, and the fault
+       band_search_margin.
    * - 5
      - Adjacent bias codes can leave a gap between the slowest band of one and
        the fastest band of the next, unseen by an overlap taken within a bias
@@ -173,4 +180,148 @@ Each is kept below with the state of the part it concerns.
      - band_overlap_pct includes the overlap between the slowest band of each
        bias code and the fastest band of the next lower code, across 3.0 to
        4.0 GHz.
-     - Not built yet (tuning bench). Listed in signoff/pending.
+     - ``tuning`` bench row band_overlap at five corners.
+
+3 Review of the first landed design
+===================================
+
+The first landed design was reviewed by reading its netlists, benches and
+logs and by short runs of its own netlists at ss, ss at 0 C and ff. Each
+finding below was measured or recomputed, and the design was revised for it.
+No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The fastest codes reached only 3.717 GHz at ss, 0.665 V and 0 C,
+       because the leg current fell 24 % with temperature (temperature
+       inversion).
+     - fatal
+     - Corners ss_cold and ff_hot, bias_ref with a supply-independent leg
+       current and a temperature coefficient set against the ring's, dead
+       node load cut.
+     - ``tuning`` bench rows range_low and range_high at five corners, with
+       the coverage margins it prints.
+   * - 15
+     - At ff the DCO moved 3.19 (df/f) per volt at 100 MHz, 20 ps pp for 2 mV,
+       because vbias followed vdd only 68 % through a pole near 113 MHz.
+     - fatal
+     - Leg gates referred to vdd and filtered below 1 MHz by an RC from
+       bias_ref.
+     - ``dco`` bench prints supply_sensitivity_100mhz at five corners. The
+       supply_jitter row needs the model bench, which is not built yet.
+   * - 16
+     - A 10 mV supply step moved the frequency 3 to 4.3 %, and the ring drifted
+       +0.12 % per degree at ss, far beyond the fine half range.
+     - serious
+     - bias_ref with a supply-independent leg current, targets 0.3 per volt at
+       DC and 0.03 % per degree.
+     - ``dco`` bench prints supply_sensitivity_dc and
+       temperature_coefficient_pct_per_c at five corners. The logic bench
+       cases supply_step and temperature_ramp.
+   * - 17
+     - Oscillator trials counted on dclk 3 to 6 ns after a latched start,
+       before the buffer coupling settled, so the locked fine code was 8 cells
+       off and the transistor run drifted 6 ps a cycle.
+     - serious
+     - Trials counted on ring node p1 at vring/2, and the locked codes checked
+       on the whole level.
+     - ``loop`` bench row lock_preset (preset_error_lsb) at five corners.
+   * - 18
+     - A blind divider restart lands the first div edge 1.7 to 2.3 ns after a
+       reference edge, so acquisition starts near a slip.
+     - serious
+     - div_restart released on the falling edge of ref_clk, which lands the
+       first div edge within 0.5 ns of the next rising edge.
+     - ``benches/dividers/restart.py`` (transistors, three ratios, five
+       corners, ``make dividers``), and the logic bench cold-start cases that
+       print the landing in the model.
+   * - 19
+     - Any XSPICE instance forces trtol to 1 and triples the step count.
+     - serious (cost)
+     - ``set xtrtol=7`` in the .spiceinit of every co-simulated deck.
+     - ``loop`` bench CPU times in the design notes.
+   * - 20
+     - div678 kept a 010 to 101 loop in divide-by-6 and an eight-state loop in
+       divide-by-8, cleared only by restart.
+     - minor
+     - Self-correcting first-stage gate.
+     - ``benches/dividers/recovery.py`` from each of the illegal states at every
+       ratio and five corners (``make dividers``).
+   * - 21
+     - div2 and the counter were checked at 4.5 and 3.3 GHz, below the ring's
+       fastest code.
+     - minor
+     - Both checked at 8 GHz at five corners, and div2 up to 14 GHz at ff_hot.
+     - ``benches/div2.sp`` and ``benches/edge_counter.sp`` (``make
+       dividers``).
+   * - 22
+     - The counter's enable latch had no keeper, the quadrature comparator
+       decided outside its evaluate phase, and several device comments claimed
+       what the runs contradicted.
+     - minor
+     - Clocked keeper on the enable latch, device comments tied to bench
+       results.
+     - ``benches/edge_counter.sp`` with restart held for 16 ns at five
+       corners. The comparator timing is not mended yet, and the quadrature
+       bench is not built yet.
+
+4 Review of the second revision
+===============================
+
+One reviewer who had no part in the plan read its second revision, and each
+finding was checked by recomputation against the measured costs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - One code per 6 ns run puts the tuning bench at 256 and the fine bench
+       at 64 CPU-minutes a corner, four times what CI can spend.
+     - fatal
+     - Codes stepped within one transient and measured on a ring node, short
+       segments, runs side by side, every bench printing its CPU time.
+     - CPU table of the design notes, from the CI run at five corners.
+   * - 24
+     - The band residual leaves only 0.11 % of a 0.64 % fine half range for
+       drift.
+     - serious
+     - Fine step near 0.026 %, half range near 0.9 %.
+     - ``fine`` bench at five corners (step, range and the drift margin it
+       prints), and the logic bench cases one_step_residual and supply_step.
+   * - 25
+     - A warm start through a divider restart turns the bench's 20 ps step
+       into up to 300 ps.
+     - serious
+     - A WARM register bit selects whether the divider is restarted, and the
+       loop bench warm-starts without it.
+     - Logic bench cases warm_restart and warm_no_restart, and the ``loop``
+       bench's warm start.
+   * - 26
+     - The model starts with no frequency error while the transistor loop may
+       start 2 LSB off, a 33 to 50 % mismatch in settling time.
+     - serious
+     - The model starts from the same codes, frequency error and phase error
+       as the transistor run.
+     - Not built yet (model_agreement in the loop bench).
+   * - 27
+     - With a base of 4.5 units the first bias step is 17 to 23 %, larger than
+       the medium range at ff.
+     - serious
+     - Every bias step below the medium range less 2 %, base leg sized for the
+       first step.
+     - ``tuning`` bench row band_overlap, which includes the overlap between
+       adjacent bias codes, at five corners.

@@ -6,9 +6,6 @@
 * varactors with their gates on the node, driven in antiphase. Non inverts over
 * the top of the swing when en is high and Noff does so when en is low, so the
 * node sees only the difference of their fins as the step.
-*
-* The inverted state is held at vss, never at vdd, so supply ripple does not
-* reach the varactor charge.
 
 .subckt fine_cell node en en_b vss
 
