@@ -58,6 +58,24 @@ def prepare(rundir, header_text, cells_text):
     return rundir
 
 
+def bench_inputs(corner_name, folder):
+    """Run folder, corner, supply, temperature, header and cells of a bench.
+
+    Under signoff they come from its environment; standalone they are built
+    for the named corner in the given folder.
+    """
+    if os.environ.get("SIGNOFF_DIR"):
+        name = os.environ["SIGNOFF_CORNER"]
+        return (pathlib.Path(os.environ["SIGNOFF_DIR"]), name,
+                float(os.environ["SIGNOFF_VDD"]),
+                float(os.environ.get("SIGNOFF_TEMP", corners.corner(name)["temp"])),
+                pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+                pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    chosen = corners.corner(corner_name)
+    return (pathlib.Path(folder), corner_name, chosen["vdd"], chosen["temp"],
+            header(chosen), cells())
+
+
 def place_deck(deck_text, rundir, name="deck.sp"):
     text = deck_text.replace("$ROOT", str(ROOT))
     path = pathlib.Path(rundir) / name

@@ -1,7 +1,6 @@
 # ==============================================================================
 # common.py           Run folders and CPU time for divider benches
 # ==============================================================================
-import os
 import pathlib
 import resource
 import sys
@@ -9,7 +8,6 @@ import sys
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE.parent.parent))
-import corners  # noqa: E402
 import sim  # noqa: E402
 
 
@@ -18,19 +16,8 @@ import sim  # noqa: E402
 # ------------------------------------------------------------------------------
 def setup(corner_name, folder):
     """Return the run folder, corner name and supply, under signoff or not."""
-    if os.environ.get("SIGNOFF_DIR"):
-        rundir = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        name = os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    else:
-        name = corner_name
-        rundir = pathlib.Path(folder or sim.ROOT / "build" / "dividers" / name)
-        chosen = corners.corner(name)
-        vdd = chosen["vdd"]
-        header = sim.header(chosen)
-        cells = sim.cells()
+    folder = folder or sim.ROOT / "build" / "dividers" / corner_name
+    rundir, name, vdd, _, header, cells = sim.bench_inputs(corner_name, folder)
     sim.prepare(rundir, header, cells)
     return rundir, name, vdd
 

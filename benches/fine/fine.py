@@ -20,7 +20,6 @@ import numpy as np
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE.parent.parent))
-import corners  # noqa: E402
 import sim  # noqa: E402
 from measure import fine, segments, waves  # noqa: E402
 
@@ -54,19 +53,8 @@ LADDER        = (("1e-14", 3e-12), ("1e-14", 2e-12), ("1e-18", 2e-12))
 # Run folder
 # ------------------------------------------------------------------------------
 def setup(args):
-    if os.environ.get("SIGNOFF_DIR"):
-        rundir = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        name = os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    else:
-        rundir = pathlib.Path(args.dir or sim.ROOT / "build" / "fine" / args.corner)
-        name = args.corner
-        chosen = corners.corner(name)
-        vdd = chosen["vdd"]
-        header = sim.header(chosen)
-        cells = sim.cells()
+    folder = args.dir or sim.ROOT / "build" / "fine" / args.corner
+    rundir, name, vdd, _, header, cells = sim.bench_inputs(args.corner, folder)
     sim.prepare(rundir, header, cells)
     return rundir, name, vdd
 

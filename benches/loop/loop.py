@@ -24,7 +24,6 @@ HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent.parent))
 sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE))
-import corners  # noqa: E402
 import loop_deck  # noqa: E402
 import sim  # noqa: E402
 from measure import edges, loop, power, segments, waves  # noqa: E402
@@ -71,19 +70,8 @@ OPTIONS_LINE      = re.compile(r"(?m)^\.options method=trap klu.*$")
 # Run folder and ngspice runs
 # ------------------------------------------------------------------------------
 def setup(args):
-    if os.environ.get("SIGNOFF_DIR"):
-        rundir = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        name = os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    else:
-        rundir = pathlib.Path(args.dir or sim.ROOT / "build" / "loop" / args.corner)
-        name = args.corner
-        chosen = corners.corner(name)
-        vdd = chosen["vdd"]
-        header = sim.header(chosen)
-        cells = sim.cells()
+    folder = args.dir or sim.ROOT / "build" / "loop" / args.corner
+    rundir, name, vdd, _, header, cells = sim.bench_inputs(args.corner, folder)
     if name not in RATIO:
         raise SystemExit(f"no divide ratio for corner {name!r}")
 

@@ -1,7 +1,6 @@
 # ==============================================================================
 # deck.py             Stepped-code decks of the DCO with its buffers
 # ==============================================================================
-import os
 import pathlib
 import resource
 import sys
@@ -10,7 +9,6 @@ import time
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE.parent.parent))
-import corners  # noqa: E402
 import sim  # noqa: E402
 from measure import segments, waves  # noqa: E402
 
@@ -30,21 +28,7 @@ LATCHED   = {"p0": 0.0, "n0": 0.0, "p2": 0.0, "n2": 0.0,
 # ------------------------------------------------------------------------------
 def setup(corner, folder):
     """Header, cells and corner values, from signoff or built locally."""
-    if os.environ.get("SIGNOFF_DIR"):
-        rundir = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        name = os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temp = float(os.environ.get("SIGNOFF_TEMP", corners.corner(name)["temp"]))
-        header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    else:
-        name = corner
-        chosen = corners.corner(name)
-        rundir = pathlib.Path(folder)
-        vdd = chosen["vdd"]
-        temp = chosen["temp"]
-        header = sim.header(chosen)
-        cells = sim.cells()
+    rundir, name, vdd, temp, header, cells = sim.bench_inputs(corner, folder)
     sim.prepare(rundir, header, cells)
     return rundir, name, vdd, temp
 
