@@ -152,10 +152,72 @@ vdd from the instantaneous frequency on a ring node, and the temperature
 coefficient from runs either side of the corner's temperature. It also
 starts the ring from its latched state at bias 0 and bias 15. These are
 targets of the plan (at most 0.3 per volt at DC, 0.6 per volt at 100 MHz and
-0.03 % per degree), not rows of the specification. The following table gives
-the CI run's figures (schematic).
+0.03 % per degree), not rows of the specification, so the bench runs outside
+CI (``make dco``) to spare its 4 to 19 CPU-minutes a corner. The following
+table gives its figures from standalone runs at the five corners with the
+76-fin fine cell, before the last change of the medium capacitors
+(schematic).
 
-@@DCO_TABLE@@
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - bias code, frequency
+     - DC (/V)
+     - 100 MHz (/V)
+     - temperature (%/C)
+     - latched starts
+     - vring
+     - ring current
+     - CPU
+   * - tt
+     - 7, 3.595 GHz
+     - 0.232
+     - 0.226
+     - -0.0064
+     - 2 of 2
+     - 0.378 V
+     - 4.23 mA
+     - 6.8 min
+   * - ss
+     - 14, 3.569 GHz
+     - 0.258
+     - 0.351
+     - -0.0435 (miss)
+     - 2 of 2
+     - 0.411 V
+     - 5.09 mA
+     - 6.8 min
+   * - ss_cold
+     - 13, 3.561 GHz
+     - 0.428 (miss)
+     - 0.341
+     - -0.0125
+     - 2 of 2
+     - 0.424 V
+     - 4.84 mA
+     - 9.4 min
+   * - ff
+     - 2, 3.500 GHz
+     - 0.247
+     - 0.161
+     - +0.0187
+     - 2 of 2
+     - 0.348 V
+     - 3.61 mA
+     - 18.8 min
+   * - ff_hot
+     - 2, 3.516 GHz
+     - 0.213
+     - 0.155
+     - -0.0194
+     - 2 of 2
+     - 0.316 V
+     - 3.73 mA
+     - 3.8 min
+
+At ff every run stalled twice and finished only with a 2 ps step and
+``chgtol=1e-18``, which is why it cost the most.
 
 The DC sensitivity at ss_cold and the temperature coefficient at ss miss the
 plan's targets. Both are listed in signoff/pending.
@@ -508,10 +570,12 @@ group is from the first cut, the second from the second revision.
    * - tuning, fine and loop benches
      - Bias codes stepped inside one transient read non-monotonic
        frequencies (bias 0 to 4 at tt: 2.48, 2.47, 2.38, 2.75 and
-       2.29 GHz), because a bias step disturbs the filtered leg gates.
+       2.29 GHz), because switching a leg's gate between vdd and vbias
+       disturbs the leg gates, and at one code a 1 ns segment read 40 % slow.
      - Bias codes are run one to a transient from the operating point, and
-       only medium and fine codes are stepped. The same disturbance in the
-       band search is listed as open (bias-settling).
+       only medium and fine codes are stepped. The settling after a bias
+       step has not been measured against the band search's count wait, and
+       is listed as open (bias-settling).
    * - tuning and fine benches
      - Slow codes left fewer than three rising edges in a 1 ns window, and
        the tuning bench crashed after about 58 CPU-minutes.
