@@ -88,11 +88,64 @@ printed in the bench's log.
 -----------------------
 
 Every sign-off bench prints its CPU time as ``cpu_minutes``, summed over its
-ngspice processes. The following table gives them from the CI run of this
-tree (``signoff run signoff/rhoquad.toml`` on eight cores, all five corners
-and both faults).
+ngspice processes. The following table gives the CPU-minutes of the
+standalone runs of each bench, made while the machine was shared with other
+runs, so they read higher than an idle machine gives. The tuning bench at ff
+was not completed standalone.
 
-@@CPU_TABLE@@
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - ss
+     - ss_cold
+     - ff
+     - ff_hot
+   * - tuning (3 processes)
+     - 102.1
+     - 33.9
+     - 66.1
+     - not completed
+     - 27.6
+   * - fine
+     - 7.6
+     - 8.2
+     - 8.1
+     - 11.5
+     - 6.3
+   * - fine, fault run
+     - 9.4
+     - 
+     - 
+     - 
+     - 6.7
+   * - dco (outside CI)
+     - 6.8
+     - 6.8
+     - 9.4
+     - 18.8
+     - 3.8
+   * - loop
+     - 15.7
+     - 28.8
+     - 30.7
+     - 30.2
+     - 17.4
+   * - logic (no corner)
+     - 0.2 to 0.4
+     - 
+     - 
+     - 
+     - 
+
+Summed over the five corners this is about 330 CPU-minutes of tuning, 42 of
+fine and 42 more for the fine fault, 123 of loop and under one of logic, about
+540 in all, under the 600 CPU-minutes that CI may spend but above the 480 that
+would end within an hour on eight cores. signoff runs up to eight bench runs
+side by side, so the tuning runs, the longest, set the wall time. The tuning
+bench is over its plan of 25 CPU-minutes a corner and is listed as open
+(tuning-cpu).
 
 The divider and counter benches of section 3 run outside CI
 (``make dividers``). They cost about 15 CPU-minutes a corner: div2 0.7 to 1.1,
@@ -130,10 +183,50 @@ band, estimated from its bias code's two ends, lies wholly outside 2.9 to
 4.1 GHz are skipped, with one neighbour kept at each edge. The band overlap
 is the smallest over adjacent medium bands of every bias code that touches
 3.0 to 4.0 GHz, and between the slowest band of each bias code and the
-fastest band of the next. The following table gives the figures of the CI
-run (schematic).
+fastest band of the next. The following table gives the figures of its
+standalone runs (schematic). At ff the bench had not completed a standalone
+run, and the figures given there come from a scratch stepped run of the ends
+of each bias code.
 
-@@TUNING_TABLE@@
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - fmin_ghz
+     - fmax_ghz
+     - band_overlap_pct
+     - margin low, high
+     - CPU
+   * - tt
+     - 1.990
+     - 5.435
+     - 1.553
+     - 33.7 %, 35.9 %
+     - 102.1 min
+   * - ss
+     - 1.540
+     - 4.176
+     - 1.463
+     - 48.7 %, 4.41 %
+     - 33.9 min
+   * - ss_cold
+     - 1.514
+     - 4.323
+     - 1.414
+     - 49.5 %, 8.08 %
+     - 66.1 min
+   * - ff
+     - 2.66 (scratch run, slowest band)
+     - 7.09 (scratch run)
+     - not completed
+     - 11 %,
+     - 
+   * - ff_hot
+     - 2.712
+     - 6.804
+     - 1.609
+     - 9.60 %, 70.1 %
+     - 27.6 min
 
 The medium step runs from 0.43 to 0.91 % across corners, against the 0.6 to
 0.8 % of the plan. The first bias step is 8.5 to 9.5 % and the span over the
@@ -243,9 +336,69 @@ row and column order, and measures each 1.5 ns segment over its last 1.0 ns.
 At tt, 3 ns segments measured over 2.5 ns agreed with that within 0.0011 %
 at every code. The drift margin is the fine half range less half a medium
 step and one count (0.13 %), which must stay at least 0.3 %. The following
-table gives the CI run's figures (schematic).
+table gives the figures of its standalone runs on the 76-fin cell, before the
+last change of the medium capacitors (schematic). At ff the sweep stalled at a
+3 ps step at the ring start and ran at 2 ps, which is why it cost the most. A
+3.0 GHz case at ff_hot (bias 0, medium 11) gave steps of 0.0255 to 0.0297 %
+and a drift margin of 0.48 %.
 
-@@FINE_TABLE@@
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - bias, medium
+     - step_max_pct
+     - step_min_pct
+     - mean step
+     - fine_range_pct
+     - medium step
+     - drift margin
+     - CPU
+   * - tt
+     - 6, 12
+     - 0.0297
+     - 0.0269
+     - 0.0281
+     - 1.799
+     - 0.693 %
+     - 0.416 %
+     - 7.6 min
+   * - ss
+     - 13, 15
+     - 0.0312
+     - 0.0253
+     - 0.0284
+     - 1.818
+     - 0.702 %
+     - 0.419 %
+     - 8.2 min
+   * - ss_cold
+     - 12, 14
+     - 0.0292
+     - 0.0259
+     - 0.0271
+     - 1.735
+     - 0.758 %
+     - 0.352 %
+     - 8.1 min
+   * - ff
+     - 2, 16
+     - 0.0294
+     - 0.0274
+     - 0.0283
+     - 1.815
+     - 0.589 %
+     - 0.476 %
+     - 11.5 min
+   * - ff_hot
+     - 2, 17
+     - 0.0317
+     - 0.0272
+     - 0.0292
+     - 1.871
+     - 0.464 %
+     - 0.566 %
+     - 6.3 min
 
 The fine step at the tt codes is plotted in ``doc/plots/fine_tt.png``, made
 by the fine bench with ``--plot``.
@@ -333,10 +486,19 @@ The block models in model/ are real-number SystemVerilog wrapped around the
 real rhoquad_ctrl. The DCO model integrates phase from its frequency and
 gives the divider edges and the count directly, so a 10 us case runs in
 seconds. Its parameters per corner are in model/params/, written by
-model/fit_params.py from the tuning, fine and DCO bench tables (@@FIT_SOURCE@@).
+model/fit_params.py from the tables that the tuning, fine and DCO benches write (tuning.csv, fine.csv and dco.csv of their standalone runs), with the restart latencies of section 3. Each generated file names the runs it was fitted from, and ff still holds the first-cut figures, because its tuning run did not complete standalone.
 
 The logic bench (``benches/logic/logic.py``, the ``logic`` bench of sign-off)
-runs 39 self-checking cases and the Icarus reset test. @@LOGIC_RESULT@@
+runs 39 self-checking cases and the Icarus reset test. With the refitted
+parameter sets it reports no failure and no unknown output after reset. With
+the first-cut sets two cases failed, one_step_residual (the fine half range was
+about the band residual) and supply_step (3.65 per volt of DC supply
+sensitivity), which is what the second revision of the oscillator set out to
+mend. Cold starts lock with the trim settled in 7.25 us at x12, 6.44 us at x14
+and 7.28 us at x16 in the model at tt, and the first div edge lands 0.27,
+-0.04 and -0.27 ns from a reference edge. The fault band_search_margin, which
+drops the two-count margin of the bias search, fails the cases
+count_rounding_tt, count_rounding_ss, count_margin_tt and top_of_bias_step.
 
 5 Closed loop
 =============
@@ -372,10 +534,77 @@ corner's header and netlist from sign-off.
 5.2 Results
 -----------
 
-The following table gives the loop bench's results in the CI run of this
-tree.
+The following table gives the loop bench's results in standalone runs at
+the five corners, made while the oscillator's netlists were still changing,
+so the corners saw slightly different circuits. The runs at ss, ss_cold and ff
+ran one process at a time, which is why their wall time equals their CPU
+time. The first transistor error was 17.4 to 19.8 ps against the 20 ps
+placed, and the settling run's lock flag rose 109 cycles after the warm start
+at every corner with no loss of lock.
 
-@@LOOP_TABLE@@
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - tt (x14)
+     - ss (x16)
+     - ss_cold (x16)
+     - ff (x12)
+     - ff_hot (x12)
+   * - locked bias, medium, fine (trials)
+     - 5, 4, 36.13
+     - 15, 2, 31.75
+     - 13, 0, 38.75
+     - 0, 11, 30.30
+     - 0, 14, 31.54
+   * - fine step at the target (trials, ideal control levels)
+     - 0.0407 %
+     - 0.0438 %
+     - 0.0429 %
+     - 0.0393 %
+     - 0.0347 %
+   * - preset_error_lsb (level run, limit 2)
+     - 0.032
+     - 0.042
+     - 0.073
+     - 0.020
+     - 0.002
+   * - hold_error_ps (settling run, limit 20)
+     - 2.50
+     - 3.02
+     - 2.69
+     - 3.52
+     - 2.85
+   * - count_errors, sign_errors (transistor run)
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - early and late decisions (transistor run)
+     - 4, 6
+     - 5, 5
+     - 5, 5
+     - 5, 5
+     - 3, 7
+   * - power_mw, analog supply (transistor run)
+     - 2.63
+     - 3.49
+     - 3.26
+     - 2.20
+     - 2.29
+   * - maximum step of the transistor run
+     - 2 ps
+     - 1 ps after a stall
+     - 1 ps after a stall
+     - 1 ps after a stall
+     - 2 ps
+   * - CPU, wall
+     - 15.7 min, 12.9 min
+     - 28.8, 29.1
+     - 30.7, 31.0
+     - 30.2, 30.5
+     - 17.4, 17.6
 
 The transistor run stalls at a 2 ps step at some corners and is then
 repeated at 1 ps, so it no longer shares the maximum step of the level run.
