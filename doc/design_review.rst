@@ -94,9 +94,10 @@ where that part is not built yet.
      - serious
      - Cross-coupled pair at most 1.5:1, start-up from a latched state at every
        corner, one retry with the bias code toggled.
-     - The ``dco`` bench starts the ring from its latched state at the lowest
-       and highest bias codes at five corners (latched_starts). Logic bench
-       cases dead_ring and ring_starts_on_retry.
+     - The DCO bench (``make dco``, outside CI) starts the ring from its
+       latched state at the lowest and highest bias codes at five corners
+       (latched_starts). Logic bench cases dead_ring and
+       ring_starts_on_retry.
    * - 10
      - A one-sided trim detunes the loop by about 1.2 % and is weak.
      - serious
@@ -215,17 +216,19 @@ No limit was eased.
      - fatal
      - Leg gates referred to vdd and filtered below 1 MHz by an RC from
        bias_ref.
-     - ``dco`` bench prints supply_sensitivity_100mhz at five corners. The
-       supply_jitter row needs the model bench, which is not built yet.
+     - The DCO bench (``make dco``, outside CI) gave 0.16 to 0.35 per volt at
+       100 MHz at five corners. The supply_jitter row needs the model bench,
+       which is not built yet.
    * - 16
      - A 10 mV supply step moved the frequency 3 to 4.3 %, and the ring drifted
        +0.12 % per degree at ss, far beyond the fine half range.
      - serious
      - bias_ref with a supply-independent leg current, targets 0.3 per volt at
        DC and 0.03 % per degree.
-     - ``dco`` bench prints supply_sensitivity_dc and
-       temperature_coefficient_pct_per_c at five corners. The logic bench
-       cases supply_step and temperature_ramp.
+     - The DCO bench (``make dco``, outside CI) gave 0.21 to 0.43 per volt at
+       DC and -0.044 to +0.019 % per degree at five corners, missing the
+       targets at ss_cold (DC) and ss (temperature). The logic bench cases
+       supply_step and temperature_ramp.
    * - 17
      - Oscillator trials counted on dclk 3 to 6 ns after a latched start,
        before the buffer coupling settled, so the locked fine code was 8 cells
