@@ -139,6 +139,14 @@ was not completed standalone.
      - 
      - 
 
+A CI run of ``.ci/run`` on a clean clone, started with this table's tree,
+gave the same figures for the benches it had finished after 43 minutes: fine
+at five corners (7.5, 7.0, 8.6, 12.4 and 8.7 CPU-minutes at tt, ss, ss_cold,
+ff and ff_hot), tuning at ss, ss_cold and ff_hot (46.5, 50.8 and 38.3 CPU-minutes
+on the loaded machine) and the logic bench (0.3). Its tuning runs at tt and
+ff, its loop runs and its fault runs had not finished then, so its total wall
+time is not recorded here.
+
 Summed over the five corners this is about 330 CPU-minutes of tuning, 42 of
 fine and 42 more for the fine fault, 123 of loop and under one of logic, about
 540 in all, under the 600 CPU-minutes that CI may spend but above the 480 that
