@@ -616,6 +616,9 @@ at every corner with no loss of lock.
 
 The transistor run stalls at a 2 ps step at some corners and is then
 repeated at 1 ps, so it no longer shares the maximum step of the level run.
+In a CI run the level run at ff stalled at 2 ps and at 1 ps with the default
+charge tolerance, so the step ladder of every loop deck gained a last rung of
+1 ps with ``chgtol=1e-18``.
 The cause is not found, and the item is listed in signoff/pending. The whole
 loop on transistors for about 30 cycles was not run.
 

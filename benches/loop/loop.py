@@ -57,7 +57,7 @@ LEVEL_SETTLE      = 7e-9        # start of the level's frequency window
 LEVEL_STOP        = 14e-9
 REF_DELAY         = 1e-9
 SETTLE_ALIGN      = 8e-9        # the settling run's loop starts on the last edge before
-STEP_LADDER       = ((2e-12, None), (1e-12, None), (2e-12, 1e-18))
+STEP_LADDER       = ((2e-12, None), (1e-12, None), (2e-12, 1e-18), (1e-12, 1e-18))
 SETTLE_LADDER     = ((5e-12, 1e-18), (2e-12, 1e-18), (1e-12, None))
 LEVELS            = (sim.ROOT / "spice" / "dco.sp", sim.ROOT / "spice" / "rhoquad.sp",
                      HERE / "blocks.sp")
