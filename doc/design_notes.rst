@@ -77,11 +77,20 @@ The loop bench therefore runs each deck with the default tolerance and a 2 ps
 maximum step first, repeats a stalled run with a 1 ps step, and last with
 ``chgtol=1e-18``. Every co-simulated deck sets ``xtrtol=7`` in its
 .spiceinit, which keeps ngspice from forcing trtol to 1 beside the XSPICE
-instances. The tuning, fine and DCO decks use the default solver first,
-because KLU stalled at the first time point at bias_ref's sense node (tt,
-vdd 0.71 V), and retry with KLU and then with a 2 ps step and
-``chgtol=1e-18``. At ff every DCO run needed that last retry. Each repeat is
-printed in the bench's log.
+instances. The fine deck uses KLU with the default charge tolerance first.
+The tuning and DCO decks try KLU first, then the default solver, then a
+2 ps maximum step, and last ``chgtol=1e-18`` as well: KLU stalled at the
+first time point at bias_ref's sense node in some runs (tt, vdd 0.71 V),
+while the default solver made a steady run at bias codes 4 to 7 cost up to
+four times the CPU for the same iterations (scratch runs at tt, medium 10,
+6 ns: about 8 000 iterations each, 49 s at bias 6 against 12 s with KLU,
+13 s at bias 4 and 8). At ff the default solver stalled at a 3 ps step at the
+sense node within the first 2 ns and ran at 2 ps in about half the CPU time
+that ``chgtol=1e-18`` takes. A loop deck whose operating point fails under
+KLU is repeated with the default solver: at ff (0 C) KLU met a NaN in the
+operating point of the whole level, where the default solver converged
+(loop bench of a CI run, reproduced on its deck). Each repeat is printed in
+the bench's log.
 
 
 1.3 Cost of the benches
@@ -186,7 +195,13 @@ cutting them needs the duty and quadrature benches.
 The tuning bench (``benches/tuning/tuning.py``, the ``tuning`` bench of
 sign-off and ``make tuning``) runs each bias code in its own transient from
 the operating point, steps the medium codes inside it at fine 0 and fine 64,
-and measures each segment on ring node p1 at vring/2. Medium codes whose
+and measures each segment on ring node p1 at vring/2. The fast ends run up
+the medium codes and the slow ends back down, so every step but the first
+and the fine flip moves one medium code, and such a segment lasts 0.3 ns
+plus 3.3 periods. In scratch runs at tt (bias 10, medium 0 to 6) these
+segments read within 0.01 % of 1.5 ns segments measured over 1 ns, while
+after a flip of all 64 fine cells 0.3 ns of settling left 0.05 to 0.2 %, so
+that segment stays 1.5 ns. Medium codes whose
 band, estimated from its bias code's two ends, lies wholly outside 2.9 to
 4.1 GHz are skipped, with one neighbour kept at each edge. The band overlap
 is the smallest over adjacent medium bands of every bias code that touches
@@ -494,7 +509,7 @@ The block models in model/ are real-number SystemVerilog wrapped around the
 real rhoquad_ctrl. The DCO model integrates phase from its frequency and
 gives the divider edges and the count directly, so a 10 us case runs in
 seconds. Its parameters per corner are in model/params/, written by
-model/fit_params.py from the tables that the tuning, fine and DCO benches write (tuning.csv, fine.csv and dco.csv of their standalone runs), with the restart latencies of section 3. Each generated file names the runs it was fitted from, and ff still holds the first-cut figures, because its tuning run did not complete standalone.
+model/fit_params.py from the tables that the tuning, fine and DCO benches write (tuning.csv, fine.csv and dco.csv of their standalone runs), with the restart latencies of section 3. Each generated file names the runs it was fitted from; ff was fitted last, from the standalone tuning run at ff made after the bench's solver change (section 2.2).
 
 The logic bench (``benches/logic/logic.py``, the ``logic`` bench of sign-off)
 runs 39 self-checking cases and the Icarus reset test. With the refitted
@@ -616,10 +631,12 @@ at every corner with no loss of lock.
 
 The transistor run stalls at a 2 ps step at some corners and is then
 repeated at 1 ps, so it no longer shares the maximum step of the level run.
-In a CI run the level run at ff stalled at 2 ps and at 1 ps with the default
-charge tolerance, so the step ladder of every loop deck gained a last rung of
-1 ps with ``chgtol=1e-18``.
-The cause is not found, and the item is listed in signoff/pending. The whole
+The cause of the stall is not found, and the item is listed in
+signoff/pending. In a CI run the level run at ff failed at every rung of the
+ladder: its operating point under KLU held NaN at every node (ff, 0 C), while
+at 25 C, at 0.70 V or with the default solver it converged. A run whose
+operating point fails under KLU is now repeated with the default solver
+(section 1.2); the standalone run at ff then passed every row. The whole
 loop on transistors for about 30 cycles was not run.
 
 6 Design failures
@@ -905,3 +922,17 @@ group is from the first cut, the second from the second revision.
      - ``rshunt=1e11`` on every node of the loop decks. A shunt of 1e9
        moved the ring frequency by up to 2 % in a DCO run, so the level
        run and the trials share the same shunt.
+   * - loop bench
+     - In a CI run the operating point of the whole level at ff (0 C)
+       failed under KLU with NaN at every node, at every rung of the step
+       ladder, so the bench stopped. At 25 C, at 0.70 V or with the default
+       solver the same deck converged.
+     - A run whose operating point fails under KLU is repeated with the
+       default solver (the ff level run then took 3.1 CPU-minutes).
+   * - tuning bench
+     - The bench took up to 102 CPU-minutes a corner. The default solver
+       spent up to four times the CPU of KLU per iteration at bias codes 4 to
+       7, and every code step was given 1.5 ns.
+     - KLU first, with the default solver as the first retry, and segments
+       of 0.3 ns plus 3.3 periods for one-code medium steps, ordered so that
+       the fine bank flips once per bias code (section 2.2).

@@ -63,7 +63,8 @@ LEVELS            = (sim.ROOT / "spice" / "dco.sp", sim.ROOT / "spice" / "rhoqua
                      HERE / "blocks.sp")
 INCLUDE           = re.compile(r"(?m)^\.include\s+(\S+spice/\w+\.sp)\s*$")
 TRAN_LINE         = re.compile(r"(?m)^(\.tran \S+ \S+ 0) \S+$")
-OPTIONS_LINE      = re.compile(r"(?m)^\.options method=trap klu.*$")
+OPTIONS_LINE      = re.compile(r"(?m)^\.options method=trap.*$")
+OP_FAILED         = "Transient op failed"
 
 
 # ------------------------------------------------------------------------------
@@ -137,21 +138,33 @@ class Runner:
             shutil.copy(logic.vvp, folder / logic.vvp.name)
 
         seconds = 0.0
-        for rung in range(first, len(ladder)):
+        solver = "klu"
+        rung = first
+        while rung < len(ladder):
             max_step, charge = ladder[rung]
             text = TRAN_LINE.sub(lambda found: f"{found.group(1)} {max_step:.3e}", deck_text)
-            options = ".options method=trap klu rshunt=1e11" + (f" chgtol={charge:.0e}" if charge else "")
+            options = (f".options method=trap {solver} rshunt=1e11".replace("  ", " ")
+                       + (f" chgtol={charge:.0e}" if charge else ""))
             text = OPTIONS_LINE.sub(options, text)
             deck = sim.place_deck(text, folder)
             try:
                 seconds += self.ngspice(deck, folder)
                 return folder, rung, seconds
             except RuntimeError as error:
+                if OP_FAILED in str(error) and solver:
+                    # KLU met a NaN in the operating point of the whole level at
+                    # ff and 0 C, where the default solver converges.
+                    shutil.copy(folder / "run.log", folder / f"op_failed{rung}.log")
+                    self.log(f"{tag}: operating point failed under KLU, repeated with "
+                             "the default solver")
+                    solver = ""
+                    continue
                 if "Timestep too small" not in str(error) or rung == len(ladder) - 1:
                     raise
                 shutil.copy(folder / "run.log", folder / f"stalled{rung}.log")
                 self.log(f"{tag}: time step stalled with a {max_step * 1e12:.0f} ps maximum "
                          f"step{f' and chgtol={charge:.0e}' if charge else ''}, repeated")
+                rung += 1
         raise RuntimeError(f"{tag}: no rung of the step ladder ran")
 
 

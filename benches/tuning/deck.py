@@ -14,7 +14,7 @@ from measure import segments, waves  # noqa: E402
 
 CODE_EDGE = 20e-12              # register output edges
 MAX_STEP  = 3e-12
-RETRIES   = ((MAX_STEP, ""), (MAX_STEP, "klu"), (2e-12, "chgtol=1e-18"))
+RETRIES   = ((MAX_STEP, "klu"), (MAX_STEP, ""), (2e-12, ""), (2e-12, "chgtol=1e-18"))
 BUFFERS   = {"p0": "clk_i", "p2": "clk_q", "n0": "clk_ib", "n2": "clk_qb",
              "p1": "dclk", "n1": "dummy1", "p3": "dummy2", "n3": "dummy3"}
 SPINES    = ("clk_i", "clk_q", "clk_ib", "clk_qb")
@@ -161,9 +161,14 @@ def deck(title, schedule, vdd, table, supply_lines=None, extra="", max_step=MAX_
 def run(rundir, tag, text, header=None):
     """One ngspice process in its own folder, with the wall time it took.
 
-    The default solver is used, because KLU stalled at the first time point
-    of some runs at bias_ref's sense node. A stalled run is repeated with KLU,
-    and last with a 2 ps maximum step and a tight charge tolerance.
+    KLU is tried first: with the default solver a steady run at bias codes 4
+    to 7 cost up to four times as much CPU for the same iterations (49 s
+    against 12 s at bias 6, tt). KLU stalled at the first time point of some
+    runs at bias_ref's sense node, so a stalled run is repeated with the
+    default solver, then with a 2 ps maximum step, and last with a tight
+    charge tolerance as well. At ff the default solver stalled at 3 ps, at the
+    sense node within the first 2 ns, and ran at 2 ps in half the CPU time that
+    the charge tolerance takes.
     """
     folder = pathlib.Path(rundir) / tag
     folder.mkdir(parents=True, exist_ok=True)
@@ -191,16 +196,17 @@ def frequencies(folder, table, starts, schedule, window=1.0e-9, settle=0.1e-9,
                 slow=None):
     """Frequency of each segment on p1 at vring/2, over its last window.
 
-    A segment slower than three edges a window is measured over all but its
-    first settle instead. If that too holds fewer than three edges, the
-    segment reads slow when slow is given, and the call fails otherwise.
+    A segment may give its own window. A segment slower than three edges a
+    window is measured over all but its first settle instead. If that too
+    holds fewer than three edges, the segment reads slow when slow is given,
+    and the call fails otherwise.
     """
     data = waves.read_wrdata(pathlib.Path(folder) / table)
     level = data["v(vring)"] / 2
     found = []
     for start, segment in zip(starts, schedule):
         stop = min(start + segment["length"], data["time"][-1])
-        span = (stop - min(window, segment["length"]), stop)
+        span = (stop - min(segment.get("window", window), segment["length"]), stop)
         try:
             value = segments.window_frequencies(data["time"], data["v(p1)"], level, [span])
         except ValueError as error:

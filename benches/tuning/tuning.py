@@ -28,10 +28,12 @@ BAND_LOW      = 3.0e9
 BAND_HIGH     = 4.0e9
 FIRST_SEGMENT = 3.0e-9          # balanced start, ring and buffers settle
 BIAS_SEGMENT  = 2.5e-9          # after a bias step vbias and vring settle
-CODE_SEGMENT  = 1.5e-9          # after a medium or fine step
-WINDOW        = 1.0e-9          # measured at the end of each segment
+FLIP_SEGMENT  = 1.5e-9          # after all 64 fine cells switch at once
 SLOW_SEGMENT  = 2.5e-9          # slowest band of a bias code, near 2 GHz
-SLOW_SETTLE   = 0.4e-9          # below 3 GHz a 1 ns window may hold two edges
+WINDOW        = 1.0e-9          # measured at the end of a long segment
+CODE_SETTLE   = 0.3e-9          # after a one-code medium step, within 0.01 %
+CODE_PERIODS  = 3.3             # three rising edges in the window, 10 % margin
+SLOW_SETTLE   = 0.15e-9         # fallback window of a segment slower than planned
 PROCESSES     = 3
 
 
@@ -56,20 +58,31 @@ def bands_schedule(biases, ends):
     """Both fine ends of the medium codes near 3.0 to 4.0 GHz, for each bias code.
 
     A band that the two ends of its bias code put wholly outside 2.9 to
-    4.1 GHz is left out, with one neighbour kept at each edge. A segment slower
-    than three edges a window is lengthened.
+    4.1 GHz is left out, with one neighbour kept at each edge. The fast ends
+    run up the medium codes and the slow ends back down, so that all but one
+    step is a single medium code, which settles in CODE_SETTLE; only the
+    first segment of a bias code and the one after the fine flip are long.
+    A short segment is measured over all but its settling time, with room for
+    CODE_PERIODS periods at the frequency that the band ends predict.
     """
     schedule, bands = [], {}
     for bias in biases:
         bands[bias] = tuning.near_band(ends, bias, MEDIUMS, BAND_LOW, BAND_HIGH)
-        for index, medium in enumerate(bands[bias]):
-            for fine in (tuning.FINE_FAST, tuning.FINE_SLOW):
-                if index == 0 and fine == tuning.FINE_FAST:
-                    length = FIRST_SEGMENT if not schedule else BIAS_SEGMENT
-                else:
-                    slow = tuning.estimate(ends, bias, medium + 3.0 * fine / 64, MEDIUMS)
-                    length = max(CODE_SEGMENT, SLOW_SETTLE + 3.3 / slow)
-                schedule.append(_segment(bias, medium, fine, length))
+        order = ([(medium, tuning.FINE_FAST) for medium in bands[bias]]
+                 + [(medium, tuning.FINE_SLOW) for medium in reversed(bands[bias])])
+        for index, (medium, fine) in enumerate(order):
+            if index == 0:
+                length = FIRST_SEGMENT if not schedule else BIAS_SEGMENT
+                window = WINDOW
+            elif index == len(bands[bias]):
+                length, window = FLIP_SEGMENT, WINDOW
+            else:
+                guess = tuning.estimate(ends, bias, medium + 3.0 * fine / 64, MEDIUMS)
+                window = CODE_PERIODS / guess
+                length = CODE_SETTLE + window
+            segment = _segment(bias, medium, fine, length)
+            segment["window"] = window
+            schedule.append(segment)
     return schedule, bands
 
 
