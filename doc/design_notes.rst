@@ -194,7 +194,7 @@ cutting them needs the duty and quadrature benches.
 
 The tuning bench (``benches/tuning/tuning.py``, the ``tuning`` bench of
 sign-off and ``make tuning``) runs each bias code in its own transient from
-the operating point, steps the medium codes inside it at fine 0 and fine 64,
+the operating point, three at a time and the longest first, steps the medium codes inside it at fine 0 and fine 64,
 and measures each segment on ring node p1 at vring/2. The fast ends run up
 the medium codes and the slow ends back down, so every step but the first
 and the fine flip moves one medium code, and such a segment lasts 0.3 ns
@@ -629,10 +629,12 @@ at every corner with no loss of lock.
      - 30.2, 30.5
      - 17.4, 17.6
 
-The transistor run stalls at a 2 ps step at some corners and is then
+The transistor run stalls at a 2 ps step at ss, ss_cold and ff and is then
 repeated at 1 ps, so it no longer shares the maximum step of the level run.
-The cause of the stall is not found, and the item is listed in
-signoff/pending. In a CI run the level run at ff failed at every rung of the
+In a CI run each stall came at 18.6 to 19.3 ns, about 1 ns after the register
+burst, at the branch of the dac_bridge that presets the restart, medium, trim
+and counter lines; why that branch stops the step control is not found, and
+the item is listed in signoff/pending. In a CI run the level run at ff failed at every rung of the
 ladder: its operating point under KLU held NaN at every node (ff, 0 C), while
 at 25 C, at 0.70 V or with the default solver it converged. A run whose
 operating point fails under KLU is now repeated with the default solver
@@ -936,3 +938,11 @@ group is from the first cut, the second from the second revision.
      - KLU first, with the default solver as the first retry, and segments
        of 0.3 ns plus 3.3 periods for one-code medium steps, ordered so that
        the fine bank flips once per bias code (section 2.2).
+   * - tuning bench
+     - In a CI run two runs of three bias codes each (10 to 12 at ss and its
+       like at ss_cold) stalled late under KLU and again under the default
+       solver at 3 ps, so each was repeated whole at 2 ps on the default
+       solver, the slow one at bias codes 4 to 7.
+     - One transient a bias code, longest first, so that no run holds a bias
+       step and a stall repeats one code. The standalone run at ss then ran
+       every code at 3 ps under KLU with no stall.

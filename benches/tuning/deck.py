@@ -2,6 +2,7 @@
 # deck.py             Stepped-code decks of the DCO with its buffers
 # ==============================================================================
 import pathlib
+import re
 import resource
 import sys
 import time
@@ -17,6 +18,7 @@ MAX_STEP  = 3e-12
 RETRIES   = ((MAX_STEP, "klu"), (MAX_STEP, ""), (2e-12, ""), (2e-12, "chgtol=1e-18"))
 BUFFERS   = {"p0": "clk_i", "p2": "clk_q", "n0": "clk_ib", "n2": "clk_qb",
              "p1": "dclk", "n1": "dummy1", "p3": "dummy2", "n3": "dummy3"}
+STALL     = re.compile(r"Timestep too small; time = (\S+),")
 SPINES    = ("clk_i", "clk_q", "clk_ib", "clk_qb")
 DUMMIES   = ("dummy1", "dummy2", "dummy3")
 LATCHED   = {"p0": 0.0, "n0": 0.0, "p2": 0.0, "n2": 0.0,
@@ -187,8 +189,12 @@ def run(rundir, tag, text, header=None):
         except RuntimeError as error:
             if "Timestep too small" not in str(error) or number == len(RETRIES) - 1:
                 raise
-            print(f"# {tag}: time step stalled at a {step * 1e12:.0f} ps maximum step, "
-                  "repeated", flush=True)
+            log = (folder / "run.log").read_text()
+            (folder / f"stalled{number}.log").write_text(log)
+            found = STALL.search(log)
+            where = f" at {float(found.group(1)) * 1e9:.2f} ns" if found else ""
+            print(f"# {tag}: time step stalled{where} with a {step * 1e12:.0f} ps maximum "
+                  f"step{' under KLU' if 'klu' in options else ''}, repeated", flush=True)
     return folder, time.time() - wall
 
 

@@ -173,14 +173,14 @@ def main(argv=None):
     if not chosen:
         raise SystemExit("no bias code reaches into 3.0 to 4.0 GHz")
 
-    # the bands of those codes near 3.0 to 4.0 GHz
+    # the bands of those codes near 3.0 to 4.0 GHz, one transient a bias code,
+    # longest first, so that a stalled run repeats only its own bias code
     jobs, measured = [], {}
-    length = {bias: sum(segment["length"] for segment in bands_schedule([bias], ends)[0])
-              for bias in chosen}
-    for number, part in enumerate(split(chosen, PROCESSES, length.get)):
-        schedule, bands = bands_schedule(part, ends)
-        jobs.append((f"bands{number}", schedule))
+    for bias in chosen:
+        schedule, bands = bands_schedule([bias], ends)
+        jobs.append((f"bands{bias}", schedule))
         measured.update(bands)
+    jobs.sort(key=lambda job: -sum(segment["length"] for segment in job[1]))
     table = dict(ends)
     table.update(run_all(rundir, vdd, jobs, args.processes))
     cpu = deck.child_cpu_seconds() - cpu_start
