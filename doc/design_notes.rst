@@ -939,10 +939,9 @@ group is from the first cut, the second from the second revision.
        of 0.3 ns plus 3.3 periods for one-code medium steps, ordered so that
        the fine bank flips once per bias code (section 2.2).
    * - tuning bench
-     - In a CI run two runs of three bias codes each (10 to 12 at ss and its
-       like at ss_cold) stalled late under KLU and again under the default
-       solver at 3 ps, so each was repeated whole at 2 ps on the default
-       solver, the slow one at bias codes 4 to 7.
+     - In a CI run the run of bias codes 10 to 12 at ss and the same run at
+       ss_cold stalled late under KLU and again under the default solver at
+       3 ps, so each was repeated whole at 2 ps on the default solver.
      - One transient a bias code, longest first, so that no run holds a bias
        step and a stall repeats one code. The standalone run at ss then ran
        every code at 3 ps under KLU with no stall.
