@@ -1,0 +1,100 @@
+# ==============================================================================
+# test_tuning_schedule.py   Segment order and windows of the tuning bench
+# ==============================================================================
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "tuning"))
+import deck  # noqa: E402
+import tuning as bench  # noqa: E402
+from measure import tuning  # noqa: E402
+
+
+def ends_table(fast, slow, bias=5):
+    """Band ends of one bias code: fastest band at fine 0, slowest at fine 64."""
+    return {(bias, 0, tuning.FINE_FAST): fast, (bias, 31, tuning.FINE_SLOW): slow}
+
+
+def test_fast_ends_up_then_slow_ends_down():
+    schedule, bands = bench.bands_schedule([5], ends_table(4.6e9, 2.6e9))
+    codes = bands[5]
+    order = [(s["medium"], s["fine"]) for s in schedule]
+    assert order == ([(m, tuning.FINE_FAST) for m in codes]
+                     + [(m, tuning.FINE_SLOW) for m in reversed(codes)])
+    # one flip of the fine bank, after the last fast end
+    flips = [k for k in range(1, len(order)) if order[k][1] != order[k - 1][1]]
+    assert flips == [len(codes)]
+
+
+def test_long_segments_only_at_start_and_flip():
+    schedule, bands = bench.bands_schedule([5], ends_table(4.6e9, 2.6e9))
+    flip = len(bands[5])
+    assert schedule[0]["length"] == bench.FIRST_SEGMENT
+    assert schedule[flip]["length"] == bench.FLIP_SEGMENT
+    for index, segment in enumerate(schedule):
+        if index in (0, flip):
+            assert segment["window"] == bench.WINDOW
+            continue
+        guess = tuning.estimate(ends_table(4.6e9, 2.6e9), 5,
+                                segment["medium"] + 3.0 * segment["fine"] / 64, bench.MEDIUMS)
+        assert segment["window"] == pytest.approx(bench.CODE_PERIODS / guess)
+        assert segment["length"] == pytest.approx(bench.CODE_SETTLE + segment["window"])
+        assert segment["length"] < bench.FLIP_SEGMENT
+
+
+def test_slower_band_gets_longer_segment():
+    schedule, _ = bench.bands_schedule([5], ends_table(4.6e9, 2.6e9))
+    fast_ends = [s for s in schedule[1:] if s["fine"] == tuning.FINE_FAST]
+    lengths = [s["length"] for s in fast_ends]
+    # medium codes rise, frequency falls, so each segment is longer than the last
+    assert all(b > a for a, b in zip(lengths, lengths[1:]))
+
+
+def test_second_bias_code_starts_with_bias_segment():
+    ends = {**ends_table(4.6e9, 2.6e9, 5), **ends_table(5.0e9, 2.8e9, 6)}
+    schedule, bands = bench.bands_schedule([5, 6], ends)
+    first_of_six = next(k for k, s in enumerate(schedule) if s["bias"] == 6)
+    assert schedule[first_of_six]["length"] == bench.BIAS_SEGMENT
+
+
+def write_wave(path, segments_hz, lengths, step=1e-12):
+    """p1 a square-ish sine at each segment's frequency, vring at 0.4 V."""
+    times, values, start, phase = [], [], 0.0, 0.0
+    for freq, length in zip(segments_hz, lengths):
+        t = np.arange(start, start + length, step)
+        values.append(0.2 + 0.2 * np.sin(phase + 2 * np.pi * freq * (t - start)))
+        phase += 2 * np.pi * freq * length
+        times.append(t)
+        start += length
+    t, v = np.concatenate(times), np.concatenate(values)
+    rows = "\n".join(f"{a:.6e} {b:.6e} 0.4" for a, b in zip(t, v))
+    path.write_text("time v(p1) v(vring)\n" + rows + "\n")
+
+
+def test_segment_window_reads_known_frequencies(tmp_path):
+    freqs, lengths = (4.0e9, 3.0e9), (1.2e-9, 1.4e-9)
+    write_wave(tmp_path / "wave.txt", freqs, lengths)
+    schedule = [{"length": 1.2e-9, "window": 0.9e-9}, {"length": 1.4e-9, "window": 1.1e-9}]
+    found = deck.frequencies(tmp_path, "wave.txt", [0.0, 1.2e-9], schedule, window=1.0e-9)
+    assert found == pytest.approx(list(freqs), rel=2e-3)
+    # the other order of the same two frequencies
+    write_wave(tmp_path / "wave.txt", freqs[::-1], lengths)
+    found = deck.frequencies(tmp_path, "wave.txt", [0.0, 1.2e-9], schedule, window=1.0e-9)
+    assert found == pytest.approx(list(freqs[::-1]), rel=2e-3)
+
+
+def test_short_window_falls_back_to_settle_span(tmp_path):
+    # 0.5 ns holds two rising edges at 3 GHz; all but the first 0.1 ns holds four
+    write_wave(tmp_path / "wave.txt", (3.0e9,), (1.5e-9,))
+    schedule = [{"length": 1.5e-9, "window": 0.5e-9}]
+    found = deck.frequencies(tmp_path, "wave.txt", [0.0], schedule, settle=0.1e-9)
+    assert found == pytest.approx([3.0e9], rel=2e-3)
+
+
+def test_missing_wave_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        deck.frequencies(tmp_path, "wave.txt", [0.0], [{"length": 1e-9}])
