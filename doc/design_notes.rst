@@ -78,15 +78,16 @@ maximum step first, repeats a stalled run with a 1 ps step, and last with
 ``chgtol=1e-18``. Every co-simulated deck sets ``xtrtol=7`` in its
 .spiceinit, which keeps ngspice from forcing trtol to 1 beside the XSPICE
 instances. The fine deck uses KLU with the default charge tolerance first.
-The tuning and DCO decks try KLU first, then the default solver, then a
-2 ps maximum step, and last ``chgtol=1e-18`` as well: KLU stalled at the
-first time point at bias_ref's sense node in some runs (tt, vdd 0.71 V),
-while the default solver made a steady run at bias codes 4 to 7 cost up to
-four times the CPU for the same iterations (scratch runs at tt, medium 10,
-6 ns: about 8 000 iterations each, 49 s at bias 6 against 12 s with KLU,
-13 s at bias 4 and 8). At ff the default solver stalled at a 3 ps step at the
-sense node within the first 2 ns and ran at 2 ps in about half the CPU time
-that ``chgtol=1e-18`` takes. A loop deck whose operating point fails under
+The tuning and DCO decks run KLU at a 3 ps and then a 2 ps maximum step,
+then the default solver, and last ``chgtol=1e-18`` as well. The default
+solver made a steady run at bias codes 4 to 7 cost up to four times the CPU
+of KLU for the same iterations (scratch runs at tt, medium 10, 6 ns: about
+8 000 iterations each, 49 s at bias 6 against 12 s with KLU, 13 s at bias 4
+and 8). At ff every run stalled at a 3 ps step at bias_ref's sense node
+within the first 2 ns under either solver. At 2 ps the default solver ran in
+about half the CPU time that ``chgtol=1e-18`` takes, and KLU ran the 77 ns
+of bias code 3 with no stall in 3.9 CPU-minutes (scratch run on the deck of a
+CI run). A loop deck whose operating point fails under
 KLU is repeated with the default solver: at ff (0 C) KLU met a NaN in the
 operating point of the whole level, where the default solver converged
 (loop bench of a CI run, reproduced on its deck). Each repeat is printed in
@@ -935,7 +936,7 @@ group is from the first cut, the second from the second revision.
      - The bench took up to 102 CPU-minutes a corner. The default solver
        spent up to four times the CPU of KLU per iteration at bias codes 4 to
        7, and every code step was given 1.5 ns.
-     - KLU first, with the default solver as the first retry, and segments
+     - KLU at 3 and then 2 ps before the default solver, and segments
        of 0.3 ns plus 3.3 periods for one-code medium steps, ordered so that
        the fine bank flips once per bias code (section 2.2).
    * - tuning bench

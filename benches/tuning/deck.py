@@ -15,7 +15,7 @@ from measure import segments, waves  # noqa: E402
 
 CODE_EDGE = 20e-12              # register output edges
 MAX_STEP  = 3e-12
-RETRIES   = ((MAX_STEP, "klu"), (MAX_STEP, ""), (2e-12, ""), (2e-12, "chgtol=1e-18"))
+RETRIES   = ((MAX_STEP, "klu"), (2e-12, "klu"), (2e-12, ""), (2e-12, "chgtol=1e-18"))
 BUFFERS   = {"p0": "clk_i", "p2": "clk_q", "n0": "clk_ib", "n2": "clk_qb",
              "p1": "dclk", "n1": "dummy1", "p3": "dummy2", "n3": "dummy3"}
 STALL     = re.compile(r"Timestep too small; time = (\S+),")
@@ -163,14 +163,12 @@ def deck(title, schedule, vdd, table, supply_lines=None, extra="", max_step=MAX_
 def run(rundir, tag, text, header=None):
     """One ngspice process in its own folder, with the wall time it took.
 
-    KLU is tried first: with the default solver a steady run at bias codes 4
-    to 7 cost up to four times as much CPU for the same iterations (49 s
-    against 12 s at bias 6, tt). KLU stalled at the first time point of some
-    runs at bias_ref's sense node, so a stalled run is repeated with the
-    default solver, then with a 2 ps maximum step, and last with a tight
-    charge tolerance as well. At ff the default solver stalled at 3 ps, at the
-    sense node within the first 2 ns, and ran at 2 ps in half the CPU time that
-    the charge tolerance takes.
+    KLU is used: with the default solver a steady run at bias codes 4 to 7
+    cost up to four times as much CPU for the same iterations (49 s against
+    12 s at bias 6, tt). At ff every run stalled at a 3 ps step at bias_ref's
+    sense node within the first 2 ns, under either solver, and ran at 2 ps.
+    A run that stalls at 2 ps under KLU is repeated with the default solver,
+    and last with a tight charge tolerance as well.
     """
     folder = pathlib.Path(rundir) / tag
     folder.mkdir(parents=True, exist_ok=True)
