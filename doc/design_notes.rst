@@ -98,10 +98,12 @@ the bench's log.
 -----------------------
 
 Every sign-off bench prints its CPU time as ``cpu_minutes``, summed over its
-ngspice processes. The following table gives the CPU-minutes of the
-standalone runs of each bench, made while the machine was shared with other
-runs, so they read higher than an idle machine gives. The tuning bench at ff
-was not completed standalone.
+ngspice processes. The following table gives the CPU-minutes of each bench in
+a CI run of ``.ci/run`` on a clean clone (eight cores, schematic). signoff
+runs up to eight bench runs side by side and the tuning and loop benches run
+two or three ngspice processes each, so the machine was oversubscribed for the
+first 40 minutes and these figures read up to 1.6 times the standalone ones
+(tuning at tt took 26.0 CPU-minutes standalone and 41.1 in CI).
 
 .. list-table::
    :header-rows: 1
@@ -112,58 +114,45 @@ was not completed standalone.
      - ss_cold
      - ff
      - ff_hot
+     - sum
    * - tuning (3 processes)
-     - 102.1
-     - 33.9
-     - 66.1
-     - not completed
-     - 27.6
+     - 41.1
+     - 42.4
+     - 45.2
+     - 59.2
+     - 29.7
+     - 217.6
    * - fine
-     - 7.6
-     - 8.2
+     - 8.7
+     - 8.3
      - 8.1
-     - 11.5
-     - 6.3
-   * - fine, fault run
-     - 9.4
-     - 
-     - 
-     - 
-     - 6.7
-   * - dco (outside CI)
-     - 6.8
-     - 6.8
-     - 9.4
-     - 18.8
-     - 3.8
-   * - loop
-     - 15.7
-     - 28.8
-     - 30.7
-     - 30.2
-     - 17.4
+     - 13.7
+     - 7.8
+     - 46.6
+   * - loop (2 processes)
+     - 18.5
+     - 24.1
+     - 25.7
+     - 30.0
+     - 30.3
+     - 128.6
    * - logic (no corner)
-     - 0.2 to 0.4
-     - 
-     - 
-     - 
-     - 
+     - 0.2
+     -
+     -
+     -
+     -
+     - 0.2
 
-A CI run of ``.ci/run`` on a clean clone, started with this table's tree,
-gave the same figures for the benches it had finished after 43 minutes: fine
-at five corners (7.5, 7.0, 8.6, 12.4 and 8.7 CPU-minutes at tt, ss, ss_cold,
-ff and ff_hot), tuning at ss, ss_cold and ff_hot (46.5, 50.8 and 38.3 CPU-minutes
-on the loaded machine) and the logic bench (0.3). Its tuning runs at tt and
-ff, its loop runs and its fault runs had not finished then, so its total wall
-time is not recorded here.
-
-Summed over the five corners this is about 330 CPU-minutes of tuning, 42 of
-fine and 42 more for the fine fault, 123 of loop and under one of logic, about
-540 in all, under the 600 CPU-minutes that CI may spend but above the 480 that
-would end within an hour on eight cores. signoff runs up to eight bench runs
-side by side, so the tuning runs, the longest, set the wall time. The tuning
-bench is over its plan of 25 CPU-minutes a corner and is listed as open
-(tuning-cpu).
+In that run the benches took 61 minutes of wall time, the two faults 13 more
+and the build and tests 2, so ``.ci/run`` ended after about 77 minutes,
+inside the 90 minutes allowed but above the 60 aimed at. The benches' CPU sums
+to about 393 CPU-minutes, under the 600 allowed. The tuning bench is still
+over its plan of 25 CPU-minutes a corner (tuning-cpu in signoff/pending).
+At ff every tuning run stalls at a 3 ps step and repeats at 2 ps, which is
+why that corner costs the most. In that run the ff runs repeated under the
+default solver at 2 ps; KLU at 2 ps ran the same deck of bias code 3 in a
+scratch run with no stall, and is now tried first.
 
 The divider and counter benches of section 3 run outside CI
 (``make dividers``). They cost about 15 CPU-minutes a corner: div2 0.7 to 1.1,
@@ -207,50 +196,61 @@ band, estimated from its bias code's two ends, lies wholly outside 2.9 to
 4.1 GHz are skipped, with one neighbour kept at each edge. The band overlap
 is the smallest over adjacent medium bands of every bias code that touches
 3.0 to 4.0 GHz, and between the slowest band of each bias code and the
-fastest band of the next. The following table gives the figures of its
-standalone runs (schematic). At ff the bench had not completed a standalone
-run, and the figures given there come from a scratch stepped run of the ends
-of each bias code.
+fastest band of the next. The following table gives the figures of a CI run
+of ``.ci/run`` on a clean clone (schematic), with the CPU of each corner on
+the shared machine.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
+     - bias codes in 3.0 to 4.0 GHz
      - fmin_ghz
      - fmax_ghz
      - band_overlap_pct
      - margin low, high
      - CPU
    * - tt
+     - 3 to 12
      - 1.990
      - 5.435
-     - 1.553
+     - 1.497
      - 33.7 %, 35.9 %
-     - 102.1 min
+     - 41.1 min
    * - ss
+     - 6 to 15
      - 1.540
-     - 4.176
-     - 1.463
-     - 48.7 %, 4.41 %
-     - 33.9 min
+     - 4.179
+     - 1.325
+     - 48.7 %, 4.47 %
+     - 42.4 min
    * - ss_cold
-     - 1.514
+     - 6 to 15
+     - 1.507
      - 4.323
-     - 1.414
-     - 49.5 %, 8.08 %
-     - 66.1 min
+     - 1.317
+     - 49.8 %, 8.08 %
+     - 45.2 min
    * - ff
-     - 2.66 (scratch run, slowest band)
-     - 7.09 (scratch run)
-     - not completed
-     - 11 %,
-     - 
+     - 0 to 5
+     - 2.655
+     - 7.086
+     - 1.836
+     - 11.5 %, 77.1 %
+     - 59.2 min
    * - ff_hot
-     - 2.712
+     - 0 to 5
+     - 2.709
      - 6.804
-     - 1.609
-     - 9.60 %, 70.1 %
-     - 27.6 min
+     - 1.544
+     - 9.71 %, 70.1 %
+     - 29.7 min
+
+The smallest overlaps are all between adjacent medium bands (bias 3 at tt,
+bias 7 at ss and ss_cold, bias 0 at ff and ff_hot). The earlier interleaved
+order of 1.5 ns segments read 0.06 to 0.14 % more overlap at tt, ss, ss_cold
+and ff_hot. In the scratch runs at tt single readings of the two orders
+differed by up to 0.03 %, and the rest of the difference is not traced.
 
 The medium step runs from 0.43 to 0.91 % across corners, against the 0.6 to
 0.8 % of the plan. The first bias step is 8.5 to 9.5 % and the span over the
@@ -558,13 +558,10 @@ corner's header and netlist from sign-off.
 5.2 Results
 -----------
 
-The following table gives the loop bench's results in standalone runs at
-the five corners, made while the oscillator's netlists were still changing,
-so the corners saw slightly different circuits. The runs at ss, ss_cold and ff
-ran one process at a time, which is why their wall time equals their CPU
-time. The first transistor error was 17.4 to 19.8 ps against the 20 ps
-placed, and the settling run's lock flag rose 109 cycles after the warm start
-at every corner with no loss of lock.
+The following table gives the loop bench's results in a CI run of
+``.ci/run`` on a clean clone (schematic). The first transistor error was
+17.4 to 19.8 ps against the 20 ps placed, and the settling run's lock flag
+rose 109 to 185 cycles after the warm start with no loss of lock.
 
 .. list-table::
    :header-rows: 1
@@ -575,34 +572,28 @@ at every corner with no loss of lock.
      - ss_cold (x16)
      - ff (x12)
      - ff_hot (x12)
-   * - locked bias, medium, fine (trials)
-     - 5, 4, 36.13
-     - 15, 2, 31.75
-     - 13, 0, 38.75
-     - 0, 11, 30.30
-     - 0, 14, 31.54
-   * - fine step at the target (trials, ideal control levels)
-     - 0.0407 %
-     - 0.0438 %
-     - 0.0429 %
-     - 0.0393 %
-     - 0.0347 %
+   * - locked fine code held (level run)
+     - 36
+     - 36
+     - 39
+     - 30
+     - 31
    * - preset_error_lsb (level run, limit 2)
      - 0.032
-     - 0.042
-     - 0.073
-     - 0.020
-     - 0.002
+     - 0.063
+     - 0.070
+     - 0.025
+     - 0.010
    * - hold_error_ps (settling run, limit 20)
      - 2.50
-     - 3.02
-     - 2.69
-     - 3.52
-     - 2.85
+     - 3.74
+     - 2.97
+     - 2.71
+     - 3.00
    * - count_errors, sign_errors (transistor run)
      - 0, 0
-     - 0, 0
-     - 0, 0
+     - 0, 1
+     - 0, 1
      - 0, 0
      - 0, 0
    * - early and late decisions (transistor run)
@@ -610,10 +601,10 @@ at every corner with no loss of lock.
      - 5, 5
      - 5, 5
      - 5, 5
-     - 3, 7
+     - 4, 6
    * - power_mw, analog supply (transistor run)
      - 2.63
-     - 3.49
+     - 3.44
      - 3.26
      - 2.20
      - 2.29
@@ -622,13 +613,52 @@ at every corner with no loss of lock.
      - 1 ps after a stall
      - 1 ps after a stall
      - 1 ps after a stall
-     - 2 ps
-   * - CPU, wall
-     - 15.7 min, 12.9 min
-     - 28.8, 29.1
-     - 30.7, 31.0
-     - 30.2, 30.5
-     - 17.4, 17.6
+     - 2 ps, ``chgtol=1e-18``
+   * - CPU of the bench
+     - 18.5 min
+     - 24.1
+     - 25.7
+     - 30.0
+     - 30.3
+
+The transistor runs gave these phase errors (ps) and decisions (1 is early)
+over their ten cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - errors
+     - decisions
+   * - tt
+     - 19.8 20.3 14.3 6.0 -0.1 -8.8 -3.1 3.9 10.0 0.5
+     - 0000111001
+   * - ss
+     - 17.4 17.1 9.2 0.9 -7.5 -1.7 3.9 9.2 2.2 -6.8
+     - 0001110011
+   * - ss_cold
+     - 17.6 16.7 10.5 2.0 -6.8 -1.6 3.2 9.4 1.7 -7.3
+     - 0001110011
+   * - ff
+     - 18.6 17.8 9.5 0.8 -6.6 -1.1 4.3 10.7 0.4 -6.9
+     - 0001110011
+   * - ff_hot
+     - 18.3 17.6 9.6 3.5 -3.2 -10.8 -4.9 -0.3 4.3 9.5
+     - 0000111100
+
+At ss the decision after a lag of 2.2 ps, and at ss_cold after a lag of
+2.0 ps, was early, so lock_sign fails there by one cycle each. Over the five
+corners the decisions flip between lags of 0.5 and 3.9 ps, which puts the
+detector's zero in the loop about 2 to 3 ps late. The bbpd bench centred the
+decision on the crossing of div with div_b from matched drivers with 30 to
+40 ps edges. Scratch runs of refrx, div2, div678 and bbpd alone at x16, with
+the reference through 50 ohm as in the loop deck and the clock drifting
+0.5 ps a reference cycle against it, put the decision's flip at a lag of 1.80
+to 2.34 ps at tt, 2.07 to 2.63 ps at ss and 1.25 to 1.79 ps at ff_hot, on
+div's own crossing. In the same runs div_b fell 0.9 to 1.1 ps after div rose,
+so the skew of div678's outputs explains less than a picosecond of it. The
+detector wants about 2 ps more delay on its data inputs, and the row is
+listed in signoff/pending until that is made and run at every corner.
 
 The transistor run stalls at a 2 ps step at ss, ss_cold and ff and is then
 repeated at 1 ps, so it no longer shares the maximum step of the level run.

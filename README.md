@@ -35,28 +35,30 @@ proportional gain of the loop filter be a fraction of one cell.
 
 ## 2 Results
 
-The following table gives the figures of standalone runs of the sign-off
-benches (`python3 benches/NAME/NAME.py --corner C`), each with the bench that
-made it. All are schematic simulations on transistors unless the table says
-model. The tuning bench at ff had not completed a standalone run, so those
-cells are empty here. The loop bench ran while the oscillator's netlists
-were still changing, so its corners saw slightly different circuits. The CI
-run of `signoff run signoff/rhoquad.toml` judges every row afresh.
+The following table gives the figures of a CI run of `.ci/run` on a clean
+clone, in which `signoff run signoff/rhoquad.toml` ran every bench at the five
+corners, each figure with the bench and run that made it. All are schematic
+simulations on transistors unless the table says model.
 
 | figure | tt | ss | ss_cold | ff | ff_hot | limit | bench, source |
 |---|---|---|---|---|---|---|---|
-| fmin_ghz | 1.990 | 1.540 | 1.514 | | 2.712 | at most 3.0 | tuning |
-| fmax_ghz | 5.435 | 4.176 | 4.323 | | 6.804 | at least 4.0 | tuning |
-| band_overlap_pct | 1.553 | 1.463 | 1.414 | | 1.609 | at least 0 | tuning |
+| fmin_ghz | 1.990 | 1.540 | 1.507 | 2.655 | 2.709 | at most 3.0 | tuning |
+| fmax_ghz | 5.435 | 4.179 | 4.323 | 7.086 | 6.804 | at least 4.0 | tuning |
+| band_overlap_pct | 1.497 | 1.325 | 1.317 | 1.836 | 1.544 | at least 0 | tuning |
 | fine step_max_pct | 0.0297 | 0.0312 | 0.0292 | 0.0294 | 0.0317 | at most 0.05 | fine |
 | fine step_min_pct | 0.0269 | 0.0253 | 0.0259 | 0.0274 | 0.0272 | at least 0 | fine |
 | fine drift margin | 0.416 % | 0.419 % | 0.352 % | 0.476 % | 0.566 % | at least 0.3 % (plan) | fine |
-| preset_error_lsb | 0.032 | 0.042 | 0.073 | 0.020 | 0.002 | at most 2 | loop, level run |
-| hold_error_ps | 2.50 | 3.02 | 2.69 | 3.52 | 2.85 | at most 20 | loop, settling run (oscillator and dividers as models) |
+| preset_error_lsb | 0.032 | 0.063 | 0.070 | 0.025 | 0.010 | at most 2 | loop, level run |
+| hold_error_ps | 2.50 | 3.74 | 2.97 | 2.71 | 3.00 | at most 20 | loop, settling run (oscillator and dividers as models) |
 | count_errors | 0 | 0 | 0 | 0 | 0 | 0 | loop, transistor run |
-| sign_errors | 0 | 0 | 0 | 0 | 0 | 0 | loop, transistor run |
-| early and late decisions | 4, 6 | 5, 5 | 5, 5 | 5, 5 | 3, 7 | both signs | loop, transistor run |
-| power_mw, analog supply | 2.63 | 3.49 | 3.26 | 2.20 | 2.29 | at most 20 at tt | loop, transistor run |
+| sign_errors | 0 | 1 (missed) | 1 (missed) | 0 | 0 | 0 | loop, transistor run |
+| early and late decisions | 4, 6 | 5, 5 | 5, 5 | 5, 5 | 4, 6 | both signs | loop, transistor run |
+| power_mw, analog supply | 2.63 | 3.44 | 3.26 | 2.20 | 2.29 | at most 20 at tt | loop, transistor run |
+
+The sign errors at ss and ss_cold are each one early decision against a lag of
+2.0 to 2.2 ps, just over the row's 2 ps. The detector's zero in the loop sits
+about 2 to 3 ps late at every corner, and the row is listed in
+`signoff/pending` until the detector is centred in the loop's conditions.
 
 The logic bench (model, no corner) ran 39 cases and the reset test with
 no failure and no unknown output after reset. Cold starts locked with the trim
