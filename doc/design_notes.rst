@@ -99,7 +99,8 @@ the bench's log.
 
 Every sign-off bench prints its CPU time as ``cpu_minutes``, summed over its
 ngspice processes. The following table gives the CPU-minutes of each bench in
-a CI run of ``.ci/run`` on a clean clone (eight cores, schematic). signoff
+a CI run of ``.ci/run`` on a clean clone of commit ab1d5dc (eight cores,
+schematic). signoff
 runs up to eight bench runs side by side and the tuning and loop benches run
 two or three ngspice processes each, so the machine was oversubscribed for the
 first 40 minutes and these figures read up to 1.6 times the standalone ones
@@ -144,9 +145,10 @@ first 40 minutes and these figures read up to 1.6 times the standalone ones
      -
      - 0.2
 
-In that run the benches took 61 minutes of wall time, the two faults 13 more
-and the build and tests 2, so ``.ci/run`` ended after about 77 minutes,
-inside the 90 minutes allowed but above the 60 aimed at. The benches' CPU sums
+In that run the spec check took 61 minutes of wall time (3658 s). The run
+was stopped during the two fault runs, which took 798 s in an earlier CI run,
+and the build and tests take about 2 minutes, so ``.ci/run`` takes about 77
+minutes, inside the 90 minutes allowed but above the 60 aimed at. The benches' CPU sums
 to about 393 CPU-minutes, under the 600 allowed. The tuning bench is still
 over its plan of 25 CPU-minutes a corner (tuning-cpu in signoff/pending).
 At ff every tuning run stalls at a 3 ps step and repeats at 2 ps, which is
@@ -196,9 +198,9 @@ band, estimated from its bias code's two ends, lies wholly outside 2.9 to
 4.1 GHz are skipped, with one neighbour kept at each edge. The band overlap
 is the smallest over adjacent medium bands of every bias code that touches
 3.0 to 4.0 GHz, and between the slowest band of each bias code and the
-fastest band of the next. The following table gives the figures of a CI run
-of ``.ci/run`` on a clean clone (schematic), with the CPU of each corner on
-the shared machine.
+fastest band of the next. The following table gives the figures of the CI
+run of section 1.3 (schematic), with the CPU of each corner on the shared
+machine.
 
 .. list-table::
    :header-rows: 1
@@ -558,8 +560,8 @@ corner's header and netlist from sign-off.
 5.2 Results
 -----------
 
-The following table gives the loop bench's results in a CI run of
-``.ci/run`` on a clean clone (schematic). The first transistor error was
+The following table gives the loop bench's results in the CI run of
+section 1.3 (schematic). The first transistor error was
 17.4 to 19.8 ps against the 20 ps placed, and the settling run's lock flag
 rose 109 to 185 cycles after the warm start with no loss of lock.
 
@@ -657,8 +659,11 @@ the reference through 50 ohm as in the loop deck and the clock drifting
 to 2.34 ps at tt, 2.07 to 2.63 ps at ss and 1.25 to 1.79 ps at ff_hot, on
 div's own crossing. In the same runs div_b fell 0.9 to 1.1 ps after div rose,
 so the skew of div678's outputs explains less than a picosecond of it. The
-detector wants about 2 ps more delay on its data inputs, and the row is
-listed in signoff/pending until that is made and run at every corner.
+detector wants about 2 ps more delay on its data inputs. In the same scratch
+bench at ss, dummy gates of two fins (nmos and pmos) on each delayed data node
+moved the flip to a lag of 0.45 to 0.97 ps, and of four fins to a lead of 0.57
+to 1.07 ps. Neither has been run in the loop bench, and the row is listed in
+signoff/pending until the change is made and run at every corner.
 
 The transistor run stalls at a 2 ps step at ss, ss_cold and ff and is then
 repeated at 1 ps, so it no longer shares the maximum step of the level run.

@@ -36,7 +36,7 @@ proportional gain of the loop filter be a fraction of one cell.
 ## 2 Results
 
 The following table gives the figures of a CI run of `.ci/run` on a clean
-clone, in which `signoff run signoff/rhoquad.toml` ran every bench at the five
+clone of commit ab1d5dc, in which `signoff run signoff/rhoquad.toml` ran every bench at the five
 corners, each figure with the bench and run that made it. All are schematic
 simulations on transistors unless the table says model.
 
