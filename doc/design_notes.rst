@@ -75,23 +75,22 @@ took 1 526 time points and 50 s instead of 9 236 and 218 s.
 
 The loop bench therefore runs each deck with the default tolerance and a 2 ps
 maximum step first, repeats a stalled run with a 1 ps step, and last with
-``chgtol=1e-18``. Every co-simulated deck sets ``xtrtol=7`` in its
-.spiceinit, which keeps ngspice from forcing trtol to 1 beside the XSPICE
-instances. The fine deck uses KLU with the default charge tolerance first.
-The tuning and DCO decks run KLU at a 3 ps and then a 2 ps maximum step,
-then the default solver, and last ``chgtol=1e-18`` as well. The default
-solver made a steady run at bias codes 4 to 7 cost up to four times the CPU
-of KLU for the same iterations (scratch runs at tt, medium 10, 6 ns: about
-8 000 iterations each, 49 s at bias 6 against 12 s with KLU, 13 s at bias 4
-and 8). At ff every run stalled at a 3 ps step at bias_ref's sense node
-within the first 2 ns under either solver. At 2 ps the default solver ran in
-about half the CPU time that ``chgtol=1e-18`` takes, and KLU ran the 77 ns
-of bias code 3 with no stall in 3.9 CPU-minutes (scratch run on the deck of a
-CI run). A loop deck whose operating point fails under
-KLU is repeated with the default solver: at ff (0 C) KLU met a NaN in the
-operating point of the whole level, where the default solver converged
-(loop bench of a CI run, reproduced on its deck). Each repeat is printed in
-the bench's log.
+``chgtol=1e-18``. Every co-simulated deck sets ``xtrtol=7`` in its .spiceinit,
+which keeps ngspice from forcing trtol to 1 beside the XSPICE instances. The
+fine deck uses KLU with the default charge tolerance first. The tuning and DCO
+decks run KLU at a 3 ps and then a 2 ps maximum step, then the default solver,
+and last ``chgtol=1e-18`` as well. The default solver made a steady run at
+bias codes 4 to 7 cost up to four times the CPU of KLU for the same iterations
+(scratch runs at tt, medium 10, 6 ns: about 8 000 iterations each, 49 s at
+bias 6 against 12 s with KLU, 13 s at bias 4 and 8). At ff every run stalled
+at a 3 ps step at bias_ref's sense node within the first 2 ns under either
+solver. At 2 ps the default solver ran in about half the CPU time that
+``chgtol=1e-18`` takes, and KLU ran the 77 ns of bias code 3 with no stall in
+3.9 CPU-minutes (scratch run on the deck of a CI run). A loop deck whose
+operating point fails under KLU is repeated with the default solver: at ff, at
+0 C, KLU met a NaN in the operating point of the whole level, where the
+default solver converged (loop bench of a CI run, reproduced on its deck).
+Each repeat is printed in the bench's log.
 
 
 1.3 Cost of the benches
@@ -100,11 +99,11 @@ the bench's log.
 Every sign-off bench prints its CPU time as ``cpu_minutes``, summed over its
 ngspice processes. The following table gives the CPU-minutes of each bench in
 a CI run of ``.ci/run`` on a clean clone of commit ab1d5dc (eight cores,
-schematic). signoff
-runs up to eight bench runs side by side and the tuning and loop benches run
-two or three ngspice processes each, so the machine was oversubscribed for the
-first 40 minutes and these figures read up to 1.6 times the standalone ones
-(tuning at tt took 26.0 CPU-minutes standalone and 41.1 in CI).
+schematic). signoff runs up to eight bench runs side by side and the tuning
+and loop benches run two or three ngspice processes each, so the machine was
+oversubscribed for the first 40 minutes and these figures read up to 1.6 times
+the standalone ones (tuning at tt took 26.0 CPU-minutes standalone and 41.1 in
+CI).
 
 .. list-table::
    :header-rows: 1
@@ -145,16 +144,16 @@ first 40 minutes and these figures read up to 1.6 times the standalone ones
      -
      - 0.2
 
-In that run the spec check took 61 minutes of wall time (3658 s). The run
-was stopped during the two fault runs, which took 798 s in an earlier CI run,
-and the build and tests take about 2 minutes, so ``.ci/run`` takes about 77
-minutes, inside the 90 minutes allowed but above the 60 aimed at. The benches' CPU sums
-to about 393 CPU-minutes, under the 600 allowed. The tuning bench is still
-over its plan of 25 CPU-minutes a corner (tuning-cpu in signoff/pending).
-At ff every tuning run stalls at a 3 ps step and repeats at 2 ps, which is
-why that corner costs the most. In that run the ff runs repeated under the
-default solver at 2 ps; KLU at 2 ps ran the same deck of bias code 3 in a
-scratch run with no stall, and is now tried first.
+In that run the spec check took 61 minutes of wall time (3658 s). The run was
+stopped during the two fault runs, which took 798 s in an earlier CI run, and
+the build and tests take about 2 minutes, so ``.ci/run`` takes about 77
+minutes, inside the 90 minutes allowed but above the 60 aimed at. The benches'
+CPU sums to about 393 CPU-minutes, under the 600 allowed. The tuning bench is
+still over its plan of 25 CPU-minutes a corner (tuning-cpu in
+signoff/pending). At ff every tuning run stalls at a 3 ps step and repeats at
+2 ps, which is why that corner costs the most. In that run the ff runs
+repeated under the default solver at 2 ps; KLU at 2 ps ran the same deck of
+bias code 3 in a scratch run with no stall, and is now tried first.
 
 The divider and counter benches of section 3 run outside CI
 (``make dividers``). They cost about 15 CPU-minutes a corner: div2 0.7 to 1.1,
@@ -184,23 +183,22 @@ cutting them needs the duty and quadrature benches.
 2.2 Tuning range
 ----------------
 
-The tuning bench (``benches/tuning/tuning.py``, the ``tuning`` bench of
-sign-off and ``make tuning``) runs each bias code in its own transient from
-the operating point, three at a time and the longest first, steps the medium codes inside it at fine 0 and fine 64,
-and measures each segment on ring node p1 at vring/2. The fast ends run up
-the medium codes and the slow ends back down, so every step but the first
-and the fine flip moves one medium code, and such a segment lasts 0.3 ns
-plus 3.3 periods. In scratch runs at tt (bias 10, medium 0 to 6) these
-segments read within 0.01 % of 1.5 ns segments measured over 1 ns, while
-after a flip of all 64 fine cells 0.3 ns of settling left 0.05 to 0.2 %, so
-that segment stays 1.5 ns. Medium codes whose
-band, estimated from its bias code's two ends, lies wholly outside 2.9 to
-4.1 GHz are skipped, with one neighbour kept at each edge. The band overlap
-is the smallest over adjacent medium bands of every bias code that touches
-3.0 to 4.0 GHz, and between the slowest band of each bias code and the
-fastest band of the next. The following table gives the figures of the CI
-run of section 1.3 (schematic), with the CPU of each corner on the shared
-machine.
+The tuning bench (``benches/tuning/tuning.py``, the ``tuning`` bench of sign-
+off and ``make tuning``) runs each bias code in its own transient from the
+operating point, three at a time and the longest first, steps the medium codes
+inside it at fine 0 and fine 64, and measures each segment on ring node p1 at
+vring/2. The fast ends run up the medium codes and the slow ends back down, so
+every step but the first and the fine flip moves one medium code, and such a
+segment lasts 0.3 ns plus 3.3 periods. In scratch runs at tt (bias 10, medium
+0 to 6) these segments read within 0.01 % of 1.5 ns segments measured over 1
+ns, while after a flip of all 64 fine cells 0.3 ns of settling left 0.05 to
+0.2 %, so that segment stays 1.5 ns. Medium codes whose band, estimated from
+its bias code's two ends, lies wholly outside 2.9 to 4.1 GHz are skipped, with
+one neighbour kept at each edge. The band overlap is the smallest over
+adjacent medium bands of every bias code that touches 3.0 to 4.0 GHz, and
+between the slowest band of each bias code and the fastest band of the next.
+The following table gives the figures of the CI run of section 1.3
+(schematic), with the CPU of each corner on the shared machine.
 
 .. list-table::
    :header-rows: 1
