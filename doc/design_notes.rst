@@ -183,21 +183,21 @@ cutting them needs the duty and quadrature benches.
 2.2 Tuning range
 ----------------
 
-The tuning bench (``benches/tuning/tuning.py``, the ``tuning`` bench of sign-
-off and ``make tuning``) runs each bias code in its own transient from the
-operating point, three at a time and the longest first, steps the medium codes
-inside it at fine 0 and fine 64, and measures each segment on ring node p1 at
-vring/2. The fast ends run up the medium codes and the slow ends back down, so
-every step but the first and the fine flip moves one medium code, and such a
-segment lasts 0.3 ns plus 3.3 periods. In scratch runs at tt (bias 10, medium
-0 to 6) these segments read within 0.01 % of 1.5 ns segments measured over 1
-ns, while after a flip of all 64 fine cells 0.3 ns of settling left 0.05 to
-0.2 %, so that segment stays 1.5 ns. Medium codes whose band, estimated from
-its bias code's two ends, lies wholly outside 2.9 to 4.1 GHz are skipped, with
-one neighbour kept at each edge. The band overlap is the smallest over
-adjacent medium bands of every bias code that touches 3.0 to 4.0 GHz, and
-between the slowest band of each bias code and the fastest band of the next.
-The following table gives the figures of the CI run of section 1.3
+The tuning bench (``benches/tuning/tuning.py``, the ``tuning`` bench of
+sign-off and ``make tuning``) runs each bias code in its own transient from
+the operating point, three at a time and the longest first, steps the medium
+codes inside it at fine 0 and fine 64, and measures each segment on ring node
+p1 at vring/2. The fast ends run up the medium codes and the slow ends back
+down, so every step but the first and the fine flip moves one medium code, and
+such a segment lasts 0.3 ns plus 3.3 periods. In scratch runs at tt (bias 10,
+medium 0 to 6) these segments read within 0.01 % of 1.5 ns segments measured
+over 1 ns, while after a flip of all 64 fine cells 0.3 ns of settling left
+0.05 to 0.2 %, so that segment stays 1.5 ns. Medium codes whose band,
+estimated from its bias code's two ends, lies wholly outside 2.9 to 4.1 GHz
+are skipped, with one neighbour kept at each edge. The band overlap is the
+smallest over adjacent medium bands of every bias code that touches 3.0 to 4.0
+GHz, and between the slowest band of each bias code and the fastest band of
+the next. The following table gives the figures of the CI run of section 1.3
 (schematic), with the CPU of each corner on the shared machine.
 
 .. list-table::
