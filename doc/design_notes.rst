@@ -159,8 +159,9 @@ A later CI run, of commit 84dbed3, gave the same figures at every bench and
 corner. There KLU at 2 ps cut the tuning bench at ff from 59.2 to 37.7
 CPU-minutes, and the benches took 38.3, 38.6, 41.2, 37.7 and 27.4 CPU-minutes
 of tuning, 8.4, 8.0, 7.6, 12.2 and 7.3 of fine and 17.5, 25.7, 26.2, 30.8 and
-31.0 of loop at tt, ss, ss_cold, ff and ff_hot, about 358 in all, and the spec
-check took 58 minutes (3465 s).
+31.0 of loop at tt, ss, ss_cold, ff and ff_hot, about 358 in all. The spec
+check took 58 minutes (3465 s), the faults 781 s, and ``.ci/run`` ended after
+71.5 minutes with SIGNOFF OPEN.
 
 The divider and counter benches of section 3 run outside CI
 (``make dividers``). They cost about 15 CPU-minutes a corner: div2 0.7 to 1.1,
