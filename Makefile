@@ -11,7 +11,7 @@ CTRL_RTL := rtl/pd_capture.sv rtl/pi_filter.sv rtl/sigma_delta.sv \
             rtl/qec_trim.sv rtl/sequencer.sv rtl/rhoquad_ctrl.sv
 RTL      := $(CTRL_RTL) rtl/loop_core.sv
 
-.PHONY: all check build lint synth reset test signoff loop tuning fine dco dividers cost clean
+.PHONY: all check build lint synth reset test signoff loop tuning fine dco dividers detector cost clean
 
 all: build
 
@@ -92,6 +92,12 @@ dividers:
 	$(PYTHON) benches/sim.py benches/edge_counter.sp --corner $(CORNER) --dir $(BUILD)/dividers/$(CORNER)/edge_counter
 	$(PYTHON) benches/dividers/recovery.py --corner $(CORNER) --dir $(BUILD)/dividers/$(CORNER)/recovery
 	$(PYTHON) benches/dividers/restart.py --corner $(CORNER) --dir $(BUILD)/dividers/$(CORNER)/restart
+
+# ------------------------------------------------------------------------------
+# Detector zero in the loop's context at one corner (outside CI)
+# ------------------------------------------------------------------------------
+detector:
+	$(PYTHON) benches/detector/detector.py --corner $(CORNER) --dir $(BUILD)/detector/$(CORNER)
 
 # ------------------------------------------------------------------------------
 # Device-step cost of BSIM-CMG in ngspice

@@ -655,21 +655,70 @@ over their ten cycles.
      - 0000111100
 
 At ss the decision after a lag of 2.2 ps, and at ss_cold after a lag of
-2.0 ps, was early, so lock_sign fails there by one cycle each. Over the five
-corners the decisions flip between lags of 0.5 and 3.9 ps, which puts the
-detector's zero in the loop about 2 to 3 ps late. The bbpd bench centred the
-decision on the crossing of div with div_b from matched drivers with 30 to
-40 ps edges. Scratch runs of refrx, div2, div678 and bbpd alone at x16, with
-the reference through 50 ohm as in the loop deck and the clock drifting
-0.5 ps a reference cycle against it, put the decision's flip at a lag of 1.80
-to 2.34 ps at tt, 2.07 to 2.63 ps at ss and 1.25 to 1.79 ps at ff_hot, on
-div's own crossing. In the same runs div_b fell 0.9 to 1.1 ps after div rose,
-so the skew of div678's outputs explains less than a picosecond of it. The
-detector wants about 2 ps more delay on its data inputs. In the same scratch
-bench at ss, dummy gates of two fins (nmos and pmos) on each delayed data node
-moved the flip to a lag of 0.45 to 0.97 ps, and of four fins to a lead of 0.57
-to 1.07 ps. Neither has been run in the loop bench, and the row is listed in
-signoff/pending until the change is made and run at every corner.
+2.0 ps, was early, so lock_sign failed there by one cycle each in these runs
+(bbpd with its two delay inverters only). Over the five corners the decisions
+flipped between lags of 0.5 and 3.9 ps, which put the detector's zero in the
+loop about 2 to 3 ps late. The bbpd bench centred the decision on the crossing
+of div with div_b from matched drivers with 30 to 40 ps edges. The detector
+bench (benches/detector, ``make detector``, outside CI) runs refrx, clkbuf,
+div2, div678 and bbpd alone, with the reference through 50 ohm as in the loop
+deck and the clock drifting 0.5 ps a reference cycle against it from 10 ps
+ahead. With the inverters alone it put the decision's flip at a lag of 1.80
+to 2.34 ps at tt (x14), 2.07 to 2.63 ps at ss and 1.25 to 1.79 ps at ff_hot
+(x16 and x12), on div's own crossing; div_b fell 0.9 to 1.1 ps after div rose,
+so the skew of div678's outputs explains less than a picosecond of it.
+
+Three changes were tried in that bench (schematic, scratch copies of bbpd):
+
+.. list-table::
+   :header-rows: 1
+
+   * - data delay
+     - tt
+     - ss
+     - ss_cold
+     - ff
+     - ff_hot
+   * - 2-fin inverters (before)
+     - 1.80 to 2.34
+     - 2.07 to 2.63
+     -
+     -
+     - 1.25 to 1.79
+   * - 1-fin inverters
+     - 1.27 to 1.81
+     - 0.95 to 1.48
+     - 0.98 to 1.50
+     - 0.84 to 1.40
+     -
+   * - 2-fin inverters, 2-fin gate load of each type (in the tree)
+     - 0.21 to 0.73
+     - 0.45 to 0.97
+     - 0.45 to 0.98
+     - -0.22 to 0.31
+     - -0.20 to 0.32
+   * - 2-fin inverters, 4-fin gate load of each type
+     -
+     - -1.07 to -0.57
+     -
+     -
+     -
+
+Each entry is the largest lag decided early to the smallest decided late, in
+ps; the row in the tree was rerun with the committed bench at every corner
+(6.3 to 7.2 CPU-minutes a corner). With that gate load the loop bench at ss
+and ss_cold, run standalone, gave no sign error: errors 17.5 17.2 9.3 1.1
+-7.4 -17.7 -11.8 -6.5 -1.1 4.5 ps with decisions 0000111110 at ss, and 17.9
+17.1 10.9 2.4 -6.4 -17.1 -11.6 -5.4 -0.7 5.8 ps with 0000111110 at ss_cold
+(transistor runs, schematic). The CI figures are in the tables above.
+
+The bbpd block deck (benches/bbpd.sp, matched kit inverters driving ref_clk,
+div and div_b with 30 to 40 ps edges, not run in CI) still decides a 2 ps
+lead early and a 2 ps lag late at tt, ss, ss_cold and ff with the gate load,
+but at ff_hot it now decides the 2 ps lead late, as its drivers put the
+detector's zero more than 2 ps earlier than refrx and div678 do. The zero is
+set in the loop's context, and the block deck's miss at ff_hot is listed in
+signoff/pending (bbpd-block-deck).
 
 The transistor run stalls at a 2 ps step at ss, ss_cold and ff and is then
 repeated at 1 ps, so it no longer shares the maximum step of the level run.
@@ -789,6 +838,14 @@ group is from the first cut, the second from the second revision.
        must discharge before the pair decides, so +2 ps read as early.
      - An inverter on each data input and an 8-fin tail (offset within
        0.65 ps at three corners).
+   * - bbpd
+     - In the loop the decision flipped 1.8 to 2.6 ps after the zero of phase
+       error (detector bench at tt, ss and ff_hot), so one decision each at
+       ss and ss_cold was early against a lag of 2.0 to 2.2 ps. The delay had
+       been centred in the bbpd bench with matched drivers of 30 to 40 ps
+       edges, not with refrx and div678 driving the detector.
+     - Two-fin gate loads of each type on both delayed data nodes (flip -0.2
+       to 1.0 ps at five corners; section 5.2).
    * - bbpd
      - At ss a decision near balance reversed 1.1 ns after the edge, as the
        moving input turned off the winning side.

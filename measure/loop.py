@@ -113,3 +113,22 @@ def frequency_error_lsb(frequency, target, step):
     if not step > 0:
         raise ValueError("the fine step must be positive")
     return float((frequency - target) / (target * step))
+
+
+def flip_interval(errors, decisions):
+    """Largest error decided early and smallest error decided late.
+
+    A detector without offset flips at zero error, so the pair brackets zero;
+    a pair above zero means it decides early for divided clocks that lag.
+    """
+    errors = np.asarray(errors, dtype=float)
+    decisions = np.asarray(decisions)
+    if errors.ndim != 1 or errors.size == 0 or errors.shape != decisions.shape:
+        raise ValueError(f"{errors.size} errors and {decisions.size} decisions")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("errors must be finite")
+    if not np.all(np.isin(decisions, (0, 1))):
+        raise ValueError("decisions must be 0 or 1")
+    if not np.any(decisions == 1) or not np.any(decisions == 0):
+        raise ValueError("the errors do not sweep through the detector's zero")
+    return float(np.max(errors[decisions == 1])), float(np.min(errors[decisions == 0]))

@@ -8,14 +8,22 @@
 * Data delay
 * ------------------------------------------------------------------------------
 * The sampler decides several picoseconds after ref_clk crosses mid-rail. One
-* small inverter on each data input delays div by about as much, so the decision
-* flips near the port crossings at every corner, because both delays are gate
-* delays and track.
+* small inverter on each data input delays div by about as much. With the
+* inverters alone the decision flipped 1.8 to 2.6 ps after the zero of phase
+* error at tt, ss and ff_hot in the detector bench (reference through refrx,
+* div through div2 and div678), and the loop counted a decision of the wrong
+* sign at 2.0 and 2.2 ps at ss and ss_cold. Gate load on the delayed nodes moves
+* the flip earlier: two fins of each type put it between -0.2 and 1.0 ps at all
+* five corners, four fins overshot to -1.1 to -0.6 ps at ss.
 
-Ndelay_n     div_delayed    div_b          vss            vss  nmos_lvt l=20n nfin=2    $ sized so the decision flips near the crossings
-Ndelay_p     div_delayed    div_b          vdd            vdd  pmos_lvt l=20n nfin=2    $ sized so the decision flips near the crossings
+Ndelay_n     div_delayed    div_b          vss            vss  nmos_lvt l=20n nfin=2    $ one fin moved the flip only 0.5 to 1.1 ps
+Ndelay_p     div_delayed    div_b          vdd            vdd  pmos_lvt l=20n nfin=2    $ equal fins, with Ndelay_n
 Ndelay_bn    div_b_delayed  div            vss            vss  nmos_lvt l=20n nfin=2    $ matches Ndelay_n
 Ndelay_bp    div_b_delayed  div            vdd            vdd  pmos_lvt l=20n nfin=2    $ matches Ndelay_p
+Nload_n      vss            div_delayed    vss            vss  nmos_lvt l=20n nfin=2    $ gate load: flip -0.2 to 1.0 ps at five corners
+Nload_p      vdd            div_delayed    vdd            vdd  pmos_lvt l=20n nfin=2    $ gate load, with Nload_n
+Nload_bn     vss            div_b_delayed  vss            vss  nmos_lvt l=20n nfin=2    $ matches Nload_n
+Nload_bp     vdd            div_b_delayed  vdd            vdd  pmos_lvt l=20n nfin=2    $ matches Nload_p
 
 * ------------------------------------------------------------------------------
 * StrongARM sampler

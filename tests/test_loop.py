@@ -164,6 +164,36 @@ def test_sign_errors_bad_input(errors, decided):
         loop.sign_errors(errors, decided)
 
 
+# flip_interval
+
+def test_flip_interval_known_sweep():
+    errors = np.arange(-10, 11) * 0.5e-12
+    decided = (errors < 2.1e-12).astype(int)
+    early, late = loop.flip_interval(errors, decided)
+    assert early == pytest.approx(2.0e-12)
+    assert late == pytest.approx(2.5e-12)
+
+
+def test_flip_interval_order_and_sign():
+    errors = np.array([3e-12, -1e-12, 1e-12, -3e-12])
+    decided = np.array([0, 1, 0, 1])
+    assert loop.flip_interval(errors, decided) == pytest.approx((-1e-12, 1e-12))
+    assert loop.flip_interval(errors[::-1], decided[::-1]) == pytest.approx((-1e-12, 1e-12))
+    # decisions of the wrong sign put the early side above the late side
+    assert loop.flip_interval(errors, 1 - decided) == pytest.approx((3e-12, -3e-12))
+
+
+@pytest.mark.parametrize("errors, decided", [([1e-12, 2e-12], [1, 1]),
+                                             ([1e-12, 2e-12], [0, 0]),
+                                             ([1e-12], [0, 1]),
+                                             ([], []),
+                                             ([np.nan, 1e-12], [1, 0]),
+                                             ([1e-12, 2e-12], [1, 2])])
+def test_flip_interval_bad_input(errors, decided):
+    with pytest.raises(ValueError):
+        loop.flip_interval(errors, decided)
+
+
 # frequency_error_lsb
 
 @pytest.mark.parametrize("frequency, expected", [(3.5e9 * (1 + 2.6e-4), 1.0),
