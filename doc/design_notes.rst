@@ -98,11 +98,11 @@ Each repeat is printed in the bench's log.
 
 Every sign-off bench prints its CPU time as ``cpu_minutes``, summed over its
 ngspice processes. The following table gives the CPU-minutes of each bench in
-a CI run of ``.ci/run`` on a clean clone of commit ab1d5dc (eight cores,
+a CI run of ``.ci/run`` on a clean clone of commit 381c6e4 (eight cores,
 schematic). signoff runs up to eight bench runs side by side and the tuning
 and loop benches run two or three ngspice processes each, so the machine was
-oversubscribed for the first 40 minutes and these figures read up to 1.6 times
-the standalone ones (tuning at tt took 26.0 CPU-minutes standalone and 41.1 in
+oversubscribed for the first 40 minutes and these figures read up to 1.5 times
+the standalone ones (tuning at tt took 26.0 CPU-minutes standalone and 37.4 in
 CI).
 
 .. list-table::
@@ -116,52 +116,47 @@ CI).
      - ff_hot
      - sum
    * - tuning (3 processes)
-     - 41.1
-     - 42.4
-     - 45.2
-     - 59.2
-     - 29.7
-     - 217.6
+     - 37.4
+     - 37.8
+     - 39.7
+     - 37.2
+     - 27.3
+     - 179.4
    * - fine
-     - 8.7
-     - 8.3
-     - 8.1
-     - 13.7
+     - 8.2
      - 7.8
-     - 46.6
+     - 7.1
+     - 12.6
+     - 6.9
+     - 42.7
    * - loop (2 processes)
-     - 18.5
-     - 24.1
-     - 25.7
-     - 30.0
-     - 30.3
-     - 128.6
+     - 27.1
+     - 27.0
+     - 28.8
+     - 27.0
+     - 33.8
+     - 143.7
    * - logic (no corner)
-     - 0.2
+     - 0.3
      -
      -
      -
      -
-     - 0.2
+     - 0.3
 
-In that run the spec check took 61 minutes of wall time (3658 s). The run was
-stopped during the two fault runs, which took 798 s in an earlier CI run, and
-the build and tests take about 2 minutes, so ``.ci/run`` takes about 77
-minutes, inside the 90 minutes allowed but above the 60 aimed at. The benches'
-CPU sums to about 393 CPU-minutes, under the 600 allowed. The tuning bench is
-still over its plan of 25 CPU-minutes a corner (tuning-cpu in
-signoff/pending). At ff every tuning run stalls at a 3 ps step and repeats at
-2 ps, which is why that corner costs the most. In that run the ff runs
-repeated under the default solver at 2 ps; KLU at 2 ps ran the same deck of
-bias code 3 in a scratch run with no stall, and is now tried first.
+The benches' CPU sums to about 366 CPU-minutes, under the 600 allowed. The
+spec check took 60 minutes of wall time (3611 s), the two fault runs 916 s,
+and ``.ci/run`` ended after 76 minutes with SIGNOFF OPEN, inside the 90
+minutes allowed but above the 60 aimed at. The tuning bench is still over its
+plan of 25 CPU-minutes a corner (tuning-cpu in signoff/pending). The loop
+bench cost 3 to 9 CPU-minutes a corner more than in the CI run of 84dbed3
+(17.5, 25.7, 26.2, 30.8 and 31.0), because its transistor run now stalls at
+2 ps at every corner and repeats at 1 ps (section 5.2).
 
-A later CI run, of commit 84dbed3, gave the same figures at every bench and
-corner. There KLU at 2 ps cut the tuning bench at ff from 59.2 to 37.7
-CPU-minutes, and the benches took 38.3, 38.6, 41.2, 37.7 and 27.4 CPU-minutes
-of tuning, 8.4, 8.0, 7.6, 12.2 and 7.3 of fine and 17.5, 25.7, 26.2, 30.8 and
-31.0 of loop at tt, ss, ss_cold, ff and ff_hot, about 358 in all. The spec
-check took 58 minutes (3465 s), the faults 781 s, and ``.ci/run`` ended after
-71.5 minutes with SIGNOFF OPEN.
+Earlier CI runs gave the same tuning and fine figures. In the run of ab1d5dc
+the ff tuning runs repeated under the default solver at 2 ps and took 59.2
+CPU-minutes; KLU at 2 ps, tried first since, cut that to 37.7 in the run of
+84dbed3.
 
 The divider and counter benches of section 3 run outside CI
 (``make dividers``). They cost about 15 CPU-minutes a corner: div2 0.7 to 1.1,
@@ -566,10 +561,11 @@ corner's header and netlist from sign-off.
 5.2 Results
 -----------
 
-The following table gives the loop bench's results in the CI run of
-section 1.3 (schematic). The first transistor error was
-17.4 to 19.8 ps against the 20 ps placed, and the settling run's lock flag
-rose 109 to 185 cycles after the warm start with no loss of lock.
+The following table gives the loop bench's results in the CI run of commit
+381c6e4 (section 1.3, schematic), the first with the detector's gate load of
+section 5.3. The first transistor error was 17.5 to 18.7 ps against the 20 ps
+placed, and the settling run's lock flag rose 109 to 185 cycles after the warm
+start with no loss of lock.
 
 .. list-table::
    :header-rows: 1
@@ -587,28 +583,28 @@ rose 109 to 185 cycles after the warm start with no loss of lock.
      - 30
      - 31
    * - preset_error_lsb (level run, limit 2)
-     - 0.032
-     - 0.063
+     - 0.031
+     - 0.054
      - 0.070
      - 0.025
      - 0.010
    * - hold_error_ps (settling run, limit 20)
-     - 2.50
-     - 3.74
-     - 2.97
-     - 2.71
-     - 3.00
+     - 1.44
+     - 1.90
+     - 2.55
+     - 1.47
+     - 2.09
    * - count_errors, sign_errors (transistor run)
      - 0, 0
-     - 0, 1
-     - 0, 1
+     - 0, 0
+     - 0, 0
      - 0, 0
      - 0, 0
    * - early and late decisions (transistor run)
+     - 5, 5
+     - 5, 5
+     - 5, 5
      - 4, 6
-     - 5, 5
-     - 5, 5
-     - 5, 5
      - 4, 6
    * - power_mw, analog supply (transistor run)
      - 2.63
@@ -617,17 +613,17 @@ rose 109 to 185 cycles after the warm start with no loss of lock.
      - 2.20
      - 2.29
    * - maximum step of the transistor run
-     - 2 ps
      - 1 ps after a stall
      - 1 ps after a stall
      - 1 ps after a stall
-     - 2 ps, ``chgtol=1e-18``
+     - 1 ps after a stall
+     - 2 ps, ``chgtol=1e-18``, after two stalls
    * - CPU of the bench
-     - 18.5 min
-     - 24.1
-     - 25.7
-     - 30.0
-     - 30.3
+     - 27.1 min
+     - 27.0
+     - 28.8
+     - 27.0
+     - 33.8
 
 The transistor runs gave these phase errors (ps) and decisions (1 is early)
 over their ten cycles.
@@ -639,26 +635,45 @@ over their ten cycles.
      - errors
      - decisions
    * - tt
-     - 19.8 20.3 14.3 6.0 -0.1 -8.8 -3.1 3.9 10.0 0.5
-     - 0000111001
+     - 17.5 17.0 10.0 0.6 -6.6 -2.3 3.6 8.8 0.2 -7.3
+     - 0001110011
    * - ss
-     - 17.4 17.1 9.2 0.9 -7.5 -1.7 3.9 9.2 2.2 -6.8
-     - 0001110011
+     - 17.5 17.2 9.3 1.1 -7.4 -17.7 -11.8 -6.5 -1.1 4.5
+     - 0000111110
    * - ss_cold
-     - 17.6 16.7 10.5 2.0 -6.8 -1.6 3.2 9.4 1.7 -7.3
-     - 0001110011
+     - 17.9 17.1 10.9 2.4 -6.4 -17.1 -11.6 -5.4 -0.7 5.8
+     - 0000111110
    * - ff
-     - 18.6 17.8 9.5 0.8 -6.6 -1.1 4.3 10.7 0.4 -6.9
-     - 0001110011
+     - 18.7 17.9 9.5 0.8 -6.6 -15.4 -10.0 -4.7 0.5 5.8
+     - 0000111100
    * - ff_hot
-     - 18.3 17.6 9.6 3.5 -3.2 -10.8 -4.9 -0.3 4.3 9.5
+     - 18.3 17.5 9.6 3.4 -3.3 -11.0 -4.9 -0.4 4.2 9.5
      - 0000111100
 
-At ss the decision after a lag of 2.2 ps, and at ss_cold after a lag of
-2.0 ps, was early, so lock_sign failed there by one cycle each in these runs
-(bbpd with its two delay inverters only). Over the five corners the decisions
-flipped between lags of 0.5 and 3.9 ps, which put the detector's zero in the
-loop about 2 to 3 ps late. The bbpd bench centred the decision on the crossing
+No decision opposed an error above 2 ps, so lock_sign is met at every
+corner.
+
+The transistor run stalled at a 2 ps step at every corner and was repeated at
+1 ps (at ff_hot with ``chgtol=1e-18`` after a second stall), so it no longer
+shares the maximum step of the level run. In the CI run of 381c6e4 the stalls
+at tt, ss, ss_cold and ff came at 18.6 to 19.3 ns, about 1 ns after the
+register burst, at the branch of the dac_bridge that presets the restart,
+medium, trim and counter lines, and at ff_hot at 15.1 and 27.1 ns. Why that
+branch stops the step control is not found, and the item is listed in
+signoff/pending. In an earlier CI run the level run at ff failed at every rung
+of the ladder: its operating point under KLU held NaN at every node (ff, 0 C),
+while at 25 C, at 0.70 V or with the default solver it converged. A run whose
+operating point fails under KLU is now repeated with the default solver
+(section 1.2). The whole loop on transistors for about 30 cycles was not run.
+
+5.3 Detector zero
+-----------------
+
+In the CI run of commit 84dbed3, before the data nodes of bbpd had their gate
+load, the transistor run's decision after a lag of 2.2 ps at ss, and after a
+lag of 2.0 ps at ss_cold, was early, so lock_sign failed there by one cycle
+each. Over the five corners the decisions flipped between lags of 0.5 and
+3.9 ps, which put the detector's zero in the loop about 2 to 3 ps late. The bbpd bench centred the decision on the crossing
 of div with div_b from matched drivers with 30 to 40 ps edges. The detector
 bench (benches/detector, ``make detector``, outside CI) runs refrx, clkbuf,
 div2, div678 and bbpd alone, with the reference through 50 ohm as in the loop
@@ -710,7 +725,8 @@ ps; the row in the tree was rerun with the committed bench at every corner
 and ss_cold, run standalone, gave no sign error: errors 17.5 17.2 9.3 1.1
 -7.4 -17.7 -11.8 -6.5 -1.1 4.5 ps with decisions 0000111110 at ss, and 17.9
 17.1 10.9 2.4 -6.4 -17.1 -11.6 -5.4 -0.7 5.8 ps with 0000111110 at ss_cold
-(transistor runs, schematic). The CI figures are in the tables above.
+(transistor runs, schematic). The CI run of 381c6e4 gave the same errors
+and decisions at ss and ss_cold (section 5.2).
 
 The bbpd block deck (benches/bbpd.sp, matched kit inverters driving ref_clk,
 div and div_b with 30 to 40 ps edges, not run in CI) still decides a 2 ps
@@ -719,18 +735,6 @@ but at ff_hot it now decides the 2 ps lead late, as its drivers put the
 detector's zero more than 2 ps earlier than refrx and div678 do. The zero is
 set in the loop's context, and the block deck's miss at ff_hot is listed in
 signoff/pending (bbpd-block-deck).
-
-The transistor run stalls at a 2 ps step at ss, ss_cold and ff and is then
-repeated at 1 ps, so it no longer shares the maximum step of the level run.
-In a CI run each stall came at 18.6 to 19.3 ns, about 1 ns after the register
-burst, at the branch of the dac_bridge that presets the restart, medium, trim
-and counter lines; why that branch stops the step control is not found, and
-the item is listed in signoff/pending. In a CI run the level run at ff failed at every rung of the
-ladder: its operating point under KLU held NaN at every node (ff, 0 C), while
-at 25 C, at 0.70 V or with the default solver it converged. A run whose
-operating point fails under KLU is now repeated with the default solver
-(section 1.2); the standalone run at ff then passed every row. The whole
-loop on transistors for about 30 cycles was not run.
 
 6 Design failures
 =================
@@ -845,7 +849,7 @@ group is from the first cut, the second from the second revision.
        been centred in the bbpd bench with matched drivers of 30 to 40 ps
        edges, not with refrx and div678 driving the detector.
      - Two-fin gate loads of each type on both delayed data nodes (flip -0.2
-       to 1.0 ps at five corners; section 5.2).
+       to 1.0 ps at five corners; section 5.3).
    * - bbpd
      - At ss a decision near balance reversed 1.1 ns after the edge, as the
        moving input turned off the winning side.

@@ -36,9 +36,9 @@ proportional gain of the loop filter be a fraction of one cell.
 ## 2 Results
 
 The following table gives the figures of a CI run of `.ci/run` on a clean
-clone of commit ab1d5dc, in which `signoff run signoff/rhoquad.toml` ran every bench at the five
-corners, each figure with the bench and run that made it. All are schematic
-simulations on transistors unless the table says model.
+clone of commit 381c6e4, in which `signoff run signoff/rhoquad.toml` ran
+every bench at the five corners, each figure with the bench and run that made
+it. All are schematic simulations on transistors unless the table says model.
 
 | figure | tt | ss | ss_cold | ff | ff_hot | limit | bench, source |
 |---|---|---|---|---|---|---|---|
@@ -48,17 +48,16 @@ simulations on transistors unless the table says model.
 | fine step_max_pct | 0.0297 | 0.0312 | 0.0292 | 0.0294 | 0.0317 | at most 0.05 | fine |
 | fine step_min_pct | 0.0269 | 0.0253 | 0.0259 | 0.0274 | 0.0272 | at least 0 | fine |
 | fine drift margin | 0.416 % | 0.419 % | 0.352 % | 0.476 % | 0.566 % | at least 0.3 % (plan) | fine |
-| preset_error_lsb | 0.032 | 0.063 | 0.070 | 0.025 | 0.010 | at most 2 | loop, level run |
-| hold_error_ps | 2.50 | 3.74 | 2.97 | 2.71 | 3.00 | at most 20 | loop, settling run (oscillator and dividers as models) |
+| preset_error_lsb | 0.031 | 0.054 | 0.070 | 0.025 | 0.010 | at most 2 | loop, level run |
+| hold_error_ps | 1.44 | 1.90 | 2.55 | 1.47 | 2.09 | at most 20 | loop, settling run (oscillator and dividers as models) |
 | count_errors | 0 | 0 | 0 | 0 | 0 | 0 | loop, transistor run |
-| sign_errors | 0 | 1 (missed) | 1 (missed) | 0 | 0 | 0 | loop, transistor run |
-| early and late decisions | 4, 6 | 5, 5 | 5, 5 | 5, 5 | 4, 6 | both signs | loop, transistor run |
+| sign_errors | 0 | 0 | 0 | 0 | 0 | 0 | loop, transistor run |
+| early and late decisions | 5, 5 | 5, 5 | 5, 5 | 4, 6 | 4, 6 | both signs | loop, transistor run |
 | power_mw, analog supply | 2.63 | 3.44 | 3.26 | 2.20 | 2.29 | at most 20 at tt | loop, transistor run |
 
-The sign errors at ss and ss_cold are each one early decision against a lag of
-2.0 to 2.2 ps, just over the row's 2 ps. The detector's zero in the loop sits
-about 2 to 3 ps late at every corner, and the row is listed in
-`signoff/pending` until the detector is centred in the loop's conditions.
+The detector's data inputs carry a gate load that puts its decision's flip
+within 1 ps of zero phase error in the loop's context at every corner
+(`make detector`), so no decision opposed an error above 2 ps.
 
 The logic bench (model, no corner) ran 39 cases and the reset test with
 no failure and no unknown output after reset. Cold starts locked with the trim
