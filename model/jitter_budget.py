@@ -15,7 +15,6 @@ import math
 import pathlib
 import re
 import sys
-import time
 
 import numpy as np
 
@@ -55,7 +54,7 @@ BIAS_POINTS     = 16
 NOISE_SWEEP     = "dec 10 1e5 2e10"
 REF_RATE        = 250e6
 REF_SLEW        = 0.8 * 0.4 / 40e-12   # reference source, 0.4 V pp with 40 ps edges
-DIV_SLEW        = 0.8 * 0.7 / 30e-12   # assumed, not measured
+DIV_EDGE        = 30e-12               # 10 to 90 % of a div edge, assumed, not measured
 RETRIES         = ("klu", "", "chgtol=1e-18")
 NODES           = ("p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3")
 GROUPS          = ("ring", "latch", "bias_array", "bias_ref", "medium", "fine", "trim",
@@ -239,7 +238,7 @@ def subcircuits(text, seen=None):
             found.update(subcircuits(path.read_text(), seen))
     for match in SUBCKT.finditer(text):
         body = re.sub(r"\n\+", " ", match.group(2))
-        lines = [line.split() for line in body.splitlines()]
+        lines = [line.split("$", 1)[0].split() for line in body.splitlines()]
         found[match.group(1).lower()] = [words for words in lines
                                          if words and words[0][0] not in "*.$"]
     return found
@@ -440,7 +439,8 @@ def reference_jitter(rundir, vdd, cpu):
     cells = (pathlib.Path(rundir) / "cells.spice").read_text()
     figures = {}
     for tag, text, top, slew in (("refrx_noise", receiver, [("xrx", "refrx")], REF_SLEW),
-                                 ("bbpd_noise", detector, [("xpd", "bbpd")], 2 * DIV_SLEW)):
+                                 ("bbpd_noise", detector, [("xpd", "bbpd")],
+                                  2 * 0.8 * vdd / DIV_EDGE)):
         folder = run_deck(rundir, tag, text, ladder=("",), cpu=cpu)
         vectors = phase_noise.read_raw(folder / "noise.raw")
         devices = noisy_devices(cells, top)
@@ -515,8 +515,10 @@ def plot(path, offsets, sources, shaped, carrier, corner, transfer_note):
                           label=GROUP_TITLES.get(name, name))
     axes.semilogx(offsets, phase_noise.dbc(sum(sources.values())), "k", lw=2,
                   label="DCO free-running")
+    axes.semilogx(offsets, phase_noise.dbc(shaped["reference"]), "k:", lw=1,
+                  label="reference path, in loop")
     axes.semilogx(offsets, phase_noise.dbc(sum(shaped.values())), "k--", lw=2,
-                  label=f"in loop ({transfer_note})")
+                  label=f"total in loop ({transfer_note})")
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_title(f"Phase noise by source, {corner}, {carrier / 1e9:.3f} GHz "
