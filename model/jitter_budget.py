@@ -198,7 +198,12 @@ def sensitivity(table, node_kicks, vring_kicks, period_estimate):
         shift, residual, _ = isf.kick_shift(series, centre, vring_skip * period,
                                             KICK_WINDOW * period)
         vring.append((isf.kick_phase(rises, centre, period), shift / charge, residual))
-    return dict(period=period, phases=phases, values=values, linear=linear,
+
+    # how much of a vring response the node kicks' shorter skip catches
+    early = [isf.kick_shift(series, centre, skip * period, KICK_WINDOW * period)[0] / charge
+             for centre, charge in vring_kicks]
+    caught = float(np.mean(early) / np.mean([row[1] for row in vring]))
+    return dict(caught=caught, period=period, phases=phases, values=values, linear=linear,
                 linear_phases=(results[0][0], results[1][0]),
                 residual=max(row[2] for row in results), node_rows=results, floor=floor,
                 vring=vring, vring_value=float(np.mean([row[1] for row in vring])),
@@ -596,6 +601,7 @@ def measure_dco(corner, folder):
         "isf_linearity_pct": 100 * sens["linear"],
         "kick_residual_fs": sens["residual"] * 1e15,
         "null_kick_fs": sens["floor"] * 1e15,
+        "vring_caught_pct": 100 * sens["caught"],
         "pmos_vring_ratio": ratio,
         "pn_1mhz_dbc": float(phase_noise.dbc(np.interp(np.log(1e6), np.log(OFFSETS), total))),
         "pn_10mhz_dbc": float(phase_noise.dbc(np.interp(np.log(1e7), np.log(OFFSETS), total))),

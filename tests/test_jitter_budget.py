@@ -137,6 +137,7 @@ def test_sensitivity_over_the_cycle_is_recovered():
     assert found["vring_value"] == pytest.approx(H_VRING, rel=0.01)
     assert abs(found["linear"]) < 0.01
     assert abs(found["floor"]) < 0.005e-12
+    assert found["caught"] == pytest.approx(1.0, abs=0.01)
     # the kicks cover the cycle
     assert np.max(np.diff(np.sort(found["phases"]))) < 0.1
 
