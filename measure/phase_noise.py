@@ -72,7 +72,7 @@ def device_densities(vectors, devices):
 
     devices are hierarchical names such as xdco.xstage0.nmain_n_lo. A vector
     belongs to a device when it holds the name followed by a separator or its
-    end. A device's total vector is used when present, otherwise its
+    end, and vectors of devices not listed are passed over. A device's total vector is used when present, otherwise its
     generators are summed. Densities must be squared (set sqrnoise).
     """
     totals, parts = {}, {}
@@ -90,7 +90,9 @@ def device_densities(vectors, devices):
                     owners.append((device, name[end:]))
                     break
                 start = name.find(device, start + 1)
-        if len(owners) != 1:
+        if not owners:
+            continue
+        if len(owners) > 1:
             raise ValueError(f"noise vector {name} matches {len(owners)} devices")
         device, rest = owners[0]
         if rest.strip("._") == "":

@@ -109,8 +109,10 @@ def kick_plan(period):
     """Kick times (centre) and charges on p0 and on vring, and the run length."""
     skip = (KICK_SPACING - KICK_WINDOW) / 2
     first = (WARMUP_CYCLES + skip + KICK_WINDOW) * period
-    node = [(first, LINEAR_FACTOR * KICK_CHARGE)]
-    moment = first + 5 * period
+    # two doubled kicks half a cycle apart, so that one meets a large sensitivity
+    node = [(first, LINEAR_FACTOR * KICK_CHARGE),
+            (first + 5.5 * period, LINEAR_FACTOR * KICK_CHARGE)]
+    moment = first + (5.5 + KICK_SPACING) * period
     for _ in range(KICKS):
         node.append((moment, KICK_CHARGE))
         moment += KICK_SPACING * period
@@ -183,12 +185,13 @@ def sensitivity(table, node_kicks, vring_kicks, period_estimate):
                                             KICK_WINDOW * period)
         phase = isf.kick_phase(rises, centre, period)
         results.append((phase, shift / charge, residual, shift))
-    phases = np.array([row[0] for row in results[1:]])
-    values = np.array([row[1] for row in results[1:]])
+    phases = np.array([row[0] for row in results[2:]])
+    values = np.array([row[1] for row in results[2:]])
 
     # the doubled kick against the single-charge ISF at its own phase
-    single = float(isf.periodic_interp(phases, values, results[0][0]))
-    linear = results[0][1] / single - 1 if single != 0 else float("inf")
+    singles = [float(isf.periodic_interp(phases, values, row[0])) for row in results[:2]]
+    chosen = int(np.argmax(np.abs(singles)))
+    linear = results[chosen][1] / singles[chosen] - 1
 
     floor, _, _ = isf.kick_shift(series, null, skip * period,
                                  KICK_WINDOW * period)
@@ -204,7 +207,7 @@ def sensitivity(table, node_kicks, vring_kicks, period_estimate):
              for centre, charge in vring_kicks]
     caught = float(np.mean(early) / np.mean([row[1] for row in vring]))
     return dict(caught=caught, period=period, phases=phases, values=values, linear=linear,
-                linear_phases=(results[0][0], results[1][0]),
+                linear_phase=results[chosen][0],
                 residual=max(row[2] for row in results), node_rows=results, floor=floor,
                 vring=vring, vring_value=float(np.mean([row[1] for row in vring])),
                 series=series)
@@ -426,8 +429,9 @@ def input_referred(vectors, devices):
     """rms input noise over the band where the gain is within 3 dB of its peak."""
     frequency = vectors["frequency"]
     densities = phase_noise.device_densities(vectors, devices)
-    if not densities:
-        raise ValueError("no device noise found in the reference path")
+    if len(densities) != len(devices):
+        raise ValueError(f"noise of {len(densities)} of {len(devices)} devices found "
+                         f"in the reference path")
     output = sum(densities.values())
     with np.errstate(divide="ignore", invalid="ignore"):
         gain = vectors["onoise_spectrum"] / vectors["inoise_spectrum"]
@@ -664,8 +668,8 @@ def main(argv=None):
         print(f"# ISF from {KICKS} kicks of {KICK_CHARGE * 1e15:g} fC on p0, "
               f"{VRING_KICKS} of {VRING_CHARGE * 1e15:g} fC on vring, "
               f"{STEPS_PER_CYCLE} steps a cycle")
-        print(f"# linearity kick at phases {sens['linear_phases'][0]:.3f} "
-              f"({LINEAR_FACTOR:g} x charge) and {sens['linear_phases'][1]:.3f}")
+        print(f"# linearity: {LINEAR_FACTOR:g} x charge at phase {sens['linear_phase']:.3f} "
+              f"against the single-charge ISF there")
         for tag, (sigma, sigma_v, low, high) in details["reference"].items():
             print(f"# {tag}: {sigma_v * 1e6:.1f} uV rms input noise over "
                   f"{low / 1e6:.3g} to {high / 1e9:.3g} GHz, {sigma * 1e12:.4f} ps")
