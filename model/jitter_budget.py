@@ -517,7 +517,7 @@ def plot(path, offsets, sources, shaped, carrier, corner, transfer_note):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
+    figure, axes = plt.subplots(figsize=(8.4, 4.2), dpi=100)
     for name, noise in sources.items():
         if np.max(noise) > 0:
             axes.semilogx(offsets, phase_noise.dbc(noise), lw=1,
@@ -534,7 +534,7 @@ def plot(path, offsets, sources, shaped, carrier, corner, transfer_note):
                    f"(estimate, schematic)", fontsize=9)
     axes.set_ylim(bottom=max(axes.get_ylim()[0], -200))
     axes.grid(True, which="both", lw=0.3)
-    axes.legend(fontsize=7, loc="lower left")
+    axes.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.01, 0.5))
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
