@@ -11,7 +11,7 @@ CTRL_RTL := rtl/pd_capture.sv rtl/pi_filter.sv rtl/sigma_delta.sv \
             rtl/qec_trim.sv rtl/sequencer.sv rtl/rhoquad_ctrl.sv
 RTL      := $(CTRL_RTL) rtl/loop_core.sv
 
-.PHONY: all check build lint synth reset test signoff loop tuning fine dco dividers detector cost clean
+.PHONY: all check build lint synth reset test signoff loop tuning fine dco dividers detector jitter cost clean
 
 all: build
 
@@ -98,6 +98,12 @@ dividers:
 # ------------------------------------------------------------------------------
 detector:
 	$(PYTHON) benches/detector/detector.py --corner $(CORNER) --dir $(BUILD)/detector/$(CORNER)
+
+# ------------------------------------------------------------------------------
+# Random-jitter estimate at one corner, with the phase-noise plot (outside CI)
+# ------------------------------------------------------------------------------
+jitter:
+	$(PYTHON) model/jitter_budget.py --corner $(CORNER) --dir $(BUILD)/jitter/$(CORNER) --plot
 
 # ------------------------------------------------------------------------------
 # Device-step cost of BSIM-CMG in ngspice

@@ -100,6 +100,7 @@ Single benches at one corner, standalone:
 | `make loop CORNER=tt` | closed loop, with the lock transient plot |
 | `make dividers CORNER=tt` | div2 and counter at 8 GHz, div678 recovery and restart latency |
 | `make detector CORNER=tt` | decision flip of the detector against phase error, in the loop's context |
+| `make jitter CORNER=tt` | random-jitter estimate from the ISF and device noise, with the phase-noise plot |
 | `make cost` | cost of one BSIM-CMG device step in ngspice |
 
 ## 4 Tools
