@@ -11,7 +11,7 @@ CTRL_RTL := rtl/pd_capture.sv rtl/pi_filter.sv rtl/sigma_delta.sv \
             rtl/qec_trim.sv rtl/sequencer.sv rtl/rhoquad_ctrl.sv
 RTL      := $(CTRL_RTL) rtl/loop_core.sv
 
-.PHONY: all check build lint synth reset test signoff loop tuning fine dco dividers detector cost clean
+.PHONY: all check build lint synth reset test signoff loop model tuning fine dco dividers detector cost clean
 
 all: build
 
@@ -66,6 +66,12 @@ signoff:
 loop:
 	$(PYTHON) benches/loop/loop.py --corner $(CORNER) --dir $(BUILD)/loop/$(CORNER) \
 	    --plot doc/plots/lock_$(CORNER).png
+
+# ------------------------------------------------------------------------------
+# Block runs, fitted model and model figures at one corner
+# ------------------------------------------------------------------------------
+model:
+	$(PYTHON) benches/model/model.py --corner $(CORNER) --dir $(BUILD)/model/$(CORNER)
 
 # ------------------------------------------------------------------------------
 # Tuning range and DCO sensitivities at one corner

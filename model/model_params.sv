@@ -30,7 +30,16 @@ module model_params;
   event  loaded;
 
   // String case items compare wrongly in Icarus, so the corner is picked by if.
+  // A model bench compiles with FITTED_PARAMS and finds fitted_params.svh,
+  // written by its own block runs, in its run folder.
   task automatic load(input string corner);
+`ifdef FITTED_PARAMS
+`include "fitted_params.svh"
+    if (corner != corner_name) begin
+      $display("assert params fitted at %s, asked for %s", corner_name, corner);
+      $finish(1);
+    end
+`else
     if (corner == "tt") begin
 `include "params/tt.svh"
     end else if (corner == "ss") begin
@@ -45,6 +54,7 @@ module model_params;
       $display("assert params unknown corner %s", corner);
       $finish(1);
     end
+`endif
     -> loaded;
   endtask
 

@@ -1,0 +1,673 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# model.py            Block runs, fitted model and model figures
+# ==============================================================================
+"""Model bench: block runs at the corner, the model fitted to them, then the model.
+
+Under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in
+$SIGNOFF_DIR; standalone it builds the same files with --corner and --dir.
+"""
+import argparse
+import concurrent.futures
+import math
+import os
+import pathlib
+import re
+import resource
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parent.parent
+for folder in (ROOT, ROOT / "benches", ROOT / "benches" / "tuning", ROOT / "benches" / "dividers",
+               ROOT / "benches" / "detector", ROOT / "benches" / "fine", ROOT / "model"):
+    sys.path.insert(0, str(folder))
+import corners  # noqa: E402
+import deck  # noqa: E402
+import detector  # noqa: E402
+import fine  # noqa: E402
+import fit_blocks  # noqa: E402
+import restart  # noqa: E402
+import sim  # noqa: E402
+from measure import edges, loop, transfer, tuning, waves  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Block runs
+# ------------------------------------------------------------------------------
+HELD_BIAS     = (6, 15)                  # bias codes run but left out of the fit
+FIRST         = 3.0e-9                   # bias run from the operating point
+NOMINAL       = 4.0e-9                   # static runs and the stepped run's first segment
+SEGMENT       = 1.5e-9                   # after a code step, fine flips included
+WINDOW        = 1.0e-9                   # measured at each segment's end
+TARGET        = 3.5e9
+MID_CODES     = (16, 32)                 # medium and fine of the sensitivity runs
+HELD_MEDIUM   = (11, 26)
+HELD_FINE     = 32
+TRIMS         = (0, 31)
+SUPPLY_STEP   = 0.010                    # V
+TEMP_STEP     = 10.0                     # C either side, held within 0 to 100 C
+RIPPLE_PEAK   = 0.010                    # V, measured; the model is fed 2 mV
+RIPPLE_TONE   = 100e6
+RIPPLE_SETTLE = 3.0e-9
+RIPPLE_CYCLES = 1
+FINE_SOURCE   = re.compile(r"^V(enb?\d+) (enb?\d+) 0 (.*)$")
+TEMP_LINE     = re.compile(r"(?im)^\.temp\s+\S+\s*$")
+
+# divider chain at each ratio, restart released at four DCO phases
+RATIOS        = (12, 14, 16)
+PHASES        = 4
+TRIAL         = 3.0e-9
+HOLD          = 0.6e-9
+TAIL          = 5.0e-9                   # after the last release, for the div high time
+RELEASE_FIRST = 1.0e-9
+
+# detector zero in the loop's context, a short form of the detector bench
+DETECT_FIND   = 18e-9
+DETECT_LEAD   = 5e-12
+DETECT_DRIFT  = 1e-12
+DETECT_CYCLES = 10
+
+# ------------------------------------------------------------------------------
+# Model runs
+# ------------------------------------------------------------------------------
+REF_PERIOD    = 4e-9
+COLD_STARTS   = ((0.0, 0.0), (0.25, 0.9), (0.5, 1.9), (0.75, 2.9))   # DCO phase, release delay (ns)
+COLD_LIMIT    = 5000                     # reference cycles to settled lock
+RIPPLE_MODEL  = 0.002                    # V peak, the specification's ripple
+RIPPLE_SAMPLES = 8000                    # 0.125 ns apart, 1 us quiet and 1 us with ripple
+TONE_LOW      = 0.25e6
+TONES         = 9                        # octaves from TONE_LOW
+MODEL_SOURCES = ["model_params.sv", "refrx_model.sv", "dco_model.sv", "div_model.sv",
+                 "bbpd_model.sv", "edge_counter_model.sv", "qec_model.sv", "rhoquad_model.sv"]
+HUNG_SECONDS  = 900
+RESULT_LINE   = re.compile(r"^result (\w+) ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
+ASSERT_LINE   = re.compile(r"^assert \S.*$")
+
+
+class BenchError(RuntimeError):
+    """A run that gave no figure."""
+
+
+# ------------------------------------------------------------------------------
+# Run folder
+# ------------------------------------------------------------------------------
+def setup(corner, folder):
+    """Run folder, corner name, supply, temperature and passive spread."""
+    rundir, name, vdd, temp, header, cells = sim.bench_inputs(corner, folder)
+    sim.prepare(rundir, header, cells)
+    params = corners.corner(name)["params"]
+    condition = {"vdd": vdd, "temp": temp,
+                 "rfac": float(os.environ.get("SIGNOFF_RFAC", params["rfac"])),
+                 "cfac": float(os.environ.get("SIGNOFF_CFAC", params["cfac"]))}
+    return pathlib.Path(rundir).resolve(), name, condition
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# ------------------------------------------------------------------------------
+# DCO decks
+# ------------------------------------------------------------------------------
+def drive_fine(text):
+    """Each fine control line through the decoder latch's output resistance."""
+    lines = []
+    for line in text.splitlines():
+        found = FINE_SOURCE.match(line)
+        if found:
+            lines.append(f"V{found[1]} {found[2]}_drive 0 {found[3]}")
+            lines.append(f"R{found[1]} {found[2]}_drive {found[2]} {fine.DRIVE}")
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def segment(bias, medium, fine_code, length, trim=16):
+    return {"bias": bias, "medium": medium, "fine": fine_code, "trim": trim, "length": length}
+
+
+def dco_run(rundir, tag, schedule, vdd, vectors="v(p1) v(vring)", supply=None, header=None):
+    text, starts, _ = deck.deck(f"model bench, {tag}", schedule, vdd, "wave.txt",
+                                supply_lines=supply, vectors=vectors)
+    folder, _ = deck.run(rundir, tag, drive_fine(text), header)
+    found = deck.frequencies(folder, "wave.txt", starts, schedule, WINDOW)
+    return folder, starts, found
+
+
+def with_temp(rundir, temp):
+    header = (rundir / "header.spice").read_text()
+    if len(TEMP_LINE.findall(header)) != 1:
+        raise BenchError("the corner header must hold exactly one .temp line")
+    return TEMP_LINE.sub(f".temp {temp:g}", header)
+
+
+def bias_run(rundir, vdd, bias):
+    """Fastest band of a bias code, and its slowest as a held-out check."""
+    schedule = [segment(bias, 0, 0, FIRST), segment(bias, 31, 64, SEGMENT)]
+    _, _, found = dco_run(rundir, f"bias{bias}", schedule, vdd)
+    return bias, found
+
+
+def quadrature_lag(data, start, stop):
+    """Lag of Q (p2) behind I (p0) in degrees, on ring nodes at vring/2."""
+    level = data["v(vring)"] / 2
+    inphase = edges.crossings(data["time"], data["v(p0)"] - level, 0.0, "rise")
+    quadrature = edges.crossings(data["time"], data["v(p2)"] - level, 0.0, "rise")
+    inphase = inphase[(inphase >= start) & (inphase <= stop)]
+    if inphase.size < 3:
+        raise BenchError(f"fewer than three I edges from {start:.3e} to {stop:.3e} s")
+    period = np.mean(np.diff(inphase))
+    lags = []
+    for instant in inphase[:-1]:
+        later = quadrature[quadrature > instant]
+        if later.size == 0:
+            raise BenchError("no Q edge after an I edge")
+        lags.append((later[0] - instant) / period * 360.0)
+    return float(np.mean(lags))
+
+
+def stepped_run(rundir, vdd, bias):
+    """Medium bits, fine ends and trim ends stepped at one bias code."""
+    medium, middle = MID_CODES
+    schedule = [segment(bias, medium, middle, NOMINAL), segment(bias, 0, 0, SEGMENT)]
+    schedule += [segment(bias, code, 0, SEGMENT) for code in fit_blocks.MEDIUM_BITS]
+    schedule += [segment(bias, code, 0, SEGMENT) for code in HELD_MEDIUM]
+    schedule += [segment(bias, 0, 64, SEGMENT), segment(bias, 0, HELD_FINE, SEGMENT)]
+    schedule += [segment(bias, 0, 0, SEGMENT, trim) for trim in TRIMS]
+    folder, starts, found = dco_run(rundir, "stepped", schedule, vdd,
+                                    vectors="v(p0) v(p1) v(p2) v(vring)")
+    data = waves.read_wrdata(folder / "wave.txt")
+    lags = {}
+    for start, item in zip(starts, schedule):
+        if item["medium"] == 0 and item["fine"] == 0:
+            stop = start + item["length"]
+            lags[item["trim"]] = quadrature_lag(data, stop - WINDOW, stop)
+    return list(zip(schedule, found)), lags
+
+
+def static_run(rundir, tag, codes, vdd, header=None):
+    schedule = [segment(*codes, NOMINAL)]
+    return dco_run(rundir, tag, schedule, vdd, header=header)[2][0]
+
+
+def ripple_run(rundir, codes, vdd):
+    """Peak frequency deviation per volt of a 100 MHz ripple on vdd."""
+    stop = RIPPLE_SETTLE + RIPPLE_CYCLES / RIPPLE_TONE
+    supply = f"Vdd avdd 0 SIN({vdd:g} {RIPPLE_PEAK:g} {RIPPLE_TONE:g} {RIPPLE_SETTLE:.3e})\n"
+    schedule = [segment(*codes, stop)]
+    text, _, _ = deck.deck("model bench, ripple", schedule, vdd, "wave.txt", supply_lines=supply)
+    folder, _ = deck.run(rundir, "ripple", drive_fine(text))
+    data = waves.read_wrdata(folder / "wave.txt")
+    rises = edges.crossings(data["time"], data["v(p1)"] - data["v(vring)"] / 2, 0.0, "rise")
+    mean, peak = tuning.modulation(rises[rises >= RIPPLE_SETTLE], RIPPLE_TONE)
+    return peak / mean / RIPPLE_PEAK
+
+
+# ------------------------------------------------------------------------------
+# Divider and detector decks
+# ------------------------------------------------------------------------------
+def releases(ratio):
+    period = REF_PERIOD / ratio
+    return [RELEASE_FIRST + k * (TRIAL + period / PHASES) for k in range(PHASES)]
+
+
+def divider_deck(ratio):
+    """The divider chain of the restart bench, four release phases and a tail."""
+    fdco = ratio / REF_PERIOD
+    sel0, sel1 = restart.SELECT[ratio]
+    levels = {0: "vss", 1: "vdd"}
+    points = []
+    for k, instant in enumerate(releases(ratio)):
+        if k:
+            points += [(instant - HOLD, "{vdd}"), (instant - HOLD + restart.EDGE, "0")]
+        points += [(instant, "0"), (instant + restart.EDGE, "{vdd}")]
+    pwl = " ".join(f"{instant:.5e} {level}" for instant, level in points)
+    stop = releases(ratio)[-1] + TAIL
+    return f"""divider restart latency and div high time, divide by {ratio}
+.include header.spice
+.include cells.spice
+
+Vsupply  vdd  0  {{vdd}}
+Vground  vss  0  0
+
+* ring node p1 as a sine about the middle of its swing
+Vring    ring_drive vss  SIN({restart.SWING / 2:g} {restart.SWING / 2:g} {fdco:.6e})
+Rring    ring_drive p1   300
+Cp1      p1         vss  {{0.5f*wire*cfac}}
+Vrestart restart_drive vss PWL(0 0 {pwl})
+Rref     ref_clk    vss  50
+Cref     ref_clk    vss  {{0.5f*wire*cfac}}
+
+* logic output driving div_restart
+Nrst_n   div_restart restart_drive vss vss nmos_lvt l=20n nfin=2
+Nrst_p   div_restart restart_drive vdd vdd pmos_lvt l=20n nfin=2
+Crestart div_restart vss {{0.5f*wire*cfac}}
+
+* divider chain as in the rhoquad level, the detector held in precharge
+Xbuf     p1 dclk vdd vss  clkbuf
+.ic v(xbuf.xin)={{0.4*vdd}} v(xbuf.slice)={{0.4*vdd}}
+Xdiv2    dclk div_restart half half_b vdd vss  div2
+Xdiv     half {levels[sel0]} {levels[sel1]} div_restart div div_b vdd vss  div678
+Xpd      ref_clk div div_b pd_early pd_late vdd vss  bbpd
+
+.options method=trap
+.tran 1p {stop:.5e} 0 1p
+
+.control
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+run
+wrdata chain.txt v(div_restart) v(dclk) v(div)
+.endc
+
+.end
+"""
+
+
+def run_deck(rundir, tag, text):
+    folder = rundir / tag
+    folder.mkdir(parents=True, exist_ok=True)
+    for item in (".spiceinit", "header.spice", "cells.spice"):
+        shutil.copy(rundir / item, folder / item)
+    sim.run_ngspice(sim.place_deck(text, folder), folder)
+    return folder
+
+
+def divider_run(rundir, vdd, ratio):
+    """Restart latency span and div high time at one ratio."""
+    folder = run_deck(rundir, f"divider{ratio}", divider_deck(ratio))
+    data = waves.read_wrdata(folder / "chain.txt")
+    time = data["time"]
+    released = edges.crossings(time, data["v(div_restart)"], vdd / 2, "fall")
+    clock = edges.crossings(time, data["v(dclk)"], vdd / 2, "rise")
+    rises = edges.crossings(time, data["v(div)"], vdd / 2, "rise")
+    falls = edges.crossings(time, data["v(div)"], vdd / 2, "fall")
+    if len(released) != PHASES:
+        raise BenchError(f"divide by {ratio}: {len(released)} restart releases, expected {PHASES}")
+    found = []
+    for instant in released:
+        after = rises[rises > instant]
+        if after.size == 0 or after[0] - instant > TRIAL - HOLD:
+            raise BenchError(f"divide by {ratio}: no div rise within a trial of the release "
+                             f"at {instant:.4e} s")
+        catch = clock[clock > instant][0]
+        found.append((catch - instant, after[0] - catch))
+    low, high = restart.latency_bounds(np.array(found), REF_PERIOD / ratio)
+    last = rises[rises > released[-1]][0]
+    later = falls[falls > last]
+    if later.size == 0:
+        raise BenchError(f"divide by {ratio}: div does not fall after its last rise")
+    cycles = fit_blocks.high_cycles(later[0] - last, REF_PERIOD / ratio)
+    return ratio, low, high, cycles
+
+
+def detector_run(rundir, vdd, ratio):
+    """Lags either side of the detector's flip, from a drifting divided clock."""
+    folders = []
+    for tag in ("detector_find", "detector_sweep"):
+        folder = rundir / tag
+        folder.mkdir(parents=True, exist_ok=True)
+        for item in (".spiceinit", "header.spice", "cells.spice"):
+            shutil.copy(rundir / item, folder / item)
+        folders.append(folder)
+    _, ref, div = detector.simulate(folders[0], detector.deck(vdd, ratio, detector.FIRST, 0.0,
+                                                              DETECT_FIND), vdd)
+    landed = loop.phase_errors(ref, div, REF_PERIOD)[-1]
+
+    delay = detector.FIRST - landed - DETECT_LEAD
+    stop = 1e-9 + (DETECT_CYCLES + 3) * REF_PERIOD
+    table, ref, div = detector.simulate(folders[1], detector.deck(vdd, ratio, delay, DETECT_DRIFT,
+                                                                  stop), vdd)
+    inside = ref[(ref > div[0] - REF_PERIOD / 2) & (ref < div[-1] - REF_PERIOD / 2)]
+    errors = loop.phase_errors(inside, div, REF_PERIOD)
+    falls = edges.crossings(table["time"], table["v(ref_clk)"], vdd / 2, "fall")
+    capture = [falls[falls > instant][0] for instant in inside]
+    decided = loop.decisions(capture, table["time"], table["v(pd_early)"], vdd)
+    return loop.flip_interval(errors, decided), list(zip(errors, decided))
+
+
+# ------------------------------------------------------------------------------
+# Block runs at the corner
+# ------------------------------------------------------------------------------
+def nearest_bias(power, slow_share):
+    """Bias code whose band middle lies nearest the target."""
+    def middle(code):
+        fast = fit_blocks.bias_level(power, code)
+        return 2.0 / (1.0 / fast + 1.0 / (fast * slow_share))
+    return min(range(16), key=lambda code: abs(math.log(middle(code) / TARGET)))
+
+
+def block_runs(rundir, condition, ratio, jobs, log):
+    """Every block run of the model at the corner, two or more side by side."""
+    vdd, temp = condition["vdd"], condition["temp"]
+    runs = {}
+    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
+        detecting = pool.submit(detector_run, rundir, vdd, ratio)
+        biases = [pool.submit(bias_run, rundir, vdd, code)
+                  for code in fit_blocks.BIAS_BITS + HELD_BIAS]
+        dividing = [pool.submit(divider_run, rundir, vdd, each) for each in RATIOS]
+
+        bias_table = dict(future.result() for future in biases)
+        runs["bias"] = {code: found[0] for code, found in bias_table.items()}
+        for code, (fast, slow) in sorted(bias_table.items()):
+            log(f"bias {code:2d}: {fast / 1e9:.5f} GHz at medium 0 fine 0, {slow / 1e9:.5f} GHz "
+                f"at medium 31 fine 64")
+        power = fit_blocks.fit_bias({code: runs["bias"][code] for code in fit_blocks.BIAS_BITS})
+        share = float(np.mean([slow / fast for fast, slow in bias_table.values()]))
+        chosen = nearest_bias(power, share)
+        codes = (chosen,) + MID_CODES
+        log(f"bias {chosen} puts medium {MID_CODES[0]} fine {MID_CODES[1]} nearest "
+            f"{TARGET / 1e9:.1f} GHz")
+
+        cold = max(0.0, temp - TEMP_STEP)
+        hot = min(100.0, temp + TEMP_STEP)
+        stepping = pool.submit(stepped_run, rundir, vdd, chosen)
+        rippling = pool.submit(ripple_run, rundir, codes, vdd)
+        held = pool.submit(static_run, rundir, "nominal", codes, vdd)
+        raised = pool.submit(static_run, rundir, "supply_up", codes, vdd + SUPPLY_STEP)
+        heated = {point: pool.submit(static_run, rundir, f"temp{point:g}", codes, vdd,
+                                     with_temp(rundir, point))
+                  for point in (cold, hot) if point != temp}
+
+        # static runs share one deck form, so their step control matches
+        stepped, lags = stepping.result()
+        nominal = held.result()
+        at_temp = {point: future.result() for point, future in heated.items()}
+        at_temp[temp] = nominal
+        runs["supply_dc"] = tuning.relative_slope(nominal, raised.result(), vdd, vdd + SUPPLY_STEP)
+        runs["supply_ac"] = rippling.result()
+        runs["tempco"] = tuning.relative_slope(at_temp[cold], at_temp[hot], cold, hot)
+        runs["chosen"] = chosen
+        runs["nominal"] = (codes, nominal)
+
+        table = {(item["bias"], item["medium"], item["fine"], item["trim"]): value
+                 for item, value in stepped[1:]}
+        for (bias, medium, fine_code, trim), value in sorted(table.items()):
+            log(f"stepped bias {bias} medium {medium:2d} fine {fine_code:2d} trim {trim:2d}: "
+                f"{value / 1e9:.5f} GHz")
+        runs["fastest"] = table[(chosen, 0, 0, 16)]
+        runs["mediums"] = {code: table[(chosen, code, 0, 16)] for code in fit_blocks.MEDIUM_BITS}
+        runs["fine_end"] = table[(chosen, 0, 64, 16)]
+        runs["trims"] = {trim: table[(chosen, 0, 0, trim)] for trim in TRIMS}
+        runs["lags"] = lags
+        log("lag of Q behind I on the ring nodes: " + ", ".join(
+            f"trim {trim} {lag:.2f} deg" for trim, lag in sorted(lags.items())))
+        runs["held"] = ([(chosen, code, 0, 16, table[(chosen, code, 0, 16)]) for code in HELD_MEDIUM]
+                        + [(chosen, 0, HELD_FINE, 16, table[(chosen, 0, HELD_FINE, 16)]),
+                           (chosen,) + MID_CODES + (16, stepped[0][1])]
+                        + [(code, 0, 0, 16, bias_table[code][0]) for code in HELD_BIAS]
+                        + [(code, 31, 64, 16, slow) for code, (_, slow) in sorted(bias_table.items())])
+
+        spans = sorted(future.result() for future in dividing)
+        runs["latency"] = [(low + high) / 2 * 1e9 for _, low, high, _ in spans]
+        runs["high"] = [cycles for *_, cycles in spans]
+        for each, low, high, cycles in spans:
+            log(f"divide by {each}: restart latency {low * 1e9:.3f} to {high * 1e9:.3f} ns, "
+                f"div high for {cycles} DCO cycles")
+        (early, late), sweep = detecting.result()
+        runs["offset_ps"] = fit_blocks.detector_offset(early, late) * 1e12
+        log(f"detector at x{ratio}: last early at a lag of {early * 1e12:.2f} ps, first late at "
+            f"{late * 1e12:.2f} ps over {len(sweep)} cycles")
+    return runs
+
+
+def fit_runs(rundir, corner, condition, runs, log):
+    """Fitted parameter set written as the model's include, with held-out errors."""
+    fit = fit_blocks.fit_all(runs)
+    checks = fit_blocks.held_out(fit, runs["held"])
+    for bias, medium, fine_code, trim, measured, model, error in checks:
+        log(f"held out bias {bias:2d} medium {medium:2d} fine {fine_code:2d}: run "
+            f"{measured / 1e9:.5f} GHz, model {model / 1e9:.5f} GHz, {error:+.3f} %")
+    power = fit["power"]
+    notes = ["Written by benches/model/model.py from its own block runs at this corner "
+             "(schematic). Not an input of any other bench.",
+             f"Bias levels follow ({power['base']:.2f} + units) to the power "
+             f"{power['alpha']:.3f}, fitted through bias codes 0, 1, 2, 4 and 8.",
+             f"Medium bits, fine cell and trim from the stepped run at bias {runs['chosen']}.",
+             f"Detector offset {fit['offset_ps']:.2f} ps from its flip at the corner's ratio."]
+    folder = rundir / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "fitted_params.svh").write_text(fit_blocks.render(corner, condition, fit, notes))
+    return fit, checks
+
+
+# ------------------------------------------------------------------------------
+# Model runs
+# ------------------------------------------------------------------------------
+def compile_model(folder):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"missing tool: {tool}")
+    model = [ROOT / "model" / name for name in MODEL_SOURCES]
+    rtl = sorted((ROOT / "rtl").glob("*.sv"))
+    image = folder / "model_tb.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-DFITTED_PARAMS", "-I", str(folder),
+                             "-s", "model_tb", "-o", str(image), *map(str, model + rtl),
+                             str(HERE / "model_tb.sv")],
+                            cwd=folder, capture_output=True, text=True, timeout=HUNG_SECONDS)
+    if result.returncode != 0 or not image.exists():
+        raise BenchError(f"the model does not compile:\n{result.stderr.strip()[-2000:]}")
+    return image
+
+
+def parse_results(text, returncode, tag):
+    """Figures of one model run; any other line, or an assertion, voids it."""
+    if returncode != 0:
+        raise BenchError(f"{tag}: vvp exited {returncode}")
+    found = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if not line:
+            continue
+        match = RESULT_LINE.match(line)
+        if match:
+            if match.group(1) in found:
+                raise BenchError(f"{tag}: {match.group(1)} printed twice")
+            found[match.group(1)] = float(match.group(2))
+        elif ASSERT_LINE.match(line):
+            raise BenchError(f"{tag}: model assertion: {line}")
+        else:
+            raise BenchError(f"{tag}: unparsed line {line!r}")
+    if found.get("done") != 1.0:
+        raise BenchError(f"{tag}: the run did not finish")
+    if found.get("assertions", 1.0) != 0.0:
+        raise BenchError(f"{tag}: {found.get('assertions')} model assertions")
+    if "unknown_case" in found:
+        raise BenchError(f"{tag}: unknown case")
+    return found
+
+
+def model_run(image, folder, tag, corner, arguments):
+    place = folder / tag
+    place.mkdir(parents=True, exist_ok=True)
+    command = ["vvp", "-n", str(image), f"+corner={corner}", *arguments]
+    try:
+        result = subprocess.run(command, cwd=place, capture_output=True, text=True,
+                                timeout=HUNG_SECONDS)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{tag}: hung past {HUNG_SECONDS} s") from None
+    (place / "run.log").write_text(f"$ {' '.join(command)}\n{result.stdout}{result.stderr}")
+    return place, parse_results(result.stdout + result.stderr, result.returncode, tag)
+
+
+def read_columns(path, names, text_first=False):
+    """Rows of a table the model bench wrote, every value checked."""
+    lines = pathlib.Path(path).read_text().splitlines()
+    if not lines or lines[0].split() != names:
+        raise BenchError(f"{path}: header is not {' '.join(names)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise BenchError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            values = [float(field) for field in fields[1 if text_first else 0:]]
+        except ValueError:
+            raise BenchError(f"{path}:{number}: unreadable value") from None
+        rows.append(([fields[0]] if text_first else []) + values)
+    if not rows:
+        raise BenchError(f"{path}: no rows")
+    return rows
+
+
+def ripple_figures(place):
+    """Output time error peak to peak, quiet and with ripple, and the detector's own jitter."""
+    rows = read_columns(place / "ripple.txt", ["phase", "time_ns", "follow_ns", "pd_error_ps"],
+                        text_first=True)
+    parts = {}
+    for phase in ("quiet", "ripple"):
+        chosen = np.array([row[1:] for row in rows if row[0] == phase])
+        if chosen.shape[0] < 2:
+            raise BenchError(f"ripple table holds no {phase} samples")
+        parts[phase] = chosen
+    return {"quiet_pp_ps": transfer.peak_to_peak(parts["quiet"][:, 1]) * 1e3,
+            "ripple_pp_ps": transfer.peak_to_peak(parts["ripple"][:, 1]) * 1e3,
+            "own_rms_ps": float(np.std(parts["quiet"][:, 2]))}
+
+
+def bandwidth_figure(place):
+    rows = read_columns(place / "transfer.txt", ["tone_hz", "time_ns", "shift_ps", "follow_ps"])
+    rows = np.array(rows)
+    rows[:, 1] *= 1e-9
+    gains = transfer.transfer_gains(rows)
+    return transfer.bandwidth(gains), gains
+
+
+def model_runs(rundir, corner, jobs, log):
+    folder = pathlib.Path(rundir).resolve() / "model"
+    image = compile_model(folder)
+    figures = {}
+
+    # quiet lock and 2 mV of ripple at x14, no detector noise
+    place, _ = model_run(image, folder, "ripple", corner,
+                         ["+case=ripple", "+ratio=14", f"+limit={COLD_LIMIT}",
+                          f"+ripple_v={RIPPLE_MODEL}", f"+samples={RIPPLE_SAMPLES}"])
+    ripple = ripple_figures(place)
+    sigma = ripple["own_rms_ps"]
+    if not sigma > 0:
+        raise BenchError("the locked model shows no phase error at the detector")
+    log(f"model x14: output time error {ripple['quiet_pp_ps']:.2f} ps pp locked, "
+        f"{ripple['ripple_pp_ps']:.2f} ps pp with {RIPPLE_MODEL * 1e3:.0f} mV at 100 MHz; "
+        f"phase error at the detector {sigma:.3f} ps rms, used as the detector noise")
+    figures["supply_jitter_pp_ps"] = ripple["ripple_pp_ps"]
+
+    # cold starts and jitter transfer, with the detector noise
+    noise = f"+noise_ps={sigma:.4f}"
+    jobs_list = []
+    for ratio in RATIOS:
+        for index, (phase, delay) in enumerate(COLD_STARTS):
+            seed = 1 + len(jobs_list)
+            jobs_list.append((f"cold_x{ratio}_{index}", ["+case=cold", f"+ratio={ratio}",
+                              f"+phase={phase}", f"+release={delay}", f"+seed={seed}",
+                              f"+limit={COLD_LIMIT}", noise]))
+    for ratio in RATIOS:
+        jobs_list.append((f"transfer_x{ratio}", ["+case=transfer", f"+ratio={ratio}",
+                          f"+limit={COLD_LIMIT}", noise, f"+amplitude_ps={sigma / 2:.4f}",
+                          f"+tone_low={TONE_LOW:g}", f"+tones={TONES}", "+seed=101"]))
+    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
+        done = dict(zip([tag for tag, _ in jobs_list],
+                        pool.map(lambda job: model_run(image, folder, job[0], corner, job[1]),
+                                 jobs_list)))
+
+    worst = 0.0
+    for tag, (_, found) in done.items():
+        if not tag.startswith("cold"):
+            continue
+        if found.get("settled") != 1.0:
+            bound = COLD_LIMIT * REF_PERIOD * 1e6
+            log(f"{tag}: no settled lock within {COLD_LIMIT} cycles, lock time taken as "
+                f"{bound:.1f} us")
+            worst = max(worst, bound)
+            continue
+        log(f"{tag}: settled lock after {found['lock_time_us']:.3f} us, first div edge "
+            f"{found['alignment_ns']:+.3f} ns from a reference edge")
+        worst = max(worst, found["lock_time_us"])
+    figures["lock_time_us"] = worst
+
+    widths = []
+    for ratio in RATIOS:
+        place, found = done[f"transfer_x{ratio}"]
+        if found.get("settled") != 1.0:
+            raise BenchError(f"transfer_x{ratio}: the model did not lock")
+        width, gains = bandwidth_figure(place)
+        widths.append(width)
+        log(f"x{ratio} jitter transfer: " + ", ".join(f"{tone / 1e6:g} MHz {gain:.3f}"
+                                                      for tone, gain in gains)
+            + f"; -3 dB at {width / 1e6:.2f} MHz")
+    figures["bandwidth_mhz"] = max(widths) / 1e6
+    figures["bandwidth_low_mhz"] = min(widths) / 1e6
+    figures["detector_noise_ps"] = sigma
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+RATIO = {"tt": 14, "ss": 16, "ss_cold": 16, "ff": 12, "ff_hot": 12}
+
+SOURCE = {
+    "lock_time_us":          "model, worst of 12 cold starts at 12, 14 and 16",
+    "supply_jitter_pp_ps":   "model, output time error with 2 mV at 100 MHz, locked at 14",
+    "bandwidth_mhz":         "model, jitter transfer -3 dB, largest of 12, 14 and 16",
+    "bandwidth_low_mhz":     "model, jitter transfer -3 dB, smallest of 12, 14 and 16",
+    "detector_noise_ps":     "model, rms phase error at the detector of the quiet lock",
+    "supply_sensitivity_dc": "DCO stepped and static runs, schematic",
+    "supply_sensitivity_100mhz": "DCO ripple run, schematic",
+    "temperature_coefficient_pct_per_c": "DCO static runs, schematic",
+    "detector_offset_ps":    "detector run, schematic",
+    "fit_error_max_pct":     "held-out DCO codes, model against schematic",
+    "cpu_minutes":           "every ngspice process of the bench",
+    "model_cpu_minutes":     "iverilog and vvp",
+}
+
+
+def run(args, log=None):
+    log = log or (lambda text: print(f"# {text}", flush=True))
+    rundir, corner, condition = setup(args.corner, args.dir or ROOT / "build" / "model" / args.corner)
+    ratio = RATIO.get(corner, 14)
+    log(f"corner {corner}, vdd {condition['vdd']} V, {condition['temp']:g} C")
+
+    start = children_cpu()
+    runs = block_runs(rundir, condition, ratio, args.jobs, log)
+    spice_cpu = children_cpu() - start
+    fit, checks = fit_runs(rundir, corner, condition, runs, log)
+
+    start = children_cpu()
+    figures = model_runs(rundir, corner, args.jobs, log)
+    model_cpu = children_cpu() - start
+
+    figures["supply_sensitivity_dc"] = runs["supply_dc"]
+    figures["supply_sensitivity_100mhz"] = runs["supply_ac"]
+    figures["temperature_coefficient_pct_per_c"] = runs["tempco"] * 100
+    figures["detector_offset_ps"] = runs["offset_ps"]
+    figures["fit_error_max_pct"] = max(abs(check[-1]) for check in checks)
+    figures["cpu_minutes"] = spice_cpu / 60
+    figures["model_cpu_minutes"] = model_cpu / 60
+    log(f"{'figure':<34} {'value':>9}  run")
+    for key, value in figures.items():
+        log(f"{key:<34} {value:>9.4g}  {SOURCE[key]}")
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice processes side by side")
+    args = parser.parse_args(argv)
+    try:
+        return run(args)
+    except (BenchError, fit_blocks.FitError, RuntimeError, ValueError, OSError) as error:
+        print(f"model bench error: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,83 @@
+# ==============================================================================
+# transfer.py         Jitter transfer, bandwidth and time error of the model
+# ==============================================================================
+import math
+
+import numpy as np
+
+HALF_POWER = 1.0 / math.sqrt(2.0)
+
+
+def _series(name, values, size=None):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise ValueError(f"{name} must hold two or more samples")
+    if size is not None and values.size != size:
+        raise ValueError(f"{name} holds {values.size} samples, expected {size}")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{name} holds a non-finite sample")
+    return values
+
+
+def peak_to_peak(values):
+    """Largest less smallest sample."""
+    values = _series("values", values)
+    return float(values.max() - values.min())
+
+
+def tone_phasor(time, values, tone_hz):
+    """Complex amplitude of one tone, fitted with a mean and a slow drift.
+
+    time in seconds. A signal a sin(2 pi f t) returns a, and a cos returns
+    j a, so the ratio of two phasors is a transfer gain with its phase.
+    """
+    time = _series("time", time)
+    values = _series("values", values, time.size)
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must increase")
+    if not tone_hz > 0:
+        raise ValueError("the tone must be a positive frequency")
+    if (time[-1] - time[0]) * tone_hz < 1.0:
+        raise ValueError("the samples must span at least one period of the tone")
+    angle = 2 * np.pi * tone_hz * time
+    centre = time - time.mean()
+    basis = np.column_stack([np.ones_like(time), centre, np.sin(angle), np.cos(angle)])
+    coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return complex(coefficients[2], coefficients[3])
+
+
+def transfer_gains(rows):
+    """|H| at each tone from rows of (tone_hz, time_s, input, output)."""
+    rows = np.asarray(rows, dtype=float)
+    if rows.ndim != 2 or rows.shape[1] != 4 or rows.shape[0] < 2:
+        raise ValueError("transfer rows must be (tone, time, input, output)")
+    if not np.all(np.isfinite(rows)):
+        raise ValueError("transfer rows hold a non-finite value")
+    result = []
+    for tone in np.unique(rows[:, 0]):
+        part = rows[rows[:, 0] == tone]
+        source = tone_phasor(part[:, 1], part[:, 2], tone)
+        if abs(source) == 0:
+            raise ValueError(f"no input modulation at {tone:g} Hz")
+        result.append((float(tone), abs(tone_phasor(part[:, 1], part[:, 3], tone) / source)))
+    return result
+
+
+def bandwidth(gains):
+    """Tone where |H| first falls through 1/sqrt(2), interpolated in log frequency.
+
+    gains is a list of (tone_hz, |H|). The lowest tone must pass the input,
+    and the crossing must lie inside the tones.
+    """
+    gains = sorted((float(tone), float(gain)) for tone, gain in gains)
+    if len(gains) < 2:
+        raise ValueError("two or more tones are needed")
+    if any(not math.isfinite(gain) or gain < 0 or tone <= 0 for tone, gain in gains):
+        raise ValueError("tones and gains must be positive and finite")
+    if gains[0][1] < HALF_POWER:
+        raise ValueError(f"the lowest tone ({gains[0][0]:g} Hz) already lies beyond the bandwidth")
+    for (f1, g1), (f2, g2) in zip(gains, gains[1:]):
+        if g1 >= HALF_POWER > g2:
+            share = (math.log(g1) - math.log(HALF_POWER)) / (math.log(g1) - math.log(g2))
+            return math.exp(math.log(f1) + share * (math.log(f2) - math.log(f1)))
+    raise ValueError(f"the gain stays above 1/sqrt(2) up to {gains[-1][0]:g} Hz")

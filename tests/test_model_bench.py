@@ -1,0 +1,98 @@
+# ==============================================================================
+# test_model_bench.py Tests of the model bench's readers and measurements
+# ==============================================================================
+import pathlib
+import shutil
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches" / "model"))
+import model  # noqa: E402
+
+
+def result_text(name):
+    return (CASES / name).read_text()
+
+
+# ------------------------------------------------------------------------------
+# Model run output
+# ------------------------------------------------------------------------------
+def test_results_read():
+    found = model.parse_results(result_text("model_result_good.txt"), 0, "cold")
+    assert found["lock_time_us"] == pytest.approx(6.749)
+    assert found["settled"] == 1.0
+
+
+@pytest.mark.parametrize("name, words", [
+    ("model_result_garbled.txt", "unparsed"),
+    ("model_result_unfinished.txt", "did not finish"),
+    ("model_result_assert.txt", "assertion"),
+])
+def test_bad_results_fail(name, words):
+    with pytest.raises(model.BenchError, match=words):
+        model.parse_results(result_text(name), 0, "cold")
+
+
+def test_simulator_exit_fails():
+    with pytest.raises(model.BenchError, match="exited 1"):
+        model.parse_results(result_text("model_result_good.txt"), 1, "cold")
+
+
+# ------------------------------------------------------------------------------
+# Ripple table
+# ------------------------------------------------------------------------------
+def test_ripple_figures(tmp_path):
+    shutil.copy(CASES / "model_ripple_good.txt", tmp_path / "ripple.txt")
+    found = model.ripple_figures(tmp_path)
+    assert found["quiet_pp_ps"] == pytest.approx(2.0)
+    assert found["ripple_pp_ps"] == pytest.approx(4.0, rel=0.02)
+    assert found["own_rms_ps"] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("name, words", [
+    ("model_ripple_ragged.txt", "fields"),
+    ("model_ripple_quiet_only.txt", "no ripple samples"),
+])
+def test_bad_ripple_tables_fail(tmp_path, name, words):
+    shutil.copy(CASES / name, tmp_path / "ripple.txt")
+    with pytest.raises(model.BenchError, match=words):
+        model.ripple_figures(tmp_path)
+
+
+def test_missing_ripple_table_fails(tmp_path):
+    with pytest.raises(OSError):
+        model.ripple_figures(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Decks and ring measurements
+# ------------------------------------------------------------------------------
+def test_fine_lines_driven_through_the_latch_resistance():
+    text = "Ven3 en3 0 PWL(0 0 1e-9 0.7)\nVenb3 enb3 0 PWL(0 0.7)\nVbias0 bias0 0 PWL(0 0)\n"
+    lines = model.drive_fine(text).splitlines()
+    assert "Ven3 en3_drive 0 PWL(0 0 1e-9 0.7)" in lines
+    assert f"Ren3 en3_drive en3 {model.fine.DRIVE}" in lines
+    assert f"Renb3 enb3_drive enb3 {model.fine.DRIVE}" in lines
+    assert "Vbias0 bias0 0 PWL(0 0)" in lines
+
+
+@pytest.mark.parametrize("lag", [92.0, 87.5])
+def test_quadrature_lag(lag):
+    period = 1 / 3.5e9
+    time = np.linspace(0, 10 * period, 20001)
+    data = {"time": time, "v(vring)": np.full_like(time, 0.4),
+            "v(p0)": 0.2 + 0.2 * np.sin(2 * np.pi * time / period),
+            "v(p2)": 0.2 + 0.2 * np.sin(2 * np.pi * time / period - np.radians(lag))}
+    assert model.quadrature_lag(data, 2 * period, 9 * period) == pytest.approx(lag, abs=0.05)
+
+
+def test_nearest_bias():
+    power = {"scale": 1e9, "base": 7.0, "alpha": 0.6}
+    chosen = model.nearest_bias(power, 0.8)
+    middle = lambda code: 2 / (1 / (1e9 * (7 + code) ** 0.6) + 1 / (0.8e9 * (7 + code) ** 0.6))
+    best = min(range(16), key=lambda code: abs(np.log(middle(code) / model.TARGET)))
+    assert chosen == best

@@ -1,0 +1,82 @@
+# ==============================================================================
+# test_transfer.py    Tests of the jitter transfer and bandwidth measurement
+# ==============================================================================
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from measure import transfer  # noqa: E402
+
+PERIOD = 4e-9
+
+
+def first_order(tone, corner):
+    return 1 / complex(1, tone / corner)
+
+
+def rows_for(response, tones, amplitude=1e-12, cycles=4096):
+    rows = []
+    for tone in tones:
+        time = np.arange(cycles) * PERIOD
+        gain = response(tone)
+        source = amplitude * np.sin(2 * np.pi * tone * time)
+        output = amplitude * abs(gain) * np.sin(2 * np.pi * tone * time + np.angle(gain)) + 3e-12
+        rows += [(tone, t, x, y) for t, x, y in zip(time, source, output)]
+    return np.array(rows)
+
+
+def test_phasor_of_sine_and_cosine():
+    time = np.arange(1000) * PERIOD
+    tone = 1e6
+    assert transfer.tone_phasor(time, 2.0 * np.sin(2 * np.pi * tone * time), tone) == pytest.approx(2.0)
+    found = transfer.tone_phasor(time, 2.0 * np.cos(2 * np.pi * tone * time) + 5.0, tone)
+    assert found.real == pytest.approx(0.0, abs=1e-9)
+    assert found.imag == pytest.approx(2.0)
+
+
+def test_first_order_bandwidth_recovered():
+    tones = [0.25e6 * 2 ** k for k in range(9)]
+    gains = transfer.transfer_gains(rows_for(lambda f: first_order(f, 5e6), tones))
+    assert dict(gains)[4e6] == pytest.approx(abs(first_order(4e6, 5e6)), rel=1e-6)
+    width = transfer.bandwidth(gains)
+    assert width == pytest.approx(5e6, rel=0.1)
+    assert transfer.bandwidth(list(reversed(gains))) == width
+
+
+def test_peaking_crosses_once_on_the_way_down():
+    gains = [(1e6, 1.0), (2e6, 1.3), (4e6, 1.2), (8e6, 0.5), (16e6, 0.2)]
+    width = transfer.bandwidth(gains)
+    assert 4e6 < width < 8e6
+
+
+@pytest.mark.parametrize("gains, words", [
+    ([(1e6, 0.5), (2e6, 0.2)], "already lies beyond"),
+    ([(1e6, 1.0), (2e6, 0.9)], "stays above"),
+    ([(1e6, float("nan")), (2e6, 0.2)], "finite"),
+    ([(1e6, 1.0)], "two or more"),
+])
+def test_bandwidth_refuses_bad_sweeps(gains, words):
+    with pytest.raises(ValueError, match=words):
+        transfer.bandwidth(gains)
+
+
+def test_garbled_rows_fail():
+    with pytest.raises(ValueError):
+        transfer.transfer_gains(np.zeros((10, 3)))
+    rows = rows_for(lambda f: 1.0, [1e6])
+    rows[5, 3] = np.nan
+    with pytest.raises(ValueError, match="non-finite"):
+        transfer.transfer_gains(rows)
+
+
+def test_peak_to_peak():
+    assert transfer.peak_to_peak([1.0, -2.5, 0.5]) == pytest.approx(3.5)
+    assert transfer.peak_to_peak([-2.5, 1.0]) == pytest.approx(3.5)
+    with pytest.raises(ValueError):
+        transfer.peak_to_peak([1.0])
+    with pytest.raises(ValueError):
+        transfer.peak_to_peak([1.0, math.inf])
