@@ -81,3 +81,18 @@ def bandwidth(gains):
             share = (math.log(g1) - math.log(HALF_POWER)) / (math.log(g1) - math.log(g2))
             return math.exp(math.log(f1) + share * (math.log(f2) - math.log(f1)))
     raise ValueError(f"the gain stays above 1/sqrt(2) up to {gains[-1][0]:g} Hz")
+
+
+def zero_crossing(errors):
+    """Cycles from the first error to its first change of sign, interpolated.
+
+    errors is one phase error a reference cycle, the first at cycle 0.
+    """
+    errors = _series("errors", errors)
+    if errors[0] == 0:
+        raise ValueError("the first error is zero, so there is no step to correct")
+    sign = np.sign(errors[0])
+    for k in range(1, errors.size):
+        if np.sign(errors[k]) != sign:
+            return float(k - 1 + errors[k - 1] / (errors[k - 1] - errors[k]))
+    raise ValueError(f"the error keeps its sign over {errors.size} cycles")

@@ -80,3 +80,23 @@ def test_peak_to_peak():
         transfer.peak_to_peak([1.0])
     with pytest.raises(ValueError):
         transfer.peak_to_peak([1.0, math.inf])
+
+
+# ------------------------------------------------------------------------------
+# Correction time
+# ------------------------------------------------------------------------------
+def test_zero_crossing_of_either_sign():
+    assert transfer.zero_crossing([20.0, 15.0, 10.0, 5.0, -5.0, 3.0]) == pytest.approx(3.5)
+    assert transfer.zero_crossing([-20.0, -10.0, 10.0]) == pytest.approx(1.5)
+    assert transfer.zero_crossing([20.0, 0.0, -1.0]) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("errors, words", [
+    ([20.0, 10.0, 5.0], "keeps its sign"),
+    ([0.0, 1.0], "no step"),
+    ([20.0, float("nan"), -1.0], "non-finite"),
+    ([20.0], "two or more"),
+])
+def test_zero_crossing_refuses(errors, words):
+    with pytest.raises(ValueError, match=words):
+        transfer.zero_crossing(errors)

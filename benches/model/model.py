@@ -42,6 +42,8 @@ FIRST         = 3.0e-9                   # bias run from the operating point
 NOMINAL       = 4.0e-9                   # static runs and the stepped run's first segment
 SEGMENT       = 1.5e-9                   # after a code step, fine flips included
 WINDOW        = 1.0e-9                   # measured at each segment's end
+SLOW_SEGMENT  = (2.5e-9, 2.0e-9)         # slowest band, down to 1.5 GHz at ss_cold
+STATIC_WINDOW = 2.0e-9
 TARGET        = 3.5e9
 MID_CODES     = (16, 32)                 # medium and fine of the sensitivity runs
 HELD_MEDIUM   = (11, 26)
@@ -126,8 +128,9 @@ def drive_fine(text):
     return "\n".join(lines) + "\n"
 
 
-def segment(bias, medium, fine_code, length, trim=16):
-    return {"bias": bias, "medium": medium, "fine": fine_code, "trim": trim, "length": length}
+def segment(bias, medium, fine_code, length, trim=16, window=WINDOW):
+    return {"bias": bias, "medium": medium, "fine": fine_code, "trim": trim, "length": length,
+            "window": window}
 
 
 def dco_run(rundir, tag, schedule, vdd, vectors="v(p1) v(vring)", supply=None, header=None):
@@ -147,7 +150,7 @@ def with_temp(rundir, temp):
 
 def bias_run(rundir, vdd, bias):
     """Fastest band of a bias code, and its slowest as a held-out check."""
-    schedule = [segment(bias, 0, 0, FIRST), segment(bias, 31, 64, SEGMENT)]
+    schedule = [segment(bias, 0, 0, FIRST), segment(bias, 31, 64, *SLOW_SEGMENT)]
     _, _, found = dco_run(rundir, f"bias{bias}", schedule, vdd)
     return bias, found
 
@@ -190,7 +193,7 @@ def stepped_run(rundir, vdd, bias):
 
 
 def static_run(rundir, tag, codes, vdd, header=None):
-    schedule = [segment(*codes, NOMINAL)]
+    schedule = [segment(*codes, NOMINAL, window=STATIC_WINDOW)]
     return dco_run(rundir, tag, schedule, vdd, header=header)[2][0]
 
 
@@ -603,6 +606,31 @@ def model_runs(rundir, corner, jobs, log):
     figures["bandwidth_low_mhz"] = min(widths) / 1e6
     figures["detector_noise_ps"] = sigma
     return figures
+
+
+def step_response(rundir, corner, ratio, codes, fine_code, error_lsb, step_ps=20.0,
+                  acquire=32, count=60, tag="step"):
+    """Lags (ps) a cycle after a warm start from given codes with the divider step_ps late.
+
+    The loop bench compares this with its transistor run, started from the
+    same codes, frequency error and phase error. The model must be compiled
+    in rundir/model first (compile_model).
+    """
+    folder = pathlib.Path(rundir).resolve() / "model"
+    image = folder / "model_tb.vvp"
+    if not image.exists():
+        raise BenchError(f"{image} is not built")
+    _, found = model_run(image, folder, tag, corner,
+                         ["+case=step", f"+ratio={ratio}", f"+bias={codes['bias']}",
+                          f"+medium={codes['medium']}", f"+fine={fine_code:.4f}",
+                          f"+error_lsb={error_lsb:.4f}", f"+step_ps={step_ps:g}",
+                          f"+acquire={acquire}", f"+cycles={count}", f"+limit={COLD_LIMIT}"])
+    if found.get("settled") != 1.0:
+        raise BenchError(f"{tag}: the model did not lock before the step")
+    lags = [found.get(f"lag_{k}") for k in range(count)]
+    if any(value is None for value in lags):
+        raise BenchError(f"{tag}: {lags.count(None)} of {count} cycles missing")
+    return lags, transfer.zero_crossing(lags)
 
 
 # ------------------------------------------------------------------------------

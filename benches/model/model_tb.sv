@@ -8,8 +8,14 @@ module model_tb;
   localparam real REF_PERIOD = 4.0;
   localparam real REF_START  = 0.5;
 
-  localparam logic [3:0] MODE   = 4'h0;
-  localparam logic [3:0] STATUS = 4'h8;
+  localparam logic [3:0] MODE     = 4'h0;
+  localparam logic [3:0] GAIN     = 4'h1;
+  localparam logic [3:0] OVR_BAND = 4'h2;
+  localparam logic [3:0] OVR_FINE = 4'h3;
+  localparam logic [3:0] OVR_FRAC = 4'h4;
+  localparam logic [3:0] OVR_TRIM = 4'h5;
+  localparam logic [3:0] WARM     = 4'h6;
+  localparam logic [3:0] STATUS   = 4'h8;
 
   localparam int STEP_TRACK = 4;
   localparam int STEP_TRIM  = 5;
@@ -49,6 +55,7 @@ module model_tb;
   real modulation_ps = 0.0;
   real modulation_hz = 1.0e6;
   real shift_ns      = 0.0;
+  real offset_ns     = 0.0;
   longint ref_edges  = 0;
 
   initial begin
@@ -57,7 +64,7 @@ module model_tb;
     forever begin
       ideal    = REF_START + ref_edges * REF_PERIOD;
       shift_ns = modulation_ps * 1.0e-3 * $sin(2.0 * 3.14159265358979 * modulation_hz * ideal * 1.0e-9);
-      #(ideal + shift_ns - $realtime);
+      #(ideal + shift_ns + offset_ns - $realtime);
       ref_in = 1'b1;
       #(REF_PERIOD / 2.0);
       ref_in = 1'b0;
@@ -84,14 +91,18 @@ module model_tb;
     repeat (count) @(posedge model.ref_clk);
   endtask
 
-  task automatic set_mode(input int ratio);
+  task automatic write_reg(input logic [3:0] address, input logic [15:0] data);
     @(negedge model.ref_clk);
     reg_write = 1'b1;
-    reg_addr  = MODE;
-    reg_wdata = 16'((ratio - 12) / 2);
+    reg_addr  = address;
+    reg_wdata = data;
     @(negedge model.ref_clk);
     reg_write = 1'b0;
     reg_addr  = STATUS;
+  endtask
+
+  task automatic set_mode(input int ratio);
+    write_reg(MODE, 16'((ratio - 12) / 2));
   endtask
 
   // ---------------------------------------------------------------------------
@@ -248,6 +259,76 @@ module model_tb;
     $display("result tones %0d", tones);
   endtask
 
+  // Warm start from given codes without a divider restart, as the loop
+  // bench's transistor run does, with the DCO scaled so that the preset runs
+  // at the given error and the reference moved so that div lags by step_ps.
+  // Each lag is t_div - t_ref, the sign of the loop bench.
+  task automatic case_step();
+    bit     settled;
+    real    lock_us;
+    int     bias;
+    int     medium_code;
+    real    fine;
+    real    error_lsb;
+    real    step_ps;
+    int     acquire;
+    int     count;
+    int     whole;
+    real    lower;
+    real    upper;
+    real    preset_hz;
+    real    target_hz;
+
+    if (!$value$plusargs("bias=%d", bias)) bias = 0;
+    if (!$value$plusargs("medium=%d", medium_code)) medium_code = 0;
+    if (!$value$plusargs("fine=%f", fine)) fine = 32.0;
+    if (!$value$plusargs("error_lsb=%f", error_lsb)) error_lsb = 0.0;
+    if (!$value$plusargs("step_ps=%f", step_ps)) step_ps = 20.0;
+    if (!$value$plusargs("acquire=%d", acquire)) acquire = 32;
+    if (!$value$plusargs("cycles=%d", count)) count = 60;
+
+    cold_start(ratio, start_phase, release_delay, limit, settled, lock_us);
+    if (!settled) begin
+      $display("result settled 0");
+      return;
+    end
+    $display("result settled 1");
+    cycles(256);
+    $display("result locked_bias %0d", model.bias);
+    $display("result locked_medium %0d", model.medium_code);
+    $display("result locked_fine %0d", $countones(model.fine_en));
+
+    whole     = int'($floor(fine));
+    lower     = model.dco.frequency(bias, medium_code, whole, 16, vdd, temp);
+    upper     = model.dco.frequency(bias, medium_code, whole + 1, 16, vdd, temp);
+    preset_hz = lower + (upper - lower) * (fine - whole);
+    target_hz = ratio * 1.0e9 / REF_PERIOD;
+
+    write_reg(OVR_BAND, 16'((medium_code << 4) | bias));
+    write_reg(OVR_FINE, 16'(whole));
+    write_reg(OVR_FRAC, 16'(int'($floor((fine - whole) * 4096.0))));
+    write_reg(OVR_TRIM, 16'd16);
+    write_reg(GAIN, 16'h0001 | (16'd6 << 3));
+
+    @(negedge model.ref_clk);
+    reg_write = 1'b1;
+    reg_addr  = WARM;
+    reg_wdata = 16'h8000 | 16'(acquire);
+    offset_ns = offset_ns - step_ps * 1.0e-3;
+    for (int n = 0; n < 8 && step_now != STEP_ACQ; n++) @(posedge model.ref_clk);
+    model.dco.set_speed(model.dco.speed_scale * target_hz * (1.0 + error_lsb * (lower - upper) / target_hz)
+                        / preset_hz);
+    @(negedge model.ref_clk);
+    reg_write = 1'b0;
+    reg_addr  = STATUS;
+
+    for (int k = 0; k < count; k++) begin
+      @(posedge model.ref_clk);
+      #0.5;
+      $display("result lag_%0d %0.4f", k, -model.pd.phase_error_ps);
+    end
+  endtask
+
   initial begin
     if (!$value$plusargs("case=%s", which)) which = "none";
     if (!$value$plusargs("corner=%s", corner)) corner = "tt";
@@ -271,6 +352,7 @@ module model_tb;
     if      (which == "cold")     case_cold();
     else if (which == "ripple")   case_ripple();
     else if (which == "transfer") case_transfer();
+    else if (which == "step")     case_step();
     else $display("result unknown_case 1");
 
     $display("result assertions %0d", model.assertion_failures());
