@@ -350,9 +350,9 @@ def block_runs(rundir, condition, ratio, jobs, log):
     vdd, temp = condition["vdd"], condition["temp"]
     runs = {}
     with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
-        detecting = pool.submit(detector_run, rundir, vdd, ratio)
         biases = [pool.submit(bias_run, rundir, vdd, code)
                   for code in fit_blocks.BIAS_BITS + HELD_BIAS]
+        detecting = pool.submit(detector_run, rundir, vdd, ratio)
         dividing = [pool.submit(divider_run, rundir, vdd, each) for each in RATIOS]
 
         bias_table = dict(future.result() for future in biases)
@@ -371,13 +371,14 @@ def block_runs(rundir, condition, ratio, jobs, log):
         hot = min(100.0, temp + TEMP_STEP)
         stepping = pool.submit(stepped_run, rundir, vdd, chosen)
         rippling = pool.submit(ripple_run, rundir, codes, vdd)
+
+        # static runs share one deck form, so their step control matches
         held = pool.submit(static_run, rundir, "nominal", codes, vdd)
         raised = pool.submit(static_run, rundir, "supply_up", codes, vdd + SUPPLY_STEP)
         heated = {point: pool.submit(static_run, rundir, f"temp{point:g}", codes, vdd,
                                      with_temp(rundir, point))
                   for point in (cold, hot) if point != temp}
 
-        # static runs share one deck form, so their step control matches
         stepped, lags = stepping.result()
         nominal = held.result()
         at_temp = {point: future.result() for point, future in heated.items()}
@@ -599,6 +600,11 @@ def model_runs(rundir, corner, jobs, log):
             raise BenchError(f"transfer_x{ratio}: the model did not lock")
         width, gains = bandwidth_figure(place)
         widths.append(width)
+
+        # the loop response that the jitter budget shapes its noise with
+        with open(folder / f"transfer_x{ratio}.csv", "w") as handle:
+            handle.write("frequency_hz,magnitude\n")
+            handle.writelines(f"{tone:.6e},{gain:.6f}\n" for tone, gain in gains)
         log(f"x{ratio} jitter transfer: " + ", ".join(f"{tone / 1e6:g} MHz {gain:.3f}"
                                                       for tone, gain in gains)
             + f"; -3 dB at {width / 1e6:.2f} MHz")
