@@ -559,6 +559,7 @@ def model_runs(rundir, corner, jobs, log):
         f"{ripple['ripple_pp_ps']:.2f} ps pp with {RIPPLE_MODEL * 1e3:.0f} mV at 100 MHz; "
         f"phase error at the detector {sigma:.3f} ps rms, used as the detector noise")
     figures["supply_jitter_pp_ps"] = ripple["ripple_pp_ps"]
+    figures["locked_jitter_pp_ps"] = ripple["quiet_pp_ps"]
 
     # cold starts and jitter transfer, with the detector noise
     noise = f"+noise_ps={sigma:.4f}"
@@ -647,6 +648,7 @@ RATIO = {"tt": 14, "ss": 16, "ss_cold": 16, "ff": 12, "ff_hot": 12}
 SOURCE = {
     "lock_time_us":          "model, worst of 12 cold starts at 12, 14 and 16",
     "supply_jitter_pp_ps":   "model, output time error with 2 mV at 100 MHz, locked at 14",
+    "locked_jitter_pp_ps":   "model, output time error without ripple or noise, locked at 14",
     "bandwidth_mhz":         "model, jitter transfer -3 dB, largest of 12, 14 and 16",
     "bandwidth_low_mhz":     "model, jitter transfer -3 dB, smallest of 12, 14 and 16",
     "detector_noise_ps":     "model, rms phase error at the detector of the quiet lock",
