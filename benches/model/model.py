@@ -55,6 +55,7 @@ RIPPLE_PEAK   = 0.010                    # V, measured; the model is fed 2 mV
 RIPPLE_TONE   = 100e6
 RIPPLE_SETTLE = 3.0e-9
 RIPPLE_CYCLES = 1
+RIPPLE_TAIL   = 0.3e-9                   # so that the edges span a whole ripple period
 FINE_SOURCE   = re.compile(r"^V(enb?\d+) (enb?\d+) 0 (.*)$")
 TEMP_LINE     = re.compile(r"(?im)^\.temp\s+\S+\s*$")
 
@@ -199,7 +200,7 @@ def static_run(rundir, tag, codes, vdd, header=None):
 
 def ripple_run(rundir, codes, vdd):
     """Peak frequency deviation per volt of a 100 MHz ripple on vdd."""
-    stop = RIPPLE_SETTLE + RIPPLE_CYCLES / RIPPLE_TONE
+    stop = RIPPLE_SETTLE + RIPPLE_CYCLES / RIPPLE_TONE + RIPPLE_TAIL
     supply = f"Vdd avdd 0 SIN({vdd:g} {RIPPLE_PEAK:g} {RIPPLE_TONE:g} {RIPPLE_SETTLE:.3e})\n"
     schedule = [segment(*codes, stop)]
     text, _, _ = deck.deck("model bench, ripple", schedule, vdd, "wave.txt", supply_lines=supply)
