@@ -29,8 +29,7 @@ module model_params;
   // Set by load; blocks wait on it before their first evaluation.
   event  loaded;
 
-  // String case items compare wrongly in Icarus, so the corner is picked by if.
-  // A model bench compiles with FITTED_PARAMS and finds fitted_params.svh,
+  // The model bench compiles with FITTED_PARAMS and finds fitted_params.svh,
   // written by its own block runs, in its run folder.
   task automatic load(input string corner);
 `ifdef FITTED_PARAMS
@@ -40,6 +39,7 @@ module model_params;
       $finish(1);
     end
 `else
+    // String case items compare wrongly in Icarus, so the corner is picked by if.
     if (corner == "tt") begin
 `include "params/tt.svh"
     end else if (corner == "ss") begin

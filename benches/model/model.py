@@ -62,7 +62,7 @@ TEMP_LINE     = re.compile(r"(?im)^\.temp\s+\S+\s*$")
 # divider chain at each ratio, restart released at four DCO phases
 RATIOS        = (12, 14, 16)
 PHASES        = 4
-TRIAL         = 3.0e-9
+TRIAL         = 3.5e-9                   # release to release, latency up to 2.45 ns at ss
 HOLD          = 0.6e-9
 TAIL          = 5.0e-9                   # after the last release, for the div high time
 RELEASE_FIRST = 1.0e-9
