@@ -55,7 +55,7 @@ RIPPLE_PEAK   = 0.010                    # V, measured; the model is fed 2 mV
 RIPPLE_TONE   = 100e6
 RIPPLE_SETTLE = 3.0e-9
 RIPPLE_CYCLES = 1
-RIPPLE_TAIL   = 0.3e-9                   # so that the edges span a whole ripple period
+RIPPLE_TAIL   = 1.0e-9                   # so that the edges span a whole ripple period
 FINE_SOURCE   = re.compile(r"^V(enb?\d+) (enb?\d+) 0 (.*)$")
 TEMP_LINE     = re.compile(r"(?im)^\.temp\s+\S+\s*$")
 
