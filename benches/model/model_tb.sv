@@ -1,0 +1,363 @@
+// ==============================================================================
+// model_tb.sv         Cold start, ripple and transfer runs of the model
+// ==============================================================================
+`timescale 1ns / 1fs
+
+module model_tb;
+
+  localparam real REF_PERIOD = 4.0;
+  localparam real REF_START  = 0.5;
+
+  localparam logic [3:0] MODE     = 4'h0;
+  localparam logic [3:0] GAIN     = 4'h1;
+  localparam logic [3:0] OVR_BAND = 4'h2;
+  localparam logic [3:0] OVR_FINE = 4'h3;
+  localparam logic [3:0] OVR_FRAC = 4'h4;
+  localparam logic [3:0] OVR_TRIM = 4'h5;
+  localparam logic [3:0] WARM     = 4'h6;
+  localparam logic [3:0] STATUS   = 4'h8;
+
+  localparam int STEP_TRACK = 4;
+  localparam int STEP_TRIM  = 5;
+  localparam int STEP_ACQ   = 3;
+
+  logic        ref_in    = 1'b0;
+  logic        rst_n     = 1'b1;
+  logic        reg_write = 1'b0;
+  logic [3:0]  reg_addr  = STATUS;
+  logic [15:0] reg_wdata = 16'd0;
+  logic [15:0] reg_rdata;
+  logic        lock;
+  logic        loss_of_lock;
+  logic        cal_fail;
+  real         vdd;
+  real         temp;
+
+  rhoquad_model model (
+    .ref_in       (ref_in),
+    .rst_n        (rst_n),
+    .reg_write    (reg_write),
+    .reg_addr     (reg_addr),
+    .reg_wdata    (reg_wdata),
+    .reg_rdata    (reg_rdata),
+    .lock         (lock),
+    .loss_of_lock (loss_of_lock),
+    .cal_fail     (cal_fail),
+    .vdd          (vdd),
+    .temp         (temp)
+  );
+
+  // ---------------------------------------------------------------------------
+  // Reference with optional phase modulation
+  // ---------------------------------------------------------------------------
+  // Edge k rises at REF_START + k T + x_k, and x_k follows the tone while
+  // modulation_ps is above zero.
+  real modulation_ps = 0.0;
+  real modulation_hz = 1.0e6;
+  real shift_ns      = 0.0;
+  real offset_ns     = 0.0;
+  longint ref_edges  = 0;
+
+  initial begin
+    real ideal;
+
+    forever begin
+      ideal    = REF_START + ref_edges * REF_PERIOD;
+      shift_ns = modulation_ps * 1.0e-3 * $sin(2.0 * 3.14159265358979 * modulation_hz * ideal * 1.0e-9);
+      #(ideal + shift_ns + offset_ns - $realtime);
+      ref_in = 1'b1;
+      #(REF_PERIOD / 2.0);
+      ref_in = 1'b0;
+      ref_edges++;
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Step history from STATUS
+  // ---------------------------------------------------------------------------
+  int  step_now   = 0;
+  int  trims_done = 0;
+  real released   = 0.0;
+
+  always @(posedge model.ref_clk) begin
+    #0.5;
+    if (reg_addr == STATUS && rst_n === 1'b1) begin
+      if (step_now == STEP_TRIM && int'(reg_rdata[7:4]) == STEP_ACQ) trims_done++;
+      step_now = int'(reg_rdata[7:4]);
+    end
+  end
+
+  task automatic cycles(input int count);
+    repeat (count) @(posedge model.ref_clk);
+  endtask
+
+  task automatic write_reg(input logic [3:0] address, input logic [15:0] data);
+    @(negedge model.ref_clk);
+    reg_write = 1'b1;
+    reg_addr  = address;
+    reg_wdata = data;
+    @(negedge model.ref_clk);
+    reg_write = 1'b0;
+    reg_addr  = STATUS;
+  endtask
+
+  task automatic set_mode(input int ratio);
+    write_reg(MODE, 16'((ratio - 12) / 2));
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Cold start to settled lock
+  // ---------------------------------------------------------------------------
+  // Settled is lock in the track step after the trim step has run.
+  task automatic cold_start(input int ratio, input real start_phase, input real release_delay,
+                            input int limit, output bit settled, output real lock_us);
+    model.dco.set_start(0, start_phase);
+    @(posedge model.ref_clk);
+    #0.3 rst_n = 1'b0;
+    cycles(3);
+    #(release_delay) rst_n = 1'b1;
+    released   = $realtime;
+    trims_done = 0;
+    step_now   = 0;
+    if (ratio != 14) begin
+      cycles(2);
+      set_mode(ratio);
+    end
+
+    settled = 1'b0;
+    lock_us = 0.0;
+    for (int n = 0; n < limit && !settled; n++) begin
+      cycles(1);
+      #1.0;
+      if (lock === 1'b1 && step_now == STEP_TRACK && trims_done > 0) begin
+        settled = 1'b1;
+        lock_us = ($realtime - released) * 1.0e-3;
+      end
+    end
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Output time error
+  // ---------------------------------------------------------------------------
+  // Reference time less DCO phase in reference time, so that a loop that
+  // follows the reference reads the reference's own shift.
+  function automatic real follow_ns(input int ratio);
+    real phase;
+
+    phase = model.phase_base + model.freq_hz * 1.0e-9 * ($realtime - model.phase_time);
+    return $realtime - phase * REF_PERIOD / ratio;
+  endfunction
+
+  // ---------------------------------------------------------------------------
+  // Cases
+  // ---------------------------------------------------------------------------
+  int    ratio;
+  real   start_phase;
+  real   release_delay;
+  real   noise_ps;
+  int    seed;
+  int    limit;
+  string which;
+  string corner;
+
+  task automatic case_cold();
+    bit  settled;
+    real lock_us;
+
+    cold_start(ratio, start_phase, release_delay, limit, settled, lock_us);
+    if (!settled) $display("result settled 0");
+    else begin
+      $display("result settled 1");
+      $display("result lock_time_us %0.4f", lock_us);
+      $display("result alignment_ns %0.4f", model.div.alignment_ns);
+    end
+  endtask
+
+  // Quiet lock, then 2 mV of 100 MHz on vdd with the DCO's 100 MHz
+  // sensitivity. The ripple holds its mean, so the DC gain is replaced for
+  // the whole span.
+  task automatic case_ripple();
+    bit     settled;
+    real    lock_us;
+    real    ripple_v;
+    real    nominal;
+    integer handle;
+    int     samples;
+
+    if (!$value$plusargs("ripple_v=%f", ripple_v)) ripple_v = 0.002;
+    if (!$value$plusargs("samples=%d", samples)) samples = 8000;
+    cold_start(ratio, start_phase, release_delay, limit, settled, lock_us);
+    if (!settled) begin
+      $display("result settled 0");
+      return;
+    end
+    $display("result settled 1");
+    cycles(256);
+
+    handle = $fopen("ripple.txt", "w");
+    $fdisplay(handle, "phase time_ns follow_ns pd_error_ps");
+    nominal = vdd;
+    for (int n = 0; n < samples; n++) begin
+      #0.125;
+      $fdisplay(handle, "quiet %0.4f %0.6f %0.4f", $realtime, follow_ns(ratio), model.pd.phase_error_ps);
+    end
+
+    model.params.supply_dc_per_v = model.params.supply_100mhz_per_v;
+    for (int n = 0; n < samples; n++) begin
+      #0.125;
+      vdd = nominal + ripple_v * $sin(2.0 * 3.14159265358979 * 0.1 * $realtime);
+      $fdisplay(handle, "ripple %0.4f %0.6f %0.4f", $realtime, follow_ns(ratio), model.pd.phase_error_ps);
+    end
+    $fclose(handle);
+    $display("result ripple_done 1");
+  endtask
+
+  // Reference phase modulated at each tone in turn, noise at the detector
+  task automatic case_transfer();
+    bit     settled;
+    real    lock_us;
+    real    amplitude_ps;
+    real    tone_hz;
+    integer handle;
+    int     tones;
+    int     settle;
+    int     span;
+
+    if (!$value$plusargs("amplitude_ps=%f", amplitude_ps)) amplitude_ps = 0.5;
+    cold_start(ratio, start_phase, release_delay, limit, settled, lock_us);
+    if (!settled) begin
+      $display("result settled 0");
+      return;
+    end
+    $display("result settled 1");
+    cycles(256);
+
+    handle = $fopen("transfer.txt", "w");
+    $fdisplay(handle, "tone_hz time_ns shift_ps follow_ps");
+    if (!$value$plusargs("tone_low=%f", tone_hz)) tone_hz = 0.25e6;
+    if (!$value$plusargs("tones=%d", tones)) tones = 9;
+    for (int k = 0; k < tones; k++) begin
+      modulation_hz = tone_hz;
+      modulation_ps = amplitude_ps;
+
+      // two tone periods or 256 cycles to settle, 16 periods or 4096 cycles measured
+      settle = $rtoi(2.0e9 / tone_hz / REF_PERIOD);
+      if (settle < 256) settle = 256;
+      span = $rtoi(16.0e9 / tone_hz / REF_PERIOD);
+      if (span < 4096) span = 4096;
+      @(posedge ref_in);
+      repeat (settle) @(posedge ref_in);
+      repeat (span) begin
+        @(posedge ref_in);
+        $fdisplay(handle, "%0.6e %0.4f %0.6f %0.6f", tone_hz, $realtime, shift_ns * 1.0e3,
+                  follow_ns(ratio) * 1.0e3);
+      end
+      tone_hz = 2.0 * tone_hz;
+    end
+    modulation_ps = 0.0;
+    $fclose(handle);
+    $display("result tones %0d", tones);
+  endtask
+
+  // Warm start from given codes without a divider restart, as the loop
+  // bench's transistor run does, with the DCO scaled so that the preset runs
+  // at the given error and the reference moved so that div lags by step_ps.
+  // Each lag is t_div - t_ref, the sign of the loop bench.
+  task automatic case_step();
+    bit     settled;
+    real    lock_us;
+    int     bias;
+    int     medium_code;
+    real    fine;
+    real    error_lsb;
+    real    step_ps;
+    int     acquire;
+    int     count;
+    int     whole;
+    real    lower;
+    real    upper;
+    real    preset_hz;
+    real    target_hz;
+
+    if (!$value$plusargs("bias=%d", bias)) bias = 0;
+    if (!$value$plusargs("medium=%d", medium_code)) medium_code = 0;
+    if (!$value$plusargs("fine=%f", fine)) fine = 32.0;
+    if (!$value$plusargs("error_lsb=%f", error_lsb)) error_lsb = 0.0;
+    if (!$value$plusargs("step_ps=%f", step_ps)) step_ps = 20.0;
+    if (!$value$plusargs("acquire=%d", acquire)) acquire = 32;
+    if (!$value$plusargs("cycles=%d", count)) count = 60;
+
+    cold_start(ratio, start_phase, release_delay, limit, settled, lock_us);
+    if (!settled) begin
+      $display("result settled 0");
+      return;
+    end
+    $display("result settled 1");
+    cycles(256);
+    $display("result locked_bias %0d", model.bias);
+    $display("result locked_medium %0d", model.medium_code);
+    $display("result locked_fine %0d", $countones(model.fine_en));
+
+    whole     = int'($floor(fine));
+    lower     = model.dco.frequency(bias, medium_code, whole, 16, vdd, temp);
+    upper     = model.dco.frequency(bias, medium_code, whole + 1, 16, vdd, temp);
+    preset_hz = lower + (upper - lower) * (fine - whole);
+    target_hz = ratio * 1.0e9 / REF_PERIOD;
+
+    write_reg(OVR_BAND, 16'((medium_code << 4) | bias));
+    write_reg(OVR_FINE, 16'(whole));
+    write_reg(OVR_FRAC, 16'(int'($floor((fine - whole) * 4096.0))));
+    write_reg(OVR_TRIM, 16'd16);
+    write_reg(GAIN, 16'h0001 | (16'd6 << 3));
+
+    @(negedge model.ref_clk);
+    reg_write = 1'b1;
+    reg_addr  = WARM;
+    reg_wdata = 16'h8000 | 16'(acquire);
+    offset_ns = offset_ns - step_ps * 1.0e-3;
+    for (int n = 0; n < 8 && step_now != STEP_ACQ; n++) @(posedge model.ref_clk);
+    model.dco.set_speed(model.dco.speed_scale * target_hz * (1.0 + error_lsb * (lower - upper) / target_hz)
+                        / preset_hz);
+    @(negedge model.ref_clk);
+    reg_write = 1'b0;
+    reg_addr  = STATUS;
+
+    for (int k = 0; k < count; k++) begin
+      @(posedge model.ref_clk);
+      #0.5;
+      $display("result lag_%0d %0.4f", k, -model.pd.phase_error_ps);
+    end
+  endtask
+
+  initial begin
+    if (!$value$plusargs("case=%s", which)) which = "none";
+    if (!$value$plusargs("corner=%s", corner)) corner = "tt";
+    if (!$value$plusargs("ratio=%d", ratio)) ratio = 14;
+    if (!$value$plusargs("phase=%f", start_phase)) start_phase = 0.0;
+    if (!$value$plusargs("release=%f", release_delay)) release_delay = 0.0;
+    if (!$value$plusargs("noise_ps=%f", noise_ps)) noise_ps = 0.0;
+    if (!$value$plusargs("seed=%d", seed)) seed = 1;
+    if (!$value$plusargs("limit=%d", limit)) limit = 5000;
+
+    #0.1 rst_n = 1'b0;
+    model.params.load(corner);
+    vdd  = model.params.vdd_nominal;
+    temp = model.params.temp_nominal;
+    model.pd.noise_ps      = noise_ps;
+    model.pd.seed          = seed;
+    model.qec.iq_error_deg = 2.3;
+    model.qec.offset_deg   = 0.8;
+    cycles(2);
+
+    if      (which == "cold")     case_cold();
+    else if (which == "ripple")   case_ripple();
+    else if (which == "transfer") case_transfer();
+    else if (which == "step")     case_step();
+    else $display("result unknown_case 1");
+
+    $display("result assertions %0d", model.assertion_failures());
+    $display("result done 1");
+    $finish(0);
+  end
+
+endmodule
