@@ -1,0 +1,124 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# duty.py             Untrimmed duty of the four phases over mismatch seeds
+# ==============================================================================
+"""Duty bench: duty of clk_i, clk_q, clk_ib and clk_qb with no trim, ten seeds.
+
+Under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in
+$SIGNOFF_DIR; standalone it builds the same files with --corner and --dir.
+"""
+import argparse
+import pathlib
+import sys
+
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+sys.path.insert(0, str(HERE.parent / "tuning"))
+sys.path.insert(0, str(HERE.parent.parent))
+import deck  # noqa: E402
+import mismatch_deck  # noqa: E402
+from measure import clock, segments, waves  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Bench settings
+# ------------------------------------------------------------------------------
+# Bias and medium codes nearest 3.5 GHz at fine 32, from the fine bench's
+# code search at each corner.
+CODES     = {"tt": (7, 20), "ss": (13, 15), "ss_cold": (12, 14),
+             "ff": (2, 16), "ff_hot": (2, 17)}
+FINE      = 32
+TRIM      = 16
+TARGET    = 3.5e9
+TOLERANCE = 0.04                  # a code table that misses by more is stale
+STOP      = 6.0e-9
+EARLY     = (2.5e-9, 4.0e-9)      # settling check
+WINDOW    = (4.0e-9, STOP)        # measured whole cycles
+PHASES    = ("clk_i", "clk_q", "clk_ib", "clk_qb")
+
+
+def seed_deck(top, subckts, schedule, vdd):
+    sources, _, total = deck.code_sources(schedule, vdd)
+    vectors = " ".join(f"v({name})" for name in PHASES) + " v(p1) v(vring)"
+    return (f"* Duty bench\n.include header.spice\n\nVdd avdd 0 {vdd:g}\n\n{sources}\n"
+            f"* oscillator and buffers, mismatched\n{top}\n{deck.kick_start()}\n"
+            f"{subckts}\n"
+            f".options method=trap\n"
+            f".tran {deck.MAX_STEP:.3e} {total:.6e} 0 {deck.MAX_STEP:.3e}\n"
+            f".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
+            f"wrdata duty.txt {vectors}\n.endc\n.end\n")
+
+
+def measure(folder, vdd):
+    data = waves.read_wrdata(pathlib.Path(folder) / "duty.txt")
+    frequency = segments.window_frequencies(data["time"], data["v(p1)"], data["v(vring)"] / 2,
+                                            [WINDOW])[0]
+    late, early = {}, {}
+    for name in PHASES:
+        wave = data[f"v({name})"]
+        late[name] = clock.duty_pct(data["time"], wave, vdd / 2, *WINDOW)
+        early[name] = clock.duty_pct(data["time"], wave, vdd / 2, *EARLY)
+    return frequency, late, early
+
+
+def run(args):
+    rundir, name, vdd, _ = deck.setup(args.corner, args.dir or
+                                      deck.sim.ROOT / "build" / "duty" / args.corner)
+    if name not in CODES:
+        raise SystemExit(f"no codes for corner {name!r}")
+    bias, medium = CODES[name]
+    cells = mismatch_deck.library(rundir)
+    sigma = mismatch_deck.sigma(rundir)
+    top = mismatch_deck.oscillator_lines()
+    schedule = [{"bias": bias, "medium": medium, "fine": FINE, "trim": TRIM, "length": STOP}]
+    print(f"# corner {name}, vdd {vdd} V, bias {bias}, medium {medium}, fine {FINE}, "
+          f"trim {TRIM}, vt sigma {sigma * 1e3:g} mV on one fin", flush=True)
+
+    def job(seed):
+        lines, subckts, table = mismatch_deck.mismatched(top, cells, seed, sigma)
+        folder, _ = deck.run(rundir, f"seed{seed}", seed_deck(lines, subckts, schedule, vdd))
+        (folder / "draws.csv").write_text(table)
+        return measure(folder, vdd)
+
+    results = mismatch_deck.side_by_side(job, args.seeds)
+
+    # per seed
+    lowest, highest, drift = {}, {}, 0.0
+    for seed, (frequency, late, early) in results.items():
+        if abs(frequency / TARGET - 1) > TOLERANCE:
+            raise SystemExit(f"seed {seed} runs at {frequency / 1e9:.4f} GHz, more than "
+                             f"{TOLERANCE:.0%} from {TARGET / 1e9:g} GHz: the code table is stale")
+        lowest[seed] = min(late.values())
+        highest[seed] = max(late.values())
+        drift = max(drift, max(abs(late[key] - early[key]) for key in PHASES))
+        print(f"# seed {seed:2d}: {frequency / 1e9:.4f} GHz, duty "
+              + " ".join(f"{key} {late[key]:.3f}" for key in PHASES) + " %", flush=True)
+
+    duty_min, seed_min = clock.worst(lowest, "min")
+    duty_max, seed_max = clock.worst(highest, "max")
+    results = {
+        "duty_min_pct": duty_min,
+        "duty_max_pct": duty_max,
+        "duty_min_seed": seed_min,
+        "duty_max_seed": seed_max,
+        "duty_drift_pct": drift,
+        "freq_ghz": results[args.seeds[0]][0] / 1e9,
+        "bias_code": bias,
+        "medium_code": medium,
+        "cpu_minutes": deck.child_cpu_seconds() / 60.0,
+    }
+    for key, value in results.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir")
+    parser.add_argument("--seeds", type=int, nargs="+", default=list(mismatch_deck.SEEDS))
+    args = parser.parse_args(argv)
+    return run(args)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

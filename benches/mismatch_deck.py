@@ -1,0 +1,57 @@
+# ==============================================================================
+# mismatch_deck.py    Oscillator decks with seeded device mismatch
+# ==============================================================================
+import concurrent.futures
+import os
+import pathlib
+import sys
+
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent))
+sys.path.insert(0, str(HERE / "tuning"))
+import deck  # noqa: E402
+import sim  # noqa: E402
+from measure import mismatch  # noqa: E402
+
+SEEDS   = tuple(range(1, 11))
+WORKERS = 3
+
+
+def library(rundir, extra=()):
+    """Every subcircuit a mismatch deck may use: the cells, the dco level and extras."""
+    cells = (pathlib.Path(rundir) / "cells.spice").read_text()
+    found = mismatch.parse(cells, base=rundir)
+    for path in (sim.ROOT / "spice" / "dco.sp", *extra):
+        found.update(mismatch.parse(pathlib.Path(path).read_text()))
+    return found
+
+
+def sigma(rundir):
+    """vt_sigma_1fin from the header, checked against signoff's own value."""
+    value = mismatch.sigma_from_header((pathlib.Path(rundir) / "header.spice").read_text())
+    given = os.environ.get("SIGNOFF_VT_SIGMA_1FIN")
+    if given is not None and abs(float(given) - value) > 1e-12:
+        raise ValueError(f"header gives vt_sigma_1fin {value}, signoff {given}")
+    return value
+
+
+def oscillator_lines():
+    """Top-level lines of the dco with its eight buffers and their loads."""
+    return mismatch.logical_lines(deck.oscillator())
+
+
+def mismatched(top_lines, cells, seed, sigma_1fin, keys=None):
+    """Top lines and subcircuit copies of one seed, and a table of its draws."""
+    lines, subckts, draws = mismatch.apply(top_lines, cells, seed, sigma_1fin, keys)
+    table = "path,nfin,delvtrand_v\n" + "".join(
+        f"{path},{count},{value:.6e}\n" for path, (count, value) in sorted(draws.items()))
+    wrapped = [deck._wrap(line.split()).replace("+ ", "", 1) if len(line) > 76 else line
+               for line in lines]
+    return "\n".join(wrapped) + "\n", subckts, table
+
+
+def side_by_side(job, seeds, workers=WORKERS):
+    """job(seed) for every seed, a few ngspice processes at a time, in seed order."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        return dict(zip(seeds, pool.map(job, seeds)))

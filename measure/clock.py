@@ -1,0 +1,93 @@
+# ==============================================================================
+# clock.py            Duty, I/Q phase and whole-cycle averages
+# ==============================================================================
+import numpy as np
+
+from measure import edges
+
+MIN_CYCLES = 1
+
+
+def _cycles(time, values, level, start, stop):
+    """Rising edges that bound whole cycles in (start, stop), and the falls between."""
+    rises = edges.crossings(time, values, level, "rise")
+    falls = edges.crossings(time, values, level, "fall")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if rises.size < MIN_CYCLES + 1:
+        raise ValueError(f"({start:.4g}, {stop:.4g}) holds {rises.size} rising edges, "
+                         f"at least {MIN_CYCLES + 1} are needed")
+    spacing = np.diff(rises)
+    if np.any(np.abs(spacing / np.median(spacing) - 1) > 0.25):
+        raise ValueError("rising edges are unevenly spaced; the clock glitches")
+    inside = falls[(falls > rises[0]) & (falls < rises[-1])]
+    if inside.size != rises.size - 1:
+        raise ValueError(f"{inside.size} falling edges between {rises.size} rising edges; "
+                         "the clock glitches or is not a clock")
+    if np.any((inside <= rises[:-1]) | (inside >= rises[1:])):
+        raise ValueError("a cycle holds no falling edge or two")
+    return rises, inside
+
+
+def duty_pct(time, values, level, start, stop):
+    """High time over whole cycles, from the first to the last rising edge in the window."""
+    if not stop > start:
+        raise ValueError(f"window ({start}, {stop}) does not move forward")
+    rises, falls = _cycles(time, values, level, start, stop)
+    return 100.0 * float(np.sum(falls - rises[:-1]) / (rises[-1] - rises[0]))
+
+
+def phase_error_deg(time, lead, lag, level, start, stop, edge):
+    """Mean delay of lag behind lead beyond a quarter period, in degrees.
+
+    Each edge of lead in the window is paired with the next edge of lag of the
+    same direction, and the period is the mean spacing of lead's edges. A
+    positive error means that lag is late.
+    """
+    if not stop > start:
+        raise ValueError(f"window ({start}, {stop}) does not move forward")
+    first = edges.crossings(time, lead, level, edge)
+    second = edges.crossings(time, lag, level, edge)
+    first = first[(first >= start) & (first <= stop)]
+    if first.size < 2:
+        raise ValueError(f"({start:.4g}, {stop:.4g}) holds {first.size} {edge} edges of the "
+                         "leading clock, at least 2 are needed")
+    period = float(np.mean(np.diff(first)))
+    index = np.searchsorted(second, first, side="right")
+    if np.any(index >= second.size):
+        raise ValueError(f"the lagging clock has no {edge} edge after the last leading one")
+    delay = second[index] - first
+    if np.any(delay > 0.75 * period) or np.any(delay < 0.0):
+        raise ValueError("the lagging clock is not within three quarters of a period")
+    return float(np.mean(360.0 * delay / period - 90.0))
+
+
+def cycle_mean(time, values, clock, level, start, stop):
+    """Mean of values over the whole cycles of clock that lie in the window."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape:
+        raise ValueError("time and values differ in length")
+    rises, _ = _cycles(time, clock, level, start, stop)
+    begin, end = rises[0], rises[-1]
+
+    # trapezoids over the samples, with the two ends interpolated
+    inside = (time > begin) & (time < end)
+    span_time = np.concatenate(([begin], time[inside], [end]))
+    span_values = np.concatenate(([np.interp(begin, time, values)], values[inside],
+                                  [np.interp(end, time, values)]))
+    area = np.sum(0.5 * (span_values[1:] + span_values[:-1]) * np.diff(span_time))
+    return float(area / (end - begin))
+
+
+def worst(by_seed, pick):
+    """The lowest or highest value of a {seed: value} table, and its seed."""
+    if pick not in ("min", "max"):
+        raise ValueError(f"pick must be 'min' or 'max', not {pick!r}")
+    if not by_seed:
+        raise ValueError("no seeds to pick from")
+    values = {seed: float(value) for seed, value in by_seed.items()}
+    if not all(np.isfinite(list(values.values()))):
+        raise ValueError("a seed has a non-finite value")
+    choose = min if pick == "min" else max
+    seed = choose(values, key=lambda key: (values[key], key))
+    return values[seed], seed

@@ -1,0 +1,4 @@
+.subckt pair in out vdd vss
+Nn out in vss vss nmos_lvt l=20n nfin=two
+Np out in vdd vdd pmos_lvt l=20n nfin=1
+.ends pair

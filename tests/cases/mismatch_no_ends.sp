@@ -1,0 +1,3 @@
+.subckt pair in out vdd vss
+Nn out in vss vss nmos_lvt l=20n nfin=4
+Np out in vdd vdd pmos_lvt l=20n nfin=1
