@@ -17,6 +17,11 @@ from measure import mismatch  # noqa: E402
 SEEDS   = tuple(range(1, 11))
 WORKERS = 3
 
+# Bias and medium codes nearest 3.5 GHz at fine 32 and trim 16, from the fine
+# bench's code search at each corner. The benches check the frequency they
+# run at against this table.
+CODES   = {"tt": (6, 12), "ss": (13, 15), "ss_cold": (12, 14), "ff": (2, 16), "ff_hot": (2, 17)}
+
 
 def library(rundir, extra=()):
     """Every subcircuit a mismatch deck may use: the cells, the dco level and extras."""

@@ -63,20 +63,40 @@ def phase_error_deg(time, lead, lag, level, start, stop, edge):
 
 def cycle_mean(time, values, clock, level, start, stop):
     """Mean of values over the whole cycles of clock that lie in the window."""
+    rises, _ = _cycles(time, clock, level, start, stop)
+    return span_mean(time, values, rises[0], rises[-1])
+
+
+def span_mean(time, values, start, stop):
+    """Mean of values from start to stop, by trapezoids with interpolated ends.
+
+    Over exactly one period of a periodic wave it is the whole-cycle mean,
+    wherever the span starts.
+    """
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
-    if time.shape != values.shape:
-        raise ValueError("time and values differ in length")
-    rises, _ = _cycles(time, clock, level, start, stop)
-    begin, end = rises[0], rises[-1]
-
-    # trapezoids over the samples, with the two ends interpolated
-    inside = (time > begin) & (time < end)
-    span_time = np.concatenate(([begin], time[inside], [end]))
-    span_values = np.concatenate(([np.interp(begin, time, values)], values[inside],
-                                  [np.interp(end, time, values)]))
+    if time.shape != values.shape or time.size < 2:
+        raise ValueError("time and values must be equal arrays of two or more samples")
+    if not stop > start:
+        raise ValueError(f"span ({start}, {stop}) does not move forward")
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"span ({start}, {stop}) lies outside the wave")
+    inside = (time > start) & (time < stop)
+    span_time = np.concatenate(([start], time[inside], [stop]))
+    span_values = np.concatenate(([np.interp(start, time, values)], values[inside],
+                                  [np.interp(stop, time, values)]))
     area = np.sum(0.5 * (span_values[1:] + span_values[:-1]) * np.diff(span_time))
-    return float(area / (end - begin))
+    return float(area / (stop - start))
+
+
+def mean_period(time, values, level, start, stop):
+    """Mean spacing of the rising crossings inside the window."""
+    rises = edges.crossings(time, values, level, "rise")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if rises.size < 2:
+        raise ValueError(f"({start:.4g}, {stop:.4g}) holds {rises.size} rising edges, "
+                         "at least 2 are needed")
+    return float((rises[-1] - rises[0]) / (rises.size - 1))
 
 
 def worst(by_seed, pick):

@@ -32,6 +32,11 @@ def square(time, duty, delay):
     return VDD * (rise - fall)
 
 
+def analog_xor(first, second):
+    a, b = first / VDD, second / VDD
+    return VDD * (a + b - 2 * a * b)
+
+
 # duty
 
 @pytest.mark.parametrize("duty", [0.47, 0.50, 0.535])
@@ -115,9 +120,9 @@ def test_cycle_mean_of_xor_gives_phase():
     time = time_axis()
     lead = square(time, 0.5, 0.1e-9)
     lag = square(time, 0.5, 0.1e-9 + 99 / 360 * PERIOD)
-    xor = VDD * np.logical_xor(lead > VDD / 2, lag > VDD / 2)
+    xor = analog_xor(lead, lag)
     found = clock.cycle_mean(time, xor, lead, VDD / 2, 1e-9, 5e-9)
-    assert found == pytest.approx(VDD * 99 / 180, abs=0.003)
+    assert found == pytest.approx(VDD * 99 / 180, abs=0.0005)
 
 
 def test_cycle_mean_ignores_part_cycles():
@@ -149,3 +154,27 @@ def test_worst_rejects_empty_and_nan():
         clock.worst({1: float("nan")}, "max")
     with pytest.raises(ValueError, match="pick"):
         clock.worst({1: 1.0}, "mean")
+
+
+def test_span_mean_over_one_period_anywhere():
+    time = time_axis()
+    lead = square(time, 0.5, 0.1e-9)
+    lag = square(time, 0.5, 0.1e-9 + 84 / 360 * PERIOD)
+    xor = analog_xor(lead, lag)
+    for start in (1.0e-9, 1.13e-9, 2.71e-9):
+        found = clock.span_mean(time, xor, start, start + PERIOD)
+        assert found == pytest.approx(VDD * 84 / 180, abs=0.0005)
+
+
+def test_span_mean_outside_fails():
+    time = time_axis()
+    with pytest.raises(ValueError, match="outside"):
+        clock.span_mean(time, np.ones_like(time), 5.9e-9, 6.5e-9)
+
+
+def test_mean_period_known():
+    time = time_axis()
+    found = clock.mean_period(time, square(time, 0.4, 0.05e-9), VDD / 2, 0.5e-9, 5.5e-9)
+    assert found == pytest.approx(PERIOD, rel=1e-4)
+    with pytest.raises(ValueError, match="rising edges"):
+        clock.mean_period(time, np.zeros_like(time), VDD / 2, 0.5e-9, 5.5e-9)

@@ -22,10 +22,7 @@ from measure import clock, segments, waves  # noqa: E402
 # ------------------------------------------------------------------------------
 # Bench settings
 # ------------------------------------------------------------------------------
-# Bias and medium codes nearest 3.5 GHz at fine 32, from the fine bench's
-# code search at each corner.
-CODES     = {"tt": (7, 20), "ss": (13, 15), "ss_cold": (12, 14),
-             "ff": (2, 16), "ff_hot": (2, 17)}
+CODES     = mismatch_deck.CODES
 FINE      = 32
 TRIM      = 16
 TARGET    = 3.5e9

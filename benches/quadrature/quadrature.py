@@ -1,0 +1,371 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# quadrature.py       I/Q error after trim over mismatch seeds
+# ==============================================================================
+"""Quadrature bench: trim search replayed on measured decisions, ten seeds.
+
+Under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in
+$SIGNOFF_DIR; standalone it builds the same files with --corner and --dir.
+"""
+import argparse
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+sys.path.insert(0, str(HERE.parent / "tuning"))
+sys.path.insert(0, str(HERE.parent.parent))
+import deck  # noqa: E402
+import mismatch_deck  # noqa: E402
+import sim  # noqa: E402
+from measure import clock, segments, waves  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Bench settings
+# ------------------------------------------------------------------------------
+CODES      = mismatch_deck.CODES
+FINE       = 32
+TRIMS      = 32
+TARGET     = 3.5e9
+TOLERANCE  = 0.04
+PERIOD     = 1 / TARGET
+# Each trim code holds for a settling time, one whole cycle with chop low and
+# one with chop high. The windows are one measured period long, so they hold
+# a whole cycle of the XOR outputs wherever they start.
+WARMUP     = 2.5e-9
+SETTLE     = 0.2e-9
+HOLD       = 1.06 * PERIOD + 10e-12     # room for a period up to 4 % long
+GUARD      = 0.04e-9                    # after the chop edge
+SEGMENT    = SETTLE + HOLD + GUARD + HOLD
+FINAL_STOP = 4.5e-9
+FINAL      = (3.0e-9, FINAL_STOP)       # measured whole cycles at the chosen code
+PAIRS      = (("clk_i", "clk_q"), ("clk_ib", "clk_qb"))
+RTL        = sim.ROOT / "rtl" / "qec_trim.sv"
+REPLAY     = HERE / "trim_replay.sv"
+
+# Comparator offset runs: copies of the seed's detector, each started with
+# its own input difference, decide once on a clock edge and are read at the
+# falling edge, where the logic captures qec_out.
+OFFSET_COARSE = np.arange(-66e-3, 66.1e-3, 12e-3)
+OFFSET_FINE   = 12
+CLOCK_RISE    = 0.1e-9
+CLOCK_HIGH    = 2.0e-9
+CLOCK_EDGE    = 30e-12
+CLOCK_SOURCE  = "200"                   # ohms, an inverter's output
+OFFSET_STOP   = CLOCK_RISE + CLOCK_HIGH + 0.1e-9
+OFFSET_STEP   = 5e-12
+DECIDE_FLOOR  = 0.5e-3                  # inputs nearer the offset may be slow
+
+
+def setup(args):
+    rundir, name, vdd, _ = deck.setup(args.corner, args.dir or
+                                      sim.ROOT / "build" / "quadrature" / args.corner)
+    if name not in CODES:
+        raise SystemExit(f"no codes for corner {name!r}")
+    return rundir, name, vdd
+
+
+# ------------------------------------------------------------------------------
+# Trim sweep and final decks
+# ------------------------------------------------------------------------------
+def detector_lines():
+    return mismatch_deck.oscillator_lines() + [
+        "Xqec clk_i clk_q clk_ib clk_qb ref_clk chop qec_out avdd 0 qec_detect"]
+
+
+def sweep_schedule(bias, medium):
+    schedule = [{"bias": bias, "medium": medium, "fine": FINE, "trim": 0,
+                 "length": WARMUP + SEGMENT}]
+    schedule += [{"bias": bias, "medium": medium, "fine": FINE, "trim": code,
+                  "length": SEGMENT} for code in range(1, TRIMS)]
+    return schedule
+
+
+def segment_starts():
+    return [WARMUP + code * SEGMENT for code in range(TRIMS)]
+
+
+def chop_source(vdd):
+    points = ["0 0"]
+    for start in segment_starts():
+        rise = start + SETTLE + HOLD
+        points += [f"{rise:.6e} 0", f"{rise + deck.CODE_EDGE:.6e} {vdd:g}"]
+        fall = start + SEGMENT
+        points += [f"{fall:.6e} {vdd:g}", f"{fall + deck.CODE_EDGE:.6e} 0"]
+    return f"Vchop chop 0 PWL({' '.join(points)})\n"
+
+
+def oscillator_deck(title, top, subckts, schedule, vdd, chop, vectors, table):
+    sources, _, total = deck.code_sources(schedule, vdd)
+    return (f"* {title}\n.include header.spice\n\nVdd avdd 0 {vdd:g}\n\n{sources}\n"
+            f"* comparator clock held low, chop\nVref ref_clk 0 0\n{chop}\n"
+            f"* oscillator, buffers and detector, mismatched\n{top}\n{deck.kick_start()}\n"
+            f"{subckts}\n"
+            f".options method=trap\n"
+            f".tran {deck.MAX_STEP:.3e} {total:.6e} 0 {deck.MAX_STEP:.3e}\n"
+            f".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
+            f"wrdata {table} {vectors}\n.endc\n.end\n")
+
+
+def measure_sweep(folder, vdd):
+    """XOR averages at each code and chop, with the period and phase of each code."""
+    data = waves.read_wrdata(pathlib.Path(folder) / "sweep.txt")
+    time, level = data["time"], vdd / 2
+    rows = []
+    for code, start in enumerate(segment_starts()):
+        stop = start + SEGMENT
+        period = clock.mean_period(time, data["v(clk_i)"], level, start, stop)
+        low = start + SETTLE
+        high = start + SETTLE + HOLD + GUARD
+        row = {"code": code, "period": period,
+               "phase": clock.phase_error_deg(time, data["v(clk_i)"], data["v(clk_q)"], level,
+                                              low, stop, "rise")}
+        for chop, begin in ((0, low), (1, high)):
+            row[f"xor_q{chop}"] = clock.span_mean(time, data["v(xqec.xor_q)"], begin, begin + period)
+            row[f"xor_qb{chop}"] = clock.span_mean(time, data["v(xqec.xor_qb)"], begin,
+                                                   begin + period)
+        rows.append(row)
+    return rows
+
+
+def measure_final(folder, vdd):
+    data = waves.read_wrdata(pathlib.Path(folder) / "final.txt")
+    errors = {}
+    for lead, lag in PAIRS:
+        for edge in ("rise", "fall"):
+            errors[f"{lead}-{lag} {edge}"] = clock.phase_error_deg(
+                data["time"], data[f"v({lead})"], data[f"v({lag})"], vdd / 2, *FINAL, edge)
+    frequency = segments.window_frequencies(data["time"], data["v(p1)"], data["v(vring)"] / 2,
+                                            [FINAL])[0]
+    return errors, frequency
+
+
+# ------------------------------------------------------------------------------
+# Comparator offset
+# ------------------------------------------------------------------------------
+def offset_deck(top, subckts, differences, vdd):
+    """One detector copy per input difference, inputs held so both XORs sit high."""
+    middle = vdd / 2
+    lines = ["* Comparator offset", ".include header.spice", "", f"Vdd avdd 0 {vdd:g}",
+             "Vi i 0 0", f"Vib ib 0 {vdd:g}", "Vq q 0 0", "Vqb qb 0 0", "Vchop chop 0 0",
+             f"Vclk clk_source 0 PULSE(0 {vdd:g} {CLOCK_RISE:.4e} {CLOCK_EDGE:.3e} "
+             f"{CLOCK_EDGE:.3e} {CLOCK_HIGH - CLOCK_EDGE:.4e} 4e-9)", ""]
+    lines += top + ["", subckts, ""]
+    for k, difference in enumerate(differences):
+        lines.append(f"Rclk{k} clk_source clk{k} {CLOCK_SOURCE}")
+        high, low = middle + difference / 2, middle - difference / 2
+        for node, value in (("average_q_1", high), ("average_q", high),
+                            ("average_qb_1", low), ("average_qb", low), ("qec_out_b", vdd)):
+            lines.append(f".ic v(xoff{k}.{node})={value:.6f}")
+        lines.append(f".ic v(out{k})=0")
+    vectors = " ".join(f"v(xoff{k}.more_q_b) v(xoff{k}.more_qb_b) v(out{k})"
+                       for k in range(len(differences)))
+    lines += ["", ".options method=trap",
+              f".tran {OFFSET_STEP:.3e} {OFFSET_STOP:.4e} 0 {OFFSET_STEP:.3e}",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata offset.txt v(clk0) {vectors}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def offset_copies(count):
+    return [f"Xoff{k} i q ib qb clk{k} chop out{k} avdd 0 qec_detect" for k in range(count)]
+
+
+def read_decisions(folder, count, vdd):
+    """Decision of each copy at the falling clock edge, and its decision time."""
+    data = waves.read_wrdata(pathlib.Path(folder) / "offset.txt")
+    time = data["time"]
+    rise = np.interp(vdd / 2, data["v(clk0)"][time < CLOCK_RISE + 0.2e-9],
+                     time[time < CLOCK_RISE + 0.2e-9])
+    sample = CLOCK_RISE + CLOCK_HIGH - 5e-12
+    found = []
+    for k in range(count):
+        output = float(np.interp(sample, time, data[f"v(out{k})"]))
+        if vdd * 0.2 < output < vdd * 0.8:
+            found.append((None, None))
+            continue
+        lowest = np.minimum(data[f"v(xoff{k}.more_q_b)"], data[f"v(xoff{k}.more_qb_b)"])
+        crossed = np.flatnonzero((lowest < vdd / 2) & (time > rise))
+        decided = float(time[crossed[0]] - rise) if crossed.size else None
+        if decided is None or time[crossed[0]] > sample:
+            found.append((None, decided))
+        else:
+            found.append((output > vdd / 2, decided))
+    return found
+
+
+def comparator_offset(rundir, tag, subckts_for, vdd):
+    """Offset of the seed's comparator, as the input difference where it flips.
+
+    Returns the offset, the slowest decision at least DECIDE_FLOOR from it and
+    the sign check (a large positive difference gives qec_out high).
+    """
+    def simulate(name, differences):
+        top, subckts = subckts_for(len(differences))
+        folder = pathlib.Path(rundir) / tag / name
+        folder.mkdir(parents=True, exist_ok=True)
+        for item in (".spiceinit", "header.spice"):
+            shutil.copy(pathlib.Path(rundir) / item, folder / item)
+        placed = sim.place_deck(offset_deck(top, subckts, differences, vdd), folder)
+        sim.run_ngspice(placed, folder)
+        return read_decisions(folder, len(differences), vdd)
+
+    def bracket(differences, decisions):
+        if any(decision is None for decision, _ in decisions):
+            raise RuntimeError(f"{tag}: a comparator copy had not decided at the sampling "
+                               f"edge: {[d for d, _ in decisions]}")
+        bits = [int(decision) for decision, _ in decisions]
+        if bits[0] == 1 or bits[-1] == 0 or bits != sorted(bits):
+            raise RuntimeError(f"{tag}: decisions {bits} do not rise once across "
+                               f"{differences[0] * 1e3:.1f} to {differences[-1] * 1e3:.1f} mV")
+        flip = bits.index(1)
+        return differences[flip - 1], differences[flip]
+
+    coarse = list(OFFSET_COARSE)
+    decisions = simulate("coarse", coarse)
+    low, high = bracket(coarse, decisions)
+    fine = list(np.linspace(low, high, OFFSET_FINE))
+    fine_decisions = simulate("fine", fine)
+    low, high = bracket(fine, fine_decisions)
+    offset = (low + high) / 2
+
+    slowest = 0.0
+    for difference, (_, decided) in zip(coarse + fine, decisions + fine_decisions):
+        if abs(difference - offset) >= DECIDE_FLOOR and decided is not None:
+            slowest = max(slowest, decided)
+    return offset, slowest
+
+
+# ------------------------------------------------------------------------------
+# Replay through the trim logic
+# ------------------------------------------------------------------------------
+def build_replay(rundir):
+    binary = pathlib.Path(rundir) / "trim_replay.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "trim_replay", "-o", str(binary),
+                    str(RTL), str(REPLAY)], check=True, capture_output=True, text=True)
+    return binary
+
+
+def replay(binary, folder, decisions):
+    """Final trim code of the real search on a table of decisions by chop and code."""
+    folder = pathlib.Path(folder)
+    bits = [int(decisions[chop][code]) for chop in (0, 1) for code in range(TRIMS)]
+    (folder / "decisions.txt").write_text("".join(f"{bit}\n" for bit in bits))
+    result = subprocess.run(["vvp", "-n", str(binary)], cwd=folder, capture_output=True,
+                            text=True)
+    (folder / "replay.log").write_text(result.stdout + result.stderr)
+    found = waves.read_measures(result.stdout)
+    if result.returncode != 0 or "replay_error" in found or "trim_code" not in found:
+        raise RuntimeError(f"trim replay failed in {folder}:\n{result.stdout[-1000:]}")
+    return int(found["trim_code"]), int(found["first_pass"])
+
+
+def slope(codes, values):
+    return float(np.polyfit(np.asarray(codes, dtype=float), np.asarray(values, dtype=float), 1)[0])
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+def run(args):
+    rundir, name, vdd = setup(args)
+    bias, medium = CODES[name]
+    cells = mismatch_deck.library(rundir)
+    sigma = mismatch_deck.sigma(rundir)
+    top = detector_lines()
+    binary = build_replay(rundir)
+    vectors = "v(clk_i) v(clk_q) v(clk_ib) v(clk_qb) v(p1) v(vring)"
+    print(f"# corner {name}, vdd {vdd} V, bias {bias}, medium {medium}, fine {FINE}, "
+          f"vt sigma {sigma * 1e3:g} mV on one fin", flush=True)
+
+    def job(seed):
+        lines, subckts, table = mismatch_deck.mismatched(top, cells, seed, sigma)
+
+        # trim sweep with both chop states
+        text = oscillator_deck(f"Trim sweep, seed {seed}", lines, subckts,
+                               sweep_schedule(bias, medium), vdd, chop_source(vdd),
+                               f"{vectors} v(xqec.xor_q) v(xqec.xor_qb)", "sweep.txt")
+        folder, _ = deck.run(rundir, f"seed{seed}", text)
+        (folder / "draws.csv").write_text(table)
+        rows = measure_sweep(folder, vdd)
+
+        # comparator offset on copies of the same detector
+        def copies(count):
+            names = [f"Xoff{k}" for k in range(count)]
+            found = mismatch_deck.mismatched(offset_copies(count), cells, seed, sigma,
+                                             keys={name: "xqec" for name in names})
+            return found[0].splitlines(), found[1]
+        offset, slowest = comparator_offset(rundir, f"seed{seed}", copies, vdd)
+
+        # replay, then the chosen code in full
+        decisions = {chop: [row[f"xor_q{chop}"] - row[f"xor_qb{chop}"] > offset for row in rows]
+                     for chop in (0, 1)}
+        code, first = replay(binary, folder, decisions)
+        final = [{"bias": bias, "medium": medium, "fine": FINE, "trim": code,
+                  "length": FINAL_STOP}]
+        text = oscillator_deck(f"Chosen trim code {code}, seed {seed}", lines, subckts, final,
+                               vdd, "Vchop chop 0 0\n", vectors, "final.txt")
+        folder, _ = deck.run(rundir, f"seed{seed}_final", text)
+        errors, frequency = measure_final(folder, vdd)
+        return {"rows": rows, "offset": offset, "slowest": slowest, "code": code,
+                "first": first, "errors": errors, "frequency": frequency}
+
+    results = mismatch_deck.side_by_side(job, args.seeds)
+
+    # per seed
+    worst_error, untrimmed, phase_lsb, freq_lsb, slowest = {}, {}, [], [], 0.0
+    for seed, found in results.items():
+        if abs(found["frequency"] / TARGET - 1) > TOLERANCE:
+            raise SystemExit(f"seed {seed} runs at {found['frequency'] / 1e9:.4f} GHz, more than "
+                             f"{TOLERANCE:.0%} from {TARGET / 1e9:g} GHz: the code table is stale")
+        rows = found["rows"]
+        codes = [row["code"] for row in rows]
+        worst_error[seed] = max(abs(value) for value in found["errors"].values())
+        untrimmed[seed] = abs(rows[16]["phase"])
+        phase_lsb.append(slope(codes, [row["phase"] for row in rows]))
+        frequencies = [1 / row["period"] for row in rows]
+        freq_lsb.append(100 * slope(codes, frequencies) / frequencies[16])
+        slowest = max(slowest, found["slowest"])
+        print(f"# seed {seed:2d}: code {found['code']:2d} (first pass {found['first']:2d}), "
+              f"offset {found['offset'] * 1e3:+.2f} mV, untrimmed {rows[16]['phase']:+.2f} deg, "
+              "after trim " + ", ".join(f"{key} {value:+.2f}"
+                                        for key, value in found["errors"].items()) + " deg",
+              flush=True)
+
+    error, seed_error = clock.worst(worst_error, "max")
+    chosen = [found["code"] for found in results.values()]
+    figures = {
+        "iq_error_deg": error,
+        "iq_error_seed": seed_error,
+        "iq_untrimmed_deg": clock.worst(untrimmed, "max")[0],
+        "trim_code_min": min(chosen),
+        "trim_code_max": max(chosen),
+        "phase_per_lsb_deg": float(np.mean(phase_lsb)),
+        "freq_per_code_pct": float(np.mean(freq_lsb)),
+        "offset_max_mv": max(abs(found["offset"]) for found in results.values()) * 1e3,
+        "qec_decide_ns": slowest * 1e9,
+        "bias_code": bias,
+        "medium_code": medium,
+        "cpu_minutes": deck.child_cpu_seconds() / 60.0,
+    }
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir")
+    parser.add_argument("--seeds", type=int, nargs="+", default=list(mismatch_deck.SEEDS))
+    args = parser.parse_args(argv)
+    return run(args)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

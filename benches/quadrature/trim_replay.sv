@@ -1,0 +1,80 @@
+// ==============================================================================
+// trim_replay.sv      Trim search replayed on measured decisions
+// ==============================================================================
+`timescale 1ns / 1ps
+
+// decisions.txt holds one bit a line, the comparator's decision at chop low
+// for trim codes 0 to 31, then at chop high. The RC averages settle within
+// the search's settling cycles, so each vote reads the settled decision.
+
+module trim_replay;
+
+  localparam int LIMIT = 4000;
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b0;
+  logic       enable = 1'b0;
+  logic       start = 1'b0;
+  logic       qec = 1'b0;
+  logic [4:0] trim;
+  logic       chop;
+  logic       done;
+  logic       decisions [0:63];
+  int         cycles = 0;
+
+  always #2 clk = ~clk;
+
+  qec_trim search (
+    .clk        (clk),
+    .rst_n      (rst_n),
+    .enable     (enable),
+    .start      (start),
+    .load       (1'b0),
+    .load_value (5'd16),
+    .qec        (qec),
+    .trim       (trim),
+    .chop       (chop),
+    .done       (done)
+  );
+
+  // falling-edge capture, as in rhoquad_ctrl
+  always @(negedge clk) qec <= decisions[{chop, trim}];
+
+  always @(posedge clk) begin
+    cycles <= cycles + 1;
+    if (cycles > LIMIT) begin
+      $display("replay_error = 1");
+      $display("trim search did not finish in %0d cycles", LIMIT);
+      $finish;
+    end
+  end
+
+  initial begin
+    $readmemb("decisions.txt", decisions);
+    for (int k = 0; k < 64; k++) begin
+      if ($isunknown(decisions[k])) begin
+        $display("replay_error = 1");
+        $display("decision %0d is missing from decisions.txt", k);
+        $finish;
+      end
+    end
+
+    repeat (3) @(posedge clk);
+    rst_n <= 1'b1;
+    @(posedge clk);
+    enable <= 1'b1;
+    start  <= 1'b1;
+    @(posedge clk);
+    start  <= 1'b0;
+
+    @(posedge done);
+    #0.1;
+    $display("first_pass = %0d", search.first_pass);
+    $display("trim_code = %0d", trim);
+    $finish;
+  end
+
+  // every code the search visits, with its chop state
+  always @(trim or chop) if (enable) $display("visit %0d %0d", chop, trim);
+
+endmodule
