@@ -11,7 +11,7 @@ CTRL_RTL := rtl/pd_capture.sv rtl/pi_filter.sv rtl/sigma_delta.sv \
             rtl/qec_trim.sv rtl/sequencer.sv rtl/rhoquad_ctrl.sv
 RTL      := $(CTRL_RTL) rtl/loop_core.sv
 
-.PHONY: all check build lint synth reset test signoff loop tuning fine dco dividers detector cost clean
+.PHONY: all check build lint synth reset test signoff loop tuning fine dco dividers detector duty quadrature cost clean
 
 all: build
 
@@ -82,6 +82,15 @@ dco:
 fine:
 	$(PYTHON) benches/fine/fine.py --corner $(CORNER) --dir $(BUILD)/fine/$(CORNER) \
 	    --plot doc/plots/fine_$(CORNER).png
+
+# ------------------------------------------------------------------------------
+# Clock quality over ten mismatch seeds at one corner
+# ------------------------------------------------------------------------------
+duty:
+	$(PYTHON) benches/duty/duty.py --corner $(CORNER) --dir $(BUILD)/duty/$(CORNER)
+
+quadrature:
+	$(PYTHON) benches/quadrature/quadrature.py --corner $(CORNER) --dir $(BUILD)/quadrature/$(CORNER)
 
 # ------------------------------------------------------------------------------
 # Divider and counter benches at one corner

@@ -31,6 +31,10 @@ from measure import clock, segments, waves  # noqa: E402
 CODES      = mismatch_deck.CODES
 FINE       = 32
 TRIMS      = 32
+# A pass whose result lies in 8 to 23 visits only codes 8 to 24, so those are
+# swept first. A replay that reaches any other code sweeps the rest.
+FIRST      = tuple(range(8, 25))
+REST       = tuple(code for code in range(TRIMS) if code not in FIRST)
 TARGET     = 3.5e9
 TOLERANCE  = 0.04
 PERIOD     = 1 / TARGET
@@ -78,21 +82,21 @@ def detector_lines():
         "Xqec clk_i clk_q clk_ib clk_qb ref_clk chop qec_out avdd 0 qec_detect"]
 
 
-def sweep_schedule(bias, medium):
-    schedule = [{"bias": bias, "medium": medium, "fine": FINE, "trim": 0,
+def sweep_schedule(bias, medium, codes):
+    schedule = [{"bias": bias, "medium": medium, "fine": FINE, "trim": codes[0],
                  "length": WARMUP + SEGMENT}]
     schedule += [{"bias": bias, "medium": medium, "fine": FINE, "trim": code,
-                  "length": SEGMENT} for code in range(1, TRIMS)]
+                  "length": SEGMENT} for code in codes[1:]]
     return schedule
 
 
-def segment_starts():
-    return [WARMUP + code * SEGMENT for code in range(TRIMS)]
+def segment_starts(count):
+    return [WARMUP + index * SEGMENT for index in range(count)]
 
 
-def chop_source(vdd):
+def chop_source(vdd, count):
     points = ["0 0"]
-    for start in segment_starts():
+    for start in segment_starts(count):
         rise = start + SETTLE + HOLD
         points += [f"{rise:.6e} 0", f"{rise + deck.CODE_EDGE:.6e} {vdd:g}"]
         fall = start + SEGMENT
@@ -112,12 +116,12 @@ def oscillator_deck(title, top, subckts, schedule, vdd, chop, vectors, table):
             f"wrdata {table} {vectors}\n.endc\n.end\n")
 
 
-def measure_sweep(folder, vdd):
+def measure_sweep(folder, vdd, codes):
     """XOR averages at each code and chop, with the period and phase of each code."""
     data = waves.read_wrdata(pathlib.Path(folder) / "sweep.txt")
     time, level = data["time"], vdd / 2
-    rows = []
-    for code, start in enumerate(segment_starts()):
+    rows = {}
+    for code, start in zip(codes, segment_starts(len(codes))):
         stop = start + SEGMENT
         period = clock.mean_period(time, data["v(clk_i)"], level, start, stop)
         low = start + SETTLE
@@ -129,7 +133,7 @@ def measure_sweep(folder, vdd):
             row[f"xor_q{chop}"] = clock.span_mean(time, data["v(xqec.xor_q)"], begin, begin + period)
             row[f"xor_qb{chop}"] = clock.span_mean(time, data["v(xqec.xor_qb)"], begin,
                                                    begin + period)
-        rows.append(row)
+        rows[code] = row
     return rows
 
 
@@ -245,21 +249,27 @@ def comparator_offset(rundir, tag, subckts_for, vdd):
 # Replay through the trim logic
 # ------------------------------------------------------------------------------
 def build_replay(rundir):
-    binary = pathlib.Path(rundir) / "trim_replay.vvp"
+    binary = (pathlib.Path(rundir) / "trim_replay.vvp").resolve()
     subprocess.run(["iverilog", "-g2012", "-s", "trim_replay", "-o", str(binary),
                     str(RTL), str(REPLAY)], check=True, capture_output=True, text=True)
     return binary
 
 
 def replay(binary, folder, decisions):
-    """Final trim code of the real search on a table of decisions by chop and code."""
+    """Final trim code of the real search on decisions by chop and code.
+
+    Returns None for the code when the search reached a code not measured.
+    """
     folder = pathlib.Path(folder)
-    bits = [int(decisions[chop][code]) for chop in (0, 1) for code in range(TRIMS)]
+    bits = [int(decisions[chop][code]) if code in decisions[chop] else "x"
+            for chop in (0, 1) for code in range(TRIMS)]
     (folder / "decisions.txt").write_text("".join(f"{bit}\n" for bit in bits))
     result = subprocess.run(["vvp", "-n", str(binary)], cwd=folder, capture_output=True,
                             text=True)
     (folder / "replay.log").write_text(result.stdout + result.stderr)
     found = waves.read_measures(result.stdout)
+    if result.returncode == 0 and "missing_code" in found:
+        return None, int(found["missing_code"])
     if result.returncode != 0 or "replay_error" in found or "trim_code" not in found:
         raise RuntimeError(f"trim replay failed in {folder}:\n{result.stdout[-1000:]}")
     return int(found["trim_code"]), int(found["first_pass"])
@@ -286,13 +296,17 @@ def run(args):
     def job(seed):
         lines, subckts, table = mismatch_deck.mismatched(top, cells, seed, sigma)
 
+        def sweep(codes, tag):
+            text = oscillator_deck(f"Trim sweep, seed {seed}", lines, subckts,
+                                   sweep_schedule(bias, medium, codes), vdd,
+                                   chop_source(vdd, len(codes)),
+                                   f"{vectors} v(xqec.xor_q) v(xqec.xor_qb)", "sweep.txt")
+            folder, _ = deck.run(rundir, tag, text)
+            (folder / "draws.csv").write_text(table)
+            return folder, measure_sweep(folder, vdd, codes)
+
         # trim sweep with both chop states
-        text = oscillator_deck(f"Trim sweep, seed {seed}", lines, subckts,
-                               sweep_schedule(bias, medium), vdd, chop_source(vdd),
-                               f"{vectors} v(xqec.xor_q) v(xqec.xor_qb)", "sweep.txt")
-        folder, _ = deck.run(rundir, f"seed{seed}", text)
-        (folder / "draws.csv").write_text(table)
-        rows = measure_sweep(folder, vdd)
+        folder, rows = sweep(FIRST, f"seed{seed}")
 
         # comparator offset on copies of the same detector
         def copies(count):
@@ -303,9 +317,18 @@ def run(args):
         offset, slowest = comparator_offset(rundir, f"seed{seed}", copies, vdd)
 
         # replay, then the chosen code in full
-        decisions = {chop: [row[f"xor_q{chop}"] - row[f"xor_qb{chop}"] > offset for row in rows]
-                     for chop in (0, 1)}
-        code, first = replay(binary, folder, decisions)
+        def decide():
+            return {chop: {code: row[f"xor_q{chop}"] - row[f"xor_qb{chop}"] > offset
+                           for code, row in rows.items()} for chop in (0, 1)}
+        code, first = replay(binary, folder, decide())
+        if code is None:
+            print(f"# seed {seed}: the search reached code {first}, the rest of the range "
+                  "is swept", flush=True)
+            _, more = sweep(REST, f"seed{seed}_rest")
+            rows.update(more)
+            code, first = replay(binary, folder, decide())
+            if code is None:
+                raise RuntimeError(f"seed {seed}: the search reached unmeasured code {first}")
         final = [{"bias": bias, "medium": medium, "fine": FINE, "trim": code,
                   "length": FINAL_STOP}]
         text = oscillator_deck(f"Chosen trim code {code}, seed {seed}", lines, subckts, final,
@@ -323,16 +346,17 @@ def run(args):
         if abs(found["frequency"] / TARGET - 1) > TOLERANCE:
             raise SystemExit(f"seed {seed} runs at {found['frequency'] / 1e9:.4f} GHz, more than "
                              f"{TOLERANCE:.0%} from {TARGET / 1e9:g} GHz: the code table is stale")
-        rows = found["rows"]
+        rows = [found["rows"][code] for code in sorted(found["rows"])]
         codes = [row["code"] for row in rows]
+        middle = codes.index(16)
         worst_error[seed] = max(abs(value) for value in found["errors"].values())
-        untrimmed[seed] = abs(rows[16]["phase"])
+        untrimmed[seed] = abs(rows[middle]["phase"])
         phase_lsb.append(slope(codes, [row["phase"] for row in rows]))
         frequencies = [1 / row["period"] for row in rows]
-        freq_lsb.append(100 * slope(codes, frequencies) / frequencies[16])
+        freq_lsb.append(100 * slope(codes, frequencies) / frequencies[middle])
         slowest = max(slowest, found["slowest"])
         print(f"# seed {seed:2d}: code {found['code']:2d} (first pass {found['first']:2d}), "
-              f"offset {found['offset'] * 1e3:+.2f} mV, untrimmed {rows[16]['phase']:+.2f} deg, "
+              f"offset {found['offset'] * 1e3:+.2f} mV, untrimmed {rows[middle]['phase']:+.2f} deg, "
               "after trim " + ", ".join(f"{key} {value:+.2f}"
                                         for key, value in found["errors"].items()) + " deg",
               flush=True)

@@ -4,8 +4,10 @@
 `timescale 1ns / 1ps
 
 // decisions.txt holds one bit a line, the comparator's decision at chop low
-// for trim codes 0 to 31, then at chop high. The RC averages settle within
-// the search's settling cycles, so each vote reads the settled decision.
+// for trim codes 0 to 31, then at chop high, with x for a code not measured.
+// The RC averages settle within the search's settling cycles, so each vote
+// reads the settled decision. A visit to an unmeasured code ends the replay
+// and names the code.
 
 module trim_replay;
 
@@ -20,6 +22,7 @@ module trim_replay;
   logic       chop;
   logic       done;
   logic       decisions [0:63];
+  logic       visited;
   int         cycles = 0;
 
   always #2 clk = ~clk;
@@ -51,12 +54,10 @@ module trim_replay;
 
   initial begin
     $readmemb("decisions.txt", decisions);
-    for (int k = 0; k < 64; k++) begin
-      if ($isunknown(decisions[k])) begin
-        $display("replay_error = 1");
-        $display("decision %0d is missing from decisions.txt", k);
-        $finish;
-      end
+    if (decisions[16] === 1'bx || decisions[48] === 1'bx) begin
+      $display("replay_error = 1");
+      $display("decisions.txt lacks the mid code");
+      $finish;
     end
 
     repeat (3) @(posedge clk);
@@ -75,6 +76,17 @@ module trim_replay;
   end
 
   // every code the search visits, with its chop state
-  always @(trim or chop) if (enable) $display("visit %0d %0d", chop, trim);
+  // Icarus misreads $isunknown on a concatenated index, so the bit is copied
+  // and compared first.
+  always @(trim or chop) begin
+    if (enable) begin
+      visited = decisions[{chop, trim}];
+      $display("visit %0d %0d", chop, trim);
+      if (visited !== 1'b0 && visited !== 1'b1) begin
+        $display("missing_code = %0d", trim);
+        $finish;
+      end
+    end
+  end
 
 endmodule
