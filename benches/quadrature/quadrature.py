@@ -23,7 +23,7 @@ sys.path.insert(0, str(HERE.parent.parent))
 import deck  # noqa: E402
 import mismatch_deck  # noqa: E402
 import sim  # noqa: E402
-from measure import clock, segments, waves  # noqa: E402
+from measure import clock, edges, segments, waves  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Bench settings
@@ -55,14 +55,14 @@ REPLAY     = HERE / "trim_replay.sv"
 # Comparator offset runs: copies of the seed's detector, each started with
 # its own input difference, decide once on a clock edge and are read at the
 # falling edge, where the logic captures qec_out.
-OFFSET_COARSE = np.arange(-66e-3, 66.1e-3, 12e-3)
+OFFSET_COARSE = np.arange(-72e-3, 72.1e-3, 16e-3)
 OFFSET_FINE   = 12
 CLOCK_RISE    = 0.1e-9
 CLOCK_HIGH    = 2.0e-9
 CLOCK_EDGE    = 30e-12
 CLOCK_SOURCE  = "200"                   # ohms, an inverter's output
 OFFSET_STOP   = CLOCK_RISE + CLOCK_HIGH + 0.1e-9
-OFFSET_STEP   = 5e-12
+OFFSET_STEP   = 20e-12
 DECIDE_FLOOR  = 0.5e-3                  # inputs nearer the offset may be slow
 
 
@@ -181,11 +181,14 @@ def offset_copies(count):
 
 
 def read_decisions(folder, count, vdd):
-    """Decision of each copy at the falling clock edge, and its decision time."""
+    """Decision of each copy at the falling clock edge, and its decision time.
+
+    The decision time runs from the clock's mid-rail crossing until the two
+    latch nodes are half the supply apart.
+    """
     data = waves.read_wrdata(pathlib.Path(folder) / "offset.txt")
     time = data["time"]
-    rise = np.interp(vdd / 2, data["v(clk0)"][time < CLOCK_RISE + 0.2e-9],
-                     time[time < CLOCK_RISE + 0.2e-9])
+    rise = edges.crossings(time, data["v(clk0)"], vdd / 2, "rise")[0]
     sample = CLOCK_RISE + CLOCK_HIGH - 5e-12
     found = []
     for k in range(count):
@@ -193,8 +196,8 @@ def read_decisions(folder, count, vdd):
         if vdd * 0.2 < output < vdd * 0.8:
             found.append((None, None))
             continue
-        lowest = np.minimum(data[f"v(xoff{k}.more_q_b)"], data[f"v(xoff{k}.more_qb_b)"])
-        crossed = np.flatnonzero((lowest < vdd / 2) & (time > rise))
+        split = np.abs(data[f"v(xoff{k}.more_q_b)"] - data[f"v(xoff{k}.more_qb_b)"])
+        crossed = np.flatnonzero((split > vdd / 2) & (time > rise))
         decided = float(time[crossed[0]] - rise) if crossed.size else None
         if decided is None or time[crossed[0]] > sample:
             found.append((None, decided))
@@ -206,8 +209,9 @@ def read_decisions(folder, count, vdd):
 def comparator_offset(rundir, tag, subckts_for, vdd):
     """Offset of the seed's comparator, as the input difference where it flips.
 
-    Returns the offset, the slowest decision at least DECIDE_FLOOR from it and
-    the sign check (a large positive difference gives qec_out high).
+    Returns the offset and the slowest decision of an input at least
+    DECIDE_FLOOR from it. The decisions must rise once from low to high as the
+    difference grows, which also checks the sign of qec_out.
     """
     def simulate(name, differences):
         top, subckts = subckts_for(len(differences))
@@ -220,15 +224,20 @@ def comparator_offset(rundir, tag, subckts_for, vdd):
         return read_decisions(folder, len(differences), vdd)
 
     def bracket(differences, decisions):
-        if any(decision is None for decision, _ in decisions):
-            raise RuntimeError(f"{tag}: a comparator copy had not decided at the sampling "
-                               f"edge: {[d for d, _ in decisions]}")
-        bits = [int(decision) for decision, _ in decisions]
-        if bits[0] == 1 or bits[-1] == 0 or bits != sorted(bits):
-            raise RuntimeError(f"{tag}: decisions {bits} do not rise once across "
+        # A copy left undecided at the sampling edge is a timing failure,
+        # unless it sits next to the flip, where the input is nearly zero.
+        bits = [None if decision is None else int(decision) for decision, _ in decisions]
+        decided = [bit for bit in bits if bit is not None]
+        text = " ".join("-" if bit is None else str(bit) for bit in bits)
+        if not decided or decided[0] == 1 or decided[-1] == 0 or decided != sorted(decided):
+            raise RuntimeError(f"{tag}: decisions {text} do not rise once across "
                                f"{differences[0] * 1e3:.1f} to {differences[-1] * 1e3:.1f} mV")
-        flip = bits.index(1)
-        return differences[flip - 1], differences[flip]
+        low = max(k for k, bit in enumerate(bits) if bit == 0)
+        high = min(k for k, bit in enumerate(bits) if bit == 1)
+        if high - low > 2 or bits.count(None) > high - low - 1:
+            raise RuntimeError(f"{tag}: comparator copies undecided at the sampling edge "
+                               f"({text})")
+        return differences[low], differences[high]
 
     coarse = list(OFFSET_COARSE)
     decisions = simulate("coarse", coarse)
