@@ -27,9 +27,12 @@ FINE      = 32
 TRIM      = 16
 TARGET    = 3.5e9
 TOLERANCE = 0.04                  # a code table that misses by more is stale
-STOP      = 6.0e-9
-EARLY     = (2.5e-9, 4.0e-9)      # settling check
-WINDOW    = (4.0e-9, STOP)        # measured whole cycles
+# From the operating point the buffered duty settles with a time constant of
+# about 2.7 ns (1.9 % high at 1.7 ns, 0.08 % at 9 ns, seed 1 at tt), so the
+# cycles are measured from 9 ns on.
+STOP      = 11.0e-9
+SPAN      = 2.0e-9                # measured whole cycles, at the end of the run
+EARLY     = 1.5e-9                # settling check, just before them
 PHASES    = ("clk_i", "clk_q", "clk_ib", "clk_qb")
 
 
@@ -47,13 +50,16 @@ def seed_deck(top, subckts, schedule, vdd):
 
 def measure(folder, vdd):
     data = waves.read_wrdata(pathlib.Path(folder) / "duty.txt")
+    stop = data["time"][-1]
+    window = (stop - SPAN, stop)
+    before = (stop - SPAN - EARLY, stop - SPAN)
     frequency = segments.window_frequencies(data["time"], data["v(p1)"], data["v(vring)"] / 2,
-                                            [WINDOW])[0]
+                                            [window])[0]
     late, early = {}, {}
     for name in PHASES:
         wave = data[f"v({name})"]
-        late[name] = clock.duty_pct(data["time"], wave, vdd / 2, *WINDOW)
-        early[name] = clock.duty_pct(data["time"], wave, vdd / 2, *EARLY)
+        late[name] = clock.duty_pct(data["time"], wave, vdd / 2, *window)
+        early[name] = clock.duty_pct(data["time"], wave, vdd / 2, *before)
     return frequency, late, early
 
 
@@ -66,7 +72,8 @@ def run(args):
     cells = mismatch_deck.library(rundir)
     sigma = mismatch_deck.sigma(rundir)
     top = mismatch_deck.oscillator_lines()
-    schedule = [{"bias": bias, "medium": medium, "fine": FINE, "trim": TRIM, "length": STOP}]
+    stop = args.stop * 1e-9
+    schedule = [{"bias": bias, "medium": medium, "fine": FINE, "trim": TRIM, "length": stop}]
     print(f"# corner {name}, vdd {vdd} V, bias {bias}, medium {medium}, fine {FINE}, "
           f"trim {TRIM}, vt sigma {sigma * 1e3:g} mV on one fin", flush=True)
 
@@ -113,6 +120,8 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir")
     parser.add_argument("--seeds", type=int, nargs="+", default=list(mismatch_deck.SEEDS))
+    parser.add_argument("--stop", type=float, default=STOP * 1e9,
+                        help="run length in ns, for a settling check")
     args = parser.parse_args(argv)
     return run(args)
 

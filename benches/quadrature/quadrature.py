@@ -41,13 +41,16 @@ PERIOD     = 1 / TARGET
 # Each trim code holds for a settling time, one whole cycle with chop low and
 # one with chop high. The windows are one measured period long, so they hold
 # a whole cycle of the XOR outputs wherever they start.
-WARMUP     = 2.5e-9
+# The buffers' coupled inputs settle with a time constant of about 2.7 ns
+# from the operating point, and the I/Q duty difference with them, so the
+# sweep and the final measurement start after 8 ns.
+WARMUP     = 8.0e-9
 SETTLE     = 0.2e-9
 HOLD       = 1.06 * PERIOD + 10e-12     # room for a period up to 4 % long
 GUARD      = 0.04e-9                    # after the chop edge
 SEGMENT    = SETTLE + HOLD + GUARD + HOLD
-FINAL_STOP = 4.5e-9
-FINAL      = (3.0e-9, FINAL_STOP)       # measured whole cycles at the chosen code
+FINAL_STOP = 10.0e-9
+FINAL      = (8.0e-9, FINAL_STOP)       # measured whole cycles at the chosen code
 PAIRS      = (("clk_i", "clk_q"), ("clk_ib", "clk_qb"))
 RTL        = sim.ROOT / "rtl" / "qec_trim.sv"
 REPLAY     = HERE / "trim_replay.sv"
