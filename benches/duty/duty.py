@@ -25,7 +25,6 @@ from measure import clock, segments, waves  # noqa: E402
 CODES     = mismatch_deck.CODES
 FINE      = 32
 TRIM      = 16
-TARGET    = 3.5e9
 # Mismatch in bias_ref moves the ring current, so a seed runs up to several
 # percent off the table's frequency (3.49 to 3.72 GHz at tt). Each seed is
 # judged at its own frequency, which must stay inside the output range.
@@ -76,28 +75,31 @@ def run(args):
     sigma = mismatch_deck.sigma(rundir)
     top = mismatch_deck.oscillator_lines()
     stop = args.stop * 1e-9
-    schedule = [{"bias": bias, "medium": medium, "fine": FINE, "trim": TRIM, "length": stop}]
     print(f"# corner {name}, vdd {vdd} V, bias {bias}, medium {medium}, fine {FINE}, "
           f"trim {TRIM}, vt sigma {sigma * 1e3:g} mV on one fin", flush=True)
 
     def job(seed):
         lines, subckts, table = mismatch_deck.mismatched(top, cells, seed, sigma)
+        chosen, _ = mismatch_deck.seed_bias(rundir, f"seed{seed}_trial", lines, subckts,
+                                            bias, medium, vdd)
+        schedule = [{"bias": chosen, "medium": medium, "fine": FINE, "trim": TRIM,
+                     "length": stop}]
         folder, _ = deck.run(rundir, f"seed{seed}", seed_deck(lines, subckts, schedule, vdd))
         (folder / "draws.csv").write_text(table)
-        return measure(folder, vdd)
+        return measure(folder, vdd) + (chosen,)
 
     results = mismatch_deck.side_by_side(job, args.seeds)
 
     # per seed
     lowest, highest, drift = {}, {}, 0.0
-    for seed, (frequency, late, early) in results.items():
+    for seed, (frequency, late, early, chosen) in results.items():
         if not RANGE[0] <= frequency <= RANGE[1]:
             raise SystemExit(f"seed {seed} runs at {frequency / 1e9:.4f} GHz, outside "
                              "3.0 to 4.0 GHz: the code table is stale")
         lowest[seed] = min(late.values())
         highest[seed] = max(late.values())
         drift = max(drift, max(abs(late[key] - early[key]) for key in PHASES))
-        print(f"# seed {seed:2d}: {frequency / 1e9:.4f} GHz, duty "
+        print(f"# seed {seed:2d}: bias {chosen:2d}, {frequency / 1e9:.4f} GHz, duty "
               + " ".join(f"{key} {late[key]:.3f}" for key in PHASES) + " %", flush=True)
 
     duty_min, seed_min = clock.worst(lowest, "min")
@@ -110,7 +112,8 @@ def run(args):
         "duty_drift_pct": drift,
         "freq_min_ghz": min(found[0] for found in results.values()) / 1e9,
         "freq_max_ghz": max(found[0] for found in results.values()) / 1e9,
-        "bias_code": bias,
+        "bias_code_min": min(found[3] for found in results.values()),
+        "bias_code_max": max(found[3] for found in results.values()),
         "medium_code": medium,
         "cpu_minutes": deck.child_cpu_seconds() / 60.0,
     }
