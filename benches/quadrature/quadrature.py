@@ -314,10 +314,13 @@ def run(args):
 
     def job(seed):
         lines, subckts, table = mismatch_deck.mismatched(top, cells, seed, sigma)
+        alone = mismatch_deck.mismatched(mismatch_deck.oscillator_lines(), cells, seed, sigma)
+        chosen, _ = mismatch_deck.seed_bias(rundir, f"seed{seed}_trial", alone[0], alone[1],
+                                            bias, medium, vdd)
 
         def sweep(codes, tag):
             text = oscillator_deck(f"Trim sweep, seed {seed}", lines, subckts,
-                                   sweep_schedule(bias, medium, codes), vdd,
+                                   sweep_schedule(chosen, medium, codes), vdd,
                                    chop_source(vdd, len(codes)),
                                    f"{vectors} v(xqec.xor_q) v(xqec.xor_qb)", "sweep.txt")
             folder, _ = deck.run(rundir, tag, text)
@@ -348,13 +351,13 @@ def run(args):
             code, first = replay(binary, folder, decide())
             if code is None:
                 raise RuntimeError(f"seed {seed}: the search reached unmeasured code {first}")
-        final = [{"bias": bias, "medium": medium, "fine": FINE, "trim": code,
+        final = [{"bias": chosen, "medium": medium, "fine": FINE, "trim": code,
                   "length": FINAL_STOP}]
         text = oscillator_deck(f"Chosen trim code {code}, seed {seed}", lines, subckts, final,
                                vdd, "Vchop chop 0 0\n", vectors, "final.txt")
         folder, _ = deck.run(rundir, f"seed{seed}_final", text)
         errors, frequency = measure_final(folder, vdd)
-        return {"rows": rows, "offset": offset, "slowest": slowest, "code": code,
+        return {"rows": rows, "offset": offset, "slowest": slowest, "code": code, "bias": chosen,
                 "first": first, "errors": errors, "frequency": frequency}
 
     results = mismatch_deck.side_by_side(job, args.seeds)
@@ -374,7 +377,8 @@ def run(args):
         frequencies = [1 / row["period"] for row in rows]
         freq_lsb.append(100 * slope(codes, frequencies) / frequencies[middle])
         slowest = max(slowest, found["slowest"])
-        print(f"# seed {seed:2d}: code {found['code']:2d} (first pass {found['first']:2d}), "
+        print(f"# seed {seed:2d}: bias {found['bias']:2d}, {found['frequency'] / 1e9:.4f} GHz, "
+              f"code {found['code']:2d} (first pass {found['first']:2d}), "
               f"offset {found['offset'] * 1e3:+.2f} mV, untrimmed {rows[middle]['phase']:+.2f} deg, "
               "after trim " + ", ".join(f"{key} {value:+.2f}"
                                         for key, value in found["errors"].items()) + " deg",
@@ -392,7 +396,8 @@ def run(args):
         "freq_per_code_pct": float(np.mean(freq_lsb)),
         "offset_max_mv": max(abs(found["offset"]) for found in results.values()) * 1e3,
         "qec_decide_ns": slowest * 1e9,
-        "bias_code": bias,
+        "bias_code_min": min(found["bias"] for found in results.values()),
+        "bias_code_max": max(found["bias"] for found in results.values()),
         "medium_code": medium,
         "cpu_minutes": deck.child_cpu_seconds() / 60.0,
     }
