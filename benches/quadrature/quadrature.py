@@ -179,7 +179,9 @@ def offset_deck(top, subckts, differences, vdd):
         lines.append(f".ic v(out{k})=0")
     vectors = " ".join(f"v(xoff{k}.more_q_b) v(xoff{k}.more_qb_b) v(out{k})"
                        for k in range(len(differences)))
-    lines += ["", ".options method=trap",
+    # With the default charge tolerance the step stalled at chop_b on the
+    # clock edge at tt.
+    lines += ["", ".options method=trap chgtol=1e-18",
               f".tran {OFFSET_STEP:.3e} {OFFSET_STOP:.4e} 0 {OFFSET_STEP:.3e}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               f"wrdata offset.txt v(clk0) {vectors}", ".endc", ".end", ""]
