@@ -81,11 +81,12 @@ Cqb_2        average_qb  vss           {20f*cfac}
 * StrongARM comparator
 * ------------------------------------------------------------------------------
 * average_q above average_qb pulls more_q_b low. The logic captures qec_out on
-* the falling edge of clk, 2 ns after the evaluation starts. With inputs 8 to
-* 72 mV apart the latch nodes split 15 to 26 ps after clk rose (tt, seed 1).
+* the falling edge of clk, 2 ns after the evaluation starts. With inputs at
+* least 0.5 mV from the offset the latch nodes split within 44 ps of clk
+* (quadrature bench, tt, ten seeds).
 
-Ntail        tail           clk            vss            vss  nmos_lvt l=20n nfin=4    $ decides within 26 ps, far inside the 2 ns phase
-Ninput_q     drain_q        average_q      tail           vss  nmos_lvt l=20n nfin=6    $ offset -24 to -40 mV at tt, seed 1
+Ntail        tail           clk            vss            vss  nmos_lvt l=20n nfin=4    $ decides within 44 ps, far inside the 2 ns phase
+Ninput_q     drain_q        average_q      tail           vss  nmos_lvt l=20n nfin=6    $ offset -32 to +32 mV over ten seeds at tt
 Ninput_qb    drain_qb       average_qb     tail           vss  nmos_lvt l=20n nfin=6    $ matches Ninput_q
 Nlatch_q     more_q_b       more_qb_b      drain_q        vss  nmos_lvt l=20n nfin=2    $ regenerative pair
 Nlatch_qb    more_qb_b      more_q_b       drain_qb       vss  nmos_lvt l=20n nfin=2    $ matches Nlatch_q
