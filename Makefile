@@ -11,7 +11,7 @@ CTRL_RTL := rtl/pd_capture.sv rtl/pi_filter.sv rtl/sigma_delta.sv \
             rtl/qec_trim.sv rtl/sequencer.sv rtl/rhoquad_ctrl.sv
 RTL      := $(CTRL_RTL) rtl/loop_core.sv
 
-.PHONY: all check build lint synth reset test signoff loop tuning fine dco dividers detector cost clean
+.PHONY: all check build lint synth reset test signoff loop loop-substitute tuning fine dco dividers detector cost clean
 
 all: build
 
@@ -66,6 +66,11 @@ signoff:
 loop:
 	$(PYTHON) benches/loop/loop.py --corner $(CORNER) --dir $(BUILD)/loop/$(CORNER) \
 	    --plot doc/plots/lock_$(CORNER).png
+
+# Two-run substitute of the closed loop at one corner (outside CI)
+loop-substitute:
+	$(PYTHON) benches/loop/loop.py --corner $(CORNER) --dir $(BUILD)/loop_substitute/$(CORNER) \
+	    --substitute --plot $(BUILD)/loop_substitute/$(CORNER)/lock.png
 
 # ------------------------------------------------------------------------------
 # Tuning range and DCO sensitivities at one corner

@@ -49,6 +49,23 @@ def hold_error(errors, last=20):
     return float(np.max(np.abs(errors[-last:])))
 
 
+def settling_cycles(errors, bound):
+    """Cycles before the phase error enters `bound` and stays there.
+
+    Returns the index of the first error from which every later error is
+    within bound in magnitude, and errors.size when the last one is not.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size == 0:
+        raise ValueError("settling_cycles needs a 1-D array of phase errors")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("errors must be finite")
+    if not bound > 0:
+        raise ValueError("bound must be positive")
+    outside = np.flatnonzero(np.abs(errors) > bound)
+    return int(outside[-1] + 1) if outside.size else 0
+
+
 def count_errors(div_edges, dco_edges, ratio):
     """Divider periods that do not hold exactly `ratio` DCO rising edges.
 

@@ -218,6 +218,36 @@ def test_frequency_error_lsb_bad_input(frequency, target, step):
         loop.frequency_error_lsb(frequency, target, step)
 
 
+# settling_cycles
+
+def test_settling_cycles_known_ringdown():
+    errors = np.array([20, 14, 6, -3, 5, -2, 1, -1, 2, -1]) * 1e-12
+    assert loop.settling_cycles(errors, 5.5e-12) == 3
+    assert loop.settling_cycles(errors, 4e-12) == 5
+    assert loop.settling_cycles(errors, 1.5e-12) == 9
+    assert loop.settling_cycles(errors, 25e-12) == 0
+
+
+def test_settling_cycles_counts_either_sign():
+    rising = np.array([-20, -10, -1, 1, -1]) * 1e-12
+    falling = -rising
+    assert loop.settling_cycles(rising, 5e-12) == loop.settling_cycles(falling, 5e-12) == 2
+
+
+def test_settling_cycles_late_excursion():
+    errors = np.array([1, 1, 1, 1, 9, 1]) * 1e-12
+    assert loop.settling_cycles(errors, 5e-12) == 5
+    assert loop.settling_cycles(errors[:5], 5e-12) == 5
+
+
+@pytest.mark.parametrize("errors, bound", [([], 5e-12), ([1e-12, np.nan], 5e-12),
+                                           ([[1e-12]], 5e-12), ([1e-12], 0.0),
+                                           ([1e-12], -5e-12)])
+def test_settling_cycles_bad_input(errors, bound):
+    with pytest.raises(ValueError):
+        loop.settling_cycles(errors, bound)
+
+
 # register burst of the co-simulated rhoquad_ctrl
 
 CTRL_BENCH = """

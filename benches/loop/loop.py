@@ -31,19 +31,27 @@ from measure import edges, loop, power, segments, waves  # noqa: E402
 # ------------------------------------------------------------------------------
 # Bench settings
 # ------------------------------------------------------------------------------
-# The whole loop on transistors costs 11 to 14 CPU-seconds a nanosecond, so
-# the 200 reference cycles of a settled lock take hours at each corner. The
-# bench therefore runs the two substitutes of the closed loop: the settling
-# run with the oscillator and the dividers as models fitted to transistor
-# trials, and ten reference cycles of the whole level on transistors started
-# in lock.
+# The whole level on transistors costs 11 to 14 CPU-seconds a nanosecond at a
+# 2 ps maximum step, so 30 reference cycles of the closed loop fit in about
+# 25 CPU-minutes. A repeat at 1 ps would cost twice that, so where the 2 ps
+# run stalls the two substitute runs serve instead: the settling run with the
+# oscillator and the dividers as models fitted to transistor trials, and ten
+# reference cycles of the whole level on transistors started in lock.
 RATIO             = {"tt": 14, "ss": 16, "ss_cold": 16, "ff": 12, "ff_hot": 12}
 REF_PERIOD        = loop_deck.REF_PERIOD
-CYCLES            = 200         # reference cycles of the settling run
 HOLD_CYCLES       = 20          # window of the hold error
-TRANSISTOR_CYCLES = 10          # reference cycles of the transistor run
-ACQUIRE           = 32          # cycles with the acquire gains
+WHOLE_CYCLES      = 30          # reference cycles of the whole loop on transistors
+SETTLE_CYCLES     = 200         # reference cycles of the substitute's settling run
+SHORT_CYCLES      = 10          # reference cycles of the substitute's transistor run
 PHASE_STEP        = 20e-12      # starting phase error, divider late
+SETTLED_WITHIN    = 5e-12       # error bound of the logged settling time
+# The warm start always begins with the acquire gains (Kp 4 cells, Ki 2^-2),
+# for the length written to the register, which takes no fewer than 8 cycles.
+# Ki 2^-6 after it would take about 64 cycles to walk the integrator back by
+# the cell or so that the pull-in leaves, so tracking runs at Kp one cell and
+# Ki 2^-3.
+ACQUIRE           = 8
+TRACK_GAIN        = (3, 3)      # kp_sel and ki_shift of the gain register
 # Trial layouts: first segment, later segments, window at each segment's end.
 # A bias step moves the leg gates, whose filter settles in microseconds, so
 # bias codes run one to a transient from the operating point.
@@ -83,6 +91,10 @@ def setup(args):
     for level in LEVELS:
         shutil.copy(level, rundir / level.name)
     return rundir, name, vdd
+
+
+class Stalled(RuntimeError):
+    """A run that stalled at the last rung of its step ladder."""
 
 
 class Runner:
@@ -159,8 +171,10 @@ class Runner:
                              "the default solver")
                     solver = ""
                     continue
-                if "Timestep too small" not in str(error) or rung == len(ladder) - 1:
+                if "Timestep too small" not in str(error):
                     raise
+                if rung == len(ladder) - 1:
+                    raise Stalled(f"{tag}: time step stalled at every rung") from error
                 shutil.copy(folder / "run.log", folder / f"stalled{rung}.log")
                 self.log(f"{tag}: time step stalled with a {max_step * 1e12:.0f} ps maximum "
                          f"step{f' and chgtol={charge:.0e}' if charge else ''}, repeated")
@@ -347,7 +361,7 @@ def loop_errors(data, vdd, div_name, after, cycles):
 
 
 def settling_run(runner, vdd, ratio, found, fit, args, log):
-    """200 cycles with the oscillator and the dividers as fitted models."""
+    """The substitute's settling run, oscillator and dividers as fitted models."""
     logic = make_logic(args.logic, found, fit["fine"], ratio)
     logic.build(runner.rundir / "cosim_settle")
 
@@ -359,15 +373,16 @@ def settling_run(runner, vdd, ratio, found, fit, args, log):
     first = ref[-1]
     t0 = first + PHASE_STEP
 
-    stop = first + (CYCLES + 2) * REF_PERIOD
+    stop = first + (SETTLE_CYCLES + 2) * REF_PERIOD
     deck = loop_deck.settling(fit, ratio, logic, vdd, REF_DELAY, t0, first, stop)
     folder, _, seconds = runner.simulate("settle", deck, SETTLE_LADDER, logic=logic)
     locked = check_handover(folder / "settle.txt", logic, first, vdd)
     if locked is not None:
         log(f"settling run: lock flag raised {locked:.0f} cycles after the warm start")
     data = waves.read_wrdata(folder / "settle.txt")
-    ref, errors, decided = loop_errors(data, vdd, "v(div)", first - REF_PERIOD / 4, CYCLES)
-    log(f"settling run: {CYCLES} cycles, {seconds / 60:.2f} CPU-min, first error "
+    ref, errors, decided = loop_errors(data, vdd, "v(div)", first - REF_PERIOD / 4,
+                                       SETTLE_CYCLES)
+    log(f"settling run: {SETTLE_CYCLES} cycles, {seconds / 60:.2f} CPU-min, first error "
         f"{errors[0] * 1e12:.2f} ps, last {HOLD_CYCLES} within "
         f"{loop.hold_error(errors, HOLD_CYCLES) * 1e12:.2f} ps")
     np.savetxt(runner.rundir / "settle_errors.txt", np.column_stack([ref, errors, decided]),
@@ -397,62 +412,109 @@ def make_logic(kind, found, preset, ratio):
     codes = {"bias": found["bias"], "medium": found["medium"], "trim": 16}
     held = min(64, max(0, round(found["fine"])))
     if kind == "ctrl":
-        return loop_deck.CtrlLogic(held, preset, ACQUIRE, ratio, codes)
-    return loop_deck.CoreLogic(held, preset, ACQUIRE, ratio)
+        return loop_deck.CtrlLogic(held, preset, ACQUIRE, ratio, codes, TRACK_GAIN)
+    return loop_deck.CoreLogic(held, preset, ACQUIRE, ratio, gains_track=TRACK_GAIN)
 
 
-def transistor_run(runner, vdd, ratio, found, level, args, log):
-    """The whole loop on transistors, started in lock, for ten cycles."""
+def transistor_run(runner, vdd, ratio, found, level, args, log, cycles, ladder, tag):
+    """The whole loop on transistors from the warm start, for `cycles` reference cycles."""
     preset = found["fine"] + level["error"]
     logic = make_logic(args.logic, found, preset, ratio)
-    logic.build(runner.rundir / "cosim_transistor")
+    logic.build(runner.rundir / f"cosim_{tag}")
     codes = {"bias": found["bias"], "medium": found["medium"], "trim": 16}
     first = level["first_edge"]
     release = first - REF_PERIOD / 4
-    stop = first + (TRANSISTOR_CYCLES - 0.4) * REF_PERIOD
-    log(f"transistor run: preset fine {preset:.3f}, reference moved to "
+    stop = first + (cycles - 0.4) * REF_PERIOD
+    log(f"{tag} run: {cycles} cycles, preset fine {preset:.3f}, reference moved to "
         f"{level['delay'] * 1e12:.1f} ps, first loop edge at {first * 1e9:.3f} ns")
 
     deck = loop_deck.closed(codes, ratio, logic, vdd, level["delay"], first, stop)
-    folder, used, seconds = runner.simulate("transistor", deck, first=level["used"], logic=logic)
-    check_handover(folder / "loop.txt", logic, first, vdd)
-    if used != level["used"]:
-        log(f"transistor run stalled down to the {ladder_text(STEP_LADDER[used])}, "
-            f"finer than the level run")
+    folder, used, seconds = runner.simulate(tag, deck, ladder, logic=logic)
+    locked = check_handover(folder / "loop.txt", logic, first, vdd)
+    if locked is not None:
+        log(f"{tag} run: lock flag raised {locked:.0f} cycles after the warm start")
     data = waves.read_wrdata(folder / "loop.txt")
-    ref, errors, decided = loop_errors(data, vdd, "div", release, TRANSISTOR_CYCLES)
+    ref, errors, decided = loop_errors(data, vdd, "div", release, cycles)
     div = crossings(data, "div", vdd)
     div = div[(div > ref[0] - REF_PERIOD / 2) & (div < ref[-1] + REF_PERIOD / 2)]
+    window = ref[-min(cycles, HOLD_CYCLES):]
     figures = {
         "count_errors": loop.count_errors(div, crossings(data, "v(dclk)", vdd), ratio),
         "sign_errors": loop.sign_errors(errors, decided),
         "early_decisions": int(np.count_nonzero(decided == 1)),
         "late_decisions": int(np.count_nonzero(decided == 0)),
         "power_mw": power.average_power(data["time"], data["i(vdd)"], vdd,
-                                        ref[0], ref[-1]) * 1e3,
+                                        window[0], window[-1]) * 1e3,
     }
-    log(f"transistor run: {TRANSISTOR_CYCLES} cycles, {seconds / 60:.2f} CPU-min, "
-        f"{ladder_text(STEP_LADDER[used])}, errors "
+    log(f"{tag} run: {seconds / 60:.2f} CPU-min, {ladder_text(ladder[used])}, errors "
         + " ".join(f"{value * 1e12:.1f}" for value in errors) + " ps, decisions "
         + "".join(str(value) for value in decided) + " (1 early)")
-    np.savetxt(runner.rundir / "transistor_errors.txt", np.column_stack([ref, errors, decided]),
-               header="t_ref_s error_s pd_early (transistor run)")
+    settled = loop.settling_cycles(errors, SETTLED_WITHIN)
+    log(f"{tag} run: within {SETTLED_WITHIN * 1e12:.0f} ps from cycle {settled} on")
+    np.savetxt(runner.rundir / f"{tag}_errors.txt", np.column_stack([ref, errors, decided]),
+               header=f"t_ref_s error_s pd_early ({tag} run)")
     if not PHASE_STEP / 4 <= errors[0] <= 2 * PHASE_STEP:
-        raise RuntimeError(f"the transistor run started {errors[0] * 1e12:.1f} ps from the "
+        raise RuntimeError(f"the {tag} run started {errors[0] * 1e12:.1f} ps from the "
                            f"reference, not near the {PHASE_STEP * 1e12:.0f} ps placed")
-    return figures
+    return figures, errors, seconds
 
 
-SOURCE = {
-    "hold_error_ps":    "settling run, oscillator and dividers fitted to trials, model",
-    "count_errors":     "transistor run, whole level and RTL, schematic",
-    "sign_errors":      "transistor run, whole level and RTL, schematic",
-    "early_decisions":  "transistor run, whole level and RTL, schematic",
-    "late_decisions":   "transistor run, whole level and RTL, schematic",
-    "power_mw":         "transistor run, whole level, analog supply, schematic",
+WHOLE = "whole-loop run, 30 cycles of the whole level and RTL, schematic"
+SHORT = "ten-cycle transistor run, whole level and RTL, schematic"
+SOURCES = {
+    "whole": {
+        "hold_error_ps":    WHOLE,
+        "count_errors":     WHOLE,
+        "sign_errors":      WHOLE,
+        "early_decisions":  WHOLE,
+        "late_decisions":   WHOLE,
+        "power_mw":         WHOLE + ", analog supply over the last 20 cycles",
+    },
+    "substitute": {
+        "hold_error_ps":    "settling run, oscillator and dividers fitted to trials, model",
+        "count_errors":     SHORT,
+        "sign_errors":      SHORT,
+        "early_decisions":  SHORT,
+        "late_decisions":   SHORT,
+        "power_mw":         SHORT + ", analog supply",
+    },
+}
+COMMON = {
     "preset_error_lsb": "level run, whole level with codes held, schematic",
     "cpu_minutes":      "every ngspice process of the bench",
 }
+
+
+def whole_run(runner, vdd, ratio, found, level, args, log):
+    """The whole loop for WHOLE_CYCLES at the level run's 2 ps step, or None if it stalls."""
+    if STEP_LADDER[level["used"]] != STEP_LADDER[0]:
+        log(f"whole-loop run skipped: the level run needed the "
+            f"{ladder_text(STEP_LADDER[level['used']])}, and a whole-loop run sharing it "
+            "would exceed 30 CPU-minutes")
+        return None
+    try:
+        figures, errors, _ = transistor_run(runner, vdd, ratio, found, level, args, log,
+                                            WHOLE_CYCLES, STEP_LADDER[:1], "whole")
+    except Stalled as error:
+        log(f"whole-loop run stalled at the {ladder_text(STEP_LADDER[0])} ({error}); a "
+            "repeat at 1 ps would exceed 30 CPU-minutes, so the substitute serves")
+        return None
+    figures["hold_error_ps"] = loop.hold_error(errors, HOLD_CYCLES) * 1e12
+    return figures
+
+
+def substitute(runner, vdd, ratio, found, level, args, log):
+    """The two-run substitute: settling run and ten cycles on transistors."""
+    fit = {"fine": found["fine"] + level["error"], "step": found["step"]}
+    ladder = STEP_LADDER[level["used"]:]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(settling_run, runner, vdd, ratio, found, fit, args, log)
+        transistor = pool.submit(transistor_run, runner, vdd, ratio, found, level, args, log,
+                                 SHORT_CYCLES, ladder, "transistor")
+        errors = settling.result()
+        figures = {"hold_error_ps": loop.hold_error(errors, HOLD_CYCLES) * 1e12}
+        figures.update(transistor.result()[0])
+    return figures
 
 
 def run(args):
@@ -468,24 +530,28 @@ def run(args):
     found, rung = find_codes(runner, vdd, ratio, args.jobs)
     level = level_check(runner, vdd, ratio, found, rung, args)
 
-    # the two runs need only the codes, so they run side by side
-    fit = {"fine": found["fine"] + level["error"], "step": found["step"]}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        settling = pool.submit(settling_run, runner, vdd, ratio, found, fit, args, log)
-        transistor = pool.submit(transistor_run, runner, vdd, ratio, found, level, args, log)
-        errors = settling.result()
-        figures = {"hold_error_ps": loop.hold_error(errors, HOLD_CYCLES) * 1e12}
-        figures.update(transistor.result())
+    figures = None
+    if not args.substitute:
+        figures = whole_run(runner, vdd, ratio, found, level, args, log)
+    mode = "whole" if figures is not None else "substitute"
+    if figures is None:
+        figures = substitute(runner, vdd, ratio, found, level, args, log)
     figures["preset_error_lsb"] = abs(level["error"])
     figures["cpu_minutes"] = runner.cpu / 60
+    sources = dict(SOURCES[mode], **COMMON)
 
     if args.plot and not os.environ.get("SIGNOFF_DIR"):
-        loop_deck.plot(rundir / "settle_errors.txt", rundir / "transistor_errors.txt",
-                       args.plot, name, ratio)
+        if mode == "whole":
+            runs = [(rundir / "whole_errors.txt", "whole loop on transistors, schematic")]
+        else:
+            runs = [(rundir / "settle_errors.txt",
+                     "settling run, oscillator and dividers modelled"),
+                    (rundir / "transistor_errors.txt", "ten-cycle run on transistors, schematic")]
+        loop_deck.plot(runs, args.plot, name, ratio)
     log(f"wall time {(time.time() - wall) / 60:.1f} min")
     log(f"{'figure':<17} {'value':>10}  run")
     for key, value in figures.items():
-        log(f"{key:<17} {value:>10.4g}  {SOURCE[key]}")
+        log(f"{key:<17} {value:>10.4g}  {sources[key]}")
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     return 0
@@ -498,6 +564,8 @@ def main(argv=None):
     parser.add_argument("--plot")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--logic", choices=("ctrl", "core"), default="ctrl")
+    parser.add_argument("--substitute", action="store_true",
+                        help="run the two-run substitute instead of the whole loop")
     return run(parser.parse_args(argv))
 
 

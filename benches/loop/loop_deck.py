@@ -489,19 +489,17 @@ def _bridges(name, pairs, vdd):
 # ------------------------------------------------------------------------------
 # Lock transient plot
 # ------------------------------------------------------------------------------
-def plot(settling_table, transistor_table, png, corner, ratio):
+def plot(runs, png, corner, ratio):
+    """Phase error against reference cycle for each (table, label) in runs."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    settling = np.loadtxt(settling_table)
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axis.plot(np.arange(settling.shape[0]), settling[:, 1] * 1e12, marker=".", linewidth=0.8,
-              label="settling run, oscillator and dividers modelled")
-    if transistor_table is not None and pathlib.Path(transistor_table).exists():
-        transistor = np.loadtxt(transistor_table)
-        axis.plot(np.arange(transistor.shape[0]), transistor[:, 1] * 1e12, marker="o",
-                  markersize=3, linewidth=0.8, label="transistor run, whole level, schematic")
+    for table, label in runs:
+        values = np.loadtxt(table, ndmin=2)
+        axis.plot(np.arange(values.shape[0]), values[:, 1] * 1e12, marker="o", markersize=3,
+                  linewidth=0.8, label=label)
     axis.axhline(0, color="grey", linewidth=0.5)
     axis.set_xlabel("reference cycle")
     axis.set_ylabel("divider - reference (ps)")
