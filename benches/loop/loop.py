@@ -391,7 +391,7 @@ def settling_run(runner, vdd, ratio, found, fit, args, log):
 
 
 def check_handover(table, logic, first, vdd):
-    """The logic takes over the codes on the first loop edge and holds the divider running."""
+    """The logic takes over on the first loop edge, holds the divider running and the codes."""
     if not logic.monitors:
         return
     data = waves.read_wrdata(table)
@@ -404,6 +404,8 @@ def check_handover(table, logic, first, vdd):
         raise RuntimeError("the warm start restarted the divider")
     if np.any(data["v(loss)"] > vdd / 2):
         raise RuntimeError("the logic reported a loss of lock")
+    if np.any(data["v(moved)"] > vdd / 2):
+        raise RuntimeError("the logic moved a band, trim or divide code that the deck holds")
     locked = crossings(data, "v(lock)", vdd)
     return (locked[0] - first) / REF_PERIOD if locked.size else None
 
@@ -461,6 +463,8 @@ def transistor_run(runner, vdd, ratio, found, level, args, log, cycles, ladder, 
 
 WHOLE = "whole-loop run, 30 cycles of the whole level and RTL, schematic"
 SHORT = "ten-cycle transistor run, whole level and RTL, schematic"
+WHOLE_POWER = "whole-loop run, analog supply over its last 20 cycles, schematic"
+SHORT_POWER = "ten-cycle transistor run, analog supply, schematic"
 SOURCES = {
     "whole": {
         "hold_error_ps":    WHOLE,
@@ -468,7 +472,7 @@ SOURCES = {
         "sign_errors":      WHOLE,
         "early_decisions":  WHOLE,
         "late_decisions":   WHOLE,
-        "power_mw":         WHOLE + ", analog supply over the last 20 cycles",
+        "power_mw":         WHOLE_POWER,
     },
     "substitute": {
         "hold_error_ps":    "settling run, oscillator and dividers fitted to trials, model",
@@ -476,7 +480,7 @@ SOURCES = {
         "sign_errors":      SHORT,
         "early_decisions":  SHORT,
         "late_decisions":   SHORT,
-        "power_mw":         SHORT + ", analog supply",
+        "power_mw":         SHORT_POWER,
     },
 }
 COMMON = {
@@ -499,8 +503,7 @@ def whole_run(runner, vdd, ratio, found, level, args, log):
         log(f"whole-loop run stalled at the {ladder_text(STEP_LADDER[0])} ({error}); a "
             "repeat at 1 ps would exceed 30 CPU-minutes, so the substitute serves")
         return None
-    figures["hold_error_ps"] = loop.hold_error(errors, HOLD_CYCLES) * 1e12
-    return figures
+    return dict({"hold_error_ps": loop.hold_error(errors, HOLD_CYCLES) * 1e12}, **figures)
 
 
 def substitute(runner, vdd, ratio, found, level, args, log):
@@ -547,7 +550,7 @@ def run(args):
             runs = [(rundir / "settle_errors.txt",
                      "settling run, oscillator and dividers modelled"),
                     (rundir / "transistor_errors.txt", "ten-cycle run on transistors, schematic")]
-        loop_deck.plot(runs, args.plot, name, ratio)
+        loop_deck.plot(runs, args.plot, name, ratio, HOLD_CYCLES)
     log(f"wall time {(time.time() - wall) / 60:.1f} min")
     log(f"{'figure':<17} {'value':>10}  run")
     for key, value in figures.items():

@@ -329,7 +329,7 @@ Alogic [d_rst d_pd d_clk]
 """ + _fine_bridges(vdd, self.reset_code, complementary, kick))
 
 
-CONTROLS = (["dstep3", "dstep2", "dstep1", "dstep0", "dhandover", "dcal_fail", "dloss", "dlock",
+CONTROLS = (["dmoved", "dstep3", "dstep2", "dstep1", "dstep0", "dhandover", "dcal_fail", "dloss", "dlock",
              "dchop", "dcnt_clear", "dcnt_enable", "drestart", "dsel1", "dsel0"]
             + [f"dt{k}" for k in range(4, -1, -1)] + [f"dm{k}" for k in range(4, -1, -1)]
             + [f"dbias{k}" for k in range(3, -1, -1)])
@@ -340,7 +340,7 @@ class CtrlLogic:
 
     name = "ctrl_cosim"
     counts = True
-    monitors = " v(handover) v(lock) v(loss) v(restart_out)"
+    monitors = " v(handover) v(lock) v(loss) v(restart_out) v(moved)"
     BURST = 10                      # edges up to the acquire step
     BURST_START = 1.5e-9            # before the first loop edge, ref_clk low
     BURST_PERIOD = 120e-12
@@ -365,9 +365,14 @@ class CtrlLogic:
         return self.vvp
 
     def presets(self, codes, ratio, vdd):
+        # The warm start reloads the same band, trim and divide codes, so
+        # sources hold those lines and the wrapper flags any move of them.
+        held = _band_levels(codes)
+        held["sel0"], held["sel1"] = SELECT[ratio]
         return ("\n* divider restart before the logic takes over\n"
                 f"Vrestart restart_src 0 PWL(0 {vdd:g} {RESTART_TIME:.4e} {vdd:g} "
-                f"{RESTART_TIME + EDGE:.4e} 0)\n")
+                f"{RESTART_TIME + EDGE:.4e} 0)\n"
+                + _levels(held, vdd, "band, trim and divide codes of the warm start"))
 
     def _presets(self):
         """Preset level of each digital output, as the wrapper encodes it."""
@@ -420,20 +425,10 @@ Alogic [d_rst d_burst d_clk d_pd d_qec d_restart {counts}]
 """ + "\n".join(f"Ax{name} x{name} {name} restore" for name in levels if levels[name]) + "\n"
         text += _fine_bridges(vdd, self.reset_code, complementary, kick)
         nodes = [("dhandover", "handover"), ("dlock", "lock"), ("dloss", "loss"),
-                 ("drestart", "restart_out")]
+                 ("drestart", "restart_out"), ("dmoved", "moved")]
         if analog:
-            nodes += ([(f"dbias{k}", f"bias{k}") for k in range(4)]
-                      + [(f"dm{k}", f"m{k}") for k in range(5)]
-                      + [(f"dt{k}", f"t{k}") for k in range(5)]
-                      + [(f"dtb{k}", f"tb{k}") for k in range(5)]
-                      + [("dsel0", "sel0"), ("dsel1", "sel1"), ("drestart", "div_restart"),
-                         ("dcnt_enable", "cnt_enable"), ("dcnt_clear", "cnt_clear"),
-                         ("dchop", "chop")])
-            levels.update({f"dtb{k}": 1 - levels[f"dt{k}"] for k in range(5)})
-            text += ("* trim complement for Q and QB\n"
-                     + "\n".join(f"Atb{k} dt{k} dtb{k} fine_inv" for k in range(5)) + "\n")
-            if not complementary:
-                text += ".model fine_inv d_inverter rise_delay=1p fall_delay=1p\n"
+            nodes += [("drestart", "div_restart"), ("dcnt_enable", "cnt_enable"),
+                      ("dcnt_clear", "cnt_clear"), ("dchop", "chop")]
         pairs = [(digital, node, levels.get(digital, 0)) for digital, node in nodes]
         return text + _bridges("controls", pairs, vdd)
 
@@ -489,17 +484,22 @@ def _bridges(name, pairs, vdd):
 # ------------------------------------------------------------------------------
 # Lock transient plot
 # ------------------------------------------------------------------------------
-def plot(runs, png, corner, ratio):
+def plot(runs, png, corner, ratio, hold=20):
     """Phase error against reference cycle for each (table, label) in runs."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    longest = 0
     for table, label in runs:
         values = np.loadtxt(table, ndmin=2)
+        longest = max(longest, values.shape[0])
         axis.plot(np.arange(values.shape[0]), values[:, 1] * 1e12, marker="o", markersize=3,
                   linewidth=0.8, label=label)
+    if longest >= hold:
+        axis.axvspan(longest - hold - 0.5, longest - 0.5, color="grey", alpha=0.12,
+                     label=f"last {hold} cycles, hold_error_ps")
     axis.axhline(0, color="grey", linewidth=0.5)
     axis.set_xlabel("reference cycle")
     axis.set_ylabel("divider - reference (ps)")
