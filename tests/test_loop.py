@@ -255,14 +255,14 @@ CTRL_BENCH = """
 module burst_tb;
   logic rst_n = 0, burst = 0, ref_clk = 0, pd_early = 0;
   logic [31:0] raw_high, raw_low, high, low;
-  logic [28:0] raw_controls, controls;
+  logic [27:0] raw_controls, controls;
   ctrl_cosim #(.MODE(2), .BIAS(5), .MEDIUM(13), .FINE(27), .FRACTION(1400), .TRIM(11),
                .ACQUIRE(8), .RESET_CODE(30)) wrapper (
     .inputs({rst_n, burst, ref_clk, pd_early, 1'b0, 1'b1, 12'd0}),
     .cells_high(raw_high), .cells_low(raw_low), .controls(raw_controls));
   // outputs leave exclusive-ORed with their presets
   assign {high, low} = {raw_high, raw_low} ^ ((64'd1 << 30) - 64'd1);
-  assign controls = raw_controls ^ {9'd0, 4'b0101, 2'd2, 5'd11, 5'd13, 4'd5};
+  assign controls = raw_controls ^ {8'd0, 4'b0101, 2'd2, 5'd11, 5'd13, 4'd5};
   always #2 ref_clk = ~ref_clk;
   initial begin
     #11; $display("preset %0d %0d %0d %0d", controls[23], controls[3:0], $countones({high, low}),
@@ -272,9 +272,9 @@ module burst_tb;
     #0.1 repeat (10) begin burst = 1; #0.05 burst = 0; #0.07; end
     repeat (12) begin
       @(posedge ref_clk); #0.01;
-      $display("cycle %0d %0d %0d %0d %0d %0d %0d %0d %0d", controls[23], controls[27:24],
+      $display("cycle %0d %0d %0d %0d %0d %0d %0d %0d", controls[23], controls[27:24],
                controls[3:0], controls[8:4], controls[13:9], controls[15:14], controls[16],
-               $countones({high, low}), controls[28]);
+               $countones({high, low}));
       pd_early = ~pd_early;
     end
     $finish;
@@ -304,7 +304,7 @@ def test_ctrl_burst_hands_over_warm_start(tmp_path):
     assert len(cycles) == 12
 
     # first reference edge: acquire step, override codes, divider running
-    handover, step, bias, medium, trim, select, restart, cells, _ = cycles[0]
+    handover, step, bias, medium, trim, select, restart, cells = cycles[0]
     assert (handover, step, bias, medium, trim, select, restart) == (1, 3, 5, 13, 11, 2, 0)
     assert cells == 27
 
@@ -312,25 +312,3 @@ def test_ctrl_burst_hands_over_warm_start(tmp_path):
     assert max(cycle[7] for cycle in cycles[:8]) - min(cycle[7] for cycle in cycles[:8]) >= 6
     assert cycles[-1][1] == 4
     assert all(cycle[6] == 0 for cycle in cycles)
-
-    # codes held at their presets, so the move flag stays low
-    assert all(cycle[8] == 0 for cycle in cycles)
-
-
-def test_ctrl_flags_a_moved_code(tmp_path):
-    import subprocess
-    root = pathlib.Path(__file__).resolve().parents[1]
-
-    # divide mode 3 is refused by the register, so div_sel leaves its preset
-    bench = tmp_path / "burst_tb.sv"
-    bench.write_text(CTRL_BENCH.replace(".MODE(2)", ".MODE(3)"))
-    sources = sorted(str(path) for path in (root / "rtl").glob("*.sv"))
-    built = subprocess.run(["iverilog", "-g2012", "-s", "burst_tb", "-o", str(tmp_path / "tb.vvp"),
-                            str(bench), str(root / "benches" / "loop" / "ctrl_cosim.sv")] + sources,
-                           capture_output=True, text=True)
-    assert built.returncode == 0, built.stderr
-    lines = subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], capture_output=True,
-                           text=True).stdout.splitlines()
-    flags = [int(line.split()[-1]) for line in lines if line.startswith("cycle")]
-    assert len(flags) == 12
-    assert flags[0] == 0 and flags[-1] == 1

@@ -31,11 +31,11 @@ module ctrl_cosim #(
   input  logic [17:0] inputs,
   output logic [31:0] cells_high,
   output logic [31:0] cells_low,
-  output logic [28:0] controls
+  output logic [27:0] controls
 );
 
   localparam logic [63:0] PRESET_CELLS    = (RESET_CODE >= 64) ? '1 : (64'd1 << RESET_CODE) - 64'd1;
-  localparam logic [28:0] PRESET_CONTROLS = {1'b0, 4'd0, 4'd0, 4'b0101, 2'(MODE), 5'(TRIM), 5'(MEDIUM),
+  localparam logic [27:0] PRESET_CONTROLS = {4'd0, 4'd0, 4'b0101, 2'(MODE), 5'(TRIM), 5'(MEDIUM),
                                              4'(BIAS)};
   localparam int          HANDOVER        = 10;
 
@@ -67,7 +67,6 @@ module ctrl_cosim #(
 
   logic [3:0]  edges;
   logic        handover;
-  logic        moved;
 
   assign {rst_n, burst, ref_clk, pd_early, qec_out, restart_in, count} = inputs;
   assign clk = ref_clk | burst;
@@ -130,18 +129,8 @@ module ctrl_cosim #(
     else if (!burst && edges >= HANDOVER)   handover <= 1'b1;
   end
 
-  // The deck holds the band, trim and divide codes at their presets, so any
-  // move of them after the hand-over is flagged for the bench to fail on.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
-      moved <= 1'b0;
-    else if (handover && (bias != 4'(BIAS) || medium_code != 5'(MEDIUM) || trim != 5'(TRIM) ||
-                          div_sel != 2'(MODE)))
-      moved <= 1'b1;
-  end
-
   assign {cells_high, cells_low} = (handover ? fine_en : PRESET_CELLS) ^ PRESET_CELLS;
-  assign controls = {moved, reg_rdata[7:4], handover, cal_fail, loss_of_lock, lock,
+  assign controls = {reg_rdata[7:4], handover, cal_fail, loss_of_lock, lock,
                      handover ? {chop, count_clear, count_enable, div_restart}
                               : {1'b0, 1'b1, 1'b0, restart_in},
                      handover ? div_sel     : 2'(MODE),

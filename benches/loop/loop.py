@@ -391,7 +391,7 @@ def settling_run(runner, vdd, ratio, found, fit, args, log):
 
 
 def check_handover(table, logic, first, vdd):
-    """The logic takes over on the first loop edge, holds the divider running and the codes."""
+    """The logic takes over the codes on the first loop edge and holds the divider running."""
     if not logic.monitors:
         return
     data = waves.read_wrdata(table)
@@ -404,8 +404,6 @@ def check_handover(table, logic, first, vdd):
         raise RuntimeError("the warm start restarted the divider")
     if np.any(data["v(loss)"] > vdd / 2):
         raise RuntimeError("the logic reported a loss of lock")
-    if np.any(data["v(moved)"] > vdd / 2):
-        raise RuntimeError("the logic moved a band, trim or divide code that the deck holds")
     locked = crossings(data, "v(lock)", vdd)
     return (locked[0] - first) / REF_PERIOD if locked.size else None
 

@@ -59,10 +59,13 @@ def _head(title, levels=True):
 
 
 def _reference(delay):
-    high = REF_PERIOD / 2 - REF_EDGE
-    return ("\n* reference, 0.4 V peak to peak through 50 ohm\n"
-            f"Vref ref_src 0 PULSE(0.15 0.55 {delay:.6e} {REF_EDGE:.3e} {REF_EDGE:.3e} "
-            f"{high:.4e} {REF_PERIOD:.4e})\n"
+    # A smooth square wave sets no breakpoints. The closed loop stalled at a
+    # 2 ps step on a breakpoint of a PULSE reference, and ran through with this.
+    middle = delay + REF_EDGE / 2
+    sharpness = 2 * np.arctanh(0.8) / (0.8 * REF_EDGE * 2 * np.pi / REF_PERIOD)
+    return ("\n* reference, 0.4 V peak to peak through 50 ohm, 10-90 % edges of 32 ps\n"
+            f"Bref ref_src 0 V = 0.35 + 0.2 * tanh({sharpness:.4g} * sin(2 * pi * "
+            f"{1 / REF_PERIOD:.6g} * (time - {middle:.6e})))\n"
             "Rref ref_src ref_in 50\n")
 
 
@@ -329,7 +332,7 @@ Alogic [d_rst d_pd d_clk]
 """ + _fine_bridges(vdd, self.reset_code, complementary, kick))
 
 
-CONTROLS = (["dmoved", "dstep3", "dstep2", "dstep1", "dstep0", "dhandover", "dcal_fail", "dloss", "dlock",
+CONTROLS = (["dstep3", "dstep2", "dstep1", "dstep0", "dhandover", "dcal_fail", "dloss", "dlock",
              "dchop", "dcnt_clear", "dcnt_enable", "drestart", "dsel1", "dsel0"]
             + [f"dt{k}" for k in range(4, -1, -1)] + [f"dm{k}" for k in range(4, -1, -1)]
             + [f"dbias{k}" for k in range(3, -1, -1)])
@@ -340,7 +343,7 @@ class CtrlLogic:
 
     name = "ctrl_cosim"
     counts = True
-    monitors = " v(handover) v(lock) v(loss) v(restart_out) v(moved)"
+    monitors = " v(handover) v(lock) v(loss) v(restart_out)"
     BURST = 10                      # edges up to the acquire step
     BURST_START = 1.5e-9            # before the first loop edge, ref_clk low
     BURST_PERIOD = 120e-12
@@ -365,14 +368,9 @@ class CtrlLogic:
         return self.vvp
 
     def presets(self, codes, ratio, vdd):
-        # The warm start reloads the same band, trim and divide codes, so
-        # sources hold those lines and the wrapper flags any move of them.
-        held = _band_levels(codes)
-        held["sel0"], held["sel1"] = SELECT[ratio]
         return ("\n* divider restart before the logic takes over\n"
                 f"Vrestart restart_src 0 PWL(0 {vdd:g} {RESTART_TIME:.4e} {vdd:g} "
-                f"{RESTART_TIME + EDGE:.4e} 0)\n"
-                + _levels(held, vdd, "band, trim and divide codes of the warm start"))
+                f"{RESTART_TIME + EDGE:.4e} 0)\n")
 
     def _presets(self):
         """Preset level of each digital output, as the wrapper encodes it."""
@@ -425,10 +423,20 @@ Alogic [d_rst d_burst d_clk d_pd d_qec d_restart {counts}]
 """ + "\n".join(f"Ax{name} x{name} {name} restore" for name in levels if levels[name]) + "\n"
         text += _fine_bridges(vdd, self.reset_code, complementary, kick)
         nodes = [("dhandover", "handover"), ("dlock", "lock"), ("dloss", "loss"),
-                 ("drestart", "restart_out"), ("dmoved", "moved")]
+                 ("drestart", "restart_out")]
         if analog:
-            nodes += [("drestart", "div_restart"), ("dcnt_enable", "cnt_enable"),
-                      ("dcnt_clear", "cnt_clear"), ("dchop", "chop")]
+            nodes += ([(f"dbias{k}", f"bias{k}") for k in range(4)]
+                      + [(f"dm{k}", f"m{k}") for k in range(5)]
+                      + [(f"dt{k}", f"t{k}") for k in range(5)]
+                      + [(f"dtb{k}", f"tb{k}") for k in range(5)]
+                      + [("dsel0", "sel0"), ("dsel1", "sel1"), ("drestart", "div_restart"),
+                         ("dcnt_enable", "cnt_enable"), ("dcnt_clear", "cnt_clear"),
+                         ("dchop", "chop")])
+            levels.update({f"dtb{k}": 1 - levels[f"dt{k}"] for k in range(5)})
+            text += ("* trim complement for Q and QB\n"
+                     + "\n".join(f"Atb{k} dt{k} dtb{k} fine_inv" for k in range(5)) + "\n")
+            if not complementary:
+                text += ".model fine_inv d_inverter rise_delay=1p fall_delay=1p\n"
         pairs = [(digital, node, levels.get(digital, 0)) for digital, node in nodes]
         return text + _bridges("controls", pairs, vdd)
 
