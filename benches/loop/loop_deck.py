@@ -59,10 +59,13 @@ def _head(title, levels=True):
 
 
 def _reference(delay):
-    high = REF_PERIOD / 2 - REF_EDGE
-    return ("\n* reference, 0.4 V peak to peak through 50 ohm\n"
-            f"Vref ref_src 0 PULSE(0.15 0.55 {delay:.6e} {REF_EDGE:.3e} {REF_EDGE:.3e} "
-            f"{high:.4e} {REF_PERIOD:.4e})\n"
+    # A smooth square wave sets no breakpoints. The closed loop stalled at a
+    # 2 ps step on a breakpoint of a PULSE reference, and ran through with this.
+    middle = delay + REF_EDGE / 2
+    sharpness = 2 * np.arctanh(0.8) / (0.8 * REF_EDGE * 2 * np.pi / REF_PERIOD)
+    return ("\n* reference, 0.4 V peak to peak through 50 ohm, 10-90 % edges of 32 ps\n"
+            f"Bref ref_src 0 V = 0.35 + 0.2 * tanh({sharpness:.4g} * sin(2 * pi * "
+            f"{1 / REF_PERIOD:.6g} * (time - {middle:.6e})))\n"
             "Rref ref_src ref_in 50\n")
 
 
@@ -489,19 +492,22 @@ def _bridges(name, pairs, vdd):
 # ------------------------------------------------------------------------------
 # Lock transient plot
 # ------------------------------------------------------------------------------
-def plot(settling_table, transistor_table, png, corner, ratio):
+def plot(runs, png, corner, ratio, hold=20):
+    """Phase error against reference cycle for each (table, label) in runs."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    settling = np.loadtxt(settling_table)
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axis.plot(np.arange(settling.shape[0]), settling[:, 1] * 1e12, marker=".", linewidth=0.8,
-              label="settling run, oscillator and dividers modelled")
-    if transistor_table is not None and pathlib.Path(transistor_table).exists():
-        transistor = np.loadtxt(transistor_table)
-        axis.plot(np.arange(transistor.shape[0]), transistor[:, 1] * 1e12, marker="o",
-                  markersize=3, linewidth=0.8, label="transistor run, whole level, schematic")
+    longest = 0
+    for table, label in runs:
+        values = np.loadtxt(table, ndmin=2)
+        longest = max(longest, values.shape[0])
+        axis.plot(np.arange(values.shape[0]), values[:, 1] * 1e12, marker="o", markersize=3,
+                  linewidth=0.8, label=label)
+    if longest >= hold:
+        axis.axvspan(longest - hold - 0.5, longest - 0.5, color="grey", alpha=0.12,
+                     label=f"last {hold} cycles, hold_error_ps")
     axis.axhline(0, color="grey", linewidth=0.5)
     axis.set_xlabel("reference cycle")
     axis.set_ylabel("divider - reference (ps)")
