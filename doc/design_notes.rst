@@ -527,6 +527,164 @@ and 7.28 us at x16 in the model at tt, and the first div edge lands 0.27,
 drops the two-count margin of the bias search, fails the cases
 count_rounding_tt, count_rounding_ss, count_margin_tt and top_of_bias_step.
 
+4.1 Model bench
+---------------
+
+The model bench (``benches/model/model.py``, the ``model`` bench of sign-off
+and ``make model``) takes its parameters fresh at each corner. It runs bias
+codes 0, 1, 2, 4 and 8 and the held-out codes 6 and 15 one to a transient,
+and steps the medium bits, the fine ends and the trim ends at the bias code
+nearest 3.5 GHz, each fine line driven through 5 kohm. Supply, temperature and
+ripple runs share those codes, and the restart latency and the detector's
+flip are measured on the divider chain. model/fit_blocks.py fits a power law
+in leg units through the bias codes and the loads of the other banks, and
+writes the parameter include into the run folder, so the committed sets of
+model/params/ are not compiled. The model then runs twelve cold starts (three
+ratios, four start phases), a 2 mV ripple at 100 MHz, and a jitter transfer at
+each ratio. For the transfer the reference phase is modulated at nine tones
+from 0.25 to 64 MHz, with seeded noise at the detector input sized from the
+rms phase error of the quiet locked loop, and the -3 dB point is interpolated
+in log frequency. The following table gives its standalone runs (block runs
+schematic, figures model; tt and ss_cold ran before the last two changes of
+the divider trial and ripple lengths).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ss_cold
+     - ff
+     - ff_hot
+   * - lock_time_us (limit 10)
+     - 7.75
+     - 7.67
+     - 7.48
+     - 7.27
+     - 7.57
+   * - supply_jitter_pp_ps (limit 12)
+     - 3.28
+     - 4.07
+     - 3.87
+     - 2.77
+     - 2.72
+   * - bandwidth_mhz, largest ratio (limit 25, tt 2.5 to 10)
+     - 35.0
+     - 30.3
+     - 26.7
+     - 29.5
+     - 25.6
+   * - detector noise, ps rms
+     - 0.52
+     - 0.56
+     - 0.56
+     - 0.48
+     - 0.58
+   * - detector offset, ps (flip midpoint)
+     - 0.36
+     - 1.10
+     - 1.14
+     - 0.12
+     - 0.13
+   * - largest held-out fit error, %
+     - 1.54
+     - 3.48
+     - 7.45
+     - 0.73
+     - 0.67
+   * - CPU-minutes (ngspice)
+     - 7.2
+     - 9.0
+     - 9.0
+     - 11.3
+     - 8.0
+
+The bandwidth misses both rows. With the tracking gains of the register's
+reset value (Kp 1/4 LSB) and only the loop's own dither at the detector
+(0.5 ps rms), the bang-bang gain is high, and the bandwidth scales as the
+inverse of that noise. The random jitter of section 4.2 is not yet added to
+the detector's input, and smaller gains have not been tried, so the rows stay
+in signoff/pending. At ss_cold the power law leaves 3.9 % error at the locked
+bias code 14 and 7.5 % at the slow ends of codes 0 to 2, where the medium
+share changes with the bias code.
+
+4.2 Random jitter estimate
+--------------------------
+
+model/jitter_budget.py (``make jitter``) estimates random jitter, and every
+figure it gives is an estimate. ngspice has no periodic noise analysis, so the
+impulse sensitivity function comes from 32 charge kicks of 2 fC on p0 and two
+of 20 fC on vring in one 186-cycle transient at 200 steps a cycle, each
+shift fitted from the crossings of the eight ring nodes 1.5 cycles either side
+of the kick. Device noise comes from .noise (default solver) at 16 phases of
+one settled cycle, with the ring nodes and vring held by sources. The white
+part of each source is weighted by the cycle average of the squared
+sensitivity and the flicker part by the squared cycle average of the
+sensitivity times the noise amplitude. The reference path's jitter comes from
+.noise of refrx and bbpd. The following table gives one run a corner
+(schematic, codes near 3.5 GHz at fine 32, loop shaped by a first-order
+5 MHz high pass that stands in for the model's measured response).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ss_cold
+     - ff
+     - ff_hot
+   * - free-running L at 1 MHz, dBc/Hz
+     - -58.4
+     - -63.3
+     - -60.9
+     - -55.2
+     - -57.0
+   * - white part only at 1 MHz, dBc/Hz
+     - -88.8
+     - -92.5
+     - -91.5
+     - -85.7
+     - -85.9
+   * - rj from bias_ref, ps
+     - 31.2
+     - 19.8
+     - 26.3
+     - 39.5
+     - 32.1
+   * - rj from every other source, ps
+     - 1.08
+     - 0.95
+     - 0.94
+     - 1.12
+     - 1.23
+   * - rj_rms_ps, stand-in loop (limit 5)
+     - 31.2
+     - 19.9
+     - 26.3
+     - 39.5
+     - 32.1
+   * - CPU-minutes
+     - 4.8
+     - 6.1
+     - 5.8
+     - 7.8
+     - 4.4
+
+The thermal noise of bias_ref's two 1 Mohm filter resistors passes to the
+leg gates unfiltered below their 0.2 to 0.5 MHz pole, and through the output
+sinks and the leg mirror it puts about 7.5 nA/rtHz into vring at 100 kHz at
+tt, 30 dB above the ring's own noise at 1 MHz. Below its pole an RC filter
+passes 4kTR whatever its capacitor, so the resistance must come down with a
+larger capacitor for the same pole, or the filter must move to a
+low-impedance node. The phase noise by source at tt is
+doc/plots/phase_noise_tt.png. The first-order stand-in is pessimistic for a
+loop with an integral path, which is why rj_rms_ps waits for the model's
+measured loop response. The doubled kicks that check linearity missed by
+-33 % at ss_cold and -17 % at ff_hot, because they land on the steep edge of
+the sensitivity, where 32 samples interpolate poorly.
+
 5 Closed loop
 =============
 
@@ -546,17 +704,32 @@ corner's header and netlist from sign-off.
    logic in reset and measures the frequency on p1 over 14 ns. Its error
    against the target, in fine steps, is ``preset_error_lsb``, and the fine
    preset of the next runs is corrected by it.
-3. The settling run closes the loop from a 20 ps phase step with the
-   oscillator and the dividers as behavioural models fitted to the trials,
-   the receiver and the detector on transistors, and rhoquad_ctrl
-   co-simulated from the RTL. rhoquad_ctrl warm-starts from the corrected
-   codes without a divider restart, with a 32-cycle acquire and the tracking
-   gains Kp = 1/4 and Ki = 2^-6 after it. It gives ``hold_error_ps``.
-4. The transistor run is the whole rhoquad level on transistors with
-   rhoquad_ctrl co-simulated in the same warm start, for ten reference
-   cycles from the same 20 ps step. It gives ``count_errors``,
-   ``sign_errors``, the numbers of early and late decisions, and
-   ``power_mw`` (analog supply only).
+3. The whole-loop run is the whole rhoquad level on transistors with
+   rhoquad_ctrl co-simulated from the RTL in warm start, without a divider
+   restart, from the corrected fine preset and 20 ps off. It runs an 8-cycle
+   acquire (Kp 4 LSB, Ki 2^-2, the register's shortest) and then tracks with
+   Kp 1 LSB and Ki 2^-3, for 30 reference cycles at a 2 ps maximum step. It
+   gives every lock figure, with ``hold_error_ps`` over its last 20 cycles and
+   ``power_mw`` (analog supply) over the same cycles. Ki 2^-6, the register's
+   reset value, needs 64 decisions to move the integrator one fine step, and
+   with the tracking gains above the runs at tt and ss came within 5 ps of the
+   reference by cycle 9.
+4. Where the whole-loop run stalls at 2 ps, a repeat at 1 ps would cost more
+   than 30 CPU-minutes, so the specification's two-run substitute serves
+   instead (also ``make loop-substitute``). Its settling run closes the loop
+   for 200 cycles with the oscillator and the dividers as behavioural models
+   fitted to the trials and the receiver, the detector and rhoquad_ctrl on
+   transistors and RTL, and gives ``hold_error_ps``. Its transistor run is ten
+   cycles of the whole level from the same start and gives the other figures.
+   Each figure names its run in the bench's output.
+
+The reference of every loop deck is a smooth source through 50 ohm, 0.4 V
+peak to peak with 32 ps edges, in place of a PULSE source. The whole level
+had stalled at a 2 ps step exactly at the start of a reference rise at ss,
+ss_cold and ff (18.6 to 19.3 ns), and still did so with the band, trim and
+divide lines held by DC sources; with a source that sets no breakpoints the
+same deck ran through. The level run at tt gave the same frequency with either
+source (3.50023 GHz).
 
 5.2 Results
 -----------
@@ -736,7 +909,70 @@ detector's zero more than 2 ps earlier than refrx and div678 do. The zero is
 set in the loop's context, and the block deck's miss at ff_hot is listed in
 signoff/pending (bbpd-block-deck).
 
-6 Design failures
+6 Clock quality
+===============
+
+The duty and quadrature benches (``make duty``, ``make quadrature``) give
+every device of the simulated blocks a threshold offset drawn from a seeded
+generator with a sigma of vt_sigma_1fin over the square root of its fin count
+(measure/mismatch.py). Each instance gets its own copy of its subcircuit and
+its own draws. In a short run at tt a one-fin nmos moved from 6.60 to 8.77 uA
+at +25 mV, and a buffer run twice on one seed gave identical waveforms.
+
+Mismatch in bias_ref moves the ring current, and at fixed codes one seed ran
+at 4.30 GHz against 3.49 GHz for another (tt). Each seed therefore runs a 3 ns
+frequency trial, and its bias code is moved towards 3.5 GHz. The buffered
+duty settles with a time constant near 2.7 ns from the operating point, so
+duty is measured over whole cycles from 9 to 11 ns, and the quadrature sweep
+starts after 8 ns. The following table gives the duty bench's standalone runs
+(ten seeds, trim 16, fine 32, near 3.5 GHz, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ss_cold
+     - ff
+     - ff_hot
+   * - duty_min_pct (limit 47)
+     - 49.80
+     - 49.94
+     - 50.49
+     - 49.68
+     - 49.04
+   * - duty_max_pct (limit 53)
+     - 51.53
+     - 51.64
+     - 52.09
+     - 51.45
+     - 50.79
+   * - CPU-minutes
+     - 6.3
+     - 6.6
+     - 13.2
+     - 14.0
+     - 8.6
+
+The quadrature bench sweeps trim codes 8 to 24 with chop low and high inside
+one transient, measures each seed's comparator offset on copies of its
+detector, and replays the decisions through qec_trim in Icarus. It then
+simulates the chosen code and measures the I/Q error on rising and falling
+edges. At tt it gave 2.93 deg at worst (seed 1, falling edges) against the
+limit of 3, with 2.10 deg before trim, 0.34 deg a trim code and chosen codes
+of 9 to 17, in 28 CPU-minutes. The comparator decides within 44 ps of clk,
+well inside the 2 ns before qec_out is captured. Its offset reaches 32 mV,
+while the XOR averages respond over only part of the trim range in each chop
+state, so one pass can rail and the margin is small. It has not run at the
+other corners.
+
+Neither bench is yet in sign-off, because together they would add about 190
+CPU-minutes to a CI run that took 76 minutes of the 90 allowed before the
+model bench was added. Their rows stay in signoff/pending with these
+figures.
+
+7 Design failures
 =================
 
 Each failure below was met while the blocks were designed, with its cause and
@@ -1048,3 +1284,34 @@ group is from the first cut, the second from the second revision.
      - One transient a bias code, longest first, so that no run holds a bias
        step and a stall repeats one code. The standalone run at ss then ran
        every code at 3 ps under KLU with no stall.
+   * - loop bench
+     - The whole level stalled at a 2 ps step exactly at the start of a
+       reference rise at ss, ss_cold and ff, also with the band, trim and
+       divide lines held by DC sources: a breakpoint of the PULSE reference.
+     - A smooth reference source that sets no breakpoints (section 5.1).
+   * - model bench
+     - The ripple run ended one 100 MHz period after settling, so the DCO
+       edges spanned less than a period and the tone fit refused them.
+     - The run ends 1 ns after that period.
+   * - model bench
+     - Divider trials of 3.0 ns allowed a latency of 2.4 ns, and the latency
+       at ss reached 2.49 ns at x12, so no div rise was found.
+     - Trials of 3.5 ns.
+   * - jitter budget
+     - The one doubled kick that checks linearity landed where the
+       sensitivity is near zero and read -44 % at tt.
+     - Two doubled kicks half a cycle apart, the larger compared; it still
+       misses at ss_cold and ff_hot (section 4.2).
+   * - duty bench
+     - A trim sweep made while the buffers' coupling settled (time constant
+       near 2.7 ns) gave XOR averages that did not follow the phase.
+     - Duty is measured from 9 ns and the quadrature sweep starts after
+       8 ns.
+   * - quadrature bench
+     - The comparator offset runs stalled at chop_b on the clock edge under
+       the default charge tolerance.
+     - ``chgtol=1e-18`` in those runs.
+   * - quadrature bench
+     - In Icarus, $isunknown on an array element indexed by a concatenation
+       returned 1 for a known bit, and the trim replay stopped.
+     - The replay copies the bit first.

@@ -98,6 +98,10 @@ Single benches at one corner, standalone:
 | `make fine CORNER=tt` | fine steps, with the fine plot |
 | `make dco CORNER=tt` | supply sensitivity, temperature coefficient, latched start |
 | `make loop CORNER=tt` | closed loop, with the lock transient plot |
+| `make loop-substitute CORNER=ss` | the specification's two-run substitute of the closed loop |
+| `make model CORNER=tt` | block runs, the model fitted to them, lock time, supply jitter and bandwidth of the model |
+| `make duty CORNER=tt` | untrimmed duty of the four phases over ten mismatch seeds |
+| `make quadrature CORNER=tt` | I/Q error after the replayed trim search over ten mismatch seeds |
 | `make dividers CORNER=tt` | div2 and counter at 8 GHz, div678 recovery and restart latency |
 | `make detector CORNER=tt` | decision flip of the detector against phase error, in the loop's context |
 | `make jitter CORNER=tt` | random-jitter estimate from the ISF and device noise, with the phase-noise plot |
@@ -117,11 +121,11 @@ OSDI, Icarus Verilog, Verilator, Yosys with read_slang, the ASAP7 kit under
 | folder | contents |
 |---|---|
 | spice/ | one transistor subcircuit per block, and the levels dco and rhoquad |
-| benches/ | block decks, and one folder per sign-off bench (tuning, fine, dco, loop, logic) with its script and decks; benches/dividers holds the divider recovery and restart runs |
+| benches/ | block decks, and one folder per bench (tuning, fine, dco, loop, model, logic, duty, quadrature, detector) with its script and decks; benches/dividers holds the divider recovery and restart runs |
 | rtl/ | synthesisable SystemVerilog of rhoquad_ctrl |
-| model/ | real-number block models around rhoquad_ctrl, their parameter sets and the script that fits them |
+| model/ | real-number block models around rhoquad_ctrl, the fits of their parameters from block runs, recorded parameter sets for the logic bench, and the random-jitter budget |
 | tb/ | the logic's unit bench, the self-checking logic bench and the reset test |
-| measure/ | edge, segment, tuning, fine, phase, hold, slip and power measurement |
+| measure/ | edge, segment, tuning, fine, phase, hold, slip, power, transfer, clock, mismatch, ISF and phase-noise measurement |
 | tests/ | tests of the measurement code, the logic and the bench scripts, with their inputs and the planted faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, design notes, register map and plots |
