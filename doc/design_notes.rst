@@ -98,12 +98,12 @@ Each repeat is printed in the bench's log.
 
 Every sign-off bench prints its CPU time as ``cpu_minutes``, summed over its
 ngspice processes. The following table gives the CPU-minutes of each bench in
-a CI run of ``.ci/run`` on a clean clone of commit 381c6e4 (eight cores,
-schematic). signoff runs up to eight bench runs side by side and the tuning
-and loop benches run two or three ngspice processes each, so the machine was
-oversubscribed for the first 40 minutes and these figures read up to 1.5 times
-the standalone ones (tuning at tt took 26.0 CPU-minutes standalone and 37.4 in
-CI).
+a CI run of ``.ci/run`` on a clean clone of commit eb43d01 (eight cores,
+schematic). signoff runs up to eight bench runs side by side and the tuning,
+model and loop benches run two or three ngspice processes each, so the machine
+was oversubscribed for the first 40 minutes and these figures read up to 1.5
+times the standalone ones (tuning at tt took 26.0 CPU-minutes standalone and
+31.8 in CI).
 
 .. list-table::
    :header-rows: 1
@@ -116,47 +116,56 @@ CI).
      - ff_hot
      - sum
    * - tuning (3 processes)
-     - 37.4
-     - 37.8
-     - 39.7
-     - 37.2
-     - 27.3
-     - 179.4
+     - 31.8
+     - 32.9
+     - 34.9
+     - 31.9
+     - 22.5
+     - 154.0
    * - fine
-     - 8.2
-     - 7.8
-     - 7.1
-     - 12.6
+     - 7.2
+     - 6.8
+     - 6.2
+     - 10.8
+     - 6.2
+     - 37.1
+   * - model (2 processes, and 0.5 to 0.6 of Icarus)
+     - 8.0
+     - 6.7
+     - 7.3
+     - 9.9
      - 6.9
-     - 42.7
-   * - loop (2 processes)
-     - 27.1
-     - 27.0
-     - 28.8
-     - 27.0
-     - 33.8
-     - 143.7
+     - 38.9
+   * - loop (whole loop, ff substitute)
+     - 28.4
+     - 27.7
+     - 29.2
+     - 39.2
+     - 27.3
+     - 151.8
    * - logic (no corner)
-     - 0.3
+     - 0.2
      -
      -
      -
      -
-     - 0.3
+     - 0.2
 
-The benches' CPU sums to about 366 CPU-minutes, under the 600 allowed. The
-spec check took 60 minutes of wall time (3611 s), the two fault runs 916 s,
-and ``.ci/run`` ended after 76 minutes with SIGNOFF OPEN, inside the 90
-minutes allowed but above the 60 aimed at. The tuning bench is still over its
-plan of 25 CPU-minutes a corner (tuning-cpu in signoff/pending). The loop
-bench cost 3 to 9 CPU-minutes a corner more than in the CI run of 84dbed3
-(17.5, 25.7, 26.2, 30.8 and 31.0), because its transistor run now stalls at
-2 ps at every corner and repeats at 1 ps (section 5.2).
+The benches' CPU sums to about 382 CPU-minutes, under the 600 allowed. The
+spec check took 62 minutes of wall time (3722 s), the two fault runs
+876 s, and ``.ci/run`` ended after 77 minutes with SIGNOFF OPEN,
+inside the 90 minutes allowed but above the 60 aimed at. The tuning bench is
+still over its plan of 25 CPU-minutes a corner (tuning-cpu in
+signoff/pending). The loop bench at ff ran the whole-loop run until it
+stalled six cycles in and then the substitute, so it cost 39.2 CPU-minutes.
+The duty and quadrature benches (section 6) and the detector and jitter
+scripts run outside CI.
 
-Earlier CI runs gave the same tuning and fine figures. In the run of ab1d5dc
-the ff tuning runs repeated under the default solver at 2 ps and took 59.2
-CPU-minutes; KLU at 2 ps, tried first since, cut that to 37.7 in the run of
-84dbed3.
+The CI run of 381c6e4, before the model bench and the whole-loop run, took
+76 minutes with 366 CPU-minutes of benches, and gave the same tuning and fine
+figures. In the run of ab1d5dc the ff tuning runs repeated under the default
+solver at 2 ps and took 59.2 CPU-minutes; KLU at 2 ps, tried first since, cut
+that to 37.7 in the run of 84dbed3.
 
 The divider and counter benches of section 3 run outside CI
 (``make dividers``). They cost about 15 CPU-minutes a corner: div2 0.7 to 1.1,
@@ -544,9 +553,8 @@ ratios, four start phases), a 2 mV ripple at 100 MHz, and a jitter transfer at
 each ratio. For the transfer the reference phase is modulated at nine tones
 from 0.25 to 64 MHz, with seeded noise at the detector input sized from the
 rms phase error of the quiet locked loop, and the -3 dB point is interpolated
-in log frequency. The following table gives its standalone runs (block runs
-schematic, figures model; tt and ss_cold ran before the last two changes of
-the divider trial and ripple lengths).
+in log frequency. The following table gives its runs in the CI run of commit
+eb43d01 (block runs schematic, figures model).
 
 .. list-table::
    :header-rows: 1
@@ -558,28 +566,34 @@ the divider trial and ripple lengths).
      - ff
      - ff_hot
    * - lock_time_us (limit 10)
-     - 7.75
+     - 7.41
      - 7.67
-     - 7.48
+     - 7.43
      - 7.27
      - 7.57
    * - supply_jitter_pp_ps (limit 12)
-     - 3.28
-     - 4.07
-     - 3.87
+     - 3.07
+     - 4.01
+     - 3.80
      - 2.77
      - 2.72
    * - bandwidth_mhz, largest ratio (limit 25, tt 2.5 to 10)
-     - 35.0
+     - 32.4
      - 30.3
-     - 26.7
+     - 26.0
      - 29.5
      - 25.6
+   * - bandwidth, smallest ratio, MHz
+     - 28.9
+     - 24.0
+     - 24.9
+     - 23.8
+     - 24.0
    * - detector noise, ps rms
-     - 0.52
+     - 0.54
      - 0.56
-     - 0.56
-     - 0.48
+     - 0.59
+     - 0.47
      - 0.58
    * - detector offset, ps (flip midpoint)
      - 0.36
@@ -594,11 +608,11 @@ the divider trial and ripple lengths).
      - 0.73
      - 0.67
    * - CPU-minutes (ngspice)
-     - 7.2
-     - 9.0
-     - 9.0
-     - 11.3
      - 8.0
+     - 6.7
+     - 7.3
+     - 9.9
+     - 6.9
 
 The bandwidth misses both rows. With the tracking gains of the register's
 reset value (Kp 1/4 LSB) and only the loop's own dither at the detector
@@ -735,10 +749,11 @@ source (3.50023 GHz).
 -----------
 
 The following table gives the loop bench's results in the CI run of commit
-381c6e4 (section 1.3, schematic), the first with the detector's gate load of
-section 5.3. The first transistor error was 17.5 to 18.7 ps against the 20 ps
-placed, and the settling run's lock flag rose 109 to 185 cycles after the warm
-start with no loss of lock.
+eb43d01 (section 1.3, schematic). At tt, ss, ss_cold and ff_hot every lock
+figure comes from the whole-loop run, 30 cycles of the whole level on
+transistors at a 2 ps step. At ff the whole-loop run stalled at a 2 ps step
+at 33.4 ns, six cycles in, so the two-run substitute gave the figures there.
+The first error was 20.2 to 24.7 ps against the 20 ps placed.
 
 .. list-table::
    :header-rows: 1
@@ -749,6 +764,12 @@ start with no loss of lock.
      - ss_cold (x16)
      - ff (x12)
      - ff_hot (x12)
+   * - run of the lock figures
+     - whole loop
+     - whole loop
+     - whole loop
+     - substitute
+     - whole loop
    * - locked fine code held (level run)
      - 36
      - 36
@@ -756,50 +777,50 @@ start with no loss of lock.
      - 30
      - 31
    * - preset_error_lsb (level run, limit 2)
-     - 0.031
-     - 0.054
-     - 0.070
-     - 0.025
-     - 0.010
-   * - hold_error_ps (settling run, limit 20)
-     - 1.44
-     - 1.90
-     - 2.55
-     - 1.47
-     - 2.09
-   * - count_errors, sign_errors (transistor run)
+     - 0.032
+     - 0.056
+     - 0.074
+     - 0.027
+     - 0.001
+   * - hold_error_ps (limit 20)
+     - 4.63
+     - 3.81
+     - 5.90
+     - 4.36
+     - 3.38
+   * - count_errors, sign_errors
      - 0, 0
      - 0, 0
      - 0, 0
      - 0, 0
      - 0, 0
-   * - early and late decisions (transistor run)
+   * - early and late decisions
+     - 16, 14
+     - 16, 14
+     - 15, 15
      - 5, 5
-     - 5, 5
-     - 5, 5
-     - 4, 6
-     - 4, 6
-   * - power_mw, analog supply (transistor run)
+     - 16, 14
+   * - power_mw, analog supply
      - 2.63
      - 3.44
-     - 3.26
+     - 3.27
      - 2.20
-     - 2.29
-   * - maximum step of the transistor run
-     - 1 ps after a stall
-     - 1 ps after a stall
-     - 1 ps after a stall
-     - 1 ps after a stall
-     - 2 ps, ``chgtol=1e-18``, after two stalls
-   * - CPU of the bench
-     - 27.1 min
-     - 27.0
-     - 28.8
-     - 27.0
-     - 33.8
+     - 2.30
+   * - CPU of the whole-loop run, min
+     - 22.3
+     - 21.9
+     - 22.3
+     - stalled
+     - 20.8
+   * - CPU of the bench, min
+     - 28.4
+     - 27.7
+     - 29.2
+     - 39.2
+     - 27.3
 
-The transistor runs gave these phase errors (ps) and decisions (1 is early)
-over their ten cycles.
+The whole-loop runs gave these phase errors (ps) and decisions (1 is early).
+The hold window is the last 20 of the 30 cycles.
 
 .. list-table::
    :header-rows: 1
@@ -808,36 +829,40 @@ over their ten cycles.
      - errors
      - decisions
    * - tt
-     - 17.5 17.0 10.0 0.6 -6.6 -2.3 3.6 8.8 0.2 -7.3
-     - 0001110011
+     - 21.5 21.1 14.6 6.1 -0.1 -8.7 -3.1 3.8 10.1 0.4 -0.7 0.6 0.6 2.1 3.6
+       2.0 0.4 -1.4 -0.1 -0.2 3.3 4.6 2.9 1.2 -2.2 -3.8 -2.7 -1.1 0.4 2.0
+     - 000011100111100011110000111110
    * - ss
-     - 17.5 17.2 9.3 1.1 -7.4 -17.7 -11.8 -6.5 -1.1 4.5
-     - 0000111110
+     - 24.2 22.8 14.7 7.0 -0.8 -10.4 -3.6 2.9 9.2 1.1 -0.8 -3.2 -3.8 -2.8
+       -1.6 1.1 2.7 0.5 -1.9 -0.9 1.9 3.2 0.9 0.3 1.4 2.6 2.1 -0.2 -2.6 -1.5
+     - 000011100011111001110011000111
    * - ss_cold
-     - 17.9 17.1 10.9 2.4 -6.4 -17.1 -11.6 -5.4 -0.7 5.8
-     - 0000111110
-   * - ff
-     - 18.7 17.9 9.5 0.8 -6.6 -15.4 -10.0 -4.7 0.5 5.8
-     - 0000111100
+     - 24.7 22.7 16.2 8.4 0.3 -9.4 -3.2 4.4 10.1 1.8 -1.2 -4.0 -3.4 -0.8
+       -0.3 0.3 3.1 5.6 2.4 1.3 -1.4 -0.7 1.9 4.4 1.2 0.1 0.9 3.5 5.9 4.5
+     - 000011100011111100011100111000
    * - ff_hot
-     - 18.3 17.5 9.6 3.4 -3.3 -11.0 -4.9 -0.4 4.2 9.5
-     - 0000111100
+     - 20.2 19.4 11.9 6.0 -0.0 -7.2 -13.4 -8.1 -3.3 1.9 2.8 -0.4 -2.3 -0.1
+       0.7 1.7 -1.5 -3.4 -1.1 -0.3 2.1 2.9 -0.3 -0.3 1.4 2.3 1.1 -1.4 -3.3 -1.3
+     - 000001111001110011110011000111
 
 No decision opposed an error above 2 ps, so lock_sign is met at every
-corner.
+corner. At ss_cold the errors drift late over the last ten cycles, and three
+decisions within 1.3 ps of zero were early, as the detector's zero there
+lies 0.45 to 0.98 ps late (section 5.3); the hold error stays at 5.9 ps
+against the limit of 20. At ff the substitute's ten-cycle transistor run
+stalled at 2 ps and repeated at 1 ps, and its settling run used the acquire
+count and tracking gains of the whole-loop run.
 
-The transistor run stalled at a 2 ps step at every corner and was repeated at
-1 ps (at ff_hot with ``chgtol=1e-18`` after a second stall), so it no longer
-shares the maximum step of the level run. In the CI run of 381c6e4 the stalls
-at tt, ss, ss_cold and ff came at 18.6 to 19.3 ns, about 1 ns after the
-register burst, at the branch of the dac_bridge that presets the restart,
-medium, trim and counter lines, and at ff_hot at 15.1 and 27.1 ns. Why that
-branch stops the step control is not found, and the item is listed in
-signoff/pending. In an earlier CI run the level run at ff failed at every rung
-of the ladder: its operating point under KLU held NaN at every node (ff, 0 C),
-while at 25 C, at 0.70 V or with the default solver it converged. A run whose
+The acquire and tracking gains of these runs are not the register's reset
+values, which the model bench uses for the bandwidth (section 4.1). The lock
+rows and the bandwidth rows are not yet met at one setting
+(loop-tracking-gains in signoff/pending).
+
+In an earlier CI run the level run at ff failed at every rung of the step
+ladder: its operating point under KLU held NaN at every node (ff, 0 C), while
+at 25 C, at 0.70 V or with the default solver it converged. A run whose
 operating point fails under KLU is now repeated with the default solver
-(section 1.2). The whole loop on transistors for about 30 cycles was not run.
+(section 1.2).
 
 5.3 Detector zero
 -----------------
@@ -899,7 +924,7 @@ and ss_cold, run standalone, gave no sign error: errors 17.5 17.2 9.3 1.1
 -7.4 -17.7 -11.8 -6.5 -1.1 4.5 ps with decisions 0000111110 at ss, and 17.9
 17.1 10.9 2.4 -6.4 -17.1 -11.6 -5.4 -0.7 5.8 ps with 0000111110 at ss_cold
 (transistor runs, schematic). The CI run of 381c6e4 gave the same errors
-and decisions at ss and ss_cold (section 5.2).
+and decisions at ss and ss_cold.
 
 The bbpd block deck (benches/bbpd.sp, matched kit inverters driving ref_clk,
 div and div_b with 30 to 40 ps edges, not run in CI) still decides a 2 ps

@@ -63,16 +63,16 @@ where that part is not built yet.
        18 to 46 % and the divider tap may not toggle.
      - fatal
      - AC-coupled self-biased first stage in every clkbuf.
-     - ``benches/clkbuf.sp`` with the input centred at two levels. The duty bench
-       with mismatch seeds is not built yet.
+     - ``benches/clkbuf.sp`` with the input centred at two levels, and the duty
+       bench (``make duty``, ten mismatch seeds, five corners, outside CI).
    * - 6
      - The XOR detector nulls the mean of rising and falling skews, leaving 1.8
        degrees on each edge per 1 % of I/Q duty difference.
      - serious
      - Q and QB exchanged at the XOR inputs by chop, two passes averaged,
        errors measured on both edges.
-     - ``benches/qec_detect.sp`` for both chop states. The quadrature bench is
-       not built yet.
+     - ``benches/qec_detect.sp`` for both chop states, and the quadrature bench
+       (``make quadrature``, ten seeds, both edges), run at tt only.
    * - 7
      - About 1000 devices for 200 to 300 reference cycles cost 50 to 80 minutes,
        and the trim and overlap sweeps overrun their budgets.
@@ -80,9 +80,10 @@ where that part is not built yet.
      - Measure one device step first, bridges drive the fine cells, 200 cycles
        from the locked codes, replayed trim decisions, the two-run substitute
        where a corner needs over 30 minutes.
-     - ``make cost``, and the cost and run times in the design notes. The cost
-       showed the whole loop on transistors at 4 to 5 CPU-hours a corner, so
-       the loop bench runs the two substitutes at every corner.
+     - ``make cost``, and the cost and run times in the design notes. The
+       whole loop on transistors runs 30 cycles in 21 to 22 CPU-minutes a
+       corner in the ``loop`` bench, and the two-run substitute serves where
+       it stalls at a 2 ps step (ff).
    * - 8
      - A ring drifts -0.045 % per degree, so the fine range holds only about
        14 degrees of temperature after lock.
@@ -250,7 +251,8 @@ No limit was eased.
      - Any XSPICE instance forces trtol to 1 and triples the step count.
      - serious (cost)
      - ``set xtrtol=7`` in the .spiceinit of every co-simulated deck.
-     - ``loop`` bench CPU times in the design notes.
+     - ``loop`` bench CPU times in the design notes, and the whole loop on
+       transistors in CI at four corners (ff on the substitute).
    * - 20
      - div678 kept a 010 to 101 loop in divide-by-6 and an eight-state loop in
        divide-by-8, cleared only by restart.
@@ -273,8 +275,9 @@ No limit was eased.
      - Clocked keeper on the enable latch, device comments tied to bench
        results.
      - ``benches/edge_counter.sp`` with restart held for 16 ns at five
-       corners. The comparator timing is not mended yet, and the quadrature
-       bench is not built yet.
+       corners. The quadrature bench (tt) shows the comparator deciding within
+       44 ps of its clock, well inside its 2 ns evaluate phase, and the
+       qec_detect comments now say so.
 
 4 Review of the second revision
 ===============================
@@ -312,14 +315,16 @@ finding was checked by recomputation against the measured costs.
      - A WARM register bit selects whether the divider is restarted, and the
        loop bench warm-starts without it.
      - Logic bench cases warm_restart and warm_no_restart, and the ``loop``
-       bench's warm start.
+       bench's whole-loop run, which starts 20.2 to 24.7 ps off.
    * - 26
      - The model starts with no frequency error while the transistor loop may
        start 2 LSB off, a 33 to 50 % mismatch in settling time.
      - serious
      - The model starts from the same codes, frequency error and phase error
        as the transistor run.
-     - Not built yet (model_agreement in the loop bench).
+     - The ``model`` bench has the warm-start step case from given codes,
+       frequency error and phase error; the loop bench does not compare it
+       with the transistor run yet (model_agreement pending).
    * - 27
      - With a base of 4.5 units the first bias step is 17 to 23 %, larger than
        the medium range at ff.

@@ -36,7 +36,7 @@ proportional gain of the loop filter be a fraction of one cell.
 ## 2 Results
 
 The following table gives the figures of a CI run of `.ci/run` on a clean
-clone of commit 381c6e4, in which `signoff run signoff/rhoquad.toml` ran
+clone of commit eb43d01, in which `signoff run signoff/rhoquad.toml` ran
 every bench at the five corners, each figure with the bench and run that made
 it. All are schematic simulations on transistors unless the table says model.
 
@@ -48,12 +48,15 @@ it. All are schematic simulations on transistors unless the table says model.
 | fine step_max_pct | 0.0297 | 0.0312 | 0.0292 | 0.0294 | 0.0317 | at most 0.05 | fine |
 | fine step_min_pct | 0.0269 | 0.0253 | 0.0259 | 0.0274 | 0.0272 | at least 0 | fine |
 | fine drift margin | 0.416 % | 0.419 % | 0.352 % | 0.476 % | 0.566 % | at least 0.3 % (plan) | fine |
-| preset_error_lsb | 0.031 | 0.054 | 0.070 | 0.025 | 0.010 | at most 2 | loop, level run |
-| hold_error_ps | 1.44 | 1.90 | 2.55 | 1.47 | 2.09 | at most 20 | loop, settling run (oscillator and dividers as models) |
-| count_errors | 0 | 0 | 0 | 0 | 0 | 0 | loop, transistor run |
-| sign_errors | 0 | 0 | 0 | 0 | 0 | 0 | loop, transistor run |
-| early and late decisions | 5, 5 | 5, 5 | 5, 5 | 4, 6 | 4, 6 | both signs | loop, transistor run |
-| power_mw, analog supply | 2.63 | 3.44 | 3.26 | 2.20 | 2.29 | at most 20 at tt | loop, transistor run |
+| preset_error_lsb | 0.032 | 0.056 | 0.074 | 0.027 | 0.001 | at most 2 | loop, level run |
+| hold_error_ps | 4.63 | 3.81 | 5.90 | 4.36 | 3.38 | at most 20 | loop, whole-loop run (ff: substitute's settling run, oscillator and dividers as models) |
+| count_errors | 0 | 0 | 0 | 0 | 0 | 0 | loop, whole-loop run (ff: substitute's ten-cycle run) |
+| sign_errors | 0 | 0 | 0 | 0 | 0 | 0 | loop, whole-loop run (ff: substitute's ten-cycle run) |
+| early and late decisions | 16, 14 | 16, 14 | 15, 15 | 5, 5 | 16, 14 | both signs | loop, whole-loop run (ff: substitute's ten-cycle run) |
+| power_mw, analog supply | 2.63 | 3.44 | 3.27 | 2.20 | 2.30 | at most 20 at tt | loop, whole-loop run, last 20 cycles (ff: substitute's ten-cycle run) |
+| lock_time_us | 7.41 | 7.67 | 7.43 | 7.27 | 7.57 | at most 10 | model bench, model fitted to schematic block runs |
+| supply_jitter_pp_ps | 3.07 | 4.01 | 3.80 | 2.77 | 2.72 | at most 12 | model bench, model fitted to schematic block runs |
+| bandwidth_mhz | 32.4 (missed) | 30.3 (missed) | 26.0 (missed) | 29.5 (missed) | 25.6 (missed) | at most 25, 2.5 to 10 at tt | model bench, model fitted to schematic block runs |
 
 The detector's data inputs carry a gate load that puts its decision's flip
 within 1 ps of zero phase error in the loop's context at every corner
@@ -63,18 +66,26 @@ The logic bench (model, no corner) ran 39 cases and the reset test with
 no failure and no unknown output after reset. Cold starts locked with the trim
 settled in 6.4 to 7.6 us in the model at tt.
 
-The lock rows stand on the specification's two-run substitute at every corner.
-The settling run closes the loop with the oscillator and the dividers as
-behavioural models fitted to transistor trials, and the receiver, the
-detector and the real rhoquad_ctrl in warm start. The transistor run is ten
-reference cycles of the whole rhoquad level on transistors with the same
-logic, started from the locked codes 20 ps off. The whole loop on transistors
-for about 30 cycles has not been run.
+The lock rows come from 30 reference cycles of the whole rhoquad level on
+transistors, with rhoquad_ctrl co-simulated from the RTL in warm start and
+started 20 ps off. At ff that run stalls at a 2 ps step, so the
+specification's two-run substitute gives the figures there: a settling run
+with the oscillator and the dividers as behavioural models fitted to
+transistor trials, and ten cycles of the whole level on transistors. The
+bandwidth misses its rows at the register's reset gains, while the whole-loop
+runs track with larger gains; both are listed in `signoff/pending`.
+
+The duty bench (not yet in CI) gave 49.04 to 52.09 % over ten mismatch seeds
+at five corners, and the quadrature bench 2.93 deg after trim at tt, in
+standalone runs. The random-jitter estimate of `make jitter` is 19.9 to
+39.5 ps rms with a first-order stand-in for the loop, set by the thermal noise
+of bias_ref's filter resistors (`doc/plots/phase_noise_tt.png`).
 
 The tuning curves at the slowest and fastest corners are
 `doc/plots/tuning_ss_cold.png` and `doc/plots/tuning_ff_hot.png`, the fine
-steps at tt `doc/plots/fine_tt.png`, and the lock transient at tt
-`doc/plots/lock_tt.png`, each made by its bench with `--plot`.
+steps at tt `doc/plots/fine_tt.png`, the lock transient of the whole loop
+on transistors at tt `doc/plots/lock_tt.png`, and the phase noise by source at
+tt `doc/plots/phase_noise_tt.png`, each made by its script with `--plot`.
 
 ![Tuning at ss_cold](doc/plots/tuning_ss_cold.png)
 
