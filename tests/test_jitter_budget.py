@@ -203,8 +203,42 @@ def test_device_list_walks_the_hierarchy():
 
 # noise files
 
-def test_raw_noise_file_sums_generators():
-    vectors = phase_noise.read_raw(CASES / "jitter_noise_good.raw")
+# An ngspice ASCII noise file of three points, written out by each test.
+NOISE_HEADER = """Title: * DCO device noise at phase 0.0000
+Date: Mon Dec 21 03:00:00  2026
+Plotname: Noise Spectral Density Curves - (V^2 or A^2)/Hz
+Flags: real
+No. Variables: 6
+No. Points: 3
+Variables:
+\t0\tfrequency\tfrequency
+\t1\tonoise_n.xdco.xstage0.nmain_n_lo.id\tvoltage
+\t2\tonoise_n.xdco.xstage0.nmain_n_lo.flicker\tvoltage
+\t3\tonoise_n.xdco.xfine1.non\tvoltage
+\t4\tonoise_n.xdco.xfine10.non\tvoltage
+\t5\tonoise_spectrum\tvoltage
+Values:
+"""
+NOISE_POINTS = ((1e5, 2e-22, 8e-21, 1e-30, 3e-30, 8.2e-21),
+                (1e6, 2e-22, 8e-22, 1e-29, 3e-29, 1e-21),
+                (1e7, 2e-22, 8e-23, 1e-28, 3e-28, 2.8e-22))
+
+
+def noise_file(folder, points=NOISE_POINTS, garble=None):
+    """Write the noise file; garble replaces one value (point, vector) by text."""
+    text = NOISE_HEADER
+    for index, point in enumerate(points):
+        values = [f"{value:.6e}" for value in point]
+        if garble is not None and garble[0] == index:
+            values[garble[1]] = "not_a_number"
+        text += f" {index}\t{values[0]}\n" + "".join(f"\t{value}\n" for value in values[1:])
+    path = folder / "noise.raw"
+    path.write_text(text)
+    return path
+
+
+def test_raw_noise_file_sums_generators(tmp_path):
+    vectors = phase_noise.read_raw(noise_file(tmp_path))
     devices = ["xdco.xstage0.nmain_n_lo", "xdco.xfine1.non", "xdco.xfine10.non"]
     found = phase_noise.device_densities(vectors, devices)
     np.testing.assert_allclose(found["xdco.xstage0.nmain_n_lo"], [8.2e-21, 1e-21, 2.8e-22])
@@ -212,19 +246,19 @@ def test_raw_noise_file_sums_generators():
     np.testing.assert_allclose(found["xdco.xfine10.non"], [3e-30, 3e-29, 3e-28])
 
 
-def test_garbled_raw_file_fails():
+def test_garbled_raw_file_fails(tmp_path):
     with pytest.raises(ValueError, match="non-numeric"):
-        phase_noise.read_raw(CASES / "jitter_noise_garbled.raw")
+        phase_noise.read_raw(noise_file(tmp_path, garble=(1, 2)))
 
 
-def test_truncated_raw_file_fails():
+def test_truncated_raw_file_fails(tmp_path):
     with pytest.raises(ValueError):
-        phase_noise.read_raw(CASES / "jitter_noise_truncated.raw")
+        phase_noise.read_raw(noise_file(tmp_path, points=()))
 
 
-def test_missing_raw_file_fails():
+def test_missing_raw_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
-        phase_noise.read_raw(CASES / "jitter_noise_absent.raw")
+        phase_noise.read_raw(tmp_path / "absent.raw")
 
 
 def test_ambiguous_noise_vector_fails():
