@@ -1340,3 +1340,25 @@ group is from the first cut, the second from the second revision.
      - In Icarus, $isunknown on an array element indexed by a concatenation
        returned 1 for a known bit, and the trim replay stopped.
      - The replay copies the bit first.
+   * - model bench
+     - In the warm-start step case the DCO's speed scale was applied before
+       the warm start loaded its codes, which moved the phase by about
+       200 ps a cycle.
+     - The scale is applied once the acquire step is entered.
+   * - jitter budget
+     - Noise vectors of the bbpd load in the receiver's noise deck were
+       refused as unmatched devices.
+     - Vectors of devices not listed are passed over, and every listed
+       device must be found.
+   * - bias_ref
+     - The jitter budget put 20 to 40 ps of random jitter on the thermal
+       noise of the two 1 Mohm filter resistors, passed unfiltered below
+       their pole (section 4.2).
+     - Not mended yet: a smaller resistor with a larger capacitor, or the
+       filter at a low-impedance node (jitter-bias-ref-noise in
+       signoff/pending).
+   * - loop bench
+     - At ff the whole-loop run stalls at a 2 ps step at 33.4 ns, six cycles
+       in, with the smooth reference; the cause is not found.
+     - Not mended: the two-run substitute gives the lock figures at ff
+       (section 5.2, loop-whole-transistor in signoff/pending).
