@@ -180,9 +180,10 @@ the restart run 3.1 to 4.0.
 
 bias_ref sets the leg current from two parts whose currents do not follow
 vdd, one falling and one rising with temperature, summed into a PMOS diode to
-vdd that gives vbias. Each part is filtered by an RC with its pole between
-0.2 and 0.5 MHz, and each has a start-up device. The legs of bias_array
-mirror that diode, so their gate-source voltage stays put as vdd moves. Every
+vdd that gives vbias. Each part is filtered by an RC of 4 Mohm and 8 pF,
+with its pole between 3.5 and 7.8 kHz (section 4.2), and each has a start-up
+device. The legs of bias_array mirror that diode, so their gate-source
+voltage stays put as vdd moves. Every
 PMOS stack carries eight times the fins on its lower device, which brought
 the legs' supply dependence to 0.35 % per 10 mV. The base leg is 7 units and
 the switched legs are 1, 2, 4 and 8 units. The unit leg carries 201 uA at
@@ -1352,11 +1353,21 @@ group is from the first cut, the second from the second revision.
        device must be found.
    * - bias_ref
      - The jitter budget put 20 to 40 ps of random jitter on the thermal
-       noise of the two 1 Mohm filter resistors, passed unfiltered below
-       their pole (section 4.2).
-     - Not mended yet: a smaller resistor with a larger capacitor, or the
-       filter at a low-impedance node (jitter-bias-ref-noise in
-       signoff/pending).
+       noise of the two 1 Mohm filter resistors with 0.5 pF, under a
+       first-order 5 MHz stand-in for the loop (section 4.2). Through a
+       loop with an integral path the noise that counts is the part above
+       the filter's pole, which falls as 1/(R C^2 f^2). Removing the filter
+       let the reference's own devices through (0.8 nA/rtHz into vring),
+       and without it the bias wandered in the kick transient.
+     - 4 Mohm with 8 pF (section 4.2, scratch runs of the jitter budget and
+       the model at tt with 10 k, 100 k, 0.5 to 4 Mohm and 0.5 to 8 pF). The
+       DC operating point and every code's frequency are unchanged.
+   * - loop logic
+     - With the DCO's noise in the model, the register's reset gains
+       (Kp 1/4 LSB) left 4.7 ps rms at the detector, a 3 MHz bandwidth and
+       20 us cold starts at tt, because the loop could not follow the DCO's
+       wander from 0.1 to 1 MHz. Kp 1 LSB gave 38 MHz.
+     - The GAIN register resets to Kp 1/2 LSB with Ki 2^-6 (section 4.1).
    * - loop bench
      - At ff the whole-loop run stalls at a 2 ps step at 33.4 ns, six cycles
        in, with the smooth reference; the cause is not found.

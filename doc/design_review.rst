@@ -32,8 +32,9 @@ where that part is not built yet.
      - Fractional Kp (1/8 to 4) and Ki (2^-2 to 2^-10) through a first-order
        sigma-delta modulator, one cycle of latency.
      - RTL unit bench (``tests/test_rtl.py``) and the logic bench case
-       modulator_mean for the modulator's mean code. The model's bandwidth rows
-       are not built yet (model bench).
+       modulator_mean for the modulator's mean code. The model bench's
+       bandwidth_max and bandwidth_nominal rows at five corners, measured with
+       the jitter budget's DCO and reference noise in the loop.
    * - 2
      - After the band search the residual of up to 31 LSB takes 18 to 86 us to
        pull in, and a code-window lock flag fires while the loop slips.
@@ -42,7 +43,8 @@ where that part is not built yet.
        acquisition gains, lock from decision balance, run length and edge count.
      - Logic bench cases cold_x12, cold_x14 and cold_x16 from three start
        phases, search_residual, one_step_residual and slipping_loop. The
-       model bench's lock_time row is not built yet.
+       model bench's lock_time row at five corners, twelve cold starts at
+       three ratios with the jitter budget's noise in the loop.
    * - 3
      - A 10-bit counter overflows at divide-by-16 (1024 edges in 128 cycles).
      - fatal
@@ -215,11 +217,11 @@ No limit was eased.
      - At ff the DCO moved 3.19 (df/f) per volt at 100 MHz, 20 ps pp for 2 mV,
        because vbias followed vdd only 68 % through a pole near 113 MHz.
      - fatal
-     - Leg gates referred to vdd and filtered below 1 MHz by an RC from
-       bias_ref.
+     - Leg gates referred to vdd and filtered by an RC in bias_ref, now
+       4 Mohm with 8 pF for its noise (poles 3.5 to 7.8 kHz).
      - The DCO bench (``make dco``, outside CI) gave 0.16 to 0.35 per volt at
-       100 MHz at five corners. The supply_jitter row needs the model bench,
-       which is not built yet.
+       100 MHz at five corners. The model bench's supply_jitter row at five
+       corners, from the DCO's 100 MHz sensitivity in its ripple run.
    * - 16
      - A 10 mV supply step moved the frequency 3 to 4.3 %, and the ring drifted
        +0.12 % per degree at ss, far beyond the fine half range.

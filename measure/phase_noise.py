@@ -218,3 +218,52 @@ def rms_jitter(offset, noise, carrier, low=BAND_LOW, high=BAND_HIGH):
 
 def dbc(noise):
     return 10 * np.log10(np.maximum(np.asarray(noise, dtype=float), 1e-300))
+
+
+# ------------------------------------------------------------------------------
+# Time series
+# ------------------------------------------------------------------------------
+def synthesize(offset, noise, carrier, rate, count, seed):
+    """Timing error samples (s) at rate whose spectrum follows L(f), seeded.
+
+    L is a ratio per Hz on rising offsets. Nothing is put below the lowest
+    offset, and the series is periodic in count samples, so a run longer than
+    count may wrap around it.
+    """
+    offset = np.asarray(offset, dtype=float)
+    noise = np.asarray(noise, dtype=float)
+    if offset.shape != noise.shape or offset.size < 2 or np.any(np.diff(offset) <= 0):
+        raise ValueError("offset and noise must be equal arrays of rising offsets")
+    if not (np.all(np.isfinite(noise)) and np.all(noise >= 0)):
+        raise ValueError("phase noise must be finite and not negative")
+    if count < 4 or count % 2 or not rate > 0 or not carrier > 0:
+        raise ValueError("count must be even and rate and carrier positive")
+    step = rate / count
+    bins = np.arange(1, count // 2) * step
+    if bins[-1] > offset[-1] * 1.001:
+        raise ValueError("phase noise does not reach half the sample rate")
+    floor = np.maximum(noise, 1e-300)
+    density = np.where(bins < offset[0] * 0.999, 0.0,
+                       np.exp(np.interp(np.log(np.maximum(bins, offset[0])), np.log(offset),
+                                        np.log(floor))))
+    one_sided = 2 * density / (2 * math.pi * carrier) ** 2
+    amplitude = np.sqrt(2 * one_sided * step)
+    angle = np.random.default_rng(seed).uniform(0, 2 * math.pi, bins.size)
+    spectrum = np.zeros(count // 2 + 1, dtype=complex)
+    spectrum[1:count // 2] = count / 2 * amplitude * np.exp(1j * angle)
+    return np.fft.irfft(spectrum, count)
+
+
+def band_rms(samples, rate, low=BAND_LOW, high=BAND_HIGH):
+    """rms of a sampled series with only its content from low to high kept."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size < 16 or not np.all(np.isfinite(samples)):
+        raise ValueError("samples must be a finite series of 16 or more")
+    if not 0 < low < high or not rate > 0:
+        raise ValueError("the band must run from a positive low to a higher high")
+    if low < 2 * rate / samples.size:
+        raise ValueError(f"{samples.size} samples at {rate:g} Hz cannot resolve {low:g} Hz")
+    spectrum = np.fft.rfft(samples - samples.mean())
+    frequency = np.fft.rfftfreq(samples.size, 1 / rate)
+    spectrum[(frequency < low) | (frequency > high)] = 0
+    return float(np.sqrt(np.mean(np.fft.irfft(spectrum, samples.size) ** 2)))

@@ -46,8 +46,8 @@ def tone_phasor(time, values, tone_hz):
     return complex(coefficients[2], coefficients[3])
 
 
-def transfer_gains(rows):
-    """|H| at each tone from rows of (tone_hz, time_s, input, output)."""
+def transfer_phasors(rows):
+    """Complex H at each tone from rows of (tone_hz, time_s, input, output)."""
     rows = np.asarray(rows, dtype=float)
     if rows.ndim != 2 or rows.shape[1] != 4 or rows.shape[0] < 2:
         raise ValueError("transfer rows must be (tone, time, input, output)")
@@ -59,8 +59,47 @@ def transfer_gains(rows):
         source = tone_phasor(part[:, 1], part[:, 2], tone)
         if abs(source) == 0:
             raise ValueError(f"no input modulation at {tone:g} Hz")
-        result.append((float(tone), abs(tone_phasor(part[:, 1], part[:, 3], tone) / source)))
+        result.append((float(tone), tone_phasor(part[:, 1], part[:, 3], tone) / source))
     return result
+
+
+def transfer_gains(rows):
+    """|H| at each tone from rows of (tone_hz, time_s, input, output)."""
+    return [(tone, abs(value)) for tone, value in transfer_phasors(rows)]
+
+
+def loop_gains(phasors, low, high):
+    """Gains from the reference (|H|) and from the oscillator (|1 - H|) over low to high.
+
+    phasors is a list of (tone_hz, complex H). Outside the tones the response
+    is extended, not measured: below the lowest tone |H| is held and |1 - H|
+    falls in proportion to frequency, which a loop with an integral path
+    beats; above the highest tone |1 - H| is held and |H| falls in
+    proportion to frequency.
+    """
+    phasors = sorted(((float(tone), complex(value)) for tone, value in phasors),
+                     key=lambda pair: pair[0])
+    if len(phasors) < 2:
+        raise ValueError("two or more tones are needed")
+    tones = np.array([tone for tone, _ in phasors])
+    values = np.array([value for _, value in phasors])
+    if not np.all(np.isfinite(tones)) or not np.all(np.isfinite(values)) or tones[0] <= 0:
+        raise ValueError("tones must be positive and responses finite")
+    if np.any(np.diff(tones) <= 0):
+        raise ValueError("each tone must appear once")
+    if not 0 < low < high:
+        raise ValueError("the band must run from a positive low to a higher high")
+    reference = np.abs(values)
+    oscillator = np.abs(1 - values)
+    if low < tones[0]:
+        tones = np.concatenate([[low], tones])
+        reference = np.concatenate([[reference[0]], reference])
+        oscillator = np.concatenate([[oscillator[0] * low / tones[1]], oscillator])
+    if high > tones[-1]:
+        reference = np.concatenate([reference, [reference[-1] * tones[-1] / high]])
+        oscillator = np.concatenate([oscillator, [oscillator[-1]]])
+        tones = np.concatenate([tones, [high]])
+    return tones, oscillator, reference
 
 
 def bandwidth(gains):

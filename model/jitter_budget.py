@@ -10,6 +10,7 @@ transient. Standalone it builds the corner's header and cells with --corner
 and --dir; under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
 """
 import argparse
+import concurrent.futures
 import csv
 import math
 import pathlib
@@ -333,26 +334,31 @@ def noise_deck(codes, vdd, point, output):
             f"setplot noise1\nwrite noise.raw\n.endc\n.end\n")
 
 
-def device_noise(rundir, codes, vdd, points, cpu):
+def device_noise(rundir, codes, vdd, points, cpu, jobs=1):
     """Current noise of every device at each bias point, into the nodes and into vring."""
     cells = (pathlib.Path(rundir) / "cells.spice").read_text()
     top = [("xdco", "dco")] + [(f"xbuf_{node}", "clkbuf") for node in NODES]
     devices = noisy_devices(cells, top)
-    results = []
-    for index, point in enumerate(points):
-        found = {}
-        for output in ("sum_ring", "sum_vring"):
-            tag = f"noise{index:02d}_{output[4:]}"
-            folder = run_deck(rundir, tag, noise_deck(codes, vdd, point, output),
-                              ladder=("",), cpu=cpu)
-            vectors = phase_noise.read_raw(folder / "noise.raw")
-            densities = phase_noise.device_densities(vectors, devices)
-            if len(densities) < 0.9 * len(devices):
-                raise ValueError(f"{tag}: noise of {len(densities)} of {len(devices)} "
-                                 f"devices found")
-            found[output[4:]] = densities
-            frequency = vectors["frequency"]
-        results.append(found)
+
+    def one(index, point, output):
+        tag = f"noise{index:02d}_{output[4:]}"
+        folder = run_deck(rundir, tag, noise_deck(codes, vdd, point, output), ladder=("",))
+        vectors = phase_noise.read_raw(folder / "noise.raw")
+        densities = phase_noise.device_densities(vectors, devices)
+        if len(densities) < 0.9 * len(devices):
+            raise ValueError(f"{tag}: noise of {len(densities)} of {len(devices)} "
+                             f"devices found")
+        return densities, vectors["frequency"]
+
+    plan = [(index, point, output) for index, point in enumerate(points)
+            for output in ("sum_ring", "sum_vring")]
+    start = child_cpu()
+    with concurrent.futures.ThreadPoolExecutor(max(1, jobs)) as pool:
+        done = list(pool.map(lambda job: one(*job), plan))
+    cpu[f"{len(plan)} noise runs"] = child_cpu() - start
+    results = [{} for _ in points]
+    for (index, _, output), (densities, frequency) in zip(plan, done):
+        results[index][output[4:]] = densities
     return devices, frequency, results
 
 
@@ -568,13 +574,18 @@ def write_tables(rundir, carrier, sens, offsets, sources, reference, figures):
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
-def measure_dco(corner, folder):
+def measure_dco(corner, folder, codes=None, jobs=1):
     """Run the kick transient, the noise points and the reference path at a corner."""
     rundir, name, vdd, _ = deck.setup(corner, folder)
-    rundir = pathlib.Path(rundir)
-    if name not in CODES:
-        raise SystemExit(f"no codes for corner {name!r}")
-    codes = CODES[name]
+    if codes is None:
+        if name not in CODES:
+            raise SystemExit(f"no codes for corner {name!r}")
+        codes = CODES[name]
+    return (pathlib.Path(rundir), name) + measure(pathlib.Path(rundir), vdd, codes, jobs)
+
+
+def measure(rundir, vdd, codes, jobs=1):
+    """Kicks, noise points and reference path in a prepared run folder."""
     cpu = {}
 
     # kicks
@@ -588,7 +599,7 @@ def measure_dco(corner, folder):
     points = bias_points(table, node_kicks, sens["period"], skip)
 
     # noise
-    devices, frequency, noise = device_noise(rundir, codes, vdd, points, cpu)
+    devices, frequency, noise = device_noise(rundir, codes, vdd, points, cpu, jobs)
     white, low, ratio = dco_phase_noise(carrier, sens, devices, frequency, noise, points)
     reference = reference_jitter(rundir, vdd, cpu)
     sigma_ref = math.hypot(reference["refrx_noise"][0], reference["bbpd_noise"][0])
@@ -621,7 +632,7 @@ def measure_dco(corner, folder):
                                                      figures["reference_jitter_ps"])
     write_tables(rundir, carrier, sens, OFFSETS, sources, reference_l, figures)
     details = dict(codes=codes, sens=sens, reference=reference, cpu=cpu, white=white, low=low)
-    return rundir, name, carrier, sources, reference_l, figures, details
+    return carrier, sources, reference_l, figures, details
 
 
 def main(argv=None):
@@ -633,6 +644,7 @@ def main(argv=None):
                         help="first-order stand-in loop when no --transfer is given")
     parser.add_argument("--dco-noise", help="folder of an earlier run, instead of simulating")
     parser.add_argument("--plot", nargs="?", const="", default=None)
+    parser.add_argument("--jobs", type=int, default=1, help="noise runs side by side")
     args = parser.parse_args(argv)
 
     cpu_start = child_cpu()
@@ -644,7 +656,7 @@ def main(argv=None):
     else:
         folder = args.dir or ROOT / "build" / "jitter" / args.corner
         rundir, name, carrier, sources, reference, figures, details = measure_dco(
-            args.corner, folder)
+            args.corner, folder, jobs=args.jobs)
         offsets = OFFSETS
 
     # loop response

@@ -119,7 +119,7 @@ module ctrl_regs (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       div_mode       <= 2'd1;
-      kp_sel         <= 3'd1;
+      kp_sel         <= 3'd2;
       ki_shift       <= 4'd6;
       ovr_bias       <= 4'd0;
       ovr_medium     <= 5'd0;

@@ -49,11 +49,14 @@ Ninj_bot   pdiode   diode  inj_mid  vdd  pmos_lvt l=20n nfin=16
 * ------------------------------------------------------------------------------
 * Filters
 * ------------------------------------------------------------------------------
-* Poles at 0.2 to 0.5 MHz over the corners' rfac and cfac.
-Rfilter    set      quiet  {1meg*rfac}
-Cfilter    quiet    vss    {0.5p*cfac}
-Rpfilter   pdiode   pquiet {1meg*rfac}
-Cpfilter   pquiet   vss    {0.5p*cfac}
+* Above its pole each filter passes its resistor's noise as 1/(R C^2 f^2), and
+* that noise sets the DCO's wander from 0.1 to 1 MHz, which the bang-bang loop
+* must follow. Poles at 3.5 to 7.8 kHz over the corners' rfac and cfac, time
+* constants of 20 to 46 us.
+Rfilter    set      quiet  {4meg*rfac}                             $ model rj 2.6 ps at tt, 5.4 ps at 1 Mohm 4 pF
+Cfilter    quiet    vss    {8p*cfac}                               $ free-running wander 50 ps, 177 ps at 4 pF
+Rpfilter   pdiode   pquiet {4meg*rfac}                             $ as Rfilter
+Cpfilter   pquiet   vss    {8p*cfac}                               $ as Cfilter
 
 * ------------------------------------------------------------------------------
 * Output diode

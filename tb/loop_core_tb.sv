@@ -829,7 +829,7 @@ module loop_core_tb;
     get(4'h0, value);
     check(value == 16'h0001 && ctrl_div_sel == 2'b01, "MODE resets to x14");
     get(4'h1, value);
-    check(value == 16'h0031, $sformatf("GAIN resets to kp 1/4, ki_shift 6 (%h)", value));
+    check(value == 16'h0032, $sformatf("GAIN resets to kp 1/2, ki_shift 6 (%h)", value));
     get(4'h3, value);
     check(value == 16'd32, "OVR_FINE resets to 32");
     get(4'h5, value);
@@ -938,7 +938,7 @@ module loop_core_tb;
     // ---------------------------------------------------------------------------
     put(4'h3, 16'd32);
     put(4'h0, 16'h0001);
-    put(4'h1, 16'h0031);
+    put(4'h1, 16'h0032);
     model_on = 1'b1;
     sequence_run(4'h7, 16'h0001, 7, 4000, cycles);
     model_band(14, expected_bias, expected_medium);

@@ -94,6 +94,57 @@ def test_accumulated_jitter_matches_its_white_level():
         expected, rel=1e-9)
 
 
+def test_synthesized_flat_noise_has_the_integrated_jitter():
+    offsets = np.geomspace(1e5, 125e6, 50)
+    level = 1e-10
+    series = phase_noise.synthesize(offsets, np.full(50, level), 3.5e9, 250e6, 2 ** 16, seed=3)
+    expected = phase_noise.rms_jitter(offsets, np.full(50, level), 3.5e9)
+    assert phase_noise.band_rms(series, 250e6) == pytest.approx(expected, rel=0.02)
+    again = phase_noise.synthesize(offsets, np.full(50, level), 3.5e9, 250e6, 2 ** 16, seed=3)
+    assert np.array_equal(series, again)
+    below = phase_noise.band_rms(series, 250e6, 10e3, 90e3)
+    assert below < 1e-3 * expected
+
+
+def test_synthesized_slope_puts_the_power_low():
+    offsets = np.geomspace(1e5, 125e6, 50)
+    noise = 1e-6 * (1e5 / offsets) ** 2
+    series = phase_noise.synthesize(offsets, noise, 3.5e9, 250e6, 2 ** 16, seed=5)
+    low = phase_noise.band_rms(series, 250e6, 1e5, 1e6)
+    high = phase_noise.band_rms(series, 250e6, 1e7, 125e6)
+    assert low == pytest.approx(phase_noise.rms_jitter(offsets, noise, 3.5e9, 1e5, 1e6), rel=0.05)
+    assert high == pytest.approx(phase_noise.rms_jitter(offsets, noise, 3.5e9, 1e7, 125e6),
+                                 rel=0.05)
+    assert low > 5 * high
+
+
+def test_band_rms_keeps_only_the_band():
+    time = np.arange(2 ** 14) / 250e6
+    tone = 250e6 / 2 ** 14 * 100                     # on a bin, near 1.5 MHz
+    slow = 250e6 / 2 ** 14 * 3                       # near 46 kHz, below the band
+    series = 2e-12 * np.sin(2 * np.pi * tone * time) + 5e-12 * np.sin(2 * np.pi * slow * time)
+    assert phase_noise.band_rms(series, 250e6) == pytest.approx(2e-12 / math.sqrt(2), rel=1e-6)
+
+
+@pytest.mark.parametrize("series, words", [
+    (np.zeros(8), "16 or more"),
+    (np.array([0.0] * 20 + [np.nan]), "finite"),
+    (np.zeros(64), "cannot resolve"),
+])
+def test_band_rms_refuses_bad_series(series, words):
+    with pytest.raises(ValueError, match=words):
+        phase_noise.band_rms(series, 250e6)
+
+
+def test_synthesis_refuses_short_noise():
+    offsets = np.geomspace(1e5, 1e7, 10)
+    with pytest.raises(ValueError, match="half the sample rate"):
+        phase_noise.synthesize(offsets, np.full(10, 1e-10), 3.5e9, 250e6, 1024, seed=1)
+    with pytest.raises(ValueError, match="not negative"):
+        phase_noise.synthesize(np.geomspace(1e5, 2e8, 10), np.full(10, -1.0), 3.5e9, 250e6,
+                               1024, seed=1)
+
+
 def test_band_not_spanned_fails():
     offsets = np.geomspace(1e6, 125e6, 10)
     with pytest.raises(ValueError, match="span"):

@@ -47,6 +47,42 @@ def test_first_order_bandwidth_recovered():
     assert transfer.bandwidth(list(reversed(gains))) == width
 
 
+def test_phasors_keep_the_lag_of_a_first_order_loop():
+    tones = [1e6, 5e6, 20e6]
+    found = dict(transfer.transfer_phasors(rows_for(lambda f: first_order(f, 5e6), tones)))
+    assert found[5e6] == pytest.approx(complex(0.5, -0.5), abs=1e-6)
+    assert abs(1 - found[20e6]) == pytest.approx(abs(1 - first_order(20e6, 5e6)), rel=1e-6)
+
+
+def test_loop_gains_split_reference_and_oscillator():
+    tones = [0.25e6 * 2 ** k for k in range(9)]
+    phasors = transfer.transfer_phasors(rows_for(lambda f: first_order(f, 5e6), tones))
+    frequency, oscillator, reference = transfer.loop_gains(phasors, 0.1e6, 125e6)
+    assert frequency[0] == 0.1e6 and frequency[-1] == 125e6
+    at_5mhz = np.interp(5e6, frequency, oscillator)
+    assert oscillator[3] == pytest.approx(abs(1 - first_order(1e6, 5e6)), rel=1e-6)
+    assert reference[3] == pytest.approx(abs(first_order(1e6, 5e6)), rel=1e-6)
+    assert 0.5 < at_5mhz < 0.8
+    # extended ends: |1 - H| in proportion to frequency below, |H| above
+    assert oscillator[0] == pytest.approx(oscillator[1] * 0.4, rel=1e-9)
+    assert reference[0] == reference[1]
+    assert reference[-1] == pytest.approx(reference[-2] * 64e6 / 125e6, rel=1e-9)
+    assert oscillator[-1] == oscillator[-2]
+    reversed_order = transfer.loop_gains(list(reversed(phasors)), 0.1e6, 125e6)
+    assert np.array_equal(reversed_order[1], oscillator)
+
+
+@pytest.mark.parametrize("phasors, low, high, words", [
+    ([(1e6, 1.0)], 0.1e6, 1e8, "two or more"),
+    ([(1e6, 1.0), (1e6, 0.5)], 0.1e6, 1e8, "once"),
+    ([(1e6, complex("nan")), (2e6, 0.5)], 0.1e6, 1e8, "finite"),
+    ([(1e6, 1.0), (2e6, 0.5)], 1e8, 0.1e6, "band"),
+])
+def test_loop_gains_refuse_bad_input(phasors, low, high, words):
+    with pytest.raises(ValueError, match=words):
+        transfer.loop_gains(phasors, low, high)
+
+
 def test_peaking_crosses_once_on_the_way_down():
     gains = [(1e6, 1.0), (2e6, 1.3), (4e6, 1.2), (8e6, 0.5), (16e6, 0.2)]
     width = transfer.bandwidth(gains)

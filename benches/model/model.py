@@ -30,9 +30,10 @@ import deck  # noqa: E402
 import detector  # noqa: E402
 import fine  # noqa: E402
 import fit_blocks  # noqa: E402
+import jitter_budget  # noqa: E402
 import restart  # noqa: E402
 import sim  # noqa: E402
-from measure import edges, loop, transfer, tuning, waves  # noqa: E402
+from measure import edges, loop, phase_noise, transfer, tuning, waves  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Block runs
@@ -83,6 +84,9 @@ RIPPLE_MODEL  = 0.002                    # V peak, the specification's ripple
 RIPPLE_SAMPLES = 8000                    # 0.125 ns apart, 1 us quiet and 1 us with ripple
 TONE_LOW      = 0.25e6
 TONES         = 9                        # octaves from TONE_LOW
+TONE_KNEE     = 4e6                      # below it the tone's amplitude grows as 1/f
+NOISE_SAMPLES = 65536                    # reference cycles of the DCO's noise series
+NOISE_SEED    = 7
 MODEL_SOURCES = ["model_params.sv", "refrx_model.sv", "dco_model.sv", "div_model.sv",
                  "bbpd_model.sv", "edge_counter_model.sv", "qec_model.sv", "rhoquad_model.sv"]
 HUNG_SECONDS  = 900
@@ -346,8 +350,12 @@ def nearest_bias(power, slow_share):
     return min(range(16), key=lambda code: abs(math.log(middle(code) / TARGET)))
 
 
-def block_runs(rundir, condition, ratio, jobs, log):
-    """Every block run of the model at the corner, two or more side by side."""
+def block_runs(rundir, condition, ratio, jobs, log, on_chosen=None):
+    """Every block run of the model at the corner, two or more side by side.
+
+    on_chosen, if given, is called with the bias code nearest 3.5 GHz as soon
+    as the bias runs have found it.
+    """
     vdd, temp = condition["vdd"], condition["temp"]
     runs = {}
     with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
@@ -367,6 +375,8 @@ def block_runs(rundir, condition, ratio, jobs, log):
         codes = (chosen,) + MID_CODES
         log(f"bias {chosen} puts medium {MID_CODES[0]} fine {MID_CODES[1]} nearest "
             f"{TARGET / 1e9:.1f} GHz")
+        if on_chosen is not None:
+            on_chosen(chosen)
 
         cold = max(0.0, temp - TEMP_STEP)
         hot = min(100.0, temp + TEMP_STEP)
@@ -439,6 +449,35 @@ def fit_runs(rundir, corner, condition, runs, log):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "fitted_params.svh").write_text(fit_blocks.render(corner, condition, fit, notes))
     return fit, checks
+
+
+# ------------------------------------------------------------------------------
+# Jitter budget
+# ------------------------------------------------------------------------------
+def jitter_run(rundir, condition, chosen, jobs, log):
+    """The jitter budget's DCO and reference noise at the codes the block runs chose."""
+    folder = rundir / "jitter"
+    folder.mkdir(parents=True, exist_ok=True)
+    sim.prepare(folder, (rundir / "header.spice").read_text(),
+                (rundir / "cells.spice").read_text())
+    codes = (chosen,) + MID_CODES
+    carrier, sources, reference, figures, details = jitter_budget.measure(
+        folder, condition["vdd"], codes, jobs)
+    log(f"jitter budget at bias {codes[0]} medium {codes[1]} fine {codes[2]}: carrier "
+        f"{carrier / 1e9:.4f} GHz, free-running {figures['pn_1mhz_dbc']:.1f} dBc/Hz at 1 MHz, "
+        f"DCO {figures['dco_cycle_jitter_ps']:.3f} ps a reference cycle, reference path "
+        f"{figures['reference_jitter_ps']:.3f} ps (estimates)")
+    return {"carrier": carrier, "sources": sources, "reference": reference,
+            "detector_ps": figures["detector_input_jitter_ps"], "figures": figures}
+
+
+def loop_jitter(budget, phasors):
+    """Random jitter of each source through the model's loop response (an estimate)."""
+    offsets = jitter_budget.OFFSETS
+    gains = transfer.loop_gains(phasors, offsets[0], offsets[-1])
+    _, jitter, total = jitter_budget.closed_loop(offsets, budget["carrier"], budget["sources"],
+                                                 budget["reference"], gains)
+    return jitter, total, gains
 
 
 # ------------------------------------------------------------------------------
@@ -531,6 +570,7 @@ def ripple_figures(place):
             raise BenchError(f"ripple table holds no {phase} samples")
         parts[phase] = chosen
     return {"quiet_pp_ps": transfer.peak_to_peak(parts["quiet"][:, 1]) * 1e3,
+            "quiet_rms_ps": float(np.std(parts["quiet"][:, 1])) * 1e3,
             "ripple_pp_ps": transfer.peak_to_peak(parts["ripple"][:, 1]) * 1e3,
             "own_rms_ps": float(np.std(parts["quiet"][:, 2]))}
 
@@ -539,11 +579,12 @@ def bandwidth_figure(place):
     rows = read_columns(place / "transfer.txt", ["tone_hz", "time_ns", "shift_ps", "follow_ps"])
     rows = np.array(rows)
     rows[:, 1] *= 1e-9
-    gains = transfer.transfer_gains(rows)
-    return transfer.bandwidth(gains), gains
+    phasors = transfer.transfer_phasors(rows)
+    gains = [(tone, abs(value)) for tone, value in phasors]
+    return transfer.bandwidth(gains), gains, phasors
 
 
-def model_runs(rundir, corner, jobs, log):
+def model_runs(rundir, corner, jobs, log, budget):
     folder = pathlib.Path(rundir).resolve() / "model"
     image = compile_model(folder)
     figures = {}
@@ -556,29 +597,60 @@ def model_runs(rundir, corner, jobs, log):
     sigma = ripple["own_rms_ps"]
     if not sigma > 0:
         raise BenchError("the locked model shows no phase error at the detector")
-    log(f"model x14: output time error {ripple['quiet_pp_ps']:.2f} ps pp locked, "
+    log(f"model x14: output time error {ripple['quiet_pp_ps']:.2f} ps pp "
+        f"({ripple['quiet_rms_ps']:.3f} ps rms) locked, "
         f"{ripple['ripple_pp_ps']:.2f} ps pp with {RIPPLE_MODEL * 1e3:.0f} mV at 100 MHz; "
-        f"phase error at the detector {sigma:.3f} ps rms, used as the detector noise")
+        f"the loop's own phase error at the detector {sigma:.3f} ps rms")
     figures["supply_jitter_pp_ps"] = ripple["ripple_pp_ps"]
     figures["locked_jitter_pp_ps"] = ripple["quiet_pp_ps"]
 
-    # cold starts and jitter transfer, with the detector noise
-    noise = f"+noise_ps={sigma:.4f}"
+    # the DCO's noise from the jitter budget as a seeded timing series on the
+    # reference, negated, and the reference path's noise at the detector
+    series = phase_noise.synthesize(jitter_budget.OFFSETS, sum(budget["sources"].values()),
+                                    budget["carrier"], 1 / REF_PERIOD, NOISE_SAMPLES,
+                                    NOISE_SEED)
+    shifts = folder / "dco_noise.txt"
+    shifts.write_text("".join(f"{-value * 1e12:.6f}\n" for value in series))
+    reference = budget["figures"]["reference_jitter_ps"]
+    common = [f"+shifts={shifts}", f"+noise_ps={reference:.4f}", f"+limit={COLD_LIMIT}"]
+    log(f"DCO noise: {NOISE_SAMPLES} samples a reference cycle apart, "
+        f"{phase_noise.band_rms(series, 1 / REF_PERIOD) * 1e12:.2f} ps rms free-running "
+        f"from 100 kHz to 125 MHz; reference path {reference:.3f} ps rms at the detector "
+        f"(jitter budget, estimates)")
+    found = run_jobs(image, folder, corner, jobs,
+                     [(f"noise_x{ratio}", ["+case=noise", f"+ratio={ratio}",
+                                           f"+samples={NOISE_SAMPLES}", "+seed=201"] + common)
+                      for ratio in RATIOS])
+    sigma, locked = {}, {}
+    for ratio in RATIOS:
+        place, result = found[f"noise_x{ratio}"]
+        if result.get("settled") != 1.0:
+            log(f"noise_x{ratio}: no settled lock within {COLD_LIMIT} cycles with the noise; "
+                f"its time error is taken from the running loop all the same")
+        rows = np.array(read_columns(place / "noise.txt",
+                                     ["shift_ps", "follow_ps", "pd_error_ps"]))
+        if rows.shape[0] != NOISE_SAMPLES:
+            raise BenchError(f"noise_x{ratio}: {rows.shape[0]} of {NOISE_SAMPLES} samples")
+        output = (rows[:, 1] - rows[:, 0]) * 1e-12
+        locked[ratio] = phase_noise.band_rms(output, 1 / REF_PERIOD) * 1e12
+        sigma[ratio] = float(np.std(rows[:, 2]))
+        log(f"x{ratio} with noise: {locked[ratio]:.3f} ps rms output time error from "
+            f"100 kHz to 125 MHz, {sigma[ratio]:.3f} ps rms phase error at the detector")
+
+    # jitter transfer and cold starts with the same noise
     jobs_list = []
     for ratio in RATIOS:
         for index, (phase, delay) in enumerate(COLD_STARTS):
             seed = 1 + len(jobs_list)
             jobs_list.append((f"cold_x{ratio}_{index}", ["+case=cold", f"+ratio={ratio}",
-                              f"+phase={phase}", f"+release={delay}", f"+seed={seed}",
-                              f"+limit={COLD_LIMIT}", noise]))
+                              f"+phase={phase}", f"+release={delay}", f"+seed={seed}"]
+                              + common))
     for ratio in RATIOS:
-        jobs_list.append((f"transfer_x{ratio}", ["+case=transfer", f"+ratio={ratio}",
-                          f"+limit={COLD_LIMIT}", noise, f"+amplitude_ps={sigma / 2:.4f}",
-                          f"+tone_low={TONE_LOW:g}", f"+tones={TONES}", "+seed=101"]))
-    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
-        done = dict(zip([tag for tag, _ in jobs_list],
-                        pool.map(lambda job: model_run(image, folder, job[0], corner, job[1]),
-                                 jobs_list)))
+        jobs_list.append((f"transfer_x{ratio}",
+                          ["+case=transfer", f"+ratio={ratio}",
+                           f"+amplitude_ps={sigma[ratio] / 2:.4f}", f"+knee_hz={TONE_KNEE:g}",
+                           f"+tone_low={TONE_LOW:g}", f"+tones={TONES}", "+seed=101"] + common))
+    done = run_jobs(image, folder, corner, jobs, jobs_list)
 
     worst = 0.0
     for tag, (_, found) in done.items():
@@ -595,25 +667,50 @@ def model_runs(rundir, corner, jobs, log):
         worst = max(worst, found["lock_time_us"])
     figures["lock_time_us"] = worst
 
-    widths = []
-    for ratio in RATIOS:
-        place, found = done[f"transfer_x{ratio}"]
-        if found.get("settled") != 1.0:
-            raise BenchError(f"transfer_x{ratio}: the model did not lock")
-        width, gains = bandwidth_figure(place)
-        widths.append(width)
+    figures["rj_rms_ps"] = max(locked.values())
+    figures["detector_noise_ps"] = max(sigma.values())
+    unlocked = [ratio for ratio in RATIOS
+                if done[f"transfer_x{ratio}"][1].get("settled") != 1.0]
+    if unlocked:
+        log("no bandwidth: the model did not lock with the noise at "
+            + ", ".join(f"x{ratio}" for ratio in unlocked))
+        return figures
 
-        # the loop response that the jitter budget shapes its noise with
-        with open(folder / f"transfer_x{ratio}.csv", "w") as handle:
-            handle.write("frequency_hz,magnitude\n")
-            handle.writelines(f"{tone:.6e},{gain:.6f}\n" for tone, gain in gains)
+    worst = None
+    widths = {}
+    for ratio in RATIOS:
+        width, gains, phasors = bandwidth_figure(done[f"transfer_x{ratio}"][0])
+        widths[ratio] = width
         log(f"x{ratio} jitter transfer: " + ", ".join(f"{tone / 1e6:g} MHz {gain:.3f}"
                                                       for tone, gain in gains)
             + f"; -3 dB at {width / 1e6:.2f} MHz")
-    figures["bandwidth_mhz"] = max(widths) / 1e6
-    figures["bandwidth_low_mhz"] = min(widths) / 1e6
-    figures["detector_noise_ps"] = sigma
+
+        # the budget's sources through this loop response, and the file for make jitter
+        jitter, total, (frequency, oscillator, reference_gain) = loop_jitter(budget, phasors)
+        with open(folder / f"transfer_x{ratio}.csv", "w") as handle:
+            handle.write("frequency_hz,dco_gain,reference_gain\n")
+            handle.writelines(f"{f:.6e},{d:.6f},{r:.6f}\n"
+                              for f, d, r in zip(frequency, oscillator, reference_gain))
+        log(f"x{ratio} sources through the measured loop response: {total * 1e12:.3f} ps, "
+            f"largest {jitter_budget.largest(jitter)} {max(jitter.values()) * 1e12:.3f} ps "
+            f"(estimate)")
+        if worst is None or total > worst[0]:
+            worst = (total, jitter, ratio)
+
+    total, jitter, _ = worst
+    figures["bandwidth_mhz"] = max(widths.values()) / 1e6
+    figures["bandwidth_low_mhz"] = min(widths.values()) / 1e6
+    figures["rj_spectral_ps"] = total * 1e12
+    for group in ("bias_ref", "bias_array", "ring", "latch", "reference"):
+        figures[f"rj_{group}_ps"] = jitter[group] * 1e12
     return figures
+
+
+def run_jobs(image, folder, corner, jobs, jobs_list):
+    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
+        return dict(zip([tag for tag, _ in jobs_list],
+                        pool.map(lambda job: model_run(image, folder, job[0], corner, job[1]),
+                                 jobs_list)))
 
 
 def step_response(rundir, corner, ratio, codes, fine_code, error_lsb, step_ps=20.0,
@@ -652,7 +749,14 @@ SOURCE = {
     "locked_jitter_pp_ps":   "model, output time error without ripple or noise, locked at 14",
     "bandwidth_mhz":         "model, jitter transfer -3 dB, largest of 12, 14 and 16",
     "bandwidth_low_mhz":     "model, jitter transfer -3 dB, smallest of 12, 14 and 16",
-    "detector_noise_ps":     "model, rms phase error at the detector of the quiet lock",
+    "detector_noise_ps":     "model locked with the jitter budget's noise, rms phase error at the detector, largest ratio",
+    "rj_rms_ps":             "model locked with the jitter budget's DCO and reference noise, worst of 12, 14 and 16 (estimate)",
+    "rj_spectral_ps":        "jitter budget's sources through the model's measured loop response, worst ratio (estimate)",
+    "rj_bias_ref_ps":        "jitter budget, bias_ref through the loop (estimate)",
+    "rj_bias_array_ps":      "jitter budget, bias array through the loop (estimate)",
+    "rj_ring_ps":            "jitter budget, ring stages through the loop (estimate)",
+    "rj_latch_ps":           "jitter budget, cross-coupled pairs through the loop (estimate)",
+    "rj_reference_ps":       "jitter budget, reference path through the loop (estimate)",
     "supply_sensitivity_dc": "DCO stepped and static runs, schematic",
     "supply_sensitivity_100mhz": "DCO ripple run, schematic",
     "temperature_coefficient_pct_per_c": "DCO static runs, schematic",
@@ -669,13 +773,19 @@ def run(args, log=None):
     ratio = RATIO.get(corner, 14)
     log(f"corner {corner}, vdd {condition['vdd']} V, {condition['temp']:g} C")
 
+    # the jitter budget runs beside the block runs once they have chosen its codes
     start = children_cpu()
-    runs = block_runs(rundir, condition, ratio, args.jobs, log)
+    budgets = []
+    with concurrent.futures.ThreadPoolExecutor(1) as beside:
+        runs = block_runs(rundir, condition, ratio, args.jobs, log,
+                          lambda chosen: budgets.append(beside.submit(
+                              jitter_run, rundir, condition, chosen, args.jobs, log)))
+        fit, checks = fit_runs(rundir, corner, condition, runs, log)
+        budget = budgets[0].result()
     spice_cpu = children_cpu() - start
-    fit, checks = fit_runs(rundir, corner, condition, runs, log)
 
     start = children_cpu()
-    figures = model_runs(rundir, corner, args.jobs, log)
+    figures = model_runs(rundir, corner, args.jobs, log, budget)
     model_cpu = children_cpu() - start
 
     figures["supply_sensitivity_dc"] = runs["supply_dc"]

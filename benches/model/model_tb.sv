@@ -54,16 +54,30 @@ module model_tb;
   // modulation_ps is above zero.
   real modulation_ps = 0.0;
   real modulation_hz = 1.0e6;
+  real tone_ns       = 0.0;
+  real file_ns       = 0.0;
   real shift_ns      = 0.0;
   real offset_ns     = 0.0;
   longint ref_edges  = 0;
+
+  // A timing series read with +shifts adds to every edge from the start and
+  // wraps around at its end. The DCO's noise enters this way, negated, so
+  // the DCO's own time error is follow_ns less the edge's file_ns.
+  real file_ps[$];
+  int  file_index    = 0;
 
   initial begin
     real ideal;
 
     forever begin
       ideal    = REF_START + ref_edges * REF_PERIOD;
-      shift_ns = modulation_ps * 1.0e-3 * $sin(2.0 * 3.14159265358979 * modulation_hz * ideal * 1.0e-9);
+      tone_ns  = modulation_ps * 1.0e-3 * $sin(2.0 * 3.14159265358979 * modulation_hz * ideal * 1.0e-9);
+      file_ns  = 0.0;
+      if (file_ps.size() > 0) begin
+        file_ns    = file_ps[file_index] * 1.0e-3;
+        file_index = (file_index + 1) % file_ps.size();
+      end
+      shift_ns = tone_ns + file_ns;
       #(ideal + shift_ns + offset_ns - $realtime);
       ref_in = 1'b1;
       #(REF_PERIOD / 2.0);
@@ -212,11 +226,14 @@ module model_tb;
     $display("result ripple_done 1");
   endtask
 
-  // Reference phase modulated at each tone in turn, noise at the detector
+  // Reference phase modulated at each tone in turn, noise at the detector.
+  // Below knee_hz the amplitude grows as 1/f, so that the small error the
+  // loop leaves there stands above the noise.
   task automatic case_transfer();
     bit     settled;
     real    lock_us;
     real    amplitude_ps;
+    real    knee_hz;
     real    tone_hz;
     integer handle;
     int     tones;
@@ -224,6 +241,7 @@ module model_tb;
     int     span;
 
     if (!$value$plusargs("amplitude_ps=%f", amplitude_ps)) amplitude_ps = 0.5;
+    if (!$value$plusargs("knee_hz=%f", knee_hz)) knee_hz = 0.0;
     cold_start(ratio, start_phase, release_delay, limit, settled, lock_us);
     if (!settled) begin
       $display("result settled 0");
@@ -238,7 +256,7 @@ module model_tb;
     if (!$value$plusargs("tones=%d", tones)) tones = 9;
     for (int k = 0; k < tones; k++) begin
       modulation_hz = tone_hz;
-      modulation_ps = amplitude_ps;
+      modulation_ps = (tone_hz < knee_hz) ? amplitude_ps * knee_hz / tone_hz : amplitude_ps;
 
       // two tone periods or 256 cycles to settle, 16 periods or 4096 cycles measured
       settle = $rtoi(2.0e9 / tone_hz / REF_PERIOD);
@@ -249,14 +267,59 @@ module model_tb;
       repeat (settle) @(posedge ref_in);
       repeat (span) begin
         @(posedge ref_in);
-        $fdisplay(handle, "%0.6e %0.4f %0.6f %0.6f", tone_hz, $realtime, shift_ns * 1.0e3,
-                  follow_ns(ratio) * 1.0e3);
+        $fdisplay(handle, "%0.6e %0.4f %0.6f %0.6f", tone_hz, $realtime, tone_ns * 1.0e3,
+                  (follow_ns(ratio) - file_ns) * 1.0e3);
       end
       tone_hz = 2.0 * tone_hz;
     end
     modulation_ps = 0.0;
     $fclose(handle);
     $display("result tones %0d", tones);
+  endtask
+
+  // Cold start, then one sample a reference edge of the edge's shift, the
+  // DCO's time error and the detector's phase error
+  task automatic case_noise();
+    bit     settled;
+    real    lock_us;
+    integer handle;
+    int     samples;
+
+    if (!$value$plusargs("samples=%d", samples)) samples = 65536;
+    cold_start(ratio, start_phase, release_delay, limit, settled, lock_us);
+    $display("result settled %0d", settled);
+    cycles(256);
+
+    // sampled whether or not the loop settled, so a loop that cannot hold
+    // the noise shows it in its time error
+    handle = $fopen("noise.txt", "w");
+    $fdisplay(handle, "shift_ps follow_ps pd_error_ps");
+    repeat (samples) begin
+      @(posedge ref_in);
+      #0.5;
+      $fdisplay(handle, "%0.6f %0.6f %0.6f", shift_ns * 1.0e3, follow_ns(ratio) * 1.0e3,
+                model.pd.phase_error_ps);
+    end
+    $fclose(handle);
+    $display("result samples %0d", samples);
+  endtask
+
+  task automatic load_shifts();
+    string  path;
+    integer handle;
+    integer found;
+    real    value;
+
+    if (!$value$plusargs("shifts=%s", path)) return;
+    handle = $fopen(path, "r");
+    if (handle == 0) $fatal(1, "cannot open the timing series %s", path);
+    while (!$feof(handle)) begin
+      found = $fscanf(handle, "%f\n", value);
+      if (found != 1) $fatal(1, "unreadable line %0d of %s", file_ps.size() + 1, path);
+      file_ps.push_back(value);
+    end
+    $fclose(handle);
+    if (file_ps.size() == 0) $fatal(1, "the timing series %s is empty", path);
   endtask
 
   // Warm start from given codes without a divider restart, as the loop
@@ -339,6 +402,7 @@ module model_tb;
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     if (!$value$plusargs("limit=%d", limit)) limit = 5000;
 
+    load_shifts();
     #0.1 rst_n = 1'b0;
     model.params.load(corner);
     vdd  = model.params.vdd_nominal;
@@ -353,6 +417,7 @@ module model_tb;
     else if (which == "ripple")   case_ripple();
     else if (which == "transfer") case_transfer();
     else if (which == "step")     case_step();
+    else if (which == "noise")    case_noise();
     else $display("result unknown_case 1");
 
     $display("result assertions %0d", model.assertion_failures());

@@ -6,7 +6,7 @@ ASAP7 low-threshold FinFETs at 0.7 V. A 250 MHz reference is multiplied by 12,
 14 or 16, and the four phases I, Q, IB and QB are taken from alternate stages of
 a four-stage pseudo-differential inverter ring. The ring's supply current comes
 from a reference that does not follow vdd and whose temperature coefficient is
-set against the ring's, filtered below 1 MHz. The design is pre-layout, on the
+set against the ring's, filtered below 10 kHz. The design is pre-layout, on the
 kit's predictive models.
 
 The oscillator's fine tuning is a bank of 64 complementary varactor cells. In
