@@ -637,68 +637,96 @@ one settled cycle, with the ring nodes and vring held by sources. The white
 part of each source is weighted by the cycle average of the squared
 sensitivity and the flicker part by the squared cycle average of the
 sensitivity times the noise amplitude. The reference path's jitter comes from
-.noise of refrx and bbpd. The following table gives one run a corner
-(schematic, codes near 3.5 GHz at fine 32, loop shaped by a first-order
-5 MHz high pass that stands in for the model's measured response).
+.noise of refrx and bbpd. Standalone the script takes codes near 3.5 GHz from
+recorded tuning tables and shapes the noise with a first-order stand-in for
+the loop or with a response file that the model bench writes; inside the
+model bench (section 4.1) it runs at the codes the bench's own block runs
+chose, and the model's loop does the shaping.
+
+With the first filter of bias_ref (1 Mohm with 0.5 pF, a pole near 0.3 MHz)
+the estimate through a first-order 5 MHz stand-in was 19.9 to 39.5 ps at five
+corners, almost all of it the thermal noise of the two filter resistors
+(about 7.5 nA/rtHz into vring at 100 kHz at tt). Below its pole an RC passes
+4kTR, and above it 4kTR (fp/f)^2, that is 1/(R C^2 f^2). A loop with an
+integral path follows the DCO's wander well below its bandwidth, so the noise
+that counts lies between the filter's pole and the loop's bandwidth, and it
+falls with R C^2. The following table gives the scratch runs at tt that chose
+the filter: the jitter budget's DCO noise at bias 8, medium 28, fine 32 with
+each filter, then the model (parameters of the CI run of eb43d01) locked with
+that noise at the reset gains of the time (Kp 1/4 LSB, Ki 2^-6) and at
+Kp 1/2 LSB. All are schematic and estimates.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure
-     - tt
-     - ss
-     - ss_cold
-     - ff
-     - ff_hot
-   * - free-running L at 1 MHz, dBc/Hz
+   * - filter
+     - L at 1 MHz, dBc/Hz
+     - rj, stand-in 5 MHz, ps
+     - model rj, Kp 1/4, ps
+     - model rj, Kp 1/2, ps
+   * - 1 Mohm, 0.5 pF (first cut)
      - -58.4
-     - -63.3
-     - -60.9
-     - -55.2
-     - -57.0
-   * - white part only at 1 MHz, dBc/Hz
-     - -88.8
-     - -92.5
-     - -91.5
-     - -85.7
-     - -85.9
-   * - rj from bias_ref, ps
      - 31.2
-     - 19.8
-     - 26.3
-     - 39.5
-     - 32.1
-   * - rj from every other source, ps
-     - 1.08
-     - 0.95
-     - 0.94
-     - 1.12
-     - 1.23
-   * - rj_rms_ps, stand-in loop (limit 5)
-     - 31.2
-     - 19.9
-     - 26.3
-     - 39.5
-     - 32.1
-   * - CPU-minutes
-     - 4.8
-     - 6.1
-     - 5.8
-     - 7.8
-     - 4.4
+     -
+     -
+   * - 10 kohm, 0.5 pF
+     - -65.4
+     - 17.7
+     -
+     -
+   * - 100 kohm, 0.5 pF
+     - -58.0
+     - 29.0
+     -
+     -
+   * - 4 Mohm, 0.5 pF
+     - -64.0
+     - 23.1
+     -
+     -
+   * - 1 Mohm, 2 pF
+     - -69.7
+     - 11.9
+     -
+     -
+   * - 0.5 Mohm, 4 pF
+     - -72.5
+     - 8.7
+     -
+     -
+   * - 1 Mohm, 4 pF
+     - -75.1
+     - 6.7
+     -
+     - 5.9, 11.3 us cold starts
+   * - 2 Mohm, 4 pF
+     - -77.4
+     - 5.1
+     -
+     -
+   * - 4 Mohm, 4 pF
+     - -79.3
+     - 4.0
+     - 6.0, 20 us cold starts
+     -
+   * - 4 Mohm, 8 pF (in the tree)
+     - -81.6
+     - 2.9
+     - 4.8, 20 us cold starts
+     - 2.6
 
-The thermal noise of bias_ref's two 1 Mohm filter resistors passes to the
-leg gates unfiltered below their 0.2 to 0.5 MHz pole, and through the output
-sinks and the leg mirror it puts about 7.5 nA/rtHz into vring at 100 kHz at
-tt, 30 dB above the ring's own noise at 1 MHz. Below its pole an RC filter
-passes 4kTR whatever its capacitor, so the resistance must come down with a
-larger capacitor for the same pole, or the filter must move to a
-low-impedance node. The phase noise by source at tt is
-doc/plots/phase_noise_tt.png. The first-order stand-in is pessimistic for a
-loop with an integral path, which is why rj_rms_ps waits for the model's
-measured loop response. The doubled kicks that check linearity missed by
--33 % at ss_cold and -17 % at ff_hot, because they land on the steep edge of
-the sensitivity, where 32 samples interpolate poorly.
+With the filter left out (1 ohm) the bias wandered by 0.15 V on vring in the
+kick transient and no sensitivity could be fitted. With 10 kohm the
+reference's own devices came through instead (0.8 nA/rtHz into vring from
+Nvt, the source and diode mirrors and the proportional branch). The tree
+holds 4 Mohm with 8 pF. Its time constant of 32 us at tt (46 us at ss) is
+not simulated from power-up by any bench, and the sequencer does not wait
+for it (bias-settling in signoff/pending). The phase noise by source at tt,
+shaped by the model's measured loop at x14, is doc/plots/phase_noise_tt.png
+(the model bench's jitter budget of a standalone run at tt). The doubled
+kicks that check linearity missed by -33 % at ss_cold and -17 % at ff_hot
+with the first filter, because they land on the steep edge of the
+sensitivity, where 32 samples interpolate poorly.
 
 5 Closed loop
 =============
