@@ -549,12 +549,26 @@ ripple runs share those codes, and the restart latency and the detector's
 flip are measured on the divider chain. model/fit_blocks.py fits a power law
 in leg units through the bias codes and the loads of the other banks, and
 writes the parameter include into the run folder, so the committed sets of
-model/params/ are not compiled. The model then runs twelve cold starts (three
-ratios, four start phases), a 2 mV ripple at 100 MHz, and a jitter transfer at
-each ratio. For the transfer the reference phase is modulated at nine tones
-from 0.25 to 64 MHz, with seeded noise at the detector input sized from the
-rms phase error of the quiet locked loop, and the -3 dB point is interpolated
-in log frequency. The following table gives its runs in the CI run of commit
+model/params/ are not compiled. Beside the block runs, once the bias runs
+have chosen the codes, the jitter budget of section 4.2 measures the DCO's
+phase noise by source and the reference path's jitter at those codes.
+
+The model then runs a quiet lock with 2 mV of ripple at 100 MHz, and every
+other case with the budget's noise in the loop. The DCO's noise enters as a
+seeded timing series of 65536 reference cycles, synthesised from the DCO's
+phase noise over 100 kHz to 125 MHz and added, negated, to the reference
+edges, so that the detector sees the same phase error as with a noisy DCO;
+the DCO's own time error is then the model's less that series. The reference
+path's noise is white at the detector. Three noise runs (one a ratio) give
+rj_rms_ps, the rms of the DCO's time error over 100 kHz to 125 MHz, and the
+rms phase error at the detector. Twelve cold starts (three ratios, four start
+phases) give lock_time_us, and a jitter transfer at each ratio gives the
+bandwidth: the reference phase is modulated at nine tones from 0.25 to
+64 MHz, with half the detector's rms phase error as amplitude from 4 MHz up
+and an amplitude growing as 1/f below, and the -3 dB point is interpolated
+in log frequency. The budget's sources are also shaped by the measured
+response (|H| for the reference, |1 - H| for the DCO) as a cross-check and
+to name the largest source. The following table gives its runs in the CI run of commit
 eb43d01 (block runs schematic, figures model).
 
 .. list-table::
