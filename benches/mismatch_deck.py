@@ -5,7 +5,13 @@ import concurrent.futures
 import math
 import os
 import pathlib
+import re
+import subprocess
 import sys
+import threading
+import time
+
+import numpy as np
 
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
@@ -84,16 +90,211 @@ def trial_deck(top, subckts, bias, medium, vdd):
             f".options method=trap\n"
             f".tran {deck.MAX_STEP:.3e} {total:.6e} 0 {deck.MAX_STEP:.3e}\n"
             f".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
-            f"wrdata trial.txt v(p1) v(vring)\n.endc\n.end\n")
+            f"wrdata trial.txt v(p1) v(vring)\nrusage tranpoints\n{SAVE_STATE}.endc\n.end\n")
 
 
-def seed_bias(rundir, tag, top, subckts, bias, medium, vdd):
-    """Bias code of one seed nearest the target, and the trial's frequency."""
-    folder, _ = deck.run(rundir, tag, trial_deck(top, subckts, bias, medium, vdd))
+def seed_bias(rundir, tag, text, bias, ladder, costs):
+    """Bias code of one seed nearest the target, the trial's frequency and its end state.
+
+    text is a trial deck at the table's codes that writes v(p1) and v(vring)
+    to trial.txt and saves its state, as trial_deck does.
+    """
+    folder = run(rundir, tag, text, ladder, costs)
     data = waves.read_wrdata(folder / "trial.txt")
     frequency = segments.window_frequencies(data["time"], data["v(p1)"], data["v(vring)"] / 2,
                                             [(TRIAL[0], data["time"][-1])])[0]
+    state = take_state(folder)
     ratio = math.log(frequency / TARGET)
     if abs(ratio) < NEAR:
-        return bias, frequency
-    return min(max(bias - round(ratio / BIAS_STEP), 0), 15), frequency
+        return bias, frequency, state
+    return min(max(bias - round(ratio / BIAS_STEP), 0), 15), frequency, state
+
+
+# ------------------------------------------------------------------------------
+# Runs with their CPU
+# ------------------------------------------------------------------------------
+POINTS = re.compile(r"Transient timepoints\s*=\s*(\d+)")
+
+
+class Ladder:
+    """Step and solver settings shared by every run of a bench.
+
+    A run that stalls moves the bench one rung on, so later runs start where
+    the last stall left them instead of stalling again and repeating.
+    """
+
+    def __init__(self, first=()):
+        rungs = tuple(first) + deck.RETRIES
+        self.rungs = tuple(rungs)
+        self.position = 0
+        self.lock = threading.Lock()
+
+    def start(self):
+        with self.lock:
+            return self.position
+
+    def moved_past(self, number):
+        with self.lock:
+            self.position = max(self.position, number + 1)
+
+
+class Costs:
+    """CPU, wall time and time points of each ngspice process of a bench."""
+
+    def __init__(self):
+        self.rows = []
+        self.lock = threading.Lock()
+
+    def add(self, tag, step, options, cpu, wall, points, outcome):
+        with self.lock:
+            self.rows.append((tag, step, options, cpu, wall, points, outcome))
+
+    def cpu_seconds(self):
+        return sum(row[3] for row in self.rows)
+
+    def table(self):
+        lines = [f"# {'run':<22} {'step ps':>7} {'options':<12} {'cpu s':>8} {'wall s':>8} "
+                 f"{'points':>8}  outcome"]
+        for tag, step, options, cpu, wall, points, outcome in self.rows:
+            lines.append(f"# {tag:<22} {step * 1e12:7.1f} {options or '-':<12} {cpu:8.1f} "
+                         f"{wall:8.1f} {points if points is not None else '-':>8}  {outcome}")
+        lines.append(f"# {'total':<22} {'':>7} {'':<12} {self.cpu_seconds():8.1f}")
+        return "\n".join(lines)
+
+
+def ngspice(deck_path, folder, log="run.log"):
+    """sim.run_ngspice with the CPU time of its own process, for the cost table."""
+    folder = pathlib.Path(folder)
+    with open(folder / log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", pathlib.Path(deck_path).name], cwd=folder,
+                                   stdout=handle, stderr=subprocess.STDOUT, text=True)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    text = (folder / log).read_text()
+    bad = [found.group(0) for found in sim.FATAL.finditer(text)
+           if "warning" not in found.group(0).lower()]
+    bad += [found.group(0) for found in sim.VOID.finditer(text)]
+    failure = None
+    if process.returncode != 0 or bad:
+        tail = "\n".join(bad[:5]) or text[-2000:]
+        failure = f"ngspice failed in {folder} (exit {process.returncode}):\n{tail}"
+    points = POINTS.search(text)
+    return usage.ru_utime + usage.ru_stime, int(points.group(1)) if points else None, failure
+
+
+def run(rundir, tag, text, ladder, costs):
+    """One deck in its own folder, on the bench's ladder of step and solver settings.
+
+    The deck's .tran carries deck.MAX_STEP and its .options line the plain
+    method, which each rung replaces, as in deck.run.
+    """
+    folder = pathlib.Path(rundir) / tag
+    folder.mkdir(parents=True, exist_ok=True)
+    for item in (".spiceinit", "header.spice", "cells.spice"):
+        (folder / item).write_text((pathlib.Path(rundir) / item).read_text())
+    number = ladder.start()
+    while True:
+        rung, options = ladder.rungs[number]
+        attempt = text.replace(f"{deck.MAX_STEP:.3e}", f"{rung:.3e}")
+        method = "" if "method=" in options else "method=trap "
+        attempt = attempt.replace(".options method=trap", f".options {method}{options}")
+        placed = sim.place_deck(attempt, folder)
+        wall = time.time()
+        cpu, points, failure = ngspice(placed, folder)
+        wall = time.time() - wall
+        stalled = failure is not None and "Timestep too small" in failure
+        costs.add(tag, rung, options, cpu, wall, points,
+                  "stalled" if stalled else "failed" if failure else "ok")
+        if failure is None:
+            return folder
+        if not stalled or number == len(ladder.rungs) - 1:
+            raise RuntimeError(failure)
+        log = (folder / "run.log").read_text()
+        (folder / f"stalled{number}.log").write_text(log)
+        found = deck.STALL.search(log)
+        where = f" at {float(found.group(1)) * 1e9:.2f} ns" if found else ""
+        print(f"# {tag}: time step stalled{where} with a {rung * 1e12:.0f} ps maximum step"
+              f"{' under KLU' if 'klu' in options else ''}; this and later runs move on",
+              flush=True)
+        ladder.moved_past(number)
+        number = max(number + 1, ladder.start())
+
+
+# ------------------------------------------------------------------------------
+# Restarts from a saved state
+# ------------------------------------------------------------------------------
+# Every charge in these decks sits on a capacitor or a device terminal, so the
+# node voltages at one time point hold the whole state. A run restarted with
+# them as .ic continues where the saved run stopped, with none of the buffers'
+# slow coupling settle that a start from the operating point needs.
+SAVE_STATE = "set filetype=binary\nwrite state.raw\n"
+RAW_POINTS = re.compile(rb"No\. Points:\s*(\d+)")
+RAW_COUNT  = re.compile(rb"No\. Variables:\s*(\d+)")
+
+
+def read_state(path, at=None):
+    """Node voltages of a binary ngspice raw file at time at, or at its last point.
+
+    A time between two points takes the later point, so the state is one the
+    simulator solved. Branch currents and device-internal nodes are left out.
+    """
+    blob = pathlib.Path(path).read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise ValueError(f"{path}: not a binary raw file")
+    head = blob[:marker]
+    points = RAW_POINTS.search(head)
+    count = RAW_COUNT.search(head)
+    if points is None or count is None:
+        raise ValueError(f"{path}: raw header lacks its counts")
+    points, count = int(points.group(1)), int(count.group(1))
+    names = head.split(b"Variables:\n", 1)[1].decode().splitlines()[:count]
+    names = [line.split()[1:3] for line in names]
+    if len(names) != count or names[0][0] != "time":
+        raise ValueError(f"{path}: garbled variable list")
+    data = np.frombuffer(blob, dtype="<f8", offset=marker + len(b"Binary:\n"))
+    if data.size != points * count:
+        raise ValueError(f"{path}: {data.size} values for {points} points of {count}")
+    data = data.reshape(points, count)
+    row = points - 1 if at is None else int(np.searchsorted(data[:, 0], at - 1e-15))
+    if row >= points:
+        raise ValueError(f"{path}: time {at} lies after the run")
+    nodes = {}
+    for k, (name, kind) in enumerate(names):
+        if kind == "voltage" and "#" not in name:
+            nodes[name[2:-1] if name.startswith("v(") and name.endswith(")") else name] = \
+                float(data[row, k])
+    return float(data[row, 0]), nodes
+
+
+def take_state(folder, times=None):
+    """The last point of a run's state.raw, or its points at times, then the file is removed."""
+    path = pathlib.Path(folder) / "state.raw"
+    if times is None:
+        found = read_state(path)[1]
+    else:
+        found = [read_state(path, at)[1] for at in times]
+    path.unlink()
+    return found
+
+
+def started(text, state):
+    """A deck that starts from a saved state, or from its operating point with a kick."""
+    if ".options method=trap" not in text:
+        raise ValueError("deck has no .options line to start before")
+    if state is None:
+        begin = "* balanced start\n" + deck.kick_start()
+    else:
+        begin = "* saved state\n" + restart_lines(state, text)
+    return text.replace(".options method=trap", begin + ".options method=trap", 1)
+
+
+def restart_lines(state, text):
+    """.ic lines of a saved state, but for the nodes that the deck's sources drive."""
+    driven = {"0", "gnd"}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "Vv":
+            driven.add(words[1].lower())
+    return "".join(f".ic v({name})={value:.9g}\n" for name, value in sorted(state.items())
+                   if name.lower() not in driven)

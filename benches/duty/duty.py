@@ -36,18 +36,26 @@ STOP      = 11.0e-9
 SPAN      = 2.0e-9                # measured whole cycles, at the end of the run
 EARLY     = 1.5e-9                # settling check, just before them
 PHASES    = ("clk_i", "clk_q", "clk_ib", "clk_qb")
+# The run goes on from the trial's end state, so the buffers settle for the
+# same 9 ns from the operating point as in one run. The stretch before the
+# measured windows only settles, so it runs at twice the step.
+WARM_RUNGS = ((6e-12, "method=gear klu"),)
+OPEN_RUNGS = ((3e-12, "method=gear klu"),)
+LEAD      = 2 * deck.CODE_EDGE      # the trial's codes, before the seed's own
 
 
-def seed_deck(top, subckts, schedule, vdd):
+def seed_deck(top, subckts, schedule, vdd, state, table="duty.txt", save=False):
     sources, _, total = deck.code_sources(schedule, vdd)
     vectors = " ".join(f"v({name})" for name in PHASES) + " v(p1) v(vring)"
-    return (f"* Duty bench\n.include header.spice\n\nVdd avdd 0 {vdd:g}\n\n{sources}\n"
-            f"* oscillator and buffers, mismatched\n{top}\n{deck.kick_start()}\n"
+    text = (f"* Duty bench\n.include header.spice\n\nVdd avdd 0 {vdd:g}\n\n{sources}\n"
+            f"* oscillator and buffers, mismatched\n{top}\n"
             f"{subckts}\n"
             f".options method=trap\n"
             f".tran {deck.MAX_STEP:.3e} {total:.6e} 0 {deck.MAX_STEP:.3e}\n"
             f".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
-            f"wrdata duty.txt {vectors}\n.endc\n.end\n")
+            f"wrdata {table} {vectors}\nrusage tranpoints\n"
+            f"{mismatch_deck.SAVE_STATE if save else ''}.endc\n.end\n")
+    return mismatch_deck.started(text, state)
 
 
 def measure(folder, vdd):
@@ -78,13 +86,30 @@ def run(args):
     print(f"# corner {name}, vdd {vdd} V, bias {bias}, medium {medium}, fine {FINE}, "
           f"trim {TRIM}, vt sigma {sigma * 1e3:g} mV on one fin", flush=True)
 
+    measured = SPAN + EARLY
+    warm = stop - measured - mismatch_deck.TRIAL[1]
+    if warm <= 0:
+        raise SystemExit(f"a {args.stop} ns run leaves no settling after the trial")
+
+    # runs from the operating point stall where restarted ones may not
+    opening, restarts = mismatch_deck.Ladder(OPEN_RUNGS), mismatch_deck.Ladder()
+    warming = mismatch_deck.Ladder(first=WARM_RUNGS)
+    costs = mismatch_deck.Costs()
+
     def job(seed):
         lines, subckts, table = mismatch_deck.mismatched(top, cells, seed, sigma)
-        chosen, _ = mismatch_deck.seed_bias(rundir, f"seed{seed}_trial", lines, subckts,
-                                            bias, medium, vdd)
-        schedule = [{"bias": chosen, "medium": medium, "fine": FINE, "trim": TRIM,
-                     "length": stop}]
-        folder, _ = deck.run(rundir, f"seed{seed}", seed_deck(lines, subckts, schedule, vdd))
+        text = mismatch_deck.trial_deck(lines, subckts, bias, medium, vdd)
+        chosen, _, state = mismatch_deck.seed_bias(rundir, f"seed{seed}_trial", text, bias,
+                                                   opening, costs)
+        codes = {"bias": chosen, "medium": medium, "fine": FINE, "trim": TRIM}
+
+        # settling, then the measured windows
+        schedule = [dict(codes, bias=bias, length=LEAD), dict(codes, length=warm - LEAD)]
+        text = seed_deck(lines, subckts, schedule, vdd, state, "warm.txt", save=True)
+        folder = mismatch_deck.run(rundir, f"seed{seed}_warm", text, warming, costs)
+        state = mismatch_deck.take_state(folder)
+        text = seed_deck(lines, subckts, [dict(codes, length=measured)], vdd, state)
+        folder = mismatch_deck.run(rundir, f"seed{seed}", text, restarts, costs)
         (folder / "draws.csv").write_text(table)
         return measure(folder, vdd) + (chosen,)
 
@@ -102,6 +127,7 @@ def run(args):
         print(f"# seed {seed:2d}: bias {chosen:2d}, {frequency / 1e9:.4f} GHz, duty "
               + " ".join(f"{key} {late[key]:.3f}" for key in PHASES) + " %", flush=True)
 
+    print(costs.table(), flush=True)
     duty_min, seed_min = clock.worst(lowest, "min")
     duty_max, seed_max = clock.worst(highest, "max")
     figures = {

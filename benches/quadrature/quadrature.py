@@ -13,6 +13,7 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 
 import numpy as np
 
@@ -32,9 +33,11 @@ CODES      = mismatch_deck.CODES
 FINE       = 32
 TRIMS      = 32
 # A pass whose result lies in 8 to 23 visits only codes 8 to 24, so those are
-# swept first. A replay that reaches any other code sweeps the rest.
+# swept first. A replay that reaches a code below or above them sweeps on
+# from the nearest end, away from it.
 FIRST      = tuple(range(8, 25))
-REST       = tuple(code for code in range(TRIMS) if code not in FIRST)
+LOW        = tuple(range(FIRST[0] - 1, -1, -1))
+HIGH       = tuple(range(FIRST[-1] + 1, TRIMS))
 TARGET     = 3.5e9
 # Mismatch in bias_ref moves the ring current, so a seed runs up to several
 # percent off the table's frequency (3.49 to 3.72 GHz at tt). Each seed is
@@ -46,15 +49,23 @@ PERIOD     = 1 / TARGET
 # a whole cycle of the XOR outputs wherever they start.
 # The buffers' coupled inputs settle with a time constant of about 2.7 ns
 # from the operating point, and the I/Q duty difference with them, so the
-# sweep and the final measurement start after 8 ns.
+# sweep starts 8 ns after it. The frequency trial holds the detector and the
+# first swept code, so its end state carries the first 3 ns, and the rest runs
+# at twice the step, since nothing is measured in it.
 WARMUP     = 8.0e-9
+WARM_STEP  = 6e-12
 SETTLE     = 0.2e-9
 HOLD       = 1.06 * PERIOD + 10e-12     # room for a period up to 4 % long
 GUARD      = 0.04e-9                    # after the chop edge
 SEGMENT    = SETTLE + HOLD + GUARD + HOLD
 TAIL       = 0.3e-9
-FINAL_STOP = 10.0e-9
-FINAL      = (8.0e-9, FINAL_STOP - 0.3e-9)   # measured whole cycles at the chosen code
+# The chosen code goes on from the sweep's state at the end of its own
+# segment, already settled, and is measured over whole cycles after the chop
+# returns low.
+FINAL      = (0.5e-9, 2.2e-9)
+# A restarted run holds the saved state's codes for two register edges first.
+LEAD       = 2 * deck.CODE_EDGE
+FINAL_STOP = FINAL[1] + TAIL
 PAIRS      = (("clk_i", "clk_q"), ("clk_ib", "clk_qb"))
 RTL        = sim.ROOT / "rtl" / "qec_trim.sv"
 REPLAY     = HERE / "trim_replay.sv"
@@ -89,11 +100,10 @@ def detector_lines():
         "Xqec clk_i clk_q clk_ib clk_qb ref_clk chop qec_out avdd 0 qec_detect"]
 
 
-def sweep_schedule(bias, medium, codes):
-    schedule = [{"bias": bias, "medium": medium, "fine": FINE, "trim": codes[0],
-                 "length": WARMUP + SEGMENT}]
+def sweep_schedule(bias, medium, codes, before):
+    schedule = [{"bias": bias, "medium": medium, "fine": FINE, "trim": before, "length": LEAD}]
     schedule += [{"bias": bias, "medium": medium, "fine": FINE, "trim": code,
-                  "length": SEGMENT} for code in codes[1:]]
+                  "length": SEGMENT} for code in codes]
 
     # room for the Q edge after the last I edge
     schedule[-1]["length"] += TAIL
@@ -101,11 +111,11 @@ def sweep_schedule(bias, medium, codes):
 
 
 def segment_starts(count):
-    return [WARMUP + index * SEGMENT for index in range(count)]
+    return [LEAD + index * SEGMENT for index in range(count)]
 
 
-def chop_source(vdd, count):
-    points = ["0 0"]
+def chop_source(vdd, count, high=False):
+    points = [f"0 {vdd if high else 0:g}", f"{deck.CODE_EDGE:.6e} 0"]
     for start in segment_starts(count):
         rise = start + SETTLE + HOLD
         points += [f"{rise:.6e} 0", f"{rise + deck.CODE_EDGE:.6e} {vdd:g}"]
@@ -114,16 +124,19 @@ def chop_source(vdd, count):
     return f"Vchop chop 0 PWL({' '.join(points)})\n"
 
 
-def oscillator_deck(title, top, subckts, schedule, vdd, chop, vectors, table):
+def oscillator_deck(title, top, subckts, schedule, vdd, chop, vectors, table, state,
+                    save=False):
     sources, _, total = deck.code_sources(schedule, vdd)
-    return (f"* {title}\n.include header.spice\n\nVdd avdd 0 {vdd:g}\n\n{sources}\n"
+    text = (f"* {title}\n.include header.spice\n\nVdd avdd 0 {vdd:g}\n\n{sources}\n"
             f"* comparator clock held low, chop\nVref ref_clk 0 0\n{chop}\n"
-            f"* oscillator, buffers and detector, mismatched\n{top}\n{deck.kick_start()}\n"
+            f"* oscillator, buffers and detector, mismatched\n{top}\n"
             f"{subckts}\n"
             f".options method=trap\n"
             f".tran {deck.MAX_STEP:.3e} {total:.6e} 0 {deck.MAX_STEP:.3e}\n"
             f".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
-            f"wrdata {table} {vectors}\n.endc\n.end\n")
+            f"wrdata {table} {vectors}\nrusage tranpoints\n"
+            f"{mismatch_deck.SAVE_STATE if save else ''}.endc\n.end\n")
+    return mismatch_deck.started(text, state)
 
 
 def measure_sweep(folder, vdd, codes):
@@ -184,7 +197,7 @@ def offset_deck(top, subckts, differences, vdd):
     lines += ["", ".options method=trap chgtol=1e-18",
               f".tran {OFFSET_STEP:.3e} {OFFSET_STOP:.4e} 0 {OFFSET_STEP:.3e}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              f"wrdata offset.txt v(clk0) {vectors}", ".endc", ".end", ""]
+              f"wrdata offset.txt v(clk0) {vectors}", "rusage tranpoints", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -218,7 +231,7 @@ def read_decisions(folder, count, vdd):
     return found
 
 
-def comparator_offset(rundir, tag, subckts_for, vdd):
+def comparator_offset(rundir, tag, subckts_for, vdd, costs):
     """Offset of the seed's comparator, as the input difference where it flips.
 
     Returns the offset and the slowest decision of an input at least
@@ -232,7 +245,12 @@ def comparator_offset(rundir, tag, subckts_for, vdd):
         for item in (".spiceinit", "header.spice"):
             shutil.copy(pathlib.Path(rundir) / item, folder / item)
         placed = sim.place_deck(offset_deck(top, subckts, differences, vdd), folder)
-        sim.run_ngspice(placed, folder)
+        wall = time.time()
+        cpu, points, failure = mismatch_deck.ngspice(placed, folder)
+        costs.add(f"{tag}_{name}", OFFSET_STEP, "chgtol", cpu, time.time() - wall, points,
+                  "failed" if failure else "ok")
+        if failure:
+            raise RuntimeError(failure)
         return read_decisions(folder, len(differences), vdd)
 
     def bracket(differences, decisions):
@@ -314,23 +332,48 @@ def run(args):
     print(f"# corner {name}, vdd {vdd} V, bias {bias}, medium {medium}, fine {FINE}, "
           f"vt sigma {sigma * 1e3:g} mV on one fin", flush=True)
 
+    # runs from the operating point stall where restarted ones may not
+    opening, restarts = mismatch_deck.Ladder(OPEN_RUNGS), mismatch_deck.Ladder()
+    warming = mismatch_deck.Ladder(first=WARM_RUNGS)
+    costs = mismatch_deck.Costs()
+
     def job(seed):
         lines, subckts, table = mismatch_deck.mismatched(top, cells, seed, sigma)
-        alone = mismatch_deck.mismatched(mismatch_deck.oscillator_lines(), cells, seed, sigma)
-        chosen, _ = mismatch_deck.seed_bias(rundir, f"seed{seed}_trial", alone[0], alone[1],
-                                            bias, medium, vdd)
+        codes = {"medium": medium, "fine": FINE, "trim": FIRST[0]}
 
-        def sweep(codes, tag):
+        # frequency trial with the detector, at the first swept code
+        trial = [dict(codes, bias=bias, length=mismatch_deck.TRIAL[1])]
+        text = oscillator_deck(f"Frequency trial, seed {seed}", lines, subckts, trial, vdd,
+                               "Vchop chop 0 0\n", "v(p1) v(vring)", "trial.txt", None, save=True)
+        chosen, _, state = mismatch_deck.seed_bias(rundir, f"seed{seed}_trial", text, bias,
+                                                   opening, costs)
+        codes["bias"] = chosen
+
+        # settling
+        warm = [dict(codes, bias=bias, length=LEAD),
+                dict(codes, length=WARMUP - mismatch_deck.TRIAL[1] - LEAD)]
+        text = oscillator_deck(f"Settling, seed {seed}", lines, subckts, warm, vdd,
+                               "Vchop chop 0 0\n", "v(p1) v(vring)", "warm.txt", state,
+                               save=True)
+        folder = mismatch_deck.run(rundir, f"seed{seed}_warm", text, warming, costs)
+        state = mismatch_deck.take_state(folder)
+
+        # trim sweeps with both chop states, each code's end state kept
+        states = {}
+
+        def sweep(order, tag, before):
             text = oscillator_deck(f"Trim sweep, seed {seed}", lines, subckts,
-                                   sweep_schedule(chosen, medium, codes), vdd,
-                                   chop_source(vdd, len(codes)),
-                                   f"{vectors} v(xqec.xor_q) v(xqec.xor_qb)", "sweep.txt")
-            folder, _ = deck.run(rundir, tag, text)
+                                   sweep_schedule(chosen, medium, order, before), vdd,
+                                   chop_source(vdd, len(order), high=before in states),
+                                   f"{vectors} v(xqec.xor_q) v(xqec.xor_qb)", "sweep.txt",
+                                   states.get(before, state), save=True)
+            folder = mismatch_deck.run(rundir, tag, text, restarts, costs)
             (folder / "draws.csv").write_text(table)
-            return folder, measure_sweep(folder, vdd, codes)
+            ends = [begin + SEGMENT for begin in segment_starts(len(order))]
+            states.update(zip(order, mismatch_deck.take_state(folder, ends)))
+            return folder, measure_sweep(folder, vdd, order)
 
-        # trim sweep with both chop states
-        folder, rows = sweep(FIRST, f"seed{seed}")
+        folder, rows = sweep(FIRST, f"seed{seed}", FIRST[0])
 
         # comparator offset on copies of the same detector
         def copies(count):
@@ -338,26 +381,29 @@ def run(args):
             found = mismatch_deck.mismatched(offset_copies(count), cells, seed, sigma,
                                              keys={name: "xqec" for name in names})
             return found[0].splitlines(), found[1]
-        offset, slowest = comparator_offset(rundir, f"seed{seed}", copies, vdd)
+        offset, slowest = comparator_offset(rundir, f"seed{seed}", copies, vdd, costs)
 
-        # replay, then the chosen code in full
+        # replay, sweeping on while the search reaches codes not measured
         def decide():
             return {chop: {code: row[f"xor_q{chop}"] - row[f"xor_qb{chop}"] > offset
                            for code, row in rows.items()} for chop in (0, 1)}
         code, first = replay(binary, folder, decide())
-        if code is None:
-            print(f"# seed {seed}: the search reached code {first}, the rest of the range "
-                  "is swept", flush=True)
-            _, more = sweep(REST, f"seed{seed}_rest")
+        while code is None:
+            order, tag = (LOW, "low") if first < FIRST[0] else (HIGH, "high")
+            if order[0] in rows:
+                raise RuntimeError(f"seed {seed}: the search reached unmeasured code {first}")
+            print(f"# seed {seed}: the search reached code {first}, codes {order[0]} to "
+                  f"{order[-1]} are swept", flush=True)
+            _, more = sweep(order, f"seed{seed}_{tag}", order[0] + (1 if tag == "low" else -1))
             rows.update(more)
             code, first = replay(binary, folder, decide())
-            if code is None:
-                raise RuntimeError(f"seed {seed}: the search reached unmeasured code {first}")
-        final = [{"bias": chosen, "medium": medium, "fine": FINE, "trim": code,
-                  "length": FINAL_STOP}]
+
+        # the chosen code, on from its own segment
+        final = [dict(codes, trim=code, length=FINAL_STOP)]
         text = oscillator_deck(f"Chosen trim code {code}, seed {seed}", lines, subckts, final,
-                               vdd, "Vchop chop 0 0\n", vectors, "final.txt")
-        folder, _ = deck.run(rundir, f"seed{seed}_final", text)
+                               vdd, chop_source(vdd, 0, high=True), vectors, "final.txt",
+                               states[code])
+        folder = mismatch_deck.run(rundir, f"seed{seed}_final", text, restarts, costs)
         errors, frequency = measure_final(folder, vdd)
         return {"rows": rows, "offset": offset, "slowest": slowest, "code": code, "bias": chosen,
                 "first": first, "errors": errors, "frequency": frequency}
@@ -386,6 +432,7 @@ def run(args):
                                         for key, value in found["errors"].items()) + " deg",
               flush=True)
 
+    print(costs.table(), flush=True)
     error, seed_error = clock.worst(worst_error, "max")
     chosen = [found["code"] for found in results.values()]
     figures = {
