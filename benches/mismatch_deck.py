@@ -19,7 +19,7 @@ sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE / "tuning"))
 import deck  # noqa: E402
 import sim  # noqa: E402
-from measure import mismatch, segments, waves  # noqa: E402
+from measure import clock, mismatch, segments, waves  # noqa: E402
 
 SEEDS   = tuple(range(1, 11))
 WORKERS = 3
@@ -82,7 +82,7 @@ BIAS_STEP   = 0.05
 NEAR        = 0.05                # a trial this close keeps the table's codes
 
 
-def trial_deck(top, subckts, bias, medium, vdd):
+def trial_deck(top, subckts, bias, medium, vdd, vectors=""):
     schedule = [{"bias": bias, "medium": medium, "fine": 32, "trim": 16, "length": TRIAL[1]}]
     sources, _, total = deck.code_sources(schedule, vdd)
     return (f"* Frequency trial\n.include header.spice\n\nVdd avdd 0 {vdd:g}\n\n{sources}\n"
@@ -90,11 +90,12 @@ def trial_deck(top, subckts, bias, medium, vdd):
             f".options method=trap\n"
             f".tran {deck.MAX_STEP:.3e} {total:.6e} 0 {deck.MAX_STEP:.3e}\n"
             f".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
-            f"wrdata trial.txt v(p1) v(vring)\nrusage tranpoints\n{SAVE_STATE}.endc\n.end\n")
+            f"wrdata trial.txt v(p1) v(vring) {vectors}\nrusage tranpoints\n{SAVE_STATE}"
+            f".endc\n.end\n")
 
 
 def seed_bias(rundir, tag, text, bias, ladder, costs):
-    """Bias code of one seed nearest the target, the trial's frequency and its end state.
+    """Bias code of one seed nearest the target, the trial's frequency and its folder.
 
     text is a trial deck at the table's codes that writes v(p1) and v(vring)
     to trial.txt and saves its state, as trial_deck does.
@@ -103,11 +104,10 @@ def seed_bias(rundir, tag, text, bias, ladder, costs):
     data = waves.read_wrdata(folder / "trial.txt")
     frequency = segments.window_frequencies(data["time"], data["v(p1)"], data["v(vring)"] / 2,
                                             [(TRIAL[0], data["time"][-1])])[0]
-    state = take_state(folder)
     ratio = math.log(frequency / TARGET)
     if abs(ratio) < NEAR:
-        return bias, frequency, state
-    return min(max(bias - round(ratio / BIAS_STEP), 0), 15), frequency, state
+        return bias, frequency, folder
+    return min(max(bias - round(ratio / BIAS_STEP), 0), 15), frequency, folder
 
 
 # ------------------------------------------------------------------------------
@@ -298,3 +298,32 @@ def restart_lines(state, text):
             driven.add(words[1].lower())
     return "".join(f".ic v({name})={value:.9g}\n" for name, value in sorted(state.items())
                    if name.lower() not in driven)
+
+
+# ------------------------------------------------------------------------------
+# Buffer coupling
+# ------------------------------------------------------------------------------
+# Each clkbuf input settles through its bias resistor with a time constant of
+# about 2.8 ns from the operating point (tt, seed 1, 14 ns run): the mean of
+# xin rises as the mean of slice minus xin decays, 0.64 mV for each mV. A
+# run's last cycles give where each buffer's xin settles, and the next run
+# starts with xin stepped there in place of that settling.
+RETRIAL = 2.0e-9                  # a seed's own bias code, on from the trial
+DRIFT   = (0.5e-9, 2.0e-9)        # its cycles that show the coupling's decay
+
+
+def coupling_vectors():
+    return " ".join(f"v(xbuf_{node}.xin) v(xbuf_{node}.slice)" for node in deck.BUFFERS)
+
+
+def settle_coupling(data, state, window):
+    """state with each buffer's xin stepped to where it settles, and the steps."""
+    ring = data["v(p1)"] - data["v(vring)"] / 2
+    found, steps = dict(state), {}
+    for node in deck.BUFFERS:
+        xin = data[f"v(xbuf_{node}.xin)"]
+        step, _, _ = clock.settled_shift(data["time"], xin, data[f"v(xbuf_{node}.slice)"] - xin,
+                                         ring, *window, data["time"][-1])
+        found[f"xbuf_{node}.xin"] += step
+        steps[node] = step
+    return found, steps

@@ -111,3 +111,37 @@ def worst(by_seed, pick):
     choose = min if pick == "min" else max
     seed = choose(values, key=lambda key: (values[key], key))
     return values[seed], seed
+
+
+def settled_shift(time, slow, error, clock, start, stop, at, floor=0.5e-3):
+    """Step that moves slow to where it settles, from the decay of error.
+
+    slow relaxes as error decays with one time constant, so slow plus k times
+    error holds still and is the settled value. The means over the first and
+    second halves of the whole cycles of clock (rising through zero) in the
+    window give k and the decay, and error is carried on to time at.
+    An error below floor in both halves is taken as settled.
+    Returns the step, k and the time constant.
+    """
+    time = np.asarray(time, dtype=float)
+    rises = edges.crossings(time, np.asarray(clock, dtype=float), 0.0, "rise")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    cycles = rises.size - 1
+    if cycles < 4:
+        raise ValueError(f"({start:.4g}, {stop:.4g}) holds {cycles} whole cycles, at least "
+                         "4 are needed")
+    half = cycles // 2
+    spans = [(rises[0], rises[half]), (rises[half], rises[2 * half])]
+    first, second = ([span_mean(time, wave, *span) for span in spans] for wave in (slow, error))
+    if max(abs(second[0]), abs(second[1])) < floor:
+        return 0.0, None, None
+    if second[0] * second[1] <= 0 or abs(second[1]) >= abs(second[0]):
+        raise ValueError(f"error goes from {second[0]:.4g} to {second[1]:.4g} and does not "
+                         "decay")
+    k = (first[1] - first[0]) / (second[0] - second[1])
+    if not 0.0 < k < 2.0:
+        raise ValueError(f"slow moves {k:.3g} times as far as error falls, not 0 to 2")
+    centres = [(low + high) / 2 for low, high in spans]
+    constant = (centres[1] - centres[0]) / np.log(second[0] / second[1])
+    carried = second[1] * np.exp(-(at - centres[1]) / constant)
+    return float(k * carried), float(k), float(constant)

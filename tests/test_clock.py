@@ -178,3 +178,43 @@ def test_mean_period_known():
     assert found == pytest.approx(PERIOD, rel=1e-4)
     with pytest.raises(ValueError, match="rising edges"):
         clock.mean_period(time, np.zeros_like(time), VDD / 2, 0.5e-9, 5.5e-9)
+
+
+# settling step
+
+def decaying(k=0.64, constant=2.8e-9, settled=0.347, error0=0.045, period=1 / 3.5e9):
+    time = np.linspace(0, 3e-9, 30001)
+    error = error0 * np.exp(-time / constant)
+    ripple = 0.05 * np.sin(2 * np.pi * time / period)
+    return time, settled - k * error + ripple, error + ripple, np.sin(2 * np.pi * time / period)
+
+
+def test_settled_shift_known():
+    time, slow, error, clock_wave = decaying()
+    step, k, constant = clock.settled_shift(time, slow, error, clock_wave, 1.5e-9, 3e-9, 3e-9)
+    assert k == pytest.approx(0.64, rel=0.02)
+    assert constant == pytest.approx(2.8e-9, rel=0.02)
+    assert step == pytest.approx(0.64 * 0.045 * np.exp(-3e-9 / 2.8e-9), rel=0.02)
+
+
+def test_settled_shift_follows_sign_of_error():
+    time, slow, error, clock_wave = decaying(settled=0.30, error0=-0.02)
+    step, _, _ = clock.settled_shift(time, slow, error, clock_wave, 1.5e-9, 3e-9, 3e-9)
+    assert step == pytest.approx(-0.64 * 0.02 * np.exp(-3e-9 / 2.8e-9), rel=0.02)
+
+
+def test_settled_shift_of_settled_wave_is_zero():
+    time, slow, error, clock_wave = decaying(error0=1e-5)
+    assert clock.settled_shift(time, slow, error, clock_wave, 1.5e-9, 3e-9, 3e-9)[0] == 0.0
+
+
+def test_settled_shift_refuses_growing_error():
+    time, slow, error, clock_wave = decaying(constant=-2.8e-9, error0=0.01)
+    with pytest.raises(ValueError, match="does not decay"):
+        clock.settled_shift(time, slow, error, clock_wave, 1.5e-9, 3e-9, 3e-9)
+
+
+def test_settled_shift_needs_cycles():
+    time, slow, error, clock_wave = decaying()
+    with pytest.raises(ValueError, match="whole cycles"):
+        clock.settled_shift(time, slow, error, clock_wave, 2.6e-9, 3e-9, 3e-9)

@@ -30,16 +30,16 @@ TRIM      = 16
 # judged at its own frequency, which must stay inside the output range.
 RANGE     = (3.0e9, 4.0e9)
 # From the operating point the buffered duty settles with a time constant of
-# about 2.7 ns (1.9 % high at 1.7 ns, 0.08 % at 9 ns, seed 1 at tt), so the
-# cycles are measured from 9 ns on.
-STOP      = 11.0e-9
+# about 2.8 ns, with the coupling of each buffer's input (1.2 % high at 3.3 ns,
+# 0.12 % at 10 ns, seed 1 at tt). The measured run starts with every xin
+# stepped to where the trial's last cycles show it settles, and measures
+# after a short settle.
+SETTLE    = 0.5e-9
 SPAN      = 2.0e-9                # measured whole cycles, at the end of the run
 EARLY     = 1.5e-9                # settling check, just before them
 PHASES    = ("clk_i", "clk_q", "clk_ib", "clk_qb")
-# The run goes on from the trial's end state, so the buffers settle for the
-# same 9 ns from the operating point as in one run. The stretch before the
-# measured windows only settles, so it runs at twice the step.
-WARM_RUNGS = ((6e-12, "method=gear klu"),)
+# Trials from the operating point stalled at a 3 ps step at ff under trap
+# integration (bias_ref's sense node, near 2 ns) and ran under Gear.
 OPEN_RUNGS = ((3e-12, "method=gear klu"),)
 LEAD      = 2 * deck.CODE_EDGE      # the trial's codes, before the seed's own
 
@@ -47,6 +47,8 @@ LEAD      = 2 * deck.CODE_EDGE      # the trial's codes, before the seed's own
 def seed_deck(top, subckts, schedule, vdd, state, table="duty.txt", save=False):
     sources, _, total = deck.code_sources(schedule, vdd)
     vectors = " ".join(f"v({name})" for name in PHASES) + " v(p1) v(vring)"
+    if save:
+        vectors += " " + mismatch_deck.coupling_vectors()
     text = (f"* Duty bench\n.include header.spice\n\nVdd avdd 0 {vdd:g}\n\n{sources}\n"
             f"* oscillator and buffers, mismatched\n{top}\n"
             f"{subckts}\n"
@@ -82,49 +84,56 @@ def run(args):
     cells = mismatch_deck.library(rundir)
     sigma = mismatch_deck.sigma(rundir)
     top = mismatch_deck.oscillator_lines()
-    stop = args.stop * 1e-9
     print(f"# corner {name}, vdd {vdd} V, bias {bias}, medium {medium}, fine {FINE}, "
           f"trim {TRIM}, vt sigma {sigma * 1e3:g} mV on one fin", flush=True)
 
-    measured = SPAN + EARLY
-    warm = stop - measured - mismatch_deck.TRIAL[1]
-    if warm <= 0:
-        raise SystemExit(f"a {args.stop} ns run leaves no settling after the trial")
+    measured = args.settle * 1e-9 + EARLY + SPAN
 
     # runs from the operating point stall where restarted ones may not
     opening, restarts = mismatch_deck.Ladder(OPEN_RUNGS), mismatch_deck.Ladder()
-    warming = mismatch_deck.Ladder(first=WARM_RUNGS)
     costs = mismatch_deck.Costs()
 
     def job(seed):
         lines, subckts, table = mismatch_deck.mismatched(top, cells, seed, sigma)
-        text = mismatch_deck.trial_deck(lines, subckts, bias, medium, vdd)
-        chosen, _, state = mismatch_deck.seed_bias(rundir, f"seed{seed}_trial", text, bias,
-                                                   opening, costs)
+        text = mismatch_deck.trial_deck(lines, subckts, bias, medium, vdd,
+                                        mismatch_deck.coupling_vectors())
+        chosen, _, folder = mismatch_deck.seed_bias(rundir, f"seed{seed}_trial", text, bias,
+                                                    opening, costs)
+        data = waves.read_wrdata(folder / "trial.txt")
+        state = mismatch_deck.take_state(folder)
+        window = (mismatch_deck.TRIAL[0], data["time"][-1])
         codes = {"bias": chosen, "medium": medium, "fine": FINE, "trim": TRIM}
 
-        # settling, then the measured windows
-        schedule = [dict(codes, bias=bias, length=LEAD), dict(codes, length=warm - LEAD)]
-        text = seed_deck(lines, subckts, schedule, vdd, state, "warm.txt", save=True)
-        folder = mismatch_deck.run(rundir, f"seed{seed}_warm", text, warming, costs)
-        state = mismatch_deck.take_state(folder)
+        # a seed off the table's bias code runs on at its own before the step
+        if chosen != bias:
+            schedule = [dict(codes, bias=bias, length=LEAD),
+                        dict(codes, length=mismatch_deck.RETRIAL - LEAD)]
+            text = seed_deck(lines, subckts, schedule, vdd, state, "retrial.txt", save=True)
+            folder = mismatch_deck.run(rundir, f"seed{seed}_retrial", text, restarts, costs)
+            data = waves.read_wrdata(folder / "retrial.txt")
+            state = mismatch_deck.take_state(folder)
+            window = mismatch_deck.DRIFT
+
+        # coupling stepped to where it settles, then the measured windows
+        state, steps = mismatch_deck.settle_coupling(data, state, window)
         text = seed_deck(lines, subckts, [dict(codes, length=measured)], vdd, state)
         folder = mismatch_deck.run(rundir, f"seed{seed}", text, restarts, costs)
         (folder / "draws.csv").write_text(table)
-        return measure(folder, vdd) + (chosen,)
+        return measure(folder, vdd) + (chosen, max(steps.values(), key=abs))
 
-    results = mismatch_deck.side_by_side(job, args.seeds)
+    results = mismatch_deck.side_by_side(job, args.seeds, args.workers)
 
     # per seed
     lowest, highest, drift = {}, {}, 0.0
-    for seed, (frequency, late, early, chosen) in results.items():
+    for seed, (frequency, late, early, chosen, step) in results.items():
         if not RANGE[0] <= frequency <= RANGE[1]:
             raise SystemExit(f"seed {seed} runs at {frequency / 1e9:.4f} GHz, outside "
                              "3.0 to 4.0 GHz: the code table is stale")
         lowest[seed] = min(late.values())
         highest[seed] = max(late.values())
         drift = max(drift, max(abs(late[key] - early[key]) for key in PHASES))
-        print(f"# seed {seed:2d}: bias {chosen:2d}, {frequency / 1e9:.4f} GHz, duty "
+        print(f"# seed {seed:2d}: bias {chosen:2d}, xin step {step * 1e3:+.1f} mV, "
+              f"{frequency / 1e9:.4f} GHz, duty "
               + " ".join(f"{key} {late[key]:.3f}" for key in PHASES) + " %", flush=True)
 
     print(costs.table(), flush=True)
@@ -140,6 +149,7 @@ def run(args):
         "freq_max_ghz": max(found[0] for found in results.values()) / 1e9,
         "bias_code_min": min(found[3] for found in results.values()),
         "bias_code_max": max(found[3] for found in results.values()),
+        "xin_step_max_mv": max(abs(found[4]) for found in results.values()) * 1e3,
         "medium_code": medium,
         "cpu_minutes": deck.child_cpu_seconds() / 60.0,
     }
@@ -153,8 +163,10 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir")
     parser.add_argument("--seeds", type=int, nargs="+", default=list(mismatch_deck.SEEDS))
-    parser.add_argument("--stop", type=float, default=STOP * 1e9,
-                        help="run length in ns, for a settling check")
+    parser.add_argument("--workers", type=int, default=mismatch_deck.WORKERS,
+                        help="ngspice processes at a time")
+    parser.add_argument("--settle", type=float, default=SETTLE * 1e9,
+                        help="ns from the coupling step to the measured windows")
     args = parser.parse_args(argv)
     return run(args)
 

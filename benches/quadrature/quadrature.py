@@ -47,13 +47,10 @@ PERIOD     = 1 / TARGET
 # Each trim code holds for a settling time, one whole cycle with chop low and
 # one with chop high. The windows are one measured period long, so they hold
 # a whole cycle of the XOR outputs wherever they start.
-# The buffers' coupled inputs settle with a time constant of about 2.7 ns
-# from the operating point, and the I/Q duty difference with them, so the
-# sweep starts 8 ns after it. The frequency trial holds the detector and the
-# first swept code, so its end state carries the first 3 ns, and the rest runs
-# at twice the step, since nothing is measured in it.
-WARMUP     = 8.0e-9
-WARM_STEP  = 6e-12
+# The sweep starts from the frequency trial's end state, which holds the
+# detector and the first swept code, with each buffer's coupling stepped to
+# where it settles and the detector's RC averages at the XOR means of the
+# trial's last cycles.
 SETTLE     = 0.2e-9
 HOLD       = 1.06 * PERIOD + 10e-12     # room for a period up to 4 % long
 GUARD      = 0.04e-9                    # after the chop edge
@@ -65,6 +62,10 @@ TAIL       = 0.3e-9
 FINAL      = (0.5e-9, 2.2e-9)
 # A restarted run holds the saved state's codes for two register edges first.
 LEAD       = 2 * deck.CODE_EDGE
+# Trials from the operating point stalled at a 3 ps step at ff under trap
+# integration (bias_ref's sense node, near 2 ns) and ran under Gear.
+OPEN_RUNGS = ((3e-12, "method=gear klu"),)
+AVERAGES   = {"xor_q": ("average_q_1", "average_q"), "xor_qb": ("average_qb_1", "average_qb")}
 FINAL_STOP = FINAL[1] + TAIL
 PAIRS      = (("clk_i", "clk_q"), ("clk_ib", "clk_qb"))
 RTL        = sim.ROOT / "rtl" / "qec_trim.sv"
@@ -334,8 +335,8 @@ def run(args):
 
     # runs from the operating point stall where restarted ones may not
     opening, restarts = mismatch_deck.Ladder(OPEN_RUNGS), mismatch_deck.Ladder()
-    warming = mismatch_deck.Ladder(first=WARM_RUNGS)
     costs = mismatch_deck.Costs()
+    settling = f"v(p1) v(vring) v(xqec.xor_q) v(xqec.xor_qb) {mismatch_deck.coupling_vectors()}"
 
     def job(seed):
         lines, subckts, table = mismatch_deck.mismatched(top, cells, seed, sigma)
@@ -344,19 +345,33 @@ def run(args):
         # frequency trial with the detector, at the first swept code
         trial = [dict(codes, bias=bias, length=mismatch_deck.TRIAL[1])]
         text = oscillator_deck(f"Frequency trial, seed {seed}", lines, subckts, trial, vdd,
-                               "Vchop chop 0 0\n", "v(p1) v(vring)", "trial.txt", None, save=True)
-        chosen, _, state = mismatch_deck.seed_bias(rundir, f"seed{seed}_trial", text, bias,
-                                                   opening, costs)
+                               "Vchop chop 0 0\n", settling, "trial.txt", None, save=True)
+        chosen, _, folder = mismatch_deck.seed_bias(rundir, f"seed{seed}_trial", text, bias,
+                                                    opening, costs)
+        data = waves.read_wrdata(folder / "trial.txt")
+        state = mismatch_deck.take_state(folder)
+        window = (mismatch_deck.TRIAL[0], data["time"][-1])
         codes["bias"] = chosen
 
-        # settling
-        warm = [dict(codes, bias=bias, length=LEAD),
-                dict(codes, length=WARMUP - mismatch_deck.TRIAL[1] - LEAD)]
-        text = oscillator_deck(f"Settling, seed {seed}", lines, subckts, warm, vdd,
-                               "Vchop chop 0 0\n", "v(p1) v(vring)", "warm.txt", state,
-                               save=True)
-        folder = mismatch_deck.run(rundir, f"seed{seed}_warm", text, warming, costs)
-        state = mismatch_deck.take_state(folder)
+        # a seed off the table's bias code runs on at its own first
+        if chosen != bias:
+            retrial = [dict(codes, bias=bias, length=LEAD),
+                       dict(codes, length=mismatch_deck.RETRIAL - LEAD)]
+            text = oscillator_deck(f"Own bias code, seed {seed}", lines, subckts, retrial, vdd,
+                                   "Vchop chop 0 0\n", settling, "retrial.txt", state,
+                                   save=True)
+            folder = mismatch_deck.run(rundir, f"seed{seed}_retrial", text, restarts, costs)
+            data = waves.read_wrdata(folder / "retrial.txt")
+            state = mismatch_deck.take_state(folder)
+            window = mismatch_deck.DRIFT
+
+        # coupling and averages where they settle
+        state, _ = mismatch_deck.settle_coupling(data, state, window)
+        for output, nodes in AVERAGES.items():
+            mean = clock.cycle_mean(data["time"], data[f"v(xqec.{output})"],
+                                    data["v(p1)"] - data["v(vring)"] / 2, 0.0,
+                                    (window[0] + window[1]) / 2, window[1])
+            state.update({f"xqec.{node}": mean for node in nodes})
 
         # trim sweeps with both chop states, each code's end state kept
         states = {}
@@ -408,7 +423,7 @@ def run(args):
         return {"rows": rows, "offset": offset, "slowest": slowest, "code": code, "bias": chosen,
                 "first": first, "errors": errors, "frequency": frequency}
 
-    results = mismatch_deck.side_by_side(job, args.seeds)
+    results = mismatch_deck.side_by_side(job, args.seeds, args.workers)
 
     # per seed
     worst_error, untrimmed, phase_lsb, freq_lsb, slowest = {}, {}, [], [], 0.0
@@ -460,6 +475,8 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir")
     parser.add_argument("--seeds", type=int, nargs="+", default=list(mismatch_deck.SEEDS))
+    parser.add_argument("--workers", type=int, default=mismatch_deck.WORKERS,
+                        help="ngspice processes at a time")
     args = parser.parse_args(argv)
     return run(args)
 
