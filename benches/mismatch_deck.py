@@ -94,6 +94,11 @@ def trial_deck(top, subckts, bias, medium, vdd, vectors=""):
             f".endc\n.end\n")
 
 
+# Trials from the operating point stalled at a 3 ps step at ff under trap
+# integration (bias_ref's sense node, near 2 ns), and ran at 3 ps under Gear.
+OPENING = deck.RETRIES[:1] + ((3e-12, "method=gear klu"),) + deck.RETRIES[1:]
+
+
 def seed_bias(rundir, tag, text, bias, ladder, costs):
     """Bias code of one seed nearest the target, the trial's frequency and its folder.
 
@@ -123,8 +128,7 @@ class Ladder:
     the last stall left them instead of stalling again and repeating.
     """
 
-    def __init__(self, first=()):
-        rungs = tuple(first) + deck.RETRIES
+    def __init__(self, rungs=deck.RETRIES):
         self.rungs = tuple(rungs)
         self.position = 0
         self.lock = threading.Lock()

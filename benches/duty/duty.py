@@ -38,9 +38,6 @@ SETTLE    = 0.5e-9
 SPAN      = 2.0e-9                # measured whole cycles, at the end of the run
 EARLY     = 1.5e-9                # settling check, just before them
 PHASES    = ("clk_i", "clk_q", "clk_ib", "clk_qb")
-# Trials from the operating point stalled at a 3 ps step at ff under trap
-# integration (bias_ref's sense node, near 2 ns) and ran under Gear.
-OPEN_RUNGS = ((3e-12, "method=gear klu"),)
 LEAD      = 2 * deck.CODE_EDGE      # the trial's codes, before the seed's own
 
 
@@ -90,7 +87,7 @@ def run(args):
     measured = args.settle * 1e-9 + EARLY + SPAN
 
     # runs from the operating point stall where restarted ones may not
-    opening, restarts = mismatch_deck.Ladder(OPEN_RUNGS), mismatch_deck.Ladder()
+    opening, restarts = mismatch_deck.Ladder(mismatch_deck.OPENING), mismatch_deck.Ladder()
     costs = mismatch_deck.Costs()
 
     def job(seed):

@@ -62,9 +62,6 @@ TAIL       = 0.3e-9
 FINAL      = (0.5e-9, 2.2e-9)
 # A restarted run holds the saved state's codes for two register edges first.
 LEAD       = 2 * deck.CODE_EDGE
-# Trials from the operating point stalled at a 3 ps step at ff under trap
-# integration (bias_ref's sense node, near 2 ns) and ran under Gear.
-OPEN_RUNGS = ((3e-12, "method=gear klu"),)
 AVERAGES   = {"xor_q": ("average_q_1", "average_q"), "xor_qb": ("average_qb_1", "average_qb")}
 FINAL_STOP = FINAL[1] + TAIL
 PAIRS      = (("clk_i", "clk_q"), ("clk_ib", "clk_qb"))
@@ -334,7 +331,7 @@ def run(args):
           f"vt sigma {sigma * 1e3:g} mV on one fin", flush=True)
 
     # runs from the operating point stall where restarted ones may not
-    opening, restarts = mismatch_deck.Ladder(OPEN_RUNGS), mismatch_deck.Ladder()
+    opening, restarts = mismatch_deck.Ladder(mismatch_deck.OPENING), mismatch_deck.Ladder()
     costs = mismatch_deck.Costs()
     settling = f"v(p1) v(vring) v(xqec.xor_q) v(xqec.xor_qb) {mismatch_deck.coupling_vectors()}"
 
