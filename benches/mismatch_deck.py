@@ -310,24 +310,33 @@ def restart_lines(state, text):
 # Each clkbuf input settles through its bias resistor with a time constant of
 # about 2.8 ns from the operating point (tt, seed 1, 14 ns run): the mean of
 # xin rises as the mean of slice minus xin decays, 0.64 mV for each mV. A
-# run's last cycles give where each buffer's xin settles, and the next run
+# trial's last cycles give where each buffer's xin settles, and the next run
 # starts with xin stepped there in place of that settling.
-RETRIAL = 2.0e-9                  # a seed's own bias code, on from the trial
-DRIFT   = (0.5e-9, 2.0e-9)        # its cycles that show the coupling's decay
-
-
+# A bias code stepped after the trial stopped the ring for a cycle and left
+# no clean decay to read (seed 4 at tt), so a seed off the table's bias code
+# runs its trial again from the operating point at its own code.
 def coupling_vectors():
     return " ".join(f"v(xbuf_{node}.xin) v(xbuf_{node}.slice)" for node in deck.BUFFERS)
 
 
-def settle_coupling(data, state, window):
-    """state with each buffer's xin stepped to where it settles, and the steps."""
+def settle_coupling(data, state):
+    """state with each buffer's xin stepped to where it settles, and the largest step.
+
+    The step comes from the trial's measured cycles. When a buffer shows no
+    clean decay the state is left as it is and the step is None, and the
+    caller settles by simulation instead.
+    """
     ring = data["v(p1)"] - data["v(vring)"] / 2
-    found, steps = dict(state), {}
+    found, largest = dict(state), 0.0
     for node in deck.BUFFERS:
         xin = data[f"v(xbuf_{node}.xin)"]
-        step, _, _ = clock.settled_shift(data["time"], xin, data[f"v(xbuf_{node}.slice)"] - xin,
-                                         ring, *window, data["time"][-1])
+        try:
+            step, _, _ = clock.settled_shift(data["time"], xin,
+                                             data[f"v(xbuf_{node}.slice)"] - xin, ring,
+                                             TRIAL[0], data["time"][-1], data["time"][-1])
+        except ValueError as error:
+            print(f"# no coupling step: buffer on {node}: {error}", flush=True)
+            return dict(state), None
         found[f"xbuf_{node}.xin"] += step
-        steps[node] = step
-    return found, steps
+        largest = max(largest, step, key=abs)
+    return found, largest

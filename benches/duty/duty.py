@@ -35,25 +35,22 @@ RANGE     = (3.0e9, 4.0e9)
 # stepped to where the trial's last cycles show it settles, and measures
 # after a short settle.
 SETTLE    = 0.5e-9
+FALLBACK  = 6.0e-9                # settling by simulation, where the trial gives no step
 SPAN      = 2.0e-9                # measured whole cycles, at the end of the run
 EARLY     = 1.5e-9                # settling check, just before them
 PHASES    = ("clk_i", "clk_q", "clk_ib", "clk_qb")
-LEAD      = 2 * deck.CODE_EDGE      # the trial's codes, before the seed's own
 
 
-def seed_deck(top, subckts, schedule, vdd, state, table="duty.txt", save=False):
+def seed_deck(top, subckts, schedule, vdd, state):
     sources, _, total = deck.code_sources(schedule, vdd)
     vectors = " ".join(f"v({name})" for name in PHASES) + " v(p1) v(vring)"
-    if save:
-        vectors += " " + mismatch_deck.coupling_vectors()
     text = (f"* Duty bench\n.include header.spice\n\nVdd avdd 0 {vdd:g}\n\n{sources}\n"
             f"* oscillator and buffers, mismatched\n{top}\n"
             f"{subckts}\n"
             f".options method=trap\n"
             f".tran {deck.MAX_STEP:.3e} {total:.6e} 0 {deck.MAX_STEP:.3e}\n"
             f".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
-            f"wrdata {table} {vectors}\nrusage tranpoints\n"
-            f"{mismatch_deck.SAVE_STATE if save else ''}.endc\n.end\n")
+            f"wrdata duty.txt {vectors}\nrusage tranpoints\n.endc\n.end\n")
     return mismatch_deck.started(text, state)
 
 
@@ -84,8 +81,6 @@ def run(args):
     print(f"# corner {name}, vdd {vdd} V, bias {bias}, medium {medium}, fine {FINE}, "
           f"trim {TRIM}, vt sigma {sigma * 1e3:g} mV on one fin", flush=True)
 
-    measured = args.settle * 1e-9 + EARLY + SPAN
-
     # runs from the operating point stall where restarted ones may not
     opening, restarts = mismatch_deck.Ladder(mismatch_deck.OPENING), mismatch_deck.Ladder()
     costs = mismatch_deck.Costs()
@@ -96,27 +91,22 @@ def run(args):
                                         mismatch_deck.coupling_vectors())
         chosen, _, folder = mismatch_deck.seed_bias(rundir, f"seed{seed}_trial", text, bias,
                                                     opening, costs)
+        if chosen != bias:
+            (folder / "state.raw").unlink()
+            text = mismatch_deck.trial_deck(lines, subckts, chosen, medium, vdd,
+                                            mismatch_deck.coupling_vectors())
+            folder = mismatch_deck.run(rundir, f"seed{seed}_own", text, opening, costs)
         data = waves.read_wrdata(folder / "trial.txt")
         state = mismatch_deck.take_state(folder)
-        window = (mismatch_deck.TRIAL[0], data["time"][-1])
-        codes = {"bias": chosen, "medium": medium, "fine": FINE, "trim": TRIM}
-
-        # a seed off the table's bias code runs on at its own before the step
-        if chosen != bias:
-            schedule = [dict(codes, bias=bias, length=LEAD),
-                        dict(codes, length=mismatch_deck.RETRIAL - LEAD)]
-            text = seed_deck(lines, subckts, schedule, vdd, state, "retrial.txt", save=True)
-            folder = mismatch_deck.run(rundir, f"seed{seed}_retrial", text, restarts, costs)
-            data = waves.read_wrdata(folder / "retrial.txt")
-            state = mismatch_deck.take_state(folder)
-            window = mismatch_deck.DRIFT
 
         # coupling stepped to where it settles, then the measured windows
-        state, steps = mismatch_deck.settle_coupling(data, state, window)
-        text = seed_deck(lines, subckts, [dict(codes, length=measured)], vdd, state)
+        state, step = mismatch_deck.settle_coupling(data, state)
+        settle = args.settle * 1e-9 if step is not None else FALLBACK
+        codes = {"bias": chosen, "medium": medium, "fine": FINE, "trim": TRIM}
+        text = seed_deck(lines, subckts, [dict(codes, length=settle + EARLY + SPAN)], vdd, state)
         folder = mismatch_deck.run(rundir, f"seed{seed}", text, restarts, costs)
         (folder / "draws.csv").write_text(table)
-        return measure(folder, vdd) + (chosen, max(steps.values(), key=abs))
+        return measure(folder, vdd) + (chosen, step)
 
     results = mismatch_deck.side_by_side(job, args.seeds, args.workers)
 
@@ -129,7 +119,8 @@ def run(args):
         lowest[seed] = min(late.values())
         highest[seed] = max(late.values())
         drift = max(drift, max(abs(late[key] - early[key]) for key in PHASES))
-        print(f"# seed {seed:2d}: bias {chosen:2d}, xin step {step * 1e3:+.1f} mV, "
+        stepped = "no xin step" if step is None else f"xin step {step * 1e3:+.1f} mV"
+        print(f"# seed {seed:2d}: bias {chosen:2d}, {stepped}, "
               f"{frequency / 1e9:.4f} GHz, duty "
               + " ".join(f"{key} {late[key]:.3f}" for key in PHASES) + " %", flush=True)
 
@@ -146,7 +137,8 @@ def run(args):
         "freq_max_ghz": max(found[0] for found in results.values()) / 1e9,
         "bias_code_min": min(found[3] for found in results.values()),
         "bias_code_max": max(found[3] for found in results.values()),
-        "xin_step_max_mv": max(abs(found[4]) for found in results.values()) * 1e3,
+        "xin_step_max_mv": max(abs(found[4] or 0.0) for found in results.values()) * 1e3,
+        "unstepped_seeds": sum(found[4] is None for found in results.values()),
         "medium_code": medium,
         "cpu_minutes": deck.child_cpu_seconds() / 60.0,
     }

@@ -60,8 +60,10 @@ TAIL       = 0.3e-9
 # segment, already settled, and is measured over whole cycles after the chop
 # returns low.
 FINAL      = (0.5e-9, 2.2e-9)
-# A restarted run holds the saved state's codes for two register edges first.
+# A restarted run holds the saved state's codes for two register edges first,
+# and the first sweep settles by simulation where the trial gives no step.
 LEAD       = 2 * deck.CODE_EDGE
+FALLBACK   = 5.0e-9
 AVERAGES   = {"xor_q": ("average_q_1", "average_q"), "xor_qb": ("average_qb_1", "average_qb")}
 FINAL_STOP = FINAL[1] + TAIL
 PAIRS      = (("clk_i", "clk_q"), ("clk_ib", "clk_qb"))
@@ -98,8 +100,8 @@ def detector_lines():
         "Xqec clk_i clk_q clk_ib clk_qb ref_clk chop qec_out avdd 0 qec_detect"]
 
 
-def sweep_schedule(bias, medium, codes, before):
-    schedule = [{"bias": bias, "medium": medium, "fine": FINE, "trim": before, "length": LEAD}]
+def sweep_schedule(bias, medium, codes, before, lead=LEAD):
+    schedule = [{"bias": bias, "medium": medium, "fine": FINE, "trim": before, "length": lead}]
     schedule += [{"bias": bias, "medium": medium, "fine": FINE, "trim": code,
                   "length": SEGMENT} for code in codes]
 
@@ -108,13 +110,13 @@ def sweep_schedule(bias, medium, codes, before):
     return schedule
 
 
-def segment_starts(count):
-    return [LEAD + index * SEGMENT for index in range(count)]
+def segment_starts(count, lead=LEAD):
+    return [lead + index * SEGMENT for index in range(count)]
 
 
-def chop_source(vdd, count, high=False):
+def chop_source(vdd, count, high=False, lead=LEAD):
     points = [f"0 {vdd if high else 0:g}", f"{deck.CODE_EDGE:.6e} 0"]
-    for start in segment_starts(count):
+    for start in segment_starts(count, lead):
         rise = start + SETTLE + HOLD
         points += [f"{rise:.6e} 0", f"{rise + deck.CODE_EDGE:.6e} {vdd:g}"]
         fall = start + SEGMENT
@@ -137,12 +139,12 @@ def oscillator_deck(title, top, subckts, schedule, vdd, chop, vectors, table, st
     return mismatch_deck.started(text, state)
 
 
-def measure_sweep(folder, vdd, codes):
+def measure_sweep(folder, vdd, codes, lead=LEAD):
     """XOR averages at each code and chop, with the period and phase of each code."""
     data = waves.read_wrdata(pathlib.Path(folder) / "sweep.txt")
     time, level = data["time"], vdd / 2
     rows = {}
-    for code, start in zip(codes, segment_starts(len(codes))):
+    for code, start in zip(codes, segment_starts(len(codes), lead)):
         stop = start + SEGMENT
         period = clock.mean_period(time, data["v(clk_i)"], level, start, stop)
         low = start + SETTLE
@@ -345,47 +347,43 @@ def run(args):
                                "Vchop chop 0 0\n", settling, "trial.txt", None, save=True)
         chosen, _, folder = mismatch_deck.seed_bias(rundir, f"seed{seed}_trial", text, bias,
                                                     opening, costs)
-        data = waves.read_wrdata(folder / "trial.txt")
-        state = mismatch_deck.take_state(folder)
-        window = (mismatch_deck.TRIAL[0], data["time"][-1])
         codes["bias"] = chosen
 
-        # a seed off the table's bias code runs on at its own first
+        # a seed off the table's bias code starts again at its own
         if chosen != bias:
-            retrial = [dict(codes, bias=bias, length=LEAD),
-                       dict(codes, length=mismatch_deck.RETRIAL - LEAD)]
-            text = oscillator_deck(f"Own bias code, seed {seed}", lines, subckts, retrial, vdd,
-                                   "Vchop chop 0 0\n", settling, "retrial.txt", state,
-                                   save=True)
-            folder = mismatch_deck.run(rundir, f"seed{seed}_retrial", text, restarts, costs)
-            data = waves.read_wrdata(folder / "retrial.txt")
-            state = mismatch_deck.take_state(folder)
-            window = mismatch_deck.DRIFT
+            (folder / "state.raw").unlink()
+            trial = [dict(codes, length=mismatch_deck.TRIAL[1])]
+            text = oscillator_deck(f"Own bias code, seed {seed}", lines, subckts, trial, vdd,
+                                   "Vchop chop 0 0\n", settling, "trial.txt", None, save=True)
+            folder = mismatch_deck.run(rundir, f"seed{seed}_own", text, opening, costs)
+        data = waves.read_wrdata(folder / "trial.txt")
+        state = mismatch_deck.take_state(folder)
 
         # coupling and averages where they settle
-        state, _ = mismatch_deck.settle_coupling(data, state, window)
+        state, step = mismatch_deck.settle_coupling(data, state)
+        lead = LEAD if step is not None else FALLBACK
+        ring = data["v(p1)"] - data["v(vring)"] / 2
         for output, nodes in AVERAGES.items():
-            mean = clock.cycle_mean(data["time"], data[f"v(xqec.{output})"],
-                                    data["v(p1)"] - data["v(vring)"] / 2, 0.0,
-                                    (window[0] + window[1]) / 2, window[1])
+            mean = clock.cycle_mean(data["time"], data[f"v(xqec.{output})"], ring, 0.0,
+                                    sum(mismatch_deck.TRIAL) / 2, data["time"][-1])
             state.update({f"xqec.{node}": mean for node in nodes})
 
         # trim sweeps with both chop states, each code's end state kept
         states = {}
 
-        def sweep(order, tag, before):
+        def sweep(order, tag, before, lead=LEAD):
             text = oscillator_deck(f"Trim sweep, seed {seed}", lines, subckts,
-                                   sweep_schedule(chosen, medium, order, before), vdd,
-                                   chop_source(vdd, len(order), high=before in states),
+                                   sweep_schedule(chosen, medium, order, before, lead), vdd,
+                                   chop_source(vdd, len(order), before in states, lead),
                                    f"{vectors} v(xqec.xor_q) v(xqec.xor_qb)", "sweep.txt",
                                    states.get(before, state), save=True)
             folder = mismatch_deck.run(rundir, tag, text, restarts, costs)
             (folder / "draws.csv").write_text(table)
-            ends = [begin + SEGMENT for begin in segment_starts(len(order))]
+            ends = [begin + SEGMENT for begin in segment_starts(len(order), lead)]
             states.update(zip(order, mismatch_deck.take_state(folder, ends)))
-            return folder, measure_sweep(folder, vdd, order)
+            return folder, measure_sweep(folder, vdd, order, lead)
 
-        folder, rows = sweep(FIRST, f"seed{seed}", FIRST[0])
+        folder, rows = sweep(FIRST, f"seed{seed}", FIRST[0], lead)
 
         # comparator offset on copies of the same detector
         def copies(count):
@@ -418,7 +416,7 @@ def run(args):
         folder = mismatch_deck.run(rundir, f"seed{seed}_final", text, restarts, costs)
         errors, frequency = measure_final(folder, vdd)
         return {"rows": rows, "offset": offset, "slowest": slowest, "code": code, "bias": chosen,
-                "first": first, "errors": errors, "frequency": frequency}
+                "first": first, "errors": errors, "frequency": frequency, "step": step}
 
     results = mismatch_deck.side_by_side(job, args.seeds, args.workers)
 
@@ -437,7 +435,10 @@ def run(args):
         frequencies = [1 / row["period"] for row in rows]
         freq_lsb.append(100 * slope(codes, frequencies) / frequencies[middle])
         slowest = max(slowest, found["slowest"])
-        print(f"# seed {seed:2d}: bias {found['bias']:2d}, {found['frequency'] / 1e9:.4f} GHz, "
+        stepped = ("no xin step" if found["step"] is None
+                   else f"xin step {found['step'] * 1e3:+.1f} mV")
+        print(f"# seed {seed:2d}: bias {found['bias']:2d}, {stepped}, "
+              f"{found['frequency'] / 1e9:.4f} GHz, "
               f"code {found['code']:2d} (first pass {found['first']:2d}), "
               f"offset {found['offset'] * 1e3:+.2f} mV, untrimmed {rows[middle]['phase']:+.2f} deg, "
               "after trim " + ", ".join(f"{key} {value:+.2f}"
@@ -460,6 +461,8 @@ def run(args):
         "bias_code_min": min(found["bias"] for found in results.values()),
         "bias_code_max": max(found["bias"] for found in results.values()),
         "medium_code": medium,
+        "xin_step_max_mv": max(abs(found["step"] or 0.0) for found in results.values()) * 1e3,
+        "unstepped_seeds": sum(found["step"] is None for found in results.values()),
         "cpu_minutes": deck.child_cpu_seconds() / 60.0,
     }
     for key, value in figures.items():
