@@ -82,16 +82,21 @@ Cqb_2        average_qb  vss           {20f*cfac}
 * ------------------------------------------------------------------------------
 * average_q above average_qb pulls more_q_b low. The logic captures qec_out on
 * the falling edge of clk, 2 ns after the evaluation starts. With inputs at
-* least 0.5 mV from the offset the latch nodes split within 44 ps of clk
+* least 0.5 mV from the offset the latch nodes split within 42 ps of clk
 * (quadrature bench, tt, ten seeds).
+* With 6-fin inputs and 2-fin latch devices the offset reached 32 mV at tt.
+* Seed 1 sat at -29 mV, below the chop-high XOR difference at every code
+* from 0 to 16 (-24 to -6 mV), so that pass of the search ended at code 1 and
+* the chosen code followed the other pass alone. Four times the fins halved
+* the offset.
 
-Ntail        tail           clk            vss            vss  nmos_lvt l=20n nfin=4    $ decides within 44 ps, far inside the 2 ns phase
-Ninput_q     drain_q        average_q      tail           vss  nmos_lvt l=20n nfin=6    $ offset -32 to +32 mV over ten seeds at tt
-Ninput_qb    drain_qb       average_qb     tail           vss  nmos_lvt l=20n nfin=6    $ matches Ninput_q
-Nlatch_q     more_q_b       more_qb_b      drain_q        vss  nmos_lvt l=20n nfin=2    $ regenerative pair
-Nlatch_qb    more_qb_b      more_q_b       drain_qb       vss  nmos_lvt l=20n nfin=2    $ matches Nlatch_q
-Npull_q      more_q_b       more_qb_b      vdd            vdd  pmos_lvt l=20n nfin=2    $ equal to the nmos
-Npull_qb     more_qb_b      more_q_b       vdd            vdd  pmos_lvt l=20n nfin=2    $ matches Npull_q
+Ntail        tail           clk            vss            vss  nmos_lvt l=20n nfin=4    $ decides within 42 ps, far inside the 2 ns phase
+Ninput_q     drain_q        average_q      tail           vss  nmos_lvt l=20n nfin=24   $ offset -14.6 to +16.0 mV over ten seeds at tt
+Ninput_qb    drain_qb       average_qb     tail           vss  nmos_lvt l=20n nfin=24   $ matches Ninput_q
+Nlatch_q     more_q_b       more_qb_b      drain_q        vss  nmos_lvt l=20n nfin=4    $ regenerative pair, a sixth of the input fins
+Nlatch_qb    more_qb_b      more_q_b       drain_qb       vss  nmos_lvt l=20n nfin=4    $ matches Nlatch_q
+Npull_q      more_q_b       more_qb_b      vdd            vdd  pmos_lvt l=20n nfin=4    $ equal to the nmos
+Npull_qb     more_qb_b      more_q_b       vdd            vdd  pmos_lvt l=20n nfin=4    $ matches Npull_q
 Nreset_q     more_q_b       clk            vdd            vdd  pmos_lvt l=20n nfin=1    $ 2 ns to precharge, minimum
 Nreset_qb    more_qb_b      clk            vdd            vdd  pmos_lvt l=20n nfin=1    $ matches Nreset_q
 Nreset_dq    drain_q        clk            vdd            vdd  pmos_lvt l=20n nfin=1    $ no memory of the last decision

@@ -47,24 +47,23 @@ PERIOD     = 1 / TARGET
 # Each trim code holds for a settling time, one whole cycle with chop low and
 # one with chop high. The windows are one measured period long, so they hold
 # a whole cycle of the XOR outputs wherever they start.
-# The sweep starts from the frequency trial's end state, which holds the
-# detector and the first swept code, with each buffer's coupling stepped to
-# where it settles and the detector's RC averages at the XOR means of the
-# trial's last cycles.
 SETTLE     = 0.2e-9
 HOLD       = 1.06 * PERIOD + 10e-12     # room for a period up to 4 % long
 GUARD      = 0.04e-9                    # after the chop edge
 SEGMENT    = SETTLE + HOLD + GUARD + HOLD
 TAIL       = 0.3e-9
-# The chosen code goes on from the sweep's state at the end of its own
-# segment, already settled, and is measured over whole cycles after the chop
-# returns low.
-FINAL      = (0.5e-9, 2.2e-9)
-# A restarted run holds the saved state's codes for two register edges first,
-# and the first sweep settles by simulation where the trial gives no step.
+# The sweep starts from the frequency trial's end state, which holds the
+# detector and the first swept code, with each buffer's coupling stepped to
+# where it settles and the detector's RC averages at the XOR means of the
+# trial's last cycles. Where the trial gives no step, the first code settles
+# by simulation first. A restarted run holds the saved state's codes for two
+# register edges.
 LEAD       = 2 * deck.CODE_EDGE
 FALLBACK   = 5.0e-9
 AVERAGES   = {"xor_q": ("average_q_1", "average_q"), "xor_qb": ("average_qb_1", "average_qb")}
+# The chosen code goes on from the sweep's state at the end of its own
+# segment, and is measured over whole cycles after the chop returns low.
+FINAL      = (0.5e-9, 2.2e-9)
 FINAL_STOP = FINAL[1] + TAIL
 PAIRS      = (("clk_i", "clk_q"), ("clk_ib", "clk_qb"))
 RTL        = sim.ROOT / "rtl" / "qec_trim.sv"
