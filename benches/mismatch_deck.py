@@ -119,6 +119,7 @@ def seed_bias(rundir, tag, text, bias, ladder, costs):
 # Runs with their CPU
 # ------------------------------------------------------------------------------
 POINTS = re.compile(r"Transient timepoints\s*=\s*(\d+)")
+START  = 50e-12
 
 
 class Ladder:
@@ -216,11 +217,16 @@ def run(rundir, tag, text, ladder, costs):
         log = (folder / "run.log").read_text()
         (folder / f"stalled{number}.log").write_text(log)
         found = deck.STALL.search(log)
-        where = f" at {float(found.group(1)) * 1e9:.2f} ns" if found else ""
+        at = float(found.group(1)) if found else 0.0
+        where = f" at {at * 1e9:.2f} ns" if found else " at its start"
+        # A stall at the start is the seed's own operating point and moves
+        # only this run on; one in the transient moves every later run.
+        shared = at > START
         print(f"# {tag}: time step stalled{where} with a {rung * 1e12:.0f} ps maximum step"
-              f"{' under KLU' if 'klu' in options else ''}; this and later runs move on",
-              flush=True)
-        ladder.moved_past(number)
+              f"{' under KLU' if 'klu' in options else ''}; "
+              f"{'this and later runs move' if shared else 'this run moves'} on", flush=True)
+        if shared:
+            ladder.moved_past(number)
         number = max(number + 1, ladder.start())
 
 
