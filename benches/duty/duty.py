@@ -30,24 +30,28 @@ TRIM      = 16
 # judged at its own frequency, which must stay inside the output range.
 RANGE     = (3.0e9, 4.0e9)
 # From the operating point the buffered duty settles with a time constant of
-# about 2.7 ns (1.9 % high at 1.7 ns, 0.08 % at 9 ns, seed 1 at tt), so the
-# cycles are measured from 9 ns on.
-STOP      = 11.0e-9
+# about 2.8 ns, with the coupling of each buffer's input (1.2 % high at 3.3 ns,
+# 0.12 % at 10 ns, seed 1 at tt). The measured run starts with every xin
+# stepped to where the trial's last cycles show it settles, and measures
+# after a short settle.
+SETTLE    = 0.5e-9
+FALLBACK  = 6.0e-9                # settling by simulation, where the trial gives no step
 SPAN      = 2.0e-9                # measured whole cycles, at the end of the run
 EARLY     = 1.5e-9                # settling check, just before them
 PHASES    = ("clk_i", "clk_q", "clk_ib", "clk_qb")
 
 
-def seed_deck(top, subckts, schedule, vdd):
+def seed_deck(top, subckts, schedule, vdd, state):
     sources, _, total = deck.code_sources(schedule, vdd)
     vectors = " ".join(f"v({name})" for name in PHASES) + " v(p1) v(vring)"
-    return (f"* Duty bench\n.include header.spice\n\nVdd avdd 0 {vdd:g}\n\n{sources}\n"
-            f"* oscillator and buffers, mismatched\n{top}\n{deck.kick_start()}\n"
+    text = (f"* Duty bench\n.include header.spice\n\nVdd avdd 0 {vdd:g}\n\n{sources}\n"
+            f"* oscillator and buffers, mismatched\n{top}\n"
             f"{subckts}\n"
             f".options method=trap\n"
             f".tran {deck.MAX_STEP:.3e} {total:.6e} 0 {deck.MAX_STEP:.3e}\n"
             f".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
-            f"wrdata duty.txt {vectors}\n.endc\n.end\n")
+            f"wrdata duty.txt {vectors}\nrusage tranpoints\n.endc\n.end\n")
+    return mismatch_deck.started(text, state)
 
 
 def measure(folder, vdd):
@@ -74,34 +78,53 @@ def run(args):
     cells = mismatch_deck.library(rundir)
     sigma = mismatch_deck.sigma(rundir)
     top = mismatch_deck.oscillator_lines()
-    stop = args.stop * 1e-9
     print(f"# corner {name}, vdd {vdd} V, bias {bias}, medium {medium}, fine {FINE}, "
           f"trim {TRIM}, vt sigma {sigma * 1e3:g} mV on one fin", flush=True)
 
+    # runs from the operating point stall where restarted ones may not
+    opening, restarts = mismatch_deck.Ladder(mismatch_deck.OPENING), mismatch_deck.Ladder()
+    costs = mismatch_deck.Costs()
+
     def job(seed):
         lines, subckts, table = mismatch_deck.mismatched(top, cells, seed, sigma)
-        chosen, _ = mismatch_deck.seed_bias(rundir, f"seed{seed}_trial", lines, subckts,
-                                            bias, medium, vdd)
-        schedule = [{"bias": chosen, "medium": medium, "fine": FINE, "trim": TRIM,
-                     "length": stop}]
-        folder, _ = deck.run(rundir, f"seed{seed}", seed_deck(lines, subckts, schedule, vdd))
-        (folder / "draws.csv").write_text(table)
-        return measure(folder, vdd) + (chosen,)
+        text = mismatch_deck.trial_deck(lines, subckts, bias, medium, vdd,
+                                        mismatch_deck.coupling_vectors())
+        chosen, _, folder = mismatch_deck.seed_bias(rundir, f"seed{seed}_trial", text, bias,
+                                                    opening, costs)
+        if chosen != bias:
+            (folder / "state.raw").unlink()
+            text = mismatch_deck.trial_deck(lines, subckts, chosen, medium, vdd,
+                                            mismatch_deck.coupling_vectors())
+            folder = mismatch_deck.run(rundir, f"seed{seed}_own", text, opening, costs)
+        data = waves.read_wrdata(folder / "trial.txt")
+        state = mismatch_deck.take_state(folder)
 
-    results = mismatch_deck.side_by_side(job, args.seeds)
+        # coupling stepped to where it settles, then the measured windows
+        state, step = mismatch_deck.settle_coupling(data, state)
+        settle = args.settle * 1e-9 if step is not None else FALLBACK
+        codes = {"bias": chosen, "medium": medium, "fine": FINE, "trim": TRIM}
+        text = seed_deck(lines, subckts, [dict(codes, length=settle + EARLY + SPAN)], vdd, state)
+        folder = mismatch_deck.run(rundir, f"seed{seed}", text, restarts, costs)
+        (folder / "draws.csv").write_text(table)
+        return measure(folder, vdd) + (chosen, step)
+
+    results = mismatch_deck.side_by_side(job, args.seeds, args.workers)
 
     # per seed
     lowest, highest, drift = {}, {}, 0.0
-    for seed, (frequency, late, early, chosen) in results.items():
+    for seed, (frequency, late, early, chosen, step) in results.items():
         if not RANGE[0] <= frequency <= RANGE[1]:
             raise SystemExit(f"seed {seed} runs at {frequency / 1e9:.4f} GHz, outside "
                              "3.0 to 4.0 GHz: the code table is stale")
         lowest[seed] = min(late.values())
         highest[seed] = max(late.values())
         drift = max(drift, max(abs(late[key] - early[key]) for key in PHASES))
-        print(f"# seed {seed:2d}: bias {chosen:2d}, {frequency / 1e9:.4f} GHz, duty "
+        stepped = "no xin step" if step is None else f"xin step {step * 1e3:+.1f} mV"
+        print(f"# seed {seed:2d}: bias {chosen:2d}, {stepped}, "
+              f"{frequency / 1e9:.4f} GHz, duty "
               + " ".join(f"{key} {late[key]:.3f}" for key in PHASES) + " %", flush=True)
 
+    print(costs.table(), flush=True)
     duty_min, seed_min = clock.worst(lowest, "min")
     duty_max, seed_max = clock.worst(highest, "max")
     figures = {
@@ -114,6 +137,8 @@ def run(args):
         "freq_max_ghz": max(found[0] for found in results.values()) / 1e9,
         "bias_code_min": min(found[3] for found in results.values()),
         "bias_code_max": max(found[3] for found in results.values()),
+        "xin_step_max_mv": max(abs(found[4] or 0.0) for found in results.values()) * 1e3,
+        "unstepped_seeds": sum(found[4] is None for found in results.values()),
         "medium_code": medium,
         "cpu_minutes": deck.child_cpu_seconds() / 60.0,
     }
@@ -127,8 +152,10 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir")
     parser.add_argument("--seeds", type=int, nargs="+", default=list(mismatch_deck.SEEDS))
-    parser.add_argument("--stop", type=float, default=STOP * 1e9,
-                        help="run length in ns, for a settling check")
+    parser.add_argument("--workers", type=int, default=mismatch_deck.WORKERS,
+                        help="ngspice processes at a time")
+    parser.add_argument("--settle", type=float, default=SETTLE * 1e9,
+                        help="ns from the coupling step to the measured windows")
     args = parser.parse_args(argv)
     return run(args)
 
