@@ -96,3 +96,23 @@ def zero_crossing(errors):
         if np.sign(errors[k]) != sign:
             return float(k - 1 + errors[k - 1] / (errors[k - 1] - errors[k]))
     raise ValueError(f"the error keeps its sign over {errors.size} cycles")
+
+
+def correction_times(model, transistor):
+    """Zero crossings of the model's and the transistor run's phase errors, in cycles.
+
+    Both must start on the same side of zero, each from its first cycle.
+    """
+    times = zero_crossing(model), zero_crossing(transistor)
+    if np.sign(model[0]) != np.sign(transistor[0]):
+        raise ValueError("the model and the transistor run start on opposite sides of zero")
+    return times
+
+
+def mismatch_pct(model_time, transistor_time):
+    """|model - transistors| / transistors, in percent."""
+    if not (math.isfinite(model_time) and math.isfinite(transistor_time)):
+        raise ValueError("correction times must be finite")
+    if model_time <= 0 or transistor_time <= 0:
+        raise ValueError("correction times must be positive")
+    return 100.0 * abs(model_time - transistor_time) / transistor_time

@@ -100,3 +100,37 @@ def test_zero_crossing_of_either_sign():
 def test_zero_crossing_refuses(errors, words):
     with pytest.raises(ValueError, match=words):
         transfer.zero_crossing(errors)
+
+
+# ------------------------------------------------------------------------------
+# Model against transistors
+# ------------------------------------------------------------------------------
+def test_correction_times_known():
+    model = [20.0, 19.0, 12.0, 4.0, -4.0, -10.0]
+    transistor = [21.0, 20.0, 14.0, 6.0, -2.0]
+    assert transfer.correction_times(model, transistor) == pytest.approx((3.5, 3.75))
+    assert transfer.correction_times(transistor, model) == pytest.approx((3.75, 3.5))
+
+
+def test_correction_times_refuse():
+    with pytest.raises(ValueError, match="keeps its sign"):
+        transfer.correction_times([20.0, 15.0, 10.0], [20.0, 5.0, -5.0])
+    with pytest.raises(ValueError, match="keeps its sign"):
+        transfer.correction_times([20.0, 5.0, -5.0], [20.0, 15.0, 10.0])
+    with pytest.raises(ValueError, match="opposite sides"):
+        transfer.correction_times([-20.0, 5.0], [20.0, -5.0])
+    with pytest.raises(ValueError, match="non-finite"):
+        transfer.correction_times([20.0, math.nan, -5.0], [20.0, -5.0])
+
+
+def test_mismatch_against_the_transistor_run():
+    assert transfer.mismatch_pct(5.0, 4.0) == pytest.approx(25.0)
+    assert transfer.mismatch_pct(4.0, 5.0) == pytest.approx(20.0)
+    assert transfer.mismatch_pct(3.98, 3.98) == 0.0
+
+
+@pytest.mark.parametrize("model, transistor", [(4.0, 0.0), (4.0, -1.0), (-1.0, 4.0),
+                                               (math.nan, 4.0), (4.0, math.inf)])
+def test_mismatch_refuses(model, transistor):
+    with pytest.raises(ValueError):
+        transfer.mismatch_pct(model, transistor)

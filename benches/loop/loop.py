@@ -12,6 +12,7 @@ import concurrent.futures
 import os
 import pathlib
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -24,9 +25,12 @@ HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent.parent))
 sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent / "model"))
+import corners  # noqa: E402
 import loop_deck  # noqa: E402
+import model  # noqa: E402
 import sim  # noqa: E402
-from measure import edges, loop, power, segments, waves  # noqa: E402
+from measure import edges, loop, power, segments, transfer, waves  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Bench settings
@@ -52,6 +56,7 @@ SETTLED_WITHIN    = 5e-12       # error bound of the logged settling time
 # within 5 ps of zero by cycle 9 at tt and ss.
 ACQUIRE           = 8
 TRACK_GAIN        = (3, 3)      # kp_sel and ki_shift of the gain register
+MODEL_CYCLES      = 30          # reference cycles of the model's step
 # Trial layouts: first segment, later segments, window at each segment's end.
 # A bias step moves the leg gates, whose filter settles in microseconds, so
 # bias codes run one to a transient from the operating point.
@@ -80,7 +85,7 @@ OP_FAILED         = "Transient op failed"
 # ------------------------------------------------------------------------------
 def setup(args):
     folder = args.dir or sim.ROOT / "build" / "loop" / args.corner
-    rundir, name, vdd, _, header, cells = sim.bench_inputs(args.corner, folder)
+    rundir, name, vdd, temp, header, cells = sim.bench_inputs(args.corner, folder)
     if name not in RATIO:
         raise SystemExit(f"no divide ratio for corner {name!r}")
 
@@ -90,7 +95,7 @@ def setup(args):
     sim.prepare(rundir, header, cells)
     for level in LEVELS:
         shutil.copy(level, rundir / level.name)
-    return rundir, name, vdd
+    return rundir, name, vdd, temp
 
 
 class Stalled(RuntimeError):
@@ -459,6 +464,57 @@ def transistor_run(runner, vdd, ratio, found, level, args, log, cycles, ladder, 
     return figures, errors, seconds
 
 
+# ------------------------------------------------------------------------------
+# Model against transistors
+# ------------------------------------------------------------------------------
+def fit_model(rundir, name, vdd, temp, jobs, log):
+    """The model bench's block runs, fit and compiled model, in their own folder."""
+    folder = rundir / "model_blocks"
+    folder.mkdir(parents=True, exist_ok=True)
+    for item in (".spiceinit", "header.spice", "cells.spice"):
+        shutil.copy(rundir / item, folder / item)
+    params = corners.corner(name)["params"]
+    condition = {"vdd": vdd, "temp": temp,
+                 "rfac": float(os.environ.get("SIGNOFF_RFAC", params["rfac"])),
+                 "cfac": float(os.environ.get("SIGNOFF_CFAC", params["cfac"]))}
+    return model.fitted_model(folder, name, condition, jobs,
+                              lambda text: log(f"model blocks: {text}"))
+
+
+def model_step(fitted, name, ratio, found, level, errors, run_name, log):
+    """Correction times of the model's step and of the transistor run, in reference cycles."""
+    preset = found["fine"] + level["error"]
+    held = min(64, max(0, round(found["fine"])))
+
+    # Matched to the transistor run: its band codes, its held fine code until
+    # the first loop edge, its fine preset, its acquire count and tracking
+    # gains, and its first phase error. Its preset is the trials' code
+    # corrected by the level run's measured error, so the frequency error left
+    # at the preset is that error less the correction, zero in the trials' step.
+    residual = level["error"] - (preset - found["fine"])
+    arguments = ["+case=step", f"+ratio={ratio}", f"+bias={found['bias']}",
+                 f"+medium={found['medium']}", f"+fine={preset:.4f}", f"+held={held}",
+                 f"+error_lsb={residual:.4f}", f"+step_ps={errors[0] * 1e12:.4f}",
+                 f"+acquire={ACQUIRE}", f"+kp_sel={TRACK_GAIN[0]}", f"+ki_sel={TRACK_GAIN[1]}",
+                 f"+cycles={MODEL_CYCLES}", f"+limit={model.COLD_LIMIT}"]
+    _, result = model.model_run(fitted["image"], fitted["image"].parent, "step", name, arguments)
+    if result.get("settled") != 1.0:
+        raise RuntimeError("the model did not lock before its step")
+    lags = [result.get(f"lag_{k}") for k in range(MODEL_CYCLES)]
+    if any(value is None for value in lags):
+        raise RuntimeError(f"the model's step gave {lags.count(None)} of {MODEL_CYCLES} "
+                           "lags too few")
+    log("model step: errors " + " ".join(f"{value:.1f}" for value in lags) + " ps "
+        f"(model fitted to the block runs at {name})")
+
+    times = transfer.correction_times(lags, errors * 1e12)
+    for label, cycles, source in (("model", times[0], "model step"),
+                                  ("transistors", times[1], run_name)):
+        log(f"correction time, {label}: {cycles:.3f} reference cycles, "
+            f"{cycles * REF_PERIOD * 1e9:.2f} ns ({source})")
+    return times
+
+
 WHOLE = "whole-loop run, 30 cycles of the whole level and RTL, schematic"
 SHORT = "ten-cycle transistor run, whole level and RTL, schematic"
 WHOLE_POWER = "whole-loop run, analog supply over its last 20 cycles, schematic"
@@ -471,6 +527,8 @@ SOURCES = {
         "early_decisions":  WHOLE,
         "late_decisions":   WHOLE,
         "power_mw":         WHOLE_POWER,
+        "settle_mismatch_pct": "model step against the whole-loop run, zero crossings, "
+                               "model and schematic",
     },
     "substitute": {
         "hold_error_ps":    "settling run, oscillator and dividers fitted to trials, model",
@@ -479,16 +537,18 @@ SOURCES = {
         "early_decisions":  SHORT,
         "late_decisions":   SHORT,
         "power_mw":         SHORT_POWER,
+        "settle_mismatch_pct": "model step against the ten-cycle transistor run, zero "
+                               "crossings, model and schematic",
     },
 }
 COMMON = {
     "preset_error_lsb": "level run, whole level with codes held, schematic",
-    "cpu_minutes":      "every ngspice process of the bench",
+    "cpu_minutes":      "every ngspice process of the bench with its Icarus runs",
 }
 
 
 def whole_run(runner, vdd, ratio, found, level, args, log):
-    """The whole loop for WHOLE_CYCLES at the level run's 2 ps step, or None if it stalls."""
+    """Figures and errors of the whole loop for WHOLE_CYCLES at a 2 ps step, or None."""
     if STEP_LADDER[level["used"]] != STEP_LADDER[0]:
         log(f"whole-loop run skipped: the level run needed the "
             f"{ladder_text(STEP_LADDER[level['used']])}, and a whole-loop run sharing it "
@@ -501,11 +561,11 @@ def whole_run(runner, vdd, ratio, found, level, args, log):
         log(f"whole-loop run stalled at the {ladder_text(STEP_LADDER[0])} ({error}); a "
             "repeat at 1 ps would exceed 30 CPU-minutes, so the substitute serves")
         return None
-    return dict({"hold_error_ps": loop.hold_error(errors, HOLD_CYCLES) * 1e12}, **figures)
+    return dict({"hold_error_ps": loop.hold_error(errors, HOLD_CYCLES) * 1e12}, **figures), errors
 
 
 def substitute(runner, vdd, ratio, found, level, args, log):
-    """The two-run substitute: settling run and ten cycles on transistors."""
+    """Figures of the two-run substitute, and the errors of its ten cycles on transistors."""
     fit = {"fine": found["fine"] + level["error"], "step": found["step"]}
     ladder = STEP_LADDER[level["used"]:]
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
@@ -514,12 +574,14 @@ def substitute(runner, vdd, ratio, found, level, args, log):
                                  SHORT_CYCLES, ladder, "transistor")
         errors = settling.result()
         figures = {"hold_error_ps": loop.hold_error(errors, HOLD_CYCLES) * 1e12}
-        figures.update(transistor.result()[0])
-    return figures
+        found, errors, _ = transistor.result()
+        figures.update(found)
+    return figures, errors
 
 
 def run(args):
-    rundir, name, vdd = setup(args)
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    rundir, name, vdd, temp = setup(args)
     ratio = RATIO[name]
     wall = time.time()
 
@@ -531,14 +593,28 @@ def run(args):
     found, rung = find_codes(runner, vdd, ratio, args.jobs)
     level = level_check(runner, vdd, ratio, found, rung, args)
 
-    figures = None
-    if not args.substitute:
-        figures = whole_run(runner, vdd, ratio, found, level, args, log)
-    mode = "whole" if figures is not None else "substitute"
-    if figures is None:
-        figures = substitute(runner, vdd, ratio, found, level, args, log)
+    # The model's block runs go beside the whole-loop run, one ngspice process
+    # fewer than the bench may run, and end before the substitute starts.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        fitting = pool.submit(fit_model, rundir, name, vdd, temp, max(1, args.jobs - 1), log)
+        whole = None if args.substitute else whole_run(runner, vdd, ratio, found, level, args,
+                                                       log)
+        fitted = fitting.result()
+    mode = "whole" if whole is not None else "substitute"
+    if whole is None:
+        figures, errors = substitute(runner, vdd, ratio, found, level, args, log)
+    else:
+        figures, errors = whole
+    run_name = {"whole": "whole-loop run", "substitute": "ten-cycle transistor run"}[mode]
+    model_time, transistor_time = model_step(fitted, name, ratio, found, level, errors,
+                                             run_name, log)
+    figures["settle_mismatch_pct"] = transfer.mismatch_pct(model_time, transistor_time)
     figures["preset_error_lsb"] = abs(level["error"])
-    figures["cpu_minutes"] = runner.cpu / 60
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_minutes"] = (used.ru_utime + used.ru_stime
+                              - start.ru_utime - start.ru_stime) / 60
+    log(f"CPU: {runner.cpu / 60:.2f} min in the loop's own ngspice runs, "
+        f"{fitted['spice_cpu'] / 60:.2f} min reaped during the model's block runs")
     sources = dict(SOURCES[mode], **COMMON)
 
     if args.plot and not os.environ.get("SIGNOFF_DIR"):
@@ -550,9 +626,9 @@ def run(args):
                     (rundir / "transistor_errors.txt", "ten-cycle run on transistors, schematic")]
         loop_deck.plot(runs, args.plot, name, ratio, HOLD_CYCLES)
     log(f"wall time {(time.time() - wall) / 60:.1f} min")
-    log(f"{'figure':<17} {'value':>10}  run")
+    log(f"{'figure':<19} {'value':>10}  run")
     for key, value in figures.items():
-        log(f"{key:<17} {value:>10.4g}  {sources[key]}")
+        log(f"{key:<19} {value:>10.4g}  {sources[key]}")
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     return 0

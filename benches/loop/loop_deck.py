@@ -17,6 +17,7 @@ MAX_STEP     = 2e-12            # shared by every run whose frequency is compare
 STOP_MARGIN  = 20e-12           # so that a window may end at the stop time
 SELECT       = {12: (0, 0), 14: (1, 0), 16: (0, 1)}
 MODE         = {12: 0, 14: 1, 16: 2}
+FINE_DRIVE   = "5k"             # two-fin latch output of the fine decoder, as in the fine bench
 
 
 # ------------------------------------------------------------------------------
@@ -136,14 +137,21 @@ def _dco_ports():
 
 
 def _stepped(levels, starts, vdd):
-    """One source per control, holding levels[s] from starts[s] on."""
+    """One source per control, holding levels[s] from starts[s] on.
+
+    Fine controls are driven through the decoder latch's output resistance.
+    """
     lines = []
     for name in levels[0]:
         values = [vdd * step[name] for step in levels]
+        node = name
+        if name.startswith("en"):
+            node = f"{name}_drive"
+            lines.append(f"R{name} {node} {name} {FINE_DRIVE}")
         if name == "en0":
             values[0] = vdd * (1 - levels[0][name])
         if all(value == values[0] for value in values) and name != "en0":
-            lines.append(f"V{name} {name} 0 {values[0]:g}")
+            lines.append(f"V{name} {node} 0 {values[0]:g}")
             continue
         points = [f"0 {values[0]:g}"]
         changes = list(zip(starts[1:], values[1:]))
@@ -154,7 +162,7 @@ def _stepped(levels, starts, vdd):
             if value != last:
                 points.append(f"{time:.4e} {last:g} {time + EDGE:.4e} {value:g}")
                 last = value
-        lines.append(f"V{name} {name} 0 PWL({' '.join(points)})")
+        lines.append(f"V{name} {node} 0 PWL({' '.join(points)})")
     return "\n".join(lines) + "\n"
 
 
@@ -329,7 +337,7 @@ Alogic [d_rst d_pd d_clk]
 + [{high}
 + {low}
 + dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0] loop_logic
-""" + _fine_bridges(vdd, self.reset_code, complementary, kick))
+""" + _fine_bridges(vdd, self.reset_code, complementary, kick, analog))
 
 
 CONTROLS = (["dstep3", "dstep2", "dstep1", "dstep0", "dhandover", "dcal_fail", "dloss", "dlock",
@@ -421,7 +429,7 @@ Alogic [d_rst d_burst d_clk d_pd d_qec d_restart {counts}]
 * outputs with a high preset, restored
 .model restore d_inverter rise_delay=1p fall_delay=1p
 """ + "\n".join(f"Ax{name} x{name} {name} restore" for name in levels if levels[name]) + "\n"
-        text += _fine_bridges(vdd, self.reset_code, complementary, kick)
+        text += _fine_bridges(vdd, self.reset_code, complementary, kick, analog)
         nodes = [("dhandover", "handover"), ("dlock", "lock"), ("dloss", "loss"),
                  ("drestart", "restart_out")]
         if analog:
@@ -455,7 +463,7 @@ def _kick(vdd, kick):
             "Axor [den0 dkick] dkicked0 kick_xor\n")
 
 
-def _fine_bridges(vdd, reset_code, complementary, kick):
+def _fine_bridges(vdd, reset_code, complementary, kick, analog):
     cells = fine_cells(reset_code)
     pairs = [(f"den{k}", f"en{k}", cells[k]) for k in range(64)]
     if kick:
@@ -468,7 +476,17 @@ def _fine_bridges(vdd, reset_code, complementary, kick):
                      + "\n".join(f"Ainv{k} den{k} denb{k} fine_inv" for k in range(64)) + "\n")
     models = "".join(f".model start{level} dac_bridge out_low=0 out_high={vdd:g} "
                      f"out_undef={vdd * level:g} t_rise=10p t_fall=10p\n" for level in (0, 1))
-    return inverters + models + _bridges("fine", pairs, vdd)
+
+    # The varactor cells see the decoder latch's output resistance. Driven
+    # from the bridges alone, the fine step read 0.0407 % at tt against 0.029 %
+    # through 5 kohm, and the loop corrected a phase step 30 % faster.
+    drives = ""
+    if analog:
+        drives = ("* fine controls through the decoder latch's output resistance\n"
+                  + "\n".join(f"R{node} {node}_drive {node} {FINE_DRIVE}"
+                               for _, node, _ in pairs) + "\n")
+        pairs = [(digital, f"{node}_drive", preset) for digital, node, preset in pairs]
+    return inverters + models + _bridges("fine", pairs, vdd) + drives
 
 
 def _bridges(name, pairs, vdd):

@@ -663,16 +663,29 @@ SOURCE = {
 }
 
 
+def fitted_model(rundir, corner, condition, jobs, log):
+    """Block runs, fit and compiled model in rundir, ready for its model runs.
+
+    spice_cpu is the CPU time of the processes reaped during the block runs,
+    which are the block runs' own unless the caller reaps others meanwhile.
+    """
+    rundir = pathlib.Path(rundir).resolve()
+    start = children_cpu()
+    runs = block_runs(rundir, condition, RATIO.get(corner, 14), jobs, log)
+    spice_cpu = children_cpu() - start
+    fit, checks = fit_runs(rundir, corner, condition, runs, log)
+    image = compile_model(rundir / "model")
+    return {"runs": runs, "fit": fit, "checks": checks, "image": image,
+            "spice_cpu": spice_cpu}
+
+
 def run(args, log=None):
     log = log or (lambda text: print(f"# {text}", flush=True))
     rundir, corner, condition = setup(args.corner, args.dir or ROOT / "build" / "model" / args.corner)
-    ratio = RATIO.get(corner, 14)
     log(f"corner {corner}, vdd {condition['vdd']} V, {condition['temp']:g} C")
 
-    start = children_cpu()
-    runs = block_runs(rundir, condition, ratio, args.jobs, log)
-    spice_cpu = children_cpu() - start
-    fit, checks = fit_runs(rundir, corner, condition, runs, log)
+    fitted = fitted_model(rundir, corner, condition, args.jobs, log)
+    runs, checks = fitted["runs"], fitted["checks"]
 
     start = children_cpu()
     figures = model_runs(rundir, corner, args.jobs, log)
@@ -683,7 +696,7 @@ def run(args, log=None):
     figures["temperature_coefficient_pct_per_c"] = runs["tempco"] * 100
     figures["detector_offset_ps"] = runs["offset_ps"]
     figures["fit_error_max_pct"] = max(abs(check[-1]) for check in checks)
-    figures["cpu_minutes"] = spice_cpu / 60
+    figures["cpu_minutes"] = fitted["spice_cpu"] / 60
     figures["model_cpu_minutes"] = model_cpu / 60
     log(f"{'figure':<34} {'value':>9}  run")
     for key, value in figures.items():

@@ -260,31 +260,56 @@ module model_tb;
   endtask
 
   // Warm start from given codes without a divider restart, as the loop
-  // bench's transistor run does, with the DCO scaled so that the preset runs
-  // at the given error and the reference moved so that div lags by step_ps.
-  // Each lag is t_div - t_ref, the sign of the loop bench.
+  // bench's transistor run does. Until the first loop edge the codes are
+  // forced to the given band codes and the held fine code, as the co-simulated
+  // logic presets them, and the DCO is scaled so that the fine preset runs at
+  // error_lsb. The reference is moved so that div lags it by step_ps at the
+  // first loop edge, which is lag_0. Each lag is t_div - t_ref on the edges,
+  // without the detector's offset, the sign of the loop bench.
+  logic [3:0]  held_bias;
+  logic [4:0]  held_medium;
+  logic [63:0] held_cells;
+
+  function automatic real lag_at(input real t);
+    real phase;
+    real since;
+
+    phase = model.phase_base + model.freq_hz * 1.0e-9 * (t - model.phase_time);
+    since = phase - model.edge_phase;
+    since = since - model.ratio * $floor(since / model.ratio);
+    if (since > model.ratio / 2.0) since = since - model.ratio;
+    return -since * 1.0e12 / model.freq_hz;
+  endfunction
+
   task automatic case_step();
     bit     settled;
     real    lock_us;
     int     bias;
     int     medium_code;
     real    fine;
+    int     held;
     real    error_lsb;
     real    step_ps;
     int     acquire;
+    int     kp_sel;
+    int     ki_sel;
     int     count;
     int     whole;
     real    lower;
     real    upper;
     real    preset_hz;
     real    target_hz;
+    real    next_ref;
 
     if (!$value$plusargs("bias=%d", bias)) bias = 0;
     if (!$value$plusargs("medium=%d", medium_code)) medium_code = 0;
     if (!$value$plusargs("fine=%f", fine)) fine = 32.0;
+    if (!$value$plusargs("held=%d", held)) held = int'($floor(fine + 0.5));
     if (!$value$plusargs("error_lsb=%f", error_lsb)) error_lsb = 0.0;
     if (!$value$plusargs("step_ps=%f", step_ps)) step_ps = 20.0;
     if (!$value$plusargs("acquire=%d", acquire)) acquire = 32;
+    if (!$value$plusargs("kp_sel=%d", kp_sel)) kp_sel = 1;
+    if (!$value$plusargs("ki_sel=%d", ki_sel)) ki_sel = 6;
     if (!$value$plusargs("cycles=%d", count)) count = 60;
 
     cold_start(ratio, start_phase, release_delay, limit, settled, lock_us);
@@ -298,35 +323,50 @@ module model_tb;
     $display("result locked_medium %0d", model.medium_code);
     $display("result locked_fine %0d", $countones(model.fine_en));
 
-    whole     = int'($floor(fine));
-    lower     = model.dco.frequency(bias, medium_code, whole, 16, vdd, temp);
-    upper     = model.dco.frequency(bias, medium_code, whole + 1, 16, vdd, temp);
-    preset_hz = lower + (upper - lower) * (fine - whole);
-    target_hz = ratio * 1.0e9 / REF_PERIOD;
-
+    // preset codes as the warm start loads them
+    whole = int'($floor(fine));
     write_reg(OVR_BAND, 16'((medium_code << 4) | bias));
     write_reg(OVR_FINE, 16'(whole));
     write_reg(OVR_FRAC, 16'(int'($floor((fine - whole) * 4096.0))));
     write_reg(OVR_TRIM, 16'd16);
-    write_reg(GAIN, 16'h0001 | (16'd6 << 3));
+    write_reg(GAIN, 16'(kp_sel | (ki_sel << 3)));
 
+    // held codes and DCO scale until the first loop edge
+    held_bias   = 4'(bias);
+    held_medium = 5'(medium_code);
+    held_cells  = (held >= 64) ? '1 : (64'(1) << held) - 64'(1);
     @(negedge model.ref_clk);
-    reg_write = 1'b1;
-    reg_addr  = WARM;
-    reg_wdata = 16'h8000 | 16'(acquire);
-    offset_ns = offset_ns - step_ps * 1.0e-3;
-    for (int n = 0; n < 8 && step_now != STEP_ACQ; n++) @(posedge model.ref_clk);
-    model.dco.set_speed(model.dco.speed_scale * target_hz * (1.0 + error_lsb * (lower - upper) / target_hz)
-                        / preset_hz);
-    @(negedge model.ref_clk);
-    reg_write = 1'b0;
-    reg_addr  = STATUS;
+    force model.bias        = held_bias;
+    force model.medium_code = held_medium;
+    force model.trim        = 5'd16;
+    force model.fine_en     = held_cells;
+    #0.001;
+    lower     = model.dco.frequency(bias, medium_code, whole, 16, vdd, temp);
+    upper     = model.dco.frequency(bias, medium_code, whole + 1, 16, vdd, temp);
+    preset_hz = lower + (upper - lower) * (fine - whole);
+    target_hz = ratio * 1.0e9 / REF_PERIOD;
+    model.dco.set_speed(model.dco.speed_scale * target_hz
+                        * (1.0 + error_lsb * (lower - upper) / target_hz) / preset_hz);
 
-    for (int k = 0; k < count; k++) begin
+    // warm start: request, acquire step, then the first loop edge
+    write_reg(WARM, 16'h8000 | 16'(acquire));
+    @(posedge model.ref_clk);
+    #0.5;
+    next_ref  = REF_START + (ref_edges + 1) * REF_PERIOD + offset_ns;
+    offset_ns = offset_ns + (lag_at(next_ref) - step_ps) * 1.0e-3;
+    @(posedge model.ref_clk);
+    $display("result lag_0 %0.4f", lag_at($realtime));
+    #0.001;
+    release model.bias;
+    release model.medium_code;
+    release model.trim;
+    release model.fine_en;
+
+    for (int k = 1; k < count; k++) begin
       @(posedge model.ref_clk);
-      #0.5;
-      $display("result lag_%0d %0.4f", k, -model.pd.phase_error_ps);
+      $display("result lag_%0d %0.4f", k, lag_at($realtime));
     end
+    $display("result step_fine %0d", $countones(model.fine_en));
   endtask
 
   initial begin
