@@ -481,7 +481,7 @@ def fit_model(rundir, name, vdd, temp, jobs, log):
                               lambda text: log(f"model blocks: {text}"))
 
 
-def model_step(fitted, name, ratio, found, level, errors, run_name, log):
+def model_step(fitted, rundir, name, ratio, found, level, errors, run_name, log):
     """Correction times of the model's step and of the transistor run, in reference cycles."""
     preset = found["fine"] + level["error"]
     held = min(64, max(0, round(found["fine"])))
@@ -502,10 +502,13 @@ def model_step(fitted, name, ratio, found, level, errors, run_name, log):
         raise RuntimeError("the model did not lock before its step")
     lags = [result.get(f"lag_{k}") for k in range(MODEL_CYCLES)]
     if any(value is None for value in lags):
-        raise RuntimeError(f"the model's step gave {lags.count(None)} of {MODEL_CYCLES} "
-                           "lags too few")
+        raise RuntimeError(f"the model's step left out {lags.count(None)} of its "
+                           f"{MODEL_CYCLES} lags")
     log("model step: errors " + " ".join(f"{value:.1f}" for value in lags) + " ps "
         f"(model fitted to the block runs at {name})")
+    np.savetxt(rundir / "model_errors.txt",
+               np.column_stack([np.arange(MODEL_CYCLES) * REF_PERIOD, np.array(lags) * 1e-12]),
+               header="t_s error_s (model step, from its first loop edge)")
 
     times = transfer.correction_times(lags, errors * 1e12)
     for label, cycles, source in (("model", times[0], "model step"),
@@ -606,8 +609,8 @@ def run(args):
     else:
         figures, errors = whole
     run_name = {"whole": "whole-loop run", "substitute": "ten-cycle transistor run"}[mode]
-    model_time, transistor_time = model_step(fitted, name, ratio, found, level, errors,
-                                             run_name, log)
+    model_time, transistor_time = model_step(fitted, rundir, name, ratio, found, level,
+                                             errors, run_name, log)
     figures["settle_mismatch_pct"] = transfer.mismatch_pct(model_time, transistor_time)
     figures["preset_error_lsb"] = abs(level["error"])
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -624,6 +627,7 @@ def run(args):
             runs = [(rundir / "settle_errors.txt",
                      "settling run, oscillator and dividers modelled"),
                     (rundir / "transistor_errors.txt", "ten-cycle run on transistors, schematic")]
+        runs.append((rundir / "model_errors.txt", "model step, same start"))
         loop_deck.plot(runs, args.plot, name, ratio, HOLD_CYCLES)
     log(f"wall time {(time.time() - wall) / 60:.1f} min")
     log(f"{'figure':<19} {'value':>10}  run")

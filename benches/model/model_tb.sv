@@ -366,7 +366,6 @@ module model_tb;
       @(posedge model.ref_clk);
       $display("result lag_%0d %0.4f", k, lag_at($realtime));
     end
-    $display("result step_fine %0d", $countones(model.fine_en));
   endtask
 
   initial begin
