@@ -35,9 +35,10 @@ from measure import edges, loop, power, segments, transfer, waves  # noqa: E402
 # ------------------------------------------------------------------------------
 # Bench settings
 # ------------------------------------------------------------------------------
-# The whole level on transistors costs 11 to 14 CPU-seconds a nanosecond at a
-# 2 ps maximum step, so 30 reference cycles of the closed loop fit in about
-# 25 CPU-minutes. A repeat at 1 ps would cost twice that, so where the 2 ps
+# The whole level on transistors costs 11 to 15 CPU-seconds a nanosecond at a
+# 2 ps maximum step (14.6 at tt with the fine lines driven through the latch
+# resistance), so 30 reference cycles of the closed loop fit in 22 to 30
+# CPU-minutes. A repeat at 1 ps would cost twice that, so where the 2 ps
 # run stalls the two substitute runs serve instead: the settling run with the
 # oscillator and the dividers as models fitted to transistor trials, and ten
 # reference cycles of the whole level on transistors started in lock.
@@ -53,7 +54,7 @@ SETTLED_WITHIN    = 5e-12       # error bound of the logged settling time
 # for the length written to the register, which takes no fewer than 8 cycles.
 # Tracking then runs at Kp one cell and Ki 2^-3, because Ki 2^-6 needs 64
 # decisions to move the integrator one cell. With these the whole loop came
-# within 5 ps of zero by cycle 9 at tt and ss.
+# within 5 ps of zero by cycle 10 at tt.
 ACQUIRE           = 8
 TRACK_GAIN        = (3, 3)      # kp_sel and ki_shift of the gain register
 MODEL_CYCLES      = 30          # reference cycles of the model's step

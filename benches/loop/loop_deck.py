@@ -478,8 +478,9 @@ def _fine_bridges(vdd, reset_code, complementary, kick, analog):
                      f"out_undef={vdd * level:g} t_rise=10p t_fall=10p\n" for level in (0, 1))
 
     # The varactor cells see the decoder latch's output resistance. Driven
-    # from the bridges alone, the fine step read 0.0407 % at tt against 0.029 %
-    # through 5 kohm, and the loop corrected a phase step 30 % faster.
+    # from the bridges alone, the fine step read 0.0407 % at tt against
+    # 0.0289 % through 5 kohm, and the whole loop corrected its 20 ps step in
+    # 4.0 reference cycles against 5.0.
     drives = ""
     if analog:
         drives = ("* fine controls through the decoder latch's output resistance\n"
