@@ -354,6 +354,12 @@ module model_tb;
     #0.5;
     next_ref  = REF_START + (ref_edges + 1) * REF_PERIOD + offset_ns;
     offset_ns = offset_ns + (lag_at(next_ref) - step_ps) * 1.0e-3;
+
+    // The co-simulated logic meets its first loop edge with the modulator's
+    // residue at zero, since its level carries no fraction before the warm
+    // start loads the preset. The residue left by the model's own lock is
+    // cleared, so that both put out the same first fine code.
+    model.ctrl.modulator.residue = '0;
     @(posedge model.ref_clk);
     $display("result lag_0 %0.4f", lag_at($realtime));
     #0.001;
