@@ -713,31 +713,6 @@ def run_jobs(image, folder, corner, jobs, jobs_list):
                                  jobs_list)))
 
 
-def step_response(rundir, corner, ratio, codes, fine_code, error_lsb, step_ps=20.0,
-                  acquire=32, count=60, tag="step"):
-    """Lags (ps) a cycle after a warm start from given codes with the divider step_ps late.
-
-    The loop bench compares this with its transistor run, started from the
-    same codes, frequency error and phase error. The model must be compiled
-    in rundir/model first (compile_model).
-    """
-    folder = pathlib.Path(rundir).resolve() / "model"
-    image = folder / "model_tb.vvp"
-    if not image.exists():
-        raise BenchError(f"{image} is not built")
-    _, found = model_run(image, folder, tag, corner,
-                         ["+case=step", f"+ratio={ratio}", f"+bias={codes['bias']}",
-                          f"+medium={codes['medium']}", f"+fine={fine_code:.4f}",
-                          f"+error_lsb={error_lsb:.4f}", f"+step_ps={step_ps:g}",
-                          f"+acquire={acquire}", f"+cycles={count}", f"+limit={COLD_LIMIT}"])
-    if found.get("settled") != 1.0:
-        raise BenchError(f"{tag}: the model did not lock before the step")
-    lags = [found.get(f"lag_{k}") for k in range(count)]
-    if any(value is None for value in lags):
-        raise BenchError(f"{tag}: {lags.count(None)} of {count} cycles missing")
-    return lags, transfer.zero_crossing(lags)
-
-
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
@@ -767,22 +742,38 @@ SOURCE = {
 }
 
 
+def fitted_model(rundir, corner, condition, jobs, log, on_chosen=None):
+    """Block runs, fit and compiled model in rundir, ready for its model runs.
+
+    spice_cpu is the CPU time of the processes reaped during the block runs,
+    which are the block runs' own unless the caller reaps others meanwhile.
+    on_chosen goes to block_runs.
+    """
+    rundir = pathlib.Path(rundir).resolve()
+    start = children_cpu()
+    runs = block_runs(rundir, condition, RATIO.get(corner, 14), jobs, log, on_chosen)
+    spice_cpu = children_cpu() - start
+    fit, checks = fit_runs(rundir, corner, condition, runs, log)
+    image = compile_model(rundir / "model")
+    return {"runs": runs, "fit": fit, "checks": checks, "image": image,
+            "spice_cpu": spice_cpu}
+
+
 def run(args, log=None):
     log = log or (lambda text: print(f"# {text}", flush=True))
     rundir, corner, condition = setup(args.corner, args.dir or ROOT / "build" / "model" / args.corner)
-    ratio = RATIO.get(corner, 14)
     log(f"corner {corner}, vdd {condition['vdd']} V, {condition['temp']:g} C")
 
     # the jitter budget runs beside the block runs once they have chosen its codes
     start = children_cpu()
     budgets = []
     with concurrent.futures.ThreadPoolExecutor(1) as beside:
-        runs = block_runs(rundir, condition, ratio, args.jobs, log,
-                          lambda chosen: budgets.append(beside.submit(
-                              jitter_run, rundir, condition, chosen, args.jobs, log)))
-        fit, checks = fit_runs(rundir, corner, condition, runs, log)
+        fitted = fitted_model(rundir, corner, condition, args.jobs, log,
+                              lambda chosen: budgets.append(beside.submit(
+                                  jitter_run, rundir, condition, chosen, args.jobs, log)))
         budget = budgets[0].result()
     spice_cpu = children_cpu() - start
+    runs, checks = fitted["runs"], fitted["checks"]
 
     start = children_cpu()
     figures = model_runs(rundir, corner, args.jobs, log, budget)
