@@ -97,13 +97,13 @@ Each repeat is printed in the bench's log.
 -----------------------
 
 Every sign-off bench prints its CPU time as ``cpu_minutes``, summed over its
-ngspice processes. The following table gives the CPU-minutes of each bench in
-a CI run of ``.ci/run`` on a clean clone of commit eb43d01 (eight cores,
-schematic). signoff runs up to eight bench runs side by side and the tuning,
-model and loop benches run two or three ngspice processes each, so the machine
-was oversubscribed for the first 40 minutes and these figures read up to 1.5
-times the standalone ones (tuning at tt took 26.0 CPU-minutes standalone and
-31.8 in CI).
+ngspice processes (the loop bench's also over its Icarus runs). The following
+table gives the CPU-minutes of each bench in a CI run of ``.ci/run`` on a
+clean clone of commit 9c2b425 (eight cores, schematic). signoff runs up to
+eight bench runs side by side and most benches run two or three processes
+each, so the machine was oversubscribed for most of the run and these figures
+read up to 1.5 times the standalone ones (tuning at tt took 26.0 CPU-minutes
+standalone and 38.9 in CI).
 
 .. list-table::
    :header-rows: 1
@@ -116,50 +116,61 @@ times the standalone ones (tuning at tt took 26.0 CPU-minutes standalone and
      - ff_hot
      - sum
    * - tuning (3 processes)
-     - 31.8
-     - 32.9
-     - 34.9
-     - 31.9
-     - 22.5
-     - 154.0
-   * - fine
-     - 7.2
-     - 6.8
-     - 6.2
-     - 10.8
-     - 6.2
-     - 37.1
-   * - model (2 processes, and 0.5 to 0.6 of Icarus)
-     - 8.0
-     - 6.7
-     - 7.3
-     - 9.9
-     - 6.9
      - 38.9
-   * - loop (whole loop, ff substitute)
-     - 28.4
-     - 27.7
-     - 29.2
-     - 39.2
-     - 27.3
-     - 151.8
+     - 39.6
+     - 53.5
+     - 38.3
+     - 26.3
+     - 196.6
+   * - fine
+     - 7.9
+     - 7.4
+     - 8.9
+     - 12.9
+     - 8.3
+     - 45.4
+   * - model (2 processes and the jitter budget beside them)
+     - 17.5
+     - 15.2
+     - 15.9
+     - 19.5
+     - 14.0
+     - 82.1
+   * - model, Icarus
+     - 1.2
+     - 1.3
+     - 1.6
+     - 1.7
+     - 1.2
+     - 7.0
+   * - loop (whole loop, repeated model block runs, Icarus)
+     - 40.4
+     - 36.9
+     - 40.1
+     - 43.0
+     - 37.9
+     - 198.3
    * - logic (no corner)
-     - 0.2
-     -
-     -
-     -
-     -
-     - 0.2
+     - 0.3
+     - 
+     - 
+     - 
+     - 
+     - 0.3
 
-The benches' CPU sums to about 382 CPU-minutes, under the 600 allowed. The
-spec check took 62 minutes of wall time (3722 s), the two fault runs
-876 s, and ``.ci/run`` ended after 77 minutes with SIGNOFF OPEN,
-inside the 90 minutes allowed but above the 60 aimed at. The tuning bench is
-still over its plan of 25 CPU-minutes a corner (tuning-cpu in
-signoff/pending). The loop bench at ff ran the whole-loop run until it
-stalled six cycles in and then the substitute, so it cost 39.2 CPU-minutes.
-The duty and quadrature benches (section 6) and the detector and jitter
-scripts run outside CI.
+The benches' CPU sums to about 530 CPU-minutes and the fault runs add 31.5
+(the fine bench five times and the logic bench). In this run, and in scratch
+runs of signoff with stand-in commands, the benches started in the order of
+the specification's rows (tuning, fine, model, loop), whatever their order or
+time limits in the configuration, so the loop bench, the longest, started
+last: its runs began 35 to 44 minutes in and took 34 to 38 minutes. The spec
+check took 73.5 minutes (4410 s), the fault runs 1097 s, and ``.ci/run`` ended
+after 92.8 minutes, above the 90 allowed and the 60 aimed at (ci-time in
+signoff/pending). It ended with SIGNOFF FAIL for one reason: the pending row
+of model_agreement, which that run met at every corner, was still listed. The
+tuning bench is over its plan of 25 CPU-minutes a corner, and under this load
+more so (tuning-cpu). The duty and quadrature benches (section 6) and the
+detector and jitter scripts run outside CI.
 
 The CI run of 381c6e4, before the model bench and the whole-loop run, took
 76 minutes with 366 CPU-minutes of benches, and gave the same tuning and fine
@@ -531,9 +542,10 @@ parameter sets it reports no failure and no unknown output after reset. With
 the first-cut sets two cases failed, one_step_residual (the fine half range was
 about the band residual) and supply_step (3.65 per volt of DC supply
 sensitivity), which is what the second revision of the oscillator set out to
-mend. Cold starts lock with the trim settled in 7.25 us at x12, 6.44 us at x14
-and 7.28 us at x16 in the model at tt, and the first div edge lands 0.27,
--0.04 and -0.27 ns from a reference edge. The fault band_search_margin, which
+mend. With the reset gains of Kp 1/2 LSB and Ki 2^-6, cold starts lock with
+the trim settled in 6.75 us at x12 and x14 and 6.46 us at x16 in the model at
+tt (CI run of 9c2b425, no noise), and the first div edge lands 0.24, -0.08
+and -0.31 ns from a reference edge. The fault band_search_margin, which
 drops the two-count margin of the bias search, fails the cases
 count_rounding_tt, count_rounding_ss, count_margin_tt and top_of_bias_step.
 
@@ -568,8 +580,9 @@ bandwidth: the reference phase is modulated at nine tones from 0.25 to
 and an amplitude growing as 1/f below, and the -3 dB point is interpolated
 in log frequency. The budget's sources are also shaped by the measured
 response (|H| for the reference, |1 - H| for the DCO) as a cross-check and
-to name the largest source. The following table gives its runs in the CI run of commit
-eb43d01 (block runs schematic, figures model).
+to name the largest source. The following table gives its runs in the CI run
+of commit 9c2b425 (block runs and noise schematic, figures model, every
+jitter figure an estimate).
 
 .. list-table::
    :header-rows: 1
@@ -581,35 +594,65 @@ eb43d01 (block runs schematic, figures model).
      - ff
      - ff_hot
    * - lock_time_us (limit 10)
-     - 7.41
-     - 7.67
-     - 7.43
-     - 7.27
-     - 7.57
+     - 7.72
+     - 7.44
+     - 7.74
+     - 7.53
+     - 7.48
    * - supply_jitter_pp_ps (limit 12)
-     - 3.07
-     - 4.01
-     - 3.80
-     - 2.77
-     - 2.72
+     - 3.84
+     - 4.85
+     - 4.37
+     - 4.13
+     - 3.39
+   * - rj_rms_ps (limit 5, estimate)
+     - 2.74
+     - 2.31
+     - 2.33
+     - 2.70
+     - 2.79
    * - bandwidth_mhz, largest ratio (limit 25, tt 2.5 to 10)
-     - 32.4
-     - 30.3
-     - 26.0
-     - 29.5
-     - 25.6
+     - 7.19
+     - 14.4
+     - 9.83
+     - 6.81
+     - 7.25
    * - bandwidth, smallest ratio, MHz
-     - 28.9
-     - 24.0
-     - 24.9
-     - 23.8
-     - 24.0
-   * - detector noise, ps rms
-     - 0.54
+     - 6.27
+     - 10.4
+     - 9.23
+     - 6.41
+     - 6.58
+   * - detector phase error with noise, ps rms
+     - 2.79
+     - 2.36
+     - 2.39
+     - 2.76
+     - 2.84
+   * - budget through the measured response, ps (estimate)
+     - 2.43
+     - 2.03
+     - 2.01
+     - 2.37
+     - 2.46
+   * - of which bias_ref, ps
+     - 2.17
+     - 1.81
+     - 1.83
+     - 2.12
+     - 2.19
+   * - of which bias array, ps
+     - 0.87
+     - 0.68
+     - 0.69
+     - 0.77
+     - 0.78
+   * - of which cross-coupled pairs, ps
      - 0.56
-     - 0.59
-     - 0.47
-     - 0.58
+     - 0.51
+     - 0.38
+     - 0.65
+     - 0.69
    * - detector offset, ps (flip midpoint)
      - 0.36
      - 1.10
@@ -622,21 +665,29 @@ eb43d01 (block runs schematic, figures model).
      - 7.45
      - 0.73
      - 0.67
-   * - CPU-minutes (ngspice)
-     - 8.0
-     - 6.7
-     - 7.3
-     - 9.9
-     - 6.9
+   * - CPU-minutes (ngspice, with the jitter budget)
+     - 17.5
+     - 15.2
+     - 15.9
+     - 19.5
+     - 14.0
+   * - CPU-minutes (Icarus)
+     - 1.25
+     - 1.33
+     - 1.55
+     - 1.71
+     - 1.19
 
-The bandwidth misses both rows. With the tracking gains of the register's
-reset value (Kp 1/4 LSB) and only the loop's own dither at the detector
-(0.5 ps rms), the bang-bang gain is high, and the bandwidth scales as the
-inverse of that noise. The random jitter of section 4.2 is not yet added to
-the detector's input, and smaller gains have not been tried, so the rows stay
-in signoff/pending. At ss_cold the power law leaves 3.9 % error at the locked
-bias code 14 and 7.5 % at the slow ends of codes 0 to 2, where the medium
-share changes with the bias code.
+Every model row is met at five corners. The reset gains (Kp 1/2 LSB,
+Ki 2^-6) were chosen with the DCO's noise in the model (section 7): at
+Kp 1/4 LSB the loop could not follow the DCO's wander from 0.1 to 1 MHz
+(4.7 ps rms at the detector, a 3 MHz bandwidth and 20 us cold starts at tt),
+and at 1 LSB the bandwidth was 38 MHz. The largest random-jitter source is
+still bias_ref's filter, now 4 Mohm with 8 pF (section 4.2). The time-domain
+figure includes the loop's own bang-bang and modulator dither, which the
+spectral cross-check leaves out. At ss_cold the power law leaves 3.9 % error
+at the locked bias code 14 and 7.5 % at the slow ends of codes 0 to 2, where
+the medium share changes with the bias code.
 
 4.2 Random jitter estimate
 --------------------------
@@ -779,6 +830,18 @@ corner's header and netlist from sign-off.
    transistors and RTL, and gives ``hold_error_ps``. Its transistor run is ten
    cycles of the whole level from the same start and gives the other figures.
    Each figure names its run in the bench's output.
+5. Beside the whole-loop run the bench repeats the model bench's block runs
+   and fit in its own folder (benches share no results), and then runs the
+   model's warm-start step from the transistor run's start: the same band
+   codes, the held fine code until the first loop edge, the fine preset and
+   its residual frequency error (zero in the trials' step, since the level
+   run corrects the preset), the same acquire count and tracking gains, and
+   the transistor run's first phase error. Both correction times are taken
+   at the interpolated zero crossing of the phase error, and
+   ``settle_mismatch_pct`` is their difference over the transistor time.
+
+Every fine control line of the loop decks is driven through 5 kohm, the
+decoder latch's output resistance that the fine and model benches also use.
 
 The reference of every loop deck is a smooth source through 50 ohm, 0.4 V
 peak to peak with 32 ps edges, in place of a PULSE source. The whole level
@@ -792,11 +855,11 @@ source (3.50023 GHz).
 -----------
 
 The following table gives the loop bench's results in the CI run of commit
-eb43d01 (section 1.3, schematic). At tt, ss, ss_cold and ff_hot every lock
-figure comes from the whole-loop run, 30 cycles of the whole level on
-transistors at a 2 ps step. At ff the whole-loop run stalled at a 2 ps step
-at 33.4 ns, six cycles in, so the two-run substitute gave the figures there.
-The first error was 20.2 to 24.7 ps against the 20 ps placed.
+9c2b425 (section 1.3, schematic, the model step model). At every corner the
+lock figures come from the whole-loop run, 30 cycles of the whole level on
+transistors at a 2 ps step; at ff, where the run of eb43d01 had stalled six
+cycles in, it ran through with the fine lines driven through 5 kohm. The
+first error was 20.2 to 24.8 ps against the 20 ps placed.
 
 .. list-table::
    :header-rows: 1
@@ -811,26 +874,26 @@ The first error was 20.2 to 24.7 ps against the 20 ps placed.
      - whole loop
      - whole loop
      - whole loop
-     - substitute
+     - whole loop
      - whole loop
    * - locked fine code held (level run)
      - 36
-     - 36
      - 39
-     - 30
-     - 31
+     - 40
+     - 34
+     - 27
    * - preset_error_lsb (level run, limit 2)
-     - 0.032
-     - 0.056
-     - 0.074
-     - 0.027
-     - 0.001
+     - 0.003
+     - 0.050
+     - 0.041
+     - 0.049
+     - 0.126
    * - hold_error_ps (limit 20)
-     - 4.63
-     - 3.81
-     - 5.90
-     - 4.36
-     - 3.38
+     - 4.23
+     - 4.51
+     - 5.91
+     - 3.46
+     - 3.58
    * - count_errors, sign_errors
      - 0, 0
      - 0, 0
@@ -838,29 +901,47 @@ The first error was 20.2 to 24.7 ps against the 20 ps placed.
      - 0, 0
      - 0, 0
    * - early and late decisions
-     - 16, 14
+     - 14, 16
      - 16, 14
      - 15, 15
-     - 5, 5
-     - 16, 14
+     - 14, 16
+     - 15, 15
    * - power_mw, analog supply
      - 2.63
      - 3.44
      - 3.27
      - 2.20
      - 2.30
+   * - correction time, whole-loop run, cycles
+     - 4.903
+     - 5.081
+     - 5.207
+     - 4.764
+     - 4.867
+   * - correction time, model step, cycles
+     - 4.858
+     - 5.003
+     - 5.264
+     - 4.844
+     - 4.747
+   * - settle_mismatch_pct (limit 20)
+     - 0.92
+     - 1.54
+     - 1.09
+     - 1.68
+     - 2.45
    * - CPU of the whole-loop run, min
-     - 22.3
+     - 24.4
+     - 22.2
+     - 24.2
+     - 23.1
      - 21.9
-     - 22.3
-     - stalled
-     - 20.8
    * - CPU of the bench, min
-     - 28.4
-     - 27.7
-     - 29.2
-     - 39.2
-     - 27.3
+     - 40.4
+     - 36.9
+     - 40.1
+     - 43.0
+     - 37.9
 
 The whole-loop runs gave these phase errors (ps) and decisions (1 is early).
 The hold window is the last 20 of the 30 cycles.
@@ -872,32 +953,35 @@ The hold window is the last 20 of the 30 cycles.
      - errors
      - decisions
    * - tt
-     - 21.5 21.1 14.6 6.1 -0.1 -8.7 -3.1 3.8 10.1 0.4 -0.7 0.6 0.6 2.1 3.6
-       2.0 0.4 -1.4 -0.1 -0.2 3.3 4.6 2.9 1.2 -2.2 -3.8 -2.7 -1.1 0.4 2.0
-     - 000011100111100011110000111110
+     - 21.5 21.2 15.1 11.1 5.1 -0.6 -6.1 -1.8 1.8 6.9 4.2 3.1 0.9 -1.3 -3.4
+       -3.4 -3.1 -2.9 -1.9 -1.6 -0.4 0.9 2.3 0.3 -0.7 0.3 1.7 3.0 2.3 1.3
+     - 000001110000011111111001110000
    * - ss
-     - 24.2 22.8 14.7 7.0 -0.8 -10.4 -3.6 2.9 9.2 1.1 -0.8 -3.2 -3.8 -2.8
-       -1.6 1.1 2.7 0.5 -1.9 -0.9 1.9 3.2 0.9 0.3 1.4 2.6 2.1 -0.2 -2.6 -1.5
-     - 000011100011111001110011000111
+     - 24.2 23.0 17.6 12.2 7.1 0.5 -5.9 -1.3 2.1 6.7 4.5 3.0 0.3 -1.4 -1.7
+       -0.7 0.5 1.4 2.3 0.6 -2.0 -1.1 -0.2 2.1 2.9 1.1 -0.5 -2.0 -0.9 0.0
+     - 000001110000111110011110001111
    * - ss_cold
-     - 24.7 22.7 16.2 8.4 0.3 -9.4 -3.2 4.4 10.1 1.8 -1.2 -4.0 -3.4 -0.8
-       -0.3 0.3 3.1 5.6 2.4 1.3 -1.4 -0.7 1.9 4.4 1.2 0.1 0.9 3.5 5.9 4.5
-     - 000011100011111100011100111000
+     - 24.8 22.9 18.0 12.5 7.9 1.2 -4.4 -0.4 3.4 7.2 5.9 3.7 1.6 -0.5 0.1
+       0.4 0.9 1.3 2.9 4.5 1.8 -0.3 -1.1 -0.5 1.1 1.2 3.0 4.5 3.1 1.0
+     - 000001110000111111000111110001
+   * - ff
+     - 20.3 19.4 14.2 8.7 4.0 -1.2 -7.4 -2.0 1.6 5.1 3.5 1.7 -0.1 -1.9 -1.5
+       -1.1 -0.6 -0.1 1.4 2.0 1.3 -0.8 -2.5 -1.8 -0.6 -0.1 1.5 3.0 1.1 0.6
+     - 000001110000111111000111110000
    * - ff_hot
-     - 20.2 19.4 11.9 6.0 -0.0 -7.2 -13.4 -8.1 -3.3 1.9 2.8 -0.4 -2.3 -0.1
-       0.7 1.7 -1.5 -3.4 -1.1 -0.3 2.1 2.9 -0.3 -0.3 1.4 2.3 1.1 -1.4 -3.3 -1.3
-     - 000001111001110011110011000111
+     - 20.2 19.7 14.4 9.8 3.7 -0.6 -6.8 -2.2 2.6 6.7 3.6 2.3 -0.3 -1.7 -2.0
+       -1.4 -1.1 -0.4 0.5 1.5 0.4 -1.0 -2.3 -1.7 -0.8 0.1 1.1 0.1 -1.4 -2.7
+     - 000001110000111111000111100011
 
 No decision opposed an error above 2 ps, so lock_sign is met at every
-corner. At ss_cold the errors drift late over the last ten cycles, and three
-decisions within 1.3 ps of zero were early, as the detector's zero there
-lies 0.45 to 0.98 ps late (section 5.3); the hold error stays at 5.9 ps
-against the limit of 20. At ff the substitute's ten-cycle transistor run
-stalled at 2 ps and repeated at 1 ps, and its settling run used the acquire
-count and tracking gains of the whole-loop run.
+corner. The model's step, from the same start, crossed zero within 0.12
+cycles of the transistor run at every corner. Its first attempt, against a
+loop whose fine lines were driven straight from ideal sources, differed by
+23.5 % at tt (section 7).
 
-The acquire and tracking gains of these runs are not the register's reset
-values, which the model bench uses for the bandwidth (section 4.1). The lock
+The acquire and tracking gains of these runs (Kp 4 then Kp 1 LSB and
+Ki 2^-3) are not the register's reset values (Kp 1/2 LSB, Ki 2^-6), which
+the model bench uses for the bandwidth and jitter (section 4.1). The lock
 rows and the bandwidth rows are not yet met at one setting
 (loop-tracking-gains in signoff/pending).
 
@@ -989,11 +1073,15 @@ at +25 mV, and a buffer run twice on one seed gave identical waveforms.
 
 Mismatch in bias_ref moves the ring current, and at fixed codes one seed ran
 at 4.30 GHz against 3.49 GHz for another (tt). Each seed therefore runs a 3 ns
-frequency trial, and its bias code is moved towards 3.5 GHz. The buffered
-duty settles with a time constant near 2.7 ns from the operating point, so
-duty is measured over whole cycles from 9 to 11 ns, and the quadrature sweep
-starts after 8 ns. The following table gives the duty bench's standalone runs
-(ten seeds, trim 16, fine 32, near 3.5 GHz, schematic).
+frequency trial, and a seed more than 5 % from 3.5 GHz repeats it at its own
+bias code (five of ten at tt, seven at ff). Each clkbuf input settles with a
+time constant of 2.8 ns (tt, seed 1, 14 ns run), its xin rising 0.64 mV for
+each mV its mean resistor current falls. Both benches read that decay over
+the trial's last 1.5 ns, step xin to where it settles and restart from the
+trial's node voltages, and duty is measured 0.5 ns later, with 0.010 to
+0.029 % drift between its two windows. The following table gives the
+standalone runs of both benches (ten seeds, trim 16 for duty, fine 32, near
+3.5 GHz, schematic, ``duty.py`` and ``quadrature.py --workers 1``).
 
 .. list-table::
    :header-rows: 1
@@ -1005,39 +1093,72 @@ starts after 8 ns. The following table gives the duty bench's standalone runs
      - ff
      - ff_hot
    * - duty_min_pct (limit 47)
-     - 49.80
-     - 49.94
-     - 50.49
-     - 49.68
-     - 49.04
+     - 49.66
+     - 49.71
+     - 50.03
+     - 49.66
+     - 49.03
    * - duty_max_pct (limit 53)
-     - 51.53
-     - 51.64
-     - 52.09
-     - 51.45
-     - 50.79
-   * - CPU-minutes
-     - 6.3
-     - 6.6
-     - 13.2
-     - 14.0
+     - 51.46
+     - 51.60
+     - 51.90
+     - 51.44
+     - 50.78
+   * - duty bench CPU-minutes
+     - 5.3
+     - 5.4
      - 8.6
+     - 8.2
+     - 4.7
+   * - iq_error_deg after trim (limit 3)
+     - 2.51
+     - 3.41 (missed)
+     - 4.49 (missed)
+     - 2.49
+     - 2.26
+   * - I/Q error untrimmed, deg
+     - 2.08
+     - 2.09
+     - 2.04
+     - 2.10
+     - 1.96
+   * - chosen trim codes
+     - 11 to 16
+     - 11 to 16
+     - 7 to 16
+     - 10 to 18
+     - 12 to 17
+   * - comparator offset, largest, mV
+     - 16.0
+     - 16.0
+     - 16.0
+     - 16.0
+     - 17.5
+   * - quadrature bench CPU-minutes
+     - 20.3
+     - 18.9
+     - 20.8
+     - 29.3
+     - 19.8
 
 The quadrature bench sweeps trim codes 8 to 24 with chop low and high inside
-one transient, measures each seed's comparator offset on copies of its
+one transient, extends the sweep from its saved state only on the side the
+search reaches, measures each seed's comparator offset on copies of its
 detector, and replays the decisions through qec_trim in Icarus. It then
 simulates the chosen code and measures the I/Q error on rising and falling
-edges. At tt it gave 2.93 deg at worst (seed 1, falling edges) against the
-limit of 3, with 2.10 deg before trim, 0.34 deg a trim code and chosen codes
-of 9 to 17, in 28 CPU-minutes. The comparator decides within 44 ps of clk,
-well inside the 2 ns before qec_out is captured. Its offset reaches 32 mV,
-while the XOR averages respond over only part of the trim range in each chop
-state, so one pass can rail and the margin is small. It has not run at the
-other corners.
+edges. The comparator has 24-fin inputs and 4-fin latch devices, which halved
+its offset, and it decides within 44 ps of clk, well inside the 2 ns before
+qec_out is captured. At ss and ss_cold the trim makes the error worse than
+none: at ss_cold seed 1's chop-high XOR difference moves only 5 mV over codes
+0 to 12, so that pass rails, and at ss seed 2's XOR null lies about 4 codes
+(2 deg) from the phase null. The timing of the sweep also matters: started
+40 ps later at tt, seed 1 moved from 2.93 to 1.21 deg with the earlier
+6-fin comparator. Under ``signoff sim`` at tt the duty bench took 5.0 and the
+quadrature bench 14.8 CPU-minutes.
 
-Neither bench is yet in sign-off, because together they would add about 190
-CPU-minutes to a CI run that took 76 minutes of the 90 allowed before the
-model bench was added. Their rows stay in signoff/pending with these
+Neither bench is in sign-off yet. The loop bench now repeats the model's
+block runs, and the model bench runs the jitter budget, so CI is near its
+90 minutes without them. Their rows stay in signoff/pending with these
 figures.
 
 7 Design failures
@@ -1413,5 +1534,70 @@ group is from the first cut, the second from the second revision.
    * - loop bench
      - At ff the whole-loop run stalls at a 2 ps step at 33.4 ns, six cycles
        in, with the smooth reference; the cause is not found.
-     - Not mended: the two-run substitute gives the lock figures at ff
-       (section 5.2, loop-whole-transistor in signoff/pending).
+     - Not understood. With the fine lines driven through 5 kohm the ff run
+       ran through in the CI run of 9c2b425 (section 5.2); the substitute
+       still serves wherever a whole-loop run stalls.
+   * - loop bench
+     - The model's step against the whole-loop run differed by 23.5 % at tt:
+       the loop decks drove the fine controls straight from ideal bridges, so
+       the transistor fine step was 0.0407 % against the model's 0.029 %,
+       fitted through the latch's 5 kohm as the fine bench drives it.
+     - Every fine control of the loop decks is driven through 5 kohm. The
+       whole-loop run then costs about 31 % more CPU.
+   * - model bench
+     - The step case restarted the warm start every cycle for eight cycles,
+       because it waited on a status value it could not read while writing,
+       and the DCO ran at the new codes with the old scale.
+     - One register write, codes forced until the first loop edge, the scale
+       set at the same moment and the reference placed by the predicted lag.
+   * - model bench
+     - The step case carried the sigma-delta residue of its own lock into the
+       warm start, while the co-simulated logic starts with none, so the
+       first fine code differed by one cell (5.1 % at ff).
+     - The step case clears the residue at the warm start.
+   * - model bench
+     - A linear bandwidth loop, with the DCO's wander at the detector fed
+       back as detector noise, did not settle: the noise grew from 0.7 to
+       7.6 ps and the bandwidth fell from 23 to 2.7 MHz over five passes,
+       since the wander from the bias filter falls faster than 1/f^2.
+     - The DCO's noise enters the model as a seeded timing series, so the
+       bang-bang loop meets it as it is (section 4.1).
+   * - model bench
+     - With that series on the reference, the transfer read the DCO's time
+       error as the loop's output, which follows the series, and gave gains
+       of 1.3 at 0.25 MHz and 0.1 at 1 MHz.
+     - The transfer's output is the DCO's time error less the edge's series
+       value.
+   * - model bench
+     - A 1/f^2 extension of the DCO's phase noise below 100 kHz put 2 ns rms
+       of wander into the series, and no start locked within 20 us.
+     - The series holds nothing below 100 kHz (jitter-noise-below-band in
+       signoff/pending).
+   * - duty bench
+     - The 9 to 11 ns window sat about 0.3 % above the settled duty at
+       ss_cold (seed 1: 51.004 against 50.671 %), because the clock buffers'
+       input coupling had not settled.
+     - Each buffer's input is stepped to where its decay over the trial's
+       last 1.5 ns settles, and the run restarts from the trial's node
+       voltages (0.010 to 0.029 % drift between windows).
+   * - duty and quadrature benches
+     - Stepping seed 4 from bias 6 to 9 on a restarted run stopped the ring
+       for a cycle and left no clean decay to read.
+     - A seed off the table's bias code reruns its trial from the operating
+       point at its own code.
+   * - duty and quadrature benches
+     - At ss_cold seed 5's trial failed at its first time point under KLU
+       and Gear, and the shared step ladder moved every later trial to the
+       default solver (10.9 CPU-minutes).
+     - A stall at a run's start moves only that run.
+   * - qec_detect
+     - The comparator's 32 mV offset at tt put seed 1 below the chop-high XOR
+       difference for codes 0 to 16, so that pass ended at code 1.
+     - Input pair 24 fins and latch devices 4 fins, offset 16 to 17.5 mV.
+   * - quadrature bench
+     - At ss and ss_cold the trim made the I/Q error worse (3.41 and 4.49 deg
+       against 2.04 to 2.10 deg untrimmed): at ss_cold the chop-high XOR
+       difference moves only 5 mV over codes 0 to 12, and at ss the XOR
+       null sits about 4 codes from the phase null.
+     - Not mended (iq_error, qec-detector-range and qec-xor-null in
+       signoff/pending).

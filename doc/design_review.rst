@@ -324,9 +324,10 @@ finding was checked by recomputation against the measured costs.
      - serious
      - The model starts from the same codes, frequency error and phase error
        as the transistor run.
-     - The ``model`` bench has the warm-start step case from given codes,
-       frequency error and phase error; the loop bench does not compare it
-       with the transistor run yet (model_agreement pending).
+     - The ``loop`` bench's model_agreement row at five corners: it repeats
+       the model bench's block runs and fit, then runs the model's warm-start
+       step from the transistor run's codes, fine preset, residual frequency
+       error, gains and first phase error, and compares the zero crossings.
    * - 27
      - With a base of 4.5 units the first bias step is 17 to 23 %, larger than
        the medium range at ff.

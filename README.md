@@ -36,27 +36,33 @@ proportional gain of the loop filter be a fraction of one cell.
 ## 2 Results
 
 The following table gives the figures of a CI run of `.ci/run` on a clean
-clone of commit eb43d01, in which `signoff run signoff/rhoquad.toml` ran
+clone of commit 9c2b425, in which `signoff run signoff/rhoquad.toml` ran
 every bench at the five corners, each figure with the bench and run that made
 it. All are schematic simulations on transistors unless the table says model.
+Every jitter figure is an estimate. That run took 92.8 minutes, above the 90
+allowed, and ended with SIGNOFF FAIL for one reason: the pending row of
+model_agreement, which it met at every corner, was still listed. The row is
+removed in the commits after it, whose CI has not been run.
 
 | figure | tt | ss | ss_cold | ff | ff_hot | limit | bench, source |
 |---|---|---|---|---|---|---|---|
-| fmin_ghz | 1.990 | 1.540 | 1.507 | 2.655 | 2.709 | at most 3.0 | tuning |
-| fmax_ghz | 5.435 | 4.179 | 4.323 | 7.086 | 6.804 | at least 4.0 | tuning |
-| band_overlap_pct | 1.497 | 1.325 | 1.317 | 1.836 | 1.544 | at least 0 | tuning |
-| fine step_max_pct | 0.0297 | 0.0312 | 0.0292 | 0.0294 | 0.0317 | at most 0.05 | fine |
-| fine step_min_pct | 0.0269 | 0.0253 | 0.0259 | 0.0274 | 0.0272 | at least 0 | fine |
-| fine drift margin | 0.416 % | 0.419 % | 0.352 % | 0.476 % | 0.566 % | at least 0.3 % (plan) | fine |
-| preset_error_lsb | 0.032 | 0.056 | 0.074 | 0.027 | 0.001 | at most 2 | loop, level run |
-| hold_error_ps | 4.63 | 3.81 | 5.90 | 4.36 | 3.38 | at most 20 | loop, whole-loop run (ff: substitute's settling run, oscillator and dividers as models) |
-| count_errors | 0 | 0 | 0 | 0 | 0 | 0 | loop, whole-loop run (ff: substitute's ten-cycle run) |
-| sign_errors | 0 | 0 | 0 | 0 | 0 | 0 | loop, whole-loop run (ff: substitute's ten-cycle run) |
-| early and late decisions | 16, 14 | 16, 14 | 15, 15 | 5, 5 | 16, 14 | both signs | loop, whole-loop run (ff: substitute's ten-cycle run) |
-| power_mw, analog supply | 2.63 | 3.44 | 3.27 | 2.20 | 2.30 | at most 20 at tt | loop, whole-loop run, last 20 cycles (ff: substitute's ten-cycle run) |
-| lock_time_us | 7.41 | 7.67 | 7.43 | 7.27 | 7.57 | at most 10 | model bench, model fitted to schematic block runs |
-| supply_jitter_pp_ps | 3.07 | 4.01 | 3.80 | 2.77 | 2.72 | at most 12 | model bench, model fitted to schematic block runs |
-| bandwidth_mhz | 32.4 (missed) | 30.3 (missed) | 26.0 (missed) | 29.5 (missed) | 25.6 (missed) | at most 25, 2.5 to 10 at tt | model bench, model fitted to schematic block runs |
+| fmin_ghz | 1.990 | 1.540 | 1.506 | 2.655 | 2.709 | at most 3.0 | tuning |
+| fmax_ghz | 5.434 | 4.178 | 4.323 | 7.085 | 6.804 | at least 4.0 | tuning |
+| band_overlap_pct | 1.497 | 1.324 | 1.317 | 1.835 | 1.544 | at least 0 | tuning |
+| fine step_max_pct | 0.0296 | 0.0307 | 0.0292 | 0.0295 | 0.0312 | at most 0.05 | fine |
+| fine step_min_pct | 0.0265 | 0.0259 | 0.0258 | 0.0273 | 0.0267 | at least 0 | fine |
+| fine drift margin | 0.416 % | 0.418 % | 0.351 % | 0.475 % | 0.565 % | at least 0.3 % (plan) | fine |
+| preset_error_lsb | 0.003 | 0.050 | 0.041 | 0.049 | 0.126 | at most 2 | loop, level run |
+| hold_error_ps | 4.23 | 4.51 | 5.91 | 3.46 | 3.58 | at most 20 | loop, whole-loop run |
+| count_errors | 0 | 0 | 0 | 0 | 0 | 0 | loop, whole-loop run |
+| sign_errors | 0 | 0 | 0 | 0 | 0 | 0 | loop, whole-loop run |
+| early and late decisions | 14, 16 | 16, 14 | 15, 15 | 14, 16 | 15, 15 | both signs | loop, whole-loop run |
+| power_mw, analog supply | 2.63 | 3.44 | 3.27 | 2.20 | 2.30 | at most 20 at tt | loop, whole-loop run, last 20 cycles |
+| settle_mismatch_pct | 0.92 | 1.54 | 1.09 | 1.68 | 2.45 | at most 20 | loop, model's step against the whole-loop run (model and schematic) |
+| lock_time_us | 7.72 | 7.44 | 7.74 | 7.53 | 7.48 | at most 10 | model bench, twelve cold starts with the DCO's noise (model) |
+| supply_jitter_pp_ps | 3.84 | 4.85 | 4.37 | 4.13 | 3.39 | at most 12 | model bench, 2 mV at 100 MHz (model) |
+| rj_rms_ps | 2.74 | 2.31 | 2.33 | 2.70 | 2.79 | at most 5 (stretch 3.5) | model bench, locked with the jitter budget's DCO and reference noise (model) |
+| bandwidth_mhz | 7.19 | 14.4 | 9.83 | 6.81 | 7.25 | at most 25, 2.5 to 10 at tt | model bench, jitter transfer with the noise (model) |
 
 The detector's data inputs carry a gate load that puts its decision's flip
 within 1 ps of zero phase error in the loop's context at every corner
@@ -64,22 +70,22 @@ within 1 ps of zero phase error in the loop's context at every corner
 
 The logic bench (model, no corner) ran 39 cases and the reset test with
 no failure and no unknown output after reset. Cold starts locked with the trim
-settled in 6.4 to 7.6 us in the model at tt.
+settled in 6.46 to 6.75 us in the model at tt (committed tt parameters, no noise).
 
 The lock rows come from 30 reference cycles of the whole rhoquad level on
-transistors, with rhoquad_ctrl co-simulated from the RTL in warm start and
-started 20 ps off. At ff that run stalls at a 2 ps step, so the
-specification's two-run substitute gives the figures there: a settling run
-with the oscillator and the dividers as behavioural models fitted to
-transistor trials, and ten cycles of the whole level on transistors. The
-bandwidth misses its rows at the register's reset gains, while the whole-loop
-runs track with larger gains; both are listed in `signoff/pending`.
+transistors at every corner, with rhoquad_ctrl co-simulated from the RTL in
+warm start and started 20 ps off, and the model's step from the same start
+agrees with them within 2.5 % on the time to correct it. Those runs track
+with Kp 1 LSB and Ki 2^-3 to settle within 30 cycles, while the register
+resets to Kp 1/2 LSB and Ki 2^-6, the gains of the model's bandwidth and
+jitter (loop-tracking-gains in `signoff/pending`). Random jitter is dominated
+by the thermal noise of bias_ref's filter resistors, filtered by 8 pF
+(`doc/plots/phase_noise_tt.png`).
 
-The duty bench (not yet in CI) gave 49.04 to 52.09 % over ten mismatch seeds
-at five corners, and the quadrature bench 2.93 deg after trim at tt, in
-standalone runs. The random-jitter estimate of `make jitter` is 19.9 to
-39.5 ps rms with a first-order stand-in for the loop, set by the thermal noise
-of bias_ref's filter resistors (`doc/plots/phase_noise_tt.png`).
+The duty bench (not yet in CI) gave 49.03 to 51.90 % over ten mismatch seeds
+at five corners, and the quadrature bench 2.26 to 2.51 deg after trim at tt,
+ff and ff_hot but 3.41 deg at ss and 4.49 deg at ss_cold, in standalone runs
+(schematic); iq_error is listed with those figures in `signoff/pending`.
 
 The tuning curves at the slowest and fastest corners are
 `doc/plots/tuning_ss_cold.png` and `doc/plots/tuning_ff_hot.png`, the fine
@@ -126,6 +132,11 @@ that failed is on the pending list. It also needs ngspice 45 with XSPICE and
 OSDI, Icarus Verilog, Verilator, Yosys with read_slang, the ASAP7 kit under
 `$PDK_ROOT`, and Python 3.11 with numpy, pytest and matplotlib, which
 `.ci/run` installs.
+
+`signoff run signoff/rhoquad.toml --release` adds the fault
+bias_ref_filter_open, which leaves bias_ref's filter capacitors out and must
+fail random_jitter; it reruns the model bench at five corners (about 90
+CPU-minutes), so CI leaves it out, and it has not been run under signoff yet.
 
 ## 5 Layout of the tree
 
