@@ -83,9 +83,9 @@ where that part is not built yet.
        from the locked codes, replayed trim decisions, the two-run substitute
        where a corner needs over 30 minutes.
      - ``make cost``, and the cost and run times in the design notes. The
-       whole loop on transistors runs 30 cycles in 21 to 22 CPU-minutes a
-       corner in the ``loop`` bench, and the two-run substitute serves where
-       it stalls at a 2 ps step (ff).
+       whole loop on transistors runs 30 cycles in 22 to 24 CPU-minutes a
+       corner in the ``loop`` bench (CI run of 9c2b425, all five corners),
+       and the two-run substitute serves wherever it stalls at a 2 ps step.
    * - 8
      - A ring drifts -0.045 % per degree, so the fine range holds only about
        14 degrees of temperature after lock.

@@ -26,7 +26,6 @@ sys.path.insert(0, str(HERE.parent.parent))
 sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent / "model"))
-import corners  # noqa: E402
 import loop_deck  # noqa: E402
 import model  # noqa: E402
 import sim  # noqa: E402
@@ -474,10 +473,7 @@ def fit_model(rundir, name, vdd, temp, jobs, log):
     folder.mkdir(parents=True, exist_ok=True)
     for item in (".spiceinit", "header.spice", "cells.spice"):
         shutil.copy(rundir / item, folder / item)
-    params = corners.corner(name)["params"]
-    condition = {"vdd": vdd, "temp": temp,
-                 "rfac": float(os.environ.get("SIGNOFF_RFAC", params["rfac"])),
-                 "cfac": float(os.environ.get("SIGNOFF_CFAC", params["cfac"]))}
+    condition = model.corner_condition(name, vdd, temp)
     return model.fitted_model(folder, name, condition, jobs,
                               lambda text: log(f"model blocks: {text}"))
 

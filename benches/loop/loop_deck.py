@@ -3,11 +3,14 @@
 # ==============================================================================
 import pathlib
 import subprocess
+import sys
 
 import numpy as np
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
+sys.path.insert(0, str(HERE.parent / "fine"))
+import fine  # noqa: E402
 REF_PERIOD   = 4e-9
 REF_EDGE     = 40e-12
 RESTART_TIME = 3e-9             # divider restart released, ring running
@@ -17,7 +20,7 @@ MAX_STEP     = 2e-12            # shared by every run whose frequency is compare
 STOP_MARGIN  = 20e-12           # so that a window may end at the stop time
 SELECT       = {12: (0, 0), 14: (1, 0), 16: (0, 1)}
 MODE         = {12: 0, 14: 1, 16: 2}
-FINE_DRIVE   = "5k"             # two-fin latch output of the fine decoder, as in the fine bench
+FINE_DRIVE   = fine.DRIVE       # two-fin latch output of the fine decoder
 
 
 # ------------------------------------------------------------------------------

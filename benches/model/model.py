@@ -105,11 +105,15 @@ def setup(corner, folder):
     """Run folder, corner name, supply, temperature and passive spread."""
     rundir, name, vdd, temp, header, cells = sim.bench_inputs(corner, folder)
     sim.prepare(rundir, header, cells)
+    return pathlib.Path(rundir).resolve(), name, corner_condition(name, vdd, temp)
+
+
+def corner_condition(name, vdd, temp):
+    """Supply, temperature and passive spread of a corner, signoff's where it sets them."""
     params = corners.corner(name)["params"]
-    condition = {"vdd": vdd, "temp": temp,
-                 "rfac": float(os.environ.get("SIGNOFF_RFAC", params["rfac"])),
-                 "cfac": float(os.environ.get("SIGNOFF_CFAC", params["cfac"]))}
-    return pathlib.Path(rundir).resolve(), name, condition
+    return {"vdd": vdd, "temp": temp,
+            "rfac": float(os.environ.get("SIGNOFF_RFAC", params["rfac"])),
+            "cfac": float(os.environ.get("SIGNOFF_CFAC", params["cfac"]))}
 
 
 def children_cpu():
@@ -468,7 +472,7 @@ def jitter_run(rundir, condition, chosen, jobs, log):
         f"DCO {figures['dco_cycle_jitter_ps']:.3f} ps a reference cycle, reference path "
         f"{figures['reference_jitter_ps']:.3f} ps (estimates)")
     return {"carrier": carrier, "sources": sources, "reference": reference,
-            "detector_ps": figures["detector_input_jitter_ps"], "figures": figures}
+            "figures": figures}
 
 
 def loop_jitter(budget, phasors):
@@ -584,9 +588,8 @@ def bandwidth_figure(place):
     return transfer.bandwidth(gains), gains, phasors
 
 
-def model_runs(rundir, corner, jobs, log, budget):
-    folder = pathlib.Path(rundir).resolve() / "model"
-    image = compile_model(folder)
+def model_runs(image, corner, jobs, log, budget):
+    folder = image.parent
     figures = {}
 
     # quiet lock and 2 mV of ripple at x14, no detector noise
@@ -776,7 +779,7 @@ def run(args, log=None):
     runs, checks = fitted["runs"], fitted["checks"]
 
     start = children_cpu()
-    figures = model_runs(rundir, corner, args.jobs, log, budget)
+    figures = model_runs(fitted["image"], corner, args.jobs, log, budget)
     model_cpu = children_cpu() - start
 
     figures["supply_sensitivity_dc"] = runs["supply_dc"]

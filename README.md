@@ -68,9 +68,10 @@ The detector's data inputs carry a gate load that puts its decision's flip
 within 1 ps of zero phase error in the loop's context at every corner
 (`make detector`), so no decision opposed an error above 2 ps.
 
-The logic bench (model, no corner) ran 39 cases and the reset test with
-no failure and no unknown output after reset. Cold starts locked with the trim
-settled in 6.46 to 6.75 us in the model at tt (committed tt parameters, no noise).
+In the same CI run the logic bench (model, no corner) ran 39 cases and the
+reset test with no failure and no unknown output after reset. Cold starts
+locked with the trim settled in 6.46 to 6.75 us in the model at tt (committed
+tt parameters, no noise).
 
 The lock rows come from 30 reference cycles of the whole rhoquad level on
 transistors at every corner, with rhoquad_ctrl co-simulated from the RTL in
