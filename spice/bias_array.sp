@@ -50,6 +50,12 @@ Cw_mid1    mid1  vss {0.15f*wire*cfac}
 Cw_mid2    mid2  vss {0.15f*wire*cfac}
 Cw_mid3    mid3  vss {0.15f*wire*cfac}
 
+* control nets from the logic
+Cw_bias0   bias0 vss {0.5f*wire*cfac}
+Cw_bias1   bias1 vss {0.5f*wire*cfac}
+Cw_bias2   bias2 vss {0.5f*wire*cfac}
+Cw_bias3   bias3 vss {0.5f*wire*cfac}
+
 * ------------------------------------------------------------------------------
 * Ring supply
 * ------------------------------------------------------------------------------

@@ -54,5 +54,6 @@ Ceval_mid    eval_mid     vss  {0.15f*wire*cfac}
 Cout_mid     out_mid      vss  {0.15f*wire*cfac}
 Cq           q            vss  {0.5f*wire*cfac}
 Cq_b         q_b          vss  {0.5f*wire*cfac}
+Crestart     restart      vss  {0.5f*wire*cfac}
 
 .ends div2

@@ -156,5 +156,8 @@ Ceval4_mid   eval4_mid    vss  {0.15f*wire*cfac}
 Cout4_mid    out4_mid     vss  {0.15f*wire*cfac}
 Cdiv         div          vss  {0.5f*wire*cfac}
 Cdiv_b       div_b        vss  {0.5f*wire*cfac}
+Csel0        sel0         vss  {0.5f*wire*cfac}
+Csel1        sel1         vss  {0.5f*wire*cfac}
+Crestart     restart      vss  {0.5f*wire*cfac}
 
 .ends div678

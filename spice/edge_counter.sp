@@ -108,5 +108,7 @@ Ckeep_top    keep_top     vss  {0.15f*wire*cfac}
 Ckeep_bot    keep_bot     vss  {0.15f*wire*cfac}
 Cgated_b     gated_b      vss  {0.15f*wire*cfac}
 Cgated       gated        vss  {0.15f*wire*cfac}
+Cenable      enable       vss  {0.5f*wire*cfac}
+Cclear       clear        vss  {0.5f*wire*cfac}
 
 .ends edge_counter

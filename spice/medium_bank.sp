@@ -31,4 +31,12 @@ Cw2    plate2 vss {0.15f*wire*cfac}
 Cw3    plate3 vss {0.15f*wire*cfac}
 Cw4    plate4 vss {0.15f*wire*cfac}
 
+* Control nets fan out to the eight banks, so each bank carries one
+* segment of them.
+Cw_m0  m0  vss {0.5f*wire*cfac}
+Cw_m1  m1  vss {0.5f*wire*cfac}
+Cw_m2  m2  vss {0.5f*wire*cfac}
+Cw_m3  m3  vss {0.5f*wire*cfac}
+Cw_m4  m4  vss {0.5f*wire*cfac}
+
 .ends medium_bank

@@ -141,5 +141,6 @@ Cqec_out_b   qec_out_b     vss  {0.15f*wire*cfac}
 Cstack_set   stack_set     vss  {0.15f*wire*cfac}
 Cstack_rst   stack_rst     vss  {0.15f*wire*cfac}
 Cqec_out     qec_out       vss  {0.5f*wire*cfac}
+Cchop        chop          vss  {0.5f*wire*cfac}
 
 .ends qec_detect
