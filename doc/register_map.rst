@@ -11,7 +11,7 @@ Rhoquad loop logic registers
 ===============
 
 The register port of the loop logic (rhoquad_ctrl) has sixteen addresses of
-16 bits, of which twelve are in use. A write is taken on the rising edge of ref_clk on which
+16 bits, of which thirteen are in use. A write is taken on the rising edge of ref_clk on which
 reg_write is high, at reg_addr with the data on reg_wdata. reg_rdata shows the
 register at reg_addr without a clock, so it follows reg_addr within the same
 cycle. Bits that belong to no field read as zero and are ignored on write.
@@ -19,7 +19,8 @@ cycle. Bits that belong to no field read as zero and are ignored on write.
 The asynchronous reset rst_n is released inside the logic through two ref_clk
 flip-flops, so a write in the first two cycles after rst_n rises is lost. The
 third rising edge after release raises a cold start request, and the bias step
-begins on the fourth.
+begins on the fourth. The bias_settle output is high while rst_n is low, without
+a clock, and stays high until the bias step begins.
 
 A write whose field is out of range is clamped or refused, as given in
 section 3, and sets the sticky reg_error bit of STATUS. Such a write never
@@ -49,7 +50,9 @@ to clear) or RO (read only).
      - RW
      - 1. Divide mode 0 (x12, 3.0 GHz), 1 (x14, 3.5 GHz) or 2 (x16,
        4.0 GHz), driven straight onto div_sel. A write restarts the sequence
-       from the band step, except in the idle step.
+       from the band step, except in the idle and bias steps. A bias step
+       always runs to its end, and the band step that follows uses the new
+       mode.
    * - 0x1
      - GAIN
      - [2:0]
@@ -62,6 +65,18 @@ to clear) or RO (read only).
      - ki_shift
      - RW
      - 6. Tracking Ki of 2^-ki_shift LSB, for ki_shift 2 to 10.
+   * -
+     -
+     - [10:8]
+     - acquire_kp_sel
+     - RW
+     - 4. Kp of the acquire step, coded as kp_sel.
+   * -
+     -
+     - [14:11]
+     - acquire_ki_shift
+     - RW
+     - 2. Ki of the acquire step, coded as ki_shift.
    * - 0x2
      - OVR_BAND
      - [3:0]
@@ -162,6 +177,12 @@ to clear) or RO (read only).
      - step
      - RO
      - 0. Sequencer step, as in section 4.
+   * -
+     -
+     - [8]
+     - bias_settled
+     - RO
+     - 0. Set at the end of a bias step and cleared only by reset.
    * - 0x9
      - CODES
      - [3:0]
@@ -199,6 +220,13 @@ to clear) or RO (read only).
      - count
      - RO
      - Last edge count read, from the band search or the lock windows.
+   * - 0xC
+     - SETTLE
+     - [9:0]
+     - bias_settle_cycles
+     - RW
+     - 125. Length of the bias step in reference cycles (0.5 us), 1 to
+       1023.
 
 3 Out-of-range writes
 =====================
@@ -224,6 +252,15 @@ nearer end of its range. A refused write changes nothing else.
    * - GAIN
      - ki_shift 11 to 15
      - ki_shift 10
+   * - GAIN
+     - acquire_kp_sel 5 to 7
+     - acquire_kp_sel 4
+   * - GAIN
+     - acquire_ki_shift 0 or 1
+     - acquire_ki_shift 2
+   * - GAIN
+     - acquire_ki_shift 11 to 15
+     - acquire_ki_shift 10
    * - OVR_FINE
      - 65 to 127
      - 64
@@ -233,7 +270,10 @@ nearer end of its range. A refused write changes nothing else.
    * - WARM
      - acquire_length 513 to 1023
      - 512, and go still acts
-   * - 0x9 to 0xF
+   * - SETTLE
+     - 0
+     - 1
+   * - 0x9 to 0xB, 0xD to 0xF
      - any
      - refused
 
@@ -255,14 +295,18 @@ at code 32 in the bias and band steps.
        The divider runs.
    * - 1
      - bias
-     - Bias 8, medium 0 and trim 16 for 50 reference cycles (0.2 us).
+     - Bias 8, medium 0 and trim 16 for bias_settle_cycles reference
+       cycles, with bias_settle high. After a warm start the codes follow
+       the OVR registers instead.
    * - 2
      - band
      - Successive approximation on bias with 32-cycle counts and medium 0,
-       then on medium with 128-cycle counts.
+       with bias_settle high, then on medium with 128-cycle counts, with
+       bias_settle low.
    * - 3
      - acquire
-     - Divider restarted and aligned, then PI with Kp 4 and Ki 2^-2. After the
+     - Divider restarted and aligned, then PI with the acquire gains of the
+       GAIN register (Kp 4 and Ki 2^-2 after reset). After the
        band step this lasts at least 256 cycles and after the trim step at
        least 64, and then until the last 16 decisions hold no run longer than
        4 and differ by at most 4, for at most 1024 cycles more. A warm start
@@ -278,14 +322,25 @@ at code 32 in the bias and band steps.
      - fail
      - Codes held as the search left them, cal_fail high.
 
-A cold start enters the bias step, a warm start enters the acquire step with
-the OVR codes, and a valid MODE write or a loss of lock enters the band step.
-Each of these aborts the step that is running. hold takes precedence over every
+A cold start enters the bias step, and a valid MODE write or a loss of lock
+enters the band step. A warm start enters the acquire step with the OVR codes
+when bias_settled is set. Otherwise it first runs a bias step with those codes,
+and enters the acquire step at its end, so the ring bias settles before the
+loop acquires after a short reset. Each of these requests aborts the step that
+is running, except that a MODE write leaves a bias step running. The bias_settle
+output is low in every step other than the bias step and the bias half of the
+band step. hold takes precedence over every
 request: it puts the sequencer in the idle step, and requests made while it is
 set are dropped. Leaving hold does not start a sequence by itself. After the
 band step, the first lock in the track step starts the trim step unless
 trim_skip is set, and the trim step ends in a second acquire and track. A warm
 start is not followed by a trim step.
+
+The lock flag on the pin and in STATUS is reported only in a track step that
+follows the trim step of the same sequence, a warm start or a start with
+trim_skip set. The first lock of a cold start, which starts the trim, is
+therefore never reported, and the track step after the trim must declare lock
+afresh from its own window.
 
 5 Band search and lock rules
 ============================

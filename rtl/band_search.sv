@@ -32,6 +32,7 @@ module band_search #(
   output logic        count_long,
   output logic [3:0]  bias,
   output logic [4:0]  medium_code,
+  output logic        medium_half,
   output logic        done,
   output logic        fail
 );
@@ -97,6 +98,9 @@ module band_search #(
     fast_nearer = fast_error <= slow_error;
     too_fast    = {1'b0, fast_next} >= {1'b0, target_long} + 13'(MARGIN);
     zero_nearer = distance(count_value, target_long) <= distance(slow_count, target_long);
+
+    medium_half = (state == MEDIUM_TRIAL) || (state == MEDIUM_ZERO) ||
+                  (state == KICK && (resume == MEDIUM_TRIAL || resume == MEDIUM_ZERO));
   end
 
   // ---------------------------------------------------------------------------

@@ -17,6 +17,7 @@ module ctrl_regs (
   output logic [15:0] reg_rdata,
 
   input  logic        lock,
+  input  logic        bias_settled,
   input  logic        loss_event,
   input  logic        cal_fail,
   input  logic [3:0]  step,
@@ -32,12 +33,15 @@ module ctrl_regs (
   output logic [1:0]  div_mode,
   output logic [2:0]  kp_sel,
   output logic [3:0]  ki_shift,
+  output logic [2:0]  acquire_kp_sel,
+  output logic [3:0]  acquire_ki_shift,
   output logic [3:0]  ovr_bias,
   output logic [4:0]  ovr_medium,
   output logic [6:0]  ovr_fine,
   output logic [11:0] ovr_frac,
   output logic [4:0]  ovr_trim,
   output logic [9:0]  acquire_length,
+  output logic [9:0]  bias_settle_cycles,
   output logic        warm_restart,
   output logic        warm_request,
   output logic        cold_request,
@@ -62,22 +66,26 @@ module ctrl_regs (
   localparam logic [3:0] ADDR_CODES    = 4'h9;
   localparam logic [3:0] ADDR_FINE     = 4'hA;
   localparam logic [3:0] ADDR_COUNT    = 4'hB;
+  localparam logic [3:0] ADDR_SETTLE   = 4'hC;
 
-  // Bits 12 and 13 belong to no field.
-  /* verilator lint_off UNUSEDSIGNAL */
   logic [15:0] data;
-  /* verilator lint_on UNUSEDSIGNAL */
 
   logic [1:0]  mode_field;
   logic [2:0]  kp_field;
   logic [3:0]  ki_field;
+  logic [2:0]  acquire_kp_field;
+  logic [3:0]  acquire_ki_field;
   logic [6:0]  fine_field;
   logic [9:0]  length_field;
   logic        write_error;
+  logic        gain_error;
   logic [2:0]  kp_clamped;
   logic [3:0]  ki_clamped;
+  logic [2:0]  acquire_kp_clamped;
+  logic [3:0]  acquire_ki_clamped;
   logic [6:0]  fine_clamped;
   logic [9:0]  length_clamped;
+  logic [9:0]  settle_clamped;
   logic        started;
   logic        reg_error;
   logic [15:0] fine_readback;
@@ -85,25 +93,35 @@ module ctrl_regs (
   // ---------------------------------------------------------------------------
   // Range checks
   // ---------------------------------------------------------------------------
-  assign data         = reg_wdata;
-  assign mode_field   = data[1:0];
-  assign kp_field     = data[2:0];
-  assign ki_field     = data[6:3];
-  assign fine_field   = data[6:0];
-  assign length_field = data[9:0];
+  assign data             = reg_wdata;
+  assign mode_field       = data[1:0];
+  assign kp_field         = data[2:0];
+  assign ki_field         = data[6:3];
+  assign acquire_kp_field = data[10:8];
+  assign acquire_ki_field = data[14:11];
+  assign fine_field       = data[6:0];
+  assign length_field     = data[9:0];
 
   always_comb begin
-    kp_clamped     = (kp_field > 3'd4) ? 3'd4 : kp_field;
-    ki_clamped     = (ki_field < 4'd2) ? 4'd2 : (ki_field > 4'd10) ? 4'd10 : ki_field;
-    fine_clamped   = (fine_field > 7'd64) ? 7'd64 : fine_field;
-    length_clamped = (length_field < 10'd8)   ? 10'd8   :
-                     (length_field > 10'd512) ? 10'd512 : length_field;
+    kp_clamped         = (kp_field > 3'd4) ? 3'd4 : kp_field;
+    ki_clamped         = (ki_field < 4'd2) ? 4'd2 : (ki_field > 4'd10) ? 4'd10 : ki_field;
+    acquire_kp_clamped = (acquire_kp_field > 3'd4) ? 3'd4 : acquire_kp_field;
+    acquire_ki_clamped = (acquire_ki_field < 4'd2)  ? 4'd2  :
+                         (acquire_ki_field > 4'd10) ? 4'd10 : acquire_ki_field;
+    fine_clamped       = (fine_field > 7'd64) ? 7'd64 : fine_field;
+    length_clamped     = (length_field < 10'd8)   ? 10'd8   :
+                         (length_field > 10'd512) ? 10'd512 : length_field;
+    settle_clamped     = (length_field == 10'd0) ? 10'd1 : length_field;
+    gain_error         = (kp_field > 3'd4) || (ki_field < 4'd2) || (ki_field > 4'd10) ||
+                         (acquire_kp_field > 3'd4) || (acquire_ki_field < 4'd2) ||
+                         (acquire_ki_field > 4'd10);
 
     case (reg_addr)
       ADDR_MODE:     write_error = (mode_field == 2'd3);
-      ADDR_GAIN:     write_error = (kp_field > 3'd4) || (ki_field < 4'd2) || (ki_field > 4'd10);
+      ADDR_GAIN:     write_error = gain_error;
       ADDR_OVR_FINE: write_error = (fine_field > 7'd64);
       ADDR_WARM:     write_error = (length_field < 10'd8) || (length_field > 10'd512);
+      ADDR_SETTLE:   write_error = (length_field == 10'd0);
       ADDR_OVR_BAND,
       ADDR_OVR_FRAC,
       ADDR_OVR_TRIM,
@@ -118,24 +136,29 @@ module ctrl_regs (
   // ---------------------------------------------------------------------------
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      div_mode       <= 2'd1;
-      kp_sel         <= 3'd2;
-      ki_shift       <= 4'd6;
-      ovr_bias       <= 4'd0;
-      ovr_medium     <= 5'd0;
-      ovr_fine       <= 7'd32;
-      ovr_frac       <= 12'd0;
-      ovr_trim       <= 5'd16;
-      acquire_length <= 10'd64;
-      warm_restart   <= 1'b0;
-      hold           <= 1'b0;
-      trim_skip      <= 1'b0;
+      div_mode           <= 2'd1;
+      kp_sel             <= 3'd2;
+      ki_shift           <= 4'd6;
+      acquire_kp_sel     <= 3'd4;
+      acquire_ki_shift   <= 4'd2;
+      ovr_bias           <= 4'd0;
+      ovr_medium         <= 5'd0;
+      ovr_fine           <= 7'd32;
+      ovr_frac           <= 12'd0;
+      ovr_trim           <= 5'd16;
+      acquire_length     <= 10'd64;
+      bias_settle_cycles <= 10'd125;
+      warm_restart       <= 1'b0;
+      hold               <= 1'b0;
+      trim_skip          <= 1'b0;
     end else if (reg_write) begin
       case (reg_addr)
         ADDR_MODE:     if (mode_field != 2'd3) div_mode <= mode_field;
         ADDR_GAIN:     begin
-                         kp_sel   <= kp_clamped;
-                         ki_shift <= ki_clamped;
+                         kp_sel           <= kp_clamped;
+                         ki_shift         <= ki_clamped;
+                         acquire_kp_sel   <= acquire_kp_clamped;
+                         acquire_ki_shift <= acquire_ki_clamped;
                        end
         ADDR_OVR_BAND: begin
                          ovr_bias   <= data[3:0];
@@ -148,6 +171,7 @@ module ctrl_regs (
                          acquire_length <= length_clamped;
                          warm_restart   <= data[14];
                        end
+        ADDR_SETTLE:   bias_settle_cycles <= settle_clamped;
         ADDR_CONTROL:  begin
                          hold      <= data[1];
                          trim_skip <= data[2];
@@ -204,17 +228,18 @@ module ctrl_regs (
   always_comb begin
     case (reg_addr)
       ADDR_MODE:     reg_rdata = {14'd0, div_mode};
-      ADDR_GAIN:     reg_rdata = {9'd0, ki_shift, kp_sel};
+      ADDR_GAIN:     reg_rdata = {1'b0, acquire_ki_shift, acquire_kp_sel, 1'b0, ki_shift, kp_sel};
       ADDR_OVR_BAND: reg_rdata = {7'd0, ovr_medium, ovr_bias};
       ADDR_OVR_FINE: reg_rdata = {9'd0, ovr_fine};
       ADDR_OVR_FRAC: reg_rdata = {4'd0, ovr_frac};
       ADDR_OVR_TRIM: reg_rdata = {11'd0, ovr_trim};
       ADDR_WARM:     reg_rdata = {1'b0, warm_restart, 4'd0, acquire_length};
       ADDR_CONTROL:  reg_rdata = {13'd0, trim_skip, hold, 1'b0};
-      ADDR_STATUS:   reg_rdata = {8'd0, step, reg_error, cal_fail, loss_of_lock, lock};
+      ADDR_STATUS:   reg_rdata = {7'd0, bias_settled, step, reg_error, cal_fail, loss_of_lock, lock};
       ADDR_CODES:    reg_rdata = {2'd0, trim, medium_code, bias};
       ADDR_FINE:     reg_rdata = fine_readback;
       ADDR_COUNT:    reg_rdata = {4'd0, last_count};
+      ADDR_SETTLE:   reg_rdata = {6'd0, bias_settle_cycles};
       default:       reg_rdata = 16'd0;
     endcase
   end

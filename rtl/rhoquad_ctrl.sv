@@ -22,6 +22,7 @@ module rhoquad_ctrl (
   output logic        div_restart,
   output logic        count_enable,
   output logic        count_clear,
+  output logic        bias_settle,
   input  logic        reg_write,
   input  logic [3:0]  reg_addr,
   input  logic [15:0] reg_wdata,
@@ -45,12 +46,15 @@ module rhoquad_ctrl (
   logic [1:0]       div_mode;
   logic [2:0]       kp_sel;
   logic [3:0]       ki_shift;
+  logic [2:0]       acquire_kp_sel;
+  logic [3:0]       acquire_ki_shift;
   logic [3:0]       ovr_bias;
   logic [4:0]       ovr_medium;
   logic [6:0]       ovr_fine;
   logic [11:0]      ovr_frac;
   logic [4:0]       ovr_trim;
   logic [9:0]       acquire_length;
+  logic [9:0]       bias_settle_cycles;
   logic             warm_restart;
   logic             warm_request;
   logic             cold_request;
@@ -74,12 +78,16 @@ module rhoquad_ctrl (
   logic             acquire_gains;
   logic             lock_enable;
   logic             rail_enable;
+  logic             lock_ready;
+  logic             bias_settled;
 
   logic             band_done;
   logic             band_fail;
+  logic             band_medium;
   logic             band_count_start;
   logic             band_count_long;
   logic             lock_count_start;
+  logic             lock_detected;
   logic             loss;
   logic             trim_done;
   logic             restart_ready;
@@ -133,37 +141,41 @@ module rhoquad_ctrl (
   // Registers
   // ---------------------------------------------------------------------------
   ctrl_regs regs (
-    .clk            (ref_clk),
-    .rst_n          (reset_n),
-    .reg_write      (reg_write),
-    .reg_addr       (reg_addr),
-    .reg_wdata      (reg_wdata),
-    .reg_rdata      (reg_rdata),
-    .lock           (lock),
-    .loss_event     (loss),
-    .cal_fail       (cal_fail),
-    .step           (step),
-    .bias           (bias),
-    .medium_code    (medium_code),
-    .trim           (trim),
-    .fine_level     (integrator),
-    .last_count     (count_value),
-    .div_mode       (div_mode),
-    .kp_sel         (kp_sel),
-    .ki_shift       (ki_shift),
-    .ovr_bias       (ovr_bias),
-    .ovr_medium     (ovr_medium),
-    .ovr_fine       (ovr_fine),
-    .ovr_frac       (ovr_frac),
-    .ovr_trim       (ovr_trim),
-    .acquire_length (acquire_length),
-    .warm_restart   (warm_restart),
-    .warm_request   (warm_request),
-    .cold_request   (cold_request),
-    .hold           (hold),
-    .trim_skip      (trim_skip),
-    .mode_written   (mode_written),
-    .loss_of_lock   (loss_of_lock)
+    .clk                (ref_clk),
+    .rst_n              (reset_n),
+    .reg_write          (reg_write),
+    .reg_addr           (reg_addr),
+    .reg_wdata          (reg_wdata),
+    .reg_rdata          (reg_rdata),
+    .lock               (lock),
+    .bias_settled       (bias_settled),
+    .loss_event         (loss),
+    .cal_fail           (cal_fail),
+    .step               (step),
+    .bias               (bias),
+    .medium_code        (medium_code),
+    .trim               (trim),
+    .fine_level         (integrator),
+    .last_count         (count_value),
+    .div_mode           (div_mode),
+    .kp_sel             (kp_sel),
+    .ki_shift           (ki_shift),
+    .acquire_kp_sel     (acquire_kp_sel),
+    .acquire_ki_shift   (acquire_ki_shift),
+    .ovr_bias           (ovr_bias),
+    .ovr_medium         (ovr_medium),
+    .ovr_fine           (ovr_fine),
+    .ovr_frac           (ovr_frac),
+    .ovr_trim           (ovr_trim),
+    .acquire_length     (acquire_length),
+    .bias_settle_cycles (bias_settle_cycles),
+    .warm_restart       (warm_restart),
+    .warm_request       (warm_request),
+    .cold_request       (cold_request),
+    .hold               (hold),
+    .trim_skip          (trim_skip),
+    .mode_written       (mode_written),
+    .loss_of_lock       (loss_of_lock)
   );
 
   assign div_sel   = div_mode;
@@ -198,11 +210,13 @@ module rhoquad_ctrl (
     .trim_skip          (trim_skip),
     .warm_restart       (warm_restart),
     .acquire_length     (acquire_length),
+    .bias_settle_cycles (bias_settle_cycles),
     .band_done          (band_done),
     .band_fail          (band_fail),
+    .band_medium        (band_medium),
     .restart_ready      (restart_ready),
     .early              (early),
-    .lock               (lock),
+    .lock               (lock_detected),
     .loss               (loss),
     .trim_done          (trim_done),
     .step               (step),
@@ -220,6 +234,9 @@ module rhoquad_ctrl (
     .acquire_gains      (acquire_gains),
     .lock_enable        (lock_enable),
     .rail_enable        (rail_enable),
+    .lock_ready         (lock_ready),
+    .bias_settle        (bias_settle),
+    .bias_settled       (bias_settled),
     .cal_fail           (cal_fail)
   );
 
@@ -243,6 +260,7 @@ module rhoquad_ctrl (
     .count_long   (band_count_long),
     .bias         (bias),
     .medium_code  (medium_code),
+    .medium_half  (band_medium),
     .done         (band_done),
     .fail         (band_fail)
   );
@@ -278,8 +296,8 @@ module rhoquad_ctrl (
   // ---------------------------------------------------------------------------
   // Fine loop
   // ---------------------------------------------------------------------------
-  assign kp_loop      = acquire_gains ? 3'd4 : kp_sel;
-  assign ki_loop      = acquire_gains ? 4'd2 : ki_shift;
+  assign kp_loop      = acquire_gains ? acquire_kp_sel   : kp_sel;
+  assign ki_loop      = acquire_gains ? acquire_ki_shift : ki_shift;
   assign preset_level = pi_preset_override ? {ovr_fine, ovr_frac} : MID_LEVEL;
 
   pi_filter #(.FRAC_BITS(FRAC_BITS)) filter (
@@ -325,9 +343,13 @@ module rhoquad_ctrl (
     .count_value  (count_value),
     .count_target (target_window),
     .count_start  (lock_count_start),
-    .lock         (lock),
+    .lock         (lock_detected),
     .loss         (loss)
   );
+
+  // The trim step follows the first lock of a start, so lock is reported
+  // only in a track step after it, from a fresh lock window.
+  assign lock = lock_detected && lock_ready;
 
   // ---------------------------------------------------------------------------
   // Quadrature trim

@@ -5,7 +5,15 @@
 
 // hold wins over every request and keeps the sequencer in idle, where the
 // codes follow the override registers. A cold start, a warm start, a mode
-// write and a loss of lock abort whatever step is running.
+// write and a loss of lock abort whatever step is running, except that a mode
+// write leaves the bias step to finish, because cutting it short would start
+// the band search on a ring bias that has not settled.
+//
+// bias_settle closes the settle switches of the ring bias. It is high from
+// reset through the bias step and the bias half of the band search, and opens
+// one cycle after the medium half begins, which is still three cycles before
+// its first count window. A warm start before the bias step has ever finished
+// runs that step with the override codes and then enters the acquire step.
 //
 // An acquire step that follows the band or trim step lasts its length and then
 // until the last 16 decisions hold no run over 4 and differ by at most 4, for
@@ -14,7 +22,6 @@
 // takes microseconds to remove that. A warm start keeps the length written.
 
 module sequencer #(
-  parameter int BIAS_CYCLES      = 50,
   parameter int ACQUIRE_CYCLES   = 256,
   parameter int REACQUIRE_CYCLES = 64,
   parameter int OVERTIME_CYCLES  = 1024
@@ -29,9 +36,11 @@ module sequencer #(
   input  logic       trim_skip,
   input  logic       warm_restart,
   input  logic [9:0] acquire_length,
+  input  logic [9:0] bias_settle_cycles,
 
   input  logic       band_done,
   input  logic       band_fail,
+  input  logic       band_medium,
   input  logic       restart_ready,
   input  logic       early,
   input  logic       lock,
@@ -53,6 +62,9 @@ module sequencer #(
   output logic       acquire_gains,
   output logic       lock_enable,
   output logic       rail_enable,
+  output logic       lock_ready,
+  output logic       bias_settle,
+  output logic       bias_settled,
   output logic       cal_fail
 );
 
@@ -71,6 +83,8 @@ module sequencer #(
   logic [10:0] overtime;
   logic        trimmed;
   logic        warm_load;
+  logic        warm_pending;
+  logic        warm_settle;
   logic        running;
   logic        gated;
   logic [15:0] history;
@@ -89,19 +103,21 @@ module sequencer #(
   // Datapath controls
   // ---------------------------------------------------------------------------
   always_comb begin
+    warm_settle        = (step == STEP_BIAS) && warm_pending;
     running            = (step == STEP_ACQUIRE) && restart_ready && !restart_start && !warm_load;
-    code_load          = (step == STEP_IDLE) || warm_load;
-    band_preset        = (step == STEP_BIAS);
+    code_load          = (step == STEP_IDLE) || warm_load || warm_settle;
+    band_preset        = (step == STEP_BIAS) && !warm_pending;
     band_enable        = (step == STEP_BAND);
-    trim_center        = (step == STEP_BIAS);
+    trim_center        = (step == STEP_BIAS) && !warm_pending;
     trim_enable        = (step == STEP_TRIM);
     pi_preset          = (step == STEP_IDLE) || (step == STEP_BIAS) || (step == STEP_BAND) ||
                          warm_load;
-    pi_preset_override = (step == STEP_IDLE) || warm_load;
+    pi_preset_override = (step == STEP_IDLE) || warm_load || warm_settle;
     pi_hold            = !(running || step == STEP_TRACK);
     acquire_gains      = (step == STEP_ACQUIRE);
     lock_enable        = (step == STEP_TRACK);
     rail_enable        = running || (step == STEP_TRACK);
+    lock_ready         = (step == STEP_TRACK) && (trimmed || trim_skip);
     cal_fail           = (step == STEP_FAIL);
   end
 
@@ -133,9 +149,12 @@ module sequencer #(
       gated         <= 1'b0;
       trimmed       <= 1'b0;
       warm_load     <= 1'b0;
+      warm_pending  <= 1'b0;
       band_start    <= 1'b0;
       trim_start    <= 1'b0;
       restart_start <= 1'b0;
+      bias_settle   <= 1'b1;
+      bias_settled  <= 1'b0;
     end else begin
       warm_load     <= 1'b0;
       band_start    <= 1'b0;
@@ -143,47 +162,67 @@ module sequencer #(
       restart_start <= 1'b0;
 
       if (hold) begin
-        step <= STEP_IDLE;
+        step         <= STEP_IDLE;
+        warm_pending <= 1'b0;
+        bias_settle  <= 1'b0;
 
       end else if (cold_request) begin
-        step  <= STEP_BIAS;
-        timer <= 10'(BIAS_CYCLES - 1);
+        step         <= STEP_BIAS;
+        timer        <= bias_settle_cycles - 10'd1;
+        warm_pending <= 1'b0;
+        bias_settle  <= 1'b1;
 
-      end else if (warm_request) begin
+      end else if (warm_request && !bias_settled) begin
+        step         <= STEP_BIAS;
+        timer        <= bias_settle_cycles - 10'd1;
+        trimmed      <= 1'b1;
+        warm_pending <= 1'b1;
+        bias_settle  <= 1'b1;
+
+      end else if (warm_request || (warm_settle && timer == '0)) begin
         step          <= STEP_ACQUIRE;
         timer         <= acquire_length - 10'd1;
         overtime      <= '0;
         gated         <= 1'b0;
         trimmed       <= 1'b1;
         warm_load     <= 1'b1;
+        warm_pending  <= 1'b0;
         restart_start <= warm_restart;
+        bias_settle   <= 1'b0;
+        bias_settled  <= 1'b1;
 
-      end else if ((mode_written && step != STEP_IDLE) ||
+      end else if ((mode_written && step != STEP_IDLE && step != STEP_BIAS) ||
                    (loss && (step == STEP_ACQUIRE || step == STEP_TRACK))) begin
-        step       <= STEP_BAND;
-        trimmed    <= 1'b0;
-        band_start <= 1'b1;
+        step        <= STEP_BAND;
+        trimmed     <= 1'b0;
+        band_start  <= 1'b1;
+        bias_settle <= 1'b1;
 
       end else begin
         case (step)
           STEP_BIAS:
             if (timer == '0) begin
-              step       <= STEP_BAND;
-              trimmed    <= 1'b0;
-              band_start <= 1'b1;
+              step         <= STEP_BAND;
+              trimmed      <= 1'b0;
+              band_start   <= 1'b1;
+              bias_settled <= 1'b1;
             end else begin
               timer <= timer - 10'd1;
             end
 
           STEP_BAND:
             if (band_fail) begin
-              step <= STEP_FAIL;
+              step        <= STEP_FAIL;
+              bias_settle <= 1'b0;
             end else if (band_done) begin
               step          <= STEP_ACQUIRE;
               timer         <= 10'(ACQUIRE_CYCLES - 1);
               overtime      <= '0;
               gated         <= 1'b1;
               restart_start <= 1'b1;
+              bias_settle   <= 1'b0;
+            end else if (band_medium && !band_start) begin
+              bias_settle <= 1'b0;
             end
 
           STEP_ACQUIRE:

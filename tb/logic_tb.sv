@@ -22,6 +22,7 @@ module logic_tb;
   localparam logic [3:0] CODES    = 4'h9;
   localparam logic [3:0] FINE     = 4'hA;
   localparam logic [3:0] COUNT    = 4'hB;
+  localparam logic [3:0] SETTLE   = 4'hC;
 
   localparam int STEP_IDLE    = 0;
   localparam int STEP_BIAS    = 1;
@@ -145,6 +146,11 @@ module logic_tb;
     #0.01;
     bus_busy = 1'b0;
   endtask
+
+  function automatic logic [15:0] gain(input int kp_sel, input int ki_shift,
+                                       input int acquire_kp_sel, input int acquire_ki_shift);
+    return 16'(kp_sel | (ki_shift << 3) | (acquire_kp_sel << 8) | (acquire_ki_shift << 11));
+  endfunction
 
   function automatic int status_step();
     return int'(reg_rdata[7:4]);
@@ -532,7 +538,8 @@ module logic_tb;
         fail($sformatf("lock reported while slipping, %0d cycles after the warm start", limit));
         slipping = 1'b0;
       end
-      if (step_now == STEP_BAND || step_now == STEP_BIAS || step_now == STEP_FAIL) slipping = 1'b0;
+      if (step_now == STEP_BAND || step_now == STEP_FAIL || (tracked && step_now == STEP_BIAS))
+        slipping = 1'b0;
     end
     note($sformatf("%0d slips in %0d cycles before the band step", model.slips - slips_before, limit));
     if (model.slips - slips_before < 4) fail("the case did not slip");
@@ -767,10 +774,15 @@ module logic_tb;
     if (!settled) fail("sequencer stalled after refused writes");
     else begin
       note($sformatf("lock_time_us %0.3f", lock_time));
-      expect_register(GAIN, 16'h0007 | (16'd6 << 3), 16'h007f, 16'h0004 | (16'd6 << 3), "GAIN kp 7");
-      expect_register(GAIN, 16'h0001 | (16'd1 << 3), 16'h007f, 16'h0001 | (16'd2 << 3), "GAIN ki_shift 1");
-      expect_register(GAIN, 16'h0001 | (16'd12 << 3), 16'h007f, 16'h0001 | (16'd10 << 3), "GAIN ki_shift 12");
-      write_reg(GAIN, 16'h0001 | (16'd6 << 3));
+      expect_register(GAIN, gain(7, 6, 4, 2), 16'h7f7f, gain(4, 6, 4, 2), "GAIN kp 7");
+      expect_register(GAIN, gain(1, 1, 4, 2), 16'h7f7f, gain(1, 2, 4, 2), "GAIN ki_shift 1");
+      expect_register(GAIN, gain(1, 12, 4, 2), 16'h7f7f, gain(1, 10, 4, 2), "GAIN ki_shift 12");
+      expect_register(GAIN, gain(1, 6, 6, 2), 16'h7f7f, gain(1, 6, 4, 2), "GAIN acquire kp 6");
+      expect_register(GAIN, gain(1, 6, 4, 0), 16'h7f7f, gain(1, 6, 4, 2), "GAIN acquire ki_shift 0");
+      expect_register(GAIN, gain(1, 6, 4, 15), 16'h7f7f, gain(1, 6, 4, 10), "GAIN acquire ki_shift 15");
+      expect_register(SETTLE, 16'd0, 16'h03ff, 16'd1, "SETTLE 0");
+      write_reg(SETTLE, 16'd125);
+      write_reg(GAIN, gain(1, 6, 4, 2));
       write_reg(STATUS, 16'h0008);
       read_reg(STATUS, status);
       if (status[3]) fail("reg_error not cleared by writing 1");
@@ -835,7 +847,7 @@ module logic_tb;
     codes_for(target_hz(14), bias, medium_code, fine);
     reset_pulse(0.0);
     cycles(2);
-    write_reg(GAIN, 16'h0000 | (16'd10 << 3));
+    write_reg(GAIN, gain(0, 10, 4, 2));
     model.pd.alternate = 1'b1;
     foreach (fractions[k]) begin
       expected = 20.0 + fractions[k];

@@ -33,6 +33,7 @@ module reset_tb;
   logic        div_restart;
   logic        count_enable;
   logic        count_clear;
+  logic        bias_settle;
   logic        reg_write = 1'b0;
   logic [3:0]  reg_addr = 4'h8;
   logic [15:0] reg_wdata = '0;
@@ -60,6 +61,7 @@ module reset_tb;
     .div_restart  (div_restart),
     .count_enable (count_enable),
     .count_clear  (count_clear),
+    .bias_settle  (bias_settle),
     .reg_write    (reg_write),
     .reg_addr     (reg_addr),
     .reg_wdata    (reg_wdata),
@@ -108,9 +110,9 @@ module reset_tb;
   // ---------------------------------------------------------------------------
   // Unknown count
   // ---------------------------------------------------------------------------
-  function automatic int unknown_bits(input logic [86:0] value);
+  function automatic int unknown_bits(input logic [87:0] value);
     int n = 0;
-    for (int i = 0; i < 87; i++) if (value[i] !== 1'b0 && value[i] !== 1'b1) n++;
+    for (int i = 0; i < 88; i++) if (value[i] !== 1'b0 && value[i] !== 1'b1) n++;
     return n;
   endfunction
 
@@ -126,7 +128,7 @@ module reset_tb;
     logic [3:0] address;
     address = reg_addr;
     n = unknown_bits({bias, medium_code, fine_en, trim, chop, div_sel, div_restart,
-                      count_enable, count_clear, lock, loss_of_lock, cal_fail});
+                      count_enable, count_clear, bias_settle, lock, loss_of_lock, cal_fail});
     for (int a = 0; a < 16; a++) begin
       reg_addr = 4'(a);
       #(0.01);
@@ -183,6 +185,10 @@ module reset_tb;
     rst_n = 1'b0;
     #(0.5);
     check({name, " while asserted"});
+    if (bias_settle !== 1'b1) begin
+      $display("bias_settle not high in reset in %s", name);
+      missed++;
+    end
     reg_write = 1'b0;
     repeat (3) @(posedge ref_clk);
     #(1.3);

@@ -86,7 +86,7 @@ def test_sources_present():
 def test_bench_passes(bench_result):
     passed, failed, _ = bench_result
     assert failed == 0
-    assert passed == 404
+    assert passed == 411
 
 
 def test_latency_one_cycle(bench_result):
@@ -182,7 +182,7 @@ def test_yosys_maps_top_without_latches(tmp_path):
     assert result.returncode == 0, result.stderr[-2000:]
     assert not re.search(r"\$_(DLATCH|SR)", result.stdout)
     flops = sum(int(n) for n in re.findall(r"^\s+(\d+)\s+\$_DFFE?_\w+$", result.stdout, re.M))
-    assert flops == 394
+    assert flops == 414
 
 
 def test_yosys_reads_and_maps(tmp_path):

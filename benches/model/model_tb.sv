@@ -392,7 +392,7 @@ module model_tb;
     write_reg(OVR_FINE, 16'(whole));
     write_reg(OVR_FRAC, 16'(int'($floor((fine - whole) * 4096.0))));
     write_reg(OVR_TRIM, 16'd16);
-    write_reg(GAIN, 16'(kp_sel | (ki_sel << 3)));
+    write_reg(GAIN, 16'(kp_sel | (ki_sel << 3) | (4 << 8) | (2 << 11)));
 
     // held codes and DCO scale until the first loop edge
     held_bias   = 4'(bias);
