@@ -10,7 +10,8 @@ Vdd  vdd 0 {vdd}
 * ------------------------------------------------------------------------------
 * Reference and a unit leg as its load
 * ------------------------------------------------------------------------------
-Xref     vbias vdd 0 bias_ref
+Vsettle  settle 0 0
+Xref     vbias settle vdd 0 bias_ref
 Nleg_top leg_mid vbias vdd     vdd pmos_lvt l=20n nfin=78
 Nleg_bot leg     vbias leg_mid vdd pmos_lvt l=20n nfin=622
 Vleg     leg 0 0.4

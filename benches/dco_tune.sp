@@ -35,6 +35,9 @@ Vm2  m2  vss {vdd*(floor(medium/4) - 2*floor(medium/8))}
 Vm3  m3  vss {vdd*(floor(medium/8) - 2*floor(medium/16))}
 Vm4  m4  vss {vdd*(floor(medium/16) - 2*floor(medium/32))}
 
+* bias settle switches open, as in a locked loop
+Vsettle settle vss 0
+
 Vt0  t0  vss {vdd*(floor(trim/1) - 2*floor(trim/2))}
 Vt1  t1  vss {vdd*(floor(trim/2) - 2*floor(trim/4))}
 Vt2  t2  vss {vdd*(floor(trim/4) - 2*floor(trim/8))}
@@ -190,7 +193,7 @@ Xdco
 + enb30 enb31 enb32 enb33 enb34 enb35 enb36 enb37 enb38 enb39 enb40 enb41
 + enb42 enb43 enb44 enb45 enb46 enb47 enb48 enb49 enb50 enb51 enb52 enb53
 + enb54 enb55 enb56 enb57 enb58 enb59 enb60 enb61 enb62 enb63 t0 t1 t2 t3 t4
-+ tb0 tb1 tb2 tb3 tb4 p0 p1 p2 p3 n0 n1 n2 n3 vring vdd_dco vss dco
++ tb0 tb1 tb2 tb3 tb4 p0 p1 p2 p3 n0 n1 n2 n3 vring settle vdd_dco vss dco
 
 * Buffer input loads
 Cbuf_p0 p0 vss 3f

@@ -32,6 +32,9 @@ Vm2  m2  vss  {vdd*(floor(medium/4) - 2*floor(medium/8))}
 Vm3  m3  vss  {vdd*(floor(medium/8) - 2*floor(medium/16))}
 Vm4  m4  vss  {vdd*(floor(medium/16) - 2*floor(medium/32))}
 
+* bias settle switches open, as in a locked loop
+Vsettle  settle  vss  0
+
 * ------------------------------------------------------------------------------
 * Fine controls
 * ------------------------------------------------------------------------------
@@ -83,7 +86,7 @@ Xdco bias0 bias1 bias2 bias3 m0 m1 m2 m3 m4 en0 en1 en2 en3 en4 en5 en6 en7 vss
 + vdd_dco vdd_dco vdd_dco vdd_dco vdd_dco vdd_dco vdd_dco vdd_dco vdd_dco
 + vdd_dco vdd_dco vdd_dco vdd_dco vdd_dco vdd_dco vdd_dco vdd_dco vdd_dco
 + vdd_dco vdd_dco vdd_dco vdd_dco vdd_dco vss vss vss vss vdd_dco vdd_dco
-+ vdd_dco vdd_dco vdd_dco vss p0 p1 p2 p3 n0 n1 n2 n3 vring vdd_dco vss dco
++ vdd_dco vdd_dco vdd_dco vss p0 p1 p2 p3 n0 n1 n2 n3 vring settle vdd_dco vss dco
 
 Cbuf_p0  p0  vss  3f
 Cbuf_p1  p1  vss  3f

@@ -2,7 +2,7 @@
 * bias_ref.sp         Supply-referred gate bias for the ring legs
 * ==============================================================================
 
-.subckt bias_ref vbias vdd vss
+.subckt bias_ref vbias settle vdd vss
 
 * ------------------------------------------------------------------------------
 * Threshold-referenced current
@@ -57,6 +57,11 @@ Rfilter    set      quiet  {4meg*rfac}                             $ model rj 2.
 Cfilter    quiet    vss    {8p*cfac}                               $ free-running wander 50 ps, 177 ps at 4 pF
 Rpfilter   pdiode   pquiet {4meg*rfac}                             $ as Rfilter
 Cpfilter   pquiet   vss    {8p*cfac}                               $ as Cfilter
+
+* Settle switches short both resistors while settle is high, so the filter
+* capacitors charge through the switches after power-up and on a bias step.
+Nsettle    quiet    settle set      vss  nmos_lvt l=20n nfin=4
+Npsettle   pquiet   settle pdiode   vss  nmos_lvt l=20n nfin=4
 
 * ------------------------------------------------------------------------------
 * Output diode

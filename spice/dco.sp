@@ -12,12 +12,12 @@
 + enb29 enb30 enb31 enb32 enb33 enb34 enb35 enb36 enb37 enb38 enb39 enb40
 + enb41 enb42 enb43 enb44 enb45 enb46 enb47 enb48 enb49 enb50 enb51 enb52
 + enb53 enb54 enb55 enb56 enb57 enb58 enb59 enb60 enb61 enb62 enb63 t0 t1 t2
-+ t3 t4 tb0 tb1 tb2 tb3 tb4 p0 p1 p2 p3 n0 n1 n2 n3 vring vdd vss
++ t3 t4 tb0 tb1 tb2 tb3 tb4 p0 p1 p2 p3 n0 n1 n2 n3 vring settle vdd vss
 
 * ------------------------------------------------------------------------------
 * Ring supply
 * ------------------------------------------------------------------------------
-Xref  vbias vdd vss bias_ref
+Xref  vbias settle vdd vss bias_ref
 Xbias vbias bias0 bias1 bias2 bias3 vring vdd vss bias_array
 
 * ------------------------------------------------------------------------------

@@ -18,7 +18,7 @@
 + enb53 enb54 enb55 enb56 enb57 enb58 enb59 enb60 enb61 enb62 enb63 t0 t1
 + t2 t3 t4 tb0 tb1 tb2 tb3 tb4 div_restart sel0 sel1 cnt_enable cnt_clear
 + chop ref_clk pd_early pd_late clk_i clk_q clk_ib clk_qb dclk c0 c1 c2 c3
-+ c4 c5 c6 c7 c8 c9 c10 c11 qec_out avdd vss
++ c4 c5 c6 c7 c8 c9 c10 c11 qec_out settle avdd vss
 
 * ------------------------------------------------------------------------------
 * Reference path
@@ -40,7 +40,7 @@ Xdco
 + enb30 enb31 enb32 enb33 enb34 enb35 enb36 enb37 enb38 enb39 enb40 enb41
 + enb42 enb43 enb44 enb45 enb46 enb47 enb48 enb49 enb50 enb51 enb52 enb53
 + enb54 enb55 enb56 enb57 enb58 enb59 enb60 enb61 enb62 enb63 t0 t1 t2 t3
-+ t4 tb0 tb1 tb2 tb3 tb4 p0 p1 p2 p3 n0 n1 n2 n3 vring avdd vss
++ t4 tb0 tb1 tb2 tb3 tb4 p0 p1 p2 p3 n0 n1 n2 n3 vring settle avdd vss
 + dco
 
 * ------------------------------------------------------------------------------

@@ -91,7 +91,7 @@ def port_net(port):
         return "avdd"
     if port == "vss":
         return "0"
-    if re.fullmatch(r"(bias\d|m\d|en\d+|enb\d+|t\d|tb\d|[pn][0-3]|vring)", port):
+    if re.fullmatch(r"(bias\d|m\d|en\d+|enb\d+|t\d|tb\d|[pn][0-3]|vring|settle)", port):
         return port
     raise RuntimeError(f"dco port {port!r} has no net in the fine bench")
 
@@ -159,7 +159,7 @@ def deck(settings, vdd, dco_text, warmup, segment):
     for name, values in line_levels(settings, vdd).items():
         parts.append(drive(name, values, warmup, segment))
     trim = {f"t{k}": (TRIM_MID >> k) & 1 for k in range(5)}
-    trim.update({f"tb{k}": ((31 - TRIM_MID) >> k) & 1 for k in range(5)})
+    trim.update({f"tb{k}": ((31 - TRIM_MID) >> k) & 1 for k in range(5)}, settle=0)
     parts += [f"Vd_{name} {name} 0 {vdd * bit:g}" for name, bit in trim.items()]
 
     # oscillator, buffers and loads as in rhoquad

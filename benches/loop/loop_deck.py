@@ -41,7 +41,7 @@ def _top_ports():
             + [f"t{k}" for k in range(5)] + [f"tb{k}" for k in range(5)]
             + ["div_restart", "sel0", "sel1", "cnt_enable", "cnt_clear", "chop",
                "ref_clk", "pd_early", "pd_late", "clk_i", "clk_q", "clk_ib", "clk_qb", "dclk"]
-            + [f"c{k}" for k in range(12)] + ["qec_out", "avdd", "0"])
+            + [f"c{k}" for k in range(12)] + ["qec_out", "settle", "avdd", "0"])
 
 
 def _wrap(words, width=76):
@@ -102,7 +102,7 @@ def _restart(vdd):
 
 
 def _instance():
-    return "\nXtop\n" + _wrap(_top_ports()) + "\n+ rhoquad\n"
+    return "\nVsettle settle 0 0\nXtop\n" + _wrap(_top_ports()) + "\n+ rhoquad\n"
 
 
 def _loads():
@@ -136,7 +136,7 @@ def _dco_ports():
     return ([f"bias{k}" for k in range(4)] + [f"m{k}" for k in range(5)]
             + [f"en{k}" for k in range(64)] + [f"enb{k}" for k in range(64)]
             + [f"t{k}" for k in range(5)] + [f"tb{k}" for k in range(5)]
-            + ["p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3", "vring", "avdd", "0"])
+            + ["p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3", "vring", "settle", "avdd", "0"])
 
 
 def _stepped(levels, starts, vdd):
@@ -184,7 +184,7 @@ def trial(settings, starts, stop, vdd):
         levels.append(step)
     buffers = {"p0": "clk_i", "p2": "clk_q", "n0": "clk_ib", "n2": "clk_qb",
                "p1": "dclk", "n1": "dummy1", "p3": "dummy2", "n3": "dummy3"}
-    lines = ["\nXdco", _wrap(_dco_ports()), "+ dco", "\n* buffers as in rhoquad"]
+    lines = ["\nVsettle settle 0 0\nXdco", _wrap(_dco_ports()), "+ dco", "\n* buffers as in rhoquad"]
     for node, out in buffers.items():
         lines.append(f"Xbuf_{node} {node} {out} avdd 0 clkbuf")
     for out in ("clk_i", "clk_q", "clk_ib", "clk_qb"):

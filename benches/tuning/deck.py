@@ -82,6 +82,7 @@ def code_sources(schedule, vdd):
         on = [int(s["fine"] > k) for s in schedule]
         lines.append(_pwl(f"en{k}", f"en{k}", on, starts, vdd))
         lines.append(_pwl(f"enb{k}", f"enb{k}", [1 - level for level in on], starts, vdd))
+    lines.append(_pwl("settle", "settle", [0] * len(schedule), starts, vdd))
     return "\n".join(lines) + "\n", starts, total
 
 
@@ -103,7 +104,7 @@ def dco_ports(supply="avdd"):
     return ([f"bias{k}" for k in range(4)] + [f"m{k}" for k in range(5)]
             + [f"en{k}" for k in range(64)] + [f"enb{k}" for k in range(64)]
             + [f"t{k}" for k in range(5)] + [f"tb{k}" for k in range(5)]
-            + ["p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3", "vring", supply, "0"])
+            + ["p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3", "vring", "settle", supply, "0"])
 
 
 def oscillator(supply="avdd"):
