@@ -166,8 +166,9 @@ def fit_all(runs):
 
     runs holds bias (code: Hz at medium 0, fine 0), the chosen bias code,
     fastest, mediums, fine_end, trims, lags, supply_dc, supply_ac, tempco (per
-    C), latency (ns at 12, 14, 16), high (DCO cycles at 12, 14, 16) and
-    offset_ps.
+    C), latency (ns at 12, 14, 16), high (DCO cycles at 12, 14, 16),
+    offset_ps and bias_settle_ns (the bias step with the settle switches
+    closed).
     """
     power = fit_bias({code: runs["bias"][code] for code in BIAS_BITS if code in runs["bias"]})
     loads = fit_loads(runs["fastest"], runs["mediums"], runs["fine_end"], runs["trims"])
@@ -186,6 +187,7 @@ def fit_all(runs):
     fit["latency"] = [_positive("restart latency", value) for value in runs["latency"]]
     fit["high"] = [int(value) for value in runs["high"]]
     fit["offset_ps"] = float(runs["offset_ps"])
+    fit["bias_settle_ns"] = _positive("bias settling time", runs["bias_settle_ns"])
     fit["deg_per_lsb"] = trim_phase_slope(runs["lags"])
     return fit
 
@@ -209,7 +211,8 @@ def render(corner, condition, fit, notes):
               f"trim_frac               = {fit['trim']:.6e};",
               f"supply_dc_per_v         = {fit['supply_dc']:.4f};",
               f"supply_100mhz_per_v     = {fit['supply_ac']:.4f};",
-              f"tempco_per_c            = {fit['tempco']:.6e};", ""]
+              f"tempco_per_c            = {fit['tempco']:.6e};",
+              f"bias_settle_ns          = {fit['bias_settle_ns']:.4f};", ""]
     lines += [f"restart_latency_ns[{k}]   = {value:.4f};" for k, value in enumerate(fit["latency"])]
     lines += [f"div_high_cycles[{k}]      = {value};" for k, value in enumerate(fit["high"])]
     lines += ["", f"bbpd_offset_ps          = {fit['offset_ps']:.3f};",

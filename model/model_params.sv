@@ -18,6 +18,7 @@ module model_params;
   real   supply_dc_per_v;
   real   supply_100mhz_per_v;
   real   tempco_per_c;
+  real   bias_settle_ns;
 
   real   restart_latency_ns [0:2];
   int    div_high_cycles [0:2];
@@ -26,12 +27,15 @@ module model_params;
   real   qec_deg_per_lsb;
   real   qec_tau_ns;
 
+  localparam real BIAS_SETTLE_NS = 0.0;
+
   // Set by load; blocks wait on it before their first evaluation.
   event  loaded;
 
   // The model bench compiles with FITTED_PARAMS and finds fitted_params.svh,
   // written by its own block runs, in its run folder.
   task automatic load(input string corner);
+    bias_settle_ns = BIAS_SETTLE_NS;
 `ifdef FITTED_PARAMS
 `include "fitted_params.svh"
     if (corner != corner_name) begin

@@ -32,6 +32,7 @@ module rhoquad_model (
   wire         div_restart;
   wire         count_enable;
   wire         count_clear;
+  wire         bias_settle;
 
   real         freq_hz;
   real         phase_base;
@@ -75,6 +76,7 @@ module rhoquad_model (
     .div_restart  (div_restart),
     .count_enable (count_enable),
     .count_clear  (count_clear),
+    .bias_settle  (bias_settle),
     .reg_write    (reg_write),
     .reg_addr     (reg_addr),
     .reg_wdata    (reg_wdata),
@@ -90,6 +92,7 @@ module rhoquad_model (
     .medium_code  (medium_code),
     .fine_en      (fine_en),
     .trim         (trim),
+    .settle       (bias_settle),
     .vdd          (vdd),
     .temp         (temp),
     .freq_hz      (freq_hz),

@@ -82,7 +82,16 @@ module logic_tb;
   bit    seen_loss  = 1'b0;
   int    trims_done = 0;
   int    band_runs  = 0;
+  bit    seen_bias  = 1'b0;
+  int    settle_on  = 0;
   bit    bus_busy   = 1'b0;
+
+  // Lock edges while a trim is owed, from the start of each band step to the
+  // end of its trim step, over the whole case
+  bit    trim_owed   = 1'b0;
+  int    early_locks = 0;
+  real   early_at    = 0.0;
+  logic  last_lock   = 1'b0;
 
   task automatic fail(input string why);
     problems++;
@@ -98,14 +107,28 @@ module logic_tb;
   always @(posedge model.ref_clk) begin
     #0.5;
     if (!bus_busy && reg_addr == STATUS && rst_n === 1'b1) begin
-      if (step_now == STEP_TRIM && int'(reg_rdata[7:4]) == STEP_ACQUIRE) trims_done++;
-      if (step_now != STEP_BAND && int'(reg_rdata[7:4]) == STEP_BAND) band_runs++;
+      if (step_now == STEP_TRIM && int'(reg_rdata[7:4]) == STEP_ACQUIRE) begin
+        trims_done++;
+        trim_owed = 1'b0;
+      end
+      if (step_now != STEP_BAND && int'(reg_rdata[7:4]) == STEP_BAND) begin
+        band_runs++;
+        trim_owed = 1'b1;
+      end
       step_now = int'(reg_rdata[7:4]);
       if (step_now == STEP_BAND) seen_band = 1'b1;
       if (step_now == STEP_FAIL) seen_fail = 1'b1;
+      if (step_now == STEP_BIAS) seen_bias = 1'b1;
     end
+    if (rst_n !== 1'b1) trim_owed = 1'b0;
     if (lock === 1'b1) seen_lock = 1'b1;
     if (loss_of_lock === 1'b1) seen_loss = 1'b1;
+    if (model.bias_settle === 1'b1) settle_on++;
+    if (lock === 1'b1 && last_lock !== 1'b1 && trim_owed) begin
+      if (early_locks == 0) early_at = $realtime;
+      early_locks++;
+    end
+    last_lock = lock;
   end
 
   task automatic clear_history();
@@ -115,6 +138,8 @@ module logic_tb;
     seen_loss  = 1'b0;
     trims_done = 0;
     band_runs  = 0;
+    seen_bias  = 1'b0;
+    settle_on  = 0;
     step_now   = STEP_IDLE;
   endtask
 
@@ -731,6 +756,9 @@ module logic_tb;
       wait_settled(1000, 1'b0, settled, lock_time);
       if (!settled) fail("no lock within 1000 cycles of the warm start");
       else note($sformatf("lock_time_us %0.3f", lock_time));
+      if (seen_bias || settle_on != 0)
+        fail($sformatf("warm start with bias_settled set ran a bias step (%0d cycles of bias_settle)",
+                       settle_on));
       if (restart) begin
         if (model.div.restarts != restarts + 1) fail("divider not restarted once");
         check_alignment("warm start");
@@ -966,6 +994,132 @@ module logic_tb;
     release model.count_clear;
   endtask
 
+
+  // The first lock of a cold start starts the trim and must stay off the pin,
+  // and the track step after the trim must qualify lock from a window of its
+  // own.
+  task automatic case_lock_after_trim();
+    bit  settled;
+    real lock_time;
+    int  track_cycles;
+    bit  after_trim;
+
+    cold_start(14, 0.0);
+    track_cycles = -1;
+    after_trim   = 1'b0;
+    for (int n = 0; n < 5000 && !(lock === 1'b1 && after_trim); n++) begin
+      cycles(1);
+      #1.0;
+      if (trims_done > 0 && step_now == STEP_TRACK) begin
+        after_trim = 1'b1;
+        track_cycles++;
+      end
+    end
+    if (!after_trim) fail("no track step after the trim within 5000 cycles");
+    else if (lock !== 1'b1) fail("no lock in the track step after the trim");
+    else begin
+      note($sformatf("lock reported %0d cycles into the track step after the trim", track_cycles));
+      if (track_cycles < 64)
+        fail($sformatf("lock reported %0d cycles into the track step, before a whole window",
+                       track_cycles));
+    end
+    wait_settled(10, 1'b1, settled, lock_time);
+    if (settled) check_held(14, "after the trim");
+  endtask
+
+  // A reset of four cycles, then a warm start at once, as after a short
+  // power-down. The bias_settled flag is clear, so the warm start must hold
+  // the settle switches closed for the whole count before it acquires, and it
+  // skips the band step.
+  task automatic case_warm_short_reset();
+    int  bias;
+    int  medium_code;
+    real fine;
+    bit  settled;
+    real lock_time;
+    int  held;
+    int  settle_cycles;
+    bit  opened;
+    logic [15:0] status;
+    logic [15:0] length;
+
+    codes_for(target_hz(14), bias, medium_code, fine);
+    @(posedge model.ref_clk);
+    #0.3 rst_n = 1'b0;
+    cycles(4);
+    #0.7 rst_n = 1'b1;
+    cycles(3);
+    read_reg(STATUS, status);
+    if (status[8]) fail("bias_settled set straight after reset");
+    read_reg(SETTLE, length);
+    settle_cycles = int'(length[9:0]);
+
+    warm_start(bias, medium_code, fine, 16, 64, 1'b1);
+    held   = 0;
+    opened = 1'b0;
+    for (int n = 0; n < 2000 && step_now != STEP_ACQUIRE; n++) begin
+      cycles(1);
+      #1.0;
+      if (step_now == STEP_BIAS) begin
+        held++;
+        if (model.bias_settle !== 1'b1) opened = 1'b1;
+        if (held > 2 && (model.bias != bias || model.medium_code != medium_code))
+          fail($sformatf("codes %0d %0d in the bias step, %0d %0d written", model.bias,
+                         model.medium_code, bias, medium_code));
+      end
+    end
+    note($sformatf("bias step of %0d cycles after the warm start, count %0d", held, settle_cycles));
+    if (step_now != STEP_ACQUIRE) fail("no acquire step within 2000 cycles of the warm start");
+    if (held < settle_cycles || held > settle_cycles + 2)
+      fail($sformatf("bias step of %0d cycles, the count is %0d", held, settle_cycles));
+    if (opened) fail("bias_settle low during the bias step");
+    cycles(2);
+    if (model.bias_settle !== 1'b0) fail("bias_settle high in the acquire step");
+    read_reg(STATUS, status);
+    if (!status[8]) fail("bias_settled not set at the end of the bias step");
+
+    wait_settled(1000, 1'b0, settled, lock_time);
+    if (!settled) fail("no lock within 1000 cycles of the acquire step");
+    else note($sformatf("lock_time_us %0.3f from the warm start", lock_time));
+    if (seen_band) fail("band step after a warm start");
+    if (settled) check_held(14, "warm start after a short reset");
+  endtask
+
+  // 10 mV over 10 us at a slow parameter set. Where the step leaves the fine
+  // range at the locked codes, loss_of_lock must be raised and the loop must
+  // relock, where it stays four codes inside it must not be, and either way
+  // the loop must end locked within a bounded number of cycles.
+  task automatic case_supply_drift(input real drop);
+    bit  settled;
+    real lock_time;
+    real start;
+    real end_fine;
+
+    settle_cold(14, 0.0, 5000, settled, lock_time);
+    if (settled) begin
+      start    = vdd;
+      vdd      = start - drop;
+      end_fine = fine_for(model.bias, model.medium_code, target_hz(14));
+      vdd      = start;
+      if (end_fine < 0.0) note("lock after the step lies outside the fine range of the locked codes");
+      else                note($sformatf("lock after the step needs fine code %0.1f", end_fine));
+      clear_history();
+      for (int n = 1; n <= 100; n++) begin
+        vdd = start - drop * n / 100.0;
+        cycles(25);
+      end
+      if (end_fine < 0.0 && !seen_loss) fail("no loss_of_lock with the step beyond the fine range");
+      if (end_fine >= 4.0 && end_fine <= 60.0 && seen_loss)
+        fail("loss_of_lock with the step well inside the fine range");
+      note($sformatf("%0d band searches over the step, loss_of_lock %0d", band_runs, seen_loss));
+      clear_history();
+      released = $realtime;
+      wait_stable(6000, 500, settled, lock_time);
+      if (!settled) fail($sformatf("no lock within 6000 cycles after the step (step %0d)", step_now));
+      else check_held(14, "after the step");
+    end
+  endtask
+
   // ---------------------------------------------------------------------------
   // Case table
   // ---------------------------------------------------------------------------
@@ -980,7 +1134,9 @@ module logic_tb;
               "temperature_ramp", "drift_beyond_fine", "mode_switch", "long_run", "trim_locked",
               "warm_restart", "warm_no_restart", "register_range", "reset_in_bias", "reset_in_band",
               "reset_in_acquire", "reset_in_track", "reset_in_trim", "reset_in_fail",
-              "modulator_mean", "count_1024_x16"};
+              "modulator_mean", "count_1024_x16", "lock_after_trim", "warm_short_reset",
+              "supply_step_ss", "supply_step_ss_cold", "temperature_ramp_ss",
+              "temperature_ramp_ss_cold"};
   end
 
   task automatic run_case(input string name);
@@ -988,7 +1144,9 @@ module logic_tb;
     int    seed;
 
     corner = "tt";
-    if (name == "count_rounding_ss") corner = "ss";
+    if (name == "count_rounding_ss" || name == "supply_step_ss" || name == "temperature_ramp_ss")
+      corner = "ss";
+    if (name == "supply_step_ss_cold" || name == "temperature_ramp_ss_cold") corner = "ss_cold";
     void'($value$plusargs("corner=%s", corner));
     model.params.load(corner);
     vdd  = model.params.vdd_nominal;
@@ -1041,6 +1199,12 @@ module logic_tb;
     else if (name == "reset_in_fail") case_reset_in(STEP_FAIL);
     else if (name == "modulator_mean") case_modulator();
     else if (name == "count_1024_x16") case_count_1024();
+    else if (name == "lock_after_trim") case_lock_after_trim();
+    else if (name == "warm_short_reset") case_warm_short_reset();
+    else if (name == "supply_step_ss") case_supply_drift(0.010);
+    else if (name == "supply_step_ss_cold") case_supply_drift(0.010);
+    else if (name == "temperature_ramp_ss") case_temperature_ramp();
+    else if (name == "temperature_ramp_ss_cold") case_temperature_ramp();
     else fail("unknown case");
   endtask
 
@@ -1058,6 +1222,9 @@ module logic_tb;
     run_case(case_name);
     if (model.assertion_failures() != 0)
       fail($sformatf("%0d model assertions", model.assertion_failures()));
+    if (early_locks != 0)
+      fail($sformatf("%0d lock edges before the trim, the first at %0.3f us", early_locks,
+                     early_at * 1.0e-3));
     if (problems == 0) $display("case %s pass", case_name);
     else               $display("case %s FAIL %s", case_name, reason);
     $finish(0);

@@ -35,7 +35,7 @@ def whole_runs():
     return {"bias": levels(), "fastest": fastest, "mediums": mediums, "fine_end": fine_end,
             "trims": trims, "lags": {0: 93.0, 16: 91.0, 31: 89.125}, "supply_dc": 0.25,
             "supply_ac": 0.3, "tempco": -1e-4, "latency": [2.2, 1.9, 1.7], "high": [6, 6, 8],
-            "offset_ps": 0.4}
+            "offset_ps": 0.4, "bias_settle_ns": 0.35}
 
 
 # ------------------------------------------------------------------------------
@@ -150,8 +150,18 @@ def test_render_holds_every_parameter():
     text = fit_blocks.render("tt", {"vdd": 0.7, "temp": 25, "rfac": 1.0, "cfac": 1.0}, fit, ["note"])
     for name in ("bias_freq_hz[15]", "medium_bit_frac[4]", "fine_cell_frac", "trim_frac",
                  "supply_dc_per_v", "supply_100mhz_per_v", "tempco_per_c", "restart_latency_ns[2]",
-                 "div_high_cycles[2]", "bbpd_offset_ps", "qec_deg_per_lsb", "qec_tau_ns"):
+                 "div_high_cycles[2]", "bbpd_offset_ps", "qec_deg_per_lsb", "qec_tau_ns",
+                 "bias_settle_ns"):
         assert f"{name} " in text
     assert 'corner_name             = "tt";' in text
     assert "qec_deg_per_lsb         = 0.1250;" in text
+    assert "bias_settle_ns          = 0.3500;" in text
     assert math.isclose(fit["supply_ac"], 0.3)
+
+
+@pytest.mark.parametrize("value", [0.0, -0.2, float("nan"), None])
+def test_missing_or_garbled_bias_settling_fails(value):
+    runs = whole_runs()
+    runs["bias_settle_ns"] = value
+    with pytest.raises(fit_blocks.FitError, match="bias settling"):
+        fit_blocks.fit_all(runs)

@@ -33,7 +33,7 @@ import fit_blocks  # noqa: E402
 import jitter_budget  # noqa: E402
 import restart  # noqa: E402
 import sim  # noqa: E402
-from measure import edges, loop, phase_noise, transfer, tuning, waves  # noqa: E402
+from measure import edges, loop, phase_noise, ring_settling, transfer, tuning, waves  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Block runs
@@ -58,6 +58,13 @@ RIPPLE_SETTLE = 3.0e-9
 RIPPLE_CYCLES = 1
 RIPPLE_TAIL   = 1.0e-9                   # so that the edges span a whole ripple period
 FINE_SOURCE   = re.compile(r"^V(enb?\d+) (enb?\d+) 0 (.*)$")
+SETTLE_SOURCE = re.compile(r"(?m)^Vsettle settle 0 .*$")
+
+# bias step of the band search's first two trials, settle switches closed
+BIAS_STEP     = (8, 4)
+BIAS_FINE     = 32                       # fine preset of the band step
+BIAS_BEFORE   = 3.0e-9
+BIAS_AFTER    = 6.0e-9
 TEMP_LINE     = re.compile(r"(?im)^\.temp\s+\S+\s*$")
 
 # divider chain at each ratio, restart released at four DCO phases
@@ -148,6 +155,31 @@ def dco_run(rundir, tag, schedule, vdd, vectors="v(p1) v(vring)", supply=None, h
     folder, _ = deck.run(rundir, tag, drive_fine(text), header)
     found = deck.frequencies(folder, "wave.txt", starts, schedule, WINDOW)
     return folder, starts, found
+
+
+def hold_settle(text, schedule, starts, vdd):
+    """The deck with the settle switches held closed, as in the bias half of the band search."""
+    if len(SETTLE_SOURCE.findall(text)) != 1:
+        raise BenchError("the dco deck must drive settle from exactly one source Vsettle")
+    closed = deck._pwl("settle", "settle", [1] * len(schedule), starts, vdd)
+    return SETTLE_SOURCE.sub(closed, text)
+
+
+def bias_step_run(rundir, vdd):
+    """Time constant of the ring's frequency after a bias step with the switches closed."""
+    schedule = [segment(BIAS_STEP[0], 0, BIAS_FINE, BIAS_BEFORE),
+                segment(BIAS_STEP[1], 0, BIAS_FINE, BIAS_AFTER)]
+    text, starts, _ = deck.deck("model bench, bias step with the settle switches closed",
+                                schedule, vdd, "wave.txt")
+    folder, _ = deck.run(rundir, "bias_step", drive_fine(hold_settle(text, schedule, starts, vdd)))
+    data = waves.read_wrdata(folder / "wave.txt")
+    found = deck.frequencies(folder, "wave.txt", starts, schedule, WINDOW)
+    try:
+        tau = ring_settling.ring_settling(data["time"], data["v(p1)"], data["v(vring)"] / 2,
+                                     starts[1], WINDOW)
+    except ValueError as error:
+        raise BenchError(f"bias step: {error}") from None
+    return tau, found
 
 
 def with_temp(rundir, temp):
@@ -365,6 +397,7 @@ def block_runs(rundir, condition, ratio, jobs, log, on_chosen=None):
     with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
         biases = [pool.submit(bias_run, rundir, vdd, code)
                   for code in fit_blocks.BIAS_BITS + HELD_BIAS]
+        stepping_bias = pool.submit(bias_step_run, rundir, vdd)
         detecting = pool.submit(detector_run, rundir, vdd, ratio)
         dividing = [pool.submit(divider_run, rundir, vdd, each) for each in RATIOS]
 
@@ -428,6 +461,10 @@ def block_runs(rundir, condition, ratio, jobs, log, on_chosen=None):
         for each, low, high, cycles in spans:
             log(f"divide by {each}: restart latency {low * 1e9:.3f} to {high * 1e9:.3f} ns, "
                 f"div high for {cycles} DCO cycles")
+        tau, (before, after) = stepping_bias.result()
+        runs["bias_settle_ns"] = tau * 1e9
+        log(f"bias step {BIAS_STEP[0]} to {BIAS_STEP[1]} with the settle switches closed: "
+            f"{before / 1e9:.4f} to {after / 1e9:.4f} GHz, time constant {tau * 1e9:.3f} ns")
         (early, late), sweep = detecting.result()
         runs["offset_ps"] = fit_blocks.detector_offset(early, late) * 1e12
         log(f"detector at x{ratio}: last early at a lag of {early * 1e12:.2f} ps, first late at "
@@ -739,6 +776,7 @@ SOURCE = {
     "supply_sensitivity_100mhz": "DCO ripple run, schematic",
     "temperature_coefficient_pct_per_c": "DCO static runs, schematic",
     "detector_offset_ps":    "detector run, schematic",
+    "bias_settle_ns":        "DCO bias step with the settle switches closed, schematic",
     "fit_error_max_pct":     "held-out DCO codes, model against schematic",
     "cpu_minutes":           "every ngspice process of the bench",
     "model_cpu_minutes":     "iverilog and vvp",
@@ -767,14 +805,20 @@ def run(args, log=None):
     rundir, corner, condition = setup(args.corner, args.dir or ROOT / "build" / "model" / args.corner)
     log(f"corner {corner}, vdd {condition['vdd']} V, {condition['temp']:g} C")
 
-    # the jitter budget runs beside the block runs once they have chosen its codes
+    # Standalone, the jitter budget runs beside the block runs once they have
+    # chosen its codes. Under signoff the bench has one core, so every ngspice
+    # process runs alone.
     start = children_cpu()
-    budgets = []
-    with concurrent.futures.ThreadPoolExecutor(1) as beside:
-        fitted = fitted_model(rundir, corner, condition, args.jobs, log,
-                              lambda chosen: budgets.append(beside.submit(
-                                  jitter_run, rundir, condition, chosen, args.jobs, log)))
-        budget = budgets[0].result()
+    if os.environ.get("SIGNOFF_DIR"):
+        fitted = fitted_model(rundir, corner, condition, 1, log)
+        budget = jitter_run(rundir, condition, fitted["runs"]["chosen"], 1, log)
+    else:
+        budgets = []
+        with concurrent.futures.ThreadPoolExecutor(1) as beside:
+            fitted = fitted_model(rundir, corner, condition, args.jobs, log,
+                                  lambda chosen: budgets.append(beside.submit(
+                                      jitter_run, rundir, condition, chosen, args.jobs, log)))
+            budget = budgets[0].result()
     spice_cpu = children_cpu() - start
     runs, checks = fitted["runs"], fitted["checks"]
 
@@ -786,6 +830,7 @@ def run(args, log=None):
     figures["supply_sensitivity_100mhz"] = runs["supply_ac"]
     figures["temperature_coefficient_pct_per_c"] = runs["tempco"] * 100
     figures["detector_offset_ps"] = runs["offset_ps"]
+    figures["bias_settle_ns"] = runs["bias_settle_ns"]
     figures["fit_error_max_pct"] = max(abs(check[-1]) for check in checks)
     figures["cpu_minutes"] = spice_cpu / 60
     figures["model_cpu_minutes"] = model_cpu / 60
