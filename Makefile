@@ -11,7 +11,7 @@ CTRL_RTL := rtl/pd_capture.sv rtl/pi_filter.sv rtl/sigma_delta.sv \
             rtl/qec_trim.sv rtl/sequencer.sv rtl/rhoquad_ctrl.sv
 RTL      := $(CTRL_RTL) rtl/loop_core.sv
 
-.PHONY: all check build lint synth reset test signoff loop loop-substitute model tuning fine dco dividers detector duty quadrature jitter cost clean
+.PHONY: all check build lint synth reset test signoff loop loop-substitute model tuning fine dco dividers detector duty quadrature jitter powerup cost clean
 
 all: build
 
@@ -124,6 +124,12 @@ detector:
 # ------------------------------------------------------------------------------
 jitter:
 	$(PYTHON) model/jitter_budget.py --corner $(CORNER) --dir $(BUILD)/jitter/$(CORNER) --plot
+
+# ------------------------------------------------------------------------------
+# Ring bias from power-up to settle release at one corner (outside CI)
+# ------------------------------------------------------------------------------
+powerup:
+	$(PYTHON) benches/powerup/powerup.py --corner $(CORNER) --dir $(BUILD)/powerup/$(CORNER)
 
 # ------------------------------------------------------------------------------
 # Device-step cost of BSIM-CMG in ngspice
