@@ -27,7 +27,11 @@ module model_params;
   real   qec_deg_per_lsb;
   real   qec_tau_ns;
 
-  localparam real BIAS_SETTLE_NS = 0.0;
+  // The corner sets do not carry the bias settling, so they take the slowest
+  // time constant of the model bench's bias-step run over the five corners
+  // (0.381 ns at ss, 0.169 to 0.244 ns elsewhere, schematic). A fitted set
+  // carries its own.
+  localparam real BIAS_SETTLE_NS = 0.381;
 
   // Set by load; blocks wait on it before their first evaluation.
   event  loaded;

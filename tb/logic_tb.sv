@@ -917,6 +917,40 @@ module logic_tb;
     else check_held(16, "x16");
   endtask
 
+  logic [3:0] forced_bias;
+
+  // A forced bias step must leave 1/e of the frequency step after the
+  // fitted time constant with the settle switches closed, and none with them
+  // open.
+  task automatic check_bias_step(input logic [3:0] code, input bit closed);
+    real tau;
+    real from_hz;
+    real to_hz;
+    real expected;
+    real start;
+    real size;
+    real error;
+
+    tau    = model.params.bias_settle_ns;
+    from_hz = model.freq_hz;
+    to_hz  = model.dco.frequency(code, model.medium_code, $countones(model.fine_en), model.trim,
+                                 vdd, temp);
+    start  = $realtime;
+    forced_bias = code;
+    force model.bias = forced_bias;
+    #(closed ? tau + 0.001 : 0.001);
+    expected = (closed && tau > 0.0) ? to_hz + (from_hz - to_hz) * $exp(-(tau + 0.001) / tau) : to_hz;
+    note($sformatf("bias %0d, switches %s: %0.4f GHz %0.3f ns after the step, %0.4f GHz expected",
+                   code, closed ? "closed" : "open", model.freq_hz * 1.0e-9, $realtime - start,
+                   expected * 1.0e-9));
+    size  = (to_hz > from_hz) ? to_hz - from_hz : from_hz - to_hz;
+    error = (model.freq_hz > expected) ? model.freq_hz - expected : expected - model.freq_hz;
+    if (error > 0.03 * size)
+      fail($sformatf("bias step to %0d reads %0.4f GHz, %0.4f GHz expected", code,
+                     model.freq_hz * 1.0e-9, expected * 1.0e-9));
+    cycles(4);
+  endtask
+
   // Checks of the models themselves, with the logic held in reset and the
   // codes forced
   task automatic case_model_check();
@@ -982,6 +1016,12 @@ module logic_tb;
     force model.trim = 5'd24;
     cycles(20);
     if (model.qec_out !== 1'b0) fail("trim 24 does not pull Q back past 90 degrees");
+
+    // Bias settling, switches closed by reset and then forced open
+    check_bias_step(4'd6, 1'b1);
+    force model.bias_settle = 1'b0;
+    check_bias_step(4'd4, 1'b0);
+    release model.bias_settle;
 
     release model.bias;
     release model.medium_code;

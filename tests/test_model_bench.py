@@ -96,3 +96,20 @@ def test_nearest_bias():
     middle = lambda code: 2 / (1 / (1e9 * (7 + code) ** 0.6) + 1 / (0.8e9 * (7 + code) ** 0.6))
     best = min(range(16), key=lambda code: abs(np.log(middle(code) / model.TARGET)))
     assert chosen == best
+
+
+def test_bias_step_deck_holds_the_switches_closed():
+    schedule = [model.segment(8, 0, 32, 1e-9), model.segment(4, 0, 32, 1e-9)]
+    text, starts, _ = model.deck.deck("bias step", schedule, 0.7, "wave.txt")
+    closed = model.hold_settle(text, schedule, starts, 0.7)
+    settle = [line for line in closed.splitlines() if line.startswith("Vsettle ")]
+    assert settle == ["Vsettle settle 0 PWL(0 0.7)"]
+    assert "Vbias3 bias3 0 PWL(0 0.7 1.000000e-09 0.7 1.020000e-09 0)" in closed
+
+
+@pytest.mark.parametrize("text", ["Vbias0 bias0 0 PWL(0 0)\n",
+                                  "Vsettle settle 0 PWL(0 0)\nVsettle settle 0 PWL(0 0)\n"])
+def test_bias_step_deck_without_one_settle_source_fails(text):
+    schedule = [model.segment(8, 0, 32, 1e-9)]
+    with pytest.raises(model.BenchError, match="settle"):
+        model.hold_settle(text, schedule, [0.0], 0.7)

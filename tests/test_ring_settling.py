@@ -73,11 +73,12 @@ def test_step_outside_the_edges_fails():
 
 
 def test_ring_that_swings_after_the_step_fails():
-    # 4.0 to 3.2 GHz, then a 30 ns swing of 10 % about the new frequency,
-    # as a bias loop that rings would give
+    # 4.0 to 3.2 GHz, then a 60 ns swing of 10 % about the new frequency, as
+    # a bias loop that rings would give; a swing read at its turning point
+    # would pass
     time = np.arange(0.0, STOP, 1e-12)
     since = np.clip(time - STEP, 0.0, None)
-    swing = 0.1 * 3.2e9 * 30e-9 / (2 * math.pi) * (1 - np.cos(2 * math.pi * since / 30e-9))
+    swing = 0.1 * 3.2e9 * 60e-9 / (2 * math.pi) * (1 - np.cos(2 * math.pi * since / 60e-9))
     phase = 4.0e9 * np.minimum(time, STEP) + 3.2e9 * since - swing
     with pytest.raises(ValueError, match="still moves"):
         ring_settling.ring_settling(time, np.sin(2 * math.pi * phase), 0.0, STEP, WINDOW)
