@@ -49,6 +49,26 @@ def hold_error(errors, last=20):
     return float(np.max(np.abs(errors[-last:])))
 
 
+def hold_window(errors, crossing, last=20):
+    """First cycle after a zero crossing, and the largest |error| of `last` cycles from it.
+
+    crossing is the interpolated crossing in cycles from the first error, so
+    the window starts at the first whole cycle beyond it.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or not np.all(np.isfinite(errors)):
+        raise ValueError("errors must be a finite 1-D array")
+    if not (np.isfinite(crossing) and 0 <= crossing < errors.size):
+        raise ValueError(f"zero crossing {crossing} lies outside the {errors.size} errors")
+    if last < 1:
+        raise ValueError("the window needs at least one cycle")
+    first = int(np.floor(crossing)) + 1
+    if errors.size < first + last:
+        raise ValueError(f"{errors.size - first} cycles after the zero crossing at "
+                         f"{crossing:.2f}, {last} needed")
+    return first, float(np.max(np.abs(errors[first:first + last])))
+
+
 def settling_cycles(errors, bound):
     """Cycles before the phase error enters `bound` and stays there.
 

@@ -137,6 +137,31 @@ def zero_crossing(errors):
     raise ValueError(f"the error keeps its sign over {errors.size} cycles")
 
 
+def step_errors(step_ps, lsb_ps, kp, ki, cycles, latency=1):
+    """Phase errors of a noise-free bang-bang PI loop after a phase step, one a cycle.
+
+    An error above zero (divider late) is decided late and speeds the
+    oscillator. Each decision moves the integrator by ki and the code by
+    kp on top of it, both in fine steps, and a code held for one reference
+    cycle moves the divider edge by lsb_ps a step, `latency` cycles later.
+    """
+    if not (math.isfinite(step_ps) and step_ps != 0):
+        raise ValueError("the step must be finite and non-zero")
+    if not (lsb_ps > 0 and kp > 0 and ki > 0):
+        raise ValueError("lsb_ps, kp and ki must be positive")
+    if cycles < 2 or latency < 0:
+        raise ValueError("two or more cycles and a latency of zero or more are needed")
+    errors = [float(step_ps)]
+    integrator = 0.0
+    codes = [0.0] * (latency + 1)
+    for _ in range(cycles - 1):
+        sign = 1.0 if errors[-1] > 0 else -1.0
+        integrator += ki * sign
+        codes.append(integrator + kp * sign)
+        errors.append(errors[-1] - lsb_ps * codes[-1 - latency])
+    return np.array(errors)
+
+
 def correction_times(model, transistor):
     """Zero crossings of the model's and the transistor run's phase errors, in cycles.
 

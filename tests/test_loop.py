@@ -77,6 +77,35 @@ def test_hold_error_too_few():
         loop.hold_error(np.zeros(19))
 
 
+# hold_window
+
+def test_hold_window_starts_after_the_crossing():
+    errors = np.array([10.0, 6.0, 2.0, -2.0, -7.0, 1.0, -1.0, 3.0]) * 1e-12
+    # crossing at 2.5: the window is cycles 3 to 5, and -7 ps is its worst
+    assert loop.hold_window(errors, 2.5, last=3) == (3, pytest.approx(7e-12))
+    # the same values in the other order give the same worst
+    swapped = np.concatenate([errors[:3], errors[3:6][::-1], errors[6:]])
+    assert loop.hold_window(swapped, 2.5, last=3) == (3, pytest.approx(7e-12))
+    # a later crossing drops the early cycles from the window
+    assert loop.hold_window(errors, 4.2, last=3) == (5, pytest.approx(3e-12))
+
+
+@pytest.mark.parametrize("errors, crossing, last", [
+    (np.zeros(22), 1.5, 20),               # 20 cycles from cycle 2 need 22 errors, 22 - 2 = 20 fit
+    (np.zeros(22), 2.5, 20),               # one short
+    (np.zeros(22), -0.5, 3),
+    (np.zeros(22), 30.0, 3),
+    (np.zeros(22), float("nan"), 3),
+    (np.array([1.0, np.nan, 2.0, 3.0]), 0.5, 2),
+])
+def test_hold_window_refuses(errors, crossing, last):
+    if crossing == 1.5:
+        assert loop.hold_window(errors, crossing, last)[0] == 2
+        return
+    with pytest.raises(ValueError):
+        loop.hold_window(errors, crossing, last)
+
+
 # count_errors
 
 def dco_run(count):
@@ -254,28 +283,31 @@ CTRL_BENCH = """
 `timescale 1ns / 1ps
 module burst_tb;
   logic rst_n = 0, burst = 0, ref_clk = 0, pd_early = 0;
+  int cycle_count = 0;
   logic [31:0] raw_high, raw_low, high, low;
-  logic [27:0] raw_controls, controls;
+  logic [29:0] raw_controls, controls;
   ctrl_cosim #(.MODE(2), .BIAS(5), .MEDIUM(13), .FINE(27), .FRACTION(1400), .TRIM(11),
-               .ACQUIRE(8), .RESET_CODE(30)) wrapper (
+               .GAIN(GAIN_WORD), .ACQUIRE(8), .SETTLE(1), .HOLD(3), .RESET_CODE(30)) wrapper (
     .inputs({rst_n, burst, ref_clk, pd_early, 1'b0, 1'b1, 12'd0}),
     .cells_high(raw_high), .cells_low(raw_low), .controls(raw_controls));
   // outputs leave exclusive-ORed with their presets
   assign {high, low} = {raw_high, raw_low} ^ ((64'd1 << 30) - 64'd1);
-  assign controls = raw_controls ^ {8'd0, 4'b0101, 2'd2, 5'd11, 5'd13, 4'd5};
+  assign controls = raw_controls ^ {10'd0, 4'b0101, 2'd2, 5'd11, 5'd13, 4'd5};
   always #2 ref_clk = ~ref_clk;
   initial begin
-    #11; $display("preset %0d %0d %0d %0d", controls[23], controls[3:0], $countones({high, low}),
-                  controls[16]);
+    #11; $display("preset %0d %0d %0d %0d %0d", controls[23], controls[3:0],
+                  $countones({high, low}), controls[16], controls[28]);
     $display("raw %0d %0d %0d", raw_controls, raw_high, raw_low);
     #1.1 rst_n = 1;
-    #0.1 repeat (10) begin burst = 1; #0.05 burst = 0; #0.07; end
+    #0.1 repeat (12) begin burst = 1; #0.05 burst = 0; #0.07; end
     repeat (12) begin
       @(posedge ref_clk); #0.01;
-      $display("cycle %0d %0d %0d %0d %0d %0d %0d %0d", controls[23], controls[27:24],
+      $display("cycle %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", controls[23], controls[27:24],
                controls[3:0], controls[8:4], controls[13:9], controls[15:14], controls[16],
-               $countones({high, low}));
-      pd_early = ~pd_early;
+               $countones({high, low}), controls[28], controls[29]);
+      // late for four decisions, then early and late in turn
+      pd_early = (cycle_count >= 3) ? ~pd_early : 1'b0;
+      cycle_count++;
     end
     $finish;
   end
@@ -283,11 +315,11 @@ endmodule
 """
 
 
-def test_ctrl_burst_hands_over_warm_start(tmp_path):
+def burst_cycles(tmp_path, gain_word):
     import subprocess
     root = pathlib.Path(__file__).resolve().parents[1]
     bench = tmp_path / "burst_tb.sv"
-    bench.write_text(CTRL_BENCH)
+    bench.write_text(CTRL_BENCH.replace("GAIN_WORD", str(gain_word)))
     sources = sorted(str(path) for path in (root / "rtl").glob("*.sv"))
     built = subprocess.run(["iverilog", "-g2012", "-s", "burst_tb", "-o", str(tmp_path / "tb.vvp"),
                             str(bench), str(root / "benches" / "loop" / "ctrl_cosim.sv")] + sources,
@@ -296,19 +328,34 @@ def test_ctrl_burst_hands_over_warm_start(tmp_path):
     lines = subprocess.run(["vvp", "-n", str(tmp_path / "tb.vvp")], capture_output=True,
                            text=True).stdout.splitlines()
 
-    # before the burst: preset cells, divider restart from the deck, all raw outputs low
-    assert "preset 0 5 30 1" in lines
+    # before the burst: preset cells, divider restart from the deck, settle open, raw all low
+    assert "preset 0 5 30 1 0" in lines
     assert "raw 0 0 0" in lines
     cycles = [[int(field) for field in line.split()[1:]] for line in lines
               if line.startswith("cycle")]
     assert len(cycles) == 12
 
-    # first reference edge: acquire step, override codes, divider running
-    handover, step, bias, medium, trim, select, restart, cells = cycles[0]
+    # first reference edge: acquire step, override codes, divider running, switches open
+    handover, step, bias, medium, trim, select, restart, cells, settle, done = cycles[0]
     assert (handover, step, bias, medium, trim, select, restart) == (1, 3, 5, 13, 11, 2, 0)
     assert cells == 27
-
-    # acquire gains move the code by 4 cells a decision, tracking after 8 cycles
-    assert max(cycle[7] for cycle in cycles[:8]) - min(cycle[7] for cycle in cycles[:8]) >= 6
+    assert all(cycle[6] == 0 and cycle[8] == 0 for cycle in cycles)
     assert cycles[-1][1] == 4
-    assert all(cycle[6] == 0 for cycle in cycles)
+
+    # hold_done three decisions after the first early one, which falls after cycle 3
+    assert [cycle[9] for cycle in cycles] == [0] * 7 + [1] * 5
+    return [cycle[7] for cycle in cycles]
+
+
+def test_ctrl_burst_acquires_at_the_tracking_gains(tmp_path):
+    # Kp 1/2 LSB and Ki 2^-6 in both fields: a reversed decision moves the level
+    # by 1 LSB, which the modulator puts out as at most two cells
+    codes = burst_cycles(tmp_path, 2 | 6 << 3 | 2 << 8 | 6 << 11)
+    assert max(abs(later - earlier) for earlier, later in zip(codes, codes[1:])) <= 2
+    assert max(codes[:8]) - min(codes[:8]) <= 3
+
+
+def test_ctrl_burst_acquire_fields_take_effect(tmp_path):
+    # Kp 4 LSB in the acquire field alone moves it by several cells in the first cycles
+    codes = burst_cycles(tmp_path, 2 | 6 << 3 | 4 << 8 | 2 << 11)
+    assert max(codes[:8]) - min(codes[:8]) >= 6

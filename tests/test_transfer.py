@@ -139,6 +139,39 @@ def test_zero_crossing_refuses(errors, words):
 
 
 # ------------------------------------------------------------------------------
+# Cycle model of the step
+# ------------------------------------------------------------------------------
+def test_step_errors_proportional_slew():
+    # Kp 1 LSB of 1 ps with no latency takes 1 ps a cycle, less the integral part
+    errors = transfer.step_errors(5.5, 1.0, 1.0, 1e-6, 8, latency=0)
+    np.testing.assert_allclose(errors[:6], [5.5, 4.5, 3.5, 2.5, 1.5, 0.5], atol=1e-4)
+    assert transfer.zero_crossing(errors) == pytest.approx(5.5, abs=1e-3)
+
+
+def test_step_errors_gain_latency_and_sign():
+    base = transfer.zero_crossing(transfer.step_errors(10.0, 1.12, 0.5, 2 ** -6, 60))
+    doubled = transfer.zero_crossing(transfer.step_errors(10.0, 2.24, 0.5, 2 ** -6, 60))
+    later = transfer.zero_crossing(transfer.step_errors(10.0, 1.12, 0.5, 2 ** -6, 60, latency=2))
+    assert 14.0 < base < 17.0
+    assert doubled < 0.6 * base
+    assert later == pytest.approx(base + 1.0, abs=0.3)
+    # a lead is corrected from below zero
+    lead = transfer.step_errors(-10.0, 1.12, 0.5, 2 ** -6, 60)
+    assert lead[2] > lead[0] and transfer.zero_crossing(lead) == pytest.approx(base)
+
+
+@pytest.mark.parametrize("step, lsb, kp, ki, cycles", [(0.0, 1.0, 0.5, 0.01, 10),
+                                                       (10.0, 0.0, 0.5, 0.01, 10),
+                                                       (10.0, 1.0, -0.5, 0.01, 10),
+                                                       (10.0, 1.0, 0.5, 0.0, 10),
+                                                       (math.nan, 1.0, 0.5, 0.01, 10),
+                                                       (10.0, 1.0, 0.5, 0.01, 1)])
+def test_step_errors_refuse(step, lsb, kp, ki, cycles):
+    with pytest.raises(ValueError):
+        transfer.step_errors(step, lsb, kp, ki, cycles)
+
+
+# ------------------------------------------------------------------------------
 # Model against transistors
 # ------------------------------------------------------------------------------
 def test_correction_times_known():

@@ -26,6 +26,8 @@ sys.path.insert(0, str(HERE.parent.parent))
 sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent / "model"))
+sys.path.insert(0, str(HERE.parent.parent / "model"))
+import fit_blocks  # noqa: E402
 import loop_deck  # noqa: E402
 import model  # noqa: E402
 import sim  # noqa: E402
@@ -34,29 +36,32 @@ from measure import edges, loop, power, segments, transfer, waves  # noqa: E402
 # ------------------------------------------------------------------------------
 # Bench settings
 # ------------------------------------------------------------------------------
-# The whole level on transistors costs 11 to 15 CPU-seconds a nanosecond at a
-# 2 ps maximum step (14.6 at tt with the fine lines driven through the latch
-# resistance), so 30 reference cycles of the closed loop fit in 22 to 30
-# CPU-minutes. A repeat at 1 ps would cost twice that, so where the 2 ps
-# run stalls the two substitute runs serve instead: the settling run with the
-# oscillator and the dividers as models fitted to transistor trials, and ten
-# reference cycles of the whole level on transistors started in lock.
 RATIO             = {"tt": 14, "ss": 16, "ss_cold": 16, "ff": 12, "ff_hot": 12}
 REF_PERIOD        = loop_deck.REF_PERIOD
-HOLD_CYCLES       = 20          # window of the hold error
-WHOLE_CYCLES      = 30          # reference cycles of the whole loop on transistors
+HOLD_CYCLES       = 20          # window of the hold error, after the zero crossing
 SETTLE_CYCLES     = 200         # reference cycles of the substitute's settling run
-SHORT_CYCLES      = 10          # reference cycles of the substitute's transistor run
-PHASE_STEP        = 20e-12      # starting phase error, divider late
+SHORT_CYCLES      = 28          # reference cycles of the substitute's transistor run
+PHASE_STEP        = 10e-12      # placed phase error, divider late
 SETTLED_WITHIN    = 5e-12       # error bound of the logged settling time
-# The warm start always begins with the acquire gains (Kp 4 cells, Ki 2^-2),
-# for the length written to the register, which takes no fewer than 8 cycles.
-# Tracking then runs at Kp one cell and Ki 2^-3, because Ki 2^-6 needs 64
-# decisions to move the integrator one cell. With these the whole loop came
-# within 5 ps of zero by cycle 10 at tt.
-ACQUIRE           = 8
-TRACK_GAIN        = (3, 3)      # kp_sel and ki_shift of the gain register
-MODEL_CYCLES      = 30          # reference cycles of the model's step
+
+# Both the acquire and the tracking step run at the gain register's reset
+# tracking gains (Kp 1/2 LSB, Ki 2^-6), the loop whose bandwidth the model
+# rows judge. A noise-free cycle model of that loop crosses zero 14 to 17
+# cycles after a 10 ps step. The whole-loop run ends HOLD_CYCLES + 1 cycles
+# after the logic's decision first changes, which leaves the hold window
+# whole even when the measured crossing falls one cycle after that change.
+ACQUIRE           = 8           # cycles, the register's shortest
+GAIN              = (2, 6)      # kp_sel and ki_shift, acquire and track
+SETTLE            = 1           # bias-settle step in ref_clk cycles, the register's minimum
+WHOLE_MAX         = 44          # cycles, if the logic's decision never changes
+MODEL_EXTRA       = 4           # model cycles beyond the transistor run
+KP                = {0: 0.125, 1: 0.25, 2: 0.5, 3: 1.0, 4: 4.0}
+
+# Power at tt is also taken on the whole level held at the 4.0 GHz codes,
+# over one reference period once the buffers' coupling has settled.
+POWER_CORNER      = "tt"
+POWER_RATIO       = 16
+POWER_STOP        = 10e-9
 # Trial layouts: first segment, later segments, window at each segment's end.
 # A bias step moves the leg gates, whose filter settles in microseconds, so
 # bias codes run one to a transient from the operating point.
@@ -66,11 +71,14 @@ LAYOUT            = {"bias":   (5e-9, 2e-9, 1.5e-9),
 FINE_CODES        = (24, 32, 40)
 MEDIUM_COARSE     = (0, 4, 8, 12, 16, 20, 24, 28, 31)
 WARMUP            = 9e-9        # level settled before the first loop edge
-LEVEL_SETTLE      = 7e-9        # start of the level's frequency window
-LEVEL_STOP        = 14e-9
+LEVEL_SETTLE      = 6e-9        # start of the level's frequency window
+LEVEL_STOP        = 13e-9       # one div edge after the warm-up at every ratio
 REF_DELAY         = 1e-9
 SETTLE_ALIGN      = 8e-9        # the settling run's loop starts on the last edge before
-STEP_LADDER       = ((2e-12, None), (1e-12, None), (2e-12, 1e-18), (1e-12, 1e-18))
+# The whole level at tt cost 13.7 CPU-seconds a nanosecond at a 2 ps maximum
+# step and 10.1 at 3 ps; at 4 and 5 ps it stalled within 6 ns.
+STEP_LADDER       = ((3e-12, None), (2e-12, None), (1e-12, None), (2e-12, 1e-18),
+                     (1e-12, 1e-18))
 SETTLE_LADDER     = ((5e-12, 1e-18), (2e-12, 1e-18), (1e-12, None))
 LEVELS            = (sim.ROOT / "spice" / "dco.sp", sim.ROOT / "spice" / "rhoquad.sp",
                      HERE / "blocks.sp")
@@ -103,16 +111,17 @@ class Stalled(RuntimeError):
 
 
 class Runner:
-    """ngspice runs at most `jobs` at a time, with their CPU time summed."""
+    """ngspice runs at most `jobs` at a time, with their CPU time summed by part."""
 
     def __init__(self, rundir, jobs, log):
         self.rundir = pathlib.Path(rundir)
         self.slots = threading.Semaphore(jobs)
         self.lock = threading.Lock()
         self.cpu = 0.0
+        self.parts = {}
         self.log = log
 
-    def ngspice(self, deck, folder):
+    def ngspice(self, deck, folder, part):
         with self.slots:
             process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, text=True,
                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
@@ -122,16 +131,20 @@ class Runner:
         seconds = usage.ru_utime + usage.ru_stime
         with self.lock:
             self.cpu += seconds
+            self.parts[part] = self.parts.get(part, 0.0) + seconds
         (folder / "run.log").write_text(text)
+        # A run that a stop condition ended says so, and that is no failure.
+        halted = "condition met: stop" in text
         bad = [found.group(0) for found in sim.FATAL.finditer(text)
-               if "warning" not in found.group(0).lower()]
+               if "warning" not in found.group(0).lower()
+               and not (halted and "simulation interrupted" in found.group(0).lower())]
         bad += [found.group(0) for found in sim.VOID.finditer(text)]
         if process.returncode != 0 or bad:
             tail = "\n".join(bad[:5]) or text[-2000:]
             raise RuntimeError(f"ngspice failed in {folder} (exit {process.returncode}):\n{tail}")
         return seconds
 
-    def simulate(self, tag, deck_text, ladder=STEP_LADDER, first=0, logic=None):
+    def simulate(self, tag, deck_text, ladder=STEP_LADDER, first=0, logic=None, part=None):
         """Run a deck, repeating a stalled run down the step ladder.
 
         The kit's models stall the step control at some clock edges. A stalled
@@ -165,7 +178,7 @@ class Runner:
             text = OPTIONS_LINE.sub(options, text)
             deck = sim.place_deck(text, folder)
             try:
-                seconds += self.ngspice(deck, folder)
+                seconds += self.ngspice(deck, folder, part or tag)
                 return folder, rung, seconds
             except RuntimeError as error:
                 if OP_FAILED in str(error) and solver:
@@ -202,7 +215,7 @@ def trial_frequencies(runner, vdd, settings, tag, layout, rung=0):
     """Frequency on ring node p1 at vring/2 for each code set, in one transient."""
     starts, stop, windows = trial_layout(len(settings), *layout)
     deck = loop_deck.trial(settings, starts, stop, vdd)
-    folder, used, seconds = runner.simulate(tag, deck, first=rung)
+    folder, used, seconds = runner.simulate(tag, deck, first=rung, part="trials")
     data = waves.read_wrdata(folder / "trial.txt")
     found = segments.window_frequencies(data["time"], data["v(p1)"], data["v(vring)"] / 2,
                                         windows)
@@ -214,17 +227,10 @@ def trial_frequencies(runner, vdd, settings, tag, layout, rung=0):
     return list(found), used
 
 
-def search_codes(measure, target):
-    """Band search: bias with medium fastest, then medium, then a fractional fine code.
-
-    measure(list of (bias, medium, fine), kind) gives the oscillator
-    frequencies in Hz. Bias trials run one code to a transient, and medium
-    and fine trials step their codes inside one. The result holds the codes
-    and the fine step as a fraction of the target.
-    """
-    # lowest bias code whose fastest band reaches the target
+def search_bias(measure, target):
+    """Lowest bias code whose fastest band reaches the target."""
     if measure([(15, 0, 32)], "bias")[0] < target:
-        raise RuntimeError("the fastest band is below the target")
+        raise RuntimeError(f"the fastest band is below the target ({target / 1e9:.2f} GHz)")
     low, high = 0, 15
     while low < high:
         middle = (low + high) // 2
@@ -232,7 +238,27 @@ def search_codes(measure, target):
             high = middle
         else:
             low = middle + 1
-    bias = low
+    return low
+
+
+def pick_medium(bands, target):
+    """Slowest band at or above the target, or the next slower one where that is nearer."""
+    above = [code for code in sorted(bands) if bands[code] >= target]
+    medium = max(above) if above else 0
+    if medium + 1 in bands and abs(bands[medium + 1] - target) < abs(bands[medium] - target):
+        medium += 1
+    return medium
+
+
+def search_codes(measure, target):
+    """Band search: bias with medium fastest, then medium, then a fractional fine code.
+
+    measure(list of (bias, medium, fine), kind) gives the oscillator
+    frequencies in Hz. Bias trials run one code to a transient, and medium
+    and fine trials step their codes inside one. The result holds the codes,
+    the medium bands tried and the fine step as a fraction of the target.
+    """
+    bias = search_bias(measure, target)
 
     # medium codes, every fourth then those between
     coarse = dict(zip(MEDIUM_COARSE,
@@ -244,10 +270,7 @@ def search_codes(measure, target):
     bands = dict(coarse)
     if between:
         bands.update(zip(between, measure([(bias, code, 32) for code in between], "medium")))
-    above = [code for code in sorted(bands) if bands[code] >= target]
-    medium = max(above) if above else 0
-    if medium + 1 in bands and abs(bands[medium + 1] - target) < abs(bands[medium] - target):
-        medium += 1
+    medium = pick_medium(bands, target)
 
     # fractional fine code, interpolated between the trials that bracket it
     found = measure([(bias, medium, code) for code in FINE_CODES], "fine")
@@ -261,7 +284,7 @@ def search_codes(measure, target):
     if not 1 <= fine <= 63:
         raise RuntimeError(f"the locked fine code {fine:.2f} lies outside the fine range")
     step = (found[0] - found[-1]) / (FINE_CODES[-1] - FINE_CODES[0]) / target
-    return {"bias": bias, "medium": medium, "fine": fine, "step": step}
+    return {"bias": bias, "medium": medium, "fine": fine, "step": step, "bands": bands}
 
 
 def find_codes(runner, vdd, ratio, jobs):
@@ -270,7 +293,12 @@ def find_codes(runner, vdd, ratio, jobs):
     rungs = []
     count = [0]
 
+    known = {}
+
     def measure(triples, kind):
+        # a bias trial runs alone from the operating point, so its result is reused
+        if kind == "bias" and all(triple in known for triple in triples):
+            return [known[triple] for triple in triples]
         count[0] += 1
         settings = [{"bias": b, "medium": m, "fine": f, "trim": 16} for b, m, f in triples]
         parts = max(1, min(jobs, len(settings) // 4))
@@ -282,13 +310,16 @@ def find_codes(runner, vdd, ratio, jobs):
                        for k, chunk in enumerate(chunks)]
             results = [future.result() for future in futures]
         rungs.extend(used for _, used in results)
-        return [value for found, _ in results for value in found]
+        values = [value for found, _ in results for value in found]
+        if kind == "bias":
+            known.update(zip(triples, values))
+        return values
 
     found = search_codes(measure, target)
     runner.log(f"locked codes from the trials: bias {found['bias']}, medium "
                f"{found['medium']}, fine {found['fine']:.3f} (fine step "
                f"{found['step'] * 100:.4f} % at the target)")
-    return found, max(rungs)
+    return found, max(rungs), measure
 
 
 # ------------------------------------------------------------------------------
@@ -312,7 +343,8 @@ def level_check(runner, vdd, ratio, found, rung, args):
     codes = {"bias": found["bias"], "medium": found["medium"], "trim": 16}
     deck = loop_deck.closed(codes, ratio, logic, vdd, REF_DELAY, LEVEL_STOP + REF_PERIOD,
                             LEVEL_STOP)
-    folder, used, seconds = runner.simulate("level", deck, first=rung, logic=logic)
+    folder, used, seconds = runner.simulate("level", deck, first=rung, logic=logic,
+                                            part="level run")
     data = waves.read_wrdata(folder / "loop.txt")
 
     # frequency on p1 at vring/2, in two halves to show the settling
@@ -339,7 +371,9 @@ def level_check(runner, vdd, ratio, found, rung, args):
     first = div[0] - PHASE_STEP
     shift = (first - ref[-1]) % REF_PERIOD
     return {"error": error, "held": held, "frequency": whole, "used": used,
-            "delay": REF_DELAY + shift, "first_edge": first}
+            "delay": REF_DELAY + shift, "first_edge": first,
+            "rate": seconds / LEVEL_STOP * 1e-9,
+            "high_cycles": high_cycles(data, vdd, whole)}
 
 
 def ladder_text(rung):
@@ -373,14 +407,16 @@ def settling_run(runner, vdd, ratio, found, fit, args, log):
     # reference edges at the detector, from a short run
     deck = loop_deck.settling(fit, ratio, logic, vdd, REF_DELAY, 0.0, SETTLE_ALIGN + REF_PERIOD,
                               SETTLE_ALIGN)
-    folder, _, _ = runner.simulate("settle_align", deck, SETTLE_LADDER, logic=logic)
+    folder, _, _ = runner.simulate("settle_align", deck, SETTLE_LADDER, logic=logic,
+                                   part="settling run")
     ref = crossings(waves.read_wrdata(folder / "settle.txt"), "v(ref_clk)", vdd)
     first = ref[-1]
     t0 = first + PHASE_STEP
 
     stop = first + (SETTLE_CYCLES + 2) * REF_PERIOD
     deck = loop_deck.settling(fit, ratio, logic, vdd, REF_DELAY, t0, first, stop)
-    folder, _, seconds = runner.simulate("settle", deck, SETTLE_LADDER, logic=logic)
+    folder, _, seconds = runner.simulate("settle", deck, SETTLE_LADDER, logic=logic,
+                                         part="settling run")
     locked = check_handover(folder / "settle.txt", logic, first, vdd)
     if locked is not None:
         log(f"settling run: lock flag raised {locked:.0f} cycles after the warm start")
@@ -409,135 +445,268 @@ def check_handover(table, logic, first, vdd):
         raise RuntimeError("the warm start restarted the divider")
     if np.any(data["v(loss)"] > vdd / 2):
         raise RuntimeError("the logic reported a loss of lock")
+    if np.any(data["v(settle)"] > vdd / 2):
+        raise RuntimeError("the logic closed the bias settle switches during the loop")
     locked = crossings(data, "v(lock)", vdd)
     return (locked[0] - first) / REF_PERIOD if locked.size else None
 
 
-def make_logic(kind, found, preset, ratio):
+def make_logic(kind, found, preset, ratio, hold=0):
     codes = {"bias": found["bias"], "medium": found["medium"], "trim": 16}
     held = min(64, max(0, round(found["fine"])))
     if kind == "ctrl":
-        return loop_deck.CtrlLogic(held, preset, ACQUIRE, ratio, codes, TRACK_GAIN)
-    return loop_deck.CoreLogic(held, preset, ACQUIRE, ratio, gains_track=TRACK_GAIN)
+        return loop_deck.CtrlLogic(held, preset, ACQUIRE, ratio, codes, GAIN, GAIN, SETTLE, hold)
+    return loop_deck.CoreLogic(held, preset, ACQUIRE, ratio, gains_acquire=GAIN,
+                               gains_track=GAIN)
 
 
-def transistor_run(runner, vdd, ratio, found, level, args, log, cycles, ladder, tag):
-    """The whole loop on transistors from the warm start, for `cycles` reference cycles."""
+def predicted_crossing(found, step):
+    """Zero crossing of the noise-free cycle model at the bench's gains, in cycles."""
+    lsb_ps = found["step"] * REF_PERIOD * 1e12
+    errors = transfer.step_errors(step * 1e12, lsb_ps, KP[GAIN[0]], 2.0 ** -GAIN[1], 400)
+    return transfer.zero_crossing(errors)
+
+
+def transistor_run(runner, vdd, ratio, found, level, args, log, cycles, ladder, tag, part,
+                   hold=0):
+    """The whole loop on transistors from the warm start, for at most `cycles` reference cycles.
+
+    With hold set, the run ends `hold` cycles after the logic's decision first
+    changes, and its cycles are those simulated.
+    """
     preset = found["fine"] + level["error"]
-    logic = make_logic(args.logic, found, preset, ratio)
+    logic = make_logic(args.logic, found, preset, ratio, hold)
     logic.build(runner.rundir / f"cosim_{tag}")
     codes = {"bias": found["bias"], "medium": found["medium"], "trim": 16}
     first = level["first_edge"]
     release = first - REF_PERIOD / 4
     stop = first + (cycles - 0.4) * REF_PERIOD
-    log(f"{tag} run: {cycles} cycles, preset fine {preset:.3f}, reference moved to "
+    log(f"{part}: {cycles} cycles, preset fine {preset:.3f}, reference moved to "
         f"{level['delay'] * 1e12:.1f} ps, first loop edge at {first * 1e9:.3f} ns")
 
     deck = loop_deck.closed(codes, ratio, logic, vdd, level["delay"], first, stop)
-    folder, used, seconds = runner.simulate(tag, deck, ladder, logic=logic)
+    folder, used, seconds = runner.simulate(tag, deck, ladder, logic=logic, part=part)
     locked = check_handover(folder / "loop.txt", logic, first, vdd)
     if locked is not None:
-        log(f"{tag} run: lock flag raised {locked:.0f} cycles after the warm start")
+        log(f"{part}: lock flag raised {locked:.0f} cycles after the warm start")
     data = waves.read_wrdata(folder / "loop.txt")
+    if hold:
+        edges_in = crossings(data, "v(ref_clk)", vdd)
+        done = edges_in[(edges_in > release) & (edges_in + REF_PERIOD / 2 < data["time"][-1])]
+        ended = "at the logic's hold count" if data["time"][-1] < stop else "at its stop time"
+        log(f"{part}: ended {ended}, {data['time'][-1] * 1e9:.2f} ns, {done.size} of at most "
+            f"{cycles} cycles")
+        cycles = min(cycles, done.size)
     ref, errors, decided = loop_errors(data, vdd, "div", release, cycles)
     div = crossings(data, "div", vdd)
     div = div[(div > ref[0] - REF_PERIOD / 2) & (div < ref[-1] + REF_PERIOD / 2)]
-    window = ref[-min(cycles, HOLD_CYCLES):]
     figures = {
         "count_errors": loop.count_errors(div, crossings(data, "v(dclk)", vdd), ratio),
         "sign_errors": loop.sign_errors(errors, decided),
         "early_decisions": int(np.count_nonzero(decided == 1)),
         "late_decisions": int(np.count_nonzero(decided == 0)),
-        "power_mw": power.average_power(data["time"], data["i(vdd)"], vdd,
-                                        window[0], window[-1]) * 1e3,
     }
-    log(f"{tag} run: {seconds / 60:.2f} CPU-min, {ladder_text(ladder[used])}, errors "
+    log(f"{part}: {seconds / 60:.2f} CPU-min, {ladder_text(ladder[used])}, errors "
         + " ".join(f"{value * 1e12:.1f}" for value in errors) + " ps, decisions "
         + "".join(str(value) for value in decided) + " (1 early)")
-    settled = loop.settling_cycles(errors, SETTLED_WITHIN)
-    log(f"{tag} run: within {SETTLED_WITHIN * 1e12:.0f} ps from cycle {settled} on")
     np.savetxt(runner.rundir / f"{tag}_errors.txt", np.column_stack([ref, errors, decided]),
-               header=f"t_ref_s error_s pd_early ({tag} run)")
-    if not PHASE_STEP / 4 <= errors[0] <= 2 * PHASE_STEP:
-        raise RuntimeError(f"the {tag} run started {errors[0] * 1e12:.1f} ps from the "
+               header=f"t_ref_s error_s pd_early ({part})")
+    if not PHASE_STEP / 2 <= errors[0] <= 2 * PHASE_STEP:
+        raise RuntimeError(f"the {part} started {errors[0] * 1e12:.1f} ps from the "
                            f"reference, not near the {PHASE_STEP * 1e12:.0f} ps placed")
+
+    # The hold window and the power both start at the first cycle past the
+    # zero crossing. A run that never crosses zero fails here.
+    crossing = transfer.zero_crossing(errors)
+    log(f"{part}: zero crossing at cycle {crossing:.2f}")
+    if tag == "whole":
+        start, hold = loop.hold_window(errors, crossing, HOLD_CYCLES)
+        window = ref[start:start + HOLD_CYCLES]
+        figures["hold_error_ps"] = hold * 1e12
+        log(f"{part}: hold window cycles {start} to {start + HOLD_CYCLES - 1}, "
+            f"{cycles - start - HOLD_CYCLES} cycles beyond it")
+    else:
+        window = ref[-min(cycles, HOLD_CYCLES):]
+    figures["power_mw"] = power.average_power(data["time"], data["i(vdd)"], vdd,
+                                              window[0], window[-1]) * 1e3
+    figures["zero_crossing_cycle"] = crossing
+    figures["cycles"] = cycles
     return figures, errors, seconds
+
+
+# ------------------------------------------------------------------------------
+# Power at the 4.0 GHz codes
+# ------------------------------------------------------------------------------
+def power_codes(found, measure):
+    """Band codes of the 4.0 GHz target from the bias trials and the medium trials' ratios.
+
+    The bias search runs again for the new target on the same trials. The
+    medium codes were tried only at the locked bias, so their ratio to
+    medium 0 there places the bands of the new bias code.
+    """
+    target = POWER_RATIO / REF_PERIOD
+    bias = search_bias(measure, target)
+    fastest = measure([(bias, 0, 32)], "bias")[0]
+    bands = {code: fastest * value / found["bands"][0] for code, value in found["bands"].items()}
+    medium = pick_medium(bands, target)
+    return {"bias": bias, "medium": medium, "fine": 32.0, "trim": 16,
+            "predicted": bands[medium]}
+
+
+def power_run(runner, vdd, codes, args, log):
+    """Analog supply power of the whole level with the 4.0 GHz codes held."""
+    found = {"bias": codes["bias"], "medium": codes["medium"], "fine": codes["fine"]}
+    logic = make_logic(args.logic, found, codes["fine"], POWER_RATIO)
+    logic.build(runner.rundir / "cosim_power")
+    deck = loop_deck.closed(codes, POWER_RATIO, logic, vdd, REF_DELAY,
+                            POWER_STOP + REF_PERIOD, POWER_STOP)
+    folder, used, seconds = runner.simulate("power", deck, STEP_LADDER[:1], logic=logic,
+                                            part="power run")
+    data = waves.read_wrdata(folder / "loop.txt")
+    start = POWER_STOP - REF_PERIOD
+    frequency = segments.window_frequencies(data["time"], data["ring"], data["vring"] / 2,
+                                            [(start, POWER_STOP)])[0]
+    value = power.average_power(data["time"], data["i(vdd)"], vdd, start, POWER_STOP) * 1e3
+    log(f"power run: bias {codes['bias']} medium {codes['medium']} fine {codes['fine']:.0f} "
+        f"held, {frequency / 1e9:.4f} GHz on p1 (trials' estimate "
+        f"{codes['predicted'] / 1e9:.4f}), {value:.3f} mW from {start * 1e9:.0f} to "
+        f"{POWER_STOP * 1e9:.0f} ns, {seconds / 60:.2f} CPU-min, "
+        f"{ladder_text(STEP_LADDER[used])}")
+    return value, frequency
 
 
 # ------------------------------------------------------------------------------
 # Model against transistors
 # ------------------------------------------------------------------------------
-def fit_model(rundir, name, vdd, temp, jobs, log):
-    """The model bench's block runs, fit and compiled model, in their own folder."""
+def detector_offset(rundir, vdd, ratio, log):
+    """The model's detector offset from the model bench's detector run, in its own folder."""
     folder = rundir / "model_blocks"
     folder.mkdir(parents=True, exist_ok=True)
     for item in (".spiceinit", "header.spice", "cells.spice"):
         shutil.copy(rundir / item, folder / item)
-    condition = model.corner_condition(name, vdd, temp)
-    return model.fitted_model(folder, name, condition, jobs,
-                              lambda text: log(f"model blocks: {text}"))
+    (early, late), sweep = model.detector_run(folder, vdd, ratio)
+    offset = fit_blocks.detector_offset(early, late) * 1e12
+    log(f"detector run at x{ratio}: last early at a lag of {early * 1e12:.2f} ps, first late "
+        f"at {late * 1e12:.2f} ps over {len(sweep)} cycles, offset {offset:.2f} ps")
+    return offset
 
 
-def model_step(fitted, rundir, name, ratio, found, level, errors, run_name, log):
+def high_cycles(data, vdd, frequency):
+    """div high time of the level run in DCO cycles."""
+    rises = crossings(data, "div", vdd)
+    falls = crossings(data, "div", vdd, "fall")
+    rises = rises[rises > LEVEL_SETTLE]
+    falls = falls[falls > rises[0]] if rises.size else falls[:0]
+    if rises.size == 0 or falls.size == 0:
+        raise RuntimeError("the level run shows no div high time after its settling")
+    return fit_blocks.high_cycles(falls[0] - rises[0], 1.0 / frequency)
+
+
+def step_params(folder, name, condition, ratio, found, level, offset_ps):
+    """Parameter include of the model's step case, from the loop bench's own runs.
+
+    The step case scales the DCO so that the fine preset runs at the level
+    run's error, so only the fine step at the preset sets the loop's gain.
+    """
+    preset = found["fine"] + level["error"]
+    fraction = found["step"] / (1.0 - preset * found["step"])
+    fastest = ratio / REF_PERIOD * (1.0 + preset * fraction)
+    index = {12: 0, 14: 1, 16: 2}[ratio]
+    high = [level["high_cycles"] if k == index else 0 for k in range(3)]
+    rule = "// " + "=" * 78
+    lines = [rule, f"// {'fitted_params.svh':<19} Step-case parameters at {name}", rule,
+             "// Written by benches/loop/loop.py from its own runs at this corner",
+             "// (schematic): the fine step from the fine trials, the div high time",
+             "// from the level run and the detector offset from the detector run.",
+             "// Entries that the step case does not read are zero.",
+             "",
+             f'corner_name             = "{name}";',
+             f"vdd_nominal             = {condition['vdd']:.4f};",
+             f"temp_nominal            = {condition['temp']:.1f};",
+             f"rfac                    = {condition['rfac']:.2f};",
+             f"cfac                    = {condition['cfac']:.2f};", ""]
+    lines += [f"bias_freq_hz[{code}]{' ' * (8 - len(str(code)))}= {fastest:.6e};"
+              for code in range(16)]
+    lines += [""] + [f"medium_bit_frac[{k}]      = 0.0;" for k in range(5)]
+    lines += ["", f"fine_cell_frac          = {fraction:.6e};",
+              "trim_frac               = 0.0;",
+              "supply_dc_per_v         = 0.0;",
+              "supply_100mhz_per_v     = 0.0;",
+              "tempco_per_c            = 0.0;", ""]
+    lines += [f"restart_latency_ns[{k}]   = 0.0;" for k in range(3)]
+    lines += [f"div_high_cycles[{k}]      = {value};" for k, value in enumerate(high)]
+    lines += ["", f"bbpd_offset_ps          = {offset_ps:.3f};",
+              "qec_deg_per_lsb         = 0.0;",
+              f"qec_tau_ns              = {2.0 * condition['rfac'] * condition['cfac']:.3f};", ""]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "fitted_params.svh").write_text("\n".join(lines))
+    return model.compile_model(folder)
+
+
+def model_step(image, rundir, name, ratio, found, level, errors, run_name, log):
     """Correction times of the model's step and of the transistor run, in reference cycles."""
     preset = found["fine"] + level["error"]
     held = min(64, max(0, round(found["fine"])))
+    cycles = errors.size + MODEL_EXTRA
 
     # Matched to the transistor run: its band codes, its held fine code until
-    # the first loop edge, its fine preset, its acquire count and tracking
-    # gains, and its first phase error. Its preset is the trials' code
-    # corrected by the level run's measured error, so the frequency error left
-    # at the preset is that error less the correction, zero in the trials' step.
+    # the first loop edge, its fine preset, its acquire count and gains, and
+    # its first phase error. The level run corrected the preset, so the
+    # frequency error left at the preset is zero in the trials' step.
     residual = level["error"] - (preset - found["fine"])
     arguments = ["+case=step", f"+ratio={ratio}", f"+bias={found['bias']}",
                  f"+medium={found['medium']}", f"+fine={preset:.4f}", f"+held={held}",
                  f"+error_lsb={residual:.4f}", f"+step_ps={errors[0] * 1e12:.4f}",
-                 f"+acquire={ACQUIRE}", f"+kp_sel={TRACK_GAIN[0]}", f"+ki_sel={TRACK_GAIN[1]}",
-                 f"+cycles={MODEL_CYCLES}", f"+limit={model.COLD_LIMIT}"]
-    _, result = model.model_run(fitted["image"], fitted["image"].parent, "step", name, arguments)
-    if result.get("settled") != 1.0:
-        raise RuntimeError("the model did not lock before its step")
-    lags = [result.get(f"lag_{k}") for k in range(MODEL_CYCLES)]
+                 f"+acquire={ACQUIRE}", f"+kp_sel={GAIN[0]}", f"+ki_sel={GAIN[1]}",
+                 f"+acquire_kp={GAIN[0]}", f"+acquire_ki={GAIN[1]}", f"+settle={SETTLE}",
+                 f"+cycles={cycles}"]
+    _, result = model.model_run(image, image.parent, "step", name, arguments)
+    lags = [result.get(f"lag_{k}") for k in range(cycles)]
     if any(value is None for value in lags):
         raise RuntimeError(f"the model's step left out {lags.count(None)} of its "
-                           f"{MODEL_CYCLES} lags")
+                           f"{cycles} lags")
     log("model step: errors " + " ".join(f"{value:.1f}" for value in lags) + " ps "
-        f"(model fitted to the block runs at {name})")
+        f"(model with the loop bench's own parameters at {name})")
     np.savetxt(rundir / "model_errors.txt",
-               np.column_stack([np.arange(MODEL_CYCLES) * REF_PERIOD, np.array(lags) * 1e-12]),
+               np.column_stack([np.arange(cycles) * REF_PERIOD, np.array(lags) * 1e-12]),
                header="t_s error_s (model step, from its first loop edge)")
 
     times = transfer.correction_times(lags, errors * 1e12)
-    for label, cycles, source in (("model", times[0], "model step"),
-                                  ("transistors", times[1], run_name)):
-        log(f"correction time, {label}: {cycles:.3f} reference cycles, "
-            f"{cycles * REF_PERIOD * 1e9:.2f} ns ({source})")
+    for label, value, source in (("model", times[0], "model step"),
+                                 ("transistors", times[1], run_name)):
+        log(f"correction time, {label}: {value:.3f} reference cycles, "
+            f"{value * REF_PERIOD * 1e9:.2f} ns ({source})")
     return times
 
 
-WHOLE = "whole-loop run, 30 cycles of the whole level and RTL, schematic"
-SHORT = "ten-cycle transistor run, whole level and RTL, schematic"
-WHOLE_POWER = "whole-loop run, analog supply over its last 20 cycles, schematic"
-SHORT_POWER = "ten-cycle transistor run, analog supply, schematic"
+# ------------------------------------------------------------------------------
+# Runs of the lock figures
+# ------------------------------------------------------------------------------
+WHOLE = "whole-loop run, whole level and RTL, schematic"
+SHORT = "transistor step run, whole level and RTL, schematic"
 SOURCES = {
     "whole": {
-        "hold_error_ps":    WHOLE,
-        "count_errors":     WHOLE,
-        "sign_errors":      WHOLE,
-        "early_decisions":  WHOLE,
-        "late_decisions":   WHOLE,
-        "power_mw":         WHOLE_POWER,
+        "hold_error_ps":       WHOLE + ", 20 cycles after the zero crossing",
+        "count_errors":        WHOLE,
+        "sign_errors":         WHOLE,
+        "early_decisions":     WHOLE,
+        "late_decisions":      WHOLE,
+        "zero_crossing_cycle": WHOLE,
+        "cycles":              WHOLE,
+        "power_mw":            WHOLE + ", analog supply over the hold window",
         "settle_mismatch_pct": "model step against the whole-loop run, zero crossings, "
                                "model and schematic",
     },
     "substitute": {
-        "hold_error_ps":    "settling run, oscillator and dividers fitted to trials, model",
-        "count_errors":     SHORT,
-        "sign_errors":      SHORT,
-        "early_decisions":  SHORT,
-        "late_decisions":   SHORT,
-        "power_mw":         SHORT_POWER,
-        "settle_mismatch_pct": "model step against the ten-cycle transistor run, zero "
+        "hold_error_ps":       "settling run, oscillator and dividers fitted to trials, model",
+        "count_errors":        SHORT,
+        "sign_errors":         SHORT,
+        "early_decisions":     SHORT,
+        "late_decisions":      SHORT,
+        "zero_crossing_cycle": SHORT,
+        "cycles":              SHORT,
+        "power_mw":            SHORT + ", analog supply over its last 20 cycles",
+        "settle_mismatch_pct": "model step against the transistor step run, zero "
                                "crossings, model and schematic",
     },
 }
@@ -545,34 +714,48 @@ COMMON = {
     "preset_error_lsb": "level run, whole level with codes held, schematic",
     "cpu_minutes":      "every ngspice process of the bench with its Icarus runs",
 }
+POWER_SOURCE = "the larger of the {run} and the power run at the 4.0 GHz codes, schematic"
 
 
 def whole_run(runner, vdd, ratio, found, level, args, log):
-    """Figures and errors of the whole loop for WHOLE_CYCLES at a 2 ps step, or None."""
+    """Figures and errors of the whole loop at the first rung, or None."""
     if STEP_LADDER[level["used"]] != STEP_LADDER[0]:
         log(f"whole-loop run skipped: the level run needed the "
             f"{ladder_text(STEP_LADDER[level['used']])}, and a whole-loop run sharing it "
-            "would exceed 30 CPU-minutes")
+            "would exceed its CPU budget")
         return None
+    crossing = predicted_crossing(found, PHASE_STEP)
+    expected = int(np.floor(crossing)) + 2 + HOLD_CYCLES
+    stop = level["first_edge"] + (expected - 0.4) * REF_PERIOD
+    log(f"cycle model at Kp {KP[GAIN[0]]:g} LSB, Ki 2^-{GAIN[1]}, "
+        f"{found['step'] * REF_PERIOD * 1e12:.3f} ps a fine step a cycle: zero crossing "
+        f"{crossing:.1f} cycles after {PHASE_STEP * 1e12:.0f} ps, so about {expected} cycles "
+        f"({stop * 1e9:.0f} ns, {level['rate'] * stop * 1e9 / 60:.1f} CPU-min at the level "
+        f"run's {level['rate']:.2f} CPU-seconds a nanosecond)")
     try:
         figures, errors, _ = transistor_run(runner, vdd, ratio, found, level, args, log,
-                                            WHOLE_CYCLES, STEP_LADDER[:1], "whole")
+                                            WHOLE_MAX, STEP_LADDER[:1], "whole",
+                                            "whole-loop run", HOLD_CYCLES + 1)
     except Stalled as error:
         log(f"whole-loop run stalled at the {ladder_text(STEP_LADDER[0])} ({error}); a "
-            "repeat at 1 ps would exceed 30 CPU-minutes, so the substitute serves")
+            "repeat at a finer step would exceed its CPU budget, so the substitute serves")
         return None
-    return dict({"hold_error_ps": loop.hold_error(errors, HOLD_CYCLES) * 1e12}, **figures), errors
+    return figures, errors
 
 
 def substitute(runner, vdd, ratio, found, level, args, log):
-    """Figures of the two-run substitute, and the errors of its ten cycles on transistors."""
+    """Figures of the two-run substitute, and the errors of its transistor step run."""
     fit = {"fine": found["fine"] + level["error"], "step": found["step"]}
     ladder = STEP_LADDER[level["used"]:]
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         settling = pool.submit(settling_run, runner, vdd, ratio, found, fit, args, log)
         transistor = pool.submit(transistor_run, runner, vdd, ratio, found, level, args, log,
-                                 SHORT_CYCLES, ladder, "transistor")
+                                 SHORT_CYCLES, ladder, "transistor", "transistor step run")
         errors = settling.result()
+        crossing = transfer.zero_crossing(errors)
+        if crossing > errors.size - HOLD_CYCLES:
+            raise RuntimeError(f"the settling run crossed zero at cycle {crossing:.1f}, "
+                               f"inside its last {HOLD_CYCLES} cycles")
         figures = {"hold_error_ps": loop.hold_error(errors, HOLD_CYCLES) * 1e12}
         found, errors, _ = transistor.result()
         figures.update(found)
@@ -588,34 +771,61 @@ def run(args):
     def log(text):
         print(f"# {text}", flush=True)
 
-    runner = Runner(rundir, args.jobs, log)
+    # Under sign-off every bench run is given one core, so two ngspice processes
+    # at most (the detector run beside the whole-loop run).
+    jobs = min(args.jobs, 2) if os.environ.get("SIGNOFF_DIR") else args.jobs
+    runner = Runner(rundir, jobs, log)
     log(f"corner {name}, divide by {ratio}, vdd {vdd} V")
-    found, rung = find_codes(runner, vdd, ratio, args.jobs)
-    level = level_check(runner, vdd, ratio, found, rung, args)
+    found, rung, measure = find_codes(runner, vdd, ratio, jobs)
 
-    # The model's block runs go beside the whole-loop run, one ngspice process
-    # fewer than the bench may run, and end before the substitute starts.
+    # The level run and, at tt, the power run at the 4.0 GHz codes go side by side.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        powering = None
+        if name == POWER_CORNER:
+            codes = power_codes(found, measure)
+            powering = pool.submit(power_run, runner, vdd, codes, args, log)
+        level = level_check(runner, vdd, ratio, found, rung, args)
+        held_power = powering.result()[0] if powering else None
+
+    # The detector run goes beside the whole-loop run, so the bench never runs
+    # more than two ngspice processes.
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        fitting = pool.submit(fit_model, rundir, name, vdd, temp, max(1, args.jobs - 1), log)
+        detecting = pool.submit(detector_offset, rundir, vdd, ratio, log)
         whole = None if args.substitute else whole_run(runner, vdd, ratio, found, level, args,
                                                        log)
-        fitted = fitting.result()
+        offset_ps = detecting.result()
     mode = "whole" if whole is not None else "substitute"
     if whole is None:
         figures, errors = substitute(runner, vdd, ratio, found, level, args, log)
     else:
         figures, errors = whole
-    run_name = {"whole": "whole-loop run", "substitute": "ten-cycle transistor run"}[mode]
-    model_time, transistor_time = model_step(fitted, rundir, name, ratio, found, level,
+    spice_seconds = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+                     + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime
+                     - start.ru_utime - start.ru_stime)
+
+    run_name = {"whole": "whole-loop run", "substitute": "transistor step run"}[mode]
+    condition = model.corner_condition(name, vdd, temp)
+    image = step_params(rundir / "model", name, condition, ratio, found, level, offset_ps)
+    model_time, transistor_time = model_step(image, rundir, name, ratio, found, level,
                                              errors, run_name, log)
     figures["settle_mismatch_pct"] = transfer.mismatch_pct(model_time, transistor_time)
     figures["preset_error_lsb"] = abs(level["error"])
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_minutes"] = (used.ru_utime + used.ru_stime
-                              - start.ru_utime - start.ru_stime) / 60
-    log(f"CPU: {runner.cpu / 60:.2f} min in the loop's own ngspice runs, "
-        f"{fitted['spice_cpu'] / 60:.2f} min reaped during the model's block runs")
     sources = dict(SOURCES[mode], **COMMON)
+    if held_power is not None:
+        log(f"power: {figures['power_mw']:.3f} mW in the {run_name}, {held_power:.3f} mW in "
+            "the power run at the 4.0 GHz codes")
+        figures["power_mw"] = max(figures["power_mw"], held_power)
+        sources["power_mw"] = POWER_SOURCE.format(run=run_name)
+
+    # CPU by part
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    total = used.ru_utime + used.ru_stime - start.ru_utime - start.ru_stime
+    parts = dict(runner.parts)
+    parts["detector run and logic builds"] = spice_seconds - runner.cpu
+    parts["model and Icarus"] = total - spice_seconds
+    figures["cpu_minutes"] = total / 60
+    log("CPU by part: " + ", ".join(f"{part} {seconds / 60:.2f}"
+                                    for part, seconds in parts.items()) + " min")
 
     if args.plot and not os.environ.get("SIGNOFF_DIR"):
         if mode == "whole":
@@ -623,9 +833,11 @@ def run(args):
         else:
             runs = [(rundir / "settle_errors.txt",
                      "settling run, oscillator and dividers modelled"),
-                    (rundir / "transistor_errors.txt", "ten-cycle run on transistors, schematic")]
+                    (rundir / "transistor_errors.txt",
+                     "transistor step run, schematic")]
         runs.append((rundir / "model_errors.txt", "model step, same start"))
-        loop_deck.plot(runs, args.plot, name, ratio, HOLD_CYCLES)
+        loop_deck.plot(runs, args.plot, name, ratio, HOLD_CYCLES,
+                       figures.get("zero_crossing_cycle") if mode == "whole" else None)
     log(f"wall time {(time.time() - wall) / 60:.1f} min")
     log(f"{'figure':<19} {'value':>10}  run")
     for key, value in figures.items():

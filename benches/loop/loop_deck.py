@@ -16,7 +16,7 @@ REF_EDGE     = 40e-12
 RESTART_TIME = 3e-9             # divider restart released, ring running
 KICK_END     = 100e-12          # cell 0 control returns to its code
 EDGE         = 10e-12           # code transitions inside stepped runs
-MAX_STEP     = 2e-12            # shared by every run whose frequency is compared
+MAX_STEP     = 3e-12            # shared by every run whose frequency is compared
 STOP_MARGIN  = 20e-12           # so that a window may end at the stop time
 SELECT       = {12: (0, 0), 14: (1, 0), 16: (0, 1)}
 MODE         = {12: 0, 14: 1, 16: 2}
@@ -101,8 +101,9 @@ def _restart(vdd):
             f"{RESTART_TIME + EDGE:.4e} 0)\n")
 
 
-def _instance():
-    return "\nVsettle settle 0 0\nXtop\n" + _wrap(_top_ports()) + "\n+ rhoquad\n"
+def _instance(settle_tied):
+    tie = "\n* settle switches open, as in a locked loop\nVsettle settle 0 0" if settle_tied else ""
+    return tie + "\nXtop\n" + _wrap(_top_ports()) + "\n+ rhoquad\n"
 
 
 def _loads():
@@ -112,8 +113,12 @@ def _loads():
             "Cpd_late pd_late 0 {1f*cfac}\n")
 
 
-def _transient(stop, table, vectors, lets=""):
-    """Transient and waveform table; the bench may replace the step and tolerance."""
+def _transient(stop, table, vectors, lets="", until=None):
+    """Transient and waveform table; the bench may replace the step and tolerance.
+
+    until names a node whose rise ends the run before the stop time.
+    """
+    halt = f"stop when v({until}) > 0.3\n" if until else ""
     # A 100 Gohm shunt on every node lets the operating point of the whole
     # level converge at tt and ff, where gmin and source stepping both failed.
     return f"""
@@ -122,7 +127,7 @@ def _transient(stop, table, vectors, lets=""):
 .control
 set wr_singlescale
 set wr_vecnames
-run
+{halt}run
 {lets}wrdata {table} {vectors}
 .endc
 .end
@@ -261,12 +266,13 @@ def closed(codes, ratio, logic, vdd, delay, first, stop):
     return (_head("Rhoquad closed loop, transistors with the loop logic co-simulated")
             + _reference(delay) + logic.presets(codes, ratio, vdd)
             + logic.deck(vdd, first, complementary=True, kick=True, analog=True)
-            + _instance() + _loads()
+            + _instance(not logic.drives_settle) + _loads()
             + _transient(stop, "loop.txt",
                          "v(ref_clk) div v(dclk) v(pd_early) ring vring i(vdd)"
                          + logic.monitors,
                          lets="let div = v(xtop.div)\nlet ring = v(xtop.p1)\n"
-                              "let vring = v(xtop.vring)\n"))
+                              "let vring = v(xtop.vring)\n",
+                         until="done" if getattr(logic, "hold", 0) else None))
 
 
 # ------------------------------------------------------------------------------
@@ -297,6 +303,7 @@ class CoreLogic:
 
     name = "core_cosim"
     counts = False
+    drives_settle = False
     monitors = ""
 
     def __init__(self, reset_code, preset, acquire, ratio=14, gains_acquire=(4, 2),
@@ -343,7 +350,7 @@ Alogic [d_rst d_pd d_clk]
 """ + _fine_bridges(vdd, self.reset_code, complementary, kick, analog))
 
 
-CONTROLS = (["dstep3", "dstep2", "dstep1", "dstep0", "dhandover", "dcal_fail", "dloss", "dlock",
+CONTROLS = (["ddone", "dsettle", "dstep3", "dstep2", "dstep1", "dstep0", "dhandover", "dcal_fail", "dloss", "dlock",
              "dchop", "dcnt_clear", "dcnt_enable", "drestart", "dsel1", "dsel0"]
             + [f"dt{k}" for k in range(4, -1, -1)] + [f"dm{k}" for k in range(4, -1, -1)]
             + [f"dbias{k}" for k in range(3, -1, -1)])
@@ -354,25 +361,32 @@ class CtrlLogic:
 
     name = "ctrl_cosim"
     counts = True
-    monitors = " v(handover) v(lock) v(loss) v(restart_out)"
-    BURST = 10                      # edges up to the acquire step
+    drives_settle = True
+    monitors = " v(handover) v(lock) v(loss) v(restart_out) v(settle)"
+    BURST = 12                      # edges up to the acquire step
     BURST_START = 1.5e-9            # before the first loop edge, ref_clk low
     BURST_PERIOD = 120e-12
 
-    def __init__(self, reset_code, preset, acquire, ratio=14, codes=None, gain=(1, 6)):
+    def __init__(self, reset_code, preset, acquire, ratio=14, codes=None, gain=(2, 6),
+                 acquire_gain=(2, 6), settle=1, hold=0):
         self.reset_code = int(reset_code)
         self.preset = float(preset)
         self.acquire = int(acquire)
         self.ratio = ratio
         self.codes = codes or {"bias": 0, "medium": 0, "trim": 16}
         self.gain = gain
+        self.acquire_gain = acquire_gain
+        self.settle = int(settle)
+        self.hold = int(hold)
 
     def build(self, outdir):
         fixed = _fixed(self.preset)
         parameters = {"MODE": MODE[self.ratio], "BIAS": int(self.codes["bias"]),
                       "MEDIUM": int(self.codes["medium"]), "FINE": fixed >> 12,
                       "FRACTION": fixed & 0xFFF, "TRIM": int(self.codes["trim"]),
-                      "GAIN": self.gain[0] | (self.gain[1] << 3), "ACQUIRE": self.acquire,
+                      "GAIN": (self.gain[0] | (self.gain[1] << 3) | (self.acquire_gain[0] << 8)
+                               | (self.acquire_gain[1] << 11)),
+                      "ACQUIRE": self.acquire, "SETTLE": self.settle, "HOLD": self.hold,
                       "RESET_CODE": self.reset_code}
         sources = sorted((ROOT / "rtl").glob("*.sv")) + [HERE / f"{self.name}.sv"]
         self.vvp = _iverilog(self.name, parameters, sources, outdir)
@@ -434,7 +448,7 @@ Alogic [d_rst d_burst d_clk d_pd d_qec d_restart {counts}]
 """ + "\n".join(f"Ax{name} x{name} {name} restore" for name in levels if levels[name]) + "\n"
         text += _fine_bridges(vdd, self.reset_code, complementary, kick, analog)
         nodes = [("dhandover", "handover"), ("dlock", "lock"), ("dloss", "loss"),
-                 ("drestart", "restart_out")]
+                 ("drestart", "restart_out"), ("dsettle", "settle"), ("ddone", "done")]
         if analog:
             nodes += ([(f"dbias{k}", f"bias{k}") for k in range(4)]
                       + [(f"dm{k}", f"m{k}") for k in range(5)]
@@ -514,8 +528,12 @@ def _bridges(name, pairs, vdd):
 # ------------------------------------------------------------------------------
 # Lock transient plot
 # ------------------------------------------------------------------------------
-def plot(runs, png, corner, ratio, hold=20):
-    """Phase error against reference cycle for each (table, label) in runs."""
+def plot(runs, png, corner, ratio, hold=20, crossing=None):
+    """Phase error against reference cycle for each (table, label) in runs.
+
+    With a zero crossing given, the hold window is shaded from the first
+    cycle after it, and otherwise over the last cycles of the longest run.
+    """
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -527,7 +545,13 @@ def plot(runs, png, corner, ratio, hold=20):
         longest = max(longest, values.shape[0])
         axis.plot(np.arange(values.shape[0]), values[:, 1] * 1e12, marker="o", markersize=3,
                   linewidth=0.8, label=label)
-    if longest >= hold:
+    if crossing is not None:
+        start = int(np.floor(crossing)) + 1
+        axis.axvline(crossing, color="grey", linewidth=0.8, linestyle="--",
+                     label=f"zero crossing, cycle {crossing:.1f}")
+        axis.axvspan(start - 0.5, start + hold - 0.5, color="grey", alpha=0.12,
+                     label=f"{hold} cycles after it, hold_error_ps")
+    elif longest >= hold:
         axis.axvspan(longest - hold - 0.5, longest - 0.5, color="grey", alpha=0.12,
                      label=f"last {hold} cycles, hold_error_ps")
     axis.axhline(0, color="grey", linewidth=0.5)

@@ -16,6 +16,7 @@ module model_tb;
   localparam logic [3:0] OVR_TRIM = 4'h5;
   localparam logic [3:0] WARM     = 4'h6;
   localparam logic [3:0] STATUS   = 4'h8;
+  localparam logic [3:0] SETTLE   = 4'hC;
 
   localparam int STEP_TRACK = 4;
   localparam int STEP_TRIM  = 5;
@@ -323,12 +324,14 @@ module model_tb;
   endtask
 
   // Warm start from given codes without a divider restart, as the loop
-  // bench's transistor run does. Until the first loop edge the codes are
-  // forced to the given band codes and the held fine code, as the co-simulated
-  // logic presets them, and the DCO is scaled so that the fine preset runs at
-  // error_lsb. The reference is moved so that div lags it by step_ps at the
-  // first loop edge, which is lag_0. Each lag is t_div - t_ref on the edges,
-  // without the detector's offset, the sign of the loop bench.
+  // bench's transistor run does, straight from reset with no cold start, so
+  // that the run needs only the parameters that the loop bench measures.
+  // Until the first loop edge the codes are forced to the given band codes
+  // and the held fine code, as the co-simulated logic presets them, and the
+  // DCO is scaled so that the fine preset runs at error_lsb. The reference is
+  // moved so that div lags it by step_ps at the first loop edge, which is
+  // lag_0. Each lag is t_div - t_ref on the edges, without the detector's
+  // offset, the sign of the loop bench.
   logic [3:0]  held_bias;
   logic [4:0]  held_medium;
   logic [63:0] held_cells;
@@ -345,8 +348,6 @@ module model_tb;
   endfunction
 
   task automatic case_step();
-    bit     settled;
-    real    lock_us;
     int     bias;
     int     medium_code;
     real    fine;
@@ -356,8 +357,12 @@ module model_tb;
     int     acquire;
     int     kp_sel;
     int     ki_sel;
+    int     acquire_kp;
+    int     acquire_ki;
+    int     settle;
     int     count;
     int     whole;
+    int     waited;
     real    lower;
     real    upper;
     real    preset_hz;
@@ -369,30 +374,30 @@ module model_tb;
     if (!$value$plusargs("fine=%f", fine)) fine = 32.0;
     if (!$value$plusargs("held=%d", held)) held = int'($floor(fine + 0.5));
     if (!$value$plusargs("error_lsb=%f", error_lsb)) error_lsb = 0.0;
-    if (!$value$plusargs("step_ps=%f", step_ps)) step_ps = 20.0;
-    if (!$value$plusargs("acquire=%d", acquire)) acquire = 32;
+    if (!$value$plusargs("step_ps=%f", step_ps)) step_ps = 10.0;
+    if (!$value$plusargs("acquire=%d", acquire)) acquire = 8;
     if (!$value$plusargs("kp_sel=%d", kp_sel)) kp_sel = 2;
     if (!$value$plusargs("ki_sel=%d", ki_sel)) ki_sel = 6;
+    if (!$value$plusargs("acquire_kp=%d", acquire_kp)) acquire_kp = kp_sel;
+    if (!$value$plusargs("acquire_ki=%d", acquire_ki)) acquire_ki = ki_sel;
+    if (!$value$plusargs("settle=%d", settle)) settle = 1;
     if (!$value$plusargs("cycles=%d", count)) count = 60;
 
-    cold_start(ratio, start_phase, release_delay, limit, settled, lock_us);
-    if (!settled) begin
-      $display("result settled 0");
-      return;
-    end
-    $display("result settled 1");
-    cycles(256);
-    $display("result locked_bias %0d", model.bias);
-    $display("result locked_medium %0d", model.medium_code);
-    $display("result locked_fine %0d", $countones(model.fine_en));
+    // reset released with the ring running and the sequencer idle
+    model.dco.set_start(0, 0.0);
+    @(posedge model.ref_clk);
+    #0.3 rst_n = 1'b1;
+    cycles(2);
+    if (ratio != 14) set_mode(ratio);
 
-    // preset codes as the warm start loads them
+    // preset codes and gains as the warm start loads them
     whole = int'($floor(fine));
     write_reg(OVR_BAND, 16'((medium_code << 4) | bias));
     write_reg(OVR_FINE, 16'(whole));
     write_reg(OVR_FRAC, 16'(int'($floor((fine - whole) * 4096.0))));
     write_reg(OVR_TRIM, 16'd16);
-    write_reg(GAIN, 16'(kp_sel | (ki_sel << 3) | (4 << 8) | (2 << 11)));
+    write_reg(GAIN, 16'(kp_sel | (ki_sel << 3) | (acquire_kp << 8) | (acquire_ki << 11)));
+    write_reg(SETTLE, 16'(settle));
 
     // held codes and DCO scale until the first loop edge
     held_bias   = 4'(bias);
@@ -411,18 +416,26 @@ module model_tb;
     model.dco.set_speed(model.dco.speed_scale * target_hz
                         * (1.0 + error_lsb * (lower - upper) / target_hz) / preset_hz);
 
-    // warm start: request, acquire step, then the first loop edge
+    // The transistor run's divider was released long before the warm start
+    // by a source, so a restart pulse is forced here where the logic has none.
+    force model.div_restart = 1'b1;
+    #0.001 force model.div_restart = 1'b0;
+    #0.001 release model.div_restart;
+
+    // warm start: request, up to the acquire step, then the first loop edge
     write_reg(WARM, 16'h8000 | 16'(acquire));
-    @(posedge model.ref_clk);
-    #0.5;
+    waited = 0;
+    do begin
+      @(posedge model.ref_clk);
+      #0.5;
+      waited++;
+    end while (int'(reg_rdata[7:4]) != STEP_ACQ && waited < 16);
+    if (int'(reg_rdata[7:4]) != STEP_ACQ) begin
+      $display("assert step warm start did not reach the acquire step");
+      return;
+    end
     next_ref  = REF_START + (ref_edges + 1) * REF_PERIOD + offset_ns;
     offset_ns = offset_ns + (lag_at(next_ref) - step_ps) * 1.0e-3;
-
-    // The co-simulated logic meets its first loop edge with the modulator's
-    // residue at zero, since its level carries no fraction before the warm
-    // start loads the preset. The residue left by the model's own lock is
-    // cleared, so that both put out the same first fine code.
-    model.ctrl.modulator.residue = '0;
     @(posedge model.ref_clk);
     $display("result lag_0 %0.4f", lag_at($realtime));
     #0.001;

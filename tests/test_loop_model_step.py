@@ -1,0 +1,55 @@
+# ==============================================================================
+# test_loop_model_step.py  Tests of the loop bench's model step
+# ==============================================================================
+import pathlib
+import shutil
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "loop"))
+import loop as bench  # noqa: E402
+
+CONDITION = {"vdd": 0.7, "temp": 25.0, "rfac": 1.0, "cfac": 1.0}
+FOUND     = {"bias": 5, "medium": 3, "fine": 31.7}
+LEVEL     = {"error": 0.05, "high_cycles": 6}
+
+needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="no iverilog")
+
+
+def model_crossing(tmp_path, step, first_ps=11.0):
+    found = dict(FOUND, step=step)
+    image = bench.step_params(tmp_path / "model", "tt", CONDITION, 14, found, LEVEL, 0.65)
+    errors = np.concatenate([[first_ps], np.linspace(8.0, -2.0, 29)]) * 1e-12
+    model_time, _ = bench.model_step(image, tmp_path, "tt", 14, found, LEVEL, errors, "test",
+                                     lambda text: None)
+    lags = np.loadtxt(tmp_path / "model_errors.txt")[:, 1]
+    return model_time, lags
+
+
+@needs_icarus
+def test_step_params_hold_only_the_step_case(tmp_path):
+    found = dict(FOUND, step=2.8e-4)
+    bench.step_params(tmp_path / "model", "tt", CONDITION, 14, found, LEVEL, 0.65)
+    text = (tmp_path / "model" / "fitted_params.svh").read_text()
+    # the fine step at the preset is the trials' step
+    fraction = float(text.split("fine_cell_frac")[1].split("=")[1].split(";")[0])
+    preset = FOUND["fine"] + LEVEL["error"]
+    assert fraction / (1 + preset * fraction) == pytest.approx(2.8e-4, rel=1e-6)
+    assert "div_high_cycles[1]      = 6;" in text
+    assert "div_high_cycles[0]      = 0;" in text
+    assert "bbpd_offset_ps          = 0.650;" in text
+    assert "medium_bit_frac[4]      = 0.0;" in text
+
+
+@needs_icarus
+def test_model_step_starts_at_the_transistor_error_and_scales_with_the_step(tmp_path):
+    base, lags = model_crossing(tmp_path / "base", 2.8e-4)
+    assert lags[0] == pytest.approx(11e-12, abs=0.05e-12)
+    assert 12.0 < base < 22.0
+
+    # a fine step twice as large crosses zero much sooner
+    doubled, _ = model_crossing(tmp_path / "doubled", 5.6e-4)
+    assert doubled < 0.7 * base
