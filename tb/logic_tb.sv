@@ -1067,6 +1067,52 @@ module logic_tb;
     if (settled) check_held(14, "after the trim");
   endtask
 
+  // bias_settle through a cold start: high from reset through the whole bias
+  // step and every count of the bias half of the band search, low for every
+  // count of the medium half and in every later step
+  task automatic case_settle_sequence();
+    bit  settled;
+    real lock_time;
+    int  bias_cycles;
+    int  bias_counts;
+    int  medium_counts;
+    int  wrong;
+    int  step;
+
+    cold_start(14, 0.0);
+    bias_cycles   = 0;
+    bias_counts   = 0;
+    medium_counts = 0;
+    wrong         = 0;
+    for (int n = 0; n < 5000 && !(trims_done > 0 && step_now == STEP_TRACK && lock === 1'b1); n++) begin
+      cycles(1);
+      #1.0;
+      step = int'(model.ctrl.step);
+      if (step == STEP_BIAS) begin
+        bias_cycles++;
+        if (model.bias_settle !== 1'b1) wrong++;
+      end else if (step == STEP_BAND && model.count_enable === 1'b1) begin
+        if (model.ctrl.band.medium_half) begin
+          medium_counts++;
+          if (model.bias_settle !== 1'b0) wrong++;
+        end else begin
+          bias_counts++;
+          if (model.bias_settle !== 1'b1) wrong++;
+        end
+      end else if (step != STEP_BAND && model.bias_settle !== 1'b0 &&
+                   !(step == STEP_IDLE && bias_cycles == 0)) begin
+        wrong++;
+      end
+    end
+    note($sformatf("bias step %0d cycles, %0d cycles of bias counts, %0d of medium counts",
+                   bias_cycles, bias_counts, medium_counts));
+    if (trims_done == 0 || lock !== 1'b1) fail("no settled lock within 5000 cycles");
+    if (bias_cycles != 125) fail($sformatf("bias step of %0d cycles, 125 after reset", bias_cycles));
+    if (bias_counts < 4 * 32 || medium_counts < 5 * 128)
+      fail("the band search did not count both halves");
+    if (wrong != 0) fail($sformatf("bias_settle wrong in %0d cycles", wrong));
+  endtask
+
   // A reset of four cycles, then a warm start at once, as after a short
   // power-down. The bias_settled flag is clear, so the warm start must hold
   // the settle switches closed for the whole count before it acquires, and it
@@ -1174,7 +1220,8 @@ module logic_tb;
               "temperature_ramp", "drift_beyond_fine", "mode_switch", "long_run", "trim_locked",
               "warm_restart", "warm_no_restart", "register_range", "reset_in_bias", "reset_in_band",
               "reset_in_acquire", "reset_in_track", "reset_in_trim", "reset_in_fail",
-              "modulator_mean", "count_1024_x16", "lock_after_trim", "warm_short_reset",
+              "modulator_mean", "count_1024_x16", "lock_after_trim", "settle_sequence",
+              "warm_short_reset",
               "supply_step_ss", "supply_step_ss_cold", "temperature_ramp_ss",
               "temperature_ramp_ss_cold"};
   end
@@ -1240,6 +1287,7 @@ module logic_tb;
     else if (name == "modulator_mean") case_modulator();
     else if (name == "count_1024_x16") case_count_1024();
     else if (name == "lock_after_trim") case_lock_after_trim();
+    else if (name == "settle_sequence") case_settle_sequence();
     else if (name == "warm_short_reset") case_warm_short_reset();
     else if (name == "supply_step_ss") case_supply_drift(0.010);
     else if (name == "supply_step_ss_cold") case_supply_drift(0.010);
