@@ -19,8 +19,8 @@ cycle. Bits that belong to no field read as zero and are ignored on write.
 The asynchronous reset rst_n is released inside the logic through two ref_clk
 flip-flops, so a write in the first two cycles after rst_n rises is lost. The
 third rising edge after release raises a cold start request, and the bias step
-begins on the fourth. The bias_settle output is high while rst_n is low, without
-a clock, and stays high until the bias step begins.
+begins on the fourth. The bias_settle output is high while rst_n is low,
+without a clock, and stays high until the bias step begins.
 
 A write whose field is out of range is clamped or refused, as given in
 section 3, and sets the sticky reg_error bit of STATUS. Such a write never
@@ -306,11 +306,11 @@ at code 32 in the bias and band steps.
    * - 3
      - acquire
      - Divider restarted and aligned, then PI with the acquire gains of the
-       GAIN register (Kp 4 and Ki 2^-2 after reset). After the
-       band step this lasts at least 256 cycles and after the trim step at
-       least 64, and then until the last 16 decisions hold no run longer than
-       4 and differ by at most 4, for at most 1024 cycles more. A warm start
-       runs exactly acquire_length cycles.
+       GAIN register (Kp 4 and Ki 2^-2 after reset). After the band step this
+       lasts at least 256 cycles and after the trim step at least 64, and
+       then until the last 16 decisions hold no run longer than 4 and differ
+       by at most 4, for at most 1024 cycles more. A warm start runs exactly
+       acquire_length cycles.
    * - 4
      - track
      - PI with the GAIN register and the lock detector.
@@ -324,17 +324,20 @@ at code 32 in the bias and band steps.
 
 A cold start enters the bias step, and a valid MODE write or a loss of lock
 enters the band step. A warm start enters the acquire step with the OVR codes
-when bias_settled is set. Otherwise it first runs a bias step with those codes,
-and enters the acquire step at its end, so the ring bias settles before the
-loop acquires after a short reset. Each of these requests aborts the step that
-is running, except that a MODE write leaves a bias step running. The bias_settle
-output is low in every step other than the bias step and the bias half of the
-band step. hold takes precedence over every
-request: it puts the sequencer in the idle step, and requests made while it is
-set are dropped. Leaving hold does not start a sequence by itself. After the
-band step, the first lock in the track step starts the trim step unless
-trim_skip is set, and the trim step ends in a second acquire and track. A warm
-start is not followed by a trim step.
+when bias_settled is set. Otherwise it first runs a bias step with those
+codes and enters the acquire step at its end, so that the ring bias settles
+before the loop acquires after a short reset. Each of these requests aborts
+the step that is running, except that a MODE write leaves a bias step running.
+hold takes precedence over every request: it puts the sequencer in the idle
+step, and requests made while it is set are dropped. Leaving hold does not
+start a sequence by itself. After the band step, the first lock in the track
+step starts the trim step unless trim_skip is set, and the trim step ends in a
+second acquire and track. A warm start is not followed by a trim step.
+
+The bias_settle output closes the settle switches of the ring bias. It is high
+while rst_n is low, through the bias step and through the bias half of the
+band step, and falls one cycle after the medium half begins, five cycles
+before the first medium count window opens. It is low in every other step.
 
 The lock flag on the pin and in STATUS is reported only in a track step that
 follows the trim step of the same sequence, a warm start or a start with

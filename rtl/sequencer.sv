@@ -10,10 +10,10 @@
 // the band search on a ring bias that has not settled.
 //
 // bias_settle closes the settle switches of the ring bias. It is high from
-// reset through the bias step and the bias half of the band search, and opens
-// one cycle after the medium half begins, which is still three cycles before
-// its first count window. A warm start before the bias step has ever finished
-// runs that step with the override codes and then enters the acquire step.
+// reset through the bias step and the bias half of the band search, and falls
+// one cycle after the medium half begins, still five cycles before its first
+// count window. A warm start before any bias step has finished runs that step
+// with the override codes and then enters the acquire step.
 //
 // An acquire step that follows the band or trim step lasts its length and then
 // until the last 16 decisions hold no run over 4 and differ by at most 4, for
