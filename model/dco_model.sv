@@ -9,7 +9,6 @@ module dco_model (
   input  logic [4:0]  medium_code,
   input  logic [63:0] fine_en,
   input  logic [4:0]  trim,
-  input  logic        settle,
   input  real         vdd,
   input  real         temp,
   output real         freq_hz,
@@ -63,11 +62,12 @@ module dco_model (
   // ---------------------------------------------------------------------------
   // Bias settling
   // ---------------------------------------------------------------------------
-  // With the settle switches closed the bias term moves from where it stood
-  // to the new code's level with the time constant of the bias-step run, and
-  // the frequency is stepped along it every SETTLE_STEPS-th of that time
-  // constant for 12 time constants. With them open the same step settled
-  // within 1 ns at tt (schematic run of the step), so it is taken at once.
+  // The bias term moves from where it stood to the new code's level with the
+  // time constant of the bias-step run, and the frequency is stepped along it
+  // every SETTLE_STEPS-th of that time constant for 12 time constants. That
+  // run holds the settle switches closed, as the band search does. The same
+  // step with them open gave 0.247 ns against 0.244 ns closed at tt
+  // (schematic), so one time constant serves both.
   localparam int SETTLE_STEPS = 8;
 
   real bias_start_hz = 0.0;
@@ -132,7 +132,7 @@ module dco_model (
       bias_start_hz = bias_known ? bias_hz_at(now) : params.bias_freq_hz[bias];
       bias_end_hz   = params.bias_freq_hz[bias];
       bias_time     = now;
-      bias_tau      = (bias_known && settle === 1'b1) ? params.bias_settle_ns : 0.0;
+      bias_tau      = bias_known ? params.bias_settle_ns : 0.0;
       bias_known    = 1'b1;
       -> bias_moved;
     end

@@ -92,7 +92,6 @@ module rhoquad_model (
     .medium_code  (medium_code),
     .fine_en      (fine_en),
     .trim         (trim),
-    .settle       (bias_settle),
     .vdd          (vdd),
     .temp         (temp),
     .freq_hz      (freq_hz),

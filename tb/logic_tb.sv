@@ -920,8 +920,7 @@ module logic_tb;
   logic [3:0] forced_bias;
 
   // A forced bias step must leave 1/e of the frequency step after the
-  // fitted time constant with the settle switches closed, and none with them
-  // open.
+  // fitted time constant, whether the settle switches are closed or open.
   task automatic check_bias_step(input logic [3:0] code, input bit closed);
     real tau;
     real from_hz;
@@ -938,8 +937,8 @@ module logic_tb;
     start  = $realtime;
     forced_bias = code;
     force model.bias = forced_bias;
-    #(closed ? tau + 0.001 : 0.001);
-    expected = (closed && tau > 0.0) ? to_hz + (from_hz - to_hz) * $exp(-(tau + 0.001) / tau) : to_hz;
+    #(tau + 0.001);
+    expected = (tau > 0.0) ? to_hz + (from_hz - to_hz) * $exp(-(tau + 0.001) / tau) : to_hz;
     note($sformatf("bias %0d, switches %s: %0.4f GHz %0.3f ns after the step, %0.4f GHz expected",
                    code, closed ? "closed" : "open", model.freq_hz * 1.0e-9, $realtime - start,
                    expected * 1.0e-9));
