@@ -22,6 +22,7 @@ module logic_tb;
   localparam logic [3:0] CODES    = 4'h9;
   localparam logic [3:0] FINE     = 4'hA;
   localparam logic [3:0] COUNT    = 4'hB;
+  localparam logic [3:0] SETTLE   = 4'hC;
 
   localparam int STEP_IDLE    = 0;
   localparam int STEP_BIAS    = 1;
@@ -81,7 +82,16 @@ module logic_tb;
   bit    seen_loss  = 1'b0;
   int    trims_done = 0;
   int    band_runs  = 0;
+  bit    seen_bias  = 1'b0;
+  int    settle_on  = 0;
   bit    bus_busy   = 1'b0;
+
+  // Lock edges while a trim is owed, from the start of each band step to the
+  // end of its trim step, over the whole case
+  bit    trim_owed   = 1'b0;
+  int    early_locks = 0;
+  real   early_at    = 0.0;
+  logic  last_lock   = 1'b0;
 
   task automatic fail(input string why);
     problems++;
@@ -97,14 +107,28 @@ module logic_tb;
   always @(posedge model.ref_clk) begin
     #0.5;
     if (!bus_busy && reg_addr == STATUS && rst_n === 1'b1) begin
-      if (step_now == STEP_TRIM && int'(reg_rdata[7:4]) == STEP_ACQUIRE) trims_done++;
-      if (step_now != STEP_BAND && int'(reg_rdata[7:4]) == STEP_BAND) band_runs++;
+      if (step_now == STEP_TRIM && int'(reg_rdata[7:4]) == STEP_ACQUIRE) begin
+        trims_done++;
+        trim_owed = 1'b0;
+      end
+      if (step_now != STEP_BAND && int'(reg_rdata[7:4]) == STEP_BAND) begin
+        band_runs++;
+        trim_owed = 1'b1;
+      end
       step_now = int'(reg_rdata[7:4]);
       if (step_now == STEP_BAND) seen_band = 1'b1;
       if (step_now == STEP_FAIL) seen_fail = 1'b1;
+      if (step_now == STEP_BIAS) seen_bias = 1'b1;
     end
+    if (rst_n !== 1'b1) trim_owed = 1'b0;
     if (lock === 1'b1) seen_lock = 1'b1;
     if (loss_of_lock === 1'b1) seen_loss = 1'b1;
+    if (model.bias_settle === 1'b1) settle_on++;
+    if (lock === 1'b1 && last_lock !== 1'b1 && trim_owed) begin
+      if (early_locks == 0) early_at = $realtime;
+      early_locks++;
+    end
+    last_lock = lock;
   end
 
   task automatic clear_history();
@@ -114,6 +138,8 @@ module logic_tb;
     seen_loss  = 1'b0;
     trims_done = 0;
     band_runs  = 0;
+    seen_bias  = 1'b0;
+    settle_on  = 0;
     step_now   = STEP_IDLE;
   endtask
 
@@ -145,6 +171,11 @@ module logic_tb;
     #0.01;
     bus_busy = 1'b0;
   endtask
+
+  function automatic logic [15:0] gain(input int kp_sel, input int ki_shift,
+                                       input int acquire_kp_sel, input int acquire_ki_shift);
+    return 16'(kp_sel | (ki_shift << 3) | (acquire_kp_sel << 8) | (acquire_ki_shift << 11));
+  endfunction
 
   function automatic int status_step();
     return int'(reg_rdata[7:4]);
@@ -532,7 +563,8 @@ module logic_tb;
         fail($sformatf("lock reported while slipping, %0d cycles after the warm start", limit));
         slipping = 1'b0;
       end
-      if (step_now == STEP_BAND || step_now == STEP_BIAS || step_now == STEP_FAIL) slipping = 1'b0;
+      if (step_now == STEP_BAND || step_now == STEP_FAIL || (tracked && step_now == STEP_BIAS))
+        slipping = 1'b0;
     end
     note($sformatf("%0d slips in %0d cycles before the band step", model.slips - slips_before, limit));
     if (model.slips - slips_before < 4) fail("the case did not slip");
@@ -724,6 +756,9 @@ module logic_tb;
       wait_settled(1000, 1'b0, settled, lock_time);
       if (!settled) fail("no lock within 1000 cycles of the warm start");
       else note($sformatf("lock_time_us %0.3f", lock_time));
+      if (seen_bias || settle_on != 0)
+        fail($sformatf("warm start with bias_settled set ran a bias step (%0d cycles of bias_settle)",
+                       settle_on));
       if (restart) begin
         if (model.div.restarts != restarts + 1) fail("divider not restarted once");
         check_alignment("warm start");
@@ -767,10 +802,15 @@ module logic_tb;
     if (!settled) fail("sequencer stalled after refused writes");
     else begin
       note($sformatf("lock_time_us %0.3f", lock_time));
-      expect_register(GAIN, 16'h0007 | (16'd6 << 3), 16'h007f, 16'h0004 | (16'd6 << 3), "GAIN kp 7");
-      expect_register(GAIN, 16'h0001 | (16'd1 << 3), 16'h007f, 16'h0001 | (16'd2 << 3), "GAIN ki_shift 1");
-      expect_register(GAIN, 16'h0001 | (16'd12 << 3), 16'h007f, 16'h0001 | (16'd10 << 3), "GAIN ki_shift 12");
-      write_reg(GAIN, 16'h0001 | (16'd6 << 3));
+      expect_register(GAIN, gain(7, 6, 4, 2), 16'h7f7f, gain(4, 6, 4, 2), "GAIN kp 7");
+      expect_register(GAIN, gain(1, 1, 4, 2), 16'h7f7f, gain(1, 2, 4, 2), "GAIN ki_shift 1");
+      expect_register(GAIN, gain(1, 12, 4, 2), 16'h7f7f, gain(1, 10, 4, 2), "GAIN ki_shift 12");
+      expect_register(GAIN, gain(1, 6, 6, 2), 16'h7f7f, gain(1, 6, 4, 2), "GAIN acquire kp 6");
+      expect_register(GAIN, gain(1, 6, 4, 0), 16'h7f7f, gain(1, 6, 4, 2), "GAIN acquire ki_shift 0");
+      expect_register(GAIN, gain(1, 6, 4, 15), 16'h7f7f, gain(1, 6, 4, 10), "GAIN acquire ki_shift 15");
+      expect_register(SETTLE, 16'd0, 16'h03ff, 16'd1, "SETTLE 0");
+      write_reg(SETTLE, 16'd125);
+      write_reg(GAIN, gain(1, 6, 4, 2));
       write_reg(STATUS, 16'h0008);
       read_reg(STATUS, status);
       if (status[3]) fail("reg_error not cleared by writing 1");
@@ -835,7 +875,7 @@ module logic_tb;
     codes_for(target_hz(14), bias, medium_code, fine);
     reset_pulse(0.0);
     cycles(2);
-    write_reg(GAIN, 16'h0000 | (16'd10 << 3));
+    write_reg(GAIN, gain(0, 10, 4, 2));
     model.pd.alternate = 1'b1;
     foreach (fractions[k]) begin
       expected = 20.0 + fractions[k];
@@ -875,6 +915,39 @@ module logic_tb;
     if (highest < 1024) fail($sformatf("no count of 1024 or more read at x16 (largest %0d)", highest));
     if (!(lock === 1'b1 && trims_done > 0)) fail("no settled lock at x16");
     else check_held(16, "x16");
+  endtask
+
+  logic [3:0] forced_bias;
+
+  // A forced bias step must leave 1/e of the frequency step after the
+  // fitted time constant, whether the settle switches are closed or open.
+  task automatic check_bias_step(input logic [3:0] code, input bit closed);
+    real tau;
+    real from_hz;
+    real to_hz;
+    real expected;
+    real start;
+    real size;
+    real error;
+
+    tau    = model.params.bias_settle_ns;
+    from_hz = model.freq_hz;
+    to_hz  = model.dco.frequency(code, model.medium_code, $countones(model.fine_en), model.trim,
+                                 vdd, temp);
+    start  = $realtime;
+    forced_bias = code;
+    force model.bias = forced_bias;
+    #(tau + 0.001);
+    expected = (tau > 0.0) ? to_hz + (from_hz - to_hz) * $exp(-(tau + 0.001) / tau) : to_hz;
+    note($sformatf("bias %0d, switches %s: %0.4f GHz %0.3f ns after the step, %0.4f GHz expected",
+                   code, closed ? "closed" : "open", model.freq_hz * 1.0e-9, $realtime - start,
+                   expected * 1.0e-9));
+    size  = (to_hz > from_hz) ? to_hz - from_hz : from_hz - to_hz;
+    error = (model.freq_hz > expected) ? model.freq_hz - expected : expected - model.freq_hz;
+    if (error > 0.03 * size)
+      fail($sformatf("bias step to %0d reads %0.4f GHz, %0.4f GHz expected", code,
+                     model.freq_hz * 1.0e-9, expected * 1.0e-9));
+    cycles(4);
   endtask
 
   // Checks of the models themselves, with the logic held in reset and the
@@ -943,6 +1016,12 @@ module logic_tb;
     cycles(20);
     if (model.qec_out !== 1'b0) fail("trim 24 does not pull Q back past 90 degrees");
 
+    // Bias settling, switches closed by reset and then forced open
+    check_bias_step(4'd6, 1'b1);
+    force model.bias_settle = 1'b0;
+    check_bias_step(4'd4, 1'b0);
+    release model.bias_settle;
+
     release model.bias;
     release model.medium_code;
     release model.fine_en;
@@ -952,6 +1031,178 @@ module logic_tb;
     release model.div_restart;
     release model.count_enable;
     release model.count_clear;
+  endtask
+
+
+  // The first lock of a cold start starts the trim and must stay off the pin,
+  // and the track step after the trim must qualify lock from a window of its
+  // own.
+  task automatic case_lock_after_trim();
+    bit  settled;
+    real lock_time;
+    int  track_cycles;
+    bit  after_trim;
+
+    cold_start(14, 0.0);
+    track_cycles = -1;
+    after_trim   = 1'b0;
+    for (int n = 0; n < 5000 && !(lock === 1'b1 && after_trim); n++) begin
+      cycles(1);
+      #1.0;
+      if (trims_done > 0 && step_now == STEP_TRACK) begin
+        after_trim = 1'b1;
+        track_cycles++;
+      end
+    end
+    if (!after_trim) fail("no track step after the trim within 5000 cycles");
+    else if (lock !== 1'b1) fail("no lock in the track step after the trim");
+    else begin
+      note($sformatf("lock reported %0d cycles into the track step after the trim", track_cycles));
+      if (track_cycles < 64)
+        fail($sformatf("lock reported %0d cycles into the track step, before a whole window",
+                       track_cycles));
+    end
+    wait_settled(10, 1'b1, settled, lock_time);
+    if (settled) check_held(14, "after the trim");
+  endtask
+
+  // bias_settle through a cold start: high from reset through the whole bias
+  // step and every count of the bias half of the band search, low for every
+  // count of the medium half and in every later step
+  task automatic case_settle_sequence();
+    bit  settled;
+    real lock_time;
+    int  bias_cycles;
+    int  bias_counts;
+    int  medium_counts;
+    int  wrong;
+    int  step;
+
+    cold_start(14, 0.0);
+    bias_cycles   = 0;
+    bias_counts   = 0;
+    medium_counts = 0;
+    wrong         = 0;
+    for (int n = 0; n < 5000 && !(trims_done > 0 && step_now == STEP_TRACK && lock === 1'b1); n++) begin
+      cycles(1);
+      #1.0;
+      step = int'(model.ctrl.step);
+      if (step == STEP_BIAS) begin
+        bias_cycles++;
+        if (model.bias_settle !== 1'b1) wrong++;
+      end else if (step == STEP_BAND && model.count_enable === 1'b1) begin
+        if (model.ctrl.band.medium_half) begin
+          medium_counts++;
+          if (model.bias_settle !== 1'b0) wrong++;
+        end else begin
+          bias_counts++;
+          if (model.bias_settle !== 1'b1) wrong++;
+        end
+      end else if (step != STEP_BAND && model.bias_settle !== 1'b0 &&
+                   !(step == STEP_IDLE && bias_cycles == 0)) begin
+        wrong++;
+      end
+    end
+    note($sformatf("bias step %0d cycles, %0d cycles of bias counts, %0d of medium counts",
+                   bias_cycles, bias_counts, medium_counts));
+    if (trims_done == 0 || lock !== 1'b1) fail("no settled lock within 5000 cycles");
+    if (bias_cycles != 125) fail($sformatf("bias step of %0d cycles, 125 after reset", bias_cycles));
+    if (bias_counts < 4 * 32 || medium_counts < 5 * 128)
+      fail("the band search did not count both halves");
+    if (wrong != 0) fail($sformatf("bias_settle wrong in %0d cycles", wrong));
+  endtask
+
+  // A reset of four cycles, then a warm start at once, as after a short
+  // power-down. The bias_settled flag is clear, so the warm start must hold
+  // the settle switches closed for the whole count before it acquires, and it
+  // skips the band step.
+  task automatic case_warm_short_reset();
+    int  bias;
+    int  medium_code;
+    real fine;
+    bit  settled;
+    real lock_time;
+    int  held;
+    int  settle_cycles;
+    bit  opened;
+    logic [15:0] status;
+    logic [15:0] length;
+
+    codes_for(target_hz(14), bias, medium_code, fine);
+    @(posedge model.ref_clk);
+    #0.3 rst_n = 1'b0;
+    cycles(4);
+    #0.7 rst_n = 1'b1;
+    cycles(3);
+    read_reg(STATUS, status);
+    if (status[8]) fail("bias_settled set straight after reset");
+    read_reg(SETTLE, length);
+    settle_cycles = int'(length[9:0]);
+
+    warm_start(bias, medium_code, fine, 16, 64, 1'b1);
+    held   = 0;
+    opened = 1'b0;
+    for (int n = 0; n < 2000 && step_now != STEP_ACQUIRE; n++) begin
+      cycles(1);
+      #1.0;
+      if (step_now == STEP_BIAS) begin
+        held++;
+        if (model.bias_settle !== 1'b1) opened = 1'b1;
+        if (held > 2 && (model.bias != bias || model.medium_code != medium_code))
+          fail($sformatf("codes %0d %0d in the bias step, %0d %0d written", model.bias,
+                         model.medium_code, bias, medium_code));
+      end
+    end
+    note($sformatf("bias step of %0d cycles after the warm start, count %0d", held, settle_cycles));
+    if (step_now != STEP_ACQUIRE) fail("no acquire step within 2000 cycles of the warm start");
+    if (held < settle_cycles || held > settle_cycles + 2)
+      fail($sformatf("bias step of %0d cycles, the count is %0d", held, settle_cycles));
+    if (opened) fail("bias_settle low during the bias step");
+    cycles(2);
+    if (model.bias_settle !== 1'b0) fail("bias_settle high in the acquire step");
+    read_reg(STATUS, status);
+    if (!status[8]) fail("bias_settled not set at the end of the bias step");
+
+    wait_settled(1000, 1'b0, settled, lock_time);
+    if (!settled) fail("no lock within 1000 cycles of the acquire step");
+    else note($sformatf("lock_time_us %0.3f from the warm start", lock_time));
+    if (seen_band) fail("band step after a warm start");
+    if (settled) check_held(14, "warm start after a short reset");
+  endtask
+
+  // 10 mV over 10 us at a slow parameter set. Where the step leaves the fine
+  // range at the locked codes, loss_of_lock must be raised and the loop must
+  // relock, where it stays four codes inside it must not be, and either way
+  // the loop must end locked within a bounded number of cycles.
+  task automatic case_supply_drift(input real drop);
+    bit  settled;
+    real lock_time;
+    real start;
+    real end_fine;
+
+    settle_cold(14, 0.0, 5000, settled, lock_time);
+    if (settled) begin
+      start    = vdd;
+      vdd      = start - drop;
+      end_fine = fine_for(model.bias, model.medium_code, target_hz(14));
+      vdd      = start;
+      if (end_fine < 0.0) note("lock after the step lies outside the fine range of the locked codes");
+      else                note($sformatf("lock after the step needs fine code %0.1f", end_fine));
+      clear_history();
+      for (int n = 1; n <= 100; n++) begin
+        vdd = start - drop * n / 100.0;
+        cycles(25);
+      end
+      if (end_fine < 0.0 && !seen_loss) fail("no loss_of_lock with the step beyond the fine range");
+      if (end_fine >= 4.0 && end_fine <= 60.0 && seen_loss)
+        fail("loss_of_lock with the step well inside the fine range");
+      note($sformatf("%0d band searches over the step, loss_of_lock %0d", band_runs, seen_loss));
+      clear_history();
+      released = $realtime;
+      wait_stable(6000, 500, settled, lock_time);
+      if (!settled) fail($sformatf("no lock within 6000 cycles after the step (step %0d)", step_now));
+      else check_held(14, "after the step");
+    end
   endtask
 
   // ---------------------------------------------------------------------------
@@ -968,7 +1219,10 @@ module logic_tb;
               "temperature_ramp", "drift_beyond_fine", "mode_switch", "long_run", "trim_locked",
               "warm_restart", "warm_no_restart", "register_range", "reset_in_bias", "reset_in_band",
               "reset_in_acquire", "reset_in_track", "reset_in_trim", "reset_in_fail",
-              "modulator_mean", "count_1024_x16"};
+              "modulator_mean", "count_1024_x16", "lock_after_trim", "settle_sequence",
+              "warm_short_reset",
+              "supply_step_ss", "supply_step_ss_cold", "temperature_ramp_ss",
+              "temperature_ramp_ss_cold"};
   end
 
   task automatic run_case(input string name);
@@ -976,7 +1230,9 @@ module logic_tb;
     int    seed;
 
     corner = "tt";
-    if (name == "count_rounding_ss") corner = "ss";
+    if (name == "count_rounding_ss" || name == "supply_step_ss" || name == "temperature_ramp_ss")
+      corner = "ss";
+    if (name == "supply_step_ss_cold" || name == "temperature_ramp_ss_cold") corner = "ss_cold";
     void'($value$plusargs("corner=%s", corner));
     model.params.load(corner);
     vdd  = model.params.vdd_nominal;
@@ -1029,6 +1285,13 @@ module logic_tb;
     else if (name == "reset_in_fail") case_reset_in(STEP_FAIL);
     else if (name == "modulator_mean") case_modulator();
     else if (name == "count_1024_x16") case_count_1024();
+    else if (name == "lock_after_trim") case_lock_after_trim();
+    else if (name == "settle_sequence") case_settle_sequence();
+    else if (name == "warm_short_reset") case_warm_short_reset();
+    else if (name == "supply_step_ss") case_supply_drift(0.010);
+    else if (name == "supply_step_ss_cold") case_supply_drift(0.010);
+    else if (name == "temperature_ramp_ss") case_temperature_ramp();
+    else if (name == "temperature_ramp_ss_cold") case_temperature_ramp();
     else fail("unknown case");
   endtask
 
@@ -1046,6 +1309,9 @@ module logic_tb;
     run_case(case_name);
     if (model.assertion_failures() != 0)
       fail($sformatf("%0d model assertions", model.assertion_failures()));
+    if (early_locks != 0)
+      fail($sformatf("%0d lock edges before the trim, the first at %0.3f us", early_locks,
+                     early_at * 1.0e-3));
     if (problems == 0) $display("case %s pass", case_name);
     else               $display("case %s FAIL %s", case_name, reason);
     $finish(0);
