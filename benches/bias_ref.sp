@@ -34,7 +34,8 @@ let set_mv   = v(xref.set)*1e3
 let leg_ua   = i(vleg)*1e6
 let kick_mv  = v(xref.kick)*1e3
 let vsg_mv   = (v(vdd) - v(vbias))*1e3
-print set_mv leg_ua vsg_mv kick_mv
+let ref_ma   = (-i(vdd) - i(vleg))*1e3
+print set_mv leg_ua vsg_mv kick_mv ref_ma
 
 * leg current against vdd, 10 mV either side
 let vlow  = v(vdd) - 0.01

@@ -17,6 +17,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent.parent))
 import deck  # noqa: E402
+import seeds  # noqa: E402
 from measure import tuning  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -183,6 +184,7 @@ def main(argv=None):
     jobs.sort(key=lambda job: -sum(segment["length"] for segment in job[1]))
     table = dict(ends)
     table.update(run_all(rundir, vdd, jobs, args.processes))
+    by_seed, seed_costs = seeds.run(rundir, vdd, args.processes)
     cpu = deck.child_cpu_seconds() - cpu_start
 
     with open(rundir / "tuning.csv", "w", newline="") as handle:
@@ -191,7 +193,8 @@ def main(argv=None):
         for (bias, medium, fine), freq in sorted(table.items()):
             writer.writerow([bias, medium, fine, f"{freq:.6e}"])
 
-    cover = tuning.coverage(table, BAND_LOW, BAND_HIGH)
+    seed_lines, cover = seeds.report(table, by_seed, BAND_LOW, BAND_HIGH)
+    print("\n".join(seed_lines + [seed_costs.table()]))
     kind, bias, medium, worst = tuning.smallest_overlap(table, chosen, MEDIUMS, measured)
     print(f"# bias codes reaching 3.0 to 4.0 GHz: {chosen[0]} to {chosen[-1]}, "
           f"{sum(len(codes) for codes in measured.values())} medium codes measured")
