@@ -78,9 +78,18 @@ def test_report_lines_and_worst():
     table = {(0, 31, 64): 2.70e9, (0, 0, 0): 3.1e9, (15, 31, 64): 3.6e9, (15, 0, 0): 4.30e9}
     by_seed = {seed: (2.70e9 * (1 + 0.01 * k), 4.30e9 * (1 - 0.01 * k))
                for seed, k in zip(range(1, 11), np.linspace(-2, 2, 10))}
-    lines, worst = seeds.report(table, by_seed, 3.0e9, 4.0e9)
+    lines, worst = seeds.report(table, by_seed, (2.70e9, 4.30e9), 3.0e9, 4.0e9)
     assert worst["fmin_seed"] == 10 and worst["fmax_seed"] == 10
     assert worst["fmin"] == pytest.approx(2.754e9)
     assert worst["margin_low_pct"] == pytest.approx(100 * (3.0 - 2.754) / 3.0)
     assert sum(line.startswith("#   10") for line in lines) == 1
     assert any("3 sigma" in line for line in lines)
+
+
+def test_shift_is_taken_from_the_reference_run():
+    table = {(0, 31, 64): 2.60e9, (15, 0, 0): 4.40e9}
+    by_seed = {1: (2.727e9, 4.257e9), 2: (2.673e9, 4.343e9)}
+    lines, _ = seeds.report(table, by_seed, (2.70e9, 4.30e9), 3.0e9, 4.0e9)
+    row = next(line for line in lines if line.startswith("#    1")).split()
+    assert float(row[3]) == pytest.approx(1.0, abs=0.01)
+    assert float(row[5]) == pytest.approx(-1.0, abs=0.01)

@@ -50,9 +50,12 @@ def seed_deck(lines, subckts, vdd, plan):
 # Runs
 # ------------------------------------------------------------------------------
 def run(rundir, vdd, processes, seeds=mismatch_deck.SEEDS):
-    """(slowest, fastest) frequency of every seed, and the cost table.
+    """(slowest, fastest) of every seed and of the same deck without mismatch.
 
-    Under signoff every run is one ngspice process at a time.
+    The run without mismatch is the reference for each seed's shift, so that
+    the shift does not carry the sweep's own windows. Under signoff every run
+    is one ngspice process at a time. Returns the seeds, the reference and
+    the cost table.
     """
     workers = 1 if os.environ.get("SIGNOFF_DIR") else max(1, processes)
     cells = mismatch_deck.library(rundir)
@@ -62,22 +65,30 @@ def run(rundir, vdd, processes, seeds=mismatch_deck.SEEDS):
     ladder, costs = mismatch_deck.Ladder(mismatch_deck.OPENING), mismatch_deck.Costs()
 
     def job(seed):
-        lines, subckts, _ = mismatch_deck.mismatched(top, cells, seed, sigma)
+        lines, subckts, _ = mismatch_deck.mismatched(top, cells, seed, sigma if seed else 0.0)
         text, starts = seed_deck(lines, subckts, vdd, plan)
-        folder = mismatch_deck.run(rundir, f"seed{seed}", text, ladder, costs)
+        tag = f"seed{seed}" if seed else "no_mismatch"
+        folder = mismatch_deck.run(rundir, tag, text, ladder, costs)
         slowest, fastest = deck.frequencies(folder, "seed.txt", starts, plan)
         return slowest, fastest
 
-    return mismatch_deck.side_by_side(job, seeds, workers), costs
+    if 0 in seeds:
+        raise ValueError("seed 0 is the run without mismatch")
+    found = mismatch_deck.side_by_side(job, (0,) + tuple(seeds), workers)
+    return {seed: found[seed] for seed in seeds}, found[0], costs
 
 
-def report(table, by_seed, low, high):
-    """Per-seed lines and the worst range over the nominal sweep and the seeds."""
-    nominal_slow, nominal_fast = table[SLOWEST], table[FASTEST]
+def report(table, by_seed, reference, low, high):
+    """Per-seed lines and the worst range over the nominal sweep and the seeds.
+
+    reference is (slowest, fastest) of the seed deck without mismatch.
+    """
+    nominal_slow, nominal_fast = reference
     slow = coverage.shifts_pct(nominal_slow, {seed: pair[0] for seed, pair in by_seed.items()})
     fast = coverage.shifts_pct(nominal_fast, {seed: pair[1] for seed, pair in by_seed.items()})
-    lines = [f"# seed  slowest GHz  shift %  fastest GHz  shift %   (nominal "
-             f"{nominal_slow / 1e9:.4f} and {nominal_fast / 1e9:.4f} GHz)"]
+    lines = [f"# seed  slowest GHz  shift %  fastest GHz  shift %   (without mismatch "
+             f"{nominal_slow / 1e9:.4f} and {nominal_fast / 1e9:.4f} GHz, sweep "
+             f"{table[SLOWEST] / 1e9:.4f} and {table[FASTEST] / 1e9:.4f} GHz)"]
     for seed in sorted(by_seed):
         lines.append(f"# {seed:>4}  {by_seed[seed][0] / 1e9:11.4f}  {slow[seed]:+7.2f}  "
                      f"{by_seed[seed][1] / 1e9:11.4f}  {fast[seed]:+7.2f}")

@@ -184,7 +184,7 @@ def main(argv=None):
     jobs.sort(key=lambda job: -sum(segment["length"] for segment in job[1]))
     table = dict(ends)
     table.update(run_all(rundir, vdd, jobs, args.processes))
-    by_seed, seed_costs = seeds.run(rundir, vdd, args.processes)
+    by_seed, reference, seed_costs = seeds.run(rundir, vdd, args.processes)
     cpu = deck.child_cpu_seconds() - cpu_start
 
     with open(rundir / "tuning.csv", "w", newline="") as handle:
@@ -193,7 +193,7 @@ def main(argv=None):
         for (bias, medium, fine), freq in sorted(table.items()):
             writer.writerow([bias, medium, fine, f"{freq:.6e}"])
 
-    seed_lines, cover = seeds.report(table, by_seed, BAND_LOW, BAND_HIGH)
+    seed_lines, cover = seeds.report(table, by_seed, reference, BAND_LOW, BAND_HIGH)
     print("\n".join(seed_lines + [seed_costs.table()]))
     kind, bias, medium, worst = tuning.smallest_overlap(table, chosen, MEDIUMS, measured)
     print(f"# bias codes reaching 3.0 to 4.0 GHz: {chosen[0]} to {chosen[-1]}, "
