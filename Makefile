@@ -11,7 +11,7 @@ CTRL_RTL := rtl/pd_capture.sv rtl/pi_filter.sv rtl/sigma_delta.sv \
             rtl/qec_trim.sv rtl/sequencer.sv rtl/rhoquad_ctrl.sv
 RTL      := $(CTRL_RTL) rtl/loop_core.sv
 
-.PHONY: all check build lint synth reset test signoff loop loop-substitute model tuning fine dco dividers detector duty quadrature jitter powerup cost clean
+.PHONY: all check build lint synth reset test signoff loop loop-substitute model tuning coverage fine dco dividers detector duty quadrature jitter powerup cost clean
 
 all: build
 
@@ -83,6 +83,10 @@ model:
 # ------------------------------------------------------------------------------
 tuning:
 	$(PYTHON) benches/tuning/tuning.py --corner $(CORNER) --dir $(BUILD)/tuning/$(CORNER) --plot
+
+# Coverage at the extreme codes of the ten mismatch seeds (outside CI)
+coverage:
+	$(PYTHON) benches/tuning/tuning.py --corner $(CORNER) --dir $(BUILD)/coverage/$(CORNER) --seeds
 
 dco:
 	$(PYTHON) benches/dco/dco.py --corner $(CORNER) --dir $(BUILD)/dco/$(CORNER)

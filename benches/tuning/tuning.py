@@ -18,6 +18,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent.parent))
 import deck  # noqa: E402
 import seeds  # noqa: E402
+from measure import coverage  # noqa: E402
 from measure import tuning  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -158,6 +159,8 @@ def main(argv=None):
     parser.add_argument("--dir")
     parser.add_argument("--processes", type=int, default=PROCESSES,
                         help="ngspice processes side by side")
+    parser.add_argument("--seeds", action="store_true",
+                        help="add the extreme codes of the ten mismatch seeds to fmin and fmax")
     parser.add_argument("--plot", action="store_true",
                         help="write doc/plots/tuning_CORNER.png (standalone only)")
     args = parser.parse_args(argv)
@@ -184,7 +187,8 @@ def main(argv=None):
     jobs.sort(key=lambda job: -sum(segment["length"] for segment in job[1]))
     table = dict(ends)
     table.update(run_all(rundir, vdd, jobs, args.processes))
-    by_seed, reference, seed_costs = seeds.run(rundir, vdd, args.processes)
+    if args.seeds:
+        by_seed, reference, seed_costs = seeds.run(rundir, vdd, args.processes)
     cpu = deck.child_cpu_seconds() - cpu_start
 
     with open(rundir / "tuning.csv", "w", newline="") as handle:
@@ -193,8 +197,13 @@ def main(argv=None):
         for (bias, medium, fine), freq in sorted(table.items()):
             writer.writerow([bias, medium, fine, f"{freq:.6e}"])
 
-    seed_lines, cover = seeds.report(table, by_seed, reference, BAND_LOW, BAND_HIGH)
-    print("\n".join(seed_lines + [seed_costs.table()]))
+    if args.seeds:
+        seed_lines, cover = seeds.report(table, by_seed, reference, BAND_LOW, BAND_HIGH)
+        print("\n".join(seed_lines + [seed_costs.table()]))
+    else:
+        cover = {"fmin": min(table.values()), "fmax": max(table.values())}
+        cover["margin_low_pct"], cover["margin_high_pct"] = coverage.margins_pct(
+            cover["fmin"], cover["fmax"], BAND_LOW, BAND_HIGH)
     kind, bias, medium, worst = tuning.smallest_overlap(table, chosen, MEDIUMS, measured)
     print(f"# bias codes reaching 3.0 to 4.0 GHz: {chosen[0]} to {chosen[-1]}, "
           f"{sum(len(codes) for codes in measured.values())} medium codes measured")
