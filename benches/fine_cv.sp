@@ -69,6 +69,13 @@ Xdrive   en_b  en   vdd vss fine_driver
 Xcell    node  en   en_b vss fine_cell
 .ends swing_probe
 
+* The same probe with ideal control levels, for the cell's drive dependence.
+.subckt ideal_probe state state_b vss swing=0.5
+Vsrc     src   vss  pulse(0 {swing} 50p {tedge} {tedge} {period/2-tedge} {period})
+Rsrc     src   node 50
+Xcell    node  state state_b vss fine_cell
+.ends ideal_probe
+
 .subckt reference_probe vss swing=0.5
 Vsrc  src   vss  pulse(0 {swing} 50p {tedge} {tedge} {period/2-tedge} {period})
 Rsrc  src   node 50
@@ -86,6 +93,8 @@ Xoff50  0   vdd  0  swing_probe  swing=0.5
 Xon60   hi  vdd  0  swing_probe  swing=0.6
 Xoff60  0   vdd  0  swing_probe  swing=0.6
 Xref50  0  reference_probe  swing=0.5
+Xion40   hi  0   0  ideal_probe  swing=0.4
+Xioff40  0   hi  0  ideal_probe  swing=0.4
 
 .csparam slope  = {slope}
 .csparam period = {period}
@@ -183,6 +192,23 @@ print on_swing30_ff off_swing30_ff step_swing30_ff
 print on_swing40_ff off_swing40_ff step_swing40_ff
 print on_swing50_ff off_swing50_ff step_swing50_ff
 print on_swing60_ff off_swing60_ff step_swing60_ff
+
+* ideal control levels against the driven cell at 0.4 V
+meas tran q_ion40  integ i(v.xion40.vsrc)  from=$&tstart to=$&tstop
+meas tran q_ioff40 integ i(v.xioff40.vsrc) from=$&tstart to=$&tstop
+let step_ideal40_ff = (q_ioff40 - q_ion40)/0.4*1e15
+let drive_ratio40   = step_swing40_ff/step_ideal40_ff
+print step_ideal40_ff drive_ratio40
+
+* en_b ripple over one cycle of the 0.4 V swing, on and off
+let tcycle = tstart + period
+meas tran enb_on_max  max v(xon40.en_b)  from=$&tstart to=$&tcycle
+meas tran enb_on_min  min v(xon40.en_b)  from=$&tstart to=$&tcycle
+meas tran enb_off_max max v(xoff40.en_b) from=$&tstart to=$&tcycle
+meas tran enb_off_min min v(xoff40.en_b) from=$&tstart to=$&tcycle
+let enb_on_ripple_mv  = (enb_on_max - enb_on_min)*1e3
+let enb_off_ripple_mv = (enb_off_max - enb_off_min)*1e3
+print enb_on_ripple_mv enb_off_ripple_mv
 
 * step growth from one swing to the next, negative if not monotonic
 let rise_30_40_ff = step_swing40_ff - step_swing30_ff

@@ -7,6 +7,7 @@ import argparse
 import csv
 import math
 import pathlib
+import re
 import sys
 import textwrap
 
@@ -91,6 +92,32 @@ def read_named(path):
                 values[row[0].strip()] = float(row[1])
             except (IndexError, ValueError):
                 raise ValueError(f"{path}:{number}: unreadable row {row}") from None
+    return values
+
+
+CARRIED = {"supply_dc": "supply_dc_per_v", "supply_ac": "supply_100mhz_per_v",
+           "tempco": "tempco_per_c"}
+
+
+def read_carried(path):
+    """Supply, temperature and restart figures of an earlier generated set."""
+    text = pathlib.Path(path).read_text()
+    values = {}
+    for key, name in CARRIED.items():
+        found = re.search(rf"^{name}\s*=\s*(\S+);", text, re.M)
+        try:
+            values[key] = float(found.group(1))
+        except (AttributeError, ValueError):
+            raise ValueError(f"{path}: no readable {name}") from None
+    latency = re.findall(r"^restart_latency_ns\[(\d)\]\s*=\s*(\S+);", text, re.M)
+    if [index for index, _ in latency] != ["0", "1", "2"]:
+        raise ValueError(f"{path}: expected restart_latency_ns[0] to [2]")
+    try:
+        values["latency"] = tuple(float(value) for _, value in latency)
+    except ValueError:
+        raise ValueError(f"{path}: unreadable restart latency") from None
+    found = re.search(r"\S*dco\S*\.csv", text.replace("\n// ", " "))
+    values["source"] = found.group(0) if found else "an unnamed DCO run"
     return values
 
 
@@ -211,10 +238,15 @@ def first_cut(corner):
     }
 
 
-def from_runs(tuning, fine, dco):
+def from_runs(tuning, fine, dco, carried=None):
     rows = read_rows(tuning, ("bias", "medium", "fine", "freq_hz"))
     fine_rows = read_rows(fine, ("bias", "medium", "fine", "freq_hz")) if fine else []
     named = read_named(dco) if dco else {}
+    if carried:
+        named = {name: carried[key] * (100.0 if key == "tempco" else 1.0)
+                 for key, name in (("supply_dc", "supply_sensitivity_dc"),
+                                   ("supply_ac", "supply_sensitivity_100mhz"),
+                                   ("tempco", "temperature_coefficient_pct_per_c"))}
     held = rows[1::7] if len(rows) > 20 else []
     used = [row for row in rows if row not in held]
     levels, bits, fine_frac = fit_tuning(used, fine_rows)
@@ -223,6 +255,9 @@ def from_runs(tuning, fine, dco):
               for b, m, f, hz in held]
     notes = [f"{len(used)} tuning rows and {len(fine_rows)} fine rows fitted, "
              f"{len(held)} tuning rows held out", f"bias power law {alpha:.3f}"]
+    if carried:
+        notes.append("supply and temperature figures and restart latencies carried from "
+                     f"the previous set, which took them from {carried['source']}")
     missing = [name for name in ("supply_sensitivity_dc", "supply_sensitivity_100mhz",
                                  "temperature_coefficient_pct_per_c") if name not in named]
     if missing:
@@ -234,6 +269,7 @@ def from_runs(tuning, fine, dco):
         "tempco": named["temperature_coefficient_pct_per_c"] / 100.0,
         "checks": checks, "notes": notes,
         "source": ", ".join(str(p) for p in (tuning, fine, dco) if p),
+        "latency": carried["latency"] if carried else None,
     }
 
 
@@ -279,13 +315,19 @@ def main(argv=None):
     parser.add_argument("--dco")
     parser.add_argument("--latency", type=float, nargs=3, metavar=("X12", "X14", "X16"),
                         help="div678 restart latency in ns at each ratio")
+    parser.add_argument("--carry", metavar="SVH",
+                        help="take the supply, temperature and restart figures from an "
+                             "earlier set in place of --dco and --latency")
     parser.add_argument("--out", default=str(HERE / "params"))
     args = parser.parse_args(argv)
 
-    if bool(args.tuning) != bool(args.dco) or (args.fine and not args.tuning):
-        parser.error("--tuning and --dco go together, and --fine needs them")
+    if args.carry and (args.dco or args.latency):
+        parser.error("--carry replaces --dco and --latency")
+    if bool(args.tuning) != bool(args.dco or args.carry) or (args.fine and not args.tuning):
+        parser.error("--tuning and --dco (or --carry) go together, and --fine needs them")
     try:
-        fit = from_runs(args.tuning, args.fine, args.dco) if args.tuning \
+        carried = read_carried(args.carry) if args.carry else None
+        fit = from_runs(args.tuning, args.fine, args.dco, carried) if args.tuning \
             else first_cut(args.corner)
     except (OSError, ValueError) as error:
         print(f"fit_params: {error}", file=sys.stderr)
@@ -294,10 +336,10 @@ def main(argv=None):
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     path = out / f"{args.corner}.svh"
-    latency = tuple(args.latency) if args.latency else RESTART_LATENCY_NS
+    latency = tuple(args.latency) if args.latency else fit.get("latency") or RESTART_LATENCY_NS
     if args.latency:
         fit["notes"].append("restart latencies from the div678 bench at this corner")
-    else:
+    elif not fit.get("latency"):
         fit["notes"].append("restart latencies are the first cut's (design review, finding 18)")
     path.write_text(render(args.corner, fit, latency))
     for bias, medium, fine, measured, model in fit["checks"]:

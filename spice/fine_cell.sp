@@ -6,14 +6,25 @@
 * varactors with their gates on the node, driven in antiphase. Non inverts over
 * the top of the swing when en is high and Noff does so when en is low, so the
 * node sees only the difference of their fins as the step.
+*
+* The channel of Non carries the node swing into en_b. Driven through the
+* decoder latch alone, en_b followed the node and the step fell from 0.0407 %
+* (ideal levels) to 0.0289 %. Nsink and Cdec hold en_b as a local AC ground in
+* both states, so the step no longer depends on the logic's output stage.
 
 .subckt fine_cell node en en_b vss
 
 * ------------------------------------------------------------------------------
 * Varactors
 * ------------------------------------------------------------------------------
-Non   en_b node en_b vss nmos_lvt l=20n nfin=76   $ 75 fins net, 0.0287 % mean step at ss_cold, 3.5 GHz
+Non   en_b node en_b vss nmos_lvt l=20n nfin=53   $ 52 fins net, 0.028 % mean step at tt, 3.6 GHz
 Noff  en   node en   vss nmos_lvt l=20n nfin=1    $ one fin, keeps the static load small
+
+* ------------------------------------------------------------------------------
+* Local ground of en_b
+* ------------------------------------------------------------------------------
+Nsink  en_b en vss vss nmos_lvt l=20n nfin=8      $ on state, en_b within 12 mV of vss
+Cdec   en_b vss {60f*cfac}                        $ off state, ideal and 5 kohm drive agree
 
 * ------------------------------------------------------------------------------
 * Control wires

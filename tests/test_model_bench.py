@@ -72,12 +72,19 @@ def test_missing_ripple_table_fails(tmp_path):
 # Decks and ring measurements
 # ------------------------------------------------------------------------------
 def test_fine_lines_driven_through_the_latch_resistance():
-    text = "Ven3 en3 0 PWL(0 0 1e-9 0.7)\nVenb3 enb3 0 PWL(0 0.7)\nVbias0 bias0 0 PWL(0 0)\n"
-    lines = model.drive_fine(text).splitlines()
-    assert "Ven3 en3_drive 0 PWL(0 0 1e-9 0.7)" in lines
-    assert f"Ren3 en3_drive en3 {model.fine.DRIVE}" in lines
-    assert f"Renb3 enb3_drive enb3 {model.fine.DRIVE}" in lines
-    assert "Vbias0 bias0 0 PWL(0 0)" in lines
+    schedule = [model.segment(6, 16, 3, 1e-9), model.segment(6, 16, 4, 1e-9)]
+    text, _, _ = model.deck.deck("drive", schedule, 0.7, "wave.txt")
+    lines = text.splitlines()
+    ohms = f"{model.deck.FINE_OHMS:g}"
+    assert model.deck.FINE_OHMS == pytest.approx(5e3)
+    assert "Ven3 en3_drive 0 PWL(0 0 1.000000e-09 0 1.020000e-09 0.7)" in lines
+    assert "Venb3 enb3_drive 0 PWL(0 0.7 1.000000e-09 0.7 1.020000e-09 0)" in lines
+    assert f"Ren3 en3_drive en3 {ohms}" in lines
+    assert f"Renb63 enb63_drive enb63 {ohms}" in lines
+    sources = [line.split() for line in lines if line.startswith("Ven")]
+    assert len(sources) == 128
+    assert all(words[1] == f"{words[0][1:]}_drive" for words in sources)
+    assert "Vbias1 bias1 0 PWL(0 0.7)" in lines
 
 
 @pytest.mark.parametrize("lag", [92.0, 87.5])

@@ -98,3 +98,22 @@ def test_short_window_falls_back_to_settle_span(tmp_path):
 def test_missing_wave_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         deck.frequencies(tmp_path, "wave.txt", [0.0], [{"length": 1e-9}])
+
+
+# ------------------------------------------------------------------------------
+# Processes
+# ------------------------------------------------------------------------------
+def test_one_process_takes_every_code_in_one_run():
+    assert bench.split(range(16), 1) == [list(range(16))]
+
+
+def test_three_processes_split_in_order():
+    runs = bench.split(range(16), 3)
+    assert len(runs) == 3 and sum(runs, []) == list(range(16))
+    assert max(len(run) for run in runs) == 6
+
+
+def test_signoff_refuses_side_by_side_processes(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit):
+        bench.main(["--processes", "3"])

@@ -19,7 +19,9 @@ import numpy as np
 
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
+sys.path.insert(0, str(HERE.parent / "tuning"))
 sys.path.insert(0, str(HERE.parent.parent))
+import deck as dco_deck  # noqa: E402
 import sim  # noqa: E402
 from measure import fine, segments, waves  # noqa: E402
 
@@ -36,7 +38,7 @@ SEGMENT       = 1.5e-9          # one fine code
 WINDOW        = 1.0e-9          # measured part, at the end of each segment
 SEARCH        = (3.0e-9, 2.0e-9, 1.5e-9)   # warm-up, segment and window, down to 2 GHz
 EDGE          = 20e-12          # control edges
-DRIVE         = "5k"            # two-fin latch output, 4.6 to 5.8 kohm at tt (fine_cv.sp)
+DRIVE         = f"{dco_deck.FINE_OHMS:g}"   # also read by the loop decks
 MAX_STEP      = 3e-12
 MEDIUM_MID    = 16
 MEDIUM_SPAN   = 3               # medium codes tried either side of the estimate
@@ -91,7 +93,7 @@ def port_net(port):
         return "avdd"
     if port == "vss":
         return "0"
-    if re.fullmatch(r"(bias\d|m\d|en\d+|enb\d+|t\d|tb\d|[pn][0-3]|vring)", port):
+    if re.fullmatch(r"(bias\d|m\d|en\d+|enb\d+|t\d|tb\d|[pn][0-3]|vring|settle)", port):
         return port
     raise RuntimeError(f"dco port {port!r} has no net in the fine bench")
 
@@ -117,20 +119,24 @@ def line_levels(settings, vdd):
         bits = {f"bias{k}": (bias >> k) & 1 for k in range(4)}
         bits.update({f"m{k}": (medium >> k) & 1 for k in range(5)})
         for k, on in enumerate(decoder(code)):
-            bits[f"en{k}"] = int(on)
-            bits[f"enb{k}"] = int(not on)
+            bits[f"en{k}"] = dco_deck.FINE_HIGH if on else dco_deck.FINE_LOW
+            bits[f"enb{k}"] = dco_deck.FINE_LOW if on else dco_deck.FINE_HIGH
         for name, bit in bits.items():
             levels.setdefault(name, []).append(vdd * bit)
     return levels
 
 
-def drive(name, values, warmup, segment):
+def drive(name, values, warmup, segment, ohms=None):
     """A control line held, or stepped at the segment boundaries.
 
-    A held line is a plain level, because the source resistance on the few
+    Fine lines always go through the shared fine drive. A held bias or
+    medium line is a plain level, because the source resistance on the few
     fins of a bias switch gate stalled the time step at ff.
     """
+    fine_line = name.startswith("en")
     if all(value == values[0] for value in values):
+        if fine_line:
+            return dco_deck.fine_line(f"d_{name}", name, f"{values[0]:g}", ohms) + "\n"
         return f"Vd_{name} {name} 0 {values[0]:g}\n"
     points = [f"0 {values[0]:g}"]
     for index in range(1, len(values)):
@@ -139,6 +145,8 @@ def drive(name, values, warmup, segment):
             points.append(f"{start:.4e} {values[index - 1]:g} "
                           f"{start + EDGE:.4e} {values[index]:g}")
     source = "pwl(" + " ".join(points) + ")"
+    if fine_line:
+        return dco_deck.fine_line(f"d_{name}", name, source, ohms) + "\n"
     return f"Vd_{name} drv_{name} 0 {source}\nRd_{name} drv_{name} {name} {DRIVE}\n"
 
 
@@ -147,7 +155,7 @@ def windows(count, warmup, segment, window):
     return [(end - window, end) for end in ends]
 
 
-def deck(settings, vdd, dco_text, warmup, segment):
+def deck(settings, vdd, dco_text, warmup, segment, ohms=None):
     """The dco with its eight buffers and loads, stepped through settings."""
     stop = warmup + (len(settings) - 1) * segment + 10e-12
     parts = [f"* Fine bench, {len(settings)} code segments",
@@ -157,13 +165,15 @@ def deck(settings, vdd, dco_text, warmup, segment):
     # codes through the register and decoder outputs
     parts.append("* controls")
     for name, values in line_levels(settings, vdd).items():
-        parts.append(drive(name, values, warmup, segment))
+        parts.append(drive(name, values, warmup, segment, ohms))
     trim = {f"t{k}": (TRIM_MID >> k) & 1 for k in range(5)}
     trim.update({f"tb{k}": ((31 - TRIM_MID) >> k) & 1 for k in range(5)})
     parts += [f"Vd_{name} {name} 0 {vdd * bit:g}" for name, bit in trim.items()]
 
     # oscillator, buffers and loads as in rhoquad
     ports = [port_net(port) for port in dco_ports(dco_text)]
+    if "settle" in ports:
+        parts.append("Vd_settle settle 0 0")
     parts += ["", "* oscillator", "Xdco", wrap(ports), "+ dco", "", "* buffers and loads"]
     parts += [f"Xbuf_{node} {node} {out} avdd 0 clkbuf" for node, out in BUFFERS.items()]
     parts += [f"Cspine_{out} {out} 0 {{25f*cfac}}" for out in ("clk_i", "clk_q", "clk_ib", "clk_qb")]
@@ -197,7 +207,7 @@ TRAN  = re.compile(r"(?m)^(\.tran \S+ \S+ 0) \S+$")
 CHARGE = re.compile(r"chgtol=\S+")
 
 
-def simulate(rundir, tag, settings, vdd, log, timing=(WARMUP, SEGMENT, WINDOW)):
+def simulate(rundir, tag, settings, vdd, log, timing=(WARMUP, SEGMENT, WINDOW), ohms=None):
     """Run one stepped transient and return the frequency of each segment."""
     folder = rundir / tag
     folder.mkdir(parents=True, exist_ok=True)
@@ -207,7 +217,7 @@ def simulate(rundir, tag, settings, vdd, log, timing=(WARMUP, SEGMENT, WINDOW)):
     # the dco is read afresh for every run
     dco_text = (sim.ROOT / "spice" / "dco.sp").read_text()
     check_rotation(dco_text)
-    text = deck(settings, vdd, dco_text, *timing[:2])
+    text = deck(settings, vdd, dco_text, *timing[:2], ohms)
 
     # A stalled step is repeated with a smaller maximum step, and last with a
     # tight charge tolerance, as in the loop bench.
@@ -228,7 +238,7 @@ def simulate(rundir, tag, settings, vdd, log, timing=(WARMUP, SEGMENT, WINDOW)):
                                        windows(len(settings), *timing))
 
 
-def find_codes(rundir, vdd, log):
+def find_codes(rundir, vdd, log, ohms=None):
     """Bias and medium codes nearest the target.
 
     Bias codes are tried in separate runs, because a bias step inside one
@@ -242,7 +252,8 @@ def find_codes(rundir, vdd, log):
         if bias not in cache:
             settings = [(bias, MEDIUM_MID, half)] * 2
             try:
-                cache[bias] = simulate(rundir, f"bias{bias}", settings, vdd, log, SEARCH)[-1]
+                cache[bias] = simulate(rundir, f"bias{bias}", settings, vdd, log, SEARCH,
+                                       ohms)[-1]
             except ValueError as error:
                 # under 2 GHz a window holds too few edges, far below the target
                 if "rising edges" not in str(error):
@@ -275,7 +286,7 @@ def find_codes(rundir, vdd, log):
         low = min(max(guess - MEDIUM_SPAN, 0), 31 - 2 * MEDIUM_SPAN)
         mediums = list(range(low, low + 2 * MEDIUM_SPAN + 1))
         settings = [(bias, medium, half) for medium in mediums]
-        found = simulate(rundir, f"medium{attempt}", settings, vdd, log, SEARCH)
+        found = simulate(rundir, f"medium{attempt}", settings, vdd, log, SEARCH, ohms)
         log(f"bias {bias}, fine {half}, medium codes: "
             + " ".join(f"{m}:{value / 1e9:.4f}" for m, value in zip(mediums, found)) + " GHz")
         if np.any(np.diff(found) >= 0):
@@ -330,14 +341,14 @@ def run(args):
         print(f"# {text}", flush=True)
 
     log(f"corner {name}, vdd {vdd} V")
-    bias, medium, medium_step = find_codes(rundir, vdd, log)
+    bias, medium, medium_step = find_codes(rundir, vdd, log, args.fine_ohms)
     log(f"codes nearest {TARGET / 1e9:g} GHz: bias {bias}, medium {medium} "
         f"(medium step {medium_step:.3f} %)")
 
     # every fine code in one transient
     settings = [(bias, medium, code) for code in range(CODES)]
     timing = (WARMUP, args.segment * 1e-9, args.window * 1e-9)
-    frequencies = simulate(rundir, "fine_sweep", settings, vdd, log, timing)
+    frequencies = simulate(rundir, "fine_sweep", settings, vdd, log, timing, args.fine_ohms)
     fine.write_table(rundir / "fine.csv", bias, medium, frequencies)
     figures = fine.statistics(np.arange(CODES), frequencies)
     steps = fine.steps_pct(frequencies)
@@ -376,9 +387,12 @@ def main(argv=None):
                         help="fine code segment in ns, for a settling check")
     parser.add_argument("--window", type=float, default=WINDOW * 1e9,
                         help="measured end of each segment in ns")
+    parser.add_argument("--fine-ohms", type=float,
+                        help="fine line drive in ohms for a comparison run, 0 for ideal "
+                             "levels (standalone only)")
     args = parser.parse_args(argv)
-    if args.plot and os.environ.get("SIGNOFF_DIR"):
-        parser.error("--plot is for standalone runs only")
+    if os.environ.get("SIGNOFF_DIR") and (args.plot or args.fine_ohms is not None):
+        parser.error("--plot and --fine-ohms are for standalone runs only")
     return run(args)
 
 

@@ -28,7 +28,6 @@ for folder in (ROOT, ROOT / "benches", ROOT / "benches" / "tuning", ROOT / "benc
 import corners  # noqa: E402
 import deck  # noqa: E402
 import detector  # noqa: E402
-import fine  # noqa: E402
 import fit_blocks  # noqa: E402
 import jitter_budget  # noqa: E402
 import restart  # noqa: E402
@@ -57,7 +56,6 @@ RIPPLE_TONE   = 100e6
 RIPPLE_SETTLE = 3.0e-9
 RIPPLE_CYCLES = 1
 RIPPLE_TAIL   = 1.0e-9                   # so that the edges span a whole ripple period
-FINE_SOURCE   = re.compile(r"^V(enb?\d+) (enb?\d+) 0 (.*)$")
 TEMP_LINE     = re.compile(r"(?im)^\.temp\s+\S+\s*$")
 
 # divider chain at each ratio, restart released at four DCO phases
@@ -124,19 +122,6 @@ def children_cpu():
 # ------------------------------------------------------------------------------
 # DCO decks
 # ------------------------------------------------------------------------------
-def drive_fine(text):
-    """Each fine control line through the decoder latch's output resistance."""
-    lines = []
-    for line in text.splitlines():
-        found = FINE_SOURCE.match(line)
-        if found:
-            lines.append(f"V{found[1]} {found[2]}_drive 0 {found[3]}")
-            lines.append(f"R{found[1]} {found[2]}_drive {found[2]} {fine.DRIVE}")
-        else:
-            lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
 def segment(bias, medium, fine_code, length, trim=16, window=WINDOW):
     return {"bias": bias, "medium": medium, "fine": fine_code, "trim": trim, "length": length,
             "window": window}
@@ -145,7 +130,7 @@ def segment(bias, medium, fine_code, length, trim=16, window=WINDOW):
 def dco_run(rundir, tag, schedule, vdd, vectors="v(p1) v(vring)", supply=None, header=None):
     text, starts, _ = deck.deck(f"model bench, {tag}", schedule, vdd, "wave.txt",
                                 supply_lines=supply, vectors=vectors)
-    folder, _ = deck.run(rundir, tag, drive_fine(text), header)
+    folder, _ = deck.run(rundir, tag, text, header)
     found = deck.frequencies(folder, "wave.txt", starts, schedule, WINDOW)
     return folder, starts, found
 
@@ -212,7 +197,7 @@ def ripple_run(rundir, codes, vdd):
     supply = f"Vdd avdd 0 SIN({vdd:g} {RIPPLE_PEAK:g} {RIPPLE_TONE:g} {RIPPLE_SETTLE:.3e})\n"
     schedule = [segment(*codes, stop)]
     text, _, _ = deck.deck("model bench, ripple", schedule, vdd, "wave.txt", supply_lines=supply)
-    folder, _ = deck.run(rundir, "ripple", drive_fine(text))
+    folder, _ = deck.run(rundir, "ripple", text)
     data = waves.read_wrdata(folder / "wave.txt")
     rises = edges.crossings(data["time"], data["v(p1)"] - data["v(vring)"] / 2, 0.0, "rise")
     mean, peak = tuning.modulation(rises[rises >= RIPPLE_SETTLE], RIPPLE_TONE)

@@ -24,6 +24,11 @@ DUMMIES   = ("dummy1", "dummy2", "dummy3")
 LATCHED   = {"p0": 0.0, "n0": 0.0, "p2": 0.0, "n2": 0.0,
              "p1": 0.45, "n1": 0.45, "p3": 0.45, "n3": 0.45}
 
+# fine control drive, shared by every bench that holds the dco
+FINE_OHMS = 5e3                 # decoder latch output, two-fin driver (fine_cv.sp)
+FINE_LOW  = 0.0                 # fractions of vdd
+FINE_HIGH = 1.0
+
 
 # ------------------------------------------------------------------------------
 # Run folder
@@ -47,21 +52,39 @@ def _bit(value, k):
     return (int(value) >> k) & 1
 
 
-def _pwl(name, node, levels, starts, vdd):
+def _wave(levels, starts, vdd):
     """A register output that takes levels[i] from starts[i] on."""
     points = [f"0 {levels[0] * vdd:g}"]
     for level, previous, start in zip(levels[1:], levels, starts[1:]):
         if level != previous:
             points.append(f"{start:.6e} {previous * vdd:g}")
             points.append(f"{start + CODE_EDGE:.6e} {level * vdd:g}")
-    return f"V{name} {node} 0 PWL({' '.join(points)})"
+    return f"PWL({' '.join(points)})"
+
+
+def _pwl(name, node, levels, starts, vdd):
+    return f"V{name} {node} 0 {_wave(levels, starts, vdd)}"
+
+
+def fine_line(name, node, source, ohms=None):
+    """One fine control line, a source behind the decoder latch's resistance.
+
+    ohms replaces the shared drive in a comparison run, and 0 drives the line
+    from the source alone.
+    """
+    ohms = FINE_OHMS if ohms is None else ohms
+    if ohms == 0:
+        return f"V{name} {node} 0 {source}"
+    return (f"V{name} {node}_drive 0 {source}\n"
+            f"R{name} {node}_drive {node} {ohms:g}")
 
 
 def code_sources(schedule, vdd):
     """Register outputs for a list of segments (bias, medium, fine, trim, length).
 
     The fine code drives the cells in thermometer order, cell k on node k mod 8,
-    so cells below the code are on.
+    so cells below the code are on. Every fine line goes through the decoder
+    latch's output resistance.
     """
     starts, total = [], 0.0
     for segment in schedule:
@@ -80,8 +103,9 @@ def code_sources(schedule, vdd):
         lines.append(_pwl(f"tb{k}", f"tb{k}", [1 - level for level in trim], starts, vdd))
     for k in range(64):
         on = [int(s["fine"] > k) for s in schedule]
-        lines.append(_pwl(f"en{k}", f"en{k}", on, starts, vdd))
-        lines.append(_pwl(f"enb{k}", f"enb{k}", [1 - level for level in on], starts, vdd))
+        for name, states in ((f"en{k}", on), (f"enb{k}", [1 - level for level in on])):
+            levels = [FINE_HIGH if state else FINE_LOW for state in states]
+            lines.append(fine_line(name, name, _wave(levels, starts, vdd)))
     return "\n".join(lines) + "\n", starts, total
 
 

@@ -10,6 +10,7 @@ $SIGNOFF_DIR; standalone it builds the same files with --corner and --dir.
 import argparse
 import concurrent.futures
 import csv
+import os
 import pathlib
 import sys
 
@@ -34,7 +35,7 @@ WINDOW        = 1.0e-9          # measured at the end of a long segment
 CODE_SETTLE   = 0.3e-9          # after a one-code medium step, within 0.01 %
 CODE_PERIODS  = 3.3             # three rising edges in the window, 10 % margin
 SLOW_SETTLE   = 0.15e-9         # fallback window of a segment slower than planned
-PROCESSES     = 3
+PROCESSES     = 3               # standalone, one under signoff
 
 
 # ------------------------------------------------------------------------------
@@ -90,6 +91,8 @@ def split(codes, parts, weight=None):
     """Contiguous runs of codes, one a process, with the longest run shortest."""
     codes = list(codes)
     weight = weight or (lambda code: 1.0)
+    if parts == 1:
+        return [codes]
     if len(codes) <= parts:
         return [[code] for code in codes]
     best = None
@@ -106,8 +109,10 @@ def split(codes, parts, weight=None):
 # Runs
 # ------------------------------------------------------------------------------
 def measure(rundir, tag, schedule, vdd):
-    text, starts, _ = deck.deck(f"DCO tuning, {tag}", schedule, vdd, "wave.txt")
-    folder, _ = deck.run(rundir, tag, text)
+    text, starts, total = deck.deck(f"DCO tuning, {tag}", schedule, vdd, "wave.txt")
+    folder, wall = deck.run(rundir, tag, text)
+    print(f"# {tag}: {len(schedule)} segments, {total * 1e9:.1f} ns in {wall:.0f} s",
+          flush=True)
     found = deck.frequencies(folder, "wave.txt", starts, schedule, WINDOW, SLOW_SETTLE)
     return [((s["bias"], s["medium"], s["fine"]), float(f)) for s, f in zip(schedule, found)]
 
@@ -155,11 +160,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir")
-    parser.add_argument("--processes", type=int, default=PROCESSES,
-                        help="ngspice processes side by side")
+    parser.add_argument("--processes", type=int,
+                        help=f"ngspice processes side by side (standalone {PROCESSES})")
     parser.add_argument("--plot", action="store_true",
                         help="write doc/plots/tuning_CORNER.png (standalone only)")
     args = parser.parse_args(argv)
+    signoff = bool(os.environ.get("SIGNOFF_DIR"))
+    if signoff and args.processes not in (None, 1):
+        parser.error("under signoff the bench runs one ngspice process at a time")
+    processes = args.processes or (1 if signoff else PROCESSES)
 
     folder = args.dir or deck.sim.ROOT / "build" / "tuning" / args.corner
     rundir, corner, vdd, _ = deck.setup(args.corner, folder)
@@ -167,8 +176,8 @@ def main(argv=None):
 
     # band ends of every bias code
     ends = run_all(rundir, vdd, [(f"ends{k}", ends_schedule(part))
-                                 for k, part in enumerate(split(BIASES, PROCESSES))],
-                   args.processes)
+                                 for k, part in enumerate(split(BIASES, processes))],
+                   processes)
     chosen = tuning.touching(ends, BIASES, MEDIUMS, BAND_LOW, BAND_HIGH)
     if not chosen:
         raise SystemExit("no bias code reaches into 3.0 to 4.0 GHz")
@@ -182,7 +191,7 @@ def main(argv=None):
         measured.update(bands)
     jobs.sort(key=lambda job: -sum(segment["length"] for segment in job[1]))
     table = dict(ends)
-    table.update(run_all(rundir, vdd, jobs, args.processes))
+    table.update(run_all(rundir, vdd, jobs, processes))
     cpu = deck.child_cpu_seconds() - cpu_start
 
     with open(rundir / "tuning.csv", "w", newline="") as handle:

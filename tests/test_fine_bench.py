@@ -1,0 +1,78 @@
+# ==============================================================================
+# test_fine_bench.py  Control lines of the fine bench deck
+# ==============================================================================
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "fine"))
+import fine as bench  # noqa: E402
+
+DECK = bench.dco_deck
+OHMS = f"{DECK.FINE_OHMS:g}"
+PORTS = ".subckt dco bias0 m0 en0 enb0 p0 vring {extra}vdd vss\n* body\n.ends\n"
+
+
+def lines_of(text):
+    return [line for line in text.splitlines() if line]
+
+
+# ------------------------------------------------------------------------------
+# Fine drive
+# ------------------------------------------------------------------------------
+def test_shared_drive_is_the_latch_resistance():
+    assert DECK.FINE_OHMS == pytest.approx(5e3)
+    assert (DECK.FINE_LOW, DECK.FINE_HIGH) == (0.0, 1.0)
+    assert bench.DRIVE == OHMS
+
+
+def test_held_fine_line_goes_through_the_drive():
+    lines = lines_of(bench.drive("enb5", [0.7, 0.7, 0.7], 8e-9, 1.5e-9))
+    assert lines == ["Vd_enb5 enb5_drive 0 0.7", f"Rd_enb5 enb5_drive enb5 {OHMS}"]
+
+
+def test_stepped_fine_line_goes_through_the_drive():
+    lines = lines_of(bench.drive("en5", [0.0, 0.0, 0.7], 8e-9, 1.5e-9))
+    assert lines[0].startswith("Vd_en5 en5_drive 0 pwl(0 0 9.5000e-09 0 9.5200e-09 0.7)")
+    assert lines[1] == f"Rd_en5 en5_drive en5 {OHMS}"
+
+
+def test_held_medium_line_is_a_plain_level():
+    assert lines_of(bench.drive("m3", [0.7, 0.7], 8e-9, 1.5e-9)) == ["Vd_m3 m3 0 0.7"]
+
+
+def test_levels_follow_the_decoder():
+    levels = bench.line_levels([(6, 12, 0), (6, 12, 9)], 0.7)
+    # code 9 turns on row 0 and the first cell of row 1
+    assert levels["en8"] == [0.0, 0.7] and levels["enb8"] == [0.7, 0.0]
+    assert levels["en9"] == [0.0, 0.0] and levels["enb9"] == [0.7, 0.7]
+    assert levels["m2"] == [0.7, 0.7] and levels["bias1"] == [0.7, 0.7]
+
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+def test_settle_port_tied_low():
+    text = bench.deck([(6, 12, 0), (6, 12, 1)], 0.7, PORTS.format(extra="settle "),
+                      8e-9, 1.5e-9)
+    assert "Vd_settle settle 0 0" in text.splitlines()
+    assert "vring settle avdd 0" in text
+
+
+def test_no_settle_source_without_the_port():
+    text = bench.deck([(6, 12, 0), (6, 12, 1)], 0.7, PORTS.format(extra=""), 8e-9, 1.5e-9)
+    assert "settle" not in text
+
+
+def test_unknown_port_fails():
+    with pytest.raises(RuntimeError, match="spare"):
+        bench.deck([(6, 12, 0)], 0.7, PORTS.format(extra="spare "), 8e-9, 1.5e-9)
+
+
+def test_comparison_drive_replaces_the_shared_one():
+    ideal = lines_of(bench.drive("en7", [0.0, 0.7], 8e-9, 1.5e-9, ohms=0))
+    assert len(ideal) == 1 and ideal[0].startswith("Vd_en7 en7 0 pwl(")
+    stiff = lines_of(bench.drive("enb7", [0.7], 8e-9, 1.5e-9, ohms=500))
+    assert stiff == ["Vd_enb7 enb7_drive 0 0.7", "Rd_enb7 enb7_drive enb7 500"]
