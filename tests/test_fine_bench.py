@@ -76,3 +76,18 @@ def test_comparison_drive_replaces_the_shared_one():
     assert len(ideal) == 1 and ideal[0].startswith("Vd_en7 en7 0 pwl(")
     stiff = lines_of(bench.drive("enb7", [0.7], 8e-9, 1.5e-9, ohms=500))
     assert stiff == ["Vd_enb7 enb7_drive 0 0.7", "Rd_enb7 enb7_drive enb7 500"]
+
+
+# ------------------------------------------------------------------------------
+# Bias search
+# ------------------------------------------------------------------------------
+def test_bias_guess_follows_the_power_law():
+    top = 3.5e9 * ((bench.BASE_UNITS + 15) / (bench.BASE_UNITS + 5)) ** bench.BIAS_POWER
+    assert bench.bias_guess(top, 3.5e9) == 5
+    assert bench.bias_guess(4.9337e9, 3.5e9) == 6
+    assert bench.bias_guess(3.5e9, 3.5e9) == 15
+
+
+def test_bias_guess_stays_in_range():
+    assert bench.bias_guess(3.0e9, 3.5e9) == 15
+    assert bench.bias_guess(20e9, 3.5e9) == 0

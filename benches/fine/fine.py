@@ -41,6 +41,8 @@ EDGE          = 20e-12          # control edges
 DRIVE         = f"{dco_deck.FINE_OHMS:g}"   # also read by the loop decks
 MAX_STEP      = 3e-12
 MEDIUM_MID    = 16
+BASE_UNITS    = 4.5             # base leg of the bias array, in unit legs
+BIAS_POWER    = 0.54            # frequency against leg current, tuning fits 0.50 to 0.55
 MEDIUM_SPAN   = 3               # medium codes tried either side of the estimate
 MEDIUM_RATIO  = 0.008           # frequency step of one medium code, for the estimate only
 TRIM_MID      = 16
@@ -238,11 +240,19 @@ def simulate(rundir, tag, settings, vdd, log, timing=(WARMUP, SEGMENT, WINDOW), 
                                        windows(len(settings), *timing))
 
 
+def bias_guess(top_hz, target):
+    """Bias code that the ring's power law puts at the target, from bias 15."""
+    units = (BASE_UNITS + 15) * (target / top_hz) ** (1.0 / BIAS_POWER) - BASE_UNITS
+    return min(max(round(units), 0), 15)
+
+
 def find_codes(rundir, vdd, log, ohms=None):
     """Bias and medium codes nearest the target.
 
     Bias codes are tried in separate runs, because a bias step inside one
-    transient left the ring up to 40 % slow for over a nanosecond at tt.
+    transient left the ring up to 40 % slow for over a nanosecond at tt. The
+    first guess from bias 15 is usually within one code, so three runs find
+    the code where a bisection took five.
     Medium codes settle within a segment, so they are stepped.
     """
     half = CODES // 2
@@ -262,20 +272,21 @@ def find_codes(rundir, vdd, log, ohms=None):
             log(f"bias {bias:2d}, medium {MEDIUM_MID}, fine {half}: {cache[bias] / 1e9:.4f} GHz")
         return cache[bias]
 
-    # lowest bias code at or above the target, then the nearer of it and the one below
+    # lowest bias code at or above the target, walked from the power-law guess,
+    # then the nearer of it and the one below
     # A ring that stays below the target at bias 15 is still measured there,
     # with the fastest medium codes, because the fine step is judged at every corner.
-    low, high = 0, 15
-    if bias_frequency(high) < TARGET:
+    if bias_frequency(15) < TARGET:
         log(f"bias 15 at medium {MEDIUM_MID} is below {TARGET / 1e9:g} GHz")
-        low = high
-    while low < high:
-        middle = (low + high) // 2
-        if bias_frequency(middle) >= TARGET:
-            high = middle
+        bias = 15
+    else:
+        bias = bias_guess(bias_frequency(15), TARGET)
+        if bias_frequency(bias) >= TARGET:
+            while bias > 0 and bias_frequency(bias - 1) >= TARGET:
+                bias -= 1
         else:
-            low = middle + 1
-    bias = low
+            while bias_frequency(bias) < TARGET:
+                bias += 1
     if bias > 0 and abs(math.log(max(bias_frequency(bias - 1), 1.0) / TARGET)) \
             < abs(math.log(bias_frequency(bias) / TARGET)):
         bias -= 1
