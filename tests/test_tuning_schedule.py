@@ -95,6 +95,22 @@ def test_short_window_falls_back_to_settle_span(tmp_path):
     assert found == pytest.approx([3.0e9], rel=2e-3)
 
 
+def test_short_window_skips_the_start(tmp_path):
+    # 2 GHz after a 5 GHz start; 1 ns holds two edges, the last three read 2 GHz
+    write_wave(tmp_path / "wave.txt", (5.0e9, 2.0e9), (0.8e-9, 2.2e-9))
+    schedule = [{"length": 3.0e-9, "window": 1.0e-9}]
+    found = deck.frequencies(tmp_path, "wave.txt", [0.0], schedule, settle=0.1e-9)
+    assert found == pytest.approx([2.0e9], rel=2e-3)
+
+
+def test_too_few_edges_read_slow_or_fail(tmp_path):
+    write_wave(tmp_path / "wave.txt", (1.0e9,), (1.5e-9,))
+    schedule = [{"length": 1.5e-9, "window": 1.0e-9}]
+    assert deck.frequencies(tmp_path, "wave.txt", [0.0], schedule, slow=1.0) == [1.0]
+    with pytest.raises(ValueError, match="rising edges"):
+        deck.frequencies(tmp_path, "wave.txt", [0.0], schedule)
+
+
 def test_missing_wave_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         deck.frequencies(tmp_path, "wave.txt", [0.0], [{"length": 1e-9}])

@@ -11,7 +11,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE.parent.parent))
 import sim  # noqa: E402
-from measure import segments, waves  # noqa: E402
+from measure import edges, segments, waves  # noqa: E402
 
 CODE_EDGE = 20e-12              # register output edges
 MAX_STEP  = 3e-12
@@ -225,12 +225,15 @@ def frequencies(folder, table, starts, schedule, window=1.0e-9, settle=0.1e-9,
     """Frequency of each segment on p1 at vring/2, over its last window.
 
     A segment may give its own window. A segment slower than three edges a
-    window is measured over all but its first settle instead. If that too
-    holds fewer than three edges, the segment reads slow when slow is given,
-    and the call fails otherwise.
+    window is measured over its last three rising edges instead, if they come
+    after its first settle. The whole segment less its settle would take in
+    the ring's start or a bias step's settling, which read bias 0 at ss_cold
+    7 % fast. A segment with fewer edges reads slow when slow is given, and
+    the call fails otherwise.
     """
     data = waves.read_wrdata(pathlib.Path(folder) / table)
     level = data["v(vring)"] / 2
+    rises = edges.crossings(data["time"], data["v(p1)"] - level, 0.0, "rise")
     found = []
     for start, segment in zip(starts, schedule):
         stop = min(start + segment["length"], data["time"][-1])
@@ -240,7 +243,8 @@ def frequencies(folder, table, starts, schedule, window=1.0e-9, settle=0.1e-9,
         except ValueError as error:
             if "rising edges" not in str(error):
                 raise
-            span = (start + settle, stop)
+            late = rises[(rises >= start + settle) & (rises <= stop)]
+            span = (late[-3], stop) if late.size >= 3 else (start + settle, stop)
             try:
                 value = segments.window_frequencies(data["time"], data["v(p1)"], level, [span])
             except ValueError as error:
