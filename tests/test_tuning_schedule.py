@@ -129,7 +129,7 @@ def test_three_processes_split_in_order():
     assert max(len(run) for run in runs) == 6
 
 
-def test_signoff_refuses_side_by_side_processes(monkeypatch, tmp_path):
+def test_signoff_refuses_more_than_its_processes(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit):
         bench.main(["--processes", "3"])

@@ -169,7 +169,7 @@ def deck(settings, vdd, dco_text, warmup, segment, ohms=None):
     for name, values in line_levels(settings, vdd).items():
         parts.append(drive(name, values, warmup, segment, ohms))
     trim = {f"t{k}": (TRIM_MID >> k) & 1 for k in range(5)}
-    trim.update({f"tb{k}": ((31 - TRIM_MID) >> k) & 1 for k in range(5)}, settle=0)
+    trim.update({f"tb{k}": ((31 - TRIM_MID) >> k) & 1 for k in range(5)})
     parts += [f"Vd_{name} {name} 0 {vdd * bit:g}" for name, bit in trim.items()]
 
     # oscillator, buffers and loads as in rhoquad

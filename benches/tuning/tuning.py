@@ -37,7 +37,11 @@ WINDOW        = 1.0e-9          # measured at the end of a long segment
 CODE_SETTLE   = 0.3e-9          # after a one-code medium step, within 0.01 %
 CODE_PERIODS  = 3.3             # three rising edges in the window, 10 % margin
 SLOW_SETTLE   = 0.15e-9         # fallback window of a segment slower than planned
-PROCESSES     = 3               # standalone, one under signoff
+PROCESSES     = 3               # standalone
+# Under signoff two processes. On one, the ss_cold run (ten bias codes, 263
+# medium codes) took 63.8 CPU-minutes and would end the spec check past CI's
+# limit, because it starts only when the first loop bench run ends.
+SIGNOFF_PROCESSES = 2
 
 
 # ------------------------------------------------------------------------------
@@ -170,9 +174,9 @@ def main(argv=None):
                         help="write doc/plots/tuning_CORNER.png (standalone only)")
     args = parser.parse_args(argv)
     signoff = bool(os.environ.get("SIGNOFF_DIR"))
-    if signoff and args.processes not in (None, 1):
-        parser.error("under signoff the bench runs one ngspice process at a time")
-    processes = args.processes or (1 if signoff else PROCESSES)
+    if signoff and args.processes not in (None, SIGNOFF_PROCESSES):
+        parser.error(f"under signoff the bench runs {SIGNOFF_PROCESSES} ngspice processes")
+    processes = args.processes or (SIGNOFF_PROCESSES if signoff else PROCESSES)
 
     folder = args.dir or deck.sim.ROOT / "build" / "tuning" / args.corner
     rundir, corner, vdd, _ = deck.setup(args.corner, folder)
