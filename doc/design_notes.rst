@@ -366,29 +366,56 @@ plan's targets. Both are listed in signoff/pending.
 2.4 Fine bank
 -------------
 
-The fine cell is sized against the node of the second revision, with 76
-fins on its moving half (75 net). At 41 fins the step read 0.0179 % at tt and
-the drift margin was negative. A trial at 59 fins on the final ring read a
-mean step of 0.0232 % at tt and 0.0224 % at ss_cold, with drift margins of
-0.30 and 0.21 %, so the cell stayed at 76 fins. The fine bench drives each
-control line through 5 kohm, the output resistance measured on a two-fin
-driver (``benches/fine_cv.sp``), while the tuning bench and the loop bench's
-trials drive them from ideal levels. With ideal drive the step reads about
-0.039 % near 3.5 GHz (tuning tables of ss_cold and ff_hot), because the node
-swing no longer moves the control line through the varactor channel. The
-fine bench
-(``benches/fine/fine.py``, the ``fine`` bench of sign-off and ``make fine``)
-finds the bias and medium codes nearest 3.5 GHz, steps all 65 fine codes
-inside one transient on the dco with its clock buffers, in the decoder's
-row and column order, and measures each 1.5 ns segment over its last 1.0 ns.
-At tt, 3 ns segments measured over 2.5 ns agreed with that within 0.0011 %
-at every code. The drift margin is the fine half range less half a medium
-step and one count (0.13 %), which must stay at least 0.3 %. The following
-table gives the figures of its standalone runs on the 76-fin cell, before the
-last change of the medium capacitors (schematic). At ff the sweep stalled at a
-3 ps step at the ring start and ran at 2 ps, which is why it cost the most. A
-3.0 GHz case at ff_hot (bias 0, medium 11) gave steps of 0.0255 to 0.0297 %
-and a drift margin of 0.48 %.
+The complementary cell is single-ended on its control lines: the channel of
+its moving half carries the node swing into en_b, so a cell driven through
+the decoder latch's output resistance (4.6 to 5.8 kohm, measured on the
+two-fin latch in ``benches/fine_cv.sp``) stepped 0.0289 % where ideal levels
+gave 0.0407 %. The cell now holds en_b as a local AC ground with an 8-fin
+sink, gated by en, and 60 fF of decoupling, so its step no longer depends on
+the logic's output stage, and its moving half is 53 fins (52 net). Every
+bench drives the fine lines the same way, through 5 kohm from 0 and vdd
+(``benches/tuning/deck.py``, used by the tuning, fine, model, DCO, duty and
+quadrature benches, and the loop bench's bridges).
+
+Decoupling alone did not serve. The inversion capacitance of the 76-fin half
+is about 6 fF small-signal, and with 80 fF on en_b the step through 5 kohm
+was still 93 % of ideal at tt (scratch cell probe). With the sink, scratch
+dco sweeps at tt (bias 6, medium 12, codes 0 to 16, ideal mean step
+0.0283 %) gave the following mean steps through 5 kohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cdec
+     - mean step through 5 kohm
+     - against ideal
+   * - 30 fF
+     - 0.02922 %
+     - 3.3 % high, the overlap couples the node into en_b in the off state
+   * - 60 fF
+     - 0.02835 %
+     - 0.2 % high
+   * - 100 fF
+     - 0.02803 %
+     - 1.0 % low, and slower to turn off
+
+``benches/fine_cv.sp`` at tt gives 0.5639 fF a cell driven against 0.5650 fF
+ideal, with 8.3 mV of ripple on en_b in both states. A 32-cell step down
+settled within 1.4 % in 1.8 ns and a step up in 1.1 ns (scratch run of the
+fine deck at tt, 5 kohm), both inside the 4 ns reference cycle. The cell adds
+64 devices to every deck that holds the dco, about 11 % of CPU in a scratch
+settle deck.
+
+The fine bench (``benches/fine/fine.py``, the ``fine`` bench of sign-off and
+``make fine``) walks the bias codes from a power-law guess to the band nearest
+3.5 GHz, steps all 65 fine codes inside one transient on the dco with its
+clock buffers, in the decoder's row and column order, and measures each
+1.5 ns segment over its last 1.0 ns. The drift margin is the fine half range
+less half a medium step and one count (0.13 %), which must stay at least
+0.3 %. The following table gives its standalone runs on the 53-fin cell
+(schematic, one process each, with other runs beside them). A second run at
+ss_cold with ideal levels gave a mean step of 0.0260 % and a drift margin of
+0.326 %, within about 1 % of the driven run.
 
 .. list-table::
    :header-rows: 1
@@ -403,53 +430,110 @@ and a drift margin of 0.48 %.
      - drift margin
      - CPU
    * - tt
-     - 6, 12
-     - 0.0297
-     - 0.0269
-     - 0.0281
-     - 1.799
-     - 0.693 %
-     - 0.416 %
-     - 7.6 min
-   * - ss
-     - 13, 15
-     - 0.0312
-     - 0.0253
-     - 0.0284
-     - 1.818
-     - 0.702 %
-     - 0.419 %
-     - 8.2 min
-   * - ss_cold
-     - 12, 14
-     - 0.0292
+     - 6, 16
+     - 0.0291
      - 0.0259
-     - 0.0271
-     - 1.735
-     - 0.758 %
-     - 0.352 %
-     - 8.1 min
-   * - ff
-     - 2, 16
-     - 0.0294
      - 0.0274
-     - 0.0283
-     - 1.815
-     - 0.589 %
-     - 0.476 %
-     - 11.5 min
+     - 1.753
+     - 0.683 %
+     - 0.398 %
+     - 13.9 min
+   * - ss_cold
+     - 12, 16
+     - 0.0271
+     - 0.0244
+     - 0.0258
+     - 1.651
+     - 0.738 %
+     - 0.319 %
+     - 12.5 min
    * - ff_hot
-     - 2, 17
-     - 0.0317
-     - 0.0272
-     - 0.0292
-     - 1.871
+     - 2, 21
+     - 0.0297
+     - 0.0257
+     - 0.0278
+     - 1.776
      - 0.464 %
-     - 0.566 %
-     - 6.3 min
+     - 0.520 %
+     - 12.1 min
+
+The drift margin at ss_cold is 0.319 %, close to the 0.3 % of the plan. A
+56-fin half would give about 0.37 % (an estimate, not run). With the driven
+cell the tuning bench's band overlap fell from 1.317 % to 0.660 % at ss_cold
+and from 1.544 % to 0.943 % at ff_hot (standalone runs), near the 0.6 %
+estimated for the driven step, because the ideal drive had overstated the
+fine range.
 
 The fine step at the tt codes is plotted in ``doc/plots/fine_tt.png``, made
 by the fine bench with ``--plot``.
+
+2.5 Mismatch in bias_ref, power-up and the settle switches
+----------------------------------------------------------
+
+With the specification's mismatch on every device, bias_ref's threshold and
+proportional cores (16 and 128 fins in weak inversion) moved the ring by -16
+to +21 % at fixed codes, because the output sinks mirror their gates at about
+20 per volt. A sensitivity run at tt put Nvt alone at 12.3 % of leg current
+per sigma and all devices together at 19.7 %. The seeds were drawn as in the
+duty bench (``benches/mismatch_deck.py``), and ``make coverage`` now runs the
+fastest and slowest codes of ten seeds in one short transient each, on p1,
+and takes fmin and fmax as the worst over the sweep and the seeds.
+
+Four resized cores were tried on the dco with one leg as load (schematic,
+tt), each scaled so that every node voltage stayed where it was. The
+following table gives the sigma of leg current over the ten seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - sizing
+     - leg current sigma
+     - outcome
+   * - 1
+     - cores at 64 times current and fins, output stage 12 times
+     - 2.18 %
+     - above the 1.67 % that +-5 % at 3 sigma allows
+   * - 2
+     - as 1, core pmos mirrors at four times the fins again
+     - 1.92 %
+     - temperature balance moved to +2 % over 0 to 100 C, refitted
+   * - 3
+     - Nvt, its sink and the proportional core at a quarter of the density
+     - 1.58 %
+     - rejected: drift of -3 to -5 % over temperature, kick node at 119 mV
+       at ff_hot
+   * - 4
+     - cores at 128 times, Rset 109 ohm, Rptat 55 ohm, sinks refitted
+     - 1.61 %
+     - met: ring shift 2.55 to 4.86 % (3 sigma) at fixed codes over five
+       corners, coverage margin at least 3.26 % (ss) for every seed
+
+Attempt 4 (commit 6d25aa9, schematic, ten seeds at five corners) also held
+the leg current's temperature change within -0.02 to +0.43 % and its supply
+rejection at 0.35 to 0.59 per volt, and with 16-fin settle switches across
+both filter resistors a power-up bench (``make powerup``, vdd ramped in
+100 ns with the switches closed) brought a unit leg within 0.5 % of its final
+current 2 to 32 ns after vdd was valid at five corners, settled a bias step
+within 1.05 ns, and moved the leg by under 0.1 % when the switches opened.
+It is not in the tree, for two reasons. bias_ref then draws 10.9 mA at tt
+(the dco 14.4 mA instead of 3.8 mA). And its lower noise lowers the
+detector's rms input error from 2.79 to 1.33 ps (model bench at tt, with the
+jitter budget's noise), so the bang-bang loop's gain doubles and the model's
+bandwidth at the register's reset gains (Kp 1/2 LSB, Ki 2^-6) rose to
+33.4 MHz, against bandwidth_max (25 MHz) and bandwidth_nominal (2.5 to
+10 MHz at tt). The core goes in together with reset tracking gains chosen for
+its noise and a whole-loop run at those gains, whose settling sets the loop
+bench's cost.
+
+With the 14 kohm core the settle switches cannot be used: closed, they put
+Cfilter on node set inside the threshold loop, and after a bias step at tt
+the ring swung between 2.36 and 3.47 GHz with a period of about 30 ns and was
+still swinging 76 ns later (scratch run of the model bench's bias-step deck
+with 4-fin switches). The tree's bias_ref therefore carries the settle port
+and its wire load but no switch, the logic drives it as it will drive the
+switches, and the filters still take about 200 us to settle after power-up
+(bias-settling in signoff/pending).
 
 3 Dividers and counter
 ======================
@@ -520,7 +604,7 @@ rhoquad_ctrl holds the register block, the start-up sequencer, the PI filter
 with its first-order modulator, the fine decoder, the lock detector, the
 edge-count readout, the divider release and the quadrature trim. Its
 registers are given in doc/register_map.rst. It is lint-clean under
-``verilator -Wall`` and synthesises in Yosys to 394 flip-flops with no latch.
+``verilator -Wall`` and synthesises in Yosys to 414 flip-flops with no latch.
 
 One rule was added to the plan's sequence. After the band step and after the
 trim step, the acquire step hands over to the tracking gains only when the
@@ -548,6 +632,35 @@ tt (CI run of 9c2b425, no noise), and the first div edge lands 0.24, -0.08
 and -0.31 ns from a reference edge. The fault band_search_margin, which
 drops the two-count margin of the bias search, fails the cases
 count_rounding_tt, count_rounding_ss, count_margin_tt and top_of_bias_step.
+
+The third revision added a bias-settle step, acquire gains in registers and a
+lock output qualified by the trim. The sequencer's output bias_settle is set
+by reset and stays high through the bias step, whose length is the SETTLE
+register (reset 125 cycles, 0.5 us), and through the bias half of the band
+search. It falls one cycle after the medium half begins, five cycles before
+the first medium count. A bias_settled flag (STATUS bit 8) is set at the end
+of the bias step and cleared by reset, and a warm start with the flag clear
+runs the bias step with its override codes before it acquires. The acquire
+step takes its gains from GAIN[10:8] and GAIN[14:11] (reset Kp 4 LSB, Ki
+2^-2) instead of fixed values. Lock reaches the pin and STATUS only in a
+track step after the trim, after a warm start, or with the trim skipped.
+bias_settle drives the dco's settle port, which drives no device yet
+(section 2.5).
+
+The logic bench now runs 46 cases and the reset test. Every case fails on a
+lock edge between the start of a band step and the end of its trim. The
+cases added are lock_after_trim (lock 77 cycles into the track step after
+the trim), settle_sequence (bias_settle high for all 128 cycles of the bias
+counts and low for all 640 of the medium counts), warm_short_reset (a
+4-cycle reset and then a warm start, which ran the 125-cycle bias step with
+bias_settle high and locked 1.091 us after the warm start), and
+supply_step_ss, supply_step_ss_cold, temperature_ramp_ss and
+temperature_ramp_ss_cold with those corners' parameter sets, each bounded to
+6000 cycles. The temperature ramps leave the fine range, raise loss_of_lock
+and relock (two band searches at ss, one at ss_cold). The 10 mV supply steps
+stay inside it (fine code 34.4 at ss and 16.3 at ss_cold), so those cases
+require lock to hold. With the earlier lock wiring restored in a scratch copy
+the cases cold_x14_a, lock_after_trim and warm_restart fail.
 
 4.1 Model bench
 ---------------
@@ -688,6 +801,20 @@ figure includes the loop's own bang-bang and modulator dither, which the
 spectral cross-check leaves out. At ss_cold the power law leaves 3.9 % error
 at the locked bias code 14 and 7.5 % at the slow ends of codes 0 to 2, where
 the medium share changes with the bias code.
+
+Among its block runs the model bench steps the bias code from 8 to 4 at
+medium 0 and fine 32 with settle held high, as the band search's first trials
+have it, on the dco deck (3 ns before and 6 ns after the step, 41 to 69
+CPU-seconds), and the DCO model follows a bias change with the first-order
+time constant fitted to it (bias_settle_ns, measure/ring_settling.py). With
+the resized core of section 2.5 it was 0.244 ns at tt, 0.381 ns at ss,
+0.225 ns at ss_cold, 0.188 ns at ff and 0.169 ns at ff_hot, and 0.247 ns at
+tt with the switches open (standalone runs, schematic). The committed corner
+sets carry 0.381 ns. Under sign-off the bench runs one ngspice process at a
+time, the jitter budget's runs included. Cold starts at x12 and x16 write
+MODE two cycles after release; that write first cut the bias step short, and
+now leaves a running bias step alone, so lock_time_us counts the whole
+125-cycle step from reset released.
 
 4.2 Random jitter estimate
 --------------------------
@@ -1601,3 +1728,42 @@ group is from the first cut, the second from the second revision.
        null sits about 4 codes from the phase null.
      - Not mended (iq_error, qec-detector-range and qec-xor-null in
        signoff/pending).
+   * - bias_ref
+     - bias_ref's mismatch moved the ring by -16 to +21 % at fixed codes,
+       because the output sinks mirror 16-fin weak-inversion core devices at
+       about 20 per volt (Nvt alone 12.3 % of leg current per sigma).
+     - A core at 128 times current and fins meets +-5 % at 3 sigma
+       (section 2.5), but it is not in the tree: its lower noise raises the
+       model's bandwidth at the reset gains to 33.4 MHz, and it draws
+       10.9 mA (bias-ref-mismatch in signoff/pending).
+   * - bias_ref
+     - Settle switches across the filter resistors of the 14 kohm core made
+       the threshold loop oscillate after a bias step (ring 2.36 to
+       3.47 GHz, period about 30 ns, tt), because closed they put Cfilter on
+       node set inside the loop.
+     - The settle port drives no device in this core (bias-settling in
+       signoff/pending).
+   * - fine_cell
+     - The step fell from 0.0407 % with ideal levels to 0.0289 % through the
+       latch's 5 kohm, because the varactor channel carries the node swing
+       into en_b. 80 fF of decoupling alone still gave 93 % of ideal, and
+       30 fF with the sink read 3.3 % high.
+     - An 8-fin sink gated by en and 60 fF on en_b, moving half resized to
+       53 fins (section 2.4).
+   * - tuning bench
+     - A segment slower than its window fell back to the whole segment,
+       settling included, and read bias 0 at ss_cold 6.5 % fast (2.106
+       against 1.977 GHz); the seed deck's slowest codes read 1.607 against a
+       settled 1.4875 GHz the same way.
+     - The last three edges after the settle are read, and the seed deck's
+       slow segment is 3.6 ns with a 2.1 ns window.
+   * - rhoquad_ctrl
+     - A MODE write two cycles after release cut the bias step short, so the
+       band search of cold starts at x12 and x16 began on an unsettled bias.
+     - A MODE write leaves a running bias step alone, and the band step after
+       it takes the new mode.
+   * - rhoquad_ctrl
+     - The lock output pulsed for two cycles before the trim, and a warm
+       start after a short reset skipped the bias step.
+     - Lock qualified by the trim; a bias_settled flag sends a warm start
+       through the bias step until it is set.
