@@ -122,12 +122,15 @@ def bandwidth(gains):
     raise ValueError(f"the gain stays above 1/sqrt(2) up to {gains[-1][0]:g} Hz")
 
 
-def zero_crossing(errors):
-    """Cycles from the first error to its first change of sign, interpolated.
+def zero_crossing(errors, zero=0.0):
+    """Cycles from the first error to its first crossing of `zero`, interpolated.
 
-    errors is one phase error a reference cycle, the first at cycle 0.
+    errors is one phase error a reference cycle, the first at cycle 0. zero
+    is the error at which the loop's detector flips, where the loop settles.
     """
-    errors = _series("errors", errors)
+    if not math.isfinite(zero):
+        raise ValueError("the detector's zero must be finite")
+    errors = _series("errors", errors) - zero
     if errors[0] == 0:
         raise ValueError("the first error is zero, so there is no step to correct")
     sign = np.sign(errors[0])
@@ -162,13 +165,13 @@ def step_errors(step_ps, lsb_ps, kp, ki, cycles, latency=1):
     return np.array(errors)
 
 
-def correction_times(model, transistor):
-    """Zero crossings of the model's and the transistor run's phase errors, in cycles.
+def correction_times(model, transistor, zero=0.0):
+    """Crossings of `zero` by the model's and the transistor run's phase errors, in cycles.
 
-    Both must start on the same side of zero, each from its first cycle.
+    Both must start on the same side of it, each from its first cycle.
     """
-    times = zero_crossing(model), zero_crossing(transistor)
-    if np.sign(model[0]) != np.sign(transistor[0]):
+    times = zero_crossing(model, zero), zero_crossing(transistor, zero)
+    if np.sign(model[0] - zero) != np.sign(transistor[0] - zero):
         raise ValueError("the model and the transistor run start on opposite sides of zero")
     return times
 

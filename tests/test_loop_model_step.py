@@ -23,7 +23,7 @@ def model_crossing(tmp_path, step, first_ps=11.0):
     found = dict(FOUND, step=step)
     image = bench.step_params(tmp_path / "model", "tt", CONDITION, 14, found, LEVEL, 0.65)
     errors = np.concatenate([[first_ps], np.linspace(8.0, -2.0, 29)]) * 1e-12
-    model_time, _ = bench.model_step(image, tmp_path, "tt", 14, found, LEVEL, errors, "test",
+    model_time, _ = bench.model_step(image, tmp_path, "tt", 14, found, LEVEL, errors, 0.0, "test",
                                      lambda text: None)
     lags = np.loadtxt(tmp_path / "model_errors.txt")[:, 1]
     return model_time, lags

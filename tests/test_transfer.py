@@ -127,6 +127,18 @@ def test_zero_crossing_of_either_sign():
     assert transfer.zero_crossing([20.0, 0.0, -1.0]) == pytest.approx(1.0)
 
 
+def test_zero_crossing_about_the_detector_zero():
+    # a loop settling at +0.4 ps crosses that level, not zero
+    errors = [11.0, 5.0, 0.6, 0.2, 0.5, -0.3]
+    assert transfer.zero_crossing(errors, 0.4) == pytest.approx(2.5)
+    assert transfer.zero_crossing(errors) == pytest.approx(4.625)
+    assert transfer.correction_times(errors, [11.0, 0.8, 0.0], 0.4) == pytest.approx((2.5, 1.5))
+    with pytest.raises(ValueError, match="finite"):
+        transfer.zero_crossing(errors, math.nan)
+    with pytest.raises(ValueError, match="opposite sides"):
+        transfer.correction_times([0.2, 1.0], [0.6, -1.0], 0.4)
+
+
 @pytest.mark.parametrize("errors, words", [
     ([20.0, 10.0, 5.0], "keeps its sign"),
     ([0.0, 1.0], "no step"),

@@ -40,7 +40,8 @@ RATIO             = {"tt": 14, "ss": 16, "ss_cold": 16, "ff": 12, "ff_hot": 12}
 REF_PERIOD        = loop_deck.REF_PERIOD
 HOLD_CYCLES       = 20          # window of the hold error, after the zero crossing
 SETTLE_CYCLES     = 200         # reference cycles of the substitute's settling run
-SHORT_CYCLES      = 28          # reference cycles of the substitute's transistor run
+SHORT_CYCLES      = 32          # most cycles of the substitute's transistor run
+SHORT_HOLD        = 4           # its cycles after the logic's decision first changes
 PHASE_STEP        = 10e-12      # placed phase error, divider late
 SETTLED_WITHIN    = 5e-12       # error bound of the logged settling time
 
@@ -54,6 +55,7 @@ ACQUIRE           = 8           # cycles, the register's shortest
 GAIN              = (2, 6)      # kp_sel and ki_shift, acquire and track
 SETTLE            = 1           # bias-settle step in ref_clk cycles, the register's minimum
 WHOLE_MAX         = 44          # cycles, if the logic's decision never changes
+WHOLE_BUDGET      = 25 * 60     # CPU-seconds of the whole-loop run
 MODEL_EXTRA       = 4           # model cycles beyond the transistor run
 KP                = {0: 0.125, 1: 0.25, 2: 0.5, 3: 1.0, 4: 4.0}
 
@@ -62,6 +64,7 @@ KP                = {0: 0.125, 1: 0.25, 2: 0.5, 3: 1.0, 4: 4.0}
 POWER_CORNER      = "tt"
 POWER_RATIO       = 16
 POWER_STOP        = 10e-9
+
 # Trial layouts: first segment, later segments, window at each segment's end.
 # A bias step moves the leg gates, whose filter settles in microseconds, so
 # bias codes run one to a transient from the operating point.
@@ -71,12 +74,15 @@ LAYOUT            = {"bias":   (5e-9, 2e-9, 1.5e-9),
 FINE_CODES        = (24, 32, 40)
 MEDIUM_COARSE     = (0, 4, 8, 12, 16, 20, 24, 28, 31)
 WARMUP            = 9e-9        # level settled before the first loop edge
-LEVEL_SETTLE      = 6e-9        # start of the level's frequency window
+LEVEL_SETTLE      = 6e-9        # start of the level's drift check
 LEVEL_STOP        = 13e-9       # one div edge after the warm-up at every ratio
+LEVEL_WINDOW      = 2e-9        # frequency window at the level run's end
 REF_DELAY         = 1e-9
 SETTLE_ALIGN      = 8e-9        # the settling run's loop starts on the last edge before
-# The whole level at tt cost 13.7 CPU-seconds a nanosecond at a 2 ps maximum
-# step and 10.1 at 3 ps; at 4 and 5 ps it stalled within 6 ns.
+# 30 ns of the closed deck at tt (schematic, 2 of 4 such runs side by side)
+# cost 13.7 CPU-seconds a nanosecond at a 2 ps maximum step and 10.1 at 3 ps,
+# and stalled within 6 ns at 4 and 5 ps. Trials, level and whole-loop runs
+# share the first rung, since the step moves the ring's frequency.
 STEP_LADDER       = ((3e-12, None), (2e-12, None), (1e-12, None), (2e-12, 1e-18),
                      (1e-12, 1e-18))
 SETTLE_LADDER     = ((5e-12, 1e-18), (2e-12, 1e-18), (1e-12, None))
@@ -309,7 +315,10 @@ def find_codes(runner, vdd, ratio, jobs):
                                    f"trial{count[0]}_{kind}{k}", LAYOUT[kind])
                        for k, chunk in enumerate(chunks)]
             results = [future.result() for future in futures]
-        rungs.extend(used for _, used in results)
+        # Bias trials only compare with the target, so a finer step there leaves
+        # the level run at the first rung.
+        if kind != "bias":
+            rungs.extend(used for _, used in results)
         values = [value for found, _ in results for value in found]
         if kind == "bias":
             known.update(zip(triples, values))
@@ -347,19 +356,21 @@ def level_check(runner, vdd, ratio, found, rung, args):
                                             part="level run")
     data = waves.read_wrdata(folder / "loop.txt")
 
-    # frequency on p1 at vring/2, in two halves to show the settling
+    # In the level run at tt (schematic) the ring slowed by 0.78 of a fine step
+    # from 2 to 12 ns with a time constant near 3 ns, so the error is taken at
+    # the run's end, nearest the loop's start.
     middle = (LEVEL_SETTLE + LEVEL_STOP) / 2
     halves = segments.window_frequencies(data["time"], data["ring"], data["vring"] / 2,
                                          [(LEVEL_SETTLE, middle), (middle, LEVEL_STOP)])
     whole = segments.window_frequencies(data["time"], data["ring"], data["vring"] / 2,
-                                        [(LEVEL_SETTLE, LEVEL_STOP)])[0]
+                                        [(LEVEL_STOP - LEVEL_WINDOW, LEVEL_STOP)])[0]
     held_error = loop.frequency_error_lsb(whole, target, found["step"])
     error = held_error + (held - found["fine"])
     drift = loop.frequency_error_lsb(halves[1], halves[0], found["step"])
     runner.log(f"level run: fine {held} held, {whole / 1e9:.5f} GHz on p1 from "
-               f"{LEVEL_SETTLE * 1e9:.0f} to {LEVEL_STOP * 1e9:.0f} ns ({drift:+.2f} LSB "
-               f"between halves), {seconds / 60:.2f} CPU-min, "
-               f"{ladder_text(STEP_LADDER[used])}")
+               f"{(LEVEL_STOP - LEVEL_WINDOW) * 1e9:.0f} to {LEVEL_STOP * 1e9:.0f} ns "
+               f"({drift:+.2f} LSB from the half before {middle * 1e9:.1f} ns to the one "
+               f"after), {seconds / 60:.2f} CPU-min, {ladder_text(STEP_LADDER[used])}")
     runner.log(f"preset error at fine {found['fine']:.3f}: {error:+.2f} LSB (level run)")
 
     # reference placed so that the divider lags it by PHASE_STEP at the loop start
@@ -515,23 +526,33 @@ def transistor_run(runner, vdd, ratio, found, level, args, log, cycles, ladder, 
         raise RuntimeError(f"the {part} started {errors[0] * 1e12:.1f} ps from the "
                            f"reference, not near the {PHASE_STEP * 1e12:.0f} ps placed")
 
-    # The hold window and the power both start at the first cycle past the
-    # zero crossing. A run that never crosses zero fails here.
-    crossing = transfer.zero_crossing(errors)
-    log(f"{part}: zero crossing at cycle {crossing:.2f}")
-    if tag == "whole":
-        start, hold = loop.hold_window(errors, crossing, HOLD_CYCLES)
+    trace = {"ref": ref, "time": data["time"], "current": data["i(vdd)"], "part": part}
+    figures["cycles"] = cycles
+    return figures, errors, trace
+
+
+def lock_figures(figures, errors, trace, zero, vdd, hold, log):
+    """Zero crossing, and the hold error and power over the window after it.
+
+    zero is the detector's flip, where the loop settles. With hold false the
+    power is taken over the run's last cycles and no hold error is given.
+    A run that never crosses zero fails here.
+    """
+    part, ref = trace["part"], trace["ref"]
+    crossing = transfer.zero_crossing(errors, zero)
+    log(f"{part}: crossed the detector's zero ({zero * 1e12:+.2f} ps) at cycle {crossing:.2f}")
+    if hold:
+        start, worst = loop.hold_window(errors, crossing, HOLD_CYCLES)
         window = ref[start:start + HOLD_CYCLES]
-        figures["hold_error_ps"] = hold * 1e12
+        figures["hold_error_ps"] = worst * 1e12
         log(f"{part}: hold window cycles {start} to {start + HOLD_CYCLES - 1}, "
-            f"{cycles - start - HOLD_CYCLES} cycles beyond it")
+            f"{errors.size - start - HOLD_CYCLES} cycles beyond it")
     else:
-        window = ref[-min(cycles, HOLD_CYCLES):]
-    figures["power_mw"] = power.average_power(data["time"], data["i(vdd)"], vdd,
+        window = ref[-min(ref.size, HOLD_CYCLES):]
+    figures["power_mw"] = power.average_power(trace["time"], trace["current"], vdd,
                                               window[0], window[-1]) * 1e3
     figures["zero_crossing_cycle"] = crossing
-    figures["cycles"] = cycles
-    return figures, errors, seconds
+    return figures
 
 
 # ------------------------------------------------------------------------------
@@ -578,16 +599,21 @@ def power_run(runner, vdd, codes, args, log):
 # ------------------------------------------------------------------------------
 # Model against transistors
 # ------------------------------------------------------------------------------
-def detector_offset(rundir, vdd, ratio, log):
+def detector_offset(runner, vdd, ratio, log):
     """The model's detector offset from the model bench's detector run, in its own folder."""
-    folder = rundir / "model_blocks"
+    folder = runner.rundir / "model_blocks"
     folder.mkdir(parents=True, exist_ok=True)
     for item in (".spiceinit", "header.spice", "cells.spice"):
-        shutil.copy(rundir / item, folder / item)
-    (early, late), sweep = model.detector_run(folder, vdd, ratio)
+        shutil.copy(runner.rundir / item, folder / item)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with runner.slots:
+        (early, late), sweep = model.detector_run(folder, vdd, ratio)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     offset = fit_blocks.detector_offset(early, late) * 1e12
     log(f"detector run at x{ratio}: last early at a lag of {early * 1e12:.2f} ps, first late "
-        f"at {late * 1e12:.2f} ps over {len(sweep)} cycles, offset {offset:.2f} ps")
+        f"at {late * 1e12:.2f} ps over {len(sweep)} cycles, offset {offset:.2f} ps (about "
+        f"{(after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60:.2f} "
+        "CPU-min, with whatever else ended meanwhile)")
     return offset
 
 
@@ -643,7 +669,7 @@ def step_params(folder, name, condition, ratio, found, level, offset_ps):
     return model.compile_model(folder)
 
 
-def model_step(image, rundir, name, ratio, found, level, errors, run_name, log):
+def model_step(image, rundir, name, ratio, found, level, errors, zero, run_name, log):
     """Correction times of the model's step and of the transistor run, in reference cycles."""
     preset = found["fine"] + level["error"]
     held = min(64, max(0, round(found["fine"])))
@@ -671,7 +697,7 @@ def model_step(image, rundir, name, ratio, found, level, errors, run_name, log):
                np.column_stack([np.arange(cycles) * REF_PERIOD, np.array(lags) * 1e-12]),
                header="t_s error_s (model step, from its first loop edge)")
 
-    times = transfer.correction_times(lags, errors * 1e12)
+    times = transfer.correction_times(lags, errors * 1e12, zero * 1e12)
     for label, value, source in (("model", times[0], "model step"),
                                  ("transistors", times[1], run_name)):
         log(f"correction time, {label}: {value:.3f} reference cycles, "
@@ -718,7 +744,7 @@ POWER_SOURCE = "the larger of the {run} and the power run at the 4.0 GHz codes, 
 
 
 def whole_run(runner, vdd, ratio, found, level, args, log):
-    """Figures and errors of the whole loop at the first rung, or None."""
+    """Figures, errors and trace of the whole loop at the first rung, or None."""
     if STEP_LADDER[level["used"]] != STEP_LADDER[0]:
         log(f"whole-loop run skipped: the level run needed the "
             f"{ladder_text(STEP_LADDER[level['used']])}, and a whole-loop run sharing it "
@@ -727,39 +753,35 @@ def whole_run(runner, vdd, ratio, found, level, args, log):
     crossing = predicted_crossing(found, PHASE_STEP)
     expected = int(np.floor(crossing)) + 2 + HOLD_CYCLES
     stop = level["first_edge"] + (expected - 0.4) * REF_PERIOD
+    cost = level["rate"] * stop * 1e9
     log(f"cycle model at Kp {KP[GAIN[0]]:g} LSB, Ki 2^-{GAIN[1]}, "
         f"{found['step'] * REF_PERIOD * 1e12:.3f} ps a fine step a cycle: zero crossing "
-        f"{crossing:.1f} cycles after {PHASE_STEP * 1e12:.0f} ps, so about {expected} cycles "
-        f"({stop * 1e9:.0f} ns, {level['rate'] * stop * 1e9 / 60:.1f} CPU-min at the level "
-        f"run's {level['rate']:.2f} CPU-seconds a nanosecond)")
+        f"{crossing:.1f} cycles after {PHASE_STEP * 1e12:.0f} ps, so at least {expected} "
+        f"cycles ({stop * 1e9:.0f} ns, {cost / 60:.1f} CPU-min at the level run's "
+        f"{level['rate']:.2f} CPU-seconds a nanosecond)")
+    if cost > WHOLE_BUDGET and not args.whole:
+        log(f"whole-loop run skipped: it would exceed {WHOLE_BUDGET / 60:.0f} CPU-minutes, "
+            "so the substitute serves")
+        return None
     try:
-        figures, errors, _ = transistor_run(runner, vdd, ratio, found, level, args, log,
-                                            WHOLE_MAX, STEP_LADDER[:1], "whole",
-                                            "whole-loop run", HOLD_CYCLES + 1)
+        return transistor_run(runner, vdd, ratio, found, level, args, log, WHOLE_MAX,
+                              STEP_LADDER[:1], "whole", "whole-loop run", HOLD_CYCLES + 1)
     except Stalled as error:
         log(f"whole-loop run stalled at the {ladder_text(STEP_LADDER[0])} ({error}); a "
             "repeat at a finer step would exceed its CPU budget, so the substitute serves")
         return None
-    return figures, errors
 
 
 def substitute(runner, vdd, ratio, found, level, args, log):
-    """Figures of the two-run substitute, and the errors of its transistor step run."""
+    """The settling run's errors, and the figures, errors and trace of the step run."""
     fit = {"fine": found["fine"] + level["error"], "step": found["step"]}
     ladder = STEP_LADDER[level["used"]:]
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         settling = pool.submit(settling_run, runner, vdd, ratio, found, fit, args, log)
         transistor = pool.submit(transistor_run, runner, vdd, ratio, found, level, args, log,
-                                 SHORT_CYCLES, ladder, "transistor", "transistor step run")
-        errors = settling.result()
-        crossing = transfer.zero_crossing(errors)
-        if crossing > errors.size - HOLD_CYCLES:
-            raise RuntimeError(f"the settling run crossed zero at cycle {crossing:.1f}, "
-                               f"inside its last {HOLD_CYCLES} cycles")
-        figures = {"hold_error_ps": loop.hold_error(errors, HOLD_CYCLES) * 1e12}
-        found, errors, _ = transistor.result()
-        figures.update(found)
-    return figures, errors
+                                 SHORT_CYCLES, ladder, "transistor", "transistor step run",
+                                 SHORT_HOLD)
+        return settling.result(), transistor.result()
 
 
 def run(args):
@@ -772,7 +794,7 @@ def run(args):
         print(f"# {text}", flush=True)
 
     # Under sign-off every bench run is given one core, so two ngspice processes
-    # at most (the detector run beside the whole-loop run).
+    # at most. The detector run takes one of the runner's slots.
     jobs = min(args.jobs, 2) if os.environ.get("SIGNOFF_DIR") else args.jobs
     runner = Runner(rundir, jobs, log)
     log(f"corner {name}, divide by {ratio}, vdd {vdd} V")
@@ -787,27 +809,36 @@ def run(args):
         level = level_check(runner, vdd, ratio, found, rung, args)
         held_power = powering.result()[0] if powering else None
 
-    # The detector run goes beside the whole-loop run, so the bench never runs
-    # more than two ngspice processes.
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        detecting = pool.submit(detector_offset, rundir, vdd, ratio, log)
+        detecting = pool.submit(detector_offset, runner, vdd, ratio, log)
         whole = None if args.substitute else whole_run(runner, vdd, ratio, found, level, args,
                                                        log)
-        offset_ps = detecting.result()
+        settled = None
+        if whole is None:
+            settled, (figures, errors, trace) = substitute(runner, vdd, ratio, found, level,
+                                                           args, log)
+        else:
+            figures, errors, trace = whole
+        zero = detecting.result() * 1e-12
     mode = "whole" if whole is not None else "substitute"
-    if whole is None:
-        figures, errors = substitute(runner, vdd, ratio, found, level, args, log)
-    else:
-        figures, errors = whole
     spice_seconds = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
                      + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime
                      - start.ru_utime - start.ru_stime)
 
+    # lock figures about the detector's zero
+    lock_figures(figures, errors, trace, zero, vdd, mode == "whole", log)
+    if settled is not None:
+        crossing = transfer.zero_crossing(settled, zero)
+        if crossing > settled.size - HOLD_CYCLES:
+            raise RuntimeError(f"the settling run crossed the detector's zero at cycle "
+                               f"{crossing:.1f}, inside its last {HOLD_CYCLES} cycles")
+        figures["hold_error_ps"] = loop.hold_error(settled, HOLD_CYCLES) * 1e12
+
     run_name = {"whole": "whole-loop run", "substitute": "transistor step run"}[mode]
     condition = model.corner_condition(name, vdd, temp)
-    image = step_params(rundir / "model", name, condition, ratio, found, level, offset_ps)
+    image = step_params(rundir / "model", name, condition, ratio, found, level, zero * 1e12)
     model_time, transistor_time = model_step(image, rundir, name, ratio, found, level,
-                                             errors, run_name, log)
+                                             errors, zero, run_name, log)
     figures["settle_mismatch_pct"] = transfer.mismatch_pct(model_time, transistor_time)
     figures["preset_error_lsb"] = abs(level["error"])
     sources = dict(SOURCES[mode], **COMMON)
@@ -821,7 +852,7 @@ def run(args):
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     total = used.ru_utime + used.ru_stime - start.ru_utime - start.ru_stime
     parts = dict(runner.parts)
-    parts["detector run and logic builds"] = spice_seconds - runner.cpu
+    parts["logic builds"] = spice_seconds - runner.cpu
     parts["model and Icarus"] = total - spice_seconds
     figures["cpu_minutes"] = total / 60
     log("CPU by part: " + ", ".join(f"{part} {seconds / 60:.2f}"
@@ -856,6 +887,8 @@ def main(argv=None):
     parser.add_argument("--logic", choices=("ctrl", "core"), default="ctrl")
     parser.add_argument("--substitute", action="store_true",
                         help="run the two-run substitute instead of the whole loop")
+    parser.add_argument("--whole", action="store_true",
+                        help="run the whole loop even where it exceeds its CPU budget")
     return run(parser.parse_args(argv))
 
 
