@@ -23,8 +23,8 @@ def model_crossing(tmp_path, step, first_ps=11.0):
     found = dict(FOUND, step=step)
     image = bench.step_params(tmp_path / "model", "tt", CONDITION, 14, found, LEVEL, 0.65)
     errors = np.concatenate([[first_ps], np.linspace(8.0, -2.0, 29)]) * 1e-12
-    model_time, _ = bench.model_step(image, tmp_path, "tt", 14, found, LEVEL, errors, 0.0, "test",
-                                     lambda text: None)
+    model_time, _ = bench.model_step(image, tmp_path, "tt", 14, found, LEVEL, errors,
+                                     (0.0, 0.0), "test", lambda text: None)
     lags = np.loadtxt(tmp_path / "model_errors.txt")[:, 1]
     return model_time, lags
 
@@ -53,3 +53,12 @@ def test_model_step_starts_at_the_transistor_error_and_scales_with_the_step(tmp_
     # a fine step twice as large crosses zero much sooner
     doubled, _ = model_crossing(tmp_path / "doubled", 5.6e-4)
     assert doubled < 0.7 * base
+
+
+def test_detector_zero_from_the_run_decisions():
+    # early up to 1.6 ps, late from 1.9 ps: the run's detector flips at 1.75 ps
+    errors = np.array([14.1, 8.5, 3.2, 1.5, 1.6, 2.0, 1.9, 2.1]) * 1e-12
+    decided = np.array([0, 0, 0, 1, 1, 0, 0, 0])
+    assert bench.detector_zero(errors, decided) == pytest.approx(1.75e-12)
+    with pytest.raises(ValueError):
+        bench.detector_zero(errors, np.zeros(8, dtype=int))

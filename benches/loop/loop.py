@@ -439,7 +439,7 @@ def settling_run(runner, vdd, ratio, found, fit, args, log):
         f"{loop.hold_error(errors, HOLD_CYCLES) * 1e12:.2f} ps")
     np.savetxt(runner.rundir / "settle_errors.txt", np.column_stack([ref, errors, decided]),
                header="t_ref_s error_s pd_early (settling run)")
-    return errors
+    return errors, decided
 
 
 def check_handover(table, logic, first, vdd):
@@ -526,21 +526,29 @@ def transistor_run(runner, vdd, ratio, found, level, args, log, cycles, ladder, 
         raise RuntimeError(f"the {part} started {errors[0] * 1e12:.1f} ps from the "
                            f"reference, not near the {PHASE_STEP * 1e12:.0f} ps placed")
 
-    trace = {"ref": ref, "time": data["time"], "current": data["i(vdd)"], "part": part}
+    trace = {"ref": ref, "time": data["time"], "current": data["i(vdd)"], "part": part,
+             "decided": decided}
     figures["cycles"] = cycles
     return figures, errors, trace
+
+
+def detector_zero(errors, decided):
+    """Error at which the run's own decisions flip, mid-way between the largest
+    error decided early and the smallest decided late."""
+    early, late = loop.flip_interval(errors, decided)
+    return 0.5 * (early + late)
 
 
 def lock_figures(figures, errors, trace, zero, vdd, hold, log):
     """Zero crossing, and the hold error and power over the window after it.
 
-    zero is the detector's flip, where the loop settles. With hold false the
-    power is taken over the run's last cycles and no hold error is given.
-    A run that never crosses zero fails here.
+    zero is the detector's flip in the run, where the loop settles. With hold
+    false the power is taken over the run's last cycles and no hold error is
+    given. A run that never crosses zero fails here.
     """
     part, ref = trace["part"], trace["ref"]
     crossing = transfer.zero_crossing(errors, zero)
-    log(f"{part}: crossed the detector's zero ({zero * 1e12:+.2f} ps) at cycle {crossing:.2f}")
+    log(f"{part}: crossed its detector's zero ({zero * 1e12:+.2f} ps) at cycle {crossing:.2f}")
     if hold:
         start, worst = loop.hold_window(errors, crossing, HOLD_CYCLES)
         window = ref[start:start + HOLD_CYCLES]
@@ -669,8 +677,11 @@ def step_params(folder, name, condition, ratio, found, level, offset_ps):
     return model.compile_model(folder)
 
 
-def model_step(image, rundir, name, ratio, found, level, errors, zero, run_name, log):
-    """Correction times of the model's step and of the transistor run, in reference cycles."""
+def model_step(image, rundir, name, ratio, found, level, errors, zeros, run_name, log):
+    """Correction times of the model's step and of the transistor run, in reference cycles.
+
+    Each is the crossing of its own detector's zero, the model's and the run's.
+    """
     preset = found["fine"] + level["error"]
     held = min(64, max(0, round(found["fine"])))
     cycles = errors.size + MODEL_EXTRA
@@ -697,7 +708,8 @@ def model_step(image, rundir, name, ratio, found, level, errors, zero, run_name,
                np.column_stack([np.arange(cycles) * REF_PERIOD, np.array(lags) * 1e-12]),
                header="t_s error_s (model step, from its first loop edge)")
 
-    times = transfer.correction_times(lags, errors * 1e12, zero * 1e12)
+    times = (transfer.zero_crossing(lags, zeros[0] * 1e12),
+             transfer.zero_crossing(errors * 1e12, zeros[1] * 1e12))
     for label, value, source in (("model", times[0], "model step"),
                                  ("transistors", times[1], run_name)):
         log(f"correction time, {label}: {value:.3f} reference cycles, "
@@ -825,12 +837,19 @@ def run(args):
                      + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime
                      - start.ru_utime - start.ru_stime)
 
-    # lock figures about the detector's zero
-    lock_figures(figures, errors, trace, zero, vdd, mode == "whole", log)
+    # The detector run's offset sets the model's detector, and the transistor
+    # run is measured about its own detector's flip. At ss_cold the detector
+    # run flipped at 1.14 ps while the loop's decisions flipped between 1.6 and
+    # 1.9 ps (transistor step run, schematic), so the loop never crossed 1.14 ps.
+    zero_run = detector_zero(errors, trace["decided"])
+    log(f"{trace['part']}: decisions flip at "
+        f"{zero_run * 1e12:+.2f} ps, the detector run at {zero * 1e12:+.2f} ps")
+    lock_figures(figures, errors, trace, zero_run, vdd, mode == "whole", log)
     if settled is not None:
-        crossing = transfer.zero_crossing(settled, zero)
+        settled, settled_decided = settled
+        crossing = transfer.zero_crossing(settled, detector_zero(settled, settled_decided))
         if crossing > settled.size - HOLD_CYCLES:
-            raise RuntimeError(f"the settling run crossed the detector's zero at cycle "
+            raise RuntimeError(f"the settling run crossed its detector's zero at cycle "
                                f"{crossing:.1f}, inside its last {HOLD_CYCLES} cycles")
         figures["hold_error_ps"] = loop.hold_error(settled, HOLD_CYCLES) * 1e12
 
@@ -838,7 +857,7 @@ def run(args):
     condition = model.corner_condition(name, vdd, temp)
     image = step_params(rundir / "model", name, condition, ratio, found, level, zero * 1e12)
     model_time, transistor_time = model_step(image, rundir, name, ratio, found, level,
-                                             errors, zero, run_name, log)
+                                             errors, (zero, zero_run), run_name, log)
     figures["settle_mismatch_pct"] = transfer.mismatch_pct(model_time, transistor_time)
     figures["preset_error_lsb"] = abs(level["error"])
     sources = dict(SOURCES[mode], **COMMON)
