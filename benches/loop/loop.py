@@ -871,7 +871,7 @@ def run(args):
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     total = used.ru_utime + used.ru_stime - start.ru_utime - start.ru_stime
     parts = dict(runner.parts)
-    parts["logic builds"] = spice_seconds - runner.cpu
+    parts["detector run and logic builds"] = spice_seconds - runner.cpu
     parts["model and Icarus"] = total - spice_seconds
     figures["cpu_minutes"] = total / 60
     log("CPU by part: " + ", ".join(f"{part} {seconds / 60:.2f}"
