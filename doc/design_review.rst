@@ -336,3 +336,204 @@ finding was checked by recomputation against the measured costs.
        first step.
      - ``tuning`` bench row band_overlap, which includes the overlap between
        adjacent bias codes, at five corners.
+
+5 Review of the second landed design
+====================================
+
+The second landed design was reviewed by reading its netlists, benches, logic
+and design notes, by a clean-clone CI run of the landed tree and by a power-up
+transient of bias_ref with one unit leg as its load. Each finding below was
+checked against the tree or a run, and the design was revised for it. No limit
+was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - bias_ref's 4 Mohm and 8 pF filters take about 200 us to settle after
+       power-up, while the bias step waited 0.2 us, so a reset released soon
+       after power-up searches on a ring with almost no current.
+     - fatal
+     - Settle switches across both filter resistors, closed while reset is
+       asserted, through a counted bias-settle step and the bias half of the
+       band search.
+     - Logic bench cases settle_sequence and warm_short_reset for the
+       bias-settle step and the bias_settle output, and the model bench's
+       bias-step block run. The switches are not in the tree, because the
+       14 kohm core oscillates with them closed (bias-settling in
+       signoff/pending); ``make powerup`` ran on the resized core of
+       section 2.5 of the design notes.
+   * - 29
+     - The fine step is 0.0407 % with ideal control levels and 0.0289 %
+       through 5 kohm, so it depends on the logic's output stage, and the
+       tuning bench's ideal drive overstates the fine range.
+     - serious
+     - An 8-fin sink gated by en and 60 fF on en_b hold en_b as a
+       local AC ground; one 5 kohm drive from 0 and vdd in every bench.
+     - ``fine`` bench rows fine_step and fine_monotonic and the
+       ``tuning`` bench's band_overlap at five corners, all with the same
+       drive; standalone fine runs with ideal and driven levels agree within
+       about 1 % at ss_cold.
+   * - 30
+     - The quadrature trim leaves 3.41 deg at ss and 4.49 deg at ss_cold.
+     - fatal (row)
+     - Rail check in qec_trim, both stack orders in every XOR, 8-fin XOR and
+       chop devices, a settled sweep and a both-edge baseline.
+     - Not built yet: the quadrature bench in sign-off at five corners will
+       cover it (iq_error in signoff/pending).
+   * - 31
+     - After lock, 8 mV of droop or 10 C of drift rails the fine code and
+       forces a new band search, and the drift cases used tt parameters only.
+     - serious (not a row)
+     - Loss of lock restarts the band search and is reported; band tracking
+       is a mode beyond the specification.
+     - Logic bench cases supply_step_ss, supply_step_ss_cold,
+       temperature_ramp_ss and temperature_ramp_ss_cold, bounded to 6000
+       cycles. Band tracking is not built.
+   * - 32
+     - Model agreement was judged on the 8-cycle acquire at Kp 4, where a
+       bang-bang slew agrees almost by construction.
+     - serious
+     - The whole-loop run and the model's step case at the register's reset
+       tracking gains, with the acquire at those gains.
+     - ``loop`` bench model_agreement at five corners, from the
+       transistor step run of the two-run substitute at the reset gains.
+   * - 33
+     - The lock pin pulsed for two cycles before the trim.
+     - serious
+     - Lock reported on the pin and in status only once the trim is done.
+     - Logic bench: every case fails on a lock edge before its trim
+       ends, and the case lock_after_trim.
+   * - 34
+     - Supply and random jitter were taken near 3.5 GHz only.
+     - serious
+     - Supply sensitivity and the jitter budget at the codes of 3.0, 3.5 and
+       4.0 GHz.
+     - Not built yet: the model bench's supply_jitter at three frequencies
+       and ``make jitter`` at three frequencies will cover it.
+   * - 35
+     - bias, medium, sel, div_restart, cnt_enable, cnt_clear and chop carried
+       no wire load.
+     - serious
+     - 0.5 fF times wire times cfac on each in the receiving cell, once per
+       bank on the medium lines that fan out to eight banks, and on settle.
+     - The netlists (bias_array, medium_bank, div2, div678, edge_counter,
+       qec_detect, bias_ref), in every bench that holds them. The study with
+       every wire load doubled is not run yet (study-wire-load).
+   * - 36
+     - The placed step equals the hold limit, so a loop that never moved
+       would sit near it.
+     - minor
+     - A run whose phase error never crosses zero fails.
+     - ``loop`` bench: a run whose phase error never crosses its
+       detector's flip exits non-zero, so settle_mismatch_pct has no value.
+   * - 37
+     - Power left out the logic and was taken near 3.5 GHz.
+     - minor
+     - Power at tt taken as the larger of the whole-loop run and a held-code
+       level run at the 4.0 GHz codes; the logic's power from the flow.
+     - ``loop`` bench power_mw at tt. The logic's power from the flow
+       is not built yet (bench-flow in signoff/pending).
+   * - 38
+     - The model-row fault ran at release only.
+     - serious
+     - Aim it at a row held at one corner so that every CI runs it.
+     - Not built yet (fault-circuit-row in signoff/pending).
+   * - 39
+     - bias_ref's mismatch moved the ring by -16 to +21 % at fixed codes, so
+       one seed in ten lost 4.0 GHz at ss and ss_cold and 3.0 GHz at ff and
+       ff_hot.
+     - fatal
+     - bias_ref's reference devices sized for at most 5 % (3 sigma); the
+       tuning bench checks the extreme codes for every seed at every corner.
+     - ``make coverage`` (the tuning bench with ten seeds) at any
+       corner. Not mended in the tree: the resized core that meets it raises
+       the model's bandwidth (bias-ref-mismatch in signoff/pending).
+   * - 40
+     - Benches of two and three ngspice processes put 18 processes on eight
+       cores under sign-off, so CI ran 121.7 minutes.
+     - serious
+     - One ngspice process per bench run under sign-off, rows ordered longest
+       bench first, the loop bench's model from its own block runs.
+     - CPU table and wall time of the CI run in the design notes. The
+       tuning bench runs two processes under sign-off, because its
+       one-process run at ss_cold would end the spec check past CI's limit.
+
+6 Review of the third revision
+==============================
+
+One reviewer who had no part in the plan read its third revision, working
+cases with a noise-free cycle model of the PI filter and a list schedule of the
+CPU budgets. Each finding was checked against the plan and the tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 41
+     - The transistor lock rows ran at Kp 1 LSB and Ki 2^-3, a loop the model
+       puts at 38 MHz, while the register resets to Kp 1/2 and Ki 2^-6.
+     - serious
+     - Acquire gains in GAIN; the whole-loop run and the model's step case at
+       the reset tracking gains, sized to settle and hold 20 cycles within 30
+       CPU-minutes.
+     - ``loop`` bench at five corners with GAIN written for Kp 1/2 and
+       Ki 2^-6 in both steps. The whole-loop run needed 43 cycles and 31.8
+       CPU-minutes at tt, so the two-run substitute at the same gains serves
+       at every corner.
+   * - 42
+     - The CPU plan summed to 529 CPU-minutes and at least 79 minutes of wall
+       time, over its own limits.
+     - serious
+     - Faults in the CPU table, CI under 560 CPU-minutes and 90 minutes, every
+       cut measured before it is budgeted.
+     - CPU table and wall time of the CI run in the design notes
+       (ci-time in signoff/pending while it is over 90 minutes).
+   * - 43
+     - Keeping the other pass when one trim pass rails leaves more error than
+       the mean with the railed pass at its rail.
+     - serious
+     - The mean kept with a railed pass at its rail, a status bit set.
+     - Not built yet (iq_error and the trim logic in signoff/pending).
+   * - 44
+     - A warm start after a short reset skips the bias step and runs with the
+       settle switches open on a starved ring.
+     - serious
+     - A bias_settled flag, set at the end of the bias-settle step and
+       cleared by reset; a warm start passes through the step unless it is
+       set.
+     - Logic bench cases warm_short_reset, warm_restart and
+       warm_no_restart.
+   * - 45
+     - The drift budget of section 2 contradicted the targets of section 6.
+     - serious (not a row)
+     - The plan states what the fine margin holds at the worst corner; band
+       tracking takes the rest.
+     - Logic bench drift cases at ss and ss_cold. Band tracking is not
+       built.
+   * - 46
+     - Bias steps during the band search settled with the switches open.
+     - minor
+     - Switches closed through the bias half of the band search; a bias-step
+       run with the switches as the search has them.
+     - The model bench's bias-step block run with settle high. The
+       switches are not in the tree (bias-settling).
+   * - 47
+     - 1 us for the bias-settle step was doubtful, with pdiode charging
+       through Ninj before the loop regenerates.
+     - minor
+     - Reset holds the switches closed, the datasheet gives the shortest reset
+       after vdd is valid, and the bias step waits only for what remains.
+     - ``make powerup`` at five corners on the resized core (design
+       notes, section 2.5). The tree's core has no switches (bias-settling).
