@@ -941,31 +941,94 @@ corner's header and netlist from sign-off.
    preset of the next runs is corrected by it.
 3. The whole-loop run is the whole rhoquad level on transistors with
    rhoquad_ctrl co-simulated from the RTL in warm start, without a divider
-   restart, from the corrected fine preset and 20 ps off. It runs an 8-cycle
-   acquire (Kp 4 LSB, Ki 2^-2, the register's shortest) and then tracks with
-   Kp 1 LSB and Ki 2^-3, for 30 reference cycles at a 2 ps maximum step. It
-   gives every lock figure, with ``hold_error_ps`` over its last 20 cycles and
-   ``power_mw`` (analog supply) over the same cycles. Ki 2^-6, the register's
-   reset value, needs 64 decisions to move the integrator one fine step, and
-   with the tracking gains above the runs at tt and ss came within 5 ps of the
-   reference by cycle 9.
-4. Where the whole-loop run stalls at 2 ps, a repeat at 1 ps would cost more
-   than 30 CPU-minutes, so the specification's two-run substitute serves
-   instead (also ``make loop-substitute``). Its settling run closes the loop
-   for 200 cycles with the oscillator and the dividers as behavioural models
-   fitted to the trials and the receiver, the detector and rhoquad_ctrl on
-   transistors and RTL, and gives ``hold_error_ps``. Its transistor run is ten
-   cycles of the whole level from the same start and gives the other figures.
-   Each figure names its run in the bench's output.
-5. Beside the whole-loop run the bench repeats the model bench's block runs
-   and fit in its own folder (benches share no results), and then runs the
-   model's warm-start step from the transistor run's start: the same band
-   codes, the held fine code until the first loop edge, the fine preset and
-   its residual frequency error (zero in the trials' step, since the level
-   run corrects the preset), the same acquire count and tracking gains, and
-   the transistor run's first phase error. Both correction times are taken
-   at the interpolated zero crossing of the phase error, and
-   ``settle_mismatch_pct`` is their difference over the transistor time.
+   restart, from the corrected fine preset and 10 ps off. It writes GAIN for
+   Kp 1/2 LSB and Ki 2^-6 in both the acquire and the track step (the
+   register's reset tracking gains) and SETTLE to one cycle, and the logic's
+   bias_settle drives the level's settle port from the first loop edge. The
+   run ends 21 cycles after the logic's decision first reverses, and
+   ``hold_error_ps`` is taken over the 20 cycles after the measured zero
+   crossing. A run that never crosses fails. Before it starts, the bench
+   estimates its cost from a noise-free cycle model of the PI filter and the
+   level run's CPU-seconds per nanosecond, and above 25 CPU-minutes the
+   substitute serves.
+4. The specification's two-run substitute (also ``make loop-substitute``)
+   runs at the same gains. Its settling run closes the loop for 200 cycles
+   with the oscillator and the dividers as behavioural models fitted to the
+   trials and the receiver, the detector and rhoquad_ctrl on transistors and
+   RTL, and gives ``hold_error_ps``. Its transistor step run is the whole
+   level from the same start, ended four cycles after the decision reverses
+   (at most 32 cycles), and gives ``count_errors``, ``sign_errors`` and
+   ``settle_mismatch_pct``. Each figure names its run in the bench's output.
+5. The model's step case starts from reset with the transistor run's codes,
+   fine preset, gains and first phase error, and takes its parameters only
+   from the loop bench's own runs: the fine step from the trials, the
+   divider's high time from the level run, and the detector's offset from
+   one detector run. The transistor run's phase error is measured about the
+   flip of its own detector's decisions, because a loop settles there and
+   not at zero (0.84 to 1.06 ps at tt, 1.75 ps at ss_cold, 0.52 ps at ff),
+   and the model's about its offset parameter. Both correction times are
+   taken at the interpolated crossing, and ``settle_mismatch_pct`` is their
+   difference over the transistor time.
+6. At tt power is also taken on the whole level held at the 4.0 GHz codes
+   for 10 ns, and ``power_mw`` is the larger of that and the lock run.
+
+At the reset gains a whole-loop run from 10 ps at tt needed 43 cycles (the
+decision reversed at cycle 21) and 31.8 CPU-minutes at a 3 ps step, against
+25 (standalone, schematic). At 4 and 5 ps the closed level stalled within
+6 ns, and at 3 ps it costs 10.1 CPU-seconds per nanosecond against 13.7 at
+2 ps. The cycle model predicted the crossing at 14.8 to 15.0 cycles where the
+transistor runs crossed at 16.9 to 21.6, so the substitute serves at every
+corner (loop-whole-budget in signoff/pending). The level run's window first
+averaged a ring still slowing with a time constant near 3 ns (0.65 LSB fast
+at 2 ns, -0.124 LSB at 11.5 ns), which left the preset 0.07 LSB off and put
+the transistor crossing at 21.6 cycles against 17.2 in the model (20.1 %);
+the frequency is now taken at 11 to 13 ns. The following table gives the
+standalone runs of the loop bench on its own branch (schematic, hold error
+of the substitute from its model settling run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - tt, whole-loop run
+     - tt, substitute
+     - ss_cold, substitute
+     - ff, substitute (2 ps)
+   * - preset_error_lsb
+     - 0.125
+     - 0.128
+     - 0.111
+     - 0.133
+   * - hold_error_ps
+     - 1.59
+     - 2.15
+     - 1.78
+     - 2.09
+   * - count and sign errors
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - zero crossing, cycle
+     - 20.86
+     - 17.60
+     - 16.86
+     - 18.38
+   * - settle_mismatch_pct
+     - 10.0
+     - 8.0
+     - 5.9
+     - 8.2
+   * - power_mw
+     - 3.01
+     - 3.01
+     - 3.26
+     - 2.20
+   * - CPU-minutes
+     - 45.6 (whole-loop run 31.8)
+     - 30.4
+     - 27.7
+     - 39.3
 
 Every fine control line of the loop decks is driven through 5 kohm, the
 decoder latch's output resistance that the fine and model benches also use.
@@ -982,7 +1045,8 @@ source (3.50023 GHz).
 -----------
 
 The following table gives the loop bench's results in the CI run of commit
-9c2b425 (section 1.3, schematic, the model step model). At every corner the
+9c2b425 (section 1.3, schematic, the model step model), with the earlier
+tracking gains of Kp 1 LSB and Ki 2^-3 after an 8-cycle acquire at Kp 4. At every corner the
 lock figures come from the whole-loop run, 30 cycles of the whole level on
 transistors at a 2 ps step; at ff, where the run of eb43d01 had stalled six
 cycles in, it ran through with the fine lines driven through 5 kohm. The

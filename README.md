@@ -115,6 +115,8 @@ Single benches at one corner, standalone:
 | `make tuning CORNER=tt` | tuning range and band overlap, with the tuning plot |
 | `make fine CORNER=tt` | fine steps, with the fine plot |
 | `make dco CORNER=tt` | supply sensitivity, temperature coefficient, latched start |
+| `make coverage CORNER=tt` | tuning range with the extreme codes of ten mismatch seeds |
+| `make powerup CORNER=tt` | bias_ref and the bias array from a vdd ramp with reset asserted |
 | `make loop CORNER=tt` | closed loop, with the lock transient plot |
 | `make loop-substitute CORNER=ss` | the specification's two-run substitute of the closed loop |
 | `make model CORNER=tt` | block runs, the model fitted to them, lock time, supply jitter and bandwidth of the model |
@@ -134,10 +136,14 @@ OSDI, Icarus Verilog, Verilator, Yosys with read_slang, the ASAP7 kit under
 `$PDK_ROOT`, and Python 3.11 with numpy, pytest and matplotlib, which
 `.ci/run` installs.
 
-`signoff run signoff/rhoquad.toml --release` adds the fault
-bias_ref_filter_open, which leaves bias_ref's filter capacitors out and must
-fail random_jitter; it reruns the model bench at five corners (about 90
-CPU-minutes), so CI leaves it out, and it has not been run under signoff yet.
+The configuration holds two faults, fine_control_swapped (the fine cell's
+control lines exchanged, which must fail fine_monotonic) and
+band_search_margin (the bias search's two-count margin dropped, which must
+fail logic_bench), and CI runs both. The circuit fault aimed at a row of the
+model, bias_ref_filter_open, is kept as a patch in tests/faults but is not in
+the configuration (fault-circuit-row in `signoff/pending`).
+`signoff run signoff/rhoquad.toml --release` fails while any row of
+`signoff/pending` stands, so no release can be cut from this tree.
 
 ## 5 Layout of the tree
 
