@@ -526,6 +526,75 @@ bandwidth at the register's reset gains (Kp 1/2 LSB, Ki 2^-6) rose to
 its noise and a whole-loop run at those gains, whose settling sets the loop
 bench's cost.
 
+A gain study on the model with the resized core's fitted tt and ss
+parameters (model only, the model bench's own runs with the tracking gains
+written after release, standalone) gave the following figures. At Kp 1/2 the
+measured bandwidth sits at the slew limit of the bench's own test tone
+(Kp times 1.12 ps a cycle against 2 pi f sigma/2 per 4 ns, 32.7 MHz at x14),
+so no Ki brings it down. At Kp 1/8 the proportional step (0.14 ps a cycle) is
+below the DCO's own wander of 0.59 ps a cycle and cold starts fail to settle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, Kp, Ki
+     - bandwidth_mhz
+     - detector noise
+     - rj_rms_ps
+     - lock_time_us
+   * - tt, 1/2, 2^-6
+     - 33.38
+     - 1.335 ps
+     - 1.27
+     - 7.98
+   * - tt, 1/2, 2^-8
+     - 32.49
+     - 1.380 ps
+     - 1.32
+     - 10.11
+   * - tt, 1/4, 2^-6
+     - 6.99
+     - 1.695 ps
+     - 1.65
+     - 8.29
+   * - tt, 1/4, 2^-7
+     - 6.06
+     - 1.755 ps
+     - 1.71
+     - 11.30
+   * - tt, 1/4, 2^-8
+     - 5.40
+     - 2.056 ps
+     - 2.01
+     - 13.45
+   * - tt, 1/8, 2^-6
+     - 3.83 (x12 did not lock)
+     - 3.468 ps
+     - 3.44
+     - no lock in 7 of 12
+   * - ss, 1/2, 2^-6
+     - 38.39
+     - 1.267 ps
+     - 1.22
+     - 7.42
+   * - ss, 1/4, 2^-6
+     - 10.11
+     - 1.463 ps
+     - 1.43
+     - 7.71
+   * - ss, 1/4, 2^-7
+     - 7.56
+     - 1.442 ps
+     - 1.41
+     - 7.72
+
+Kp 1/4 LSB with Ki 2^-6 is the only set tried that meets bandwidth_max,
+bandwidth_nominal and lock_time together at tt, at the cost of 2.1 dB of
+jitter-transfer peaking near 2 MHz. ff and ff_hot were not run. A noise-free
+cycle model puts a whole-loop run at those gains at 44 cycles or more from a
+10 ps step (the transistor run at Kp 1/2 crossed 1.78 times later than that
+model), so the substitute would serve there too.
+
 With the 14 kohm core the settle switches cannot be used: closed, they put
 Cfilter on node set inside the threshold loop, and after a bias step at tt
 the ring swung between 2.36 and 3.47 GHz with a period of about 30 ns and was
