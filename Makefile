@@ -3,6 +3,10 @@
 # ==============================================================================
 PYTHON  ?= python3
 CORNER  ?= tt
+# Bench runs side by side under signoff, a quarter more than the cores, so
+# that the five tuning runs start beside the five loop runs instead of after
+# them, and each of the two faults gets five of them.
+JOBS    ?= $(shell expr $$(nproc) \* 5 / 4)
 BUILD   := build
 
 CTRL_RTL := rtl/pd_capture.sv rtl/pi_filter.sv rtl/sigma_delta.sv \
@@ -56,7 +60,7 @@ test:
 # Sign-off
 # ------------------------------------------------------------------------------
 signoff:
-	signoff run signoff/rhoquad.toml
+	signoff run -j $(JOBS) signoff/rhoquad.toml
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 

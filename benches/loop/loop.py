@@ -805,9 +805,11 @@ def run(args):
     def log(text):
         print(f"# {text}", flush=True)
 
-    # Under sign-off every bench run is given one core, so two ngspice processes
-    # at most. The detector run takes one of the runner's slots.
-    jobs = min(args.jobs, 2) if os.environ.get("SIGNOFF_DIR") else args.jobs
+    # Under sign-off every bench run is given one core, so one ngspice process.
+    # With two, the five loop runs and the tuning runs beside them put sixteen
+    # processes on eight cores in CI, and the loop run at ff_hot took 49
+    # CPU-minutes against 38 standalone.
+    jobs = 1 if os.environ.get("SIGNOFF_DIR") else args.jobs
     runner = Runner(rundir, jobs, log)
     log(f"corner {name}, divide by {ratio}, vdd {vdd} V")
     found, rung, measure = find_codes(runner, vdd, ratio, jobs)

@@ -38,10 +38,7 @@ CODE_SETTLE   = 0.3e-9          # after a one-code medium step, within 0.01 %
 CODE_PERIODS  = 3.3             # three rising edges in the window, 10 % margin
 SLOW_SETTLE   = 0.15e-9         # fallback window of a segment slower than planned
 PROCESSES     = 3               # standalone
-# Under signoff two processes. On one, the ss_cold run (ten bias codes, 263
-# medium codes) took 63.8 CPU-minutes and would end the spec check past CI's
-# limit, because it starts only when the first loop bench run ends.
-SIGNOFF_PROCESSES = 2
+SIGNOFF_PROCESSES = 1           # one core a bench run
 
 
 # ------------------------------------------------------------------------------
