@@ -461,9 +461,11 @@ was eased.
      - serious
      - One ngspice process per bench run under sign-off, rows ordered longest
        bench first, the loop bench's model from its own block runs.
-     - CPU table and wall time of the CI run in the design notes. The
-       tuning bench runs two processes under sign-off, because its
-       one-process run at ss_cold would end the spec check past CI's limit.
+     - CPU table and wall time of the CI run in the design notes. Under
+       sign-off every bench run is one ngspice process and signoff runs ten
+       bench runs on eight cores, so the tuning runs start beside the loop
+       runs; that schedule has not run whole yet (ci-time in
+       signoff/pending).
 
 6 Review of the third revision
 ==============================
