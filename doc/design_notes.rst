@@ -98,12 +98,15 @@ Each repeat is printed in the bench's log.
 
 Every sign-off bench prints its CPU time as ``cpu_minutes``, summed over its
 ngspice processes (the loop bench's also over its Icarus runs). The following
-table gives the CPU-minutes of each bench in a CI run of ``.ci/run`` on a
-clean clone of commit 9c2b425 (eight cores, schematic). signoff runs up to
-eight bench runs side by side and most benches run two or three processes
-each, so the machine was oversubscribed for most of the run and these figures
-read up to 1.5 times the standalone ones (tuning at tt took 26.0 CPU-minutes
-standalone and 38.9 in CI).
+table gives the CPU-minutes of each bench in a run of ``.ci/run`` on a clean
+clone of commit 2903a24 (eight cores, schematic, empty HOME), in which signoff
+ran eight bench runs side by side and the tuning and loop benches ran two
+ngspice processes each, so that up to sixteen processes shared the eight
+cores. The same loop bench took 38.0 CPU-minutes at tt standalone with two
+processes and 49.3 in this run, and the tuning bench 81.9 at ss against 34.5
+to 63.8 a corner standalone on one process. The spec check took 104.5 minutes
+(6272 s) and ended OPEN, 19 of 25 items passed and every failure on
+signoff/pending; the two faults ran after it, and had not ended 108 minutes into the run.
 
 .. list-table::
    :header-rows: 1
@@ -115,68 +118,51 @@ standalone and 38.9 in CI).
      - ff
      - ff_hot
      - sum
-   * - tuning (3 processes)
-     - 38.9
-     - 39.6
-     - 53.5
-     - 38.3
-     - 26.3
-     - 196.6
-   * - fine
-     - 7.9
-     - 7.4
-     - 8.9
-     - 12.9
-     - 8.3
-     - 45.4
-   * - model (2 processes and the jitter budget beside them)
-     - 17.5
-     - 15.2
-     - 15.9
-     - 19.5
-     - 14.0
-     - 82.1
-   * - model, Icarus
-     - 1.2
-     - 1.3
-     - 1.6
-     - 1.7
-     - 1.2
-     - 7.0
-   * - loop (whole loop, repeated model block runs, Icarus)
-     - 40.4
-     - 36.9
-     - 40.1
-     - 43.0
-     - 37.9
-     - 198.3
-   * - logic (no corner)
-     - 0.3
-     - 
-     - 
-     - 
-     - 
-     - 0.3
+   * - loop (two processes, Icarus included)
+     - 49.3
+     - 45.9
+     - 45.5
+     - 61.0
+     - 49.0
+     - 250.7
+   * - tuning (two processes)
+     - 84.2
+     - 81.9
+     - 63.8
+     - 71.0
+     - 40.9
+     - 341.8
+   * - model (one process)
+     - 23.9
+     - 22.7
+     - 23.2
+     - 27.8
+     - 20.9
+     - 118.6
+   * - fine (one process)
+     - 10.2
+     - 9.1
+     - 8.8
+     - 13.0
+     - 8.7
+     - 49.7
 
-The benches' CPU sums to about 530 CPU-minutes and the fault runs add 31.5
-(the fine bench five times and the logic bench). In this run, and in scratch
-runs of signoff with stand-in commands, the benches started in the order of
-the specification's rows (tuning, fine, model, loop), whatever their order or
-time limits in the configuration, so the loop bench, the longest, started
-last: its runs began 35 to 44 minutes in and took 34 to 38 minutes. The spec
-check took 73.5 minutes (4410 s), the fault runs 1097 s, and ``.ci/run`` ended
-after 92.8 minutes, above the 90 allowed and the 60 aimed at (ci-time in
-signoff/pending). It ended with SIGNOFF FAIL for one reason: the pending row
-of model_agreement, which that run met at every corner, was still listed. The
-tuning bench is over its plan of 25 CPU-minutes a corner, and under this load
-more so (tuning-cpu). The duty and quadrature benches (section 6) and the
-detector and jitter scripts run outside CI.
-
-The CI run of 381c6e4, before the model bench and the whole-loop run, took
-76 minutes with 366 CPU-minutes of benches, and gave the same tuning and fine
-figures. In the run of ab1d5dc the ff tuning runs repeated under the default
-solver at 2 ps and took 59.2 CPU-minutes; KLU at 2 ps, tried first since, cut
-that to 37.7 in the run of 84dbed3.
+The build and the measurement tests took about 2 minutes (464 tests). In row
+order the five loop runs and three tuning runs filled the eight slots, the
+loop runs ended 59 to 79 minutes in, and the remaining tuning runs and the
+model and fine runs started only as they ended, so the spec check ended past
+90 minutes on its own and the run as a whole near the 120 at which CI is
+stopped. The
+configuration after it therefore runs every tuning and loop run as one ngspice
+process under signoff and calls ``signoff run -j 10`` (a quarter more bench
+runs than cores, ``JOBS`` in the Makefile): the five tuning runs then start
+beside the five loop runs, and each of the two faults gets five slots, so
+the fine fault's five corners run at once. A list schedule with the
+standalone costs (loop 42, tuning 40 to 70, model 30 and fine 15 CPU-minutes
+a corner) puts that run at 105 minutes, and with 15 % more at 115; it has not
+been run whole (ci-time in signoff/pending). The faults ran 18.3 minutes in the
+CI run of 9c2b425 with the fine bench at 7 to 13 CPU-minutes a corner, about
+what it took in this run (8.7 to 13.0).
 
 The divider and counter benches of section 3 run outside CI
 (``make dividers``). They cost about 15 CPU-minutes a corner: div2 0.7 to 1.1,

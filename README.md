@@ -36,63 +36,76 @@ proportional gain of the loop filter be a fraction of one cell.
 ## 2 Results
 
 The following table gives the figures of a CI run of `.ci/run` on a clean
-clone of commit 9c2b425, in which `signoff run signoff/rhoquad.toml` ran
+clone of commit 2903a24, in which `signoff run signoff/rhoquad.toml` ran
 every bench at the five corners, each figure with the bench and run that made
 it. All are schematic simulations on transistors unless the table says model.
-Every jitter figure is an estimate. That run took 92.8 minutes, above the 90
-allowed, and ended with SIGNOFF FAIL for one reason: the pending row of
-model_agreement, which it met at every corner, was still listed. The row is
-removed in the commits after it, whose CI has not been run.
+Every jitter figure is an estimate. The spec check took 104.5 minutes
+and ended OPEN with 19 of 25 items passed, every failure on `signoff/pending`
+(the duty, quadrature and flow benches are not in the configuration yet).
+That run ran eight bench runs side by side with two ngspice processes in each
+tuning and loop run; the tree after it runs one process in each and ten bench
+runs side by side, which has not been run whole (ci-time).
 
 | figure | tt | ss | ss_cold | ff | ff_hot | limit | bench, source |
 |---|---|---|---|---|---|---|---|
-| fmin_ghz | 1.990 | 1.540 | 1.506 | 2.655 | 2.709 | at most 3.0 | tuning |
-| fmax_ghz | 5.434 | 4.178 | 4.323 | 7.085 | 6.804 | at least 4.0 | tuning |
-| band_overlap_pct | 1.497 | 1.324 | 1.317 | 1.835 | 1.544 | at least 0 | tuning |
-| fine step_max_pct | 0.0296 | 0.0307 | 0.0292 | 0.0295 | 0.0312 | at most 0.05 | fine |
-| fine step_min_pct | 0.0265 | 0.0259 | 0.0258 | 0.0273 | 0.0267 | at least 0 | fine |
-| fine drift margin | 0.416 % | 0.418 % | 0.351 % | 0.475 % | 0.565 % | at least 0.3 % (plan) | fine |
-| preset_error_lsb | 0.003 | 0.050 | 0.041 | 0.049 | 0.126 | at most 2 | loop, level run |
-| hold_error_ps | 4.23 | 4.51 | 5.91 | 3.46 | 3.58 | at most 20 | loop, whole-loop run |
-| count_errors | 0 | 0 | 0 | 0 | 0 | 0 | loop, whole-loop run |
-| sign_errors | 0 | 0 | 0 | 0 | 0 | 0 | loop, whole-loop run |
-| early and late decisions | 14, 16 | 16, 14 | 15, 15 | 14, 16 | 15, 15 | both signs | loop, whole-loop run |
-| power_mw, analog supply | 2.63 | 3.44 | 3.27 | 2.20 | 2.30 | at most 20 at tt | loop, whole-loop run, last 20 cycles |
-| settle_mismatch_pct | 0.92 | 1.54 | 1.09 | 1.68 | 2.45 | at most 20 | loop, model's step against the whole-loop run (model and schematic) |
-| lock_time_us | 7.72 | 7.44 | 7.74 | 7.53 | 7.48 | at most 10 | model bench, twelve cold starts with the DCO's noise (model) |
-| supply_jitter_pp_ps | 3.84 | 4.85 | 4.37 | 4.13 | 3.39 | at most 12 | model bench, 2 mV at 100 MHz (model) |
-| rj_rms_ps | 2.74 | 2.31 | 2.33 | 2.70 | 2.79 | at most 5 (stretch 3.5) | model bench, locked with the jitter budget's DCO and reference noise (model) |
-| bandwidth_mhz | 7.19 | 14.4 | 9.83 | 6.81 | 7.25 | at most 25, 2.5 to 10 at tt | model bench, jitter transfer with the noise (model) |
+| fmin_ghz | 2.035 | 1.572 | 1.541 | 2.729 | 2.780 | at most 3.0 | tuning |
+| fmax_ghz | 5.544 | 4.251 | 4.401 | 7.244 | 6.953 | at least 4.0 | tuning |
+| band_overlap_pct | 0.817 | 0.645 | 0.660 | 1.117 | 0.943 | at least 0 | tuning |
+| fine step_max_pct | 0.0291 | 0.0284 | 0.0271 | 0.0320 | 0.0297 | at most 0.05 | fine |
+| fine step_min_pct | 0.0259 | 0.0243 | 0.0244 | 0.0289 | 0.0257 | at least 0 | fine |
+| fine drift margin, % | 0.398 | 0.393 | 0.321 | 0.538 | 0.520 | at least 0.3 (plan) | fine |
+| preset_error_lsb | 0.115 | 0.009 | 0.013 | 0.053 | 0.010 | at most 2 | loop, level run |
+| hold_error_ps | 2.73 | 1.84 | 1.97 | 2.87 | 2.21 | at most 20 | loop, substitute's settling run (model oscillator and dividers, transistor receiver and detector, RTL) |
+| count_errors | 0 | 0 | 0 | 0 | 0 | 0 | loop, transistor step run |
+| sign_errors | 0 | 0 | 0 | 0 | 0 | 0 | loop, transistor step run |
+| zero crossing, cycle | 18.6 | 20.5 | 17.5 | 16.3 | 16.6 |  | loop, transistor step run from 10 ps |
+| settle_mismatch_pct | 11.62 | 7.93 | 2.96 | 0.80 | 4.16 | at most 20 | loop, model's step against the transistor step run (model and schematic) |
+| power_mw, analog supply | 3.02 | 3.44 | 3.26 | 2.20 | 2.30 | at most 20 at tt | loop, step run; at tt the larger of it and the level held at 4.0 GHz |
+| lock_time_us | 7.94 | 7.49 | 7.47 | 7.53 | 7.77 | at most 10 | model bench, twelve cold starts with the DCO's noise (model) |
+| supply_jitter_pp_ps | 4.27 | 5.14 | 5.49 | 5.03 | 4.33 | at most 12 | model bench, 2 mV at 100 MHz (model) |
+| rj_rms_ps | 2.62 | 2.27 | 2.42 | 2.43 | 2.74 | at most 5 (stretch 3.5) | model bench, locked with the jitter budget's noise (model, estimate) |
+| bandwidth_mhz | 9.25 | 15.21 | 11.58 | 15.93 | 8.02 | at most 25, 2.5 to 10 at tt | model bench, jitter transfer with the noise (model) |
 
-The detector's data inputs carry a gate load that puts its decision's flip
-within 1 ps of zero phase error in the loop's context at every corner
-(`make detector`), so no decision opposed an error above 2 ps.
-
-In the same CI run the logic bench (model, no corner) ran 39 cases and the
-reset test with no failure and no unknown output after reset. Cold starts
-locked with the trim settled in 6.46 to 6.75 us in the model at tt (committed
-tt parameters, no noise).
-
-The lock rows come from 30 reference cycles of the whole rhoquad level on
-transistors at every corner, with rhoquad_ctrl co-simulated from the RTL in
-warm start and started 20 ps off, and the model's step from the same start
-agrees with them within 2.5 % on the time to correct it. Those runs track
-with Kp 1 LSB and Ki 2^-3 to settle within 30 cycles, while the register
-resets to Kp 1/2 LSB and Ki 2^-6, the gains of the model's bandwidth and
-jitter (loop-tracking-gains in `signoff/pending`). Random jitter is dominated
-by the thermal noise of bias_ref's filter resistors, filtered by 8 pF
+The lock rows come from the specification's two-run substitute at every
+corner, at the register's reset tracking gains (Kp 1/2 LSB and Ki 2^-6 in
+both the acquire and the track step). Its transistor step run is the whole
+rhoquad level with rhoquad_ctrl co-simulated from the RTL in warm start,
+placed 10 ps off and ended four cycles after the detector's decision first
+reverses, and gives the counts, the signs and model_agreement. Its settling
+run closes the loop for 200 cycles with the oscillator and dividers modelled
+and gives hold_error_ps. A whole-loop run on transistors at these gains needed
+43 cycles and 31.8 CPU-minutes at tt against the 25 allowed
+(loop-whole-budget in `signoff/pending`). Random jitter is dominated by the
+thermal noise of bias_ref's filter resistors, filtered by 8 pF
 (`doc/plots/phase_noise_tt.png`).
+
+In the same CI run the logic bench (model, no corner) ran 46 cases and the
+reset test with no failure and no unknown output after reset. Every case
+fails on a lock edge before its trim ends, and a warm start after a 4-cycle
+reset passes through the counted bias-settle step.
+
+The fine cell holds its control terminal at a local AC ground, so its step
+is the same through the decoder latch's 5 kohm as from ideal levels, and every
+bench drives the fine lines the same way. bias_ref's mismatch still moves the
+ring by -16 to +21 % at fixed codes, and its settle port drives no switch yet;
+a resized core that fixes both is recorded in the design notes, section 2.5,
+and waits for tracking gains chosen for its lower noise (bias-ref-mismatch and
+bias-settling in `signoff/pending`).
 
 The duty bench (not yet in CI) gave 49.03 to 51.90 % over ten mismatch seeds
 at five corners, and the quadrature bench 2.26 to 2.51 deg after trim at tt,
 ff and ff_hot but 3.41 deg at ss and 4.49 deg at ss_cold, in standalone runs
-(schematic); iq_error is listed with those figures in `signoff/pending`.
+before the fine cell's change (schematic); iq_error is listed with those
+figures in `signoff/pending`.
 
 The tuning curves at the slowest and fastest corners are
-`doc/plots/tuning_ss_cold.png` and `doc/plots/tuning_ff_hot.png`, the fine
-steps at tt `doc/plots/fine_tt.png`, the lock transient of the whole loop
-on transistors at tt `doc/plots/lock_tt.png`, and the phase noise by source at
-tt `doc/plots/phase_noise_tt.png`, each made by its script with `--plot`.
+`doc/plots/tuning_ss_cold.png` and `doc/plots/tuning_ff_hot.png` (standalone
+tuning runs with the driven fine cell), the fine steps at tt
+`doc/plots/fine_tt.png` (before the fine cell's change), the lock transient at
+tt `doc/plots/lock_tt.png` (a standalone loop bench run at the reset gains:
+the substitute's settling run, its transistor step run and the model's step),
+and the phase noise by source at tt `doc/plots/phase_noise_tt.png`, each made
+by its script with `--plot`.
 
 ![Tuning at ss_cold](doc/plots/tuning_ss_cold.png)
 
