@@ -1038,7 +1038,7 @@ averaged a ring still slowing with a time constant near 3 ns (0.65 LSB fast
 at 2 ns, -0.124 LSB at 11.5 ns), which left the preset 0.07 LSB off and put
 the transistor crossing at 21.6 cycles against 17.2 in the model (20.1 %);
 the frequency is now taken at 11 to 13 ns. The following table gives the
-standalone runs of the loop bench on its own branch (schematic, hold error
+standalone runs of the loop bench before the driven fine cell (schematic, hold error
 of the substitute from its model settling run).
 
 .. list-table::
