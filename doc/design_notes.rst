@@ -106,7 +106,9 @@ cores. The same loop bench took 38.0 CPU-minutes at tt standalone with two
 processes and 49.3 in this run, and the tuning bench 81.9 at ss against 34.5
 to 63.8 a corner standalone on one process. The spec check took 104.5 minutes
 (6272 s) and ended OPEN, 19 of 25 items passed and every failure on
-signoff/pending; the two faults ran after it, and had not ended 108 minutes into the run.
+signoff/pending. The two faults then passed in 895 s, and ``.ci/run`` exited 0
+after 121.4 minutes (7282 s) with SIGNOFF OPEN, past the 120 at which CI is
+stopped.
 
 .. list-table::
    :header-rows: 1
@@ -151,8 +153,7 @@ The build and the measurement tests took about 2 minutes (464 tests). In row
 order the five loop runs and three tuning runs filled the eight slots, the
 loop runs ended 59 to 79 minutes in, and the remaining tuning runs and the
 model and fine runs started only as they ended, so the spec check ended past
-90 minutes on its own and the run as a whole near the 120 at which CI is
-stopped. The
+90 minutes on its own. The
 configuration after it therefore runs every tuning and loop run as one ngspice
 process under signoff and calls ``signoff run -j 10`` (a quarter more bench
 runs than cores, ``JOBS`` in the Makefile): the five tuning runs then start

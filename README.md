@@ -39,7 +39,8 @@ The following table gives the figures of a CI run of `.ci/run` on a clean
 clone of commit 2903a24, in which `signoff run signoff/rhoquad.toml` ran
 every bench at the five corners, each figure with the bench and run that made
 it. All are schematic simulations on transistors unless the table says model.
-Every jitter figure is an estimate. The spec check took 104.5 minutes
+Every jitter figure is an estimate. `.ci/run` exited 0 after 121.4 minutes
+with SIGNOFF OPEN, both faults caught. The spec check took 104.5 minutes
 and ended OPEN with 19 of 25 items passed, every failure on `signoff/pending`
 (the duty, quadrature and flow benches are not in the configuration yet).
 That run ran eight bench runs side by side with two ngspice processes in each
