@@ -19,7 +19,6 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent.parent))
 import deck  # noqa: E402
 import seeds  # noqa: E402
-from measure import coverage  # noqa: E402
 from measure import tuning  # noqa: E402
 
 # ------------------------------------------------------------------------------
@@ -211,9 +210,7 @@ def main(argv=None):
         seed_lines, cover = seeds.report(table, by_seed, reference, BAND_LOW, BAND_HIGH)
         print("\n".join(seed_lines + [seed_costs.table()]))
     else:
-        cover = {"fmin": min(table.values()), "fmax": max(table.values())}
-        cover["margin_low_pct"], cover["margin_high_pct"] = coverage.margins_pct(
-            cover["fmin"], cover["fmax"], BAND_LOW, BAND_HIGH)
+        cover = tuning.coverage(table, BAND_LOW, BAND_HIGH)
     kind, bias, medium, worst = tuning.smallest_overlap(table, chosen, MEDIUMS, measured)
     print(f"# bias codes reaching 3.0 to 4.0 GHz: {chosen[0]} to {chosen[-1]}, "
           f"{sum(len(codes) for codes in measured.values())} medium codes measured")
