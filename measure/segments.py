@@ -6,14 +6,52 @@ import numpy as np
 from measure import edges
 
 MIN_EDGES = 3
+BISECTIONS = 40
 
 
-def window_frequencies(time, values, level, windows):
+def cubic_rises(time, difference):
+    """Rising zero crossings of difference, each from the cubic through four samples.
+
+    A crossing at either end of the wave, with no sample beyond it, keeps the
+    straight-line value.
+    """
+    rises = edges.crossings(time, difference, 0.0, "rise")
+    high = difference >= 0.0
+    index = np.flatnonzero(np.diff(high.astype(int)) == 1)
+    inner = (index >= 1) & (index + 2 < time.size)
+    if not np.any(inner):
+        return rises
+
+    # cubic in u, where u runs 0 to 1 across the sample pair that crosses
+    start = index[inner]
+    span = time[start + 1] - time[start]
+    points = start[:, None] + np.arange(-1, 3)
+    u = (time[points] - time[start][:, None]) / span[:, None]
+    powers = u[:, :, None] ** np.arange(4)
+    coefficients = np.linalg.solve(powers, difference[points][:, :, None])[:, :, 0]
+
+    # The cubic meets both samples of the pair, so it changes sign between them.
+    low, high_u = np.zeros(start.size), np.ones(start.size)
+    for _ in range(BISECTIONS):
+        middle = (low + high_u) / 2
+        value = np.sum(coefficients * middle[:, None] ** np.arange(4), axis=1)
+        below = value < 0.0
+        low = np.where(below, middle, low)
+        high_u = np.where(below, high_u, middle)
+    rises[inner] = time[start] + span * (low + high_u) / 2
+    return rises
+
+
+def window_frequencies(time, values, level, windows, interpolation="linear"):
     """Mean frequency of the rising crossings inside each (start, stop) window.
 
     level is a number or a waveform sampled with values (for example half of
-    vring). Each window must hold at least three rising crossings.
+    vring). Each window must hold at least three rising crossings. Crossings
+    are placed on a straight line between the two samples, or with
+    interpolation="cubic" on the cubic through four.
     """
+    if interpolation not in ("linear", "cubic"):
+        raise ValueError(f"interpolation must be 'linear' or 'cubic', not {interpolation!r}")
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if np.ndim(level) == 0:
@@ -24,7 +62,11 @@ def window_frequencies(time, values, level, windows):
             raise ValueError("level waveform and values differ in length")
 
     # crossings of the difference, so a moving level is followed
-    rises = edges.crossings(time, values - reference, 0.0, "rise")
+    difference = values - reference
+    if interpolation == "cubic":
+        rises = cubic_rises(time, difference)
+    else:
+        rises = edges.crossings(time, difference, 0.0, "rise")
 
     result = []
     for start, stop in windows:

@@ -72,3 +72,51 @@ def test_garbled_input_fails():
         segments.window_frequencies([], [], 0.25, [(0.5e-9, 5.5e-9)])
     with pytest.raises(ValueError, match="length"):
         segments.window_frequencies(time, values, values[:-1], [(0.5e-9, 5.5e-9)])
+
+
+# ------------------------------------------------------------------------------
+# Cubic crossings
+# ------------------------------------------------------------------------------
+def coarse(seed):
+    # 3 to 8 ps steps, with a second harmonic so each edge is bent its own way
+    steps = np.random.default_rng(seed).uniform(3e-12, 8e-12, 3000)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time = time[time < STOP]
+    phase = 2 * np.pi * FIRST * time + 0.3
+    return time, 0.25 + 0.2 * np.sin(phase) + 0.05 * np.sin(2 * phase)
+
+
+@pytest.mark.parametrize("seed", [0, 1, 2])
+def test_cubic_crossings_on_coarse_steps(seed):
+    time, values = coarse(seed)
+    window = [(0.3e-9, 1.3e-9)]
+    cubic = segments.window_frequencies(time, values, 0.25, window, interpolation="cubic")
+    linear = segments.window_frequencies(time, values, 0.25, window)
+    np.testing.assert_allclose(cubic, [FIRST], rtol=2e-6)
+    assert abs(cubic[0] / FIRST - 1) < abs(linear[0] / FIRST - 1) / 10
+
+
+def test_cubic_follows_a_frequency_step():
+    time, values = stepped(SECOND, FIRST)
+    found = segments.window_frequencies(time, values, 0.25, [(3.2e-9, 5.9e-9), (0.5e-9, 2.9e-9)],
+                                        interpolation="cubic")
+    np.testing.assert_allclose(found, [FIRST, SECOND], rtol=2e-6)
+
+
+def test_cubic_keeps_a_crossing_at_the_end():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    difference = np.array([-1.0, 1.0, 2.0, -2.0, -1.0, 1.0])
+    np.testing.assert_allclose(segments.cubic_rises(time, difference), [0.5, 4.5])
+
+
+def test_unknown_interpolation_fails():
+    time, values = stepped(FIRST, FIRST)
+    with pytest.raises(ValueError, match="interpolation"):
+        segments.window_frequencies(time, values, 0.25, [(0.5e-9, 5.5e-9)], interpolation="spline")
+
+
+def test_cubic_garbled_input_fails():
+    time, values = coarse(0)
+    values[200] = np.nan
+    with pytest.raises(ValueError):
+        segments.window_frequencies(time, values, 0.25, [(0.3e-9, 1.3e-9)], interpolation="cubic")

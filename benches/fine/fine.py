@@ -30,27 +30,32 @@ from measure import fine, segments, waves  # noqa: E402
 # ------------------------------------------------------------------------------
 # At tt the 1.5 ns segments, measured over their last 1.0 ns, came within
 # 0.0011 % of 3 ns segments measured over 2.5 ns at every code, and every
-# step within 0.0016 %.
+# step within 0.0016 %. Shorter segments moved single steps by 0.003 % or
+# more, so the sweep keeps them and saves its time in the step instead.
+# Crossings are placed on a cubic through four samples: with it a 4 ps
+# maximum step moved no step by more than 0.0012 % from a 3 ps run at tt
+# (bias 6, medium 15, schematic), where straight lines moved one by 0.0025 %.
 TARGET        = 3.5e9
 CODES         = 65              # fine codes 0 to 64
 WARMUP        = 8.0e-9          # ring and buffer bias settle from the latched start
 SEGMENT       = 1.5e-9          # one fine code
 WINDOW        = 1.0e-9          # measured part, at the end of each segment
-SEARCH        = (3.0e-9, 2.0e-9, 1.5e-9)   # warm-up, segment and window, down to 2 GHz
+BIAS_RUN      = (3.0e-9, 0.0, 1.5e-9)      # one code: run and window, down to 2 GHz
+MEDIUM_RUN    = (3.0e-9, 1.5e-9, 1.0e-9)   # near the target, so 1.0 ns holds three edges
 EDGE          = 20e-12          # control edges
 DRIVE         = f"{dco_deck.FINE_OHMS:g}"   # also read by the loop decks
-MAX_STEP      = 3e-12
+MAX_STEP      = 4e-12           # 5 ps stalled at tt
 MEDIUM_MID    = 16
 BASE_UNITS    = 4.5             # base leg of the bias array, in unit legs
 BIAS_POWER    = 0.54            # frequency against leg current, tuning fits 0.50 to 0.55
-MEDIUM_SPAN   = 3               # medium codes tried either side of the estimate
-MEDIUM_RATIO  = 0.008           # frequency step of one medium code, for the estimate only
+MEDIUM_SPAN   = 2               # medium codes tried either side of the estimate
+MEDIUM_RATIO  = 0.006           # frequency step of one medium code, for the estimate only
 TRIM_MID      = 16
 COUNT_PCT     = 100.0 / 768     # one count of 128 reference cycles at divide by 12
 NODES         = ("p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3")
 BUFFERS       = {"p0": "clk_i", "p2": "clk_q", "n0": "clk_ib", "n2": "clk_qb",
                  "p1": "dclk", "n1": "dummy1", "p3": "dummy2", "n3": "dummy3"}
-LADDER        = (("1e-14", 3e-12), ("1e-14", 2e-12), ("1e-18", 2e-12))
+LADDER        = (("1e-14", MAX_STEP), ("1e-14", 3e-12), ("1e-14", 2e-12), ("1e-18", 2e-12))
 
 
 # ------------------------------------------------------------------------------
@@ -205,12 +210,17 @@ wrdata segments.txt v(p1) half
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-TRAN  = re.compile(r"(?m)^(\.tran \S+ \S+ 0) \S+$")
+TRAN   = re.compile(r"(?m)^(\.tran \S+ \S+ 0) \S+$")
 CHARGE = re.compile(r"chgtol=\S+")
+STALL  = re.compile(r"(?i)timestep too small; time = (\S+?),")
 
 
-def simulate(rundir, tag, settings, vdd, log, timing=(WARMUP, SEGMENT, WINDOW), ohms=None):
-    """Run one stepped transient and return the frequency of each segment."""
+def simulate(rundir, tag, settings, vdd, log, timing=(WARMUP, SEGMENT, WINDOW), ohms=None,
+             first=0):
+    """Run one stepped transient from rung first of the ladder.
+
+    Returns the frequency of each segment and the rung that ran through.
+    """
     folder = rundir / tag
     folder.mkdir(parents=True, exist_ok=True)
     for item in (".spiceinit", "header.spice", "cells.spice"):
@@ -223,21 +233,28 @@ def simulate(rundir, tag, settings, vdd, log, timing=(WARMUP, SEGMENT, WINDOW), 
 
     # A stalled step is repeated with a smaller maximum step, and last with a
     # tight charge tolerance, as in the loop bench.
-    for number, (charge, max_step) in enumerate(LADDER):
+    for number, (charge, max_step) in enumerate(LADDER[first:], start=first):
         placed = sim.place_deck(CHARGE.sub(f"chgtol={charge}", TRAN.sub(
             lambda found: f"{found.group(1)} {max_step:.3e}", text)), folder)
+        before = cpu_minutes()
         try:
             sim.run_ngspice(placed, folder)
             break
         except RuntimeError as error:
             if "timestep too small" not in str(error).lower() or number == len(LADDER) - 1:
                 raise
-            log(f"{tag}: time step stalled with chgtol={charge} and a "
-                f"{max_step * 1e12:.0f} ps maximum step, repeated")
+            stall = STALL.search(str(error))
+            where = f" at {float(stall.group(1)) * 1e9:.3f} ns" if stall else ""
+            log(f"{tag}: time step stalled{where} with chgtol={charge} and a "
+                f"{max_step * 1e12:.0f} ps maximum step, {cpu_minutes() - before:.2f} "
+                f"CPU-min lost, repeated")
 
     data = waves.read_wrdata(folder / "segments.txt")
+    log(f"{tag}: {data['time'].size} time points at a {max_step * 1e12:.0f} ps maximum "
+        f"step, {cpu_minutes() - before:.2f} CPU-min")
     return segments.window_frequencies(data["time"], data["v(p1)"], data["half"],
-                                       windows(len(settings), *timing))
+                                       windows(len(settings), *timing),
+                                       interpolation="cubic"), number
 
 
 def bias_guess(top_hz, target):
@@ -253,17 +270,22 @@ def find_codes(rundir, vdd, log, ohms=None):
     transient left the ring up to 40 % slow for over a nanosecond at tt. The
     first guess from bias 15 is usually within one code, so three runs find
     the code where a bisection took five.
-    Medium codes settle within a segment, so they are stepped.
+    Medium codes settle within a segment, so they are stepped. Once a run
+    stalls, the runs after it start from the rung that ran through, because
+    at ff every run stalled at the first rung and repeated most of its length.
+    Returns the codes, the medium step and that rung.
     """
     half = CODES // 2
     cache = {}
+    rung = 0
 
     def bias_frequency(bias):
+        nonlocal rung
         if bias not in cache:
-            settings = [(bias, MEDIUM_MID, half)] * 2
             try:
-                cache[bias] = simulate(rundir, f"bias{bias}", settings, vdd, log, SEARCH,
-                                       ohms)[-1]
+                found, rung = simulate(rundir, f"bias{bias}", [(bias, MEDIUM_MID, half)], vdd,
+                                       log, BIAS_RUN, ohms, rung)
+                cache[bias] = found[-1]
             except ValueError as error:
                 # under 2 GHz a window holds too few edges, far below the target
                 if "rising edges" not in str(error):
@@ -297,7 +319,8 @@ def find_codes(rundir, vdd, log, ohms=None):
         low = min(max(guess - MEDIUM_SPAN, 0), 31 - 2 * MEDIUM_SPAN)
         mediums = list(range(low, low + 2 * MEDIUM_SPAN + 1))
         settings = [(bias, medium, half) for medium in mediums]
-        found = simulate(rundir, f"medium{attempt}", settings, vdd, log, SEARCH, ohms)
+        found, rung = simulate(rundir, f"medium{attempt}", settings, vdd, log, MEDIUM_RUN,
+                               ohms, rung)
         log(f"bias {bias}, fine {half}, medium codes: "
             + " ".join(f"{m}:{value / 1e9:.4f}" for m, value in zip(mediums, found)) + " GHz")
         if np.any(np.diff(found) >= 0):
@@ -314,7 +337,7 @@ def find_codes(rundir, vdd, log, ohms=None):
     # medium step from the chosen code, or into it at the end of the window
     upper = min(index, len(mediums) - 2)
     medium_step = 100.0 * (found[upper] - found[upper + 1]) / found[upper]
-    return bias, mediums[index], medium_step
+    return bias, mediums[index], medium_step, rung
 
 
 def cpu_minutes():
@@ -352,14 +375,15 @@ def run(args):
         print(f"# {text}", flush=True)
 
     log(f"corner {name}, vdd {vdd} V")
-    bias, medium, medium_step = find_codes(rundir, vdd, log, args.fine_ohms)
+    bias, medium, medium_step, rung = find_codes(rundir, vdd, log, args.fine_ohms)
     log(f"codes nearest {TARGET / 1e9:g} GHz: bias {bias}, medium {medium} "
         f"(medium step {medium_step:.3f} %)")
 
     # every fine code in one transient
     settings = [(bias, medium, code) for code in range(CODES)]
     timing = (WARMUP, args.segment * 1e-9, args.window * 1e-9)
-    frequencies = simulate(rundir, "fine_sweep", settings, vdd, log, timing, args.fine_ohms)
+    frequencies, _ = simulate(rundir, "fine_sweep", settings, vdd, log, timing, args.fine_ohms,
+                              rung)
     fine.write_table(rundir / "fine.csv", bias, medium, frequencies)
     figures = fine.statistics(np.arange(CODES), frequencies)
     steps = fine.steps_pct(frequencies)
