@@ -2,8 +2,11 @@
 # test_fine_bench.py  Control lines of the fine bench deck
 # ==============================================================================
 import pathlib
+import re
 import sys
+import types
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -91,3 +94,68 @@ def test_bias_guess_follows_the_power_law():
 def test_bias_guess_stays_in_range():
     assert bench.bias_guess(3.0e9, 3.5e9) == 15
     assert bench.bias_guess(20e9, 3.5e9) == 0
+
+
+# ------------------------------------------------------------------------------
+# Step ladder
+# ------------------------------------------------------------------------------
+RING = 3.5e9
+
+
+def ring_wave(path, stop):
+    time = np.arange(0.0, stop, 3e-12)
+    values = 0.2 + 0.15 * np.sin(2 * np.pi * RING * time)
+    rows = [" time v(p1) half"] + [f" {t:.8e} {v:.8e} 0.2" for t, v in zip(time, values)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+@pytest.fixture
+def stalling(tmp_path, monkeypatch):
+    """A run folder and an ngspice stand-in that stalls above a maximum step."""
+    for item in (".spiceinit", "header.spice", "cells.spice"):
+        (tmp_path / item).write_text("* stand-in\n")
+    state = types.SimpleNamespace(folder=tmp_path, calls=[], limit=0.0)
+
+    def run_ngspice(deck, folder):
+        text = pathlib.Path(deck).read_text()
+        stop, step = re.search(r"(?m)^\.tran \S+ (\S+) 0 (\S+)$", text).groups()
+        state.calls.append(float(step))
+        if float(step) > state.limit:
+            raise RuntimeError("ngspice failed:\ndoAnalyses: TRAN:  Timestep too small; "
+                               "time = 1.07243e-09, timestep = 5e-24: trouble with node \"en0\"")
+        ring_wave(pathlib.Path(folder) / "segments.txt", float(stop))
+
+    monkeypatch.setattr(bench.sim, "run_ngspice", run_ngspice)
+    return state
+
+
+def test_stall_repeats_at_the_next_rung(stalling):
+    stalling.limit = 3.5e-12
+    messages = []
+    found, rung = bench.simulate(stalling.folder, "bias6", [(6, 16, 32)], 0.7, messages.append,
+                                 bench.BIAS_RUN)
+    assert rung == 1 and bench.LADDER[rung][1] == pytest.approx(3e-12)
+    assert stalling.calls == pytest.approx([4e-12, 3e-12])
+    assert "stalled at 1.072 ns" in messages[0] and "4 ps" in messages[0]
+    np.testing.assert_allclose(found, [RING], rtol=1e-5)
+
+
+def test_later_run_starts_at_the_rung_given(stalling):
+    stalling.limit = 2.5e-12
+    _, rung = bench.simulate(stalling.folder, "medium0", [(6, 15, 32), (6, 16, 32)], 0.7,
+                             lambda text: None, bench.MEDIUM_RUN, first=1)
+    assert rung == 2
+    assert stalling.calls == pytest.approx([3e-12, 2e-12])
+
+
+def test_last_rung_stall_fails(stalling):
+    with pytest.raises(RuntimeError, match="Timestep too small"):
+        bench.simulate(stalling.folder, "fine_sweep", [(6, 15, 0), (6, 15, 1)], 0.7,
+                       lambda text: None)
+    assert len(stalling.calls) == len(bench.LADDER)
+
+
+def test_bias_run_measures_its_last_stretch():
+    assert bench.windows(1, *bench.BIAS_RUN) == [pytest.approx((1.5e-9, 3.0e-9))]
+    text = bench.deck([(6, 16, 32)], 0.7, PORTS.format(extra=""), *bench.BIAS_RUN[:2])
+    assert re.search(r"(?m)^\.tran 1p 3\.010000e-09 0 ", text)
