@@ -91,6 +91,14 @@ def test_bias_guess_follows_the_power_law():
     assert bench.bias_guess(3.5e9, 3.5e9) == 15
 
 
+def test_bias_guess_from_a_middle_code():
+    below = 3.5e9 * ((bench.BASE_UNITS + 7) / (bench.BASE_UNITS + 9)) ** bench.BIAS_POWER
+    assert bench.bias_guess(below, 3.5e9, 7) == 9
+    above = 3.5e9 * ((bench.BASE_UNITS + 7) / (bench.BASE_UNITS + 4)) ** bench.BIAS_POWER
+    assert bench.bias_guess(above, 3.5e9, 7) == 4
+    assert bench.bias_guess(3.5e9, 3.5e9, 7) == 7
+
+
 def test_bias_guess_stays_in_range():
     assert bench.bias_guess(3.0e9, 3.5e9) == 15
     assert bench.bias_guess(20e9, 3.5e9) == 0
@@ -141,21 +149,42 @@ def test_stall_repeats_at_the_next_rung(stalling):
 
 
 def test_later_run_starts_at_the_rung_given(stalling):
-    stalling.limit = 2.5e-12
+    stalling.limit = 2.2e-12
     _, rung = bench.simulate(stalling.folder, "medium0", [(6, 15, 32), (6, 16, 32)], 0.7,
                              lambda text: None, bench.MEDIUM_RUN, first=1)
-    assert rung == 2
-    assert stalling.calls == pytest.approx([3e-12, 2e-12])
+    assert rung == 3
+    assert stalling.calls == pytest.approx([3e-12, 2.5e-12, 2e-12])
 
 
 def test_last_rung_stall_fails(stalling):
     with pytest.raises(RuntimeError, match="Timestep too small"):
         bench.simulate(stalling.folder, "fine_sweep", [(6, 15, 0), (6, 15, 1)], 0.7,
-                       lambda text: None)
+                       lambda text: None, bench.sweep_timing(3.5e9))
     assert len(stalling.calls) == len(bench.LADDER)
 
 
 def test_bias_run_measures_its_last_stretch():
-    assert bench.windows(1, *bench.BIAS_RUN) == [pytest.approx((1.5e-9, 3.0e-9))]
+    assert bench.windows(1, *bench.BIAS_RUN) == [pytest.approx((1.0e-9, 2.5e-9))]
     text = bench.deck([(6, 16, 32)], 0.7, PORTS.format(extra=""), *bench.BIAS_RUN[:2])
-    assert re.search(r"(?m)^\.tran 1p 3\.010000e-09 0 ", text)
+    assert re.search(r"(?m)^\.tran 1p 2\.510000e-09 0 ", text)
+
+
+# ------------------------------------------------------------------------------
+# Sweep timing
+# ------------------------------------------------------------------------------
+def test_sweep_window_at_the_target():
+    warmup, segment, window = bench.sweep_timing(3.5e9)
+    assert (warmup, segment, window) == pytest.approx((7.0e-9, 1.4e-9, 0.9e-9))
+    assert bench.sweep_timing(3.6e9) == pytest.approx((7.0e-9, 1.4e-9, 0.9e-9))
+
+
+def test_sweep_window_stretched_for_a_slow_band():
+    _, segment, window = bench.sweep_timing(2.8e9)
+    assert window == pytest.approx(1.125e-9)
+    assert segment == pytest.approx(1.625e-9)
+    # three periods fit at the band's own frequency
+    assert window * 2.8e9 > 3.0
+
+
+def test_sweep_settle_and_window_given():
+    assert bench.sweep_timing(3.5e9, 1.0e-9, 1.5e-9) == pytest.approx((7.0e-9, 2.5e-9, 1.5e-9))

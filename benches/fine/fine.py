@@ -30,21 +30,24 @@ from measure import fine, segments, waves  # noqa: E402
 # ------------------------------------------------------------------------------
 # At tt the 1.5 ns segments, measured over their last 1.0 ns, came within
 # 0.0011 % of 3 ns segments measured over 2.5 ns at every code, and every
-# step within 0.0016 %. Shorter segments moved single steps by 0.003 % or
-# more, so the sweep keeps them and saves its time in the step instead.
-# Crossings are placed on a cubic through four samples: with it a 4 ps
-# maximum step moved no step by more than 0.0012 % from a 3 ps run at tt
-# (bias 6, medium 15, schematic), where straight lines moved one by 0.0025 %.
+# step within 0.0016 %. Crossings are placed on a cubic through four
+# samples: with it a 4 ps maximum step moved no step by more than 0.0012 %
+# from a 3 ps run at tt (bias 6, medium 15, schematic), where straight lines
+# moved one by 0.0025 %. Remeasured with cubic crossings, the 3 ps runs at tt
+# and ff gave every step within 0.0003 % with a 0.9 ns window after the same
+# 0.5 ns settle, but up to 0.0012 % with a 0.4 ns settle, and a 7 ns warm-up
+# moved the step from code 0 by 0.0006 %.
 TARGET        = 3.5e9
 CODES         = 65              # fine codes 0 to 64
-WARMUP        = 8.0e-9          # ring and buffer bias settle from the latched start
-SEGMENT       = 1.5e-9          # one fine code
-WINDOW        = 1.0e-9          # measured part, at the end of each segment
-BIAS_RUN      = (3.0e-9, 0.0, 1.5e-9)      # one code: run and window, down to 2 GHz
+WARMUP        = 7.0e-9          # ring and buffer bias settle from the latched start
+SETTLE        = 0.5e-9          # after each code step
+WINDOW        = 0.9e-9          # 3.15 periods at the target, stretched for a slower band
+BIAS_RUN      = (2.5e-9, 0.0, 1.5e-9)      # one code: run and window, down to 2 GHz
+FIRST_BIAS    = 7               # the walk starts mid-range
 MEDIUM_RUN    = (3.0e-9, 1.5e-9, 1.0e-9)   # near the target, so 1.0 ns holds three edges
 EDGE          = 20e-12          # control edges
 DRIVE         = f"{dco_deck.FINE_OHMS:g}"   # also read by the loop decks
-MAX_STEP      = 4e-12           # 5 ps stalled at tt
+MAX_STEP      = 4e-12           # 5 ps stalled at tt, 3 and 4 ps at ff
 MEDIUM_MID    = 16
 BASE_UNITS    = 4.5             # base leg of the bias array, in unit legs
 BIAS_POWER    = 0.54            # frequency against leg current, tuning fits 0.50 to 0.55
@@ -55,7 +58,8 @@ COUNT_PCT     = 100.0 / 768     # one count of 128 reference cycles at divide by
 NODES         = ("p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3")
 BUFFERS       = {"p0": "clk_i", "p2": "clk_q", "n0": "clk_ib", "n2": "clk_qb",
                  "p1": "dclk", "n1": "dummy1", "p3": "dummy2", "n3": "dummy3"}
-LADDER        = (("1e-14", MAX_STEP), ("1e-14", 3e-12), ("1e-14", 2e-12), ("1e-18", 2e-12))
+LADDER        = (("1e-14", MAX_STEP), ("1e-14", 3e-12), ("1e-14", 2.5e-12), ("1e-14", 2e-12),
+                 ("1e-18", 2e-12))
 
 
 # ------------------------------------------------------------------------------
@@ -215,8 +219,13 @@ CHARGE = re.compile(r"chgtol=\S+")
 STALL  = re.compile(r"(?i)timestep too small; time = (\S+?),")
 
 
-def simulate(rundir, tag, settings, vdd, log, timing=(WARMUP, SEGMENT, WINDOW), ohms=None,
-             first=0):
+def sweep_timing(frequency, settle=SETTLE, window=WINDOW):
+    """Warm-up, segment and window of the sweep near frequency."""
+    window = window * max(1.0, TARGET / frequency)
+    return WARMUP, settle + window, window
+
+
+def simulate(rundir, tag, settings, vdd, log, timing, ohms=None, first=0):
     """Run one stepped transient from rung first of the ladder.
 
     Returns the frequency of each segment and the rung that ran through.
@@ -246,20 +255,20 @@ def simulate(rundir, tag, settings, vdd, log, timing=(WARMUP, SEGMENT, WINDOW), 
             stall = STALL.search(str(error))
             where = f" at {float(stall.group(1)) * 1e9:.3f} ns" if stall else ""
             log(f"{tag}: time step stalled{where} with chgtol={charge} and a "
-                f"{max_step * 1e12:.0f} ps maximum step, {cpu_minutes() - before:.2f} "
+                f"{max_step * 1e12:g} ps maximum step, {cpu_minutes() - before:.2f} "
                 f"CPU-min lost, repeated")
 
     data = waves.read_wrdata(folder / "segments.txt")
-    log(f"{tag}: {data['time'].size} time points at a {max_step * 1e12:.0f} ps maximum "
+    log(f"{tag}: {data['time'].size} time points at a {max_step * 1e12:g} ps maximum "
         f"step, {cpu_minutes() - before:.2f} CPU-min")
     return segments.window_frequencies(data["time"], data["v(p1)"], data["half"],
                                        windows(len(settings), *timing),
                                        interpolation="cubic"), number
 
 
-def bias_guess(top_hz, target):
-    """Bias code that the ring's power law puts at the target, from bias 15."""
-    units = (BASE_UNITS + 15) * (target / top_hz) ** (1.0 / BIAS_POWER) - BASE_UNITS
+def bias_guess(frequency, target, code=15):
+    """Bias code that the ring's power law puts at the target, from a measured code."""
+    units = (BASE_UNITS + code) * (target / frequency) ** (1.0 / BIAS_POWER) - BASE_UNITS
     return min(max(round(units), 0), 15)
 
 
@@ -268,8 +277,8 @@ def find_codes(rundir, vdd, log, ohms=None):
 
     Bias codes are tried in separate runs, because a bias step inside one
     transient left the ring up to 40 % slow for over a nanosecond at tt. The
-    first guess from bias 15 is usually within one code, so three runs find
-    the code where a bisection took five.
+    power-law guess from bias 7 is usually within one code, so two or three
+    runs find the code where a bisection took five.
     Medium codes settle within a segment, so they are stepped. Once a run
     stalls, the runs after it start from the rung that ran through, because
     at ff every run stalled at the first rung and repeated most of its length.
@@ -298,17 +307,16 @@ def find_codes(rundir, vdd, log, ohms=None):
     # then the nearer of it and the one below
     # A ring that stays below the target at bias 15 is still measured there,
     # with the fastest medium codes, because the fine step is judged at every corner.
-    if bias_frequency(15) < TARGET:
-        log(f"bias 15 at medium {MEDIUM_MID} is below {TARGET / 1e9:g} GHz")
-        bias = 15
+    start = bias_frequency(FIRST_BIAS)
+    bias = bias_guess(start, TARGET, FIRST_BIAS) if start > 0 else 15
+    if bias_frequency(bias) >= TARGET:
+        while bias > 0 and bias_frequency(bias - 1) >= TARGET:
+            bias -= 1
     else:
-        bias = bias_guess(bias_frequency(15), TARGET)
-        if bias_frequency(bias) >= TARGET:
-            while bias > 0 and bias_frequency(bias - 1) >= TARGET:
-                bias -= 1
-        else:
-            while bias_frequency(bias) < TARGET:
-                bias += 1
+        while bias < 15 and bias_frequency(bias) < TARGET:
+            bias += 1
+        if bias_frequency(bias) < TARGET:
+            log(f"bias 15 at medium {MEDIUM_MID} is below {TARGET / 1e9:g} GHz")
     if bias > 0 and abs(math.log(max(bias_frequency(bias - 1), 1.0) / TARGET)) \
             < abs(math.log(bias_frequency(bias) / TARGET)):
         bias -= 1
@@ -337,7 +345,7 @@ def find_codes(rundir, vdd, log, ohms=None):
     # medium step from the chosen code, or into it at the end of the window
     upper = min(index, len(mediums) - 2)
     medium_step = 100.0 * (found[upper] - found[upper + 1]) / found[upper]
-    return bias, mediums[index], medium_step, rung
+    return bias, mediums[index], medium_step, found[index], rung
 
 
 def cpu_minutes():
@@ -375,13 +383,15 @@ def run(args):
         print(f"# {text}", flush=True)
 
     log(f"corner {name}, vdd {vdd} V")
-    bias, medium, medium_step, rung = find_codes(rundir, vdd, log, args.fine_ohms)
+    bias, medium, medium_step, frequency, rung = find_codes(rundir, vdd, log, args.fine_ohms)
     log(f"codes nearest {TARGET / 1e9:g} GHz: bias {bias}, medium {medium} "
         f"(medium step {medium_step:.3f} %)")
 
     # every fine code in one transient
     settings = [(bias, medium, code) for code in range(CODES)]
-    timing = (WARMUP, args.segment * 1e-9, args.window * 1e-9)
+    timing = sweep_timing(frequency, args.settle * 1e-9, args.window * 1e-9)
+    log(f"sweep segments {timing[1] * 1e9:.3f} ns, measured over their last "
+        f"{timing[2] * 1e9:.3f} ns")
     frequencies, _ = simulate(rundir, "fine_sweep", settings, vdd, log, timing, args.fine_ohms,
                               rung)
     fine.write_table(rundir / "fine.csv", bias, medium, frequencies)
@@ -418,10 +428,10 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir")
     parser.add_argument("--plot")
-    parser.add_argument("--segment", type=float, default=SEGMENT * 1e9,
-                        help="fine code segment in ns, for a settling check")
+    parser.add_argument("--settle", type=float, default=SETTLE * 1e9,
+                        help="settling after each fine code step in ns, for a settling check")
     parser.add_argument("--window", type=float, default=WINDOW * 1e9,
-                        help="measured end of each segment in ns")
+                        help="measured end of each segment in ns at the target, for a check")
     parser.add_argument("--fine-ohms", type=float,
                         help="fine line drive in ohms for a comparison run, 0 for ideal "
                              "levels (standalone only)")
