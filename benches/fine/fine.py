@@ -34,9 +34,9 @@ from measure import fine, segments, waves  # noqa: E402
 # samples: with it a 4 ps maximum step moved no step by more than 0.0012 %
 # from a 3 ps run at tt (bias 6, medium 15, schematic), where straight lines
 # moved one by 0.0025 %. Remeasured with cubic crossings, the 3 ps runs at tt
-# and ff gave every step within 0.0003 % with a 0.9 ns window after the same
-# 0.5 ns settle, but up to 0.0012 % with a 0.4 ns settle, and a 7 ns warm-up
-# moved the step from code 0 by 0.0006 %.
+# and the 2 ps run at ff (schematic) gave every step within 0.0003 % with a
+# 0.9 ns window after the same 0.5 ns settle, but up to 0.0014 % with a
+# 0.4 ns settle, and a 7 ns warm-up moved the step from code 0 by 0.0006 %.
 TARGET        = 3.5e9
 CODES         = 65              # fine codes 0 to 64
 WARMUP        = 7.0e-9          # ring and buffer bias settle from the latched start
