@@ -122,15 +122,20 @@ def stalling(tmp_path, monkeypatch):
     """A run folder and an ngspice stand-in that stalls above a maximum step."""
     for item in (".spiceinit", "header.spice", "cells.spice"):
         (tmp_path / item).write_text("* stand-in\n")
-    state = types.SimpleNamespace(folder=tmp_path, calls=[], limit=0.0)
+    state = types.SimpleNamespace(folder=tmp_path, calls=[], limit=0.0, stall_at=1.07243e-9,
+                                  writes_wave=False)
 
     def run_ngspice(deck, folder):
         text = pathlib.Path(deck).read_text()
         stop, step = re.search(r"(?m)^\.tran \S+ (\S+) 0 (\S+)$", text).groups()
         state.calls.append(float(step))
+        if state.writes_wave:
+            # wrdata still writes the wave when a run stalls
+            ring_wave(pathlib.Path(folder) / "segments.txt", float(stop))
         if float(step) > state.limit:
+            time = float(stop) if state.stall_at == "stop" else state.stall_at
             raise RuntimeError("ngspice failed:\ndoAnalyses: TRAN:  Timestep too small; "
-                               "time = 1.07243e-09, timestep = 5e-24: trouble with node \"en0\"")
+                               f"time = {time:g}, timestep = 5e-24: trouble with node \"en0\"")
         ring_wave(pathlib.Path(folder) / "segments.txt", float(stop))
 
     monkeypatch.setattr(bench.sim, "run_ngspice", run_ngspice)
@@ -154,6 +159,25 @@ def test_later_run_starts_at_the_rung_given(stalling):
                              lambda text: None, bench.MEDIUM_RUN, first=1)
     assert rung == 3
     assert stalling.calls == pytest.approx([3e-12, 2.5e-12, 2e-12])
+
+
+def test_stall_at_the_stop_keeps_the_wave(stalling):
+    stalling.stall_at, stalling.writes_wave = "stop", True
+    messages = []
+    found, rung = bench.simulate(stalling.folder, "medium0", [(6, 15, 32), (6, 16, 32)], 0.7,
+                                 messages.append, bench.MEDIUM_RUN)
+    assert rung == 0 and len(stalling.calls) == 1
+    assert "after the last window" in messages[0]
+    np.testing.assert_allclose(found, [RING, RING], rtol=1e-5)
+
+
+def test_stall_inside_the_last_window_is_repeated(stalling):
+    # the wave of a run that stalled before the last window ends is never used
+    stalling.stall_at, stalling.writes_wave = 4.9e-9, True
+    with pytest.raises(RuntimeError, match="Timestep too small"):
+        bench.simulate(stalling.folder, "medium0", [(6, 15, 32), (6, 16, 32)], 0.7,
+                       lambda text: None, bench.MEDIUM_RUN)
+    assert len(stalling.calls) == len(bench.LADDER)
 
 
 def test_last_rung_stall_fails(stalling):

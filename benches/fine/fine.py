@@ -242,18 +242,31 @@ def simulate(rundir, tag, settings, vdd, log, timing, ohms=None, first=0):
 
     # A stalled step is repeated with a smaller maximum step, and last with a
     # tight charge tolerance, as in the loop bench.
+    # A stall on the closing step to the stop time, after the last window,
+    # keeps the wave that wrdata still writes: at tt and ss_cold the 11 ns
+    # medium run stalled exactly there at 4 ps, whatever the stop time.
+    spans = windows(len(settings), *timing)
+    wave = folder / "segments.txt"
     for number, (charge, max_step) in enumerate(LADDER[first:], start=first):
         placed = sim.place_deck(CHARGE.sub(f"chgtol={charge}", TRAN.sub(
             lambda found: f"{found.group(1)} {max_step:.3e}", text)), folder)
+        wave.unlink(missing_ok=True)
         before = cpu_minutes()
         try:
             sim.run_ngspice(placed, folder)
             break
         except RuntimeError as error:
-            if "timestep too small" not in str(error).lower() or number == len(LADDER) - 1:
+            if "timestep too small" not in str(error).lower():
                 raise
             stall = STALL.search(str(error))
-            where = f" at {float(stall.group(1)) * 1e9:.3f} ns" if stall else ""
+            stalled = float(stall.group(1)) if stall else None
+            if stalled is not None and stalled >= spans[-1][1] and wave.exists():
+                log(f"{tag}: time step stalled at {stalled * 1e9:.3f} ns, after the last "
+                    f"window, with a {max_step * 1e12:g} ps maximum step; the wave is kept")
+                break
+            if number == len(LADDER) - 1:
+                raise
+            where = f" at {stalled * 1e9:.3f} ns" if stall else ""
             log(f"{tag}: time step stalled{where} with chgtol={charge} and a "
                 f"{max_step * 1e12:g} ps maximum step, {cpu_minutes() - before:.2f} "
                 f"CPU-min lost, repeated")
@@ -261,8 +274,7 @@ def simulate(rundir, tag, settings, vdd, log, timing, ohms=None, first=0):
     data = waves.read_wrdata(folder / "segments.txt")
     log(f"{tag}: {data['time'].size} time points at a {max_step * 1e12:g} ps maximum "
         f"step, {cpu_minutes() - before:.2f} CPU-min")
-    return segments.window_frequencies(data["time"], data["v(p1)"], data["half"],
-                                       windows(len(settings), *timing),
+    return segments.window_frequencies(data["time"], data["v(p1)"], data["half"], spans,
                                        interpolation="cubic"), number
 
 
