@@ -5,6 +5,7 @@ import math
 
 FINE_FAST = 0                   # fewest fine cells on, fastest end of a band
 FINE_SLOW = 64
+MIN_PERIODS = 4                 # whole periods a ring window must hold
 
 
 def _check(table):
@@ -121,6 +122,49 @@ def coverage(table, low, high):
     return {"fmin": fmin, "fmax": fmax,
             "margin_low_pct": 100.0 * (low - fmin) / low,
             "margin_high_pct": 100.0 * (fmax - high) / high}
+
+
+# ------------------------------------------------------------------------------
+# Ring windows
+# ------------------------------------------------------------------------------
+def ring_frequency(time, nodes, level, span, minimum=MIN_PERIODS):
+    """Mean frequency inside span from the crossings of every ring node.
+
+    nodes maps each node to its samples and level is a number or a waveform
+    (half of vring). Each node's rising and falling crossings inside the
+    window give whole periods between its first and last crossing, so a
+    window of 1.3 periods on the eight nodes of the ring already holds about
+    five of them. Fewer than minimum periods in all fails.
+    """
+    import numpy as np
+
+    from measure import edges
+
+    start, stop = span
+    time = np.asarray(time, dtype=float)
+    if not stop > start:
+        raise ValueError(f"window ({start}, {stop}) does not move forward")
+    if time.size < 2 or start < time[0] or stop > time[-1]:
+        raise ValueError(f"window ({start}, {stop}) lies outside the wave")
+    if not nodes:
+        raise ValueError("no ring node given")
+
+    periods, spanned = 0, 0.0
+    for name, values in nodes.items():
+        values = np.asarray(values, dtype=float)
+        reference = values * 0 + np.asarray(level, dtype=float)
+        if reference.shape != time.shape:
+            raise ValueError(f"node {name} and its level do not match the time axis")
+        for edge in ("rise", "fall"):
+            found = edges.crossings(time, values - reference, 0.0, edge)
+            found = found[(found >= start) & (found <= stop)]
+            if found.size >= 2:
+                periods += found.size - 1
+                spanned += found[-1] - found[0]
+    if periods < minimum:
+        raise ValueError(f"window ({start}, {stop}) holds {periods} whole periods over "
+                         f"the ring nodes, at least {minimum} are needed")
+    return periods / spanned
 
 
 # ------------------------------------------------------------------------------

@@ -234,3 +234,51 @@ def test_pairs_only_between_measured_neighbours():
     table = band_table({0: 3.5e9})
     found = tuning.overlaps(table, [0], MEDIUMS, bands={0: [0, 1, 3]})
     assert [item[2] for item in found] == [1]
+
+
+# ------------------------------------------------------------------------------
+# Ring windows
+# ------------------------------------------------------------------------------
+def ring(freq, span=2e-9, step=1e-12, level=0.2):
+    time = np.arange(0.0, span, step)
+    nodes = {f"n{k}": level + 0.2 * np.sin(2 * np.pi * freq * time - k * np.pi / 4)
+             for k in range(8)}
+    return time, nodes
+
+
+@pytest.mark.parametrize("freq", [2.0e9, 4.0e9])
+def test_ring_frequency_known(freq):
+    time, nodes = ring(freq)
+    found = tuning.ring_frequency(time, nodes, 0.2, (1e-9, 1e-9 + 1.4 / freq))
+    assert found == pytest.approx(freq, rel=1e-3)
+
+
+def test_ring_frequency_follows_a_moving_level():
+    time, nodes = ring(3.0e9, level=0.0)
+    drift = 0.05 * time / time[-1]
+    nodes = {name: values + drift for name, values in nodes.items()}
+    found = tuning.ring_frequency(time, nodes, drift, (1e-9, 1.5e-9))
+    assert found == pytest.approx(3.0e9, rel=1e-3)
+
+
+def test_ring_frequency_too_short_a_window_fails():
+    time, nodes = ring(3.0e9)
+    with pytest.raises(ValueError, match="whole periods"):
+        tuning.ring_frequency(time, nodes, 0.2, (1e-9, 1e-9 + 1.1 / 3.0e9))
+    with pytest.raises(ValueError, match="whole periods"):
+        tuning.ring_frequency(time, {"n0": nodes["n0"]}, 0.2, (1e-9, 1.5e-9))
+
+
+def test_ring_frequency_bad_input_fails():
+    time, nodes = ring(3.0e9)
+    with pytest.raises(ValueError, match="no ring node"):
+        tuning.ring_frequency(time, {}, 0.2, (1e-9, 1.5e-9))
+    with pytest.raises(ValueError, match="outside"):
+        tuning.ring_frequency(time, nodes, 0.2, (1.8e-9, 2.5e-9))
+    with pytest.raises(ValueError, match="forward"):
+        tuning.ring_frequency(time, nodes, 0.2, (1.5e-9, 1.0e-9))
+    with pytest.raises(ValueError, match="time axis"):
+        tuning.ring_frequency(time, {"n0": nodes["n0"][:-5]}, 0.2, (1e-9, 1.5e-9))
+    garbled = dict(nodes, n3=np.where(time > 1.2e-9, np.nan, nodes["n3"]))
+    with pytest.raises(ValueError):
+        tuning.ring_frequency(time, garbled, 0.2, (1e-9, 1.5e-9))

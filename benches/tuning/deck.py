@@ -11,7 +11,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE.parent.parent))
 import sim  # noqa: E402
-from measure import edges, segments, waves  # noqa: E402
+from measure import edges, segments, tuning, waves  # noqa: E402
 
 CODE_EDGE = 20e-12              # register output edges
 MAX_STEP  = 3e-12
@@ -21,6 +21,7 @@ BUFFERS   = {"p0": "clk_i", "p2": "clk_q", "n0": "clk_ib", "n2": "clk_qb",
 STALL     = re.compile(r"Timestep too small; time = (\S+),")
 SPINES    = ("clk_i", "clk_q", "clk_ib", "clk_qb")
 DUMMIES   = ("dummy1", "dummy2", "dummy3")
+RING      = ("p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3")
 LATCHED   = {"p0": 0.0, "n0": 0.0, "p2": 0.0, "n2": 0.0,
              "p1": 0.45, "n1": 0.45, "p3": 0.45, "n3": 0.45}
 
@@ -185,7 +186,7 @@ def deck(title, schedule, vdd, table, supply_lines=None, extra="", max_step=MAX_
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-def run(rundir, tag, text, header=None):
+def run(rundir, tag, text, header=None, retries=RETRIES):
     """One ngspice process in its own folder, with the wall time it took.
 
     KLU is used: with the default solver a steady run at bias codes 4 to 7
@@ -193,7 +194,8 @@ def run(rundir, tag, text, header=None):
     12 s at bias 6, tt). At ff every run stalled at a 3 ps step at bias_ref's
     sense node within the first 2 ns, under either solver, and ran at 2 ps.
     A run that stalls at 2 ps under KLU is repeated with the default solver,
-    and last with a tight charge tolerance as well.
+    and last with a tight charge tolerance as well. retries may give another
+    ladder, whose first step the deck's .tran carries.
     """
     folder = pathlib.Path(rundir) / tag
     folder.mkdir(parents=True, exist_ok=True)
@@ -202,15 +204,15 @@ def run(rundir, tag, text, header=None):
     if header is not None:
         (folder / "header.spice").write_text(header)
     wall = time.time()
-    for number, (step, options) in enumerate(RETRIES):
-        attempt = text.replace(f"{MAX_STEP:.3e}", f"{step:.3e}")
+    for number, (step, options) in enumerate(retries):
+        attempt = text.replace(f"{retries[0][0]:.3e}", f"{step:.3e}")
         attempt = attempt.replace(".options method=trap", f".options method=trap {options}")
         placed = sim.place_deck(attempt, folder)
         try:
             sim.run_ngspice(placed, folder)
             break
         except RuntimeError as error:
-            if "Timestep too small" not in str(error) or number == len(RETRIES) - 1:
+            if "Timestep too small" not in str(error) or number == len(retries) - 1:
                 raise
             log = (folder / "run.log").read_text()
             (folder / f"stalled{number}.log").write_text(log)
@@ -253,4 +255,20 @@ def frequencies(folder, table, starts, schedule, window=1.0e-9, settle=0.1e-9,
                     raise
                 value = [slow]
         found.append(float(value[0]))
+    return found
+
+
+def ring_frequencies(folder, table, starts, schedule):
+    """Frequency of each segment over its own window, on every ring node."""
+    data = waves.read_wrdata(pathlib.Path(folder) / table)
+    nodes = {node: data[f"v({node})"] for node in RING}
+    level = data["v(vring)"] / 2
+    found = []
+    for start, segment in zip(starts, schedule):
+        stop = start + segment["length"]
+        # the deck's stop time carries seven digits
+        if stop > data["time"][-1] + 1e-12:
+            raise ValueError(f"segment ending at {stop:.4e} s lies past the wave")
+        span = (stop - segment["window"], min(stop, data["time"][-1]))
+        found.append(tuning.ring_frequency(data["time"], nodes, level, span))
     return found

@@ -4,6 +4,9 @@
 # ==============================================================================
 """Tuning bench: DCO range and band overlap over bias, medium and fine codes.
 
+The range is the worst over the sweep without mismatch and the extreme codes
+of the ten mismatch seeds.
+
 Under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in
 $SIGNOFF_DIR; standalone it builds the same files with --corner and --dir.
 """
@@ -13,6 +16,7 @@ import csv
 import os
 import pathlib
 import sys
+import threading
 
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
@@ -31,13 +35,23 @@ BAND_HIGH     = 4.0e9
 FIRST_SEGMENT = 3.0e-9          # balanced start, ring and buffers settle
 BIAS_SEGMENT  = 2.5e-9          # after a bias step vbias and vring settle
 FLIP_SEGMENT  = 1.5e-9          # after all 64 fine cells switch at once
-SLOW_SEGMENT  = 2.5e-9          # slowest band of a bias code, near 2 GHz
+SLOW_SEGMENT  = 2.5e-9          # flip to the slowest band of the top bias code
 WINDOW        = 1.0e-9          # measured at the end of a long segment
-CODE_SETTLE   = 0.3e-9          # after a one-code medium step, within 0.01 %
-CODE_PERIODS  = 3.3             # three rising edges in the window, 10 % margin
-SLOW_SETTLE   = 0.15e-9         # fallback window of a segment slower than planned
+ENDS_SEGMENT  = 2.0e-9          # one bias code up or down, 0.03 % left at 1.1 ns
+ENDS_WINDOW   = 0.9e-9          # 1.35 periods at the slowest band, 1.54 GHz
+CODE_SETTLE   = 0.15e-9         # after a medium step that toggles one bit
+BIT_SETTLE    = 0.1e-9          # for each further medium bit that toggles
+CODE_PERIODS  = 1.4             # about six whole periods over the eight ring nodes
 PROCESSES     = 3               # standalone
 SIGNOFF_PROCESSES = 1           # one core a bench run
+VECTORS       = " ".join(f"v({node})" for node in deck.RING) + " v(vring)"
+
+# Step and solver rungs. At ff the fine line en0 stalls the step at 5 ps
+# (0.26 ns in) and at 3 ps (2.0 ns in), so the runs there go on at 2 ps.
+# reltol=5e-3 left every band end within 0.001 % of the default and cut
+# the CPU by a quarter (bias 7 at ss_cold).
+LADDER        = ((5e-12, "klu reltol=5e-3"), (3e-12, "klu reltol=5e-3"),
+                 (2e-12, "klu reltol=5e-3"), (2e-12, ""), (2e-12, "chgtol=1e-18"))
 
 
 # ------------------------------------------------------------------------------
@@ -48,12 +62,21 @@ def _segment(bias, medium, fine, length):
 
 
 def ends_schedule(biases):
-    """Each bias code at its fastest and slowest band."""
+    """Each bias code at its fastest band, up the codes, then at its slowest, back down.
+
+    Every step but the first and the flip between the two ends moves one
+    bias code, and is measured over the last ENDS_WINDOW of its segment.
+    """
+    biases = list(biases)
     schedule = []
-    for bias in biases:
-        first = FIRST_SEGMENT if not schedule else BIAS_SEGMENT
-        schedule.append(_segment(bias, MEDIUMS[0], tuning.FINE_FAST, first))
-        schedule.append(_segment(bias, MEDIUMS[-1], tuning.FINE_SLOW, SLOW_SEGMENT))
+    for index, bias in enumerate(biases):
+        length, window = (FIRST_SEGMENT, WINDOW) if index == 0 else (ENDS_SEGMENT, ENDS_WINDOW)
+        schedule.append(_segment(bias, MEDIUMS[0], tuning.FINE_FAST, length))
+        schedule[-1]["window"] = window
+    for index, bias in enumerate(reversed(biases)):
+        length, window = (SLOW_SEGMENT, WINDOW) if index == 0 else (ENDS_SEGMENT, ENDS_WINDOW)
+        schedule.append(_segment(bias, MEDIUMS[-1], tuning.FINE_SLOW, length))
+        schedule[-1]["window"] = window
     return schedule
 
 
@@ -63,10 +86,12 @@ def bands_schedule(biases, ends):
     A band that the two ends of its bias code put wholly outside 2.9 to
     4.1 GHz is left out, with one neighbour kept at each edge. The fast ends
     run up the medium codes and the slow ends back down, so that all but one
-    step is a single medium code, which settles in CODE_SETTLE; only the
-    first segment of a bias code and the one after the fine flip are long.
+    step is a single medium code; only the first segment of a bias code and
+    the one after the fine flip are long. A medium step settles longer the
+    more of its bits toggle (7 to 8 toggles four).
     A short segment is measured over all but its settling time, with room for
-    CODE_PERIODS periods at the frequency that the band ends predict.
+    CODE_PERIODS periods at the frequency that the band ends predict, on
+    every ring node.
     """
     schedule, bands = [], {}
     for bias in biases:
@@ -82,7 +107,8 @@ def bands_schedule(biases, ends):
             else:
                 guess = tuning.estimate(ends, bias, medium + 3.0 * fine / 64, MEDIUMS)
                 window = CODE_PERIODS / guess
-                length = CODE_SETTLE + window
+                toggled = bin(medium ^ order[index - 1][0]).count("1")
+                length = CODE_SETTLE + BIT_SETTLE * (toggled - 1) + window
             segment = _segment(bias, medium, fine, length)
             segment["window"] = window
             schedule.append(segment)
@@ -110,19 +136,46 @@ def split(codes, parts, weight=None):
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-def measure(rundir, tag, schedule, vdd):
-    text, starts, total = deck.deck(f"DCO tuning, {tag}", schedule, vdd, "wave.txt")
-    folder, wall = deck.run(rundir, tag, text)
+class Ladder:
+    """Step and solver settings shared by the runs of one bench.
+
+    A run that stalls moves every later run to the rung that ran it through.
+    """
+
+    def __init__(self, rungs=LADDER):
+        self.rungs = tuple(rungs)
+        self.position = 0
+        self.lock = threading.Lock()
+
+    def take(self):
+        with self.lock:
+            return self.position, self.rungs[self.position:]
+
+    def moved(self, start, stalls):
+        with self.lock:
+            self.position = min(max(self.position, start + stalls), len(self.rungs) - 1)
+
+
+def measure(rundir, tag, schedule, vdd, ladder):
+    start, rungs = ladder.take()
+    text, starts, total = deck.deck(f"DCO tuning, {tag}", schedule, vdd, "wave.txt",
+                                    max_step=rungs[0][0], vectors=VECTORS)
+    folder = pathlib.Path(rundir) / tag
+    for stale in folder.glob("stalled*.log"):
+        stale.unlink()
+    folder, wall = deck.run(rundir, tag, text, retries=rungs)
+    ladder.moved(start, len(list(folder.glob("stalled*.log"))))
     print(f"# {tag}: {len(schedule)} segments, {total * 1e9:.1f} ns in {wall:.0f} s",
           flush=True)
-    found = deck.frequencies(folder, "wave.txt", starts, schedule, WINDOW, SLOW_SETTLE)
+    found = deck.ring_frequencies(folder, "wave.txt", starts, schedule)
     return [((s["bias"], s["medium"], s["fine"]), float(f)) for s, f in zip(schedule, found)]
 
 
-def run_all(rundir, vdd, jobs, processes=PROCESSES):
+def run_all(rundir, vdd, jobs, ladder, processes=PROCESSES):
     table = {}
     with concurrent.futures.ThreadPoolExecutor(processes) as pool:
-        futures = [pool.submit(measure, rundir, tag, schedule, vdd) for tag, schedule in jobs]
+        futures = [pool.submit(measure, rundir, tag, schedule, vdd, ladder)
+                   for tag, schedule in jobs]
         for future in futures:
             table.update(future.result())
     return table
@@ -164,8 +217,6 @@ def main(argv=None):
     parser.add_argument("--dir")
     parser.add_argument("--processes", type=int,
                         help=f"ngspice processes side by side (standalone {PROCESSES})")
-    parser.add_argument("--seeds", action="store_true",
-                        help="add the extreme codes of the ten mismatch seeds to fmin and fmax")
     parser.add_argument("--plot", action="store_true",
                         help="write doc/plots/tuning_CORNER.png (standalone only)")
     args = parser.parse_args(argv)
@@ -179,9 +230,10 @@ def main(argv=None):
     cpu_start = deck.child_cpu_seconds()
 
     # band ends of every bias code
+    ladder = Ladder()
     ends = run_all(rundir, vdd, [(f"ends{k}", ends_schedule(part))
                                  for k, part in enumerate(split(BIASES, processes))],
-                   processes)
+                   ladder, processes)
     chosen = tuning.touching(ends, BIASES, MEDIUMS, BAND_LOW, BAND_HIGH)
     if not chosen:
         raise SystemExit("no bias code reaches into 3.0 to 4.0 GHz")
@@ -195,26 +247,27 @@ def main(argv=None):
         measured.update(bands)
     jobs.sort(key=lambda job: -sum(segment["length"] for segment in job[1]))
     table = dict(ends)
-    table.update(run_all(rundir, vdd, jobs, processes))
-    if args.seeds:
-        by_seed, reference, seed_costs = seeds.run(rundir, vdd, processes)
-    cpu = deck.child_cpu_seconds() - cpu_start
+    table.update(run_all(rundir, vdd, jobs, ladder, processes))
+    sweep_cpu = deck.child_cpu_seconds() - cpu_start
 
     with open(rundir / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["bias", "medium", "fine", "freq_hz"])
         for (bias, medium, fine), freq in sorted(table.items()):
             writer.writerow([bias, medium, fine, f"{freq:.6e}"])
-
-    if args.seeds:
-        seed_lines, cover = seeds.report(table, by_seed, reference, BAND_LOW, BAND_HIGH)
-        print("\n".join(seed_lines + [seed_costs.table()]))
-    else:
-        cover = tuning.coverage(table, BAND_LOW, BAND_HIGH)
     kind, bias, medium, worst = tuning.smallest_overlap(table, chosen, MEDIUMS, measured)
     print(f"# bias codes reaching 3.0 to 4.0 GHz: {chosen[0]} to {chosen[-1]}, "
           f"{sum(len(codes) for codes in measured.values())} medium codes measured")
     print(f"# smallest overlap: {kind} step into bias {bias}, medium {medium}")
+    print(f"# sweep: {sweep_cpu / 60:.1f} CPU-minutes, step {ladder.take()[1][0][0] * 1e12:.0f} ps "
+          f"at its end", flush=True)
+
+    # extreme codes of every mismatch seed
+    by_seed, reference, seed_costs = seeds.run(rundir, vdd, processes)
+    cpu = deck.child_cpu_seconds() - cpu_start
+    seed_lines, cover = seeds.report(table, by_seed, reference, BAND_LOW, BAND_HIGH)
+    print("\n".join(seed_lines + [seed_costs.table()]))
+
     print(f"fmin_ghz = {cover['fmin'] / 1e9:.4f}")
     print(f"fmax_ghz = {cover['fmax'] / 1e9:.4f}")
     print(f"band_overlap_pct = {worst:.3f}")
