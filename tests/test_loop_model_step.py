@@ -48,7 +48,7 @@ def test_step_params_hold_only_the_step_case(tmp_path):
 def test_model_step_starts_at_the_transistor_error_and_scales_with_the_step(tmp_path):
     base, lags = model_crossing(tmp_path / "base", 2.8e-4)
     assert lags[0] == pytest.approx(11e-12, abs=0.05e-12)
-    assert 12.0 < base < 22.0
+    assert 20.0 < base < 28.0
 
     # a fine step twice as large crosses zero much sooner
     doubled, _ = model_crossing(tmp_path / "doubled", 5.6e-4)

@@ -25,7 +25,7 @@ module ctrl_cosim #(
   parameter int FINE       = 32,
   parameter int FRACTION   = 0,
   parameter int TRIM       = 16,
-  parameter int GAIN       = 'h3232,
+  parameter int GAIN       = 'h3131,
   parameter int ACQUIRE    = 8,
   parameter int SETTLE     = 1,
   parameter int HOLD       = 0,

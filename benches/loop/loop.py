@@ -40,21 +40,22 @@ RATIO             = {"tt": 14, "ss": 16, "ss_cold": 16, "ff": 12, "ff_hot": 12}
 REF_PERIOD        = loop_deck.REF_PERIOD
 HOLD_CYCLES       = 20          # window of the hold error, after the zero crossing
 SETTLE_CYCLES     = 200         # reference cycles of the substitute's settling run
-SHORT_CYCLES      = 32          # most cycles of the substitute's transistor run
+SHORT_CYCLES      = 44          # most cycles of the substitute's transistor run
 SHORT_HOLD        = 4           # its cycles after the logic's decision first changes
 PHASE_STEP        = 10e-12      # placed phase error, divider late
 SETTLED_WITHIN    = 5e-12       # error bound of the logged settling time
 
 # Both the acquire and the tracking step run at the gain register's reset
-# tracking gains (Kp 1/2 LSB, Ki 2^-6), the loop whose bandwidth the model
-# rows judge. A noise-free cycle model of that loop crosses zero 14 to 17
-# cycles after a 10 ps step. The whole-loop run ends HOLD_CYCLES + 1 cycles
-# after the logic's decision first changes, which leaves the hold window
-# whole even when the measured crossing falls one cycle after that change.
+# tracking gains (Kp 1/4 LSB, Ki 2^-6), the loop whose bandwidth the model
+# rows judge. A noise-free cycle model of that loop crosses zero 20 to 22
+# cycles after a 10 ps step, so a whole-loop run needs 44 cycles or more. It
+# ends HOLD_CYCLES + 1 cycles after the logic's decision first changes, which
+# leaves the hold window whole even when the measured crossing falls one
+# cycle after that change.
 ACQUIRE           = 8           # cycles, the register's shortest
-GAIN              = (2, 6)      # kp_sel and ki_shift, acquire and track
+GAIN              = (1, 6)      # kp_sel and ki_shift, acquire and track
 SETTLE            = 1           # bias-settle step in ref_clk cycles, the register's minimum
-WHOLE_MAX         = 44          # cycles, if the logic's decision never changes
+WHOLE_MAX         = 64          # cycles, if the logic's decision never changes
 WHOLE_BUDGET      = 25 * 60     # CPU-seconds of the whole-loop run
 MODEL_EXTRA       = 4           # model cycles beyond the transistor run
 KP                = {0: 0.125, 1: 0.25, 2: 0.5, 3: 1.0, 4: 4.0}

@@ -367,8 +367,8 @@ class CtrlLogic:
     BURST_START = 1.5e-9            # before the first loop edge, ref_clk low
     BURST_PERIOD = 120e-12
 
-    def __init__(self, reset_code, preset, acquire, ratio=14, codes=None, gain=(2, 6),
-                 acquire_gain=(2, 6), settle=1, hold=0):
+    def __init__(self, reset_code, preset, acquire, ratio=14, codes=None, gain=(1, 6),
+                 acquire_gain=(1, 6), settle=1, hold=0):
         self.reset_code = int(reset_code)
         self.preset = float(preset)
         self.acquire = int(acquire)
