@@ -65,6 +65,29 @@ def test_trials_by_kind():
     assert [kind for kind, _ in log][-1] == "fine"
 
 
+# medium codes beside the interpolated one, on a binary bank with uneven bits
+@pytest.mark.parametrize("target", [3.41e9, 3.5e9, 3.53e9, 3.62e9])
+def test_medium_interpolation_matches_brute_force(target):
+    bits = (0.0041, 0.0079, 0.0172, 0.0301, 0.0655)
+
+    def frequency(bias, medium, fine):
+        load = 1 + sum(share for k, share in enumerate(bits) if medium >> k & 1)
+        return 3.75e9 / load * (1 - 2e-4 * (fine - 32))
+
+    log = []
+    bands = {code: frequency(5, code, 32) for code in range(32)}
+    found = bench.search_codes(measured(frequency, log), target)
+    assert found["medium"] == bench.pick_medium(bands, target)
+    assert sum(len(triples) for kind, triples in log if kind == "medium") <= 8
+
+
+def test_medium_candidates_stop_once_the_band_and_the_next_are_known():
+    bands = {0: 3.7e9, 7: 3.51e9, 8: 3.49e9, 16: 3.3e9}
+    assert bench.medium_candidates(bands, 3.5e9) == []
+    assert bench.medium_candidates({0: 3.7e9, 8: 3.49e9}, 3.5e9) == [6, 7]
+    assert bench.medium_candidates({0: 3.4e9, 8: 3.3e9}, 3.5e9) == [1]
+
+
 # nearer band picked from either side
 @pytest.mark.parametrize("offset, expected", [(+0.002, 1), (-0.002, 0)])
 def test_nearer_medium_band(offset, expected):

@@ -14,7 +14,7 @@ import loop as bench  # noqa: E402
 
 CONDITION = {"vdd": 0.7, "temp": 25.0, "rfac": 1.0, "cfac": 1.0}
 FOUND     = {"bias": 5, "medium": 3, "fine": 31.7}
-LEVEL     = {"error": 0.05, "high_cycles": 6}
+LEVEL     = {"error": 0.05, "high_cycles": 6, "preset": 31.75}
 
 needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="no iverilog")
 

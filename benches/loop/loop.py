@@ -39,7 +39,7 @@ from measure import edges, loop, power, segments, transfer, waves  # noqa: E402
 RATIO             = {"tt": 14, "ss": 16, "ss_cold": 16, "ff": 12, "ff_hot": 12}
 REF_PERIOD        = loop_deck.REF_PERIOD
 HOLD_CYCLES       = 20          # window of the hold error, after the zero crossing
-SETTLE_CYCLES     = 200         # reference cycles of the substitute's settling run
+SETTLE_CYCLES     = 64          # most cycles of the substitute's settling run
 SHORT_CYCLES      = 44          # most cycles of the substitute's transistor run
 SHORT_HOLD        = 4           # its cycles after the logic's decision first changes
 PHASE_STEP        = 10e-12      # placed phase error, divider late
@@ -61,10 +61,12 @@ MODEL_EXTRA       = 4           # model cycles beyond the transistor run
 KP                = {0: 0.125, 1: 0.25, 2: 0.5, 3: 1.0, 4: 4.0}
 
 # Power at tt is also taken on the whole level held at the 4.0 GHz codes,
-# over one reference period once the buffers' coupling has settled.
+# over one reference period once the buffers' coupling has settled. In the
+# power run at tt (schematic) every 4 ns window from 2 to 10 ns read 10.397
+# to 10.400 mW, so the run ends at 7 ns.
 POWER_CORNER      = "tt"
 POWER_RATIO       = 16
-POWER_STOP        = 10e-9
+POWER_STOP        = 7e-9
 
 # Trial layouts: first segment, later segments, window at each segment's end.
 # A bias step moves the leg gates, whose filter settles in microseconds, so
@@ -73,7 +75,7 @@ LAYOUT            = {"bias":   (5e-9, 2e-9, 1.5e-9),
                      "medium": (5e-9, 2e-9, 1.5e-9),
                      "fine":   (8e-9, 3e-9, 2.5e-9)}
 FINE_CODES        = (24, 32, 40)
-MEDIUM_COARSE     = (0, 4, 8, 12, 16, 20, 24, 28, 31)
+MEDIUM_COARSE     = (0, 8, 16, 24, 31)
 WARMUP            = 9e-9        # level settled before the first loop edge
 LEVEL_SETTLE      = 6e-9        # start of the level's drift check
 LEVEL_STOP        = 13e-9       # one div edge after the warm-up at every ratio
@@ -236,8 +238,6 @@ def trial_frequencies(runner, vdd, settings, tag, layout, rung=0):
 
 def search_bias(measure, target):
     """Lowest bias code whose fastest band reaches the target."""
-    if measure([(15, 0, 32)], "bias")[0] < target:
-        raise RuntimeError(f"the fastest band is below the target ({target / 1e9:.2f} GHz)")
     low, high = 0, 15
     while low < high:
         middle = (low + high) // 2
@@ -245,6 +245,10 @@ def search_bias(measure, target):
             high = middle
         else:
             low = middle + 1
+
+    # bias 15 is tried only when no slower code reaches the target
+    if low == 15 and measure([(15, 0, 32)], "bias")[0] < target:
+        raise RuntimeError(f"the fastest band is below the target ({target / 1e9:.2f} GHz)")
     return low
 
 
@@ -257,6 +261,26 @@ def pick_medium(bands, target):
     return medium
 
 
+def medium_candidates(bands, target):
+    """Medium codes still to try, or none once the target's band and the next are known.
+
+    The period grows nearly in proportion to the medium code between two
+    tried codes, so the codes either side of the interpolated one are tried.
+    """
+    above = [code for code in sorted(bands) if bands[code] >= target]
+    upper = max(above) if above else min(bands)
+    slower = [code for code in bands if code > upper]
+    if not slower or min(slower) == upper + 1:
+        return []
+    lower = min(slower)
+    share = ((1 / target - 1 / bands[upper]) / (1 / bands[lower] - 1 / bands[upper])
+             if above else 0.0)
+    middle = upper + int(np.floor(share * (lower - upper)))
+    found = [code for code in (middle - 1, middle, middle + 1)
+             if upper < code < lower and code not in bands]
+    return found or list(range(upper + 1, lower))
+
+
 def search_codes(measure, target):
     """Band search: bias with medium fastest, then medium, then a fractional fine code.
 
@@ -267,16 +291,14 @@ def search_codes(measure, target):
     """
     bias = search_bias(measure, target)
 
-    # medium codes, every fourth then those between
-    coarse = dict(zip(MEDIUM_COARSE,
-                      measure([(bias, code, 32) for code in MEDIUM_COARSE], "medium")))
-    above = [code for code in MEDIUM_COARSE if coarse[code] >= target]
-    upper = max(above) if above else 0
-    lower = min([code for code in MEDIUM_COARSE if code > upper], default=upper)
-    between = list(range(upper + 1, lower))
-    bands = dict(coarse)
-    if between:
-        bands.update(zip(between, measure([(bias, code, 32) for code in between], "medium")))
+    # medium codes, every eighth then those beside the interpolated code
+    bands = dict(zip(MEDIUM_COARSE,
+                     measure([(bias, code, 32) for code in MEDIUM_COARSE], "medium")))
+    while True:
+        codes = medium_candidates(bands, target)
+        if not codes:
+            break
+        bands.update(zip(codes, measure([(bias, code, 32) for code in codes], "medium")))
     medium = pick_medium(bands, target)
 
     # fractional fine code, interpolated between the trials that bracket it
@@ -339,6 +361,30 @@ def crossings(data, name, vdd, edge="rise"):
     return edges.crossings(data["time"], data[name], vdd / 2, edge)
 
 
+def level_figures(data, vdd, ratio, found, held, stop, log, source):
+    """Frequency error of the level over the window ending at `stop`, codes held.
+
+    In the level run at tt (schematic) the ring slowed by 0.8 of a fine step
+    from 2 to 10 ns and then held within 0.01 of a step, so the error is taken
+    at the window's end, nearest the loop's start.
+    """
+    target = ratio / REF_PERIOD
+    middle = (LEVEL_SETTLE + stop) / 2
+    halves = segments.window_frequencies(data["time"], data["ring"], data["vring"] / 2,
+                                         [(LEVEL_SETTLE, middle), (middle, stop)])
+    whole = segments.window_frequencies(data["time"], data["ring"], data["vring"] / 2,
+                                        [(stop - LEVEL_WINDOW, stop)])[0]
+    held_error = loop.frequency_error_lsb(whole, target, found["step"])
+    error = held_error + (held - found["fine"])
+    drift = loop.frequency_error_lsb(halves[1], halves[0], found["step"])
+    log(f"{source}: fine {held} held, {whole / 1e9:.5f} GHz on p1 from "
+        f"{(stop - LEVEL_WINDOW) * 1e9:.1f} to {stop * 1e9:.1f} ns ({drift:+.2f} LSB from the "
+        f"half before {middle * 1e9:.1f} ns to the one after)")
+    log(f"preset error at fine {found['fine']:.3f}: {error:+.2f} LSB ({source})")
+    return {"error": error, "held": held, "frequency": whole,
+            "high_cycles": high_cycles(data, vdd, whole)}
+
+
 def level_check(runner, vdd, ratio, found, rung, args):
     """Frequency error of the whole level at the locked codes, loop open.
 
@@ -346,33 +392,17 @@ def level_check(runner, vdd, ratio, found, rung, args):
     reset, so both start alike and the divider edges it shows place the
     reference of the transistor run.
     """
-    target = ratio / REF_PERIOD
     logic = make_logic(args.logic, found, found["fine"], ratio)
     logic.build(runner.rundir / "cosim_level")
-    held = logic.reset_code
     codes = {"bias": found["bias"], "medium": found["medium"], "trim": 16}
     deck = loop_deck.closed(codes, ratio, logic, vdd, REF_DELAY, LEVEL_STOP + REF_PERIOD,
                             LEVEL_STOP)
     folder, used, seconds = runner.simulate("level", deck, first=rung, logic=logic,
                                             part="level run")
     data = waves.read_wrdata(folder / "loop.txt")
-
-    # In the level run at tt (schematic) the ring slowed by 0.78 of a fine step
-    # from 2 to 12 ns with a time constant near 3 ns, so the error is taken at
-    # the run's end, nearest the loop's start.
-    middle = (LEVEL_SETTLE + LEVEL_STOP) / 2
-    halves = segments.window_frequencies(data["time"], data["ring"], data["vring"] / 2,
-                                         [(LEVEL_SETTLE, middle), (middle, LEVEL_STOP)])
-    whole = segments.window_frequencies(data["time"], data["ring"], data["vring"] / 2,
-                                        [(LEVEL_STOP - LEVEL_WINDOW, LEVEL_STOP)])[0]
-    held_error = loop.frequency_error_lsb(whole, target, found["step"])
-    error = held_error + (held - found["fine"])
-    drift = loop.frequency_error_lsb(halves[1], halves[0], found["step"])
-    runner.log(f"level run: fine {held} held, {whole / 1e9:.5f} GHz on p1 from "
-               f"{(LEVEL_STOP - LEVEL_WINDOW) * 1e9:.0f} to {LEVEL_STOP * 1e9:.0f} ns "
-               f"({drift:+.2f} LSB from the half before {middle * 1e9:.1f} ns to the one "
-               f"after), {seconds / 60:.2f} CPU-min, {ladder_text(STEP_LADDER[used])}")
-    runner.log(f"preset error at fine {found['fine']:.3f}: {error:+.2f} LSB (level run)")
+    level = level_figures(data, vdd, ratio, found, logic.reset_code, LEVEL_STOP, runner.log,
+                          "level run")
+    runner.log(f"level run: {seconds / 60:.2f} CPU-min, {ladder_text(STEP_LADDER[used])}")
 
     # reference placed so that the divider lags it by PHASE_STEP at the loop start
     div = crossings(data, "div", vdd)
@@ -382,10 +412,9 @@ def level_check(runner, vdd, ratio, found, rung, args):
         raise RuntimeError("the level run shows no divider edge after the warm-up")
     first = div[0] - PHASE_STEP
     shift = (first - ref[-1]) % REF_PERIOD
-    return {"error": error, "held": held, "frequency": whole, "used": used,
-            "delay": REF_DELAY + shift, "first_edge": first,
-            "rate": seconds / LEVEL_STOP * 1e-9,
-            "high_cycles": high_cycles(data, vdd, whole)}
+    level.update(used=used, delay=REF_DELAY + shift, first_edge=first,
+                 preset=found["fine"] + level["error"], rate=seconds / LEVEL_STOP * 1e-9)
+    return level
 
 
 def ladder_text(rung):
@@ -411,9 +440,21 @@ def loop_errors(data, vdd, div_name, after, cycles):
     return ref, errors, decided
 
 
+def simulated_cycles(data, vdd, after, most):
+    """Reference cycles after `after` whose capture lies inside the run, at most `most`."""
+    found = crossings(data, "v(ref_clk)", vdd)
+    found = found[(found > after) & (found + REF_PERIOD / 2 < data["time"][-1])]
+    return min(most, found.size)
+
+
 def settling_run(runner, vdd, ratio, found, fit, args, log):
-    """The substitute's settling run, oscillator and dividers as fitted models."""
-    logic = make_logic(args.logic, found, fit["fine"], ratio)
+    """The substitute's settling run, oscillator and dividers as fitted models.
+
+    Like the whole-loop run it ends HOLD_CYCLES + 1 cycles after the logic's
+    decision first changes, and its hold window follows the measured zero
+    crossing.
+    """
+    logic = make_logic(args.logic, found, fit["fine"], ratio, HOLD_CYCLES + 1)
     logic.build(runner.rundir / "cosim_settle")
 
     # reference edges at the detector, from a short run
@@ -433,11 +474,11 @@ def settling_run(runner, vdd, ratio, found, fit, args, log):
     if locked is not None:
         log(f"settling run: lock flag raised {locked:.0f} cycles after the warm start")
     data = waves.read_wrdata(folder / "settle.txt")
-    ref, errors, decided = loop_errors(data, vdd, "v(div)", first - REF_PERIOD / 4,
-                                       SETTLE_CYCLES)
-    log(f"settling run: {SETTLE_CYCLES} cycles, {seconds / 60:.2f} CPU-min, first error "
-        f"{errors[0] * 1e12:.2f} ps, last {HOLD_CYCLES} within "
-        f"{loop.hold_error(errors, HOLD_CYCLES) * 1e12:.2f} ps")
+    cycles = simulated_cycles(data, vdd, first - REF_PERIOD / 4, SETTLE_CYCLES)
+    ref, errors, decided = loop_errors(data, vdd, "v(div)", first - REF_PERIOD / 4, cycles)
+    log(f"settling run: {cycles} of at most {SETTLE_CYCLES} cycles, {seconds / 60:.2f} "
+        f"CPU-min, first error {errors[0] * 1e12:.2f} ps, errors "
+        + " ".join(f"{value * 1e12:.1f}" for value in errors) + " ps")
     np.savetxt(runner.rundir / "settle_errors.txt", np.column_stack([ref, errors, decided]),
                header="t_ref_s error_s pd_early (settling run)")
     return errors, decided
@@ -486,14 +527,14 @@ def transistor_run(runner, vdd, ratio, found, level, args, log, cycles, ladder, 
     With hold set, the run ends `hold` cycles after the logic's decision first
     changes, and its cycles are those simulated.
     """
-    preset = found["fine"] + level["error"]
+    preset = level["preset"]
     logic = make_logic(args.logic, found, preset, ratio, hold)
     logic.build(runner.rundir / f"cosim_{tag}")
     codes = {"bias": found["bias"], "medium": found["medium"], "trim": 16}
     first = level["first_edge"]
     release = first - REF_PERIOD / 4
     stop = first + (cycles - 0.4) * REF_PERIOD
-    log(f"{part}: {cycles} cycles, preset fine {preset:.3f}, reference moved to "
+    log(f"{part}: at most {cycles} cycles, preset fine {preset:.3f}, reference moved to "
         f"{level['delay'] * 1e12:.1f} ps, first loop edge at {first * 1e9:.3f} ns")
 
     deck = loop_deck.closed(codes, ratio, logic, vdd, level["delay"], first, stop)
@@ -503,12 +544,11 @@ def transistor_run(runner, vdd, ratio, found, level, args, log, cycles, ladder, 
         log(f"{part}: lock flag raised {locked:.0f} cycles after the warm start")
     data = waves.read_wrdata(folder / "loop.txt")
     if hold:
-        edges_in = crossings(data, "v(ref_clk)", vdd)
-        done = edges_in[(edges_in > release) & (edges_in + REF_PERIOD / 2 < data["time"][-1])]
         ended = "at the logic's hold count" if data["time"][-1] < stop else "at its stop time"
-        log(f"{part}: ended {ended}, {data['time'][-1] * 1e9:.2f} ns, {done.size} of at most "
+        done = simulated_cycles(data, vdd, release, cycles)
+        log(f"{part}: ended {ended}, {data['time'][-1] * 1e9:.2f} ns, {done} of at most "
             f"{cycles} cycles")
-        cycles = min(cycles, done.size)
+        cycles = done
     ref, errors, decided = loop_errors(data, vdd, "div", release, cycles)
     div = crossings(data, "div", vdd)
     div = div[(div > ref[0] - REF_PERIOD / 2) & (div < ref[-1] + REF_PERIOD / 2)]
@@ -557,6 +597,12 @@ def lock_figures(figures, errors, trace, zero, vdd, hold, log):
         log(f"{part}: hold window cycles {start} to {start + HOLD_CYCLES - 1}, "
             f"{errors.size - start - HOLD_CYCLES} cycles beyond it")
     else:
+        # The step run must hold its count of cycles past the crossing, as
+        # the logic counts them from the first changed decision.
+        after = errors.size - (int(np.floor(crossing)) + 1)
+        if after < SHORT_HOLD - 1:
+            raise RuntimeError(f"the {part} ended {after} cycles after its zero crossing at "
+                               f"cycle {crossing:.2f}, {SHORT_HOLD - 1} or more needed")
         window = ref[-min(ref.size, HOLD_CYCLES):]
     figures["power_mw"] = power.average_power(trace["time"], trace["current"], vdd,
                                               window[0], window[-1]) * 1e3
@@ -683,14 +729,15 @@ def model_step(image, rundir, name, ratio, found, level, errors, zeros, run_name
 
     Each is the crossing of its own detector's zero, the model's and the run's.
     """
-    preset = found["fine"] + level["error"]
+    preset = level["preset"]
     held = min(64, max(0, round(found["fine"])))
     cycles = errors.size + MODEL_EXTRA
 
     # Matched to the transistor run: its band codes, its held fine code until
     # the first loop edge, its fine preset, its acquire count and gains, and
-    # its first phase error. The level run corrected the preset, so the
-    # frequency error left at the preset is zero in the trials' step.
+    # its first phase error. The frequency error left at the preset is the
+    # level's error less the preset's move from the trials' code, in the
+    # trials' step.
     residual = level["error"] - (preset - found["fine"])
     arguments = ["+case=step", f"+ratio={ratio}", f"+bias={found['bias']}",
                  f"+medium={found['medium']}", f"+fine={preset:.4f}", f"+held={held}",
@@ -735,9 +782,11 @@ SOURCES = {
         "power_mw":            WHOLE + ", analog supply over the hold window",
         "settle_mismatch_pct": "model step against the whole-loop run, zero crossings, "
                                "model and schematic",
+        "preset_error_lsb":    "level run, whole level with codes held, schematic",
     },
     "substitute": {
-        "hold_error_ps":       "settling run, oscillator and dividers fitted to trials, model",
+        "hold_error_ps":       "settling run, oscillator and dividers fitted to trials, "
+                               "model, 20 cycles after its zero crossing",
         "count_errors":        SHORT,
         "sign_errors":         SHORT,
         "early_decisions":     SHORT,
@@ -747,10 +796,10 @@ SOURCES = {
         "power_mw":            SHORT + ", analog supply over its last 20 cycles",
         "settle_mismatch_pct": "model step against the transistor step run, zero "
                                "crossings, model and schematic",
+        "preset_error_lsb":    "level run, whole level with codes held, schematic",
     },
 }
 COMMON = {
-    "preset_error_lsb": "level run, whole level with codes held, schematic",
     "cpu_minutes":      "every ngspice process of the bench with its Icarus runs",
 }
 POWER_SOURCE = "the larger of the {run} and the power run at the 4.0 GHz codes, schematic"
@@ -850,11 +899,13 @@ def run(args):
     lock_figures(figures, errors, trace, zero_run, vdd, mode == "whole", log)
     if settled is not None:
         settled, settled_decided = settled
-        crossing = transfer.zero_crossing(settled, detector_zero(settled, settled_decided))
-        if crossing > settled.size - HOLD_CYCLES:
-            raise RuntimeError(f"the settling run crossed its detector's zero at cycle "
-                               f"{crossing:.1f}, inside its last {HOLD_CYCLES} cycles")
-        figures["hold_error_ps"] = loop.hold_error(settled, HOLD_CYCLES) * 1e12
+        settled_zero = detector_zero(settled, settled_decided)
+        crossing = transfer.zero_crossing(settled, settled_zero)
+        held_from, worst = loop.hold_window(settled, crossing, HOLD_CYCLES)
+        log(f"settling run: crossed its detector's zero ({settled_zero * 1e12:+.2f} ps) at "
+            f"cycle {crossing:.2f}, hold window cycles {held_from} to "
+            f"{held_from + HOLD_CYCLES - 1}")
+        figures["hold_error_ps"] = worst * 1e12
 
     run_name = {"whole": "whole-loop run", "substitute": "transistor step run"}[mode]
     condition = model.corner_condition(name, vdd, temp)
@@ -890,7 +941,7 @@ def run(args):
                      "transistor step run, schematic")]
         runs.append((rundir / "model_errors.txt", "model step, same start"))
         loop_deck.plot(runs, args.plot, name, ratio, HOLD_CYCLES,
-                       figures.get("zero_crossing_cycle") if mode == "whole" else None)
+                       figures["zero_crossing_cycle"] if mode == "whole" else crossing)
     log(f"wall time {(time.time() - wall) / 60:.1f} min")
     log(f"{'figure':<19} {'value':>10}  run")
     for key, value in figures.items():

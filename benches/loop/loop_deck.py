@@ -256,7 +256,8 @@ Vrestart restart_src 0 0
 """
             + (_counter_model(vdd) if logic.counts else "")
             + logic.deck(vdd, first, complementary=False, kick=False, analog=False)
-            + _transient(stop, "settle.txt", "v(ref_clk) v(div) v(pd_early)" + logic.monitors))
+            + _transient(stop, "settle.txt", "v(ref_clk) v(div) v(pd_early)" + logic.monitors,
+                         until="done" if getattr(logic, "hold", 0) else None))
 
 
 # ------------------------------------------------------------------------------
