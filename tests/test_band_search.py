@@ -88,6 +88,16 @@ def test_medium_candidates_stop_once_the_band_and_the_next_are_known():
     assert bench.medium_candidates({0: 3.4e9, 8: 3.3e9}, 3.5e9) == [1]
 
 
+def test_fastest_bias_tried_only_when_the_search_ends_there():
+    log = []
+    bench.search_codes(measured(oscillator(), log), TARGET)
+    assert (15, 0, 32) not in [triple for kind, triples in log for triple in triples]
+    log = []
+    found = bench.search_codes(measured(oscillator(base=1.28e9), log), TARGET)
+    assert found["bias"] == 15
+    assert [triples for kind, triples in log if kind == "bias"][-1] == [(15, 0, 32)]
+
+
 # nearer band picked from either side
 @pytest.mark.parametrize("offset, expected", [(+0.002, 1), (-0.002, 0)])
 def test_nearer_medium_band(offset, expected):

@@ -348,9 +348,9 @@ def burst_cycles(tmp_path, gain_word):
 
 
 def test_ctrl_burst_acquires_at_the_tracking_gains(tmp_path):
-    # Kp 1/2 LSB and Ki 2^-6 in both fields: a reversed decision moves the level
-    # by 1 LSB, which the modulator puts out as at most two cells
-    codes = burst_cycles(tmp_path, 2 | 6 << 3 | 2 << 8 | 6 << 11)
+    # Kp 1/4 LSB and Ki 2^-6 in both fields (0x3131): a reversed decision moves
+    # the level by half an LSB, which the modulator puts out as at most two cells
+    codes = burst_cycles(tmp_path, 1 | 6 << 3 | 1 << 8 | 6 << 11)
     assert max(abs(later - earlier) for earlier, later in zip(codes, codes[1:])) <= 2
     assert max(codes[:8]) - min(codes[:8]) <= 3
 

@@ -62,3 +62,38 @@ def test_detector_zero_from_the_run_decisions():
     assert bench.detector_zero(errors, decided) == pytest.approx(1.75e-12)
     with pytest.raises(ValueError):
         bench.detector_zero(errors, np.zeros(8, dtype=int))
+
+
+def step_trace(errors):
+    ref = 12e-9 + 4e-9 * np.arange(errors.size)
+    time = np.linspace(0.0, ref[-1] + 2e-9, 400)
+    return {"part": "step run", "ref": ref, "time": time, "current": np.full(time.size, -1e-3),
+            "decided": (errors < 0).astype(int)}
+
+
+def test_step_run_holds_its_cycles_after_the_crossing():
+    # crossing at cycle 10.5; the run must go on for SHORT_HOLD - 1 cycles after cycle 11
+    errors = np.concatenate([np.linspace(10.5, 0.5, 11), [-0.5, -0.4, 0.3, -0.2]]) * 1e-12
+    figures = bench.lock_figures({}, errors, step_trace(errors), 0.0, 0.7, False,
+                                 lambda text: None)
+    assert figures["zero_crossing_cycle"] == pytest.approx(10.5)
+    assert figures["power_mw"] == pytest.approx(0.7)
+    with pytest.raises(RuntimeError, match="after its zero crossing"):
+        bench.lock_figures({}, errors[:13], step_trace(errors[:13]), 0.0, 0.7, False,
+                           lambda text: None)
+
+
+def test_step_run_that_never_crosses_fails():
+    errors = np.linspace(10.0, 4.0, 20) * 1e-12
+    with pytest.raises(ValueError, match="keeps its sign"):
+        bench.lock_figures({}, errors, step_trace(errors), 0.0, 0.7, False, lambda text: None)
+
+
+def test_simulated_cycles_counts_captured_edges():
+    # reference rising every 4 ns from 1 ns; the run ends 1 ns after the edge at 25 ns
+    time = np.arange(0.0, 26e-9, 1e-12)
+    clock = 0.7 * (((time - 1e-9) % 4e-9) < 2e-9) * (time >= 1e-9)
+    data = {"time": time, "v(ref_clk)": clock}
+    assert bench.simulated_cycles(data, 0.7, 4e-9, 64) == 5
+    assert bench.simulated_cycles(data, 0.7, 4e-9, 3) == 3
+    assert bench.simulated_cycles(data, 0.7, 30e-9, 64) == 0
