@@ -63,10 +63,10 @@ KP                = {0: 0.125, 1: 0.25, 2: 0.5, 3: 1.0, 4: 4.0}
 # Power at tt is also taken on the whole level held at the 4.0 GHz codes,
 # over one reference period once the buffers' coupling has settled. In the
 # power run at tt (schematic) every 4 ns window from 2 to 10 ns read 10.397
-# to 10.400 mW, so the run ends at 7 ns.
+# to 10.400 mW, so the run ends at 6 ns.
 POWER_CORNER      = "tt"
 POWER_RATIO       = 16
-POWER_STOP        = 7e-9
+POWER_STOP        = 6e-9
 
 # Trial layouts: first segment, later segments, window at each segment's end.
 # A bias step moves the leg gates, whose filter settles in microseconds, so
