@@ -940,8 +940,12 @@ def run(args):
                     (rundir / "transistor_errors.txt",
                      "transistor step run, schematic")]
         runs.append((rundir / "model_errors.txt", "model step, same start"))
-        loop_deck.plot(runs, args.plot, name, ratio, HOLD_CYCLES,
-                       figures["zero_crossing_cycle"] if mode == "whole" else crossing)
+        if mode == "whole":
+            loop_deck.plot(runs, args.plot, name, ratio, HOLD_CYCLES,
+                           figures["zero_crossing_cycle"])
+        else:
+            loop_deck.plot(runs, args.plot, name, ratio, HOLD_CYCLES, crossing,
+                           " of the settling run")
     log(f"wall time {(time.time() - wall) / 60:.1f} min")
     log(f"{'figure':<19} {'value':>10}  run")
     for key, value in figures.items():

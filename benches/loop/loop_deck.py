@@ -529,11 +529,12 @@ def _bridges(name, pairs, vdd):
 # ------------------------------------------------------------------------------
 # Lock transient plot
 # ------------------------------------------------------------------------------
-def plot(runs, png, corner, ratio, hold=20, crossing=None):
+def plot(runs, png, corner, ratio, hold=20, crossing=None, crossed_by=""):
     """Phase error against reference cycle for each (table, label) in runs.
 
-    With a zero crossing given, the hold window is shaded from the first
-    cycle after it, and otherwise over the last cycles of the longest run.
+    With a zero crossing given (of the run named by crossed_by), the hold
+    window is shaded from the first cycle after it, and otherwise over the
+    last cycles of the longest run.
     """
     import matplotlib
     matplotlib.use("Agg")
@@ -549,7 +550,7 @@ def plot(runs, png, corner, ratio, hold=20, crossing=None):
     if crossing is not None:
         start = int(np.floor(crossing)) + 1
         axis.axvline(crossing, color="grey", linewidth=0.8, linestyle="--",
-                     label=f"zero crossing, cycle {crossing:.1f}")
+                     label=f"zero crossing{crossed_by}, cycle {crossing:.1f}")
         axis.axvspan(start - 0.5, start + hold - 0.5, color="grey", alpha=0.12,
                      label=f"{hold} cycles after it, hold_error_ps")
     elif longest >= hold:
