@@ -47,9 +47,11 @@ SETTLED_WITHIN    = 5e-12       # error bound of the logged settling time
 
 # Both the acquire and the tracking step run at the gain register's reset
 # tracking gains (Kp 1/4 LSB, Ki 2^-6), the loop whose bandwidth the model
-# rows judge. A noise-free cycle model of that loop crosses zero 20 to 22
-# cycles after a 10 ps step, so a whole-loop run needs 44 cycles or more. It
-# ends HOLD_CYCLES + 1 cycles after the logic's decision first changes, which
+# rows judge. A noise-free cycle model of that loop crosses zero 21.5 to 21.9
+# cycles after a 10 ps step at the fine steps of the tt and ss_cold runs, and
+# the transistor step runs crossed at 25.5 and 26.4 (schematic), so a
+# whole-loop run needs 43 cycles or more, about 30 CPU-minutes. It ends
+# HOLD_CYCLES + 1 cycles after the logic's decision first changes, which
 # leaves the hold window whole even when the measured crossing falls one
 # cycle after that change.
 ACQUIRE           = 8           # cycles, the register's shortest
