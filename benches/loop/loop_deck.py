@@ -256,7 +256,8 @@ Vrestart restart_src 0 0
 """
             + (_counter_model(vdd) if logic.counts else "")
             + logic.deck(vdd, first, complementary=False, kick=False, analog=False)
-            + _transient(stop, "settle.txt", "v(ref_clk) v(div) v(pd_early)" + logic.monitors))
+            + _transient(stop, "settle.txt", "v(ref_clk) v(div) v(pd_early)" + logic.monitors,
+                         until="done" if getattr(logic, "hold", 0) else None))
 
 
 # ------------------------------------------------------------------------------
@@ -367,8 +368,8 @@ class CtrlLogic:
     BURST_START = 1.5e-9            # before the first loop edge, ref_clk low
     BURST_PERIOD = 120e-12
 
-    def __init__(self, reset_code, preset, acquire, ratio=14, codes=None, gain=(2, 6),
-                 acquire_gain=(2, 6), settle=1, hold=0):
+    def __init__(self, reset_code, preset, acquire, ratio=14, codes=None, gain=(1, 6),
+                 acquire_gain=(1, 6), settle=1, hold=0):
         self.reset_code = int(reset_code)
         self.preset = float(preset)
         self.acquire = int(acquire)
@@ -528,11 +529,12 @@ def _bridges(name, pairs, vdd):
 # ------------------------------------------------------------------------------
 # Lock transient plot
 # ------------------------------------------------------------------------------
-def plot(runs, png, corner, ratio, hold=20, crossing=None):
+def plot(runs, png, corner, ratio, hold=20, crossing=None, crossed_by=""):
     """Phase error against reference cycle for each (table, label) in runs.
 
-    With a zero crossing given, the hold window is shaded from the first
-    cycle after it, and otherwise over the last cycles of the longest run.
+    With a zero crossing given (of the run named by crossed_by), the hold
+    window is shaded from the first cycle after it, and otherwise over the
+    last cycles of the longest run.
     """
     import matplotlib
     matplotlib.use("Agg")
@@ -548,7 +550,7 @@ def plot(runs, png, corner, ratio, hold=20, crossing=None):
     if crossing is not None:
         start = int(np.floor(crossing)) + 1
         axis.axvline(crossing, color="grey", linewidth=0.8, linestyle="--",
-                     label=f"zero crossing, cycle {crossing:.1f}")
+                     label=f"zero crossing{crossed_by}, cycle {crossing:.1f}")
         axis.axvspan(start - 0.5, start + hold - 0.5, color="grey", alpha=0.12,
                      label=f"{hold} cycles after it, hold_error_ps")
     elif longest >= hold:
