@@ -15,7 +15,7 @@ CTRL_RTL := rtl/pd_capture.sv rtl/pi_filter.sv rtl/sigma_delta.sv \
             rtl/qec_trim.sv rtl/sequencer.sv rtl/rhoquad_ctrl.sv
 RTL      := $(CTRL_RTL) rtl/loop_core.sv
 
-.PHONY: all check build lint synth reset test signoff loop loop-substitute model tuning coverage fine dco dividers detector duty quadrature jitter powerup cost clean
+.PHONY: all check build lint synth reset test signoff logic loop loop-substitute model tuning coverage fine dco dividers detector duty quadrature jitter powerup cost clean
 
 all: build
 
@@ -63,6 +63,12 @@ signoff:
 	signoff run -j $(JOBS) signoff/rhoquad.toml
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# ------------------------------------------------------------------------------
+# Logic bench on the RTL and the block models, with the reset test
+# ------------------------------------------------------------------------------
+logic:
+	$(PYTHON) benches/logic/logic.py --dir $(BUILD)/logic
 
 # ------------------------------------------------------------------------------
 # Closed loop at one corner, with plot and table

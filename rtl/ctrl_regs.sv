@@ -137,7 +137,7 @@ module ctrl_regs (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       div_mode           <= 2'd1;
-      kp_sel             <= 3'd2;
+      kp_sel             <= 3'd1;
       ki_shift           <= 4'd6;
       acquire_kp_sel     <= 3'd4;
       acquire_ki_shift   <= 4'd2;

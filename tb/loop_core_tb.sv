@@ -829,7 +829,7 @@ module loop_core_tb;
     get(4'h0, value);
     check(value == 16'h0001 && ctrl_div_sel == 2'b01, "MODE resets to x14");
     get(4'h1, value);
-    check(value == 16'h1432, $sformatf("GAIN resets to kp 1/2, ki_shift 6, acquire kp 4, ki_shift 2 (%h)",
+    check(value == 16'h1431, $sformatf("GAIN resets to kp 1/4, ki_shift 6, acquire kp 4, ki_shift 2 (%h)",
                                        value));
     get(4'hC, value);
     check(value == 16'd125, $sformatf("SETTLE resets to 125 cycles (%h)", value));
@@ -947,7 +947,7 @@ module loop_core_tb;
     // ---------------------------------------------------------------------------
     put(4'h3, 16'd32);
     put(4'h0, 16'h0001);
-    put(4'h1, 16'h1432);
+    put(4'h1, 16'h1431);
     model_on = 1'b1;
     sequence_run(4'h7, 16'h0001, 7, 4000, cycles);
     model_band(14, expected_bias, expected_medium);

@@ -376,7 +376,7 @@ module model_tb;
     if (!$value$plusargs("error_lsb=%f", error_lsb)) error_lsb = 0.0;
     if (!$value$plusargs("step_ps=%f", step_ps)) step_ps = 10.0;
     if (!$value$plusargs("acquire=%d", acquire)) acquire = 8;
-    if (!$value$plusargs("kp_sel=%d", kp_sel)) kp_sel = 2;
+    if (!$value$plusargs("kp_sel=%d", kp_sel)) kp_sel = 1;
     if (!$value$plusargs("ki_sel=%d", ki_sel)) ki_sel = 6;
     if (!$value$plusargs("acquire_kp=%d", acquire_kp)) acquire_kp = kp_sel;
     if (!$value$plusargs("acquire_ki=%d", acquire_ki)) acquire_ki = ki_sel;
