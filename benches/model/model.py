@@ -17,6 +17,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import threading
 
 import numpy as np
 
@@ -124,6 +125,24 @@ def corner_condition(name, vdd, temp):
 def children_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+PARTS_LOCK = threading.Lock()
+
+
+def timed(parts, group, function, *args):
+    """function(*args), its reaped CPU seconds added to parts[group].
+
+    The split is exact only when runs go one at a time, because a reaped
+    process counts for whichever run is timing when it ends.
+    """
+    start = children_cpu()
+    try:
+        return function(*args)
+    finally:
+        used = children_cpu() - start
+        with PARTS_LOCK:
+            parts[group] = parts.get(group, 0.0) + used
 
 
 # ------------------------------------------------------------------------------
@@ -371,20 +390,25 @@ def nearest_bias(power, slow_share):
     return min(range(16), key=lambda code: abs(math.log(middle(code) / TARGET)))
 
 
-def block_runs(rundir, condition, ratio, jobs, log, on_chosen=None):
+def block_runs(rundir, condition, ratio, jobs, log, on_chosen=None, parts=None):
     """Every block run of the model at the corner, two or more side by side.
 
     on_chosen, if given, is called with the bias code nearest 3.5 GHz as soon
-    as the bias runs have found it.
+    as the bias runs have found it. parts, if given, collects CPU seconds by
+    group of runs.
     """
     vdd, temp = condition["vdd"], condition["temp"]
+    parts = {} if parts is None else parts
     runs = {}
     with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
-        biases = [pool.submit(bias_run, rundir, vdd, code)
+        def submit(group, function, *args):
+            return pool.submit(timed, parts, group, function, *args)
+
+        biases = [submit("bias runs", bias_run, rundir, vdd, code)
                   for code in fit_blocks.BIAS_BITS + HELD_BIAS]
-        stepping_bias = pool.submit(bias_step_run, rundir, vdd)
-        detecting = pool.submit(detector_run, rundir, vdd, ratio)
-        dividing = [pool.submit(divider_run, rundir, vdd, each) for each in RATIOS]
+        stepping_bias = submit("bias step", bias_step_run, rundir, vdd)
+        detecting = submit("detector", detector_run, rundir, vdd, ratio)
+        dividing = [submit("dividers", divider_run, rundir, vdd, each) for each in RATIOS]
 
         bias_table = dict(future.result() for future in biases)
         runs["bias"] = {code: found[0] for code, found in bias_table.items()}
@@ -402,14 +426,14 @@ def block_runs(rundir, condition, ratio, jobs, log, on_chosen=None):
 
         cold = max(0.0, temp - TEMP_STEP)
         hot = min(100.0, temp + TEMP_STEP)
-        stepping = pool.submit(stepped_run, rundir, vdd, chosen)
-        rippling = pool.submit(ripple_run, rundir, codes, vdd)
+        stepping = submit("stepped", stepped_run, rundir, vdd, chosen)
+        rippling = submit("ripple", ripple_run, rundir, codes, vdd)
 
         # static runs share one deck form, so their step control matches
-        held = pool.submit(static_run, rundir, "nominal", codes, vdd)
-        raised = pool.submit(static_run, rundir, "supply_up", codes, vdd + SUPPLY_STEP)
-        heated = {point: pool.submit(static_run, rundir, f"temp{point:g}", codes, vdd,
-                                     with_temp(rundir, point))
+        held = submit("static", static_run, rundir, "nominal", codes, vdd)
+        raised = submit("static", static_run, rundir, "supply_up", codes, vdd + SUPPLY_STEP)
+        heated = {point: submit("static", static_run, rundir, f"temp{point:g}", codes, vdd,
+                                with_temp(rundir, point))
                   for point in (cold, hot) if point != temp}
 
         stepped, lags = stepping.result()
@@ -494,7 +518,7 @@ def jitter_run(rundir, condition, chosen, jobs, log):
         f"DCO {figures['dco_cycle_jitter_ps']:.3f} ps a reference cycle, reference path "
         f"{figures['reference_jitter_ps']:.3f} ps (estimates)")
     return {"carrier": carrier, "sources": sources, "reference": reference,
-            "figures": figures}
+            "figures": figures, "cpu": details["cpu"]}
 
 
 def loop_jitter(budget, phasors):
@@ -776,13 +800,24 @@ def fitted_model(rundir, corner, condition, jobs, log, on_chosen=None):
     on_chosen goes to block_runs.
     """
     rundir = pathlib.Path(rundir).resolve()
+    parts = {}
     start = children_cpu()
-    runs = block_runs(rundir, condition, RATIO.get(corner, 14), jobs, log, on_chosen)
+    runs = block_runs(rundir, condition, RATIO.get(corner, 14), jobs, log, on_chosen, parts)
     spice_cpu = children_cpu() - start
     fit, checks = fit_runs(rundir, corner, condition, runs, log)
     image = compile_model(rundir / "model")
     return {"runs": runs, "fit": fit, "checks": checks, "image": image,
-            "spice_cpu": spice_cpu}
+            "spice_cpu": spice_cpu, "parts": parts}
+
+
+def log_parts(log, parts, total, alone):
+    """CPU minutes by group of runs when every run went alone."""
+    if not alone:
+        log("CPU not split by run: the jitter budget runs beside the block runs")
+        return
+    for group, seconds in parts.items():
+        log(f"cpu {group:<22} {seconds / 60:6.2f} min")
+    log(f"cpu {'other':<22} {(total - sum(parts.values())) / 60:6.2f} min")
 
 
 def run(args, log=None):
@@ -806,6 +841,9 @@ def run(args, log=None):
             budget = budgets[0].result()
     spice_cpu = children_cpu() - start
     runs, checks = fitted["runs"], fitted["checks"]
+    parts = dict(fitted["parts"])
+    parts.update({f"jitter {tag}": seconds for tag, seconds in budget["cpu"].items()})
+    log_parts(log, parts, spice_cpu, bool(os.environ.get("SIGNOFF_DIR")))
 
     start = children_cpu()
     figures = model_runs(fitted["image"], corner, args.jobs, log, budget)
