@@ -120,3 +120,54 @@ def test_bias_step_deck_without_one_settle_source_fails(text):
     schedule = [model.segment(8, 0, 32, 1e-9)]
     with pytest.raises(model.BenchError, match="settle"):
         model.hold_settle(text, schedule, [0.0], 0.7)
+
+
+# ------------------------------------------------------------------------------
+# CPU parts
+# ------------------------------------------------------------------------------
+class ChildClock:
+    """Stand-in for the reaped CPU total, advanced by each fake run."""
+
+    def __init__(self):
+        self.seconds = 0.0
+
+    def __call__(self):
+        return self.seconds
+
+    def run(self, seconds):
+        self.seconds += seconds
+        return seconds
+
+
+def test_timed_parts_follow_each_group(monkeypatch):
+    clock = ChildClock()
+    monkeypatch.setattr(model, "children_cpu", clock)
+    parts = {}
+    assert model.timed(parts, "short", clock.run, 20.0) == 20.0
+    model.timed(parts, "long", clock.run, 70.0)
+    model.timed(parts, "short", clock.run, 30.0)
+    assert parts == {"short": 50.0, "long": 70.0}
+
+
+def test_timed_counts_a_failed_run(monkeypatch):
+    clock = ChildClock()
+    monkeypatch.setattr(model, "children_cpu", clock)
+    parts = {}
+
+    def failing():
+        clock.run(40.0)
+        raise model.BenchError("no figure")
+
+    with pytest.raises(model.BenchError):
+        model.timed(parts, "failing", failing)
+    assert parts == {"failing": 40.0}
+
+
+def test_parts_are_not_split_beside_other_runs():
+    lines = []
+    model.log_parts(lines.append, {"kicks": 120.0}, 300.0, False)
+    assert len(lines) == 1 and "not split" in lines[0]
+    lines.clear()
+    model.log_parts(lines.append, {"kicks": 120.0, "dividers": 60.0}, 300.0, True)
+    assert any("kicks" in line and "2.00" in line for line in lines)
+    assert any("other" in line and "2.00" in line for line in lines)
