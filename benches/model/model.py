@@ -58,6 +58,11 @@ RIPPLE_SETTLE = 3.0e-9
 RIPPLE_CYCLES = 1
 RIPPLE_TAIL   = 1.0e-9                   # so that the edges span a whole ripple period
 SETTLE_SOURCE = re.compile(r"(?m)^Vsettle settle 0 .*$")
+# Newton and both gmin ladders fail on the clock buffers at tt and ff before
+# source stepping finds the operating point, so source stepping goes first.
+# On the bias 0 run (schematic) that saved 5 CPU-seconds at tt and at ss and
+# moved p1 by at most 30 uV.
+SOURCE_FIRST  = "noopiter gminsteps=0"
 
 # bias step of the band search's first two trials, settle switches closed
 BIAS_STEP     = (8, 4)
@@ -156,9 +161,16 @@ def segment(bias, medium, fine_code, length, trim=16, window=WINDOW):
 def dco_run(rundir, tag, schedule, vdd, vectors="v(p1) v(vring)", supply=None, header=None):
     text, starts, _ = deck.deck(f"model bench, {tag}", schedule, vdd, "wave.txt",
                                 supply_lines=supply, vectors=vectors)
-    folder, _ = deck.run(rundir, tag, text, header)
+    folder, _ = deck.run(rundir, tag, source_first(text), header)
     found = deck.frequencies(folder, "wave.txt", starts, schedule, WINDOW)
     return folder, starts, found
+
+
+def source_first(text):
+    """The deck with source stepping as its first operating-point method."""
+    if text.count(".options method=trap") != 1:
+        raise BenchError("the deck must hold exactly one '.options method=trap' line")
+    return text.replace(".options method=trap", f".options method=trap {SOURCE_FIRST}")
 
 
 def hold_settle(text, schedule, starts, vdd):
@@ -175,7 +187,8 @@ def bias_step_run(rundir, vdd):
                 segment(BIAS_STEP[1], 0, BIAS_FINE, BIAS_AFTER)]
     text, starts, _ = deck.deck("model bench, bias step with the settle switches closed",
                                 schedule, vdd, "wave.txt")
-    folder, _ = deck.run(rundir, "bias_step", hold_settle(text, schedule, starts, vdd))
+    folder, _ = deck.run(rundir, "bias_step",
+                         source_first(hold_settle(text, schedule, starts, vdd)))
     data = waves.read_wrdata(folder / "wave.txt")
     found = deck.frequencies(folder, "wave.txt", starts, schedule, WINDOW)
     try:
@@ -248,7 +261,7 @@ def ripple_run(rundir, codes, vdd):
     supply = f"Vdd avdd 0 SIN({vdd:g} {RIPPLE_PEAK:g} {RIPPLE_TONE:g} {RIPPLE_SETTLE:.3e})\n"
     schedule = [segment(*codes, stop)]
     text, _, _ = deck.deck("model bench, ripple", schedule, vdd, "wave.txt", supply_lines=supply)
-    folder, _ = deck.run(rundir, "ripple", text)
+    folder, _ = deck.run(rundir, "ripple", source_first(text))
     data = waves.read_wrdata(folder / "wave.txt")
     rises = edges.crossings(data["time"], data["v(p1)"] - data["v(vring)"] / 2, 0.0, "rise")
     mean, peak = tuning.modulation(rises[rises >= RIPPLE_SETTLE], RIPPLE_TONE)
@@ -363,14 +376,14 @@ def detector_run(rundir, vdd, ratio):
         for item in (".spiceinit", "header.spice", "cells.spice"):
             shutil.copy(rundir / item, folder / item)
         folders.append(folder)
-    _, ref, div = detector.simulate(folders[0], detector.deck(vdd, ratio, detector.FIRST, 0.0,
-                                                              DETECT_FIND), vdd)
+    _, ref, div = detector.simulate(folders[0], source_first(detector.deck(
+        vdd, ratio, detector.FIRST, 0.0, DETECT_FIND)), vdd)
     landed = loop.phase_errors(ref, div, REF_PERIOD)[-1]
 
     delay = detector.FIRST - landed - DETECT_LEAD
     stop = 1e-9 + (DETECT_CYCLES + 3) * REF_PERIOD
-    table, ref, div = detector.simulate(folders[1], detector.deck(vdd, ratio, delay, DETECT_DRIFT,
-                                                                  stop), vdd)
+    table, ref, div = detector.simulate(folders[1], source_first(detector.deck(
+        vdd, ratio, delay, DETECT_DRIFT, stop)), vdd)
     inside = ref[(ref > div[0] - REF_PERIOD / 2) & (ref < div[-1] - REF_PERIOD / 2)]
     errors = loop.phase_errors(inside, div, REF_PERIOD)
     falls = edges.crossings(table["time"], table["v(ref_clk)"], vdd / 2, "fall")
