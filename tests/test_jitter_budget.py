@@ -405,3 +405,13 @@ def test_device_noise_is_assembled_by_group():
         offsets, CARRIER, 40.0 ** 2, white), rtol=1e-6)
     assert np.all(low_l["bias_array"] == 0)
     assert ratio == pytest.approx(1.0)
+
+
+def test_noise_and_kick_decks_step_sources_first():
+    point = {name: 0.35 for name in jitter_budget.NODES + ("vring",)}
+    point["phase"] = 0.25
+    noise = jitter_budget.noise_deck((6, 16, 32), 0.7, point, "sum_ring")
+    kicks, _, _ = jitter_budget.kick_deck((6, 16, 32), 0.7, 1 / 3.5e9)
+    for text in (noise, kicks):
+        assert text.count(".options noopiter gminsteps=0\n") == 1
+        assert text.index(".options noopiter") < text.index(".control")

@@ -171,3 +171,20 @@ def test_parts_are_not_split_beside_other_runs():
     model.log_parts(lines.append, {"kicks": 120.0, "dividers": 60.0}, 300.0, True)
     assert any("kicks" in line and "2.00" in line for line in lines)
     assert any("other" in line and "2.00" in line for line in lines)
+
+
+# ------------------------------------------------------------------------------
+# Operating-point options
+# ------------------------------------------------------------------------------
+def test_source_stepping_goes_first():
+    text = "* deck\n.options method=trap klu\n.tran 1p 1n\n.end\n"
+    placed = model.source_first(text)
+    assert ".options method=trap noopiter gminsteps=0 klu\n" in placed
+    assert placed.count(".options") == 1
+
+
+@pytest.mark.parametrize("text", ["* deck\n.tran 1p 1n\n.end\n",
+                                  "* deck\n.options method=trap\n.options method=trap\n.end\n"])
+def test_source_first_needs_one_options_line(text):
+    with pytest.raises(model.BenchError):
+        model.source_first(text)
