@@ -342,8 +342,8 @@ def main(argv=None):
         if args.carry_latency:
             earlier = read_carried(args.carry_latency)
             fit["latency"] = earlier["latency"]
-            fit["notes"].append(f"restart latencies carried from {args.carry_latency}, "
-                                "which took them from the div678 bench")
+            fit["notes"].append(f"restart latencies carried from the earlier set "
+                                f"{args.carry_latency}, which took them from the div678 bench")
     except (OSError, ValueError) as error:
         print(f"fit_params: {error}", file=sys.stderr)
         return 1
