@@ -17,6 +17,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import threading
 
 import numpy as np
 
@@ -57,6 +58,11 @@ RIPPLE_SETTLE = 3.0e-9
 RIPPLE_CYCLES = 1
 RIPPLE_TAIL   = 1.0e-9                   # so that the edges span a whole ripple period
 SETTLE_SOURCE = re.compile(r"(?m)^Vsettle settle 0 .*$")
+# Newton and both gmin ladders fail on the clock buffers at tt and ff before
+# source stepping finds the operating point, so source stepping goes first.
+# On the bias 0 run (schematic) that saved 5 CPU-seconds at tt and at ss and
+# moved p1 by at most 30 uV.
+SOURCE_FIRST  = "noopiter gminsteps=0"
 
 # bias step of the band search's first two trials, settle switches closed
 BIAS_STEP     = (8, 4)
@@ -126,6 +132,24 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+PARTS_LOCK = threading.Lock()
+
+
+def timed(parts, group, function, *args):
+    """function(*args), its reaped CPU seconds added to parts[group].
+
+    The split is exact only when runs go one at a time, because a reaped
+    process counts for whichever run is timing when it ends.
+    """
+    start = children_cpu()
+    try:
+        return function(*args)
+    finally:
+        used = children_cpu() - start
+        with PARTS_LOCK:
+            parts[group] = parts.get(group, 0.0) + used
+
+
 # ------------------------------------------------------------------------------
 # DCO decks
 # ------------------------------------------------------------------------------
@@ -137,9 +161,16 @@ def segment(bias, medium, fine_code, length, trim=16, window=WINDOW):
 def dco_run(rundir, tag, schedule, vdd, vectors="v(p1) v(vring)", supply=None, header=None):
     text, starts, _ = deck.deck(f"model bench, {tag}", schedule, vdd, "wave.txt",
                                 supply_lines=supply, vectors=vectors)
-    folder, _ = deck.run(rundir, tag, text, header)
+    folder, _ = deck.run(rundir, tag, source_first(text), header)
     found = deck.frequencies(folder, "wave.txt", starts, schedule, WINDOW)
     return folder, starts, found
+
+
+def source_first(text):
+    """The deck with source stepping as its first operating-point method."""
+    if text.count(".options method=trap") != 1:
+        raise BenchError("the deck must hold exactly one '.options method=trap' line")
+    return text.replace(".options method=trap", f".options method=trap {SOURCE_FIRST}")
 
 
 def hold_settle(text, schedule, starts, vdd):
@@ -156,7 +187,8 @@ def bias_step_run(rundir, vdd):
                 segment(BIAS_STEP[1], 0, BIAS_FINE, BIAS_AFTER)]
     text, starts, _ = deck.deck("model bench, bias step with the settle switches closed",
                                 schedule, vdd, "wave.txt")
-    folder, _ = deck.run(rundir, "bias_step", hold_settle(text, schedule, starts, vdd))
+    folder, _ = deck.run(rundir, "bias_step",
+                         source_first(hold_settle(text, schedule, starts, vdd)))
     data = waves.read_wrdata(folder / "wave.txt")
     found = deck.frequencies(folder, "wave.txt", starts, schedule, WINDOW)
     try:
@@ -229,7 +261,7 @@ def ripple_run(rundir, codes, vdd):
     supply = f"Vdd avdd 0 SIN({vdd:g} {RIPPLE_PEAK:g} {RIPPLE_TONE:g} {RIPPLE_SETTLE:.3e})\n"
     schedule = [segment(*codes, stop)]
     text, _, _ = deck.deck("model bench, ripple", schedule, vdd, "wave.txt", supply_lines=supply)
-    folder, _ = deck.run(rundir, "ripple", text)
+    folder, _ = deck.run(rundir, "ripple", source_first(text))
     data = waves.read_wrdata(folder / "wave.txt")
     rises = edges.crossings(data["time"], data["v(p1)"] - data["v(vring)"] / 2, 0.0, "rise")
     mean, peak = tuning.modulation(rises[rises >= RIPPLE_SETTLE], RIPPLE_TONE)
@@ -344,14 +376,14 @@ def detector_run(rundir, vdd, ratio):
         for item in (".spiceinit", "header.spice", "cells.spice"):
             shutil.copy(rundir / item, folder / item)
         folders.append(folder)
-    _, ref, div = detector.simulate(folders[0], detector.deck(vdd, ratio, detector.FIRST, 0.0,
-                                                              DETECT_FIND), vdd)
+    _, ref, div = detector.simulate(folders[0], source_first(detector.deck(
+        vdd, ratio, detector.FIRST, 0.0, DETECT_FIND)), vdd)
     landed = loop.phase_errors(ref, div, REF_PERIOD)[-1]
 
     delay = detector.FIRST - landed - DETECT_LEAD
     stop = 1e-9 + (DETECT_CYCLES + 3) * REF_PERIOD
-    table, ref, div = detector.simulate(folders[1], detector.deck(vdd, ratio, delay, DETECT_DRIFT,
-                                                                  stop), vdd)
+    table, ref, div = detector.simulate(folders[1], source_first(detector.deck(
+        vdd, ratio, delay, DETECT_DRIFT, stop)), vdd)
     inside = ref[(ref > div[0] - REF_PERIOD / 2) & (ref < div[-1] - REF_PERIOD / 2)]
     errors = loop.phase_errors(inside, div, REF_PERIOD)
     falls = edges.crossings(table["time"], table["v(ref_clk)"], vdd / 2, "fall")
@@ -371,20 +403,25 @@ def nearest_bias(power, slow_share):
     return min(range(16), key=lambda code: abs(math.log(middle(code) / TARGET)))
 
 
-def block_runs(rundir, condition, ratio, jobs, log, on_chosen=None):
+def block_runs(rundir, condition, ratio, jobs, log, on_chosen=None, parts=None):
     """Every block run of the model at the corner, two or more side by side.
 
     on_chosen, if given, is called with the bias code nearest 3.5 GHz as soon
-    as the bias runs have found it.
+    as the bias runs have found it. parts, if given, collects CPU seconds by
+    group of runs.
     """
     vdd, temp = condition["vdd"], condition["temp"]
+    parts = {} if parts is None else parts
     runs = {}
     with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
-        biases = [pool.submit(bias_run, rundir, vdd, code)
+        def submit(group, function, *args):
+            return pool.submit(timed, parts, group, function, *args)
+
+        biases = [submit("bias runs", bias_run, rundir, vdd, code)
                   for code in fit_blocks.BIAS_BITS + HELD_BIAS]
-        stepping_bias = pool.submit(bias_step_run, rundir, vdd)
-        detecting = pool.submit(detector_run, rundir, vdd, ratio)
-        dividing = [pool.submit(divider_run, rundir, vdd, each) for each in RATIOS]
+        stepping_bias = submit("bias step", bias_step_run, rundir, vdd)
+        detecting = submit("detector", detector_run, rundir, vdd, ratio)
+        dividing = [submit("dividers", divider_run, rundir, vdd, each) for each in RATIOS]
 
         bias_table = dict(future.result() for future in biases)
         runs["bias"] = {code: found[0] for code, found in bias_table.items()}
@@ -402,14 +439,14 @@ def block_runs(rundir, condition, ratio, jobs, log, on_chosen=None):
 
         cold = max(0.0, temp - TEMP_STEP)
         hot = min(100.0, temp + TEMP_STEP)
-        stepping = pool.submit(stepped_run, rundir, vdd, chosen)
-        rippling = pool.submit(ripple_run, rundir, codes, vdd)
+        stepping = submit("stepped", stepped_run, rundir, vdd, chosen)
+        rippling = submit("ripple", ripple_run, rundir, codes, vdd)
 
         # static runs share one deck form, so their step control matches
-        held = pool.submit(static_run, rundir, "nominal", codes, vdd)
-        raised = pool.submit(static_run, rundir, "supply_up", codes, vdd + SUPPLY_STEP)
-        heated = {point: pool.submit(static_run, rundir, f"temp{point:g}", codes, vdd,
-                                     with_temp(rundir, point))
+        held = submit("static", static_run, rundir, "nominal", codes, vdd)
+        raised = submit("static", static_run, rundir, "supply_up", codes, vdd + SUPPLY_STEP)
+        heated = {point: submit("static", static_run, rundir, f"temp{point:g}", codes, vdd,
+                                with_temp(rundir, point))
                   for point in (cold, hot) if point != temp}
 
         stepped, lags = stepping.result()
@@ -494,7 +531,7 @@ def jitter_run(rundir, condition, chosen, jobs, log):
         f"DCO {figures['dco_cycle_jitter_ps']:.3f} ps a reference cycle, reference path "
         f"{figures['reference_jitter_ps']:.3f} ps (estimates)")
     return {"carrier": carrier, "sources": sources, "reference": reference,
-            "figures": figures}
+            "figures": figures, "cpu": details["cpu"]}
 
 
 def loop_jitter(budget, phasors):
@@ -776,13 +813,24 @@ def fitted_model(rundir, corner, condition, jobs, log, on_chosen=None):
     on_chosen goes to block_runs.
     """
     rundir = pathlib.Path(rundir).resolve()
+    parts = {}
     start = children_cpu()
-    runs = block_runs(rundir, condition, RATIO.get(corner, 14), jobs, log, on_chosen)
+    runs = block_runs(rundir, condition, RATIO.get(corner, 14), jobs, log, on_chosen, parts)
     spice_cpu = children_cpu() - start
     fit, checks = fit_runs(rundir, corner, condition, runs, log)
     image = compile_model(rundir / "model")
     return {"runs": runs, "fit": fit, "checks": checks, "image": image,
-            "spice_cpu": spice_cpu}
+            "spice_cpu": spice_cpu, "parts": parts}
+
+
+def log_parts(log, parts, total, alone):
+    """CPU minutes by group of runs when every run went alone."""
+    if not alone:
+        log("CPU not split by run: the jitter budget runs beside the block runs")
+        return
+    for group, seconds in parts.items():
+        log(f"cpu {group:<22} {seconds / 60:6.2f} min")
+    log(f"cpu {'other':<22} {(total - sum(parts.values())) / 60:6.2f} min")
 
 
 def run(args, log=None):
@@ -806,6 +854,9 @@ def run(args, log=None):
             budget = budgets[0].result()
     spice_cpu = children_cpu() - start
     runs, checks = fitted["runs"], fitted["checks"]
+    parts = dict(fitted["parts"])
+    parts.update({f"jitter {tag}": seconds for tag, seconds in budget["cpu"].items()})
+    log_parts(log, parts, spice_cpu, bool(os.environ.get("SIGNOFF_DIR")))
 
     start = children_cpu()
     figures = model_runs(fitted["image"], corner, args.jobs, log, budget)
