@@ -92,6 +92,36 @@ operating point fails under KLU is repeated with the default solver: at ff, at
 default solver converged (loop bench of a CI run, reproduced on its deck).
 Each repeat is printed in the bench's log.
 
+With the resized bias_ref of section 2.5 the stall at ff moved. Every DCO
+deck at ff stalls at a 3 to 5 ps step within the first few nanoseconds, and
+at ff_hot the 4 and 5 ps steps do, with KLU reporting a singular matrix at
+internal drain and thermal nodes of BSIM-CMG devices (the ring's latch, the
+fine cells' off devices, bias_ref's cascodes) before the step collapses.
+ngspice names the fine line en0, which moves only -2.0 to +2.9 mV at 2 ps.
+Gear integration, trtol 1 and 3, chgtol 1e-15 and 1e-16, gmin, rshunt,
+itl4, reltol, abstol, vntol, pivtol, pivrel, the default solver and a latched
+start all stalled the same way (scratch runs of the fine and tuning decks at
+ff). A 2 to 2.5 ps step runs through, so those corners cost 1.5 to 2 times
+the CPU of tt (ff-time-step in signoff/pending).
+
+Each bench now walks a ladder of maximum steps and keeps the rung that ran
+through for its later runs: the tuning bench 5 ps with KLU and
+``reltol=5e-3``, then 3 and 2 ps; the fine bench 4, 3, 2.5 and 2 ps, and last
+``chgtol=1e-18``. On the tuning bench's subset deck at ss_cold the 5 ps
+step moved band ends by -0.08 to -0.12 % against 3 ps, nearly uniformly, and
+overlaps by at most 0.02 points; ``reltol=5e-3`` moved them by under 0.001 %.
+On the fine bench at tt the 4 ps step with crossings placed on a cubic
+through four samples moved single steps by at most 0.0012 % against 3 ps.
+
+At tt and ff Newton and both gmin ladders fail on the clock buffers before
+source stepping finds the operating point. The model bench and the jitter
+budget therefore go to source stepping first (``noopiter gminsteps=0``),
+which cut a noise run from 8.9 to 0.8 CPU-seconds at tt with the output noise
+unchanged and left every figure of the model bench at tt unchanged to its
+printed digits. Operating points of the DCO and detector decks with these
+options converged at ss_cold, ff and ff_hot at bias codes 0 and 15 (scratch
+runs).
+
 
 1.3 Cost of the benches
 -----------------------
@@ -195,73 +225,96 @@ cutting them needs the duty and quadrature benches.
 ----------------
 
 The tuning bench (``benches/tuning/tuning.py``, the ``tuning`` bench of
-sign-off and ``make tuning``) runs each bias code in its own transient from
-the operating point, three at a time and the longest first, steps the medium
-codes inside it at fine 0 and fine 64, and measures each segment on ring node
-p1 at vring/2. The fast ends run up the medium codes and the slow ends back
-down, so every step but the first and the fine flip moves one medium code, and
-such a segment lasts 0.3 ns plus 3.3 periods. In scratch runs at tt (bias 10,
-medium 0 to 6) these segments read within 0.01 % of 1.5 ns segments measured
-over 1 ns, while after a flip of all 64 fine cells 0.3 ns of settling left
-0.05 to 0.2 %, so that segment stays 1.5 ns. Medium codes whose band,
-estimated from its bias code's two ends, lies wholly outside 2.9 to 4.1 GHz
-are skipped, with one neighbour kept at each edge. The band overlap is the
-smallest over adjacent medium bands of every bias code that touches 3.0 to 4.0
-GHz, and between the slowest band of each bias code and the fastest band of
-the next. The following table gives the figures of the CI run of section 1.3
-(schematic), with the CPU of each corner on the shared machine.
+sign-off and ``make tuning``) first finds the band ends of every bias code in
+one ladder, up the bias codes at the fastest band and back down at the
+slowest, in 2.0 ns segments measured over their last 0.9 ns. It then runs
+each bias code that touches 3.0 to 4.0 GHz in its own transient from the
+operating point, longest first, and steps the medium codes inside it at
+fine 0 and fine 64. The fast ends run up the medium codes and the slow ends
+back down, so every step but the first and the fine flip moves one medium
+code. Medium codes whose band, estimated from its bias code's two ends, lies
+wholly outside 2.9 to 4.1 GHz are skipped, with one neighbour kept at each
+edge. The band overlap is the smallest over adjacent medium bands of every
+bias code that touches 3.0 to 4.0 GHz, and between the slowest band of each
+bias code and the fastest band of the next.
+
+A short segment is measured on all eight ring nodes, rising and falling
+edges, over 1.4 periods, and the run fails if its window holds fewer than
+four whole periods of crossings. It settles for 0.15 ns plus 0.1 ns for each
+medium bit beyond the first that the step toggles. A one-code step settles
+within 0.01 % in 0.3 ns only when one bit moves: measured over 1.4 periods
+at ss_cold the error 0.3 ns after the step was -0.010 % for one bit, -0.026 %
+for two and -0.057 to -0.084 % for the four-bit step from 7 to 8. Against
+the earlier segments (0.3 ns plus 3.3 periods on p1) the eight-node windows
+moved band ends by -0.030 to +0.004 % and overlaps by at most 0.03 points on
+a subset deck at ss_cold (bias 7, medium 7 to 13), and by at most 0.011 %
+and 0.014 points at ff (bias 0, medium 20 to 26), for 56 % and 90 % of the
+CPU.
+
+After the sweep the bench runs the fastest and slowest codes of each of the
+ten mismatch seeds of ``benches/mismatch_deck.py`` (the duty bench's seeds)
+and of the deck without mismatch, one short transient each on p1, and takes
+fmin_ghz and fmax_ghz as the worst over the sweep and the seeds. It prints
+each seed's figures and the seed that sets each end. The following table
+gives its standalone runs on the resized bias_ref (schematic, one process
+each, other runs beside them).
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - bias codes in 3.0 to 4.0 GHz
      - fmin_ghz
      - fmax_ghz
      - band_overlap_pct
      - margin low, high
-     - CPU
+     - worst seed low, high
+     - mismatch shift slow, fast (3 sigma)
+     - CPU (sweep, seeds)
    * - tt
-     - 3 to 12
-     - 1.990
-     - 5.435
-     - 1.497
-     - 33.7 %, 35.9 %
-     - 41.1 min
+     - 2.094
+     - 5.458
+     - 0.802
+     - 30.2 %, 36.4 %
+     - 3, 4
+     - 4.49 %, 3.37 %
+     - 31.2 min (26.4, 4.7), 3 ps
    * - ss
-     - 6 to 15
-     - 1.540
-     - 4.179
-     - 1.325
-     - 48.7 %, 4.47 %
-     - 42.4 min
+     - 1.613
+     - 4.205
+     - 0.629
+     - 46.2 %, 5.12 %
+     - 3, 4
+     - 3.51 %, 2.55 %
+     - 24.8 min (20.3, 4.5), 5 ps
    * - ss_cold
-     - 6 to 15
-     - 1.507
-     - 4.323
-     - 1.317
-     - 49.8 %, 8.08 %
-     - 45.2 min
+     - 1.595
+     - 4.341
+     - 0.645
+     - 46.8 %, 8.53 %
+     - 3, 4
+     - 4.71 %, 3.63 %
+     - 25.1 min (20.4, 4.7), 5 ps
    * - ff
-     - 0 to 5
-     - 2.655
-     - 7.086
-     - 1.836
-     - 11.5 %, 77.1 %
-     - 59.2 min
+     - 2.816
+     - 7.130
+     - 1.105
+     - 6.13 %, 78.3 %
+     - 3, 4
+     - 4.88 %, 3.60 %
+     - 30.9 min (23.8, 7.1), 2 ps
    * - ff_hot
-     - 0 to 5
-     - 2.709
-     - 6.804
-     - 1.544
-     - 9.71 %, 70.1 %
-     - 29.7 min
+     - 2.850
+     - 6.880
+     - 0.930
+     - 4.99 %, 72.0 %
+     - 3, 4
+     - 3.56 %, 2.55 %
+     - 32.7 min (27.2, 5.4), 2 ps
 
-The smallest overlaps are all between adjacent medium bands (bias 3 at tt,
-bias 7 at ss and ss_cold, bias 0 at ff and ff_hot). The earlier interleaved
-order of 1.5 ns segments read 0.06 to 0.14 % more overlap at tt, ss, ss_cold
-and ff_hot. In the scratch runs at tt single readings of the two orders
-differed by up to 0.03 %, and the rest of the difference is not traced.
+The smallest overlaps are all between adjacent medium bands (bias 2 at tt,
+bias 6 at ss and ss_cold, bias 0 at ff and ff_hot). At ss_cold the sweep's
+fastest code read 4.4003 GHz at 5 ps against 4.4075 GHz on the seed deck
+without mismatch at 3 ps (-0.16 %), under a tenth of the margin.
 
 The medium step runs from 0.43 to 0.91 % across corners, against the 0.6 to
 0.8 % of the plan. The first bias step is 8.5 to 9.5 % and the span over the
@@ -281,10 +334,10 @@ coefficient from runs either side of the corner's temperature. It also
 starts the ring from its latched state at bias 0 and bias 15. These are
 targets of the plan (at most 0.3 per volt at DC, 0.6 per volt at 100 MHz and
 0.03 % per degree), not rows of the specification, so the bench runs outside
-CI (``make dco``) to spare its 4 to 19 CPU-minutes a corner. The following
-table gives its figures from standalone runs at the five corners with the
-76-fin fine cell, before the last change of the medium capacitors
-(schematic).
+CI (``make dco``) to spare its 5 to 19 CPU-minutes a corner. The following
+table gives its figures from standalone runs at the five corners on the
+resized bias_ref of section 2.5, one process each (schematic). The supply
+current is the whole dco's, bias_ref included.
 
 .. list-table::
    :header-rows: 1
@@ -296,59 +349,61 @@ table gives its figures from standalone runs at the five corners with the
      - temperature (%/C)
      - latched starts
      - vring
-     - ring current
+     - supply current
      - CPU
    * - tt
-     - 7, 3.595 GHz
-     - 0.232
-     - 0.226
-     - -0.0064
+     - 6, 3.489 GHz
+     - 0.230
+     - 0.123
+     - -0.0075
      - 2 of 2
-     - 0.378 V
-     - 4.23 mA
-     - 6.8 min
+     - 0.372 V
+     - 14.5 mA
+     - 6.4 min
    * - ss
-     - 14, 3.569 GHz
-     - 0.258
-     - 0.351
-     - -0.0435 (miss)
+     - 13, 3.533 GHz
+     - 0.242
+     - 0.188
+     - -0.0297
      - 2 of 2
-     - 0.411 V
-     - 5.09 mA
-     - 6.8 min
+     - 0.406 V
+     - 14.0 mA
+     - 5.5 min
    * - ss_cold
-     - 13, 3.561 GHz
-     - 0.428 (miss)
-     - 0.341
-     - -0.0125
+     - 12, 3.515 GHz
+     - 0.353 (miss)
+     - 0.187
+     - -0.0181
      - 2 of 2
-     - 0.424 V
-     - 4.84 mA
-     - 9.4 min
+     - 0.419 V
+     - 13.5 mA
+     - 6.9 min
    * - ff
-     - 2, 3.500 GHz
-     - 0.247
-     - 0.161
-     - +0.0187
+     - 2, 3.586 GHz
+     - 0.210
+     - 0.113
+     - +0.0164
      - 2 of 2
      - 0.348 V
-     - 3.61 mA
-     - 18.8 min
+     - 16.6 mA
+     - 9.0 min
    * - ff_hot
-     - 2, 3.516 GHz
-     - 0.213
-     - 0.155
-     - -0.0194
+     - 2, 3.602 GHz
+     - 0.209
+     - 0.120
+     - -0.0048
      - 2 of 2
      - 0.316 V
-     - 3.73 mA
-     - 3.8 min
+     - 17.1 mA
+     - 6.1 min
 
-At ff every run stalled twice and finished only with a 2 ps step and
-``chgtol=1e-18``, which is why it cost the most.
-
-The DC sensitivity at ss_cold and the temperature coefficient at ss miss the
-plan's targets. Both are listed in signoff/pending.
+At ff every run stalls at 3 ps and is repeated at 2 ps (section 1.2), which
+is why it costs the most. With the earlier 14 kohm core the temperature
+coefficient at ss was -0.0435 % per degree and the DC sensitivity at
+ss_cold 0.428 per volt. The resized core brings the temperature
+coefficient within the plan's 0.03 % per degree at every corner, while the
+DC sensitivity at ss_cold still misses the plan's 0.3 per volt
+(dco-supply-dc in signoff/pending).
 
 2.4 Fine bank
 -------------
@@ -394,15 +449,27 @@ fine deck at tt, 5 kohm), both inside the 4 ns reference cycle. The cell adds
 settle deck.
 
 The fine bench (``benches/fine/fine.py``, the ``fine`` bench of sign-off and
-``make fine``) walks the bias codes from a power-law guess to the band nearest
-3.5 GHz, steps all 65 fine codes inside one transient on the dco with its
-clock buffers, in the decoder's row and column order, and measures each
-1.5 ns segment over its last 1.0 ns. The drift margin is the fine half range
-less half a medium step and one count (0.13 %), which must stay at least
-0.3 %. The following table gives its standalone runs on the 53-fin cell
-(schematic, one process each, with other runs beside them). A second run at
-ss_cold with ideal levels gave a mean step of 0.0260 % and a drift margin of
-0.326 %, within about 1 % of the driven run.
+``make fine``) walks the bias codes from a power-law guess taken from bias 7
+to the band nearest 3.5 GHz, one 2.5 ns run a code measured over its last
+1.5 ns, and steps five medium codes in 2 ns segments. It then steps all 65
+fine codes inside one transient on the dco with its clock buffers, in the
+decoder's row and column order, after a 7 ns warm-up, in 1.4 ns segments
+measured over their last 0.9 ns, with each crossing placed on a cubic
+through four samples. The drift margin is the fine half range less half a
+medium step and one count (0.13 %), which must stay at least 0.3 %.
+
+Each cut was measured at tt against the earlier bench (1.5 ns segments over
+1.0 ns, 3 ps, 10.6 CPU-minutes). A 0.9 ns window after the same 0.5 ns of
+settling moved no step by more than 0.00025 % at tt and 0.00011 % at ff, a
+0.4 ns settle moved steps by up to 0.0014 %, and a 7 ns warm-up raised the
+step from code 0 by 0.0006 % (6 ns raised it by 0.0019 %). Over the whole
+sweep the largest change of a step was 0.0013 %, against a tenth of the
+margins of 0.0021 % (fine_step), 0.0026 % (fine_monotonic) and 0.013 %
+(drift margin). Medium segments of 1.5 ns read the medium step 1.9 % high
+against a 4 ns reference run (0.6167 % at tt), so they stay 2 ns.
+
+The following table gives the bench's standalone runs on the resized
+bias_ref (schematic, one process each, with other runs beside them).
 
 .. list-table::
    :header-rows: 1
@@ -411,45 +478,49 @@ ss_cold with ideal levels gave a mean step of 0.0260 % and a drift margin of
      - bias, medium
      - step_max_pct
      - step_min_pct
-     - mean step
-     - fine_range_pct
-     - medium step
      - drift margin
      - CPU
    * - tt
-     - 6, 16
-     - 0.0291
-     - 0.0259
-     - 0.0274
-     - 1.753
-     - 0.683 %
-     - 0.398 %
-     - 13.9 min
+     - 6, 15
+     - 0.0289
+     - 0.0264
+     - 0.434 %
+     - 7.5 min
+   * - ss
+     - 13, 17
+     - 0.0286
+     - 0.0254
+     - 0.395 %
+     - 6.7 min
    * - ss_cold
      - 12, 16
-     - 0.0271
+     - 0.0269
      - 0.0244
-     - 0.0258
-     - 1.651
-     - 0.738 %
-     - 0.319 %
-     - 12.5 min
+     - 0.308 %
+     - 7.3 min
+   * - ff
+     - 2, 20
+     - 0.0315
+     - 0.0299
+     - 0.537 %
+     - 11.3 min
    * - ff_hot
      - 2, 21
-     - 0.0297
-     - 0.0257
-     - 0.0278
-     - 1.776
-     - 0.464 %
-     - 0.520 %
-     - 12.1 min
+     - 0.0290
+     - 0.0271
+     - 0.519 %
+     - 9.2 min
 
-The drift margin at ss_cold is 0.319 %, close to the 0.3 % of the plan. A
-56-fin half would give about 0.37 % (an estimate, not run). With the driven
-cell the tuning bench's band overlap fell from 1.317 % to 0.660 % at ss_cold
-and from 1.544 % to 0.943 % at ff_hot (standalone runs), near the 0.6 %
-estimated for the driven step, because the ideal drive had overstated the
-fine range.
+No code steps backwards at any corner. The drift margin at ss_cold is
+0.308 %, close to the 0.3 % of the plan, and it rests on a near tie: medium
+codes 16 and 17 lie almost equally far from 3.5 GHz there, the bench picks
+16, whose medium step is 0.759 %, and code 17 (0.624 %) would give about
+0.376 % (an estimate from a medium run, not run whole). Medium steps vary by
+0.62 to 0.78 % between neighbouring codes, so every drift margin depends on
+which code such a tie picks. With the driven cell the tuning bench's band
+overlap fell from 1.317 % to 0.660 % at ss_cold and from 1.544 % to 0.943 %
+at ff_hot (standalone runs on the earlier bias_ref), because the ideal drive
+had overstated the fine range.
 
 The fine step at the tt codes is plotted in ``doc/plots/fine_tt.png``, made
 by the fine bench with ``--plot``.
@@ -503,15 +574,14 @@ both filter resistors a power-up bench (``make powerup``, vdd ramped in
 100 ns with the switches closed) brought a unit leg within 0.5 % of its final
 current 2 to 32 ns after vdd was valid at five corners, settled a bias step
 within 1.05 ns, and moved the leg by under 0.1 % when the switches opened.
-It is not in the tree, for two reasons. bias_ref then draws 10.9 mA at tt
-(the dco 14.4 mA instead of 3.8 mA). And its lower noise lowers the
-detector's rms input error from 2.79 to 1.33 ps (model bench at tt, with the
-jitter budget's noise), so the bang-bang loop's gain doubles and the model's
-bandwidth at the register's reset gains (Kp 1/2 LSB, Ki 2^-6) rose to
-33.4 MHz, against bandwidth_max (25 MHz) and bandwidth_nominal (2.5 to
-10 MHz at tt). The core goes in together with reset tracking gains chosen for
-its noise and a whole-loop run at those gains, whose settling sets the loop
-bench's cost.
+This core is the tree's bias_ref. It draws 10.9 mA at tt (the dco 14.5 mA
+instead of 3.8 mA with the first core), which the power row allows, and its
+lower noise lowers the detector's rms input error from 2.79 to 1.33 ps
+(model bench at tt, with the jitter budget's noise). The bang-bang loop's
+gain therefore doubles, and the model's bandwidth at the earlier reset gains
+(Kp 1/2 LSB, Ki 2^-6) rose to 33.4 MHz, against bandwidth_max (25 MHz) and
+bandwidth_nominal (2.5 to 10 MHz at tt). The register's reset tracking gains
+were moved with the core, after the following study.
 
 A gain study on the model with the resized core's fitted tt and ss
 parameters (model only, the model bench's own runs with the tracking gains
@@ -577,19 +647,57 @@ below the DCO's own wander of 0.59 ps a cycle and cold starts fail to settle.
 
 Kp 1/4 LSB with Ki 2^-6 is the only set tried that meets bandwidth_max,
 bandwidth_nominal and lock_time together at tt, at the cost of 2.1 dB of
-jitter-transfer peaking near 2 MHz. ff and ff_hot were not run. A noise-free
-cycle model puts a whole-loop run at those gains at 44 cycles or more from a
-10 ps step (the transistor run at Kp 1/2 crossed 1.78 times later than that
-model), so the substitute would serve there too.
+jitter-transfer peaking near 2 MHz. GAIN now resets to kp_sel 1 and
+ki_shift 6 (0x1431, acquire fields unchanged), and the model bench under
+``signoff sim`` at five corners gave the following figures at those gains
+(block runs schematic, figures model, standalone runs before the CI run of
+section 1.3).
 
-With the 14 kohm core the settle switches cannot be used: closed, they put
-Cfilter on node set inside the threshold loop, and after a bias step at tt
-the ring swung between 2.36 and 3.47 GHz with a period of about 30 ns and was
-still swinging 76 ns later (scratch run of the model bench's bias-step deck
-with 4-fin switches). The tree's bias_ref therefore carries the settle port
-and its wire load but no switch, the logic drives it as it will drive the
-switches, and the filters still take about 200 us to settle after power-up
-(bias-settling in signoff/pending).
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ss_cold
+     - ff
+     - ff_hot
+   * - bandwidth_mhz, largest ratio (smallest)
+     - 8.42 (6.68)
+     - 10.52 (7.98)
+     - 9.57 (8.59)
+     - 10.11 (7.63)
+     - 8.21 (7.55)
+   * - lock_time_us
+     - 7.75
+     - 7.71
+     - 8.34
+     - 7.55
+     - 7.78
+   * - rj_rms_ps (estimate)
+     - 1.58
+     - 1.38
+     - 1.40
+     - 1.59
+     - 1.54
+   * - detector rms input error, ps
+     - 1.63
+     - 1.41
+     - 1.45
+     - 1.64
+     - 1.57
+
+bandwidth_nominal is a row at tt only. With the earlier gains the same
+bench read 33.4 MHz at tt. A noise-free cycle model puts a whole-loop run
+at these gains at 44 cycles or more from a 10 ps step, so the loop bench's
+substitute serves at every corner (section 5.1).
+
+With the first 14 kohm core the settle switches could not be used: closed,
+they put Cfilter on node set inside the threshold loop, and after a bias
+step at tt the ring swung between 2.36 and 3.47 GHz with a period of about
+30 ns and was still swinging 76 ns later (scratch run of the model bench's
+bias-step deck with 4-fin switches). The resized core, at 109 ohm, holds the
+loop, and its switches settle a bias step within 1.05 ns.
 
 3 Dividers and counter
 ======================
@@ -682,10 +790,11 @@ parameter sets it reports no failure and no unknown output after reset. With
 the first-cut sets two cases failed, one_step_residual (the fine half range was
 about the band residual) and supply_step (3.65 per volt of DC supply
 sensitivity), which is what the second revision of the oscillator set out to
-mend. With the reset gains of Kp 1/2 LSB and Ki 2^-6, cold starts lock with
-the trim settled in 6.75 us at x12 and x14 and 6.46 us at x16 in the model at
-tt (CI run of 9c2b425, no noise), and the first div edge lands 0.24, -0.08
-and -0.31 ns from a reference edge. The fault band_search_margin, which
+mend. With the reset gains of Kp 1/4 LSB and Ki 2^-6 and the parameter sets
+refitted on the resized bias_ref, cold starts lock with the trim settled in
+6.75 us at x12, 7.05 us at x14 and 6.76 us at x16 in the model at tt
+(standalone ``make logic``, no noise), and the first div edge lands 0.24,
+-0.08 and -0.31 ns from a reference edge. The fault band_search_margin, which
 drops the two-count margin of the bias search, fails the cases
 count_rounding_tt, count_rounding_ss, count_margin_tt and top_of_bias_step.
 
@@ -847,11 +956,13 @@ jitter figure an estimate).
      - 1.71
      - 1.19
 
-Every model row is met at five corners. The reset gains (Kp 1/2 LSB,
-Ki 2^-6) were chosen with the DCO's noise in the model (section 7): at
-Kp 1/4 LSB the loop could not follow the DCO's wander from 0.1 to 1 MHz
-(4.7 ps rms at the detector, a 3 MHz bandwidth and 20 us cold starts at tt),
-and at 1 LSB the bandwidth was 38 MHz. The largest random-jitter source is
+Every model row is met at five corners. The reset gains were first chosen
+with the first bias_ref's noise in the model (section 7): at Kp 1/4 LSB that
+loop could not follow the DCO's wander from 0.1 to 1 MHz (4.7 ps rms at the
+detector, a 3 MHz bandwidth and 20 us cold starts at tt), and at 1 LSB the
+bandwidth was 38 MHz, so GAIN reset to Kp 1/2 LSB. The resized bias_ref
+halved the detector's rms input error, and GAIN now resets to Kp 1/4 LSB
+with Ki 2^-6 (section 2.5). The largest random-jitter source is
 still bias_ref's filter, now 4 Mohm with 8 pF (section 4.2). The time-domain
 figure includes the loop's own bang-bang and modulator dither, which the
 spectral cross-check leaves out. At ss_cold the power law leaves 3.9 % error
@@ -862,10 +973,11 @@ Among its block runs the model bench steps the bias code from 8 to 4 at
 medium 0 and fine 32 with settle held high, as the band search's first trials
 have it, on the dco deck (3 ns before and 6 ns after the step, 41 to 69
 CPU-seconds), and the DCO model follows a bias change with the first-order
-time constant fitted to it (bias_settle_ns, measure/ring_settling.py). With
-the resized core of section 2.5 it was 0.244 ns at tt, 0.381 ns at ss,
-0.225 ns at ss_cold, 0.188 ns at ff and 0.169 ns at ff_hot, and 0.247 ns at
-tt with the switches open (standalone runs, schematic). The committed corner
+time constant fitted to it (bias_settle_ns, measure/ring_settling.py). On
+the resized core of section 2.5 it was 0.215 ns at tt, 0.359 ns at ss,
+0.216 ns at ss_cold, 0.163 ns at ff and 0.159 ns at ff_hot (model bench
+under ``signoff sim`` at the new reset gains, schematic), and 0.247 ns at
+tt with the switches open (an earlier standalone run). The committed corner
 sets carry 0.381 ns. Under sign-off the bench runs one ngspice process at a
 time, the jitter budget's runs included. Cold starts at x12 and x16 write
 MODE two cycles after release; that write first cut the bias step short, and
@@ -968,8 +1080,8 @@ kick transient and no sensitivity could be fitted. With 10 kohm the
 reference's own devices came through instead (0.8 nA/rtHz into vring from
 Nvt, the source and diode mirrors and the proportional branch). The tree
 holds 4 Mohm with 8 pF. Its time constant of 32 us at tt (46 us at ss) is
-not simulated from power-up by any bench, and the sequencer does not wait
-for it (bias-settling in signoff/pending). The phase noise by source at tt,
+shorted by the settle switches through reset, the bias-settle step and the
+bias half of the band search (section 2.5). The phase noise by source at tt,
 shaped by the model's measured loop at x14, is doc/plots/phase_noise_tt.png
 (the model bench's jitter budget of a standalone run at tt). The doubled
 kicks that check linearity missed by -33 % at ss_cold and -17 % at ff_hot
@@ -997,9 +1109,9 @@ corner's header and netlist from sign-off.
    preset of the next runs is corrected by it.
 3. The whole-loop run is the whole rhoquad level on transistors with
    rhoquad_ctrl co-simulated from the RTL in warm start, without a divider
-   restart, from the corrected fine preset and 10 ps off. It writes GAIN for
-   Kp 1/2 LSB and Ki 2^-6 in both the acquire and the track step (the
-   register's reset tracking gains) and SETTLE to one cycle, and the logic's
+   restart, from the corrected fine preset and 10 ps off. It writes GAIN
+   0x3131, Kp 1/4 LSB and Ki 2^-6 in both the acquire and the track step
+   (the register's reset tracking gains), and SETTLE to one cycle, and the logic's
    bias_settle drives the level's settle port from the first loop edge. The
    run ends 21 cycles after the logic's decision first reverses, and
    ``hold_error_ps`` is taken over the 20 cycles after the measured zero
@@ -1008,13 +1120,15 @@ corner's header and netlist from sign-off.
    level run's CPU-seconds per nanosecond, and above 25 CPU-minutes the
    substitute serves.
 4. The specification's two-run substitute (also ``make loop-substitute``)
-   runs at the same gains. Its settling run closes the loop for 200 cycles
-   with the oscillator and the dividers as behavioural models fitted to the
-   trials and the receiver, the detector and rhoquad_ctrl on transistors and
-   RTL, and gives ``hold_error_ps``. Its transistor step run is the whole
-   level from the same start, ended four cycles after the decision reverses
-   (at most 32 cycles), and gives ``count_errors``, ``sign_errors`` and
-   ``settle_mismatch_pct``. Each figure names its run in the bench's output.
+   runs at the same gains. Its settling run closes the loop with the
+   oscillator and the dividers as behavioural models fitted to the trials
+   and the receiver, the detector and rhoquad_ctrl on transistors and RTL.
+   It ends 21 cycles after its decision first reverses (at most 64 cycles),
+   and gives ``hold_error_ps`` over the 20 cycles after its own zero
+   crossing. Its transistor step run is the whole level from the same start,
+   ended four cycles after the decision reverses (at most 44 cycles, with at
+   least three cycles after the measured crossing), and gives
+   ``count_errors``, ``sign_errors`` and ``settle_mismatch_pct``. Each figure names its run in the bench's output.
 5. The model's step case starts from reset with the transistor run's codes,
    fine preset, gains and first phase error, and takes its parameters only
    from the loop bench's own runs: the fine step from the trials, the
@@ -1026,65 +1140,89 @@ corner's header and netlist from sign-off.
    taken at the interpolated crossing, and ``settle_mismatch_pct`` is their
    difference over the transistor time.
 6. At tt power is also taken on the whole level held at the 4.0 GHz codes
-   for 10 ns, and ``power_mw`` is the larger of that and the lock run.
+   for 6 ns, measured over 2 to 6 ns, and ``power_mw`` is the larger of that
+   and the lock run. Every 4 ns window from 2 to 10 ns read 10.397 to
+   10.400 mW at tt.
 
-At the reset gains a whole-loop run from 10 ps at tt needed 43 cycles (the
-decision reversed at cycle 21) and 31.8 CPU-minutes at a 3 ps step, against
-25 (standalone, schematic). At 4 and 5 ps the closed level stalled within
-6 ns, and at 3 ps it costs 10.1 CPU-seconds per nanosecond against 13.7 at
-2 ps. The cycle model predicted the crossing at 14.8 to 15.0 cycles where the
-transistor runs crossed at 16.9 to 21.6, so the substitute serves at every
-corner (loop-whole-budget in signoff/pending). The level run's window first
-averaged a ring still slowing with a time constant near 3 ns (0.65 LSB fast
-at 2 ns, -0.124 LSB at 11.5 ns), which left the preset 0.07 LSB off and put
-the transistor crossing at 21.6 cycles against 17.2 in the model (20.1 %);
-the frequency is now taken at 11 to 13 ns. The following table gives the
-standalone runs of the loop bench before the driven fine cell (schematic, hold error
-of the substitute from its model settling run).
+The oscillator trials try bias 15 only when the search ends there, and the
+medium codes at 0, 8, 16, 24 and 31 and then beside the interpolated code;
+both tt runs before and after that cut found the same codes (bias 5,
+medium 7, fine 38.18).
+
+At the earlier reset gains (Kp 1/2 LSB) a whole-loop run from 10 ps at tt
+needed 43 cycles (the decision reversed at cycle 21) and 31.8 CPU-minutes at
+a 3 ps step, against 25 (standalone, schematic). At 4 and 5 ps the closed
+level stalled within 6 ns, and at 3 ps it costs 10.1 CPU-seconds per
+nanosecond against 13.7 at 2 ps. At Kp 1/4 LSB the cycle model crosses a
+10 ps step at 21.5 to 21.9 cycles and the transistor step runs crossed at
+23.5 to 26.4, so a whole-loop run needs 43 cycles or more (about 29
+CPU-minutes at tt) and the substitute serves at every corner
+(loop-whole-budget in signoff/pending). The level run takes the frequency at
+11 to 13 ns, after the ring has slowed with a time constant near 3 ns.
+
+The following table gives the loop bench's runs at Kp 1/4 LSB and Ki 2^-6
+on the resized bias_ref (schematic, one process, standalone except the
+``signoff sim`` run; hold error from the substitute's model settling run,
+power at ss_cold and ff from the step run alone).
 
 .. list-table::
    :header-rows: 1
 
    * - item
-     - tt, whole-loop run
-     - tt, substitute
-     - ss_cold, substitute
-     - ff, substitute (2 ps)
+     - tt
+     - tt, ``signoff sim``
+     - ss_cold
+     - ff (2 ps)
    * - preset_error_lsb
-     - 0.125
-     - 0.128
-     - 0.111
-     - 0.133
+     - 0.097
+     - 0.097
+     - 0.094
+     - 0.101
    * - hold_error_ps
-     - 1.59
-     - 2.15
-     - 1.78
-     - 2.09
+     - 3.18
+     - 3.18
+     - 2.82
+     - 2.50
    * - count and sign errors
      - 0, 0
      - 0, 0
      - 0, 0
      - 0, 0
-   * - zero crossing, cycle
-     - 20.86
-     - 17.60
-     - 16.86
-     - 18.38
+   * - zero crossing, cycle (model)
+     - 25.47 (22.76)
+     - 25.47
+     - 26.38 (26.30)
+     - 23.50 (22.86)
    * - settle_mismatch_pct
-     - 10.0
-     - 8.0
-     - 5.9
-     - 8.2
+     - 10.65
+     - 10.65
+     - 0.31
+     - 2.71
    * - power_mw
-     - 3.01
-     - 3.01
-     - 3.26
-     - 2.20
-   * - CPU-minutes
-     - 45.6 (whole-loop run 31.8)
-     - 30.4
-     - 27.7
-     - 39.3
+     - 10.40
+     - 10.40
+     - 9.18
+     - 11.77
+   * - step run, settling run cycles
+     - 31, 48
+     - 31, 48
+     - 32, 50
+     - 29, 46
+   * - CPU-minutes (step run)
+     - 32.0 (20.1)
+     - 36.8 (22.5)
+     - 33.2 (22.5)
+     - 44.6 (29.0)
+
+Before the settling run was cut to end after its held window, ``hold_error_ps``
+at tt was 1.62 ps over the last 20 of 200 cycles (37.6 CPU-minutes in all).
+Over the 20 cycles after the crossing it reads 3.18 ps, because the
+integrator still overshoots there. At ss_cold the step run's first error was
+14.3 ps against the 10 ps placed, because refrx's delay differs between the
+level run and the step run, which start from different reference phases;
+the check allows 5 to 20 ps and the model takes the measured error. At ff
+every trial stalls at 3 ps (section 1.2), so the level and step runs go at
+2 ps.
 
 Every fine control line of the loop decks is driven through 5 kohm, the
 decoder latch's output resistance that the fine and model benches also use.
@@ -1607,9 +1745,8 @@ group is from the first cut, the second from the second revision.
        2.29 GHz), because switching a leg's gate between vdd and vbias
        disturbs the leg gates, and at one code a 1 ns segment read 40 % slow.
      - Bias codes are run one to a transient from the operating point, and
-       only medium and fine codes are stepped. The settling after a bias
-       step has not been measured against the band search's count wait, and
-       is listed as open (bias-settling).
+       only medium and fine codes are stepped. With the settle switches
+       closed a bias step settles within 1.05 ns (section 2.5).
    * - tuning and fine benches
      - Slow codes left fewer than three rising edges in a 1 ns window, and
        the tuning bench crashed after about 58 CPU-minutes.
@@ -1853,16 +1990,16 @@ group is from the first cut, the second from the second revision.
        because the output sinks mirror 16-fin weak-inversion core devices at
        about 20 per volt (Nvt alone 12.3 % of leg current per sigma).
      - A core at 128 times current and fins meets +-5 % at 3 sigma
-       (section 2.5), but it is not in the tree: its lower noise raises the
-       model's bandwidth at the reset gains to 33.4 MHz, and it draws
-       10.9 mA (bias-ref-mismatch in signoff/pending).
+       (section 2.5). It draws 10.9 mA, and its lower noise raised the
+       model's bandwidth at the earlier reset gains to 33.4 MHz, so GAIN now
+       resets to Kp 1/4 LSB with Ki 2^-6.
    * - bias_ref
      - Settle switches across the filter resistors of the 14 kohm core made
        the threshold loop oscillate after a bias step (ring 2.36 to
        3.47 GHz, period about 30 ns, tt), because closed they put Cfilter on
        node set inside the loop.
-     - The settle port drives no device in this core (bias-settling in
-       signoff/pending).
+     - Switches only on the resized core (109 ohm Rset), where a closed
+       switch leaves the loop stable and a bias step settles in 1.05 ns.
    * - fine_cell
      - The step fell from 0.0407 % with ideal levels to 0.0289 % through the
        latch's 5 kohm, because the varactor channel carries the node swing
@@ -1887,3 +2024,39 @@ group is from the first cut, the second from the second revision.
        start after a short reset skipped the bias step.
      - Lock qualified by the trim; a bias_settled flag sends a warm start
        through the bias step until it is set.
+   * - model bench
+     - At the earlier reset gains (Kp 1/2 LSB, Ki 2^-6) the resized
+       bias_ref's lower noise raised the bandwidth to 33.4 MHz at tt, at the
+       slew limit of the bench's own test tone.
+     - GAIN resets to Kp 1/4 LSB with Ki 2^-6: 8.2 to 10.5 MHz at five
+       corners (section 2.5).
+   * - tuning bench
+     - A 0.3 ns settle after a one-code medium step left -0.057 to -0.084 %
+       when four medium bits toggled (7 to 8 at ss_cold), measured over
+       1.4 periods; the 3.3-period window had averaged it away.
+     - The settle grows by 0.1 ns for each toggled bit beyond the first.
+   * - fine bench
+     - Medium segments of 1.5 ns read the medium step 1.9 % high against a
+       4 ns reference run at tt.
+     - Medium segments stay 2 ns.
+   * - fine bench
+     - At a 4 ps step the 11 ns medium run stalled exactly at its stop time
+       at tt, ss and ss_cold, after its last window.
+     - A stall after the last window keeps the wave that wrdata wrote, and
+       the log says so.
+   * - every DCO deck at ff and ff_hot
+     - Runs stall at a 3 to 5 ps step (singular matrix at BSIM-CMG internal
+       nodes) under every option tried (section 1.2).
+     - Not mended: such runs repeat at 2 to 2.5 ps, and a bench keeps the
+       rung that ran through (ff-time-step in signoff/pending).
+   * - model bench and jitter budget
+     - Newton and both gmin ladders failed on the clock buffers at tt and
+       ff before source stepping found the operating point, about 8 of the
+       9 CPU-seconds of a noise run.
+     - Source stepping first (``noopiter gminsteps=0``).
+   * - loop bench
+     - Placing the loop's start inside the step run by stopping, altering
+       and resuming ngspice moved refrx's next edges by 19, 5 and 3 ps,
+       because of its 5 ns self-bias, and a duty-preserving ramp still
+       drifted ref_clk by about 2 ps.
+     - Not taken: the level run and the step run stay separate.

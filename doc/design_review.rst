@@ -365,10 +365,10 @@ was eased.
        band search.
      - Logic bench cases settle_sequence and warm_short_reset for the
        bias-settle step and the bias_settle output, and the model bench's
-       bias-step block run. The switches are not in the tree, because the
-       14 kohm core oscillates with them closed (bias-settling in
-       signoff/pending); ``make powerup`` ran on the resized core of
-       section 2.5 of the design notes.
+       bias-step block run with the switches closed. bias_ref's resized
+       core carries 16-fin switches, and ``make powerup`` brings a leg
+       within 0.5 % 2 to 32 ns after vdd at five corners (design notes,
+       section 2.5).
    * - 29
      - The fine step is 0.0407 % with ideal control levels and 0.0289 %
        through 5 kohm, so it depends on the logic's output stage, and the
@@ -452,20 +452,19 @@ was eased.
      - fatal
      - bias_ref's reference devices sized for at most 5 % (3 sigma); the
        tuning bench checks the extreme codes for every seed at every corner.
-     - ``make coverage`` (the tuning bench with ten seeds) at any
-       corner. Not mended in the tree: the resized core that meets it raises
-       the model's bandwidth (bias-ref-mismatch in signoff/pending).
+     - ``tuning`` bench rows range_low and range_high at five corners,
+       judged as the worst over the nominal sweep and the fastest and
+       slowest codes of ten mismatch seeds. The resized core moves the
+       ring by 2.55 to 4.88 % (3 sigma).
    * - 40
      - Benches of two and three ngspice processes put 18 processes on eight
        cores under sign-off, so CI ran 121.7 minutes.
      - serious
      - One ngspice process per bench run under sign-off, rows ordered longest
        bench first, the loop bench's model from its own block runs.
-     - CPU table and wall time of the CI run in the design notes. Under
-       sign-off every bench run is one ngspice process and signoff runs ten
-       bench runs on eight cores, so the tuning runs start beside the loop
-       runs; that schedule has not run whole yet (ci-time in
-       signoff/pending).
+     - CPU table and wall time of the CI run in the design notes (section
+       1.3). Under sign-off every bench run is one ngspice process and
+       signoff runs ten bench runs on eight cores.
 
 6 Review of the third revision
 ==============================
@@ -485,15 +484,16 @@ CPU budgets. Each finding was checked against the plan and the tree.
      - Covered by
    * - 41
      - The transistor lock rows ran at Kp 1 LSB and Ki 2^-3, a loop the model
-       puts at 38 MHz, while the register resets to Kp 1/2 and Ki 2^-6.
+       puts at 38 MHz, while the register reset to Kp 1/2 and Ki 2^-6.
      - serious
      - Acquire gains in GAIN; the whole-loop run and the model's step case at
        the reset tracking gains, sized to settle and hold 20 cycles within 30
        CPU-minutes.
-     - ``loop`` bench at five corners with GAIN written for Kp 1/2 and
-       Ki 2^-6 in both steps. The whole-loop run needed 43 cycles and 31.8
-       CPU-minutes at tt, so the two-run substitute at the same gains serves
-       at every corner.
+     - ``loop`` bench at five corners with GAIN written as the register's
+       reset tracking gains (Kp 1/4 LSB and Ki 2^-6 since the resized
+       bias_ref) in both steps. A whole-loop run needs 43 cycles or more,
+       so the two-run substitute at the same gains serves at every
+       corner (loop-whole-budget).
    * - 42
      - The CPU plan summed to 529 CPU-minutes and at least 79 minutes of wall
        time, over its own limits.
@@ -529,13 +529,12 @@ CPU budgets. Each finding was checked against the plan and the tree.
      - minor
      - Switches closed through the bias half of the band search; a bias-step
        run with the switches as the search has them.
-     - The model bench's bias-step block run with settle high. The
-       switches are not in the tree (bias-settling).
+     - The model bench's bias-step block run with settle high, on the
+       resized core with its switches.
    * - 47
      - 1 us for the bias-settle step was doubtful, with pdiode charging
        through Ninj before the loop regenerates.
      - minor
      - Reset holds the switches closed, the datasheet gives the shortest reset
        after vdd is valid, and the bias step waits only for what remains.
-     - ``make powerup`` at five corners on the resized core (design
-       notes, section 2.5). The tree's core has no switches (bias-settling).
+     - ``make powerup`` at five corners (design notes, section 2.5).

@@ -68,30 +68,35 @@ runs side by side, which has not been run whole (ci-time).
 | bandwidth_mhz | 9.25 | 15.21 | 11.58 | 15.93 | 8.02 | at most 25, 2.5 to 10 at tt | model bench, jitter transfer with the noise (model) |
 
 The lock rows come from the specification's two-run substitute at every
-corner, at the register's reset tracking gains (Kp 1/2 LSB and Ki 2^-6 in
+corner, at the register's reset tracking gains (Kp 1/4 LSB and Ki 2^-6 in
 both the acquire and the track step). Its transistor step run is the whole
 rhoquad level with rhoquad_ctrl co-simulated from the RTL in warm start,
 placed 10 ps off and ended four cycles after the detector's decision first
 reverses, and gives the counts, the signs and model_agreement. Its settling
-run closes the loop for 200 cycles with the oscillator and dividers modelled
-and gives hold_error_ps. A whole-loop run on transistors at these gains needed
-43 cycles and 31.8 CPU-minutes at tt against the 25 allowed
+run closes the loop with the oscillator and dividers modelled, ends 21 cycles
+after its decision first reverses, and gives hold_error_ps over the 20 cycles
+after its zero crossing. A whole-loop run on transistors at these gains needs
+43 cycles or more, about 29 CPU-minutes at tt against the 25 allowed
 (loop-whole-budget in `signoff/pending`). Random jitter is dominated by the
-thermal noise of bias_ref's filter resistors, filtered by 8 pF
+thermal noise of bias_ref's filter resistors and the bias array
 (`doc/plots/phase_noise_tt.png`).
 
-In the same CI run the logic bench (model, no corner) ran 46 cases and the
-reset test with no failure and no unknown output after reset. Every case
-fails on a lock edge before its trim ends, and a warm start after a 4-cycle
-reset passes through the counted bias-settle step.
+The logic bench (model, no corner) runs 46 cases and the reset test with no
+failure and no unknown output after reset. Every case fails on a lock edge
+before its trim ends, and a warm start after a 4-cycle reset passes through
+the counted bias-settle step.
 
-The fine cell holds its control terminal at a local AC ground, so its step
-is the same through the decoder latch's 5 kohm as from ideal levels, and every
-bench drives the fine lines the same way. bias_ref's mismatch still moves the
-ring by -16 to +21 % at fixed codes, and its settle port drives no switch yet;
-a resized core that fixes both is recorded in the design notes, section 2.5,
-and waits for tracking gains chosen for its lower noise (bias-ref-mismatch and
-bias-settling in `signoff/pending`).
+bias_ref's reference cores carry 128 times the current and fins of the first
+cut, so mismatch moves the ring by at most 4.9 % (3 sigma, ten seeds) and the
+tuning bench judges range_low and range_high as the worst over its sweep and
+the fastest and slowest codes of every seed. Settle switches across its
+filter resistors, closed through reset, the bias-settle step and the bias
+half of the band search, bring a leg within 0.5 % of its final current 2 to
+32 ns after vdd is valid (`make powerup`, five corners). The core draws
+10.9 mA at tt, most of the analog power. The fine cell holds its control
+terminal at a local AC ground, so its step is the same through the decoder
+latch's 5 kohm as from ideal levels, and every bench drives the fine lines
+the same way.
 
 The duty bench (not yet in CI) gave 49.03 to 51.90 % over ten mismatch seeds
 at five corners, and the quadrature bench 2.26 to 2.51 deg after trim at tt,
@@ -129,10 +134,11 @@ Single benches at one corner, standalone:
 | `make tuning CORNER=tt` | tuning range and band overlap, with the tuning plot |
 | `make fine CORNER=tt` | fine steps, with the fine plot |
 | `make dco CORNER=tt` | supply sensitivity, temperature coefficient, latched start |
-| `make coverage CORNER=tt` | tuning range with the extreme codes of ten mismatch seeds |
+| `make coverage CORNER=tt` | the tuning bench without its plot: range over the sweep and ten mismatch seeds, band overlap |
 | `make powerup CORNER=tt` | bias_ref and the bias array from a vdd ramp with reset asserted |
 | `make loop CORNER=tt` | closed loop, with the lock transient plot |
 | `make loop-substitute CORNER=ss` | the specification's two-run substitute of the closed loop |
+| `make logic` | the logic bench's cases and the reset test on the RTL and the model |
 | `make model CORNER=tt` | block runs, the model fitted to them, lock time, supply jitter and bandwidth of the model |
 | `make duty CORNER=tt` | untrimmed duty of the four phases over ten mismatch seeds |
 | `make quadrature CORNER=tt` | I/Q error after the replayed trim search over ten mismatch seeds |
