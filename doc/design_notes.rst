@@ -127,18 +127,13 @@ runs).
 -----------------------
 
 Every sign-off bench prints its CPU time as ``cpu_minutes``, summed over its
-ngspice processes (the loop bench's also over its Icarus runs). The following
-table gives the CPU-minutes of each bench in a run of ``.ci/run`` on a clean
-clone of commit 2903a24 (eight cores, schematic, empty HOME), in which signoff
-ran eight bench runs side by side and the tuning and loop benches ran two
-ngspice processes each, so that up to sixteen processes shared the eight
-cores. The same loop bench took 38.0 CPU-minutes at tt standalone with two
-processes and 49.3 in this run, and the tuning bench 81.9 at ss against 34.5
-to 63.8 a corner standalone on one process. The spec check took 104.5 minutes
-(6272 s) and ended OPEN, 19 of 25 items passed and every failure on
-signoff/pending. The two faults then passed in 895 s, and ``.ci/run`` exited 0
-after 121.4 minutes (7282 s) with SIGNOFF OPEN, past the 120 at which CI is
-stopped.
+ngspice processes (the loop bench's also over its Icarus runs). Under
+sign-off every bench run is one ngspice process at a time, and ``signoff run
+-j 10`` (``JOBS`` in the Makefile, a quarter more bench runs than cores)
+starts the five loop and the five tuning runs at once, so each of the two
+faults later gets five slots. The following table gives the CPU-minutes of
+each bench in a run of ``.ci/run`` on a clean clone of commit d725972 (eight
+cores, schematic, empty HOME).
 
 .. list-table::
    :header-rows: 1
@@ -150,50 +145,61 @@ stopped.
      - ff
      - ff_hot
      - sum
-   * - loop (two processes, Icarus included)
-     - 49.3
-     - 45.9
-     - 45.5
-     - 61.0
-     - 49.0
-     - 250.7
-   * - tuning (two processes)
-     - 84.2
-     - 81.9
-     - 63.8
-     - 71.0
-     - 40.9
-     - 341.8
-   * - model (one process)
-     - 23.9
-     - 22.7
-     - 23.2
-     - 27.8
-     - 20.9
-     - 118.6
-   * - fine (one process)
-     - 10.2
-     - 9.1
-     - 8.8
-     - 13.0
-     - 8.7
-     - 49.7
+   * - loop (Icarus included)
+     - 37.2
+     - 34.9
+     - 35.7
+     - 45.0
+     - 35.5
+     - 188.3
+   * - tuning (seeds included)
+     - 36.0
+     - 27.5
+     - 29.5
+     - 35.8
+     - 34.8
+     - 163.6
+   * - model (Icarus apart)
+     - 19.9
+     - 18.9
+     - 18.8
+     - 22.0
+     - 18.7
+     - 98.4
+   * - fine
+     - 7.5
+     - 7.0
+     - 7.6
+     - 11.4
+     - 7.8
+     - 41.3
+   * - logic and reset test (no corner)
+     - 0.6
+     -
+     -
+     -
+     -
+     - 0.6
 
-The build and the measurement tests took about 2 minutes (464 tests). In row
-order the five loop runs and three tuning runs filled the eight slots, the
-loop runs ended 59 to 79 minutes in, and the remaining tuning runs and the
-model and fine runs started only as they ended, so the spec check ended past
-90 minutes on its own. The
-configuration after it therefore runs every tuning and loop run as one ngspice
-process under signoff and calls ``signoff run -j 10`` (a quarter more bench
-runs than cores, ``JOBS`` in the Makefile): the five tuning runs then start
-beside the five loop runs, and each of the two faults gets five slots, so
-the fine fault's five corners run at once. A list schedule with the
-standalone costs (loop 42, tuning 40 to 70, model 30 and fine 15 CPU-minutes
-a corner) puts that run at 105 minutes, and with 15 % more at 115; it has not
-been run whole (ci-time in signoff/pending). The faults ran 18.3 minutes in the
-CI run of 9c2b425 with the fine bench at 7 to 13 CPU-minutes a corner, about
-what it took in this run (8.7 to 13.0).
+The build and the measurement tests took about 2 minutes (511 tests). The
+spec check took 68.6 minutes (4118 s) and ended OPEN, 19 of 25 items passed
+and every failure on signoff/pending (iq_error, duty_low and duty_high, whose
+benches are not in the configuration yet, and the three rows of the logic's
+flow). The two faults then passed in 10.2 minutes (614 s), and ``.ci/run``
+exited 0 after 79.9 minutes with SIGNOFF OPEN. The whole run used 544
+CPU-minutes (user and system time of ``.ci/run``, the faults' reruns of the
+fine bench at five corners and of the logic bench included), against the
+560 allowed, and 6.8 cores on average.
+
+Against their standalone runs on one process the benches took 10 to 17 %
+more CPU in this run (tuning 27.5 against 24.8 at ss, loop 37.2 against
+32.0 at tt), because ten processes shared eight cores. The tuning, loop and
+fine benches are still above the plan's budgets of 22, 32 and 7 CPU-minutes
+a corner and the model bench above its 15, mostly at ff and ff_hot, where
+every DCO deck runs at 2 to 2.5 ps (section 1.2). The earlier CI run of
+2903a24, with two ngspice processes in each tuning and loop run and
+``signoff run -j 8``, took 121.4 minutes (loop 45.5 to 61.0 and tuning 40.9
+to 84.2 CPU-minutes a corner).
 
 The divider and counter benches of section 3 run outside CI
 (``make dividers``). They cost about 15 CPU-minutes a corner: div2 0.7 to 1.1,
@@ -533,9 +539,10 @@ proportional cores (16 and 128 fins in weak inversion) moved the ring by -16
 to +21 % at fixed codes, because the output sinks mirror their gates at about
 20 per volt. A sensitivity run at tt put Nvt alone at 12.3 % of leg current
 per sigma and all devices together at 19.7 %. The seeds were drawn as in the
-duty bench (``benches/mismatch_deck.py``), and ``make coverage`` now runs the
+duty bench (``benches/mismatch_deck.py``), and the tuning bench now runs the
 fastest and slowest codes of ten seeds in one short transient each, on p1,
-and takes fmin and fmax as the worst over the sweep and the seeds.
+and takes fmin and fmax as the worst over the sweep and the seeds
+(section 2.2).
 
 Four resized cores were tried on the dco with one leg as load (schematic,
 tt), each scaled so that every node voltage stayed where it was. The
@@ -859,8 +866,9 @@ and an amplitude growing as 1/f below, and the -3 dB point is interpolated
 in log frequency. The budget's sources are also shaped by the measured
 response (|H| for the reference, |1 - H| for the DCO) as a cross-check and
 to name the largest source. The following table gives its runs in the CI run
-of commit 9c2b425 (block runs and noise schematic, figures model, every
-jitter figure an estimate).
+of section 1.3, at the reset gains of Kp 1/4 LSB and Ki 2^-6 on the resized
+bias_ref (block runs and noise schematic, figures model, every jitter figure
+an estimate).
 
 .. list-table::
    :header-rows: 1
@@ -872,89 +880,101 @@ jitter figure an estimate).
      - ff
      - ff_hot
    * - lock_time_us (limit 10)
+     - 7.75
      - 7.72
-     - 7.44
-     - 7.74
-     - 7.53
-     - 7.48
+     - 8.34
+     - 7.55
+     - 7.78
    * - supply_jitter_pp_ps (limit 12)
-     - 3.84
-     - 4.85
-     - 4.37
-     - 4.13
-     - 3.39
+     - 3.04
+     - 3.23
+     - 3.68
+     - 3.14
+     - 3.59
    * - rj_rms_ps (limit 5, estimate)
-     - 2.74
-     - 2.31
-     - 2.33
-     - 2.70
-     - 2.79
+     - 1.58
+     - 1.38
+     - 1.40
+     - 1.59
+     - 1.53
    * - bandwidth_mhz, largest ratio (limit 25, tt 2.5 to 10)
-     - 7.19
-     - 14.4
-     - 9.83
-     - 6.81
-     - 7.25
+     - 8.42
+     - 9.97
+     - 9.78
+     - 9.84
+     - 8.50
    * - bandwidth, smallest ratio, MHz
-     - 6.27
-     - 10.4
-     - 9.23
-     - 6.41
-     - 6.58
+     - 6.68
+     - 9.81
+     - 7.92
+     - 7.63
+     - 7.56
    * - detector phase error with noise, ps rms
-     - 2.79
-     - 2.36
-     - 2.39
-     - 2.76
-     - 2.84
+     - 1.63
+     - 1.41
+     - 1.45
+     - 1.64
+     - 1.56
    * - budget through the measured response, ps (estimate)
-     - 2.43
-     - 2.03
-     - 2.01
-     - 2.37
-     - 2.46
+     - 1.34
+     - 1.15
+     - 1.15
+     - 1.35
+     - 1.32
    * - of which bias_ref, ps
-     - 2.17
-     - 1.81
-     - 1.83
-     - 2.12
-     - 2.19
-   * - of which bias array, ps
-     - 0.87
-     - 0.68
-     - 0.69
+     - 0.74
+     - 0.61
+     - 0.64
+     - 0.85
      - 0.77
-     - 0.78
+   * - of which bias array, ps
+     - 0.89
+     - 0.77
+     - 0.80
+     - 0.75
+     - 0.80
    * - of which cross-coupled pairs, ps
-     - 0.56
-     - 0.51
-     - 0.38
-     - 0.65
-     - 0.69
+     - 0.58
+     - 0.50
+     - 0.46
+     - 0.66
+     - 0.59
+   * - of which ring inverters, ps
+     - 0.32
+     - 0.32
+     - 0.26
+     - 0.33
+     - 0.37
    * - detector offset, ps (flip midpoint)
-     - 0.36
-     - 1.10
-     - 1.14
-     - 0.12
-     - 0.13
+     - 0.38
+     - 1.09
+     - 1.13
+     - 0.15
+     - 0.16
+   * - bias_settle_ns
+     - 0.215
+     - 0.359
+     - 0.216
+     - 0.163
+     - 0.159
    * - largest held-out fit error, %
-     - 1.54
-     - 3.48
-     - 7.45
      - 0.73
-     - 0.67
+     - 0.74
+     - 0.76
+     - 0.87
+     - 0.74
    * - CPU-minutes (ngspice, with the jitter budget)
-     - 17.5
-     - 15.2
-     - 15.9
-     - 19.5
-     - 14.0
+     - 19.9
+     - 18.9
+     - 18.8
+     - 22.0
+     - 18.7
    * - CPU-minutes (Icarus)
-     - 1.25
-     - 1.33
-     - 1.55
-     - 1.71
-     - 1.19
+     - 2.00
+     - 2.01
+     - 1.81
+     - 1.65
+     - 1.66
 
 Every model row is met at five corners. The reset gains were first chosen
 with the first bias_ref's noise in the model (section 7): at Kp 1/4 LSB that
@@ -962,12 +982,13 @@ loop could not follow the DCO's wander from 0.1 to 1 MHz (4.7 ps rms at the
 detector, a 3 MHz bandwidth and 20 us cold starts at tt), and at 1 LSB the
 bandwidth was 38 MHz, so GAIN reset to Kp 1/2 LSB. The resized bias_ref
 halved the detector's rms input error, and GAIN now resets to Kp 1/4 LSB
-with Ki 2^-6 (section 2.5). The largest random-jitter source is
-still bias_ref's filter, now 4 Mohm with 8 pF (section 4.2). The time-domain
-figure includes the loop's own bang-bang and modulator dither, which the
-spectral cross-check leaves out. At ss_cold the power law leaves 3.9 % error
-at the locked bias code 14 and 7.5 % at the slow ends of codes 0 to 2, where
-the medium share changes with the bias code.
+with Ki 2^-6 (section 2.5). bias_ref's filter (4 Mohm with 8 pF) and the
+bias array now share the random jitter about equally, 0.61 to 0.85 ps and
+0.75 to 0.89 ps through the measured response, where the first core's
+filter gave 1.81 to 2.19 ps. The time-domain figure includes the loop's own
+bang-bang and modulator dither, which the spectral cross-check leaves out.
+With the first core the power law left 7.5 % error on held-out codes at
+ss_cold; on the resized core the largest is 0.87 % (ff).
 
 Among its block runs the model bench steps the bias code from 8 to 4 at
 medium 0 and fine 32 with settle held high, as the band search's first trials
@@ -1014,7 +1035,8 @@ falls with R C^2. The following table gives the scratch runs at tt that chose
 the filter: the jitter budget's DCO noise at bias 8, medium 28, fine 32 with
 each filter, then the model (parameters of the CI run of eb43d01) locked with
 that noise at the reset gains of the time (Kp 1/4 LSB, Ki 2^-6) and at
-Kp 1/2 LSB. All are schematic and estimates.
+Kp 1/2 LSB. All are schematic and estimates, and all ran on the first
+14 kohm core of bias_ref, before the resizing of section 2.5.
 
 .. list-table::
    :header-rows: 1
@@ -1238,13 +1260,12 @@ source (3.50023 GHz).
 5.2 Results
 -----------
 
-The following table gives the loop bench's results in the CI run of commit
-9c2b425 (section 1.3, schematic, the model step model), with the earlier
-tracking gains of Kp 1 LSB and Ki 2^-3 after an 8-cycle acquire at Kp 4. At every corner the
-lock figures come from the whole-loop run, 30 cycles of the whole level on
-transistors at a 2 ps step; at ff, where the run of eb43d01 had stalled six
-cycles in, it ran through with the fine lines driven through 5 kohm. The
-first error was 20.2 to 24.8 ps against the 20 ps placed.
+The following table gives the loop bench's results in the CI run of
+section 1.3 (schematic, the model step model), at the reset tracking gains
+of Kp 1/4 LSB and Ki 2^-6 in both steps. At every corner the lock figures
+come from the specification's two-run substitute: the counts, the signs and
+model_agreement from the transistor step run, the hold error from the
+settling run.
 
 .. list-table::
    :header-rows: 1
@@ -1255,120 +1276,74 @@ first error was 20.2 to 24.8 ps against the 20 ps placed.
      - ss_cold (x16)
      - ff (x12)
      - ff_hot (x12)
-   * - run of the lock figures
-     - whole loop
-     - whole loop
-     - whole loop
-     - whole loop
-     - whole loop
-   * - locked fine code held (level run)
-     - 36
-     - 39
-     - 40
-     - 34
-     - 27
    * - preset_error_lsb (level run, limit 2)
-     - 0.003
-     - 0.050
-     - 0.041
-     - 0.049
-     - 0.126
-   * - hold_error_ps (limit 20)
-     - 4.23
-     - 4.51
-     - 5.91
-     - 3.46
-     - 3.58
-   * - count_errors, sign_errors
+     - 0.097
+     - 0.113
+     - 0.094
+     - 0.101
+     - 0.012
+   * - hold_error_ps (settling run, limit 20)
+     - 3.18
+     - 4.00
+     - 2.82
+     - 2.50
+     - 3.24
+   * - count_errors, sign_errors (step run)
      - 0, 0
      - 0, 0
      - 0, 0
      - 0, 0
      - 0, 0
-   * - early and late decisions
-     - 14, 16
-     - 16, 14
-     - 15, 15
-     - 14, 16
-     - 15, 15
-   * - power_mw, analog supply
-     - 2.63
-     - 3.44
-     - 3.27
-     - 2.20
-     - 2.30
-   * - correction time, whole-loop run, cycles
-     - 4.903
-     - 5.081
-     - 5.207
-     - 4.764
-     - 4.867
+   * - early and late decisions (step run)
+     - 5, 26
+     - 5, 29
+     - 5, 27
+     - 5, 24
+     - 5, 27
+   * - step run cycles
+     - 31
+     - 34
+     - 32
+     - 29
+     - 32
+   * - zero crossing, transistor step run, cycle
+     - 25.47
+     - 28.50
+     - 26.38
+     - 23.50
+     - 26.45
    * - correction time, model step, cycles
-     - 4.858
-     - 5.003
-     - 5.264
-     - 4.844
-     - 4.747
+     - 22.761
+     - 26.552
+     - 26.295
+     - 22.863
+     - 22.763
    * - settle_mismatch_pct (limit 20)
-     - 0.92
-     - 1.54
-     - 1.09
-     - 1.68
-     - 2.45
-   * - CPU of the whole-loop run, min
-     - 24.4
-     - 22.2
-     - 24.2
-     - 23.1
-     - 21.9
+     - 10.65
+     - 6.84
+     - 0.31
+     - 2.71
+     - 13.93
+   * - power_mw, analog supply
+     - 10.40
+     - 9.51
+     - 9.18
+     - 11.77
+     - 12.11
    * - CPU of the bench, min
-     - 40.4
-     - 36.9
-     - 40.1
-     - 43.0
-     - 37.9
+     - 37.2
+     - 34.9
+     - 35.7
+     - 45.0
+     - 35.5
 
-The whole-loop runs gave these phase errors (ps) and decisions (1 is early).
-The hold window is the last 20 of the 30 cycles.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - errors
-     - decisions
-   * - tt
-     - 21.5 21.2 15.1 11.1 5.1 -0.6 -6.1 -1.8 1.8 6.9 4.2 3.1 0.9 -1.3 -3.4
-       -3.4 -3.1 -2.9 -1.9 -1.6 -0.4 0.9 2.3 0.3 -0.7 0.3 1.7 3.0 2.3 1.3
-     - 000001110000011111111001110000
-   * - ss
-     - 24.2 23.0 17.6 12.2 7.1 0.5 -5.9 -1.3 2.1 6.7 4.5 3.0 0.3 -1.4 -1.7
-       -0.7 0.5 1.4 2.3 0.6 -2.0 -1.1 -0.2 2.1 2.9 1.1 -0.5 -2.0 -0.9 0.0
-     - 000001110000111110011110001111
-   * - ss_cold
-     - 24.8 22.9 18.0 12.5 7.9 1.2 -4.4 -0.4 3.4 7.2 5.9 3.7 1.6 -0.5 0.1
-       0.4 0.9 1.3 2.9 4.5 1.8 -0.3 -1.1 -0.5 1.1 1.2 3.0 4.5 3.1 1.0
-     - 000001110000111111000111110001
-   * - ff
-     - 20.3 19.4 14.2 8.7 4.0 -1.2 -7.4 -2.0 1.6 5.1 3.5 1.7 -0.1 -1.9 -1.5
-       -1.1 -0.6 -0.1 1.4 2.0 1.3 -0.8 -2.5 -1.8 -0.6 -0.1 1.5 3.0 1.1 0.6
-     - 000001110000111111000111110000
-   * - ff_hot
-     - 20.2 19.7 14.4 9.8 3.7 -0.6 -6.8 -2.2 2.6 6.7 3.6 2.3 -0.3 -1.7 -2.0
-       -1.4 -1.1 -0.4 0.5 1.5 0.4 -1.0 -2.3 -1.7 -0.8 0.1 1.1 0.1 -1.4 -2.7
-     - 000001110000111111000111100011
 
 No decision opposed an error above 2 ps, so lock_sign is met at every
-corner. The model's step, from the same start, crossed zero within 0.12
-cycles of the transistor run at every corner. Its first attempt, against a
-loop whose fine lines were driven straight from ideal sources, differed by
-23.5 % at tt (section 7).
-
-The acquire and tracking gains of these runs (Kp 4 then Kp 1 LSB and
-Ki 2^-3) are not the register's reset values (Kp 1/2 LSB, Ki 2^-6), which
-the model bench uses for the bandwidth and jitter (section 4.1). The lock
-rows and the bandwidth rows are not yet met at one setting
-(loop-tracking-gains in signoff/pending).
+corner. The earlier whole-loop runs at Kp 1 LSB and Ki 2^-3 (CI run of
+9c2b425) held 3.46 to 5.91 ps and agreed with the model within 0.92 to
+2.45 %, because an 8-cycle acquire at Kp 4 settles almost by construction;
+at the reset gains the correction takes 23.5 to 28.5 cycles and the model
+agrees within 0.31 to 13.93 %.
 
 In an earlier CI run the level run at ff failed at every rung of the step
 ladder: its operating point under KLU held NaN at every node (ff, 0 C), while

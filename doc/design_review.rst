@@ -500,8 +500,10 @@ CPU budgets. Each finding was checked against the plan and the tree.
      - serious
      - Faults in the CPU table, CI under 560 CPU-minutes and 90 minutes, every
        cut measured before it is budgeted.
-     - CPU table and wall time of the CI run in the design notes
-       (ci-time in signoff/pending while it is over 90 minutes).
+     - CPU table and wall time of the CI run in the design notes (section
+       1.3): 79.9 minutes and 544 CPU-minutes on a clean clone, faults
+       included. The per-bench budgets are still exceeded (tuning-cpu,
+       loop-cpu, model-cpu and fine-cpu in signoff/pending).
    * - 43
      - Keeping the other pass when one trim pass rails leaves more error than
        the mean with the railed pass at its rail.

@@ -36,36 +36,34 @@ proportional gain of the loop filter be a fraction of one cell.
 ## 2 Results
 
 The following table gives the figures of a CI run of `.ci/run` on a clean
-clone of commit 2903a24, in which `signoff run signoff/rhoquad.toml` ran
+clone of commit d725972, in which `signoff run signoff/rhoquad.toml` ran
 every bench at the five corners, each figure with the bench and run that made
 it. All are schematic simulations on transistors unless the table says model.
-Every jitter figure is an estimate. `.ci/run` exited 0 after 121.4 minutes
-with SIGNOFF OPEN, both faults caught. The spec check took 104.5 minutes
-and ended OPEN with 19 of 25 items passed, every failure on `signoff/pending`
-(the duty, quadrature and flow benches are not in the configuration yet).
-That run ran eight bench runs side by side with two ngspice processes in each
-tuning and loop run; the tree after it runs one process in each and ten bench
-runs side by side, which has not been run whole (ci-time).
+Every jitter figure is an estimate. `.ci/run` exited 0 after 79.9 minutes
+(544 CPU-minutes on eight cores) with SIGNOFF OPEN, both faults caught. The
+spec check took 68.6 minutes and ended OPEN with 19 of 25 items passed, every
+failure on `signoff/pending` (the duty, quadrature and flow benches are not
+in the configuration yet).
 
 | figure | tt | ss | ss_cold | ff | ff_hot | limit | bench, source |
 |---|---|---|---|---|---|---|---|
-| fmin_ghz | 2.035 | 1.572 | 1.541 | 2.729 | 2.780 | at most 3.0 | tuning |
-| fmax_ghz | 5.544 | 4.251 | 4.401 | 7.244 | 6.953 | at least 4.0 | tuning |
-| band_overlap_pct | 0.817 | 0.645 | 0.660 | 1.117 | 0.943 | at least 0 | tuning |
-| fine step_max_pct | 0.0291 | 0.0284 | 0.0271 | 0.0320 | 0.0297 | at most 0.05 | fine |
-| fine step_min_pct | 0.0259 | 0.0243 | 0.0244 | 0.0289 | 0.0257 | at least 0 | fine |
-| fine drift margin, % | 0.398 | 0.393 | 0.321 | 0.538 | 0.520 | at least 0.3 (plan) | fine |
-| preset_error_lsb | 0.115 | 0.009 | 0.013 | 0.053 | 0.010 | at most 2 | loop, level run |
-| hold_error_ps | 2.73 | 1.84 | 1.97 | 2.87 | 2.21 | at most 20 | loop, substitute's settling run (model oscillator and dividers, transistor receiver and detector, RTL) |
+| fmin_ghz | 2.094 | 1.613 | 1.595 | 2.816 | 2.850 | at most 3.0 | tuning, worst of the sweep and ten mismatch seeds |
+| fmax_ghz | 5.458 | 4.205 | 4.341 | 7.130 | 6.880 | at least 4.0 | tuning, worst of the sweep and ten mismatch seeds |
+| band_overlap_pct | 0.802 | 0.629 | 0.645 | 1.105 | 0.930 | at least 0 | tuning |
+| fine step_max_pct | 0.0289 | 0.0286 | 0.0269 | 0.0315 | 0.0290 | at most 0.05 | fine |
+| fine step_min_pct | 0.0264 | 0.0254 | 0.0244 | 0.0298 | 0.0271 | at least 0 | fine |
+| fine drift margin, % | 0.434 | 0.395 | 0.308 | 0.537 | 0.519 | at least 0.3 (plan) | fine |
+| preset_error_lsb | 0.097 | 0.113 | 0.094 | 0.101 | 0.012 | at most 2 | loop, level run |
+| hold_error_ps | 3.18 | 4.00 | 2.82 | 2.50 | 3.24 | at most 20 | loop, substitute's settling run, 20 cycles after its crossing (model oscillator and dividers, transistor receiver and detector, RTL) |
 | count_errors | 0 | 0 | 0 | 0 | 0 | 0 | loop, transistor step run |
 | sign_errors | 0 | 0 | 0 | 0 | 0 | 0 | loop, transistor step run |
-| zero crossing, cycle | 18.6 | 20.5 | 17.5 | 16.3 | 16.6 |  | loop, transistor step run from 10 ps |
-| settle_mismatch_pct | 11.62 | 7.93 | 2.96 | 0.80 | 4.16 | at most 20 | loop, model's step against the transistor step run (model and schematic) |
-| power_mw, analog supply | 3.02 | 3.44 | 3.26 | 2.20 | 2.30 | at most 20 at tt | loop, step run; at tt the larger of it and the level held at 4.0 GHz |
-| lock_time_us | 7.94 | 7.49 | 7.47 | 7.53 | 7.77 | at most 10 | model bench, twelve cold starts with the DCO's noise (model) |
-| supply_jitter_pp_ps | 4.27 | 5.14 | 5.49 | 5.03 | 4.33 | at most 12 | model bench, 2 mV at 100 MHz (model) |
-| rj_rms_ps | 2.62 | 2.27 | 2.42 | 2.43 | 2.74 | at most 5 (stretch 3.5) | model bench, locked with the jitter budget's noise (model, estimate) |
-| bandwidth_mhz | 9.25 | 15.21 | 11.58 | 15.93 | 8.02 | at most 25, 2.5 to 10 at tt | model bench, jitter transfer with the noise (model) |
+| zero crossing, cycle | 25.5 | 28.5 | 26.4 | 23.5 | 26.4 |  | loop, transistor step run from 10 ps |
+| settle_mismatch_pct | 10.65 | 6.84 | 0.31 | 2.71 | 13.93 | at most 20 | loop, model's step against the transistor step run (model and schematic) |
+| power_mw, analog supply | 10.40 | 9.51 | 9.18 | 11.77 | 12.11 | at most 20 at tt | loop, step run; at tt the larger of it and the level held at 4.0 GHz |
+| lock_time_us | 7.75 | 7.72 | 8.34 | 7.55 | 7.78 | at most 10 | model bench, twelve cold starts with the DCO's noise (model) |
+| supply_jitter_pp_ps | 3.04 | 3.23 | 3.68 | 3.14 | 3.59 | at most 12 | model bench, 2 mV at 100 MHz (model) |
+| rj_rms_ps | 1.58 | 1.38 | 1.40 | 1.59 | 1.53 | at most 5 (stretch 3.5) | model bench, locked with the jitter budget's noise (model, estimate) |
+| bandwidth_mhz | 8.42 | 9.97 | 9.78 | 9.84 | 8.50 | at most 25, 2.5 to 10 at tt | model bench, jitter transfer with the noise (model) |
 
 The lock rows come from the specification's two-run substitute at every
 corner, at the register's reset tracking gains (Kp 1/4 LSB and Ki 2^-6 in
