@@ -581,6 +581,61 @@ both filter resistors a power-up bench (``make powerup``, vdd ramped in
 100 ns with the switches closed) brought a unit leg within 0.5 % of its final
 current 2 to 32 ns after vdd was valid at five corners, settled a bias step
 within 1.05 ns, and moved the leg by under 0.1 % when the switches opened.
+The following table gives ``make powerup`` on the tree's core at five
+corners (standalone, schematic): vdd ramped in 100 ns with the switches
+closed, the array's bias code stepped from 0 to 15 at 4 us and back at
+5 us, the switches opened at 6 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ss_cold
+     - ff
+     - ff_hot
+   * - leg within 0.5 % after vdd, ns
+     - 4
+     - 21
+     - 32
+     - 2
+     - 2
+   * - bias step 0 to 15, ns
+     - 0.46
+     - 0.59
+     - 0.53
+     - 0.39
+     - 0.43
+   * - bias step 15 to 0, ns
+     - 0.70
+     - 1.05
+     - 0.80
+     - 0.53
+     - 0.69
+   * - leg step at switch release, %
+     - -0.056
+     - -0.033
+     - -0.039
+     - -0.092
+     - -0.075
+   * - drift over 3.95 us after release, %
+     - -0.010
+     - -0.017
+     - -0.011
+     - -0.002
+     - -0.018
+   * - CPU-seconds
+     - 6.6
+     - 5.1
+     - 6.6
+     - 6.4
+     - 4.5
+
+The shortest reset after vdd is valid is therefore about 32 ns at ss_cold,
+and the 125-cycle bias-settle step (0.5 us) leaves a wide margin over the
+1.05 ns a bias step needs.
+
 This core is the tree's bias_ref. It draws 10.9 mA at tt (the dco 14.5 mA
 instead of 3.8 mA with the first core), which the power row allows, and its
 lower noise lowers the detector's rms input error from 2.79 to 1.33 ps

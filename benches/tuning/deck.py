@@ -191,8 +191,9 @@ def run(rundir, tag, text, header=None, retries=RETRIES):
 
     KLU is used: with the default solver a steady run at bias codes 4 to 7
     cost up to four times as much CPU for the same iterations (49 s against
-    12 s at bias 6, tt). At ff every run stalled at a 3 ps step at bias_ref's
-    sense node within the first 2 ns, under either solver, and ran at 2 ps.
+    12 s at bias 6, tt). At ff every run stalls at a 3 to 5 ps step within the
+    first few ns, under either solver (ngspice names fine line en0), and runs
+    at 2 ps.
     A run that stalls at 2 ps under KLU is repeated with the default solver,
     and last with a tight charge tolerance as well. retries may give another
     ladder, whose first step the deck's .tran carries.
