@@ -285,8 +285,8 @@ def render(corner, fit, latency):
     if fit.get("first_cut"):
         header.append(f"Fitted from {fit['source']}.")
     else:
-        header.append(f"Fitted from schematic runs of {fit['source']}. A path under "
-                      "/work/runs is a run folder, kept outside the repository.")
+        header.append(f"Fitted from schematic runs of {fit['source']}. Those run "
+                      "folders are not kept in the repository.")
     header += [f"{note[0].upper()}{note[1:]}." for note in fit["notes"]]
     lines = [rule, f"// {corner + '.svh':<19} Model parameters at {corner}", rule]
     for paragraph in header:

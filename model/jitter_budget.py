@@ -57,11 +57,7 @@ REF_RATE        = 250e6
 REF_SLEW        = 0.8 * 0.4 / 40e-12   # reference source, 0.4 V pp with 40 ps edges
 DIV_EDGE        = 30e-12               # 10 to 90 % of a div edge, assumed, not measured
 RETRIES         = ("klu", "", "chgtol=1e-18")
-# Newton and both gmin ladders fail on the clock buffers at tt before source
-# stepping finds the operating point, so source stepping goes first. On one
-# noise run (schematic) that cut 8.9 to 0.8 CPU-seconds at tt and 2.0 to 0.6
-# at ss, with the output noise unchanged to 1e-12.
-SOURCE_FIRST    = ".options noopiter gminsteps=0"
+SOURCE_OPTIONS  = f".options {deck.SOURCE_FIRST}"   # source stepping first
 NODES           = ("p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3")
 GROUPS          = ("ring", "latch", "bias_array", "bias_ref", "medium", "fine", "trim",
                    "buffers")
@@ -162,7 +158,7 @@ def kick_deck(codes, vdd, period):
             f"* charge kicks\n{pulse_train('kick_node', 'p0', node_kicks)}"
             f"{pulse_train('kick_vring', 'vring', vring_kicks)}\n"
             f"* balanced start\n{deck.kick_start()}\n"
-            f".options method=trap\n{SOURCE_FIRST}\n"
+            f".options method=trap\n{SOURCE_OPTIONS}\n"
             f".tran {step:.4e} {stop:.6e} 0 {step:.4e}\n"
             f".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
             f"wrdata kicks.txt {vectors}\n.endc\n.end\n")
@@ -333,7 +329,7 @@ def noise_deck(codes, vdd, point, output):
     return (f"* DCO device noise at phase {point['phase']:.4f}\n"
             f".include header.spice\n.include cells.spice\n.include $ROOT/spice/dco.sp\n\n"
             f"Vdd avdd 0 DC {vdd:g} AC 1\n{code_lines(codes, 1e-9, vdd)}\n"
-            f"{deck.oscillator()}\n{hold_lines(point)}\n{SOURCE_FIRST}\n"
+            f"{deck.oscillator()}\n{hold_lines(point)}\n{SOURCE_OPTIONS}\n"
             f".control\nset sqrnoise\nset filetype=ascii\n"
             f"noise v({output}) vdd {NOISE_SWEEP} 1\n"
             f"setplot noise1\nwrite noise.raw\n.endc\n.end\n")

@@ -58,11 +58,6 @@ RIPPLE_SETTLE = 3.0e-9
 RIPPLE_CYCLES = 1
 RIPPLE_TAIL   = 1.0e-9                   # so that the edges span a whole ripple period
 SETTLE_SOURCE = re.compile(r"(?m)^Vsettle settle 0 .*$")
-# Newton and both gmin ladders fail on the clock buffers at tt and ff before
-# source stepping finds the operating point, so source stepping goes first.
-# On the bias 0 run (schematic) that saved 5 CPU-seconds at tt and at ss and
-# moved p1 by at most 30 uV.
-SOURCE_FIRST  = "noopiter gminsteps=0"
 
 # bias step of the band search's first two trials, settle switches closed
 BIAS_STEP     = (8, 4)
@@ -167,10 +162,14 @@ def dco_run(rundir, tag, schedule, vdd, vectors="v(p1) v(vring)", supply=None, h
 
 
 def source_first(text):
-    """The deck with source stepping as its first operating-point method."""
+    """The deck with source stepping as its first operating-point method.
+
+    On the bias 0 run (schematic) that saved 5 CPU-seconds at tt and at ss and
+    moved p1 by at most 30 uV.
+    """
     if text.count(".options method=trap") != 1:
         raise BenchError("the deck must hold exactly one '.options method=trap' line")
-    return text.replace(".options method=trap", f".options method=trap {SOURCE_FIRST}")
+    return text.replace(".options method=trap", f".options method=trap {deck.SOURCE_FIRST}")
 
 
 def hold_settle(text, schedule, starts, vdd):

@@ -16,6 +16,11 @@ from measure import edges, segments, tuning, waves  # noqa: E402
 CODE_EDGE = 20e-12              # register output edges
 MAX_STEP  = 3e-12
 RETRIES   = ((MAX_STEP, "klu"), (2e-12, "klu"), (2e-12, ""), (2e-12, "chgtol=1e-18"))
+# Newton and both gmin ladders fail on the clock buffers at tt and ff before
+# source stepping finds the operating point, so decks that add these options
+# go to source stepping first. A noise run at tt fell from 8.9 to 0.8
+# CPU-seconds with its output noise unchanged (schematic).
+SOURCE_FIRST = "noopiter gminsteps=0"
 BUFFERS   = {"p0": "clk_i", "p2": "clk_q", "n0": "clk_ib", "n2": "clk_qb",
              "p1": "dclk", "n1": "dummy1", "p3": "dummy2", "n3": "dummy3"}
 STALL     = re.compile(r"Timestep too small; time = (\S+),")

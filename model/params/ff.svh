@@ -5,8 +5,8 @@
 // Fitted from schematic runs of the tuning bench
 // /work/runs/tune/final/ff/tuning.csv; the fine bench
 // /work/runs/fine/final/ff/fine.csv; the DCO bench
-// /work/runs/gain/dco/ff/dco.csv. A path under /work/runs is a run folder,
-// kept outside the repository.
+// /work/runs/gain/dco/ff/dco.csv. Those run folders are not kept in the
+// repository.
 // 253 tuning rows and 65 fine rows fitted, 42 tuning rows held out.
 // Bias power law 0.539.
 // Restart latencies carried from the earlier set model/params/ff.svh, which

@@ -5,8 +5,8 @@
 // Fitted from schematic runs of the tuning bench
 // /work/runs/tune/final/ff_hot/tuning.csv; the fine bench
 // /work/runs/fine/final/ff_hot/fine.csv; the DCO bench
-// /work/runs/gain/dco/ff_hot/dco.csv. A path under /work/runs is a run folder,
-// kept outside the repository.
+// /work/runs/gain/dco/ff_hot/dco.csv. Those run folders are not kept in the
+// repository.
 // 271 tuning rows and 65 fine rows fitted, 45 tuning rows held out.
 // Bias power law 0.501.
 // Restart latencies carried from the earlier set model/params/ff_hot.svh,

@@ -5,8 +5,8 @@
 // Fitted from schematic runs of the tuning bench
 // /work/runs/tune/final/ss/tuning.csv; the fine bench
 // /work/runs/fine/final/ss/fine.csv; the DCO bench
-// /work/runs/gain/dco/ss/dco.csv. A path under /work/runs is a run folder,
-// kept outside the repository.
+// /work/runs/gain/dco/ss/dco.csv. Those run folders are not kept in the
+// repository.
 // 463 tuning rows and 65 fine rows fitted, 77 tuning rows held out.
 // Bias power law 0.519.
 // Restart latencies carried from the earlier set model/params/ss.svh, which

@@ -5,8 +5,8 @@
 // Fitted from schematic runs of the tuning bench
 // /work/runs/tune/final/tt/tuning.csv; the fine bench
 // /work/runs/fine/final/tt/fine.csv; the DCO bench
-// /work/runs/gain/dco/tt/dco.csv. A path under /work/runs is a run folder,
-// kept outside the repository.
+// /work/runs/gain/dco/tt/dco.csv. Those run folders are not kept in the
+// repository.
 // 410 tuning rows and 65 fine rows fitted, 69 tuning rows held out.
 // Bias power law 0.539.
 // Restart latencies carried from the earlier set model/params/tt.svh, which
