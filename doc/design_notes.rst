@@ -107,11 +107,12 @@ the CPU of tt (ff-time-step in signoff/pending).
 Each bench now walks a ladder of maximum steps and keeps the rung that ran
 through for its later runs: the tuning bench 5 ps with KLU and
 ``reltol=5e-3``, then 3 and 2 ps; the fine bench 4, 3, 2.5 and 2 ps, and last
-``chgtol=1e-18``. On the tuning bench's subset deck at ss_cold the 5 ps
-step moved band ends by -0.08 to -0.12 % against 3 ps, nearly uniformly, and
+``chgtol=1e-18``. On the tuning bench's subset deck at ss_cold (scratch
+runs, schematic) the 5 ps step moved band ends by -0.08 to -0.12 % against 3 ps, nearly uniformly, and
 overlaps by at most 0.02 points; ``reltol=5e-3`` moved them by under 0.001 %.
-On the fine bench at tt the 4 ps step with crossings placed on a cubic
-through four samples moved single steps by at most 0.0012 % against 3 ps.
+On the fine bench at tt (scratch runs, schematic) the 4 ps step with
+crossings placed on a cubic through four samples moved single steps by at
+most 0.0012 % against 3 ps.
 
 At tt and ff Newton and both gmin ladders fail on the clock buffers before
 source stepping finds the operating point. The model bench and the jitter
@@ -1043,7 +1044,12 @@ bias array now share the random jitter about equally, 0.61 to 0.85 ps and
 filter gave 1.81 to 2.19 ps. The time-domain figure includes the loop's own
 bang-bang and modulator dither, which the spectral cross-check leaves out.
 With the first core the power law left 7.5 % error on held-out codes at
-ss_cold; on the resized core the largest is 0.87 % (ff).
+ss_cold; on the resized core the largest is 0.87 % (ff). The bang-bang
+model's bandwidth and peak-to-peak figures scatter by 5 to 10 % for
+negligible changes of its inputs: at ss, runs of the bench before and after
+source stepping went first (schematic block runs, model figures, fitted
+parameters moved in the fifth digit) read 10.52 and 9.97 MHz, and 3.56 and
+3.23 ps of supply jitter.
 
 Among its block runs the model bench steps the bias code from 8 to 4 at
 medium 0 and fine 32 with settle held high, as the band search's first trials
@@ -2090,3 +2096,9 @@ group is from the first cut, the second from the second revision.
        because of its 5 ns self-bias, and a duty-preserving ramp still
        drifted ref_clk by about 2 ps.
      - Not taken: the level run and the step run stay separate.
+   * - loop bench
+     - The substitute's settling run stalled at 171 ns at a 5 ps step in
+       both standalone runs at tt, and at 5 ps at ff (schematic receiver and
+       detector).
+     - Repeated at 2 ps by the step ladder; the run now ends 21 cycles after
+       its decision reverses, which cut it from 5.9 to 1.8 CPU-minutes at tt.

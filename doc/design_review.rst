@@ -366,9 +366,9 @@ was eased.
      - Logic bench cases settle_sequence and warm_short_reset for the
        bias-settle step and the bias_settle output, and the model bench's
        bias-step block run with the switches closed. bias_ref's resized
-       core carries 16-fin switches, and ``make powerup`` brings a leg
-       within 0.5 % 2 to 32 ns after vdd at five corners (design notes,
-       section 2.5).
+       core carries 16-fin switches, and ``make powerup`` (standalone,
+       schematic) brings a leg within 0.5 % 2 to 32 ns after vdd at five
+       corners (design notes, section 2.5).
    * - 29
      - The fine step is 0.0407 % with ideal control levels and 0.0289 %
        through 5 kohm, so it depends on the logic's output stage, and the
@@ -455,7 +455,8 @@ was eased.
      - ``tuning`` bench rows range_low and range_high at five corners,
        judged as the worst over the nominal sweep and the fastest and
        slowest codes of ten mismatch seeds. The resized core moves the
-       ring by 2.55 to 4.88 % (3 sigma).
+       ring by 2.55 to 4.88 % (3 sigma; standalone tuning runs at five
+       corners, schematic, design notes section 2.2).
    * - 40
      - Benches of two and three ngspice processes put 18 processes on eight
        cores under sign-off, so CI ran 121.7 minutes.
@@ -501,8 +502,8 @@ CPU budgets. Each finding was checked against the plan and the tree.
      - Faults in the CPU table, CI under 560 CPU-minutes and 90 minutes, every
        cut measured before it is budgeted.
      - CPU table and wall time of the CI run in the design notes (section
-       1.3): 79.9 minutes and 544 CPU-minutes on a clean clone, faults
-       included. The per-bench budgets are still exceeded (tuning-cpu,
+       1.3): 79.9 minutes and 544 CPU-minutes in the clean-clone CI run
+       of d725972, faults included. The per-bench budgets are still exceeded (tuning-cpu,
        loop-cpu, model-cpu and fine-cpu in signoff/pending).
    * - 43
      - Keeping the other pass when one trim pass rails leaves more error than

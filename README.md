@@ -85,13 +85,15 @@ before its trim ends, and a warm start after a 4-cycle reset passes through
 the counted bias-settle step.
 
 bias_ref's reference cores carry 128 times the current and fins of the first
-cut, so mismatch moves the ring by at most 4.9 % (3 sigma, ten seeds) and the
-tuning bench judges range_low and range_high as the worst over its sweep and
-the fastest and slowest codes of every seed. Settle switches across its
+cut, so mismatch moves the ring by at most 4.9 % (3 sigma, ten seeds,
+standalone tuning runs at five corners, transistors) and the tuning bench
+judges range_low and range_high as the worst over its sweep and the fastest
+and slowest codes of every seed. Settle switches across its
 filter resistors, closed through reset, the bias-settle step and the bias
 half of the band search, bring a leg within 0.5 % of its final current 2 to
-32 ns after vdd is valid (`make powerup`, five corners). The core draws
-10.9 mA at tt, most of the analog power. The fine cell holds its control
+32 ns after vdd is valid (standalone `make powerup` runs at five corners,
+transistors). The core draws 10.9 mA at tt (DCO bench, transistors), most of
+the analog power. The fine cell holds its control
 terminal at a local AC ground, so its step is the same through the decoder
 latch's 5 kohm as from ideal levels, and every bench drives the fine lines
 the same way.
