@@ -183,6 +183,13 @@ to clear) or RO (read only).
      - bias_settled
      - RO
      - 0. Set at the end of a bias step and cleared only by reset.
+   * -
+     -
+     - [9]
+     - trim_railed
+     - RO
+     - 0. Set when a pass of the trim search ends at code 0 or 31, cleared when
+       the next search starts.
    * - 0x9
      - CODES
      - [3:0]
@@ -391,7 +398,9 @@ logic applies to the counts and decisions.
      - Each trim bit is decided by a majority of 7 qec_out decisions taken
        after 12 cycles of settling. With chop low a high qec_out keeps the bit,
        and with chop high a low qec_out does. The code kept is the mean of the
-       two passes, rounded up.
+       two passes, rounded up. A pass that ends at code 0 or 31 has railed,
+       and its rail still enters the mean, which leaves less error than the
+       other pass alone. Both passes at one rail keep that rail.
 
 The count is read four and a half cycles after count_enable falls, on the
 falling edge of ref_clk. count_clear is held for four cycles before each count

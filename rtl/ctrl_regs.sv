@@ -18,6 +18,7 @@ module ctrl_regs (
 
   input  logic        lock,
   input  logic        bias_settled,
+  input  logic        trim_railed,
   input  logic        loss_event,
   input  logic        cal_fail,
   input  logic [3:0]  step,
@@ -235,7 +236,7 @@ module ctrl_regs (
       ADDR_OVR_TRIM: reg_rdata = {11'd0, ovr_trim};
       ADDR_WARM:     reg_rdata = {1'b0, warm_restart, 4'd0, acquire_length};
       ADDR_CONTROL:  reg_rdata = {13'd0, trim_skip, hold, 1'b0};
-      ADDR_STATUS:   reg_rdata = {7'd0, bias_settled, step, reg_error, cal_fail, loss_of_lock, lock};
+      ADDR_STATUS:   reg_rdata = {6'd0, trim_railed, bias_settled, step, reg_error, cal_fail, loss_of_lock, lock};
       ADDR_CODES:    reg_rdata = {2'd0, trim, medium_code, bias};
       ADDR_FINE:     reg_rdata = fine_readback;
       ADDR_COUNT:    reg_rdata = {4'd0, last_count};

@@ -9,6 +9,10 @@
 // transistors. Chop exchanges Q and QB at the detector, which inverts the sense
 // and leaves the comparator's own offset alone, so the mean of the two passes
 // cancels that offset and the I/Q duty difference.
+//
+// A pass that ends at code 0 or 31 has railed. Its rail still goes into the
+// mean, which leaves less error than the other pass alone, and railed is set
+// until the next search starts. Both passes at one rail give that rail.
 
 module qec_trim #(
   parameter int SETTLE_CYCLES = 12,
@@ -23,7 +27,8 @@ module qec_trim #(
   input  logic       qec,
   output logic [4:0] trim,
   output logic       chop,
-  output logic       done
+  output logic       done,
+  output logic       railed
 );
 
   typedef enum logic [1:0] {
@@ -42,6 +47,7 @@ module qec_trim #(
   logic       keep;
   logic [4:0] decided_next;
   logic [4:0] pass_mean;
+  logic       at_rail;
 
   // ---------------------------------------------------------------------------
   // Bit decision
@@ -51,6 +57,7 @@ module qec_trim #(
     keep         = (votes + 4'(raise)) > 4'(VOTES / 2);
     decided_next = keep ? trim : decided;
     pass_mean    = 5'(({1'b0, first_pass} + {1'b0, decided_next} + 6'd1) >> 1);
+    at_rail      = decided_next == 5'd0 || decided_next == 5'd31;
   end
 
   // ---------------------------------------------------------------------------
@@ -67,6 +74,7 @@ module qec_trim #(
       trim       <= 5'd16;
       chop       <= 1'b0;
       done       <= 1'b0;
+      railed     <= 1'b0;
     end else begin
       done <= 1'b0;
 
@@ -81,6 +89,7 @@ module qec_trim #(
         decided   <= 5'd0;
         trim      <= 5'd16;
         timer     <= 5'(SETTLE_CYCLES - 1);
+        railed    <= 1'b0;
       end else begin
         case (state)
           SETTLE:
@@ -106,6 +115,7 @@ module qec_trim #(
               state      <= SETTLE;
               timer      <= 5'(SETTLE_CYCLES - 1);
               first_pass <= decided_next;
+              railed     <= at_rail;
               chop       <= 1'b1;
               bit_index  <= 3'd4;
               decided    <= 5'd0;
@@ -113,8 +123,9 @@ module qec_trim #(
             end else begin
               state <= IDLE;
               chop  <= 1'b0;
-              trim  <= pass_mean;
-              done  <= 1'b1;
+              trim   <= pass_mean;
+              done   <= 1'b1;
+              railed <= railed | at_rail;
             end
 
           default: ;

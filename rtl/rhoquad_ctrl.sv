@@ -90,6 +90,7 @@ module rhoquad_ctrl (
   logic             lock_detected;
   logic             loss;
   logic             trim_done;
+  logic             trim_railed;
   logic             restart_ready;
 
   logic             count_start;
@@ -149,6 +150,7 @@ module rhoquad_ctrl (
     .reg_rdata          (reg_rdata),
     .lock               (lock),
     .bias_settled       (bias_settled),
+    .trim_railed        (trim_railed),
     .loss_event         (loss),
     .cal_fail           (cal_fail),
     .step               (step),
@@ -364,7 +366,8 @@ module rhoquad_ctrl (
     .qec        (qec),
     .trim       (trim),
     .chop       (chop),
-    .done       (trim_done)
+    .done       (trim_done),
+    .railed     (trim_railed)
   );
 
 endmodule

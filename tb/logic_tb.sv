@@ -726,7 +726,48 @@ module logic_tb;
       else begin
         check_trim("trim");
         check_held(14, "after trim");
+        if (reg_rdata[9] !== 1'b0) fail("trim_railed set after a trim that stayed in range");
       end
+    end
+  endtask
+
+  // A comparator offset beyond the trim range rails one pass. The rail still
+  // goes into the mean, which must leave less error than the other pass alone.
+  // With the null beyond the range both passes rail at one end, and that rail
+  // is kept.
+  task automatic case_trim_railed(input real iq_deg, input real offset_deg, input bit both);
+    int  first;
+    int  code;
+    real kept_error;
+    real first_error;
+
+    model.qec.iq_error_deg = iq_deg;
+    model.qec.offset_deg   = offset_deg;
+    cold_start(14, 0.0);
+    for (int n = 0; n < 5000 && trims_done == 0; n++) cycles(1);
+    if (trims_done == 0) begin
+      fail("trim step never finished");
+      return;
+    end
+    cycles(2);
+    first = int'(model.ctrl.trim_search.first_pass);
+    code  = int'(model.trim);
+    kept_error  = iq_deg - (code - 16) * model.params.qec_deg_per_lsb;
+    first_error = iq_deg - (first - 16) * model.params.qec_deg_per_lsb;
+    note($sformatf("first pass %0d, kept %0d, error %0.2f deg, %0.2f deg with the first pass alone",
+                   first, code, kept_error, first_error));
+    if (reg_rdata[9] !== 1'b1) fail("trim_railed not set after a railed pass");
+    if (both) begin
+      if (first != 31 || code != 31)
+        fail($sformatf("both passes beyond code 31, first pass %0d and code %0d kept", first, code));
+    end else begin
+      if (first == 0 || first == 31) fail($sformatf("first pass railed at %0d", first));
+      if (code != (first + 1) / 2)
+        fail($sformatf("code %0d kept, the mean of %0d and the rail at 0 is %0d", code, first,
+                       (first + 1) / 2));
+      if ((kept_error < 0.0 ? -kept_error : kept_error) >= (first_error < 0.0 ? -first_error : first_error))
+        fail($sformatf("error %0.2f deg after the mean, %0.2f deg with the first pass alone",
+                       kept_error, first_error));
     end
   endtask
 
@@ -1217,6 +1258,7 @@ module logic_tb;
               "count_rounding_ss", "count_margin_tt", "top_of_bias_step", "band_midpoint",
               "search_residual", "one_step_residual", "slipping_loop", "supply_step",
               "temperature_ramp", "drift_beyond_fine", "mode_switch", "long_run", "trim_locked",
+              "trim_one_railed", "trim_both_railed",
               "warm_restart", "warm_no_restart", "register_range", "reset_in_bias", "reset_in_band",
               "reset_in_acquire", "reset_in_track", "reset_in_trim", "reset_in_fail",
               "modulator_mean", "count_1024_x16", "lock_after_trim", "settle_sequence",
@@ -1274,6 +1316,8 @@ module logic_tb;
     else if (name == "mode_switch") case_mode_switch();
     else if (name == "long_run") case_long_run();
     else if (name == "trim_locked") case_trim_locked();
+    else if (name == "trim_one_railed") case_trim_railed(-2.0, 7.5, 1'b0);
+    else if (name == "trim_both_railed") case_trim_railed(12.0, 0.8, 1'b1);
     else if (name == "warm_restart") case_warm(1'b1);
     else if (name == "warm_no_restart") case_warm(1'b0);
     else if (name == "register_range") case_registers();

@@ -224,6 +224,7 @@ module loop_core_tb;
   logic [4:0]  trim_code;
   logic        trim_chop;
   logic        trim_done;
+  logic        trim_railed;
   real         trim_target = 11.3;
   real         trim_offset = 2.6;
 
@@ -237,7 +238,8 @@ module loop_core_tb;
     .qec        (trim_qec),
     .trim       (trim_code),
     .chop       (trim_chop),
-    .done       (trim_done)
+    .done       (trim_done),
+    .railed     (trim_railed)
   );
 
   // Comparator on the phase error in trim codes, with its own offset. Chop

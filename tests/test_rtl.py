@@ -182,7 +182,7 @@ def test_yosys_maps_top_without_latches(tmp_path):
     assert result.returncode == 0, result.stderr[-2000:]
     assert not re.search(r"\$_(DLATCH|SR)", result.stdout)
     flops = sum(int(n) for n in re.findall(r"^\s+(\d+)\s+\$_DFFE?_\w+$", result.stdout, re.M))
-    assert flops == 414
+    assert flops == 415
 
 
 def test_yosys_reads_and_maps(tmp_path):
