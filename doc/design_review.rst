@@ -510,7 +510,10 @@ CPU budgets. Each finding was checked against the plan and the tree.
        the mean with the railed pass at its rail.
      - serious
      - The mean kept with a railed pass at its rail, a status bit set.
-     - Not built yet (iq_error and the trim logic in signoff/pending).
+     - ``logic`` bench cases trim_one_railed (one pass railed at code 0: the
+       mean with the rail leaves 1.05 deg against 7.21 deg with the other
+       pass alone, STATUS bit 9 set) and trim_both_railed (both passes at
+       31, code 31 kept); trim_locked checks that the bit stays clear.
    * - 44
      - A warm start after a short reset skips the bias step and runs with the
        settle switches open on a starved ring.
