@@ -1,4 +1,4 @@
-qec_detect bench: decisions at +2 and -2 degrees in both chop states
+qec_detect bench: decisions, gain and null in both chop states, with skew cases
 * ==============================================================================
 * qec_detect.sp       Quadrature detector sign, gain and offset bench
 * ==============================================================================
@@ -177,6 +177,73 @@ print pos_chop0 neg_chop0 pos_chop1 neg_chop1 qec_ok
 print gain_mv_per_deg gain_chop1_mv_per_deg
 print offset_chop0_deg offset_chop1_deg offset_chopped_deg
 print phase_pos_deg phase_neg_deg
+set kept_offset_chopped = $&offset_chopped_deg
+
+* ------------------------------------------------------------------------------
+* Skew cases
+* ------------------------------------------------------------------------------
+* Each case sets a 3 fF load in place of a wire load inside the detector and
+* finds the null in both chop states. A load on xor_q slows one XOR only, which
+* the chop must cancel in the mean. A load on i_sel and ib_sel delays the I-type
+* inputs of both XORs, which reads as a true phase error in both states.
+foreach skew 1 2
+  foreach state 0 1
+    alterparam chop_on = $state
+    alterparam phi = 2
+    reset
+    if $skew = 1
+      alter c.xqec.cxor_q = 3f
+    else
+      alter c.xqec.ci_sel = 3f
+      alter c.xqec.cib_sel = 3f
+    end
+    run
+    let vhalf  = 0.5*v(vdd)[0]
+    let period = 1/3.5e9
+    meas tran mean_q AVG v(xqec.average_q) FROM=15.05n TO=19.05n
+    meas tran mean_qb AVG v(xqec.average_qb) FROM=15.05n TO=19.05n
+    meas tran edge_i WHEN v(i)=$&vhalf RISE=60
+    meas tran edge_q WHEN v(q)=$&vhalf RISE=60
+    let diff = mean_q - mean_qb
+    let phase = ((edge_q - edge_i)/period - 0.25)*360
+    set kept_diff = $&diff
+    set kept_phase = $&phase
+    alterparam phi = -2
+    reset
+    if $skew = 1
+      alter c.xqec.cxor_q = 3f
+    else
+      alter c.xqec.ci_sel = 3f
+      alter c.xqec.cib_sel = 3f
+    end
+    run
+    let vhalf  = 0.5*v(vdd)[0]
+    let period = 1/3.5e9
+    meas tran mean_q AVG v(xqec.average_q) FROM=15.05n TO=19.05n
+    meas tran mean_qb AVG v(xqec.average_qb) FROM=15.05n TO=19.05n
+    meas tran edge_i WHEN v(i)=$&vhalf RISE=60
+    meas tran edge_q WHEN v(q)=$&vhalf RISE=60
+    let diff = mean_q - mean_qb
+    let phase = ((edge_q - edge_i)/period - 0.25)*360
+    let diff_pos = $kept_diff
+    let phase_pos = $kept_phase
+    let gain = (diff_pos - diff)/(phase_pos - phase)
+    let offset = phase_pos - diff_pos/gain
+    set kept_offset_{$skew}_{$state} = $&offset
+  end
+end
+
+* offsets of each case, and their shift from the unloaded detector
+let offset_xor_q_chop0_deg = $kept_offset_1_0
+let offset_xor_q_chop1_deg = $kept_offset_1_1
+let offset_xor_q_chopped_deg = (offset_xor_q_chop0_deg + offset_xor_q_chop1_deg)/2
+let offset_i_sel_chop0_deg = $kept_offset_2_0
+let offset_i_sel_chop1_deg = $kept_offset_2_1
+let offset_i_sel_chopped_deg = (offset_i_sel_chop0_deg + offset_i_sel_chop1_deg)/2
+let shift_xor_q_chopped_deg = offset_xor_q_chopped_deg - $kept_offset_chopped
+let shift_i_sel_chopped_deg = offset_i_sel_chopped_deg - $kept_offset_chopped
+print offset_xor_q_chop0_deg offset_xor_q_chop1_deg offset_xor_q_chopped_deg shift_xor_q_chopped_deg
+print offset_i_sel_chop0_deg offset_i_sel_chop1_deg offset_i_sel_chopped_deg shift_i_sel_chopped_deg
 .endc
 
 .end
