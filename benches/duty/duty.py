@@ -8,6 +8,8 @@ Under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in
 $SIGNOFF_DIR; standalone it builds the same files with --corner and --dir.
 """
 import argparse
+import math
+import os
 import pathlib
 import sys
 
@@ -29,16 +31,18 @@ TRIM      = 16
 # percent off the table's frequency (3.49 to 3.72 GHz at tt). Each seed is
 # judged at its own frequency, which must stay inside the output range.
 RANGE     = (3.0e9, 4.0e9)
-# From the operating point the buffered duty settles with a time constant of
-# about 2.8 ns, with the coupling of each buffer's input (1.2 % high at 3.3 ns,
-# 0.12 % at 10 ns, seed 1 at tt). The measured run starts with every xin
-# stepped to where the trial's last cycles show it settles, and measures
-# after a short settle.
+# From the operating point the buffered duty settles with the coupling of each
+# buffer's input, with a time constant of 2.85 to 2.91 ns (seed 1's trial at
+# tt). The measured run starts with every xin stepped to where the trial's last
+# cycles show it settles, and measures after a short settle.
 SETTLE    = 0.5e-9
 FALLBACK  = 6.0e-9                # settling by simulation, where the trial gives no step
 SPAN      = 2.0e-9                # measured whole cycles, at the end of the run
 EARLY     = 1.5e-9                # settling check, just before them
 PHASES    = ("clk_i", "clk_q", "clk_ib", "clk_qb")
+# The detector nulls the mean of the four edge errors, so an I to Q duty
+# difference leaves half of it, in degrees of the cycle, on the worst edge.
+FLOOR_DEG = 1.8                   # per % of I to Q duty difference
 
 
 def seed_deck(top, subckts, schedule, vdd, state):
@@ -69,6 +73,41 @@ def measure(folder, vdd):
     return frequency, late, early
 
 
+# ------------------------------------------------------------------------------
+# Spread over seeds
+# ------------------------------------------------------------------------------
+def iq_difference(duties):
+    """Duty of clk_i less that of clk_q, in % of the cycle."""
+    found = [float(duties[name]) for name in ("clk_i", "clk_q")]
+    if not all(math.isfinite(value) for value in found):
+        raise ValueError("a duty is not finite")
+    return found[0] - found[1]
+
+
+def widest_difference(difference_by_seed):
+    """The largest I to Q duty difference by size, with its sign, and its seed."""
+    _, seed = clock.worst({seed: abs(value) for seed, value in difference_by_seed.items()},
+                          "max")
+    return float(difference_by_seed[seed]), seed
+
+
+def sigma_by_phase(duties_by_seed):
+    """Sample standard deviation over seeds of each phase's duty."""
+    if len(duties_by_seed) < 2:
+        raise ValueError("a spread needs at least two seeds")
+    found = {}
+    for name in PHASES:
+        values = [float(duties[name]) for duties in duties_by_seed.values()]
+        if not all(math.isfinite(value) for value in values):
+            raise ValueError(f"a duty of {name} is not finite")
+        mean = sum(values) / len(values)
+        found[name] = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
 def run(args):
     rundir, name, vdd, _ = deck.setup(args.corner, args.dir or
                                       deck.sim.ROOT / "build" / "duty" / args.corner)
@@ -108,30 +147,41 @@ def run(args):
         (folder / "draws.csv").write_text(table)
         return measure(folder, vdd) + (chosen, step)
 
-    results = mismatch_deck.side_by_side(job, args.seeds, args.workers)
+    # one process at a time under signoff, which gives the bench one core
+    workers = 1 if os.environ.get("SIGNOFF_DIR") else args.workers
+    results = mismatch_deck.side_by_side(job, args.seeds, workers)
 
     # per seed
-    lowest, highest, drift = {}, {}, 0.0
+    lowest, highest, difference, drift = {}, {}, {}, 0.0
     for seed, (frequency, late, early, chosen, step) in results.items():
         if not RANGE[0] <= frequency <= RANGE[1]:
             raise SystemExit(f"seed {seed} runs at {frequency / 1e9:.4f} GHz, outside "
                              "3.0 to 4.0 GHz: the code table is stale")
         lowest[seed] = min(late.values())
         highest[seed] = max(late.values())
+        difference[seed] = iq_difference(late)
         drift = max(drift, max(abs(late[key] - early[key]) for key in PHASES))
         stepped = "no xin step" if step is None else f"xin step {step * 1e3:+.1f} mV"
         print(f"# seed {seed:2d}: bias {chosen:2d}, {stepped}, "
               f"{frequency / 1e9:.4f} GHz, duty "
-              + " ".join(f"{key} {late[key]:.3f}" for key in PHASES) + " %", flush=True)
+              + " ".join(f"{key} {late[key]:.3f}" for key in PHASES)
+              + f" %, I-Q {difference[seed]:+.3f} % "
+              f"({FLOOR_DEG * abs(difference[seed]):.2f} deg)", flush=True)
 
     print(costs.table(), flush=True)
     duty_min, seed_min = clock.worst(lowest, "min")
     duty_max, seed_max = clock.worst(highest, "max")
+    widest, seed_widest = widest_difference(difference)
+    spread = sigma_by_phase({seed: found[1] for seed, found in results.items()})
     figures = {
         "duty_min_pct": duty_min,
         "duty_max_pct": duty_max,
         "duty_min_seed": seed_min,
         "duty_max_seed": seed_max,
+        **{f"duty_sigma_{name}_pct": value for name, value in spread.items()},
+        "iq_duty_diff_max_pct": widest,
+        "iq_duty_diff_seed": seed_widest,
+        "iq_floor_deg": FLOOR_DEG * abs(widest),
         "duty_drift_pct": drift,
         "freq_min_ghz": min(found[0] for found in results.values()) / 1e9,
         "freq_max_ghz": max(found[0] for found in results.values()) / 1e9,
