@@ -186,6 +186,7 @@ set kept_offset_chopped = $&offset_chopped_deg
 * finds the null in both chop states. A load on xor_q slows one XOR only, which
 * the chop must cancel in the mean. A load on i_sel and ib_sel delays the I-type
 * inputs of both XORs, which reads as a true phase error in both states.
+* Each alter follows its reset, because reset restores the netlist's values.
 foreach skew 1 2
   foreach state 0 1
     alterparam chop_on = $state

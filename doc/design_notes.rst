@@ -1501,8 +1501,9 @@ each mV its mean resistor current falls. Both benches read that decay over
 the trial's last 1.5 ns, step xin to where it settles and restart from the
 trial's node voltages, and duty is measured 0.5 ns later, with 0.010 to
 0.029 % drift between its two windows. The following table gives the
-standalone runs of both benches (ten seeds, trim 16 for duty, fine 32, near
-3.5 GHz, schematic, ``duty.py`` and ``quadrature.py --workers 1``).
+standalone runs of the quadrature bench on the tree before the detector and
+the clock buffers were resized (ten seeds, fine 32, near 3.5 GHz, schematic,
+``quadrature.py --workers 1``). Duty on the present buffers is given in 6.1.
 
 .. list-table::
    :header-rows: 1
@@ -1513,24 +1514,6 @@ standalone runs of both benches (ten seeds, trim 16 for duty, fine 32, near
      - ss_cold
      - ff
      - ff_hot
-   * - duty_min_pct (limit 47)
-     - 49.66
-     - 49.71
-     - 50.03
-     - 49.66
-     - 49.03
-   * - duty_max_pct (limit 53)
-     - 51.46
-     - 51.60
-     - 51.90
-     - 51.44
-     - 50.78
-   * - duty bench CPU-minutes
-     - 5.3
-     - 5.4
-     - 8.6
-     - 8.2
-     - 4.7
    * - iq_error_deg after trim (limit 3)
      - 2.51
      - 3.41 (missed)
@@ -1581,6 +1564,146 @@ Neither bench is in sign-off yet. The loop bench now repeats the model's
 block runs, and the model bench runs the jitter budget, so CI is near its
 90 minutes without them. Their rows stay in signoff/pending with these
 figures.
+
+6.1 Duty and the clock buffers
+------------------------------
+
+Each ring node drives its own clkbuf. The input stage is a 24 fF coupling
+capacitor into an inverter slicer of 18 nmos and 21 pmos fins, self-biased
+through 170 kOhm from its own output, so the slicer restores the node's swing
+about its own trip point at every bias code and corner. A shape inverter
+(6 and 14 fins) and a driver (16 and 24 fins) follow into 25 fF of spine.
+The detector nulls the mean of the four edge errors, so a difference between
+the I and Q duties leaves 1.8 degrees on the worst edge for each 1 % of
+difference. The slicer's threshold offset sets most of that spread, and the
+self-bias only halves it.
+
+With a 6 and 7 fin slicer, 8 fF coupling and 500 kOhm the duty sigma was
+0.15 to 0.42 % a phase at tt. Three times the slicer fins, with the coupling
+and bias resistor scaled to keep 90 % of the node swing at xin and the same
+settling, took it to 0.11 to 0.26 %. The mean duty then sat 0.5 to 1.1 % high
+at tt, ss, ss_cold and ff, which the sine-driven block bench
+(``benches/clkbuf.sp``) did not show, because the ring node's own waveform
+moves it. A 14-fin shape
+pmos in place of 10 fins moved it 0.4 to 0.7 % lower at those corners. The
+following table gives the duty bench on these buffers (``python3
+benches/duty/duty.py --corner C --workers 1``, standalone, tree of be4942a,
+ten seeds, trim 16, fine 32, near 3.5 GHz, schematic). Every seed ran on the
+table's bias code at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ss_cold
+     - ff
+     - ff_hot
+   * - duty_min_pct (limit 47)
+     - 49.51
+     - 49.41
+     - 49.81
+     - 49.54
+     - 48.87
+   * - duty_max_pct (limit 53)
+     - 50.67
+     - 50.62
+     - 51.05
+     - 50.68
+     - 49.93
+   * - mean duty over seeds and phases, %
+     - 50.09
+     - 50.01
+     - 50.45
+     - 50.11
+     - 49.39
+   * - duty sigma of clk_i, %
+     - 0.253
+     - 0.286
+     - 0.277
+     - 0.247
+     - 0.252
+   * - duty sigma of clk_q, %
+     - 0.259
+     - 0.295
+     - 0.293
+     - 0.248
+     - 0.241
+   * - duty sigma of clk_ib, %
+     - 0.106
+     - 0.168
+     - 0.173
+     - 0.096
+     - 0.087
+   * - duty sigma of clk_qb, %
+     - 0.206
+     - 0.234
+     - 0.228
+     - 0.195
+     - 0.191
+   * - largest I to Q duty difference, % (seed)
+     - 0.58 (9)
+     - 0.63 (2)
+     - 0.63 (2)
+     - 0.60 (3)
+     - 0.59 (3)
+   * - floor on the worst edge, deg
+     - 1.04
+     - 1.14
+     - 1.13
+     - 1.07
+     - 1.06
+   * - drift between the two windows, %
+     - 0.028
+     - 0.026
+     - 0.058
+     - 0.010
+     - 0.016
+   * - CPU-minutes
+     - 2.52
+     - 2.43
+     - 2.57
+     - 3.60
+     - 2.39
+
+At ff seed 2 stalled at a 3 ps step, and it and every later run took 2 ps
+steps with half again as many time points, which costs the extra minute.
+
+The larger slicer loads each ring node with 5.0 fF in place of 1.6 fF (block
+bench at tt, from the input current at 3.5 GHz). A 5 ns scratch run of the
+tuning bench's oscillator deck without mismatch (schematic) at the fastest
+codes (bias 15, medium 0, fine 0) at ss_cold gave 4.4081 GHz with the old
+buffers and 4.3797 GHz with these (0.64 % lower), and at the slowest codes
+(bias 0, medium 31, fine 64) at ff_hot 2.7812 and 2.7536 GHz (0.99 % lower).
+The same runs at ss gave 4.2527 and 4.2244 GHz (0.67 % lower) and at ff
+2.7272 and 2.7001 GHz (0.99 % lower). The tuning bench at ss_cold (``python3
+benches/tuning/tuning.py --corner ss_cold --processes 1``, standalone, tree
+of be4942a, 11.8 CPU-minutes) gave fmin_ghz 1.584, fmax_ghz 4.313 (seed 4)
+and band_overlap_pct 0.642, against 1.595, 4.341 and 0.645 in 2.2. At ss
+(11.2 CPU-minutes) it gave 1.602, 4.176 (seed 4) and 0.628, against 1.613,
+4.205 and 0.629, so the high margin is 4.41 % where 5.12 % was. On the block
+bench each buffer draws 96.9 uA at tt against 81.4 uA before, and 127.0
+against 87.0 uA at ff_hot, which adds about 0.09 mW to the eight buffers at
+tt.
+
+In qec_detect every series pair of both XOR gates is split into two half-width
+pairs with the inputs in opposite orders, so in each chop state an I-type
+and a Q-type edge switch the same mix of rail-end and output-end devices.
+The XOR devices are 4 fins a pair (8 a position) and the chop pass devices
+8 fins. On the block bench (``python3 benches/sim.py benches/qec_detect.sp
+--corner C``, standalone, commit 426eb5b) the XOR difference moves by
+7.75 mV a degree at tt in both chop states (vdd/90 is 7.78) and by 6.96 at
+ss_cold. A 3 fF load on xor_q alone moved the null by +0.64 and -0.67
+degrees in the two chop states and by 0.02 in their mean, so the chop
+cancels a skew between the two gates. The same load on i_sel and ib_sel
+moved it by 3.76 degrees in both states, because a delay common to one input
+type is a true phase error at the gate inputs, and no exchange of Q and QB
+can remove it. Unloaded, the null sits 0.19 and 0.23 degrees from the phase
+at the spines at tt (0.14 and 0.19 with a 1 ps step, 0.15 and 0.23 at
+ss_cold), against 0.13 and 0.16 (0.08 and 0.12 with a 1 ps step) for the
+earlier single-order gates, so that common offset does not come from the
+stack order.
 
 7 Design failures
 =================
