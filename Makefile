@@ -134,10 +134,15 @@ detector:
 	$(PYTHON) benches/detector/detector.py --corner $(CORNER) --dir $(BUILD)/detector/$(CORNER)
 
 # ------------------------------------------------------------------------------
-# Random-jitter estimate at one corner, with the phase-noise plot (outside CI)
+# Random-jitter estimate at 3.0, 3.5 and 4.0 GHz at one corner (outside CI),
+# through the model bench's loop response where that bench has run
 # ------------------------------------------------------------------------------
+LOOP_RESPONSE = $(BUILD)/model/$(CORNER)/model
+
 jitter:
-	$(PYTHON) model/jitter_budget.py --corner $(CORNER) --dir $(BUILD)/jitter/$(CORNER) --plot
+	$(PYTHON) model/jitter_budget.py --corner $(CORNER) --dir $(BUILD)/jitter/$(CORNER) \
+	    --ratios 12 14 16 --plot \
+	    $(if $(wildcard $(LOOP_RESPONSE)/transfer_x14.csv),--transfers $(LOOP_RESPONSE))
 
 # ------------------------------------------------------------------------------
 # Ring bias from power-up to settle release at one corner (outside CI)

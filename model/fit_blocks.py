@@ -13,6 +13,9 @@ BASE_RANGE   = (2.0, 20.0)          # base leg in units, searched for the best p
 ALPHA_RANGE  = (0.2, 1.5)
 BIT_RATIO    = (1.4, 2.8)           # each medium bit against the one below it
 TRIM_MID     = 16
+FINE_PRESET  = 32
+SEARCH_CYCLES = 16                  # DCO/2 counts a reference cycle and unit of ratio
+SEARCH_MARGIN = 2                   # counts a bias code must pass the target by
 
 
 class FitError(ValueError):
@@ -112,6 +115,24 @@ def frequency(fit, bias, medium, fine, trim=TRIM_MID):
     return fit["levels"][int(bias)] / load
 
 
+def band_codes(fit, target, ratio):
+    """Bias and medium codes that the band search takes for a target, fine at its preset.
+
+    Bias is the lowest code whose fastest band, at medium 0, passes the
+    target by the search's margin of counts. Medium is then the code whose
+    frequency lies nearest the target.
+    """
+    _positive("target", target)
+    need = target * (1.0 + SEARCH_MARGIN / (SEARCH_CYCLES * ratio))
+    reaching = [code for code in range(16) if frequency(fit, code, 0, FINE_PRESET) >= need]
+    if not reaching:
+        raise FitError(f"no bias code reaches {target / 1e9:.3f} GHz")
+    bias = reaching[0]
+    medium = min(range(32), key=lambda code: abs(math.log(
+        frequency(fit, bias, code, FINE_PRESET) / target)))
+    return bias, medium, FINE_PRESET
+
+
 def held_out(fit, runs):
     """Model error in % at each run (bias, medium, fine, trim, Hz) left out of the fit."""
     result = []
@@ -158,6 +179,44 @@ def detector_offset(last_early, first_late):
     return 0.5 * (last_early + first_late)
 
 
+def detector_slope(differences, comparator):
+    """Quadrature detector figures from XOR average differences on ideal clocks.
+
+    differences maps (phase error in degrees, chop) to xor_q less xor_qb in
+    volts, and comparator is the input difference at which qec_out flips.
+    Chop turns the slope over. The part of the difference that it does not
+    turn over, less the comparator's offset, is the offset in degrees, and
+    the part that turns over with the slope is a skew that adds to the
+    phase error the detector sees.
+    """
+    slopes, intercepts = {}, {}
+    for chop in (0, 1):
+        points = sorted((error, value) for (error, state), value in differences.items()
+                        if state == chop)
+        if len({error for error, _ in points}) < 2:
+            raise FitError(f"two phase errors are needed with chop {'high' if chop else 'low'}")
+        errors, values = np.array(points, dtype=float).T
+        if not np.all(np.isfinite(values)):
+            raise FitError("an XOR difference is not finite")
+        slopes[chop], intercepts[chop] = np.polyfit(errors, values, 1)
+    if not slopes[0] > 0:
+        raise FitError(f"with chop low the XOR difference falls as Q lags "
+                       f"({slopes[0] * 1e3:+.3f} mV a degree)")
+    if not slopes[1] < 0:
+        raise FitError(f"chop high does not turn the XOR difference over "
+                       f"({slopes[1] * 1e3:+.3f} mV a degree)")
+    ratio = -slopes[1] / slopes[0]
+    if not 0.8 <= ratio <= 1.25:
+        raise FitError(f"the XOR slope with chop high is {ratio:.2f} times that with chop low")
+    slope = (slopes[0] - slopes[1]) / 2
+    common = (intercepts[0] + intercepts[1]) / 2
+    turned = (intercepts[0] - intercepts[1]) / 2
+    if not math.isfinite(comparator):
+        raise FitError(f"comparator offset is {comparator!r}")
+    return {"mv_per_deg": slope * 1e3, "offset_deg": (common - comparator) / slope,
+            "skew_deg": turned / slope, "comparator_mv": comparator * 1e3}
+
+
 # ------------------------------------------------------------------------------
 # Whole set
 # ------------------------------------------------------------------------------
@@ -167,8 +226,8 @@ def fit_all(runs):
     runs holds bias (code: Hz at medium 0, fine 0), the chosen bias code,
     fastest, mediums, fine_end, trims, lags, supply_dc, supply_ac, tempco (per
     C), latency (ns at 12, 14, 16), high (DCO cycles at 12, 14, 16),
-    offset_ps and bias_settle_ns (the bias step with the settle switches
-    closed).
+    offset_ps, bias_settle_ns (the bias step with the settle switches
+    closed) and qec (detector_slope's figures).
     """
     power = fit_bias({code: runs["bias"][code] for code in BIAS_BITS if code in runs["bias"]})
     loads = fit_loads(runs["fastest"], runs["mediums"], runs["fine_end"], runs["trims"])
@@ -189,6 +248,11 @@ def fit_all(runs):
     fit["offset_ps"] = float(runs["offset_ps"])
     fit["bias_settle_ns"] = _positive("bias settling time", runs["bias_settle_ns"])
     fit["deg_per_lsb"] = trim_phase_slope(runs["lags"])
+    for name in ("mv_per_deg", "offset_deg", "skew_deg"):
+        value = runs["qec"][name]
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise FitError(f"quadrature detector {name} is {value!r}")
+        fit[f"qec_{name}"] = float(value)
     return fit
 
 
@@ -217,5 +281,8 @@ def render(corner, condition, fit, notes):
     lines += [f"div_high_cycles[{k}]      = {value};" for k, value in enumerate(fit["high"])]
     lines += ["", f"bbpd_offset_ps          = {fit['offset_ps']:.3f};",
               f"qec_deg_per_lsb         = {fit['deg_per_lsb']:.4f};",
+              f"qec_mv_per_deg          = {fit['qec_mv_per_deg']:.4f};",
+              f"qec_offset_deg          = {fit['qec_offset_deg']:.4f};",
+              f"qec_skew_deg            = {fit['qec_skew_deg']:.4f};",
               f"qec_tau_ns              = {2.0 * condition['rfac'] * condition['cfac']:.3f};", ""]
     return "\n".join(lines)

@@ -41,8 +41,11 @@ CODES = {"tt":      (8, 28, 32),
 TARGET          = 3.5e9
 STEPS_PER_CYCLE = 200
 WARMUP_CYCLES   = 7
-KICKS           = 32
-KICK_SPACING    = 4 + 17 / 32   # cycles, 17/32 walks the kicks over every 32nd of the cycle
+# 16 kicks in place of 32 saved 65 of 173 CPU-seconds at tt and moved the
+# phase noise at 1 MHz by 0.01 dB and the DCO's jitter a reference cycle by
+# 0.1 % (bias 6, medium 16, fine 32, schematic).
+KICKS           = 16
+KICK_SPACING    = 4 + 9 / 16    # cycles, 9/16 walks the kicks over every 16th of the cycle
 KICK_WINDOW     = 1.5           # cycles fitted on each side
 KICK_CHARGE     = 2e-15         # about 2 % of a node's swing charge
 LINEAR_FACTOR   = 2
@@ -636,44 +639,21 @@ def measure(rundir, vdd, codes, jobs=1):
     return carrier, sources, reference_l, figures, details
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--dir")
-    parser.add_argument("--transfer", help="CSV of frequency_hz, dco_gain, reference_gain")
-    parser.add_argument("--bandwidth-mhz", type=float, default=5.0,
-                        help="first-order stand-in loop when no --transfer is given")
-    parser.add_argument("--dco-noise", help="folder of an earlier run, instead of simulating")
-    parser.add_argument("--plot", nargs="?", const="", default=None)
-    parser.add_argument("--jobs", type=int, default=1, help="noise runs side by side")
-    args = parser.parse_args(argv)
+def loop_response(path, bandwidth_mhz, offsets):
+    """(frequency, dco_gain, reference_gain) from a CSV, or a first-order stand-in, and a note."""
+    if path:
+        print(f"# loop response read from {path}")
+        return phase_noise.read_transfer(path), "measured loop"
+    wide = np.geomspace(offsets[0], offsets[-1], 200)
+    print(f"# loop response: a first-order stand-in of {bandwidth_mhz:g} MHz, "
+          f"not the measured loop")
+    return ((wide,) + phase_noise.first_order(wide, bandwidth_mhz * 1e6),
+            f"stand-in, first order {bandwidth_mhz:g} MHz")
 
-    cpu_start = child_cpu()
-    if args.dco_noise:
-        rundir, name = pathlib.Path(args.dco_noise), args.corner
-        carrier, offsets, sources, reference = read_sources(rundir)
-        figures, details = {"carrier_ghz": carrier / 1e9}, None
-        print(f"# DCO and reference noise read from the earlier run in {rundir}")
-    else:
-        folder = args.dir or ROOT / "build" / "jitter" / args.corner
-        rundir, name, carrier, sources, reference, figures, details = measure_dco(
-            args.corner, folder, jobs=args.jobs)
-        offsets = OFFSETS
 
-    # loop response
-    if args.transfer:
-        transfer = phase_noise.read_transfer(args.transfer)
-        note = "measured loop"
-        print(f"# loop response read from {args.transfer}")
-    else:
-        bandwidth = args.bandwidth_mhz * 1e6
-        wide = np.geomspace(offsets[0], offsets[-1], 200)
-        transfer = (wide,) + phase_noise.first_order(wide, bandwidth)
-        note = f"stand-in, first order {args.bandwidth_mhz:g} MHz"
-        print(f"# loop response: a first-order stand-in of {args.bandwidth_mhz:g} MHz, "
-              f"not the measured loop")
+def report(figures, carrier, sources, reference, offsets, transfer, details):
+    """Print the budget through one loop response; returns the shaped noise and figures."""
     shaped, jitter, total = closed_loop(offsets, carrier, sources, reference, transfer)
-
     if details is not None:
         sens = details["sens"]
         codes = details["codes"]
@@ -689,10 +669,56 @@ def main(argv=None):
         for tag, seconds in details["cpu"].items():
             print(f"# cpu {tag}: {seconds / 60:.2f} min")
     print(f"# largest source in the loop: {GROUP_TITLES.get(largest(jitter), largest(jitter))}")
-    print("# every jitter and phase-noise figure is an estimate (schematic, ISF and .noise)")
+    figures = dict(figures)
     for group, value in jitter.items():
         figures[f"rj_{group}_ps"] = value * 1e12
     figures["rj_rms_ps"] = total * 1e12
+    return shaped, figures
+
+
+def worst_ratio(by_ratio, name="rj_rms_ps"):
+    """Ratio whose figures hold the largest value of name."""
+    if not by_ratio:
+        raise ValueError("no ratios")
+    return max(by_ratio, key=lambda ratio: by_ratio[ratio][name])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir")
+    parser.add_argument("--transfer", help="CSV of frequency_hz, dco_gain, reference_gain")
+    parser.add_argument("--bandwidth-mhz", type=float, default=5.0,
+                        help="first-order stand-in loop when no --transfer is given")
+    parser.add_argument("--dco-noise", help="folder of an earlier run, instead of simulating")
+    parser.add_argument("--ratios", type=int, nargs="+", choices=(12, 14, 16),
+                        help="run at the codes of each ratio's output frequency, found by "
+                             "bias and stepped runs at the corner")
+    parser.add_argument("--transfers", metavar="DIR",
+                        help="with --ratios, a model bench folder holding transfer_xN.csv")
+    parser.add_argument("--plot", nargs="?", const="", default=None)
+    parser.add_argument("--jobs", type=int, default=1, help="noise runs side by side")
+    args = parser.parse_args(argv)
+    if args.ratios and (args.dco_noise or args.transfer):
+        parser.error("--ratios measures its own noise and takes --transfers")
+
+    cpu_start = child_cpu()
+    if args.ratios:
+        return by_ratio(args, cpu_start)
+    if args.dco_noise:
+        rundir, name = pathlib.Path(args.dco_noise), args.corner
+        carrier, offsets, sources, reference = read_sources(rundir)
+        figures, details = {"carrier_ghz": carrier / 1e9}, None
+        print(f"# DCO and reference noise read from the earlier run in {rundir}")
+    else:
+        folder = args.dir or ROOT / "build" / "jitter" / args.corner
+        rundir, name, carrier, sources, reference, figures, details = measure_dco(
+            args.corner, folder, jobs=args.jobs)
+        offsets = OFFSETS
+
+    transfer, note = loop_response(args.transfer, args.bandwidth_mhz, offsets)
+    shaped, figures = report(figures, carrier, sources, reference, offsets, transfer, details)
+    print("# every jitter and phase-noise figure is an estimate (schematic, ISF and .noise)")
     figures["cpu_minutes"] = (child_cpu() - cpu_start) / 60
     for key, value in figures.items():
         print(f"{key} = {value:.4g}")
@@ -701,6 +727,57 @@ def main(argv=None):
         path = pathlib.Path(args.plot or ROOT / "doc" / "plots" / f"phase_noise_{name}.png")
         plot(path, offsets, sources, shaped, carrier, name, note)
         print(f"# plot: {path}")
+    return 0
+
+
+def by_ratio(args, cpu_start):
+    """The budget at the codes of each ratio's output frequency, and the worst of them."""
+    sys.path.insert(0, str(ROOT / "benches" / "model"))
+    import model  # noqa: E402
+
+    folder = pathlib.Path(args.dir or ROOT / "build" / "jitter" / args.corner)
+    rundir, name, vdd, _ = deck.setup(args.corner, folder)
+    rundir = pathlib.Path(rundir).resolve()
+    header, cells = (rundir / "header.spice").read_text(), (rundir / "cells.spice").read_text()
+    search = sim.prepare(rundir / "codes", header, cells)
+    bands = model.search_codes(search, vdd, args.jobs,
+                               lambda text: print(f"# {text}", flush=True))
+    print(f"# cpu code search: {(child_cpu() - cpu_start) / 60:.2f} min", flush=True)
+
+    found = {}
+    for ratio in args.ratios:
+        print(f"# x{ratio}, {ratio * REF_RATE / 1e9:.1f} GHz", flush=True)
+        place = sim.prepare(rundir / f"x{ratio}", header, cells)
+        start = child_cpu()
+        carrier, sources, reference, figures, details = measure(place, vdd, bands[ratio],
+                                                                args.jobs)
+        path = pathlib.Path(args.transfers) / f"transfer_x{ratio}.csv" if args.transfers \
+            else None
+        transfer, note = loop_response(path, args.bandwidth_mhz, OFFSETS)
+        shaped, figures = report(figures, carrier, sources, reference, OFFSETS, transfer,
+                                 details)
+        figures["cpu_minutes"] = (child_cpu() - start) / 60
+        found[ratio] = figures
+        if args.plot is not None:
+            path = place / "phase_noise.png"
+            if ratio == 14:
+                path = pathlib.Path(args.plot or ROOT / "doc" / "plots" / f"phase_noise_{name}.png")
+            plot(path, OFFSETS, sources, shaped, carrier, name, note)
+            print(f"# plot: {path}")
+
+    print("# every jitter and phase-noise figure is an estimate (schematic, ISF and .noise)")
+    names = ("carrier_ghz", "isf_rms_fs_per_fc", "pn_1mhz_dbc", "dco_cycle_jitter_ps",
+             "rj_bias_ref_ps", "rj_ring_ps", "rj_rms_ps", "cpu_minutes")
+    print(f"# {'ratio':<6}" + "".join(f"{key:>20}" for key in names))
+    for ratio, figures in found.items():
+        print(f"# x{ratio:<5}" + "".join(f"{figures[key]:>20.4g}" for key in names))
+    for ratio, figures in found.items():
+        for key, value in figures.items():
+            print(f"{key}_x{ratio} = {value:.4g}")
+    worst = worst_ratio(found)
+    print(f"rj_rms_ps = {found[worst]['rj_rms_ps']:.4g}")
+    print(f"worst_ratio = {worst}")
+    print(f"cpu_minutes = {(child_cpu() - cpu_start) / 60:.4g}")
     return 0
 
 

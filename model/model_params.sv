@@ -25,6 +25,9 @@ module model_params;
 
   real   bbpd_offset_ps;
   real   qec_deg_per_lsb;
+  real   qec_mv_per_deg;
+  real   qec_offset_deg;
+  real   qec_skew_deg;
   real   qec_tau_ns;
 
   // The corner sets do not carry the bias settling, so they take the slowest
@@ -33,6 +36,10 @@ module model_params;
   // carries its own.
   localparam real BIAS_SETTLE_NS = 0.381;
 
+  // Only the model bench's fitted set carries the quadrature detector's own
+  // figures. Elsewhere the detector is ideal and each test sets its errors.
+  localparam real QEC_MV_PER_DEG = 7.78;
+
   // Set by load; blocks wait on it before their first evaluation.
   event  loaded;
 
@@ -40,6 +47,9 @@ module model_params;
   // written by its own block runs, in its run folder.
   task automatic load(input string corner);
     bias_settle_ns = BIAS_SETTLE_NS;
+    qec_mv_per_deg = QEC_MV_PER_DEG;
+    qec_offset_deg = 0.0;
+    qec_skew_deg   = 0.0;
 `ifdef FITTED_PARAMS
 `include "fitted_params.svh"
     if (corner != corner_name) begin

@@ -15,8 +15,8 @@ module qec_model (
   // Case settings
   // ---------------------------------------------------------------------------
   // iq_error_deg is the untrimmed lag of Q behind I beyond 90 degrees, and
-  // offset_deg the comparator and XOR offset referred to it, which chop
-  // does not turn over.
+  // offset_deg an offset referred to it, which chop does not turn over. Both
+  // add to the detector's own offset and skew in the parameter set.
   real iq_error_deg = 0.0;
   real offset_deg   = 0.0;
   real valid_ns     = 1.0;
@@ -49,7 +49,7 @@ module qec_model (
   // ---------------------------------------------------------------------------
   task automatic follow();
     error_deg = iq_error_deg - (int'(trim) - 16) * params.qec_deg_per_lsb;
-    input_deg = chop ? -error_deg : error_deg;
+    input_deg = chop ? -(error_deg + params.qec_skew_deg) : error_deg + params.qec_skew_deg;
   endtask
 
   always @(trim or chop or params.loaded) begin
@@ -72,7 +72,7 @@ module qec_model (
   always @(posedge ref_clk) begin
     settle($realtime);
     if (!($isunknown(trim) || $isunknown(chop))) follow();
-    qec_out <= #(valid_ns) (average_2 + offset_deg > 0.0);
+    qec_out <= #(valid_ns) (average_2 + offset_deg + params.qec_offset_deg > 0.0);
   end
 
 endmodule

@@ -35,7 +35,8 @@ def whole_runs():
     return {"bias": levels(), "fastest": fastest, "mediums": mediums, "fine_end": fine_end,
             "trims": trims, "lags": {0: 93.0, 16: 91.0, 31: 89.125}, "supply_dc": 0.25,
             "supply_ac": 0.3, "tempco": -1e-4, "latency": [2.2, 1.9, 1.7], "high": [6, 6, 8],
-            "offset_ps": 0.4, "bias_settle_ns": 0.35}
+            "offset_ps": 0.4, "bias_settle_ns": 0.35,
+            "qec": {"mv_per_deg": 8.0, "offset_deg": 0.05, "skew_deg": -0.1}}
 
 
 # ------------------------------------------------------------------------------
@@ -165,3 +166,99 @@ def test_missing_or_garbled_bias_settling_fails(value):
     runs["bias_settle_ns"] = value
     with pytest.raises(fit_blocks.FitError, match="bias settling"):
         fit_blocks.fit_all(runs)
+
+
+# ------------------------------------------------------------------------------
+# Quadrature detector
+# ------------------------------------------------------------------------------
+def xor_table(slope=8e-3, common=-1e-3, turned=0.5e-3, errors=(-4.0, 0.0, 4.0)):
+    """XOR differences of a detector with a known slope, offset and skew."""
+    return {(error, chop): (-1) ** chop * slope * error + common + (-1) ** chop * turned
+            for error in errors for chop in (0, 1)}
+
+
+def test_detector_figures_fitted_back():
+    found = fit_blocks.detector_slope(xor_table(), 0.2e-3)
+    assert found["mv_per_deg"] == pytest.approx(8.0)
+    assert found["offset_deg"] == pytest.approx((-1e-3 - 0.2e-3) / 8e-3)
+    assert found["skew_deg"] == pytest.approx(0.5e-3 / 8e-3)
+    assert found["comparator_mv"] == pytest.approx(0.2)
+
+
+def test_detector_skew_sign_follows_the_turned_part():
+    ahead = fit_blocks.detector_slope(xor_table(turned=1e-3), 0.0)
+    behind = fit_blocks.detector_slope(xor_table(turned=-1e-3), 0.0)
+    assert ahead["skew_deg"] == pytest.approx(0.125)
+    assert behind["skew_deg"] == pytest.approx(-0.125)
+    assert ahead["offset_deg"] == pytest.approx(behind["offset_deg"])
+
+
+def test_detector_without_chop_turning_over_fails():
+    table = {(error, chop): 8e-3 * error for error in (-4.0, 4.0) for chop in (0, 1)}
+    with pytest.raises(fit_blocks.FitError, match="chop high"):
+        fit_blocks.detector_slope(table, 0.0)
+
+
+def test_detector_with_inverted_sense_fails():
+    with pytest.raises(fit_blocks.FitError, match="falls"):
+        fit_blocks.detector_slope(xor_table(slope=-8e-3), 0.0)
+
+
+def test_detector_with_unequal_chop_slopes_fails():
+    table = xor_table()
+    for error in (-4.0, 0.0, 4.0):
+        table[(error, 1)] *= 0.5
+    with pytest.raises(fit_blocks.FitError, match="times"):
+        fit_blocks.detector_slope(table, 0.0)
+
+
+def test_detector_with_one_error_or_garbled_values_fails():
+    with pytest.raises(fit_blocks.FitError, match="two phase errors"):
+        fit_blocks.detector_slope(xor_table(errors=(0.0,)), 0.0)
+    table = xor_table()
+    table[(4.0, 1)] = float("nan")
+    with pytest.raises(fit_blocks.FitError, match="not finite"):
+        fit_blocks.detector_slope(table, 0.0)
+
+
+def test_detector_figures_reach_the_parameter_include():
+    fit = fit_blocks.fit_all(whole_runs())
+    text = fit_blocks.render("tt", {"vdd": 0.7, "temp": 25.0, "rfac": 1.0, "cfac": 1.0}, fit,
+                             [])
+    assert "qec_mv_per_deg          = 8.0000;" in text
+    assert "qec_offset_deg          = 0.0500;" in text
+    assert "qec_skew_deg            = -0.1000;" in text
+
+
+def test_missing_detector_figure_fails():
+    runs = whole_runs()
+    del runs["qec"]["skew_deg"]
+    with pytest.raises(KeyError):
+        fit_blocks.fit_all(runs)
+
+
+# ------------------------------------------------------------------------------
+# Codes of each output frequency
+# ------------------------------------------------------------------------------
+def band_fit():
+    """Bias levels 0.2 GHz apart from 2.8 GHz, medium bits of 1 % an LSB, no fine or trim."""
+    return {"levels": [2.8e9 + 0.2e9 * code for code in range(16)],
+            "bits": [0.01 * 2 ** k for k in range(5)], "fine": 0.0, "trim": 0.0}
+
+
+@pytest.mark.parametrize("ratio, bias", [(12, 2), (14, 4), (16, 7)])
+def test_band_codes_take_the_lowest_bias_past_the_margin(ratio, bias):
+    # at 16 the margin of 2 in 256 counts moves the target past bias 6 (4.0 GHz)
+    target = ratio * 250e6
+    found = fit_blocks.band_codes(band_fit(), target, ratio)
+    assert found[0] == bias
+    assert found[2] == fit_blocks.FINE_PRESET
+    level = band_fit()["levels"][bias]
+    nearest = min(range(32), key=lambda code: abs(
+        math.log(level / (1 + 0.01 * code) / target)))
+    assert found[1] == nearest
+
+
+def test_band_codes_beyond_the_fastest_bias_fail():
+    with pytest.raises(fit_blocks.FitError, match="no bias code"):
+        fit_blocks.band_codes(band_fit(), 6.0e9, 16)

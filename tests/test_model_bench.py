@@ -188,3 +188,98 @@ def test_source_stepping_goes_first():
 def test_source_first_needs_one_options_line(text):
     with pytest.raises(model.BenchError):
         model.source_first(text)
+
+
+# ------------------------------------------------------------------------------
+# Supply runs and supply jitter
+# ------------------------------------------------------------------------------
+def ripple(pp):
+    return {"quiet_pp_ps": 1.0, "quiet_rms_ps": 0.2, "ripple_pp_ps": pp, "own_rms_ps": 0.5}
+
+
+@pytest.mark.parametrize("values", [(2.0, 3.0, 5.0), (5.0, 3.0, 2.0)])
+def test_supply_jitter_is_the_worst_ratio(values):
+    found = model.supply_figures(dict(zip((12, 14, 16), map(ripple, values))))
+    assert found["supply_jitter_pp_ps"] == 5.0
+    assert found["supply_jitter_x12_pp_ps"] == values[0]
+    assert found["supply_jitter_x16_pp_ps"] == values[2]
+    assert found["locked_jitter_pp_ps"] == 1.0
+
+
+def test_supply_jitter_without_the_middle_ratio_fails():
+    with pytest.raises(model.BenchError, match="x14"):
+        model.supply_figures({12: ripple(2.0), 16: ripple(3.0)})
+
+
+def test_supply_runs_share_one_deck_form():
+    long = model.supply_deck((6, 16, 32), 0.7, 0.7, 14e-9)
+    short = model.supply_deck((6, 16, 32), 0.71, 0.71, model.RIPPLE_SETTLE)
+    ripple_line = [line for line in long.splitlines() if line.startswith("Vdd ")]
+    assert ripple_line == ["Vdd avdd 0 SIN(0.7 0.01 1e+08 3.000e-09)"]
+    assert "Vdd avdd 0 SIN(0.71 0.01 1e+08 3.000e-09)" in short
+    assert long.count("noopiter gminsteps=0") == 1
+
+
+def test_window_frequency():
+    rises = np.arange(40) * 0.25e-9
+    assert model.window_frequency(rises, 2e-9, 3e-9) == pytest.approx(4e9)
+    with pytest.raises(model.BenchError, match="three"):
+        model.window_frequency(rises, 2e-9, 2.3e-9)
+
+
+# ------------------------------------------------------------------------------
+# Quadrature detector run
+# ------------------------------------------------------------------------------
+def test_clock_sources_rise_at_their_phase():
+    period = 1 / model.QEC_RATE
+    ramp = model.QEC_EDGE / 0.8
+    early = model.clock_source("q", "q", 0.25 * period, 0.7).split()
+    late = model.clock_source("qb", "qb", 0.75 * period, 0.7).split()
+    assert early[3:5] == ["PULSE(0", "0.7"]
+    assert float(early[5]) == pytest.approx(0.25 * period)
+    # a clock whose rise lies in the second half starts high and falls first
+    assert late[3:5] == ["PULSE(0.7", "0"]
+    assert float(late[5]) == pytest.approx(0.25 * period)
+    assert float(late[8]) == pytest.approx(period / 2 - ramp)
+
+
+def test_detector_deck_holds_each_copy_in_its_chop_state():
+    text = model.qec_deck(0.7)
+    copies = [line.split() for line in text.splitlines() if line.startswith("Xqec")]
+    assert len(copies) == 2 * len(model.QEC_ERRORS)
+    assert [words[6] for words in copies] == ["0"] * 3 + ["avdd"] * 3
+    # Q late by 4 degrees with chop low: xor_q averages (90 + 4) / 180 of vdd
+    assert f".ic v(xqec2.average_q)={0.7 * 94 / 180:.6f}" in text
+    assert f".ic v(xqec5.average_q)={0.7 * 86 / 180:.6f}" in text
+
+
+def test_xor_differences_over_whole_periods():
+    window, _ = model.qec_timing()
+    time = np.linspace(0, window[1] + 1e-10, 4001)
+    data = {"time": time}
+    for k, (error, chop) in enumerate(model.qec_copies()):
+        data[f"v(xqec{k}.xor_q)"] = np.full_like(time, 0.35 + (-1) ** chop * error * 1e-3)
+        data[f"v(xqec{k}.xor_qb)"] = np.full_like(time, 0.35)
+    found = model.xor_differences(data, window)
+    assert found[(4.0, 0)] == pytest.approx(4e-3)
+    assert found[(4.0, 1)] == pytest.approx(-4e-3)
+    with pytest.raises(KeyError):
+        model.xor_differences({"time": time}, window)
+
+
+@pytest.mark.parametrize("bits, bracket", [
+    ([0, 0, 0, 1, 1], (2e-3, 3e-3)),
+    ([0, 0, None, 1, 1], (1e-3, 3e-3)),
+])
+def test_flip_bracket(bits, bracket):
+    differences = [0.0, 1e-3, 2e-3, 3e-3, 4e-3]
+    decisions = [(None if bit is None else bool(bit), None) for bit in bits]
+    assert model.flip_bracket(differences, decisions, "t") == pytest.approx(bracket)
+
+
+@pytest.mark.parametrize("bits", [[1, 1, 0, 0, 0], [0, 1, 0, 1, 1], [0, 0, 0, 0, 0],
+                                  [0, None, None, None, 1]])
+def test_flip_bracket_without_one_clean_rise_fails(bits):
+    decisions = [(None if bit is None else bool(bit), None) for bit in bits]
+    with pytest.raises(model.BenchError):
+        model.flip_bracket([0.0, 1e-3, 2e-3, 3e-3, 4e-3], decisions, "t")

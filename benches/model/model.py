@@ -26,14 +26,16 @@ ROOT = HERE.parent.parent
 for folder in (ROOT, ROOT / "benches", ROOT / "benches" / "tuning", ROOT / "benches" / "dividers",
                ROOT / "benches" / "detector", ROOT / "benches" / "fine", ROOT / "model"):
     sys.path.insert(0, str(folder))
+sys.path.insert(0, str(ROOT / "benches" / "quadrature"))
 import corners  # noqa: E402
 import deck  # noqa: E402
 import detector  # noqa: E402
 import fit_blocks  # noqa: E402
 import jitter_budget  # noqa: E402
 import restart  # noqa: E402
+import quadrature  # noqa: E402
 import sim  # noqa: E402
-from measure import edges, loop, phase_noise, ring_settling, transfer, tuning, waves  # noqa: E402
+from measure import clock, edges, loop, phase_noise, ring_settling, transfer, tuning, waves  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Block runs
@@ -43,9 +45,10 @@ FIRST         = 3.0e-9                   # bias run from the operating point
 NOMINAL       = 4.0e-9                   # static runs and the stepped run's first segment
 SEGMENT       = 1.5e-9                   # after a code step, fine flips included
 WINDOW        = 1.0e-9                   # measured at each segment's end
-SLOW_SEGMENT  = (2.5e-9, 2.0e-9)         # slowest band, down to 1.5 GHz at ss_cold
+SLOW_SEGMENT  = (2.5e-9, 2.0e-9)         # length and window, slowest band, 1.5 GHz at ss_cold
 STATIC_WINDOW = 2.0e-9
 TARGET        = 3.5e9
+TARGET_RATIO  = 14
 MID_CODES     = (16, 32)                 # medium and fine of the sensitivity runs
 HELD_MEDIUM   = (11, 26)
 HELD_FINE     = 32
@@ -79,6 +82,16 @@ DETECT_FIND   = 18e-9
 DETECT_LEAD   = 5e-12
 DETECT_DRIFT  = 1e-12
 DETECT_CYCLES = 10
+
+# quadrature detector alone on ideal clocks, copies at set phase errors
+QEC_RATE      = 3.5e9
+QEC_ERRORS    = (-4.0, 0.0, 4.0)         # degrees of Q lag beyond 90
+QEC_EDGE      = 20e-12                   # 10 to 90 %, near a buffer's edge into 25 fF
+QEC_SETTLE    = 2                        # periods before the window
+QEC_WINDOW    = 1                        # whole periods averaged
+QEC_STEP      = 2e-12
+QEC_COARSE    = tuple(np.arange(-6e-3, 6.1e-3, 2e-3))
+QEC_FINE      = 7
 
 # ------------------------------------------------------------------------------
 # Model runs
@@ -207,7 +220,8 @@ def with_temp(rundir, temp):
 
 def bias_run(rundir, vdd, bias):
     """Fastest band of a bias code, and its slowest as a held-out check."""
-    schedule = [segment(bias, 0, 0, FIRST), segment(bias, 31, 64, *SLOW_SEGMENT)]
+    schedule = [segment(bias, 0, 0, FIRST),
+                segment(bias, 31, 64, SLOW_SEGMENT[0], window=SLOW_SEGMENT[1])]
     _, _, found = dco_run(rundir, f"bias{bias}", schedule, vdd)
     return bias, found
 
@@ -249,22 +263,45 @@ def stepped_run(rundir, vdd, bias):
     return list(zip(schedule, found)), lags
 
 
-def static_run(rundir, tag, codes, vdd, header=None):
-    schedule = [segment(*codes, NOMINAL, window=STATIC_WINDOW)]
-    return dco_run(rundir, tag, schedule, vdd, header=header)[2][0]
+def supply_deck(codes, vdd, level, stop):
+    """The DCO at fixed codes on vdd at level, with 100 MHz ripple from RIPPLE_SETTLE.
+
+    The ripple run and the shorter supply and temperature runs share this
+    form, so their steps match up to RIPPLE_SETTLE and the frequency over the
+    window before it compares exactly.
+    """
+    supply = f"Vdd avdd 0 SIN({level:g} {RIPPLE_PEAK:g} {RIPPLE_TONE:g} {RIPPLE_SETTLE:.3e})\n"
+    text, _, _ = deck.deck("model bench, fixed codes on a rippled supply",
+                           [segment(*codes, stop)], vdd, "wave.txt", supply_lines=supply)
+    return source_first(text)
 
 
-def ripple_run(rundir, codes, vdd):
-    """Peak frequency deviation per volt of a 100 MHz ripple on vdd."""
-    stop = RIPPLE_SETTLE + RIPPLE_CYCLES / RIPPLE_TONE + RIPPLE_TAIL
-    supply = f"Vdd avdd 0 SIN({vdd:g} {RIPPLE_PEAK:g} {RIPPLE_TONE:g} {RIPPLE_SETTLE:.3e})\n"
-    schedule = [segment(*codes, stop)]
-    text, _, _ = deck.deck("model bench, ripple", schedule, vdd, "wave.txt", supply_lines=supply)
-    folder, _ = deck.run(rundir, "ripple", source_first(text))
+def ring_rises(folder):
     data = waves.read_wrdata(folder / "wave.txt")
-    rises = edges.crossings(data["time"], data["v(p1)"] - data["v(vring)"] / 2, 0.0, "rise")
+    return edges.crossings(data["time"], data["v(p1)"] - data["v(vring)"] / 2, 0.0, "rise")
+
+
+def window_frequency(rises, start, stop):
+    """Mean frequency of the rising edges inside a window."""
+    inside = rises[(rises >= start) & (rises <= stop)]
+    if inside.size < 3:
+        raise BenchError(f"fewer than three ring edges from {start:.3e} to {stop:.3e} s")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def quiet_run(rundir, tag, codes, vdd, level, header=None):
+    """Frequency before the ripple starts, on vdd at level or at another temperature."""
+    folder, _ = deck.run(rundir, tag, supply_deck(codes, level, level, RIPPLE_SETTLE), header)
+    return window_frequency(ring_rises(folder), RIPPLE_SETTLE - WINDOW, RIPPLE_SETTLE)
+
+
+def ripple_run(rundir, tag, codes, vdd):
+    """Frequency before the ripple, and the peak deviation per volt of the ripple."""
+    stop = RIPPLE_SETTLE + RIPPLE_CYCLES / RIPPLE_TONE + RIPPLE_TAIL
+    folder, _ = deck.run(rundir, tag, supply_deck(codes, vdd, vdd, stop))
+    rises = ring_rises(folder)
     mean, peak = tuning.modulation(rises[rises >= RIPPLE_SETTLE], RIPPLE_TONE)
-    return peak / mean / RIPPLE_PEAK
+    return window_frequency(rises, RIPPLE_SETTLE - WINDOW, RIPPLE_SETTLE), peak / mean / RIPPLE_PEAK
 
 
 # ------------------------------------------------------------------------------
@@ -391,6 +428,114 @@ def detector_run(rundir, vdd, ratio):
     return loop.flip_interval(errors, decided), list(zip(errors, decided))
 
 
+def qec_timing():
+    """Measuring window and stop time of the detector run."""
+    period = 1 / QEC_RATE
+    window = (QEC_SETTLE * period, (QEC_SETTLE + QEC_WINDOW) * period)
+    return window, window[1] + 2 * QEC_EDGE
+
+
+def clock_source(name, node, delay, vdd):
+    """Ideal clock rising at delay after zero; a clock that starts high starts so."""
+    period = 1 / QEC_RATE
+    delay %= period
+    levels = f"0 {vdd:g}"
+    if delay >= period / 2:
+        levels, delay = f"{vdd:g} 0", delay - period / 2
+    ramp = QEC_EDGE / 0.8
+    return (f"V{name} {node} 0 PULSE({levels} {delay:.6e} {ramp:.4e} {ramp:.4e} "
+            f"{period / 2 - ramp:.6e} {period:.6e})")
+
+
+def qec_copies():
+    return [(error, chop) for chop in (0, 1) for error in QEC_ERRORS]
+
+
+def qec_deck(vdd):
+    """qec_detect copies on ideal quadrature clocks, each held in one chop state.
+
+    The XOR outputs load their RC averages, so the means move while the
+    averages charge (about 10 ns). Each copy therefore starts with its
+    averages at the ideal XOR means of its own phase error and chop state.
+    """
+    period = 1 / QEC_RATE
+    _, stop = qec_timing()
+    lines = ["* model bench, quadrature detector on ideal clocks",
+             ".include header.spice", ".include cells.spice", "",
+             f"Vdd avdd 0 {vdd:g}", "Vclk clk 0 0",
+             clock_source("i", "i", 0.0, vdd), clock_source("ib", "ib", period / 2, vdd), ""]
+    for error in QEC_ERRORS:
+        lag = (90.0 + error) / 360.0 * period
+        tag = QEC_ERRORS.index(error)
+        lines += [f"* Q late by {error:+g} degrees",
+                  clock_source(f"q{tag}", f"q{tag}", lag, vdd),
+                  clock_source(f"qb{tag}", f"qb{tag}", lag + period / 2, vdd)]
+    for k, (error, chop) in enumerate(qec_copies()):
+        tag = QEC_ERRORS.index(error)
+        lines.append(f"Xqec{k} i q{tag} ib qb{tag} clk {'avdd' if chop else '0'} out{k} "
+                     f"avdd 0 qec_detect")
+        swapped = -error if chop else error
+        for output, share in (("q", 90.0 + swapped), ("qb", 90.0 - swapped)):
+            lines += [f".ic v(xqec{k}.{node})={vdd * share / 180.0:.6f}"
+                      for node in (f"average_{output}_1", f"average_{output}")]
+    vectors = " ".join(f"v(xqec{k}.xor_q) v(xqec{k}.xor_qb)" for k in range(len(qec_copies())))
+    lines += ["", ".options method=trap",
+              f".tran {QEC_STEP:.3e} {stop:.6e} 0 {QEC_STEP:.3e}",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata xor.txt {vectors}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def xor_differences(data, window):
+    """XOR average difference (xor_q less xor_qb) at each phase error and chop state."""
+    found = {}
+    for k, key in enumerate(qec_copies()):
+        found[key] = (clock.span_mean(data["time"], data[f"v(xqec{k}.xor_q)"], *window)
+                      - clock.span_mean(data["time"], data[f"v(xqec{k}.xor_qb)"], *window))
+    return found
+
+
+def flip_bracket(differences, decisions, tag):
+    """The two input differences either side of the comparator's flip.
+
+    A copy still undecided at the sampling edge may sit only next to the flip.
+    """
+    bits = [None if decision is None else int(decision) for decision, _ in decisions]
+    decided = [bit for bit in bits if bit is not None]
+    text = " ".join("-" if bit is None else str(bit) for bit in bits)
+    if not decided or decided[0] == 1 or decided[-1] == 0 or decided != sorted(decided):
+        raise BenchError(f"{tag}: decisions {text} do not rise once across "
+                         f"{differences[0] * 1e3:.2f} to {differences[-1] * 1e3:.2f} mV")
+    low = max(k for k, bit in enumerate(bits) if bit == 0)
+    high = min(k for k, bit in enumerate(bits) if bit == 1)
+    if high - low > 2:
+        raise BenchError(f"{tag}: comparator copies undecided at the sampling edge ({text})")
+    return differences[low], differences[high]
+
+
+def qec_offset_run(rundir, vdd):
+    """Comparator offset of the nominal detector, a coarse and a fine run of copies."""
+    def decide(tag, differences):
+        text = quadrature.offset_deck(quadrature.offset_copies(len(differences)),
+                                      ".include cells.spice", list(differences), vdd)
+        folder = run_deck(rundir, tag, text)
+        return quadrature.read_decisions(folder, len(differences), vdd)
+
+    low, high = flip_bracket(QEC_COARSE, decide("qec_offset_coarse", QEC_COARSE), "qec offset")
+    fine = tuple(np.linspace(low, high, QEC_FINE))
+    low, high = flip_bracket(fine, decide("qec_offset_fine", fine), "qec offset")
+    return (low + high) / 2
+
+
+def qec_run(rundir, vdd):
+    """Detector slope, offset and skew from ideal clocks, and the comparator's offset."""
+    folder = run_deck(rundir, "qec_xor", qec_deck(vdd))
+    window, _ = qec_timing()
+    differences = xor_differences(waves.read_wrdata(folder / "xor.txt"), window)
+    comparator = qec_offset_run(rundir, vdd)
+    return fit_blocks.detector_slope(differences, comparator), differences, comparator
+
+
 # ------------------------------------------------------------------------------
 # Block runs at the corner
 # ------------------------------------------------------------------------------
@@ -402,12 +547,43 @@ def nearest_bias(power, slow_share):
     return min(range(16), key=lambda code: abs(math.log(middle(code) / TARGET)))
 
 
+def stepped_table(stepped):
+    """Frequency of each (bias, medium, fine, trim) segment after the stepped run's first."""
+    return {(item["bias"], item["medium"], item["fine"], item["trim"]): value
+            for item, value in stepped[1:]}
+
+
+def output_codes(power, table, chosen):
+    """Codes of 3.0, 3.5 and 4.0 GHz by ratio, from the bias fit and the stepped run."""
+    loads = fit_blocks.fit_loads(table[(chosen, 0, 0, 16)],
+                                 {code: table[(chosen, code, 0, 16)]
+                                  for code in fit_blocks.MEDIUM_BITS},
+                                 table[(chosen, 0, 64, 16)],
+                                 {trim: table[(chosen, 0, 0, trim)] for trim in TRIMS})
+    fit = dict(loads, levels=[fit_blocks.bias_level(power, code) for code in range(16)])
+    return {ratio: fit_blocks.band_codes(fit, ratio / REF_PERIOD, ratio) for ratio in RATIOS}
+
+
+def search_codes(rundir, vdd, jobs=1, log=print):
+    """Codes of 3.0, 3.5 and 4.0 GHz at the corner, from the bias bits and one stepped run."""
+    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
+        found = dict(pool.map(lambda code: bias_run(rundir, vdd, code), fit_blocks.BIAS_BITS))
+    power = fit_blocks.fit_bias({code: fast for code, (fast, _) in found.items()})
+    share = float(np.mean([slow / fast for fast, slow in found.values()]))
+    chosen = nearest_bias(power, share)
+    stepped, _ = stepped_run(rundir, vdd, chosen)
+    bands = output_codes(power, stepped_table(stepped), chosen)
+    for ratio, codes in bands.items():
+        log(f"x{ratio}: bias {codes[0]} medium {codes[1]} fine {codes[2]} (fitted)")
+    return bands
+
+
 def block_runs(rundir, condition, ratio, jobs, log, on_chosen=None, parts=None):
     """Every block run of the model at the corner, two or more side by side.
 
-    on_chosen, if given, is called with the bias code nearest 3.5 GHz as soon
-    as the bias runs have found it. parts, if given, collects CPU seconds by
-    group of runs.
+    on_chosen, if given, is called with the codes of 3.5 GHz as soon as the
+    bias and stepped runs have found them. parts, if given, collects CPU
+    seconds by group of runs.
     """
     vdd, temp = condition["vdd"], condition["temp"]
     parts = {} if parts is None else parts
@@ -421,6 +597,7 @@ def block_runs(rundir, condition, ratio, jobs, log, on_chosen=None, parts=None):
         stepping_bias = submit("bias step", bias_step_run, rundir, vdd)
         detecting = submit("detector", detector_run, rundir, vdd, ratio)
         dividing = [submit("dividers", divider_run, rundir, vdd, each) for each in RATIOS]
+        sensing = submit("quadrature detector", qec_run, rundir, vdd)
 
         bias_table = dict(future.result() for future in biases)
         runs["bias"] = {code: found[0] for code, found in bias_table.items()}
@@ -430,36 +607,47 @@ def block_runs(rundir, condition, ratio, jobs, log, on_chosen=None, parts=None):
         power = fit_blocks.fit_bias({code: runs["bias"][code] for code in fit_blocks.BIAS_BITS})
         share = float(np.mean([slow / fast for fast, slow in bias_table.values()]))
         chosen = nearest_bias(power, share)
-        codes = (chosen,) + MID_CODES
         log(f"bias {chosen} puts medium {MID_CODES[0]} fine {MID_CODES[1]} nearest "
             f"{TARGET / 1e9:.1f} GHz")
+        stepped, lags = submit("stepped", stepped_run, rundir, vdd, chosen).result()
+
+        # codes of each output frequency, as the band search would take them
+        table = stepped_table(stepped)
+        bands = output_codes(power, table, chosen)
+        codes = bands[TARGET_RATIO]
         if on_chosen is not None:
-            on_chosen(chosen)
+            on_chosen(codes)
 
         cold = max(0.0, temp - TEMP_STEP)
         hot = min(100.0, temp + TEMP_STEP)
-        stepping = submit("stepped", stepped_run, rundir, vdd, chosen)
-        rippling = submit("ripple", ripple_run, rundir, codes, vdd)
-
-        # static runs share one deck form, so their step control matches
-        held = submit("static", static_run, rundir, "nominal", codes, vdd)
-        raised = submit("static", static_run, rundir, "supply_up", codes, vdd + SUPPLY_STEP)
-        heated = {point: submit("static", static_run, rundir, f"temp{point:g}", codes, vdd,
-                                with_temp(rundir, point))
+        rippling = {each: submit("supply", ripple_run, rundir, f"ripple_x{each}", bands[each],
+                                 vdd)
+                    for each in RATIOS}
+        raised = {each: submit("supply", quiet_run, rundir, f"supply_up_x{each}", bands[each],
+                               vdd, vdd + SUPPLY_STEP)
+                  for each in RATIOS}
+        heated = {point: submit("temperature", quiet_run, rundir, f"temp{point:g}", codes, vdd,
+                                vdd, with_temp(rundir, point))
                   for point in (cold, hot) if point != temp}
 
-        stepped, lags = stepping.result()
-        nominal = held.result()
+        runs["supply"] = {}
+        for each in RATIOS:
+            nominal, ripple = rippling[each].result()
+            slope = tuning.relative_slope(nominal, raised[each].result(), vdd, vdd + SUPPLY_STEP)
+            runs["supply"][each] = {"codes": bands[each], "frequency": nominal, "dc": slope,
+                                    "ac": ripple}
+            log(f"supply at bias {bands[each][0]} medium {bands[each][1]} fine "
+                f"{bands[each][2]} ({nominal / 1e9:.4f} GHz, x{each}): {slope:.4f} at DC, "
+                f"{ripple:.4f} at 100 MHz (df/f per V)")
+        nominal = runs["supply"][TARGET_RATIO]["frequency"]
         at_temp = {point: future.result() for point, future in heated.items()}
         at_temp[temp] = nominal
-        runs["supply_dc"] = tuning.relative_slope(nominal, raised.result(), vdd, vdd + SUPPLY_STEP)
-        runs["supply_ac"] = rippling.result()
+        runs["supply_dc"] = runs["supply"][TARGET_RATIO]["dc"]
+        runs["supply_ac"] = runs["supply"][TARGET_RATIO]["ac"]
         runs["tempco"] = tuning.relative_slope(at_temp[cold], at_temp[hot], cold, hot)
         runs["chosen"] = chosen
         runs["nominal"] = (codes, nominal)
 
-        table = {(item["bias"], item["medium"], item["fine"], item["trim"]): value
-                 for item, value in stepped[1:]}
         for (bias, medium, fine_code, trim), value in sorted(table.items()):
             log(f"stepped bias {bias} medium {medium:2d} fine {fine_code:2d} trim {trim:2d}: "
                 f"{value / 1e9:.5f} GHz")
@@ -490,6 +678,13 @@ def block_runs(rundir, condition, ratio, jobs, log, on_chosen=None, parts=None):
         runs["offset_ps"] = fit_blocks.detector_offset(early, late) * 1e12
         log(f"detector at x{ratio}: last early at a lag of {early * 1e12:.2f} ps, first late at "
             f"{late * 1e12:.2f} ps over {len(sweep)} cycles")
+        runs["qec"], differences, comparator = sensing.result()
+        log("quadrature detector on ideal clocks at 3.5 GHz, xor_q less xor_qb: " + ", ".join(
+            f"{error:+g} deg chop {chop} {value * 1e3:+.2f} mV"
+            for (error, chop), value in sorted(differences.items())))
+        log(f"quadrature detector: comparator flips at {comparator * 1e3:+.3f} mV, slope "
+            f"{runs['qec']['mv_per_deg']:.3f} mV a degree, offset "
+            f"{runs['qec']['offset_deg']:+.3f} deg, skew {runs['qec']['skew_deg']:+.3f} deg")
     return runs
 
 
@@ -516,13 +711,12 @@ def fit_runs(rundir, corner, condition, runs, log):
 # ------------------------------------------------------------------------------
 # Jitter budget
 # ------------------------------------------------------------------------------
-def jitter_run(rundir, condition, chosen, jobs, log):
+def jitter_run(rundir, condition, codes, jobs, log):
     """The jitter budget's DCO and reference noise at the codes the block runs chose."""
     folder = rundir / "jitter"
     folder.mkdir(parents=True, exist_ok=True)
     sim.prepare(folder, (rundir / "header.spice").read_text(),
                 (rundir / "cells.spice").read_text())
-    codes = (chosen,) + MID_CODES
     carrier, sources, reference, figures, details = jitter_budget.measure(
         folder, condition["vdd"], codes, jobs)
     log(f"jitter budget at bias {codes[0]} medium {codes[1]} fine {codes[2]}: carrier "
@@ -646,24 +840,41 @@ def bandwidth_figure(place):
     return transfer.bandwidth(gains), gains, phasors
 
 
-def model_runs(image, corner, jobs, log, budget):
+def supply_figures(ripples):
+    """Supply jitter at each ratio and the worst, from ripple_figures by ratio."""
+    if TARGET_RATIO not in ripples:
+        raise BenchError(f"no ripple case at x{TARGET_RATIO}")
+    figures = {f"supply_jitter_x{ratio}_pp_ps": ripple["ripple_pp_ps"]
+               for ratio, ripple in sorted(ripples.items())}
+    figures["supply_jitter_pp_ps"] = max(ripple["ripple_pp_ps"] for ripple in ripples.values())
+    figures["locked_jitter_pp_ps"] = ripples[TARGET_RATIO]["quiet_pp_ps"]
+    return figures
+
+
+def model_runs(image, corner, jobs, log, budget, supply):
+    """Model figures. supply maps each ratio to its codes' 100 MHz sensitivity."""
     folder = image.parent
     figures = {}
 
-    # quiet lock and 2 mV of ripple at x14, no detector noise
-    place, _ = model_run(image, folder, "ripple", corner,
-                         ["+case=ripple", "+ratio=14", f"+limit={COLD_LIMIT}",
-                          f"+ripple_v={RIPPLE_MODEL}", f"+samples={RIPPLE_SAMPLES}"])
-    ripple = ripple_figures(place)
-    sigma = ripple["own_rms_ps"]
-    if not sigma > 0:
-        raise BenchError("the locked model shows no phase error at the detector")
-    log(f"model x14: output time error {ripple['quiet_pp_ps']:.2f} ps pp "
-        f"({ripple['quiet_rms_ps']:.3f} ps rms) locked, "
-        f"{ripple['ripple_pp_ps']:.2f} ps pp with {RIPPLE_MODEL * 1e3:.0f} mV at 100 MHz; "
-        f"the loop's own phase error at the detector {sigma:.3f} ps rms")
-    figures["supply_jitter_pp_ps"] = ripple["ripple_pp_ps"]
-    figures["locked_jitter_pp_ps"] = ripple["quiet_pp_ps"]
+    # quiet lock and 2 mV of ripple at each ratio with its own sensitivity, no
+    # detector noise
+    found = run_jobs(image, folder, corner, jobs,
+                     [(f"ripple_x{ratio}", ["+case=ripple", f"+ratio={ratio}",
+                                            f"+limit={COLD_LIMIT}",
+                                            f"+ripple_v={RIPPLE_MODEL}",
+                                            f"+samples={RIPPLE_SAMPLES}",
+                                            f"+supply_ac={supply[ratio]:.6f}"])
+                      for ratio in RATIOS])
+    ripples = {}
+    for ratio in RATIOS:
+        ripples[ratio] = ripple = ripple_figures(found[f"ripple_x{ratio}"][0])
+        log(f"model x{ratio}, {supply[ratio]:.4f} (df/f)/V at 100 MHz: output time error "
+            f"{ripple['quiet_pp_ps']:.2f} ps pp ({ripple['quiet_rms_ps']:.3f} ps rms) locked, "
+            f"{ripple['ripple_pp_ps']:.2f} ps pp with {RIPPLE_MODEL * 1e3:.0f} mV at 100 MHz; "
+            f"the loop's own phase error at the detector {ripple['own_rms_ps']:.3f} ps rms")
+        if not ripple["own_rms_ps"] > 0:
+            raise BenchError(f"the model locked at x{ratio} shows no phase error at the detector")
+    figures.update(supply_figures(ripples))
 
     # the DCO's noise from the jitter budget as a seeded timing series on the
     # reference, negated, and the reference path's noise at the detector
@@ -781,7 +992,10 @@ RATIO = {"tt": 14, "ss": 16, "ss_cold": 16, "ff": 12, "ff_hot": 12}
 
 SOURCE = {
     "lock_time_us":          "model, worst of 12 cold starts at 12, 14 and 16",
-    "supply_jitter_pp_ps":   "model, output time error with 2 mV at 100 MHz, locked at 14",
+    "supply_jitter_pp_ps":   "model, output time error with 2 mV at 100 MHz, worst of the 3.0, 3.5 and 4.0 GHz codes",
+    "supply_jitter_x12_pp_ps": "model locked at 12 with the 3.0 GHz codes' 100 MHz sensitivity",
+    "supply_jitter_x14_pp_ps": "model locked at 14 with the 3.5 GHz codes' 100 MHz sensitivity",
+    "supply_jitter_x16_pp_ps": "model locked at 16 with the 4.0 GHz codes' 100 MHz sensitivity",
     "locked_jitter_pp_ps":   "model, output time error without ripple or noise, locked at 14",
     "bandwidth_mhz":         "model, jitter transfer -3 dB, largest of 12, 14 and 16",
     "bandwidth_low_mhz":     "model, jitter transfer -3 dB, smallest of 12, 14 and 16",
@@ -793,9 +1007,18 @@ SOURCE = {
     "rj_ring_ps":            "jitter budget, ring stages through the loop (estimate)",
     "rj_latch_ps":           "jitter budget, cross-coupled pairs through the loop (estimate)",
     "rj_reference_ps":       "jitter budget, reference path through the loop (estimate)",
-    "supply_sensitivity_dc": "DCO stepped and static runs, schematic",
-    "supply_sensitivity_100mhz": "DCO ripple run, schematic",
-    "temperature_coefficient_pct_per_c": "DCO static runs, schematic",
+    "supply_sensitivity_dc": "DCO supply runs, largest of the three frequencies' codes, schematic",
+    "supply_sensitivity_100mhz": "DCO ripple runs, largest of the three frequencies' codes, schematic",
+    "supply_sensitivity_dc_x12": "DCO supply runs at the 3.0 GHz codes, schematic",
+    "supply_sensitivity_dc_x14": "DCO supply runs at the 3.5 GHz codes, schematic",
+    "supply_sensitivity_dc_x16": "DCO supply runs at the 4.0 GHz codes, schematic",
+    "supply_sensitivity_100mhz_x12": "DCO ripple run at the 3.0 GHz codes, schematic",
+    "supply_sensitivity_100mhz_x14": "DCO ripple run at the 3.5 GHz codes, schematic",
+    "supply_sensitivity_100mhz_x16": "DCO ripple run at the 4.0 GHz codes, schematic",
+    "temperature_coefficient_pct_per_c": "DCO runs 10 C either side at the 3.5 GHz codes, schematic",
+    "qec_mv_per_deg":        "quadrature detector on ideal 3.5 GHz clocks, xor_q less xor_qb a degree, schematic",
+    "qec_offset_deg":        "quadrature detector run and comparator offset run, schematic",
+    "qec_skew_deg":          "quadrature detector run, error that chop does not cancel, schematic",
     "detector_offset_ps":    "detector run, schematic",
     "bias_settle_ns":        "DCO bias step with the settle switches closed, schematic",
     "fit_error_max_pct":     "held-out DCO codes, model against schematic",
@@ -843,13 +1066,13 @@ def run(args, log=None):
     start = children_cpu()
     if os.environ.get("SIGNOFF_DIR"):
         fitted = fitted_model(rundir, corner, condition, 1, log)
-        budget = jitter_run(rundir, condition, fitted["runs"]["chosen"], 1, log)
+        budget = jitter_run(rundir, condition, fitted["runs"]["nominal"][0], 1, log)
     else:
         budgets = []
         with concurrent.futures.ThreadPoolExecutor(1) as beside:
             fitted = fitted_model(rundir, corner, condition, args.jobs, log,
-                                  lambda chosen: budgets.append(beside.submit(
-                                      jitter_run, rundir, condition, chosen, args.jobs, log)))
+                                  lambda codes: budgets.append(beside.submit(
+                                      jitter_run, rundir, condition, codes, args.jobs, log)))
             budget = budgets[0].result()
     spice_cpu = children_cpu() - start
     runs, checks = fitted["runs"], fitted["checks"]
@@ -858,11 +1081,19 @@ def run(args, log=None):
     log_parts(log, parts, spice_cpu, bool(os.environ.get("SIGNOFF_DIR")))
 
     start = children_cpu()
-    figures = model_runs(fitted["image"], corner, args.jobs, log, budget)
+    supply = fitted["runs"]["supply"]
+    figures = model_runs(fitted["image"], corner, args.jobs, log, budget,
+                         {ratio: supply[ratio]["ac"] for ratio in RATIOS})
     model_cpu = children_cpu() - start
 
-    figures["supply_sensitivity_dc"] = runs["supply_dc"]
-    figures["supply_sensitivity_100mhz"] = runs["supply_ac"]
+    for ratio in RATIOS:
+        figures[f"supply_sensitivity_dc_x{ratio}"] = supply[ratio]["dc"]
+        figures[f"supply_sensitivity_100mhz_x{ratio}"] = supply[ratio]["ac"]
+    figures["supply_sensitivity_dc"] = max((item["dc"] for item in supply.values()), key=abs)
+    figures["supply_sensitivity_100mhz"] = max((item["ac"] for item in supply.values()), key=abs)
+    figures["qec_mv_per_deg"] = runs["qec"]["mv_per_deg"]
+    figures["qec_offset_deg"] = runs["qec"]["offset_deg"]
+    figures["qec_skew_deg"] = runs["qec"]["skew_deg"]
     figures["temperature_coefficient_pct_per_c"] = runs["tempco"] * 100
     figures["detector_offset_ps"] = runs["offset_ps"]
     figures["bias_settle_ns"] = runs["bias_settle_ns"]

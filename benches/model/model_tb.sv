@@ -189,18 +189,20 @@ module model_tb;
   endtask
 
   // Quiet lock, then 2 mV of 100 MHz on vdd with the DCO's 100 MHz
-  // sensitivity. The ripple holds its mean, so the DC gain is replaced for
-  // the whole span.
+  // sensitivity, or +supply_ac in its place. The ripple holds its mean, so
+  // the DC gain is replaced for the whole span.
   task automatic case_ripple();
     bit     settled;
     real    lock_us;
     real    ripple_v;
+    real    sensitivity;
     real    nominal;
     integer handle;
     int     samples;
 
     if (!$value$plusargs("ripple_v=%f", ripple_v)) ripple_v = 0.002;
     if (!$value$plusargs("samples=%d", samples)) samples = 8000;
+    if ($value$plusargs("supply_ac=%f", sensitivity)) model.params.supply_100mhz_per_v = sensitivity;
     cold_start(ratio, start_phase, release_delay, limit, settled, lock_us);
     if (!settled) begin
       $display("result settled 0");
@@ -468,7 +470,6 @@ module model_tb;
     model.pd.noise_ps      = noise_ps;
     model.pd.seed          = seed;
     model.qec.iq_error_deg = 2.3;
-    model.qec.offset_deg   = 0.8;
     cycles(2);
 
     if      (which == "cold")     case_cold();
