@@ -39,6 +39,7 @@ CODES = {"tt":      (8, 28, 32),
          "ff":      (2, 16, 32),
          "ff_hot":  (2, 17, 32)}
 TARGET          = 3.5e9
+ESTIMATE_TOLERANCE = 0.05       # kicks walk the cycle only near the frequency that placed them
 STEPS_PER_CYCLE = 200
 WARMUP_CYCLES   = 7
 # 16 kicks in place of 32 saved 65 of 173 CPU-seconds at tt and moved the
@@ -183,6 +184,10 @@ def sensitivity(table, node_kicks, vring_kicks, period_estimate):
     if settled.size < 3:
         raise ValueError("too few settled cycles before the first kick")
     period = float(np.mean(np.diff(settled)))
+    if abs(period / period_estimate - 1) > ESTIMATE_TOLERANCE:
+        raise ValueError(f"the ring runs at {1e-9 / period:.4f} GHz, beyond "
+                         f"{100 * ESTIMATE_TOLERANCE:g} % of the {1e-9 / period_estimate:.4f} GHz "
+                         "that placed the kicks")
 
     results = []
     for centre, charge in node_kicks:
@@ -588,12 +593,16 @@ def measure_dco(corner, folder, codes=None, jobs=1):
     return (pathlib.Path(rundir), name) + measure(pathlib.Path(rundir), vdd, codes, jobs)
 
 
-def measure(rundir, vdd, codes, jobs=1):
-    """Kicks, noise points and reference path in a prepared run folder."""
+def measure(rundir, vdd, codes, jobs=1, target=TARGET):
+    """Kicks, noise points and reference path in a prepared run folder.
+
+    The kicks are placed in cycles of target, so it must be near the codes'
+    own frequency.
+    """
     cpu = {}
 
     # kicks
-    estimate = 1 / TARGET
+    estimate = 1 / target
     text, node_kicks, vring_kicks = kick_deck(codes, vdd, estimate)
     kicks_folder = run_deck(rundir, "kicks", text, cpu=cpu)
     table = waves.read_wrdata(kicks_folder / "kicks.txt")
@@ -750,7 +759,7 @@ def by_ratio(args, cpu_start):
         place = sim.prepare(rundir / f"x{ratio}", header, cells)
         start = child_cpu()
         carrier, sources, reference, figures, details = measure(place, vdd, bands[ratio],
-                                                                args.jobs)
+                                                                args.jobs, ratio * REF_RATE)
         path = pathlib.Path(args.transfers) / f"transfer_x{ratio}.csv" if args.transfers \
             else None
         transfer, note = loop_response(path, args.bandwidth_mhz, OFFSETS)

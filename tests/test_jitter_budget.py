@@ -438,3 +438,14 @@ def test_ratios_exclude_a_given_loop_or_noise(capsys):
     with pytest.raises(SystemExit):
         jitter_budget.main(["--ratios", "12", "--transfer", "loop.csv"])
     assert "--ratios" in capsys.readouterr().err
+
+
+def test_kicks_placed_for_another_frequency_fail():
+    node, vring, stop, _, _, _ = jitter_budget.kick_plan(PERIOD)
+    kicks = [(c, q, "node") for c, q in node] + [(c, q, "vring") for c, q in vring]
+    table = ring_waves(kicks, stop, period=PERIOD * 3.5 / 3.0, sensitivity=sine_isf)
+    with pytest.raises(ValueError, match="placed the kicks|settled cycles"):
+        jitter_budget.sensitivity(table, node, vring, PERIOD)
+    table = ring_waves(kicks, stop, period=PERIOD * 1.07, sensitivity=sine_isf)
+    with pytest.raises(ValueError, match="placed the kicks"):
+        jitter_budget.sensitivity(table, node, vring, PERIOD)

@@ -76,6 +76,9 @@ TRIAL         = 3.5e-9                   # release to release, latency up to 2.4
 HOLD          = 0.6e-9
 TAIL          = 5.0e-9                   # after the last release, for the div high time
 RELEASE_FIRST = 1.0e-9
+# 2 ps in place of 1 ps took the x12 run at tt from 18.5 to 10.2 CPU-seconds
+# and moved its latency bounds by 0.4 ps at most.
+DIVIDER_STEP  = 2e-12
 
 # detector zero in the loop's context, a short form of the detector bench
 DETECT_FIND   = 18e-9
@@ -352,7 +355,7 @@ Xdiv     half {levels[sel0]} {levels[sel1]} div_restart div div_b vdd vss  div67
 Xpd      ref_clk div div_b pd_early pd_late vdd vss  bbpd
 
 .options method=trap
-.tran 1p {stop:.5e} 0 1p
+.tran {DIVIDER_STEP:.0e} {stop:.5e} 0 {DIVIDER_STEP:.0e}
 
 .control
 set noaskquit
