@@ -283,3 +283,12 @@ def test_flip_bracket_without_one_clean_rise_fails(bits):
     decisions = [(None if bit is None else bool(bit), None) for bit in bits]
     with pytest.raises(model.BenchError):
         model.flip_bracket([0.0, 1e-3, 2e-3, 3e-3, 4e-3], decisions, "t")
+
+
+def test_offset_grids_hold_no_balanced_copy():
+    assert all(abs(value) > 1e-4 for value in model.QEC_COARSE)
+    fine = model.fine_grid(-1e-3, 1e-3)
+    assert len(fine) == model.QEC_FINE
+    assert all(abs(value) > 1e-4 for value in fine)
+    assert -1e-3 < min(fine) and max(fine) < 1e-3
+    assert np.allclose(np.diff(fine), 2e-3 / model.QEC_FINE)

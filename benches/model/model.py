@@ -93,8 +93,11 @@ QEC_EDGE      = 20e-12                   # 10 to 90 %, near a buffer's edge into
 QEC_SETTLE    = 2                        # periods before the window
 QEC_WINDOW    = 1                        # whole periods averaged
 QEC_STEP      = 2e-12
-QEC_COARSE    = tuple(np.arange(-6e-3, 6.1e-3, 2e-3))
-QEC_FINE      = 7
+# The nominal comparator is symmetric, so a copy given exactly no input stays
+# balanced; at ff such a copy ran for minutes in ever smaller steps. Neither
+# grid holds zero.
+QEC_COARSE    = tuple(np.arange(-5e-3, 5.1e-3, 2e-3))
+QEC_FINE      = 6                        # copies at the middles of equal parts of the bracket
 
 # ------------------------------------------------------------------------------
 # Model runs
@@ -525,9 +528,17 @@ def qec_offset_run(rundir, vdd):
         return quadrature.read_decisions(folder, len(differences), vdd)
 
     low, high = flip_bracket(QEC_COARSE, decide("qec_offset_coarse", QEC_COARSE), "qec offset")
-    fine = tuple(np.linspace(low, high, QEC_FINE))
-    low, high = flip_bracket(fine, decide("qec_offset_fine", fine), "qec offset")
+    fine = fine_grid(low, high)
+    low, high = flip_bracket((low,) + fine + (high,),
+                             [(False, None)] + decide("qec_offset_fine", fine) + [(True, None)],
+                             "qec offset")
     return (low + high) / 2
+
+
+def fine_grid(low, high):
+    """QEC_FINE input differences at the middles of equal parts of (low, high)."""
+    part = (high - low) / QEC_FINE
+    return tuple(low + (k + 0.5) * part for k in range(QEC_FINE))
 
 
 def qec_run(rundir, vdd):
