@@ -897,159 +897,188 @@ The model bench (``benches/model/model.py``, the ``model`` bench of sign-off
 and ``make model``) takes its parameters fresh at each corner. It runs bias
 codes 0, 1, 2, 4 and 8 and the held-out codes 6 and 15 one to a transient,
 and steps the medium bits, the fine ends and the trim ends at the bias code
-nearest 3.5 GHz, each fine line driven through 5 kohm. Supply, temperature and
-ripple runs share those codes, and the restart latency and the detector's
-flip are measured on the divider chain. model/fit_blocks.py fits a power law
-in leg units through the bias codes and the loads of the other banks, and
-writes the parameter include into the run folder, so the committed sets of
-model/params/ are not compiled. Beside the block runs, once the bias runs
-have chosen the codes, the jitter budget of section 4.2 measures the DCO's
-phase noise by source and the reference path's jitter at those codes.
+nearest 3.5 GHz, each fine line driven through 5 kohm. model/fit_blocks.py
+fits a power law in leg units through the bias codes and the loads of the
+other banks, and writes the parameter include into the run folder, so the
+committed sets of model/params/ are not compiled. The restart latency and the
+bbpd's flip are measured on the divider chain, and the quadrature detector
+on ideal clocks, as described below. The slowest band of each bias run
+(medium 31, fine 64) is held at trim 16, as the fit assumes. Until this
+revision that segment ran at trim 0.
 
-The model then runs a quiet lock with 2 mV of ripple at 100 MHz, and every
-other case with the budget's noise in the loop. The DCO's noise enters as a
-seeded timing series of 65536 reference cycles, synthesised from the DCO's
-phase noise over 100 kHz to 125 MHz and added, negated, to the reference
-edges, so that the detector sees the same phase error as with a noisy DCO;
-the DCO's own time error is then the model's less that series. The reference
-path's noise is white at the detector. Three noise runs (one a ratio) give
-rj_rms_ps, the rms of the DCO's time error over 100 kHz to 125 MHz, and the
-rms phase error at the detector. Twelve cold starts (three ratios, four start
-phases) give lock_time_us, and a jitter transfer at each ratio gives the
-bandwidth: the reference phase is modulated at nine tones from 0.25 to
-64 MHz, with half the detector's rms phase error as amplitude from 4 MHz up
-and an amplitude growing as 1/f below, and the -3 dB point is interpolated
-in log frequency. The budget's sources are also shaped by the measured
-response (|H| for the reference, |1 - H| for the DCO) as a cross-check and
-to name the largest source. The following table gives its runs in the CI run
-of section 1.3, at the reset gains of Kp 1/4 LSB and Ki 2^-6 on the resized
-bias_ref (block runs and noise schematic, figures model, every jitter figure
-an estimate).
+From the bias fit and the stepped run the bench takes the codes of 3.0, 3.5
+and 4.0 GHz as the band search takes them: the lowest bias code whose band at
+medium 0 and fine 32 passes the target by the search's margin of two counts,
+then the medium code nearest the target at fine 32. At each of the three code
+sets a 14 ns run holds the codes with 10 mV of 100 MHz ripple on vdd from
+3 ns on, and its window from 2 to 3 ns gives the nominal frequency. A 3 ns
+run of the same deck at vdd plus 10 mV gives the DC sensitivity, and two
+more at 10 C either side give the temperature coefficient at the 3.5 GHz
+codes. The decks are identical up to 3 ns apart from the supply or the
+temperature, so the compared runs step alike. At tt and bias 6, medium 16,
+fine 32 this shared nominal run read 0.2299 (df/f)/V at DC and 0.1247 at
+100 MHz, where separate 4 ns static runs had read 0.2309 and 0.1247 (scratch
+run on the ``signoff sim`` run of e84bba1, schematic). The jitter budget of
+section 4.2 then measures the DCO's phase noise by source and the reference
+path's jitter at the 3.5 GHz codes.
+
+The model runs a quiet lock with 2 mV of ripple at 100 MHz at each ratio, the
+DCO model taking that ratio's own 100 MHz sensitivity, and supply_jitter_pp_ps
+is the largest of the three. Every other case runs with the budget's noise in
+the loop. The DCO's noise enters as a seeded timing series of 65536
+reference cycles, synthesised from the DCO's phase noise over 100 kHz to
+125 MHz and added, negated, to the reference edges, so that the detector sees
+the same phase error as with a noisy DCO. The DCO's own time error is then
+the model's less that series. The reference path's noise is white at the
+detector. Three noise runs (one a ratio) give rj_rms_ps, the rms of the
+DCO's time error over 100 kHz to 125 MHz, and the rms phase error at the
+detector. Twelve cold starts (three ratios, four start phases) give
+lock_time_us, and a jitter transfer at each ratio gives the bandwidth. The
+reference phase is modulated at nine tones from 0.25 to 64 MHz, with half the
+detector's rms phase error as amplitude from 4 MHz up and an amplitude
+growing as 1/f below, and the -3 dB point is interpolated in log frequency.
+The budget's sources are also shaped by the measured response (\|H\| for the
+reference, \|1 - H\| for the DCO) as a cross-check and to name the largest
+source.
+
+The quadrature detector (spice/qec_detect.sp) is run alone on ideal clocks
+at 3.5 GHz with 20 ps edges. Six copies hold Q late by -4, 0 and +4 degrees,
+three with chop low and three with chop high, and each XOR output is averaged
+over the third period. The XOR outputs load their RC averages, so an XOR
+output's mean moves while its averages charge (about 10 ns). With the
+averages starting from the operating point and chop turned in mid-run, the
+slope read 7.13 to 7.39 mV a degree at tt and still rose with the settling
+time. Each copy therefore starts with its averages at the ideal XOR means of
+its own phase error and chop state, and every clock source starts in its
+running state, because a source held low until its first edge moved the
+skew by up to 0.19 degrees. The slope then read 8.04 to 8.11 mV a degree and
+the offset 0.019 to 0.020 degrees for windows after 2 to 8 periods (scratch
+runs at tt, schematic). The comparator's offset comes from copies that each
+decide once on the quadrature bench's offset deck, first 2 mV apart and then
+six across the bracket. Because the nominal comparator is symmetric, no copy
+is given exactly zero input. Such a copy stayed balanced at ff and ran for
+minutes in ever smaller steps.
+
+Chop turns the slope over. The part of the XOR difference that chop does not
+turn over, less the comparator's offset and divided by the slope, is the
+detector's offset in degrees (qec_offset_deg), which the chopped trim
+cancels. The part that turns over with the slope is a skew (qec_skew_deg),
+which the trim cannot tell from a phase error. model/qec_model.sv adds both
+to the case's own error and offset, and the model's trim step still comes
+from the lags of the stepped run (qec_deg_per_lsb). The detector runs cost 4
+to 6 CPU-seconds a corner.
+
+The following table gives the bench under ``signoff sim signoff/rhoquad.toml
+model --corner C`` at tt and ff at commit 47375d3 and at ss_cold at c06b7b2,
+whose only difference is the comparator offset's grid (block runs and noise
+schematic, figures model, every jitter figure an estimate). The other corners
+were not run on this revision.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - tt
-     - ss
      - ss_cold
      - ff
-     - ff_hot
    * - lock_time_us (limit 10)
-     - 7.75
-     - 7.72
-     - 8.34
-     - 7.55
-     - 7.78
-   * - supply_jitter_pp_ps (limit 12)
-     - 3.04
-     - 3.23
-     - 3.68
-     - 3.14
-     - 3.59
+     - 8.31
+     - 7.48
+     - 7.84
+   * - supply_jitter_pp_ps, worst ratio (limit 12)
+     - 3.25
+     - 3.35
+     - 3.26
+   * - supply jitter at x12, x14 and x16, ps pp
+     - 2.53, 3.03, 3.25
+     - 3.35, 2.92, 3.16
+     - 3.16, 2.42, 3.26
+   * - codes (bias, medium) of 3.0, 3.5 and 4.0 GHz, fine 32
+     - 3, 11; 5, 7; 7, 3
+     - 6, 3; 9, 1; 13, 4
+     - 0, 15; 1, 5; 3, 9
+   * - supply sensitivity at DC, (df/f)/V, x12, x14, x16
+     - 0.238, 0.233, 0.228
+     - 0.362, 0.355, 0.351
+     - 0.224, 0.257, 0.251
+   * - supply sensitivity at 100 MHz, (df/f)/V, x12, x14, x16
+     - 0.122, 0.122, 0.123
+     - 0.177, 0.179, 0.189
+     - 0.112, 0.112, 0.114
    * - rj_rms_ps (limit 5, estimate)
-     - 1.58
-     - 1.38
-     - 1.40
-     - 1.59
-     - 1.53
-   * - bandwidth_mhz, largest ratio (limit 25, tt 2.5 to 10)
-     - 8.42
-     - 9.97
-     - 9.78
-     - 9.84
-     - 8.50
-   * - bandwidth, smallest ratio, MHz
-     - 6.68
-     - 9.81
-     - 7.92
-     - 7.63
-     - 7.56
-   * - detector phase error with noise, ps rms
-     - 1.63
-     - 1.41
-     - 1.45
      - 1.64
+     - 1.52
+     - 1.52
+   * - bandwidth_mhz, largest ratio (limit 25, tt 2.5 to 10)
+     - 7.89
+     - 8.49
+     - 10.79
+   * - bandwidth, smallest ratio, MHz
+     - 6.47
+     - 7.12
+     - 9.12
+   * - detector phase error with noise, ps rms
+     - 1.68
+     - 1.56
      - 1.56
    * - budget through the measured response, ps (estimate)
      - 1.34
-     - 1.15
-     - 1.15
-     - 1.35
-     - 1.32
-   * - of which bias_ref, ps
-     - 0.74
-     - 0.61
-     - 0.64
-     - 0.85
-     - 0.77
-   * - of which bias array, ps
-     - 0.89
-     - 0.77
-     - 0.80
-     - 0.75
-     - 0.80
-   * - of which cross-coupled pairs, ps
-     - 0.58
-     - 0.50
-     - 0.46
-     - 0.66
-     - 0.59
-   * - of which ring inverters, ps
-     - 0.32
-     - 0.32
-     - 0.26
-     - 0.33
-     - 0.37
-   * - detector offset, ps (flip midpoint)
+     - 1.26
+     - 1.31
+   * - quadrature detector slope, mV a degree
+     - 8.07
+     - 7.79
+     - 8.39
+   * - quadrature detector offset, degrees
+     - -0.001
+     - +0.016
+     - +0.002
+   * - quadrature detector skew, degrees
+     - -0.120
+     - -0.196
+     - -0.046
+   * - bbpd offset, ps (flip midpoint)
      - 0.38
-     - 1.09
      - 1.13
      - 0.15
-     - 0.16
    * - bias_settle_ns
      - 0.215
-     - 0.359
      - 0.216
      - 0.163
-     - 0.159
    * - largest held-out fit error, %
      - 0.73
-     - 0.74
      - 0.76
      - 0.87
-     - 0.74
    * - CPU-minutes (ngspice, with the jitter budget)
-     - 19.9
-     - 18.9
-     - 18.8
-     - 22.0
-     - 18.7
+     - 7.77
+     - 7.78
+     - 10.50
    * - CPU-minutes (Icarus)
-     - 2.00
-     - 2.01
-     - 1.81
-     - 1.65
-     - 1.66
+     - 0.88
+     - 0.88
+     - 0.89
 
-Every model row is met at five corners. The reset gains were first chosen
-with the first bias_ref's noise in the model (section 7): at Kp 1/4 LSB that
-loop could not follow the DCO's wander from 0.1 to 1 MHz (4.7 ps rms at the
-detector, a 3 MHz bandwidth and 20 us cold starts at tt), and at 1 LSB the
-bandwidth was 38 MHz, so GAIN reset to Kp 1/2 LSB. The resized bias_ref
-halved the detector's rms input error, and GAIN now resets to Kp 1/4 LSB
-with Ki 2^-6 (section 2.5). bias_ref's filter (4 Mohm with 8 pF) and the
-bias array now share the random jitter about equally, 0.61 to 0.85 ps and
-0.75 to 0.89 ps through the measured response, where the first core's
-filter gave 1.81 to 2.19 ps. The time-domain figure includes the loop's own
-bang-bang and modulator dither, which the spectral cross-check leaves out.
-With the first core the power law left 7.5 % error on held-out codes at
-ss_cold; on the resized core the largest is 0.87 % (ff). The bang-bang
-model's bandwidth and peak-to-peak figures scatter by 5 to 10 % for
-negligible changes of its inputs: at ss, runs of the bench before and after
+Every model row is met at the three corners. The largest supply jitter
+comes from the 4.0 GHz codes at tt and ff and from the 3.0 GHz codes at
+ss_cold. The three sensitivities at a corner differ by at most 7 %, so the
+spread of the three figures (up to 0.43 ps at ss_cold) comes from the loop
+locked at each ratio and from the bang-bang model's scatter of 5 to 10 % for
+negligible changes of its inputs. At ss, runs of the bench before and after
 source stepping went first (schematic block runs, model figures, fitted
 parameters moved in the fifth digit) read 10.52 and 9.97 MHz, and 3.56 and
-3.23 ps of supply jitter.
+3.23 ps of supply jitter. At ff a run that stalls repeats at a 2 ps step, so
+a repeated ripple run no longer steps alike with a supply run that did not
+stall. That was the case for the x12 DC figure at ff. Cold starts at one
+ratio spread by up to 0.92 us between start phases (7.39 to 8.31 us at x12
+at tt), and the cause was not traced.
+
+The reset gains were first chosen with the first bias_ref's noise in the model
+(section 7): at Kp 1/4 LSB that loop could not follow the DCO's wander from
+0.1 to 1 MHz (4.7 ps rms at the detector, a 3 MHz bandwidth and 20 us cold
+starts at tt), and at 1 LSB the bandwidth was 38 MHz, so GAIN reset to Kp 1/2
+LSB. The resized bias_ref halved the detector's rms input error, and GAIN now
+resets to Kp 1/4 LSB with Ki 2^-6 (section 2.5). With the first core the power
+law left 7.5 % error on held-out codes at ss_cold.
 
 Among its block runs the model bench steps the bias code from 8 to 4 at
 medium 0 and fine 32 with settle held high, as the band search's first trials
@@ -1060,30 +1089,132 @@ the resized core of section 2.5 it was 0.215 ns at tt, 0.359 ns at ss,
 0.216 ns at ss_cold, 0.163 ns at ff and 0.159 ns at ff_hot (model bench
 under ``signoff sim`` at the new reset gains, schematic), and 0.247 ns at
 tt with the switches open (an earlier standalone run). The committed corner
-sets carry 0.381 ns. Under sign-off the bench runs one ngspice process at a
-time, the jitter budget's runs included. Cold starts at x12 and x16 write
+sets carry 0.381 ns. Cold starts at x12 and x16 write
 MODE two cycles after release; that write first cut the bias step short, and
 now leaves a running bias step alone, so lock_time_us counts the whole
 125-cycle step from reset released.
+
+Under sign-off the bench runs one ngspice process at a time, the jitter
+budget's runs included, and logs the CPU time of each group of runs. The
+following table gives those groups in CPU-minutes for the runs above and for
+the same command at tt on commit e84bba1, before the runs at three output
+frequencies, the detector run and the cuts below (schematic, one bench on an
+otherwise shared machine).
+
+.. list-table::
+   :header-rows: 1
+
+   * - group of runs
+     - tt, e84bba1
+     - tt
+     - ss_cold
+     - ff
+   * - bias runs (7)
+     - 1.15
+     - 1.18
+     - 1.16
+     - 2.14
+   * - bias step
+     - 0.28
+     - 0.28
+     - 0.27
+     - 0.50
+   * - bbpd in the loop's context (2)
+     - 1.21
+     - 1.25
+     - 1.32
+     - 1.23
+   * - divider chain (3)
+     - 0.94
+     - 0.53
+     - 0.52
+     - 0.55
+   * - quadrature detector (3)
+     -
+     - 0.07
+     - 0.08
+     - 0.10
+   * - stepped run
+     - 0.70
+     - 0.68
+     - 0.72
+     - 0.96
+   * - supply and temperature (4 before, 8 now)
+     - 0.94
+     - 1.80
+     - 1.73
+     - 2.86
+   * - jitter budget kick transient
+     - 2.80
+     - 1.81
+     - 1.83
+     - 1.99
+   * - jitter budget noise runs (34)
+     - 0.15
+     - 0.16
+     - 0.16
+     - 0.16
+   * - total (``cpu_minutes``)
+     - 8.19
+     - 7.77
+     - 7.78
+     - 10.50
+
+Two cuts were measured before they were taken. The kick transient holds 16
+kicks in place of 32 (section 4.2), which saved 65 of 173 CPU-seconds at
+tt. The divider chain runs at a 2 ps step in place of 1 ps, which took the
+x12 run at tt from 18.5 to 10.2 CPU-seconds and moved its restart latency
+bounds by 0.4 ps at most. The supply and temperature runs share one deck form
+(above), which saved the separate nominal run and shortened the supply and
+temperature runs from 4 to 3 ns. Together they pay for the runs at 3.0 and
+4.0 GHz and the detector run, and the bench at tt costs 5 % less than
+before. At ff every deck form stalls once at a 3 ps step and repeats at 2 ps,
+which accounts for most of the 2.7 CPU-minutes by which ff exceeds tt. In the
+CI run of d725972 the bench cost 18.7 to 22.0 CPU-minutes, 2.4 times its
+cost in the runs above, so these cuts alone do not bring it to the plan's
+15 CPU-minutes under sign-off.
+
+The model-row fault fine_varactor_fins (tests/faults) enters the fine cell's
+switched varactor Non with 105 fins in place of 53. On a patched copy of the
+tree before the divider step cut, ``signoff sim signoff/rhoquad.toml model
+--corner tt`` fitted a fine step of 0.0636 % a cell against 0.0324 % without
+the patch, and read bandwidth_mhz 33.6 MHz (26.3 MHz at the smallest ratio)
+against 7.89 MHz at 47375d3, so bandwidth_nominal and bandwidth_max both
+fail (schematic block runs, model figures). The patch also slowed every
+band by about 4 % (bias 6 at medium 0 read 3.771 in place of 3.929 GHz).
+The run cost 8.26 CPU-minutes of ngspice.
 
 4.2 Random jitter estimate
 --------------------------
 
 model/jitter_budget.py (``make jitter``) estimates random jitter, and every
 figure it gives is an estimate. ngspice has no periodic noise analysis, so the
-impulse sensitivity function comes from 32 charge kicks of 2 fC on p0 and two
-of 20 fC on vring in one 186-cycle transient at 200 steps a cycle, each
-shift fitted from the crossings of the eight ring nodes 1.5 cycles either side
-of the kick. Device noise comes from .noise (default solver) at 16 phases of
+impulse sensitivity function comes from 16 charge kicks of 2 fC on p0 and two
+of 20 fC on vring in one transient of about 112 cycles at 200 steps a cycle,
+each shift fitted from the crossings of the eight ring nodes 1.5 cycles
+either side of the kick. The kicks are placed in cycles of the output
+frequency that the codes were chosen for, and a ring more than 5 % from it
+fails the run. Device noise comes from .noise (default solver) at 16 phases of
 one settled cycle, with the ring nodes and vring held by sources. The white
 part of each source is weighted by the cycle average of the squared
 sensitivity and the flicker part by the squared cycle average of the
 sensitivity times the noise amplitude. The reference path's jitter comes from
-.noise of refrx and bbpd. Standalone the script takes codes near 3.5 GHz from
-recorded tuning tables and shapes the noise with a first-order stand-in for
-the loop or with a response file that the model bench writes; inside the
-model bench (section 4.1) it runs at the codes the bench's own block runs
-chose, and the model's loop does the shaping.
+.noise of refrx and bbpd. Inside the model bench (section 4.1) the budget runs
+at the 3.5 GHz codes that the bench's own block runs chose, and the model's
+loop does the shaping. ``make jitter`` finds the codes of 3.0, 3.5 and
+4.0 GHz at the corner from the bias runs and the stepped run of the model
+bench, runs the budget at each, and shapes each with the jitter transfer of
+the model bench at the same ratio where ``make model`` has run at that
+corner, or else with a first-order 5 MHz stand-in.
+
+The kick transient held 32 kicks until this revision. At tt (bias 6,
+medium 16, fine 32, schematic) 16 kicks took the kick run from 173 to 109
+CPU-seconds and moved the phase noise at 1 MHz from -85.02 to -85.03 dBc/Hz,
+the DCO's jitter a reference cycle from 0.584 to 0.584 ps and the budget
+through a first-order 5 MHz loop from 2.112 to 2.109 ps. The cycle average of
+the sensitivity moved from -96.0 to -89.8 fs/fC and its rms from 175.2 to
+173.6 fs/fC, and the doubled kick's linearity check read -1.7 % in place of
+-0.5 %.
 
 With the first filter of bias_ref (1 Mohm with 0.5 pF, a pole near 0.3 MHz)
 the estimate through a first-order 5 MHz stand-in was 19.9 to 39.5 ps at five
@@ -1164,12 +1295,109 @@ reference's own devices came through instead (0.8 nA/rtHz into vring from
 Nvt, the source and diode mirrors and the proportional branch). The tree
 holds 4 Mohm with 8 pF. Its time constant of 32 us at tt (46 us at ss) is
 shorted by the settle switches through reset, the bias-settle step and the
-bias half of the band search (section 2.5). The phase noise by source at tt,
-shaped by the model's measured loop at x14, is doc/plots/phase_noise_tt.png
-(the model bench's jitter budget of a standalone run at tt). The doubled
+bias half of the band search (section 2.5). The phase noise by source,
+shaped by the loop at x14, is doc/plots/phase_noise_tt.png,
+phase_noise_ss_cold.png and phase_noise_ff_hot.png (the ``make jitter`` runs
+below). The doubled
 kicks that check linearity missed by -33 % at ss_cold and -17 % at ff_hot
 with the first filter, because they land on the steep edge of the
-sensitivity, where 32 samples interpolate poorly.
+sensitivity, where the 32 samples of that
+revision interpolated poorly.
+
+The following table gives ``make jitter`` at three corners (commit c06b7b2,
+``make jitter CORNER=C``, schematic, every figure an estimate). At tt and
+ss_cold the noise is shaped by the jitter transfer of a ``signoff sim`` run of
+the model bench at the same corner and ratio (tt on the tree before the
+16-kick cut, ss_cold at c06b7b2). ff_hot had no such run, so its figures
+use the first-order 5 MHz stand-in, which is slower than the model's loop at
+every corner and gives the larger figure. Every figure meets the 5 ps limit
+and the 3.5 ps stretch goal. The code search (five bias runs and one stepped
+run) cost 1.5 to 1.7 CPU-minutes and the budget about 2 CPU-minutes a ratio,
+except the 4.0 GHz kick runs, which stalled under KLU and the default solver
+at all three corners and ended under the tight charge tolerance, so that
+ratio cost 3.3 to 3.4 CPU-minutes (8.8 to 9.2 CPU-minutes a corner in all).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner and ratio
+     - codes (bias, medium, fine)
+     - carrier, GHz
+     - L at 1 MHz, dBc/Hz
+     - DCO jitter a reference cycle, ps
+     - bias_ref in loop, ps
+     - rj_rms_ps
+   * - tt x12
+     - 3, 11, 32
+     - 3.008
+     - -86.0
+     - 0.620
+     - 0.75
+     - 1.35
+   * - tt x14
+     - 5, 7, 32
+     - 3.511
+     - -84.9
+     - 0.597
+     - 0.74
+     - 1.35
+   * - tt x16
+     - 7, 3, 32
+     - 4.007
+     - -84.1
+     - 0.519
+     - 0.70
+     - 1.20
+   * - ss_cold x12
+     - 6, 3, 32
+     - 3.001
+     - -87.1
+     - 0.591
+     - 0.71
+     - 1.29
+   * - ss_cold x14
+     - 9, 1, 32
+     - 3.515
+     - -86.0
+     - 0.557
+     - 0.68
+     - 1.26
+   * - ss_cold x16
+     - 13, 4, 32
+     - 3.983
+     - -85.6
+     - 0.473
+     - 0.66
+     - 1.14
+   * - ff_hot x12 (stand-in loop)
+     - 0, 18, 32
+     - 3.007
+     - -85.3
+     - 0.638
+     - 2.13
+     - 2.41
+   * - ff_hot x14 (stand-in loop)
+     - 1, 7, 32
+     - 3.506
+     - -84.2
+     - 0.603
+     - 2.07
+     - 2.35
+   * - ff_hot x16 (stand-in loop)
+     - 3, 9, 32
+     - 4.018
+     - -83.0
+     - 0.604
+     - 2.03
+     - 2.34
+
+The 3.0 GHz codes give the largest figure at every corner, at most 0.06 ps
+above the 3.5 GHz codes at which the sign-off figure is taken, and the
+4.0 GHz codes the smallest. An earlier ``make jitter`` at ff_hot placed the kicks in
+cycles of 3.5 GHz at every ratio, so at 3.0 GHz they did not walk the cycle
+evenly and the sensitivity's rms read 246 in place of 277 fs/fC. Placing them
+in cycles of each output frequency, with the 5 % check, came from that run.
+ss and ff were not run.
 
 5 Closed loop
 =============
