@@ -42,14 +42,13 @@ from measure import clock, edges, loop, phase_noise, ring_settling, transfer, tu
 # ------------------------------------------------------------------------------
 HELD_BIAS     = (6, 15)                  # bias codes run but left out of the fit
 FIRST         = 3.0e-9                   # bias run from the operating point
-NOMINAL       = 4.0e-9                   # static runs and the stepped run's first segment
+NOMINAL       = 4.0e-9                   # the stepped run's first segment
 SEGMENT       = 1.5e-9                   # after a code step, fine flips included
 WINDOW        = 1.0e-9                   # measured at each segment's end
 SLOW_SEGMENT  = (2.5e-9, 2.0e-9)         # length and window, slowest band, 1.5 GHz at ss_cold
-STATIC_WINDOW = 2.0e-9
 TARGET        = 3.5e9
 TARGET_RATIO  = 14
-MID_CODES     = (16, 32)                 # medium and fine of the sensitivity runs
+MID_CODES     = (16, 32)                 # medium and fine that place the stepped run's bias
 HELD_MEDIUM   = (11, 26)
 HELD_FINE     = 32
 TRIMS         = (0, 31)
@@ -89,13 +88,13 @@ DETECT_CYCLES = 10
 # quadrature detector alone on ideal clocks, copies at set phase errors
 QEC_RATE      = 3.5e9
 QEC_ERRORS    = (-4.0, 0.0, 4.0)         # degrees of Q lag beyond 90
-QEC_EDGE      = 20e-12                   # 10 to 90 %, near a buffer's edge into 25 fF
+QEC_EDGE      = 20e-12                   # 10 to 90 %
 QEC_SETTLE    = 2                        # periods before the window
 QEC_WINDOW    = 1                        # whole periods averaged
 QEC_STEP      = 2e-12
 # The nominal comparator is symmetric, so a copy given exactly no input stays
-# balanced; at ff such a copy ran for minutes in ever smaller steps. Neither
-# grid holds zero.
+# balanced. At ff such a copy ran for minutes in ever smaller steps, so
+# neither grid holds zero.
 QEC_COARSE    = tuple(np.arange(-5e-3, 5.1e-3, 2e-3))
 QEC_FINE      = 6                        # copies at the middles of equal parts of the bracket
 
