@@ -1304,18 +1304,18 @@ with the first filter, because they land on the steep edge of the
 sensitivity, where the 32 samples of that
 revision interpolated poorly.
 
-The following table gives ``make jitter`` at three corners (commit c06b7b2,
+The following table gives ``make jitter`` at four corners (commit c06b7b2,
 ``make jitter CORNER=C``, schematic, every figure an estimate). At tt and
 ss_cold the noise is shaped by the jitter transfer of a ``signoff sim`` run of
 the model bench at the same corner and ratio (tt on the tree before the
-16-kick cut, ss_cold at c06b7b2). ff_hot had no such run, so its figures
-use the first-order 5 MHz stand-in, which is slower than the model's loop at
-every corner and gives the larger figure. Every figure meets the 5 ps limit
+16-kick cut, ss_cold at c06b7b2). ss and ff_hot had no such run, so their
+figures use the first-order 5 MHz stand-in, which is slower than the model's
+loop at every corner run and gives the larger figure. Every figure meets the 5 ps limit
 and the 3.5 ps stretch goal. The code search (five bias runs and one stepped
 run) cost 1.5 to 1.7 CPU-minutes and the budget about 2 CPU-minutes a ratio,
 except the 4.0 GHz kick runs, which stalled under KLU and the default solver
-at all three corners and ended under the tight charge tolerance, so that
-ratio cost 3.3 to 3.4 CPU-minutes (8.8 to 9.2 CPU-minutes a corner in all).
+at every corner and ended under the tight charge tolerance, so that ratio
+cost 3.2 to 3.4 CPU-minutes (8.8 to 9.2 CPU-minutes a corner in all).
 
 .. list-table::
    :header-rows: 1
@@ -1369,6 +1369,27 @@ ratio cost 3.3 to 3.4 CPU-minutes (8.8 to 9.2 CPU-minutes a corner in all).
      - 0.473
      - 0.66
      - 1.14
+   * - ss x12 (stand-in loop)
+     - 7, 7, 32
+     - 3.016
+     - -87.6
+     - 0.611
+     - 1.25
+     - 1.75
+   * - ss x14 (stand-in loop)
+     - 10, 4, 32
+     - 3.494
+     - -87.2
+     - 0.506
+     - 1.19
+     - 1.60
+   * - ss x16 (stand-in loop)
+     - 14, 4, 32
+     - 3.977
+     - -86.5
+     - 0.456
+     - 1.14
+     - 1.52
    * - ff_hot x12 (stand-in loop)
      - 0, 18, 32
      - 3.007
@@ -1391,13 +1412,12 @@ ratio cost 3.3 to 3.4 CPU-minutes (8.8 to 9.2 CPU-minutes a corner in all).
      - 2.03
      - 2.34
 
-The 3.0 GHz codes give the largest figure at every corner, at most 0.06 ps
-above the 3.5 GHz codes at which the sign-off figure is taken, and the
-4.0 GHz codes the smallest. An earlier ``make jitter`` at ff_hot placed the kicks in
+The 3.0 GHz codes give the largest figure at every corner, 0.001 to 0.15 ps
+above the 3.5 GHz codes at which the sign-off figure is taken (the most at
+ss), and the 4.0 GHz codes the smallest. An earlier ``make jitter`` at ff_hot placed the kicks in
 cycles of 3.5 GHz at every ratio, so at 3.0 GHz they did not walk the cycle
 evenly and the sensitivity's rms read 246 in place of 277 fs/fC. Placing them
 in cycles of each output frequency, with the 5 % check, came from that run.
-ss and ff were not run.
 
 5 Closed loop
 =============
