@@ -1304,18 +1304,19 @@ with the first filter, because they land on the steep edge of the
 sensitivity, where the 32 samples of that
 revision interpolated poorly.
 
-The following table gives ``make jitter`` at four corners (commit c06b7b2,
-``make jitter CORNER=C``, schematic, every figure an estimate). At tt and
-ss_cold the noise is shaped by the jitter transfer of a ``signoff sim`` run of
-the model bench at the same corner and ratio (tt on the tree before the
-16-kick cut, ss_cold at c06b7b2). ss and ff_hot had no such run, so their
+The following table gives ``make jitter`` at five corners (commit c06b7b2,
+``make jitter CORNER=C``, schematic, every figure an estimate). At tt,
+ss_cold and ff the noise is shaped by the jitter transfer of a ``signoff
+sim`` run of the model bench at the same corner and ratio (tt on the tree
+before the 16-kick cut, ss_cold at c06b7b2, ff at 47375d3). ss and ff_hot had no such run, so their
 figures use the first-order 5 MHz stand-in, which is slower than the model's
 loop at every corner run and gives the larger figure. Every figure meets the 5 ps limit
 and the 3.5 ps stretch goal. The code search (five bias runs and one stepped
 run) cost 1.5 to 1.7 CPU-minutes and the budget about 2 CPU-minutes a ratio,
 except the 4.0 GHz kick runs, which stalled under KLU and the default solver
 at every corner and ended under the tight charge tolerance, so that ratio
-cost 3.2 to 3.4 CPU-minutes (8.8 to 9.2 CPU-minutes a corner in all).
+cost 3.2 to 3.4 CPU-minutes (8.8 to 10.1 CPU-minutes a corner in all, the
+most at ff, where the code search also stalled).
 
 .. list-table::
    :header-rows: 1
@@ -1369,6 +1370,27 @@ cost 3.2 to 3.4 CPU-minutes (8.8 to 9.2 CPU-minutes a corner in all).
      - 0.473
      - 0.66
      - 1.14
+   * - ff x12
+     - 0, 15, 32
+     - 3.004
+     - -84.0
+     - 0.586
+     - 0.84
+     - 1.27
+   * - ff x14
+     - 1, 5, 32
+     - 3.513
+     - -82.7
+     - 0.599
+     - 0.75
+     - 1.22
+   * - ff x16
+     - 3, 9, 32
+     - 4.021
+     - -81.8
+     - 0.556
+     - 0.74
+     - 1.21
    * - ss x12 (stand-in loop)
      - 7, 7, 32
      - 3.016
@@ -1414,7 +1436,7 @@ cost 3.2 to 3.4 CPU-minutes (8.8 to 9.2 CPU-minutes a corner in all).
 
 The 3.0 GHz codes give the largest figure at every corner, 0.001 to 0.15 ps
 above the 3.5 GHz codes at which the sign-off figure is taken (the most at
-ss), and the 4.0 GHz codes the smallest. An earlier ``make jitter`` at ff_hot placed the kicks in
+ss), and the 4.0 GHz codes the smallest. No figure misses. An earlier ``make jitter`` at ff_hot placed the kicks in
 cycles of 3.5 GHz at every ratio, so at 3.0 GHz they did not walk the cycle
 evenly and the sensitivity's rms read 246 in place of 277 fs/fC. Placing them
 in cycles of each output frequency, with the 5 % check, came from that run.
