@@ -144,7 +144,7 @@ Single benches at one corner, standalone:
 | `make quadrature CORNER=tt` | I/Q error after the replayed trim search over ten mismatch seeds |
 | `make dividers CORNER=tt` | div2 and counter at 8 GHz, div678 recovery and restart latency |
 | `make detector CORNER=tt` | decision flip of the detector against phase error, in the loop's context |
-| `make jitter CORNER=tt` | random-jitter estimate from the ISF and device noise, with the phase-noise plot |
+| `make jitter CORNER=tt` | random-jitter estimate from the ISF and device noise at 3.0, 3.5 and 4.0 GHz, with the phase-noise plot |
 | `make cost` | cost of one BSIM-CMG device step in ngspice |
 
 ## 4 Tools
@@ -156,12 +156,12 @@ OSDI, Icarus Verilog, Verilator, Yosys with read_slang, the ASAP7 kit under
 `$PDK_ROOT`, and Python 3.11 with numpy, pytest and matplotlib, which
 `.ci/run` installs.
 
-The configuration holds two faults, fine_control_swapped (the fine cell's
-control lines exchanged, which must fail fine_monotonic) and
-band_search_margin (the bias search's two-count margin dropped, which must
-fail logic_bench), and CI runs both. The circuit fault aimed at a row of the
-model, bias_ref_filter_open, is kept as a patch in tests/faults but is not in
-the configuration (fault-circuit-row in `signoff/pending`).
+The configuration holds three faults, and CI runs all of them:
+fine_control_swapped (the fine cell's control lines exchanged, which must fail
+fine_monotonic), band_search_margin (the bias search's two-count margin
+dropped, which must fail logic_bench) and fine_varactor_fins (the fine cell's
+switched varactor at twice its fins, which must fail bandwidth_nominal through
+the model bench at tt).
 `signoff run signoff/rhoquad.toml --release` fails while any row of
 `signoff/pending` stands, so no release can be cut from this tree.
 
