@@ -415,8 +415,11 @@ was eased.
      - serious
      - Supply sensitivity and the jitter budget at the codes of 3.0, 3.5 and
        4.0 GHz.
-     - Not built yet: the model bench's supply_jitter at three frequencies
-       and ``make jitter`` at three frequencies will cover it.
+     - ``model`` bench at five corners: supply sensitivity at DC and at
+       100 MHz at the codes of 3.0, 3.5 and 4.0 GHz, supply_jitter_pp_ps the
+       worst of the three ripple cases (design notes section 4.1).
+       ``make jitter`` at 3.0, 3.5 and 4.0 GHz, run at five corners outside
+       CI (section 4.2).
    * - 35
      - bias, medium, sel, div_restart, cnt_enable, cnt_clear and chop carried
        no wire load.
@@ -444,7 +447,11 @@ was eased.
      - The model-row fault ran at release only.
      - serious
      - Aim it at a row held at one corner so that every CI runs it.
-     - Not built yet (fault-circuit-row in signoff/pending).
+     - Fault fine_varactor_fins (the fine cell's switched varactor at twice
+       its fins), aimed at bandwidth_nominal, which the model bench gives at
+       tt alone, so every CI runs it. Under ``signoff sim`` at tt the
+       bandwidth moved from 7.89 to 33.6 MHz with the patch (design notes
+       section 4.1).
    * - 39
      - bias_ref's mismatch moved the ring by -16 to +21 % at fixed codes, so
        one seed in ten lost 4.0 GHz at ss and ss_cold and 3.0 GHz at ff and
