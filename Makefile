@@ -15,7 +15,7 @@ CTRL_RTL := rtl/pd_capture.sv rtl/pi_filter.sv rtl/sigma_delta.sv \
             rtl/qec_trim.sv rtl/sequencer.sv rtl/rhoquad_ctrl.sv
 RTL      := $(CTRL_RTL) rtl/loop_core.sv
 
-.PHONY: all check build lint synth reset test signoff logic loop loop-substitute model tuning coverage fine dco dividers detector duty quadrature jitter powerup cost clean
+.PHONY: all check build lint synth reset test signoff logic loop loop-substitute model tuning coverage fine dco dividers detector duty quadrature quadrature-later quadrature-settling jitter powerup cost clean
 
 all: build
 
@@ -116,6 +116,18 @@ duty:
 
 quadrature:
 	$(PYTHON) benches/quadrature/quadrature.py --corner $(CORNER) --dir $(BUILD)/quadrature/$(CORNER)
+
+# The same search started 40 ps later, compared with the last run of the
+# target above at the corner (outside CI)
+quadrature-later:
+	$(PYTHON) benches/quadrature/quadrature.py --corner $(CORNER) \
+	    --dir $(BUILD)/quadrature_later/$(CORNER) --later \
+	    --compare $(BUILD)/quadrature/$(CORNER)/result.json
+
+# Code 16 reached from codes 8 and 24 on three seeds (outside CI)
+quadrature-settling:
+	$(PYTHON) benches/quadrature/quadrature.py --corner $(CORNER) \
+	    --dir $(BUILD)/quadrature_settling/$(CORNER) --approach --seeds 1 2 3
 
 # ------------------------------------------------------------------------------
 # Divider and counter benches at one corner

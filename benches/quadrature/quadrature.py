@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# quadrature.py       I/Q error after trim over mismatch seeds
+# quadrature.py       Settled trim search over mismatch seeds
 # ==============================================================================
-"""Quadrature bench: trim search replayed on measured decisions, ten seeds.
+"""Quadrature bench: the trim search on settled codes, replayed through qec_trim.
 
 Under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in
 $SIGNOFF_DIR; standalone it builds the same files with --corner and --dir.
 """
 import argparse
+import json
+import os
 import pathlib
 import re
 import shutil
@@ -25,49 +27,56 @@ import deck  # noqa: E402
 import mismatch_deck  # noqa: E402
 import sim  # noqa: E402
 from measure import clock, edges, segments, waves  # noqa: E402
+from measure import quadrature as qec  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Bench settings
 # ------------------------------------------------------------------------------
 CODES      = mismatch_deck.CODES
 FINE       = 32
-TRIMS      = 32
-# A pass whose result lies in 8 to 23 visits only codes 8 to 24, so those are
-# swept first. A replay that reaches a code below or above them sweeps on
-# from the nearest end, away from it.
-FIRST      = tuple(range(8, 25))
-LOW        = tuple(range(FIRST[0] - 1, -1, -1))
-HIGH       = tuple(range(FIRST[-1] + 1, TRIMS))
+TRIMS      = qec.TRIM_TOP + 1
+MID        = qec.TRIM_MID
 TARGET     = 3.5e9
 # Mismatch in bias_ref moves the ring current, so a seed runs up to several
 # percent off the table's frequency (3.49 to 3.72 GHz at tt). Each seed is
 # judged at its own frequency, which must stay inside the output range.
 RANGE      = (3.0e9, 4.0e9)
 PERIOD     = 1 / TARGET
-# Each trim code holds for a settling time, one whole cycle with chop low and
-# one with chop high. The windows are one measured period long, so they hold
-# a whole cycle of the XOR outputs wherever they start.
-SETTLE     = 0.2e-9
-HOLD       = 1.06 * PERIOD + 10e-12     # room for a period up to 4 % long
-GUARD      = 0.04e-9                    # after the chop edge
-SEGMENT    = SETTLE + HOLD + GUARD + HOLD
-TAIL       = 0.3e-9
-# The sweep starts from the frequency trial's end state, which holds the
-# detector and the first swept code, with each buffer's coupling stepped to
-# where it settles and the detector's RC averages at the XOR means of the
-# trial's last cycles. Where the trial gives no step, the first code settles
-# by simulation first. A restarted run holds the saved state's codes for two
-# register edges.
-LEAD       = 2 * deck.CODE_EDGE
+
+# Every code the search visits is held for SETTLE after its register edge
+# ends, then the XOR outputs are averaged over one measured period. The edge
+# errors at each code are read from PHASE_OPEN before that window, and only
+# feed the slope and step fits.
+LEAD       = 2 * deck.CODE_EDGE         # saved code held first
+STEP_END   = LEAD + deck.CODE_EDGE
+SETTLE     = 1.5e-9
+HOLD       = 1.10 * PERIOD + 10e-12     # room for a period up to 8 % long
+GUARD      = 60e-12                     # after the chop edge
+TAIL       = 0.1e-9                     # the Q edge after the last I edge
+PHASE_OPEN = 0.4e-9
+READ       = STEP_END + SETTLE
+# Where the trial gives no coupling step, code 16 settles by simulation first.
 FALLBACK   = 5.0e-9
 AVERAGES   = {"xor_q": ("average_q_1", "average_q"), "xor_qb": ("average_qb_1", "average_qb")}
-# The chosen code goes on from the sweep's state at the end of its own
-# segment, and is measured over whole cycles after the chop returns low.
-FINAL      = (0.5e-9, 2.2e-9)
-FINAL_STOP = FINAL[1] + TAIL
+FINAL      = 3.3 * PERIOD               # edge window of the chosen code
 PAIRS      = (("clk_i", "clk_q"), ("clk_ib", "clk_qb"))
+PHASES     = ("clk_i", "clk_q", "clk_ib", "clk_qb")
+VECTORS    = "v(clk_i) v(clk_q) v(clk_ib) v(clk_qb) v(p1) v(vring) v(xqec.xor_q) v(xqec.xor_qb)"
 RTL        = sim.ROOT / "rtl" / "qec_trim.sv"
 REPLAY     = HERE / "trim_replay.sv"
+
+# Settling check: code 16 reached from 8 and from 24, each held for SETTLE
+# first, read over one period at each of these times after the step.
+APPROACH       = (8, 24)
+APPROACH_TIMES = (0.5e-9, 1.0e-9, 1.5e-9, 2.0e-9, 2.5e-9, 3.0e-9)
+SETTLED_MV     = 1.0
+
+# The later start holds code 16 this much longer before the search, which
+# moves every code step against the ring's phase.
+LATER      = 40e-12
+MOVE_LIMIT = 0.2                        # deg
+SLOPE_SPAN = 0.10                       # of vdd/90 per degree
+
 
 # Comparator offset runs: copies of the seed's detector, each started with
 # its own input difference, decide once on a clock edge and are read at the
@@ -92,34 +101,20 @@ def setup(args):
 
 
 # ------------------------------------------------------------------------------
-# Trim sweep and final decks
+# Decks
 # ------------------------------------------------------------------------------
 def detector_lines():
     return mismatch_deck.oscillator_lines() + [
         "Xqec clk_i clk_q clk_ib clk_qb ref_clk chop qec_out avdd 0 qec_detect"]
 
 
-def sweep_schedule(bias, medium, codes, before, lead=LEAD):
-    schedule = [{"bias": bias, "medium": medium, "fine": FINE, "trim": before, "length": lead}]
-    schedule += [{"bias": bias, "medium": medium, "fine": FINE, "trim": code,
-                  "length": SEGMENT} for code in codes]
-
-    # room for the Q edge after the last I edge
-    schedule[-1]["length"] += TAIL
-    return schedule
-
-
-def segment_starts(count, lead=LEAD):
-    return [lead + index * SEGMENT for index in range(count)]
-
-
-def chop_source(vdd, count, high=False, lead=LEAD):
-    points = [f"0 {vdd if high else 0:g}", f"{deck.CODE_EDGE:.6e} 0"]
-    for start in segment_starts(count, lead):
-        rise = start + SETTLE + HOLD
-        points += [f"{rise:.6e} 0", f"{rise + deck.CODE_EDGE:.6e} {vdd:g}"]
-        fall = start + SEGMENT
-        points += [f"{fall:.6e} {vdd:g}", f"{fall + deck.CODE_EDGE:.6e} 0"]
+def chop_source(vdd, first, changes=()):
+    """Chop from level first (0 or 1), changing at each time of changes."""
+    level = first
+    points = [f"0 {level * vdd:g}"]
+    for at in changes:
+        points += [f"{at:.6e} {level * vdd:g}", f"{at + deck.CODE_EDGE:.6e} {(1 - level) * vdd:g}"]
+        level = 1 - level
     return f"Vchop chop 0 PWL({' '.join(points)})\n"
 
 
@@ -138,37 +133,71 @@ def oscillator_deck(title, top, subckts, schedule, vdd, chop, vectors, table, st
     return mismatch_deck.started(text, state)
 
 
-def measure_sweep(folder, vdd, codes, lead=LEAD):
-    """XOR averages at each code and chop, with the period and phase of each code."""
-    data = waves.read_wrdata(pathlib.Path(folder) / "sweep.txt")
-    time, level = data["time"], vdd / 2
-    rows = {}
-    for code, start in zip(codes, segment_starts(len(codes), lead)):
-        stop = start + SEGMENT
-        period = clock.mean_period(time, data["v(clk_i)"], level, start, stop)
-        low = start + SETTLE
-        high = start + SETTLE + HOLD + GUARD
-        row = {"code": code, "period": period,
-               "phase": clock.phase_error_deg(time, data["v(clk_i)"], data["v(clk_q)"], level,
-                                              low, stop, "rise")}
-        for chop, begin in ((0, low), (1, high)):
-            row[f"xor_q{chop}"] = clock.span_mean(time, data["v(xqec.xor_q)"], begin, begin + period)
-            row[f"xor_qb{chop}"] = clock.span_mean(time, data["v(xqec.xor_qb)"], begin,
-                                                   begin + period)
-        rows[code] = row
-    return rows
+def centre_times(lead):
+    """Chop-low window, chop edge, chop-high window and end of the run at code 16."""
+    low = lead + SETTLE
+    edge = low + HOLD
+    high = edge + GUARD
+    return low, edge, high, high + HOLD + TAIL
 
 
-def measure_final(folder, vdd):
-    data = waves.read_wrdata(pathlib.Path(folder) / "final.txt")
+# ------------------------------------------------------------------------------
+# Readings
+# ------------------------------------------------------------------------------
+def edge_errors(data, vdd, start, stop):
+    """The four edge errors in degrees, I to Q and IB to QB, rising and falling."""
     errors = {}
     for lead, lag in PAIRS:
         for edge in ("rise", "fall"):
             errors[f"{lead}-{lag} {edge}"] = clock.phase_error_deg(
-                data["time"], data[f"v({lead})"], data[f"v({lag})"], vdd / 2, *FINAL, edge)
+                data["time"], data[f"v({lead})"], data[f"v({lag})"], vdd / 2, start, stop, edge)
+    return errors
+
+
+def xor_means(data, begin, period):
+    """I xor Q and I xor QB, each averaged over one period from begin."""
+    return tuple(clock.span_mean(data["time"], data[f"v(xqec.{name})"], begin, begin + period)
+                 for name in ("xor_q", "xor_qb"))
+
+
+def read_code(data, vdd, begin, edges_from=None):
+    """XOR averages at a held code, their difference, the period and the edge errors."""
+    edges_from = begin - PHASE_OPEN if edges_from is None else edges_from
+    period = clock.mean_period(data["time"], data["v(clk_i)"], vdd / 2, edges_from, begin + HOLD)
+    if period > HOLD:
+        raise ValueError(f"period {period * 1e12:.1f} ps exceeds the {HOLD * 1e12:.1f} ps hold")
+    q, qb = xor_means(data, begin, period)
+    return {"q": q, "qb": qb, "difference": q - qb, "period": period,
+            "errors": edge_errors(data, vdd, edges_from, begin + HOLD)}
+
+
+def read_centre(data, vdd, lead):
+    """Code 16 with both chop states, the untrimmed edge errors and the duty of each phase."""
+    low, _, high, stop = centre_times(lead)
+    chop_low = read_code(data, vdd, low)
+    chop_high = read_code(data, vdd, high)
+    window = (low, stop - TAIL)
+    duty = {name: clock.duty_pct(data["time"], data[f"v({name})"], vdd / 2, *window)
+            for name in PHASES}
+    return chop_low, chop_high, edge_errors(data, vdd, *window), duty
+
+
+def read_final(data, vdd):
+    window = (READ, READ + FINAL)
     frequency = segments.window_frequencies(data["time"], data["v(p1)"], data["v(vring)"] / 2,
-                                            [FINAL])[0]
-    return errors, frequency
+                                            [window])[0]
+    return edge_errors(data, vdd, *window), frequency
+
+
+def read_approach(data, vdd):
+    """XOR difference at each of APPROACH_TIMES after the step."""
+    period = clock.mean_period(data["time"], data["v(clk_i)"], vdd / 2, STEP_END + 0.5e-9,
+                               data["time"][-1] - TAIL)
+    found = {}
+    for after in APPROACH_TIMES:
+        q, qb = xor_means(data, STEP_END + after, period)
+        found[after] = q - qb
+    return found
 
 
 # ------------------------------------------------------------------------------
@@ -286,6 +315,9 @@ def comparator_offset(rundir, tag, subckts_for, vdd, costs):
 # ------------------------------------------------------------------------------
 # Replay through the trim logic
 # ------------------------------------------------------------------------------
+VISIT = re.compile(r"^visit (\d) (\d+)$", re.MULTILINE)
+
+
 def build_replay(rundir):
     binary = (pathlib.Path(rundir) / "trim_replay.vvp").resolve()
     subprocess.run(["iverilog", "-g2012", "-s", "trim_replay", "-o", str(binary),
@@ -294,27 +326,38 @@ def build_replay(rundir):
 
 
 def replay(binary, folder, decisions):
-    """Final trim code of the real search on decisions by chop and code.
+    """Codes the real search visits on decisions {chop: {code: qec_out}}, and its code.
 
-    Returns None for the code when the search reached a code not measured.
+    The code is None when the search visits a code that was not measured,
+    which is then the last visit.
     """
     folder = pathlib.Path(folder)
-    bits = [int(decisions[chop][code]) if code in decisions[chop] else "x"
+    bits = [int(decisions[chop][code]) if code in decisions.get(chop, {}) else "x"
             for chop in (0, 1) for code in range(TRIMS)]
     (folder / "decisions.txt").write_text("".join(f"{bit}\n" for bit in bits))
     result = subprocess.run(["vvp", "-n", str(binary)], cwd=folder, capture_output=True,
                             text=True)
     (folder / "replay.log").write_text(result.stdout + result.stderr)
+    visits = [(int(chop), int(code)) for chop, code in VISIT.findall(result.stdout)]
     found = waves.read_measures(result.stdout)
-    if result.returncode == 0 and "missing_code" in found:
-        return None, int(found["missing_code"])
+    if result.returncode == 0 and "missing_code" in found and "replay_error" not in found:
+        return visits, None
     if result.returncode != 0 or "replay_error" in found or "trim_code" not in found:
         raise RuntimeError(f"trim replay failed in {folder}:\n{result.stdout[-1000:]}")
-    return int(found["trim_code"]), int(found["first_pass"])
+    return visits, int(found["trim_code"])
 
 
-def slope(codes, values):
-    return float(np.polyfit(np.asarray(codes, dtype=float), np.asarray(values, dtype=float), 1)[0])
+def check_replay(binary, folder, readings, offset, visits, code):
+    """The replay must visit the bench's codes in order and end on its code."""
+    decisions = {0: {}, 1: {}}
+    for (chop, at), reading in readings.items():
+        if not np.isfinite(reading["difference"]):
+            raise ValueError(f"XOR difference at code {at}, chop {chop} is not finite")
+        decisions[chop][at] = reading["difference"] > offset
+    replayed, final = replay(binary, folder, decisions)
+    if replayed != visits or final != code:
+        raise RuntimeError(f"qec_trim visits {replayed} and ends on {final}; the bench visited "
+                           f"{visits} and chose {code}")
 
 
 # ------------------------------------------------------------------------------
@@ -327,9 +370,11 @@ def run(args):
     sigma = mismatch_deck.sigma(rundir)
     top = detector_lines()
     binary = build_replay(rundir)
-    vectors = "v(clk_i) v(clk_q) v(clk_ib) v(clk_qb) v(p1) v(vring)"
+    workers = 1 if os.environ.get("SIGNOFF_DIR") else args.workers
+    later = args.later
     print(f"# corner {name}, vdd {vdd} V, bias {bias}, medium {medium}, fine {FINE}, "
-          f"vt sigma {sigma * 1e3:g} mV on one fin", flush=True)
+          f"vt sigma {sigma * 1e3:g} mV on one fin, settle {SETTLE * 1e9:g} ns a code"
+          + (f", search {later * 1e12:.0f} ps later" if later else ""), flush=True)
 
     # runs from the operating point stall where restarted ones may not
     opening, restarts = mismatch_deck.Ladder(mismatch_deck.OPENING), mismatch_deck.Ladder()
@@ -338,10 +383,13 @@ def run(args):
 
     def job(seed):
         lines, subckts, table = mismatch_deck.mismatched(top, cells, seed, sigma)
-        codes = {"medium": medium, "fine": FINE, "trim": FIRST[0]}
+        codes = {"medium": medium, "fine": FINE}
 
-        # frequency trial with the detector, at the first swept code
-        trial = [dict(codes, bias=bias, length=mismatch_deck.TRIAL[1])]
+        def held(*steps):
+            return [dict(codes, trim=trim, length=length) for trim, length in steps]
+
+        # frequency trial with the detector at code 16
+        trial = [dict(codes, bias=bias, trim=MID, length=mismatch_deck.TRIAL[1])]
         text = oscillator_deck(f"Frequency trial, seed {seed}", lines, subckts, trial, vdd,
                                "Vchop chop 0 0\n", settling, "trial.txt", None, save=True)
         chosen, _, folder = mismatch_deck.seed_bias(rundir, f"seed{seed}_trial", text, bias,
@@ -351,38 +399,76 @@ def run(args):
         # a seed off the table's bias code starts again at its own
         if chosen != bias:
             (folder / "state.raw").unlink()
-            trial = [dict(codes, length=mismatch_deck.TRIAL[1])]
+            trial = held((MID, mismatch_deck.TRIAL[1]))
             text = oscillator_deck(f"Own bias code, seed {seed}", lines, subckts, trial, vdd,
                                    "Vchop chop 0 0\n", settling, "trial.txt", None, save=True)
             folder = mismatch_deck.run(rundir, f"seed{seed}_own", text, opening, costs)
+        (folder / "draws.csv").write_text(table)
         data = waves.read_wrdata(folder / "trial.txt")
         state = mismatch_deck.take_state(folder)
 
         # coupling and averages where they settle
         state, step = mismatch_deck.settle_coupling(data, state)
-        lead = LEAD if step is not None else FALLBACK
         ring = data["v(p1)"] - data["v(vring)"] / 2
         for output, nodes in AVERAGES.items():
             mean = clock.cycle_mean(data["time"], data[f"v(xqec.{output})"], ring, 0.0,
                                     sum(mismatch_deck.TRIAL) / 2, data["time"][-1])
             state.update({f"xqec.{node}": mean for node in nodes})
 
-        # trim sweeps with both chop states, each code's end state kept
-        states = {}
+        # code 16 with chop low, then high
+        lead = (LEAD if step is not None else FALLBACK) + later
+        low, edge, high, stop = centre_times(lead)
+        text = oscillator_deck(f"Code 16, seed {seed}", lines, subckts, held((MID, stop)), vdd,
+                               chop_source(vdd, 0, [edge]), VECTORS, "sweep.txt", state,
+                               save=True)
+        folder = mismatch_deck.run(rundir, f"seed{seed}_code16", text, restarts, costs)
+        data = waves.read_wrdata(folder / "sweep.txt")
+        chop_low, chop_high, untrimmed, duty = read_centre(data, vdd, lead)
+        readings = {(0, MID): chop_low, (1, MID): chop_high}
+        states = {0: mismatch_deck.read_state(folder / "state.raw", edge)[1],
+                  1: mismatch_deck.take_state(folder)}
+        where = {0: MID, 1: MID}
 
-        def sweep(order, tag, before, lead=LEAD):
-            text = oscillator_deck(f"Trim sweep, seed {seed}", lines, subckts,
-                                   sweep_schedule(chosen, medium, order, before, lead), vdd,
-                                   chop_source(vdd, len(order), before in states, lead),
-                                   f"{vectors} v(xqec.xor_q) v(xqec.xor_qb)", "sweep.txt",
-                                   states.get(before, state), save=True)
+        def step_to(code, chop, tag, means, hold=SETTLE + HOLD + TAIL):
+            schedule = held((where[chop], LEAD), (code, deck.CODE_EDGE + hold))
+            state = dict(states[chop])
+            if means is not None:
+                for output, nodes in AVERAGES.items():
+                    state.update({f"xqec.{node}": means[output == "xor_qb"] for node in nodes})
+            text = oscillator_deck(f"Trim code {code}, chop {chop}, seed {seed}", lines, subckts,
+                                   schedule, vdd, f"Vchop chop 0 {chop * vdd:g}\n", VECTORS,
+                                   "sweep.txt", state, save=True)
             folder = mismatch_deck.run(rundir, tag, text, restarts, costs)
-            (folder / "draws.csv").write_text(table)
-            ends = [begin + SEGMENT for begin in segment_starts(len(order), lead)]
-            states.update(zip(order, mismatch_deck.take_state(folder, ends)))
-            return folder, measure_sweep(folder, vdd, order, lead)
+            states[chop] = mismatch_deck.take_state(folder)
+            where[chop] = code
+            return waves.read_wrdata(folder / "sweep.txt")
 
-        folder, rows = sweep(FIRST, f"seed{seed}", FIRST[0], lead)
+        # The detector's RC averages load the XORs, and with 2 ns poles they
+        # would carry the last code's averages into the reading for about
+        # 5 ns. Each step therefore starts them where the codes read so far
+        # put them. The first step away from code 16 has no slope yet, so a
+        # probe run from the same state gives it.
+        def visit(code, chop, tag, known, hold=SETTLE + HOLD + TAIL):
+            means = qec.predicted_means(known, chop, code)
+            if means is None:
+                start, held_code = states[chop], where[chop]
+                probe = read_code(step_to(code, chop, f"{tag}_probe", None), vdd, READ)
+                states[chop], where[chop] = start, held_code
+                means = (probe["q"], probe["qb"])
+            return step_to(code, chop, tag, means, hold)
+
+        # settling check only: code 16 from either side
+        if args.approach:
+            found, centre = {}, states[0]
+            for side in APPROACH:
+                where[0], states[0] = MID, centre
+                known = dict(readings)
+                data = visit(side, 0, f"seed{seed}_from{side}", known)
+                known[(0, side)] = read_code(data, vdd, READ)
+                data = visit(MID, 0, f"seed{seed}_from{side}_to16", known,
+                             hold=APPROACH_TIMES[-1] + HOLD + TAIL)
+                found[side] = read_approach(data, vdd)
+            return {"approach": found, "bias": chosen, "step": step}
 
         # comparator offset on copies of the same detector
         def copies(count):
@@ -392,81 +478,159 @@ def run(args):
             return found[0].splitlines(), found[1]
         offset, slowest = comparator_offset(rundir, f"seed{seed}", copies, vdd, costs)
 
-        # replay, sweeping on while the search reaches codes not measured
-        def decide():
-            return {chop: {code: row[f"xor_q{chop}"] - row[f"xor_qb{chop}"] > offset
-                           for code, row in rows.items()} for chop in (0, 1)}
-        code, first = replay(binary, folder, decide())
-        while code is None:
-            order, tag = (LOW, "low") if first < FIRST[0] else (HIGH, "high")
-            if order[0] in rows:
-                raise RuntimeError(f"seed {seed}: the search reached unmeasured code {first}")
-            print(f"# seed {seed}: the search reached code {first}, codes {order[0]} to "
-                  f"{order[-1]} are swept", flush=True)
-            _, more = sweep(order, f"seed{seed}_{tag}", order[0] + (1 if tag == "low" else -1))
-            rows.update(more)
-            code, first = replay(binary, folder, decide())
+        # two passes, each code simulated from the last one's saved state
+        def raise_at(chop):
+            def at(code):
+                if (chop, code) not in readings:
+                    data = visit(code, chop, f"seed{seed}_chop{chop}_code{code}", readings)
+                    readings[(chop, code)] = read_code(data, vdd, READ)
+                return qec.raised(readings[(chop, code)]["difference"], offset, chop)
+            return at
+        first_visits, first = qec.search_pass(raise_at(0))
+        second_visits, second = qec.search_pass(raise_at(1))
+        code = qec.chosen_code(first, second)
+        visits = [(0, at) for at in first_visits] + [(1, at) for at in second_visits]
+        check_replay(binary, pathlib.Path(rundir) / f"seed{seed}_code16", readings, offset,
+                     visits, code)
 
-        # the chosen code, on from its own segment
-        final = [dict(codes, trim=code, length=FINAL_STOP)]
-        text = oscillator_deck(f"Chosen trim code {code}, seed {seed}", lines, subckts, final,
-                               vdd, chop_source(vdd, 0, high=True), vectors, "final.txt",
-                               states[code])
+        # the chosen code from the last visit, chop falling with the step
+        schedule = held((where[1], LEAD), (code, deck.CODE_EDGE + SETTLE + FINAL + TAIL))
+        text = oscillator_deck(f"Chosen trim code {code}, seed {seed}", lines, subckts, schedule,
+                               vdd, chop_source(vdd, 1, [LEAD]), VECTORS, "final.txt",
+                               states[1])
         folder = mismatch_deck.run(rundir, f"seed{seed}_final", text, restarts, costs)
-        errors, frequency = measure_final(folder, vdd)
-        return {"rows": rows, "offset": offset, "slowest": slowest, "code": code, "bias": chosen,
-                "first": first, "errors": errors, "frequency": frequency, "step": step}
+        errors, frequency = read_final(waves.read_wrdata(folder / "final.txt"), vdd)
+        return {"readings": readings, "offset": offset, "slowest": slowest, "code": code,
+                "passes": (first, second), "bias": chosen, "step": step, "errors": errors,
+                "untrimmed": untrimmed, "duty": duty, "frequency": frequency}
 
-    results = mismatch_deck.side_by_side(job, args.seeds, args.workers)
+    results = mismatch_deck.side_by_side(job, args.seeds, workers)
+    print(costs.table(), flush=True)
+    if args.approach:
+        return report_approach(results)
+    return report(args, pathlib.Path(rundir), name, vdd, later, results)
 
-    # per seed
-    worst_error, untrimmed, phase_lsb, freq_lsb, slowest = {}, {}, [], [], 0.0
+
+def report_approach(results):
+    print("# XOR difference of code 16 reached from codes 8 and 24, mV, by time after the step")
+    widest = {}
+    for seed, found in results.items():
+        below, above = (found["approach"][side] for side in APPROACH)
+        gaps = qec.approach_gap(below, above)
+        for after in APPROACH_TIMES:
+            print(f"# seed {seed:2d} at {after * 1e9:.1f} ns: from 8 {below[after] * 1e3:+8.3f}, "
+                  f"from 24 {above[after] * 1e3:+8.3f}, gap {gaps[after] * 1e3:+7.3f}")
+        for after, gap in gaps.items():
+            widest[after] = max(widest.get(after, 0.0), abs(gap))
+    for after in APPROACH_TIMES:
+        print(f"approach_gap_{after * 1e10:.0f}_mv = {widest[after] * 1e3:.4g}")
+    settled = widest[SETTLE] * 1e3 < SETTLED_MV
+    print(f"approach_settled = {int(settled)}")
+    print(f"cpu_minutes = {deck.child_cpu_seconds() / 60.0:.6g}")
+    return 0 if settled else 1
+
+
+def report(args, rundir, name, vdd, later, results):
+    worst_error, untrimmed, floors, slopes, steps, per_seed = {}, {}, {}, [], [], {}
+    ideal = vdd / 90.0
     for seed, found in results.items():
         if not RANGE[0] <= found["frequency"] <= RANGE[1]:
             raise SystemExit(f"seed {seed} runs at {found['frequency'] / 1e9:.4f} GHz, outside "
                              "3.0 to 4.0 GHz: the code table is stale")
-        rows = [found["rows"][code] for code in sorted(found["rows"])]
-        codes = [row["code"] for row in rows]
-        middle = codes.index(16)
-        worst_error[seed] = max(abs(value) for value in found["errors"].values())
-        untrimmed[seed] = abs(rows[middle]["phase"])
-        phase_lsb.append(slope(codes, [row["phase"] for row in rows]))
-        frequencies = [1 / row["period"] for row in rows]
-        freq_lsb.append(100 * slope(codes, frequencies) / frequencies[middle])
-        slowest = max(slowest, found["slowest"])
+        readings = found["readings"]
+        worst_error[seed] = abs(qec.worst_edge(found["errors"])[0])
+        untrimmed[seed] = abs(qec.worst_edge(found["untrimmed"])[0])
+        floors[seed] = qec.floor_deg(found["untrimmed"])
+        seed_slopes = []
+        for chop in (0, 1):
+            visited = sorted(code for at, code in readings if at == chop)
+            seed_slopes.append(qec.xor_slope(
+                [qec.mean_edge(readings[(chop, code)]["errors"]) for code in visited],
+                [readings[(chop, code)]["difference"] for code in visited], chop))
+        slopes += seed_slopes
+        codes = sorted(readings)
+        step = qec.trim_step([code for _, code in codes],
+                             [qec.mean_edge(readings[key]["errors"]) for key in codes])
+        steps.append(step)
+        duty = found["duty"]
+        per_seed[seed] = {"code": found["code"], "passes": found["passes"],
+                          "iq_error_deg": worst_error[seed], "errors": found["errors"],
+                          "untrimmed": found["untrimmed"], "floor_deg": floors[seed],
+                          "offset_mv": found["offset"] * 1e3}
         stepped = ("no xin step" if found["step"] is None
                    else f"xin step {found['step'] * 1e3:+.1f} mV")
         print(f"# seed {seed:2d}: bias {found['bias']:2d}, {stepped}, "
-              f"{found['frequency'] / 1e9:.4f} GHz, "
-              f"code {found['code']:2d} (first pass {found['first']:2d}), "
-              f"offset {found['offset'] * 1e3:+.2f} mV, untrimmed {rows[middle]['phase']:+.2f} deg, "
-              "after trim " + ", ".join(f"{key} {value:+.2f}"
-                                        for key, value in found["errors"].items()) + " deg",
+              f"{found['frequency'] / 1e9:.4f} GHz, offset {found['offset'] * 1e3:+.2f} mV, "
+              f"XOR slope {seed_slopes[0] * 1e3:.3f}/{seed_slopes[1] * 1e3:.3f} mV/deg, "
+              f"step {step:+.3f} deg/code, {len(readings)} codes simulated", flush=True)
+        print(f"#          passes {found['passes'][0]:2d} and {found['passes'][1]:2d}, "
+              f"code {found['code']:2d}; duty I-Q {duty['clk_i'] - duty['clk_q']:+.3f} %, "
+              f"IB-QB {duty['clk_ib'] - duty['clk_qb']:+.3f} %, floor {floors[seed]:.2f} deg",
               flush=True)
+        for label, errors in (("untrimmed", found["untrimmed"]), ("after trim", found["errors"])):
+            print(f"#          {label:<10} " + ", ".join(
+                f"{key} {value:+.2f}" for key, value in errors.items()) + " deg", flush=True)
 
-    print(costs.table(), flush=True)
+    outside = [value for value in slopes if abs(qec.slope_deviation(value, vdd)) > SLOPE_SPAN]
+    if outside:
+        print(f"# XOR slope outside {SLOPE_SPAN:.0%} of vdd/90 ({ideal * 1e3:.3f} mV/deg) "
+              f"in {len(outside)} of {len(slopes)} passes: "
+              + " ".join(f"{value * 1e3:.3f}" for value in outside), flush=True)
     error, seed_error = clock.worst(worst_error, "max")
+    floor, seed_floor = clock.worst(floors, "max")
+    step = float(np.mean(steps))
     chosen = [found["code"] for found in results.values()]
+    passes = [value for found in results.values() for value in found["passes"]]
     figures = {
         "iq_error_deg": error,
         "iq_error_seed": seed_error,
         "iq_untrimmed_deg": clock.worst(untrimmed, "max")[0],
+        "iq_floor_deg": floor,
+        "iq_floor_seed": seed_floor,
+        "xor_slope_mv_per_deg": float(np.mean(slopes)) * 1e3,
+        "xor_slope_min_mv_per_deg": min(slopes) * 1e3,
+        "xor_slope_max_mv_per_deg": max(slopes) * 1e3,
+        "xor_slope_ideal_mv_per_deg": ideal * 1e3,
+        "xor_slope_outside": len(outside),
+        "offset_max_mv": max(abs(found["offset"]) for found in results.values()) * 1e3,
+        "trim_step_deg": step,
+        "trim_range_deg": abs(step) * qec.TRIM_TOP,
         "trim_code_min": min(chosen),
         "trim_code_max": max(chosen),
-        "phase_per_lsb_deg": float(np.mean(phase_lsb)),
-        "freq_per_code_pct": float(np.mean(freq_lsb)),
-        "offset_max_mv": max(abs(found["offset"]) for found in results.values()) * 1e3,
-        "qec_decide_ns": slowest * 1e9,
+        "railed_passes": sum(value in (0, qec.TRIM_TOP) for value in passes),
+        "codes_simulated": sum(len(found["readings"]) for found in results.values()),
+        "qec_decide_ns": max(found["slowest"] for found in results.values()) * 1e9,
         "bias_code_min": min(found["bias"] for found in results.values()),
         "bias_code_max": max(found["bias"] for found in results.values()),
-        "medium_code": medium,
+        "medium_code": CODES[name][1],
         "xin_step_max_mv": max(abs(found["step"] or 0.0) for found in results.values()) * 1e3,
         "unstepped_seeds": sum(found["step"] is None for found in results.values()),
         "cpu_minutes": deck.child_cpu_seconds() / 60.0,
     }
+    (rundir / "result.json").write_text(json.dumps(
+        {"corner": name, "later_ps": later * 1e12, "iq_error_deg": error,
+         "seeds": {str(seed): value for seed, value in per_seed.items()}}, indent=1) + "\n")
+
+    status = 0
+    if args.compare:
+        before = json.loads(pathlib.Path(args.compare).read_text())
+        if before["corner"] != name:
+            raise SystemExit(f"{args.compare} holds corner {before['corner']}, not {name}")
+        earlier = {int(seed): value["iq_error_deg"] for seed, value in before["seeds"].items()}
+        codes_before = {int(seed): value["code"] for seed, value in before["seeds"].items()}
+        move, seed_move = qec.largest_move(earlier, worst_error)
+        figures["later_move_deg"] = abs(error - before["iq_error_deg"])
+        figures["later_seed_move_deg"] = move
+        figures["later_seed_move_seed"] = seed_move
+        figures["later_code_changes"] = sum(codes_before[seed] != results[seed]["code"]
+                                            for seed in results)
+        if figures["later_move_deg"] >= MOVE_LIMIT:
+            print(f"# the later start moved iq_error_deg by {figures['later_move_deg']:.3f} deg, "
+                  f"not under {MOVE_LIMIT} deg", flush=True)
+            status = 1
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
-    return 0
+    return status
 
 
 def main(argv=None):
@@ -475,7 +639,12 @@ def main(argv=None):
     parser.add_argument("--dir")
     parser.add_argument("--seeds", type=int, nargs="+", default=list(mismatch_deck.SEEDS))
     parser.add_argument("--workers", type=int, default=mismatch_deck.WORKERS,
-                        help="ngspice processes at a time")
+                        help="ngspice processes at a time (1 under signoff)")
+    parser.add_argument("--later", action="store_const", const=LATER, default=0.0,
+                        help=f"start the search {LATER * 1e12:.0f} ps later")
+    parser.add_argument("--compare", help="result.json of a run to compare iq_error_deg with")
+    parser.add_argument("--approach", action="store_true",
+                        help="only check that code 16 reads alike from codes 8 and 24")
     args = parser.parse_args(argv)
     return run(args)
 

@@ -5,9 +5,8 @@
 
 // decisions.txt holds one bit a line, the comparator's decision at chop low
 // for trim codes 0 to 31, then at chop high, with x for a code not measured.
-// The RC averages settle within the search's settling cycles, so each vote
-// reads the settled decision. A visit to an unmeasured code ends the replay
-// and names the code.
+// Each vote reads the settled decision, since the bench holds every code
+// until it settles.
 
 module trim_replay;
 
@@ -22,7 +21,9 @@ module trim_replay;
   logic       chop;
   logic       done;
   logic       decisions [0:63];
-  logic       visited;
+  logic       read_bit;
+  logic [5:0] shown = '1;
+  logic       listed = 1'b0;
   int         cycles = 0;
 
   always #2 clk = ~clk;
@@ -43,6 +44,11 @@ module trim_replay;
   // falling-edge capture, as in rhoquad_ctrl
   always @(negedge clk) qec <= decisions[{chop, trim}];
 
+  // ---------------------------------------------------------------------------
+  // Visits, one line for each code and chop state the search holds
+  // ---------------------------------------------------------------------------
+  // Icarus misreads $isunknown on a concatenated index, so the bit is copied
+  // and compared first.
   always @(posedge clk) begin
     cycles <= cycles + 1;
     if (cycles > LIMIT) begin
@@ -50,15 +56,20 @@ module trim_replay;
       $display("trim search did not finish in %0d cycles", LIMIT);
       $finish;
     end
+    if (enable && !start && !done && (!listed || {chop, trim} != shown)) begin
+      listed = 1'b1;
+      shown = {chop, trim};
+      read_bit = decisions[{chop, trim}];
+      $display("visit %0d %0d", chop, trim);
+      if (read_bit !== 1'b0 && read_bit !== 1'b1) begin
+        $display("missing_code = %0d", trim);
+        $finish;
+      end
+    end
   end
 
   initial begin
     $readmemb("decisions.txt", decisions);
-    if (decisions[16] === 1'bx || decisions[48] === 1'bx) begin
-      $display("replay_error = 1");
-      $display("decisions.txt lacks the mid code");
-      $finish;
-    end
 
     repeat (3) @(posedge clk);
     rst_n <= 1'b1;
@@ -70,23 +81,8 @@ module trim_replay;
 
     @(posedge done);
     #0.1;
-    $display("first_pass = %0d", search.first_pass);
     $display("trim_code = %0d", trim);
     $finish;
-  end
-
-  // every code the search visits, with its chop state
-  // Icarus misreads $isunknown on a concatenated index, so the bit is copied
-  // and compared first.
-  always @(trim or chop) begin
-    if (enable) begin
-      visited = decisions[{chop, trim}];
-      $display("visit %0d %0d", chop, trim);
-      if (visited !== 1'b0 && visited !== 1'b1) begin
-        $display("missing_code = %0d", trim);
-        $finish;
-      end
-    end
   end
 
 endmodule
