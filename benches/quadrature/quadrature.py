@@ -44,16 +44,15 @@ RANGE      = (3.0e9, 4.0e9)
 PERIOD     = 1 / TARGET
 
 # Every code the search visits is held for SETTLE after its register edge
-# ends, then the XOR outputs are averaged over one measured period. The edge
-# errors at each code are read from PHASE_OPEN before that window, and only
-# feed the slope and step fits.
+# ends, then the XOR outputs and the edge errors are averaged over whole
+# periods. Over one period the XOR difference scattered by 0.18 mV rms with
+# the window's start, and over four by 0.04 mV (tt, seed 2, a 3.2 ns hold).
 LEAD       = 2 * deck.CODE_EDGE         # saved code held first
 STEP_END   = LEAD + deck.CODE_EDGE
 SETTLE     = 1.5e-9
-HOLD       = 1.10 * PERIOD + 10e-12     # room for a period up to 8 % long
-GUARD      = 60e-12                     # after the chop edge
+CYCLES     = 4
+HOLD       = CYCLES * 1.08 * PERIOD + 10e-12    # room for a period up to 8 % long
 TAIL       = 0.1e-9                     # the Q edge after the last I edge
-PHASE_OPEN = 0.4e-9
 READ       = STEP_END + SETTLE
 # Where the trial gives no coupling step, code 16 settles by simulation first.
 FALLBACK   = 5.0e-9
@@ -134,11 +133,9 @@ def oscillator_deck(title, top, subckts, schedule, vdd, chop, vectors, table, st
 
 
 def centre_times(lead):
-    """Chop-low window, chop edge, chop-high window and end of the run at code 16."""
+    """Start of the reading at code 16 with chop low, and the end of its run."""
     low = lead + SETTLE
-    edge = low + HOLD
-    high = edge + GUARD
-    return low, edge, high, high + HOLD + TAIL
+    return low, low + HOLD + TAIL
 
 
 # ------------------------------------------------------------------------------
@@ -154,32 +151,30 @@ def edge_errors(data, vdd, start, stop):
     return errors
 
 
-def xor_means(data, begin, period):
-    """I xor Q and I xor QB, each averaged over one period from begin."""
-    return tuple(clock.span_mean(data["time"], data[f"v(xqec.{name})"], begin, begin + period)
+def xor_means(data, begin, span):
+    """I xor Q and I xor QB, each averaged from begin over span."""
+    return tuple(clock.span_mean(data["time"], data[f"v(xqec.{name})"], begin, begin + span)
                  for name in ("xor_q", "xor_qb"))
 
 
-def read_code(data, vdd, begin, edges_from=None):
+def read_code(data, vdd, begin):
     """XOR averages at a held code, their difference, the period and the edge errors."""
-    edges_from = begin - PHASE_OPEN if edges_from is None else edges_from
-    period = clock.mean_period(data["time"], data["v(clk_i)"], vdd / 2, edges_from, begin + HOLD)
-    if period > HOLD:
-        raise ValueError(f"period {period * 1e12:.1f} ps exceeds the {HOLD * 1e12:.1f} ps hold")
-    q, qb = xor_means(data, begin, period)
+    period = clock.mean_period(data["time"], data["v(clk_i)"], vdd / 2, begin, begin + HOLD)
+    if CYCLES * period > HOLD:
+        raise ValueError(f"{CYCLES} periods of {period * 1e12:.1f} ps exceed the "
+                         f"{HOLD * 1e12:.1f} ps hold")
+    q, qb = xor_means(data, begin, CYCLES * period)
     return {"q": q, "qb": qb, "difference": q - qb, "period": period,
-            "errors": edge_errors(data, vdd, edges_from, begin + HOLD)}
+            "errors": edge_errors(data, vdd, begin, begin + HOLD)}
 
 
 def read_centre(data, vdd, lead):
-    """Code 16 with both chop states, the untrimmed edge errors and the duty of each phase."""
-    low, _, high, stop = centre_times(lead)
-    chop_low = read_code(data, vdd, low)
-    chop_high = read_code(data, vdd, high)
+    """Code 16 with chop low, the untrimmed edge errors and the duty of each phase."""
+    low, stop = centre_times(lead)
     window = (low, stop - TAIL)
     duty = {name: clock.duty_pct(data["time"], data[f"v({name})"], vdd / 2, *window)
             for name in PHASES}
-    return chop_low, chop_high, edge_errors(data, vdd, *window), duty
+    return read_code(data, vdd, low), edge_errors(data, vdd, *window), duty
 
 
 def read_final(data, vdd):
@@ -190,12 +185,12 @@ def read_final(data, vdd):
 
 
 def read_approach(data, vdd):
-    """XOR difference at each of APPROACH_TIMES after the step."""
+    """XOR difference over CYCLES periods from each of APPROACH_TIMES after the step."""
     period = clock.mean_period(data["time"], data["v(clk_i)"], vdd / 2, STEP_END + 0.5e-9,
                                data["time"][-1] - TAIL)
     found = {}
     for after in APPROACH_TIMES:
-        q, qb = xor_means(data, STEP_END + after, period)
+        q, qb = xor_means(data, STEP_END + after, CYCLES * period)
         found[after] = q - qb
     return found
 
@@ -415,19 +410,18 @@ def run(args):
                                     sum(mismatch_deck.TRIAL) / 2, data["time"][-1])
             state.update({f"xqec.{node}": mean for node in nodes})
 
-        # code 16 with chop low, then high
+        # code 16 with chop low, the untrimmed figures
         lead = (LEAD if step is not None else FALLBACK) + later
-        low, edge, high, stop = centre_times(lead)
+        low, stop = centre_times(lead)
         text = oscillator_deck(f"Code 16, seed {seed}", lines, subckts, held((MID, stop)), vdd,
-                               chop_source(vdd, 0, [edge]), VECTORS, "sweep.txt", state,
-                               save=True)
+                               "Vchop chop 0 0\n", VECTORS, "sweep.txt", state, save=True)
         folder = mismatch_deck.run(rundir, f"seed{seed}_code16", text, restarts, costs)
-        data = waves.read_wrdata(folder / "sweep.txt")
-        chop_low, chop_high, untrimmed, duty = read_centre(data, vdd, lead)
-        readings = {(0, MID): chop_low, (1, MID): chop_high}
-        states = {0: mismatch_deck.read_state(folder / "state.raw", edge)[1],
-                  1: mismatch_deck.take_state(folder)}
-        where = {0: MID, 1: MID}
+        chop_low, untrimmed, duty = read_centre(waves.read_wrdata(folder / "sweep.txt"), vdd, lead)
+        readings = {(0, MID): chop_low}
+
+        # each pass goes on from its own last code, the chop-high pass from code 16
+        states = dict.fromkeys((0, 1), mismatch_deck.take_state(folder))
+        where, level = {0: MID, 1: MID}, {0: 0, 1: 0}
 
         def step_to(code, chop, tag, means, hold=SETTLE + HOLD + TAIL):
             schedule = held((where[chop], LEAD), (code, deck.CODE_EDGE + hold))
@@ -435,19 +429,21 @@ def run(args):
             if means is not None:
                 for output, nodes in AVERAGES.items():
                     state.update({f"xqec.{node}": means[output == "xor_qb"] for node in nodes})
+            turn = [LEAD] if level[chop] != chop else []
             text = oscillator_deck(f"Trim code {code}, chop {chop}, seed {seed}", lines, subckts,
-                                   schedule, vdd, f"Vchop chop 0 {chop * vdd:g}\n", VECTORS,
+                                   schedule, vdd, chop_source(vdd, level[chop], turn), VECTORS,
                                    "sweep.txt", state, save=True)
             folder = mismatch_deck.run(rundir, tag, text, restarts, costs)
             states[chop] = mismatch_deck.take_state(folder)
-            where[chop] = code
+            where[chop], level[chop] = code, chop
             return waves.read_wrdata(folder / "sweep.txt")
 
         # The detector's RC averages load the XORs, and with 2 ns poles they
         # would carry the last code's averages into the reading for about
-        # 5 ns. Each step therefore starts them where the codes read so far
-        # put them. The first step away from code 16 has no slope yet, so a
-        # probe run from the same state gives it.
+        # 5 ns (1.6 mV apart at 1.5 ns for code 16 reached from 8 and from 24,
+        # tt). Each step therefore starts them where the codes read so far put
+        # them. The first step away from code 16 has no slope yet, so a probe
+        # run from the same state gives it.
         def visit(code, chop, tag, known, hold=SETTLE + HOLD + TAIL):
             means = qec.predicted_means(known, chop, code)
             if means is None:
@@ -531,7 +527,7 @@ def report_approach(results):
 
 
 def report(args, rundir, name, vdd, later, results):
-    worst_error, untrimmed, floors, slopes, steps, per_seed = {}, {}, {}, [], [], {}
+    worst_error, untrimmed, floors, nulls, slopes, steps, per_seed = {}, {}, {}, {}, [], [], {}
     ideal = vdd / 90.0
     for seed, found in results.items():
         if not RANGE[0] <= found["frequency"] <= RANGE[1]:
@@ -541,13 +537,16 @@ def report(args, rundir, name, vdd, later, results):
         worst_error[seed] = abs(qec.worst_edge(found["errors"])[0])
         untrimmed[seed] = abs(qec.worst_edge(found["untrimmed"])[0])
         floors[seed] = qec.floor_deg(found["untrimmed"])
-        seed_slopes = []
+        seed_slopes, seed_nulls = [], []
         for chop in (0, 1):
             visited = sorted(code for at, code in readings if at == chop)
-            seed_slopes.append(qec.xor_slope(
-                [qec.mean_edge(readings[(chop, code)]["errors"]) for code in visited],
-                [readings[(chop, code)]["difference"] for code in visited], chop))
+            phases = [qec.mean_edge(readings[(chop, code)]["errors"]) for code in visited]
+            differences = [readings[(chop, code)]["difference"] for code in visited]
+            seed_slopes.append(qec.xor_slope(phases, differences, chop))
+            seed_nulls.append(qec.xor_null(phases, differences))
         slopes += seed_slopes
+        # the chop cancels the comparator, so the mean of the two is the detector's own
+        nulls[seed] = float(np.mean(seed_nulls))
         codes = sorted(readings)
         step = qec.trim_step([code for _, code in codes],
                              [qec.mean_edge(readings[key]["errors"]) for key in codes])
@@ -556,7 +555,11 @@ def report(args, rundir, name, vdd, later, results):
         per_seed[seed] = {"code": found["code"], "passes": found["passes"],
                           "iq_error_deg": worst_error[seed], "errors": found["errors"],
                           "untrimmed": found["untrimmed"], "floor_deg": floors[seed],
-                          "offset_mv": found["offset"] * 1e3}
+                          "offset_mv": found["offset"] * 1e3, "xor_null_deg": nulls[seed],
+                          "readings": {f"{chop},{code}": {
+                              "q": reading["q"], "qb": reading["qb"],
+                              "mean_edge_deg": qec.mean_edge(reading["errors"])}
+                              for (chop, code), reading in sorted(readings.items())}}
         stepped = ("no xin step" if found["step"] is None
                    else f"xin step {found['step'] * 1e3:+.1f} mV")
         print(f"# seed {seed:2d}: bias {found['bias']:2d}, {stepped}, "
@@ -565,7 +568,8 @@ def report(args, rundir, name, vdd, later, results):
               f"step {step:+.3f} deg/code, {len(readings)} codes simulated", flush=True)
         print(f"#          passes {found['passes'][0]:2d} and {found['passes'][1]:2d}, "
               f"code {found['code']:2d}; duty I-Q {duty['clk_i'] - duty['clk_q']:+.3f} %, "
-              f"IB-QB {duty['clk_ib'] - duty['clk_qb']:+.3f} %, floor {floors[seed]:.2f} deg",
+              f"IB-QB {duty['clk_ib'] - duty['clk_qb']:+.3f} %, floor {floors[seed]:.2f} deg, "
+              f"XOR null at mean edge error {nulls[seed]:+.2f} deg",
               flush=True)
         for label, errors in (("untrimmed", found["untrimmed"]), ("after trim", found["errors"])):
             print(f"#          {label:<10} " + ", ".join(
@@ -592,6 +596,8 @@ def report(args, rundir, name, vdd, later, results):
         "xor_slope_max_mv_per_deg": max(slopes) * 1e3,
         "xor_slope_ideal_mv_per_deg": ideal * 1e3,
         "xor_slope_outside": len(outside),
+        "xor_null_max_deg": clock.worst({seed: abs(value) for seed, value in nulls.items()},
+                                        "max")[0],
         "offset_max_mv": max(abs(found["offset"]) for found in results.values()) * 1e3,
         "trim_step_deg": step,
         "trim_range_deg": abs(step) * qec.TRIM_TOP,
