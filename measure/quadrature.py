@@ -47,14 +47,19 @@ def predicted_means(readings, chop, code):
     """Where the two XOR averages settle at code, from the codes read so far.
 
     readings maps (chop, code) to a reading with the averages q and qb. A line
-    through this chop's readings gives them; with one reading the slope is
-    taken from the other chop, whose q and qb trade places. Returns None when
-    neither chop gives a slope.
+    through this chop's readings gives them. With one reading the slope is
+    taken from the other chop, whose q and qb trade places, and with none the
+    other chop's line gives them too. Returns None when no slope is known.
     """
     own = sorted(at for hold, at in readings if hold == chop)
     other = sorted(at for hold, at in readings if hold != chop)
     if not own:
-        return None
+        if len(other) < 2:
+            return None
+        points = [readings[(1 - chop, at)] for at in other]
+        return tuple(float(np.polyval(np.polyfit(other, [point[swap] for point in points], 1),
+                                      code))
+                     for swap in ("qb", "q"))
     if len(own) >= 2:
         points = [readings[(chop, at)] for at in own]
         return tuple(float(np.polyval(np.polyfit(own, [point[name] for point in points], 1),
@@ -127,6 +132,16 @@ def xor_slope(phases, differences, chop):
     """
     slope = _fit(phases, differences, 0.5, "XOR slope")
     return -slope if chop else slope
+
+
+def xor_null(phases, differences):
+    """Mean edge error at which the XOR difference crosses zero, from a line fit."""
+    _fit(phases, differences, 0.5, "XOR null")
+    slope, intercept = np.polyfit(np.asarray(phases, dtype=float),
+                                  np.asarray(differences, dtype=float), 1)
+    if slope == 0:
+        raise ValueError("XOR null: the difference does not move with the error")
+    return float(-intercept / slope)
 
 
 def slope_deviation(slope, vdd):

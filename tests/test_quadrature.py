@@ -127,6 +127,18 @@ def test_xor_slope_sign_comes_out_of_chop(chop):
     assert qec.slope_deviation(0.5 * VDD / 90, VDD) == pytest.approx(-0.5)
 
 
+@pytest.mark.parametrize("chop", [0, 1])
+def test_xor_null_of_shifted_lines(chop):
+    phases = [-2.0, -1.0, 0.5, 1.5]
+    sign = -1 if chop else 1
+    assert qec.xor_null(phases, [sign * 7.8e-3 * (phase - 0.4) for phase in phases]) == \
+        pytest.approx(0.4)
+    assert qec.xor_null(phases, [sign * 7.8e-3 * (phase + 0.7) for phase in phases]) == \
+        pytest.approx(-0.7)
+    with pytest.raises(ValueError):
+        qec.xor_null([0.1, 0.2, 0.3], [1e-3, 2e-3, 3e-3])
+
+
 def test_read_code_rejects_a_long_period():
     data = waves(0.0)
     data["time"] = data["time"] * 1.2
@@ -168,7 +180,11 @@ def test_predicted_means():
     assert qec.predicted_means(readings, 0, 8) is None
     readings[(0, 8)] = reading(8, 0)
     assert qec.predicted_means(readings, 0, 12) == pytest.approx((0.35, 0.35))
-    assert qec.predicted_means(readings, 1, 20) is None
+    assert qec.predicted_means(readings, 1, 20) == pytest.approx(
+        (reading(20, 1)["q"], reading(20, 1)["qb"]))
+    assert qec.predicted_means({key: readings[key] for key in ((0, 8), (0, 16))}, 1, 16) == \
+        pytest.approx((reading(16, 1)["q"], reading(16, 1)["qb"]))
+    assert qec.predicted_means({(0, 16): reading(16, 0)}, 1, 16) is None
     readings[(1, 16)] = reading(16, 1)
     assert qec.predicted_means(readings, 1, 20) == pytest.approx(
         (reading(20, 1)["q"], reading(20, 1)["qb"]))

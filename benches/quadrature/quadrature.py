@@ -438,20 +438,14 @@ def run(args):
             where[chop], level[chop] = code, chop
             return waves.read_wrdata(folder / "sweep.txt")
 
-        # The detector's RC averages load the XORs, and with 2 ns poles they
-        # would carry the last code's averages into the reading for about
-        # 5 ns (1.6 mV apart at 1.5 ns for code 16 reached from 8 and from 24,
-        # tt). Each step therefore starts them where the codes read so far put
-        # them. The first step away from code 16 has no slope yet, so a probe
-        # run from the same state gives it.
+        # The detector's RC averages load the XORs and settle with two 2 ns
+        # poles, so each step starts them where the codes read so far put
+        # them. With 2-fin XORs the last code's averages moved the reading by
+        # 1.6 mV at 1.5 ns (code 16 from 8 and from 24, tt); with 8-fin XORs a
+        # 9 mV error moved it by less than 0.2 mV, so the first step away from
+        # code 16, which has no slope yet, keeps them where they are.
         def visit(code, chop, tag, known, hold=SETTLE + HOLD + TAIL):
-            means = qec.predicted_means(known, chop, code)
-            if means is None:
-                start, held_code = states[chop], where[chop]
-                probe = read_code(step_to(code, chop, f"{tag}_probe", None), vdd, READ)
-                states[chop], where[chop] = start, held_code
-                means = (probe["q"], probe["qb"])
-            return step_to(code, chop, tag, means, hold)
+            return step_to(code, chop, tag, qec.predicted_means(known, chop, code), hold)
 
         # settling check only: code 16 from either side
         if args.approach:
