@@ -1562,25 +1562,215 @@ standalone runs of both benches (ten seeds, trim 16 for duty, fine 32, near
      - 29.3
      - 19.8
 
-The quadrature bench sweeps trim codes 8 to 24 with chop low and high inside
-one transient, extends the sweep from its saved state only on the side the
-search reaches, measures each seed's comparator offset on copies of its
-detector, and replays the decisions through qec_trim in Icarus. It then
-simulates the chosen code and measures the I/Q error on rising and falling
-edges. The comparator has 24-fin inputs and 4-fin latch devices, which halved
-its offset, and it decides within 44 ps of clk, well inside the 2 ns before
-qec_out is captured. At ss and ss_cold the trim makes the error worse than
-none: at ss_cold seed 1's chop-high XOR difference moves only 5 mV over codes
-0 to 12, so that pass rails, and at ss seed 2's XOR null lies about 4 codes
-(2 deg) from the phase null. The timing of the sweep also matters: started
-40 ps later at tt, seed 1 moved from 2.93 to 1.21 deg with the earlier
-6-fin comparator. Under ``signoff sim`` at tt the duty bench took 5.0 and the
-quadrature bench 14.8 CPU-minutes.
+The quadrature rows of the table come from an earlier bench, which swept
+trim codes 8 to 24 inside one transient and read each code 0.2 ns after its
+step, with the 2-fin detector and the earlier clkbuf. At ss and ss_cold its
+trim made the error worse than none, and started 40 ps later at tt one seed
+moved from 2.93 to 1.21 deg. Section 6.1 gives the bench that replaced it.
+Under ``signoff sim`` at tt the duty bench took 5.0 CPU-minutes.
 
 Neither bench is in sign-off yet. The loop bench now repeats the model's
 block runs, and the model bench runs the jitter budget, so CI is near its
 90 minutes without them. Their rows stay in signoff/pending with these
 figures.
+
+6.1 Quadrature trim
+-------------------
+
+The quadrature bench (``make quadrature``) runs the trim search of qec_trim
+on transistors for ten mismatch seeds and then measures the code it chooses.
+The detector sits on the four spines as in rhoquad, with its comparator
+clock held low, so that its XORs and RC averages run while the comparator
+stays in reset. Each seed goes through the following steps.
+
+1. The 3 ns frequency trial of section 6 at trim code 16, repeated at the
+   seed's own bias code where needed, with each clkbuf input stepped to
+   where it settles.
+2. Code 16 held for 1.5 ns with chop low and read. This run also gives the
+   untrimmed edge errors and the duty of each phase.
+3. The comparator offset, found on copies of the seed's detector that each
+   decide once from their own input difference.
+4. Two passes of successive approximation, the first with chop low and the
+   second with chop high, five codes each. Each code the search visits is
+   one run, restarted from the saved state at the end of the pass's last
+   code (the second pass from step 2, with chop raised at its first step).
+   The code is held for 1.5 ns after its register edge, and the XOR outputs
+   are then averaged over four whole periods. The decision is their
+   difference against the offset, and the next code follows from it.
+5. The decisions replayed through rtl/qec_trim.sv in Icarus, which must
+   visit the same codes in the same order and end on the same code, or the
+   bench fails.
+6. The chosen code, reached from the last code of the second pass with
+   chop falling, held for 1.5 ns and measured over 3.3 periods on rising and
+   falling edges of both pairs (I to Q and IB to QB).
+
+Each restart starts the detector's RC averages where a line through the
+codes read so far puts them, since the averages load the XOR outputs. With
+the earlier 2-fin XORs and no preset, code 16 read 1.6 mV apart at 1.5 ns
+and 1.2 mV apart at 3 ns when it was reached from code 8 and from code 24
+(standalone run at tt, seed 2, one-period readings). With the 8-fin XORs an
+error of 9 mV in the averages moved the reading by less than 0.2 mV
+(standalone runs at tt, seed 2, four-period readings), so the first step away from code 16 leaves
+them where code 16 left them. A chop edge kicked the averages by 1 to 10 mV
+depending on the ring's phase at the edge, so the second pass reads code 16
+in a run of its own. Over one period the XOR difference scattered by
+0.18 mV rms with the start of the window, and over four by 0.04 mV
+(tt, seed 2, a 3.2 ns hold).
+
+Settling was checked on seeds 1 to 3 at tt (``make quadrature-settling``,
+schematic, commit 98ca895): code 16 was reached from code 8 and from code 24,
+each held as the search holds it, and read at several times after the step.
+The following table gives the largest difference between the two readings
+over the three seeds. At 1.5 ns it is 0.18 mV, a fortieth of a degree and
+well within the 1 mV required. The run took 3.3 CPU-minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - time after the step, ns
+     - 0.5
+     - 1.0
+     - 1.5
+     - 2.0
+     - 2.5
+     - 3.0
+   * - largest difference, mV
+     - 0.23
+     - 0.23
+     - 0.18
+     - 0.12
+     - 0.07
+     - 0.12
+
+The bench prints, at each corner, the XOR difference per degree of the mean
+edge error (fitted over each pass's codes, and reported when it lies more
+than 10 % from vdd/90), the XOR null (the mean edge error at which the two
+passes' fits cross zero, averaged over the passes so that the comparator
+drops out), each seed's offset, its untrimmed and trimmed edge errors, its
+floor, the trim step and range, and the CPU it used. The floor is half the
+spread of the four untrimmed edge errors, the least worst-edge error that
+any trim code can leave, because the trim moves every edge alike. For one
+pair it is 1.8 deg for each 1 % of I to Q duty difference.
+
+The following table gives the bench at each corner (``python3
+benches/quadrature/quadrature.py --corner C --workers 1``, schematic, ten
+seeds, commit 98ca895, with the 8-fin qec_detect and the resized
+clkbuf).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ss_cold
+     - ff
+     - ff_hot
+   * - iq_error_deg after trim (limit 3), worst seed
+     - 1.52 (seed 5)
+     - 1.91 (seed 5)
+     - 2.04 (seed 5)
+     - 1.81 (seed 3)
+     - 1.52 (seed 3)
+   * - worst untrimmed edge error, deg
+     - 1.57
+     - 2.00
+     - 1.92
+     - 1.61
+     - 1.53
+   * - floor, worst seed, deg
+     - 1.49 (seed 3)
+     - 1.30 (seed 3)
+     - 1.45 (seed 3)
+     - 1.55 (seed 3)
+     - 1.41 (seed 3)
+   * - XOR slope, mV/deg, mean (range)
+     - 7.82 (7.51 to 8.09)
+     - 7.48 (7.29 to 7.73)
+     - 7.53 (7.32 to 7.84)
+     - 8.20 (7.92 to 8.35)
+     - 8.25 (8.08 to 8.44)
+   * - vdd/90, mV/deg
+     - 7.78
+     - 7.39
+     - 7.39
+     - 8.17
+     - 8.17
+   * - XOR null, largest, deg
+     - 0.32
+     - 0.36
+     - 0.43
+     - 0.28
+     - 0.21
+   * - comparator offset, largest, mV
+     - 16.0
+     - 16.0
+     - 16.0
+     - 16.0
+     - 17.5
+   * - trim step, deg/code
+     - 0.267
+     - 0.416
+     - 0.369
+     - 0.153
+     - 0.215
+   * - trim range, codes 0 to 31, deg
+     - 8.3
+     - 12.9
+     - 11.4
+     - 4.8
+     - 6.7
+   * - chosen codes
+     - 13 to 17
+     - 13 to 17
+     - 12 to 17
+     - 12 to 19
+     - 13 to 18
+   * - railed passes
+     - 0
+     - 0
+     - 0
+     - 2
+     - 0
+   * - CPU-minutes
+     - 16.8
+     - 15.0
+     - 20.1
+     - 22.2
+     - 16.2
+
+Every corner meets the 3 deg limit, and no XOR slope lies more than 10 %
+from vdd/90. The floor, set by the duty differences of the resized clkbuf,
+reaches 1.55 deg (seed 3 at ff), and the trimmed error exceeds a seed's floor
+by at most 0.82 deg (seed 5 at ss_cold). That excess has three parts. The
+detector nulls the mean of the four edge errors, which lies up to 0.44 deg
+from their midrange, its XOR null still sits 0.10 to 0.18 deg on average
+(at most 0.43 deg) beyond the mean, and one code moves the edges by 0.15 to
+0.42 deg. Because the untrimmed error is already near the floor, the trim
+lowers the worst edge of only four to six seeds in ten, and at ss_cold the
+worst trimmed seed (2.04 deg) lies above the worst untrimmed one (1.92 deg).
+At ff one code moves the edges by only 0.15 deg, so a 16 mV offset is 13
+codes and two passes railed at code 0, where the mean with the rail was
+kept. The comparator decides within 26 to 50 ps of clk at every corner.
+
+The bench costs 15.0 to 22.2 CPU-minutes a corner against 12 planned. Each
+seed visits ten codes, each a 2.8 ns run of about 7 CPU-seconds (9.8 at ff,
+where every run after a stall at 0.24 to 0.50 ns in seed 1 takes a 2 ps
+step), so the search alone takes 10.4 to 14.7 CPU-minutes. The comparator
+offset runs took 0.9 to 2.2 CPU-minutes, but 4.7 at ss_cold, where seed 8's
+pair ran at steps far below their 20 ps (3323 points and 236 CPU-seconds
+against about 450 points and 5 CPU-seconds for each other seed). At ss_cold
+two frequency trials also stalled at their start under KLU and ran with the
+default solver at 2 ps (21 and 30 CPU-seconds against 9).
+
+Started 40 ps later at ss (``make quadrature-later CORNER=ss``, which
+compares with the run of the table, schematic, commit 98ca895,
+14.6 CPU-minutes), every seed chose the same codes in both passes. The XOR
+readings moved by up to 0.85 mV (0.11 deg), each seed's trimmed error by up
+to 0.14 deg (seed 7), and iq_error_deg by 0.02 deg (1.91 to 1.89 deg), under
+the 0.2 deg required. One code moves the edges by 0.15 to 0.42 deg, so that
+margin holds only while no reading lies within about 1 mV of its seed's
+offset.
 
 7 Design failures
 =================
