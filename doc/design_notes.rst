@@ -1566,7 +1566,7 @@ The quadrature rows of the table come from an earlier bench, which swept
 trim codes 8 to 24 inside one transient and read each code 0.2 ns after its
 step, with the 2-fin detector and the earlier clkbuf. At ss and ss_cold its
 trim made the error worse than none, and started 40 ps later at tt one seed
-moved from 2.93 to 1.21 deg. Section 6.1 gives the bench that replaced it.
+moved from 2.93 to 1.21 deg. Section 6.2 gives the bench that replaced it.
 Under ``signoff sim`` at tt the duty bench took 5.0 CPU-minutes.
 
 Neither bench is in sign-off yet. The loop bench now repeats the model's
@@ -1574,7 +1574,7 @@ block runs, and the model bench runs the jitter budget, so CI is near its
 90 minutes without them. Their rows stay in signoff/pending with these
 figures.
 
-6.1 Quadrature trim
+6.2 Quadrature trim
 -------------------
 
 The quadrature bench (``make quadrature``) runs the trim search of qec_trim
