@@ -101,18 +101,72 @@ ngspice names the fine line en0, which moves only -2.0 to +2.9 mV at 2 ps.
 Gear integration, trtol 1 and 3, chgtol 1e-15 and 1e-16, gmin, rshunt,
 itl4, reltol, abstol, vntol, pivtol, pivrel, the default solver and a latched
 start all stalled the same way (scratch runs of the fine and tuning decks at
-ff). A 2 to 2.5 ps step runs through, so those corners cost 1.5 to 2 times
+ff). A 2 to 2.5 ps step runs through, so those corners cost 1.3 to 2 times
 the CPU of tt (ff-time-step in signoff/pending).
 
-Each bench now walks a ladder of maximum steps and keeps the rung that ran
+Each bench walks a ladder of maximum steps and keeps the rung that ran
 through for its later runs: the tuning bench 5 ps with KLU and
-``reltol=5e-3``, then 3 and 2 ps; the fine bench 4, 3, 2.5 and 2 ps, and last
+``reltol=5e-3``, then 3 and 2 ps, its mismatch seeds 3 ps (trap, then Gear)
+and 2 ps with the same ``reltol``; the fine bench 4, 3, 2.5 and 2 ps, and last
 ``chgtol=1e-18``. On the tuning bench's subset deck at ss_cold (scratch
-runs, schematic) the 5 ps step moved band ends by -0.08 to -0.12 % against 3 ps, nearly uniformly, and
-overlaps by at most 0.02 points; ``reltol=5e-3`` moved them by under 0.001 %.
-On the fine bench at tt (scratch runs, schematic) the 4 ps step with
-crossings placed on a cubic through four samples moved single steps by at
-most 0.0012 % against 3 ps.
+runs, schematic) the 5 ps step moved band ends by -0.08 to -0.12 % against
+3 ps, nearly uniformly, and overlaps by at most 0.02 points;
+``reltol=5e-3`` moved them by under 0.001 %. On the seeds at ff it moved no
+seed's frequency by more than 0.0003 % and cut their CPU by 7 %, since the
+2 ps step limits the step there. On the fine bench at tt (scratch runs,
+schematic) the 4 ps step with crossings placed on a cubic through four
+samples moved single steps by at most 0.0012 % against 3 ps. The same
+``reltol`` on the fine sweep at ff cut it from 3.62 to 3.40 CPU-minutes but
+moved step_max_pct from 0.0315 to 0.0312 %, so the fine bench keeps the
+default.
+
+Every ladder starts at the largest step that runs through at its corner
+(``CORNER_STEP`` in ``benches/tuning/deck.py``): 4 ps at tt, 2.5 ps at ff and
+3 ps at ff_hot, and any rung at ss and ss_cold. The tuning, fine, loop and
+model benches drop the rungs above it, so a run at ff starts on the rung
+where it used to end after one or two stalls, and the frequencies that a
+bench compares still share one step. The loop bench's settling run, which
+holds models of the oscillator, stalled 183 ns into its 5 ps rung at ff and
+171 ns in at tt, so it starts at 2 ps at both. The following table gives the
+saving on standalone runs of one process on schematics at ff (before: the
+tree of e84bba1; this machine ran them 2.2 to 2.6 times faster than the CI
+machine of section 1.3), with every figure unchanged to its printed digits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench at ff
+     - before
+     - after
+     - stalls no longer run
+   * - tuning (sweep, seeds)
+     - 13.7 (10.6, 3.2)
+     - 13.4 (10.6, 2.8)
+     - two early ones, and the seeds' reltol
+   * - fine
+     - 4.66
+     - 4.50
+     - the first bias run at 4 and 3 ps
+   * - loop
+     - 17.98
+     - LOOPAFTER
+     - seven trials at 3 ps, the settling runs at 5 ps
+
+A run of stepped segments that stalls after a later segment has begun goes
+on from the start of the segment it stalled in, on the next rung, rather
+than from the start. The deck writes every node voltage to a raw file only
+when its run stops short, and the next run starts from the voltages at
+that segment's start, with its first segment shortened to end where it
+did. The pieces are joined into one wave, so the bench measures the run as
+one. The tuning bench and the loop bench's trials resume in this way, and
+``deck.run`` offers it to every bench that gives it the segment starts.
+Decks with co-simulated logic repeat whole, because the node voltages do not
+hold the logic's state. The
+segments before the resume keep the step they ran at: on the tuning bench's
+ends run at ff, stalled at 3.64 ns at 3 ps and resumed at 2 ps from 3.0 ns,
+every later band end came within 0.001 % of a run at 2 ps from the start,
+and the segment before the stall read 0.047 % low, the step's own shift.
+RESUMESAVING
 
 At tt and ff Newton and both gmin ladders fail on the clock buffers before
 source stepping finds the operating point. The model bench and the jitter

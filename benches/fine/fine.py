@@ -225,7 +225,7 @@ def sweep_timing(frequency, settle=SETTLE, window=WINDOW):
     return WARMUP, settle + window, window
 
 
-def simulate(rundir, tag, settings, vdd, log, timing, ohms=None, first=0):
+def simulate(rundir, tag, settings, vdd, log, timing, ohms=None, first=0, ladder=LADDER):
     """Run one stepped transient from rung first of the ladder.
 
     Returns the frequency of each segment and the rung that ran through.
@@ -247,7 +247,7 @@ def simulate(rundir, tag, settings, vdd, log, timing, ohms=None, first=0):
     # medium run stalled exactly there at 4 ps, whatever the stop time.
     spans = windows(len(settings), *timing)
     wave = folder / "segments.txt"
-    for number, (charge, max_step) in enumerate(LADDER[first:], start=first):
+    for number, (charge, max_step) in enumerate(ladder[first:], start=first):
         placed = sim.place_deck(CHARGE.sub(f"chgtol={charge}", TRAN.sub(
             lambda found: f"{found.group(1)} {max_step:.3e}", text)), folder)
         wave.unlink(missing_ok=True)
@@ -264,7 +264,7 @@ def simulate(rundir, tag, settings, vdd, log, timing, ohms=None, first=0):
                 log(f"{tag}: time step stalled at {stalled * 1e9:.3f} ns, after the last "
                     f"window, with a {max_step * 1e12:g} ps maximum step; the wave is kept")
                 break
-            if number == len(LADDER) - 1:
+            if number == len(ladder) - 1:
                 raise
             where = f" at {stalled * 1e9:.3f} ns" if stall else ""
             log(f"{tag}: time step stalled{where} with chgtol={charge} and a "
@@ -284,7 +284,7 @@ def bias_guess(frequency, target, code=15):
     return min(max(round(units), 0), 15)
 
 
-def find_codes(rundir, vdd, log, ohms=None):
+def find_codes(rundir, vdd, log, ohms=None, ladder=LADDER):
     """Bias and medium codes nearest the target.
 
     Bias codes are tried in separate runs, because a bias step inside one
@@ -305,7 +305,7 @@ def find_codes(rundir, vdd, log, ohms=None):
         if bias not in cache:
             try:
                 found, rung = simulate(rundir, f"bias{bias}", [(bias, MEDIUM_MID, half)], vdd,
-                                       log, BIAS_RUN, ohms, rung)
+                                       log, BIAS_RUN, ohms, rung, ladder)
                 cache[bias] = found[-1]
             except ValueError as error:
                 # under 2 GHz a window holds too few edges, far below the target
@@ -340,7 +340,7 @@ def find_codes(rundir, vdd, log, ohms=None):
         mediums = list(range(low, low + 2 * MEDIUM_SPAN + 1))
         settings = [(bias, medium, half) for medium in mediums]
         found, rung = simulate(rundir, f"medium{attempt}", settings, vdd, log, MEDIUM_RUN,
-                               ohms, rung)
+                               ohms, rung, ladder)
         log(f"bias {bias}, fine {half}, medium codes: "
             + " ".join(f"{m}:{value / 1e9:.4f}" for m, value in zip(mediums, found)) + " GHz")
         if np.any(np.diff(found) >= 0):
@@ -395,7 +395,9 @@ def run(args):
         print(f"# {text}", flush=True)
 
     log(f"corner {name}, vdd {vdd} V")
-    bias, medium, medium_step, frequency, rung = find_codes(rundir, vdd, log, args.fine_ohms)
+    ladder = dco_deck.corner_rungs(name, LADDER, step=lambda rung: rung[1])
+    bias, medium, medium_step, frequency, rung = find_codes(rundir, vdd, log, args.fine_ohms,
+                                                            ladder)
     log(f"codes nearest {TARGET / 1e9:g} GHz: bias {bias}, medium {medium} "
         f"(medium step {medium_step:.3f} %)")
 
@@ -405,7 +407,7 @@ def run(args):
     log(f"sweep segments {timing[1] * 1e9:.3f} ns, measured over their last "
         f"{timing[2] * 1e9:.3f} ns")
     frequencies, _ = simulate(rundir, "fine_sweep", settings, vdd, log, timing, args.fine_ohms,
-                              rung)
+                              rung, ladder)
     fine.write_table(rundir / "fine.csv", bias, medium, frequencies)
     figures = fine.statistics(np.arange(CODES), frequencies)
     steps = fine.steps_pct(frequencies)

@@ -26,7 +26,9 @@ sys.path.insert(0, str(HERE.parent.parent))
 sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent / "model"))
+sys.path.insert(0, str(HERE.parent / "tuning"))
 sys.path.insert(0, str(HERE.parent.parent / "model"))
+import deck as dco_deck  # noqa: E402
 import fit_blocks  # noqa: E402
 import loop_deck  # noqa: E402
 import model  # noqa: E402
@@ -58,7 +60,11 @@ ACQUIRE           = 8           # cycles, the register's shortest
 GAIN              = (1, 6)      # kp_sel and ki_shift, acquire and track
 SETTLE            = 1           # bias-settle step in ref_clk cycles, the register's minimum
 WHOLE_MAX         = 64          # cycles, if the logic's decision never changes
-WHOLE_BUDGET      = 25 * 60     # CPU-seconds of the whole-loop run
+# The whole-loop run's budget of 25 CPU-minutes, as reference cycles: the
+# closed deck cost 10.1 CPU-seconds a nanosecond at tt at 3 ps, so 148 ns,
+# 34 cycles after a 9 ns warm-up. A count keeps the choice of run from
+# following the speed of the machine.
+WHOLE_CYCLES      = 34
 MODEL_EXTRA       = 4           # model cycles beyond the transistor run
 KP                = {0: 0.125, 1: 0.25, 2: 0.5, 3: 1.0, 4: 4.0}
 
@@ -91,6 +97,9 @@ SETTLE_ALIGN      = 8e-9        # the settling run's loop starts on the last edg
 STEP_LADDER       = ((3e-12, None), (2e-12, None), (1e-12, None), (2e-12, 1e-18),
                      (1e-12, 1e-18))
 SETTLE_LADDER     = ((5e-12, 1e-18), (2e-12, 1e-18), (1e-12, None))
+# The settling run stalled late at 5 ps at tt and ff (171 and 183 ns in), so
+# it starts on the next rung there.
+SETTLE_LATE_STALL = ("tt", "ff")
 LEVELS            = (sim.ROOT / "spice" / "dco.sp", sim.ROOT / "spice" / "rhoquad.sp",
                      HERE / "blocks.sp")
 INCLUDE           = re.compile(r"(?m)^\.include\s+(\S+spice/\w+\.sp)\s*$")
@@ -124,8 +133,10 @@ class Stalled(RuntimeError):
 class Runner:
     """ngspice runs at most `jobs` at a time, with their CPU time summed by part."""
 
-    def __init__(self, rundir, jobs, log):
+    def __init__(self, rundir, jobs, log, corner):
         self.rundir = pathlib.Path(rundir)
+        self.steps = dco_deck.corner_rungs(corner, STEP_LADDER)
+        self.settles = SETTLE_LADDER[1:] if corner in SETTLE_LATE_STALL else SETTLE_LADDER
         self.slots = threading.Semaphore(jobs)
         self.lock = threading.Lock()
         self.cpu = 0.0
@@ -155,47 +166,65 @@ class Runner:
             raise RuntimeError(f"ngspice failed in {folder} (exit {process.returncode}):\n{tail}")
         return seconds
 
-    def simulate(self, tag, deck_text, ladder=STEP_LADDER, first=0, logic=None, part=None):
+    def simulate(self, tag, deck_text, ladder=None, first=0, logic=None, part=None,
+                 resume=None):
         """Run a deck, repeating a stalled run down the step ladder.
 
         The kit's models stall the step control at some clock edges. A stalled
         run is repeated with a finer maximum step, and last with a tight charge
         tolerance, under which the truncation error sets the step. Returns the
         folder, the rung used and the CPU seconds.
+
+        resume is (starts, remake, table) for a deck of segments, as in
+        deck.run: a run that stalls after a later segment has begun goes on
+        from the start of the segment it stalled in. Decks with co-simulated
+        logic are always repeated whole, because the node voltages do not hold
+        the logic's state.
         """
+        ladder = self.steps if ladder is None else ladder
         folder = self.rundir / tag
-        folder.mkdir(parents=True, exist_ok=True)
         init = (self.rundir / ".spiceinit").read_text()
 
         # ngspice forces trtol to 1 beside any XSPICE instance unless xtrtol is set
         if re.search(r"(?m)^A", deck_text):
             init += "set xtrtol=7\n"
-        (folder / ".spiceinit").write_text(init)
-        for item in ("header.spice", "cells.spice") + tuple(level.name for level in LEVELS):
-            shutil.copy(self.rundir / item, folder / item)
 
-        # d_cosim finds its module only in the run folder
+        def prepare(place):
+            place.mkdir(parents=True, exist_ok=True)
+            (place / ".spiceinit").write_text(init)
+            for item in ("header.spice", "cells.spice") + tuple(level.name for level in LEVELS):
+                shutil.copy(self.rundir / item, place / item)
+
+            # d_cosim finds its module only in the run folder
+            if logic is not None:
+                shutil.copy(logic.vvp, place / logic.vvp.name)
+
+        prepare(folder)
         if logic is not None:
-            shutil.copy(logic.vvp, folder / logic.vvp.name)
-
+            resume = None
         seconds = 0.0
         solver = "klu"
         rung = first
+        place, origin, pieces = folder, 0.0, []
         while rung < len(ladder):
             max_step, charge = ladder[rung]
             text = TRAN_LINE.sub(lambda found: f"{found.group(1)} {max_step:.3e}", deck_text)
             options = (f".options method=trap {solver} rshunt=1e11".replace("  ", " ")
                        + (f" chgtol={charge:.0e}" if charge else ""))
             text = OPTIONS_LINE.sub(options, text)
-            deck = sim.place_deck(text, folder)
+            deck = sim.place_deck(text, place)
+            (place / "state.raw").unlink(missing_ok=True)
             try:
-                seconds += self.ngspice(deck, folder, part or tag)
+                seconds += self.ngspice(deck, place, part or tag)
+                if pieces:
+                    pieces.append((place / resume[2], origin, None))
+                    dco_deck.join_tables(pieces, folder / resume[2])
                 return folder, rung, seconds
             except RuntimeError as error:
                 if OP_FAILED in str(error) and solver:
                     # KLU met a NaN in the operating point of the whole level at
                     # ff and 0 C, where the default solver converges.
-                    shutil.copy(folder / "run.log", folder / f"op_failed{rung}.log")
+                    shutil.copy(place / "run.log", folder / f"op_failed{rung}.log")
                     self.log(f"{tag}: operating point failed under KLU, repeated with "
                              "the default solver")
                     solver = ""
@@ -204,10 +233,29 @@ class Runner:
                     raise
                 if rung == len(ladder) - 1:
                     raise Stalled(f"{tag}: time step stalled at every rung") from error
-                shutil.copy(folder / "run.log", folder / f"stalled{rung}.log")
-                self.log(f"{tag}: time step stalled with a {max_step * 1e12:.0f} ps maximum "
-                         f"step{f' and chgtol={charge:.0e}' if charge else ''}, repeated")
+                log = (place / "run.log").read_text()
+                (folder / f"stalled{rung}.log").write_text(log)
+                found = dco_deck.STALL.search(log)
+                at = origin + float(found.group(1)) if found else None
+                going = dco_deck.resume_point(resume, at, origin, place)
+                stalled = (f"{tag}: time step stalled"
+                           + (f" at {at * 1e9:.2f} ns" if found else "")
+                           + f" with a {max_step * 1e12:.0f} ps maximum step"
+                           + (f" and chgtol={charge:.0e}" if charge else ""))
                 rung += 1
+                if going is None:
+                    self.log(f"{stalled}, repeated")
+                    continue
+
+                # go on from the start of the segment that stalled
+                index, moment, state = going
+                self.log(f"{stalled}, resumed from {moment * 1e9:.2f} ns (segment {index})")
+                kept = place / f"{resume[2]}.piece{rung - 1}"
+                (place / resume[2]).replace(kept)
+                pieces.append((kept, origin, moment))
+                place = folder / f"resume{rung}"
+                prepare(place)
+                deck_text, origin = resume[1](index, moment, state), moment
         raise RuntimeError(f"{tag}: no rung of the step ladder ran")
 
 
@@ -226,7 +274,13 @@ def trial_frequencies(runner, vdd, settings, tag, layout, rung=0):
     """Frequency on ring node p1 at vring/2 for each code set, in one transient."""
     starts, stop, windows = trial_layout(len(settings), *layout)
     deck = loop_deck.trial(settings, starts, stop, vdd)
-    folder, used, seconds = runner.simulate(tag, deck, first=rung, part="trials")
+
+    def remake(index, moment, state):
+        later = [start - moment for start in starts[index + 1:]]
+        return loop_deck.trial(settings[index:], [0.0] + later, stop - moment, vdd, state)
+
+    folder, used, seconds = runner.simulate(tag, deck, first=rung, part="trials",
+                                            resume=(starts, remake, "trial.txt"))
     data = waves.read_wrdata(folder / "trial.txt")
     found = segments.window_frequencies(data["time"], data["v(p1)"], data["v(vring)"] / 2,
                                         windows)
@@ -234,7 +288,7 @@ def trial_frequencies(runner, vdd, settings, tag, layout, rung=0):
         runner.log(f"trial bias {codes['bias']:2d} medium {codes['medium']:2d} fine "
                    f"{codes['fine']:2d}: {value / 1e9:.5f} GHz ({tag})")
     runner.log(f"{tag}: {stop * 1e9:.0f} ns, {seconds / 60:.2f} CPU-min, "
-               f"{ladder_text(STEP_LADDER[used])}")
+               f"{ladder_text(runner.steps[used])}")
     return list(found), used
 
 
@@ -404,7 +458,7 @@ def level_check(runner, vdd, ratio, found, rung, args):
     data = waves.read_wrdata(folder / "loop.txt")
     level = level_figures(data, vdd, ratio, found, logic.reset_code, LEVEL_STOP, runner.log,
                           "level run")
-    runner.log(f"level run: {seconds / 60:.2f} CPU-min, {ladder_text(STEP_LADDER[used])}")
+    runner.log(f"level run: {seconds / 60:.2f} CPU-min, {ladder_text(runner.steps[used])}")
 
     # reference placed so that the divider lags it by PHASE_STEP at the loop start
     div = crossings(data, "div", vdd)
@@ -462,7 +516,7 @@ def settling_run(runner, vdd, ratio, found, fit, args, log):
     # reference edges at the detector, from a short run
     deck = loop_deck.settling(fit, ratio, logic, vdd, REF_DELAY, 0.0, SETTLE_ALIGN + REF_PERIOD,
                               SETTLE_ALIGN)
-    folder, _, _ = runner.simulate("settle_align", deck, SETTLE_LADDER, logic=logic,
+    folder, _, _ = runner.simulate("settle_align", deck, runner.settles, logic=logic,
                                    part="settling run")
     ref = crossings(waves.read_wrdata(folder / "settle.txt"), "v(ref_clk)", vdd)
     first = ref[-1]
@@ -470,7 +524,7 @@ def settling_run(runner, vdd, ratio, found, fit, args, log):
 
     stop = first + (SETTLE_CYCLES + 2) * REF_PERIOD
     deck = loop_deck.settling(fit, ratio, logic, vdd, REF_DELAY, t0, first, stop)
-    folder, _, seconds = runner.simulate("settle", deck, SETTLE_LADDER, logic=logic,
+    folder, _, seconds = runner.simulate("settle", deck, runner.settles, logic=logic,
                                          part="settling run")
     locked = check_handover(folder / "settle.txt", logic, first, vdd)
     if locked is not None:
@@ -638,7 +692,7 @@ def power_run(runner, vdd, codes, args, log):
     logic.build(runner.rundir / "cosim_power")
     deck = loop_deck.closed(codes, POWER_RATIO, logic, vdd, REF_DELAY,
                             POWER_STOP + REF_PERIOD, POWER_STOP)
-    folder, used, seconds = runner.simulate("power", deck, STEP_LADDER[:1], logic=logic,
+    folder, used, seconds = runner.simulate("power", deck, runner.steps[:1], logic=logic,
                                             part="power run")
     data = waves.read_wrdata(folder / "loop.txt")
     start = POWER_STOP - REF_PERIOD
@@ -649,7 +703,7 @@ def power_run(runner, vdd, codes, args, log):
         f"held, {frequency / 1e9:.4f} GHz on p1 (trials' estimate "
         f"{codes['predicted'] / 1e9:.4f}), {value:.3f} mW from {start * 1e9:.0f} to "
         f"{POWER_STOP * 1e9:.0f} ns, {seconds / 60:.2f} CPU-min, "
-        f"{ladder_text(STEP_LADDER[used])}")
+        f"{ladder_text(runner.steps[used])}")
     return value, frequency
 
 
@@ -809,9 +863,9 @@ POWER_SOURCE = "the larger of the {run} and the power run at the 4.0 GHz codes, 
 
 def whole_run(runner, vdd, ratio, found, level, args, log):
     """Figures, errors and trace of the whole loop at the first rung, or None."""
-    if STEP_LADDER[level["used"]] != STEP_LADDER[0]:
+    if runner.steps[level["used"]] != STEP_LADDER[0]:
         log(f"whole-loop run skipped: the level run needed the "
-            f"{ladder_text(STEP_LADDER[level['used']])}, and a whole-loop run sharing it "
+            f"{ladder_text(runner.steps[level['used']])}, and a whole-loop run sharing it "
             "would exceed its CPU budget")
         return None
     crossing = predicted_crossing(found, PHASE_STEP)
@@ -823,15 +877,15 @@ def whole_run(runner, vdd, ratio, found, level, args, log):
         f"{crossing:.1f} cycles after {PHASE_STEP * 1e12:.0f} ps, so at least {expected} "
         f"cycles ({stop * 1e9:.0f} ns, {cost / 60:.1f} CPU-min at the level run's "
         f"{level['rate']:.2f} CPU-seconds a nanosecond)")
-    if cost > WHOLE_BUDGET and not args.whole:
-        log(f"whole-loop run skipped: it would exceed {WHOLE_BUDGET / 60:.0f} CPU-minutes, "
+    if expected > WHOLE_CYCLES and not args.whole:
+        log(f"whole-loop run skipped: it would exceed {WHOLE_CYCLES} cycles, "
             "so the substitute serves")
         return None
     try:
         return transistor_run(runner, vdd, ratio, found, level, args, log, WHOLE_MAX,
-                              STEP_LADDER[:1], "whole", "whole-loop run", HOLD_CYCLES + 1)
+                              runner.steps[:1], "whole", "whole-loop run", HOLD_CYCLES + 1)
     except Stalled as error:
-        log(f"whole-loop run stalled at the {ladder_text(STEP_LADDER[0])} ({error}); a "
+        log(f"whole-loop run stalled at the {ladder_text(runner.steps[0])} ({error}); a "
             "repeat at a finer step would exceed its CPU budget, so the substitute serves")
         return None
 
@@ -839,7 +893,7 @@ def whole_run(runner, vdd, ratio, found, level, args, log):
 def substitute(runner, vdd, ratio, found, level, args, log):
     """The settling run's errors, and the figures, errors and trace of the step run."""
     fit = {"fine": found["fine"] + level["error"], "step": found["step"]}
-    ladder = STEP_LADDER[level["used"]:]
+    ladder = runner.steps[level["used"]:]
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         settling = pool.submit(settling_run, runner, vdd, ratio, found, fit, args, log)
         transistor = pool.submit(transistor_run, runner, vdd, ratio, found, level, args, log,
@@ -862,7 +916,7 @@ def run(args):
     # processes on eight cores in CI, and the loop run at ff_hot took 49
     # CPU-minutes against 38 standalone.
     jobs = 1 if os.environ.get("SIGNOFF_DIR") else args.jobs
-    runner = Runner(rundir, jobs, log)
+    runner = Runner(rundir, jobs, log, name)
     log(f"corner {name}, divide by {ratio}, vdd {vdd} V")
     found, rung, measure = find_codes(runner, vdd, ratio, jobs)
 

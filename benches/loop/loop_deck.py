@@ -10,7 +10,9 @@ import numpy as np
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 sys.path.insert(0, str(HERE.parent / "fine"))
+sys.path.insert(0, str(HERE.parent / "tuning"))
 import fine  # noqa: E402
+from deck import SAVE_ON_STALL, restart_lines  # noqa: E402
 REF_PERIOD   = 4e-9
 REF_EDGE     = 40e-12
 RESTART_TIME = 3e-9             # divider restart released, ring running
@@ -113,12 +115,15 @@ def _loads():
             "Cpd_late pd_late 0 {1f*cfac}\n")
 
 
-def _transient(stop, table, vectors, lets="", until=None):
+def _transient(stop, table, vectors, lets="", until=None, saved=False):
     """Transient and waveform table; the bench may replace the step and tolerance.
 
-    until names a node whose rise ends the run before the stop time.
+    until names a node whose rise ends the run before the stop time. With
+    saved set, a run that stops short writes its whole state to state.raw.
     """
     halt = f"stop when v({until}) > 0.3\n" if until else ""
+    if saved:
+        lets = lets + SAVE_ON_STALL.format(stop=stop)
     # A 100 Gohm shunt on every node lets the operating point of the whole
     # level converge at tt and ff, where gmin and source stepping both failed.
     return f"""
@@ -144,10 +149,11 @@ def _dco_ports():
             + ["p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3", "vring", "settle", "avdd", "0"])
 
 
-def _stepped(levels, starts, vdd):
+def _stepped(levels, starts, vdd, kick=True):
     """One source per control, holding levels[s] from starts[s] on.
 
     Fine controls are driven through the decoder latch's output resistance.
+    With kick set, cell 0 starts inverted to start the ring.
     """
     lines = []
     for name in levels[0]:
@@ -156,14 +162,15 @@ def _stepped(levels, starts, vdd):
         if name.startswith("en"):
             node = f"{name}_drive"
             lines.append(f"R{name} {node} {name} {FINE_DRIVE}")
-        if name == "en0":
+        kicked = kick and name == "en0"
+        if kicked:
             values[0] = vdd * (1 - levels[0][name])
-        if all(value == values[0] for value in values) and name != "en0":
+        if all(value == values[0] for value in values) and not kicked:
             lines.append(f"V{name} {node} 0 {values[0]:g}")
             continue
         points = [f"0 {values[0]:g}"]
         changes = list(zip(starts[1:], values[1:]))
-        if name == "en0":
+        if kicked:
             changes.insert(0, (KICK_END, vdd * levels[0][name]))
         last = values[0]
         for time, value in changes:
@@ -174,11 +181,12 @@ def _stepped(levels, starts, vdd):
     return "\n".join(lines) + "\n"
 
 
-def trial(settings, starts, stop, vdd):
+def trial(settings, starts, stop, vdd, state=None):
     """Oscillator with the buffers and loads that it sees in rhoquad.
 
     settings is a list of code sets (bias, medium, fine, trim), each held
-    from its start time; cell 0 starts inverted to kick the ring.
+    from its start time; cell 0 starts inverted to kick the ring, unless a
+    state (node voltages of an earlier run) starts it.
     """
     levels = []
     for codes in settings:
@@ -197,10 +205,14 @@ def trial(settings, starts, stop, vdd):
     for out in ("dummy1", "dummy2", "dummy3"):
         lines.append(f"Cload_{out} {out} 0 {{0.5f*wire*cfac}}")
     lines.append("Cload_dclk dclk 0 {2f*cfac}")
+    sources = _stepped(levels, starts, vdd, kick=state is None)
+    begin = ""
+    if state is not None:
+        begin = "\n* saved state\n" + restart_lines(state, "Vdd avdd 0\n" + sources)
     return (_head("Rhoquad oscillator trial, codes stepped", levels=False)
             + ".include dco.sp\n\n* codes, one segment each\n"
-            + _stepped(levels, starts, vdd) + "\n".join(lines) + "\n"
-            + _transient(stop, "trial.txt", "v(p1) v(vring)"))
+            + sources + "\n".join(lines) + "\n" + begin
+            + _transient(stop, "trial.txt", "v(p1) v(vring)", saved=True))
 
 
 # ------------------------------------------------------------------------------

@@ -1,6 +1,7 @@
 # ==============================================================================
 # deck.py             Stepped-code decks of the DCO with its buffers
 # ==============================================================================
+import os
 import pathlib
 import re
 import resource
@@ -16,6 +17,12 @@ from measure import edges, segments, tuning, waves  # noqa: E402
 CODE_EDGE = 20e-12              # register output edges
 MAX_STEP  = 3e-12
 RETRIES   = ((MAX_STEP, "klu"), (2e-12, "klu"), (2e-12, ""), (2e-12, "chgtol=1e-18"))
+
+# Largest maximum step that runs through at each corner. At ff every DCO
+# deck stalled at 3 to 5 ps within the first few ns (the fine sweep ran at
+# 2.5 ps), at ff_hot at 4 and 5 ps, and at tt at 5 ps. Every step ladder
+# drops the rungs above it, so a run there starts where it would have ended.
+CORNER_STEP = {"tt": 4e-12, "ff": 2.5e-12, "ff_hot": 3e-12}
 # Newton and both gmin ladders fail on the clock buffers at tt and ff before
 # source stepping finds the operating point, so decks that add these options
 # go to source stepping first. A noise run at tt fell from 8.9 to 0.8
@@ -44,6 +51,29 @@ def setup(corner, folder):
     rundir, name, vdd, temp, header, cells = sim.bench_inputs(corner, folder)
     sim.prepare(rundir, header, cells)
     return rundir, name, vdd, temp
+
+
+def corner_name(rundir):
+    """Corner of a run folder, from signoff or from the first line of its header."""
+    name = os.environ.get("SIGNOFF_CORNER")
+    if name:
+        return name
+    first = (pathlib.Path(rundir) / "header.spice").read_text().split("\n", 1)[0]
+    name = first[1:].strip() if first.startswith("*") else ""
+    if name not in sim.corners.corners():
+        raise ValueError(f"{rundir}: header names no corner ({first!r})")
+    return name
+
+
+def corner_rungs(corner, rungs, step=lambda rung: rung[0]):
+    """The rungs of a step ladder whose maximum step runs through at the corner."""
+    largest = CORNER_STEP.get(corner)
+    if largest is None:
+        return tuple(rungs)
+    kept = tuple(rung for rung in rungs if float(step(rung)) <= largest * (1 + 1e-9))
+    if not kept:
+        raise ValueError(f"no rung at or below {largest * 1e12:g} ps for {corner}")
+    return kept
 
 
 def child_cpu_seconds():
@@ -165,16 +195,20 @@ def kick_start():
 
 
 def deck(title, schedule, vdd, table, supply_lines=None, extra="", max_step=MAX_STEP,
-         vectors="v(p1) v(vring)", start="balanced"):
+         vectors="v(p1) v(vring)", start="balanced", state=None):
     """A transient that steps the codes of schedule.
 
     A balanced start leaves every node at its operating point, so the buffers'
     coupling capacitors begin near their running charge. A latched start holds
-    each p node equal to its n node.
+    each p node equal to its n node. A state (node voltages) starts the deck
+    where an earlier run stood. A run that stops short of its end writes its
+    whole state to state.raw, so that it can be resumed.
     """
     sources, starts, total = code_sources(schedule, vdd)
     supply = supply_lines or f"Vdd avdd 0 {vdd:g}\n"
-    if start == "latched":
+    if state is not None:
+        begin = "* saved state\n" + restart_lines(state, supply + sources + extra)
+    elif start == "latched":
         begin = "* latched start\n" + latched_start(vdd)
     else:
         begin = "* balanced start\n" + kick_start()
@@ -184,24 +218,48 @@ def deck(title, schedule, vdd, table, supply_lines=None, extra="", max_step=MAX_
             f".options method=trap\n"
             f".tran {max_step:.3e} {total:.6e} 0 {max_step:.3e}\n"
             f".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
-            f"wrdata {table} {vectors}\n.endc\n.end\n")
+            f"wrdata {table} {vectors}\n{SAVE_ON_STALL.format(stop=total - 1e-12)}"
+            f".endc\n.end\n")
     return text, starts, total
+
+
+# The stalled run's points up to the stall, every node, for a resume.
+SAVE_ON_STALL = ("let last = time[length(time) - 1]\nif last < {stop:.6e}\n"
+                 "set filetype=binary\nwrite state.raw\nend\n")
+
+
+def restart_lines(state, sources):
+    """.ic lines of a saved state, but for the nodes that voltage sources drive."""
+    driven = {"0", "gnd"}
+    for line in sources.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0][0] in "Vv":
+            driven.add(words[1].lower())
+    return "".join(f".ic v({name})={value:.9g}\n" for name, value in sorted(state.items())
+                   if name.lower() not in driven)
 
 
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-def run(rundir, tag, text, header=None, retries=RETRIES):
+def run(rundir, tag, text, header=None, retries=RETRIES, resume=None):
     """One ngspice process in its own folder, with the wall time it took.
 
     KLU is used: with the default solver a steady run at bias codes 4 to 7
     cost up to four times as much CPU for the same iterations (49 s against
-    12 s at bias 6, tt). At ff every run stalls at a 3 to 5 ps step within the
-    first few ns, under either solver (ngspice names fine line en0), and runs
-    at 2 ps.
-    A run that stalls at 2 ps under KLU is repeated with the default solver,
-    and last with a tight charge tolerance as well. retries may give another
-    ladder, whose first step the deck's .tran carries.
+    12 s at bias 6, tt). The ladder loses the rungs above the corner's
+    largest step (CORNER_STEP). A run that stalls is repeated on the next
+    rung, with the default solver and last with a tight charge tolerance.
+    retries may give another ladder, whose first step the deck's .tran
+    carries.
+
+    resume is (starts, remake, table) for a deck of segments that start at
+    starts. A run that stalls after the start of a later segment goes on from
+    the start of the segment it stalled in, on the next rung, with
+    remake(index, moment, state) as its deck: segment index on, begun at the
+    absolute time moment from the saved node voltages, its first segment cut
+    to end where it did. The pieces are joined into table, so the wave reads
+    as one run.
     """
     folder = pathlib.Path(rundir) / tag
     folder.mkdir(parents=True, exist_ok=True)
@@ -209,24 +267,97 @@ def run(rundir, tag, text, header=None, retries=RETRIES):
         (folder / item).write_text((pathlib.Path(rundir) / item).read_text())
     if header is not None:
         (folder / "header.spice").write_text(header)
+    placeholder = f"{retries[0][0]:.3e}"
+    rungs = corner_rungs(corner_name(folder), retries)
     wall = time.time()
-    for number, (step, options) in enumerate(retries):
-        attempt = text.replace(f"{retries[0][0]:.3e}", f"{step:.3e}")
+
+    place, origin, pieces = folder, 0.0, []
+    for number, (step, options) in enumerate(rungs):
+        attempt = text.replace(placeholder, f"{step:.3e}")
         attempt = attempt.replace(".options method=trap", f".options method=trap {options}")
-        placed = sim.place_deck(attempt, folder)
+        placed = sim.place_deck(attempt, place)
+        (place / "state.raw").unlink(missing_ok=True)
         try:
-            sim.run_ngspice(placed, folder)
+            sim.run_ngspice(placed, place)
             break
         except RuntimeError as error:
-            if "Timestep too small" not in str(error) or number == len(retries) - 1:
+            if "Timestep too small" not in str(error) or number == len(rungs) - 1:
                 raise
-            log = (folder / "run.log").read_text()
+            log = (place / "run.log").read_text()
             (folder / f"stalled{number}.log").write_text(log)
             found = STALL.search(log)
-            where = f" at {float(found.group(1)) * 1e9:.2f} ns" if found else ""
+            at = origin + float(found.group(1)) if found else None
+            where = f" at {at * 1e9:.2f} ns" if found else ""
+            going = resume_point(resume, at, origin, place)
+            if going is None:
+                print(f"# {tag}: time step stalled{where} with a {step * 1e12:.0f} ps maximum "
+                      f"step{' under KLU' if 'klu' in options else ''}, repeated", flush=True)
+                continue
+
+            # go on from the start of the segment that stalled
+            index, moment, state = going
+            starts, remake, table = resume
             print(f"# {tag}: time step stalled{where} with a {step * 1e12:.0f} ps maximum "
-                  f"step{' under KLU' if 'klu' in options else ''}, repeated", flush=True)
+                  f"step{' under KLU' if 'klu' in options else ''}, resumed from "
+                  f"{moment * 1e9:.2f} ns (segment {index})", flush=True)
+            kept = place / f"{table}.piece{number}"
+            (place / table).replace(kept)
+            pieces.append((kept, origin, moment))
+            place = folder / f"resume{number + 1}"
+            place.mkdir(exist_ok=True)
+            for item in (".spiceinit", "header.spice", "cells.spice"):
+                (place / item).write_text((folder / item).read_text())
+            text, origin = remake(index, moment, state), moment
+    if pieces:
+        pieces.append((place / resume[2], origin, None))
+        join_tables(pieces, folder / resume[2])
     return folder, time.time() - wall
+
+
+def resume_point(resume, at, origin, place):
+    """(segment, moment, state) to go on from after a stall at `at`, or None.
+
+    A stall within the segment that the stalled run began in gains nothing,
+    so that run is repeated whole.
+    """
+    if resume is None or at is None or not (place / "state.raw").exists():
+        return None
+    import mismatch_deck
+    starts = resume[0]
+    index = max(k for k, start in enumerate(starts) if start <= at)
+    if starts[index] <= origin + 1e-15:
+        (place / "state.raw").unlink()
+        return None
+    moment, state = mismatch_deck.read_state(place / "state.raw", starts[index] - origin)
+    (place / "state.raw").unlink()
+    return index, origin + moment, state
+
+
+def join_tables(pieces, path):
+    """One wrdata table from the pieces (file, origin, end) of a resumed run.
+
+    Each piece's times are moved by its origin and cut before its end, which
+    is the next piece's origin.
+    """
+    header, rows = None, []
+    for source, origin, end in pieces:
+        lines = pathlib.Path(source).read_text().splitlines()
+        if not lines:
+            raise ValueError(f"{source}: empty table")
+        if header is None:
+            header = lines[0]
+        elif lines[0].split() != header.split():
+            raise ValueError(f"{source}: vectors differ from the first piece")
+        for line in lines[1:]:
+            fields = line.split()
+            if not fields:
+                continue
+            moment = float(fields[0]) + origin
+            # a row within a femtosecond of the next piece's origin is that point
+            if end is not None and moment >= end - 1e-15:
+                break
+            rows.append(f"{moment:.15e} " + " ".join(fields[1:]))
+    pathlib.Path(path).write_text(header + "\n" + "\n".join(rows) + "\n")
 
 
 def frequencies(folder, table, starts, schedule, window=1.0e-9, settle=0.1e-9,

@@ -20,6 +20,10 @@ FAST_SEGMENT = 2.0e-9           # bias step up, vring charged by every leg
 SLOW_WINDOW  = 2.1e-9           # three rising edges at 1.45 GHz
 FAST_WINDOW  = 1.0e-9
 
+# The sweep's reltol, which moved its band ends by under 0.001 %
+RUNGS        = tuple((step, f"{options} reltol=5e-3".strip())
+                     for step, options in mismatch_deck.OPENING)
+
 
 # ------------------------------------------------------------------------------
 # Deck of one seed
@@ -62,7 +66,8 @@ def run(rundir, vdd, processes, seeds=mismatch_deck.SEEDS):
     sigma = mismatch_deck.sigma(rundir)
     top = mismatch_deck.oscillator_lines()
     plan = schedule()
-    ladder, costs = mismatch_deck.Ladder(mismatch_deck.OPENING), mismatch_deck.Costs()
+    rungs = deck.corner_rungs(deck.corner_name(rundir), RUNGS)
+    ladder, costs = mismatch_deck.Ladder(rungs), mismatch_deck.Costs()
 
     def job(seed):
         lines, subckts, _ = mismatch_deck.mismatched(top, cells, seed, sigma if seed else 0.0)

@@ -160,10 +160,18 @@ def measure(rundir, tag, schedule, vdd, ladder):
     start, rungs = ladder.take()
     text, starts, total = deck.deck(f"DCO tuning, {tag}", schedule, vdd, "wave.txt",
                                     max_step=rungs[0][0], vectors=VECTORS)
+
+    def remake(index, moment, state):
+        tail = [dict(segment) for segment in schedule[index:]]
+        tail[0]["length"] = starts[index] + schedule[index]["length"] - moment
+        return deck.deck(f"DCO tuning, {tag}, resumed at {moment * 1e9:.3f} ns", tail, vdd,
+                         "wave.txt", max_step=rungs[0][0], vectors=VECTORS, state=state)[0]
+
     folder = pathlib.Path(rundir) / tag
     for stale in folder.glob("stalled*.log"):
         stale.unlink()
-    folder, wall = deck.run(rundir, tag, text, retries=rungs)
+    folder, wall = deck.run(rundir, tag, text, retries=rungs,
+                            resume=(starts, remake, "wave.txt"))
     ladder.moved(start, len(list(folder.glob("stalled*.log"))))
     print(f"# {tag}: {len(schedule)} segments, {total * 1e9:.1f} ns in {wall:.0f} s",
           flush=True)
@@ -230,7 +238,7 @@ def main(argv=None):
     cpu_start = deck.child_cpu_seconds()
 
     # band ends of every bias code
-    ladder = Ladder()
+    ladder = Ladder(deck.corner_rungs(corner, LADDER))
     ends = run_all(rundir, vdd, [(f"ends{k}", ends_schedule(part))
                                  for k, part in enumerate(split(BIASES, processes))],
                    ladder, processes)
