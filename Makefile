@@ -3,10 +3,11 @@
 # ==============================================================================
 PYTHON  ?= python3
 CORNER  ?= tt
-# Bench runs side by side under signoff, a quarter more than the cores, so
-# that the five tuning runs start beside the five loop runs instead of after
-# them, and each of the two faults gets five of them.
-JOBS    ?= $(shell expr $$(nproc) \* 5 / 4)
+# Bench runs side by side under signoff, one a core. The spec check is bound
+# by its CPU, and each run beyond the cores adds CPU to every run: a list
+# schedule of the CI run's bench costs put -j 10 about 3 minutes and 65
+# CPU-minutes above -j 8 with the duty, quadrature and model-fault runs in.
+JOBS    ?= $(shell nproc)
 BUILD   := build
 
 CTRL_RTL := rtl/pd_capture.sv rtl/pi_filter.sv rtl/sigma_delta.sv \

@@ -101,12 +101,14 @@ ngspice names the fine line en0, which moves only -2.0 to +2.9 mV at 2 ps.
 Gear integration, trtol 1 and 3, chgtol 1e-15 and 1e-16, gmin, rshunt,
 itl4, reltol, abstol, vntol, pivtol, pivrel, the default solver and a latched
 start all stalled the same way (scratch runs of the fine and tuning decks at
-ff). A 2 to 2.5 ps step runs through, so those corners cost 1.3 to 2 times
-the CPU of tt (ff-time-step in signoff/pending).
+ff). A 2 to 2.5 ps step runs through, so a simulated nanosecond of a DCO
+deck costs 1.3 to 1.5 times as much there as at tt (tuning bench, 2.4 to 2.7
+CPU-seconds at 2 ps against 1.85 at 3 ps), and the cause is not found
+(ff-time-step in signoff/pending).
 
 Each bench walks a ladder of maximum steps and keeps the rung that ran
 through for its later runs: the tuning bench 5 ps with KLU and
-``reltol=5e-3``, then 3 and 2 ps, its mismatch seeds 3 ps (trap, then Gear)
+``reltol=5e-3``, then 4, 3 and 2 ps, its mismatch seeds 3 ps (trap, then Gear)
 and 2 ps with the same ``reltol``; the fine bench 4, 3, 2.5 and 2 ps, and last
 ``chgtol=1e-18``. On the tuning bench's subset deck at ss_cold (scratch
 runs, schematic) the 5 ps step moved band ends by -0.08 to -0.12 % against
@@ -125,32 +127,51 @@ Every ladder starts at the largest step that runs through at its corner
 3 ps at ff_hot, and any rung at ss and ss_cold. The tuning, fine, loop and
 model benches drop the rungs above it, so a run at ff starts on the rung
 where it used to end after one or two stalls, and the frequencies that a
-bench compares still share one step. The loop bench's settling run, which
+bench compares still share one step. The duty and quadrature benches run
+through ``benches/mismatch_deck.py`` and keep their own ladders. The loop bench's settling run, which
 holds models of the oscillator, stalled 183 ns into its 5 ps rung at ff and
 171 ns in at tt, so it starts at 2 ps at both. The following table gives the
-saving on standalone runs of one process on schematics at ff (before: the
-tree of e84bba1; this machine ran them 2.2 to 2.6 times faster than the CI
-machine of section 1.3), with every figure unchanged to its printed digits.
+CPU-minutes of standalone runs of one process on schematics before (the tree
+of e84bba1) and after, with every figure unchanged to its printed digits.
+This machine ran the same benches 2.2 to 2.6 times faster than the CI run of
+section 1.3 (tuning at tt 14.1 against 36.0, fine at ff 4.66 against 11.4),
+and other runs beside them moved a bench's CPU by up to 11 % (the loop
+bench's identical step run at ff took 11.63 and 12.92 CPU-minutes).
 
 .. list-table::
    :header-rows: 1
 
-   * - bench at ff
+   * - bench, corner
      - before
      - after
-     - stalls no longer run
-   * - tuning (sweep, seeds)
-     - 13.7 (10.6, 3.2)
-     - 13.4 (10.6, 2.8)
-     - two early ones, and the seeds' reltol
-   * - fine
+     - what no longer runs
+   * - tuning, tt (sweep, seeds)
+     - 14.1 (12.0, 2.06)
+     - 12.1 (10.1, 2.02)
+     - the ends run at 5 ps to 3.1 ns, the seeds' default reltol, and the
+       sweep at 3 ps (now 4 ps)
+   * - tuning, ff
+     - 13.7 (10.6, 3.17)
+     - 13.4 (10.6, 2.80)
+     - the ends run at 5 and 3 ps, the first seed at 3 ps (trap and Gear)
+   * - tuning, ff_hot
+     - 13.7 (11.6, 2.07)
+     - 12.2 (10.2, 2.04)
+     - the ends run at 5 ps, and 42 ns of bias code 1 repeated at 2 ps
+   * - fine, ff
      - 4.66
      - 4.50
      - the first bias run at 4 and 3 ps
-   * - loop
-     - 17.98
-     - LOOPAFTER
+   * - loop, ff (trials, settling run)
+     - 17.98 (3.06, 0.83)
+     - 18.57 (2.51, 0.59)
      - seven trials at 3 ps, the settling runs at 5 ps
+
+At tt the tuning bench's sweep now runs at 4 ps, which stalled nowhere.
+Against 3 ps its band ends moved by -0.02 to -0.12 %, nearly uniformly, and
+fmin_ghz, fmax_ghz and band_overlap_pct stayed at 2.0937, 5.4578 and
+0.802 (the range is set by the seeds, which stay at 3 ps). The seeds' reltol
+alone gave 13.9 CPU-minutes at tt with the sweep at 3 ps.
 
 A run of stepped segments that stalls after a later segment has begun goes
 on from the start of the segment it stalled in, on the next rung, rather
@@ -161,12 +182,17 @@ did. The pieces are joined into one wave, so the bench measures the run as
 one. The tuning bench and the loop bench's trials resume in this way, and
 ``deck.run`` offers it to every bench that gives it the segment starts.
 Decks with co-simulated logic repeat whole, because the node voltages do not
-hold the logic's state. The
-segments before the resume keep the step they ran at: on the tuning bench's
+hold the logic's state. The segments before the resume keep the step they
+ran at: on the tuning bench's
 ends run at ff, stalled at 3.64 ns at 3 ps and resumed at 2 ps from 3.0 ns,
 every later band end came within 0.001 % of a run at 2 ps from the start,
 and the segment before the stall read 0.047 % low, the step's own shift.
-RESUMESAVING
+At ff_hot the tuning bench's run of bias code 1 stalled at 42.01 of its
+45.0 ns at 3 ps. Resumed, it took 85 s against 185 s when it was repeated
+whole at 2 ps, and the bench 12.2 CPU-minutes against 13.7 with the same
+figures, though the band ends of bias code 1 came from both steps, up to
+0.048 % apart. A bias code runs its fast ends before its slow ends, so a
+pair of mixed steps can only read its overlap low, never high.
 
 At tt and ff Newton and both gmin ladders fail on the clock buffers before
 source stepping finds the operating point. The model bench and the jitter

@@ -48,10 +48,14 @@ VECTORS       = " ".join(f"v({node})" for node in deck.RING) + " v(vring)"
 
 # Step and solver rungs. At ff the fine line en0 stalls the step at 5 ps
 # (0.26 ns in) and at 3 ps (2.0 ns in), so the runs there go on at 2 ps.
-# reltol=5e-3 left every band end within 0.001 % of the default and cut
-# the CPU by a quarter (bias 7 at ss_cold).
-LADDER        = ((5e-12, "klu reltol=5e-3"), (3e-12, "klu reltol=5e-3"),
-                 (2e-12, "klu reltol=5e-3"), (2e-12, ""), (2e-12, "chgtol=1e-18"))
+# At tt 5 ps stalls and 4 ps runs through: against 3 ps it moved band ends
+# by -0.02 to -0.12 % and left the range and the smallest overlap as they
+# were, for a sixth less CPU in the sweep. reltol=5e-3 left every band end
+# within 0.001 % of the default and cut the CPU by a quarter (bias 7 at
+# ss_cold).
+LADDER        = ((5e-12, "klu reltol=5e-3"), (4e-12, "klu reltol=5e-3"),
+                 (3e-12, "klu reltol=5e-3"), (2e-12, "klu reltol=5e-3"), (2e-12, ""),
+                 (2e-12, "chgtol=1e-18"))
 
 
 # ------------------------------------------------------------------------------
