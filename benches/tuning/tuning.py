@@ -48,10 +48,14 @@ VECTORS       = " ".join(f"v({node})" for node in deck.RING) + " v(vring)"
 
 # Step and solver rungs. At ff the fine line en0 stalls the step at 5 ps
 # (0.26 ns in) and at 3 ps (2.0 ns in), so the runs there go on at 2 ps.
-# reltol=5e-3 left every band end within 0.001 % of the default and cut
-# the CPU by a quarter (bias 7 at ss_cold).
-LADDER        = ((5e-12, "klu reltol=5e-3"), (3e-12, "klu reltol=5e-3"),
-                 (2e-12, "klu reltol=5e-3"), (2e-12, ""), (2e-12, "chgtol=1e-18"))
+# At tt 5 ps stalls and 4 ps runs through: against 3 ps it moved band ends
+# by -0.02 to -0.12 % and left the range and the smallest overlap as they
+# were, for a sixth less CPU in the sweep. reltol=5e-3 left every band end
+# within 0.001 % of the default and cut the CPU by a quarter (bias 7 at
+# ss_cold).
+LADDER        = ((5e-12, "klu reltol=5e-3"), (4e-12, "klu reltol=5e-3"),
+                 (3e-12, "klu reltol=5e-3"), (2e-12, "klu reltol=5e-3"), (2e-12, ""),
+                 (2e-12, "chgtol=1e-18"))
 
 
 # ------------------------------------------------------------------------------
@@ -160,10 +164,18 @@ def measure(rundir, tag, schedule, vdd, ladder):
     start, rungs = ladder.take()
     text, starts, total = deck.deck(f"DCO tuning, {tag}", schedule, vdd, "wave.txt",
                                     max_step=rungs[0][0], vectors=VECTORS)
+
+    def remake(index, moment, state):
+        tail = [dict(segment) for segment in schedule[index:]]
+        tail[0]["length"] = starts[index] + schedule[index]["length"] - moment
+        return deck.deck(f"DCO tuning, {tag}, resumed at {moment * 1e9:.3f} ns", tail, vdd,
+                         "wave.txt", max_step=rungs[0][0], vectors=VECTORS, state=state)[0]
+
     folder = pathlib.Path(rundir) / tag
     for stale in folder.glob("stalled*.log"):
         stale.unlink()
-    folder, wall = deck.run(rundir, tag, text, retries=rungs)
+    folder, wall = deck.run(rundir, tag, text, retries=rungs,
+                            resume=(starts, remake, "wave.txt"))
     ladder.moved(start, len(list(folder.glob("stalled*.log"))))
     print(f"# {tag}: {len(schedule)} segments, {total * 1e9:.1f} ns in {wall:.0f} s",
           flush=True)
@@ -230,7 +242,7 @@ def main(argv=None):
     cpu_start = deck.child_cpu_seconds()
 
     # band ends of every bias code
-    ladder = Ladder()
+    ladder = Ladder(deck.corner_rungs(corner, LADDER))
     ends = run_all(rundir, vdd, [(f"ends{k}", ends_schedule(part))
                                  for k, part in enumerate(split(BIASES, processes))],
                    ladder, processes)
