@@ -2251,7 +2251,8 @@ offset.
 Each failure below was met while the blocks were designed, with its cause and
 the fix that is in the tree. The runs named are block benches in benches/ at
 the corner given, or scratch copies of them where that is said. The first
-group is from the first cut, the second from the second revision.
+group is from the first cut, the second from the second revision, and the
+last rows from the rebuilt quadrature trim, duty and model benches.
 
 .. list-table::
    :header-rows: 1
@@ -2765,3 +2766,67 @@ group is from the first cut, the second from the second revision.
        detector).
      - Repeated at 2 ps by the step ladder; the run now ends 21 cycles after
        its decision reverses, which cut it from 5.9 to 1.8 CPU-minutes at tt.
+   * - qec_detect
+     - A delay on one input type (3 fF on i_sel and ib_sel, block deck at tt)
+       moved the null by 3.76 deg in both chop states, 5.65 deg at ss_cold.
+       Such a delay is a real phase error at the gate inputs, and exchanging Q
+       with QB cannot remove it. Only a skew between the two XOR gates cancels
+       (0.02 deg in the mean).
+     - Not mended in the circuit: both stack orders in every XOR keep the
+       I-type and Q-type inputs at matched positions, and the I side passes
+       through a replica of the chop switch. The residual null is 0.10 to 0.18
+       deg on average and 0.43 deg at most (quadrature bench, five corners).
+   * - clkbuf
+     - Duty sat 0.5 to 1.1 % high in the ring at tt, ss, ss_cold and ff while
+       the sine-driven block deck read about 50 %, because the ring node's own
+       waveform is not a sine.
+     - Shape-stage pmos from 10 to 14 fins, checked on the duty bench (mean
+       duty 49.4 to 50.5 % at five corners).
+   * - quadrature bench
+     - The earlier sweep read each code 0.2 ns after its step while the
+       buffers' coupling settles over about 3 ns, so a code's reading depended
+       on where the sweep came from.
+     - Each visited code is held 1.5 ns after its register edge. Code 16
+       reached from code 8 and from code 24 reads at most 0.18 mV apart (tt,
+       seeds 1 to 3).
+   * - quadrature bench
+     - With the 2-fin XORs the RC averages loaded the gates, so a reading 1.5
+       ns after a step still held 1.6 mV of the previous code (tt, seed 2).
+     - The averages are preset to values predicted from the codes already
+       read, and with the 8-fin XORs a 9 mV preset error moves a reading by
+       under 0.2 mV.
+   * - quadrature bench
+     - A chop edge inside a run kicked the averages by 1 to 10 mV, depending
+       on the ring's phase at the edge.
+     - The chop-high pass starts from a run of its own at code 16.
+   * - quadrature bench
+     - Averaging the XOR outputs over one period scattered the reading by 0.18
+       mV rms, and a sweep started 40 ps later moved iq_error_deg by 0.39 deg
+       at tt with two codes changed.
+     - Four whole periods a reading (0.04 mV rms). Started 40 ps later at ss,
+       no code changed and iq_error_deg moved from 1.91 to 1.89 deg.
+   * - quadrature bench
+     - The replay logged qec_trim's visits on trim and chop changes, so it
+       missed the first visit and counted the final code as one.
+     - The replay logs every visit on the clock, and the bench fails unless
+       the replay visits the simulated codes in the same order and ends on the
+       same code.
+   * - model bench
+     - The XOR outputs load their RC averages, so the measured detector slope
+       kept rising with the settling time (7.13 to 7.39 mV per degree).
+     - Each detector copy is held in one chop state and starts with its
+       averages at their ideal values.
+   * - model bench
+     - A comparator copy given exactly zero input stayed balanced at ff and
+       ran for more than 8 CPU-minutes.
+     - The offset grids hold no copy at zero input.
+   * - model bench
+     - Kicks placed in cycles of 3.5 GHz at every ratio crashed the kick run
+       at tt at x12, and at ff_hot at x12 read the ISF rms as 246 against 277
+       fs/fC.
+     - Kicks are placed in cycles of each ratio's own frequency, and a ring
+       more than 5 % from it fails the run.
+   * - model bench
+     - The bias runs passed the slow segment's window in as its trim code, so
+       that segment ran at trim 0 instead of 16.
+     - The window and the trim code are separate arguments.
