@@ -108,7 +108,7 @@ CPU-seconds at 2 ps against 1.85 at 3 ps), and the cause is not found
 
 Each bench walks a ladder of maximum steps and keeps the rung that ran
 through for its later runs: the tuning bench 5 ps with KLU and
-``reltol=5e-3``, then 4, 3 and 2 ps, its mismatch seeds 3 ps (trap, then Gear)
+``reltol=5e-3``, then 4, 3, 2.5 and 2 ps, its mismatch seeds 3 ps (trap, then Gear)
 and 2 ps with the same ``reltol``; the fine bench 4, 3, 2.5 and 2 ps, and last
 ``chgtol=1e-18``. On the tuning bench's subset deck at ss_cold (scratch
 runs, schematic) the 5 ps step moved band ends by -0.08 to -0.12 % against
@@ -152,12 +152,14 @@ bench's identical step run at ff took 11.63 and 12.92 CPU-minutes).
        sweep at 3 ps (now 4 ps)
    * - tuning, ff
      - 13.7 (10.6, 3.17)
-     - 13.4 (10.6, 2.80)
-     - the ends run at 5 and 3 ps, the first seed at 3 ps (trap and Gear)
+     - 11.9 (9.2, 2.76)
+     - the ends run at 5 and 3 ps, the first seed at 3 ps (trap and Gear),
+       and the sweep at 2 ps (now 2.5 ps)
    * - tuning, ff_hot
      - 13.7 (11.6, 2.07)
-     - 12.2 (10.2, 2.04)
-     - the ends run at 5 ps, and 42 ns of bias code 1 repeated at 2 ps
+     - 10.9 (8.9, 2.00)
+     - the ends run at 5 ps, 42 ns of bias code 1 repeated at 2 ps, and the
+       sweep at 2 ps (now 2.5 ps)
    * - fine, ff
      - 4.66
      - 4.50
@@ -167,11 +169,30 @@ bench's identical step run at ff took 11.63 and 12.92 CPU-minutes).
      - 18.57 (2.51, 0.59)
      - seven trials at 3 ps, the settling runs at 5 ps
 
-At tt the tuning bench's sweep now runs at 4 ps, which stalled nowhere.
-Against 3 ps its band ends moved by -0.02 to -0.12 %, nearly uniformly, and
-fmin_ghz, fmax_ghz and band_overlap_pct stayed at 2.0937, 5.4578 and
-0.802 (the range is set by the seeds, which stay at 3 ps). The seeds' reltol
-alone gave 13.9 CPU-minutes at tt with the sweep at 3 ps.
+The tuning bench's sweep now runs at 4 ps at tt and at 2.5 ps at ff and
+ff_hot, which stalled nowhere but at the bias code 1 stall at ff_hot (now
+resumed at 2.5 ps). Against the next rung down its band ends moved by -0.02
+to -0.12 % at tt, -0.01 to -0.07 % at ff and 0 to -0.03 % at ff_hot, nearly
+uniformly, and the smallest overlap by -0.0006, -0.0007 and +0.0005 points
+(0.8023 to 0.8017 %, 1.1046 to 1.1038 % and 0.9297 to 0.9302 %), so the
+printed band_overlap_pct at ff went from 1.105 to 1.104. A segment resumed
+from saved voltages reads up to 0.001 % off a clean run, which can move an
+overlap by up to 0.002 points, so these moves lie within what a resume
+alone gives. fmin_ghz and fmax_ghz did not move, because the seeds, which
+stay at 3 ps at tt and 2 ps at ff and ff_hot, set them. The seeds' reltol
+alone gave 13.9 CPU-minutes at tt with the sweep at 3 ps, and the resume
+alone 12.2 at ff_hot with it at 2 ps.
+
+The model bench changed its figures at ff, because its runs there had not
+shared one step: most stalled at 3 ps and ran at 2 ps, while the static
+runs at bias 2, at the raised supply and at 10 degrees ran through at 3 ps
+and were compared with the nominal run at 2 ps. With every run at 2 ps
+(standalone model bench at ff, schematic, 10.4 and 10.2 CPU-minutes) the DC
+supply sensitivity went from 0.208 to 0.255 per volt and the temperature
+coefficient from 0.0164 to 0.0211 % per degree, and through the fitted
+model lock_time_us went from 7.547 to 7.528, supply_jitter_pp_ps from 3.141
+to 2.971, rj_rms_ps from 1.593 to 1.597 and bandwidth_mhz from 9.84 to
+10.22, within the model's scatter of section 4.1.
 
 A run of stepped segments that stalls after a later segment has begun goes
 on from the start of the segment it stalled in, on the next rung, rather
@@ -190,7 +211,7 @@ and the segment before the stall read 0.047 % low, the step's own shift.
 At ff_hot the tuning bench's run of bias code 1 stalled at 42.01 of its
 45.0 ns at 3 ps. Resumed, it took 85 s against 185 s when it was repeated
 whole at 2 ps, and the bench 12.2 CPU-minutes against 13.7 with the same
-figures, though the band ends of bias code 1 came from both steps, up to
+figures (sweep at 2 ps), though the band ends of bias code 1 came from both steps, up to
 0.048 % apart. A bias code runs its fast ends before its slow ends, so a
 pair of mixed steps can only read its overlap low, never high.
 

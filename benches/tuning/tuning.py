@@ -47,15 +47,14 @@ SIGNOFF_PROCESSES = 1           # one core a bench run
 VECTORS       = " ".join(f"v({node})" for node in deck.RING) + " v(vring)"
 
 # Step and solver rungs. At ff the fine line en0 stalls the step at 5 ps
-# (0.26 ns in) and at 3 ps (2.0 ns in), so the runs there go on at 2 ps.
-# At tt 5 ps stalls and 4 ps runs through: against 3 ps it moved band ends
-# by -0.02 to -0.12 % and left the range and the smallest overlap as they
-# were, for a sixth less CPU in the sweep. reltol=5e-3 left every band end
-# within 0.001 % of the default and cut the CPU by a quarter (bias 7 at
-# ss_cold).
+# (0.26 ns in) and at 3 ps (2.0 ns in), and at tt 5 ps stalls. Against the
+# next rung down, 4 ps at tt and 2.5 ps at ff and ff_hot moved band ends by
+# up to -0.12 % and the smallest overlap by under 0.001 points, for 11 to
+# 16 % less CPU in the sweep. reltol=5e-3 left every band end within
+# 0.001 % of the default and cut the CPU by a quarter (bias 7 at ss_cold).
 LADDER        = ((5e-12, "klu reltol=5e-3"), (4e-12, "klu reltol=5e-3"),
-                 (3e-12, "klu reltol=5e-3"), (2e-12, "klu reltol=5e-3"), (2e-12, ""),
-                 (2e-12, "chgtol=1e-18"))
+                 (3e-12, "klu reltol=5e-3"), (2.5e-12, "klu reltol=5e-3"),
+                 (2e-12, "klu reltol=5e-3"), (2e-12, ""), (2e-12, "chgtol=1e-18"))
 
 
 # ------------------------------------------------------------------------------
