@@ -23,6 +23,7 @@ RETRIES   = ((MAX_STEP, "klu"), (2e-12, "klu"), (2e-12, ""), (2e-12, "chgtol=1e-
 # 2.5 ps), at ff_hot at 4 and 5 ps, and at tt at 5 ps. Every step ladder
 # drops the rungs above it, so a run there starts where it would have ended.
 CORNER_STEP = {"tt": 4e-12, "ff": 2.5e-12, "ff_hot": 3e-12}
+
 # Newton and both gmin ladders fail on the clock buffers at tt and ff before
 # source stepping finds the operating point, so decks that add these options
 # go to source stepping first. A noise run at tt fell from 8.9 to 0.8
