@@ -2768,8 +2768,9 @@ last rows from the rebuilt quadrature trim, duty and model benches.
    * - every DCO deck at ff and ff_hot
      - Runs stall at a 3 to 5 ps step (singular matrix at BSIM-CMG internal
        nodes) under every option tried (section 1.2).
-     - Not mended: the cause is not found, so every step ladder starts at
-       2.5 ps at ff and at 3 ps at ff_hot (``CORNER_STEP`` in
+     - Not mended: the cause is not found, so every step ladder of the DCO
+       decks drops its rungs above 2.5 ps at ff and above 3 ps at ff_hot
+       (``CORNER_STEP`` in
        benches/tuning/deck.py), a stall late in a stepped run resumes from
        the start of its segment on the next rung (ff-time-step in
        signoff/pending).
