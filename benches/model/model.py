@@ -97,6 +97,7 @@ QEC_STEP      = 2e-12
 # neither grid holds zero.
 QEC_COARSE    = tuple(np.arange(-5e-3, 5.1e-3, 2e-3))
 QEC_FINE      = 6                        # copies at the middles of equal parts of the bracket
+QEC_OFFSET_STEPS = (20e-12, 10e-12, 5e-12)
 
 # ------------------------------------------------------------------------------
 # Model runs
@@ -523,7 +524,7 @@ def qec_offset_run(rundir, vdd):
     def decide(tag, differences):
         text = quadrature.offset_deck(quadrature.offset_copies(len(differences)),
                                       ".include cells.spice", list(differences), vdd)
-        folder = run_deck(rundir, tag, text)
+        folder = offset_deck_run(rundir, tag, text)
         return quadrature.read_decisions(folder, len(differences), vdd)
 
     low, high = flip_bracket(QEC_COARSE, decide("qec_offset_coarse", QEC_COARSE), "qec offset")
@@ -532,6 +533,24 @@ def qec_offset_run(rundir, vdd):
                              [(False, None)] + decide("qec_offset_fine", fine) + [(True, None)],
                              "qec offset")
     return (low + high) / 2
+
+
+def offset_deck_run(rundir, tag, text):
+    """An offset deck, repeated at smaller maximum steps where it stalls.
+
+    At ff the nominal copies stalled on the clock edge at a 20 ps step
+    (singular matrix at a latch device's thermal node) and ran through at 10
+    and 5 ps with the same decisions.
+    """
+    step = f"{quadrature.OFFSET_STEP:.3e}"
+    if text.count(step) != 2:
+        raise BenchError(f"{tag}: offset deck does not hold its step {step} twice")
+    for rung, smaller in enumerate(QEC_OFFSET_STEPS):
+        try:
+            return run_deck(rundir, tag, text.replace(step, f"{smaller:.3e}"))
+        except RuntimeError:
+            if rung == len(QEC_OFFSET_STEPS) - 1:
+                raise
 
 
 def fine_grid(low, high):
