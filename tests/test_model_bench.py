@@ -292,3 +292,39 @@ def test_offset_grids_hold_no_balanced_copy():
     assert all(abs(value) > 1e-4 for value in fine)
     assert -1e-3 < min(fine) and max(fine) < 1e-3
     assert np.allclose(np.diff(fine), 2e-3 / model.QEC_FINE)
+
+
+# ------------------------------------------------------------------------------
+# Comparator offset decks
+# ------------------------------------------------------------------------------
+def offset_text():
+    return (".tran 2.000e-11 2.2000e-09 0 2.000e-11\n")
+
+
+def test_offset_deck_steps_down_until_it_runs(monkeypatch):
+    tried = []
+
+    def fake_run(rundir, tag, text):
+        tried.append(text.split()[1])
+        if len(tried) < 3:
+            raise RuntimeError("ngspice failed")
+        return pathlib.Path(rundir) / tag
+
+    monkeypatch.setattr(model, "run_deck", fake_run)
+    folder = model.offset_deck_run(pathlib.Path("/run"), "qec_offset_coarse", offset_text())
+    assert tried == ["2.000e-11", "1.000e-11", "5.000e-12"]
+    assert folder == pathlib.Path("/run/qec_offset_coarse")
+
+
+def test_offset_deck_fails_after_its_last_step(monkeypatch):
+    def fake_run(rundir, tag, text):
+        raise RuntimeError("ngspice failed")
+
+    monkeypatch.setattr(model, "run_deck", fake_run)
+    with pytest.raises(RuntimeError):
+        model.offset_deck_run(pathlib.Path("/run"), "qec_offset_fine", offset_text())
+
+
+def test_offset_deck_without_its_step_fails():
+    with pytest.raises(model.BenchError):
+        model.offset_deck_run(pathlib.Path("/run"), "qec_offset_fine", ".tran 1e-11 2e-9\n")
