@@ -1931,9 +1931,9 @@ figures.
 6.1 Duty and the clock buffers
 ------------------------------
 
-Each ring node drives its own clkbuf. The input stage is a 24 fF coupling
-capacitor into an inverter slicer of 18 nmos and 21 pmos fins, self-biased
-through 170 kOhm from its own output, so the slicer restores the node's swing
+Each ring node drives its own clkbuf. The input stage is a 16 fF coupling
+capacitor into an inverter slicer of 12 nmos and 14 pmos fins, self-biased
+through 250 kOhm from its own output, so the slicer restores the node's swing
 about its own trip point at every bias code and corner. A shape inverter
 (6 and 14 fins) and a driver (16 and 24 fins) follow into 25 fF of spine.
 The detector nulls the mean of the four edge errors, so a difference between
@@ -2049,6 +2049,49 @@ and band_overlap_pct 0.642, against 1.595, 4.341 and 0.645 in 2.2. At ss
 bench each buffer draws 96.9 uA at tt against 81.4 uA before, and 127.0
 against 87.0 uA at ff_hot, which adds about 0.09 mW to the eight buffers at
 tt.
+
+That slicer was not kept. In the CI run of ff7b751 the loop bench's
+transistor step run at ff_hot corrected its 10 ps step in 30.4 reference
+cycles against 23.5 for the model's step from the same start, so
+settle_mismatch_pct read 22.67 % against the 20 % of model_agreement, and at
+tt it rose from 10.65 to 15.77 %. The following table gives the loop bench at
+ff_hot with four input stages (``python3 benches/loop/loop.py --corner
+ff_hot --jobs 1``, standalone scratch copies of the tree, schematic, 8-fin
+detector). The settling itself is met in every row; only the model's
+agreement moves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - input stage (slicer fins, coupling, bias resistor)
+     - transistor crossing, cycles
+     - model crossing, cycles
+     - settle_mismatch_pct
+   * - 6 and 7, 8 fF, 500 kOhm, 10-fin shape pmos (first cut)
+     - 26.45
+     - 22.77
+     - 13.91
+   * - 18 and 21, 24 fF, 170 kOhm (CI run of ff7b751)
+     - 30.41
+     - 23.52
+     - 22.67
+   * - 18 and 21, 12 fF, 340 kOhm
+     - 29.43
+     - 22.71
+     - 22.86
+   * - 12 and 14, 16 fF, 250 kOhm (kept)
+     - 25.50
+     - 23.16
+     - 9.16
+
+The coupling capacitor does not set it, the slicer's size does. The cause is
+not found. A level run held to 29 ns at ff_hot with the 18-fin slicer still
+drifted by -0.12 LSB between its halves, and its preset error read -0.12 LSB
+at 27 to 29 ns against -0.02 at 11 to 13 ns, so the ring is still settling
+when the step run's loop starts at 9 ns; the first-cut buffers drifted by
+-0.13 LSB over 6 to 13 ns as well. With 12 and 14 fins the quadrature bench
+gave iq_error_deg 2.23 at ss and 2.43 at ss_cold (standalone, ``--workers
+3``, schematic), against 1.91 and 2.04 with 18 and 21 fins.
 
 In qec_detect every series pair of both XOR gates is split into two half-width
 pairs with the inputs in opposite orders, so in each chop state an I-type
