@@ -231,11 +231,11 @@ runs).
 Every sign-off bench prints its CPU time as ``cpu_minutes``, summed over its
 ngspice processes (the loop bench's also over its Icarus runs). Under
 sign-off every bench run is one ngspice process at a time, and ``signoff run
--j 10`` (``JOBS`` in the Makefile, a quarter more bench runs than cores)
-starts the five loop and the five tuning runs at once, so each of the two
-faults later gets five slots. The following table gives the CPU-minutes of
-each bench in a run of ``.ci/run`` on a clean clone of commit d725972 (eight
-cores, schematic, empty HOME).
+-j 8`` (``JOBS`` in the Makefile, one bench run a core) starts them in the
+order of the locked rows: loop, tuning, model, quadrature, duty, fine and
+logic. The following table gives the CPU-minutes of each bench in a run of
+``.ci/run`` on a clean clone of commit 84d2dcf (eight cores, schematic, empty
+HOME).
 
 .. list-table::
    :header-rows: 1
@@ -248,60 +248,73 @@ cores, schematic, empty HOME).
      - ff_hot
      - sum
    * - loop (Icarus included)
-     - 37.2
-     - 34.9
-     - 35.7
-     - 45.0
-     - 35.5
-     - 188.3
+     - 16.4
+     - 16.5
+     - 30.0
+     - 20.6
+     - 15.4
+     - 98.9
    * - tuning (seeds included)
-     - 36.0
-     - 27.5
-     - 29.5
-     - 35.8
-     - 34.8
-     - 163.6
+     - 12.8
+     - 11.2
+     - 12.3
+     - 13.3
+     - 11.1
+     - 60.7
    * - model (Icarus apart)
-     - 19.9
-     - 18.9
-     - 18.8
-     - 22.0
-     - 18.7
-     - 98.4
+     - 8.4
+     - 8.0
+     - 8.4
+     - 10.4
+     - 8.2
+     - 43.4
+   * - quadrature
+     - 17.2
+     - 15.2
+     - 20.2
+     - 23.1
+     - 16.9
+     - 92.7
+   * - duty
+     - 2.6
+     - 2.5
+     - 2.6
+     - 3.8
+     - 2.6
+     - 14.2
    * - fine
-     - 7.5
-     - 7.0
-     - 7.6
-     - 11.4
-     - 7.8
-     - 41.3
+     - 4.8
+     - 4.6
+     - 3.3
+     - 4.8
+     - 3.9
+     - 21.4
    * - logic and reset test (no corner)
-     - 0.6
+     - 0.3
      -
      -
      -
      -
-     - 0.6
+     - 0.3
 
-The build and the measurement tests took about 2 minutes (511 tests). The
-spec check took 68.6 minutes (4118 s) and ended OPEN, 19 of 25 items passed
-and every failure on signoff/pending (iq_error, duty_low and duty_high, whose
-benches are not in the configuration yet, and the three rows of the logic's
-flow). The two faults then passed in 10.2 minutes (614 s), and ``.ci/run``
-exited 0 after 79.9 minutes with SIGNOFF OPEN. The whole run used 544
-CPU-minutes (user and system time of ``.ci/run``, the faults' reruns of the
-fine bench at five corners and of the logic bench included), against the
-560 allowed, and 6.8 cores on average.
+The build and the measurement tests took about 2 minutes (613 tests). The
+spec check took 47.5 minutes (2848 s) and ended OPEN, 22 of 25 items passed
+and every failure on signoff/pending (the three rows of the logic's flow).
+The three faults (fine_control_swapped at five corners, fine_varactor_fins on
+the model bench at tt, band_search_margin on the logic bench) then passed in
+FAULTMIN minutes, and ``.ci/run`` exited 0 after WALLMIN minutes with
+SIGNOFF OPEN. The whole run used CPUMIN CPU-minutes (user and system time of
+``.ci/run``, the faults' reruns included), against the 560 allowed.
 
-Against their standalone runs on one process the benches took 10 to 17 %
-more CPU in this run (tuning 27.5 against 24.8 at ss, loop 37.2 against
-32.0 at tt), because ten processes shared eight cores. The tuning, loop and
-fine benches are still above the plan's budgets of 22, 32 and 7 CPU-minutes
-a corner and the model bench above its 15, mostly at ff and ff_hot, where
-every DCO deck runs at 2 to 2.5 ps (section 1.2). The earlier CI run of
-2903a24, with two ngspice processes in each tuning and loop run and
-``signoff run -j 8``, took 121.4 minutes (loop 45.5 to 61.0 and tuning 40.9
-to 84.2 CPU-minutes a corner).
+This machine ran the same benches 2.2 to 2.6 times faster than the one that
+ran the CI of d725972 (79.9 minutes, 544 CPU-minutes, without the duty and
+quadrature benches and with two faults): the tuning bench took 12.8 CPU-minutes
+at tt here against 36.0 there. Against the plan's budgets a corner, the
+quadrature bench (15.2 to 23.1) is still above its 12 on this machine, and
+the loop bench at ss_cold took 30.0 where the other corners took 15.4 to
+20.6. Every other bench stayed within its budget. The earlier CI run of 2903a24, with two
+ngspice processes in each tuning and loop run and ``signoff run -j 8``, took
+121.4 minutes.
 
 The divider and counter benches of section 3 run outside CI
 (``make dividers``). They cost about 15 CPU-minutes a corner: div2 0.7 to 1.1,
@@ -1693,7 +1706,7 @@ source (3.50023 GHz).
 -----------
 
 The following table gives the loop bench's results in the CI run of
-section 1.3 (schematic, the model step model), at the reset tracking gains
+section 1.3 (commit 84d2dcf, schematic, the model step model), at the reset tracking gains
 of Kp 1/4 LSB and Ki 2^-6 in both steps. At every corner the lock figures
 come from the specification's two-run substitute: the counts, the signs and
 model_agreement from the transistor step run, the hold error from the
@@ -1709,17 +1722,17 @@ settling run.
      - ff (x12)
      - ff_hot (x12)
    * - preset_error_lsb (level run, limit 2)
-     - 0.097
-     - 0.113
-     - 0.094
-     - 0.101
-     - 0.012
+     - 0.338
+     - 0.326
+     - 0.238
+     - 0.107
+     - 0.080
    * - hold_error_ps (settling run, limit 20)
-     - 3.18
-     - 4.00
-     - 2.82
-     - 2.50
-     - 3.24
+     - 1.97
+     - 2.89
+     - 4.24
+     - 3.20
+     - 3.53
    * - count_errors, sign_errors (step run)
      - 0, 0
      - 0, 0
@@ -1727,55 +1740,56 @@ settling run.
      - 0, 0
      - 0, 0
    * - early and late decisions (step run)
-     - 5, 26
+     - 3, 27
      - 5, 29
-     - 5, 27
-     - 5, 24
-     - 5, 27
+     - 5, 29
+     - 5, 26
+     - 5, 26
    * - step run cycles
-     - 31
+     - 30
      - 34
-     - 32
-     - 29
-     - 32
+     - 34
+     - 31
+     - 31
    * - zero crossing, transistor step run, cycle
-     - 25.47
+     - 24.91
      - 28.50
-     - 26.38
-     - 23.50
-     - 26.45
+     - 27.97
+     - 25.50
+     - 25.50
    * - correction time, model step, cycles
-     - 22.761
-     - 26.552
-     - 26.295
-     - 22.863
-     - 22.763
+     - 22.601
+     - 25.769
+     - 25.757
+     - 22.252
+     - 23.164
    * - settle_mismatch_pct (limit 20)
-     - 10.65
-     - 6.84
-     - 0.31
-     - 2.71
-     - 13.93
+     - 9.28
+     - 9.58
+     - 7.93
+     - 12.74
+     - 9.16
    * - power_mw, analog supply
-     - 10.40
-     - 9.51
-     - 9.18
-     - 11.77
-     - 12.11
+     - 10.45
+     - 9.55
+     - 9.21
+     - 11.85
+     - 12.26
    * - CPU of the bench, min
-     - 37.2
-     - 34.9
-     - 35.7
-     - 45.0
-     - 35.5
+     - 16.4
+     - 16.5
+     - 30.0
+     - 20.6
+     - 15.4
 
 
 No decision opposed an error above 2 ps, so lock_sign is met at every
 corner. The earlier whole-loop runs at Kp 1 LSB and Ki 2^-3 (CI run of
 9c2b425) held 3.46 to 5.91 ps and agreed with the model within 0.92 to
 2.45 %, because an 8-cycle acquire at Kp 4 settles almost by construction;
-at the reset gains the correction takes 23.5 to 28.5 cycles and the model
-agrees within 0.31 to 13.93 %.
+at the reset gains the correction takes 24.9 to 28.5 cycles and the model
+agrees within 7.93 to 12.74 % (CI run of 84d2dcf); section 6.1 gives how the
+clock buffers' slicer moved that agreement.
 
 In an earlier CI run the level run at ff failed at every rung of the step
 ladder: its operating point under KLU held NaN at every node (ff, 0 C), while
@@ -2093,6 +2107,56 @@ when the step run's loop starts at 9 ns; the first-cut buffers drifted by
 gave iq_error_deg 2.23 at ss and 2.43 at ss_cold (standalone, ``--workers
 3``, schematic), against 1.91 and 2.04 with 18 and 21 fins.
 
+The following table gives the duty bench on the kept buffers in the CI run of
+84d2dcf (``signoff run``, one process a bench run, ten seeds, trim 16, fine
+32, near 3.5 GHz, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ss_cold
+     - ff
+     - ff_hot
+   * - duty_min_pct (limit 47)
+     - 49.39
+     - 49.29
+     - 49.69
+     - 49.44
+     - 48.75
+   * - duty_max_pct (limit 53)
+     - 50.75
+     - 50.68
+     - 51.12
+     - 50.78
+     - 50.02
+   * - duty sigma of clk_i, clk_q, clk_ib, clk_qb, %
+     - 0.29 / 0.31 / 0.11 / 0.24
+     - 0.32 / 0.34 / 0.16 / 0.27
+     - 0.31 / 0.34 / 0.16 / 0.27
+     - 0.29 / 0.30 / 0.12 / 0.23
+     - 0.29 / 0.29 / 0.10 / 0.23
+   * - largest I to Q duty difference, % (seed)
+     - 0.68 (3)
+     - 0.70 (9)
+     - 0.69 (9)
+     - 0.74 (3)
+     - 0.71 (3)
+   * - floor on the worst edge, deg
+     - 1.23
+     - 1.26
+     - 1.24
+     - 1.33
+     - 1.28
+   * - CPU-minutes
+     - 2.6
+     - 2.5
+     - 2.6
+     - 3.8
+     - 2.6
+
 In qec_detect every series pair of both XOR gates is split into two half-width
 pairs with the inputs in opposite orders, so in each chop state an I-type
 and a Q-type edge switch the same mix of rail-end and output-end devices.
@@ -2308,6 +2372,75 @@ to 0.14 deg (seed 7), and iq_error_deg by 0.02 deg (1.91 to 1.89 deg), under
 the 0.2 deg required. One code moves the edges by 0.15 to 0.42 deg, so that
 margin holds only while no reading lies within about 1 mV of its seed's
 offset.
+
+The table above was run on the 18 and 21-fin slicer. The following table
+gives the quadrature bench on the kept 12 and 14-fin slicer in the CI run of
+84d2dcf (``signoff run``, one process a bench run, ten seeds, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ss_cold
+     - ff
+     - ff_hot
+   * - iq_error_deg after trim (limit 3), worst seed
+     - 1.88 (seed 5)
+     - 2.23 (seed 5)
+     - 2.43 (seed 5)
+     - 2.03 (seed 3)
+     - 2.08 (seed 3)
+   * - worst untrimmed edge error, deg
+     - 1.74
+     - 2.02
+     - 2.06
+     - 1.86
+     - 1.69
+   * - floor from the I to Q duty difference, deg (seed)
+     - 1.73 (3)
+     - 1.55 (3)
+     - 1.74 (3)
+     - 1.85 (3)
+     - 1.65 (3)
+   * - XOR difference per degree, mV (vdd/90)
+     - 7.87 (7.78)
+     - 7.47 (7.39)
+     - 7.52 (7.39)
+     - 8.21 (8.17)
+     - 8.22 (8.17)
+   * - trim step, deg a code, and range, deg
+     - 0.301, 9.3
+     - 0.456, 14.1
+     - 0.414, 12.8
+     - 0.178, 5.5
+     - 0.241, 7.5
+   * - chosen codes
+     - 13 to 17
+     - 13 to 16
+     - 12 to 16
+     - 12 to 19
+     - 13 to 17
+   * - largest comparator offset, mV
+     - 16.0
+     - 16.0
+     - 16.0
+     - 16.0
+     - 17.5
+   * - railed passes
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - CPU-minutes
+     - 17.2
+     - 15.2
+     - 20.2
+     - 23.1
+     - 16.9
+
 
 7 Design failures
 =================

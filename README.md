@@ -36,34 +36,38 @@ proportional gain of the loop filter be a fraction of one cell.
 ## 2 Results
 
 The following table gives the figures of a CI run of `.ci/run` on a clean
-clone of commit d725972, in which `signoff run signoff/rhoquad.toml` ran
+clone of commit 84d2dcf, in which `signoff run signoff/rhoquad.toml` ran
 every bench at the five corners, each figure with the bench and run that made
 it. All are schematic simulations on transistors unless the table says model.
-Every jitter figure is an estimate. `.ci/run` exited 0 after 79.9 minutes
-(544 CPU-minutes on eight cores) with SIGNOFF OPEN, both faults caught. The
-spec check took 68.6 minutes and ended OPEN with 19 of 25 items passed, every
-failure on `signoff/pending` (the duty, quadrature and flow benches are not
-in the configuration yet).
+Every jitter figure is an estimate. `.ci/run` exited 0 after WALLMIN minutes
+(CPUMIN CPU-minutes on eight cores) with SIGNOFF OPEN, all three faults caught.
+The spec check took 47.5 minutes and ended OPEN with 22 of 25 items passed,
+the three failures being the rows of the logic's flow, which is not built yet
+(`signoff/pending`).
 
 | figure | tt | ss | ss_cold | ff | ff_hot | limit | bench, source |
 |---|---|---|---|---|---|---|---|
-| fmin_ghz | 2.094 | 1.613 | 1.595 | 2.816 | 2.850 | at most 3.0 | tuning, worst of the sweep and ten mismatch seeds |
-| fmax_ghz | 5.458 | 4.205 | 4.341 | 7.130 | 6.880 | at least 4.0 | tuning, worst of the sweep and ten mismatch seeds |
-| band_overlap_pct | 0.802 | 0.629 | 0.645 | 1.105 | 0.930 | at least 0 | tuning |
-| fine step_max_pct | 0.0289 | 0.0286 | 0.0269 | 0.0315 | 0.0290 | at most 0.05 | fine |
-| fine step_min_pct | 0.0264 | 0.0254 | 0.0244 | 0.0298 | 0.0271 | at least 0 | fine |
-| fine drift margin, % | 0.434 | 0.395 | 0.308 | 0.537 | 0.519 | at least 0.3 (plan) | fine |
-| preset_error_lsb | 0.097 | 0.113 | 0.094 | 0.101 | 0.012 | at most 2 | loop, level run |
-| hold_error_ps | 3.18 | 4.00 | 2.82 | 2.50 | 3.24 | at most 20 | loop, substitute's settling run, 20 cycles after its crossing (model oscillator and dividers, transistor receiver and detector, RTL) |
+| fmin_ghz | 2.085 | 1.608 | 1.589 | 2.802 | 2.836 | at most 3.0 | tuning, worst of the sweep and ten mismatch seeds |
+| fmax_ghz | 5.436 | 4.191 | 4.327 | 7.097 | 6.848 | at least 4.0 | tuning, worst of the sweep and ten mismatch seeds |
+| band_overlap_pct | 0.798 | 0.627 | 0.636 | 1.102 | 0.924 | at least 0 | tuning |
+| fine step_max_pct | 0.0290 | 0.0277 | 0.0270 | 0.0315 | 0.0292 | at most 0.05 | fine |
+| fine step_min_pct | 0.0257 | 0.0254 | 0.0243 | 0.0299 | 0.0269 | at least 0 | fine |
+| fine drift margin, % | 0.433 | 0.393 | 0.310 | 0.571 | 0.463 | at least 0.3 (plan) | fine |
+| preset_error_lsb | 0.338 | 0.326 | 0.238 | 0.107 | 0.080 | at most 2 | loop, level run |
+| hold_error_ps | 1.97 | 2.89 | 4.24 | 3.20 | 3.53 | at most 20 | loop, substitute's settling run, 20 cycles after its crossing (model oscillator and dividers, transistor receiver and detector, RTL) |
 | count_errors | 0 | 0 | 0 | 0 | 0 | 0 | loop, transistor step run |
 | sign_errors | 0 | 0 | 0 | 0 | 0 | 0 | loop, transistor step run |
-| zero crossing, cycle | 25.5 | 28.5 | 26.4 | 23.5 | 26.4 |  | loop, transistor step run from 10 ps |
-| settle_mismatch_pct | 10.65 | 6.84 | 0.31 | 2.71 | 13.93 | at most 20 | loop, model's step against the transistor step run (model and schematic) |
-| power_mw, analog supply | 10.40 | 9.51 | 9.18 | 11.77 | 12.11 | at most 20 at tt | loop, step run; at tt the larger of it and the level held at 4.0 GHz |
-| lock_time_us | 7.75 | 7.72 | 8.34 | 7.55 | 7.78 | at most 10 | model bench, twelve cold starts with the DCO's noise (model) |
-| supply_jitter_pp_ps | 3.04 | 3.23 | 3.68 | 3.14 | 3.59 | at most 12 | model bench, 2 mV at 100 MHz (model) |
-| rj_rms_ps | 1.58 | 1.38 | 1.40 | 1.59 | 1.53 | at most 5 (stretch 3.5) | model bench, locked with the jitter budget's noise (model, estimate) |
-| bandwidth_mhz | 8.42 | 9.97 | 9.78 | 9.84 | 8.50 | at most 25, 2.5 to 10 at tt | model bench, jitter transfer with the noise (model) |
+| zero crossing, cycle | 24.9 | 28.5 | 28.0 | 25.5 | 25.5 |  | loop, transistor step run from 10 ps |
+| settle_mismatch_pct | 9.28 | 9.58 | 7.93 | 12.74 | 9.16 | at most 20 | loop, model's step against the transistor step run (model and schematic) |
+| power_mw, analog supply | 10.45 | 9.55 | 9.21 | 11.85 | 12.26 | at most 20 at tt | loop, step run; at tt the larger of it and the level held at 4.0 GHz |
+| lock_time_us | 9.61 | 7.71 | 8.82 | 7.72 | 7.75 | at most 10 | model bench, cold starts with the DCO's noise (model) |
+| supply_jitter_pp_ps | 2.77 | 3.43 | 3.23 | 3.36 | 2.75 | at most 12 | model bench, 2 mV at 100 MHz, worst of 3.0, 3.5 and 4.0 GHz (model) |
+| rj_rms_ps | 1.58 | 1.50 | 1.43 | 1.42 | 1.62 | at most 5 (stretch 3.5) | model bench, locked with the jitter budget's noise (model, estimate) |
+| bandwidth_mhz | 8.06 | 8.88 | 8.91 | 12.71 | 8.34 | at most 25, 2.5 to 10 at tt | model bench, jitter transfer with the noise (model) |
+| iq_error_deg | 1.88 | 2.23 | 2.43 | 2.03 | 2.08 | at most 3 | quadrature, after the replayed trim, both edges of both pairs, worst of ten seeds |
+| I/Q error untrimmed, deg | 1.74 | 2.02 | 2.06 | 1.86 | 1.69 |  | quadrature, code 16, both edges of both pairs |
+| duty_min_pct | 49.39 | 49.29 | 49.69 | 49.44 | 48.75 | at least 47 | duty, no trim, worst of ten seeds |
+| duty_max_pct | 50.75 | 50.68 | 51.12 | 50.78 | 50.02 | at most 53 | duty, no trim, worst of ten seeds |
 
 The lock rows come from the specification's two-run substitute at every
 corner, at the register's reset tracking gains (Kp 1/4 LSB and Ki 2^-6 in
@@ -79,7 +83,7 @@ after its zero crossing. A whole-loop run on transistors at these gains needs
 thermal noise of bias_ref's filter resistors and the bias array
 (`doc/plots/phase_noise_tt.png`).
 
-The logic bench (model, no corner) runs 46 cases and the reset test with no
+The logic bench (model, no corner) runs 48 cases and the reset test with no
 failure and no unknown output after reset. Every case fails on a lock edge
 before its trim ends, and a warm start after a 4-cycle reset passes through
 the counted bias-settle step.
@@ -98,15 +102,19 @@ terminal at a local AC ground, so its step is the same through the decoder
 latch's 5 kohm as from ideal levels, and every bench drives the fine lines
 the same way.
 
-The duty bench (not yet in CI) gave 49.03 to 51.90 % over ten mismatch seeds
-at five corners, and the quadrature bench 2.26 to 2.51 deg after trim at tt,
-ff and ff_hot but 3.41 deg at ss and 4.49 deg at ss_cold, in standalone runs
-before the fine cell's change (schematic); iq_error is listed with those
-figures in `signoff/pending`.
+The duty and quadrature benches run ten mismatch seeds each. In qec_detect
+every XOR holds both stack orders, and the chop cancels a skew between its
+two XOR gates as well as the comparator's offset, and the trim search's decisions are replayed
+through the real qec_trim, whose passes keep the mean with a railed pass at
+its rail and report it in STATUS. The clock buffers' 12 and 14-fin slicer
+sets the I to Q duty difference behind most of the residual error (floor
+1.55 to 1.85 deg on the worst edge in that run); an 18 and 21-fin slicer gave
+a lower floor but put model_agreement at 22.67 % at ff_hot (design notes,
+section 6.1).
 
 The tuning curves at the slowest and fastest corners are
 `doc/plots/tuning_ss_cold.png` and `doc/plots/tuning_ff_hot.png` (standalone
-tuning runs with the driven fine cell), the fine steps at tt
+tuning runs with the driven fine cell, before the clock buffers' resizing), the fine steps at tt
 `doc/plots/fine_tt.png` (before the fine cell's change), the lock transient at
 tt `doc/plots/lock_tt.png` (a standalone loop bench run at the reset gains:
 the substitute's settling run, its transistor step run and the model's step),
