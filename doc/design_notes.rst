@@ -302,8 +302,9 @@ spec check took 47.5 minutes (2848 s) and ended OPEN, 22 of 25 items passed
 and every failure on signoff/pending (the three rows of the logic's flow).
 The three faults (fine_control_swapped at five corners, fine_varactor_fins on
 the model bench at tt, band_search_margin on the logic bench) then passed in
-FAULTMIN minutes, and ``.ci/run`` exited 0 after WALLMIN minutes with
-SIGNOFF OPEN. The whole run used CPUMIN CPU-minutes (user and system time of
+11.7 minutes (699 s), fine_varactor_fins by moving the model's bandwidth at tt
+from 8.06 to 26.63 MHz, and ``.ci/run`` exited 0 after 59.6 minutes with
+SIGNOFF OPEN. The whole run used 369 CPU-minutes (user and system time of
 ``.ci/run``, the faults' reruns included), against the 560 allowed.
 
 This machine ran the same benches 2.2 to 2.6 times faster than the one that

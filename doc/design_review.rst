@@ -456,7 +456,7 @@ was eased.
        its fins), aimed at bandwidth_nominal, which the model bench gives at
        tt alone, so every CI runs it. Under ``signoff sim`` at tt the
        bandwidth moved from 7.89 to 33.6 MHz with the patch (design notes
-       section 4.1).
+       section 4.1), and in the CI run of 84d2dcf from 8.06 to 26.63 MHz.
    * - 39
      - bias_ref's mismatch moved the ring by -16 to +21 % at fixed codes, so
        one seed in ten lost 4.0 GHz at ss and ss_cold and 3.0 GHz at ff and
@@ -516,7 +516,7 @@ CPU budgets. Each finding was checked against the plan and the tree.
      - Faults in the CPU table, CI under 560 CPU-minutes and 90 minutes, every
        cut measured before it is budgeted.
      - CPU table and wall time of the CI run in the design notes (section
-       1.3): WALLMIN minutes and CPUMIN CPU-minutes in the clean-clone CI
+       1.3): 59.6 minutes and 369 CPU-minutes in the clean-clone CI
        run of 84d2dcf, three faults included. The quadrature bench is still
        above its budget (quadrature-cpu in signoff/pending).
    * - 43

@@ -39,8 +39,8 @@ The following table gives the figures of a CI run of `.ci/run` on a clean
 clone of commit 84d2dcf, in which `signoff run signoff/rhoquad.toml` ran
 every bench at the five corners, each figure with the bench and run that made
 it. All are schematic simulations on transistors unless the table says model.
-Every jitter figure is an estimate. `.ci/run` exited 0 after WALLMIN minutes
-(CPUMIN CPU-minutes on eight cores) with SIGNOFF OPEN, all three faults caught.
+Every jitter figure is an estimate. `.ci/run` exited 0 after 59.6 minutes
+(369 CPU-minutes on eight cores) with SIGNOFF OPEN, all three faults caught.
 The spec check took 47.5 minutes and ended OPEN with 22 of 25 items passed,
 the three failures being the rows of the logic's flow, which is not built yet
 (`signoff/pending`).
