@@ -295,19 +295,8 @@ def started(text, state):
     if state is None:
         begin = "* balanced start\n" + deck.kick_start()
     else:
-        begin = "* saved state\n" + restart_lines(state, text)
+        begin = "* saved state\n" + deck.restart_lines(state, text)
     return text.replace(".options method=trap", begin + ".options method=trap", 1)
-
-
-def restart_lines(state, text):
-    """.ic lines of a saved state, but for the nodes that the deck's sources drive."""
-    driven = {"0", "gnd"}
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0][0] in "Vv":
-            driven.add(words[1].lower())
-    return "".join(f".ic v({name})={value:.9g}\n" for name, value in sorted(state.items())
-                   if name.lower() not in driven)
 
 
 # ------------------------------------------------------------------------------

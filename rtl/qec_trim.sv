@@ -121,8 +121,8 @@ module qec_trim #(
               decided    <= 5'd0;
               trim       <= 5'd16;
             end else begin
-              state <= IDLE;
-              chop  <= 1'b0;
+              state  <= IDLE;
+              chop   <= 1'b0;
               trim   <= pass_mean;
               done   <= 1'b1;
               railed <= railed | at_rail;

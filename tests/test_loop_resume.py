@@ -9,21 +9,13 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "loop"))
+sys.path.insert(0, str(ROOT / "tests"))
 import loop as bench  # noqa: E402
 import loop_deck  # noqa: E402
+from test_deck_runs import raw_state  # noqa: E402
 
 STARTS = [0.0, 5e-9, 7e-9]
 STOP   = 9e-9
-
-
-def raw_state(path, times, nodes):
-    names = ["time"] + list(nodes)
-    head = ("Title: test\nPlotname: Transient Analysis\nFlags: real\n"
-            f"No. Variables: {len(names)}\nNo. Points: {len(times)}\nVariables:\n")
-    head += "".join(f"\t{k}\t{'time' if k == 0 else 'v(' + name + ')'}\t"
-                    f"{'time' if k == 0 else 'voltage'}\n" for k, name in enumerate(names))
-    rows = np.column_stack([times] + [nodes[name] for name in nodes]).astype("<f8")
-    path.write_bytes(head.encode() + b"Binary:\n" + rows.tobytes())
 
 
 class FakeRuns:
