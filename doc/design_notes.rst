@@ -3032,3 +3032,24 @@ last rows from the rebuilt quadrature trim, duty and model benches.
      - The bias runs passed the slow segment's window in as its trim code, so
        that segment ran at trim 0 instead of 16.
      - The window and the trim code are separate arguments.
+   * - clkbuf
+     - With an 18 and 21-fin slicer the transistor loop corrected a 10 ps step
+       in 30.4 cycles at ff_hot against 23.5 in the model, so model_agreement
+       read 22.67 % (CI run of ff7b751). The cause is not found (section 6.1).
+     - Slicer at 12 and 14 fins with 16 fF and 250 kOhm: 9.16 % at ff_hot in a
+       scratch loop run, 7.93 to 12.74 % at five corners in the CI run of
+       84d2dcf.
+   * - model bench
+     - The comparator offset decks of the nominal detector stalled at ff on
+       the clock edge at a 20 ps step (singular matrix at a latch device's
+       thermal node), so the bench gave no figure at ff (CI run of ff7b751).
+     - The offset decks repeat at 10 and 5 ps; the failing deck ran through at
+       both with the same decisions.
+   * - model bench
+     - At ff some block runs (a bias run, the raised-supply run, a temperature
+       run) ran at 3 ps while the runs compared with them ran at 2 ps after a
+       stall. Putting all at 2 ps moved the supply sensitivity from 0.208 to
+       0.255 per volt and the bandwidth from 9.84 to 10.22 MHz (standalone,
+       tree of e84bba1).
+     - Every DCO deck at ff drops its rungs above 2.5 ps (CORNER_STEP), so
+       runs that are compared share their step.
