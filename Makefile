@@ -16,7 +16,7 @@ CTRL_RTL := rtl/pd_capture.sv rtl/pi_filter.sv rtl/sigma_delta.sv \
             rtl/qec_trim.sv rtl/sequencer.sv rtl/rhoquad_ctrl.sv
 RTL      := $(CTRL_RTL) rtl/loop_core.sv
 
-.PHONY: all check build lint synth reset test signoff logic loop loop-substitute model tuning coverage fine dco dividers detector duty quadrature quadrature-later quadrature-settling jitter powerup cost clean
+.PHONY: all check build lint synth reset test signoff logic loop loop-substitute model tuning coverage fine dco dividers detector duty quadrature quadrature-later quadrature-settling jitter powerup cost wire-study clean
 
 all: build
 
@@ -168,6 +168,19 @@ powerup:
 # ------------------------------------------------------------------------------
 cost:
 	$(PYTHON) benches/sim.py benches/cost_ring.sp --dir $(BUILD)/cost
+
+# ------------------------------------------------------------------------------
+# Every bench at the five corners with every wire load doubled (outside CI),
+# tabulated against the last whole sign-off run of the same tree
+# ------------------------------------------------------------------------------
+WIRE_BASE    ?= $(BUILD)/signoff/rhoquad
+WIRE_BENCHES := loop quadrature tuning model duty fine
+
+wire-study:
+	signoff sim signoff/rhoquad.toml $(WIRE_BENCHES) --corner tt,ss,ff,ss_cold,ff_hot \
+	    --at wire=2 -j $(JOBS) --out $(BUILD)/wire2
+	$(PYTHON) benches/wire/wire.py --base $(WIRE_BASE) --study $(BUILD)/wire2 \
+	    --rst $(BUILD)/wire2/wire_load.rst
 
 clean:
 	rm -rf $(BUILD)
