@@ -16,7 +16,7 @@ CTRL_RTL := rtl/pd_capture.sv rtl/pi_filter.sv rtl/sigma_delta.sv \
             rtl/qec_trim.sv rtl/sequencer.sv rtl/rhoquad_ctrl.sv
 RTL      := $(CTRL_RTL) rtl/loop_core.sv
 
-.PHONY: all check build lint synth reset test signoff logic loop loop-substitute model tuning coverage fine dco dividers detector duty quadrature quadrature-later quadrature-settling jitter powerup cost wire-study clean
+.PHONY: all check build lint synth reset test signoff logic loop loop-substitute model tuning coverage fine dco dividers detector duty quadrature quadrature-later quadrature-settling jitter powerup cost wire-study timing clean
 
 all: build
 
@@ -181,6 +181,14 @@ wire-study:
 	    --at wire=2 -j $(JOBS) --out $(BUILD)/wire2
 	$(PYTHON) benches/wire/wire.py --base $(WIRE_BASE) --study $(BUILD)/wire2 \
 	    --rst $(BUILD)/wire2/wire_load.rst
+
+# ------------------------------------------------------------------------------
+# Cold start and x14 to x16 switch of the model at tt, with event table and
+# the two timing plots (outside CI)
+# ------------------------------------------------------------------------------
+timing:
+	$(PYTHON) benches/timing/timing.py --corner tt --start 14 --switch 16 --dir $(BUILD)/timing \
+	    --startup-plot doc/plots/startup_timing.png --switch-plot doc/plots/ratio_switch.png
 
 clean:
 	rm -rf $(BUILD)
