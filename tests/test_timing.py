@@ -26,6 +26,7 @@ KNOWN_START = [("reset released",           2.0,  ""),
 KNOWN_SWITCH = [("MODE write",              48.5, "x14 to x16"),
                 ("lock deasserted",         52.5, ""),
                 ("band search",             52.5, ""),
+                ("band search, medium half", 56.5, "bias_settle low"),
                 ("band found, acquire",     60.5, "bias 7, medium 3"),
                 ("track",                   64.5, ""),
                 ("first lock, trim",        68.5, "fine 35.50"),
@@ -98,6 +99,13 @@ def test_relock_is_the_first_rise_after_the_switch(tmp_path):
                              "92.500,1,4,0,7,3,35.5000,21,0,2,0,1,0,0,3.999360,-160.0000"]
     _, switch, _, _ = timing.extract_events(timing.read_trace(written(tmp_path, lines)))
     assert switch[-1][:2] == ("lock asserted", 80.5)
+
+
+@pytest.mark.parametrize("time_ns", [16.5, 56.5])
+def test_band_search_without_medium_half_fails(tmp_path, time_ns):
+    lines = edited(known_lines(), time_ns, bias_settle=1)
+    with pytest.raises(timing.TraceError, match="bias_settle fell 0 times"):
+        timing.extract_events(timing.read_trace(written(tmp_path, lines)))
 
 
 def test_no_relock_fails(tmp_path):

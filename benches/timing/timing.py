@@ -134,6 +134,18 @@ def match_steps(changes, expected, where):
     return events
 
 
+def medium_half(rows, events):
+    """The fall of bias_settle inside the band search, placed among the events."""
+    names = [name for name, _, _ in events]
+    band = names.index("band search")
+    begin, end = events[band][1], events[band + 1][1]
+    found = [t for t in falls(rows, "bias_settle", begin) if t < end]
+    if len(found) != 1:
+        raise TraceError(f"bias_settle fell {len(found)} times in the band search at "
+                         f"{begin:.3f} ns")
+    events.insert(band + 1, ("band search, medium half", found[0], "bias_settle low"))
+
+
 def extract_events(rows):
     """Start-up and switch events as (name, time_ns, note), with the origins.
 
@@ -154,10 +166,7 @@ def extract_events(rows):
         raise TraceError("lock never asserted")
     start = match_steps(step_changes(rows, release, locked[0]), START_STEPS, "start-up")
     start.insert(0, ("reset released", release, ""))
-    medium_half = [t for t in falls(rows, "bias_settle", start[2][1]) if t <= start[3][1]]
-    if len(medium_half) != 1:
-        raise TraceError("bias_settle must fall once in the band search")
-    start.insert(3, ("band search, medium half", medium_half[0], "bias_settle low"))
+    medium_half(rows, start)
     lock_row = at(rows, locked[0])
     start.append(("lock asserted", locked[0], f"{lock_row['error_ppm']:+.0f} ppm"))
 
@@ -183,6 +192,7 @@ def extract_events(rows):
     if not relocked:
         raise TraceError("no relock after the ratio switch")
     switch += match_steps(step_changes(rows, write, relocked[0]), SWITCH_STEPS, "switch")
+    medium_half(rows, switch)
     relock_row = at(rows, relocked[0])
     switch.append(("lock asserted", relocked[0], f"{relock_row['error_ppm']:+.0f} ppm"))
 
