@@ -970,9 +970,10 @@ about the band residual) and supply_step (3.65 per volt of DC supply
 sensitivity), which is what the second revision of the oscillator set out to
 mend. With the reset gains of Kp 1/4 LSB and Ki 2^-6 and the parameter sets
 refitted on the resized bias_ref, cold starts lock with the trim settled in
-6.75 us at x12, 7.05 us at x14 and 6.76 us at x16 in the model at tt
-(standalone ``make logic``, no noise), and the first div edge lands 0.24,
--0.08 and -0.31 ns from a reference edge. The fault band_search_margin, which
+7.38 us at x12, 7.35 us at x14 and 7.75 us at x16 in the model at tt
+(standalone ``make logic`` at commit f011689, no noise, the worst of the
+three cases of each ratio), and the first div edge lands 0.24, -0.08 and
+-0.31 ns from a reference edge. The fault band_search_margin, which
 drops the two-count margin of the bias search, fails the cases
 count_rounding_tt, count_rounding_ss, count_margin_tt and top_of_bias_step.
 
@@ -1555,6 +1556,149 @@ ss), and the 4.0 GHz codes the smallest. No figure misses. An earlier ``make jit
 cycles of 3.5 GHz at every ratio, so at 3.0 GHz they did not walk the cycle
 evenly and the sensitivity's rms read 246 in place of 277 fs/fC. Placing them
 in cycles of each output frequency, with the 5 % check, came from that run.
+
+4.3 Start-up and divide-ratio switching
+---------------------------------------
+
+After rst_n rises, the logic releases its own reset through two ref_clk
+flip-flops and starts a cold sequence by itself, so the reset ratio (MODE 1,
+x14) needs no register write. Another ratio can be written to MODE from the
+third ref_clk edge after the release to the end of the bias step, and such a
+write only sets the ratio of the band search to come. The bias step holds
+bias 8 with the settle switches closed for the 125 cycles of the SETTLE
+register (0.5 us). The band search takes 878 cycles (3.51 us), of
+which 178 go to the bias half with 32-cycle counts and bias_settle high, and
+700 to the medium half with 128-cycle counts. The acquire step restarts and
+aligns the divider and pulls the fine loop in at the acquire gains for 262
+cycles, and the track step detects the first lock, which is not reported.
+The quadrature trim takes 192 cycles (0.77 us) for its two chopped passes.
+A second acquire and track step follow, and lock is asserted on the pin and
+in STATUS at the end of a fresh 64-cycle window. At tt the cold start takes
+7.05 us at x14 from the release of rst_n, 7.39 us at x12 and 7.20 us at x16.
+
+The ratio is switched by a write to MODE (0 for x12, 1 for x14, 2 for x16).
+div_sel follows on the ref_clk edge that takes the write, and on the next
+edge the sequencer drops lock and restarts from the band search, with
+bias_settle high again through its bias half. The bias and medium codes are
+searched afresh and the trim runs again, so the relock time depends on the
+new ratio only: 6.88 us to x12, 6.84 us to x14 and 7.24 us to x16 at tt.
+loss_of_lock is not set by a ratio switch. The clock outputs are not gated
+while lock is low, and they run at the trial frequencies of the band search,
+3.47 to 4.29 GHz in the x14 to x16 run below. The PHY must therefore hold off
+its clock users from the MODE write until lock is asserted again.
+
+The following table gives the events of a cold start at x14 and of a switch
+from x14 to x16 in the model at tt, with the RTL of rhoquad_ctrl. Times of
+the start-up are counted from the release of rst_n, and times of the switch
+from the ref_clk edge that takes the MODE write. The edge columns count the
+ref_clk rising edges since that origin. The run is ``make timing`` at commit
+f011689 (model, the recorded parameter set model/params/tt.svh, no noise, a
+quadrature error of 2.3 degrees before the trim). It took 2.1 CPU-seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - event
+     - start-up (us)
+     - edge
+     - switch (us)
+     - edge
+     - codes (start-up, switch)
+   * - reset released
+     - 0.000
+     - 0
+     -
+     -
+     -
+   * - MODE write, x14 to x16
+     -
+     -
+     - 0.000
+     - 0
+     -
+   * - lock deasserted
+     -
+     -
+     - 0.004
+     - 1
+     -
+   * - bias step begins
+     - 0.015
+     - 4
+     -
+     -
+     -
+   * - band search begins
+     - 0.514
+     - 129
+     - 0.004
+     - 1
+     -
+   * - medium half begins, bias_settle low
+     - 1.226
+     - 307
+     - 0.716
+     - 179
+     -
+   * - band found, acquire begins
+     - 4.027
+     - 1007
+     - 3.516
+     - 879
+     - bias 5 medium 7, bias 7 medium 3
+   * - track begins
+     - 5.075
+     - 1269
+     - 4.564
+     - 1141
+     -
+   * - first lock, trim begins
+     - 5.386
+     - 1347
+     - 5.484
+     - 1371
+     - fine 37.53, fine 35.47
+   * - trim done, acquire begins
+     - 6.155
+     - 1539
+     - 6.252
+     - 1563
+     - trim 20, trim 20
+   * - track begins
+     - 6.434
+     - 1609
+     - 6.628
+     - 1657
+     -
+   * - lock asserted
+     - 7.046
+     - 1762
+     - 7.240
+     - 1810
+     - +154 ppm, -166 ppm
+
+The ppm figures are the DCO's frequency error on the edge where lock is
+asserted. The cold starts at x12 and x16 and the other five switches come
+from ``python3 benches/timing/timing.py --start A --switch B --dir DIR`` at
+the same commit, one run for each pair (model, same parameter set). The
+relock times of two switches to the same ratio agree to the nanosecond, and
+the band search found bias 3 medium 11 for x12, bias 5 medium 7 for x14 and
+bias 7 medium 3 for x16.
+
+These lock times are from a run without noise on the recorded parameter set,
+so they differ from the lock_time_us row of the model bench, which is the
+worst of twelve cold starts with the DCO's noise on the parameters fitted in
+that run.
+
+.. figure:: plots/startup_timing.png
+
+   Cold start at x14, model at tt with the RTL (``make timing``, commit
+   f011689)
+
+.. figure:: plots/ratio_switch.png
+
+   MODE write from x14 to x16 and relock, model at tt with the RTL (``make
+   timing``, commit f011689)
 
 5 Closed loop
 =============

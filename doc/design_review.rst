@@ -107,14 +107,15 @@ where that part is not built yet.
      - Complementary trim, I and IB loaded while Q and QB are unloaded.
      - Phase per trim code measured at tt only, on a scratch copy of the DCO
        bench (0.15 to 0.18 degrees a code, frequency shift under 0.0002 % a
-       code). The quadrature bench is not built yet.
+       code). ``quadrature`` bench: iq_error_deg after the replayed trim,
+       ten mismatch seeds at five corners.
    * - 11
      - The kit's gate capacitance may have no accumulation region, so a
        difference-of-two varactor cell could step far too much or the wrong way.
      - serious
      - Cell sized from a simulated C-V of the kit devices with the sign checked.
-     - ``benches/fine_cv.sp`` and ``benches/fine_step.sp``. The fine bench is
-       not built yet.
+     - ``benches/fine_cv.sp`` and ``benches/fine_step.sp``. ``fine`` bench:
+       fine_step_max and fine_monotonic at five corners.
    * - 12
      - With medium at mid-code during the bias search, a target in the top few
        percent of a bias step is unreachable.
@@ -432,8 +433,9 @@ was eased.
      - 0.5 fF times wire times cfac on each in the receiving cell, once per
        bank on the medium lines that fan out to eight banks, and on settle.
      - The netlists (bias_array, medium_bank, div2, div678, edge_counter,
-       qec_detect, bias_ref), in every bench that holds them. The study with
-       every wire load doubled is not run yet (study-wire-load).
+       qec_detect, bias_ref), in every bench that holds them. ``make
+       wire-study`` ran every transistor bench with every wire load doubled
+       (design notes section 8).
    * - 36
      - The placed step equals the hold limit, so a loop that never moved
        would sit near it.

@@ -1,0 +1,602 @@
+..
+   ==============================================================================
+   datasheet.rst       Rhoquad quadrature clock generator datasheet
+   ==============================================================================
+
+=====================================================
+Rhoquad 3.0 to 4.0 GHz quadrature clock generator
+=====================================================
+
+1 Description
+=============
+
+Rhoquad generates the four phases of a 3.0, 3.5 or 4.0 GHz clock (I, Q, IB
+and QB) for the PHY of a wide stacked-memory interface. It is a bang-bang
+digital PLL with a four-stage pseudo-differential inverter ring, built as hard
+IP on ASAP7 low-threshold FinFETs at 0.7 V (5 % either way) over 0 to 100 °C.
+A 250 MHz reference is multiplied by 12, 14 or 16, chosen by a register.
+
+The ring's supply current comes from a reference that does not follow vdd and
+whose temperature coefficient is set against the ring's, filtered below
+10 kHz. Sixteen bias codes and 32 medium codes (switched capacitors on the
+eight ring nodes) place the ring in a band, and a bank of 64 complementary
+varactor cells tunes it within the band in steps of at most 0.05 % of the
+output frequency. Only the difference of each cell's two devices loads the
+ring node, so the fine step does not depend on the drive of the decoder.
+A first-order sigma-delta modulator gives the loop's proportional path a
+fraction of one fine step.
+
+The loop logic (rhoquad_ctrl) holds the registers, a sequencer that sets the
+bias and the band by successive approximation from edge counts, a PI filter,
+the lock detector and the quadrature trim. A chopped detector compares I and
+Q, and its chop cancels its own comparator offset and the skew between its
+XOR gates, so the trim search settles the I to Q error after the first lock.
+
+The design is pre-layout. Every transistor figure below is a schematic
+simulation on the kit's predictive BSIM-CMG models with junction areas and
+estimated wire loads, unless it is marked model. Random jitter and phase
+noise are estimates from simulated sensitivities and device noise, because
+ngspice has no periodic noise analysis and its devices are silent in
+transient.
+
+2 Block diagram
+===============
+
+The following diagram shows the blocks and the signals between them. One
+clkbuf on p1 drives the divider chain, and eight clkbuf instances drive the
+outputs and the quadrature detector.
+
+.. code-block:: text
+
+    ref_in ─► refrx ─ref_clk─► bbpd ─pd_early─► rhoquad_ctrl (SystemVerilog)
+                                ▲               registers, sequencer, band search,
+                                │ div, div_b    PI filter, sigma-delta, fine decoder,
+               div678 ◄─ div2 ◄─┤               lock detector, quadrature trim
+             (÷6/7/8)   (÷2)    └─► edge_counter ─count─►   │ bias, medium,
+                   ▲                                         ▼ fine_en[63:0], trim
+                   │ clkbuf on p1            ┌──────────── dco ─────────────┐
+                   └─────────────────────────┤ bias_ref ─► bias_array ─vring│
+                                             │ 4 ring stages, medium_bank × 8│
+                                             │ fine_cell × 64, trim_cell × 8 │
+                                             └─ p0 p1 p2 p3 n0 n1 n2 n3 ─────┘
+                                      8 × clkbuf ─► clk_i clk_q clk_ib clk_qb ─► qec_detect
+
+3 Pins
+======
+
+The following table lists the pins of the IP. The register port and the
+status pins belong to the ref_clk domain of the loop logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - pin
+     - direction
+     - function
+   * - ref_in
+     - input
+     - 250 MHz reference clock, received by refrx as ref_clk
+   * - rst_n
+     - input
+     - Asynchronous reset, active low. Released inside the logic through two
+       ref_clk flip-flops
+   * - reg_write
+     - input
+     - Register write strobe, taken on a rising edge of ref_clk
+   * - reg_addr[3:0]
+     - input
+     - Register address
+   * - reg_wdata[15:0]
+     - input
+     - Register write data
+   * - reg_rdata[15:0]
+     - output
+     - Register read data, following reg_addr without a clock
+   * - lock
+     - output
+     - Lock flag, reported after the quadrature trim of a cold start
+   * - loss_of_lock
+     - output
+     - Sticky flag of a confirmed cycle slip or a fine code held at a rail
+   * - cal_fail
+     - output
+     - High while the sequencer is in its fail step
+   * - clk_i, clk_q, clk_ib, clk_qb
+     - output
+     - Quadrature clock, 3.0 to 4.0 GHz
+   * - avdd
+     - supply
+     - 0.7 V analog and logic supply
+   * - vss
+     - supply
+     - Ground
+
+4 Operation
+===========
+
+4.1 Start-up
+------------
+
+After vdd is valid, rst_n must be held low long enough for the ring bias to
+settle. The settle switches across the bias reference's filter resistors are
+closed while rst_n is low, and a unit leg of the bias array reaches 0.5 % of
+its final current 4 ns (tt) to 32 ns (ss_cold) after vdd is valid
+(``make powerup`` at five corners, schematic, design notes section 2.5).
+
+On the release of rst_n the sequencer runs a cold start: the bias step
+(125 reference cycles with bias 8, settle switches closed), the band step
+(successive approximation on bias with 32-cycle counts, then on medium with
+128-cycle counts), the acquire step with the high acquire gains, the track
+step until the first lock, the quadrature trim step and a second acquire and
+track. The lock pin rises in that second track step, with the trim settled.
+The specification allows 10 µs from reset release to lock. The model bench
+gives 7.71 to 9.61 µs, the worst of twelve cold starts at each corner
+(CI run of 84d2dcf, model).
+
+The following diagram shows a cold start at x14 in the model at tt with the
+RTL of rhoquad_ctrl (``make timing`` at commit f011689, recorded parameter
+set, no noise). The band search takes 878 reference cycles (3.51 µs), the
+acquire step 262 cycles and the two chopped passes of the trim 192 cycles
+(0.77 µs). Lock is asserted 7.05 µs after the release of rst_n at x14,
+7.39 µs at x12 and 7.20 µs at x16. The design notes (section 4.3) give
+every event of the run.
+
+.. figure:: plots/startup_timing.png
+   :width: 100 %
+
+   Cold start at x14 (model at tt with the RTL)
+
+4.2 Divide-ratio switching
+--------------------------
+
+A write of div_mode to MODE drives the new ratio onto div_sel and restarts
+the sequence from the band step, which searches the bias and medium codes
+again at the new ratio. The trim step follows the band step's first lock as
+at start-up, and lock is reported again in the track step after it.
+
+div_sel follows on the ref_clk edge that takes the write, and lock falls on
+the next edge. loss_of_lock is not set. The relock time depends on the new
+ratio alone: 6.88 µs to x12, 6.84 µs to x14 and 7.24 µs to x16 at tt (model,
+same run). The clock outputs are not gated while lock is low, and they run
+at the trial frequencies of the band search, 3.47 to 4.29 GHz in the switch
+from x14 to x16 below. The PHY must therefore hold off its clock users from
+the MODE write until lock is asserted again.
+
+.. figure:: plots/ratio_switch.png
+   :width: 100 %
+
+   MODE write from x14 to x16 and relock (model at tt with the RTL)
+
+4.3 Warm start and overrides
+----------------------------
+
+A warm start (WARM.go) enters the acquire step with the codes of OVR_BAND,
+OVR_FINE, OVR_FRAC and OVR_TRIM for acquire_length cycles and then tracks,
+without a band search or a trim. The codes can be read back from CODES and
+FINE and written to the OVR registers, so a host can store them and skip the
+search after a short reset. After a reset the warm start first runs a bias
+step with those codes, so the ring bias settles before the loop acquires.
+CONTROL.hold keeps the sequencer in its idle step, where every code follows
+the OVR registers and the divider runs.
+
+4.4 Loss of lock and calibration failure
+----------------------------------------
+
+Two count windows in a row more than two counts from the target, or a fine
+code held at 0 or 64 for 256 cycles, set the sticky loss_of_lock flag, and
+the sequence restarts from the band step. A band search that cannot reach the
+target (bias 15 still too slow, or medium 31 still too fast) ends in the fail
+step, which holds the codes as the search left them and raises cal_fail. The
+register map (Rhoquad loop logic registers, section 5) gives every rule, and
+the logic bench (``make logic``, model) runs both calibration failures, a
+slipping loop and a fine code driven past its rail.
+
+5 Registers
+===========
+
+The register port has thirteen registers of 16 bits. The following table
+summarises them, and the register map (Rhoquad loop logic registers,
+section 2) gives every field, its reset value and the handling of
+out-of-range writes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 10 66
+
+   * - address
+     - name
+     - access
+     - contents
+   * - 0x0
+     - MODE
+     - RW
+     - Divide mode: x12, x14 (reset) or x16
+   * - 0x1
+     - GAIN
+     - RW
+     - Kp and Ki of the track and acquire steps
+   * - 0x2
+     - OVR_BAND
+     - RW
+     - Bias and medium codes of the idle step and the warm start
+   * - 0x3
+     - OVR_FINE
+     - RW
+     - Integer fine code of the idle step and the warm start
+   * - 0x4
+     - OVR_FRAC
+     - RW
+     - Fraction of the fine code
+   * - 0x5
+     - OVR_TRIM
+     - RW
+     - Trim code of the idle step and the warm start
+   * - 0x6
+     - WARM
+     - RW, W1
+     - Acquire length, divider restart and go of a warm start
+   * - 0x7
+     - CONTROL
+     - W1, RW
+     - Cold start request, hold and trim skip
+   * - 0x8
+     - STATUS
+     - RO, W1C
+     - lock, loss_of_lock, cal_fail, reg_error, sequencer step,
+       bias_settled, trim_railed
+   * - 0x9
+     - CODES
+     - RO
+     - Bias, medium and trim codes in use
+   * - 0xA
+     - FINE
+     - RO
+     - Loop integrator, integer and upper fraction bits
+   * - 0xB
+     - COUNT
+     - RO
+     - Last edge count
+   * - 0xC
+     - SETTLE
+     - RW
+     - Length of the bias step, 125 reference cycles after reset
+
+6 Electrical characteristics
+============================
+
+6.1 Corners
+-----------
+
+The figures are given at the five corners of the following table. Resistors
+and capacitors are ideal with the stated factors, every net carries its
+stated wire load, and mismatch is a 25 mV sigma threshold offset on a
+one-fin device, scaled by the inverse square root of fin count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - vdd, V
+     - temperature, °C
+     - resistors and capacitors
+   * - tt
+     - tt
+     - 0.700
+     - 25
+     - nominal
+   * - ss
+     - ss
+     - 0.665
+     - 100
+     - 1.2 times nominal
+   * - ss_cold
+     - ss
+     - 0.665
+     - 0
+     - 1.2 times nominal
+   * - ff
+     - ff
+     - 0.735
+     - 0
+     - 0.8 times nominal
+   * - ff_hot
+     - ff
+     - 0.735
+     - 100
+     - 0.8 times nominal
+
+6.2 Sign-off figures
+--------------------
+
+The following table gives the figures of the CI run of ``.ci/run`` on a clean
+clone of commit 84d2dcf, in which ``signoff run signoff/rhoquad.toml`` ran
+every bench at the five corners. The circuits of that commit are those of
+this tree. Each figure is a schematic simulation unless marked model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 8 8 8 8 14 22
+
+   * - parameter
+     - tt
+     - ss
+     - ss_cold
+     - ff
+     - ff_hot
+     - limit
+     - bench
+   * - lowest frequency, GHz
+     - 2.085
+     - 1.608
+     - 1.589
+     - 2.802
+     - 2.836
+     - at most 3.0
+     - tuning, worst of the sweep and ten mismatch seeds
+   * - highest frequency, GHz
+     - 5.436
+     - 4.191
+     - 4.327
+     - 7.097
+     - 6.848
+     - at least 4.0
+     - tuning, worst of the sweep and ten mismatch seeds
+   * - medium band overlap, %
+     - 0.798
+     - 0.627
+     - 0.636
+     - 1.102
+     - 0.924
+     - at least 0
+     - tuning
+   * - largest fine step, %
+     - 0.0290
+     - 0.0277
+     - 0.0270
+     - 0.0315
+     - 0.0292
+     - at most 0.05
+     - fine
+   * - smallest fine step, %
+     - 0.0257
+     - 0.0254
+     - 0.0243
+     - 0.0299
+     - 0.0269
+     - above 0 (monotonic)
+     - fine
+   * - I/Q error after trim, degrees
+     - 1.88
+     - 2.23
+     - 2.43
+     - 2.03
+     - 2.08
+     - at most 3
+     - quadrature, worst of ten seeds
+   * - duty cycle, lowest, %
+     - 49.39
+     - 49.29
+     - 49.69
+     - 49.44
+     - 48.75
+     - at least 47
+     - duty, no trim, worst of ten seeds
+   * - duty cycle, highest, %
+     - 50.75
+     - 50.68
+     - 51.12
+     - 50.78
+     - 50.02
+     - at most 53
+     - duty, no trim, worst of ten seeds
+   * - reset release to lock, µs
+     - 9.61
+     - 7.71
+     - 8.82
+     - 7.72
+     - 7.75
+     - at most 10
+     - model, worst of twelve cold starts
+   * - loop bandwidth, MHz
+     - 8.06
+     - 8.88
+     - 8.91
+     - 12.71
+     - 8.34
+     - 2.5 to 10 at tt, at most 25
+     - model, jitter transfer
+   * - supply-induced jitter, ps peak to peak
+     - 2.77
+     - 3.43
+     - 3.23
+     - 3.36
+     - 2.75
+     - at most 12
+     - model, 2 mV at 100 MHz
+   * - random jitter, ps rms
+     - 1.58
+     - 1.50
+     - 1.43
+     - 1.42
+     - 1.62
+     - at most 5
+     - model, estimate, 100 kHz to 125 MHz
+   * - hold error, ps
+     - 1.97
+     - 2.89
+     - 4.24
+     - 3.20
+     - 3.53
+     - at most 20
+     - loop, settling run
+   * - preset error, LSB
+     - 0.338
+     - 0.326
+     - 0.238
+     - 0.107
+     - 0.080
+     - at most 2
+     - loop, level run
+   * - model against transistors, %
+     - 9.28
+     - 9.58
+     - 7.93
+     - 12.74
+     - 9.16
+     - at most 20
+     - loop, 10 ps step
+   * - analog power, mW
+     - 10.45
+     - 9.55
+     - 9.21
+     - 11.85
+     - 12.26
+     - at most 20 at tt
+     - loop, 4.0 GHz at tt
+
+The loop rows come from the specification's two-run substitute of the closed
+loop at the reset tracking gains (Kp 1/4 LSB, Ki 2^-6): a settling run with
+the oscillator and dividers modelled, and a run of the whole transistor level
+with the logic co-simulated from the RTL, started 10 ps off in lock, which
+counts no wrong edge and no wrong sign at any corner.
+
+7 Jitter and supply sensitivity
+===============================
+
+Random jitter is dominated by the thermal noise of the bias reference's
+4 Mohm filter resistors and the bias array. The following table gives the
+estimate of ``make jitter`` at each ratio at tt (commit c06b7b2, schematic
+device noise and sensitivities, shaped by the model bench's jitter transfer,
+every figure an estimate).
+
+.. list-table::
+   :header-rows: 1
+
+   * - ratio
+     - carrier, GHz
+     - phase noise at 1 MHz, dBc/Hz
+     - random jitter, ps rms
+   * - x12
+     - 3.008
+     - -86.0
+     - 1.35
+   * - x14
+     - 3.511
+     - -84.9
+     - 1.35
+   * - x16
+     - 4.007
+     - -84.1
+     - 1.20
+
+Over the five corners and three ratios the same runs give 1.14 to 2.41 ps,
+the largest at ff_hot at x12 with a first-order 5 MHz stand-in for the loop
+(design notes section 4.2).
+
+The DCO's frequency moves with vdd by 0.209 to 0.353 per volt at DC and
+0.113 to 0.188 per volt at 100 MHz (relative frequency change over supply
+change, ``make dco`` at five corners, schematic, design notes section 2.3).
+The largest DC figure is at ss_cold and misses the plan's 0.3 per volt, a
+target of the plan that the supply-induced jitter row above absorbs.
+
+.. image:: plots/phase_noise_tt.png
+   :width: 80 %
+
+8 Power
+=======
+
+POWER
+
+9 Loop logic implementation
+===========================
+
+FLOW
+
+10 Layout and wire load
+=======================
+
+Nothing analog is drawn on this kit, so doubling every stated wire load
+stands for the layout. The following table gives the figures that move the
+most with every wire load doubled (``make wire-study`` on commit 413e4a0,
+schematic unless model), against those of the CI run of 84d2dcf.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - limit
+     - tt
+     - ss
+     - ss_cold
+     - ff
+     - ff_hot
+   * - model against transistors, %, wire 1 / 2
+     - at most 20
+     - 9.28 / 20.79
+     - 9.58 / 16.07
+     - 7.93 / 5.83
+     - 12.74 / 1.58
+     - 9.16 / 14.02
+   * - reset release to lock, µs, wire 1 / 2 (model)
+     - at most 10
+     - 9.61 / 7.72
+     - 7.71 / 8.35
+     - 8.82 / 10.15
+     - 7.72 / 7.55
+     - 7.75 / 7.73
+   * - supply-induced jitter, ps, wire 1 / 2 (model)
+     - at most 12
+     - 2.77 / 3.46
+     - 3.43 / 3.46
+     - 3.23 / 4.26
+     - 3.36 / 3.29
+     - 2.75 / 3.65
+   * - highest frequency, GHz, wire 1 / 2
+     - at least 4.0
+     - 5.436 / 5.393
+     - 4.191 / 4.152
+     - 4.327 / 4.287
+     - 7.097 / 7.051
+     - 6.848 / 6.804
+
+Two rows miss at wire = 2: the model's agreement with the transistor loop
+at tt (20.79 % against 20 %) and one cold start of twelve at ss_cold
+(10.145 µs against 10 µs). The quadrature bench did not complete at ss_cold.
+Range, overlap, fine step, duty and hold figures move by less than 6 % of
+their margins. The design notes (section 8) give every row.
+
+11 Corner crossings
+===================
+
+CROSSINGS
+
+12 Plots
+========
+
+The following plots are committed with the scripts that draw them. The
+tuning curves at ss_cold and ff_hot (``make tuning``, schematic) were drawn
+before the clock buffers' resizing, the fine steps at tt (``make fine``)
+before the fine cell's last change.
+
+.. image:: plots/tuning_ss_cold.png
+   :width: 80 %
+
+.. image:: plots/tuning_ff_hot.png
+   :width: 80 %
+
+.. image:: plots/lock_tt.png
+   :width: 80 %
+
+The lock transient at tt (``make loop``) shows the substitute's settling run,
+its transistor step run and the model's step, at the reset gains.
+
+13 Limitations
+==============
+
+Every figure of the specification that is not met, and every part not built,
+stands in signoff/pending, which CI prints. ``signoff run
+signoff/rhoquad.toml --release`` fails while a row stands.
+
+LIMITATIONS
