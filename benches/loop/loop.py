@@ -685,14 +685,19 @@ def power_codes(found, measure):
             "predicted": bands[medium]}
 
 
-def power_run(runner, vdd, codes, args, log):
-    """Analog supply power of the whole level with the 4.0 GHz codes held."""
+def power_run(runner, vdd, codes, args, log, tag="power", vectors="", ladder=None):
+    """Analog supply power of the whole level with the 4.0 GHz codes held.
+
+    Returns the power in mW, the frequency on p1 and the run's folder. vectors
+    adds to its waveform table, and ladder replaces its first rung alone.
+    """
     found = {"bias": codes["bias"], "medium": codes["medium"], "fine": codes["fine"]}
     logic = make_logic(args.logic, found, codes["fine"], POWER_RATIO)
-    logic.build(runner.rundir / "cosim_power")
+    logic.build(runner.rundir / f"cosim_{tag}")
     deck = loop_deck.closed(codes, POWER_RATIO, logic, vdd, REF_DELAY,
-                            POWER_STOP + REF_PERIOD, POWER_STOP)
-    folder, used, seconds = runner.simulate("power", deck, runner.steps[:1], logic=logic,
+                            POWER_STOP + REF_PERIOD, POWER_STOP, vectors)
+    ladder = runner.steps[:1] if ladder is None else ladder
+    folder, used, seconds = runner.simulate(tag, deck, ladder, logic=logic,
                                             part="power run")
     data = waves.read_wrdata(folder / "loop.txt")
     start = POWER_STOP - REF_PERIOD
@@ -703,8 +708,8 @@ def power_run(runner, vdd, codes, args, log):
         f"held, {frequency / 1e9:.4f} GHz on p1 (trials' estimate "
         f"{codes['predicted'] / 1e9:.4f}), {value:.3f} mW from {start * 1e9:.0f} to "
         f"{POWER_STOP * 1e9:.0f} ns, {seconds / 60:.2f} CPU-min, "
-        f"{ladder_text(runner.steps[used])}")
-    return value, frequency
+        f"{ladder_text(ladder[used])}")
+    return value, frequency, folder
 
 
 # ------------------------------------------------------------------------------

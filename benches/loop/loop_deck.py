@@ -275,14 +275,15 @@ Vrestart restart_src 0 0
 # ------------------------------------------------------------------------------
 # Closed-loop deck: whole level with the loop logic co-simulated
 # ------------------------------------------------------------------------------
-def closed(codes, ratio, logic, vdd, delay, first, stop):
+def closed(codes, ratio, logic, vdd, delay, first, stop, vectors=""):
+    """The whole level with the loop logic; vectors adds to the waveform table."""
     return (_head("Rhoquad closed loop, transistors with the loop logic co-simulated")
             + _reference(delay) + logic.presets(codes, ratio, vdd)
             + logic.deck(vdd, first, complementary=True, kick=True, analog=True)
             + _instance(not logic.drives_settle) + _loads()
             + _transient(stop, "loop.txt",
                          "v(ref_clk) div v(dclk) v(pd_early) ring vring i(vdd)"
-                         + logic.monitors,
+                         + logic.monitors + vectors,
                          lets="let div = v(xtop.div)\nlet ring = v(xtop.p1)\n"
                               "let vring = v(xtop.vring)\n",
                          until="done" if getattr(logic, "hold", 0) else None))
