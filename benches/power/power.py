@@ -39,6 +39,11 @@ DCO_TAPS    = {"xref": "ref", "xbias": "array",
                "xtrim_d4": "trim_d4"}
 RING_TAPS   = {f"xstage{k}": f"stage{k}" for k in range(4)}
 
+# The small blocks' tap currents did not converge to the default 1 pA: the
+# tapped level stalled at 75 ps at tt at 3 and 2 ps steps, and ran at 3 ps
+# with 1 nA, which is far below every block's current.
+TAP_OPTIONS = ".options abstol=1e-9"
+
 TOP_PATH    = "xtop"
 DCO_PATH    = "xtop.xdco"
 
@@ -62,6 +67,9 @@ BLOCKS = (
 )
 TOTAL       = "i(vdd)"
 SPLIT_LIMIT = 0.5               # % of the total that the sum may miss
+# A block may draw slightly below zero on average from the charge its
+# capacitance returns, but a tap turned round shows up far below.
+NEGATIVE    = 0.05              # % of the total
 
 
 def _logical(text):
@@ -164,7 +172,7 @@ def tapped_levels(dco_text, top_text):
     dco = tap_net(dco_text, "dco", "vdd", DCO_TAPS)
     dco = tap_net(dco, "dco", "vring", RING_TAPS, through=("xbias",))
     top = tap_net(top_text, "rhoquad", "avdd", TOP_TAPS, through=("xdco",))
-    return dco, top
+    return dco, top + "\n" + TAP_OPTIONS + "\n"
 
 
 def vector(path, tap):
@@ -188,8 +196,9 @@ def split(data, vdd, start, stop, blocks=BLOCKS, total=TOTAL, limit=SPLIT_LIMIT)
     """Average power of each block and of the total supply in mW, over start to stop.
 
     A tap current is positive into its block; the total supply source
-    delivers negative current. Raises when a tap is missing or the blocks'
-    sum misses the total by more than `limit` percent.
+    delivers negative current. Raises when a tap is missing, when the blocks'
+    sum misses the total by more than `limit` percent, or when a block draws
+    clearly negative power.
     """
     names = [name for name, _, _ in blocks]
     if len(set(names)) != len(names):
@@ -215,6 +224,11 @@ def split(data, vdd, start, stop, blocks=BLOCKS, total=TOTAL, limit=SPLIT_LIMIT)
     if not abs(error) <= limit:
         raise SplitError(f"the blocks sum to {summed:.4f} mW against {supplied:.4f} mW "
                          f"supplied ({error:+.3f} %, limit {limit} %)", result)
+    negative = [name for name, value in powers.items()
+                if not value >= -NEGATIVE / 100 * supplied]
+    if negative:
+        raise SplitError("negative power in " + ", ".join(
+            f"{name} ({powers[name]:.4f} mW)" for name in negative), result)
     return result
 
 
