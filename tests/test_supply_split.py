@@ -16,11 +16,10 @@ from measure import waves  # noqa: E402
 
 VDD = 0.7
 
-# Resistor stand-ins: the ring's four 1 kohm stages sit behind 50 ohm from vdd.
-RING_VOLTS = VDD * 250 / 300
+# Resistor stand-ins: the ring's four 1 kohm stages sit behind the array's
+# 50 ohm, beside its 4.9 kohm.
 EXPECTED = {
-    "ring":           VDD * RING_VOLTS / 250 * 1e3,
-    "bias_array":     VDD ** 2 / 4.9e3 * 1e3,
+    "ring_core":      (VDD ** 2 / 300 + VDD ** 2 / 4.9e3) * 1e3,
     "bias_ref":       VDD ** 2 / 70e3 * 1e3,
     "trim_dummies":   0.0,
     "buffers":        4 * VDD ** 2 / 2e3 * 1e3,
@@ -85,12 +84,6 @@ def test_every_block_at_its_known_power(table):
     assert abs(result["error_pct"]) < 1e-6
 
 
-def test_ring_and_array_rows_keep_their_signs(table):
-    # the ring's tap is subtracted from the array's, not added
-    result = bench.split(waves.read_wrdata(table), VDD, 0.2e-9, 0.8e-9)
-    assert result["blocks"]["ring"] > 10 * result["blocks"]["bias_array"] > 0
-
-
 def test_table_lists_every_block_and_the_difference(table):
     result = bench.split(waves.read_wrdata(table), VDD, 0.2e-9, 0.8e-9)
     rows = bench.table(result)
@@ -110,12 +103,22 @@ def test_block_left_out_of_the_table_fails(table):
     assert caught.value.result["error_pct"] < -0.5
 
 
-def test_swapped_ring_sign_fails(table):
+def test_tap_turned_round_fails(table):
     data = waves.read_wrdata(table)
-    for k in range(4):
-        name = bench.vector(bench.DCO_PATH, f"stage{k}")
-        data[name] = -data[name]
-    with pytest.raises(bench.SplitError, match="negative power in ring"):
+    name = bench.vector(bench.TOP_PATH, "buf_dv")
+    data[name] = -data[name]
+    with pytest.raises(bench.SplitError, match="sum to"):
+        bench.split(data, VDD, 0.2e-9, 0.8e-9)
+
+
+def test_negative_block_fails_with_the_sum_kept(table):
+    # the current turned round on one tap reappears on another
+    data = waves.read_wrdata(table)
+    turned = bench.vector(bench.TOP_PATH, "buf_dv")
+    other = bench.vector(bench.TOP_PATH, "qec")
+    data[other] = data[other] + 2 * data[turned]
+    data[turned] = -data[turned]
+    with pytest.raises(bench.SplitError, match="negative power in buffer_div"):
         bench.split(data, VDD, 0.2e-9, 0.8e-9)
 
 

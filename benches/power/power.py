@@ -27,43 +27,45 @@ from measure import power, waves  # noqa: E402
 # ------------------------------------------------------------------------------
 # Supply taps
 # ------------------------------------------------------------------------------
-# The ring stages draw from vring, which the bias array sources from avdd, so
-# their tap on vring is subtracted from the array's tap on avdd.
+# The ring stages draw from vring, which the bias array sources from avdd,
+# so one tap on the array's supply holds both. With taps on vring as well the
+# power run at tt cost 6.5 CPU-minutes against 0.6, because the stages' large
+# switching currents then had to converge too, and the array kept 0.0005 mW
+# of the 2.414 mW that it passed to the ring.
 TOP_TAPS    = {"xrx": "rx", "xpd": "pd",
                "xbuf_i": "buf_i", "xbuf_q": "buf_q", "xbuf_ib": "buf_ib", "xbuf_qb": "buf_qb",
                "xbuf_dv": "buf_dv", "xbuf_d1": "buf_d1", "xbuf_d2": "buf_d2",
                "xbuf_d3": "buf_d3",
                "xdiv2": "div2", "xdiv": "div", "xcount": "count", "xqec": "qec"}
-DCO_TAPS    = {"xref": "ref", "xbias": "array",
+DCO_TAPS    = {"xref": "ref", "xbias": "core",
                "xtrim_d1": "trim_d1", "xtrim_d2": "trim_d2", "xtrim_d3": "trim_d3",
                "xtrim_d4": "trim_d4"}
-RING_TAPS   = {f"xstage{k}": f"stage{k}" for k in range(4)}
-
-# The small blocks' tap currents did not converge to the default 1 pA: the
-# tapped level stalled at 75 ps at tt at 3 and 2 ps steps, and ran at 3 ps
-# with 1 nA, which is far below every block's current.
-TAP_OPTIONS = ".options abstol=1e-9"
 
 TOP_PATH    = "xtop"
 DCO_PATH    = "xtop.xdco"
 
-# row, block, and its taps with their signs
+
+def _taps(path, *names):
+    return [(+1, path, name) for name in names]
+
+
+# row, instances, and their taps, each with its sign
 BLOCKS = (
-    ("ring",          "ring_stage x4, from vring",   [(+1, DCO_PATH, f"stage{k}") for k in range(4)]),
-    ("bias_array",    "bias_array, less the ring",   [(+1, DCO_PATH, "array")]
-                                                     + [(-1, DCO_PATH, f"stage{k}") for k in range(4)]),
-    ("bias_ref",      "bias_ref",                    [(+1, DCO_PATH, "ref")]),
-    ("trim_dummies",  "trim_cell dummies x4",        [(+1, DCO_PATH, f"trim_d{k}") for k in range(1, 5)]),
-    ("buffers",       "clkbuf on I, Q, IB, QB",      [(+1, TOP_PATH, f"buf_{name}")
-                                                      for name in ("i", "q", "ib", "qb")]),
-    ("buffer_div",    "clkbuf on p1 to the divider", [(+1, TOP_PATH, "buf_dv")]),
-    ("buffer_dummies", "clkbuf dummies x3",          [(+1, TOP_PATH, f"buf_d{k}") for k in range(1, 4)]),
-    ("div2",          "div2",                        [(+1, TOP_PATH, "div2")]),
-    ("div678",        "div678",                      [(+1, TOP_PATH, "div")]),
-    ("edge_counter",  "edge_counter",                [(+1, TOP_PATH, "count")]),
-    ("refrx",         "refrx",                       [(+1, TOP_PATH, "rx")]),
-    ("bbpd",          "bbpd",                        [(+1, TOP_PATH, "pd")]),
-    ("qec_detect",    "qec_detect",                  [(+1, TOP_PATH, "qec")]),
+    ("ring_core",      "bias_array, ring_stage x4",   _taps(DCO_PATH, "core")),
+    ("bias_ref",       "bias_ref",                    _taps(DCO_PATH, "ref")),
+    ("trim_dummies",   "trim_cell dummies x4",        _taps(DCO_PATH, "trim_d1", "trim_d2",
+                                                            "trim_d3", "trim_d4")),
+    ("buffers",        "clkbuf on I, Q, IB, QB",      _taps(TOP_PATH, "buf_i", "buf_q",
+                                                            "buf_ib", "buf_qb")),
+    ("buffer_div",     "clkbuf on p1 to the divider", _taps(TOP_PATH, "buf_dv")),
+    ("buffer_dummies", "clkbuf dummies x3",           _taps(TOP_PATH, "buf_d1", "buf_d2",
+                                                            "buf_d3")),
+    ("div2",           "div2",                        _taps(TOP_PATH, "div2")),
+    ("div678",         "div678",                      _taps(TOP_PATH, "div")),
+    ("edge_counter",   "edge_counter",                _taps(TOP_PATH, "count")),
+    ("refrx",          "refrx",                       _taps(TOP_PATH, "rx")),
+    ("bbpd",           "bbpd",                        _taps(TOP_PATH, "pd")),
+    ("qec_detect",     "qec_detect",                  _taps(TOP_PATH, "qec")),
 )
 TOTAL       = "i(vdd)"
 SPLIT_LIMIT = 0.5               # % of the total that the sum may miss
@@ -170,9 +172,8 @@ def _wrapped(line, width=76):
 def tapped_levels(dco_text, top_text):
     """The dco and rhoquad levels with every block supply tapped."""
     dco = tap_net(dco_text, "dco", "vdd", DCO_TAPS)
-    dco = tap_net(dco, "dco", "vring", RING_TAPS, through=("xbias",))
     top = tap_net(top_text, "rhoquad", "avdd", TOP_TAPS, through=("xdco",))
-    return dco, top + "\n" + TAP_OPTIONS + "\n"
+    return dco, top
 
 
 def vector(path, tap):
