@@ -30,8 +30,8 @@ from measure import power, waves  # noqa: E402
 # The ring stages draw from vring, which the bias array sources from avdd,
 # so one tap on the array's supply holds both. With taps on vring as well the
 # power run at tt cost 6.5 CPU-minutes against 0.6, because the stages' large
-# switching currents then had to converge too, and the array kept 0.0005 mW
-# of the 2.414 mW that it passed to the ring.
+# switching currents then had to converge too, and it put the array's own
+# share at -0.0005 mW beside the ring's 2.414 mW.
 TOP_TAPS    = {"xrx": "rx", "xpd": "pd",
                "xbuf_i": "buf_i", "xbuf_q": "buf_q", "xbuf_ib": "buf_ib", "xbuf_qb": "buf_qb",
                "xbuf_dv": "buf_dv", "xbuf_d1": "buf_d1", "xbuf_d2": "buf_d2",
