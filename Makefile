@@ -16,7 +16,7 @@ CTRL_RTL := rtl/pd_capture.sv rtl/pi_filter.sv rtl/sigma_delta.sv \
             rtl/qec_trim.sv rtl/sequencer.sv rtl/rhoquad_ctrl.sv
 RTL      := $(CTRL_RTL) rtl/loop_core.sv
 
-.PHONY: all check build lint synth reset test signoff logic loop loop-substitute model tuning coverage fine dco dividers detector duty quadrature quadrature-later quadrature-settling jitter powerup cost wire-study timing clean
+.PHONY: all check build lint synth reset test signoff logic loop loop-substitute model tuning coverage fine dco dividers detector duty quadrature quadrature-later quadrature-settling jitter powerup cost wire-study timing power clean
 
 all: build
 
@@ -189,6 +189,12 @@ wire-study:
 timing:
 	$(PYTHON) benches/timing/timing.py --corner tt --start 14 --switch 16 --dir $(BUILD)/timing \
 	    --startup-plot doc/plots/startup_timing.png --switch-plot doc/plots/ratio_switch.png
+
+# ------------------------------------------------------------------------------
+# Analog power by block at the 4.0 GHz codes at one corner (outside CI)
+# ------------------------------------------------------------------------------
+power:
+	$(PYTHON) benches/power/power.py --corner $(CORNER) --dir $(BUILD)/power/$(CORNER)
 
 clean:
 	rm -rf $(BUILD)

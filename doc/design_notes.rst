@@ -2012,6 +2012,207 @@ detector's zero more than 2 ps earlier than refrx and div678 do. The zero is
 set in the loop's context, and the block deck's miss at ff_hot is listed in
 signoff/pending (bbpd-block-deck).
 
+5.4 Power by block
+------------------
+
+The analog supply is split by block on the whole rhoquad level held at the
+4.0 GHz codes, the same run from which the loop bench takes its power at tt.
+``make power CORNER=...`` (``benches/power/power.py``) runs the loop bench's
+oscillator trials at the corner and takes the codes as its power run does
+(bias from the bias trials, medium from the medium trials' ratios, fine 32,
+trim 16). It then copies dco.sp and rhoquad.sp into the run folder with a
+zero-volt source in the supply pin of every block instance, and runs one
+transient of the whole level with rhoquad_ctrl co-simulated and held in
+reset, as in the loop bench's power run. Each block's power is averaged over
+2 to 6 ns, one reference period, the window of that run. The bench fails when
+the blocks' sum misses the supply source's total by more than 0.5 %, when a
+block draws clearly negative power (below -0.05 % of the total), and when a
+block instance on the supply has no source of its own. The sources are placed
+in the run folder only, never in spice/.
+
+The ring stages draw from vring, which the bias array sources from avdd, so
+one source on the array's supply gives the ring core (array and stages
+together). A first version also placed sources on vring between the array and
+the stages. Its run at tt cost 6.53 CPU-minutes against 0.55 without them,
+because the stages' switching currents then had to converge as well, and it
+showed the array keeping -0.0005 mW of the 2.414 mW it passed to the ring
+(commit 77632d5, schematic).
+
+The following table gives the power by block at the five corners (commit
+3f63feb, ``make power CORNER=<corner> BUILD=/work/runs/power/build``,
+schematic, one ngspice process at a time, standalone, two corners side by side
+except tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - block, mW
+     - instances
+     - tt
+     - ss
+     - ss_cold
+     - ff
+     - ff_hot
+   * - bias_ref
+     - Xdco.Xref
+     - 7.6451
+     - 6.2703
+     - 6.1135
+     - 9.8985
+     - 10.1447
+   * - ring core
+     - Xdco.Xbias and the four ring stages behind it
+     - 2.4135
+     - 2.9007
+     - 2.7482
+     - 2.2450
+     - 2.2561
+   * - trim dummies
+     - Xdco.Xtrim_d1 to d4
+     - 0.0000
+     - 0.0000
+     - 0.0000
+     - 0.0000
+     - 0.0000
+   * - clock buffers, I Q IB QB
+     - Xbuf_i, Xbuf_q, Xbuf_ib, Xbuf_qb
+     - 0.2929
+     - 0.2875
+     - 0.2765
+     - 0.3040
+     - 0.3711
+   * - clock buffer to the divider
+     - Xbuf_dv
+     - 0.0185
+     - 0.0150
+     - 0.0120
+     - 0.0259
+     - 0.0446
+   * - dummy clock buffers
+     - Xbuf_d1 to d3
+     - 0.0548
+     - 0.0466
+     - 0.0374
+     - 0.0773
+     - 0.1322
+   * - div2
+     - Xdiv2
+     - 0.0039
+     - 0.0036
+     - 0.0035
+     - 0.0046
+     - 0.0049
+   * - div678
+     - Xdiv
+     - 0.0017
+     - 0.0019
+     - 0.0015
+     - 0.0018
+     - 0.0024
+   * - edge_counter
+     - Xcount
+     - 0.0002
+     - 0.0003
+     - 0.0002
+     - 0.0017
+     - 0.0006
+   * - refrx
+     - Xrx
+     - 0.0026
+     - 0.0021
+     - 0.0019
+     - 0.0040
+     - 0.0050
+   * - bbpd
+     - Xpd
+     - 0.0003
+     - 0.0003
+     - 0.0003
+     - 0.0003
+     - 0.0004
+   * - qec_detect
+     - Xqec
+     - 0.0164
+     - 0.0152
+     - 0.0124
+     - 0.0195
+     - 0.0226
+   * - total, supply source
+     - Vdd
+     - 10.4499
+     - 9.5437
+     - 9.2072
+     - 12.5826
+     - 12.9844
+   * - sum of the blocks against the total
+     -
+     - -4e-8 %
+     - -6e-8 %
+     - -6e-8 %
+     - -6e-8 %
+     - -5e-8 %
+   * - codes held (bias, medium)
+     -
+     - 7, 0
+     - 14, 3
+     - 13, 3
+     - 3, 8
+     - 3, 8
+   * - frequency on p1, GHz
+     -
+     - 4.0707
+     - 3.9885
+     - 3.9941
+     - 4.0237
+     - 4.0169
+   * - maximum step
+     -
+     - 3 ps
+     - 3 ps
+     - 3 ps
+     - 1 ps
+     - 3 ps
+   * - CPU-minutes, trials and power run
+     -
+     - 2.34, 0.55
+     - 2.03, 0.55
+     - 2.20, 0.65
+     - 3.09, 2.17
+     - 2.16, 0.75
+
+bias_ref takes 66 to 78 % of the analog supply, because its reference cores
+carry 128 times the current of the first cut to hold mismatch (section 2.5).
+Its 7.65 mW at tt is the 10.9 mA that the DCO bench measured at 0.7 V. The
+ring core takes 17 to 30 %, most at the slow corners, where the 4.0 GHz codes
+switch on more legs. The eight clock buffers take 3.2 to 4.2 %, and the
+dividers, the counter, both detectors and the receiver together at most
+0.036 mW, far below the 0.5 mW for dividers and counter and the 1 mW for
+logic and detector that the architecture's budget (Rhoquad architecture,
+section 6) sets. At tt the split puts the DCO at 10.06 mW against its 5 mW
+budget and the buffers at 0.37 mW against 1.5 mW.
+
+The sum matches the total within 1e-7 % at every corner, since every current
+of the supply source passes through one of the sources. The check therefore
+catches a block left without a source, a source turned round or a block
+missing from the table, not a modelling error. At ff the power run stalled
+on the corner's first rung (2 ps maximum step) exactly at its stop time
+(6.02 ns) and was repeated whole at 1 ps, which added 0.80 CPU-minutes.
+
+At tt the total of 10.450 mW is the sign-off power row's 10.45 mW (at most
+20 mW) of the CI run of 84d2dcf, whose circuits are those of this run, where
+the row is the larger of the transistor step run and the power run at the
+4.0 GHz codes. The loop bench's own power deck at the same codes, run from a
+copy of the tt run folder with the levels of spice/ and without the sources,
+read 10.4498 mW (one ngspice process, 0.59 CPU-minutes, schematic), so the
+sources move the total by under 0.001 %. At
+ss and ss_cold, where the loop bench locks at 4.0 GHz as well, that CI run's
+step runs read 9.55 and 9.21 mW against 9.544 and 9.207 mW here. At ff and
+ff_hot its step runs lock at 3.0 GHz and read 11.85 and 12.26 mW, below the
+12.58 and 12.98 mW at 4.0 GHz here. The sign-off row judges tt alone, and the
+largest total at any corner (12.98 mW, ff_hot) is within the 20 mW limit. The
+logic's power is not included, since rhoquad_ctrl is co-simulated from the
+RTL and has no supply in these runs.
+
 6 Clock quality
 ===============
 
