@@ -6,7 +6,7 @@
 
 The folder gets the same header.spice and cells.spice that signoff hands a
 command bench, so a deck written here runs unchanged under signoff.
-Usage: sim.py DECK [--corner tt] [--dir DIR] [--set key=value ...]
+Usage: sim.py DECK [--corner tt] [--dir DIR] [--set KEY=VALUE ...]
 """
 import argparse
 import os
@@ -58,20 +58,31 @@ def prepare(rundir, header_text, cells_text):
     return rundir
 
 
-def bench_inputs(corner_name, folder):
+def add_overrides(parser):
+    """The --set option of a standalone bench, for a corner's crossings."""
+    parser.add_argument("--set", action="append", default=[], metavar="KEY=VALUE",
+                        help="replace vdd, temp or a param of the corner (standalone only)")
+
+
+def bench_inputs(corner_name, folder, overrides=None):
     """Run folder, corner, supply, temperature, header and cells of a bench.
 
     Under signoff they come from its environment; standalone they are built
-    for the named corner in the given folder.
+    for the named corner in the given folder, with any overrides of
+    corners.parse_overrides. The header keeps the corner's name, so that a
+    bench's tables by corner (time steps, codes) follow the base corner.
     """
+    overrides = overrides or {}
     if os.environ.get("SIGNOFF_DIR"):
+        if overrides:
+            raise ValueError("overrides are for standalone runs; signoff sets the corner")
         name = os.environ["SIGNOFF_CORNER"]
         return (pathlib.Path(os.environ["SIGNOFF_DIR"]), name,
                 float(os.environ["SIGNOFF_VDD"]),
                 float(os.environ.get("SIGNOFF_TEMP", corners.corner(name)["temp"])),
                 pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text(),
                 pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-    chosen = corners.corner(corner_name)
+    chosen = corners.corner(corner_name, **overrides)
     return (pathlib.Path(folder), corner_name, chosen["vdd"], chosen["temp"],
             header(chosen), cells())
 
@@ -114,10 +125,10 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir")
     parser.add_argument("--seed", type=int, default=1)
-    parser.add_argument("--set", action="append", default=[], metavar="KEY=VALUE")
+    add_overrides(parser)
     args = parser.parse_args(argv)
 
-    overrides = dict(item.split("=", 1) for item in args.set)
+    overrides = corners.parse_overrides(args.set)
     chosen = corners.corner(args.corner, **overrides)
     deck = pathlib.Path(args.deck)
     rundir = pathlib.Path(args.dir or ROOT / "build" / "sim" / f"{deck.stem}-{args.corner}")

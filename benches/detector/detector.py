@@ -10,7 +10,7 @@ divider chain through a clock buffer. A first run finds where div lands; the
 second starts it 10 ps ahead of the reference and lets it drift 0.5 ps later
 each reference cycle, so the decisions sweep through the detector's zero.
 
-Usage: detector.py --corner CORNER [--dir DIR]. Not a signoff bench: it backs
+Usage: detector.py --corner CORNER [--dir DIR] [--set KEY=VALUE ...]. Not a signoff bench: it backs
 the sizes of bbpd's data delay and runs outside CI.
 """
 import argparse
@@ -111,7 +111,7 @@ def child_cpu_seconds():
 # Sweep
 # ------------------------------------------------------------------------------
 def run(args):
-    chosen = corners.corner(args.corner)
+    chosen = corners.corner(args.corner, **corners.parse_overrides(args.set))
     vdd, ratio = chosen["vdd"], RATIO[args.corner]
     rundir = pathlib.Path(args.dir or corners.ROOT / "build" / "detector" / args.corner)
     sim.prepare(rundir, sim.header(chosen), sim.cells())
@@ -139,6 +139,12 @@ def run(args):
     print(f"{args.corner}: sign errors beyond {THRESHOLD * 1e12:.0f} ps "
           f"{loop.sign_errors(errors, decided, THRESHOLD)}")
     print(f"{args.corner}: ngspice CPU {child_cpu_seconds() / 60:.1f} min")
+
+    # figures
+    print(f"flip_last_early_ps = {early * 1e12:.3f}")
+    print(f"flip_first_late_ps = {late * 1e12:.3f}")
+    print(f"sign_errors = {loop.sign_errors(errors, decided, THRESHOLD)}")
+    print(f"cpu_minutes = {child_cpu_seconds() / 60:.2f}")
     return 0
 
 
@@ -146,6 +152,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="tt", choices=sorted(RATIO))
     parser.add_argument("--dir")
+    sim.add_overrides(parser)
     return run(parser.parse_args(argv))
 
 

@@ -14,10 +14,10 @@ import sim  # noqa: E402
 # ------------------------------------------------------------------------------
 # Run folder
 # ------------------------------------------------------------------------------
-def setup(corner_name, folder):
+def setup(corner_name, folder, overrides=None):
     """Return the run folder, corner name and supply, under signoff or not."""
     folder = folder or sim.ROOT / "build" / "dividers" / corner_name
-    rundir, name, vdd, _, header, cells = sim.bench_inputs(corner_name, folder)
+    rundir, name, vdd, _, header, cells = sim.bench_inputs(corner_name, folder, overrides)
     sim.prepare(rundir, header, cells)
     return rundir, name, vdd
 

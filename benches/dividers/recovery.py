@@ -150,8 +150,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir")
+    common.sim.add_overrides(parser)
     args = parser.parse_args(argv)
-    rundir, corner, vdd = common.setup(args.corner, args.dir)
+    rundir, corner, vdd = common.setup(args.corner, args.dir,
+                                       common.sim.corners.parse_overrides(args.set))
 
     failures = 0
     worst = 0

@@ -110,7 +110,8 @@ def sigma_by_phase(duties_by_seed):
 # ------------------------------------------------------------------------------
 def run(args):
     rundir, name, vdd, _ = deck.setup(args.corner, args.dir or
-                                      deck.sim.ROOT / "build" / "duty" / args.corner)
+                                      deck.sim.ROOT / "build" / "duty" / args.corner,
+                                      deck.sim.corners.parse_overrides(args.set))
     if name not in CODES:
         raise SystemExit(f"no codes for corner {name!r}")
     bias, medium = CODES[name]
@@ -206,6 +207,7 @@ def main(argv=None):
                         help="ngspice processes at a time")
     parser.add_argument("--settle", type=float, default=SETTLE * 1e9,
                         help="ns from the coupling step to the measured windows")
+    deck.sim.add_overrides(parser)
     args = parser.parse_args(argv)
     return run(args)
 

@@ -67,7 +67,8 @@ LADDER        = (("1e-14", MAX_STEP), ("1e-14", 3e-12), ("1e-14", 2.5e-12), ("1e
 # ------------------------------------------------------------------------------
 def setup(args):
     folder = args.dir or sim.ROOT / "build" / "fine" / args.corner
-    rundir, name, vdd, _, header, cells = sim.bench_inputs(args.corner, folder)
+    rundir, name, vdd, _, header, cells = sim.bench_inputs(
+        args.corner, folder, sim.corners.parse_overrides(args.set))
     sim.prepare(rundir, header, cells)
     return rundir, name, vdd
 
@@ -449,6 +450,7 @@ def main(argv=None):
     parser.add_argument("--fine-ohms", type=float,
                         help="fine line drive in ohms for a comparison run, 0 for ideal "
                              "levels (standalone only)")
+    sim.add_overrides(parser)
     args = parser.parse_args(argv)
     if os.environ.get("SIGNOFF_DIR") and (args.plot or args.fine_ohms is not None):
         parser.error("--plot and --fine-ohms are for standalone runs only")

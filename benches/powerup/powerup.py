@@ -4,7 +4,7 @@
 # ==============================================================================
 """Power-up bench: bias_ref and bias_array from a vdd ramp to settle release.
 
-Usage: powerup.py [--corner tt] [--dir DIR]
+Usage: powerup.py [--corner tt] [--dir DIR] [--set KEY=VALUE ...]
 """
 import argparse
 import pathlib
@@ -81,9 +81,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir")
+    sim.add_overrides(parser)
     args = parser.parse_args(argv)
 
-    chosen = corners.corner(args.corner)
+    chosen = corners.corner(args.corner, **corners.parse_overrides(args.set))
     rundir = pathlib.Path(args.dir or sim.ROOT / "build" / "powerup" / args.corner)
     sim.prepare(rundir, sim.header(chosen), sim.cells())
     cpu = child_cpu_seconds()

@@ -47,9 +47,9 @@ FINE_HIGH = 1.0
 # ------------------------------------------------------------------------------
 # Run folder
 # ------------------------------------------------------------------------------
-def setup(corner, folder):
+def setup(corner, folder, overrides=None):
     """Header, cells and corner values, from signoff or built locally."""
-    rundir, name, vdd, temp, header, cells = sim.bench_inputs(corner, folder)
+    rundir, name, vdd, temp, header, cells = sim.bench_inputs(corner, folder, overrides)
     sim.prepare(rundir, header, cells)
     return rundir, name, vdd, temp
 

@@ -230,6 +230,7 @@ def main(argv=None):
                         help=f"ngspice processes side by side (standalone {PROCESSES})")
     parser.add_argument("--plot", action="store_true",
                         help="write doc/plots/tuning_CORNER.png (standalone only)")
+    deck.sim.add_overrides(parser)
     args = parser.parse_args(argv)
     signoff = bool(os.environ.get("SIGNOFF_DIR"))
     if signoff and args.processes not in (None, SIGNOFF_PROCESSES):
@@ -237,7 +238,8 @@ def main(argv=None):
     processes = args.processes or (SIGNOFF_PROCESSES if signoff else PROCESSES)
 
     folder = args.dir or deck.sim.ROOT / "build" / "tuning" / args.corner
-    rundir, corner, vdd, _ = deck.setup(args.corner, folder)
+    rundir, corner, vdd, _ = deck.setup(args.corner, folder,
+                                        deck.sim.corners.parse_overrides(args.set))
     cpu_start = deck.child_cpu_seconds()
 
     # band ends of every bias code
