@@ -86,13 +86,11 @@ def deck_bench(deck):
 # runs are left out, to hold the whole run within 90 CPU-minutes.
 BENCHES = {
     "tuning": {
-        "blocks": "ring_stage, bias_array, medium_bank, fine_cell (range)",
         "command": ["benches/tuning/tuning.py", "--processes", "1"],
         "checks": [lambda: row("range_low"), lambda: row("range_high"),
                    lambda: row("band_overlap"), lambda: shown("margin_low_pct"),
                    lambda: shown("margin_high_pct")]},
     "fine": {
-        "blocks": "fine_cell, ring_stage",
         "command": ["benches/fine/fine.py"],
         "checks": [lambda: row("fine_step"), lambda: row("fine_monotonic"),
                    lambda: own("drift_margin_pct", 0.3, None, "plan's drift margin"),
@@ -101,58 +99,48 @@ BENCHES = {
     # crossing but not at the base corner, to hold the CPU budget. At ff and
     # ff_hot the deck misjudges it already.
     "detector": {
-        "blocks": "bbpd in the loop's context (refrx, clkbuf, div2, div678)",
         "at": ["ss_low_rc"],
         "command": ["benches/detector/detector.py"],
         "checks": [lambda: own("sign_errors", 0, 0, "lock_sign row's 2 ps threshold"),
                    lambda: shown("flip_last_early_ps"), lambda: shown("flip_first_late_ps")]},
     "edge_counter": {
-        "blocks": "edge_counter",
         "command": deck_bench("edge_counter"),
         "checks": [lambda: own("count_miss", 0, 0, "counts every edge"),
                    lambda: own("hold_change", 0, 0, "holds through restart"),
                    lambda: own("rerun_change", 0, 0, "holds with the gate closed"),
                    lambda: shown("margin_mv")]},
     "div678": {
-        "blocks": "div678",
         "command": deck_bench("div678"),
         "checks": [lambda: ratio("period_ratio_6", 6), lambda: ratio("period_ratio_7", 7),
                    lambda: ratio("period_ratio_8", 8), lambda: shown("skew_max_ps")]},
     "div2": {
-        "blocks": "div2",
         "command": deck_bench("div2"),
         "checks": [lambda: ratio("period_ratio_first", 2),
                    lambda: ratio("period_ratio_second", 2), lambda: shown("fdco_ghz")]},
     "qec_detect": {
-        "blocks": "qec_detect",
         "command": deck_bench("qec_detect"),
         "checks": [lambda: own("qec_ok", 1, 1, "four decisions right"),
                    lambda: shown("offset_chopped_deg")]},
     "powerup": {
-        "blocks": "bias_ref, bias_array (power-up)",
         "command": ["benches/powerup/powerup.py"],
         "checks": [lambda: own("bias_step_up_ns", None, 500.0, "within the bias-settle step"),
                    lambda: own("bias_step_down_ns", None, 500.0, "within the bias-settle step"),
                    lambda: shown("powerup_us"), lambda: shown("release_step_pct")]},
     "clkbuf": {
-        "blocks": "clkbuf",
         "command": deck_bench("clkbuf"),
         "checks": [lambda: own("duty_pct", 47.0, 53.0, "duty rows' limits on one buffer"),
                    lambda: own("stopped_swing_mv", None, 100.0, "no edges with the ring stopped"),
                    lambda: shown("delay_rise_ps"), lambda: shown("delay_fall_ps")]},
     "refrx": {
-        "blocks": "refrx",
         "command": deck_bench("refrx"),
         "checks": [lambda: own("xin_margin_mv", 0.0, None, "input crosses its trip point"),
                    lambda: shown("duty_pct"), lambda: shown("settle_ns")]},
     "bbpd": {
-        "blocks": "bbpd",
         "command": deck_bench("bbpd"),
         "checks": [lambda: own("early_ok", 1, 1, "2 ps lead decided early"),
                    lambda: own("late_ok", 1, 1, "2 ps lag decided late"),
                    lambda: shown("tclk2q_ps")]},
     "bias_ref": {
-        "blocks": "bias_ref",
         "command": deck_bench("bias_ref"),
         "checks": [lambda: shown("leg_ua"), lambda: shown("leg_per_volt")]},
 }
