@@ -16,7 +16,7 @@ CTRL_RTL := rtl/pd_capture.sv rtl/pi_filter.sv rtl/sigma_delta.sv \
             rtl/qec_trim.sv rtl/sequencer.sv rtl/rhoquad_ctrl.sv
 RTL      := $(CTRL_RTL) rtl/loop_core.sv
 
-.PHONY: all check build lint synth reset test signoff logic loop loop-substitute model tuning coverage fine dco dividers detector duty quadrature quadrature-later quadrature-settling jitter powerup cost wire-study timing power clean
+.PHONY: all check build lint synth reset test signoff logic loop loop-substitute model tuning coverage fine dco dividers detector duty quadrature quadrature-later quadrature-settling jitter powerup cost wire-study timing power crossings clean
 
 all: build
 
@@ -195,6 +195,14 @@ timing:
 # ------------------------------------------------------------------------------
 power:
 	$(PYTHON) benches/power/power.py --corner $(CORNER) --dir $(BUILD)/power/$(CORNER)
+
+# ------------------------------------------------------------------------------
+# Shortest bench of each block at the corner crossings (outside CI)
+# ------------------------------------------------------------------------------
+CROSSING_JOBS ?= 3
+
+crossings:
+	$(PYTHON) benches/crossings/crossings.py -j $(CROSSING_JOBS) --dir $(BUILD)/crossings
 
 clean:
 	rm -rf $(BUILD)

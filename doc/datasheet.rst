@@ -507,7 +507,55 @@ target of the plan that the supply-induced jitter row above absorbs.
 8 Power
 =======
 
-POWER
+The analog supply draws 9.2 to 13.0 mW at the 4.0 GHz codes over the five
+corners, most of it in the bias reference, whose cores carry a large current
+to hold mismatch. The following table gives the power by block at the
+4.0 GHz codes (``make power`` at commit 3f63feb, schematic, the whole
+rhoquad level with a zero-volt source in each block's supply pin), and the
+loop logic's power from its routed netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block, mW
+     - tt
+     - ss
+     - ss_cold
+     - ff
+     - ff_hot
+   * - bias_ref
+     - 7.645
+     - 6.270
+     - 6.114
+     - 9.899
+     - 10.145
+   * - bias array and ring stages
+     - 2.414
+     - 2.901
+     - 2.748
+     - 2.245
+     - 2.256
+   * - clock buffers, outputs, divider and dummies
+     - 0.366
+     - 0.349
+     - 0.326
+     - 0.407
+     - 0.548
+   * - refrx, bbpd, dividers, counter and qec_detect
+     - 0.025
+     - 0.023
+     - 0.020
+     - 0.032
+     - 0.036
+   * - analog total
+     - 10.450
+     - 9.544
+     - 9.207
+     - 12.583
+     - 12.984
+LOGIC_POWER
+The specification limits the power to 20 mW at tt. The sign-off figure at tt
+(10.45 mW, section 6.2) is the same run's analog total.
 
 9 Loop logic implementation
 ===========================

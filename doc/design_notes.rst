@@ -3561,3 +3561,739 @@ there. At the other four corners it moved by -0.05 to +0.06 degrees.
 
 These misses are recorded here and in signoff/pending (wire-load-misses);
 wire = 2 is a study, not a sign-off corner.
+
+9 Corner crossings
+==================
+
+The five corners of the locked limits hold each range at its ends. Before
+the corners count as closed, each block's shortest bench was run once,
+outside CI, at the crossings that the ranges allow. Slow and cold is the
+ss_cold corner. The other three crossings are run by ``make crossings``
+(``benches/crossings/crossings.py``), which starts every bench standalone at
+a base corner of the locked limits and replaces some of its values with
+``--set`` (``corners.corner(name, **overrides)``). The header keeps the base
+corner's name, so a bench's tables by corner (time-step ladders, the codes
+near 3.5 GHz, the detector's divide ratio) follow the base corner. Each run
+is one ngspice process at a time, and three runs go side by side.
+
+The following table gives the three crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - process
+     - vdd, V
+     - temperature, C
+     - rfac
+     - cfac
+     - wire
+     - base corner
+   * - ff_hot_low_vdd
+     - ff
+     - 0.665
+     - 100
+     - 0.8
+     - 0.8
+     - 1
+     - ff_hot
+   * - ss_low_rc
+     - ss
+     - 0.665
+     - 100
+     - 0.8
+     - 0.8
+     - 1
+     - ss
+   * - ff_high_rc
+     - ff
+     - 0.735
+     - 0
+     - 1.2
+     - 1.2
+     - 1
+     - ff
+
+9.1 Benches and criteria
+------------------------
+
+Each figure is judged against its row of the locked limits where one
+applies, and otherwise against the bench's own criterion, which the script
+holds. A run that stops, or a judged figure that is missing or not a number,
+fails. The following table gives the benches run and their criteria.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - blocks
+     - criterion
+     - crossings
+   * - tuning (``benches/tuning``, sweep and ten seeds)
+     - ring_stage, bias_array, medium_bank, fine_cell
+     - rows range_low, range_high and band_overlap
+     - all three
+   * - fine (``benches/fine``)
+     - fine_cell on the dco
+     - rows fine_step and fine_monotonic, drift margin at least 0.3 % (plan)
+     - all three
+   * - detector (``benches/detector``)
+     - bbpd driven by refrx and div678, as in the level
+     - no decision against a phase error above 2 ps (the lock_sign row's threshold)
+     - ss_low_rc
+   * - edge_counter.sp
+     - edge_counter
+     - every edge counted, count held through the restart and with the gate closed
+     - all three
+   * - div678.sp
+     - div678
+     - period of 6, 7 and 8 clocks within 1 %
+     - all three
+   * - div2.sp
+     - div2
+     - period of 2 clocks within 1 %, after both restarts
+     - all three
+   * - qec_detect.sp
+     - qec_detect
+     - all four decisions right (two signs in both chop states)
+     - all three
+   * - powerup (``benches/powerup``)
+     - bias_ref, bias_array
+     - bias steps settled within the 0.5 us bias-settle step
+     - all three
+   * - clkbuf.sp
+     - clkbuf
+     - duty 47 to 53 % (the duty rows' limits on one buffer), under 100 mV of swing with the ring stopped
+     - all three
+   * - refrx.sp
+     - refrx
+     - coupled input crosses its trip point (positive margin)
+     - all three
+   * - bbpd.sp
+     - bbpd, driven by matched kit inverters
+     - a 2 ps lead decided early and a 2 ps lag decided late
+     - all three
+   * - bias_ref.sp
+     - bias_ref
+     - none, the leg current and its supply sensitivity are reported
+     - all three
+
+The whole run was held to 90 CPU-minutes. One bench at one crossing was
+measured first (ff_hot_low_vdd, scratch runs before the commit, same
+circuits): the block decks took 6.1 CPU-minutes together, the fine bench
+4.5, the detector bench 4.9 and the tuning bench's sweep alone 10.6. The
+following benches were therefore not run at the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - reason
+   * - duty (ten seeds)
+     - 2.5 to 3.8 CPU-minutes a corner; clkbuf.sp stands for clkbuf alone
+   * - quadrature
+     - 15 to 23 CPU-minutes a corner; it is trim_cell's only bench, so trim_cell is not run at the crossings
+   * - dco
+     - 5 to 19 CPU-minutes a corner; its figures are not rows of the specification
+   * - model, loop
+     - level benches of 8 to 30 CPU-minutes a corner, not block benches
+   * - divider recovery and restart
+     - 3.1 to 4.0 CPU-minutes each a corner; div2.sp and div678.sp are those blocks' shortest benches
+   * - detector at ff_hot_low_vdd and ff_high_rc
+     - the bbpd block deck decides right at ff_high_rc, and at ff_hot_low_vdd it misjudges as it does at ff and ff_hot
+   * - logic
+     - no transistor corner
+
+9.2 Run
+-------
+
+The run below was made on commit 750e4ea with ``make crossings`` (the build
+folder given outside the tree, schematic, three runs side by side on a
+machine shared with other runs). Its 34 runs took 84.0 CPU-minutes and 28
+minutes of wall time, the three tuning runs 45.5 of them. The script wrote
+the same tables as text and reStructuredText, and exited 2 because three
+runs stopped. Every other criterion was met.
+
+The bbpd block deck stopped at ff_hot_low_vdd and ss_low_rc. It decided the
+2 ps lead late (pd_early under 0.11 mV and pd_late at 665 mV at both), so the later
+measures of its output delay found no edge and ngspice reported errors. The
+same deck at the base corners on the same commit decided right at tt, ss and
+ss_cold and stopped the same way at ff and ff_hot, the case that
+bbpd-block-deck in ``signoff/pending`` records, where its matched drivers do
+not stand for refrx and div678. At ss it is new to the crossing. The
+detector bench at ss_low_rc, with refrx and div678 driving bbpd, made no
+sign error beyond 2 ps, and its decision flipped between 0.05 ps (last
+early) and 0.60 ps (first late). A scratch detector run at ff_hot_low_vdd
+before the commit (same circuits, 4.9 CPU-minutes) flipped between -0.27
+and 0.28 ps with no sign error.
+
+The qec_detect block deck stopped at ff_high_rc with a time step too small
+at 3.08 ns on i_mid, the bench's own predriver node, in its first transient,
+so none of its decisions was measured. The same deck on the same commit
+stopped on the same node at 3.08 ns at ff, and at 3.08 and 3.09 ns at ff with
+rfac or cfac alone at 1.2, and a scratch copy at a 2 ps maximum step stopped
+at 1.91 ns on the clock source. The stall therefore belongs to the deck at ff, as in ff-time-step
+of ``signoff/pending``, and not to the crossing. At ff_hot_low_vdd and
+ss_low_rc all four decisions were right.
+
+bias_ref's leg current follows rfac. It was 326.8 uA at ss_low_rc against
+208.3 uA at ss, and 193.9 uA at ff_high_rc against 304.1 uA at ff
+(bias_ref.sp), and its supply sensitivity rose to 0.787 per volt at
+ss_low_rc against 0.437 at ss. The ring's range moves with it, so the
+crossings of passives against transistors set ends that no corner sets. At
+ss_low_rc the slowest code reached only 2.742 GHz (8.59 % below 3.0 GHz, worst
+of the sweep and the seeds), and at ff_high_rc the fastest reached only
+4.457 GHz (11.4 % above 4.0 GHz), against 1.608 and 7.097 GHz at ss and ff in
+the CI run of 84d2dcf. Both keep more than the 3 % that the plan asks of
+every seed. At ff_hot_low_vdd the slowest code read 2.792 GHz (6.93 %),
+against 2.836 GHz at ff_hot. The fine bench found codes within 0.25 % of
+3.5 GHz at every crossing, and its steps and drift margin held.
+
+9.3 Crossing ff_hot_low_vdd
+---------------------------
+
+The following table gives the runs at ff at 0.665 V and 100 C with the passives of ff_hot, rfac = cfac = 0.8 (11 runs, 24.3 CPU-minutes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - figure
+     - value
+     - limit
+     - status
+     - CPU-min
+   * - tuning
+     - fmin_ghz
+     - 2.792
+     - at most 3
+     - met
+     - 13.27
+   * -
+     - fmax_ghz
+     - 6.75
+     - at least 4
+     - met
+     -
+   * -
+     - band_overlap_pct
+     - 0.916
+     - at least 0
+     - met
+     -
+   * -
+     - margin_low_pct
+     - 6.93
+     -
+     -
+     -
+   * -
+     - margin_high_pct
+     - 68.75
+     -
+     -
+     -
+   * - fine
+     - step_max_pct
+     - 0.02912
+     - at most 0.05
+     - met
+     - 4.72
+   * -
+     - step_min_pct
+     - 0.02703
+     - at least 0
+     - met
+     -
+   * -
+     - drift_margin_pct
+     - 0.5162
+     - at least 0.3
+     - met
+     -
+   * -
+     - freq_ghz
+     - 3.508
+     -
+     -
+     -
+   * - edge_counter
+     - count_miss
+     - 0
+     - 0
+     - met
+     - 2.57
+   * -
+     - hold_change
+     - 0
+     - 0
+     - met
+     -
+   * -
+     - rerun_change
+     - 0
+     - 0
+     - met
+     -
+   * - div678
+     - period_ratio_6
+     - 6
+     - 5.94 to 6.06
+     - met
+     - 1.09
+   * -
+     - period_ratio_7
+     - 7
+     - 6.93 to 7.07
+     - met
+     -
+   * -
+     - period_ratio_8
+     - 8
+     - 7.92 to 8.08
+     - met
+     -
+   * - div2
+     - period_ratio_first
+     - 1.998
+     - 1.98 to 2.02
+     - met
+     - 0.57
+   * -
+     - period_ratio_second
+     - 1.996
+     - 1.98 to 2.02
+     - met
+     -
+   * - qec_detect
+     - qec_ok
+     - 1
+     - 1
+     - met
+     - 1.73
+   * - powerup
+     - bias_step_up_ns
+     - 0.45
+     - at most 500
+     - met
+     - 0.04
+   * -
+     - bias_step_down_ns
+     - 0.77
+     - at most 500
+     - met
+     -
+   * - clkbuf
+     - duty_pct
+     - 49.22
+     - 47 to 53
+     - met
+     - 0.05
+   * -
+     - stopped_swing_mv
+     - 1e-07
+     - at most 100
+     - met
+     -
+   * - refrx
+     - xin_margin_mv
+     - 51.92
+     - at least 0
+     - met
+     - 0.03
+   * - bbpd
+     - early_ok
+     -
+     - 1
+     - run failed
+     - 0.21
+   * -
+     - late_ok
+     -
+     - 1
+     - run failed
+     -
+   * - bias_ref
+     - leg_ua
+     - 296.5
+     -
+     -
+     - 0.00
+   * -
+     - leg_per_volt
+     - 0.4463
+     -
+     -
+     -
+
+9.4 Crossing ss_low_rc
+----------------------
+
+The following table gives the runs at ss at 0.665 V and 100 C with rfac = cfac = 0.8 (12 runs, 26.6 CPU-minutes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - figure
+     - value
+     - limit
+     - status
+     - CPU-min
+   * - tuning
+     - fmin_ghz
+     - 2.742
+     - at most 3
+     - met
+     - 10.35
+   * -
+     - fmax_ghz
+     - 6.328
+     - at least 4
+     - met
+     -
+   * -
+     - band_overlap_pct
+     - 0.906
+     - at least 0
+     - met
+     -
+   * -
+     - margin_low_pct
+     - 8.59
+     -
+     -
+     -
+   * -
+     - margin_high_pct
+     - 58.21
+     -
+     -
+     -
+   * - fine
+     - step_max_pct
+     - 0.02893
+     - at most 0.05
+     - met
+     - 4.96
+   * -
+     - step_min_pct
+     - 0.02729
+     - at least 0
+     - met
+     -
+   * -
+     - drift_margin_pct
+     - 0.4754
+     - at least 0.3
+     - met
+     -
+   * -
+     - freq_ghz
+     - 3.494
+     -
+     -
+     -
+   * - detector
+     - sign_errors
+     - 0
+     - 0
+     - met
+     - 5.07
+   * -
+     - flip_last_early_ps
+     - 0.053
+     -
+     -
+     -
+   * -
+     - flip_first_late_ps
+     - 0.601
+     -
+     -
+     -
+   * - edge_counter
+     - count_miss
+     - 0
+     - 0
+     - met
+     - 2.56
+   * -
+     - hold_change
+     - 0
+     - 0
+     - met
+     -
+   * -
+     - rerun_change
+     - 0
+     - 0
+     - met
+     -
+   * - div678
+     - period_ratio_6
+     - 6
+     - 5.94 to 6.06
+     - met
+     - 1.10
+   * -
+     - period_ratio_7
+     - 7
+     - 6.93 to 7.07
+     - met
+     -
+   * -
+     - period_ratio_8
+     - 8
+     - 7.92 to 8.08
+     - met
+     -
+   * - div2
+     - period_ratio_first
+     - 1.998
+     - 1.98 to 2.02
+     - met
+     - 0.60
+   * -
+     - period_ratio_second
+     - 1.996
+     - 1.98 to 2.02
+     - met
+     -
+   * - qec_detect
+     - qec_ok
+     - 1
+     - 1
+     - met
+     - 1.66
+   * - powerup
+     - bias_step_up_ns
+     - 0.43
+     - at most 500
+     - met
+     - 0.05
+   * -
+     - bias_step_down_ns
+     - 1.04
+     - at most 500
+     - met
+     -
+   * - clkbuf
+     - duty_pct
+     - 49.53
+     - 47 to 53
+     - met
+     - 0.05
+   * -
+     - stopped_swing_mv
+     - 0
+     - at most 100
+     - met
+     -
+   * - refrx
+     - xin_margin_mv
+     - 50.87
+     - at least 0
+     - met
+     - 0.04
+   * - bbpd
+     - early_ok
+     -
+     - 1
+     - run failed
+     - 0.16
+   * -
+     - late_ok
+     -
+     - 1
+     - run failed
+     -
+   * - bias_ref
+     - leg_ua
+     - 326.8
+     -
+     -
+     - 0.00
+   * -
+     - leg_per_volt
+     - 0.7866
+     -
+     -
+     -
+
+9.5 Crossing ff_high_rc
+-----------------------
+
+The following table gives the runs at ff at 0.735 V and 0 C with rfac = cfac = 1.2 (11 runs, 33.1 CPU-minutes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - figure
+     - value
+     - limit
+     - status
+     - CPU-min
+   * - tuning
+     - fmin_ghz
+     - 1.611
+     - at most 3
+     - met
+     - 21.92
+   * -
+     - fmax_ghz
+     - 4.457
+     - at least 4
+     - met
+     -
+   * -
+     - band_overlap_pct
+     - 0.816
+     - at least 0
+     - met
+     -
+   * -
+     - margin_low_pct
+     - 46.3
+     -
+     -
+     -
+   * -
+     - margin_high_pct
+     - 11.42
+     -
+     -
+     -
+   * - fine
+     - step_max_pct
+     - 0.03082
+     - at most 0.05
+     - met
+     - 5.14
+   * -
+     - step_min_pct
+     - 0.02754
+     - at least 0
+     - met
+     -
+   * -
+     - drift_margin_pct
+     - 0.435
+     - at least 0.3
+     - met
+     -
+   * -
+     - freq_ghz
+     - 3.508
+     -
+     -
+     -
+   * - edge_counter
+     - count_miss
+     - 0
+     - 0
+     - met
+     - 2.70
+   * -
+     - hold_change
+     - 0
+     - 0
+     - met
+     -
+   * -
+     - rerun_change
+     - 0
+     - 0
+     - met
+     -
+   * - div678
+     - period_ratio_6
+     - 6
+     - 5.94 to 6.06
+     - met
+     - 1.05
+   * -
+     - period_ratio_7
+     - 7
+     - 6.93 to 7.07
+     - met
+     -
+   * -
+     - period_ratio_8
+     - 8
+     - 7.92 to 8.08
+     - met
+     -
+   * - div2
+     - period_ratio_first
+     - 1.999
+     - 1.98 to 2.02
+     - met
+     - 0.60
+   * -
+     - period_ratio_second
+     - 1.997
+     - 1.98 to 2.02
+     - met
+     -
+   * - qec_detect
+     - qec_ok
+     -
+     - 1
+     - run failed
+     - 1.36
+   * - powerup
+     - bias_step_up_ns
+     - 0.5
+     - at most 500
+     - met
+     - 0.05
+   * -
+     - bias_step_down_ns
+     - 0.56
+     - at most 500
+     - met
+     -
+   * - clkbuf
+     - duty_pct
+     - 49.45
+     - 47 to 53
+     - met
+     - 0.05
+   * -
+     - stopped_swing_mv
+     - 4.4e-08
+     - at most 100
+     - met
+     -
+   * - refrx
+     - xin_margin_mv
+     - 116.7
+     - at least 0
+     - met
+     - 0.06
+   * - bbpd
+     - early_ok
+     - 1
+     - 1
+     - met
+     - 0.13
+   * -
+     - late_ok
+     - 1
+     - 1
+     - met
+     -
+   * - bias_ref
+     - leg_ua
+     - 193.9
+     -
+     -
+     - 0.01
+   * -
+     - leg_per_volt
+     - 0.3646
+     -
+     -
+     -
