@@ -16,7 +16,7 @@ CTRL_RTL := rtl/pd_capture.sv rtl/pi_filter.sv rtl/sigma_delta.sv \
             rtl/qec_trim.sv rtl/sequencer.sv rtl/rhoquad_ctrl.sv
 RTL      := $(CTRL_RTL) rtl/loop_core.sv
 
-.PHONY: all check build lint synth reset test signoff logic loop loop-substitute model tuning coverage fine dco dividers detector duty quadrature quadrature-later quadrature-settling jitter powerup cost wire-study clean
+.PHONY: all check build lint synth reset test signoff logic loop loop-substitute model tuning coverage fine dco dividers detector duty quadrature quadrature-later quadrature-settling jitter powerup cost wire-study flow clean
 
 all: build
 
@@ -181,6 +181,12 @@ wire-study:
 	    --at wire=2 -j $(JOBS) --out $(BUILD)/wire2
 	$(PYTHON) benches/wire/wire.py --base $(WIRE_BASE) --study $(BUILD)/wire2 \
 	    --rst $(BUILD)/wire2/wire_load.rst
+
+# ------------------------------------------------------------------------------
+# Logic through the OpenROAD flow, timed at the slow and fast Liberty corners
+# ------------------------------------------------------------------------------
+flow:
+	$(PYTHON) flow/flow.py --dir $(BUILD)/flow
 
 clean:
 	rm -rf $(BUILD)

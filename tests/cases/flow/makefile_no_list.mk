@@ -1,0 +1,2 @@
+BUILD   := build
+RTL      := rtl/loop_core.sv
