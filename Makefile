@@ -16,7 +16,7 @@ CTRL_RTL := rtl/pd_capture.sv rtl/pi_filter.sv rtl/sigma_delta.sv \
             rtl/qec_trim.sv rtl/sequencer.sv rtl/rhoquad_ctrl.sv
 RTL      := $(CTRL_RTL) rtl/loop_core.sv
 
-.PHONY: all check build lint synth reset test signoff logic loop loop-substitute model tuning coverage fine dco dividers detector duty quadrature quadrature-later quadrature-settling jitter powerup cost wire-study timing power crossings clean
+.PHONY: all check build lint synth reset test signoff logic loop loop-substitute model tuning coverage fine dco dividers detector duty quadrature quadrature-later quadrature-settling jitter powerup cost wire-study timing power crossings flow clean
 
 all: build
 
@@ -203,6 +203,12 @@ CROSSING_JOBS ?= 3
 
 crossings:
 	$(PYTHON) benches/crossings/crossings.py -j $(CROSSING_JOBS) --dir $(BUILD)/crossings
+
+# ------------------------------------------------------------------------------
+# Logic through the OpenROAD flow, timed at the slow and fast Liberty corners
+# ------------------------------------------------------------------------------
+flow:
+	$(PYTHON) flow/flow.py --dir $(BUILD)/flow --plot doc/plots/logic_layout.png
 
 clean:
 	rm -rf $(BUILD)

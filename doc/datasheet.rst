@@ -553,14 +553,72 @@ loop logic's power from its routed netlist.
      - 9.207
      - 12.583
      - 12.984
-LOGIC_POWER
+   * - loop logic, typical Liberty corner (routed)
+     - 0.396
+     -
+     -
+     -
+     -
+
 The specification limits the power to 20 mW at tt. The sign-off figure at tt
-(10.45 mW, section 6.2) is the same run's analog total.
+(10.45 mW, section 6.2) is the same run's analog total, and with the logic
+the IP draws 10.85 mW there.
 
 9 Loop logic implementation
 ===========================
 
-FLOW
+The loop logic is synthesised, placed and routed by the kit's stock
+OpenROAD flow on the low-threshold standard cells of ASAP7 (``make flow``,
+the sign-off bench ``flow``). Synthesis maps at the slow Liberty corner, and
+the repair steps and the final timing take the slow and fast corners
+together, with a 5 % derate on every delay and the routed design's extracted
+parasitics. The following table gives the figures of ``signoff sim
+signoff/rhoquad.toml flow`` on commit cb1565e (routed, extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - value
+     - limit
+   * - worst setup slack, slow corner, ns
+     - 0.107
+     - at least 0
+   * - worst setup slack, fast corner, ns
+     - 1.012
+     - at least 0
+   * - worst hold slack, slow corner, ns
+     - 0.054
+     - at least 0
+   * - worst hold slack, fast corner, ns
+     - 0.018
+     - at least 0
+   * - router violations
+     - 0
+     - 0
+   * - cells, of which flip-flops
+     - 3447, 415
+     -
+   * - block size
+     - 37.2 µm square
+     -
+   * - power at the typical corner, mW
+     - 0.396
+     -
+
+The reference clock is constrained at 250 MHz with 20 ps of uncertainty.
+pd_early, qec_out and the count are valid 1 ns after ref_clk rises and are
+captured on its falling edge, the register port and reset arrive 0.8 ns
+after the rise, and every output leaves 0.8 ns of the period to its wire and
+receiver. The power is taken with the detector's decisions and the count
+toggling half the reference cycles and the register port held.
+
+The logic's delay from the falling edge of ref_clk to div_restart is
+271.78 ps at the slow corner, against the 51 ps under which the divider's
+first edge lands within 0.5 ns of a reference edge at every ratio. In the
+model that delay still leaves every cold start locked within 7.7 µs, and the
+first edge lands 0.51 ns from a reference edge at x12 (design notes
+section 4.4).
 
 10 Layout and wire load
 =======================
@@ -618,7 +676,41 @@ their margins. The design notes (section 8) give every row.
 11 Corner crossings
 ===================
 
-CROSSINGS
+The corners of section 6.1 hold each range at its ends. Each block's
+shortest bench was also run once at the crossings that the ranges allow
+(``make crossings`` at commit 750e4ea, schematic, 84 CPU-minutes), and the
+following table gives the range figures there. Slow and cold is the ss_cold
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - lowest frequency, GHz
+     - highest frequency, GHz
+     - largest fine step, %
+   * - ff, 0.665 V, 100 °C, passives 0.8
+     - 2.792
+     - 6.75
+     - 0.0291
+   * - ss, 0.665 V, 100 °C, passives 0.8
+     - 2.742
+     - 6.328
+     - 0.0289
+   * - ff, 0.735 V, 0 °C, passives 1.2
+     - 1.611
+     - 4.457
+     - 0.0308
+
+The bias reference's current follows its resistors, so the crossings of the
+passives against the transistors set range ends that no corner sets. The
+lowest frequency keeps 8.6 % and the highest 11.4 % of margin there. The
+dividers, counter, clock buffer, receiver, quadrature detector, power-up of
+the bias and the detector in the loop's context met their criteria where
+they ran. The block deck of bbpd with matched drivers, and the block deck of
+qec_detect at ff, stopped at some crossings as they do at the fast corners,
+and the duty, quadrature, DCO and loop benches were not run at the crossings
+(design notes section 9).
 
 12 Plots
 ========
@@ -647,4 +739,46 @@ Every figure of the specification that is not met, and every part not built,
 stands in signoff/pending, which CI prints. ``signoff run
 signoff/rhoquad.toml --release`` fails while a row stands.
 
-LIMITATIONS
+The following table gives the open items that bear on the use of the IP,
+each with its best figure. Every other row of signoff/pending records a
+method or a cost of a bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - item
+     - figure and state
+   * - restart-release-delay
+     - The routed logic's delay from ref_clk's falling edge to div_restart is
+       271.78 ps at the slow corner against 51 ps, so the divider's first
+       edge after a restart lands up to 0.51 ns from a reference edge at x12
+       (model). Lock is not affected in the model.
+   * - wire-load-misses
+     - With every wire load doubled, model agreement reads 20.79 % at tt and
+       one cold start of twelve at ss_cold takes 10.145 µs (section 10).
+   * - lock-time-outlier
+     - One cold start of twelve at x16 at tt took 9.61 µs against 10 µs
+       (model), where the others took 7.05 to 8.04 µs.
+   * - loop-whole-budget
+     - The closed loop on transistors is judged by the specification's
+       two-run substitute, because a whole run needs about 29 CPU-minutes at
+       tt.
+   * - dco-supply-dc
+     - The DCO's DC supply sensitivity is 0.353 per volt at ss_cold against
+       the plan's 0.3.
+   * - medium-step
+     - Medium steps are 0.43 to 0.91 % across corners against the plan's
+       0.6 to 0.8 %. Adjacent bands overlap at every corner.
+   * - duty-3g-4g
+     - Duty cycle is measured near 3.5 GHz only.
+   * - crossings-bbpd-deck, crossings-qec-deck, crossings-not-run
+     - Two block decks stop at some crossings, and the duty, quadrature, DCO
+       and loop benches were not run there (section 11).
+   * - jitter estimates
+     - Random jitter is an estimate that leaves out the clock buffers' own
+       noise and takes the reference path from .noise at one operating
+       point (jitter-buffer-additive, jitter-reference-path).
+
+``signoff run signoff/rhoquad.toml --release`` fails while these rows stand,
+so no release is cut from this design.

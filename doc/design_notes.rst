@@ -936,8 +936,8 @@ following table gives its range in nanoseconds (schematic).
 Released on the falling edge of ref_clk, 2 ns before the rising edge that div
 must meet, the first div edge lands within 0.5 ns of it at every ratio and
 corner. The logic's own delay from that edge to div_restart adds to the late
-side, and must stay under 51 ps at ss, 55 ps at ss_cold and 72 ps at tt. The
-flow does not bound it yet.
+side, and must stay under 51 ps at ss, 55 ps at ss_cold and 72 ps at tt. The routed
+logic puts 271.78 ps there at the slow Liberty corner (section 4.4).
 
 4 Loop logic and model
 ======================
@@ -1699,6 +1699,221 @@ that run.
 
    MODE write from x14 to x16 and relock, model at tt with the RTL (``make
    timing``, commit f011689)
+
+4.4 Layout flow of the logic
+----------------------------
+
+rhoquad_ctrl is placed and routed by the stock OpenROAD-flow-scripts in
+``$FLOW_HOME`` on the asap7 platform. ``flow/config.mk`` and
+``flow/constraint.sdc`` set the flow up. ``flow/flow.py`` copies the CTRL_RTL
+sources and the flow files into a run folder (``build/flow``, or
+``$SIGNOFF_DIR`` under sign-off), runs the flow to its finish as one process
+(``NUM_CORES=1``) and then times the routed design in a separate OpenROAD
+session (``flow/report.tcl``). The sign-off bench ``flow`` runs it once, with
+no transistor corner, and ``make flow`` runs it standalone.
+
+Synthesis reads the sources with slang, which takes the escaped ``medium``
+port, and maps them at the slow Liberty corner (``CORNER = WC``). The logic
+uses the kit's low-threshold cells, like the rest of the IP. Placement, the
+clock tree and global routing repair timing against the slow and fast Liberty
+sets together (``CORNERS = slow fast``), with hold repaired to 20 ps because
+the repair before routing only estimates the parasitics. The core is placed at
+40 % utilization and a density of 0.60.
+
+The following table gives the Liberty sets of the kit that the flow and the
+timing use.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - Liberty
+     - supply
+     - temperature
+     - used for
+   * - slow
+     - SS, LVT, NLDM
+     - 0.63 V
+     - 100 C
+     - synthesis, repair, setup and hold
+   * - fast
+     - FF, LVT, NLDM
+     - 0.77 V
+     - 0 C
+     - repair, setup and hold
+   * - typical
+     - TT, LVT, NLDM
+     - 0.70 V
+     - 25 C
+     - power
+
+Constraints
+~~~~~~~~~~~
+
+The SDC is in ps and fF. ref_clk is 250 MHz (4000 ps) with 20 ps of
+uncertainty, and every delay is derated by 5 % (``set_timing_derate -early
+0.95 -late 1.05``) on clock and data paths alike. Every data input is driven
+by a BUFx2 cell, and every output carries 4 fF. The following table gives the
+port budgets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ports
+     - reference
+     - max, ps
+     - min, ps
+     - captured on
+   * - pd_early, qec_out
+     - ref_clk rise
+     - 1000
+     - 20
+     - falling edge (pd_capture)
+   * - count[11:0]
+     - ref_clk rise
+     - 1000
+     - 20
+     - falling edge (edge_count)
+   * - rst_n, reg_write, reg_addr, reg_wdata
+     - ref_clk rise
+     - 800
+     - 20
+     - rising edge
+   * - every output
+     - ref_clk rise
+     - 800
+     - 0
+     - the next rising edge outside
+
+The detector and the quadrature comparator decide after ref_clk rises and are
+valid 1 ns later, and the logic samples them half a cycle after the rise. The
+counter bits change just after ref_clk rises and are sampled on every falling
+edge, but edge_count takes the sample only after count_enable has been low
+for four cycles, so a four-cycle multicycle path would be valid. The plain
+half-cycle budget of the decisions is kept instead, because it is met and is
+the tighter of the two. Reset and the register port come from registers of
+the PHY on ref_clk, and the codes and status are taken on the next rising
+edge, so each output leaves a fifth of the period to its wire and receiver.
+The SDC holds no exception.
+
+Timing and power of the routed design
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``flow/report.tcl`` reads the routed database (``6_final.odb``), the
+parasitics that OpenRCX extracted from it (``6_final.spef``), the three
+Liberty sets and the project's SDC, propagates the clock and turns on
+recovery and removal checks. It takes the worst setup and hold slack over
+every path group at the slow and at the fast corner, and flow.py prints the
+worse of the two. It also counts every register data pin and output that has
+no setup or no hold path at either corner (pins driven by tie cells excepted),
+and the script fails if one is found. The router's violations are those left
+by the last iteration of the detailed router.
+
+The following table gives the figures of ``signoff sim signoff/rhoquad.toml
+flow`` on commit cb1565e (routed, with extracted parasitics). ``make flow``
+on the same commit gave the same figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - fast
+     - typical
+     - limit
+   * - worst setup slack, ns
+     - 0.1073
+     - 1.0118
+     -
+     - at least 0
+   * - worst hold slack, ns
+     - 0.0535
+     - 0.0181
+     -
+     - at least 0
+   * - route_violations
+     - 0
+     -
+     -
+     - 0
+   * - restart_delay_ps
+     - 271.78
+     -
+     -
+     - below 51 (analog)
+   * - power_mw
+     -
+     -
+     - 0.3963
+     -
+
+The bench prints setup_slack_ns = 0.1073, hold_slack_ns = 0.0181 and
+route_violations = 0, so the rows logic_setup_slack, logic_hold_slack and
+logic_route are met. check_antennas found no violation on the routed wires.
+The synthesized netlist holds 3447 instances with 415 flip-flops (441 um2),
+and the routed block is 37.2 um square with 506 um2 of cells (46 %). The
+flow added 417 tie cells for the set pins of the flip-flops, 140 port buffers
+and 383 hold buffers, and the clock tree has 26 buffers, three on every
+path, with 55 ps of setup skew. The detailed router needed four iterations (920, 108, 79
+and 0 violations).
+
+The worst setup path runs from the falling-edge capture of pd_early through
+the PI filter, the modulator and the fine decoder into a fine_en register on
+the next rising edge. It has half a cycle, and its 1.85 ns from clock pin to
+data pin at the slow corner leave 107 ps. The worst hold path, at the fast
+corner, has 18 ps against the 20 ps that the repair aimed for.
+
+The restart delay is the latest arrival at div_restart of a path launched by
+ref_clk's falling edge, less that edge's time, at the slow corner with the
+late derate. It is made of the clock tree (136 ps to the clock pin of
+restart_fall, its own clock inverter included), the flip-flop's clock to
+output (63 ps), the release select (39 ps) and the output buffer with its
+wire (34 ps).
+The clock to output of one flip-flop at the slow corner exceeds the 51 ps that
+the divider restart's 0.5 ns landing needs, so the flow cannot meet it, and
+div_restart keeps the common output budget. The figure stands on the pending
+list.
+
+Power is that of the routed design at the typical Liberty set with the
+extracted parasitics. pd_early, qec_out and the count bits toggle with an
+activity of 0.5 a ref_clk cycle (the decisions of a locked bang-bang
+detector), reset and the register port are held, and OpenSTA propagates
+these activities through the logic. Of the 0.3963 mW, 0.104 mW is the clock
+tree and 0.004 mW leakage.
+
+The run took 14.02 CPU-minutes on one core, of which the detailed router took
+10.0 and global routing with its repair 1.4, and ``make flow`` took 15.10
+beside another flow run. The bench's time-out is 40 minutes. A scratch run at
+55 % utilization with hold repaired to 10 ps inserted 212 hold buffers instead
+of 383 but took 13.92 CPU-minutes and left 7.8 ps of hold slack, so the
+configuration above was kept. The budget of the flow bench is 10 CPU-minutes,
+so its cost stands on the pending list.
+
+Layout fault
+~~~~~~~~~~~~
+
+The fault flow_repair_skipped (``tests/faults/flow_repair_skipped.patch``)
+sets ``SKIP_CTS_REPAIR_TIMING`` and ``SKIP_INCREMENTAL_REPAIR`` in
+``flow/config.mk``, which ORFS offers to shorten early runs. No hold buffer is
+then inserted after the clock tree is built, while the SDC and the timing
+stay as they are. The patch was applied with ``git apply`` to an export of
+commit cb1565e and ``python3 flow/flow.py`` was run there once. It gave
+setup_slack_ns = 0.0655, hold_slack_ns = -0.1315 (slow corner, -0.0769 at the
+fast one) and route_violations = 0 in 13.06 CPU-minutes, so logic_hold_slack
+fails. The fault was not run through ``signoff run``, because ``--only``
+takes groups of checks and not a bench, and the whole faults group reruns
+every fault.
+
+A scratch copy of the tree at commit 140a130 with 0.272 ns added to every
+restart latency of the tt, ss and ss_cold parameter sets stands for that
+delay in the model. The logic bench then still locked every cold start
+(7.68 us at x12, 7.05 us at x14 and 7.35 us at x16 at tt, no noise), and
+its own landing check failed the three x12 cases only, with the first div
+edge 0.510 ns from a reference edge against 0.5 ns. The timing bench locked
+in 7.07 us and relocked to x16 in 6.23 us. The delay therefore costs the
+landing bound at x12 and not the lock, in the model. The analog side is
+where it can be absorbed, in div678's restart latency or a release retimed
+by the reference, and that is not built.
 
 5 Closed loop
 =============

@@ -128,7 +128,10 @@ where that part is not built yet.
        ref_clk rises, racing the logic's capture.
      - minor
      - Capture on the falling edge of ref_clk.
-     - RTL unit bench (``tests/test_rtl.py``). Flow timing is not built yet.
+     - RTL unit bench (``tests/test_rtl.py``). ``flow`` bench: the SDC
+       constrains pd_early, qec_out and count to the falling-edge capture,
+       and logic_setup_slack and logic_hold_slack hold at the slow and fast
+       Liberty corners (design notes section 4.4).
 
 2 Cases of the second review
 ============================
@@ -448,8 +451,10 @@ was eased.
      - minor
      - Power at tt taken as the larger of the whole-loop run and a held-code
        level run at the 4.0 GHz codes; the logic's power from the flow.
-     - ``loop`` bench power_mw at tt. The logic's power from the flow
-       is not built yet (bench-flow in signoff/pending).
+     - ``loop`` bench power_mw at tt. The logic's power at the typical
+       Liberty corner from the ``flow`` bench's routed netlist (power_mw,
+       design notes section 4.4), and the analog power by block at the
+       4.0 GHz codes from ``make power`` (section 5.4).
    * - 38
      - The model-row fault ran at release only.
      - serious
