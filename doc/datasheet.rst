@@ -613,6 +613,12 @@ after the rise, and every output leaves 0.8 ns of the period to its wire and
 receiver. The power is taken with the detector's decisions and the count
 toggling half the reference cycles and the register port held.
 
+.. figure:: plots/logic_layout.png
+   :width: 60 %
+
+   Routed rhoquad_ctrl, 37.2 µm square (``make flow``, the flow's own
+   routing image)
+
 The logic's delay from the falling edge of ref_clk to div_restart is
 271.78 ps at the slow corner, against the 51 ps under which the divider's
 first edge lands within 0.5 ns of a reference edge at every ratio. In the

@@ -42,8 +42,11 @@ it. All are schematic simulations on transistors unless the table says model.
 Every jitter figure is an estimate. `.ci/run` exited 0 after 59.6 minutes
 (369 CPU-minutes on eight cores) with SIGNOFF OPEN, all three faults caught.
 The spec check took 47.5 minutes and ended OPEN with 22 of 25 items passed,
-the three failures being the rows of the logic's flow, which is not built yet
-(`signoff/pending`).
+the three failures being the rows of the logic's flow, which that commit did
+not yet hold. The flow bench (`signoff sim signoff/rhoquad.toml flow` on
+commit cb1565e, routed with extracted parasitics) meets them: setup slack
+0.107 ns and hold slack 0.018 ns, the worst of the slow and fast Liberty
+corners with a 5 % derate, and no router violation.
 
 | figure | tt | ss | ss_cold | ff | ff_hot | limit | bench, source |
 |---|---|---|---|---|---|---|---|
@@ -68,6 +71,9 @@ the three failures being the rows of the logic's flow, which is not built yet
 | I/Q error untrimmed, deg | 1.74 | 2.02 | 2.06 | 1.86 | 1.69 |  | quadrature, code 16, both edges of both pairs |
 | duty_min_pct | 49.39 | 49.29 | 49.69 | 49.44 | 48.75 | at least 47 | duty, no trim, worst of ten seeds |
 | duty_max_pct | 50.75 | 50.68 | 51.12 | 50.78 | 50.02 | at most 53 | duty, no trim, worst of ten seeds |
+| setup_slack_ns | 0.107 | | | | | at least 0 | flow, routed, slow and fast Liberty corners (commit cb1565e) |
+| hold_slack_ns | 0.018 | | | | | at least 0 | flow, routed, slow and fast Liberty corners (commit cb1565e) |
+| route_violations | 0 | | | | | 0 | flow (commit cb1565e) |
 
 The lock rows come from the specification's two-run substitute at every
 corner, at the register's reset tracking gains (Kp 1/4 LSB and Ki 2^-6 in
@@ -123,10 +129,30 @@ by its script with `--plot`.
 
 ![Tuning at ss_cold](doc/plots/tuning_ss_cold.png)
 
+The start-up and ratio-switch timing diagrams,
+`doc/plots/startup_timing.png` and `doc/plots/ratio_switch.png`, come from
+`make timing` (model at tt with the RTL): a cold start locks 7.05 µs after
+reset release at x14, and a MODE write from x14 to x16 relocks in 7.24 µs.
+The routed logic is `doc/plots/logic_layout.png` (`make flow`, the flow's
+own routing image). Its delay from ref_clk's falling edge to div_restart is
+271.78 ps at the slow corner against the 51 ps that the divider's 0.5 ns
+landing needs (restart-release-delay in `signoff/pending`). `make power`
+splits the analog supply by block at the 4.0 GHz codes: bias_ref takes
+7.65 of the 10.45 mW at tt, and the logic adds 0.40 mW from the flow.
+
+Two studies stand outside CI. `make wire-study` ran every transistor bench
+with every wire load doubled, where model_agreement reads 20.79 % at tt and
+one cold start of twelve at ss_cold takes 10.145 µs (wire-load-misses).
+`make crossings` ran each block's shortest bench at fast and hot at low
+supply and with the passives against the transistors, where the range holds
+with 8.6 % and 11.4 % margin at its ends and two block decks stop as they
+do at the fast corners.
+
 Every figure of the specification that is not met yet, and every part that is
-not built yet, is listed in `signoff/pending`, which CI prints. The design
-notes (`doc/design_notes.rst`) give the runs in full, with their CPU times, and
-the register map is in `doc/register_map.rst`.
+not built yet, is listed in `signoff/pending`, which CI prints. The datasheet
+(`doc/datasheet.rst`) gives the IP as a user needs it, the design notes
+(`doc/design_notes.rst`) the runs in full, with their CPU times, and the
+register map is in `doc/register_map.rst`.
 
 ## 3 Use
 
@@ -154,35 +180,45 @@ Single benches at one corner, standalone:
 | `make detector CORNER=tt` | decision flip of the detector against phase error, in the loop's context |
 | `make jitter CORNER=tt` | random-jitter estimate from the ISF and device noise at 3.0, 3.5 and 4.0 GHz, with the phase-noise plot |
 | `make cost` | cost of one BSIM-CMG device step in ngspice |
+| `make flow` | the logic through the OpenROAD flow: slack at the slow and fast Liberty corners, router violations, restart delay, power and the layout plot |
+| `make timing` | cold start at x14 and a MODE write to x16 in the model at tt, with the event table and the timing plots |
+| `make power CORNER=tt` | analog power by block at the 4.0 GHz codes |
+| `make crossings` | each block's shortest bench at the three corner crossings |
+| `make wire-study` | every transistor bench at the five corners with every wire load doubled, tabulated against the last sign-off run |
 
 ## 4 Tools
 
 The project needs `signoff`, the sign-off command of this machine. Only its last
 line, `SIGNOFF PASS`, counts as signed off. `SIGNOFF OPEN` means that everything
 that failed is on the pending list. It also needs ngspice 45 with XSPICE and
-OSDI, Icarus Verilog, Verilator, Yosys with read_slang, the ASAP7 kit under
-`$PDK_ROOT`, and Python 3.11 with numpy, pytest and matplotlib, which
-`.ci/run` installs.
+OSDI, Icarus Verilog, Verilator, Yosys with read_slang, OpenROAD and KLayout,
+OpenROAD-flow-scripts with its asap7 platform under `$FLOW_HOME`, the ASAP7
+kit under `$PDK_ROOT`, and Python 3.11 with numpy, pytest and matplotlib,
+which `.ci/run` installs.
 
-The configuration holds three faults, and CI runs all of them:
+The configuration holds four faults, and CI runs all of them:
 fine_control_swapped (the fine cell's control lines exchanged, which must fail
 fine_monotonic), band_search_margin (the bias search's two-count margin
 dropped, which must fail logic_bench) and fine_varactor_fins (the fine cell's
 switched varactor at twice its fins, which must fail bandwidth_nominal through
-the model bench at tt).
+the model bench at tt) and flow_repair_skipped (the flow's timing repair
+after the clock tree and after global routing skipped, which must fail
+logic_hold_slack).
 `signoff run signoff/rhoquad.toml --release` fails while any row of
-`signoff/pending` stands, so no release can be cut from this tree.
+`signoff/pending` stands, so no release can be cut from this tree. The
+datasheet's last section names the rows that bear on the use of the IP.
 
 ## 5 Layout of the tree
 
 | folder | contents |
 |---|---|
 | spice/ | one transistor subcircuit per block, and the levels dco and rhoquad |
-| benches/ | block decks, and one folder per bench (tuning, fine, dco, loop, model, logic, duty, quadrature, detector) with its script and decks; benches/dividers holds the divider recovery and restart runs |
+| benches/ | block decks, and one folder per bench (tuning, fine, dco, loop, model, logic, duty, quadrature, detector, powerup, timing, power, crossings, wire) with its script and decks; benches/dividers holds the divider recovery and restart runs |
+| flow/ | OpenROAD flow setup and SDC of rhoquad_ctrl, the flow script and its timing and power report |
 | rtl/ | synthesisable SystemVerilog of rhoquad_ctrl |
 | model/ | real-number block models around rhoquad_ctrl, the fits of their parameters from block runs, recorded parameter sets for the logic bench, and the random-jitter budget |
 | tb/ | the logic's unit bench, the self-checking logic bench and the reset test |
 | measure/ | edge, segment, tuning, fine, phase, hold, slip, power, transfer, clock, mismatch, ISF and phase-noise measurement |
 | tests/ | tests of the measurement code, the logic and the bench scripts, with their inputs and the planted faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes, register map and plots |
+| doc/ | datasheet, design review, design notes, register map and plots |
