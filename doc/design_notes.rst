@@ -229,6 +229,191 @@ runs).
 -----------------------
 
 Every sign-off bench prints its CPU time as ``cpu_minutes``, summed over its
+ngspice processes (the loop bench's also over its Icarus runs, the flow
+bench's over its OpenROAD and Yosys runs). Under sign-off every bench run is
+one process at a time, and ``signoff run -j 8`` (``JOBS`` in the Makefile,
+one bench run a core) starts them in the order of the locked rows: loop,
+tuning, model, quadrature, duty, fine, logic and flow. The following table
+gives the CPU-minutes of each bench in a run of ``.ci/run`` on a clean clone
+of commit 5ec2d27 (eight cores, schematic, routed logic, empty HOME), with
+those of the CI run of 84d2dcf in parentheses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - ss
+     - ss_cold
+     - ff
+     - ff_hot
+     - sum
+   * - loop (Icarus included)
+     - 18.7 (16.4)
+     - 18.2 (16.5)
+     - 35.8 (30.0)
+     - 24.0 (20.6)
+     - 17.1 (15.4)
+     - 113.7 (98.9)
+   * - tuning (seeds included)
+     - 14.5 (12.8)
+     - 12.4 (11.2)
+     - 13.9 (12.3)
+     - 14.8 (13.3)
+     - 12.9 (11.1)
+     - 68.5 (60.7)
+   * - model (Icarus apart)
+     - 10.2 (8.4)
+     - 9.4 (8.0)
+     - 10.3 (8.4)
+     - 12.3 (10.4)
+     - 9.6 (8.2)
+     - 51.9 (43.4)
+   * - quadrature
+     - 19.2 (17.2)
+     - 16.7 (15.2)
+     - 22.5 (20.2)
+     - 25.6 (23.1)
+     - 18.5 (16.9)
+     - 102.4 (92.7)
+   * - duty
+     - 3.0 (2.6)
+     - 2.5 (2.5)
+     - 2.8 (2.6)
+     - 3.9 (3.8)
+     - 2.7 (2.6)
+     - 15.0 (14.2)
+   * - fine
+     - 5.0 (4.8)
+     - 4.6 (4.6)
+     - 3.6 (3.3)
+     - 5.0 (4.8)
+     - 4.2 (3.9)
+     - 22.4 (21.4)
+   * - logic and reset test (no corner)
+     - 0.3 (0.3)
+     -
+     -
+     -
+     -
+     - 0.3 (0.3)
+   * - flow (no corner)
+     - 13.2
+     -
+     -
+     -
+     -
+     - 13.2
+
+The same benches took up to 22 % more CPU than in the run of 84d2dcf, on the
+same circuits and decks with the same figures. The flow bench starts last,
+when a core frees, and its detailed router ran beside the last quadrature run
+at the end of the spec check. The build and the measurement tests took about
+2 minutes (718 tests). The spec check took 57.2 minutes (3434 s) and passed
+all 25 items. The four faults (fine_control_swapped at five corners,
+fine_varactor_fins on the model bench at tt, band_search_margin on the logic
+bench, flow_repair_skipped on the flow bench) then passed in 12.2 minutes
+(734 s), and ``.ci/run`` exited 0 after 70.1 minutes with SIGNOFF PASS. The
+whole run used 439 CPU-minutes (user and system time of ``.ci/run``, the
+faults' reruns included), against the 560 allowed. The run of 84d2dcf took
+59.6 minutes and 369 CPU-minutes with three faults and no flow.
+
+This machine ran the same benches 2.2 to 2.6 times faster than the CI run of
+section 1.3 (tuning at tt 14.1 against 36.0, fine at ff 4.66 against 11.4),
+and other runs beside them moved a bench's CPU by up to 11 % (the loop
+bench's identical step run at ff took 11.63 and 12.92 CPU-minutes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, corner
+     - before
+     - after
+     - what no longer runs
+   * - tuning, tt (sweep, seeds)
+     - 14.1 (12.0, 2.06)
+     - 12.1 (10.1, 2.02)
+     - the ends run at 5 ps to 3.1 ns, the seeds' default reltol, and the
+       sweep at 3 ps (now 4 ps)
+   * - tuning, ff
+     - 13.7 (10.6, 3.17)
+     - 11.9 (9.2, 2.76)
+     - the ends run at 5 and 3 ps, the first seed at 3 ps (trap and Gear),
+       and the sweep at 2 ps (now 2.5 ps)
+   * - tuning, ff_hot
+     - 13.7 (11.6, 2.07)
+     - 10.9 (8.9, 2.00)
+     - the ends run at 5 ps, 42 ns of bias code 1 repeated at 2 ps, and the
+       sweep at 2 ps (now 2.5 ps)
+   * - fine, ff
+     - 4.66
+     - 4.50
+     - the first bias run at 4 and 3 ps
+   * - loop, ff (trials, settling run)
+     - 17.98 (3.06, 0.83)
+     - 18.57 (2.51, 0.59)
+     - seven trials at 3 ps, the settling runs at 5 ps
+
+The tuning bench's sweep now runs at 4 ps at tt and at 2.5 ps at ff and
+ff_hot, which stalled nowhere but at the bias code 1 stall at ff_hot (now
+resumed at 2.5 ps). Against the next rung down its band ends moved by -0.02
+to -0.12 % at tt, -0.01 to -0.07 % at ff and 0 to -0.03 % at ff_hot, nearly
+uniformly, and the smallest overlap by -0.0006, -0.0007 and +0.0005 points
+(0.8023 to 0.8017 %, 1.1046 to 1.1038 % and 0.9297 to 0.9302 %), so the
+printed band_overlap_pct at ff went from 1.105 to 1.104. A segment resumed
+from saved voltages reads up to 0.001 % off a clean run, which can move an
+overlap by up to 0.002 points, so these moves lie within what a resume
+alone gives. fmin_ghz and fmax_ghz did not move, because the seeds, which
+stay at 3 ps at tt and 2 ps at ff and ff_hot, set them. The seeds' reltol
+alone gave 13.9 CPU-minutes at tt with the sweep at 3 ps, and the resume
+alone 12.2 at ff_hot with it at 2 ps.
+
+The model bench changed its figures at ff, because its runs there had not
+shared one step: most stalled at 3 ps and ran at 2 ps, while the static
+runs at bias 2, at the raised supply and at 10 degrees ran through at 3 ps
+and were compared with the nominal run at 2 ps. With every run at 2 ps
+(standalone model bench at ff, schematic, 10.4 and 10.2 CPU-minutes) the DC
+supply sensitivity went from 0.208 to 0.255 per volt and the temperature
+coefficient from 0.0164 to 0.0211 % per degree, and through the fitted
+model lock_time_us went from 7.547 to 7.528, supply_jitter_pp_ps from 3.141
+to 2.971, rj_rms_ps from 1.593 to 1.597 and bandwidth_mhz from 9.84 to
+10.22, within the model's scatter of section 4.1.
+
+A run of stepped segments that stalls after a later segment has begun goes
+on from the start of the segment it stalled in, on the next rung, rather
+than from the start. The deck writes every node voltage to a raw file only
+when its run stops short, and the next run starts from the voltages at
+that segment's start, with its first segment shortened to end where it
+did. The pieces are joined into one wave, so the bench measures the run as
+one. The tuning bench and the loop bench's trials resume in this way, and
+``deck.run`` offers it to every bench that gives it the segment starts.
+Decks with co-simulated logic repeat whole, because the node voltages do not
+hold the logic's state. The segments before the resume keep the step they
+ran at: on the tuning bench's
+ends run at ff, stalled at 3.64 ns at 3 ps and resumed at 2 ps from 3.0 ns,
+every later band end came within 0.001 % of a run at 2 ps from the start,
+and the segment before the stall read 0.047 % low, the step's own shift.
+At ff_hot the tuning bench's run of bias code 1 stalled at 42.01 of its
+45.0 ns at 3 ps. Resumed, it took 85 s against 185 s when it was repeated
+whole at 2 ps, and the bench 12.2 CPU-minutes against 13.7 with the same
+figures (sweep at 2 ps), though the band ends of bias code 1 came from both steps, up to
+0.048 % apart. A bias code runs its fast ends before its slow ends, so a
+pair of mixed steps can only read its overlap low, never high.
+
+At tt and ff Newton and both gmin ladders fail on the clock buffers before
+source stepping finds the operating point. The model bench and the jitter
+budget therefore go to source stepping first (``noopiter gminsteps=0``),
+which cut a noise run from 8.9 to 0.8 CPU-seconds at tt with the output noise
+unchanged and left every figure of the model bench at tt unchanged to its
+printed digits. Operating points of the DCO and detector decks with these
+options converged at ss_cold, ff and ff_hot at bias codes 0 and 15 (scratch
+runs).
+
+
+1.3 Cost of the benches
+-----------------------
+
+Every sign-off bench prints its CPU time as ``cpu_minutes``, summed over its
 ngspice processes (the loop bench's also over its Icarus runs). Under
 sign-off every bench run is one ngspice process at a time, and ``signoff run
 -j 8`` (``JOBS`` in the Makefile, one bench run a core) starts them in the

@@ -36,17 +36,15 @@ proportional gain of the loop filter be a fraction of one cell.
 ## 2 Results
 
 The following table gives the figures of a CI run of `.ci/run` on a clean
-clone of commit 84d2dcf, in which `signoff run signoff/rhoquad.toml` ran
+clone of commit 5ec2d27, in which `signoff run signoff/rhoquad.toml` ran
 every bench at the five corners, each figure with the bench and run that made
-it. All are schematic simulations on transistors unless the table says model.
-Every jitter figure is an estimate. `.ci/run` exited 0 after 59.6 minutes
-(369 CPU-minutes on eight cores) with SIGNOFF OPEN, all three faults caught.
-The spec check took 47.5 minutes and ended OPEN with 22 of 25 items passed,
-the three failures being the rows of the logic's flow, which that commit did
-not yet hold. The flow bench (`signoff sim signoff/rhoquad.toml flow` on
-commit cb1565e, routed with extracted parasitics) meets them: setup slack
-0.107 ns and hold slack 0.018 ns, the worst of the slow and fast Liberty
-corners with a 5 % derate, and no router violation.
+it. All are schematic simulations on transistors unless the table says model,
+and the flow's figures are of the routed logic with extracted parasitics.
+Every jitter figure is an estimate. `.ci/run` exited 0 after 70.1 minutes
+(439 CPU-minutes on eight cores) with SIGNOFF PASS. The spec check took
+57.2 minutes and passed all 25 items, and the four faults were all caught in
+12.2 minutes. The circuits are those of the CI run of 84d2dcf, which gave the
+same figures for every row of the transistor benches and the model.
 
 | figure | tt | ss | ss_cold | ff | ff_hot | limit | bench, source |
 |---|---|---|---|---|---|---|---|
@@ -71,9 +69,9 @@ corners with a 5 % derate, and no router violation.
 | I/Q error untrimmed, deg | 1.74 | 2.02 | 2.06 | 1.86 | 1.69 |  | quadrature, code 16, both edges of both pairs |
 | duty_min_pct | 49.39 | 49.29 | 49.69 | 49.44 | 48.75 | at least 47 | duty, no trim, worst of ten seeds |
 | duty_max_pct | 50.75 | 50.68 | 51.12 | 50.78 | 50.02 | at most 53 | duty, no trim, worst of ten seeds |
-| setup_slack_ns | 0.107 | | | | | at least 0 | flow, routed, slow and fast Liberty corners (commit cb1565e) |
-| hold_slack_ns | 0.018 | | | | | at least 0 | flow, routed, slow and fast Liberty corners (commit cb1565e) |
-| route_violations | 0 | | | | | 0 | flow (commit cb1565e) |
+| setup_slack_ns | 0.107 | | | | | at least 0 | flow, routed, worst of the slow and fast Liberty corners with a 5 % derate |
+| hold_slack_ns | 0.018 | | | | | at least 0 | flow, routed, worst of the slow and fast Liberty corners with a 5 % derate |
+| route_violations | 0 | | | | | 0 | flow, detailed router's last iteration |
 
 The lock rows come from the specification's two-run substitute at every
 corner, at the register's reset tracking gains (Kp 1/4 LSB and Ki 2^-6 in
@@ -204,9 +202,13 @@ switched varactor at twice its fins, which must fail bandwidth_nominal through
 the model bench at tt) and flow_repair_skipped (the flow's timing repair
 after the clock tree and after global routing skipped, which must fail
 logic_hold_slack).
-`signoff run signoff/rhoquad.toml --release` fails while any row of
-`signoff/pending` stands, so no release can be cut from this tree. The
-datasheet's last section names the rows that bear on the use of the IP.
+`signoff run signoff/rhoquad.toml` ends in SIGNOFF PASS, and every row
+of the specification is met. The rows of `signoff/pending` are the project's
+own open items (plan targets missed, benches not run at every code or
+crossing, studies with misses), so no release is cut from this tree while
+they stand. `signoff run --release`, which holds the release bars with
+nothing open, has not been run. The datasheet's last section names the rows
+that bear on the use of the IP.
 
 ## 5 Layout of the tree
 
