@@ -126,7 +126,8 @@ After vdd is valid, rst_n must be held low long enough for the ring bias to
 settle. The settle switches across the bias reference's filter resistors are
 closed while rst_n is low, and a unit leg of the bias array reaches 0.5 % of
 its final current 4 ns (tt) to 32 ns (ss_cold) after vdd is valid
-(``make powerup`` at five corners, schematic, design notes section 2.5).
+(``make powerup`` at five corners at commit ea3094a, schematic, design notes
+section 2.5).
 
 On the release of rst_n the sequencer runs a cold start: the bias step
 (125 reference cycles with bias 8, settle switches closed), the band step
@@ -501,7 +502,8 @@ the largest at ff_hot at x12 with a first-order 5 MHz stand-in for the loop
 
 The DCO's frequency moves with vdd by 0.209 to 0.353 per volt at DC and
 0.113 to 0.188 per volt at 100 MHz (relative frequency change over supply
-change, ``make dco`` at five corners, schematic, design notes section 2.3).
+change, ``make dco`` at five corners, schematic, recorded with commit
+aab6817, design notes section 2.3).
 The largest DC figure is at ss_cold and misses the plan's 0.3 per volt, a
 target of the plan that the supply-induced jitter row above absorbs.
 

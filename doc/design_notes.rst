@@ -883,7 +883,8 @@ both filter resistors a power-up bench (``make powerup``, vdd ramped in
 current 2 to 32 ns after vdd was valid at five corners, settled a bias step
 within 1.05 ns, and moved the leg by under 0.1 % when the switches opened.
 The following table gives ``make powerup`` on the tree's core at five
-corners (standalone, schematic): vdd ramped in 100 ns with the switches
+corners (standalone, schematic, rerun at commit ea3094a with the same
+figures at 2.0 to 4.0 CPU-seconds a corner): vdd ramped in 100 ns with the switches
 closed, the array's bias code stepped from 0 to 15 at 4 us and back at
 5 us, the switches opened at 6 us.
 
