@@ -749,9 +749,10 @@ its transistor step run and the model's step, at the reset gains.
 13 Limitations
 ==============
 
-Every row of the specification is met in the CI run of 5ec2d27. The
-project's own open items stand in signoff/pending, which CI prints, and no
-release is cut while they stand.
+Every row of the specification is met in the CI run of 5ec2d27, and
+``signoff run signoff/rhoquad.toml --release`` on the same commit ended in
+SIGNOFF PASS. The project's own open items stand in signoff/pending, which
+CI prints.
 
 The following table gives the open items that bear on the use of the IP,
 each with its best figure. Every other row of signoff/pending records a

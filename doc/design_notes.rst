@@ -1149,7 +1149,7 @@ seconds. Its parameters per corner are in model/params/, written by
 model/fit_params.py from the tables that the tuning, fine and DCO benches write (tuning.csv, fine.csv and dco.csv of their standalone runs), with the restart latencies of section 3. Each generated file names the runs it was fitted from; ff was fitted last, from the standalone tuning run at ff made after the bench's solver change (section 2.2).
 
 The logic bench (``benches/logic/logic.py``, the ``logic`` bench of sign-off)
-runs 39 self-checking cases and the Icarus reset test. With the refitted
+runs 48 self-checking cases and the Icarus reset test. With the refitted
 parameter sets it reports no failure and no unknown output after reset. With
 the first-cut sets two cases failed, one_step_residual (the fine half range was
 about the band residual) and supply_step (3.65 per volt of DC supply

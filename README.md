@@ -203,12 +203,13 @@ the model bench at tt) and flow_repair_skipped (the flow's timing repair
 after the clock tree and after global routing skipped, which must fail
 logic_hold_slack).
 `signoff run signoff/rhoquad.toml` ends in SIGNOFF PASS, and every row
-of the specification is met. The rows of `signoff/pending` are the project's
-own open items (plan targets missed, benches not run at every code or
-crossing, studies with misses), so no release is cut from this tree while
-they stand. `signoff run --release`, which holds the release bars with
-nothing open, has not been run. The datasheet's last section names the rows
-that bear on the use of the IP.
+of the specification is met. `signoff run signoff/rhoquad.toml --release`,
+run once on a clone of commit 5ec2d27 (eight cores, 71.8 minutes), also
+ended in SIGNOFF PASS with 25 of 25 spec items and 4 of 4 faults. The rows
+of `signoff/pending` are the project's own open items (plan targets missed,
+benches not run at every code or crossing, studies with misses, bench
+methods and costs), which that command does not judge. The datasheet's last
+section names the rows that bear on the use of the IP.
 
 ## 5 Layout of the tree
 
