@@ -3799,6 +3799,35 @@ last rows from the rebuilt quadrature trim, duty and model benches.
        tree of e84bba1).
      - Every DCO deck at ff drops its rungs above 2.5 ps (CORNER_STEP), so
        runs that are compared share their step.
+   * - rhoquad_ctrl, flow
+     - The routed logic's delay from ref_clk's falling edge to div_restart is
+       271.78 ps at the slow Liberty corner against the 51 ps of the
+       divider's 0.5 ns landing, because the clock tree (136 ps) and one
+       flip-flop's clock to output (63 ps) alone exceed it (flow bench on
+       cb1565e, routed, extracted; section 4.4).
+     - None in the tree. In the model the delay keeps every cold start
+       locked and moves the x12 landing to 0.510 ns. The fix belongs to the
+       divider's restart latency or a release retimed by the reference
+       (restart-release-delay in signoff/pending).
+   * - power bench
+     - Zero-volt taps on vring between the bias array and the ring stages
+       made the power run at tt cost 6.53 CPU-minutes against 0.55, because
+       the stages' switching currents had to converge as well (commit
+       77632d5, schematic).
+     - One tap on the array's supply holds the array and the stages together
+       (section 5.4).
+   * - qec_detect, bbpd block decks
+     - At the crossings the qec_detect deck stopped with a time step too small
+       on its predriver node at ff with the passives at 1.2, and the bbpd
+       deck decided a 2 ps lead late at ss with the passives at 0.8 and at
+       ff at 0.665 V and 100 C (make crossings on 750e4ea). Both decks fail
+       the same way at the plain fast corners, so the failures are not the
+       crossings' own. The bbpd deck's matched drivers do not stand for
+       refrx and div678, and the cause of the qec_detect stall is not
+       found.
+     - None in the tree (crossings-qec-deck, crossings-bbpd-deck). The
+       detector bench, with refrx and div678 driving bbpd, made no sign error
+       at the crossing it ran (section 9.2).
 
 8 Wire-load study
 =================

@@ -129,22 +129,26 @@ by its script with `--plot`.
 
 The start-up and ratio-switch timing diagrams,
 `doc/plots/startup_timing.png` and `doc/plots/ratio_switch.png`, come from
-`make timing` (model at tt with the RTL): a cold start locks 7.05 µs after
-reset release at x14, and a MODE write from x14 to x16 relocks in 7.24 µs.
-The routed logic is `doc/plots/logic_layout.png` (`make flow`, the flow's
-own routing image). Its delay from ref_clk's falling edge to div_restart is
-271.78 ps at the slow corner against the 51 ps that the divider's 0.5 ns
-landing needs (restart-release-delay in `signoff/pending`). `make power`
-splits the analog supply by block at the 4.0 GHz codes: bias_ref takes
-7.65 of the 10.45 mW at tt, and the logic adds 0.40 mW from the flow.
+`make timing` at commit f011689 (model at tt with the RTL, no noise): a cold
+start locks 7.05 µs after reset release at x14, and a MODE write from x14 to
+x16 relocks in 7.24 µs. The routed logic is `doc/plots/logic_layout.png`
+(`make flow` at commit 35eec42, the flow's own routing image). Its delay from
+ref_clk's falling edge to div_restart is 271.78 ps at the slow Liberty corner
+(flow bench in the CI run of 5ec2d27, routed, extracted) against the 51 ps
+that the divider's 0.5 ns landing needs (restart-release-delay in
+`signoff/pending`). `make power` at commit 3f63feb splits the analog supply
+by block at the 4.0 GHz codes (transistors): bias_ref takes 7.65 of the
+10.45 mW at tt, and the logic adds 0.40 mW at the typical Liberty corner
+(flow bench, routed).
 
-Two studies stand outside CI. `make wire-study` ran every transistor bench
-with every wire load doubled, where model_agreement reads 20.79 % at tt and
-one cold start of twelve at ss_cold takes 10.145 µs (wire-load-misses).
-`make crossings` ran each block's shortest bench at fast and hot at low
-supply and with the passives against the transistors, where the range holds
-with 8.6 % and 11.4 % margin at its ends and two block decks stop as they
-do at the fast corners.
+Two studies stand outside CI. `make wire-study` at commit 413e4a0 ran every
+transistor bench with every wire load doubled, where model_agreement reads
+20.79 % at tt (transistors against the model) and one cold start of twelve
+at ss_cold takes 10.145 µs (model) (wire-load-misses). `make crossings` at
+commit 750e4ea ran each block's shortest bench on transistors at fast and
+hot at low supply and with the passives against the transistors, where the
+range holds with 8.6 % and 11.4 % margin at its ends and two block decks
+stop as they do at the fast corners.
 
 Every figure of the specification that is not met yet, and every part that is
 not built yet, is listed in `signoff/pending`, which CI prints. The datasheet
