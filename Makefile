@@ -16,7 +16,7 @@ CTRL_RTL := rtl/pd_capture.sv rtl/pi_filter.sv rtl/sigma_delta.sv \
             rtl/qec_trim.sv rtl/sequencer.sv rtl/rhoquad_ctrl.sv
 RTL      := $(CTRL_RTL) rtl/loop_core.sv
 
-.PHONY: all check build lint synth reset test signoff logic loop loop-substitute model tuning coverage fine dco dividers detector duty quadrature quadrature-later quadrature-settling jitter powerup cost wire-study timing power crossings flow clean
+.PHONY: all check build lint synth reset test signoff logic loop loop-substitute model lock-spread tuning coverage fine dco dividers detector duty quadrature quadrature-later quadrature-settling jitter powerup cost wire-study timing power crossings flow clean
 
 all: build
 
@@ -88,6 +88,13 @@ loop-substitute:
 # ------------------------------------------------------------------------------
 model:
 	$(PYTHON) benches/model/model.py --corner $(CORNER) --dir $(BUILD)/model/$(CORNER)
+
+# Cold starts, relocks and locked noise runs of the model on noise seeds that
+# the model bench never uses, from the model bench's run at the corner
+# (outside CI)
+lock-spread:
+	$(PYTHON) benches/model/spread.py --corner $(CORNER) --run $(BUILD)/model/$(CORNER) \
+	    --dir $(BUILD)/lock_spread/$(CORNER) --jobs $(JOBS)
 
 # ------------------------------------------------------------------------------
 # Tuning range and DCO sensitivities at one corner

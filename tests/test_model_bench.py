@@ -328,3 +328,77 @@ def test_offset_deck_fails_after_its_last_step(monkeypatch):
 def test_offset_deck_without_its_step_fails():
     with pytest.raises(model.BenchError):
         model.offset_deck_run(pathlib.Path("/run"), "qec_offset_fine", ".tran 1e-11 2e-9\n")
+
+
+# ------------------------------------------------------------------------------
+# Cold starts, relocks and their watches
+# ------------------------------------------------------------------------------
+def watched_start(lock_us, drops=0, low=0, relocks=()):
+    found = {"settled": 1.0, "lock_time_us": lock_us, "alignment_ns": 0.1,
+             "watched": float(model.WATCH_CYCLES * (1 + len(relocks))),
+             "lock_drops": float(drops), "lock_low_cycles": float(low), "loss_cycles": 0.0,
+             "slips": 0.0}
+    for number, (ratio, relock_us) in enumerate(relocks, start=1):
+        found[f"relock_{number}_settled"] = 1.0
+        found[f"relock_{number}_x{ratio}_us"] = relock_us
+    return found
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_cold_figures_take_the_worst_and_sum_the_watches(order):
+    starts = [watched_start(7.1, drops=2, low=30, relocks=((16, 6.4), (12, 6.2))),
+              watched_start(8.3),
+              watched_start(6.9, drops=1, low=5)]
+    found = model.cold_figures({f"cold_{k}": starts[k] for k in order}, lambda text: None)
+    assert found["lock_time_us"] == pytest.approx(8.3)
+    assert found["lock_time_min_us"] == pytest.approx(6.9)
+    assert found["lock_starts"] == 3
+    assert found["lock_drops"] == 3
+    assert found["lock_low_cycles"] == 35
+    assert found["relock_time_us"] == pytest.approx(6.4)
+    assert found["relock_time_min_us"] == pytest.approx(6.2)
+
+
+def test_unsettled_start_counts_at_the_bound():
+    starts = {"cold_a": watched_start(7.0), "cold_b": {"settled": 0.0}}
+    found = model.cold_figures(starts, lambda text: None)
+    assert found["lock_time_us"] == pytest.approx(model.COLD_LIMIT * model.REF_PERIOD * 1e6)
+    assert "relock_time_us" not in found
+
+
+def test_unsettled_relock_counts_at_the_bound():
+    start = watched_start(7.0, relocks=((16, 6.4),))
+    start["relock_2_settled"] = 0.0
+    found = model.cold_figures({"cold_a": start}, lambda text: None)
+    assert found["relock_time_us"] == pytest.approx(model.COLD_LIMIT * model.REF_PERIOD * 1e6)
+
+
+def test_short_watch_fails():
+    start = watched_start(7.0)
+    start["watched"] = model.WATCH_CYCLES - 1.0
+    with pytest.raises(model.BenchError, match="watched"):
+        model.cold_figures({"cold_a": start}, lambda text: None)
+
+
+def test_watch_without_drops_fails():
+    start = watched_start(7.0)
+    del start["lock_drops"]
+    with pytest.raises(model.BenchError, match="lock_drops"):
+        model.cold_figures({"cold_a": start}, lambda text: None)
+
+
+def test_no_cold_start_fails():
+    with pytest.raises(model.BenchError, match="no cold start"):
+        model.cold_figures({}, lambda text: None)
+
+
+def test_locked_windows_from_the_settled_lock(tmp_path):
+    shutil.copy(CASES / "lock_windows_good.txt", tmp_path / "windows.txt")
+    found = model.locked_windows(tmp_path, {"lock_time_us": 1.1}, "noise_x14", lambda text: None)
+    assert (found["run_max"], found["balance_max"]) == (47, 44)
+
+
+def test_locked_windows_without_a_lock_time_fail(tmp_path):
+    shutil.copy(CASES / "lock_windows_good.txt", tmp_path / "windows.txt")
+    with pytest.raises(model.BenchError, match="lock windows"):
+        model.locked_windows(tmp_path, {}, "noise_x14", lambda text: None)

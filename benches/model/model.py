@@ -35,7 +35,8 @@ import jitter_budget  # noqa: E402
 import restart  # noqa: E402
 import quadrature  # noqa: E402
 import sim  # noqa: E402
-from measure import clock, edges, loop, phase_noise, ring_settling, transfer, tuning, waves  # noqa: E402
+from measure import (clock, edges, lock_windows, loop, phase_noise, ring_settling,  # noqa: E402
+                     transfer, tuning, waves)
 
 # ------------------------------------------------------------------------------
 # Block runs
@@ -103,17 +104,23 @@ QEC_OFFSET_STEPS = (20e-12, 10e-12, 5e-12)
 # Model runs
 # ------------------------------------------------------------------------------
 REF_PERIOD    = 4e-9
-COLD_STARTS   = ((0.0, 0.0), (0.25, 0.9), (0.5, 1.9), (0.75, 2.9))   # DCO phase, release delay (ns)
+# cold starts at every ratio for each seed of the DCO's noise series, by DCO
+# phase and release delay (ns)
+COLD_STARTS   = {7: ((0.0, 0.0), (0.25, 0.9), (0.5, 1.9), (0.75, 2.9)),
+                 8: ((0.125, 0.45), (0.375, 1.4), (0.625, 2.4), (0.875, 2.59))}
 COLD_LIMIT    = 5000                     # reference cycles to settled lock
+WATCH_CYCLES  = 500                      # lock pin watched after each settled lock
+RELOCK_RATIO  = 14                       # its starts go on to MODE writes to 16 and 12
+RELOCKS       = 2
 RIPPLE_MODEL  = 0.002                    # V peak, the specification's ripple
 RIPPLE_SAMPLES = 8000                    # 0.125 ns apart, 1 us quiet and 1 us with ripple
 TONE_LOW      = 0.25e6
 TONES         = 9                        # octaves from TONE_LOW
 TONE_KNEE     = 4e6                      # below it the tone's amplitude grows as 1/f
 NOISE_SAMPLES = 65536                    # reference cycles of the DCO's noise series
-NOISE_SEED    = 7
 MODEL_SOURCES = ["model_params.sv", "refrx_model.sv", "dco_model.sv", "div_model.sv",
-                 "bbpd_model.sv", "edge_counter_model.sv", "qec_model.sv", "rhoquad_model.sv"]
+                 "bbpd_model.sv", "edge_counter_model.sv", "qec_model.sv", "rhoquad_model.sv",
+                 "noise_series.sv"]
 HUNG_SECONDS  = 900
 RESULT_LINE   = re.compile(r"^result (\w+) ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
 ASSERT_LINE   = re.compile(r"^assert \S.*$")
@@ -908,24 +915,28 @@ def model_runs(image, corner, jobs, log, budget, supply):
             raise BenchError(f"the model locked at x{ratio} shows no phase error at the detector")
     figures.update(supply_figures(ripples))
 
-    # the DCO's noise from the jitter budget as a seeded timing series on the
+    # the DCO's noise from the jitter budget as seeded timing series on the
     # reference, negated, and the reference path's noise at the detector
-    series = phase_noise.synthesize(jitter_budget.OFFSETS, sum(budget["sources"].values()),
-                                    budget["carrier"], 1 / REF_PERIOD, NOISE_SAMPLES,
-                                    NOISE_SEED)
-    shifts = folder / "dco_noise.txt"
-    shifts.write_text("".join(f"{-value * 1e12:.6f}\n" for value in series))
+    noise_seeds = sorted(COLD_STARTS)
+    shifts = {}
+    for series_seed in noise_seeds:
+        series = phase_noise.synthesize(jitter_budget.OFFSETS, sum(budget["sources"].values()),
+                                        budget["carrier"], 1 / REF_PERIOD, NOISE_SAMPLES,
+                                        series_seed)
+        shifts[series_seed] = folder / f"dco_noise_s{series_seed}.txt"
+        shifts[series_seed].write_text("".join(f"{-value * 1e12:.6f}\n" for value in series))
     reference = budget["figures"]["reference_jitter_ps"]
-    common = [f"+shifts={shifts}", f"+noise_ps={reference:.4f}", f"+limit={COLD_LIMIT}"]
+    common = [f"+noise_ps={reference:.4f}", f"+limit={COLD_LIMIT}"]
     log(f"DCO noise: {NOISE_SAMPLES} samples a reference cycle apart, "
         f"{phase_noise.band_rms(series, 1 / REF_PERIOD) * 1e12:.2f} ps rms free-running "
-        f"from 100 kHz to 125 MHz; reference path {reference:.3f} ps rms at the detector "
-        f"(jitter budget, estimates)")
+        f"from 100 kHz to 125 MHz, series seeds {', '.join(map(str, noise_seeds))}; "
+        f"reference path {reference:.3f} ps rms at the detector (jitter budget, estimates)")
+    first = [f"+shifts={shifts[noise_seeds[0]]}"] + common
     found = run_jobs(image, folder, corner, jobs,
                      [(f"noise_x{ratio}", ["+case=noise", f"+ratio={ratio}",
-                                           f"+samples={NOISE_SAMPLES}", "+seed=201"] + common)
+                                           f"+samples={NOISE_SAMPLES}", "+seed=201"] + first)
                       for ratio in RATIOS])
-    sigma, locked = {}, {}
+    sigma, locked, windows = {}, {}, []
     for ratio in RATIOS:
         place, result = found[f"noise_x{ratio}"]
         if result.get("settled") != 1.0:
@@ -940,36 +951,33 @@ def model_runs(image, corner, jobs, log, budget, supply):
         sigma[ratio] = float(np.std(rows[:, 2]))
         log(f"x{ratio} with noise: {locked[ratio]:.3f} ps rms output time error from "
             f"100 kHz to 125 MHz, {sigma[ratio]:.3f} ps rms phase error at the detector")
+        if result.get("settled") == 1.0:
+            windows.append(locked_windows(place, result, f"noise_x{ratio}", log))
+    if windows:
+        worst = lock_windows.worst_figures(windows)
+        figures["lock_window_run_max"] = worst["run_max"]
+        figures["lock_window_balance_max"] = worst["balance_max"]
 
-    # jitter transfer and cold starts with the same noise
+    # cold starts on each series and jitter transfer on the first, with the
+    # same noise
     jobs_list = []
     for ratio in RATIOS:
-        for index, (phase, delay) in enumerate(COLD_STARTS):
-            seed = 1 + len(jobs_list)
-            jobs_list.append((f"cold_x{ratio}_{index}", ["+case=cold", f"+ratio={ratio}",
-                              f"+phase={phase}", f"+release={delay}", f"+seed={seed}"]
-                              + common))
+        for series_seed in noise_seeds:
+            for index, (phase, delay) in enumerate(COLD_STARTS[series_seed]):
+                relocks = RELOCKS if ratio == RELOCK_RATIO else 0
+                jobs_list.append((f"cold_x{ratio}_s{series_seed}_{index}",
+                                  ["+case=cold", f"+ratio={ratio}", f"+phase={phase}",
+                                   f"+release={delay}", f"+seed={1 + len(jobs_list)}",
+                                   f"+watch={WATCH_CYCLES}", f"+relocks={relocks}",
+                                   f"+shifts={shifts[series_seed]}"] + common))
     for ratio in RATIOS:
         jobs_list.append((f"transfer_x{ratio}",
                           ["+case=transfer", f"+ratio={ratio}",
                            f"+amplitude_ps={sigma[ratio] / 2:.4f}", f"+knee_hz={TONE_KNEE:g}",
-                           f"+tone_low={TONE_LOW:g}", f"+tones={TONES}", "+seed=101"] + common))
+                           f"+tone_low={TONE_LOW:g}", f"+tones={TONES}", "+seed=101"] + first))
     done = run_jobs(image, folder, corner, jobs, jobs_list)
-
-    worst = 0.0
-    for tag, (_, found) in done.items():
-        if not tag.startswith("cold"):
-            continue
-        if found.get("settled") != 1.0:
-            bound = COLD_LIMIT * REF_PERIOD * 1e6
-            log(f"{tag}: no settled lock within {COLD_LIMIT} cycles, lock time taken as "
-                f"{bound:.1f} us")
-            worst = max(worst, bound)
-            continue
-        log(f"{tag}: settled lock after {found['lock_time_us']:.3f} us, first div edge "
-            f"{found['alignment_ns']:+.3f} ns from a reference edge")
-        worst = max(worst, found["lock_time_us"])
-    figures["lock_time_us"] = worst
+    figures.update(cold_figures({tag: found for tag, (_, found) in done.items()
+                                 if tag.startswith("cold")}, log))
 
     figures["rj_rms_ps"] = max(locked.values())
     figures["detector_noise_ps"] = max(sigma.values())
@@ -1010,6 +1018,72 @@ def model_runs(image, corner, jobs, log, budget, supply):
     return figures
 
 
+def locked_windows(place, result, tag, log):
+    """Lock-window figures of a run from its settled lock on."""
+    try:
+        table = lock_windows.read_windows(place / "windows.txt")
+        found = lock_windows.window_figures(table, result["lock_time_us"] * 1e3)
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"{tag}: lock windows: {error}") from None
+    log(f"{tag}: {found['windows']} lock windows after the settled lock, longest run "
+        f"{found['run_max']}, widest early-late balance {found['balance_max']}, count "
+        f"within {found['count_error_max']} of its target")
+    return found
+
+
+def cold_figures(starts, log):
+    """Lock and relock figures of the cold starts, each watched after its locks.
+
+    starts maps each run's tag to its results. A start that does not settle
+    counts at the bound of COLD_LIMIT cycles, and so does a relock.
+    """
+    if not starts:
+        raise BenchError("no cold start ran")
+    bound = COLD_LIMIT * REF_PERIOD * 1e6
+    locks, relocks = [], []
+    totals = {"lock_drops": 0, "lock_low_cycles": 0, "loss_cycles": 0, "slips": 0}
+    for tag, found in sorted(starts.items()):
+        if found.get("settled") != 1.0:
+            log(f"{tag}: no settled lock within {COLD_LIMIT} cycles, lock time taken as "
+                f"{bound:.1f} us")
+            locks.append(bound)
+            continue
+        locks.append(found["lock_time_us"])
+        times = [f"lock {found['lock_time_us']:.3f} us"]
+        count = 0
+        while f"relock_{count + 1}_settled" in found:
+            count += 1
+            if found[f"relock_{count}_settled"] != 1.0:
+                relocks.append(bound)
+                times.append(f"relock {count} not settled, taken as {bound:.1f} us")
+                break
+            key = [name for name in found if name.startswith(f"relock_{count}_x")]
+            if len(key) != 1:
+                raise BenchError(f"{tag}: relock {count} has no single time")
+            relocks.append(found[key[0]])
+            times.append(f"relock to {key[0].split('_')[2]} {found[key[0]]:.3f} us")
+        settled_locks = 1 + sum(1 for name in found
+                                if name.startswith("relock_") and name.endswith("_us"))
+        if found.get("watched") != WATCH_CYCLES * settled_locks:
+            raise BenchError(f"{tag}: {found.get('watched')} cycles watched after "
+                             f"{settled_locks} settled locks, expected {WATCH_CYCLES} each")
+        for key in totals:
+            if key not in found:
+                raise BenchError(f"{tag}: no {key} after its watch")
+            totals[key] += int(found[key])
+        log(f"{tag}: " + ", ".join(times) + f"; over {int(found['watched'])} cycles after "
+            f"lock the pin fell {int(found['lock_drops'])} times and was low "
+            f"{int(found['lock_low_cycles'])} cycles, {int(found['slips'])} slips, "
+            f"first div edge {found['alignment_ns']:+.3f} ns from a reference edge")
+    figures = {"lock_time_us": max(locks), "lock_time_min_us": min(locks),
+               "lock_starts": len(locks)}
+    figures.update(totals)
+    if relocks:
+        figures["relock_time_us"] = max(relocks)
+        figures["relock_time_min_us"] = min(relocks)
+    return figures
+
+
 def run_jobs(image, folder, corner, jobs, jobs_list):
     with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
         return dict(zip([tag for tag, _ in jobs_list],
@@ -1023,7 +1097,17 @@ def run_jobs(image, folder, corner, jobs, jobs_list):
 RATIO = {"tt": 14, "ss": 16, "ss_cold": 16, "ff": 12, "ff_hot": 12}
 
 SOURCE = {
-    "lock_time_us":          "model, worst of 12 cold starts at 12, 14 and 16",
+    "lock_time_us":          "model, worst of 24 cold starts at 12, 14 and 16 on two noise series",
+    "lock_time_min_us":      "model, quickest of the same cold starts",
+    "lock_starts":           "model, cold starts run",
+    "lock_drops":            "model, falls of the lock pin within 500 cycles of each settled lock and relock",
+    "lock_low_cycles":       "model, cycles of the same watches with lock low",
+    "loss_cycles":           "model, cycles of the same watches with loss_of_lock high",
+    "slips":                 "model, divider slips in the same watches",
+    "relock_time_us":        "model, worst MODE write to settled lock, 14 to 16 and 16 to 12",
+    "relock_time_min_us":    "model, quickest of the same MODE writes",
+    "lock_window_run_max":   "model, longest run of equal decisions in a lock window after the settled lock, noise runs",
+    "lock_window_balance_max": "model, widest early-late balance of a lock window after the settled lock, noise runs",
     "supply_jitter_pp_ps":   "model, output time error with 2 mV at 100 MHz, worst of the 3.0, 3.5 and 4.0 GHz codes",
     "supply_jitter_x12_pp_ps": "model locked at 12 with the 3.0 GHz codes' 100 MHz sensitivity",
     "supply_jitter_x14_pp_ps": "model locked at 14 with the 3.5 GHz codes' 100 MHz sensitivity",

@@ -64,8 +64,7 @@ module model_tb;
   // A timing series read with +shifts adds to every edge from the start and
   // wraps around at its end. The DCO's noise enters this way, negated, so
   // the DCO's own time error is follow_ns less the edge's file_ns.
-  real file_ps[$];
-  int  file_index    = 0;
+  noise_series shifts ();
 
   initial begin
     real ideal;
@@ -74,10 +73,7 @@ module model_tb;
       ideal    = REF_START + ref_edges * REF_PERIOD;
       tone_ns  = modulation_ps * 1.0e-3 * $sin(2.0 * 3.14159265358979 * modulation_hz * ideal * 1.0e-9);
       file_ns  = 0.0;
-      if (file_ps.size() > 0) begin
-        file_ns    = file_ps[file_index] * 1.0e-3;
-        file_index = (file_index + 1) % file_ps.size();
-      end
+      if (shifts.opened()) file_ns = shifts.next_ps() * 1.0e-3;
       shift_ns = tone_ns + file_ns;
       #(ideal + shift_ns + offset_ns - $realtime);
       ref_in = 1'b1;
@@ -118,6 +114,83 @@ module model_tb;
 
   task automatic set_mode(input int ratio);
     write_reg(MODE, 16'((ratio - 12) / 2));
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Lock windows of the track step
+  // ---------------------------------------------------------------------------
+  // Each window is judged from the decisions the lock detector sees, with the
+  // longest run of equal decisions since the window before it. Sampled on the
+  // rising edge, before the detector's own update.
+  integer window_file   = 0;
+  int     decision_run  = 0;
+  int     run_longest   = 0;
+  logic   last_decision = 1'b0;
+  int     windows_seen  = 0;
+  int     windows_low   = 0;
+  int     worst_run     = 0;
+  int     worst_balance = 0;
+
+  always @(posedge model.ref_clk) begin
+    int balance;
+    int count_error;
+
+    if (model.ctrl.lock_detector.enable !== 1'b1) begin
+      decision_run = 0;
+      run_longest  = 0;
+    end else begin
+      if (decision_run == 0 || model.ctrl.early !== last_decision) decision_run = 1;
+      else                                                        decision_run++;
+      last_decision = model.ctrl.early;
+      if (decision_run > run_longest) run_longest = decision_run;
+
+      if (model.ctrl.lock_detector.result === 1'b1) begin
+        balance     = int'(model.ctrl.lock_detector.early_count)
+                      - int'(model.ctrl.lock_detector.late_count);
+        count_error = int'(model.ctrl.lock_detector.count_value)
+                      - int'(model.ctrl.lock_detector.count_target);
+        if (window_file != 0)
+          $fdisplay(window_file, "%0.3f %0d %0d %0d %0d", $realtime, run_longest,
+                    model.ctrl.lock_detector.early_count, model.ctrl.lock_detector.late_count,
+                    count_error);
+        windows_seen++;
+        if (run_longest > worst_run) worst_run = run_longest;
+        if (balance < 0) balance = -balance;
+        if (balance > worst_balance) worst_balance = balance;
+        run_longest = decision_run;
+      end
+    end
+  end
+
+  task automatic open_windows(input string path);
+    window_file = $fopen(path, "w");
+    if (window_file == 0) $fatal(1, "cannot open %s", path);
+    $fdisplay(window_file, "time_ns run early late count_error");
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Lock pin after its first settled rise
+  // ---------------------------------------------------------------------------
+  // Counted on every cycle of count, with loss_of_lock and slips beside it.
+  task automatic watch_lock(input int count, output int drops, output int low,
+                            output int losses, output int slipped);
+    logic was_locked;
+    int   slips_before;
+
+    drops        = 0;
+    low          = 0;
+    losses       = 0;
+    slips_before = model.slips;
+    was_locked   = lock;
+    repeat (count) begin
+      cycles(1);
+      #1.0;
+      if (was_locked === 1'b1 && lock !== 1'b1) drops++;
+      if (lock !== 1'b1) low++;
+      if (loss_of_lock === 1'b1) losses++;
+      was_locked = lock;
+    end
+    slipped = model.slips - slips_before;
   endtask
 
   // ---------------------------------------------------------------------------
@@ -175,17 +248,82 @@ module model_tb;
   string which;
   string corner;
 
+  // A MODE write after a settled lock, to the next ratio of 14, 16, 12, timed
+  // from the ref_clk edge that takes it
+  task automatic relock(input int from_ratio, input int limit, output int to_ratio,
+                        output bit settled, output real relock_us);
+    to_ratio   = (from_ratio == 14) ? 16 : (from_ratio == 16) ? 12 : 14;
+    trims_done = 0;
+    set_mode(to_ratio);
+    released  = $realtime - REF_PERIOD / 2.0;
+    settled   = 1'b0;
+    relock_us = 0.0;
+    for (int n = 0; n < limit && !settled; n++) begin
+      cycles(1);
+      #1.0;
+      if (lock === 1'b1 && step_now == STEP_TRACK && trims_done > 0) begin
+        settled   = 1'b1;
+        relock_us = ($realtime - released) * 1.0e-3;
+      end
+    end
+  endtask
+
+  // After the settled lock the pin is watched for +watch cycles, and then
+  // for as long again after each of +relocks MODE writes.
   task automatic case_cold();
     bit  settled;
     real lock_us;
+    int  watch;
+    int  relocks;
+    int  now_ratio;
+    int  drops;
+    int  low;
+    int  losses;
+    int  slipped;
+    int  watched;
+    int  total_drops;
+    int  total_low;
+    int  total_losses;
+    int  total_slips;
 
+    if (!$value$plusargs("watch=%d", watch)) watch = 0;
+    if (!$value$plusargs("relocks=%d", relocks)) relocks = 0;
+    open_windows("windows.txt");
     cold_start(ratio, start_phase, release_delay, limit, settled, lock_us);
-    if (!settled) $display("result settled 0");
-    else begin
-      $display("result settled 1");
+    $display("result settled %0d", settled);
+    if (settled) begin
       $display("result lock_time_us %0.4f", lock_us);
       $display("result alignment_ns %0.4f", model.div.alignment_ns);
     end
+
+    watched      = 0;
+    total_drops  = 0;
+    total_low    = 0;
+    total_losses = 0;
+    total_slips  = 0;
+    now_ratio    = ratio;
+    for (int k = 0; k <= relocks && settled && watch > 0; k++) begin
+      if (k > 0) begin
+        relock(now_ratio, limit, now_ratio, settled, lock_us);
+        $display("result relock_%0d_settled %0d", k, settled);
+        if (!settled) break;
+        $display("result relock_%0d_x%0d_us %0.4f", k, now_ratio, lock_us);
+      end
+      watch_lock(watch, drops, low, losses, slipped);
+      watched      += watch;
+      total_drops  += drops;
+      total_low    += low;
+      total_losses += losses;
+      total_slips  += slipped;
+    end
+    if (watch > 0) begin
+      $display("result watched %0d", watched);
+      $display("result lock_drops %0d", total_drops);
+      $display("result lock_low_cycles %0d", total_low);
+      $display("result loss_cycles %0d", total_losses);
+      $display("result slips %0d", total_slips);
+    end
+    $fclose(window_file);
   endtask
 
   // Quiet lock, then 2 mV of 100 MHz on vdd with the DCO's 100 MHz
@@ -289,8 +427,10 @@ module model_tb;
     int     samples;
 
     if (!$value$plusargs("samples=%d", samples)) samples = 65536;
+    open_windows("windows.txt");
     cold_start(ratio, start_phase, release_delay, limit, settled, lock_us);
     $display("result settled %0d", settled);
+    if (settled) $display("result lock_time_us %0.4f", lock_us);
     cycles(256);
 
     // sampled whether or not the loop settled, so a loop that cannot hold
@@ -304,25 +444,14 @@ module model_tb;
                 model.pd.phase_error_ps);
     end
     $fclose(handle);
+    $fclose(window_file);
     $display("result samples %0d", samples);
   endtask
 
-  task automatic load_shifts();
-    string  path;
-    integer handle;
-    integer found;
-    real    value;
+  task automatic open_shifts();
+    string path;
 
-    if (!$value$plusargs("shifts=%s", path)) return;
-    handle = $fopen(path, "r");
-    if (handle == 0) $fatal(1, "cannot open the timing series %s", path);
-    while (!$feof(handle)) begin
-      found = $fscanf(handle, "%f\n", value);
-      if (found != 1) $fatal(1, "unreadable line %0d of %s", file_ps.size() + 1, path);
-      file_ps.push_back(value);
-    end
-    $fclose(handle);
-    if (file_ps.size() == 0) $fatal(1, "the timing series %s is empty", path);
+    if ($value$plusargs("shifts=%s", path)) shifts.open(path);
   endtask
 
   // Warm start from given codes without a divider restart, as the loop
@@ -462,7 +591,7 @@ module model_tb;
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     if (!$value$plusargs("limit=%d", limit)) limit = 5000;
 
-    load_shifts();
+    open_shifts();
     #0.1 rst_n = 1'b0;
     model.params.load(corner);
     vdd  = model.params.vdd_nominal;

@@ -1,0 +1,175 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# spread.py           Lock spread of the model on unused noise seeds
+# ==============================================================================
+"""Cold starts, relocks and locked noise runs of the model on seeds the model bench never uses.
+
+It reads a model bench run folder of the same corner (its fitted parameter
+set and its jitter budget's tables) and runs no ngspice.
+"""
+import argparse
+import csv
+import pathlib
+import resource
+import shutil
+import sys
+
+import numpy as np
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parent.parent
+sys.path.insert(0, str(HERE))
+import model  # noqa: E402
+from measure import lock_windows, phase_noise  # noqa: E402
+
+SERIES_SEEDS  = (11, 12, 13, 14)         # the model bench uses 7 and 8
+STARTS        = 40                       # cold starts a ratio
+RELEASE_SPAN  = 3.0                      # ns, release delays wrap within it
+DETECTOR_SEED = 1001                     # first detector seed, one more a run
+RUN_LIMITS    = (32, 40, 48, 56, 64)
+BALANCE_LIMITS = (24, 32, 40, 48, 56)
+
+
+class SpreadError(RuntimeError):
+    """A run folder or a run that gives no figure."""
+
+
+# ------------------------------------------------------------------------------
+# Inputs of the model bench's run
+# ------------------------------------------------------------------------------
+def load_budget(folder):
+    """DCO noise by source, reference noise and carrier from a jitter budget's tables."""
+    folder = pathlib.Path(folder)
+    with open(folder / "phase_noise.csv", newline="") as handle:
+        rows = list(csv.reader(handle))
+    if len(rows) < 3 or rows[0][0] != "frequency_hz" or rows[0][-1] != "reference":
+        raise SpreadError(f"{folder}/phase_noise.csv: header is not frequency_hz, sources, "
+                          "reference")
+    names = rows[0][1:-1]
+    try:
+        table = np.array([[float(field) for field in row] for row in rows[1:]])
+    except ValueError:
+        raise SpreadError(f"{folder}/phase_noise.csv: unreadable value") from None
+    if table.shape[1] != len(rows[0]):
+        raise SpreadError(f"{folder}/phase_noise.csv: ragged rows")
+    if not np.allclose(table[:, 0], model.jitter_budget.OFFSETS, rtol=1e-5):
+        raise SpreadError(f"{folder}/phase_noise.csv: offsets differ from the budget's")
+    with open(folder / "jitter_dco.csv", newline="") as handle:
+        values = {row[0]: row[1] for row in csv.reader(handle) if len(row) == 2}
+    try:
+        carrier = float(values["carrier_hz"])
+        reference = float(values["reference_jitter_ps"])
+    except (KeyError, ValueError):
+        raise SpreadError(f"{folder}/jitter_dco.csv: no carrier_hz or reference_jitter_ps") \
+            from None
+    return {"sources": {name: table[:, 1 + k] for k, name in enumerate(names)},
+            "reference": table[:, -1], "carrier": carrier,
+            "figures": {"reference_jitter_ps": reference}}
+
+
+def series_file(folder, budget, seed):
+    series = phase_noise.synthesize(model.jitter_budget.OFFSETS,
+                                    sum(budget["sources"].values()), budget["carrier"],
+                                    1 / model.REF_PERIOD, model.NOISE_SAMPLES, seed)
+    path = folder / f"dco_noise_s{seed}.txt"
+    path.write_text("".join(f"{-value * 1e12:.6f}\n" for value in series))
+    return path
+
+
+def start_plan(starts, seeds):
+    """(series seed, DCO phase, release delay) of each start at one ratio."""
+    return [(seeds[k % len(seeds)], k / starts, round((k * 0.37) % RELEASE_SPAN, 3))
+            for k in range(starts)]
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+def run(args):
+    source = pathlib.Path(args.run or ROOT / "build" / "model" / args.corner).resolve()
+    folder = pathlib.Path(args.dir or ROOT / "build" / "lock_spread" / args.corner).resolve()
+    fitted = source / "model" / "fitted_params.svh"
+    if not fitted.is_file():
+        raise SpreadError(f"{fitted}: no fitted parameter set; run make model at "
+                          f"{args.corner} first")
+    if f'corner_name             = "{args.corner}";' not in fitted.read_text():
+        raise SpreadError(f"{fitted} was not fitted at {args.corner}")
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(fitted, folder / "fitted_params.svh")
+    budget = load_budget(source / "jitter")
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    image = model.compile_model(folder)
+    log = lambda text: print(f"# {text}", flush=True)  # noqa: E731
+
+    shifts = {seed: series_file(folder, budget, seed) for seed in args.seeds}
+    common = [f"+noise_ps={budget['figures']['reference_jitter_ps']:.4f}",
+              f"+limit={model.COLD_LIMIT}"]
+    jobs = []
+    for ratio in model.RATIOS:
+        for seed in args.seeds:
+            jobs.append((f"noise_x{ratio}_s{seed}",
+                         ["+case=noise", f"+ratio={ratio}", f"+samples={model.NOISE_SAMPLES}",
+                          f"+seed={DETECTOR_SEED + len(jobs)}", f"+shifts={shifts[seed]}"]
+                         + common))
+        for index, (seed, phase, delay) in enumerate(start_plan(args.starts, args.seeds)):
+            relocks = model.RELOCKS if ratio == model.RELOCK_RATIO else 0
+            jobs.append((f"cold_x{ratio}_{index}",
+                         ["+case=cold", f"+ratio={ratio}", f"+phase={phase}",
+                          f"+release={delay}", f"+seed={DETECTOR_SEED + len(jobs)}",
+                          f"+watch={model.WATCH_CYCLES}", f"+relocks={relocks}",
+                          f"+shifts={shifts[seed]}"] + common))
+    done = model.run_jobs(image, folder, args.corner, args.jobs, jobs)
+
+    # locked windows of the noise runs
+    found, runs, balances = [], dict.fromkeys(RUN_LIMITS, 0), dict.fromkeys(BALANCE_LIMITS, 0)
+    for tag, (place, result) in sorted(done.items()):
+        if not tag.startswith("noise"):
+            continue
+        if result.get("settled") != 1.0:
+            raise SpreadError(f"{tag}: no settled lock within {model.COLD_LIMIT} cycles")
+        found.append(model.locked_windows(place, result, tag, log))
+        table = lock_windows.read_windows(place / "windows.txt")
+        over_run, over_balance = lock_windows.exceedances(table, result["lock_time_us"] * 1e3,
+                                                          RUN_LIMITS, BALANCE_LIMITS)
+        for limit in RUN_LIMITS:
+            runs[limit] += over_run[limit]
+        for limit in BALANCE_LIMITS:
+            balances[limit] += over_balance[limit]
+    worst = lock_windows.worst_figures(found)
+    figures = model.cold_figures({tag: result for tag, (_, result) in done.items()
+                                  if tag.startswith("cold")}, log)
+
+    end = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"{worst['windows']} locked windows: " + ", ".join(
+        f"run over {limit} in {count}" for limit, count in runs.items()))
+    log(f"{worst['windows']} locked windows: " + ", ".join(
+        f"balance over {limit} in {count}" for limit, count in balances.items()))
+    figures.update({"windows": worst["windows"], "window_run_max": worst["run_max"],
+                    "window_balance_max": worst["balance_max"],
+                    "window_count_error_max": worst["count_error_max"],
+                    "cpu_minutes": (end.ru_utime - start.ru_utime
+                                    + end.ru_stime - start.ru_stime) / 60})
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--run", help="model bench run folder (default build/model/CORNER)")
+    parser.add_argument("--dir")
+    parser.add_argument("--jobs", type=int, default=2, help="model runs side by side")
+    parser.add_argument("--starts", type=int, default=STARTS, help="cold starts a ratio")
+    parser.add_argument("--seeds", type=int, nargs="+", default=list(SERIES_SEEDS),
+                        help="noise series seeds")
+    args = parser.parse_args(argv)
+    try:
+        return run(args)
+    except (SpreadError, model.BenchError, ValueError, OSError) as error:
+        print(f"lock spread error: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
