@@ -381,11 +381,14 @@ logic applies to the counts and decisions.
        second zero count in the same search ends in cal_fail.
    * - lock set
      - At the end of a 64-cycle window, early and late decisions differ by at
-       most 16, no run of equal decisions exceeded 16 since the last window,
-       and the 64-cycle count is within two of its target.
+       most 56, no run of equal decisions exceeded 80 since the last window,
+       and the 64-cycle count is within two of its target. A window and the
+       gap before the next take 76 reference cycles.
    * - lock cleared
-     - A run of more than 16 equal decisions (at once), a window that fails
-       the lock rule, or leaving the track step. loss_of_lock is not set.
+     - A run of more than 80 equal decisions (at once), a window that fails
+       the lock rule, or leaving the track step. loss_of_lock is not set. A
+       frequency error of 0.1 % or more that the loop does not follow, and a
+       slip, clear lock within two windows (152 cycles).
    * - loss of lock
      - Two windows in a row whose counts are more than two from the target,
        or a fine code held at 0 or 64 for 256 cycles in the acquire or track

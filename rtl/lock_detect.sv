@@ -6,10 +6,17 @@
 // A slip moves the 64-cycle count by half the ratio, six counts or more, so a
 // tolerance of two keeps one count of phase quantisation from passing for a
 // slip. A slip is confirmed when two windows in a row show it.
+//
+// The run and balance limits sit above the decisions of a locked loop at the
+// reset tracking gains with the jitter budget's noise, whose slow wander makes
+// long runs (lock spread run, design notes section 4.1). A loop that does not
+// follow its frequency decides the same way every cycle, so it fails the
+// first whole window on its balance, or clears lock sooner on a run over the
+// limit.
 
 module lock_detect #(
-  parameter int RUN_LIMIT      = 16,
-  parameter int BALANCE_LIMIT  = 16,
+  parameter int RUN_LIMIT      = 80,
+  parameter int BALANCE_LIMIT  = 56,
   parameter int SLIP_TOLERANCE = 2,
   parameter int RAIL_CYCLES    = 256
 ) (
@@ -30,7 +37,7 @@ module lock_detect #(
 
   logic       waiting;
   logic       last_early;
-  logic [4:0] run_length;
+  logic [6:0] run_length;
   logic       run_fault;
   logic [6:0] early_count;
   logic [6:0] late_count;
@@ -48,7 +55,7 @@ module lock_detect #(
   // ---------------------------------------------------------------------------
   always_comb begin
     result   = count_done && !count_start;
-    run_over = run_length > 5'(RUN_LIMIT);
+    run_over = run_length > 7'(RUN_LIMIT);
     balanced = (early_count >= late_count) ? (early_count - late_count) <= 7'(BALANCE_LIMIT)
                                            : (late_count - early_count) <= 7'(BALANCE_LIMIT);
     slip     = (count_value > count_target + 12'(SLIP_TOLERANCE)) ||
@@ -83,9 +90,9 @@ module lock_detect #(
       end else begin
         last_early <= early;
         if (run_length == '0 || early != last_early)
-          run_length <= 5'd1;
+          run_length <= 7'd1;
         else if (run_length != '1)
-          run_length <= run_length + 5'd1;
+          run_length <= run_length + 7'd1;
 
         if (run_over) begin
           run_fault <= 1'b1;

@@ -61,11 +61,27 @@ module logic_tb;
   // ---------------------------------------------------------------------------
   // Reference source
   // ---------------------------------------------------------------------------
+  // With +shifts each rising edge moves by its sample of a timing series.
+  // The DCO's noise enters this way, negated, as in the model bench.
   localparam real REF_START = 0.5;
 
+  noise_series shifts ();
+
   initial begin
-    #(REF_START);
-    forever #(REF_PERIOD / 2.0) ref_in = ~ref_in;
+    string  path;
+    longint edges;
+    real    shift_ns;
+
+    if ($value$plusargs("shifts=%s", path)) shifts.open(path);
+    edges = 0;
+    forever begin
+      shift_ns = shifts.opened() ? shifts.next_ps() * 1.0e-3 : 0.0;
+      #(REF_START + edges * REF_PERIOD + shift_ns - $realtime);
+      ref_in = 1'b1;
+      #(REF_PERIOD / 2.0);
+      ref_in = 1'b0;
+      edges++;
+    end
   end
 
   // ---------------------------------------------------------------------------
@@ -674,7 +690,7 @@ module logic_tb;
     end
   endtask
 
-  // A run of 20 equal decisions with no slip clears lock alone
+  // A run of 90 equal decisions with no slip clears lock alone
   task automatic case_long_run();
     bit  settled;
     real lock_time;
@@ -683,14 +699,14 @@ module logic_tb;
     settle_cold(14, 0.0, 5000, settled, lock_time);
     if (settled) begin
       clear_history();
-      model.pd.early_run = 20;
+      model.pd.early_run = 90;
       cleared = -1;
-      for (int n = 0; n < 24; n++) begin
+      for (int n = 0; n < 94; n++) begin
         cycles(1);
         if (lock !== 1'b1 && cleared < 0) cleared = n;
       end
       note($sformatf("lock cleared %0d cycles into the run", cleared));
-      if (cleared < 0) fail("lock held through 20 equal decisions");
+      if (cleared < 0) fail("lock held through 90 equal decisions");
       wait_stable(1000, 100, settled, lock_time);
       if (!settled) fail("no lock within 1000 cycles after the run");
       if (seen_loss) fail("loss_of_lock set by a run without a slip");
@@ -1247,6 +1263,113 @@ module logic_tb;
   endtask
 
   // ---------------------------------------------------------------------------
+  // Lock under the DCO's noise
+  // ---------------------------------------------------------------------------
+  // These cases run with +shifts, the DCO's noise as a timing series on the
+  // reference. A lock window and its gap take 76 reference cycles.
+  localparam int WINDOW_CYCLES = 76;
+
+  // Cycles until lock falls, at most limit (limit + 1 if it never does)
+  task automatic cycles_to_drop(input int limit, output int taken);
+    taken = limit + 1;
+    for (int n = 1; n <= limit && taken > limit; n++) begin
+      cycles(1);
+      #1.0;
+      if (lock !== 1'b1) taken = n;
+    end
+  endtask
+
+  task automatic case_noisy_hold(input int ratio, input int hold);
+    bit  settled;
+    real lock_time;
+    int  slips_before;
+    int  drops;
+    int  low;
+    bit  was_locked;
+
+    if (!shifts.opened()) fail("no DCO noise series given");
+    settle_cold(ratio, 0.0, 5000, settled, lock_time);
+    if (settled) begin
+      note($sformatf("lock_time_us %0.3f", lock_time));
+      clear_history();
+      slips_before = model.slips;
+      drops        = 0;
+      low          = 0;
+      was_locked   = 1'b1;
+      repeat (hold) begin
+        cycles(1);
+        #1.0;
+        if (was_locked && lock !== 1'b1) drops++;
+        if (lock !== 1'b1) low++;
+        was_locked = (lock === 1'b1);
+      end
+      note($sformatf("lock fell %0d times and was low %0d of %0d cycles", drops, low, hold));
+      if (drops != 0) fail($sformatf("lock fell %0d times within %0d cycles of a settled lock", drops, hold));
+      if (seen_loss) fail("loss_of_lock on a locked loop");
+      if (seen_band) fail("band search on a locked loop");
+      if (model.slips != slips_before) fail($sformatf("%0d slips on a locked loop", model.slips - slips_before));
+    end
+  endtask
+
+  // The ring steps 1/30 fast, so the divider slips every 30 cycles while the
+  // decisions stay balanced. The window holding the first slip clears lock,
+  // and the next sets loss_of_lock.
+  task automatic case_slip_from_lock();
+    bit  settled;
+    real lock_time;
+    int  taken;
+    int  lost;
+
+    if (!shifts.opened()) fail("no DCO noise series given");
+    settle_cold(14, 0.0, 5000, settled, lock_time);
+    if (settled) begin
+      cycles(137);
+      clear_history();
+      model.dco.set_speed(model.dco.speed_scale * (1.0 + 1.0 / 30.0));
+      cycles_to_drop(2 * WINDOW_CYCLES, taken);
+      note($sformatf("lock cleared %0d cycles after the ring stepped 1/30 fast", taken));
+      if (taken > 2 * WINDOW_CYCLES) fail($sformatf("lock held %0d cycles while slipping", taken - 1));
+      lost = -1;
+      for (int n = taken; n <= 3 * WINDOW_CYCLES && lost < 0; n++) begin
+        cycles(1);
+        if (loss_of_lock === 1'b1 || seen_loss) lost = n;
+        if (lock === 1'b1) fail($sformatf("lock rose again %0d cycles into the slips", n));
+      end
+      note($sformatf("loss_of_lock %0d cycles after the step", lost));
+      if (lost < 0) fail($sformatf("no loss_of_lock within %0d cycles of the slips", 3 * WINDOW_CYCLES));
+    end
+  endtask
+
+  // A 0.1 % step of the ring's frequency, which the integrator then follows
+  // within the fine range: lock clears within two windows, and the loop
+  // relocks with no slip, no loss_of_lock and no band search.
+  task automatic case_frequency_error();
+    bit  settled;
+    real lock_time;
+    int  taken;
+    int  slips_before;
+
+    if (!shifts.opened()) fail("no DCO noise series given");
+    settle_cold(14, 0.0, 5000, settled, lock_time);
+    if (settled) begin
+      cycles(101);
+      clear_history();
+      slips_before = model.slips;
+      model.dco.set_speed(model.dco.speed_scale * 1.001);
+      cycles_to_drop(2 * WINDOW_CYCLES, taken);
+      note($sformatf("lock cleared %0d cycles after a 0.1 %% step", taken));
+      if (taken > 2 * WINDOW_CYCLES) fail("lock held through a 0.1 % frequency error");
+      released = $realtime;
+      wait_stable(3000, 256, settled, lock_time);
+      if (!settled) fail("no relock within 3000 cycles of a 0.1 % step");
+      else note($sformatf("relocked %0.3f us after the step", lock_time));
+      if (seen_loss) fail("loss_of_lock after a 0.1 % step within the fine range");
+      if (seen_band) fail("band search after a 0.1 % step within the fine range");
+      if (model.slips != slips_before) fail($sformatf("%0d slips after a 0.1 %% step", model.slips - slips_before));
+    end
+  endtask
+
+  // ---------------------------------------------------------------------------
   // Case table
   // ---------------------------------------------------------------------------
   string names [$];
@@ -1264,22 +1387,26 @@ module logic_tb;
               "modulator_mean", "count_1024_x16", "lock_after_trim", "settle_sequence",
               "warm_short_reset",
               "supply_step_ss", "supply_step_ss_cold", "temperature_ramp_ss",
-              "temperature_ramp_ss_cold"};
+              "temperature_ramp_ss_cold", "noisy_hold_x14", "noisy_hold_x16_ff_hot",
+              "slip_from_lock", "frequency_error"};
   end
 
   task automatic run_case(input string name);
     string corner;
     int    seed;
+    real   detector_ps;
 
     corner = "tt";
     if (name == "count_rounding_ss" || name == "supply_step_ss" || name == "temperature_ramp_ss")
       corner = "ss";
     if (name == "supply_step_ss_cold" || name == "temperature_ramp_ss_cold") corner = "ss_cold";
+    if (name == "noisy_hold_x16_ff_hot") corner = "ff_hot";
     void'($value$plusargs("corner=%s", corner));
     model.params.load(corner);
     vdd  = model.params.vdd_nominal;
     temp = model.params.temp_nominal;
-    model.pd.noise_ps       = 1.5;
+    if (!$value$plusargs("detector_noise_ps=%f", detector_ps)) detector_ps = 1.5;
+    model.pd.noise_ps       = detector_ps;
     model.qec.iq_error_deg  = 2.3;
     model.qec.offset_deg    = 0.8;
     model.dco.set_start(0, 0.0);
@@ -1336,6 +1463,10 @@ module logic_tb;
     else if (name == "supply_step_ss_cold") case_supply_drift(0.010);
     else if (name == "temperature_ramp_ss") case_temperature_ramp();
     else if (name == "temperature_ramp_ss_cold") case_temperature_ramp();
+    else if (name == "noisy_hold_x14") case_noisy_hold(14, 2048);
+    else if (name == "noisy_hold_x16_ff_hot") case_noisy_hold(16, 2048);
+    else if (name == "slip_from_lock") case_slip_from_lock();
+    else if (name == "frequency_error") case_frequency_error();
     else fail("unknown case");
   endtask
 

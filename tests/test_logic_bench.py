@@ -5,6 +5,7 @@ import importlib.util
 import pathlib
 import shutil
 
+import numpy as np
 import pytest
 
 ROOT  = pathlib.Path(__file__).resolve().parents[1]
@@ -122,3 +123,33 @@ def test_compile_error_exits_non_zero(tmp_path, monkeypatch, capsys):
     captured = capsys.readouterr()
     assert "does not compile" in captured.err
     assert "failures = " not in captured.out
+
+
+# ------------------------------------------------------------------------------
+# DCO noise series of the noisy cases
+# ------------------------------------------------------------------------------
+def test_noise_series_follows_its_table(tmp_path):
+    path = logic.noise_series(tmp_path, 7)
+    written = np.array([float(line) for line in path.read_text().split()]) * 1e-12
+    assert written.size == logic.NOISE_SAMPLES
+    offsets = np.array([offset for offset, _ in logic.DCO_NOISE])
+    noise = 10 ** (np.array([level for _, level in logic.DCO_NOISE]) / 10)
+    expected = logic.phase_noise.rms_jitter(offsets, noise, logic.DCO_CARRIER)
+    assert logic.phase_noise.band_rms(written, logic.REF_RATE) == pytest.approx(expected, rel=0.05)
+    assert np.std(np.diff(written)) == pytest.approx(0.62e-12, rel=0.05)
+
+
+def test_noise_series_enters_negated(tmp_path):
+    path = logic.noise_series(tmp_path, 8)
+    written = np.array([float(line) for line in path.read_text().split()[:100]])
+    offsets = np.array([offset for offset, _ in logic.DCO_NOISE])
+    noise = 10 ** (np.array([level for _, level in logic.DCO_NOISE]) / 10)
+    series = logic.phase_noise.synthesize(offsets, noise, logic.DCO_CARRIER, logic.REF_RATE,
+                                          logic.NOISE_SAMPLES, 8)
+    assert written == pytest.approx(-series[:100] * 1e12, abs=1e-6)
+
+
+def test_noisy_cases_are_cases_on_their_own_seeds():
+    listed = (ROOT / "tb" / "logic_tb.sv").read_text()
+    assert all(f'"{name}"' in listed for name in logic.NOISY_CASES)
+    assert len(set(logic.NOISY_CASES.values())) == len(logic.NOISY_CASES)

@@ -12,13 +12,36 @@ import shutil
 import subprocess
 import sys
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from measure import phase_noise  # noqa: E402
 MODEL_ORDER = ["model_params.sv", "refrx_model.sv", "dco_model.sv", "div_model.sv",
-               "bbpd_model.sv", "edge_counter_model.sv", "qec_model.sv", "rhoquad_model.sv"]
+               "bbpd_model.sv", "edge_counter_model.sv", "qec_model.sv", "rhoquad_model.sv",
+               "noise_series.sv"]
 
 # A case bounds itself in reference cycles, so this limit only catches a hung
 # simulator and is far above any case's run time.
 HUNG_SECONDS = 600
+
+# The DCO's free-running phase noise at ff_hot, the largest of the five
+# corners' jitter budgets a reference cycle (0.62 ps), read off the jitter
+# budget of the model bench under signoff sim at commit cb74a2c (schematic
+# noise, an estimate): offset (Hz) and L(f) (dBc/Hz), with the reference
+# path's jitter at the detector (ps rms).
+DCO_NOISE = ((1.0e5, -46.1), (1.5e5, -53.1), (2.0e5, -58.0), (3.0e5, -64.9),
+             (5.0e5, -73.4), (7.0e5, -78.8), (1.0e6, -84.1), (1.5e6, -89.6),
+             (2.0e6, -93.1), (3.0e6, -97.5), (5.0e6, -102.5), (1.0e7, -108.8),
+             (2.0e7, -114.9), (5.0e7, -122.9), (1.25e8, -130.8))
+DCO_CARRIER    = 3.51e9
+DETECTOR_NOISE = 0.066
+NOISE_SAMPLES  = 65536
+REF_RATE       = 250e6
+
+# cases run with the DCO's noise, each on its own series seed
+NOISY_CASES = {"noisy_hold_x14": 7, "noisy_hold_x16_ff_hot": 8, "slip_from_lock": 9,
+               "frequency_error": 10}
 
 CASE_LINE = re.compile(r"^case (\S+) (pass|FAIL)(?: (.*))?$")
 NOTE_LINE = re.compile(r"^note (\S+) (.+)$")
@@ -142,6 +165,16 @@ def build(root, rundir, log):
     return image, reset_image
 
 
+def noise_series(rundir, seed):
+    """The DCO's noise as a timing series on the reference, negated, in ps a line."""
+    offsets = np.array([offset for offset, _ in DCO_NOISE])
+    noise = 10 ** (np.array([level for _, level in DCO_NOISE]) / 10)
+    series = phase_noise.synthesize(offsets, noise, DCO_CARRIER, REF_RATE, NOISE_SAMPLES, seed)
+    path = rundir / f"dco_noise_s{seed}.txt"
+    path.write_text("".join(f"{-value * 1e12:.6f}\n" for value in series))
+    return path
+
+
 def read_signoff_inputs(log):
     """The logic has no netlist, but a command bench still reads what it is handed."""
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
@@ -183,6 +216,9 @@ def main(argv=None):
             command = ["vvp", "-n", str(image), f"+case={name}", f"+seed={args.seed}"]
             if args.corner:
                 command.append(f"+corner={args.corner}")
+            if name in NOISY_CASES:
+                command += [f"+shifts={noise_series(rundir, NOISY_CASES[name])}",
+                            f"+detector_noise_ps={DETECTOR_NOISE}"]
             result = run(command, rundir, log)
             passed, reason, notes = parse_case(name, result.stdout + result.stderr, result.returncode)
             print(f"case {name} pass" if passed else f"case {name} FAIL {reason}")
