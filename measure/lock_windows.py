@@ -5,7 +5,7 @@ import pathlib
 
 import numpy as np
 
-COLUMNS = ["time_ns", "run", "early", "late", "count_error"]
+COLUMNS = ["time_ns", "run", "early", "late", "count_error", "locked"]
 
 
 def read_windows(path):
@@ -24,6 +24,8 @@ def read_windows(path):
             raise ValueError(f"{path}:{number}: unreadable value") from None
         if not all(np.isfinite(values)) or min(values[1:4]) < 0:
             raise ValueError(f"{path}:{number}: a run or a count below zero, or not finite")
+        if values[5] not in (0.0, 1.0):
+            raise ValueError(f"{path}:{number}: locked is neither 0 nor 1")
         rows.append(values)
     table = np.array(rows, dtype=float).reshape(-1, len(COLUMNS))
     if np.any(np.diff(table[:, 0]) <= 0):
@@ -31,18 +33,20 @@ def read_windows(path):
     return table
 
 
-def window_figures(table, after_ns):
-    """Longest run, widest early-late balance and largest count error after a time.
-
-    Only windows that end after after_ns count, so that a table of a whole
-    start can be judged from its settled lock on.
-    """
+def locked_rows(table):
+    """The windows judged while the lock pin was high."""
     table = np.asarray(table, dtype=float)
     if table.ndim != 2 or table.shape[1] != len(COLUMNS):
         raise ValueError(f"a window table has {len(COLUMNS)} columns")
-    kept = table[table[:, 0] > after_ns]
+    return table[table[:, 5] == 1.0]
+
+
+def window_figures(table):
+    """Longest run, widest early-late balance and largest count error of the
+    windows judged while the lock pin was high."""
+    kept = locked_rows(table)
     if kept.shape[0] == 0:
-        raise ValueError(f"no window ends after {after_ns} ns")
+        raise ValueError("no window was judged with lock high")
     balance = np.abs(kept[:, 2] - kept[:, 3])
     return {"windows": int(kept.shape[0]),
             "run_max": int(kept[:, 1].max()),
@@ -60,12 +64,10 @@ def worst_figures(found):
     return worst
 
 
-def exceedances(table, after_ns, runs, balances):
-    """Windows after a time whose longest run, or early-late balance, exceeds each limit."""
-    table = np.asarray(table, dtype=float)
-    if table.ndim != 2 or table.shape[1] != len(COLUMNS):
-        raise ValueError(f"a window table has {len(COLUMNS)} columns")
-    kept = table[table[:, 0] > after_ns]
+def exceedances(table, runs, balances):
+    """Windows judged with lock high whose longest run, or early-late balance,
+    exceeds each limit."""
+    kept = locked_rows(table)
     balance = np.abs(kept[:, 2] - kept[:, 3])
     return ({limit: int(np.sum(kept[:, 1] > limit)) for limit in runs},
             {limit: int(np.sum(balance > limit)) for limit in balances})

@@ -20,24 +20,24 @@ def good():
 # ------------------------------------------------------------------------------
 # Known answers
 # ------------------------------------------------------------------------------
-def test_windows_after_the_lock_only():
-    found = lock_windows.window_figures(good(), 1100.0)
+def test_windows_judged_with_lock_high_only():
+    found = lock_windows.window_figures(good())
     assert found == {"windows": 4, "run_max": 47, "balance_max": 44, "count_error_max": 2}
 
 
-def test_first_window_counts_when_it_ends_after_the_time():
-    found = lock_windows.window_figures(good(), 999.0)
-    assert found["run_max"] == 90
-    assert found["balance_max"] == 64
-    assert found["count_error_max"] == 5
+def test_a_window_with_lock_low_does_not_count():
+    table = good()
+    table[0, 5] = 1.0
+    found = lock_windows.window_figures(table)
+    assert (found["run_max"], found["balance_max"], found["count_error_max"]) == (90, 64, 5)
 
 
 def test_balance_either_way():
     late = good()[2:3]
     early = late.copy()
     early[0, 2], early[0, 3] = late[0, 3], late[0, 2]
-    assert lock_windows.window_figures(late, 0.0)["balance_max"] == 44
-    assert lock_windows.window_figures(early, 0.0)["balance_max"] == 44
+    assert lock_windows.window_figures(late)["balance_max"] == 44
+    assert lock_windows.window_figures(early)["balance_max"] == 44
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -48,8 +48,8 @@ def test_worst_of_several_in_either_order(order):
     assert worst == {"windows": 8, "run_max": 40, "balance_max": 30, "count_error_max": 1}
 
 
-def test_exceedances_count_windows_strictly_over():
-    runs, balances = lock_windows.exceedances(good(), 1100.0, (41, 40, 47), (36, 35))
+def test_exceedances_count_locked_windows_strictly_over():
+    runs, balances = lock_windows.exceedances(good(), (41, 40, 47), (36, 35))
     assert runs == {41: 1, 40: 2, 47: 0}
     assert balances == {36: 1, 35: 2}
 
@@ -63,6 +63,7 @@ def test_exceedances_count_windows_strictly_over():
     ("lock_windows_backwards.txt", "do not rise"),
     ("lock_windows_negative.txt", "below zero"),
     ("lock_windows_no_header.txt", "header"),
+    ("lock_windows_bad_locked.txt", "neither 0 nor 1"),
 ])
 def test_bad_tables_fail(name, words):
     with pytest.raises(ValueError, match=words):
@@ -74,9 +75,11 @@ def test_missing_table_fails(tmp_path):
         lock_windows.read_windows(tmp_path / "windows.txt")
 
 
-def test_no_window_after_the_time_fails():
-    with pytest.raises(ValueError, match="no window"):
-        lock_windows.window_figures(good(), 5000.0)
+def test_no_locked_window_fails():
+    table = good()
+    table[:, 5] = 0.0
+    with pytest.raises(ValueError, match="lock high"):
+        lock_windows.window_figures(table)
 
 
 def test_nothing_to_combine_fails():
@@ -86,4 +89,4 @@ def test_nothing_to_combine_fails():
 
 def test_wrong_columns_fail():
     with pytest.raises(ValueError, match="columns"):
-        lock_windows.window_figures(np.zeros((3, 4)), 0.0)
+        lock_windows.window_figures(np.zeros((3, 5)))

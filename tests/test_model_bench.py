@@ -392,13 +392,18 @@ def test_no_cold_start_fails():
         model.cold_figures({}, lambda text: None)
 
 
-def test_locked_windows_from_the_settled_lock(tmp_path):
+def test_locked_windows_with_lock_high(tmp_path):
     shutil.copy(CASES / "lock_windows_good.txt", tmp_path / "windows.txt")
-    found = model.locked_windows(tmp_path, {"lock_time_us": 1.1}, "noise_x14", lambda text: None)
+    found = model.locked_windows(tmp_path, "noise_x14", lambda text: None)
     assert (found["run_max"], found["balance_max"]) == (47, 44)
 
 
-def test_locked_windows_without_a_lock_time_fail(tmp_path):
-    shutil.copy(CASES / "lock_windows_good.txt", tmp_path / "windows.txt")
+def test_missing_lock_windows_fail(tmp_path):
+    with pytest.raises(OSError):
+        model.locked_windows(tmp_path, "noise_x14", lambda text: None)
+
+
+def test_garbled_lock_windows_fail(tmp_path):
+    shutil.copy(CASES / "lock_windows_garbled.txt", tmp_path / "windows.txt")
     with pytest.raises(model.BenchError, match="lock windows"):
-        model.locked_windows(tmp_path, {}, "noise_x14", lambda text: None)
+        model.locked_windows(tmp_path, "noise_x14", lambda text: None)

@@ -952,11 +952,7 @@ def model_runs(image, corner, jobs, log, budget, supply):
         log(f"x{ratio} with noise: {locked[ratio]:.3f} ps rms output time error from "
             f"100 kHz to 125 MHz, {sigma[ratio]:.3f} ps rms phase error at the detector")
         if result.get("settled") == 1.0:
-            windows.append(locked_windows(place, result, f"noise_x{ratio}", log))
-    if windows:
-        worst = lock_windows.worst_figures(windows)
-        figures["lock_window_run_max"] = worst["run_max"]
-        figures["lock_window_balance_max"] = worst["balance_max"]
+            windows.append(locked_windows(place, f"noise_x{ratio}", log))
 
     # cold starts on each series and jitter transfer on the first, with the
     # same noise
@@ -978,6 +974,12 @@ def model_runs(image, corner, jobs, log, budget, supply):
     done = run_jobs(image, folder, corner, jobs, jobs_list)
     figures.update(cold_figures({tag: found for tag, (_, found) in done.items()
                                  if tag.startswith("cold")}, log))
+    windows += [locked_windows(place, tag, log) for tag, (place, found) in sorted(done.items())
+                if tag.startswith("cold") and found.get("settled") == 1.0]
+    if windows:
+        worst = lock_windows.worst_figures(windows)
+        figures["lock_window_run_max"] = worst["run_max"]
+        figures["lock_window_balance_max"] = worst["balance_max"]
 
     figures["rj_rms_ps"] = max(locked.values())
     figures["detector_noise_ps"] = max(sigma.values())
@@ -1018,14 +1020,13 @@ def model_runs(image, corner, jobs, log, budget, supply):
     return figures
 
 
-def locked_windows(place, result, tag, log):
-    """Lock-window figures of a run from its settled lock on."""
+def locked_windows(place, tag, log):
+    """Lock-window figures of a run, over the windows judged with lock high."""
     try:
-        table = lock_windows.read_windows(place / "windows.txt")
-        found = lock_windows.window_figures(table, result["lock_time_us"] * 1e3)
-    except (KeyError, ValueError) as error:
+        found = lock_windows.window_figures(lock_windows.read_windows(place / "windows.txt"))
+    except ValueError as error:
         raise BenchError(f"{tag}: lock windows: {error}") from None
-    log(f"{tag}: {found['windows']} lock windows after the settled lock, longest run "
+    log(f"{tag}: {found['windows']} lock windows judged with lock high, longest run "
         f"{found['run_max']}, widest early-late balance {found['balance_max']}, count "
         f"within {found['count_error_max']} of its target")
     return found
@@ -1106,8 +1107,8 @@ SOURCE = {
     "slips":                 "model, divider slips in the same watches",
     "relock_time_us":        "model, worst MODE write to settled lock, 14 to 16 and 16 to 12",
     "relock_time_min_us":    "model, quickest of the same MODE writes",
-    "lock_window_run_max":   "model, longest run of equal decisions in a lock window after the settled lock, noise runs",
-    "lock_window_balance_max": "model, widest early-late balance of a lock window after the settled lock, noise runs",
+    "lock_window_run_max":   "model, longest run of equal decisions in a window judged with lock high, noise runs and cold starts",
+    "lock_window_balance_max": "model, widest early-late balance of a window judged with lock high, noise runs and cold starts",
     "supply_jitter_pp_ps":   "model, output time error with 2 mV at 100 MHz, worst of the 3.0, 3.5 and 4.0 GHz codes",
     "supply_jitter_x12_pp_ps": "model locked at 12 with the 3.0 GHz codes' 100 MHz sensitivity",
     "supply_jitter_x14_pp_ps": "model locked at 14 with the 3.5 GHz codes' 100 MHz sensitivity",

@@ -120,21 +120,15 @@ module model_tb;
   // Lock windows of the track step
   // ---------------------------------------------------------------------------
   // Each window is judged from the decisions the lock detector sees, with the
-  // longest run of equal decisions since the window before it. Sampled on the
-  // rising edge, before the detector's own update.
+  // longest run of equal decisions since the window before it, and with the
+  // lock pin as it stood while the window ran. Sampled on the rising edge,
+  // before the detector's own update.
   integer window_file   = 0;
   int     decision_run  = 0;
   int     run_longest   = 0;
   logic   last_decision = 1'b0;
-  int     windows_seen  = 0;
-  int     windows_low   = 0;
-  int     worst_run     = 0;
-  int     worst_balance = 0;
 
   always @(posedge model.ref_clk) begin
-    int balance;
-    int count_error;
-
     if (model.ctrl.lock_detector.enable !== 1'b1) begin
       decision_run = 0;
       run_longest  = 0;
@@ -145,18 +139,12 @@ module model_tb;
       if (decision_run > run_longest) run_longest = decision_run;
 
       if (model.ctrl.lock_detector.result === 1'b1) begin
-        balance     = int'(model.ctrl.lock_detector.early_count)
-                      - int'(model.ctrl.lock_detector.late_count);
-        count_error = int'(model.ctrl.lock_detector.count_value)
-                      - int'(model.ctrl.lock_detector.count_target);
         if (window_file != 0)
-          $fdisplay(window_file, "%0.3f %0d %0d %0d %0d", $realtime, run_longest,
+          $fdisplay(window_file, "%0.3f %0d %0d %0d %0d %0d", $realtime, run_longest,
                     model.ctrl.lock_detector.early_count, model.ctrl.lock_detector.late_count,
-                    count_error);
-        windows_seen++;
-        if (run_longest > worst_run) worst_run = run_longest;
-        if (balance < 0) balance = -balance;
-        if (balance > worst_balance) worst_balance = balance;
+                    int'(model.ctrl.lock_detector.count_value)
+                    - int'(model.ctrl.lock_detector.count_target),
+                    lock === 1'b1);
         run_longest = decision_run;
       end
     end
@@ -165,7 +153,7 @@ module model_tb;
   task automatic open_windows(input string path);
     window_file = $fopen(path, "w");
     if (window_file == 0) $fatal(1, "cannot open %s", path);
-    $fdisplay(window_file, "time_ns run early late count_error");
+    $fdisplay(window_file, "time_ns run early late count_error locked");
   endtask
 
   // ---------------------------------------------------------------------------

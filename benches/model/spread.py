@@ -120,17 +120,14 @@ def run(args):
                           f"+shifts={shifts[seed]}"] + common))
     done = model.run_jobs(image, folder, args.corner, args.jobs, jobs)
 
-    # locked windows of the noise runs
+    # windows judged with lock high, in the noise runs and the cold starts
     found, runs, balances = [], dict.fromkeys(RUN_LIMITS, 0), dict.fromkeys(BALANCE_LIMITS, 0)
     for tag, (place, result) in sorted(done.items()):
-        if not tag.startswith("noise"):
-            continue
         if result.get("settled") != 1.0:
             raise SpreadError(f"{tag}: no settled lock within {model.COLD_LIMIT} cycles")
-        found.append(model.locked_windows(place, result, tag, log))
+        found.append(model.locked_windows(place, tag, log))
         table = lock_windows.read_windows(place / "windows.txt")
-        over_run, over_balance = lock_windows.exceedances(table, result["lock_time_us"] * 1e3,
-                                                          RUN_LIMITS, BALANCE_LIMITS)
+        over_run, over_balance = lock_windows.exceedances(table, RUN_LIMITS, BALANCE_LIMITS)
         for limit in RUN_LIMITS:
             runs[limit] += over_run[limit]
         for limit in BALANCE_LIMITS:
