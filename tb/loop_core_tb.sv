@@ -394,14 +394,13 @@ module loop_core_tb;
     return pattern;
   endfunction
 
-  function automatic logic [63:0] with_runs(input int length);
-    logic [63:0] pattern;
-    pattern = 64'hAAAA_AAAA_AAAA_AAAA;
-    for (int i = 0; i < length; i++) begin
-      pattern[11 + i]          = 1'b1;
-      pattern[11 + length + i] = 1'b0;
-    end
-    return pattern;
+  // Decision k of a stream: alternating, but early for k in
+  // [run_start, run_start + length) whether in a window or between windows,
+  // with a late decision on either side so that the run is exactly length
+  function automatic logic streamed(input int k, input int run_start, input int length);
+    if (k >= run_start && k < run_start + length) return 1'b1;
+    if (k == run_start - 1 || k == run_start + length) return 1'b0;
+    return k[0];
   endfunction
 
   task automatic detect_step(input logic decision);
@@ -433,6 +432,47 @@ module loop_core_tb;
     @(posedge clk);
     #(0.1);
     detect_done = 1'b0;
+  endtask
+
+  // Windows played with the decisions of streamed() on every clock, so that a
+  // run can cross the gaps between windows. dropped_at is the decision at
+  // which lock first fell, or -1.
+  task automatic detect_stream(input int windows, input int run_start, input int length,
+                               output int dropped_at);
+    int k = 0;
+    int cycles;
+    dropped_at = -1;
+    for (int w = 0; w < windows; w++) begin
+      cycles = 0;
+      while (detect_count_start !== 1'b1 && cycles < 16) begin
+        detect_step(streamed(k, run_start, length));
+        k++;
+        cycles++;
+      end
+      repeat (5) begin
+        detect_step(streamed(k, run_start, length));
+        k++;
+      end
+      for (int i = 0; i < 64; i++) begin
+        detect_step(streamed(k, run_start, length));
+        detect_window = 1'b1;
+        if (dropped_at < 0 && detect_lock !== 1'b1) dropped_at = k;
+        k++;
+      end
+      detect_step(streamed(k, run_start, length));
+      detect_window = 1'b0;
+      k++;
+      for (int i = 0; i < 4; i++) begin
+        detect_step(streamed(k, run_start, length));
+        if (dropped_at < 0 && detect_lock !== 1'b1) dropped_at = k;
+        k++;
+      end
+      detect_done  = 1'b1;
+      detect_value = 12'd448;
+      detect_step(streamed(k, run_start, length));
+      detect_done = 1'b0;
+      k++;
+    end
   endtask
 
   // ---------------------------------------------------------------------------
@@ -1034,17 +1074,20 @@ module loop_core_tb;
     @(negedge clk) detect_enable = 1'b1;
     detect_run(64'hAAAA_AAAA_AAAA_AAAA, 0, dropped);
     check(detect_lock === 1'b1, "lock after one balanced window with the count on target");
-    detect_run(spread(40), 2, dropped);
-    check(detect_lock === 1'b1, "lock kept with 40 early and 24 late, count 2 off");
-    detect_run(spread(41), 0, dropped);
-    check(detect_lock === 1'b0, "no lock with 41 early and 23 late");
-    detect_run(spread(24), 0, dropped);
-    check(detect_lock === 1'b1, "lock with 24 early and 40 late");
-    detect_run(with_runs(16), 0, dropped);
-    check(detect_lock === 1'b1 && dropped < 0, "runs of 16 keep lock");
-    detect_run(with_runs(17), 0, dropped);
-    check(detect_lock === 1'b0 && dropped >= 27 && dropped <= 30,
-          $sformatf("a run of 17 clears lock at once (dropped at decision %0d)", dropped));
+    detect_run(spread(60), 2, dropped);
+    check(detect_lock === 1'b1, "lock kept with 60 early and 4 late, count 2 off");
+    detect_run(spread(61), 0, dropped);
+    check(detect_lock === 1'b0, "no lock with 61 early and 3 late");
+    detect_run(spread(4), 0, dropped);
+    check(detect_lock === 1'b1, "lock with 4 early and 60 late");
+    detect_run(spread(3), 0, dropped);
+    check(detect_lock === 1'b0, "no lock with 3 early and 61 late");
+    detect_run(64'hAAAA_AAAA_AAAA_AAAA, 0, dropped);
+    detect_stream(3, 40, 80, dropped);
+    check(detect_lock === 1'b1 && dropped < 0, "a run of 80 across a gap keeps lock");
+    detect_stream(3, 40, 81, dropped);
+    check(dropped >= 121 && dropped <= 123,
+          $sformatf("a run of 81 clears lock at once (dropped at decision %0d)", dropped));
     check(detect_losses == 0, "a long run leaves loss_of_lock alone");
     detect_run(64'hAAAA_AAAA_AAAA_AAAA, 0, dropped);
     check(detect_lock === 1'b1, "lock again after a clean window");
