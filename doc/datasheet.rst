@@ -134,18 +134,24 @@ On the release of rst_n the sequencer runs a cold start: the bias step
 (successive approximation on bias with 32-cycle counts, then on medium with
 128-cycle counts), the acquire step with the high acquire gains, the track
 step until the first lock, the quadrature trim step and a second acquire and
-track. The lock pin rises in that second track step, with the trim settled.
-The specification allows 10 µs from reset release to lock. The model bench
-gives 7.71 to 9.61 µs, the worst of twelve cold starts at each corner
-(CI run of 5ec2d27, model).
+track. The lock pin rises in that second track step, with the trim settled,
+and then stays high while the loop is locked. The specification allows
+10 µs from reset release to lock. With the DCO's estimated noise, cold
+starts lock 6.74 to 8.04 µs after reset release (model bench, 24 starts at
+each of the five corners, ``signoff sim`` on commit 4d8ce45) and 6.74 to
+8.34 µs over 600 starts on noise seeds that the bench does not use (lock
+spread run on commit 3bac623, design notes section 4.1.1). In every start
+the lock pin stayed high through the 500 reference cycles watched after it
+rose.
 
 The following diagram shows a cold start at x14 in the model at tt with the
-RTL of rhoquad_ctrl (``make timing`` at commit f011689, recorded parameter
-set, no noise). The band search takes 878 reference cycles (3.51 µs), the
-acquire step 262 cycles and the two chopped passes of the trim 192 cycles
-(0.77 µs). Lock is asserted 7.05 µs after the release of rst_n at x14,
-7.39 µs at x12 and 7.20 µs at x16. The design notes (section 4.3) give
-every event of the run.
+RTL of rhoquad_ctrl, from a run without noise (``make timing`` at commit
+13099db, recorded parameter set). The band search takes 878 reference
+cycles (3.51 µs), the acquire step 262 cycles and the two chopped passes of
+the trim 192 cycles (0.77 µs). Lock is asserted 6.74 µs after the release
+of rst_n at x14. Without the DCO's noise the logic bench's cold starts lock
+after 6.78 µs at x12 and 6.91 µs at x16 (``make logic`` at commit 13099db,
+model). The design notes (section 4.3) give every event of the run.
 
 .. figure:: plots/startup_timing.png
    :width: 100 %
@@ -161,12 +167,16 @@ again at the new ratio. The trim step follows the band step's first lock as
 at start-up, and lock is reported again in the track step after it.
 
 div_sel follows on the ref_clk edge that takes the write, and lock falls on
-the next edge. loss_of_lock is not set. The relock time depends on the new
-ratio alone: 6.88 µs to x12, 6.84 µs to x14 and 7.24 µs to x16 at tt (model,
-same run). The clock outputs are not gated while lock is low, and they run
-at the trial frequencies of the band search, 3.47 to 4.29 GHz in the switch
-from x14 to x16 below. The PHY must therefore hold off its clock users from
-the MODE write until lock is asserted again.
+the next edge. loss_of_lock is not set. With the DCO's estimated noise a
+write from x14 to x16 relocks in 6.28 to 6.92 µs and one from x16 to x12 in
+6.26 to 7.04 µs over the five corners (lock spread run, 200 writes each),
+and the time moves with the noise at one ratio. The diagram below comes
+from a run without noise (``make timing`` at commit 13099db), in which the
+write from x14 to x16 relocks in 6.36 µs. The clock outputs are not gated
+while lock is low, and they run at the trial frequencies of the band
+search, 3.47 to 4.29 GHz in the switch from x14 to x16 below. The PHY must
+therefore hold off its clock users from the MODE write until lock is
+asserted again.
 
 .. figure:: plots/ratio_switch.png
    :width: 100 %
@@ -188,6 +198,19 @@ the OVR registers and the divider runs.
 4.4 Loss of lock and calibration failure
 ----------------------------------------
 
+Lock is judged on 64-cycle windows of decisions and edge counts, one every
+76 reference cycles. A window passes when its early and late decisions
+differ by at most 56, no run of equal decisions exceeds 80 and its count
+lies within two of the target, and a run of more than 80 clears lock at
+once. These limits lie above the decisions of a loop locked at the reset
+tracking gains with the DCO's estimated noise at every corner, so a locked
+loop keeps lock, and below those of a loop that does not follow its
+frequency. A frequency error of 0.1 % or more that the loop does not
+follow, and a divider slip, clear lock within two windows (152 reference
+cycles). In the logic bench a 0.1 % step of the ring cleared lock after 75
+cycles, and the loop relocked with no band search, and a ring 1/30 fast,
+which slips every 30 cycles, cleared it after 91 (model).
+
 Two count windows in a row more than two counts from the target, or a fine
 code held at 0 or 64 for 256 cycles, set the sticky loss_of_lock flag, and
 the sequence restarts from the band step. A band search that cannot reach the
@@ -195,7 +218,8 @@ target (bias 15 still too slow, or medium 31 still too fast) ends in the fail
 step, which holds the codes as the search left them and raises cal_fail. The
 register map (Rhoquad loop logic registers, section 5) gives every rule, and
 the logic bench (``make logic``, model) runs both calibration failures, a
-slipping loop and a fine code driven past its rail.
+slipping loop, a slip and a 0.1 % step from lock, a locked loop with the
+DCO's noise and a fine code driven past its rail.
 
 5 Registers
 ===========
@@ -317,8 +341,10 @@ one-fin device, scaled by the inverse square root of fin count.
 
 The following table gives the figures of the CI run of ``.ci/run`` on a clean
 clone of commit 5ec2d27, in which ``signoff run signoff/rhoquad.toml`` ran
-every bench at the five corners and ended in SIGNOFF PASS. Each figure is a
-schematic simulation unless marked model.
+every bench at the five corners and ended in SIGNOFF PASS, except the model
+rows, which come from ``signoff sim signoff/rhoquad.toml model`` on commit
+4d8ce45 with the lock detector's present limits. Each figure is a schematic
+simulation unless marked model.
 
 .. list-table::
    :header-rows: 1
@@ -397,34 +423,42 @@ schematic simulation unless marked model.
      - at most 53
      - duty, no trim, worst of ten seeds
    * - reset release to lock, µs
-     - 9.61
-     - 7.71
-     - 8.82
-     - 7.72
-     - 7.75
+     - 7.42
+     - 7.11
+     - 7.76
+     - 6.94
+     - 8.04
      - at most 10
-     - model, worst of twelve cold starts
+     - model, worst of 24 cold starts with noise
+   * - falls of the lock pin after lock
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - model, 500 cycles after 24 locks and 16 relocks
    * - loop bandwidth, MHz
-     - 8.06
-     - 8.88
-     - 8.91
-     - 12.71
-     - 8.34
+     - 8.87
+     - 7.47
+     - 8.70
+     - 13.26
+     - 8.94
      - 2.5 to 10 at tt, at most 25
      - model, jitter transfer
    * - supply-induced jitter, ps peak to peak
-     - 2.77
-     - 3.43
-     - 3.23
-     - 3.36
-     - 2.75
+     - 3.20
+     - 3.38
+     - 3.35
+     - 3.35
+     - 3.14
      - at most 12
      - model, 2 mV at 100 MHz
    * - random jitter, ps rms
-     - 1.58
-     - 1.50
+     - 1.59
+     - 1.51
      - 1.43
-     - 1.42
+     - 1.43
      - 1.62
      - at most 5
      - model, estimate, 100 kHz to 125 MHz
@@ -559,8 +593,8 @@ loop logic's power from its routed netlist.
      - 9.207
      - 12.583
      - 12.984
-   * - loop logic, typical Liberty corner (routed)
-     - 0.396
+   * - loop logic, typical Liberty corner (routed, vectorless)
+     - 0.636
      -
      -
      -
@@ -568,7 +602,7 @@ loop logic's power from its routed netlist.
 
 The specification limits the power to 20 mW at tt. The sign-off figure at tt
 (10.45 mW, section 6.2) is the same run's analog total, and with the logic
-the IP draws 10.85 mW there.
+the IP draws 11.09 mW there.
 
 9 Loop logic implementation
 ===========================
@@ -579,8 +613,7 @@ the sign-off bench ``flow``). Synthesis maps at the slow Liberty corner, and
 the repair steps and the final timing take the slow and fast corners
 together, with a 5 % derate on every delay and the routed design's extracted
 parasitics. The following table gives the figures of ``signoff sim
-signoff/rhoquad.toml flow`` on commit cb1565e (routed, extracted), which
-the CI run of 5ec2d27 repeated to the last digit.
+signoff/rhoquad.toml flow`` on commit 4d8ce45 (routed, extracted).
 
 .. list-table::
    :header-rows: 1
@@ -589,45 +622,49 @@ the CI run of 5ec2d27 repeated to the last digit.
      - value
      - limit
    * - worst setup slack, slow corner, ns
-     - 0.107
+     - 0.284
      - at least 0
    * - worst setup slack, fast corner, ns
-     - 1.012
+     - 1.009
      - at least 0
    * - worst hold slack, slow corner, ns
-     - 0.054
+     - 0.051
      - at least 0
    * - worst hold slack, fast corner, ns
-     - 0.018
+     - 0.015
      - at least 0
    * - router violations
      - 0
      - 0
-   * - cells, of which flip-flops
-     - 3447, 415
+   * - cells after synthesis, of which flip-flops
+     - 3383, 417
      -
    * - block size
-     - 37.2 µm square
+     - 37.0 µm square
      -
    * - power at the typical corner, mW
-     - 0.396
+     - 0.636
      -
 
 The reference clock is constrained at 250 MHz with 20 ps of uncertainty.
 pd_early, qec_out and the count are valid 1 ns after ref_clk rises and are
 captured on its falling edge, the register port and reset arrive 0.8 ns
 after the rise, and every output leaves 0.8 ns of the period to its wire and
-receiver. The power is taken with the detector's decisions and the count
-toggling half the reference cycles and the register port held.
+receiver. The power is a vectorless estimate, taken with the detector's
+decisions and the count toggling half the reference cycles and the register
+port held. The same flow gave 0.396 mW on commit cb1565e, whose synthesised
+netlist had 3447 cells and two fewer flip-flops. The estimate's combinational
+part doubled between the two runs, and the cause is not traced.
 
 .. figure:: plots/logic_layout.png
    :width: 60 %
 
-   Routed rhoquad_ctrl, 37.2 µm square (``make flow``, the flow's own
-   routing image)
+   Routed rhoquad_ctrl, 37.2 µm square (``make flow`` at commit 35eec42,
+   before the lock detector's wider run counter, the flow's own routing
+   image)
 
 The logic's delay from the falling edge of ref_clk to div_restart is
-271.78 ps at the slow corner, against the 51 ps under which the divider's
+269.12 ps at the slow corner, against the 51 ps under which the divider's
 first edge lands within 0.5 ns of a reference edge at every ratio. In the
 model that delay still leaves every cold start locked within 7.7 µs, and the
 first edge lands 0.51 ns from a reference edge at x12 (design notes
@@ -766,15 +803,12 @@ method or a cost of a bench.
      - figure and state
    * - restart-release-delay
      - The routed logic's delay from ref_clk's falling edge to div_restart is
-       271.78 ps at the slow corner against 51 ps, so the divider's first
+       269.12 ps at the slow corner against 51 ps, so the divider's first
        edge after a restart lands up to 0.51 ns from a reference edge at x12
        (model). Lock is not affected in the model.
    * - wire-load-misses
      - With every wire load doubled, model agreement reads 20.79 % at tt and
        one cold start of twelve at ss_cold takes 10.145 µs (section 10).
-   * - lock-time-outlier
-     - One cold start of twelve at x16 at tt took 9.61 µs against 10 µs
-       (model), where the others took 7.05 to 8.04 µs.
    * - loop-whole-budget
      - The closed loop on transistors is judged by the specification's
        two-run substitute, because a whole run needs about 29 CPU-minutes at

@@ -1132,7 +1132,7 @@ rhoquad_ctrl holds the register block, the start-up sequencer, the PI filter
 with its first-order modulator, the fine decoder, the lock detector, the
 edge-count readout, the divider release and the quadrature trim. Its
 registers are given in doc/register_map.rst. It is lint-clean under
-``verilator -Wall`` and synthesises in Yosys to 414 flip-flops with no latch.
+``verilator -Wall`` and synthesises in Yosys to 417 flip-flops with no latch.
 
 One rule was added to the plan's sequence. After the band step and after the
 trim step, the acquire step hands over to the tracking gains only when the
@@ -1149,7 +1149,7 @@ seconds. Its parameters per corner are in model/params/, written by
 model/fit_params.py from the tables that the tuning, fine and DCO benches write (tuning.csv, fine.csv and dco.csv of their standalone runs), with the restart latencies of section 3. Each generated file names the runs it was fitted from; ff was fitted last, from the standalone tuning run at ff made after the bench's solver change (section 2.2).
 
 The logic bench (``benches/logic/logic.py``, the ``logic`` bench of sign-off)
-runs 48 self-checking cases and the Icarus reset test. With the refitted
+runs 52 self-checking cases and the Icarus reset test. With the refitted
 parameter sets it reports no failure and no unknown output after reset. With
 the first-cut sets two cases failed, one_step_residual (the fine half range was
 about the band residual) and supply_step (3.65 per volt of DC supply
@@ -1191,6 +1191,28 @@ and relock (two band searches at ss, one at ss_cold). The 10 mV supply steps
 stay inside it (fine code 34.4 at ss and 16.3 at ss_cold), so those cases
 require lock to hold. With the earlier lock wiring restored in a scratch copy
 the cases cold_x14_a, lock_after_trim and warm_restart fail.
+
+The lock detector judges each 64-cycle count window of the track step, one
+every 76 reference cycles with the count's clear and read. A window passes
+when its early and late decisions differ by at most 56, no run of equal
+decisions has exceeded 80 since the window before, and the count lies
+within two of its target. A run over 80 clears lock at once. The limits
+come from the locked loop's own decisions under the DCO's noise (section
+4.1). A loop that does not follow its frequency decides one way on every
+edge, so it fails its first whole window on the balance alone.
+
+Four cases of the logic bench run with the DCO's noise, a 65536-cycle
+timing series that the bench synthesises from the jitter budget's L(f) at
+ff_hot (the largest jitter a reference cycle of the five corners, 0.62 ps)
+and adds, negated, to the reference edges, with 0.066 ps rms at the
+detector. noisy_hold_x14 (tt set) and noisy_hold_x16_ff_hot hold lock for
+2048 cycles after a cold start. slip_from_lock steps the ring 1/30 fast
+from lock, and lock clears 91 cycles later and loss_of_lock is set after
+168. frequency_error steps it 0.1 % fast, and lock clears after 75 cycles
+and returns 6.29 us later with no slip, loss_of_lock or band search
+(standalone ``make logic`` on commit 4d8ce45, model). With the earlier
+limits of 16 in a scratch copy, noisy_hold_x14, noisy_hold_x16_ff_hot and
+frequency_error fail.
 
 4.1 Model bench
 ---------------
@@ -1234,8 +1256,17 @@ the same phase error as with a noisy DCO. The DCO's own time error is then
 the model's less that series. The reference path's noise is white at the
 detector. Three noise runs (one a ratio) give rj_rms_ps, the rms of the
 DCO's time error over 100 kHz to 125 MHz, and the rms phase error at the
-detector. Twelve cold starts (three ratios, four start phases) give
-lock_time_us, and a jitter transfer at each ratio gives the bandwidth. The
+detector. Each noise run also writes its lock windows, and the longest run
+and widest balance of those after its settled lock are printed
+(lock_window_run_max, lock_window_balance_max). Twenty-four cold starts
+(three ratios, two series seeds, four start phases and release delays for
+each) give lock_time_us, the worst of them. After each settled lock the
+lock pin is watched for 500 cycles, and each start at x14 goes on to MODE
+writes to x16 and then x12, each timed from the edge that takes the write
+to the settled lock after the trim and watched for 500 cycles as well. The
+falls of the pin over all the watches are lock_drops, which the project's
+row lock_held holds at zero, and the worst MODE write is relock_time_us. A
+jitter transfer at each ratio gives the bandwidth. The
 reference phase is modulated at nine tones from 0.25 to 64 MHz, with half the
 detector's rms phase error as amplitude from 4 MHz up and an amplitude
 growing as 1/f below, and the -3 dB point is interpolated in log frequency.
@@ -1370,9 +1401,10 @@ source stepping went first (schematic block runs, model figures, fitted
 parameters moved in the fifth digit) read 10.52 and 9.97 MHz, and 3.56 and
 3.23 ps of supply jitter. At ff a run that stalls repeats at a 2 ps step, so
 a repeated ripple run no longer steps alike with a supply run that did not
-stall. That was the case for the x12 DC figure at ff. Cold starts at one
-ratio spread by up to 0.92 us between start phases (7.39 to 8.31 us at x12
-at tt), and the cause was not traced.
+stall. That was the case for the x12 DC figure at ff. The lock times of
+the table came from the lock detector's earlier limits, under which failed
+lock windows spread the cold starts of one ratio by up to 0.92 us (section
+4.1.1 gives the present figures).
 
 The reset gains were first chosen with the first bias_ref's noise in the model
 (section 7): at Kp 1/4 LSB that loop could not follow the DCO's wander from
@@ -1485,6 +1517,154 @@ against 7.89 MHz at 47375d3, so bandwidth_nominal and bandwidth_max both
 fail (schematic block runs, model figures). The patch also slowed every
 band by about 4 % (bias 6 at medium 0 read 3.771 in place of 3.929 GHz).
 The run cost 8.26 CPU-minutes of ngspice.
+
+4.1.1 Lock under the DCO's noise
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the reset tracking gains (Kp 1/4 LSB, Ki 2^-6) the proportional path
+moves the phase by about 0.3 ps a reference cycle, while the DCO's noise
+walks it by 0.5 to 0.6 ps a cycle, most of it from bias_ref at offsets
+below 1 MHz. A locked loop therefore makes long runs of equal decisions and
+windows whose early and late counts lie far apart, with its count exactly
+on target. The lock detector's limits are set from those decisions.
+
+``make lock-spread CORNER=C`` (benches/model/spread.py) takes the fitted
+parameter set and the jitter budget of a model bench run at the corner and
+runs no ngspice. On four noise series (seeds 11 to 14, which no bench
+uses) it runs a 65536-cycle noise run at each ratio and 40 cold starts a
+ratio, each watched for 500 cycles after its settled lock, the x14 starts
+with MODE writes to x16 and x12 as in the model bench. It counts the lock
+windows judged while the lock pin was high, in which a failed window would
+drop lock. The following table gives that run on commit 3bac623 from the
+model bench runs of ``signoff sim signoff/rhoquad.toml model`` on commit
+4d8ce45 at five corners (schematic block runs and noise, model figures,
+every noise figure an estimate, 4.5 to 6.7 CPU-minutes a corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ss_cold
+     - ff
+     - ff_hot
+   * - windows judged with lock high
+     - 11 580
+     - 11 580
+     - 11 580
+     - 11 580
+     - 11 580
+   * - longest run (limit 80)
+     - 56
+     - 52
+     - 53
+     - 55
+     - 58
+   * - windows with a run over 48, over 56
+     - 15, 0
+     - 7, 0
+     - 3, 0
+     - 14, 0
+     - 28, 3
+   * - widest early-late balance (limit 56)
+     - 48
+     - 38
+     - 40
+     - 48
+     - 50
+   * - windows with a balance over 40, over 48
+     - 6, 0
+     - 0, 0
+     - 0, 0
+     - 5, 0
+     - 11, 1
+   * - cold starts, reset release to lock, us
+     - 6.74 to 7.41
+     - 6.74 to 7.42
+     - 6.74 to 7.61
+     - 6.79 to 7.53
+     - 6.81 to 8.34
+   * - MODE writes to x16 and x12, write to lock, us
+     - 6.26 to 6.91
+     - 6.28 to 6.93
+     - 6.27 to 6.92
+     - 6.28 to 7.04
+     - 6.29 to 6.60
+   * - falls of the lock pin in the watches
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+Over the five corners, 600 cold starts and 400 MODE writes, no window
+judged with lock high failed and the lock pin never fell. The tails fall
+by a factor of about 5 to 10 for every 8 decisions of run and every 8
+counts of balance, so a locked window at ff_hot, the widest corner, fails
+with a probability of about 1e-5 (an extrapolation of the counts above).
+Both limits lie below the 64 of a whole window of equal decisions, which is
+what a loop that does not follow its frequency decides, so such a loop
+fails its first whole window on the balance, and the run limit clears lock
+at once where a run starts within a window. The window that sets lock
+after the reacquire can hold a run of up to 79 that began in the failed
+window before it. A run limit of 64 failed such windows without holding
+lock any better, and the worst cold start at ss took 7.71 us against 7.42
+us (lock spread runs at the two limits, same parameter sets).
+
+Under the earlier limits (16 and 16) the same kind of run on the RTL of
+cb74a2c dropped lock within 500 cycles in every one of 480 cold starts,
+which then held lock low for 52 to 67 % of the watched cycles (section 7).
+
+The model bench's own cases under ``signoff sim`` on commit 4d8ce45 gave the
+following lock figures (24 cold starts and 16 MODE writes a corner, model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ss_cold
+     - ff
+     - ff_hot
+   * - lock_time_us, worst (limit 10)
+     - 7.42
+     - 7.11
+     - 7.76
+     - 6.94
+     - 8.04
+   * - quickest cold start, us
+     - 6.74
+     - 6.74
+     - 6.74
+     - 6.80
+     - 6.81
+   * - relock_time_us, worst, and quickest
+     - 6.62, 6.27
+     - 6.90, 6.29
+     - 6.92, 6.27
+     - 6.46, 6.29
+     - 7.06, 6.30
+   * - lock_drops (lock_held, at most 0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+The same runs moved figures that depend on where a case stands in its
+noise series when it locks, since lock now comes one or more windows
+earlier: bandwidth_mhz read 8.87 MHz at tt (8.06 in the CI run of 5ec2d27)
+and 13.26 MHz at ff (12.71), rj_rms_ps 1.43 to 1.62 ps and
+supply_jitter_pp_ps 3.14 to 3.38 ps.
+
+Each cold start reads its noise series one sample a reference edge, from
+model/noise_series.sv. Loading the whole 65536-sample series up front had
+cost a cold start at tt 2.86 G instructions against 1.70 G now (callgrind,
+identical noise and transfer tables), so the bench's Icarus runs, with 24
+starts, 16 MODE writes and 500-cycle watches in place of 12 starts, took
+1.77 CPU-minutes at tt against 2.27 before (standalone, same machine).
 
 4.2 Random jitter estimate
 --------------------------
@@ -1759,15 +1939,17 @@ aligns the divider and pulls the fine loop in at the acquire gains for 262
 cycles, and the track step detects the first lock, which is not reported.
 The quadrature trim takes 192 cycles (0.77 us) for its two chopped passes.
 A second acquire and track step follow, and lock is asserted on the pin and
-in STATUS at the end of a fresh 64-cycle window. At tt the cold start takes
-7.05 us at x14 from the release of rst_n, 7.39 us at x12 and 7.20 us at x16.
+in STATUS at the end of a fresh 64-cycle window. At tt without noise the
+cold start takes 6.74 us at x14 from the release of rst_n, 6.77 us at x12
+and 6.89 us at x16.
 
 The ratio is switched by a write to MODE (0 for x12, 1 for x14, 2 for x16).
 div_sel follows on the ref_clk edge that takes the write, and on the next
 edge the sequencer drops lock and restarts from the band search, with
 bias_settle high again through its bias half. The bias and medium codes are
-searched afresh and the trim runs again, so the relock time depends on the
-new ratio only: 6.88 us to x12, 6.84 us to x14 and 7.24 us to x16 at tt.
+searched afresh and the trim runs again. Without noise the relock takes
+6.26 us to x12, 6.23 us to x14 and 6.34 to 6.36 us to x16 at tt, and with
+the DCO's noise it moves with the noise (section 4.1.1).
 loss_of_lock is not set by a ratio switch. The clock outputs are not gated
 while lock is low, and they run at the trial frequencies of the band search,
 3.47 to 4.29 GHz in the x14 to x16 run below. The PHY must therefore hold off
@@ -1778,8 +1960,8 @@ from x14 to x16 in the model at tt, with the RTL of rhoquad_ctrl. Times of
 the start-up are counted from the release of rst_n, and times of the switch
 from the ref_clk edge that takes the MODE write. The edge columns count the
 ref_clk rising edges since that origin. The run is ``make timing`` at commit
-f011689 (model, the recorded parameter set model/params/tt.svh, no noise, a
-quadrature error of 2.3 degrees before the trim). It took 2.1 CPU-seconds.
+13099db (model, the recorded parameter set model/params/tt.svh, no noise, a
+quadrature error of 2.3 degrees before the trim). It took 4.0 CPU-seconds.
 
 .. list-table::
    :header-rows: 1
@@ -1841,50 +2023,50 @@ quadrature error of 2.3 degrees before the trim). It took 2.1 CPU-seconds.
    * - first lock, trim begins
      - 5.386
      - 1347
-     - 5.484
-     - 1371
-     - fine 37.53, fine 35.47
+     - 4.876
+     - 1219
+     - fine 37.53, fine 35.50
    * - trim done, acquire begins
      - 6.155
      - 1539
-     - 6.252
-     - 1563
+     - 5.644
+     - 1411
      - trim 20, trim 20
    * - track begins
      - 6.434
      - 1609
-     - 6.628
-     - 1657
+     - 6.048
+     - 1512
      -
    * - lock asserted
-     - 7.046
-     - 1762
-     - 7.240
-     - 1810
-     - +154 ppm, -166 ppm
+     - 6.742
+     - 1686
+     - 6.356
+     - 1589
+     - -134 ppm, -166 ppm
 
 The ppm figures are the DCO's frequency error on the edge where lock is
 asserted. The cold starts at x12 and x16 and the other five switches come
 from ``python3 benches/timing/timing.py --start A --switch B --dir DIR`` at
 the same commit, one run for each pair (model, same parameter set). The
-relock times of two switches to the same ratio agree to the nanosecond, and
-the band search found bias 3 medium 11 for x12, bias 5 medium 7 for x14 and
+relock times of two switches to x12 or to x14 agree to the nanosecond, those
+to x16 within 12 ns, and the band search found bias 3 medium 11 for x12, bias 5 medium 7 for x14 and
 bias 7 medium 3 for x16.
 
 These lock times are from a run without noise on the recorded parameter set,
 so they differ from the lock_time_us row of the model bench, which is the
-worst of twelve cold starts with the DCO's noise on the parameters fitted in
+worst of 24 cold starts with the DCO's noise on the parameters fitted in
 that run.
 
 .. figure:: plots/startup_timing.png
 
    Cold start at x14, model at tt with the RTL (``make timing``, commit
-   f011689)
+   13099db)
 
 .. figure:: plots/ratio_switch.png
 
    MODE write from x14 to x16 and relock, model at tt with the RTL (``make
-   timing``, commit f011689)
+   timing``, commit 13099db)
 
 4.4 Layout flow of the logic
 ----------------------------
@@ -2074,6 +2256,17 @@ beside another flow run. The bench's time-out is 40 minutes. A scratch run at
 of 383 but took 13.92 CPU-minutes and left 7.8 ps of hold slack, so the
 configuration above was kept. The budget of the flow bench is 10 CPU-minutes,
 so its cost stands on the pending list.
+
+The figures above are those of commit cb1565e. With the lock detector's run
+counter widened from 5 to 7 bits (commit 4d8ce45), ``signoff sim
+signoff/rhoquad.toml flow`` gave setup slack 0.284 ns (slow) and 1.009 ns
+(fast), hold slack 0.051 ns (slow) and 0.015 ns (fast), no router violation,
+a restart delay of 269.12 ps and 0.636 mW at the typical corner, from a
+synthesised netlist of 3383 cells with 417 flip-flops on a die 37.0 um
+square (routed, extracted). The combinational part of the vectorless power
+rose from 0.171 to 0.381 mW, and the cause is not traced. That run took
+24.6 CPU-minutes beside the model bench runs, and the same command on
+cb1565e took 26.3 beside them.
 
 Layout fault
 ~~~~~~~~~~~~
@@ -3828,6 +4021,19 @@ last rows from the rebuilt quadrature trim, duty and model benches.
      - None in the tree (crossings-qec-deck, crossings-bbpd-deck). The
        detector bench, with refrx and div678 driving bbpd, made no sign error
        at the crossing it ran (section 9.2).
+   * - lock_detect
+     - Under the DCO's estimated noise the lock pin fell again within 500
+       cycles of its first rise in every one of 480 cold starts at five
+       corners, and lock time reached 9.90 us (model, RTL of cb74a2c). Runs
+       over 16 equal decisions and windows more than 16 apart are common in
+       a locked loop, because at Kp 1/4 LSB the proportional path moves the
+       phase 0.3 ps a cycle while the DCO wanders 0.5 to 0.6 ps a cycle. The
+       model bench stopped at the first lock and the logic bench ran without
+       the DCO's noise, so neither saw it.
+     - Limits of 80 and 56 from the lock spread run (section 4.1). The model
+       bench watches every lock and relock for 500 cycles (lock_held), and
+       the logic bench holds a noisy loop and clears lock on a slip and on a
+       0.1 % step (section 4).
 
 8 Wire-load study
 =================

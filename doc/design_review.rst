@@ -565,3 +565,28 @@ CPU budgets. Each finding was checked against the plan and the tree.
      - Reset holds the switches closed, the datasheet gives the shortest reset
        after vdd is valid, and the bias step waits only for what remains.
      - ``make powerup`` at five corners (design notes, section 2.5).
+
+5 Review of the third landed design
+===================================
+
+The third landed design was reviewed by reading its sources and by model
+runs on seeds that no bench uses. Its findings, and those of the review of
+the fourth revision, are listed here as the parts that answer them are
+built, so findings 49 to 66 are not yet listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 48
+     - Under the DCO's noise the lock pin fell again after lock, and one
+       start took 9.61 µs.
+     - fatal (row)
+     - Run and balance limits set from locked decision statistics.
+     - lock_held row; logic bench noisy_hold, slip_from_lock,
+       frequency_error; ``make lock-spread``.

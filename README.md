@@ -44,7 +44,10 @@ Every jitter figure is an estimate. `.ci/run` exited 0 after 70.1 minutes
 (439 CPU-minutes on eight cores) with SIGNOFF PASS. The spec check took
 57.2 minutes and passed all 25 items, and the four faults were all caught in
 12.2 minutes. The circuits are those of the CI run of 84d2dcf, which gave the
-same figures for every row of the transistor benches and the model.
+same figures for every row of the transistor benches and the model. The lock
+detector has since changed (commit 4d8ce45), so the rows of the model bench
+and the flow come from `signoff sim signoff/rhoquad.toml model` and `flow` on
+that commit, and the project's own row lock_held (lock_drops) is new.
 
 | figure | tt | ss | ss_cold | ff | ff_hot | limit | bench, source |
 |---|---|---|---|---|---|---|---|
@@ -61,16 +64,18 @@ same figures for every row of the transistor benches and the model.
 | zero crossing, cycle | 24.9 | 28.5 | 28.0 | 25.5 | 25.5 |  | loop, transistor step run from 10 ps |
 | settle_mismatch_pct | 9.28 | 9.58 | 7.93 | 12.74 | 9.16 | at most 20 | loop, model's step against the transistor step run (model and schematic) |
 | power_mw, analog supply | 10.45 | 9.55 | 9.21 | 11.85 | 12.26 | at most 20 at tt | loop, step run; at tt the larger of it and the level held at 4.0 GHz |
-| lock_time_us | 9.61 | 7.71 | 8.82 | 7.72 | 7.75 | at most 10 | model bench, cold starts with the DCO's noise (model) |
-| supply_jitter_pp_ps | 2.77 | 3.43 | 3.23 | 3.36 | 2.75 | at most 12 | model bench, 2 mV at 100 MHz, worst of 3.0, 3.5 and 4.0 GHz (model) |
-| rj_rms_ps | 1.58 | 1.50 | 1.43 | 1.42 | 1.62 | at most 5 (stretch 3.5) | model bench, locked with the jitter budget's noise (model, estimate) |
-| bandwidth_mhz | 8.06 | 8.88 | 8.91 | 12.71 | 8.34 | at most 25, 2.5 to 10 at tt | model bench, jitter transfer with the noise (model) |
+| lock_time_us | 7.42 | 7.11 | 7.76 | 6.94 | 8.04 | at most 10 | model bench, worst of 24 cold starts with the DCO's noise (model) |
+| lock_drops | 0 | 0 | 0 | 0 | 0 | 0 (project row lock_held) | model bench, falls of the lock pin within 500 cycles of 24 locks and 16 relocks (model) |
+| relock_time_us | 6.62 | 6.90 | 6.92 | 6.46 | 7.06 |  | model bench, worst MODE write 14 to 16 and 16 to 12 with the noise (model) |
+| supply_jitter_pp_ps | 3.20 | 3.38 | 3.35 | 3.35 | 3.14 | at most 12 | model bench, 2 mV at 100 MHz, worst of 3.0, 3.5 and 4.0 GHz (model) |
+| rj_rms_ps | 1.59 | 1.51 | 1.43 | 1.43 | 1.62 | at most 5 (stretch 3.5) | model bench, locked with the jitter budget's noise (model, estimate) |
+| bandwidth_mhz | 8.87 | 7.47 | 8.70 | 13.26 | 8.94 | at most 25, 2.5 to 10 at tt | model bench, jitter transfer with the noise (model) |
 | iq_error_deg | 1.88 | 2.23 | 2.43 | 2.03 | 2.08 | at most 3 | quadrature, after the replayed trim, both edges of both pairs, worst of ten seeds |
 | I/Q error untrimmed, deg | 1.74 | 2.02 | 2.06 | 1.86 | 1.69 |  | quadrature, code 16, both edges of both pairs |
 | duty_min_pct | 49.39 | 49.29 | 49.69 | 49.44 | 48.75 | at least 47 | duty, no trim, worst of ten seeds |
 | duty_max_pct | 50.75 | 50.68 | 51.12 | 50.78 | 50.02 | at most 53 | duty, no trim, worst of ten seeds |
-| setup_slack_ns | 0.107 | | | | | at least 0 | flow, routed, worst of the slow and fast Liberty corners with a 5 % derate |
-| hold_slack_ns | 0.018 | | | | | at least 0 | flow, routed, worst of the slow and fast Liberty corners with a 5 % derate |
+| setup_slack_ns | 0.284 | | | | | at least 0 | flow, routed, worst of the slow and fast Liberty corners with a 5 % derate |
+| hold_slack_ns | 0.015 | | | | | at least 0 | flow, routed, worst of the slow and fast Liberty corners with a 5 % derate |
 | route_violations | 0 | | | | | 0 | flow, detailed router's last iteration |
 
 The lock rows come from the specification's two-run substitute at every
@@ -87,10 +92,20 @@ after its zero crossing. A whole-loop run on transistors at these gains needs
 thermal noise of bias_ref's filter resistors and the bias array
 (`doc/plots/phase_noise_tt.png`).
 
-The logic bench (model, no corner) runs 48 cases and the reset test with no
+The logic bench (model, no corner) runs 52 cases and the reset test with no
 failure and no unknown output after reset. Every case fails on a lock edge
 before its trim ends, and a warm start after a 4-cycle reset passes through
-the counted bias-settle step.
+the counted bias-settle step. Four cases run with the DCO's noise: a locked
+loop keeps lock for 2048 cycles at two corners' parameter sets, and a slip
+and a 0.1 % frequency step clear lock within two lock windows.
+
+The lock detector's limits (runs of at most 80 equal decisions, early and
+late within 56 in a 64-cycle window) are set from the decisions of the loop
+locked with the DCO's estimated noise. `make lock-spread` at five corners
+(commit 3bac623, model) judged 11 580 windows a corner with lock high, with
+runs of at most 58 and balances of at most 50, and 600 cold starts and 400
+MODE writes on noise seeds that no bench uses kept lock through every
+watch, locking 6.74 to 8.34 µs after reset release.
 
 bias_ref's reference cores carry 128 times the current and fins of the first
 cut, so mismatch moves the ring by at most 4.9 % (3 sigma, ten seeds,
@@ -129,17 +144,17 @@ by its script with `--plot`.
 
 The start-up and ratio-switch timing diagrams,
 `doc/plots/startup_timing.png` and `doc/plots/ratio_switch.png`, come from
-`make timing` at commit f011689 (model at tt with the RTL, no noise): a cold
-start locks 7.05 µs after reset release at x14, and a MODE write from x14 to
-x16 relocks in 7.24 µs. The routed logic is `doc/plots/logic_layout.png`
+`make timing` at commit 13099db (model at tt with the RTL, no noise): a cold
+start locks 6.74 µs after reset release at x14, and a MODE write from x14 to
+x16 relocks in 6.36 µs. The routed logic is `doc/plots/logic_layout.png`
 (`make flow` at commit 35eec42, the flow's own routing image). Its delay from
-ref_clk's falling edge to div_restart is 271.78 ps at the slow Liberty corner
-(flow bench in the CI run of 5ec2d27, routed, extracted) against the 51 ps
+ref_clk's falling edge to div_restart is 269.12 ps at the slow Liberty corner
+(flow bench under `signoff sim` on 4d8ce45, routed, extracted) against the 51 ps
 that the divider's 0.5 ns landing needs (restart-release-delay in
 `signoff/pending`). `make power` at commit 3f63feb splits the analog supply
 by block at the 4.0 GHz codes (transistors): bias_ref takes 7.65 of the
-10.45 mW at tt, and the logic adds 0.40 mW at the typical Liberty corner
-(flow bench, routed).
+10.45 mW at tt, and the logic adds 0.64 mW at the typical Liberty corner
+(flow bench on 4d8ce45, routed, vectorless).
 
 Two studies stand outside CI. `make wire-study` at commit 413e4a0 ran every
 transistor bench with every wire load doubled, where model_agreement reads
@@ -175,7 +190,8 @@ Single benches at one corner, standalone:
 | `make loop CORNER=tt` | closed loop, with the lock transient plot |
 | `make loop-substitute CORNER=ss` | the specification's two-run substitute of the closed loop |
 | `make logic` | the logic bench's cases and the reset test on the RTL and the model |
-| `make model CORNER=tt` | block runs, the model fitted to them, lock time, supply jitter and bandwidth of the model |
+| `make model CORNER=tt` | block runs, the model fitted to them, lock time, lock held and relock, supply jitter and bandwidth of the model |
+| `make lock-spread CORNER=tt` | 120 cold starts, 80 MODE writes and locked noise runs of the model on unused noise seeds, with the lock windows' statistics, from the last `make model` at the corner |
 | `make duty CORNER=tt` | untrimmed duty of the four phases over ten mismatch seeds |
 | `make quadrature CORNER=tt` | I/Q error after the replayed trim search over ten mismatch seeds |
 | `make dividers CORNER=tt` | div2 and counter at 8 GHz, div678 recovery and restart latency |
@@ -225,7 +241,7 @@ section names the rows that bear on the use of the IP.
 | rtl/ | synthesisable SystemVerilog of rhoquad_ctrl |
 | model/ | real-number block models around rhoquad_ctrl, the fits of their parameters from block runs, recorded parameter sets for the logic bench, and the random-jitter budget |
 | tb/ | the logic's unit bench, the self-checking logic bench and the reset test |
-| measure/ | edge, segment, tuning, fine, phase, hold, slip, power, transfer, clock, mismatch, ISF and phase-noise measurement |
+| measure/ | edge, segment, tuning, fine, phase, hold, slip, power, transfer, clock, mismatch, ISF, phase-noise and lock-window measurement |
 | tests/ | tests of the measurement code, the logic and the bench scripts, with their inputs and the planted faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes, register map and plots |
