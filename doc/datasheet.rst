@@ -16,9 +16,11 @@ digital PLL with a four-stage pseudo-differential inverter ring, built as hard
 IP on ASAP7 low-threshold FinFETs at 0.7 V (5 % either way) over 0 to 100 °C.
 A 250 MHz reference is multiplied by 12, 14 or 16, chosen by a register.
 
-The ring's supply current comes from a reference that does not follow vdd and
-whose temperature coefficient is set against the ring's, filtered below
-10 kHz. Sixteen bias codes and 32 medium codes (switched capacitors on the
+The ring's supply current comes from a bias reference, filtered below
+10 kHz. At fixed codes the ring's frequency still moves with vdd by 0.209
+to 0.353 of itself per volt at DC (section 7) and with temperature by
+-0.030 to +0.016 % per °C (the model's recorded parameter sets), and after
+lock the fine bank follows that drift (section 4.4). Sixteen bias codes and 32 medium codes (switched capacitors on the
 eight ring nodes) place the ring in a band, and a bank of 64 complementary
 varactor cells tunes it within the band in steps of at most 0.05 % of the
 output frequency. Only the difference of each cell's two devices loads the
@@ -210,6 +212,20 @@ follow, and a divider slip, clear lock within two windows (152 reference
 cycles). In the logic bench a 0.1 % step of the ring cleared lock after 75
 cycles, and the loop relocked with no band search, and a ring 1/30 fast,
 which slips every 30 cycles, cleared it after 91 (model).
+
+After lock the bias and medium codes are held, and the loop follows slow
+drift of supply and temperature with the fine bank alone. From the band
+search's worst residual the fine bank still reaches 0.310 % of frequency
+either way at ss_cold and 0.393 to 0.571 % at the other corners (fine
+bench's drift margin, CI run of 5ec2d27, schematic). With the ring's DC
+supply sensitivity of 0.353 per volt at ss_cold (section 7) that is 8.8 mV
+of supply change after lock, and with the temperature coefficient of
+-0.030 % per °C of the ss parameter set (0.393 % of margin) it is 13 °C of
+temperature change, the smallest of the five corners for each. A move that
+takes both parts must keep their sum of frequency within the margin. A
+larger move rails the fine code, sets loss_of_lock and runs the band
+search again, and during the search the outputs run at its trial
+frequencies.
 
 Two count windows in a row more than two counts from the target, or a fine
 code held at 0 or 64 for 256 cycles, set the sticky loss_of_lock flag, and

@@ -5,9 +5,11 @@ stacked-memory interface. It is a bang-bang digital PLL built as hard IP on
 ASAP7 low-threshold FinFETs at 0.7 V. A 250 MHz reference is multiplied by 12,
 14 or 16, and the four phases I, Q, IB and QB are taken from alternate stages of
 a four-stage pseudo-differential inverter ring. The ring's supply current comes
-from a reference that does not follow vdd and whose temperature coefficient is
-set against the ring's, filtered below 10 kHz. The design is pre-layout, on the
-kit's predictive models.
+from a bias reference, filtered below 10 kHz. At fixed codes the ring's
+frequency still moves with vdd by 0.209 to 0.353 of itself per volt at DC and
+with temperature by -0.030 to +0.016 % per °C (datasheet sections 1 and 7),
+and after lock the fine bank follows that drift. The design is pre-layout, on
+the kit's predictive models.
 
 The oscillator's fine tuning is a bank of 64 complementary varactor cells. In
 each cell one device moves towards inversion while the other moves away from it,
