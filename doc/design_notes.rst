@@ -86,11 +86,27 @@ bias 6 against 12 s with KLU, 13 s at bias 4 and 8). At ff every run stalled
 at a 3 ps step at bias_ref's sense node within the first 2 ns under either
 solver. At 2 ps the default solver ran in about half the CPU time that
 ``chgtol=1e-18`` takes, and KLU ran the 77 ns of bias code 3 with no stall in
-3.9 CPU-minutes (scratch run on the deck of a CI run). A loop deck whose
-operating point fails under KLU is repeated with the default solver: at ff, at
-0 C, KLU met a NaN in the operating point of the whole level, where the
-default solver converged (loop bench of a CI run, reproduced on its deck).
-Each repeat is printed in the bench's log.
+3.9 CPU-minutes (scratch run on the deck of a CI run). The operating point of
+the whole level fails under KLU at ss_cold and at ff, both at 0 C: gmin
+stepping meets singular internal drain and thermal nodes of BSIM-CMG devices
+and ends in NaN, where the default solver's source stepping converges. The
+default solver then put 18 014 fill-ins in the matrix against KLU's 882 and
+spent 78 of 182 CPU-seconds factoring it, so the level run at ss_cold cost
+twice the CPU of the same run on KLU (scratch runs of the level deck of a
+standalone loop bench at ss_cold, schematic). A loop deck whose operating
+point fails under KLU is therefore repeated on KLU with nodesets: the same
+deck with a 1e10 shunt on every node converges on KLU in about 5
+CPU-seconds, and its voltages at every circuit node, given as ``.nodeset``,
+lead KLU to the deck's own operating point with its 1e11 shunt. At ss_cold
+that operating point came within 0.25 mV of the default solver's at every
+node (level deck, scratch runs). Only where the guided operating point fails
+too does the run go to the default solver. Each repeat is printed in the
+bench's log. On the loop bench at ss_cold (standalone, two processes,
+schematic) the guided start cut the level run from 3.48 to 1.28 CPU-minutes,
+the transistor step run from 30.8 to 15.5 and the bench from 40.3 to 21.9,
+and moved hold_error_ps from 4.239 to 4.249, settle_mismatch_pct from 7.93
+to 7.52 and preset_error_lsb from 0.238 to 0.235, the two solvers' own
+scatter.
 
 With the resized bias_ref of section 2.5 the stall at ff moved. Every DCO
 deck at ff stalls at a 3 to 5 ps step within the first few nanoseconds, and
@@ -2533,8 +2549,9 @@ clock buffers' slicer moved that agreement.
 In an earlier CI run the level run at ff failed at every rung of the step
 ladder: its operating point under KLU held NaN at every node (ff, 0 C), while
 at 25 C, at 0.70 V or with the default solver it converged. A run whose
-operating point fails under KLU is now repeated with the default solver
-(section 1.2).
+operating point fails under KLU is repeated on KLU with nodesets from the
+operating point of the same deck with a 1e10 shunt, and with the default
+solver only if that fails too (section 1.2).
 
 5.3 Detector zero
 -----------------
@@ -3680,6 +3697,15 @@ last rows from the rebuilt quadrature trim, duty and model benches.
        solver the same deck converged.
      - A run whose operating point fails under KLU is repeated with the
        default solver (the ff level run then took 3.1 CPU-minutes).
+   * - loop bench
+     - At ss_cold the bench took about twice the CPU of tt (35.8
+       CPU-minutes in the CI run of 5ec2d27 against 17.1 to 24.0), because
+       the operating point of its level and transistor step runs failed
+       under KLU there too, and the default solver's fill-in doubled the
+       cost of every time point.
+     - The failed operating point is repeated on KLU with nodesets from a
+       KLU operating point of the same deck with a 1e10 shunt (section
+       1.2); the bench at ss_cold took 21.9 CPU-minutes against 40.3.
    * - tuning bench
      - The bench took up to 102 CPU-minutes a corner. The default solver
        spent up to four times the CPU of KLU per iteration at bias codes 4 to

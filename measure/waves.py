@@ -60,3 +60,51 @@ def read_measures(log_text, names=()):
     if missing:
         raise ValueError(f"measure missing or failed: {', '.join(missing)}")
     return found
+
+
+def read_operating_point(path):
+    """Node voltages of an ASCII ngspice raw file of one operating point, by name."""
+    path = pathlib.Path(path)
+    lines = path.read_text().splitlines()
+    header = {}
+    for number, line in enumerate(lines):
+        if line.startswith("Variables:"):
+            break
+        key, _, value = line.partition(":")
+        header[key.strip()] = value.strip()
+    else:
+        raise ValueError(f"{path}: no Variables section")
+    if header.get("Plotname") != "Operating Point":
+        raise ValueError(f"{path}: plot is {header.get('Plotname')!r}, not Operating Point")
+    if header.get("Flags") != "real" or header.get("No. Points") != "1":
+        raise ValueError(f"{path}: not one real point")
+    try:
+        count = int(header["No. Variables"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: no count of variables") from None
+
+    # names, then one value a line after the point's index
+    names = []
+    for line in lines[number + 1:number + 1 + count]:
+        fields = line.split()
+        if len(fields) != 3 or fields[0] != str(len(names)):
+            raise ValueError(f"{path}: variable line {line!r} out of order")
+        names.append(fields[1].lower())
+    start = number + 1 + count
+    if start >= len(lines) or lines[start].strip() != "Values:":
+        raise ValueError(f"{path}: no Values section after {count} variables")
+    values = [line.split() for line in lines[start + 1:start + 1 + count]]
+    if len(values) != count:
+        raise ValueError(f"{path}: {len(values)} values for {count} variables")
+    if values[0][:1] != ["0"] or any(len(fields) != 1 for fields in values[1:]):
+        raise ValueError(f"{path}: values are not one point")
+    try:
+        numbers = [float(fields[-1]) for fields in values]
+    except ValueError:
+        raise ValueError(f"{path}: non-numeric value") from None
+    if not np.all(np.isfinite(numbers)):
+        raise ValueError(f"{path}: non-finite value")
+    voltages = {name: value for name, value in zip(names, numbers) if name.startswith("v(")}
+    if not voltages:
+        raise ValueError(f"{path}: no node voltages")
+    return voltages

@@ -123,3 +123,53 @@ def test_trial_from_a_state_has_no_kick():
     assert resumed.split("Ven0 ")[1].splitlines()[0] == "en0_drive 0 0.7"
     assert ".ic v(p1)=0.3" in resumed and ".ic v(en0)=0.7" in resumed
     assert "write state.raw" in kicked
+
+
+class FailedOperatingPoint:
+    """ngspice stand-in: the deck's operating point fails under KLU until it
+    carries nodesets; the guiding run writes the operating point."""
+
+    def __init__(self, guided_fails=False):
+        self.guided_fails = guided_fails
+        self.runs = []
+
+    def __call__(self, deck, folder, part):
+        text = pathlib.Path(deck).read_text()
+        self.runs.append((pathlib.Path(folder).name, text))
+        (folder / "run.log").write_text("log\n")
+        if "\nop\n" in text:
+            (folder / "op.raw").write_text((ROOT / "tests" / "cases" / "op_good.raw").read_text())
+            return 1.0
+        if " klu" in text and (self.guided_fails or ".nodeset" not in text):
+            raise RuntimeError("ngspice failed:\nError: Transient op failed, timestep too small")
+        return 1.0
+
+
+DECK = ("* level\n.options method=trap klu rshunt=1e11\n.tran 1p 9e-09 0 3.000e-12\n"
+        ".control\nrun\nwrdata loop.txt v(p1)\n.endc\n.end\n")
+
+
+def test_failed_operating_point_is_guided_by_nodesets(runner, monkeypatch):
+    fake = FailedOperatingPoint()
+    monkeypatch.setattr(runner, "ngspice", fake)
+    folder, rung, _ = runner.simulate("level", DECK)
+    assert rung == 0
+    assert [name for name, _ in fake.runs] == ["level", "nodesets", "level"]
+    guide = fake.runs[1][1]
+    assert ".options method=trap klu rshunt=1e+10" in guide
+    assert "\nop\nwrite op.raw\n" in guide and "wrdata" not in guide
+    final = fake.runs[2][1]
+    # every circuit node of the guiding point, no internal device node, same shunt
+    assert ".nodeset v(avdd)=0.7\n.nodeset v(out)=0.35\n" in final
+    assert "#" not in final
+    assert ".options method=trap klu rshunt=1e11" in final
+    assert (folder / "op_failed0.log").exists()
+
+
+def test_guided_failure_falls_back_to_the_default_solver(runner, monkeypatch):
+    fake = FailedOperatingPoint(guided_fails=True)
+    monkeypatch.setattr(runner, "ngspice", fake)
+    runner.simulate("level", DECK)
+    assert [name for name, _ in fake.runs] == ["level", "nodesets", "level", "level"]
+    last = fake.runs[3][1]
+    assert ".options method=trap rshunt=1e11" in last and ".nodeset v(avdd)=0.7" in last

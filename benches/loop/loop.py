@@ -106,6 +106,8 @@ INCLUDE           = re.compile(r"(?m)^\.include\s+(\S+spice/\w+\.sp)\s*$")
 TRAN_LINE         = re.compile(r"(?m)^(\.tran \S+ \S+ 0) \S+$")
 OPTIONS_LINE      = re.compile(r"(?m)^\.options method=trap.*$")
 OP_FAILED         = "Transient op failed"
+CONTROL           = re.compile(r"(?s)^\.control\n.*?^\.endc$", re.MULTILINE)
+OP_SHUNT          = 1e10        # shunt of the operating point that guides KLU
 
 
 # ------------------------------------------------------------------------------
@@ -166,6 +168,24 @@ class Runner:
             raise RuntimeError(f"ngspice failed in {folder} (exit {process.returncode}):\n{tail}")
         return seconds
 
+    def nodesets(self, text, place, part):
+        """Nodesets of every circuit node from the deck's operating point at OP_SHUNT.
+
+        Internal nodes of the devices, named with '#', are left to the solver.
+        """
+        text = OPTIONS_LINE.sub(f".options method=trap klu rshunt={OP_SHUNT:.0e}", text)
+        text = CONTROL.sub(".control\nset filetype=ascii\nop\nwrite op.raw\n.endc", text)
+        folder = place / "nodesets"
+        folder.mkdir(exist_ok=True)
+        for item in place.iterdir():
+            if item.is_file() and item.suffix not in (".txt", ".raw", ".log"):
+                shutil.copy(item, folder / item.name)
+        deck = sim.place_deck(text, folder)
+        self.ngspice(deck, folder, part)
+        voltages = waves.read_operating_point(folder / "op.raw")
+        return "".join(f".nodeset {name}={value:.9g}\n" for name, value in voltages.items()
+                       if "#" not in name)
+
     def simulate(self, tag, deck_text, ladder=None, first=0, logic=None, part=None,
                  resume=None):
         """Run a deck, repeating a stalled run down the step ladder.
@@ -204,6 +224,7 @@ class Runner:
             resume = None
         seconds = 0.0
         solver = "klu"
+        guided = ""
         rung = first
         place, origin, pieces = folder, 0.0, []
         while rung < len(ladder):
@@ -221,12 +242,24 @@ class Runner:
                     dco_deck.join_tables(pieces, folder / resume[2])
                 return folder, rung, seconds
             except RuntimeError as error:
-                if OP_FAILED in str(error) and solver:
-                    # KLU met a NaN in the operating point of the whole level at
-                    # ff and 0 C, where the default solver converges.
+                if OP_FAILED in str(error) and solver and not guided:
+                    # KLU fails the operating point of the whole level at
+                    # ss_cold and at ff at 0 C, with singular internal nodes
+                    # during gmin stepping, where the default solver converges
+                    # at twice the CPU of KLU a nanosecond. A shunt of 1e10 on
+                    # every node lets KLU converge, and that operating point,
+                    # given as nodesets, guides KLU to the deck's own.
                     shutil.copy(place / "run.log", folder / f"op_failed{rung}.log")
+                    guided = self.nodesets(text, place, part or tag)
+                    deck_text = OPTIONS_LINE.sub(lambda found: guided + found.group(0),
+                                                 deck_text, count=1)
                     self.log(f"{tag}: operating point failed under KLU, repeated with "
-                             "the default solver")
+                             "nodesets from a KLU operating point at a 1e10 shunt")
+                    continue
+                if OP_FAILED in str(error) and solver:
+                    shutil.copy(place / "run.log", folder / f"op_failed{rung}.log")
+                    self.log(f"{tag}: operating point failed under KLU with nodesets, "
+                             "repeated with the default solver")
                     solver = ""
                     continue
                 if "Timestep too small" not in str(error):
