@@ -3144,7 +3144,7 @@ stays in reset. Each seed goes through the following steps.
 1. The 3 ns frequency trial of section 6 at trim code 16, repeated at the
    seed's own bias code where needed, with each clkbuf input stepped to
    where it settles.
-2. Code 16 held for 1.5 ns with chop low and read. This run also gives the
+2. Code 16 held for 1.0 ns with chop low and read. This run also gives the
    untrimmed edge errors and the duty of each phase.
 3. The comparator offset, found on copies of the seed's detector that each
    decide once from their own input difference.
@@ -3152,14 +3152,14 @@ stays in reset. Each seed goes through the following steps.
    second with chop high, five codes each. Each code the search visits is
    one run, restarted from the saved state at the end of the pass's last
    code (the second pass from step 2, with chop raised at its first step).
-   The code is held for 1.5 ns after its register edge, and the XOR outputs
+   The code is held for 1.0 ns after its register edge, and the XOR outputs
    are then averaged over four whole periods. The decision is their
    difference against the offset, and the next code follows from it.
 5. The decisions replayed through rtl/qec_trim.sv in Icarus, which must
    visit the same codes in the same order and end on the same code, or the
    bench fails.
 6. The chosen code, reached from the last code of the second pass with
-   chop falling, held for 1.5 ns and measured over 3.3 periods on rising and
+   chop falling, held for 1.0 ns and measured over 3.3 periods on rising and
    falling edges of both pairs (I to Q and IB to QB).
 
 Each restart starts the detector's RC averages where a line through the
@@ -3175,12 +3175,18 @@ in a run of its own. Over one period the XOR difference scattered by
 0.18 mV rms with the start of the window, and over four by 0.04 mV
 (tt, seed 2, a 3.2 ns hold).
 
-Settling was checked on seeds 1 to 3 at tt (``make quadrature-settling``,
-schematic, commit 98ca895): code 16 was reached from code 8 and from code 24,
-each held as the search holds it, and read at several times after the step.
-The following table gives the largest difference between the two readings
-over the three seeds. At 1.5 ns it is 0.18 mV, a fortieth of a degree and
-well within the 1 mV required. The run took 3.3 CPU-minutes.
+Settling is checked on seeds 1 to 3 (``make quadrature-settling``,
+schematic, standalone runs of the tree that holds a 1.0 ns hold, one process
+each): code 16 is reached from code 8 and from code 24, each held as the
+search holds it, and read at several times after the step. The following
+table gives the largest difference between the two readings over the three
+seeds. At 1.0 ns, where the search reads, it is 0.12 to 0.30 mV, within the
+1 mV required, and it does not fall steadily after that: what is left is the
+scatter of a four-period reading, not the coupling still settling. The
+checks took 3.8 to 4.9 CPU-minutes a corner. An earlier check at tt (commit
+98ca895) read 0.23 mV at 0.5 and 1.0 ns and 0.18 mV at 1.5 ns, where the
+search then read, and a hold of 1.0 ns cuts each code run by a sixth (1216
+against 1466 time points at ff).
 
 .. list-table::
    :header-rows: 1
@@ -3192,13 +3198,37 @@ well within the 1 mV required. The run took 3.3 CPU-minutes.
      - 2.0
      - 2.5
      - 3.0
-   * - largest difference, mV
-     - 0.23
-     - 0.23
+   * - tt, mV
+     - 0.12
+     - 0.12
+     - 0.16
+     - 0.32
+     - 0.11
      - 0.18
-     - 0.12
-     - 0.07
-     - 0.12
+   * - ss_cold, mV
+     - 0.20
+     - 0.30
+     - 0.14
+     - 0.24
+     - 0.22
+     - 0.09
+   * - ff, mV
+     - 0.16
+     - 0.14
+     - 0.15
+     - 0.09
+     - 0.06
+     - 0.05
+
+With the 1.0 ns hold the bench gave iq_error_deg 1.96 at tt (seed 3), 2.23
+at ss, 2.43 at ss_cold, 2.04 at ff and 2.09 at ff_hot (standalone, one
+process each, five corners side by side, schematic), against 1.88, 2.23,
+2.43, 2.03 and 2.08 with 1.5 ns in the CI run of 5ec2d27, and 2.03 at ff in
+a standalone run of the same tree with 1.5 ns. The chosen code's edges do
+not settle to better than about 0.1 deg either way: seed 3 at tt, its final
+run held on to 4.6 ns, read a worst edge of 2.01, 1.96, 1.97, 2.05, 2.09
+and 2.07 deg over 3.3 periods from 0.5, 1.0, 1.5, 2.0, 2.5 and 3.0 ns after
+the step (scratch run).
 
 The bench prints, at each corner, the XOR difference per degree of the mean
 edge error (fitted over each pass's codes, and reported when it lies more
@@ -3953,9 +3983,9 @@ last rows from the rebuilt quadrature trim, duty and model benches.
      - The earlier sweep read each code 0.2 ns after its step while the
        buffers' coupling settles over about 3 ns, so a code's reading depended
        on where the sweep came from.
-     - Each visited code is held 1.5 ns after its register edge. Code 16
-       reached from code 8 and from code 24 reads at most 0.18 mV apart (tt,
-       seeds 1 to 3).
+     - Each visited code is held 1.0 ns after its register edge. Code 16
+       reached from code 8 and from code 24 reads at most 0.30 mV apart (tt,
+       ss_cold and ff, seeds 1 to 3).
    * - quadrature bench
      - With the 2-fin XORs the RC averages loaded the gates, so a reading 1.5
        ns after a step still held 1.6 mV of the previous code (tt, seed 2).
