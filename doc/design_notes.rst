@@ -149,8 +149,8 @@ holds models of the oscillator, stalled 183 ns into its 5 ps rung at ff and
 171 ns in at tt, so it starts at 2 ps at both. The following table gives the
 CPU-minutes of standalone runs of one process on schematics before (the tree
 of e84bba1) and after, with every figure unchanged to its printed digits.
-This machine ran the same benches 2.2 to 2.6 times faster than the CI run of
-section 1.3 (tuning at tt 14.1 against 36.0, fine at ff 4.66 against 11.4),
+This machine ran the same benches 2.2 to 2.6 times faster than the one that
+ran the CI of d725972 (tuning at tt 14.1 against 36.0, fine at ff 4.66 against 11.4),
 and other runs beside them moved a bench's CPU by up to 11 % (the loop
 bench's identical step run at ff took 11.63 and 12.92 CPU-minutes).
 
@@ -334,194 +334,12 @@ whole run used 439 CPU-minutes (user and system time of ``.ci/run``, the
 faults' reruns included), against the 560 allowed. The run of 84d2dcf took
 59.6 minutes and 369 CPU-minutes with three faults and no flow.
 
-This machine ran the same benches 2.2 to 2.6 times faster than the CI run of
-section 1.3 (tuning at tt 14.1 against 36.0, fine at ff 4.66 against 11.4),
-and other runs beside them moved a bench's CPU by up to 11 % (the loop
-bench's identical step run at ff took 11.63 and 12.92 CPU-minutes).
-
-.. list-table::
-   :header-rows: 1
-
-   * - bench, corner
-     - before
-     - after
-     - what no longer runs
-   * - tuning, tt (sweep, seeds)
-     - 14.1 (12.0, 2.06)
-     - 12.1 (10.1, 2.02)
-     - the ends run at 5 ps to 3.1 ns, the seeds' default reltol, and the
-       sweep at 3 ps (now 4 ps)
-   * - tuning, ff
-     - 13.7 (10.6, 3.17)
-     - 11.9 (9.2, 2.76)
-     - the ends run at 5 and 3 ps, the first seed at 3 ps (trap and Gear),
-       and the sweep at 2 ps (now 2.5 ps)
-   * - tuning, ff_hot
-     - 13.7 (11.6, 2.07)
-     - 10.9 (8.9, 2.00)
-     - the ends run at 5 ps, 42 ns of bias code 1 repeated at 2 ps, and the
-       sweep at 2 ps (now 2.5 ps)
-   * - fine, ff
-     - 4.66
-     - 4.50
-     - the first bias run at 4 and 3 ps
-   * - loop, ff (trials, settling run)
-     - 17.98 (3.06, 0.83)
-     - 18.57 (2.51, 0.59)
-     - seven trials at 3 ps, the settling runs at 5 ps
-
-The tuning bench's sweep now runs at 4 ps at tt and at 2.5 ps at ff and
-ff_hot, which stalled nowhere but at the bias code 1 stall at ff_hot (now
-resumed at 2.5 ps). Against the next rung down its band ends moved by -0.02
-to -0.12 % at tt, -0.01 to -0.07 % at ff and 0 to -0.03 % at ff_hot, nearly
-uniformly, and the smallest overlap by -0.0006, -0.0007 and +0.0005 points
-(0.8023 to 0.8017 %, 1.1046 to 1.1038 % and 0.9297 to 0.9302 %), so the
-printed band_overlap_pct at ff went from 1.105 to 1.104. A segment resumed
-from saved voltages reads up to 0.001 % off a clean run, which can move an
-overlap by up to 0.002 points, so these moves lie within what a resume
-alone gives. fmin_ghz and fmax_ghz did not move, because the seeds, which
-stay at 3 ps at tt and 2 ps at ff and ff_hot, set them. The seeds' reltol
-alone gave 13.9 CPU-minutes at tt with the sweep at 3 ps, and the resume
-alone 12.2 at ff_hot with it at 2 ps.
-
-The model bench changed its figures at ff, because its runs there had not
-shared one step: most stalled at 3 ps and ran at 2 ps, while the static
-runs at bias 2, at the raised supply and at 10 degrees ran through at 3 ps
-and were compared with the nominal run at 2 ps. With every run at 2 ps
-(standalone model bench at ff, schematic, 10.4 and 10.2 CPU-minutes) the DC
-supply sensitivity went from 0.208 to 0.255 per volt and the temperature
-coefficient from 0.0164 to 0.0211 % per degree, and through the fitted
-model lock_time_us went from 7.547 to 7.528, supply_jitter_pp_ps from 3.141
-to 2.971, rj_rms_ps from 1.593 to 1.597 and bandwidth_mhz from 9.84 to
-10.22, within the model's scatter of section 4.1.
-
-A run of stepped segments that stalls after a later segment has begun goes
-on from the start of the segment it stalled in, on the next rung, rather
-than from the start. The deck writes every node voltage to a raw file only
-when its run stops short, and the next run starts from the voltages at
-that segment's start, with its first segment shortened to end where it
-did. The pieces are joined into one wave, so the bench measures the run as
-one. The tuning bench and the loop bench's trials resume in this way, and
-``deck.run`` offers it to every bench that gives it the segment starts.
-Decks with co-simulated logic repeat whole, because the node voltages do not
-hold the logic's state. The segments before the resume keep the step they
-ran at: on the tuning bench's
-ends run at ff, stalled at 3.64 ns at 3 ps and resumed at 2 ps from 3.0 ns,
-every later band end came within 0.001 % of a run at 2 ps from the start,
-and the segment before the stall read 0.047 % low, the step's own shift.
-At ff_hot the tuning bench's run of bias code 1 stalled at 42.01 of its
-45.0 ns at 3 ps. Resumed, it took 85 s against 185 s when it was repeated
-whole at 2 ps, and the bench 12.2 CPU-minutes against 13.7 with the same
-figures (sweep at 2 ps), though the band ends of bias code 1 came from both steps, up to
-0.048 % apart. A bias code runs its fast ends before its slow ends, so a
-pair of mixed steps can only read its overlap low, never high.
-
-At tt and ff Newton and both gmin ladders fail on the clock buffers before
-source stepping finds the operating point. The model bench and the jitter
-budget therefore go to source stepping first (``noopiter gminsteps=0``),
-which cut a noise run from 8.9 to 0.8 CPU-seconds at tt with the output noise
-unchanged and left every figure of the model bench at tt unchanged to its
-printed digits. Operating points of the DCO and detector decks with these
-options converged at ss_cold, ff and ff_hot at bias codes 0 and 15 (scratch
-runs).
-
-
-1.3 Cost of the benches
------------------------
-
-Every sign-off bench prints its CPU time as ``cpu_minutes``, summed over its
-ngspice processes (the loop bench's also over its Icarus runs). Under
-sign-off every bench run is one ngspice process at a time, and ``signoff run
--j 8`` (``JOBS`` in the Makefile, one bench run a core) starts them in the
-order of the locked rows: loop, tuning, model, quadrature, duty, fine and
-logic. The following table gives the CPU-minutes of each bench in a run of
-``.ci/run`` on a clean clone of commit 84d2dcf (eight cores, schematic, empty
-HOME).
-
-.. list-table::
-   :header-rows: 1
-
-   * - bench
-     - tt
-     - ss
-     - ss_cold
-     - ff
-     - ff_hot
-     - sum
-   * - loop (Icarus included)
-     - 16.4
-     - 16.5
-     - 30.0
-     - 20.6
-     - 15.4
-     - 98.9
-   * - tuning (seeds included)
-     - 12.8
-     - 11.2
-     - 12.3
-     - 13.3
-     - 11.1
-     - 60.7
-   * - model (Icarus apart)
-     - 8.4
-     - 8.0
-     - 8.4
-     - 10.4
-     - 8.2
-     - 43.4
-   * - quadrature
-     - 17.2
-     - 15.2
-     - 20.2
-     - 23.1
-     - 16.9
-     - 92.7
-   * - duty
-     - 2.6
-     - 2.5
-     - 2.6
-     - 3.8
-     - 2.6
-     - 14.2
-   * - fine
-     - 4.8
-     - 4.6
-     - 3.3
-     - 4.8
-     - 3.9
-     - 21.4
-   * - logic and reset test (no corner)
-     - 0.3
-     -
-     -
-     -
-     -
-     - 0.3
-
-The build and the measurement tests took about 2 minutes (613 tests). The
-spec check took 47.5 minutes (2848 s) and ended OPEN, 22 of 25 items passed
-and every failure on signoff/pending (the three rows of the logic's flow).
-The three faults (fine_control_swapped at five corners, fine_varactor_fins on
-the model bench at tt, band_search_margin on the logic bench) then passed in
-11.7 minutes (699 s), fine_varactor_fins by moving the model's bandwidth at tt
-from 8.06 to 26.63 MHz, and ``.ci/run`` exited 0 after 59.6 minutes with
-SIGNOFF OPEN. The whole run used 369 CPU-minutes (user and system time of
-``.ci/run``, the faults' reruns included), against the 560 allowed.
-
-This machine ran the same benches 2.2 to 2.6 times faster than the one that
-ran the CI of d725972 (79.9 minutes, 544 CPU-minutes, without the duty and
-quadrature benches and with two faults): the tuning bench took 12.8 CPU-minutes
-at tt here against 36.0 there. Against the plan's budgets a corner, the
-quadrature bench (15.2 to 23.1) is still above its 12 on this machine, and
-the loop bench at ss_cold took 30.0 where the other corners took 15.4 to
-20.6. Every other bench stayed within its budget. The earlier CI run of 2903a24, with two
-ngspice processes in each tuning and loop run and ``signoff run -j 8``, took
-121.4 minutes.
-
 The divider and counter benches of section 3 run outside CI
 (``make dividers``). They cost about 15 CPU-minutes a corner: div2 0.7 to 1.1,
 div678 1.3 to 2.1, edge_counter 3.9 to 5.5, the recovery run 3.5 to 4.0 and
 the restart run 3.1 to 4.0.
+
+
 
 2 Oscillator over five corners
 ==============================
@@ -2091,9 +1909,17 @@ rhoquad_ctrl is placed and routed by the stock OpenROAD-flow-scripts in
 ``$FLOW_HOME`` on the asap7 platform. ``flow/config.mk`` and
 ``flow/constraint.sdc`` set the flow up. ``flow/flow.py`` copies the CTRL_RTL
 sources and the flow files into a run folder (``build/flow``, or
-``$SIGNOFF_DIR`` under sign-off), runs the flow to its finish as one process
-(``NUM_CORES=1``) and then times the routed design in a separate OpenROAD
-session (``flow/report.tcl``). The sign-off bench ``flow`` runs it once, with
+``$SIGNOFF_DIR`` under sign-off), runs the flow to its finish with four
+OpenROAD threads (``NUM_CORES=4``) and then times the routed design in a
+separate single-threaded OpenROAD session (``flow/report.tcl``). The flow is
+the last bench run that sign-off starts, and the flow_repair_skipped fault
+reruns it after the spec check, so it runs while the other runs drain and
+cores fall idle. On four threads the pin access and the detailed router
+gave a routed DEF identical to that of one thread and the same figures
+(setup 0.2843 ns, hold 0.0150 ns, restart delay 269.12 ps, 0.6359 mW), the
+router took 2.9 minutes of wall time against 9.6, and the flow 7.1 minutes
+against 15.3 for 16.9 CPU-minutes against 15.3 (standalone runs of the tree
+of ec1bc39 side by side, schematic logic, routed). The sign-off bench ``flow`` runs it once, with
 no transistor corner, and ``make flow`` runs it standalone.
 
 Synthesis reads the sources with slang, which takes the escaped ``medium``

@@ -19,6 +19,7 @@ CORNERS = ("slow", "fast")
 FLOW_FILES = ("config.mk", "constraint.sdc", "report.tcl")
 PLOT_SIZE = 560
 PLOT_COLOURS = 16
+THREADS = 4                 # OpenROAD threads of the flow (pin access, detailed router)
 
 RTL_LIST = re.compile(r"^CTRL_RTL\s*:?=\s*(.*)$")
 VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?\s*$")
@@ -207,13 +208,18 @@ def main():
         design = prepare(run_dir, sources)
         work = run_dir / "work"
 
-        # ORFS
+        # ORFS. The flow is the last bench run that sign-off starts, and its
+        # fault reruns it, so it runs while the other runs drain and cores
+        # fall idle. Pin access and the detailed router take four threads:
+        # the routed DEF came out identical to that of one thread, with the
+        # router's wall time 3.4 times shorter for 10 % more CPU (flow bench,
+        # standalone runs side by side).
         make = ["make", "-f", str(home / "Makefile"),
                 f"DESIGN_CONFIG={design / 'flow' / 'config.mk'}",
                 f"FLOW_DESIGN_DIR={design}",
                 f"CTRL_FILES={' '.join(sources)}",
                 f"WORK_HOME={work}",
-                "NUM_CORES=1"]
+                f"NUM_CORES={THREADS}"]
         env = dict(os.environ, FLOW_HOME=str(home))
         run(make + ["finish"], run_dir / "flow.log", env, run_dir)
         run(make + ["vars"], run_dir / "vars.log", env, run_dir)
