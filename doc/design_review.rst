@@ -566,13 +566,12 @@ CPU budgets. Each finding was checked against the plan and the tree.
        after vdd is valid, and the bias step waits only for what remains.
      - ``make powerup`` at five corners (design notes, section 2.5).
 
-5 Review of the third landed design
+7 Review of the third landed design
 ===================================
 
 The third landed design was reviewed by reading its sources and by model
-runs on seeds that no bench uses. Its findings, and those of the review of
-the fourth revision, are listed here as the parts that answer them are
-built, so findings 49 to 66 are not yet listed.
+runs on seeds that no bench uses. Each finding is listed with what covers it
+in this tree; where the part that answers it is not built, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -590,3 +589,152 @@ built, so findings 49 to 66 are not yet listed.
      - Run and balance limits set from locked decision statistics.
      - lock_held row; logic bench noisy_hold, slip_from_lock,
        frequency_error; ``make lock-spread``.
+   * - 49
+     - The fixed part of the start-up (a 2.80 us medium search and a 0.71 us
+       bias search) leaves little room: 7.05 to 7.46 us without noise.
+     - serious
+     - The upper medium bits counted over shorter windows, so the fixed part
+       is at most 5.5 us.
+     - Not built. The model bench's lock_time row bounds the start-up now:
+       24 cold starts a corner with the DCO's noise, worst 6.94 to 8.04 us
+       at five corners (signoff sim of 4d8ce45).
+   * - 50
+     - After lock the band is held, so at ss_cold 17 C of warming or 8.7 mV
+       of droop rails the fine code, and each loss runs a band search with
+       the outputs sweeping.
+     - serious (not a row)
+     - Band tracking with a learned table of medium steps in fine steps,
+       medium and fine on one edge, lock held through the move.
+     - Not built. Datasheet section 4.4 states the drift that the fine bank
+       follows at the worst corner and what a larger move does; logic bench
+       cases supply_step_ss, supply_step_ss_cold, temperature_ramp_ss and
+       temperature_ramp_ss_cold.
+   * - 51
+     - The routed logic puts 271.78 ps between ref_clk's falling edge and
+       div_restart against the 51 ps that the 0.5 ns landing allows, and the
+       SDC does not bound the path.
+     - serious
+     - The release retimed inside the divider on the analog ref_clk's
+       falling edge; the SDC bounds div_restart against it.
+     - Not built: restart-release-delay in signoff/pending. The flow bench
+       prints restart_delay_ps (269.12 ps, routed, extracted).
+   * - 52
+     - The outputs run ungated through every relock, at the band search's
+       trial frequencies.
+     - serious (not a row)
+     - A glitch-free gate on each output with a clk_ready output.
+     - Not built. Datasheet section 4.4 states that the outputs run at the
+       search's trial frequencies during a new band search.
+   * - 53
+     - The register port is timed against ref_clk, which the PHY does not
+       have on a pin.
+     - serious
+     - ref_clk brought out as the register clock, or an asynchronous port
+       with a synchronised write strobe; a logic-bench write with skew.
+     - Not built.
+   * - 54
+     - The register map gave GAIN.kp_sel a reset value of 2 where the logic
+       resets it to 1, and CODES, FINE and COUNT no reset value.
+     - minor
+     - The map's reset values checked against the logic's.
+     - The map's GAIN.kp_sel reads 1, as rtl/ctrl_regs.sv resets it. No test
+       reads the map against the reset test's register reads; CODES, FINE
+       and COUNT still give no reset value.
+   * - 55
+     - bias_ref has no headroom at 0.665 V and 0 C: its cascodes sit at the
+       edge of saturation, and the leg current moves 0.61 per volt at
+       ss_cold.
+     - serious
+     - Cascode gates about 100 mV below sense, or no cascodes; a supply
+       sweep of the leg current to 0.625 V at ss_cold.
+     - Not built: dco-supply-dc in signoff/pending (0.353 per volt at
+       ss_cold).
+   * - 56
+     - bias_ref takes 7.65 of 10.45 mW at tt for a mismatch that depends on
+       its fins alone.
+     - serious (performance)
+     - The same fins at about a sixteenth of the current density, the filter
+       at the leg gates, analog power at most 4 mW at tt.
+     - Not built. ``make power`` splits the analog power by block (design
+       notes section 5.4).
+   * - 57
+     - The quadrature trim raises the worst-edge error, since the detector
+       nulls the mean of the four edge errors and the row judges the worst.
+     - serious
+     - A trim judged by the worst edge; the real comparator deciding at
+       least one seed's search on transistors.
+     - Not built. The quadrature bench prints iq_untrimmed_deg beside
+       iq_error_deg at each corner; in standalone runs of ec1bc39 the trim
+       still left the worst edge higher at every corner.
+   * - 58
+     - The design notes read as a run log, with two copies of one section
+       and two sections 1.3; the datasheet lacks an integrator's tables.
+     - serious (product)
+     - Design notes of about 500 lines in the present tense; a datasheet an
+       integrator reads first; plots from the signed-off circuits.
+     - The second copy of section 1.2's tail and the earlier section 1.3
+       are gone from the design notes. The rewrite, the datasheet's tables
+       and the plots are not done.
+   * - 59
+     - The runner that steps down a ladder on a stall is written five times,
+       and 47 path insertions tie the benches together.
+     - minor
+     - One bench library imported normally.
+     - Not built.
+   * - 60
+     - The flow times the slow Liberty corner at 0.63 V and 100 C, and no
+       cold slow corner.
+     - minor
+     - Listed plainly where the kit gives no cold Liberty.
+     - flow-cold-corner in signoff/pending.
+   * - 61
+     - Each ring node carries the wire of one connection, though it joins
+       about 13 block instances.
+     - minor
+     - Wire load on each ring node by its connections.
+     - Not built. ``make wire-study`` runs every transistor bench with every
+       wire load doubled (design notes section 8).
+
+8 Review of the fourth revision
+===============================
+
+One reviewer who had no part in the plan read its fourth revision and worked
+cases through its new parts by hand. Each finding was checked against the
+plan and the tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 62
+     - With the filter at the leg gates, the last bias step of the search
+       would kick the filtered node after the settle switch opens.
+     - serious
+     - Legs switched on the drain side; the switch closed for a counted
+       settle after the last bias change.
+     - Not built, as the low-power bias is not built.
+   * - 63
+     - At a sixteenth of the current density the mismatch is no longer set
+       by the fins alone, up to 8.7 % (3 sigma).
+     - serious
+     - Density chosen from a sweep of leg-current sigma over ten seeds,
+       drift and start-up at five corners.
+     - Not built, as the low-power bias is not built.
+   * - 64
+     - Band tracking runs out of medium range, because the bias search takes
+       the lowest bias code that clears the target.
+     - serious
+     - A bias code accepted only with a drift reserve of about 2.5 % on
+       both sides.
+     - Not built, as band tracking is not built.
+   * - 65
+     - The gate enables cross into four DCO clocks through a latch alone.
+     - serious
+     - Each enable synchronised by flip-flops on its own clock; the gate
+       transient swept over eight DCO phases.
+     - Not built, as the gated outputs are not built.

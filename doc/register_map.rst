@@ -58,7 +58,7 @@ to clear) or RO (read only).
      - [2:0]
      - kp_sel
      - RW
-     - 2. Tracking Kp of 1/8, 1/4, 1/2, 1 or 4 LSB for codes 0 to 4.
+     - 1. Tracking Kp of 1/8, 1/4, 1/2, 1 or 4 LSB for codes 0 to 4.
    * -
      -
      - [6:3]
