@@ -356,11 +356,9 @@ one-fin device, scaled by the inverse square root of fin count.
 --------------------
 
 The following table gives the figures of the CI run of ``.ci/run`` on a clean
-clone of commit 5ec2d27, in which ``signoff run signoff/rhoquad.toml`` ran
-every bench at the five corners and ended in SIGNOFF PASS, except the model
-rows, which come from ``signoff sim signoff/rhoquad.toml model`` on commit
-4d8ce45 with the lock detector's present limits. Each figure is a schematic
-simulation unless marked model.
+clone of commit 5f7afc4, in which ``signoff run signoff/rhoquad.toml`` ran
+every bench at the five corners and ended in SIGNOFF PASS. Each figure is a
+schematic simulation unless marked model.
 
 .. list-table::
    :header-rows: 1
@@ -415,11 +413,11 @@ simulation unless marked model.
      - above 0 (monotonic)
      - fine
    * - I/Q error after trim, degrees
-     - 1.88
+     - 1.96
      - 2.23
      - 2.43
-     - 2.03
-     - 2.08
+     - 2.04
+     - 2.09
      - at most 3
      - quadrature, worst of ten seeds
    * - duty cycle, lowest, %
@@ -481,7 +479,7 @@ simulation unless marked model.
    * - hold error, ps
      - 1.97
      - 2.89
-     - 4.24
+     - 4.25
      - 3.20
      - 3.53
      - at most 20
@@ -489,7 +487,7 @@ simulation unless marked model.
    * - preset error, LSB
      - 0.338
      - 0.326
-     - 0.238
+     - 0.235
      - 0.107
      - 0.080
      - at most 2
@@ -497,7 +495,7 @@ simulation unless marked model.
    * - model against transistors, %
      - 9.28
      - 9.58
-     - 7.93
+     - 7.52
      - 12.74
      - 9.16
      - at most 20
@@ -802,8 +800,8 @@ its transistor step run and the model's step, at the reset gains.
 13 Limitations
 ==============
 
-Every row of the specification is met in the CI run of 5ec2d27, and
-``signoff run signoff/rhoquad.toml --release`` on the same commit ended in
+Every row of the specification is met in the CI run of 5f7afc4, and
+``signoff run signoff/rhoquad.toml --release`` on commit 5ec2d27 ended in
 SIGNOFF PASS. The project's own open items stand in signoff/pending, which
 CI prints.
 

@@ -245,14 +245,17 @@ runs).
 -----------------------
 
 Every sign-off bench prints its CPU time as ``cpu_minutes``, summed over its
-ngspice processes (the loop bench's also over its Icarus runs, the flow
-bench's over its OpenROAD and Yosys runs). Under sign-off every bench run is
-one process at a time, and ``signoff run -j 8`` (``JOBS`` in the Makefile,
-one bench run a core) starts them in the order of the locked rows: loop,
-tuning, model, quadrature, duty, fine, logic and flow. The following table
-gives the CPU-minutes of each bench in a run of ``.ci/run`` on a clean clone
-of commit 5ec2d27 (eight cores, schematic, routed logic, empty HOME), with
-those of the CI run of 84d2dcf in parentheses.
+ngspice processes (the loop bench's also over its Icarus runs, the model
+bench's Icarus runs apart as ``model_cpu_minutes``, the flow bench's over its
+OpenROAD and Yosys runs). Under sign-off every bench run is one ngspice
+process at a time, and ``signoff run -j 8`` (``JOBS`` in the Makefile, one
+bench run a core) starts them in the order of the locked rows: loop, tuning,
+model, quadrature, duty, fine, logic and flow. The flow runs its pin access
+and detailed router on four threads (section 4.4). The following table gives
+the CPU-minutes of each bench in a run of ``.ci/run`` on a clean clone of
+commit 5f7afc4 (eight cores, 32 MiB of L3, nothing else running, schematic,
+routed logic, empty HOME), with those of the CI run of 5ec2d27 in
+parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -265,74 +268,91 @@ those of the CI run of 84d2dcf in parentheses.
      - ff_hot
      - sum
    * - loop (Icarus included)
-     - 18.7 (16.4)
-     - 18.2 (16.5)
-     - 35.8 (30.0)
-     - 24.0 (20.6)
-     - 17.1 (15.4)
-     - 113.7 (98.9)
+     - 24.2 (18.7)
+     - 23.6 (18.2)
+     - 26.0 (35.8)
+     - 30.8 (24.0)
+     - 22.2 (17.1)
+     - 126.8 (113.7)
    * - tuning (seeds included)
-     - 14.5 (12.8)
-     - 12.4 (11.2)
-     - 13.9 (12.3)
-     - 14.8 (13.3)
-     - 12.9 (11.1)
-     - 68.5 (60.7)
-   * - model (Icarus apart)
-     - 10.2 (8.4)
-     - 9.4 (8.0)
-     - 10.3 (8.4)
-     - 12.3 (10.4)
-     - 9.6 (8.2)
-     - 51.9 (43.4)
+     - 17.9 (14.5)
+     - 15.3 (12.4)
+     - 18.3 (13.9)
+     - 19.6 (14.8)
+     - 16.5 (12.9)
+     - 87.6 (68.5)
+   * - model, ngspice
+     - 12.5 (10.2)
+     - 11.4 (9.4)
+     - 12.6 (10.3)
+     - 15.6 (12.3)
+     - 12.1 (9.6)
+     - 64.1 (51.9)
+   * - model, Icarus
+     - 1.4
+     - 1.3
+     - 1.2
+     - 1.5
+     - 1.2
+     - 6.6
    * - quadrature
-     - 19.2 (17.2)
-     - 16.7 (15.2)
-     - 22.5 (20.2)
-     - 25.6 (23.1)
-     - 18.5 (16.9)
-     - 102.4 (92.7)
+     - 23.4 (19.2)
+     - 20.5 (16.7)
+     - 27.4 (22.5)
+     - 29.9 (25.6)
+     - 22.9 (18.5)
+     - 124.2 (102.4)
    * - duty
-     - 3.0 (2.6)
-     - 2.5 (2.5)
-     - 2.8 (2.6)
-     - 3.9 (3.8)
-     - 2.7 (2.6)
-     - 15.0 (14.2)
+     - 4.4 (3.0)
+     - 4.3 (2.5)
+     - 3.9 (2.8)
+     - 5.9 (3.9)
+     - 4.1 (2.7)
+     - 22.5 (15.0)
    * - fine
-     - 5.0 (4.8)
-     - 4.6 (4.6)
-     - 3.6 (3.3)
-     - 5.0 (4.8)
-     - 4.2 (3.9)
-     - 22.4 (21.4)
+     - 7.1 (5.0)
+     - 7.1 (4.6)
+     - 4.4 (3.6)
+     - 7.1 (5.0)
+     - 5.2 (4.2)
+     - 30.0 (22.4)
    * - logic and reset test (no corner)
-     - 0.3 (0.3)
+     - 0.4 (0.3)
      -
      -
      -
      -
-     - 0.3 (0.3)
+     - 0.4 (0.3)
    * - flow (no corner)
-     - 13.2
+     - 15.3 (13.2)
      -
      -
      -
      -
-     - 13.2
+     - 15.3 (13.2)
 
-The same benches took up to 22 % more CPU than in the run of 84d2dcf, on the
-same circuits and decks with the same figures. The flow bench starts last,
-when a core frees, and its detailed router ran beside the last quadrature run
-at the end of the spec check. The build and the measurement tests took about
-2 minutes (718 tests). The spec check took 57.2 minutes (3434 s) and passed
-all 25 items. The four faults (fine_control_swapped at five corners,
-fine_varactor_fins on the model bench at tt, band_search_margin on the logic
-bench, flow_repair_skipped on the flow bench) then passed in 12.2 minutes
-(734 s), and ``.ci/run`` exited 0 after 70.1 minutes with SIGNOFF PASS. The
-whole run used 439 CPU-minutes (user and system time of ``.ci/run``, the
-faults' reruns included), against the 560 allowed. The run of 84d2dcf took
-59.6 minutes and 369 CPU-minutes with three faults and no flow.
+The spec check took 64.4 minutes (3861 s) and passed all 26 items. The four
+faults then passed in 15.6 minutes (938 s): fine_control_swapped reran the
+fine bench at five corners (4.3 to 6.5 CPU-minutes each; its run at ff_hot
+ended last, 15.6 minutes after the faults began), fine_varactor_fins the model bench at tt (12.1, bandwidth 26.63 MHz),
+band_search_margin the logic bench (four failures) and flow_repair_skipped
+the flow (16.0, hold slack -0.126 ns). ``.ci/run`` exited 0 after 80.7 minutes
+with SIGNOFF PASS and used 539 CPU-minutes (user and system time of
+``.ci/run``), against the 300 CPU-minutes and 50 minutes that CI must fit on
+this machine (ci-budget in signoff/pending).
+
+The same decks cost more on the same machine than in the run of 5ec2d27: the
+tuning bench, which no change touched, took 15.3 to 19.6 CPU-minutes against
+12.4 to 14.8, and 16.5 standalone at tt beside two other runs, so the
+machine ran the same decks about a quarter slower that day; a cut is
+therefore judged here by time points or by runs side by side on the same
+day. The loop bench
+at ss_cold, whose runs no longer fall back to the default solver (section
+1.2), took 26.0 against the 24.2 of tt, where it took twice the CPU of tt
+before. The quadrature bench's code runs hold 1.0 ns instead of 1.5 ns
+(section 6.2), 1216 time points against 1466 at ff. The flow took 15.3
+CPU-minutes on four threads and ended before the quadrature runs at
+ss_cold and ff, the last of the spec check.
 
 The divider and counter benches of section 3 run outside CI
 (``make dividers``). They cost about 15 CPU-minutes a corner: div2 0.7 to 1.1,

@@ -738,3 +738,12 @@ plan and the tree.
      - Each enable synchronised by flip-flops on its own clock; the gate
        transient swept over eight DCO phases.
      - Not built, as the gated outputs are not built.
+   * - 66
+     - The new runs do not fit the CPU plan: the CI of 5ec2d27 used 439
+       CPU-minutes and 70.1 minutes before any of them.
+     - serious
+     - CI under 300 CPU-minutes and 50 minutes, the quadrature and loop
+       benches cut first.
+     - CPU table and wall time of the CI run of 5f7afc4 in the design notes
+       (section 1.3): 80.7 minutes and 539 CPU-minutes, still over both
+       (ci-budget in signoff/pending).

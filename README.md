@@ -38,18 +38,15 @@ proportional gain of the loop filter be a fraction of one cell.
 ## 2 Results
 
 The following table gives the figures of a CI run of `.ci/run` on a clean
-clone of commit 5ec2d27, in which `signoff run signoff/rhoquad.toml` ran
+clone of commit 5f7afc4, in which `signoff run signoff/rhoquad.toml` ran
 every bench at the five corners, each figure with the bench and run that made
 it. All are schematic simulations on transistors unless the table says model,
 and the flow's figures are of the routed logic with extracted parasitics.
-Every jitter figure is an estimate. `.ci/run` exited 0 after 70.1 minutes
-(439 CPU-minutes on eight cores) with SIGNOFF PASS. The spec check took
-57.2 minutes and passed all 25 items, and the four faults were all caught in
-12.2 minutes. The circuits are those of the CI run of 84d2dcf, which gave the
-same figures for every row of the transistor benches and the model. The lock
-detector has since changed (commit 4d8ce45), so the rows of the model bench
-and the flow come from `signoff sim signoff/rhoquad.toml model` and `flow` on
-that commit, and the project's own row lock_held (lock_drops) is new.
+Every jitter figure is an estimate. `.ci/run` exited 0 after 80.7 minutes
+(539 CPU-minutes on eight cores) with SIGNOFF PASS. The spec check took
+64.4 minutes and passed all 26 items, and the four faults were all caught in
+15.6 minutes. That is over the 50 minutes and 300 CPU-minutes that CI must
+fit (ci-budget in `signoff/pending`).
 
 | figure | tt | ss | ss_cold | ff | ff_hot | limit | bench, source |
 |---|---|---|---|---|---|---|---|
@@ -59,12 +56,12 @@ that commit, and the project's own row lock_held (lock_drops) is new.
 | fine step_max_pct | 0.0290 | 0.0277 | 0.0270 | 0.0315 | 0.0292 | at most 0.05 | fine |
 | fine step_min_pct | 0.0257 | 0.0254 | 0.0243 | 0.0299 | 0.0269 | at least 0 | fine |
 | fine drift margin, % | 0.433 | 0.393 | 0.310 | 0.571 | 0.463 | at least 0.3 (plan) | fine |
-| preset_error_lsb | 0.338 | 0.326 | 0.238 | 0.107 | 0.080 | at most 2 | loop, level run |
-| hold_error_ps | 1.97 | 2.89 | 4.24 | 3.20 | 3.53 | at most 20 | loop, substitute's settling run, 20 cycles after its crossing (model oscillator and dividers, transistor receiver and detector, RTL) |
+| preset_error_lsb | 0.338 | 0.326 | 0.235 | 0.107 | 0.080 | at most 2 | loop, level run |
+| hold_error_ps | 1.97 | 2.89 | 4.25 | 3.20 | 3.53 | at most 20 | loop, substitute's settling run, 20 cycles after its crossing (model oscillator and dividers, transistor receiver and detector, RTL) |
 | count_errors | 0 | 0 | 0 | 0 | 0 | 0 | loop, transistor step run |
 | sign_errors | 0 | 0 | 0 | 0 | 0 | 0 | loop, transistor step run |
-| zero crossing, cycle | 24.9 | 28.5 | 28.0 | 25.5 | 25.5 |  | loop, transistor step run from 10 ps |
-| settle_mismatch_pct | 9.28 | 9.58 | 7.93 | 12.74 | 9.16 | at most 20 | loop, model's step against the transistor step run (model and schematic) |
+| zero crossing, cycle | 24.9 | 28.5 | 28.5 | 25.5 | 25.5 |  | loop, transistor step run from 10 ps |
+| settle_mismatch_pct | 9.28 | 9.58 | 7.52 | 12.74 | 9.16 | at most 20 | loop, model's step against the transistor step run (model and schematic) |
 | power_mw, analog supply | 10.45 | 9.55 | 9.21 | 11.85 | 12.26 | at most 20 at tt | loop, step run; at tt the larger of it and the level held at 4.0 GHz |
 | lock_time_us | 7.42 | 7.11 | 7.76 | 6.94 | 8.04 | at most 10 | model bench, worst of 24 cold starts with the DCO's noise (model) |
 | lock_drops | 0 | 0 | 0 | 0 | 0 | 0 (project row lock_held) | model bench, falls of the lock pin within 500 cycles of 24 locks and 16 relocks (model) |
@@ -72,8 +69,8 @@ that commit, and the project's own row lock_held (lock_drops) is new.
 | supply_jitter_pp_ps | 3.20 | 3.38 | 3.35 | 3.35 | 3.14 | at most 12 | model bench, 2 mV at 100 MHz, worst of 3.0, 3.5 and 4.0 GHz (model) |
 | rj_rms_ps | 1.59 | 1.51 | 1.43 | 1.43 | 1.62 | at most 5 (stretch 3.5) | model bench, locked with the jitter budget's noise (model, estimate) |
 | bandwidth_mhz | 8.87 | 7.47 | 8.70 | 13.26 | 8.94 | at most 25, 2.5 to 10 at tt | model bench, jitter transfer with the noise (model) |
-| iq_error_deg | 1.88 | 2.23 | 2.43 | 2.03 | 2.08 | at most 3 | quadrature, after the replayed trim, both edges of both pairs, worst of ten seeds |
-| I/Q error untrimmed, deg | 1.74 | 2.02 | 2.06 | 1.86 | 1.69 |  | quadrature, code 16, both edges of both pairs |
+| iq_error_deg | 1.96 | 2.23 | 2.43 | 2.04 | 2.09 | at most 3 | quadrature, after the replayed trim, both edges of both pairs, worst of ten seeds |
+| I/Q error untrimmed, deg | 1.73 | 2.04 | 1.94 | 1.86 | 1.70 |  | quadrature, code 16, both edges of both pairs |
 | duty_min_pct | 49.39 | 49.29 | 49.69 | 49.44 | 48.75 | at least 47 | duty, no trim, worst of ten seeds |
 | duty_max_pct | 50.75 | 50.68 | 51.12 | 50.78 | 50.02 | at most 53 | duty, no trim, worst of ten seeds |
 | setup_slack_ns | 0.284 | | | | | at least 0 | flow, routed, worst of the slow and fast Liberty corners with a 5 % derate |
