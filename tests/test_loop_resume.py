@@ -125,20 +125,32 @@ def test_trial_from_a_state_has_no_kick():
     assert "write state.raw" in kicked
 
 
+
+# An ASCII operating point as ngspice writes it: two circuit nodes, one
+# internal device node and a branch current.
+OPERATING_POINT = ("Title: * level\nDate: today\nPlotname: Operating Point\nFlags: real\n"
+                   "No. Variables: 4\nNo. Points: 1\nVariables:\n\t0\tv(avdd)\tvoltage\n"
+                   "\t1\tv(OUT)\tvoltage\n\t2\tv(n.x1.m1#di)\tvoltage\n\t3\ti(vdd)\tcurrent\n"
+                   "Values:\n 0\t7.0e-01\n\t3.5e-01\n\t-1.25e-02\n\t-1.0e-03\n")
+
+
 class FailedOperatingPoint:
     """ngspice stand-in: the deck's operating point fails under KLU until it
-    carries nodesets; the guiding run writes the operating point."""
+    carries nodesets; the guiding run writes the operating point, or fails."""
 
-    def __init__(self, guided_fails=False):
+    def __init__(self, guided_fails=False, shunted_fails=False):
         self.guided_fails = guided_fails
+        self.shunted_fails = shunted_fails
         self.runs = []
 
     def __call__(self, deck, folder, part):
         text = pathlib.Path(deck).read_text()
-        self.runs.append((pathlib.Path(folder).name, text))
+        self.runs.append((pathlib.Path(deck).name, text))
         (folder / "run.log").write_text("log\n")
         if "\nop\n" in text:
-            (folder / "op.raw").write_text((ROOT / "tests" / "cases" / "op_good.raw").read_text())
+            if self.shunted_fails:
+                raise RuntimeError("ngspice failed:\nError: Transient op failed")
+            (folder / "op.raw").write_text(OPERATING_POINT)
             return 1.0
         if " klu" in text and (self.guided_fails or ".nodeset" not in text):
             raise RuntimeError("ngspice failed:\nError: Transient op failed, timestep too small")
@@ -154,14 +166,14 @@ def test_failed_operating_point_is_guided_by_nodesets(runner, monkeypatch):
     monkeypatch.setattr(runner, "ngspice", fake)
     folder, rung, _ = runner.simulate("level", DECK)
     assert rung == 0
-    assert [name for name, _ in fake.runs] == ["level", "nodesets", "level"]
+    assert [name for name, _ in fake.runs] == ["deck.sp", "nodesets.sp", "deck.sp"]
     guide = fake.runs[1][1]
     assert ".options method=trap klu rshunt=1e+10" in guide
     assert "\nop\nwrite op.raw\n" in guide and "wrdata" not in guide
     final = fake.runs[2][1]
-    # every circuit node of the guiding point, no internal device node, same shunt
-    assert ".nodeset v(avdd)=0.7\n.nodeset v(out)=0.35\n" in final
-    assert "#" not in final
+    # every circuit node of the guiding point, no internal node or current, same shunt
+    assert ".nodeset v(avdd)=0.7\n.nodeset v(out)=0.35\n.options" in final
+    assert "#" not in final and "i(vdd)" not in final
     assert ".options method=trap klu rshunt=1e11" in final
     assert (folder / "op_failed0.log").exists()
 
@@ -170,6 +182,15 @@ def test_guided_failure_falls_back_to_the_default_solver(runner, monkeypatch):
     fake = FailedOperatingPoint(guided_fails=True)
     monkeypatch.setattr(runner, "ngspice", fake)
     runner.simulate("level", DECK)
-    assert [name for name, _ in fake.runs] == ["level", "nodesets", "level", "level"]
+    assert [name for name, _ in fake.runs] == ["deck.sp", "nodesets.sp", "deck.sp", "deck.sp"]
     last = fake.runs[3][1]
     assert ".options method=trap rshunt=1e11" in last and ".nodeset v(avdd)=0.7" in last
+
+
+def test_failed_shunted_point_falls_back_to_the_default_solver(runner, monkeypatch):
+    fake = FailedOperatingPoint(shunted_fails=True)
+    monkeypatch.setattr(runner, "ngspice", fake)
+    runner.simulate("level", DECK)
+    assert [name for name, _ in fake.runs] == ["deck.sp", "nodesets.sp", "deck.sp"]
+    last = fake.runs[2][1]
+    assert ".options method=trap rshunt=1e11" in last and ".nodeset" not in last

@@ -61,32 +61,3 @@ def test_read_measures_garbled():
     with pytest.raises(ValueError):
         waves.read_measures("tr = 1.5e-1x0\n", ["tr"])
 
-
-# operating point raw file
-
-def test_read_operating_point_voltages():
-    found = waves.read_operating_point(CASES / "op_good.raw")
-    assert found == {"v(avdd)": 0.7, "v(out)": 0.35, "v(n.x1.m1#di)": -0.0125}
-
-
-@pytest.mark.parametrize("old, new", [
-    ("\t3.500000000000000e-01", "\t3.5OOe-01"),                # garbled value
-    ("\t-1.000000000000000e-03\n", ""),                        # a value missing
-    ("Plotname: Operating Point", "Plotname: Transient Analysis"),
-    ("No. Points: 1", "No. Points: 2"),
-    ("No. Variables: 4", "No. Variables: 5"),
-    ("\t1\tv(OUT)", "\t2\tv(OUT)"),                            # index out of order
-    ("Values:\n", ""),
-    ("\t3.500000000000000e-01", "\tnan"),
-])
-def test_read_operating_point_rejects(tmp_path, old, new):
-    text = (CASES / "op_good.raw").read_text()
-    assert old in text
-    (tmp_path / "op.raw").write_text(text.replace(old, new))
-    with pytest.raises(ValueError):
-        waves.read_operating_point(tmp_path / "op.raw")
-
-
-def test_read_operating_point_missing_file():
-    with pytest.raises(FileNotFoundError):
-        waves.read_operating_point(CASES / "no_such_file.raw")

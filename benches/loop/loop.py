@@ -33,7 +33,7 @@ import fit_blocks  # noqa: E402
 import loop_deck  # noqa: E402
 import model  # noqa: E402
 import sim  # noqa: E402
-from measure import edges, loop, power, segments, transfer, waves  # noqa: E402
+from measure import edges, loop, phase_noise, power, segments, transfer, waves  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Bench settings
@@ -171,20 +171,19 @@ class Runner:
     def nodesets(self, text, place, part):
         """Nodesets of every circuit node from the deck's operating point at OP_SHUNT.
 
-        Internal nodes of the devices, named with '#', are left to the solver.
+        The operating point runs in the deck's own folder, which holds all
+        that the deck needs. Internal nodes of the devices, named with '#',
+        are left to the solver.
         """
         text = OPTIONS_LINE.sub(f".options method=trap klu rshunt={OP_SHUNT:.0e}", text)
         text = CONTROL.sub(".control\nset filetype=ascii\nop\nwrite op.raw\n.endc", text)
-        folder = place / "nodesets"
-        folder.mkdir(exist_ok=True)
-        for item in place.iterdir():
-            if item.is_file() and item.suffix not in (".txt", ".raw", ".log"):
-                shutil.copy(item, folder / item.name)
-        deck = sim.place_deck(text, folder)
-        self.ngspice(deck, folder, part)
-        voltages = waves.read_operating_point(folder / "op.raw")
-        return "".join(f".nodeset {name}={value:.9g}\n" for name, value in voltages.items()
-                       if "#" not in name)
+        self.ngspice(sim.place_deck(text, place, "nodesets.sp"), place, part)
+        vectors = phase_noise.read_raw(place / "op.raw")
+        lines = [f".nodeset {name}={values[0]:.9g}\n" for name, values in vectors.items()
+                 if name.startswith("v(") and "#" not in name]
+        if not lines:
+            raise RuntimeError(f"{place / 'op.raw'}: no node voltages")
+        return "".join(lines)
 
     def simulate(self, tag, deck_text, ladder=None, first=0, logic=None, part=None,
                  resume=None):
@@ -250,11 +249,18 @@ class Runner:
                     # every node lets KLU converge, and that operating point,
                     # given as nodesets, guides KLU to the deck's own.
                     shutil.copy(place / "run.log", folder / f"op_failed{rung}.log")
-                    guided = self.nodesets(text, place, part or tag)
+                    try:
+                        guided = self.nodesets(text, place, part or tag)
+                    except (RuntimeError, ValueError) as failed:
+                        self.log(f"{tag}: operating point failed under KLU, and at a "
+                                 f"{OP_SHUNT:.0e} shunt too ({str(failed)[:200]}); "
+                                 "repeated with the default solver")
+                        solver = ""
+                        continue
                     deck_text = OPTIONS_LINE.sub(lambda found: guided + found.group(0),
                                                  deck_text, count=1)
                     self.log(f"{tag}: operating point failed under KLU, repeated with "
-                             "nodesets from a KLU operating point at a 1e10 shunt")
+                             f"nodesets from a KLU operating point at a {OP_SHUNT:.0e} shunt")
                     continue
                 if OP_FAILED in str(error) and solver:
                     shutil.copy(place / "run.log", folder / f"op_failed{rung}.log")

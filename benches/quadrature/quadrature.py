@@ -47,8 +47,9 @@ PERIOD     = 1 / TARGET
 # ends, then the XOR outputs and the edge errors are averaged over whole
 # periods. Over one period the XOR difference scattered by 0.18 mV rms with
 # the window's start, and over four by 0.04 mV (tt, seed 2, a 3.2 ns hold).
-# Code 16 reached from 8 and from 24 read at most 0.23 mV apart 1.0 ns after
-# the step, against SETTLED_MV (make quadrature-settling, seeds 1 to 3).
+# Code 16 reached from 8 and from 24 read at most 0.30 mV apart 1.0 ns after
+# the step, against SETTLED_MV (make quadrature-settling, seeds 1 to 3, at
+# tt, ss_cold and ff).
 LEAD       = 2 * deck.CODE_EDGE         # saved code held first
 STEP_END   = LEAD + deck.CODE_EDGE
 SETTLE     = 1.0e-9
