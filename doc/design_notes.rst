@@ -3582,6 +3582,15 @@ last rows from the rebuilt quadrature trim, duty and model benches.
      - The failed operating point is repeated on KLU with nodesets from a
        KLU operating point of the same deck with a 1e10 shunt (section
        1.2); the bench at ss_cold took 21.9 CPU-minutes against 40.3.
+   * - CI
+     - The clean-clone CI of f90b7ba did not end within the 120 minutes at
+       which CI is stopped: its spec check alone took 6314 s on the machine
+       that ran it, because the benches were already over the CI budget
+       (439 CPU-minutes and 70.1 minutes in the CI of 5ec2d27).
+     - The cuts of section 1.3: the loop bench's guided operating point,
+       the quadrature bench's 1.0 ns hold and the flow on four threads. The
+       CI of 5f7afc4 ended in 80.7 minutes and 539 CPU-minutes, still over
+       the budget (ci-budget in signoff/pending).
    * - tuning bench
      - The bench took up to 102 CPU-minutes a corner. The default solver
        spent up to four times the CPU of KLU per iteration at bias codes 4 to
