@@ -89,12 +89,15 @@ loop-substitute:
 model:
 	$(PYTHON) benches/model/model.py --corner $(CORNER) --dir $(BUILD)/model/$(CORNER)
 
-# Cold starts, relocks and locked noise runs of the model on noise seeds that
-# the model bench never uses, from the model bench's run at the corner
-# (outside CI)
+# Cold starts, relocks, noise runs and long locked runs of the model on noise
+# seeds that the model bench never uses, from the model bench's run at the
+# corner (outside CI). SPREAD_FLAGS passes more, for example --held-only
+# --noise-db 3.
+SPREAD_FLAGS ?=
+
 lock-spread:
 	$(PYTHON) benches/model/spread.py --corner $(CORNER) --run $(BUILD)/model/$(CORNER) \
-	    --dir $(BUILD)/lock_spread/$(CORNER) --jobs $(JOBS)
+	    --dir $(BUILD)/lock_spread/$(CORNER) --jobs $(JOBS) $(SPREAD_FLAGS)
 
 # ------------------------------------------------------------------------------
 # Tuning range and DCO sensitivities at one corner

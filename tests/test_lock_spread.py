@@ -60,3 +60,13 @@ def test_start_plan_spreads_phase_delay_and_seed():
     assert [phase for _, phase, _ in plan] == pytest.approx(np.arange(8) / 8)
     assert plan[1][2] == pytest.approx(0.37)
     assert all(0 <= delay < spread.RELEASE_SPAN for _, _, delay in plan)
+
+
+@pytest.mark.parametrize("noise_db, gain", [(0.0, 1.0), (20 * np.log10(2), 2.0), (-6.0, 0.501)])
+def test_series_file_raises_the_noise_by_its_db(tmp_path, noise_db, gain):
+    write_budget(tmp_path)
+    budget = spread.load_budget(tmp_path)
+    plain = np.loadtxt(spread.series_file(tmp_path, budget, 5, 4096))
+    raised = np.loadtxt(spread.series_file(tmp_path, budget, 5, 4096, noise_db))
+    assert plain.size == raised.size == 4096
+    assert np.std(raised) / np.std(plain) == pytest.approx(gain, rel=1e-3)

@@ -392,6 +392,54 @@ def test_no_cold_start_fails():
         model.cold_figures({}, lambda text: None)
 
 
+# ------------------------------------------------------------------------------
+# Long locked runs
+# ------------------------------------------------------------------------------
+def held_run(drops=0, low=0, losses=0, slips=0, held=None):
+    return {"settled": 1.0, "lock_time_us": 7.0,
+            "held": float(model.HELD_CYCLES if held is None else held),
+            "lock_drops": float(drops), "lock_low_cycles": float(low),
+            "loss_cycles": float(losses), "slips": float(slips)}
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0)])
+def test_held_figures_sum_every_run(order):
+    runs = [held_run(), held_run(drops=2, low=152), held_run(drops=1, low=76, losses=3),
+            held_run(slips=1)]
+    found = model.held_figures({f"held_{k}": runs[k] for k in order}, lambda text: None)
+    assert found == {"held_cycles": 4 * model.HELD_CYCLES, "held_lock_drops": 3,
+                     "held_lock_low_cycles": 228, "held_loss_cycles": 3, "held_slips": 1}
+
+
+def test_held_figures_need_every_run():
+    runs = {f"held_{k}": held_run() for k in range(len(model.HELD_SEEDS) - 1)}
+    with pytest.raises(model.BenchError, match="locked runs"):
+        model.held_figures(runs, lambda text: None)
+    with pytest.raises(model.BenchError, match="locked runs"):
+        model.held_figures({}, lambda text: None, 0)
+
+
+def test_unsettled_held_run_fails():
+    runs = {f"held_{k}": held_run() for k in range(len(model.HELD_SEEDS))}
+    runs["held_0"] = {"settled": 0.0}
+    with pytest.raises(model.BenchError, match="no settled lock"):
+        model.held_figures(runs, lambda text: None)
+
+
+def test_short_held_run_fails():
+    runs = {f"held_{k}": held_run() for k in range(len(model.HELD_SEEDS))}
+    runs["held_1"] = held_run(held=model.HELD_CYCLES - 1)
+    with pytest.raises(model.BenchError, match="cycles held"):
+        model.held_figures(runs, lambda text: None)
+
+
+def test_held_run_without_drops_fails():
+    runs = {f"held_{k}": held_run() for k in range(len(model.HELD_SEEDS))}
+    del runs["held_2"]["lock_drops"]
+    with pytest.raises(model.BenchError, match="lock_drops"):
+        model.held_figures(runs, lambda text: None)
+
+
 def test_locked_windows_with_lock_high(tmp_path):
     shutil.copy(CASES / "lock_windows_good.txt", tmp_path / "windows.txt")
     found = model.locked_windows(tmp_path, "noise_x14", lambda text: None)

@@ -118,6 +118,13 @@ TONE_LOW      = 0.25e6
 TONES         = 9                        # octaves from TONE_LOW
 TONE_KNEE     = 4e6                      # below it the tone's amplitude grows as 1/f
 NOISE_SAMPLES = 65536                    # reference cycles of the DCO's noise series
+# Locked runs of 2^20 reference cycles after a settled cold start, each on its
+# own noise series of as many samples, at x12, whose decisions had the
+# longest runs and widest balances at ff_hot and tt in the detector's design
+# runs (design notes section 4.1)
+HELD_RATIO    = 12
+HELD_SEEDS    = (31, 32, 33, 34)
+HELD_CYCLES   = 1 << 20
 MODEL_SOURCES = ["model_params.sv", "refrx_model.sv", "dco_model.sv", "div_model.sv",
                  "bbpd_model.sv", "edge_counter_model.sv", "qec_model.sv", "rhoquad_model.sv",
                  "noise_series.sv"]
@@ -920,17 +927,16 @@ def model_runs(image, corner, jobs, log, budget, supply):
     noise_seeds = sorted(COLD_STARTS)
     shifts = {}
     for series_seed in noise_seeds:
-        series = phase_noise.synthesize(jitter_budget.OFFSETS, sum(budget["sources"].values()),
-                                        budget["carrier"], 1 / REF_PERIOD, NOISE_SAMPLES,
-                                        series_seed)
-        shifts[series_seed] = folder / f"dco_noise_s{series_seed}.txt"
-        shifts[series_seed].write_text("".join(f"{-value * 1e12:.6f}\n" for value in series))
+        series = noise_file(folder, budget, series_seed, NOISE_SAMPLES, shifts)
+    for series_seed in HELD_SEEDS:
+        noise_file(folder, budget, series_seed, HELD_CYCLES, shifts)
     reference = budget["figures"]["reference_jitter_ps"]
     common = [f"+noise_ps={reference:.4f}", f"+limit={COLD_LIMIT}"]
     log(f"DCO noise: {NOISE_SAMPLES} samples a reference cycle apart, "
         f"{phase_noise.band_rms(series, 1 / REF_PERIOD) * 1e12:.2f} ps rms free-running "
-        f"from 100 kHz to 125 MHz, series seeds {', '.join(map(str, noise_seeds))}; "
-        f"reference path {reference:.3f} ps rms at the detector (jitter budget, estimates)")
+        f"from 100 kHz to 125 MHz, series seeds {', '.join(map(str, noise_seeds))}, and "
+        f"{HELD_CYCLES} samples on seeds {', '.join(map(str, HELD_SEEDS))} for the locked "
+        f"runs; reference path {reference:.3f} ps rms at the detector (jitter budget, estimates)")
     first = [f"+shifts={shifts[noise_seeds[0]]}"] + common
     found = run_jobs(image, folder, corner, jobs,
                      [(f"noise_x{ratio}", ["+case=noise", f"+ratio={ratio}",
@@ -954,16 +960,17 @@ def model_runs(image, corner, jobs, log, budget, supply):
         if result.get("settled") == 1.0:
             windows.append(locked_windows(place, f"noise_x{ratio}", log))
 
-    # cold starts on each series and jitter transfer on the first, with the
-    # same noise
-    jobs_list = []
+    # locked runs on their own long series, then cold starts on each short
+    # series and jitter transfer on the first, with the same noise
+    jobs_list = [held_job(series_seed, shifts[series_seed], common) for series_seed in HELD_SEEDS]
     for ratio in RATIOS:
         for series_seed in noise_seeds:
             for index, (phase, delay) in enumerate(COLD_STARTS[series_seed]):
                 relocks = RELOCKS if ratio == RELOCK_RATIO else 0
                 jobs_list.append((f"cold_x{ratio}_s{series_seed}_{index}",
                                   ["+case=cold", f"+ratio={ratio}", f"+phase={phase}",
-                                   f"+release={delay}", f"+seed={1 + len(jobs_list)}",
+                                   f"+release={delay}",
+                                   f"+seed={1 + len(jobs_list) - len(HELD_SEEDS)}",
                                    f"+watch={WATCH_CYCLES}", f"+relocks={relocks}",
                                    f"+shifts={shifts[series_seed]}"] + common))
     for ratio in RATIOS:
@@ -974,8 +981,10 @@ def model_runs(image, corner, jobs, log, budget, supply):
     done = run_jobs(image, folder, corner, jobs, jobs_list)
     figures.update(cold_figures({tag: found for tag, (_, found) in done.items()
                                  if tag.startswith("cold")}, log))
+    figures.update(held_figures({tag: found for tag, (_, found) in done.items()
+                                 if tag.startswith("held")}, log))
     windows += [locked_windows(place, tag, log) for tag, (place, found) in sorted(done.items())
-                if tag.startswith("cold") and found.get("settled") == 1.0]
+                if tag.startswith(("cold", "held")) and found.get("settled") == 1.0]
     if windows:
         worst = lock_windows.worst_figures(windows)
         figures["lock_window_run_max"] = worst["run_max"]
@@ -1018,6 +1027,50 @@ def model_runs(image, corner, jobs, log, budget, supply):
     for group in ("bias_ref", "bias_array", "ring", "latch", "reference"):
         figures[f"rj_{group}_ps"] = jitter[group] * 1e12
     return figures
+
+
+def noise_file(folder, budget, seed, samples, shifts):
+    """The DCO's noise as a timing series file of samples, negated, entered in shifts."""
+    series = phase_noise.synthesize(jitter_budget.OFFSETS, sum(budget["sources"].values()),
+                                    budget["carrier"], 1 / REF_PERIOD, samples, seed)
+    shifts[seed] = folder / f"dco_noise_s{seed}.txt"
+    shifts[seed].write_text("".join(f"{-value * 1e12:.6f}\n" for value in series))
+    return series
+
+
+def held_job(series_seed, shifts, common):
+    """Tag and arguments of a locked run on a noise series, its detector seed from the series'."""
+    return (f"held_x{HELD_RATIO}_s{series_seed}",
+            ["+case=held", f"+ratio={HELD_RATIO}", f"+held={HELD_CYCLES}",
+             f"+seed={400 + series_seed}", f"+shifts={shifts}"] + common)
+
+
+def held_figures(runs, log, expected=len(HELD_SEEDS)):
+    """Falls of the lock pin, low cycles, loss and slips summed over the locked runs.
+
+    runs maps each run's tag to its results. A run that does not settle, or
+    that holds fewer cycles than HELD_CYCLES, gives no figure, and so do
+    other than expected runs.
+    """
+    if not runs or len(runs) != expected:
+        raise BenchError(f"{len(runs)} locked runs, expected {expected}")
+    totals = {"held_cycles": 0, "held_lock_drops": 0, "held_lock_low_cycles": 0,
+              "held_loss_cycles": 0, "held_slips": 0}
+    for tag, found in sorted(runs.items()):
+        if found.get("settled") != 1.0:
+            raise BenchError(f"{tag}: no settled lock within {COLD_LIMIT} cycles")
+        if found.get("held") != HELD_CYCLES:
+            raise BenchError(f"{tag}: {found.get('held')} cycles held, expected {HELD_CYCLES}")
+        for key in totals:
+            name = "held" if key == "held_cycles" else key[len("held_"):]
+            if name not in found:
+                raise BenchError(f"{tag}: no {name} after its locked run")
+            totals[key] += int(found[name])
+        log(f"{tag}: lock {found['lock_time_us']:.3f} us, then over {int(found['held'])} "
+            f"cycles the pin fell {int(found['lock_drops'])} times and was low "
+            f"{int(found['lock_low_cycles'])} cycles, loss_of_lock high "
+            f"{int(found['loss_cycles'])} cycles, {int(found['slips'])} slips")
+    return totals
 
 
 def locked_windows(place, tag, log):
@@ -1105,10 +1158,15 @@ SOURCE = {
     "lock_low_cycles":       "model, cycles of the same watches with lock low",
     "loss_cycles":           "model, cycles of the same watches with loss_of_lock high",
     "slips":                 "model, divider slips in the same watches",
+    "held_cycles":           "model, reference cycles held locked at 12 after a settled cold start, four noise series",
+    "held_lock_drops":       "model, falls of the lock pin over the same locked runs",
+    "held_lock_low_cycles":  "model, cycles of the same locked runs with lock low",
+    "held_loss_cycles":      "model, cycles of the same locked runs with loss_of_lock high",
+    "held_slips":            "model, divider slips in the same locked runs",
     "relock_time_us":        "model, worst MODE write to settled lock, 14 to 16 and 16 to 12",
     "relock_time_min_us":    "model, quickest of the same MODE writes",
-    "lock_window_run_max":   "model, longest run of equal decisions in a window judged with lock high, noise runs and cold starts",
-    "lock_window_balance_max": "model, widest early-late balance of a window judged with lock high, noise runs and cold starts",
+    "lock_window_run_max":   "model, longest run of equal decisions in a window judged with lock high, noise runs, locked runs and cold starts",
+    "lock_window_balance_max": "model, widest early-late balance of a window judged with lock high, noise runs, locked runs and cold starts",
     "supply_jitter_pp_ps":   "model, output time error with 2 mV at 100 MHz, worst of the 3.0, 3.5 and 4.0 GHz codes",
     "supply_jitter_x12_pp_ps": "model locked at 12 with the 3.0 GHz codes' 100 MHz sensitivity",
     "supply_jitter_x14_pp_ps": "model locked at 14 with the 3.5 GHz codes' 100 MHz sensitivity",

@@ -314,6 +314,60 @@ module model_tb;
     $fclose(window_file);
   endtask
 
+  // Cold start to settled lock, then +held cycles locked with every fall of
+  // the lock pin counted. +decisions names a file that takes one hex digit a
+  // cycle of what the lock detector sees and gives (lock, result, window,
+  // early, sampled before the edge's update), for a study of its limits.
+  task automatic case_held();
+    bit     settled;
+    real    lock_us;
+    int     held;
+    int     drops;
+    int     low;
+    int     losses;
+    int     slipped;
+    string  path;
+    integer handle;
+    int     column;
+
+    if (!$value$plusargs("held=%d", held)) held = 1048576;
+    handle = 0;
+    if ($value$plusargs("decisions=%s", path)) begin
+      handle = $fopen(path, "w");
+      if (handle == 0) $fatal(1, "cannot open %s", path);
+    end
+    open_windows("windows.txt");
+    cold_start(ratio, start_phase, release_delay, limit, settled, lock_us);
+    $display("result settled %0d", settled);
+    if (settled) begin
+      $display("result lock_time_us %0.4f", lock_us);
+      if (handle != 0) begin
+        column = 0;
+        fork
+          forever begin
+            @(posedge model.ref_clk);
+            $fwrite(handle, "%h", {lock === 1'b1, model.ctrl.lock_detector.result,
+                                   model.ctrl.lock_detector.window, model.ctrl.early});
+            column++;
+            if (column == 64) begin
+              $fwrite(handle, "\n");
+              column = 0;
+            end
+          end
+        join_none
+      end
+      watch_lock(held, drops, low, losses, slipped);
+      disable fork;
+      $display("result held %0d", held);
+      $display("result lock_drops %0d", drops);
+      $display("result lock_low_cycles %0d", low);
+      $display("result loss_cycles %0d", losses);
+      $display("result slips %0d", slipped);
+    end
+    if (handle != 0) $fclose(handle);
+    $fclose(window_file);
+  endtask
+
   // Quiet lock, then 2 mV of 100 MHz on vdd with the DCO's 100 MHz
   // sensitivity, or +supply_ac in its place. The ripple holds its mean, so
   // the DC gain is replaced for the whole span.
@@ -594,6 +648,7 @@ module model_tb;
     else if (which == "transfer") case_transfer();
     else if (which == "step")     case_step();
     else if (which == "noise")    case_noise();
+    else if (which == "held")     case_held();
     else $display("result unknown_case 1");
 
     $display("result assertions %0d", model.assertion_failures());

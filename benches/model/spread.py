@@ -2,10 +2,12 @@
 # ==============================================================================
 # spread.py           Lock spread of the model on unused noise seeds
 # ==============================================================================
-"""Cold starts, relocks and locked noise runs of the model on seeds the model bench never uses.
+"""Cold starts, relocks, noise runs and long locked runs of the model on seeds the model bench never uses.
 
 It reads a model bench run folder of the same corner (its fitted parameter
-set and its jitter budget's tables) and runs no ngspice.
+set and its jitter budget's tables) and runs no ngspice. --noise-db raises
+the DCO's noise by that many dB in every run, and --held-only runs the long
+locked runs alone.
 """
 import argparse
 import csv
@@ -23,10 +25,11 @@ import model  # noqa: E402
 from measure import lock_windows, phase_noise  # noqa: E402
 
 SERIES_SEEDS  = (11, 12, 13, 14)         # the model bench uses 7 and 8
+HELD_SEEDS    = (41, 42, 43, 44, 45, 46, 47, 48)  # the model bench uses 31 to 34
 STARTS        = 40                       # cold starts a ratio
 RELEASE_SPAN  = 3.0                      # ns, release delays wrap within it
 DETECTOR_SEED = 1001                     # first detector seed, one more a run
-RUN_LIMITS    = (32, 40, 48, 56, 64)
+RUN_LIMITS    = (32, 40, 48, 56, 64, 80, 100, 150, 200)
 BALANCE_LIMITS = (24, 32, 40, 48, 56)
 
 
@@ -67,10 +70,12 @@ def load_budget(folder):
             "figures": {"reference_jitter_ps": reference}}
 
 
-def series_file(folder, budget, seed):
+def series_file(folder, budget, seed, samples=None, noise_db=0.0):
+    """The DCO's noise as a timing series file, negated, noise_db above the budget."""
     series = phase_noise.synthesize(model.jitter_budget.OFFSETS,
                                     sum(budget["sources"].values()), budget["carrier"],
-                                    1 / model.REF_PERIOD, model.NOISE_SAMPLES, seed)
+                                    1 / model.REF_PERIOD, samples or model.NOISE_SAMPLES, seed)
+    series = series * 10 ** (noise_db / 20)
     path = folder / f"dco_noise_s{seed}.txt"
     path.write_text("".join(f"{-value * 1e12:.6f}\n" for value in series))
     return path
@@ -101,11 +106,16 @@ def run(args):
     image = model.compile_model(folder)
     log = lambda text: print(f"# {text}", flush=True)  # noqa: E731
 
-    shifts = {seed: series_file(folder, budget, seed) for seed in args.seeds}
+    shifts = {seed: series_file(folder, budget, seed, noise_db=args.noise_db)
+              for seed in ([] if args.held_only else args.seeds)}
+    shifts.update({seed: series_file(folder, budget, seed, model.HELD_CYCLES, args.noise_db)
+                   for seed in args.held_seeds})
     common = [f"+noise_ps={budget['figures']['reference_jitter_ps']:.4f}",
               f"+limit={model.COLD_LIMIT}"]
+    log(f"DCO noise {args.noise_db:+g} dB on the jitter budget's")
+    held = [model.held_job(seed, shifts[seed], common) for seed in args.held_seeds]
     jobs = []
-    for ratio in model.RATIOS:
+    for ratio in ([] if args.held_only else model.RATIOS):
         for seed in args.seeds:
             jobs.append((f"noise_x{ratio}_s{seed}",
                          ["+case=noise", f"+ratio={ratio}", f"+samples={model.NOISE_SAMPLES}",
@@ -118,9 +128,9 @@ def run(args):
                           f"+release={delay}", f"+seed={DETECTOR_SEED + len(jobs)}",
                           f"+watch={model.WATCH_CYCLES}", f"+relocks={relocks}",
                           f"+shifts={shifts[seed]}"] + common))
-    done = model.run_jobs(image, folder, args.corner, args.jobs, jobs)
+    done = model.run_jobs(image, folder, args.corner, args.jobs, held + jobs)
 
-    # windows judged with lock high, in the noise runs and the cold starts
+    # windows judged with lock high, in every run
     found, runs, balances = [], dict.fromkeys(RUN_LIMITS, 0), dict.fromkeys(BALANCE_LIMITS, 0)
     for tag, (place, result) in sorted(done.items()):
         if result.get("settled") != 1.0:
@@ -133,8 +143,14 @@ def run(args):
         for limit in BALANCE_LIMITS:
             balances[limit] += over_balance[limit]
     worst = lock_windows.worst_figures(found)
-    figures = model.cold_figures({tag: result for tag, (_, result) in done.items()
-                                  if tag.startswith("cold")}, log)
+    figures = {}
+    if not args.held_only:
+        figures.update(model.cold_figures({tag: result for tag, (_, result) in done.items()
+                                           if tag.startswith("cold")}, log))
+    if args.held_seeds:
+        figures.update(model.held_figures({tag: result for tag, (_, result) in done.items()
+                                           if tag.startswith("held")}, log,
+                                          len(args.held_seeds)))
 
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"{worst['windows']} locked windows: " + ", ".join(
@@ -160,6 +176,11 @@ def main(argv=None):
     parser.add_argument("--starts", type=int, default=STARTS, help="cold starts a ratio")
     parser.add_argument("--seeds", type=int, nargs="+", default=list(SERIES_SEEDS),
                         help="noise series seeds")
+    parser.add_argument("--held-seeds", type=int, nargs="*", default=list(HELD_SEEDS),
+                        help=f"noise series seeds of the locked runs of {model.HELD_CYCLES} cycles")
+    parser.add_argument("--held-only", action="store_true", help="the locked runs alone")
+    parser.add_argument("--noise-db", type=float, default=0.0,
+                        help="DCO noise above the jitter budget's, in dB")
     args = parser.parse_args(argv)
     try:
         return run(args)
