@@ -5,18 +5,24 @@
 
 // A slip moves the 64-cycle count by half the ratio, six counts or more, so a
 // tolerance of two keeps one count of phase quantisation from passing for a
-// slip. A slip is confirmed when two windows in a row show it.
+// slip. A window with a slip clears lock at once, and a slip is confirmed when
+// two windows in a row show it.
 //
-// The run and balance limits sit above the decisions of a locked loop at the
-// reset tracking gains with the jitter budget's noise, whose slow wander makes
-// long runs (lock spread run, design notes section 4.1). A loop that does not
-// follow its frequency decides the same way every cycle, so it fails the
-// first whole window on its balance, or clears lock sooner on a run over the
-// limit.
+// A window fails on an early-late balance over BALANCE_LIMIT or a run over
+// RUN_LIMIT. A locked loop at the reset tracking gains with the jitter
+// budget's noise still fails a window now and then at ff_hot, when the DCO's
+// slow wander outruns the integrator, and with that noise 3 dB higher it
+// fails up to three in a row; its runs stay under 150 (design notes section
+// 4.1). Lock therefore falls on FAIL_WINDOWS failed windows in a row, or at
+// once on a run over CLEAR_RUN. A loop that does not follow a frequency
+// error of 0.1 % or more decides one way every cycle, so it clears lock
+// CLEAR_RUN cycles after its decisions turn.
 
 module lock_detect #(
   parameter int RUN_LIMIT      = 80,
   parameter int BALANCE_LIMIT  = 56,
+  parameter int FAIL_WINDOWS   = 4,
+  parameter int CLEAR_RUN      = 200,
   parameter int SLIP_TOLERANCE = 2,
   parameter int RAIL_CYCLES    = 256
 ) (
@@ -37,8 +43,9 @@ module lock_detect #(
 
   logic       waiting;
   logic       last_early;
-  logic [6:0] run_length;
+  logic [7:0] run_length;
   logic       run_fault;
+  logic [1:0] fail_count;
   logic [6:0] early_count;
   logic [6:0] late_count;
   logic       slipped;
@@ -46,6 +53,8 @@ module lock_detect #(
 
   logic       result;
   logic       run_over;
+  logic       run_clear;
+  logic       failed;
   logic       balanced;
   logic       slip;
   logic       at_rail;
@@ -54,25 +63,31 @@ module lock_detect #(
   // Window figures
   // ---------------------------------------------------------------------------
   always_comb begin
-    result   = count_done && !count_start;
-    run_over = run_length > 7'(RUN_LIMIT);
-    balanced = (early_count >= late_count) ? (early_count - late_count) <= 7'(BALANCE_LIMIT)
-                                           : (late_count - early_count) <= 7'(BALANCE_LIMIT);
-    slip     = (count_value > count_target + 12'(SLIP_TOLERANCE)) ||
-               (count_value + 12'(SLIP_TOLERANCE) < count_target);
-    at_rail  = (code == 7'd0) || (code == 7'd64);
+    result    = count_done && !count_start;
+    run_over  = run_length > 8'(RUN_LIMIT);
+    run_clear = run_length > 8'(CLEAR_RUN);
+    balanced  = (early_count >= late_count) ? (early_count - late_count) <= 7'(BALANCE_LIMIT)
+                                            : (late_count - early_count) <= 7'(BALANCE_LIMIT);
+    slip      = (count_value > count_target + 12'(SLIP_TOLERANCE)) ||
+                (count_value + 12'(SLIP_TOLERANCE) < count_target);
+    at_rail   = (code == 7'd0) || (code == 7'd64);
+    failed    = !balanced || run_fault || run_over;
   end
 
   // ---------------------------------------------------------------------------
   // Decisions, runs and windows
   // ---------------------------------------------------------------------------
-  // A run over the limit clears lock at once and leaves loss alone.
+  // Lock rises on a passed window with no slip. It falls on a slip, on the
+  // last of FAIL_WINDOWS failed windows in a row, or at once on a run over
+  // CLEAR_RUN, and none of these sets loss. fail_count holds the failed
+  // windows in a row, up to FAIL_WINDOWS - 1.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       waiting     <= 1'b0;
       last_early  <= 1'b0;
       run_length  <= '0;
       run_fault   <= 1'b0;
+      fail_count  <= '0;
       early_count <= '0;
       late_count  <= '0;
       slipped     <= 1'b0;
@@ -82,22 +97,21 @@ module lock_detect #(
       count_start <= 1'b0;
 
       if (!enable) begin
-        waiting    <= 1'b0;
-        run_length <= '0;
-        run_fault  <= 1'b0;
-        slipped    <= 1'b0;
-        lock       <= 1'b0;
+        waiting     <= 1'b0;
+        run_length  <= '0;
+        run_fault   <= 1'b0;
+        fail_count  <= '0;
+        slipped     <= 1'b0;
+        lock        <= 1'b0;
       end else begin
         last_early <= early;
         if (run_length == '0 || early != last_early)
-          run_length <= 7'd1;
+          run_length <= 8'd1;
         else if (run_length != '1)
-          run_length <= run_length + 7'd1;
+          run_length <= run_length + 8'd1;
 
-        if (run_over) begin
+        if (run_over)
           run_fault <= 1'b1;
-          lock      <= 1'b0;
-        end
 
         if (window) begin
           early_count <= early_count + 7'(early);
@@ -110,13 +124,23 @@ module lock_detect #(
           early_count <= '0;
           late_count  <= '0;
         end else if (result) begin
-          lock        <= balanced && !run_fault && !run_over && !slip;
+          if (slip || (failed && fail_count == 2'(FAIL_WINDOWS - 1)))
+            lock <= 1'b0;
+          else if (!failed)
+            lock <= 1'b1;
+          if (!failed)
+            fail_count <= '0;
+          else if (fail_count != 2'(FAIL_WINDOWS - 1))
+            fail_count <= fail_count + 2'd1;
           slipped     <= slip;
           run_fault   <= 1'b0;
           early_count <= '0;
           late_count  <= '0;
           count_start <= 1'b1;
         end
+
+        if (run_clear)
+          lock <= 1'b0;
       end
     end
   end

@@ -690,7 +690,10 @@ module logic_tb;
     end
   endtask
 
-  // A run of 90 equal decisions with no slip clears lock alone
+  // A run of 210 equal decisions, over the detector's CLEAR_RUN of 200, with
+  // no slip clears lock alone, and the loop relocks with no loss_of_lock
+  localparam int LONG_RUN = 210;
+
   task automatic case_long_run();
     bit  settled;
     real lock_time;
@@ -699,16 +702,18 @@ module logic_tb;
     settle_cold(14, 0.0, 5000, settled, lock_time);
     if (settled) begin
       clear_history();
-      model.pd.early_run = 90;
+      model.pd.early_run = LONG_RUN;
       cleared = -1;
-      for (int n = 0; n < 94; n++) begin
+      for (int n = 0; n < LONG_RUN + 4; n++) begin
         cycles(1);
         if (lock !== 1'b1 && cleared < 0) cleared = n;
       end
       note($sformatf("lock cleared %0d cycles into the run", cleared));
-      if (cleared < 0) fail("lock held through 90 equal decisions");
-      wait_stable(1000, 100, settled, lock_time);
-      if (!settled) fail("no lock within 1000 cycles after the run");
+      if (cleared < 0) fail($sformatf("lock held through %0d equal decisions", LONG_RUN));
+      released = $realtime;
+      wait_stable(6000, 100, settled, lock_time);
+      if (!settled) fail("no lock within 6000 cycles after the run");
+      else note($sformatf("relocked %0.3f us after the run", lock_time));
       if (seen_loss) fail("loss_of_lock set by a run without a slip");
       if (seen_band) fail("band search after a run without a slip");
     end
@@ -1340,33 +1345,47 @@ module logic_tb;
     end
   endtask
 
-  // A 0.1 % step of the ring's frequency, which the integrator then follows
-  // within the fine range: lock clears within two windows, and the loop
-  // relocks with no slip, no loss_of_lock and no band search.
+  // Steps of 0.1 % of the ring's frequency, up and down in turn, each placed
+  // nine cycles later in the lock window than the one before, so that eight
+  // steps cover the 76-cycle window and gap. The integrator then follows each
+  // within the fine range. Lock must clear within 204 cycles of every step,
+  // the detector's CLEAR_RUN of 200 and the decision's path to it, and the loop must relock with no slip, no loss_of_lock and no
+  // band search.
+  localparam int FREQUENCY_STEPS = 8;
+  localparam int FREQUENCY_CLEAR = 204;
+
   task automatic case_frequency_error();
     bit  settled;
     real lock_time;
     int  taken;
+    int  worst;
     int  slips_before;
+    real scale;
 
     if (!shifts.opened()) fail("no DCO noise series given");
     settle_cold(14, 0.0, 5000, settled, lock_time);
-    if (settled) begin
-      cycles(101);
-      clear_history();
-      slips_before = model.slips;
-      model.dco.set_speed(model.dco.speed_scale * 1.001);
-      cycles_to_drop(2 * WINDOW_CYCLES, taken);
-      note($sformatf("lock cleared %0d cycles after a 0.1 %% step", taken));
-      if (taken > 2 * WINDOW_CYCLES) fail("lock held through a 0.1 % frequency error");
+    worst        = 0;
+    slips_before = model.slips;
+    clear_history();
+    for (int k = 0; k < FREQUENCY_STEPS && settled; k++) begin
+      // lock rose at a window's result, so this places the step k * 9 cycles on
+      cycles(2 * WINDOW_CYCLES + 25 + 9 * k);
+      scale = (k % 2 == 0) ? 1.001 : 1.0 / 1.001;
+      model.dco.set_speed(model.dco.speed_scale * scale);
+      cycles_to_drop(FREQUENCY_CLEAR, taken);
+      note($sformatf("step %0d: lock cleared %0d cycles after a %s0.1 %% step", k, taken,
+                     (k % 2 == 0) ? "+" : "-"));
+      if (taken > worst) worst = taken;
+      if (taken > FREQUENCY_CLEAR) fail($sformatf("lock held through a 0.1 %% frequency error (step %0d)", k));
       released = $realtime;
       wait_stable(3000, 256, settled, lock_time);
-      if (!settled) fail("no relock within 3000 cycles of a 0.1 % step");
-      else note($sformatf("relocked %0.3f us after the step", lock_time));
-      if (seen_loss) fail("loss_of_lock after a 0.1 % step within the fine range");
-      if (seen_band) fail("band search after a 0.1 % step within the fine range");
-      if (model.slips != slips_before) fail($sformatf("%0d slips after a 0.1 %% step", model.slips - slips_before));
+      if (!settled) fail($sformatf("no relock within 3000 cycles of 0.1 %% step %0d", k));
+      else note($sformatf("step %0d: relocked %0.3f us after the step", k, lock_time));
     end
+    note($sformatf("lock cleared within %0d cycles of every step", worst));
+    if (seen_loss) fail("loss_of_lock after a 0.1 % step within the fine range");
+    if (seen_band) fail("band search after a 0.1 % step within the fine range");
+    if (model.slips != slips_before) fail($sformatf("%0d slips after 0.1 %% steps", model.slips - slips_before));
   endtask
 
   // ---------------------------------------------------------------------------
