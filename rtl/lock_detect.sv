@@ -12,16 +12,16 @@
 // RUN_LIMIT. A locked loop at the reset tracking gains with the jitter
 // budget's noise still fails a window now and then at ff_hot, when the DCO's
 // slow wander outruns the integrator, and with that noise 3 dB higher it
-// fails up to three in a row; its runs stay under 150 (design notes section
-// 4.1). Lock therefore falls on FAIL_WINDOWS failed windows in a row, or at
-// once on a run over CLEAR_RUN. A loop that does not follow a frequency
-// error of 0.1 % or more decides one way every cycle, so it clears lock
-// CLEAR_RUN cycles after its decisions turn.
+// failed up to five in a row and made runs of up to 144 (design notes
+// section 4.1.1). Lock therefore falls on FAIL_WINDOWS failed windows in a
+// row, or at once on a run over CLEAR_RUN. A loop that does not follow a
+// frequency error of 0.1 % or more decides one way every cycle, so it
+// clears lock CLEAR_RUN cycles after its decisions turn.
 
 module lock_detect #(
   parameter int RUN_LIMIT      = 80,
   parameter int BALANCE_LIMIT  = 56,
-  parameter int FAIL_WINDOWS   = 4,
+  parameter int FAIL_WINDOWS   = 8,
   parameter int CLEAR_RUN      = 200,
   parameter int SLIP_TOLERANCE = 2,
   parameter int RAIL_CYCLES    = 256
@@ -45,7 +45,7 @@ module lock_detect #(
   logic       last_early;
   logic [7:0] run_length;
   logic       run_fault;
-  logic [1:0] fail_count;
+  logic [2:0] fail_count;
   logic [6:0] early_count;
   logic [6:0] late_count;
   logic       slipped;
@@ -80,7 +80,7 @@ module lock_detect #(
   // Lock rises on a passed window with no slip. It falls on a slip, on the
   // last of FAIL_WINDOWS failed windows in a row, or at once on a run over
   // CLEAR_RUN, and none of these sets loss. fail_count holds the failed
-  // windows in a row, up to FAIL_WINDOWS - 1.
+  // windows in a row, up to FAIL_WINDOWS - 1, so FAIL_WINDOWS is 1 to 8.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       waiting     <= 1'b0;
@@ -124,14 +124,14 @@ module lock_detect #(
           early_count <= '0;
           late_count  <= '0;
         end else if (result) begin
-          if (slip || (failed && fail_count == 2'(FAIL_WINDOWS - 1)))
+          if (slip || (failed && fail_count == 3'(FAIL_WINDOWS - 1)))
             lock <= 1'b0;
           else if (!failed)
             lock <= 1'b1;
           if (!failed)
             fail_count <= '0;
-          else if (fail_count != 2'(FAIL_WINDOWS - 1))
-            fail_count <= fail_count + 2'd1;
+          else if (fail_count != 3'(FAIL_WINDOWS - 1))
+            fail_count <= fail_count + 3'd1;
           slipped     <= slip;
           run_fault   <= 1'b0;
           early_count <= '0;

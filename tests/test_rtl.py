@@ -106,8 +106,8 @@ def test_bench_catches_swapped_sign(tmp_path):
     ("lock_detect.sv", "parameter int BALANCE_LIMIT  = 56", "parameter int BALANCE_LIMIT  = 58"),
     ("lock_detect.sv", "parameter int CLEAR_RUN      = 200", "parameter int CLEAR_RUN      = 201"),
     ("lock_detect.sv", "parameter int CLEAR_RUN      = 200", "parameter int CLEAR_RUN      = 199"),
-    ("lock_detect.sv", "parameter int FAIL_WINDOWS   = 4", "parameter int FAIL_WINDOWS   = 3"),
-    ("lock_detect.sv", "if (slip || (failed && fail_count == 2'(FAIL_WINDOWS - 1)))",
+    ("lock_detect.sv", "parameter int FAIL_WINDOWS   = 8", "parameter int FAIL_WINDOWS   = 7"),
+    ("lock_detect.sv", "if (slip || (failed && fail_count == 3'(FAIL_WINDOWS - 1)))",
      "if (slip || failed)"),
     ("edge_count.sv", "parameter int WAIT_CYCLES  = 4", "parameter int WAIT_CYCLES  = 3"),
     ("qec_trim.sv", "raise        = qec ^ chop;", "raise        = qec;"),
@@ -188,7 +188,7 @@ def test_yosys_maps_top_without_latches(tmp_path):
     assert result.returncode == 0, result.stderr[-2000:]
     assert not re.search(r"\$_(DLATCH|SR)", result.stdout)
     flops = sum(int(n) for n in re.findall(r"^\s+(\d+)\s+\$_DFFE?_\w+$", result.stdout, re.M))
-    assert flops == 420
+    assert flops == 421
 
 
 def test_yosys_reads_and_maps(tmp_path):
