@@ -144,7 +144,7 @@ each of the five corners, ``signoff sim`` on commit 4d8ce45) and 6.74 to
 8.34 µs over 600 starts on noise seeds that the bench does not use (lock
 spread run on commit 3bac623, design notes section 4.1.1). In every start
 the lock pin stayed high through the 500 reference cycles watched after it
-rose.
+rose, and it stays high through long locked runs (section 4.4).
 
 The following diagram shows a cold start at x14 in the model at tt with the
 RTL of rhoquad_ctrl, from a run without noise (``make timing`` at commit
@@ -201,17 +201,31 @@ the OVR registers and the divider runs.
 ----------------------------------------
 
 Lock is judged on 64-cycle windows of decisions and edge counts, one every
-76 reference cycles. A window passes when its early and late decisions
-differ by at most 56, no run of equal decisions exceeds 80 and its count
-lies within two of the target, and a run of more than 80 clears lock at
-once. These limits lie above the decisions of a loop locked at the reset
-tracking gains with the DCO's estimated noise at every corner, so a locked
-loop keeps lock, and below those of a loop that does not follow its
-frequency. A frequency error of 0.1 % or more that the loop does not
-follow, and a divider slip, clear lock within two windows (152 reference
-cycles). In the logic bench a 0.1 % step of the ring cleared lock after 75
-cycles, and the loop relocked with no band search, and a ring 1/30 fast,
-which slips every 30 cycles, cleared it after 91 (model).
+76 reference cycles. A window fails when its early and late decisions
+differ by more than 56 or a run of equal decisions exceeds 80. Lock rises at
+a passed window whose count lies within two of the target. It falls on the
+eighth failed window in a row, at once on a count more than two from the
+target, and at once on a run of more than 200 equal decisions. A loop
+locked at the reset tracking gains with the DCO's estimated noise fails a
+single window now and then at ff and ff_hot, when the oscillator's slow wander
+outruns the integrator, but the windows after it pass, so a locked loop
+keeps lock. In four locked runs of 2^20 reference cycles at x12 at each of
+the five corners (4.19 million cycles, 16.8 ms, a corner; model bench under
+``signoff sim`` on commit 21bbf91) and in eight more at ff_hot on noise
+seeds that the bench does not use (``make lock-spread`` on commit 1fc2a61,
+whose rule of four failed windows cleared lock more readily),
+every fall of the lock pin was counted, and it never fell. With the DCO's
+noise 3 dB above the estimate, four such runs at ff_hot kept lock as well;
+6 dB above it the loop at the reset tracking gains no longer holds its
+phase and the pin falls (section 13, design notes section 4.1.1).
+
+A frequency error of 0.1 % or more that the loop does not follow decides
+one way on every cycle and clears lock within 204 reference cycles, and a
+slipping loop clears it within two windows (152 cycles). In the logic bench
+a 0.1 % step of the ring cleared lock 196 to 203 cycles after it at eight
+places in the window, and the loop relocked 4.7 to 8.8 µs later with no
+band search, and a ring 1/30 fast, which slips every 30 cycles, cleared it
+after 91 cycles (``make logic`` on commit 21bbf91, model).
 
 After lock the bias and medium codes are held, and the loop follows slow
 drift of supply and temperature with the fine bank alone. From the band
@@ -452,6 +466,15 @@ schematic simulation unless marked model.
      - 0
      - 0
      - model, 500 cycles after 24 locks and 16 relocks
+   * - falls of the lock pin in locked runs
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - model, four runs of 2^20 cycles at x12 (``signoff sim`` on commit
+       21bbf91)
    * - loop bandwidth, MHz
      - 8.87
      - 7.47
@@ -626,8 +649,8 @@ OpenROAD flow on the low-threshold standard cells of ASAP7 (``make flow``,
 the sign-off bench ``flow``). Synthesis maps at the slow Liberty corner, and
 the repair steps and the final timing take the slow and fast corners
 together, with a 5 % derate on every delay and the routed design's extracted
-parasitics. The following table gives the figures of ``signoff sim
-signoff/rhoquad.toml flow`` on commit 4d8ce45 (routed, extracted).
+parasitics. The following table gives the figures of ``make flow`` on
+commit 21bbf91 (routed, extracted).
 
 .. list-table::
    :header-rows: 1
@@ -636,28 +659,28 @@ signoff/rhoquad.toml flow`` on commit 4d8ce45 (routed, extracted).
      - value
      - limit
    * - worst setup slack, slow corner, ns
-     - 0.284
+     - 0.101
      - at least 0
    * - worst setup slack, fast corner, ns
-     - 1.009
+     - 1.008
      - at least 0
    * - worst hold slack, slow corner, ns
-     - 0.051
+     - 0.055
      - at least 0
    * - worst hold slack, fast corner, ns
-     - 0.015
+     - 0.018
      - at least 0
    * - router violations
      - 0
      - 0
    * - cells after synthesis, of which flip-flops
-     - 3383, 417
+     - 3377, 421
      -
    * - block size
      - 37.0 µm square
      -
    * - power at the typical corner, mW
-     - 0.636
+     - 0.552
      -
 
 The reference clock is constrained at 250 MHz with 20 ps of uncertainty.
@@ -666,9 +689,10 @@ captured on its falling edge, the register port and reset arrive 0.8 ns
 after the rise, and every output leaves 0.8 ns of the period to its wire and
 receiver. The power is a vectorless estimate, taken with the detector's
 decisions and the count toggling half the reference cycles and the register
-port held. The same flow gave 0.396 mW on commit cb1565e, whose synthesised
-netlist had 3447 cells and two fewer flip-flops. The estimate's combinational
-part doubled between the two runs, and the cause is not traced.
+port held. The same flow gave 0.396 mW on commit cb1565e (3447 cells, 415
+flip-flops), 0.636 mW on commit 4d8ce45 (3383, 417) and 0.385 mW on commit
+1fc2a61 (3350, 420); the cause of that spread in the estimate is not
+traced.
 
 .. figure:: plots/logic_layout.png
    :width: 60 %
@@ -815,6 +839,13 @@ method or a cost of a bench.
 
    * - item
      - figure and state
+   * - lock margin under noise
+     - The lock pin holds with the DCO's noise up to 3 dB above the
+       estimate (four locked runs of 2^20 cycles at ff_hot, no fall, model).
+       6 dB above it, the loop at the reset tracking gains fails lock
+       windows in stretches of up to 15 and makes runs of up to 266 equal
+       decisions, and the pin falls (design notes section 4.1.1). The noise
+       is itself an estimate from schematic .noise runs.
    * - restart-release-delay
      - The routed logic's delay from ref_clk's falling edge to div_restart is
        269.12 ps at the slow corner against 51 ps, so the divider's first

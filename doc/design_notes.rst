@@ -354,6 +354,14 @@ before. The quadrature bench's code runs hold 1.0 ns instead of 1.5 ns
 CPU-minutes on four threads and ended before the quadrature runs at
 ss_cold and ff, the last of the spec check.
 
+The model bench's four locked runs of 2^20 cycles a corner (lock_kept,
+section 4.1.1) came after that run. They add about 9.4 CPU-minutes of Icarus
+a corner: standalone on the tree of commit 1fc2a61 the bench's Icarus runs
+took 10.6 CPU-minutes at ff_hot and 10.7 at tt, against 1.2 at each before
+them on the same day (``make model``), about 2.4 CPU-minutes a locked run or
+0.14 ms a reference cycle. Five corners and the model fault at tt add about
+56 CPU-minutes to CI, and no cut pays for them yet (ci-budget).
+
 The divider and counter benches of section 3 run outside CI
 (``make dividers``). They cost about 15 CPU-minutes a corner: div2 0.7 to 1.1,
 div678 1.3 to 2.1, edge_counter 3.9 to 5.5, the recovery run 3.5 to 4.0 and
@@ -986,7 +994,7 @@ rhoquad_ctrl holds the register block, the start-up sequencer, the PI filter
 with its first-order modulator, the fine decoder, the lock detector, the
 edge-count readout, the divider release and the quadrature trim. Its
 registers are given in doc/register_map.rst. It is lint-clean under
-``verilator -Wall`` and synthesises in Yosys to 417 flip-flops with no latch.
+``verilator -Wall`` and synthesises in Yosys to 421 flip-flops with no latch.
 
 One rule was added to the plan's sequence. After the band step and after the
 trim step, the acquire step hands over to the tracking gains only when the
@@ -1047,13 +1055,15 @@ require lock to hold. With the earlier lock wiring restored in a scratch copy
 the cases cold_x14_a, lock_after_trim and warm_restart fail.
 
 The lock detector judges each 64-cycle count window of the track step, one
-every 76 reference cycles with the count's clear and read. A window passes
-when its early and late decisions differ by at most 56, no run of equal
-decisions has exceeded 80 since the window before, and the count lies
-within two of its target. A run over 80 clears lock at once. The limits
+every 76 reference cycles with the count's clear and read. A window fails
+when its early and late decisions differ by more than 56 or a run of equal
+decisions has exceeded 80 since the window before. Lock rises at a passed
+window whose count lies within two of its target. It falls on the eighth
+failed window in a row, at once on a count more than two from its target (a
+slip), and at once on a run of more than 200 equal decisions. The limits
 come from the locked loop's own decisions under the DCO's noise (section
-4.1). A loop that does not follow its frequency decides one way on every
-edge, so it fails its first whole window on the balance alone.
+4.1.1). A loop that does not follow a frequency error of 0.1 % decides one
+way on every edge, so its run clears lock 201 decisions after it begins.
 
 Four cases of the logic bench run with the DCO's noise, a 65536-cycle
 timing series that the bench synthesises from the jitter budget's L(f) at
@@ -1062,11 +1072,18 @@ and adds, negated, to the reference edges, with 0.066 ps rms at the
 detector. noisy_hold_x14 (tt set) and noisy_hold_x16_ff_hot hold lock for
 2048 cycles after a cold start. slip_from_lock steps the ring 1/30 fast
 from lock, and lock clears 91 cycles later and loss_of_lock is set after
-168. frequency_error steps it 0.1 % fast, and lock clears after 75 cycles
-and returns 6.29 us later with no slip, loss_of_lock or band search
-(standalone ``make logic`` on commit 4d8ce45, model). With the earlier
-limits of 16 in a scratch copy, noisy_hold_x14, noisy_hold_x16_ff_hot and
-frequency_error fail.
+168. frequency_error makes eight steps of 0.1 % of the ring's frequency, up
+and back in turn, each nine cycles later in the lock window than the one
+before, and lock
+clears 196 to 203 cycles after each step and returns 4.7 to 8.8 us after it
+cleared, with no slip, loss_of_lock or band search. long_run forces 210
+equal decisions, and lock clears 203 cycles into them and returns 13.4 us
+after them (standalone ``make logic`` on commit 21bbf91, model). The unit
+bench of rhoquad_ctrl's blocks holds lock through seven failed windows in a
+row and clears it on the eighth, fails a window on a run of 81 and not on a
+run of 80, and clears lock at once on a run of 201 and not on one of 200;
+test_rtl.py plants each of the four limits one or two steps off, and one
+failed window clearing lock, in a copy, and the unit bench fails on each.
 
 4.1 Model bench
 ---------------
@@ -1387,9 +1404,9 @@ parameter set and the jitter budget of a model bench run at the corner and
 runs no ngspice. On four noise series (seeds 11 to 14, which no bench
 uses) it runs a 65536-cycle noise run at each ratio and 40 cold starts a
 ratio, each watched for 500 cycles after its settled lock, the x14 starts
-with MODE writes to x16 and x12 as in the model bench. It counts the lock
-windows judged while the lock pin was high, in which a failed window would
-drop lock. The following table gives that run on commit 3bac623 from the
+with MODE writes to x16 and x12 as in the model bench, and it counts the
+lock windows judged while the lock pin was high. The following table gives
+that run on commit 3bac623, with the detector of that commit, from the
 model bench runs of ``signoff sim signoff/rhoquad.toml model`` on commit
 4d8ce45 at five corners (schematic block runs and noise, model figures,
 every noise figure an estimate, 4.5 to 6.7 CPU-minutes a corner).
@@ -1453,22 +1470,97 @@ every noise figure an estimate, 4.5 to 6.7 CPU-minutes a corner).
      - 0
 
 Over the five corners, 600 cold starts and 400 MODE writes, no window
-judged with lock high failed and the lock pin never fell. The tails fall
-by a factor of about 5 to 10 for every 8 decisions of run and every 8
-counts of balance, so a locked window at ff_hot, the widest corner, fails
-with a probability of about 1e-5 (an extrapolation of the counts above).
-Both limits lie below the 64 of a whole window of equal decisions, which is
-what a loop that does not follow its frequency decides, so such a loop
-fails its first whole window on the balance, and the run limit clears lock
-at once where a run starts within a window. The window that sets lock
-after the reacquire can hold a run of up to 79 that began in the failed
-window before it. A run limit of 64 failed such windows without holding
-lock any better, and the worst cold start at ss took 7.71 us against 7.42
-us (lock spread runs at the two limits, same parameter sets).
+judged with lock high failed and the lock pin never fell. Runs that short
+judge about 12 000 windows a corner, too few to show how often a locked
+loop fails one, while a locked loop judges 3.3 million windows a second.
+Locked runs of 2^20 reference cycles after a settled cold start show it:
+the model's held case counts every fall of the lock pin, and its window
+table holds every window. At ff_hot, eight such runs at x12 on seeds 41 to
+48 (``make lock-spread SPREAD_FLAGS=--held-only`` on commit 1fc2a61, from
+a model bench run at ff_hot on the same day) judged 110 376 windows, of
+which 9 failed, each alone, and the lock pin never fell; runs reached 94 and
+balances 64. A failed window comes when the DCO's slow wander outruns the
+integrator, and the windows after it pass. After the trim the lock pin
+does not act on the loop, so the rule of eight windows sees the same
+decisions. The ratio x12 has the widest tails: in two locked runs at ff_hot
+on seeds 41 and 42 at each ratio, runs of more than 40 equal decisions
+numbered 356 at x12 against 176 at x14 and 213 at x16, and windows with a
+balance over 40 numbered 47 against 24 and 27 (the held case with detector
+seeds 341 and 342, its decisions written out with +decisions and counted). The following table gives the
+four locked runs a corner of the model bench's lock_kept row (seeds 31 to
+34, ``signoff sim`` on commit 21bbf91, model).
 
-Under the earlier limits (16 and 16) the same kind of run on the RTL of
-cb74a2c dropped lock within 500 cycles in every one of 480 cold starts,
-which then held lock low for 52 to 67 % of the watched cycles (section 7).
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ss_cold
+     - ff
+     - ff_hot
+   * - windows judged after the settled lock
+     - 55 188
+     - 55 188
+     - 55 188
+     - 55 188
+     - 55 188
+   * - failed windows (each alone)
+     - 0
+     - 0
+     - 0
+     - 1
+     - 1
+   * - longest run of equal decisions (window fails over 80)
+     - 64
+     - 57
+     - 57
+     - 78
+     - 76
+   * - widest early-late balance (window fails over 56)
+     - 54
+     - 52
+     - 44
+     - 60
+     - 64
+   * - falls of the lock pin (lock_kept, at most 0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - lock_time_us, worst of the bench's 24 cold starts
+     - 7.42
+     - 7.11
+     - 7.76
+     - 6.94
+     - 8.04
+   * - Icarus CPU-minutes of the bench, five corners side by side
+     - 11.2
+     - 10.9
+     - 11.3
+     - 11.2
+     - 10.7
+
+The failed windows are counted from the runs' window tables, and the other
+figures are the bench's. Every run held its count on target, with no slip
+and no loss_of_lock.
+
+Lock therefore falls on the eighth failed window in a row, on a slip at
+once, and at once on a run of more than 200 equal decisions, which bounds
+the time to clear lock on a frequency error that the loop does not follow.
+The margin was taken with the DCO's noise raised in the same locked runs at
+ff_hot (seeds 41 to 44, ``--noise-db``, model). 3 dB higher, 456 of 55 188
+windows failed, in stretches of one (288 times), two (65), three (11) and
+five (1), and runs reached 144 (commit 1fc2a61, whose rule of four windows
+fell once at the stretch of five); with the rule of eight the four runs kept
+lock (the same runs on commit 21bbf91, 9.0 CPU-minutes). 6 dB higher, 6 655
+windows failed, in stretches of up to 15 (29 of eight or more, counted from
+the runs' window tables), and runs reached 266, so the loop at the reset
+tracking gains no longer holds its phase there and the pin falls: 308 times
+in those runs on commit 1fc2a61 under the rule of four. Under the earlier
+rule, which cleared lock on one failed window or one run over 80, the four
+runs of lock_kept at ff_hot dropped lock once (section 7).
 
 The model bench's own cases under ``signoff sim`` on commit 4d8ce45 gave the
 following lock figures (24 cold starts and 16 MODE writes a corner, model).
@@ -2119,16 +2211,16 @@ of 383 but took 13.92 CPU-minutes and left 7.8 ps of hold slack, so the
 configuration above was kept. The budget of the flow bench is 10 CPU-minutes,
 so its cost stands on the pending list.
 
-The figures above are those of commit cb1565e. With the lock detector's run
-counter widened from 5 to 7 bits (commit 4d8ce45), ``signoff sim
-signoff/rhoquad.toml flow`` gave setup slack 0.284 ns (slow) and 1.009 ns
-(fast), hold slack 0.051 ns (slow) and 0.015 ns (fast), no router violation,
-a restart delay of 269.12 ps and 0.636 mW at the typical corner, from a
-synthesised netlist of 3383 cells with 417 flip-flops on a die 37.0 um
-square (routed, extracted). The combinational part of the vectorless power
-rose from 0.171 to 0.381 mW, and the cause is not traced. That run took
-24.6 CPU-minutes beside the model bench runs, and the same command on
-cb1565e took 26.3 beside them.
+The figures above are those of commit cb1565e. With the lock detector of
+commit 21bbf91 (an 8-bit run counter and a 3-bit count of failed windows in
+a row), ``make flow`` gave setup slack 0.101 ns (slow) and 1.008 ns (fast),
+hold slack 0.055 ns (slow) and 0.018 ns (fast), no router violation, a
+restart delay of 271.29 ps and 0.552 mW at the typical corner, from a
+synthesised netlist of 3377 cells with 421 flip-flops on a die 37.0 um
+square (routed, extracted, 14.9 CPU-minutes beside the model runs). The
+vectorless power read 0.396 mW on cb1565e, 0.636 mW on commit 4d8ce45 and
+0.385 mW on commit 1fc2a61, with 3447, 3383 and 3350 cells; the cause of
+that spread is not traced.
 
 Layout fault
 ~~~~~~~~~~~~
@@ -3945,6 +4037,18 @@ last rows from the rebuilt quadrature trim, duty and model benches.
        bench watches every lock and relock for 500 cycles (lock_held), and
        the logic bench holds a noisy loop and clears lock on a slip and on a
        0.1 % step (section 4).
+   * - lock_detect
+     - With the limits of 80 and 56 the lock pin still fell on a locked loop
+       about every 4 ms at ff_hot (6 falls in eight locked runs of 2^20
+       cycles at x12, series seeds 41 to 48, detector seeds 341 to 348,
+       model, RTL of 4d8ce45), because one failed window or
+       one run over 80 cleared lock, and the DCO's slow wander fails about
+       one window in 18 000 there. The 500-cycle watches judged about 260
+       windows a corner and the spread run's window statistics left out the
+       windows that cleared lock, so neither saw it.
+     - Lock falls on the eighth failed window in a row or on a run over 200
+       (section 4.1.1). The model bench counts every fall over four locked
+       runs of 2^20 cycles a corner (lock_kept).
 
 8 Wire-load study
 =================

@@ -747,3 +747,9 @@ plan and the tree.
      - CPU table and wall time of the CI run of 5f7afc4 in the design notes
        (section 1.3): 80.7 minutes and 539 CPU-minutes, still over both
        (ci-budget in signoff/pending).
+   * - 67
+     - Long locked model runs: the lock pin falls every few milliseconds at
+       ff_hot.
+     - serious
+     - Lock falls on eight failed windows in a row or a run over 200.
+     - lock_kept row: four locked runs of 2^20 cycles a corner, model bench.

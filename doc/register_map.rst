@@ -380,15 +380,18 @@ logic applies to the counts and decisions.
      - The bias code is inverted for 8 cycles, restored and counted again. A
        second zero count in the same search ends in cal_fail.
    * - lock set
-     - At the end of a 64-cycle window, early and late decisions differ by at
-       most 56, no run of equal decisions exceeded 80 since the last window,
-       and the 64-cycle count is within two of its target. A window and the
-       gap before the next take 76 reference cycles.
+     - At the end of a 64-cycle window that passes, with no slip. A window
+       passes when its early and late decisions differ by at most 56, no
+       run of equal decisions exceeded 80 since the last window, and the
+       64-cycle count is within two of its target; otherwise it fails. A
+       window and the gap before the next take 76 reference cycles.
    * - lock cleared
-     - A run of more than 80 equal decisions (at once), a window that fails
-       the lock rule, or leaving the track step. loss_of_lock is not set. A
-       frequency error of 0.1 % or more that the loop does not follow, and a
-       slip, clear lock within two windows (152 cycles).
+     - The eighth failed window in a row, a window whose count is more than
+       two from its target (a slip), a run of more than 200 equal decisions
+       (at once), or leaving the track step. loss_of_lock is not set. A
+       frequency error of 0.1 % or more that the loop does not follow makes
+       one long run and clears lock within 204 cycles, and a slipping loop
+       clears it within two windows (152 cycles).
    * - loss of lock
      - Two windows in a row whose counts are more than two from the target,
        or a fine code held at 0 or 64 for 256 cycles in the acquire or track

@@ -10,13 +10,13 @@
 //
 // A window fails on an early-late balance over BALANCE_LIMIT or a run over
 // RUN_LIMIT. A locked loop at the reset tracking gains with the jitter
-// budget's noise still fails a window now and then at ff_hot, when the DCO's
-// slow wander outruns the integrator, and with that noise 3 dB higher it
-// failed up to five in a row and made runs of up to 144 (design notes
-// section 4.1.1). Lock therefore falls on FAIL_WINDOWS failed windows in a
-// row, or at once on a run over CLEAR_RUN. A loop that does not follow a
-// frequency error of 0.1 % or more decides one way every cycle, so it
-// clears lock CLEAR_RUN cycles after its decisions turn.
+// budget's noise still fails a window now and then at ff and ff_hot, when
+// the DCO's slow wander outruns the integrator, and with that noise 3 dB
+// higher it failed up to five in a row and made runs of up to 144 at ff_hot
+// (design notes section 4.1.1). Lock therefore falls on FAIL_WINDOWS failed
+// windows in a row, or at once on a run over CLEAR_RUN. A loop that does not
+// follow a frequency error of 0.1 % or more decides one way every cycle, so
+// it clears lock CLEAR_RUN cycles after its decisions turn.
 
 module lock_detect #(
   parameter int RUN_LIMIT      = 80,

@@ -1,5 +1,5 @@
 // ==============================================================================
-// model_tb.sv         Cold start, ripple and transfer runs of the model
+// model_tb.sv         Cold start, locked, ripple and transfer runs of the model
 // ==============================================================================
 `timescale 1ns / 1fs
 

@@ -65,6 +65,7 @@ fit (ci-budget in `signoff/pending`).
 | power_mw, analog supply | 10.45 | 9.55 | 9.21 | 11.85 | 12.26 | at most 20 at tt | loop, step run; at tt the larger of it and the level held at 4.0 GHz |
 | lock_time_us | 7.42 | 7.11 | 7.76 | 6.94 | 8.04 | at most 10 | model bench, worst of 24 cold starts with the DCO's noise (model) |
 | lock_drops | 0 | 0 | 0 | 0 | 0 | 0 (project row lock_held) | model bench, falls of the lock pin within 500 cycles of 24 locks and 16 relocks (model) |
+| held_lock_drops | 0 | 0 | 0 | 0 | 0 | 0 (project row lock_kept) | model bench, falls of the lock pin over four locked runs of 2^20 cycles at 12, `signoff sim` on commit 21bbf91 (model) |
 | relock_time_us | 6.62 | 6.90 | 6.92 | 6.46 | 7.06 |  | model bench, worst MODE write 14 to 16 and 16 to 12 with the noise (model) |
 | supply_jitter_pp_ps | 3.20 | 3.38 | 3.35 | 3.35 | 3.14 | at most 12 | model bench, 2 mV at 100 MHz, worst of 3.0, 3.5 and 4.0 GHz (model) |
 | rj_rms_ps | 1.59 | 1.51 | 1.43 | 1.43 | 1.62 | at most 5 (stretch 3.5) | model bench, locked with the jitter budget's noise (model, estimate) |
@@ -95,13 +96,22 @@ The logic bench (model, no corner) runs 52 cases and the reset test with no
 failure and no unknown output after reset. Every case fails on a lock edge
 before its trim ends, and a warm start after a 4-cycle reset passes through
 the counted bias-settle step. Four cases run with the DCO's noise: a locked
-loop keeps lock for 2048 cycles at two corners' parameter sets, and a slip
-and a 0.1 % frequency step clear lock within two lock windows.
+loop keeps lock for 2048 cycles at two corners' parameter sets, a slip
+clears lock within two lock windows, and eight 0.1 % frequency steps clear
+it within 204 cycles.
 
-The lock detector's limits (runs of at most 80 equal decisions, early and
-late within 56 in a 64-cycle window) are set from the decisions of the loop
-locked with the DCO's estimated noise. `make lock-spread` at five corners
-(commit 3bac623, model) judged 11 580 windows a corner with lock high, with
+A lock window fails on a run of more than 80 equal decisions or on early and
+late more than 56 apart in its 64 cycles. Lock falls on the eighth failed
+window in a row, at once on a slip, and at once on a run of more than 200
+equal decisions. These limits are set from the decisions of the loop locked
+with the DCO's estimated noise, which fails a single window now and then at
+ff and ff_hot. Four locked runs of 2^20 reference cycles a corner (the row
+lock_kept, `signoff sim` on commit 21bbf91, model) and eight more at ff_hot
+(`make lock-spread` on commit 1fc2a61, whose rule of four failed windows
+cleared lock more readily) counted every fall of the lock pin and found
+none, and four runs at ff_hot with the DCO's noise 3 dB higher kept lock
+too (commit 21bbf91). `make lock-spread` at five corners (commit 3bac623,
+model) judged 11 580 windows a corner with lock high, with
 runs of at most 58 and balances of at most 50, and 600 cold starts and 400
 MODE writes on noise seeds that no bench uses kept lock through every
 watch, locking 6.74 to 8.34 µs after reset release.
