@@ -370,7 +370,7 @@ one-fin device, scaled by the inverse square root of fin count.
 --------------------
 
 The following table gives the figures of the CI run of ``.ci/run`` on a clean
-clone of commit 5f7afc4, in which ``signoff run signoff/rhoquad.toml`` ran
+clone of commit b4d8b03, in which ``signoff run signoff/rhoquad.toml`` ran
 every bench at the five corners and ended in SIGNOFF PASS. Each figure is a
 schematic simulation unless marked model.
 
@@ -473,8 +473,7 @@ schematic simulation unless marked model.
      - 0
      - 0
      - 0
-     - model, four runs of 2^20 cycles at x12 (``signoff sim`` on commit
-       21bbf91)
+     - model, four runs of 2^20 cycles at x12
    * - loop bandwidth, MHz
      - 8.87
      - 7.47
@@ -631,7 +630,7 @@ loop logic's power from its routed netlist.
      - 12.583
      - 12.984
    * - loop logic, typical Liberty corner (routed, vectorless)
-     - 0.636
+     - 0.552
      -
      -
      -
@@ -639,7 +638,7 @@ loop logic's power from its routed netlist.
 
 The specification limits the power to 20 mW at tt. The sign-off figure at tt
 (10.45 mW, section 6.2) is the same run's analog total, and with the logic
-the IP draws 11.09 mW there.
+(section 9) the IP draws 11.00 mW there.
 
 9 Loop logic implementation
 ===========================
@@ -702,7 +701,7 @@ traced.
    image)
 
 The logic's delay from the falling edge of ref_clk to div_restart is
-269.12 ps at the slow corner, against the 51 ps under which the divider's
+271.29 ps at the slow corner, against the 51 ps under which the divider's
 first edge lands within 0.5 ns of a reference edge at every ratio. In the
 model that delay still leaves every cold start locked within 7.7 µs, and the
 first edge lands 0.51 ns from a reference edge at x12 (design notes
@@ -824,7 +823,7 @@ its transistor step run and the model's step, at the reset gains.
 13 Limitations
 ==============
 
-Every row of the specification is met in the CI run of 5f7afc4, and
+Every row of the specification is met in the CI run of b4d8b03, and
 ``signoff run signoff/rhoquad.toml --release`` on commit 5ec2d27 ended in
 SIGNOFF PASS. The project's own open items stand in signoff/pending, which
 CI prints.
@@ -848,7 +847,7 @@ method or a cost of a bench.
        is itself an estimate from schematic .noise runs.
    * - restart-release-delay
      - The routed logic's delay from ref_clk's falling edge to div_restart is
-       269.12 ps at the slow corner against 51 ps, so the divider's first
+       271.29 ps at the slow corner against 51 ps, so the divider's first
        edge after a restart lands up to 0.51 ns from a reference edge at x12
        (model). Lock is not affected in the model.
    * - wire-load-misses

@@ -253,8 +253,8 @@ bench run a core) starts them in the order of the locked rows: loop, tuning,
 model, quadrature, duty, fine, logic and flow. The flow runs its pin access
 and detailed router on four threads (section 4.4). The following table gives
 the CPU-minutes of each bench in a run of ``.ci/run`` on a clean clone of
-commit 5f7afc4 (eight cores, 32 MiB of L3, nothing else running, schematic,
-routed logic, empty HOME), with those of the CI run of 5ec2d27 in
+commit b4d8b03 (eight cores, 32 MiB of L3, nothing else running, schematic,
+routed logic, empty HOME), with those of the CI run of 5f7afc4 in
 parentheses.
 
 .. list-table::
@@ -268,99 +268,92 @@ parentheses.
      - ff_hot
      - sum
    * - loop (Icarus included)
-     - 24.2 (18.7)
-     - 23.6 (18.2)
-     - 26.0 (35.8)
-     - 30.8 (24.0)
-     - 22.2 (17.1)
-     - 126.8 (113.7)
+     - 19.4 (24.2)
+     - 18.8 (23.6)
+     - 20.1 (26.0)
+     - 24.3 (30.8)
+     - 17.4 (22.2)
+     - 100.0 (126.8)
    * - tuning (seeds included)
-     - 17.9 (14.5)
-     - 15.3 (12.4)
-     - 18.3 (13.9)
-     - 19.6 (14.8)
-     - 16.5 (12.9)
-     - 87.6 (68.5)
+     - 15.0 (17.9)
+     - 13.0 (15.3)
+     - 15.1 (18.3)
+     - 15.7 (19.6)
+     - 13.4 (16.5)
+     - 72.2 (87.6)
    * - model, ngspice
-     - 12.5 (10.2)
-     - 11.4 (9.4)
-     - 12.6 (10.3)
-     - 15.6 (12.3)
-     - 12.1 (9.6)
-     - 64.1 (51.9)
+     - 10.7 (12.5)
+     - 10.1 (11.4)
+     - 10.8 (12.6)
+     - 13.2 (15.6)
+     - 10.6 (12.1)
+     - 55.4 (64.1)
    * - model, Icarus
-     - 1.4
-     - 1.3
-     - 1.2
-     - 1.5
-     - 1.2
-     - 6.6
+     - 12.3 (1.4)
+     - 12.1 (1.3)
+     - 12.1 (1.2)
+     - 11.9 (1.5)
+     - 11.7 (1.2)
+     - 60.1 (6.6)
    * - quadrature
-     - 23.4 (19.2)
-     - 20.5 (16.7)
-     - 27.4 (22.5)
-     - 29.9 (25.6)
-     - 22.9 (18.5)
-     - 124.2 (102.4)
+     - 20.2 (23.4)
+     - 16.9 (20.5)
+     - 24.2 (27.4)
+     - 27.3 (29.9)
+     - 20.1 (22.9)
+     - 108.7 (124.2)
    * - duty
-     - 4.4 (3.0)
-     - 4.3 (2.5)
-     - 3.9 (2.8)
-     - 5.9 (3.9)
-     - 4.1 (2.7)
-     - 22.5 (15.0)
+     - 3.5 (4.4)
+     - 3.1 (4.3)
+     - 3.8 (3.9)
+     - 5.2 (5.9)
+     - 3.6 (4.1)
+     - 19.2 (22.5)
    * - fine
-     - 7.1 (5.0)
-     - 7.1 (4.6)
-     - 4.4 (3.6)
-     - 7.1 (5.0)
-     - 5.2 (4.2)
-     - 30.0 (22.4)
+     - 6.3 (7.1)
+     - 5.9 (7.1)
+     - 4.2 (4.4)
+     - 6.2 (7.1)
+     - 4.9 (5.2)
+     - 27.5 (30.0)
    * - logic and reset test (no corner)
-     - 0.4 (0.3)
+     - 0.4 (0.4)
      -
      -
      -
      -
-     - 0.4 (0.3)
+     - 0.4 (0.4)
    * - flow (no corner)
-     - 15.3 (13.2)
+     - 16.4 (15.3)
      -
      -
      -
      -
-     - 15.3 (13.2)
+     - 16.4 (15.3)
 
-The spec check took 64.4 minutes (3861 s) and passed all 26 items. The four
-faults then passed in 15.6 minutes (938 s): fine_control_swapped reran the
-fine bench at five corners (4.3 to 6.5 CPU-minutes each; its run at ff_hot
-ended last, 15.6 minutes after the faults began), fine_varactor_fins the model bench at tt (12.1, bandwidth 26.63 MHz),
-band_search_margin the logic bench (four failures) and flow_repair_skipped
-the flow (16.0, hold slack -0.126 ns). ``.ci/run`` exited 0 after 80.7 minutes
-with SIGNOFF PASS and used 539 CPU-minutes (user and system time of
-``.ci/run``), against the 300 CPU-minutes and 50 minutes that CI must fit on
-this machine (ci-budget in signoff/pending).
+The spec check took 61.3 minutes (3679 s) and passed all 27 items. The four
+faults then passed in 18.0 minutes (1079 s): fine_control_swapped reran the
+fine bench at five corners (4.0 to 5.9 CPU-minutes each), fine_varactor_fins
+the model bench at tt (10.8 and 13.1 of Icarus, bandwidth 26.63 MHz; it
+ended last, 18.0 minutes after the faults began), band_search_margin the
+logic bench (four failures) and flow_repair_skipped the flow (18.5, hold
+slack -0.132 ns). ``.ci/run`` exited 0 after 80.3 minutes with SIGNOFF PASS
+and used 534 CPU-minutes (user and system time of ``.ci/run``), against the
+300 CPU-minutes and 50 minutes that CI must fit on this machine (ci-budget in
+signoff/pending).
 
-The same decks cost more on the same machine than in the run of 5ec2d27: the
-tuning bench, which no change touched, took 15.3 to 19.6 CPU-minutes against
-12.4 to 14.8, and 16.5 standalone at tt beside two other runs, so the
-machine ran the same decks about a quarter slower that day; a cut is
-therefore judged here by time points or by runs side by side on the same
-day. The loop bench
-at ss_cold, whose runs no longer fall back to the default solver (section
-1.2), took 26.0 against the 24.2 of tt, where it took twice the CPU of tt
-before. The quadrature bench's code runs hold 1.0 ns instead of 1.5 ns
-(section 6.2), 1216 time points against 1466 at ff. The flow took 15.3
-CPU-minutes on four threads and ended before the quadrature runs at
-ss_cold and ff, the last of the spec check.
-
-The model bench's four locked runs of 2^20 cycles a corner (lock_kept,
-section 4.1.1) came after that run. They add about 9.4 CPU-minutes of Icarus
-a corner: standalone on the tree of commit 1fc2a61 the bench's Icarus runs
-took 10.6 CPU-minutes at ff_hot and 10.7 at tt, against 1.2 at each before
-them on the same day (``make model``), about 2.4 CPU-minutes a locked run or
-0.14 ms a reference cycle. Five corners and the model fault at tt add about
-56 CPU-minutes to CI, and no cut pays for them yet (ci-budget).
+The same decks cost less on the same machine than in the run of 5f7afc4,
+with the same figures: the tuning bench, which no change touched, took 13.0
+to 15.7 CPU-minutes against 15.3 to 19.6, so the machine ran the same decks
+about a fifth faster that day, and a cut is judged here by time points or
+by runs side by side on the same day. The model bench's four locked runs of
+2^20 cycles a corner (lock_kept, section 4.1.1) are new in this run. They
+add about 10.6 CPU-minutes of Icarus a corner, 60.1 in all against 6.6, and
+13.1 to the model fault at tt, whose held runs make it the last fault to end;
+standalone on the tree of commit 1fc2a61 the bench's Icarus runs took 10.6
+CPU-minutes at ff_hot and 10.7 at tt against 1.2 before them, about 2.4
+CPU-minutes a locked run or 0.14 ms a reference cycle. No cut pays for them
+yet (ci-budget).
 
 The divider and counter benches of section 3 run outside CI
 (``make dividers``). They cost about 15 CPU-minutes a corner: div2 0.7 to 1.1,
@@ -1401,15 +1394,19 @@ on target. The lock detector's limits are set from those decisions.
 
 ``make lock-spread CORNER=C`` (benches/model/spread.py) takes the fitted
 parameter set and the jitter budget of a model bench run at the corner and
-runs no ngspice. On four noise series (seeds 11 to 14, which no bench
-uses) it runs a 65536-cycle noise run at each ratio and 40 cold starts a
-ratio, each watched for 500 cycles after its settled lock, the x14 starts
-with MODE writes to x16 and x12 as in the model bench, and it counts the
-lock windows judged while the lock pin was high. The following table gives
-that run on commit 3bac623, with the detector of that commit, from the
-model bench runs of ``signoff sim signoff/rhoquad.toml model`` on commit
-4d8ce45 at five corners (schematic block runs and noise, model figures,
-every noise figure an estimate, 4.5 to 6.7 CPU-minutes a corner).
+runs no ngspice. On four noise series (seeds 11 to 14, which no bench uses)
+it runs a 65536-cycle noise run at each ratio and 40 cold starts a ratio,
+each watched for 500 cycles after its settled lock, the x14 starts with MODE
+writes to x16 and x12 as in the model bench, and on eight more (seeds 41 to
+48) a locked run of 2^20 cycles at x12 each, and it counts the lock windows
+judged while the lock pin was high. ``--held-only`` runs the locked runs
+alone and ``--noise-db`` raises the DCO's noise in every run
+(``SPREAD_FLAGS`` in the Makefile). The following table gives that run on
+commit 3bac623, before the locked runs existed, with the detector of that
+commit, from the model bench runs of ``signoff sim signoff/rhoquad.toml
+model`` on commit 4d8ce45 at five corners (schematic block runs and noise,
+model figures, every noise figure an estimate, 4.5 to 6.7 CPU-minutes a
+corner).
 
 .. list-table::
    :header-rows: 1

@@ -744,8 +744,8 @@ plan and the tree.
      - serious
      - CI under 300 CPU-minutes and 50 minutes, the quadrature and loop
        benches cut first.
-     - CPU table and wall time of the CI run of 5f7afc4 in the design notes
-       (section 1.3): 80.7 minutes and 539 CPU-minutes, still over both
+     - CPU table and wall time of the CI run of b4d8b03 in the design notes
+       (section 1.3): 80.3 minutes and 534 CPU-minutes, still over both
        (ci-budget in signoff/pending).
    * - 67
      - Long locked model runs: the lock pin falls every few milliseconds at

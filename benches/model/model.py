@@ -119,9 +119,9 @@ TONES         = 9                        # octaves from TONE_LOW
 TONE_KNEE     = 4e6                      # below it the tone's amplitude grows as 1/f
 NOISE_SAMPLES = 65536                    # reference cycles of the DCO's noise series
 # Locked runs of 2^20 reference cycles after a settled cold start, each on its
-# own noise series of as many samples, at x12, whose decisions had the
-# longest runs and widest balances at ff_hot and tt in the detector's design
-# runs (design notes section 4.1)
+# own noise series of as many samples, at x12, whose decisions had about twice
+# the long runs and wide balances of x14 and x16 in locked runs at ff_hot
+# (design notes section 4.1.1)
 HELD_RATIO    = 12
 HELD_SEEDS    = (31, 32, 33, 34)
 HELD_CYCLES   = 1 << 20

@@ -112,7 +112,7 @@ def run(args):
                    for seed in args.held_seeds})
     common = [f"+noise_ps={budget['figures']['reference_jitter_ps']:.4f}",
               f"+limit={model.COLD_LIMIT}"]
-    log(f"DCO noise {args.noise_db:+g} dB on the jitter budget's")
+    log(f"the DCO's noise {args.noise_db:g} dB above the jitter budget's in every run")
     held = [model.held_job(seed, shifts[seed], common) for seed in args.held_seeds]
     jobs = []
     for ratio in ([] if args.held_only else model.RATIOS):

@@ -38,14 +38,14 @@ proportional gain of the loop filter be a fraction of one cell.
 ## 2 Results
 
 The following table gives the figures of a CI run of `.ci/run` on a clean
-clone of commit 5f7afc4, in which `signoff run signoff/rhoquad.toml` ran
+clone of commit b4d8b03, in which `signoff run signoff/rhoquad.toml` ran
 every bench at the five corners, each figure with the bench and run that made
 it. All are schematic simulations on transistors unless the table says model,
 and the flow's figures are of the routed logic with extracted parasitics.
-Every jitter figure is an estimate. `.ci/run` exited 0 after 80.7 minutes
-(539 CPU-minutes on eight cores) with SIGNOFF PASS. The spec check took
-64.4 minutes and passed all 26 items, and the four faults were all caught in
-15.6 minutes. That is over the 50 minutes and 300 CPU-minutes that CI must
+Every jitter figure is an estimate. `.ci/run` exited 0 after 80.3 minutes
+(534 CPU-minutes on eight cores) with SIGNOFF PASS. The spec check took
+61.3 minutes and passed all 27 items, and the four faults were all caught in
+18.0 minutes. That is over the 50 minutes and 300 CPU-minutes that CI must
 fit (ci-budget in `signoff/pending`).
 
 | figure | tt | ss | ss_cold | ff | ff_hot | limit | bench, source |
@@ -65,7 +65,7 @@ fit (ci-budget in `signoff/pending`).
 | power_mw, analog supply | 10.45 | 9.55 | 9.21 | 11.85 | 12.26 | at most 20 at tt | loop, step run; at tt the larger of it and the level held at 4.0 GHz |
 | lock_time_us | 7.42 | 7.11 | 7.76 | 6.94 | 8.04 | at most 10 | model bench, worst of 24 cold starts with the DCO's noise (model) |
 | lock_drops | 0 | 0 | 0 | 0 | 0 | 0 (project row lock_held) | model bench, falls of the lock pin within 500 cycles of 24 locks and 16 relocks (model) |
-| held_lock_drops | 0 | 0 | 0 | 0 | 0 | 0 (project row lock_kept) | model bench, falls of the lock pin over four locked runs of 2^20 cycles at 12, `signoff sim` on commit 21bbf91 (model) |
+| held_lock_drops | 0 | 0 | 0 | 0 | 0 | 0 (project row lock_kept) | model bench, falls of the lock pin over four locked runs of 2^20 cycles at 12 (model) |
 | relock_time_us | 6.62 | 6.90 | 6.92 | 6.46 | 7.06 |  | model bench, worst MODE write 14 to 16 and 16 to 12 with the noise (model) |
 | supply_jitter_pp_ps | 3.20 | 3.38 | 3.35 | 3.35 | 3.14 | at most 12 | model bench, 2 mV at 100 MHz, worst of 3.0, 3.5 and 4.0 GHz (model) |
 | rj_rms_ps | 1.59 | 1.51 | 1.43 | 1.43 | 1.62 | at most 5 (stretch 3.5) | model bench, locked with the jitter budget's noise (model, estimate) |
@@ -74,8 +74,8 @@ fit (ci-budget in `signoff/pending`).
 | I/Q error untrimmed, deg | 1.73 | 2.04 | 1.94 | 1.86 | 1.70 |  | quadrature, code 16, both edges of both pairs |
 | duty_min_pct | 49.39 | 49.29 | 49.69 | 49.44 | 48.75 | at least 47 | duty, no trim, worst of ten seeds |
 | duty_max_pct | 50.75 | 50.68 | 51.12 | 50.78 | 50.02 | at most 53 | duty, no trim, worst of ten seeds |
-| setup_slack_ns | 0.284 | | | | | at least 0 | flow, routed, worst of the slow and fast Liberty corners with a 5 % derate |
-| hold_slack_ns | 0.015 | | | | | at least 0 | flow, routed, worst of the slow and fast Liberty corners with a 5 % derate |
+| setup_slack_ns | 0.101 | | | | | at least 0 | flow, routed, worst of the slow and fast Liberty corners with a 5 % derate |
+| hold_slack_ns | 0.018 | | | | | at least 0 | flow, routed, worst of the slow and fast Liberty corners with a 5 % derate |
 | route_violations | 0 | | | | | 0 | flow, detailed router's last iteration |
 
 The lock rows come from the specification's two-run substitute at every
@@ -157,13 +157,13 @@ The start-up and ratio-switch timing diagrams,
 start locks 6.74 µs after reset release at x14, and a MODE write from x14 to
 x16 relocks in 6.36 µs. The routed logic is `doc/plots/logic_layout.png`
 (`make flow` at commit 35eec42, the flow's own routing image). Its delay from
-ref_clk's falling edge to div_restart is 269.12 ps at the slow Liberty corner
-(flow bench under `signoff sim` on 4d8ce45, routed, extracted) against the 51 ps
+ref_clk's falling edge to div_restart is 271.29 ps at the slow Liberty corner
+(flow bench in the CI run above, routed, extracted) against the 51 ps
 that the divider's 0.5 ns landing needs (restart-release-delay in
 `signoff/pending`). `make power` at commit 3f63feb splits the analog supply
 by block at the 4.0 GHz codes (transistors): bias_ref takes 7.65 of the
-10.45 mW at tt, and the logic adds 0.64 mW at the typical Liberty corner
-(flow bench on 4d8ce45, routed, vectorless).
+10.45 mW at tt, and the logic adds 0.55 mW at the typical Liberty corner
+(flow bench in the CI run above, routed, vectorless).
 
 Two studies stand outside CI. `make wire-study` at commit 413e4a0 ran every
 transistor bench with every wire load doubled, where model_agreement reads
