@@ -1274,6 +1274,14 @@ module logic_tb;
   // reference. A lock window and its gap take 76 reference cycles.
   localparam int WINDOW_CYCLES = 76;
 
+  // Returns just after a ref_clk edge at which a lock window gave its result
+  task automatic after_window_result();
+    do begin
+      cycles(1);
+      #1.0;
+    end while (model.ctrl.lock_detector.result !== 1'b1);
+  endtask
+
   // Cycles until lock falls, at most limit (limit + 1 if it never does)
   task automatic cycles_to_drop(input int limit, output int taken);
     taken = limit + 1;
@@ -1345,12 +1353,12 @@ module logic_tb;
     end
   endtask
 
-  // Steps of 0.1 % of the ring's frequency, up and down in turn, each placed
-  // nine cycles later in the lock window than the one before, so that eight
-  // steps cover the 76-cycle window and gap. The integrator then follows each
-  // within the fine range. Lock must clear within 204 cycles of every step,
-  // the detector's CLEAR_RUN of 200 and the decision's path to it, and the loop must relock with no slip, no loss_of_lock and no
-  // band search.
+  // Steps of 0.1 % of the ring's frequency, up and down in turn. Step k
+  // comes 9k cycles after a lock window's result, so that eight steps cover
+  // the 76-cycle window and gap. The integrator then follows each within the
+  // fine range. Lock must clear within 204 cycles of every step (the
+  // detector's CLEAR_RUN of 200 and the decision's path to it), and the loop
+  // must relock with no slip, no loss_of_lock and no band search.
   localparam int FREQUENCY_STEPS = 8;
   localparam int FREQUENCY_CLEAR = 204;
 
@@ -1368,8 +1376,9 @@ module logic_tb;
     slips_before = model.slips;
     clear_history();
     for (int k = 0; k < FREQUENCY_STEPS && settled; k++) begin
-      // lock rose at a window's result, so this places the step k * 9 cycles on
-      cycles(2 * WINDOW_CYCLES + 25 + 9 * k);
+      cycles(2 * WINDOW_CYCLES);
+      after_window_result();
+      cycles(9 * k);
       scale = (k % 2 == 0) ? 1.001 : 1.0 / 1.001;
       model.dco.set_speed(model.dco.speed_scale * scale);
       cycles_to_drop(FREQUENCY_CLEAR, taken);

@@ -1029,10 +1029,14 @@ def model_runs(image, corner, jobs, log, budget, supply):
     return figures
 
 
-def noise_file(folder, budget, seed, samples, shifts):
-    """The DCO's noise as a timing series file of samples, negated, entered in shifts."""
+def noise_file(folder, budget, seed, samples, shifts, noise_db=0.0):
+    """The DCO's noise as a timing series file of samples, negated, entered in shifts.
+
+    noise_db raises the noise above the budget's.
+    """
     series = phase_noise.synthesize(jitter_budget.OFFSETS, sum(budget["sources"].values()),
                                     budget["carrier"], 1 / REF_PERIOD, samples, seed)
+    series = series * 10 ** (noise_db / 20)
     shifts[seed] = folder / f"dco_noise_s{seed}.txt"
     shifts[seed].write_text("".join(f"{-value * 1e12:.6f}\n" for value in series))
     return series

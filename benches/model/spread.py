@@ -22,7 +22,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 sys.path.insert(0, str(HERE))
 import model  # noqa: E402
-from measure import lock_windows, phase_noise  # noqa: E402
+from measure import lock_windows  # noqa: E402
 
 SERIES_SEEDS  = (11, 12, 13, 14)         # the model bench uses 7 and 8
 HELD_SEEDS    = (41, 42, 43, 44, 45, 46, 47, 48)  # the model bench uses 31 to 34
@@ -72,13 +72,9 @@ def load_budget(folder):
 
 def series_file(folder, budget, seed, samples=None, noise_db=0.0):
     """The DCO's noise as a timing series file, negated, noise_db above the budget."""
-    series = phase_noise.synthesize(model.jitter_budget.OFFSETS,
-                                    sum(budget["sources"].values()), budget["carrier"],
-                                    1 / model.REF_PERIOD, samples or model.NOISE_SAMPLES, seed)
-    series = series * 10 ** (noise_db / 20)
-    path = folder / f"dco_noise_s{seed}.txt"
-    path.write_text("".join(f"{-value * 1e12:.6f}\n" for value in series))
-    return path
+    shifts = {}
+    model.noise_file(folder, budget, seed, samples or model.NOISE_SAMPLES, shifts, noise_db)
+    return shifts[seed]
 
 
 def start_plan(starts, seeds):
