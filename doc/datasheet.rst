@@ -222,10 +222,11 @@ phase and the pin falls (section 13, design notes section 4.1.1).
 A frequency error of 0.1 % or more that the loop does not follow decides
 one way on every cycle and clears lock within 204 reference cycles, and a
 slipping loop clears it within two windows (152 cycles). In the logic bench
-a 0.1 % step of the ring cleared lock 196 to 203 cycles after it at eight
-places in the window, and the loop relocked 4.7 to 8.8 µs later with no
-band search, and a ring 1/30 fast, which slips every 30 cycles, cleared it
-after 91 cycles (``make logic`` on commit 21bbf91, model).
+0.1 % steps of the ring 0, 9, ... 63 cycles after a lock window's result
+cleared lock 200 to 204 cycles after them, and the loop relocked 3.9 to
+7.2 µs later with no band search, and a ring 1/30 fast, which slips every
+30 cycles, cleared it after 91 cycles (``make logic`` on commit 8aed240,
+model).
 
 After lock the bias and medium codes are held, and the loop follows slow
 drift of supply and temperature with the fine bank alone. From the band

@@ -1066,12 +1066,12 @@ detector. noisy_hold_x14 (tt set) and noisy_hold_x16_ff_hot hold lock for
 2048 cycles after a cold start. slip_from_lock steps the ring 1/30 fast
 from lock, and lock clears 91 cycles later and loss_of_lock is set after
 168. frequency_error makes eight steps of 0.1 % of the ring's frequency, up
-and back in turn, each nine cycles later in the lock window than the one
-before, and lock
-clears 196 to 203 cycles after each step and returns 4.7 to 8.8 us after it
-cleared, with no slip, loss_of_lock or band search. long_run forces 210
-equal decisions, and lock clears 203 cycles into them and returns 13.4 us
-after them (standalone ``make logic`` on commit 21bbf91, model). The unit
+and back in turn, 0, 9, ... 63 cycles after a lock window's result, and
+lock clears 200 to 204 cycles after each step and returns 3.9 to 7.2 us
+after it cleared, with no slip, loss_of_lock or band search. long_run
+forces 210 equal decisions, and lock clears 203 cycles into them and
+returns 13.4 us after them (standalone ``make logic`` on commit 8aed240,
+model). The unit
 bench of rhoquad_ctrl's blocks holds lock through seven failed windows in a
 row and clears it on the eighth, fails a window on a run of 81 and not on a
 run of 80, and clears lock at once on a run of 201 and not on one of 200;
@@ -4046,6 +4046,21 @@ last rows from the rebuilt quadrature trim, duty and model benches.
      - Lock falls on the eighth failed window in a row or on a run over 200
        (section 4.1.1). The model bench counts every fall over four locked
        runs of 2^20 cycles a corner (lock_kept).
+   * - lock_detect
+     - With lock falling on the fourth failed window in a row (commit
+       1fc2a61) the pin fell once in four locked runs at ff_hot with the
+       DCO's noise 3 dB higher, on a stretch of five failed windows (make
+       lock-spread --noise-db 3, model): the wander that fails one window
+       can fail several in a row.
+     - Eight failed windows in a row (commit 21bbf91); the same runs kept
+       lock (section 4.1.1).
+   * - logic bench
+     - frequency_error's steps after the first fell at about 62, 71, 4, 13,
+       22, 31 and 40 cycles into the lock window, not nine apart as its
+       comment said, because each was timed from the end of a 256-cycle
+       relock hold (commit 21bbf91).
+     - Each step waits for a window's result and comes 0, 9, ... 63 cycles
+       after it (commit 8aed240); lock clears 200 to 204 cycles after each.
 
 8 Wire-load study
 =================
